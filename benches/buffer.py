@@ -1,0 +1,414 @@
+#!/usr/bin/env python3
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import (MeasureError, average_power, crossings, duty_cycles, frequency, load_wrdata,
+                     pulse_widths)
+
+ROOT = Path(__file__).resolve().parent.parent
+NS = 1e-9
+
+# CODE PLAN
+# One band step is worth 255 / 1.35 fine steps, because the fine DAC spans 1.35 band steps.
+FINE_PER_BAND = 255 / 1.35
+SEARCH_CODES = ((0, 32), (2, 128), (6, 128), (12, 128))
+TARGETS_MHZ = (800.0, 400.0)
+FREQUENCY_TOLERANCE = 0.05
+GATE_GAIN_LIMITS = (3.0, 20.0)
+
+# TIMING, ns
+# The reference falls at 15.2 ns and every 20 ns after. Each select change is placed just
+# before a falling edge so that no handover waits a whole reference period longer.
+SEARCH_START = 5.0
+SEARCH_STOP = 18.5
+SETTLE = 55.0
+DUTY_STOP = 82.0
+TO_REF = 70.5
+BAND_CHANGE = 96.0
+TO_DCO = 133.0
+TO_REF_AGAIN = 166.0
+REF_STOP = 205.0
+REF_LOST = 220.0
+STOP = 250.0
+CYCLES_HIGH = 10
+CYCLES_LOW = 9
+RESUME_CYCLES = 8
+
+
+# FIGURES
+
+def window(t, v, start, stop):
+    """Samples of v from start to stop, with the end points interpolated in."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the data")
+    inside = (t > start) & (t < stop)
+    return (np.concatenate([[start], t[inside], [stop]]),
+            np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]]))
+
+
+def duty_in_window(t, v, level, start, stop, cycles):
+    """Duty of every complete cycle in the window. At least cycles of them must be there."""
+    wt, wv = window(t, v, start, stop)
+    duty = duty_cycles(wt, wv, level)
+    if len(duty) < cycles:
+        raise MeasureError(f"{len(duty)} complete cycles between {start:.4g} and {stop:.4g} s, "
+                           f"expected {cycles}")
+    return duty
+
+
+def duty_extremes(*duties):
+    """Lowest and highest single-cycle duty over all given windows, in percent."""
+    if not duties or any(len(d) == 0 for d in duties):
+        raise MeasureError("a duty window holds no cycle")
+    joined = np.concatenate([np.asarray(d, dtype=float) for d in duties])
+    if np.any(joined <= 0) or np.any(joined >= 1):
+        raise MeasureError("duty outside 0 to 1")
+    return 100 * float(joined.min()), 100 * float(joined.max())
+
+
+def shortest_pulse(t, v, level, start, stop):
+    """Shortest complete high or low pulse in the window."""
+    wt, wv = window(t, v, start, stop)
+    high, low = pulse_widths(wt, wv, level)
+    widths = np.concatenate([high, low])
+    if len(widths) == 0:
+        raise MeasureError(f"no complete pulse between {start:.4g} and {stop:.4g} s")
+    return float(widths.min())
+
+
+def rising_edges_after(t, v, level, start):
+    """Count of rising edges after start."""
+    return int(np.count_nonzero(crossings(t, v, level, "rise") > start))
+
+
+def cycle_mean(t, v, edges):
+    """Time average of v from the first to the last of edges."""
+    if len(edges) < 2:
+        raise MeasureError("fewer than two edges for a cycle mean")
+    wt, wv = window(t, v, edges[0], edges[-1])
+    return float(np.sum(np.diff(wt) * (wv[1:] + wv[:-1]) / 2) / (wt[-1] - wt[0]))
+
+
+def gate_start(t, ring, gate, first, edges):
+    """Start voltage of a buffer gate that puts its oscillating mean on its settled value.
+
+    The operating point charges the coupling capacitor to the balanced ring level, but
+    the oscillating ring has another mean, so the gate would start shifted by the
+    difference and take several high-pass time constants to recover. The settled gate
+    mean is where the mean of the first inverter's output equals it, found by one
+    Newton step from the two halves of the search window.
+    """
+    if len(edges) < 5:
+        raise MeasureError("too few cycles to estimate the gate bias")
+    middle = len(edges) // 2
+    halves = (edges[:middle + 1], edges[middle:])
+    g1, g2 = (cycle_mean(t, gate, half) for half in halves)
+    f1, f2 = (cycle_mean(t, first, half) for half in halves)
+    gain = -(f2 - f1) / (g2 - g1) if g2 != g1 else GATE_GAIN_LIMITS[1]
+    gain = float(np.clip(gain, *GATE_GAIN_LIMITS))
+    settled = g2 + (f2 - g2) / (1 + gain)
+    shift = cycle_mean(t, ring, edges) - ring[0]
+    return float(settled - shift)
+
+
+def pick_codes(points, target_hz):
+    """Band and fine code for target_hz from (band, fine, frequency) search points.
+
+    The frequency is interpolated, piecewise linear, in band * FINE_PER_BAND + fine,
+    because the tail current is linear in both codes. The band is the highest that
+    reaches the target with the fine code at or above 32. A target beyond the last
+    point is extrapolated from the nearest segment, and one outside the codes gets
+    the nearest end code, which the frequency check after the run then rejects.
+    """
+    if len(points) < 2:
+        raise MeasureError("at least two search points are needed")
+    codes = np.array([band * FINE_PER_BAND + fine for band, fine, _ in points], dtype=float)
+    hertz = np.array([frequency for _, _, frequency in points], dtype=float)
+    if not (np.all(np.isfinite(hertz)) and np.all(hertz > 0)):
+        raise MeasureError("search frequencies are not usable")
+    order = np.argsort(codes)
+    codes, hertz = codes[order], hertz[order]
+    if np.any(np.diff(codes) <= 0) or np.any(np.diff(hertz) <= 0):
+        raise MeasureError("frequency does not rise with the code")
+    segment = int(np.clip(np.searchsorted(hertz, target_hz) - 1, 0, len(codes) - 2))
+    slope = (hertz[segment + 1] - hertz[segment]) / (codes[segment + 1] - codes[segment])
+    code = codes[segment] + (target_hz - hertz[segment]) / slope
+    code = float(np.clip(code, 0, 15 * FINE_PER_BAND + 255))
+    band = int(np.clip(math.floor((code - 32) / FINE_PER_BAND), 0, 15))
+    fine = int(np.clip(round(code - band * FINE_PER_BAND), 0, 255))
+    return band, fine
+
+
+# DECKS
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "PDK_ROOT"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit("buffer bench: missing environment " + ", ".join(missing))
+    return {name: os.environ[name] for name in names}
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in reversed(range(width))]
+
+
+CODE_NAMES = [f"b{k}" for k in (3, 2, 1, 0)] + [f"f{k}" for k in range(7, -1, -1)]
+
+
+def code_sources(steps, vdd, suffix=""):
+    """PWL sources and buf_2 drivers for the twelve code bits.
+
+    steps lists (time_ns, band, fine); the first entry holds from time zero.
+    """
+    lines = []
+    for index, name in enumerate(CODE_NAMES):
+        points = []
+        for number, (time, band, fine) in enumerate(steps):
+            level = (bits(band, 4) + bits(fine, 8))[index] * vdd
+            if number == 0:
+                points.append(f"0 {level}")
+            else:
+                points.append(f"{time}n {previous} {time + 0.1}n {level}")
+            previous = level
+        lines.append(f"v{name}{suffix} {name}{suffix}_s 0 pwl({' '.join(points)})")
+        lines.append(f"xd{name}{suffix} {name}{suffix}_s vss vss vdd vdd {name}{suffix} sky130_fd_sc_hd__buf_2")
+    return lines
+
+
+def deck(env, vdd, codes, control, switch=None):
+    cells = Path(env["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    lines = [
+        "buffer bench",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {cells}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'analog/ring.sp'}",
+        f".include {ROOT / 'analog/dco.sp'}",
+        ".options method=trap",
+        "vsupply vdd 0 {vdd}",
+        "vground vss 0 0",
+        "",
+        "* CODES",
+        *codes,
+        "",
+        "* OSCILLATOR AND BUFFERS",
+        f"xdco {' '.join(CODE_NAMES)} outp outn vdd vss dco",
+        "vbuffer vdd_buffer 0 {vdd}",
+        "xbufp outp ck_main vdd_buffer vss out_buffer",
+        "xbufn outn ck_tile vdd_buffer vss out_buffer",
+        # A short current pulse into one ring node starts the ring from its balanced operating point.
+        "ikick xdco.xring.s1p vss pulse(0 100u 0.1n 50p 50p 0.2n 1)",
+        "",
+        "* DIVIDER AND TDC INPUTS",
+        "xdivin ck_main vss vss vdd vdd div_in sky130_fd_sc_hd__inv_1",
+        "xtdcp ck_main vss vss vdd vdd tdc_p sky130_fd_sc_hd__inv_1",
+        "xtdcn ck_tile vss vss vdd vdd tdc_n sky130_fd_sc_hd__inv_1",
+        "cwmain ck_main vss 5f",
+        "cwtile ck_tile vss 5f",
+    ]
+    if switch:
+        lines += switch_part(vdd, *switch)
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        *control,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def switch_part(vdd, select, lost, ref_stop):
+    return [
+        "",
+        "* REFERENCE, SELECT AND REFERENCE LOSS",
+        reference_source(vdd, ref_stop),
+        "xrefbuf ref_s vss vss vdd vdd ref sky130_fd_sc_hd__clkbuf_4",
+        step_source("sel", select, vdd),
+        "xselbuf sel_s vss vss vdd vdd sel sky130_fd_sc_hd__buf_2",
+        step_source("lost", lost, vdd),
+        "xlostbuf lost_s vss vss vdd vdd ref_lost sky130_fd_sc_hd__buf_2",
+        "",
+        "* SWITCH AND TILE LOAD",
+        "vswitch vdd_switch 0 {vdd}",
+        "xswitch ck_tile ref sel ref_lost tile_clk vdd_switch vss clock_switch",
+        "xtile tile_clk vss vss vdd vdd tile_tree sky130_fd_sc_hd__clkbuf_16",
+        "ctilewire tile_clk vss 200f",
+        "ctree tile_tree vss 50f",
+    ]
+
+
+def search_deck(env, vdd, data):
+    # The oscillator and buffers come first in both decks, so they draw the same mismatch
+    band, fine = SEARCH_CODES[0]
+    codes = []
+    for name, bit in zip(CODE_NAMES, bits(band, 4) + bits(fine, 8)):
+        codes.append(f"v{name} {name}_s 0 dc {bit * vdd}")
+        codes.append(f"xd{name} {name}_s vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2")
+    control = []
+    for number, (band, fine) in enumerate(SEARCH_CODES):
+        if number:
+            for name, bit in zip(CODE_NAMES, bits(band, 4) + bits(fine, 8)):
+                control.append(f"alter v{name} dc = {bit * vdd}")
+        control += [f"tran 25p {SEARCH_STOP}n",
+                    f"wrdata {data}_{number}.txt v(ck_main) v(outp) v(outn) v(xbufp.gate) v(xbufn.gate) "
+                    "v(xbufp.first) v(xbufn.first)"]
+    return deck(env, vdd, codes, control)
+
+
+def duty_deck(env, vdd, code, gates, data):
+    codes = code_sources([(0, *code)], vdd)
+    codes.append(f".ic v(xbufp.gate)={gates[0]:.5f} v(xbufn.gate)={gates[1]:.5f}")
+    control = [f"tran 25p {DUTY_STOP + 0.5}n", f"wrdata {data} v(tile_clk) i(vbuffer) i(vswitch)"]
+    return deck(env, vdd, codes, control, ([(0, 1)], [(0, 0)], DUTY_STOP + 20))
+
+
+def hop_deck(env, vdd, high, low, gates, data):
+    codes = code_sources([(0, *high), (BAND_CHANGE, *low)], vdd)
+    codes.append(f".ic v(xbufp.gate)={gates[0]:.5f} v(xbufn.gate)={gates[1]:.5f}")
+    control = [f"tran 25p {STOP}n", f"wrdata {data} v(tile_clk) i(vbuffer) i(vswitch)"]
+    select = [(0, 1), (TO_REF, 0), (TO_DCO, 1), (TO_REF_AGAIN, 0)]
+    return deck(env, vdd, codes, control, (select, [(0, 0), (REF_LOST, 1)], REF_STOP))
+
+
+def reference_source(vdd, ref_stop):
+    # 50 MHz with 100 ps edges, left high after its last rising edge
+    points = ["0 0"]
+    rise = 5.0
+    while rise < ref_stop:
+        points.append(f"{rise}n 0 {rise + 0.1}n {vdd} {rise + 10}n {vdd} {rise + 10.1}n 0")
+        rise += 20
+    points.append(f"{rise}n 0 {rise + 0.1}n {vdd}")
+    return f"vref ref_s 0 pwl({' '.join(points)})"
+
+
+def step_source(name, changes, vdd):
+    points = [f"0 {changes[0][1] * vdd}"]
+    for (time, level), (_, previous) in zip(changes[1:], changes[:-1]):
+        points.append(f"{time}n {previous * vdd} {time + 0.1}n {level * vdd}")
+    return f"v{name} {name}_s 0 pwl({' '.join(points)})"
+
+
+def simulate(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT,
+                                cwd=folder)
+    body = log.read_text()
+    if result.returncode != 0 or "rror" in body or "simulation interrupted" in body.lower():
+        raise MeasureError(f"ngspice failed on {deck.name}, see {log}")
+
+
+# BENCH
+
+def run():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(env["SIGNOFF_VDD"])
+    level = vdd / 2
+
+    search_data = folder / "buffer_search"
+    simulate(folder, "buffer_search", search_deck(env, vdd, search_data))
+    points = []
+    starts = []
+    for number, (band, fine) in enumerate(SEARCH_CODES):
+        waves = load_wrdata(f"{search_data}_{number}.txt",
+                            ["ck_main", "outp", "outn", "gate_p", "gate_n", "first_p", "first_n"])
+        t, v = waves["ck_main"]
+        wt, wv = window(t, v, SEARCH_START * NS, (SEARCH_STOP - 0.5) * NS)
+        try:
+            points.append((band, fine, frequency(wt, wv, level)))
+        except MeasureError:
+            # The lowest code can be too slow at the slow corner and is then left out
+            print(f"search code {band} {fine} gave too few cycles", file=sys.stderr)
+            continue
+        edges = crossings(wt, wv, level, "rise")
+        if len(edges) >= 5:
+            starts.append((points[-1][2], [gate_start(t, waves["out" + side][1], waves["gate_" + side][1],
+                                                      waves["first_" + side][1], edges) for side in "pn"]))
+    # A slow search code can hold too few cycles for the gate estimate, and is left out of it
+    if not starts:
+        raise MeasureError("no search code gave enough cycles for the buffer gate start")
+    gates = {target: [float(np.interp(target * 1e6, [hertz for hertz, _ in starts],
+                                      [start[side] for _, start in starts])) for side in (0, 1)]
+             for target in TARGETS_MHZ}
+    high = pick_codes(points, TARGETS_MHZ[0] * 1e6)
+    low = pick_codes(points, TARGETS_MHZ[1] * 1e6)
+    found = ", ".join(f"{band} {fine} at {hertz / 1e6:.0f} MHz" for band, fine, hertz in points)
+    print(f"search {found}, so codes {high[0]} {high[1]} and {low[0]} {low[1]}", file=sys.stderr)
+
+    # Duty at 400 MHz from its own start, because a band change leaves the buffers
+    # settling for longer than the hop can wait
+    duty_data = folder / "buffer_duty.txt"
+    simulate(folder, "buffer_duty", duty_deck(env, vdd, low, gates[TARGETS_MHZ[1]], duty_data))
+    t, tile = load_wrdata(duty_data, ["tile_clk", "i_buffer", "i_switch"])["tile_clk"]
+    windows = [(t, tile, SETTLE * NS, DUTY_STOP * NS, CYCLES_LOW, TARGETS_MHZ[1])]
+
+    # A mismatch sample judges duty alone, because only the duty rows carry samples,
+    # so it takes the 800 MHz duty from a short run in place of the 250 ns hop
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    if sample:
+        high_data = folder / "buffer_duty_high.txt"
+        simulate(folder, "buffer_duty_high",
+                 duty_deck(env, vdd, high, gates[TARGETS_MHZ[0]], high_data))
+        waves = load_wrdata(high_data, ["tile_clk", "i_buffer", "i_switch"])
+    else:
+        hop_data = folder / "buffer_hop.txt"
+        simulate(folder, "buffer_hop", hop_deck(env, vdd, high, low, gates[TARGETS_MHZ[0]], hop_data))
+        waves = load_wrdata(hop_data, ["tile_clk", "i_buffer", "i_switch"])
+    t, tile = waves["tile_clk"]
+    windows.append((t, tile, SETTLE * NS, TO_REF * NS, CYCLES_HIGH, TARGETS_MHZ[0]))
+
+    problems = []
+    duties = []
+    for wave_t, wave, start, stop, cycles, target in windows:
+        wt, wv = window(wave_t, wave, start, stop)
+        measured = frequency(wt, wv, level) / 1e6
+        print(f"tile clock {measured:.0f} MHz for {target:.0f} MHz", file=sys.stderr)
+        if abs(measured / target - 1) > FREQUENCY_TOLERANCE:
+            problems.append(f"tile clock at {measured:.0f} MHz misses {target:.0f} MHz")
+        duties.append(duty_in_window(wave_t, wave, level, start, stop, cycles))
+    duty_min, duty_max = duty_extremes(*duties)
+
+    print(f"duty_min_pct = {duty_min:.3f}")
+    print(f"duty_max_pct = {duty_max:.3f}")
+    if sample:
+        if problems:
+            raise MeasureError(". ".join(problems))
+        return
+
+    pulse = shortest_pulse(t, tile, level, SETTLE * NS, (STOP - 0.5) * NS)
+    resumed = rising_edges_after(t, tile, level, REF_LOST * NS)
+
+    for name in ("buffer", "switch"):
+        current_t, current = waves["i_" + name]
+        power = average_power(current_t, current, vdd, SETTLE * NS, TO_REF * NS, sign=-1) * 1e3
+        print(f"{name} power at 800 MHz {power:.3f} mW", file=sys.stderr)
+
+    print(f"min_pulse_ns = {pulse / NS:.4f}")
+    if resumed < RESUME_CYCLES:
+        problems.append(f"tile clock gave {resumed} rising edges after ref_lost, expected {RESUME_CYCLES}")
+    # The figures are printed first so that a run at the wrong frequency still shows them
+    if problems:
+        raise MeasureError(". ".join(problems))
+
+
+if __name__ == "__main__":
+    try:
+        run()
+    except MeasureError as error:
+        print(f"buffer bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,201 @@
+import numpy as np
+import pytest
+
+import buffer
+from measure import MeasureError, load_wrdata
+
+NS = 1e-9
+PS = 1e-12
+VDD = 1.8
+
+
+# SYNTHETIC CLOCKS
+
+def clock(edges, t_end, edge=50 * PS, seed=3):
+    """Trapezoid clock that starts low and toggles at the given 50% crossing times."""
+    rng = np.random.default_rng(seed)
+    t = np.cumsum(rng.uniform(5 * PS, 25 * PS, size=int(t_end / (5 * PS)) + 10))
+    t = np.concatenate([[0.0], t[t < t_end], [t_end]])
+    corners = []
+    for time in edges:
+        corners += [time - edge / 2, time + edge / 2]
+    t = np.unique(np.concatenate([t, corners]))
+    v = np.zeros_like(t)
+    for number, time in enumerate(edges):
+        ramp = np.clip((t - (time - edge / 2)) / edge, 0, 1)
+        v += VDD * ramp if number % 2 == 0 else -VDD * ramp
+    return t, v
+
+
+def square(period, duty, cycles, start=1 * NS):
+    edges = []
+    for k in range(cycles):
+        edges += [start + k * period, start + (k + duty) * period]
+    return edges
+
+
+# DUTY
+
+def test_duty_of_known_clock():
+    t, v = clock(square(1.25 * NS, 0.42, 30), 40 * NS)
+    duty = buffer.duty_in_window(t, v, VDD / 2, 5 * NS, 35 * NS, 20)
+    assert np.allclose(duty, 0.42, atol=2e-3)
+    t, v = clock(square(2.5 * NS, 0.58, 16), 42 * NS)
+    duty = buffer.duty_in_window(t, v, VDD / 2, 3 * NS, 40 * NS, 12)
+    assert np.allclose(duty, 0.58, atol=2e-3)
+
+
+def test_duty_window_needs_enough_cycles():
+    t, v = clock(square(1.25 * NS, 0.5, 30), 40 * NS)
+    with pytest.raises(MeasureError):
+        buffer.duty_in_window(t, v, VDD / 2, 5 * NS, 10 * NS, 8)
+
+
+def test_window_outside_data_fails():
+    t, v = clock(square(1.25 * NS, 0.5, 10), 15 * NS)
+    with pytest.raises(MeasureError):
+        buffer.window(t, v, 10 * NS, 20 * NS)
+
+
+def test_window_interpolates_its_ends():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 1.0, 0.0])
+    wt, wv = buffer.window(t, v, 0.5, 1.5)
+    assert wt[0] == 0.5 and wt[-1] == 1.5
+    assert wv[0] == pytest.approx(0.5) and wv[-1] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("first, second", [([0.46, 0.47], [0.52, 0.53]), ([0.52, 0.53], [0.46, 0.47])])
+def test_duty_extremes_in_both_orders(first, second):
+    low, high = buffer.duty_extremes(np.array(first), np.array(second))
+    assert low == pytest.approx(46.0)
+    assert high == pytest.approx(53.0)
+
+
+def test_duty_extremes_rejects_empty_or_impossible():
+    with pytest.raises(MeasureError):
+        buffer.duty_extremes(np.array([0.5]), np.array([]))
+    with pytest.raises(MeasureError):
+        buffer.duty_extremes(np.array([0.5, 1.2]))
+
+
+def test_duty_of_nan_waveform_fails():
+    t, v = clock(square(1.25 * NS, 0.5, 30), 40 * NS)
+    v[len(v) // 2] = np.nan
+    with pytest.raises(MeasureError):
+        buffer.duty_in_window(t, v, VDD / 2, 5 * NS, 35 * NS, 20)
+
+
+# PULSES
+
+@pytest.mark.parametrize("where", [6 * NS, 14 * NS])
+def test_short_high_pulse_is_found(where):
+    # A 0.2 ns glitch inside the first low phase after where
+    base = square(1.25 * NS, 0.5, 16)
+    low_start = [e for e in base[1::2] if e > where][0]
+    glitch = [low_start + 0.2 * NS, low_start + 0.4 * NS]
+    t, v = clock(sorted(base + glitch), 25 * NS)
+    assert buffer.shortest_pulse(t, v, VDD / 2, 2 * NS, 22 * NS) == pytest.approx(0.2 * NS, abs=2 * PS)
+
+
+def test_short_low_pulse_is_found():
+    base = square(2.5 * NS, 0.5, 8)
+    # A 0.3 ns drop inside the fourth high phase
+    rise = base[6]
+    t, v = clock(sorted(base + [rise + 0.5 * NS, rise + 0.8 * NS]), 25 * NS)
+    assert buffer.shortest_pulse(t, v, VDD / 2, 2 * NS, 22 * NS) == pytest.approx(0.3 * NS, abs=2 * PS)
+
+
+def test_clean_clock_shortest_pulse_is_its_shorter_phase():
+    t, v = clock(square(1.25 * NS, 0.44, 20), 30 * NS)
+    assert buffer.shortest_pulse(t, v, VDD / 2, 2 * NS, 25 * NS) == pytest.approx(0.55 * NS, abs=2 * PS)
+
+
+def test_rising_edges_after_counts_only_later_edges():
+    t, v = clock(square(2.5 * NS, 0.5, 10), 30 * NS)
+    assert buffer.rising_edges_after(t, v, VDD / 2, 10.5 * NS) == 6
+
+
+# GATE START
+
+def test_cycle_mean_of_offset_sine():
+    t = np.linspace(0, 10 * NS, 4001)
+    v = 1.6 + 0.2 * np.sin(2 * np.pi * t / (1.25 * NS))
+    edges = np.arange(1, 7) * 1.25 * NS
+    assert buffer.cycle_mean(t, v, edges) == pytest.approx(1.6, abs=1e-4)
+    with pytest.raises(MeasureError):
+        buffer.cycle_mean(t, v, edges[:1])
+
+
+@pytest.mark.parametrize("shift, offset", [(-0.04, -0.06), (0.03, 0.05)])
+def test_gate_start_lands_on_the_settled_bias(shift, offset):
+    # First stage with a gain of 8 about 0.893 V and a large-signal offset
+    t = np.linspace(0, 20 * NS, 8001)
+    on = t > 0.2 * NS
+    wave = np.sin(2 * np.pi * t / (1.25 * NS)) * on
+    settled = 0.893 + offset / 9
+    mean = settled + 0.012 * np.exp(-t / (25 * NS))
+    gate = mean + 0.15 * wave
+    first = 0.893 - 8 * (mean - 0.893) + offset - 0.6 * wave
+    gate[0] = first[0] = 0.893
+    ring = 1.64 + shift * on + 0.2 * wave
+    edges = np.arange(2, 15) * 1.25 * NS
+    assert buffer.gate_start(t, ring, gate, first, edges) == pytest.approx(settled - shift, abs=3e-4)
+    with pytest.raises(MeasureError):
+        buffer.gate_start(t, ring, gate, first, edges[:3])
+
+
+# CODE SEARCH
+
+def line_dco(band, fine):
+    return 280e6 + 0.3e6 * (band * buffer.FINE_PER_BAND + fine)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("target", [400e6, 800e6])
+def test_pick_codes_lands_on_target(order, target):
+    points = [(2, 128, line_dco(2, 128)), (12, 128, line_dco(12, 128))]
+    if order:
+        points.reverse()
+    band, fine = buffer.pick_codes(points, target)
+    assert abs(line_dco(band, fine) - target) <= 0.3e6
+    assert 32 <= fine <= 32 + buffer.FINE_PER_BAND + 1
+
+
+def test_pick_codes_rejects_falling_frequency():
+    with pytest.raises(MeasureError):
+        buffer.pick_codes([(2, 128, 900e6), (12, 128, 500e6)], 600e6)
+    with pytest.raises(MeasureError):
+        buffer.pick_codes([(2, 128, 900e6)], 600e6)
+
+
+def test_pick_codes_gives_end_codes_when_out_of_reach():
+    points = [(2, 128, line_dco(2, 128)), (12, 128, line_dco(12, 128))]
+    assert buffer.pick_codes(points, 5e9) == (15, 255)
+    assert buffer.pick_codes(points, 1e6) == (0, 0)
+
+
+def curved_dco(band, fine):
+    code = band * buffer.FINE_PER_BAND + fine
+    return 430e6 + 0.35e6 * code - 35.0 * code ** 2
+
+
+def test_pick_codes_follows_a_curved_plan_between_points():
+    points = [(b, f, curved_dco(b, f)) for b, f in buffer.SEARCH_CODES]
+    band, fine = buffer.pick_codes(points, 800e6)
+    assert abs(curved_dco(band, fine) / 800e6 - 1) < 0.02
+    # One straight line through the end points would miss by more
+    ends = [points[0], points[-1]]
+    band, fine = buffer.pick_codes(ends, 800e6)
+    assert abs(curved_dco(band, fine) / 800e6 - 1) > 0.02
+
+
+# INPUT FILES
+
+def test_garbled_wrdata_fails(tmp_path):
+    path = tmp_path / "hop.txt"
+    path.write_text("1e-9 0.0 1e-9 0.1\n2e-9 0.5 garbage 0.2\n")
+    with pytest.raises(MeasureError):
+        load_wrdata(path, ["tile_clk", "ck_tile"])
+    with pytest.raises(MeasureError):
+        load_wrdata(tmp_path / "missing.txt", ["tile_clk"])

@@ -1,0 +1,67 @@
+# Buffer and switch testbench
+
+`benches/buffer.py` is a command testbench. It runs the DCO with both output buffers, the clock switch and the tile load on transistors, and prints the tile-clock duty cycle at 400 and 800 MHz and the shortest tile-clock pulse through a hop and a reference loss.
+
+## Circuit
+
+| Part | Model |
+|---|---|
+| oscillator | `dco` with its bias, DACs and V-to-I, codes from PWL sources through sky130_fd_sc_hd__buf_2 |
+| buffers | two `out_buffer` on outp and outn, own supply for the power figure |
+| buffer loads | a sky130_fd_sc_hd__inv_1 for the divider and one for each TDC clock input, 5 fF of wire on each output |
+| reference | 50 MHz PWL source with 100 ps edges through sky130_fd_sc_hd__clkbuf_4 |
+| sel, ref_lost | PWL sources through sky130_fd_sc_hd__buf_2 |
+| switch | `clock_switch`, own supply for the power figure |
+| tile load | sky130_fd_sc_hd__clkbuf_16 with 50 fF on its output, 200 fF of wire on tile_clk |
+
+A 100 uA current pulse of 0.2 ns into one ring node starts the ring from its balanced operating point.
+
+## Runs
+
+The testbench runs three decks in `$SIGNOFF_DIR`, one after the other.
+
+1. Search. The oscillator and buffers alone, for 18.5 ns at each of four codes (band 0 fine 32, band 2 fine 128, band 6 fine 128, band 12 fine 128), measured from 5 ns. The frequency at each code gives the codes for 800 and 400 MHz by piecewise-linear interpolation in band x 189 + fine. A code too slow to give two cycles is left out. The same run gives the start voltage of each buffer gate for both targets (see the note on buffer settling).
+2. Duty at 400 MHz. The whole circuit for 82.5 ns at the 400 MHz code with sel = 1, and the duty window from 55 to 82 ns.
+3. Hop. The whole circuit for 250 ns on the sequence below.
+
+| Time (ns) | Event |
+|---|---|
+| 0 | 800 MHz code, sel = 1, buffer gates started from the search |
+| 55 to 70.5 | duty window at 800 MHz |
+| 70.5 | sel = 0, the reference takes over at 95.2 ns |
+| 96 | band and fine code step to the 400 MHz code while the reference is selected |
+| 133 | sel = 1, the DCO takes over at about 160 ns |
+| 166 | sel = 0, the reference takes over at 195.2 ns |
+| 205 | last reference rising edge, the reference then stays high |
+| 220 | ref_lost = 1, the DCO takes over about 5 ns later |
+| 250 | end |
+
+Each select change is placed just before a falling edge of the reference, so no handover waits an extra reference period. After the band change the buffers take over 150 ns to settle on the new ring level (see the note on buffer settling), so the 400 MHz duty cycle has its own run. The switch back at 133 ns lands on a buffer that is still settling, which makes the pulse check harder than a real hop, where the tile returns to the DCO only after relock.
+
+## Figures
+
+| Figure | Definition |
+|---|---|
+| duty_min_pct | lowest single-cycle duty cycle of tile_clk at VDD/2 over both duty windows |
+| duty_max_pct | highest single-cycle duty cycle over both duty windows |
+| min_pulse_ns | shortest complete high or low pulse of tile_clk in the hop run, from 55 ns to the end |
+
+The testbench exits non-zero when a simulation fails, when a window holds too few cycles, when the tile clock in a window is more than 5% off its target frequency, or when fewer than 8 tile-clock rising edges follow ref_lost. The figures are printed before the last two checks, so a run that misses its frequency still shows them.
+
+The arithmetic is in `window`, `duty_in_window`, `duty_extremes`, `shortest_pulse`, `rising_edges_after`, `cycle_mean`, `gate_start` and `pick_codes`, with tests in `tests/test_buffer.py`.
+
+## Results
+
+Nominal runs at the three sign-off corners, one thread each, without mismatch (buffer testbench, schematic). The testbench was run by hand with the corner model headers and a netlist that includes every analog leaf.
+
+| Corner | 800 MHz code | 400 MHz code | duty_min_pct | duty_max_pct | min_pulse_ns | Buffers at 800 MHz | Switch at 800 MHz | Run time |
+|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 7 150 | 1 175 | 49.54 | 50.32 | 0.617 | 0.50 mW | 0.70 mW | 7.0 min |
+| ss_125C_1v71 | 12 68 | 3 145 | 50.43 | 52.14 | 0.598 | 0.47 mW | 0.63 mW | 6.4 min |
+| ff_n40C_1v89 | 4 165 | 0 127 | 48.55 | 49.09 | 0.601 | 0.59 mW | 0.81 mW | 8.9 min |
+
+Through the sign-off tool (`signoff sim signoff/skytileclock.toml buffer --corner tt_27C_1v80 --samples 0`) the nominal run at tt_27C_1v80 gave duty_min_pct = 49.35, duty_max_pct = 50.22 and min_pulse_ns = 0.615 in 7.5 minutes. The hand run used the dev corner header and our own leaf netlist, and the small difference between the two was not traced.
+
+In every run the tile clock resumed on the DCO after ref_lost with no pulse shorter than half a DCO period. The shortest pulse is always a phase of the 800 MHz clock, so min_pulse_ns follows the duty cycle at 800 MHz.
+
+The run time is far above the two minutes we aimed for. Subcircuit and parameter expansion of the kit models takes 12 to 22 s for each deck, and the transient costs about 1 s for each ns with about 650 transistors at a 25 ps step. With 12 mismatch samples and the nominal run at three corners, the testbench needs nearly 5 hours of one thread.
