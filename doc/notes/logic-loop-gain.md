@@ -1,0 +1,62 @@
+# Loop gain of the digital PI filter
+
+## Linearised loop
+
+We model the loop once per reference period T = 20 ns. Let e[k] be the TDC error at reference edge k in TDC steps, positive when the divider edge is late, and u[k] the fine code during period k, taken from the code that would give exactly N·f_ref. A fine step K_dco changes the output frequency f = N·f_ref by K_dco, so the divider edge moves earlier by T·K_dco/f in one period. In steps of t_tdc:
+
+    e[k+1] = e[k] - G·u[k],   G = K_dco / (N · f_ref² · t_tdc)
+
+With K_dco = 0.3 MHz, t_tdc = 34 ps and f_ref = 50 MHz, G = 3.53/N steps per LSB and period, which is 0.221 at N = 16 and 0.441 at N = 8.
+
+The filter output is u = Kp·e + Ki·Σe. The RTL captures the TDC count on the falling edge of ref and loads the new fine code on the next rising edge, and the integrator adds e[k] one edge after the proportional path uses it:
+
+    C(z) = Kp + Ki/(z - 1)
+    L(z) = G · C(z) · z^-D / (z - 1)
+    H(z) = L(z) / (1 + L(z))
+
+D is one period for the logic. The fine DAC and V-to-I add a fraction of a period (the ntail pole is above 20 MHz, under 8 ns), so we design at D = 1.25 and check D = 1 and 2. Bandwidth is the -3 dB point of |H| and peaking its maximum, evaluated on the unit circle up to f_ref/2.
+
+## Normalisation
+
+The filter forms its gains as
+
+    Kp = kp_mant · 2^-kp_shift · N · (tdc_norm/128) · (dco_norm/128)
+    Ki = ki_mant · 2^-ki_shift · N · (tdc_norm/128) · (dco_norm/128)
+
+in fine LSB per TDC step. With tdc_norm = 128·t_tdc/34 ps and dco_norm = 128·0.3 MHz/K_dco, the loop gain a = Kp·G = 3.53 · kp_mant · 2^-kp_shift depends on neither N, t_tdc nor K_dco. The ratio r = Ki/Kp = ki_mant·2^-ki_shift / (kp_mant·2^-kp_shift) sets the peaking.
+
+A ratio of 1/32 gives 1.3 dB of peaking at D = 1 for any gain that reaches 1.9 MHz, so we use 1/64, which stays under 0.8 dB for D = 1 to 2.
+
+## Register defaults
+
+| Register | Value | Meaning |
+|---|---|---|
+| kp_mant, kp_shift | 176, 12 | a = 0.152, Kp = 0.688 LSB/step at N = 16, 0.344 at N = 8 |
+| ki_mant, ki_shift | 22, 15 | Ki/Kp = 1/64, Ki = 0.0107 LSB/step at N = 16 |
+| tdc_norm | 128 | 34 ps step (U1.7) |
+| dco_norm | 128 | 0.3 MHz per LSB (U1.7) |
+
+The internal gain words keep 12 fraction bits. At N = 8 the integral word is 22 counts, so a normalisation off 128 is rounded by at most 5% in Ki, which moves the peaking by less than 0.05 dB.
+
+## Closed-loop figures (linear model, from the equations above)
+
+| Latency D (periods) | Bandwidth (MHz) | Peaking (dB) |
+|---|---|---|
+| 1 | 1.76 | 0.70 |
+| 1.25 | 1.88 | 0.72 |
+| 1.5 | 2.01 | 0.74 |
+| 2 | 2.32 | 0.79 |
+
+The figures hold for N = 8 and 16 alike because a does not depend on N. At D = 1.25 the bandwidth stays within 1.5 to 2.5 MHz for loop-gain errors from -15% to +21%, and at D = 1 from -12% to +28%. The TDC normalisation leaves ±1 tap (±8% at ss) and the DCO normalisation ±2%, so both fit with margin. These are results of the linear model only. The transient check so far is the Verilator bench (lock from ±12 steps in about 10 cycles, lock asserted after 40 to 44 cycles) and the behavioural ngspice loop (doc/notes/loop-behavioural.md).
+
+## Pull-in
+
+The TDC spans ±16 steps (±0.54 ns), a small part of the period, so outside it the loop sees only the sign of the wrapped phase and has no frequency detector. The integrator then gains only from the unequal time spent on each side of the span, which is slow. In the Verilator bench model (behavioural DCO and TDC, phase wrapped at ±T/2) we measured the cycles until the lock detector asserts:
+
+| Start | N = 16 | N = 8 |
+|---|---|---|
+| 20 LSB (6 MHz) off | 157 | 555 |
+| 40 LSB off | 536 | not locked in 2000 |
+| 60 LSB off | 1145 to 1184 | not run |
+
+Calibration must therefore leave the starting code within a few LSB of lock, as the stored fine codes do. The raised gains after a hop are later work and will shorten these times.
