@@ -1,9 +1,11 @@
 CONFIG  := signoff/skytileclock.toml
 CORNER  ?= tt_27C_1v80
 PYTHON  ?= python3
+SIM     := build/signoff/skytileclock.sim
 export TMPDIR := /tmp
 
-.PHONY: all setup rtl pytest test signoff osc buffer loop loop-behavioural lock plots clean
+.PHONY: all setup rtl pytest test signoff osc buffer loop logic loop-behavioural loop-single \
+        plots clean
 
 all: rtl
 
@@ -22,19 +24,28 @@ pytest:
 test: rtl pytest signoff
 
 signoff:
-	@echo "Pending list:"; cat signoff/pending
+	@echo "Pending list (signoff/pending):"; cat signoff/pending
 	signoff run $(CONFIG)
 
-# BENCHES AT ONE CORNER
-osc buffer loop:
+# SIGNED-OFF BENCHES AT ONE CORNER
+osc buffer logic:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) doc/plots.py --loop $(SIM).loop/spec/loop/$(CORNER)/command.log
+
+# DEVELOPMENT RUNS, NEVER SIGNED OFF
 loop-behavioural: rtl
 	$(PYTHON) benches/loop_behavioural.py
 
+loop-single:
+	$(PYTHON) benches/loop.py --single --dir build/loop_single
+
 # PLOTS
 plots:
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py --osc build/signoff/skytileclock/spec/osc/* \
+	  --loop build/signoff/skytileclock/spec/loop/tt_27C_1v80/command.log
 
 clean:
 	rm -rf build
