@@ -40,8 +40,10 @@ column says so, and the part stands in ``signoff/pending``.
        chain. The word on that edge and on the next ckn rising edge differ
        by exactly half a period. Tap delay at least 23 ps at ff.
      - TDC block bench in calibration mode at tt, ss and ff, the two codes
-       within 1 tap of 625 ps over the normal-mode tap delay. The
-       ``tdc_norm`` unit test on synthetic words is not built yet.
+       within 1 tap of 625 ps over the normal-mode tap delay. They differ by
+       -0.6 taps at tt and -0.3 at ss, but by about -1.3 to -2.1 at ff,
+       which is still open. The ``tdc_norm`` unit test on synthetic words is
+       not built yet.
    * - R3
      - A binary band search at fine mid-scale could leave the target a whole
        band step from the chosen band, beyond the fine range. At ss no band
@@ -100,8 +102,10 @@ column says so, and the part stands in ``signoff/pending``.
      - The replica tail is scaled by repeated fingers, so the oscillating
        swing lands on VDD-Vref, and the loads keep an overdrive of twice the
        swing at 400 MHz.
-     - ``osc`` bench swing at 400 and 800 MHz at every corner. The short
-       mismatch run of the swing and the crossings are not run yet.
+     - ``osc`` bench swing at 400 and 800 MHz at every corner and at the
+       two crossings. Ten mismatch seeds at tt on the ring testbench gave a
+       one-sigma spread of 9% at 400 MHz, which is recorded in the ring
+       notes. The swing row carries no mismatch samples.
    * - R9
      - An undithered fine step gives 4.5 ps of jitter and the code
        limit-cycles across the TDC dead zone. Control-path noise at 0.5 mW
@@ -132,7 +136,9 @@ column says so, and the part stands in ``signoff/pending``.
        at ff first, and the two-run form serves where a corner would pass
        30 minutes.
      - Wall time of each bench step printed in the CI log, and the timed
-       slice recorded in the design notes.
+       runs recorded in the design notes. The transistor loop was timed at
+       tt. The ff slice was not run, because the tt figures already ruled
+       out the one-run form, and the two-run form serves.
 
 Second review
 -------------
