@@ -11,6 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 BAND_LINE = re.compile(r"^band\s+(\d+):\s+([0-9.]+) to\s+([0-9.]+) MHz$")
 LIST_LINE = re.compile(r"^(phase error per cycle|TDC codes|fine codes)\s*\[([^\]]*)\]")
+TRANSISTOR_PREFIX = "ten reference cycles on transistors, started in lock:"
 
 
 class PlotError(Exception):
@@ -69,8 +70,8 @@ def plot_tuning(folders, output):
 def plot_lock(log_path, output):
     text = Path(log_path).read_text()
     figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
-    for prefix, label, style in (("settling run:", "settling run", "C0"),
-                                 ("transistor run:", "transistor run", "C3")):
+    for prefix, label, style in (("", "settling run", "C0"),
+                                 (TRANSISTOR_PREFIX, "ten cycles on transistors", "C3")):
         lists = cycle_lists(text, prefix)
         if "phase error per cycle" in lists:
             errors = lists["phase error per cycle"]

@@ -33,15 +33,18 @@ def test_band_edges_swapped_edges_fail():
 
 
 def test_cycle_lists_keep_runs_apart():
-    text = ("settling run: phase error per cycle [12.0, 9.5, -1.25] steps\n"
-            "transistor run: phase error per cycle [3.0, 2.0] steps\n"
-            "transistor run: fine codes [137, 139]\n")
-    assert plots.cycle_lists(text, "settling run:")["phase error per cycle"] == [12.0, 9.5, -1.25]
-    transistor = plots.cycle_lists(text, "transistor run:")
+    prefix = plots.TRANSISTOR_PREFIX
+    text = ("phase error per cycle [12.0, 9.5, -1.25] steps\n"
+            f"{prefix} phase error per cycle [3.0, 2.0] steps\n"
+            f"{prefix} fine codes [137, 139]\n")
+    settling = plots.cycle_lists(text, "")
+    assert settling["phase error per cycle"] == [12.0, 9.5, -1.25]
+    assert "fine codes" not in settling
+    transistor = plots.cycle_lists(text, prefix)
     assert transistor["phase error per cycle"] == [3.0, 2.0]
     assert transistor["fine codes"] == [137.0, 139.0]
 
 
 def test_cycle_lists_reject_garbled_number():
     with pytest.raises(ValueError):
-        plots.cycle_lists("settling run: fine codes [137, x]\n", "settling run:")
+        plots.cycle_lists("fine codes [137, x]\n", "")
