@@ -30,18 +30,40 @@ SkyTileClock is an all-digital PLL for the tiles of a many-core chip on SKY130. 
 
 Every figure below is from the schematic (junction areas and estimated wire loads); nothing is drawn yet. Each names the run that made it. Limits are the specification's. Rows not met or not built yet are listed in `signoff/pending`.
 
-RESULTS_TABLE
+The figures come from one `signoff run` of `signoff/skytileclock.toml` at commit 36f016a, made by `.ci/run` on a clean clone (the osc, buffer and logic benches). The duty rows carry 12 fixed-seed mismatch samples at each corner besides the nominal run.
+
+| Row (specification) | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench | Status |
+|---|---|---|---|---|---|---|
+| range low (MHz) | at most 400 | 250.7 | 190.9 | 328.6 | osc, schematic | met |
+| range high (MHz) | at least 800 | 1279 | 950.3 | 1678 | osc, schematic | met |
+| least band overlap (%) | at least 10 | 24.88 | 24.49 | 25.6 | osc, schematic | met |
+| swing error, 400 to 800 MHz (%) | at most 10 | 5.55 | 6.13 | 4.93 | osc, schematic | met |
+| supply sensitivity (%/%), stretch | at most 0.3 | 0.361 | 0.318 | 0.434 | osc, schematic | missed (stretch) |
+| lowest duty, with mismatch (%) | at least 45 | 48.27 | 49.37 | 47.93 | buffer, schematic | met |
+| highest duty, with mismatch (%) | at most 55 | 51.32 | 52.78 | 50.80 | buffer, schematic | met |
+| shortest tile-clock pulse (ns) | at least 0.55 | 0.615 | 0.607 | 0.602 | buffer, schematic | met |
+| logic bench failures | at most 0 | 0 | | | logic (Verilator and Icarus) | met |
+| logic bench cases | at least 8 | 24 | | | logic (Verilator and Icarus) | met |
+| lock on transistors, power, model agreement | | | | | loop | pending |
+| jitter, bandwidth, peaking, hop settling, reference loss, holdover | | | | | model | not built yet |
+| routing violations, setup and hold slack | | | | | flow | not built yet |
+
+The loop bench is written in the two-run form that the specification allows where one transistor run would pass 30 minutes a corner, but it has not run end to end yet and is not in the configuration. Its state, the measured run times and the short runs made so far are in `doc/notes/loop-bench.md` and `doc/notes/loop-timing.md`.
+
+![DCO bands at the three corners](doc/img/tuning.png)
+
+The plot is made by `doc/plots.py` from the osc run folders of that run (`make plots`).
 
 ## Use
 
 The project needs `signoff`, the project's sign-off command, on the PATH, together with ngspice 45, Icarus Verilog 13, Verilator 5, Yosys and the SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means every failing item is on the pending list.
 
 ```
-make setup loop      # Python packages, then the closed loop at tt_27C_1v80 through signoff sim
+make setup loop      # Python packages, then the two-run closed loop at tt_27C_1v80 and its plot
 make test            # builds the RTL, runs pytest and signoff run on signoff/skytileclock.toml
 ```
 
-`.ci/run` installs what the tests need and calls `make test`. Other targets run one bench at one corner, for example `make osc CORNER=ss_125C_1v71`, `make buffer`, `make loop-behavioural` (the bring-up loop with behavioural stand-ins, never a signed-off run), and `make plots`.
+`make loop` runs the loop bench outside the configuration, on a typical-corner header that it builds from the PDK, with the TDC replaced by a fitted stand-in in the settling run. It takes about an hour and writes `doc/img/lock_transient.png`. `.ci/run` installs what the tests need and calls `make test`, which takes about 40 minutes on 8 cores. Other targets run one bench at one corner, for example `make osc CORNER=ss_125C_1v71`, `make buffer`, `make loop-behavioural` (the bring-up loop with behavioural stand-ins, never a signed-off run), and `make plots`.
 
 ## Layout of the repository
 
