@@ -57,6 +57,10 @@ The logic outputs nothing during the operating point, so the code nets are prese
 
 `--single` keeps the one-run form, the whole transistor loop for 125 cycles from a 12-step error with the pilot above. It is a make target outside CI and takes hours a corner. `--behavioural dco,divider,...` replaces blocks by the unfitted stand-ins in that form (the bring-up loop of doc/notes/loop-behavioural.md), which is never a signed-off figure.
 
+## Status in the configuration
+
+The bench is not in signoff/skytileclock.toml yet. It has not run end to end there, and its default settling run (transistor TDC) would take four to five hours a corner. The rows lock_typical, lock_corners and power stand in signoff/pending with that reason. `make loop` runs it at tt on the header that it builds from the PDK, with `--tdc-standin`, which is a development run and never a signed-off figure.
+
 ## Pieces tried at tt (schematic, typical corner header, shortened runs)
 
 The two-run form was tried piece by piece, not end to end. Wall times are on a machine with every core busy.
