@@ -50,9 +50,18 @@ The figures come from one `signoff run` of `signoff/skytileclock.toml` at commit
 
 The loop bench is written in the two-run form that the specification allows where one transistor run would pass 30 minutes a corner, but it has not run end to end yet and is not in the configuration. Its state, the measured run times and the short runs made so far are in `doc/notes/loop-bench.md` and `doc/notes/loop-timing.md`.
 
+A development run of the loop bench at tt (`make loop`, schematic, not signed off) gave these results:
+- The settling run locked from a 12-step error. The count entered 16 ± 2 after 10 cycles, the lock detector asserted after 42 cycles, and the mean frequency was 799.987 MHz. The oscillator, divider and TDC were fitted stand-ins in this run.
+- The ten cycles on transistors corrected in the right direction. They drifted out of the count window, though, because the loaded DCO ran about 0.25% fast at its preset code (`locked = 0`).
+- The analog blocks drew 5.96 mW over those ten cycles, against the 22 mW limit. The loop was not locked at the time, so this is not the `power` row's figure.
+
+`doc/notes/loop-transistor-drift.md` has the details.
+
+![Lock transient at tt](doc/img/lock_transient.png)
+
 ![DCO bands at the three corners](doc/img/tuning.png)
 
-The plot is made by `doc/plots.py` from the osc run folders of that run (`make plots`).
+Both plots are made by `doc/plots.py` (`make plots`): the tuning curves from the osc run folders of the CI run above, and the lock transient from the log of `make loop`.
 
 ## Use
 
