@@ -36,7 +36,6 @@ osc buffer logic:
 # the settling run because the transistor TDC makes that run take hours.
 LEAVES := $(shell echo analog/{bias_ref,band_dac,fine_dac,vtoi,delay_cell,replica_cell,replica_amp,out_buffer,divider,tdc,clock_switch}.sp | tr ' ' ',')
 
-
 loop:
 	@mkdir -p build
 	$(PYTHON) benches/loop.py --dir build/loop --netlist $(LEAVES) --tdc-standin 2> >(tee build/loop.log >&2)

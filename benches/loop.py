@@ -732,16 +732,21 @@ def locked_run(folder, header, leaves, vdd, band, fine, step, gates, tap, zero, 
             "power_mw": power * 1e3, "codes": codes, "fine": fines}
 
 
+def run_folder(folder, header):
+    """The resolved run folder, the header (built for tt when none is given) and its supply."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if header is None:
+        header = default_header(folder)
+    return folder, header, header_vdd(header)
+
+
 def run_bench(folder, header=None, leaves=None, fixed=None, cycles=RUN_CYCLES,
               locked_cycles=LOCKED_CYCLES, runs=("settling", "transistor"), low_swing=True,
               tdc_standin=False):
     """Two-run form: the settling run and the transistor run started in lock,
     side by side after the corner steps."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    if header is None:
-        header = default_header(folder)
-    vdd = header_vdd(header)
+    folder, header, vdd = run_folder(folder, header)
     netlists = Netlists(folder, header, leaves, None)
 
     try:
@@ -787,11 +792,7 @@ def run_bench(folder, header=None, leaves=None, fixed=None, cycles=RUN_CYCLES,
 
 def run_single(folder, header=None, leaves=None, standins=None, fixed_tuning=None,
               fixed_tap=None, fixed_first_ref=None, cycles=RUN_CYCLES):
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    if header is None:
-        header = default_header(folder)
-    vdd = header_vdd(header)
+    folder, header, vdd = run_folder(folder, header)
     netlists = Netlists(folder, header, leaves, standins)
 
     try:

@@ -10,8 +10,7 @@ import loop  # noqa: E402
 # Same names and ports as the transistor blocks, so analog/pll_analog.sp runs
 # unchanged around them. The divider ignores n and align and always divides by
 # the dividing ratio set below, and the TDC ignores its calibration inputs.
-STANDINS = {
-    "dco": """.subckt dco b3 b2 b1 b0 f7 f6 f5 f4 f3 f2 f1 f0 outp outn vdd vss
+DCO_HEAD = """.subckt dco b3 b2 b1 b0 f7 f6 f5 f4 f3 f2 f1 f0 outp outn vdd vss
 * control in MHz, one volt a megahertz
 bcontrol control vss v = (@BASE@ + @BAND_STEP@ * (8*v(b3) + 4*v(b2) + 2*v(b1) + v(b0)) / v(vdd)
 + + @FINE_STEP@ * (128*v(f7) + 64*v(f6) + 32*v(f5) + 16*v(f4) + 8*v(f3) + 4*v(f2) + 2*v(f1) + v(f0)) / v(vdd)) / 1e6
@@ -19,19 +18,14 @@ rcontrol control vss 1meg
 aosc control clock dco_osc
 .model dco_osc d_osc cntl_array=[0 2000] freq_array=[0 2e9] duty_cycle=0.5 init_phase=0
 + rise_delay=1e-12 fall_delay=1e-12
-aout [clock ~clock] [outp outn] dco_out
+"""
+
+STANDINS = {
+    "dco": DCO_HEAD + """aout [clock ~clock] [outp outn] dco_out
 .model dco_out dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p
 .ends dco
 """,
-      "dco_low_swing": """.subckt dco b3 b2 b1 b0 f7 f6 f5 f4 f3 f2 f1 f0 outp outn vdd vss
-* control in MHz, one volt a megahertz
-bcontrol control vss v = (@BASE@ + @BAND_STEP@ * (8*v(b3) + 4*v(b2) + 2*v(b1) + v(b0)) / v(vdd)
-+ + @FINE_STEP@ * (128*v(f7) + 64*v(f6) + 32*v(f5) + 16*v(f4) + 8*v(f3) + 4*v(f2) + 2*v(f1) + v(f0)) / v(vdd)) / 1e6
-rcontrol control vss 1meg
-aosc control clock dco_osc
-.model dco_osc d_osc cntl_array=[0 2000] freq_array=[0 2e9] duty_cycle=0.5 init_phase=0
-+ rise_delay=1e-12 fall_delay=1e-12
-araw [clock] [raw] dco_raw
+    "dco_low_swing": DCO_HEAD + """araw [clock] [raw] dco_raw
 .model dco_raw dac_bridge out_low=0 out_high=1 t_rise=50p t_fall=50p
 * The swing ramps in from zero so the operating point puts outp and outn at
 * their oscillating mean, as the buffer coupling capacitors expect.
