@@ -4,8 +4,7 @@ CORNER  ?= tt_27C_1v80
 PYTHON  ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all setup rtl pytest test signoff osc buffer loop logic loop-behavioural loop-single \
-        plots clean
+.PHONY: all setup rtl pytest test signoff osc buffer loop logic plots clean
 
 all: rtl
 
@@ -31,26 +30,14 @@ signoff:
 osc buffer logic:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# The loop bench is not in the configuration yet, so it runs here on the
-# typical-corner header that it builds from the PDK, with the TDC stand-in in
-# the settling run because the transistor TDC makes that run take hours.
-LEAVES := $(shell echo analog/{bias_ref,band_dac,fine_dac,vtoi,delay_cell,replica_cell,replica_amp,out_buffer,divider,tdc,clock_switch}.sp | tr ' ' ',')
-
+# LOOP AT ONE CORNER, WITH ITS LOCK TRANSIENT
 loop:
-	@mkdir -p build
-	$(PYTHON) benches/loop.py --dir build/loop --netlist $(LEAVES) --tdc-standin 2> >(tee build/loop.log >&2)
-	$(PYTHON) doc/plots.py --loop build/loop.log
-
-# DEVELOPMENT RUNS, NEVER SIGNED OFF
-loop-behavioural: rtl
-	$(PYTHON) benches/loop_behavioural.py
-
-loop-single:
-	$(PYTHON) benches/loop.py --single --dir build/loop_single --netlist $(LEAVES)
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) doc/plots.py --loop build/signoff/skytileclock/spec/loop/$(CORNER)/command.log
 
 # PLOTS
 plots:
-	$(PYTHON) doc/plots.py --osc build/signoff/skytileclock/spec/osc/* --loop build/loop.log
+	$(PYTHON) doc/plots.py --osc build/signoff/skytileclock/spec/osc/* --loop build/signoff/skytileclock/spec/loop/tt_27C_1v80/command.log
 
 clean:
 	rm -rf build

@@ -6,7 +6,6 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,11 +23,11 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 RATIO = 16
 TARGET = RATIO * F_REF
-PHASE_STEPS = 12                  # starting phase error, TDC steps, divider late
-RUN_CYCLES = 125                  # 2.5 us of reference
-LOCKED_STEPS = 3                  # error of the run started in lock, reference early
+SETTLING_STEPS = 12               # starting phase error of the settling run, divider late
+SETTLING_CYCLES = 70
+LOCKED_STEPS = 5                  # phase step of the run started in lock, divider late
 LOCKED_CYCLES = 10
-COUNT_MARGIN = 3                  # TDC LSB beyond the starting error
+CODE_TOLERANCE = 1                # TDC LSB between a code and the phase on the waveforms
 DITHER = 1                        # fine LSB of sigma-delta dither
 LOCK_CYCLES = 20                  # window of the lock criterion
 LOCK_WINDOW = 2                   # TDC LSB about the centre
@@ -37,13 +36,14 @@ FREQUENCY_TOLERANCE = 1e-3
 TAP_NOMINAL = 34e-12
 STEP_NOMINAL = 0.3e6
 GAINS = {"KP_MANT": 176, "KP_SHIFT": 12, "KI_MANT": 22, "KI_SHIFT": 15}
+SKIP = 1                          # divider rises before the aligned reference starts
 
 # TIME STEPS
 MAX_STEP = 25e-12                 # 50 steps a cycle at 800 MHz
-TUNING_TIME = 120e-9              # the ring drifts by about 1 MHz over its first 100 ns
-TUNING_SKIP = 80e-9
-PILOT_TIME = 80e-9
-FIRST_REF = 40e-9                 # earliest first reference edge of the loop run
+TDC_STEP = 100e-12                # where only the TDC moves; a free step ran three times slower
+BAND_TIME = 130e-9                # enough to rank the bands
+SETTLE_TIME = 300e-9              # the output buffers' self-bias settles with about 50 ns
+WINDOW = 30e-9                    # frequency window at the end of a tuning run
 
 CODES = ([f"b{k}" for k in range(3, -1, -1)] + [f"f{k}" for k in range(7, -1, -1)]
          + [f"n{k}" for k in range(4, -1, -1)])
@@ -68,7 +68,8 @@ class Timed:
         return self
 
     def __exit__(self, *exception):
-        note(f"step {self.name}: {time.monotonic() - self.start:.1f} s wall")
+        self.seconds = time.monotonic() - self.start
+        note(f"step {self.name}: {self.seconds:.1f} s wall")
         return False
 
 
@@ -121,6 +122,15 @@ def settle_cycles(codes, window=LOCK_WINDOW):
     return int(outside[-1] + 1)
 
 
+def divided_frequency(div_edges, start, stop, ratio=RATIO):
+    """Mean oscillator frequency from the divider rises between start and stop."""
+    div_edges = np.asarray(div_edges, dtype=float)
+    inside = div_edges[(div_edges >= start) & (div_edges <= stop)]
+    if len(inside) < 2:
+        raise MeasureError(f"{len(inside)} divider edges between {start} and {stop} s")
+    return ratio * (len(inside) - 1) / (inside[-1] - inside[0])
+
+
 # FIGURES OF THE RUN STARTED IN LOCK
 
 def checked_codes(codes, top, name):
@@ -134,13 +144,43 @@ def checked_codes(codes, top, name):
     return codes.astype(int)
 
 
-def count_check(codes, start_error=LOCKED_STEPS, margin=COUNT_MARGIN):
-    """1 when every TDC count lies within the starting error plus margin of
-    the centre and none sits on a rail, else 0."""
+def expected_codes(phases, tap, phase16):
+    """The code that each measured phase gives, floor(16 + (phase - phase16) / tap),
+    phase16 being the phase at which the count steps to 16 in the TDC step run."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or not np.all(np.isfinite(phases)):
+        raise MeasureError("phases must be a finite 1-D sequence")
+    if not (math.isfinite(tap) and tap > 0 and math.isfinite(phase16)):
+        raise MeasureError("the TDC step must be positive and the zero finite")
+    return np.floor(TDC_CENTRE + (phases - phase16) / tap).astype(int)
+
+
+def code_check(codes, phases, tap, phase16, tolerance=CODE_TOLERANCE):
+    """1 when every TDC code lies within tolerance of the code that the phase
+    measured on the waveforms gives, else 0."""
     codes = checked_codes(codes, 2 * TDC_CENTRE, "TDC codes")
-    inside = np.all(np.abs(codes - TDC_CENTRE) <= abs(start_error) + margin)
-    saturated = np.any((codes == 0) | (codes == 2 * TDC_CENTRE))
-    return int(bool(inside) and not saturated)
+    expected = expected_codes(phases, tap, phase16)
+    if len(codes) != len(expected):
+        raise MeasureError("codes and phases must be of equal length")
+    return int(bool(np.all(np.abs(codes - expected) <= tolerance)))
+
+
+def divider_check(div_edges, clock_edges, ratio=RATIO):
+    """1 when every divider period holds exactly ratio clock rises, else 0."""
+    div_edges = np.asarray(div_edges, dtype=float)
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    if div_edges.ndim != 1 or clock_edges.ndim != 1:
+        raise MeasureError("edges must be 1-D")
+    if len(div_edges) < 2:
+        raise MeasureError("need two divider edges for a period")
+    if not (np.all(np.isfinite(div_edges)) and np.all(np.isfinite(clock_edges))):
+        raise MeasureError("edges must be finite")
+    if np.any(np.diff(div_edges) <= 0) or np.any(np.diff(clock_edges) <= 0):
+        raise MeasureError("edges must be increasing")
+    if len(clock_edges) == 0 or clock_edges[0] > div_edges[0] or clock_edges[-1] < div_edges[-1]:
+        raise MeasureError("clock edges do not span the divider edges")
+    counts = np.diff(np.searchsorted(clock_edges, div_edges))
+    return int(bool(np.all(counts == ratio)))
 
 
 def sign_check(codes, fine, preset, first=1, latency=1, dither=DITHER):
@@ -269,46 +309,52 @@ def static_drivers(values, supply="vddd"):
     return lines
 
 
-def control_block(run_time):
-    return "\n".join([
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 5p {run_time:.6g} 0 {MAX_STEP:.6g}",
-        "{wrdata}",
-        ".endc",
-    ])
+def deck_text(title, body, run_time, save, data_file, start=0.0, max_step=MAX_STEP,
+              snapshot=None):
+    """The deck with its transient, saved from start on. With snapshot, every
+    node is also written to that binary raw file, for a later run to start from."""
+    step = f" {max_step:.6g}" if max_step else ""
+    control = [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale",
+               "set wr_vecnames", f"tran 5p {run_time:.6g} {start:.6g}{step}",
+               "rusage all", f"wrdata {data_file} " + " ".join(save)]
+    if snapshot:
+        control += ["set filetype=binary", f"write {snapshot}"]
+    control.append(".endc")
+    return f"{title}\n{body}\n" + "\n".join(control) + "\n.end\n"
 
 
-def deck_text(title, body, run_time, save, data_file):
-    control = control_block(run_time).replace(
-        "{wrdata}", f"wrdata {data_file} " + " ".join(save))
-    return f"{title}\n{body}\n{control}\n.end\n"
+def initial_conditions(state, prefix=""):
+    """.ic lines for node voltages, with a hierarchy prefix for a deeper deck."""
+    terms = [f"v({prefix}{node})={value:.6g}" for node, value in sorted(state.items())]
+    return [".ic " + " ".join(terms[k:k + 8]) for k in range(0, len(terms), 8)]
 
 
 # STEP A: WHAT THE LOOP NEEDS
 
 def ring_start(netlists, prefix, vdd):
-    """.ic terms that start the ring off its balanced DC point."""
+    """Node voltages that start the ring off its balanced DC point."""
     if "dco" in netlists.replaced:
-        return []
-    return [f"v({prefix}xring.s1p)={vdd:.4f}", f"v({prefix}xring.s1n)={vdd - 0.4:.4f}"]
+        return {}
+    return {f"{prefix}xring.s1p": vdd, f"{prefix}xring.s1n": vdd - 0.4}
 
 
-def cycle_mean(t, v, start, stop):
-    inside = (t >= start) & (t <= stop)
-    window_t = np.concatenate([[start], t[inside], [stop]])
-    window_v = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]])
-    return float(np.sum(np.diff(window_t) * (window_v[1:] + window_v[:-1]) / 2) / (stop - start))
+def dco_state(nodes):
+    """The nodes of the oscillator and its buffers, as a loop deck's xpll holds them."""
+    keep = ("xdco.", "xbufp.", "xbufn.")
+    return {node: value for node, value in nodes.items()
+            if node.startswith(keep) or node in ("outp", "outn")}
 
 
-def tuning_run(netlists, folder, vdd, band, fine):
-    """DCO frequency at one code, loaded by both output buffers, and the buffer
-    gate voltages to start from."""
+def tuning_run(netlists, folder, vdd, band, fine, run_time, snapshot=False):
+    """Frequency of the DCO loaded by both output buffers over the last WINDOW
+    of the run from its operating point, and the settled state at the end
+    when snapshot is set.
+
+    A settled state is not reused for another code: a large fine-code step
+    kicks the fine DAC's filtered mirror gate, which then takes microseconds
+    to recover (doc/notes/loop-tuning-settling.md)."""
     codes = dict(zip(CODES[:12], bits(band, 4) + bits(fine, 8)))
-    buffers = "out_buffer" not in netlists.replaced
+    state = ring_start(netlists, "xdco.", vdd)
     body = "\n".join([
         netlists.text(["dco"]),
         f"vdda vdda 0 {vdd}",
@@ -319,43 +365,31 @@ def tuning_run(netlists, folder, vdd, band, fine):
         "xbufn outn ck_tile vdda 0 out_buffer",
         "cwmain ck_main 0 5f",
         "cwtile ck_tile 0 5f",
-        *([".ic " + " ".join(ring_start(netlists, "xdco.", vdd))]
-          if ring_start(netlists, "xdco.", vdd) else []),
+        *initial_conditions(state),
     ])
-    names = ["outp", "outn"] + (["gate_p", "gate_n"] if buffers else [])
-    save = ["v(outp)", "v(outn)"] + (["v(xbufp.gate)", "v(xbufn.gate)"] if buffers else [])
-    stem = f"tune_b{band}_f{fine}"
+    stem = f"tune_b{band}_f{fine}_{round(run_time * 1e9)}ns"
+    raw = f"{stem}.raw" if snapshot else None
     deck = folder / f"{stem}.cir"
-    deck.write_text(deck_text(f"* DCO tuning, band {band} fine {fine}", body, TUNING_TIME,
-                              save, f"{stem}.txt"))
+    deck.write_text(deck_text(f"* DCO tuning, band {band} fine {fine}", body, run_time,
+                              ["v(outp)", "v(outn)"], f"{stem}.txt",
+                              start=run_time - WINDOW, snapshot=raw))
     run_ngspice(deck, folder / f"{stem}.log")
-    data = measure.load_wrdata(folder / f"{stem}.txt", names)
+    data = measure.load_wrdata(folder / f"{stem}.txt", ["outp", "outn"])
     t, outp = data["outp"]
-    difference = outp - data["outn"][1]
-    keep = t >= TUNING_SKIP
-    frequency = measure.frequency(t[keep], difference[keep], 0.0)
-
-    # The operating point charges each coupling capacitor to the balanced ring
-    # level, while the oscillating ring has another mean. Starting each buffer
-    # gate shifted by the difference avoids waiting several high-pass time constants.
-    gates = None
-    if buffers:
-        rises = measure.crossings(t[keep], difference[keep], 0.0, "rise")
-        gates = []
-        for ring, gate in (("outp", "gate_p"), ("outn", "gate_n")):
-            mean = cycle_mean(t, data[ring][1], rises[0], rises[-1])
-            gates.append(float(data[gate][1][0] - (mean - data[ring][1][0])))
-    return frequency, gates
+    frequency = measure.frequency(t, outp - data["outn"][1], 0.0)
+    settled = dco_state(measure.last_point(folder / raw)) if snapshot else None
+    return frequency, settled
 
 
 def tune(netlists, folder, vdd):
-    """Largest band at or below the target at fine 32, then the fine step
-    from codes 64 and 192 and the code for the target."""
+    """Largest band at or below the target at fine 32, then the fine step from
+    codes 64 and 192 and the code for the target, each settled from its own
+    operating point."""
     low, high = 0, 15
     found = None
     while low <= high:
         band = (low + high) // 2
-        frequency, _ = tuning_run(netlists, folder, vdd, band, 32)
+        frequency, _ = tuning_run(netlists, folder, vdd, band, 32, BAND_TIME)
         note(f"band {band} fine 32: {frequency / 1e6:.2f} MHz")
         if frequency <= TARGET:
             found, low = band, band + 1
@@ -364,25 +398,34 @@ def tune(netlists, folder, vdd):
     if found is None:
         raise BenchError("band 0 at fine 32 is already above the target")
 
-    f64, _ = tuning_run(netlists, folder, vdd, found, 64)
-    f192, _ = tuning_run(netlists, folder, vdd, found, 192)
+    f64, _ = tuning_run(netlists, folder, vdd, found, 64, SETTLE_TIME)
+    f192, _ = tuning_run(netlists, folder, vdd, found, 192, SETTLE_TIME)
     step = (f192 - f64) / 128
     if step <= 0:
         raise BenchError(f"fine step {step / 1e6:.3f} MHz per LSB is not positive")
+    note(f"band {found}: {f64 / 1e6:.3f} MHz at 64, {f192 / 1e6:.3f} MHz at 192,"
+         f" step {step / 1e6:.4f} MHz per LSB")
+
     fine = int(round(64 + (TARGET - f64) / step))
-    if not 0 <= fine <= 255:
-        raise BenchError(f"band {found} needs fine code {fine} for the target")
-    frequency, gates = tuning_run(netlists, folder, vdd, found, fine)
-    note(f"band {found}: {f64 / 1e6:.2f} MHz at 64, {f192 / 1e6:.2f} MHz at 192,"
-         f" step {step / 1e6:.4f} MHz per LSB, fine {fine} gives {frequency / 1e6:.3f} MHz")
-    if abs(frequency - TARGET) > 2 * step:
-        raise BenchError(f"fine {fine} gives {frequency / 1e6:.3f} MHz, over two steps from the target")
-    return found, fine, step, gates, f64
+    tried = {}
+    while fine not in tried and len(tried) < 3:
+        if not 0 <= fine <= 255:
+            raise BenchError(f"band {found} needs fine code {fine} for the target")
+        tried[fine] = tuning_run(netlists, folder, vdd, found, fine, SETTLE_TIME, snapshot=True)
+        error = (tried[fine][0] - TARGET) / step
+        note(f"preset band {found} fine {fine}: {tried[fine][0] / 1e6:.4f} MHz settled,"
+             f" {error:+.2f} LSB from the target")
+        fine -= int(round(error))
+    fine = min(tried, key=lambda code: abs(tried[code][0] - TARGET))
+    frequency, settled = tried[fine]
+    return {"band": found, "fine": fine, "step": step, "f64": f64, "frequency": frequency,
+            "state": settled}
 
 
 def tdc_step(netlists, folder, vdd):
-    """TDC step from the slope of the count against stop minus start."""
-    offsets = np.arange(-6, 7, 2) * 30e-12
+    """TDC step from the slope of the count against stop minus start, and the
+    phase at which the count steps to 16."""
+    offsets = np.arange(-6, 7) * 30e-12
     start = 5e-9
     edge = 100e-12
     ref = [(0.0, 0.0)]
@@ -412,8 +455,8 @@ def tdc_step(netlists, folder, vdd):
     ])
     deck = folder / "tdc_step.cir"
     names = ["start", "stop"] + TDC_BITS
-    deck.write_text(deck_text("* TDC step", body, run_time,
-                              [f"v({name})" for name in names], "tdc_step.txt"))
+    deck.write_text(deck_text("* TDC step", body, run_time, [f"v({name})" for name in names],
+                              "tdc_step.txt", max_step=TDC_STEP))
     run_ngspice(deck, folder / "tdc_step.log")
     data = measure.load_wrdata(folder / "tdc_step.txt", names)
     t = data["start"][0]
@@ -428,19 +471,33 @@ def tdc_step(netlists, folder, vdd):
         counts.append(sum(int(np.interp(sample, t, data[name][1]) > vdd / 2)
                           for name in TDC_BITS))
     counts = np.array(counts)
-    inside = (counts > 0) & (counts < 32)
+    tap, phase16 = tdc_fit(delays, counts)
+    sources = start + np.arange(len(offsets)) * T_REF + edge / 2
+    buffer_delay = float(np.mean(starts - sources))
+    note(f"TDC counts {counts.tolist()} for stop delays "
+         f"{[round(d * 1e12) for d in delays]} ps, step {tap * 1e12:.2f} ps,"
+         f" code 16 from {phase16 * 1e12:.1f} ps, clkbuf_4 delay {buffer_delay * 1e12:.1f} ps")
+    return tap, phase16, buffer_delay
+
+
+def tdc_fit(delays, counts):
+    """Step and the delay at which the count steps from 15 to 16, from a line
+    through the counts off the rails. A count is the floor of its delay in
+    steps, so the line lies half a step below the steps and the count-16 step
+    is where the line crosses 15.5."""
+    delays = np.asarray(delays, dtype=float)
+    counts = np.asarray(counts, dtype=float)
+    if delays.shape != counts.shape or delays.ndim != 1:
+        raise MeasureError("delays and counts must be 1-D and of equal length")
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(counts))):
+        raise MeasureError("delays and counts must be finite")
+    inside = (counts > 0) & (counts < 2 * TDC_CENTRE)
     if inside.sum() < 6:
         raise BenchError(f"TDC counts {counts.tolist()} leave too few points off the rails")
     slope, intercept = np.polyfit(delays[inside], counts[inside], 1)
     if slope <= 0:
         raise BenchError(f"TDC count falls with a later stop: counts {counts.tolist()}")
-    sources = start + np.arange(len(offsets)) * T_REF + edge / 2
-    buffer_delay = float(np.mean(starts - sources))
-    zero = float((TDC_CENTRE - intercept) / slope)
-    note(f"TDC counts {counts.tolist()} for stop delays "
-         f"{[round(d * 1e12) for d in delays]} ps, count 16 at {zero * 1e12:.1f} ps,"
-         f" clkbuf_4 delay {buffer_delay * 1e12:.1f} ps")
-    return 1 / slope, zero, buffer_delay
+    return float(1 / slope), float((TDC_CENTRE - 0.5 - intercept) / slope)
 
 
 def divider_delay(netlists, folder, vdd, frequency=TARGET, run_time=70e-9):
@@ -480,18 +537,23 @@ def divider_delay(netlists, folder, vdd, frequency=TARGET, run_time=70e-9):
     return delay
 
 
+def registers(tap, step):
+    tdc_norm = int(round(128 * tap / TAP_NOMINAL))
+    dco_norm = int(round(128 * STEP_NOMINAL / step))
+    if not (0 < tdc_norm < 256 and 0 < dco_norm < 256):
+        raise BenchError(f"normalisation out of range: tdc {tdc_norm}, dco {dco_norm}")
+    return tdc_norm, dco_norm
+
+
 # STEP B: THE CLOSED LOOP
 
-def build_logic(folder, band, fine, tdc_norm, dco_norm, lead=None):
-    """Compile the RTL for d_cosim with the registers as top parameters, with
-    the aligned reference stimulus when a lead is given."""
-    values = dict(GAINS, BAND=band, FINE=fine, N=RATIO, TDC_NORM=tdc_norm, DCO_NORM=dco_norm)
-    sources = [ROOT / "rtl" / name for name in RTL]
-    top = "pll_cosim"
-    if lead is not None:
-        top = "loop_stimulus"
-        values.update(PERIOD=int(round(T_REF * 1e12)), LEAD=int(round(lead * 1e12)))
-        sources.append(ROOT / "benches" / "ref_align.sv")
+def build_logic(folder, band, fine, tdc_norm, dco_norm, lead):
+    """Compile the RTL for d_cosim with the registers as top parameters and
+    the reference stimulus aligned to the divider."""
+    values = dict(GAINS, BAND=band, FINE=fine, N=RATIO, TDC_NORM=tdc_norm, DCO_NORM=dco_norm,
+                  PERIOD=int(round(T_REF * 1e12)), LEAD=int(round(lead * 1e12)), SKIP=SKIP)
+    sources = [ROOT / "rtl" / name for name in RTL] + [ROOT / "benches" / "ref_align.sv"]
+    top = "loop_stimulus"
     image = folder / f"{top}.vvp"
     command = ["iverilog", "-g2012", "-s", top, "-o", str(image)]
     command += [f"-P{top}.{name}={value}" for name, value in values.items()]
@@ -502,50 +564,204 @@ def build_logic(folder, band, fine, tdc_norm, dco_norm, lead=None):
     return image
 
 
-def loop_deck(netlists, folder, name, vdd, image, band, fine, gates, first_ref, run_time,
-              hold_reset):
-    """The closed loop. With first_ref None the reference comes from the
-    aligned stimulus inside the logic image."""
-    codes = dict(zip(CODES, bits(band, 4) + bits(fine, 8) + bits(RATIO, 5)))
-    aligned = first_ref is None
-    logic_in = ["refck", "reset_n", "enable"] + TDC_BITS + (["div"] if aligned else [])
+def reference_lead(tap, phase16, buffer_delay, steps):
+    """Lead of the digital reference edge over the next divider edge that puts
+    the divider steps TDC steps behind the count-16 point. The two bridges add
+    10 ps each and the 100 ps ramp crosses mid-supply after 50 ps."""
+    return 20e-12 + 50e-12 + buffer_delay + phase16 + steps * tap
+
+
+def logic_lines(vdd, image, band, fine, drive):
+    """Reference stimulus and loop logic in d_cosim, with the codes through
+    buf_2 cells onto the nets in drive, preset for the operating point."""
+    logic_in = ["refck", "reset_n", "enable"] + TDC_BITS + ["div"]
     logic_out = CODES + ["align", "lock"] + COUNT_BITS
     digital_in = [f"{net}_d" for net in logic_in]
     digital_out = [f"{net}_d" for net in logic_out]
-    driven = CODES + ["align"]
-    # The VVP sees no event from an input that starts low, so reset falls after time zero.
-    reset = f"pwl(0 {vdd} 20p {vdd} 30p 0" + (")" if hold_reset else f" 200p 0 210p {vdd})")
+    codes = dict(zip(CODES, bits(band, 4) + bits(fine, 8) + bits(RATIO, 5)))
     edge = 100e-12
-
-    lines = [
-        netlists.text(["dco", "pll_analog"]),
-        f"vdda vdda 0 {vdd}",
-        f"vddd vddd 0 {vdd}",
-
+    return [
         "* REFERENCE",
-        *([f"vref ref_source 0 pulse(0 {vdd} {first_ref:.6g} {edge} {edge}"
-           f" {T_REF / 2 - edge:.6g} {T_REF:.6g})"] if not aligned else [
-            "aref [ref_out_d] [ref_source] ref_bridge",
-            f".model ref_bridge dac_bridge out_low=0 out_high={vdd} t_rise={edge:.6g}"
-            f" t_fall={edge:.6g}",
-            "rref ref_source 0 1meg"]),
+        "aref [ref_out_d] [ref_source] ref_bridge",
+        f".model ref_bridge dac_bridge out_low=0 out_high={vdd} t_rise={edge:.6g}"
+        f" t_fall={edge:.6g}",
+        "rref ref_source 0 1meg",
         "xrefbuf ref_source 0 0 vddd vddd refck sky130_fd_sc_hd__clkbuf_4",
 
         "* LOGIC",
-        f"vreset reset_n 0 {reset}",
+        # The VVP sees no event from an input that starts low, so reset falls after time zero.
+        f"vreset reset_n 0 pwl(0 {vdd} 20p {vdd} 30p 0 200p 0 210p {vdd})",
         f"venable enable 0 {vdd}",
         f"alogic_in [{' '.join(logic_in)}] [{' '.join(digital_in)}] to_logic",
         f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2}"
         " rise_delay=10p fall_delay=10p",
-        f"alogic [{' '.join(digital_in)}] [{' '.join(digital_out + (['ref_out_d'] if aligned else []))}]"
-        " logic",
+        f"alogic [{' '.join(digital_in)}] [{' '.join(digital_out)} ref_out_d] logic",
         # ngspice lowers the case of model strings, so the image is named from the run folder.
         f'.model logic d_cosim simulation="ivlng" sim_args=["{image.name}"] delay=10p',
         f"alogic_out [{' '.join(digital_out)}] [{' '.join(net + '_a' for net in logic_out)}]"
         " from_logic",
         f".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
-        *[buffer_cell(f"drive_{net}", f"{net}_a", net) for net in driven],
-        *static_drivers({"cal1": 0, "cal0": 0, "sel": 1, "ref_lost": 0}),
+        *[buffer_cell(f"drive_{net}", f"{net}_a", net) for net in drive],
+        *static_drivers({"cal1": 0, "cal0": 0}),
+
+        # The logic drives nothing during the operating point, so the code bits
+        # are preset here and the logic takes over within the first picoseconds.
+        ".ic " + " ".join(f"v({net})={vdd if value else 0}" for net, value in codes.items()
+                          if net in drive),
+    ]
+
+
+def run_deck(folder, name, lines, run_time, save, max_step=MAX_STEP):
+    """Run a closed-loop deck and read back {name: (t, value)} for save, a
+    list of (vector, name) pairs."""
+    deck = folder / f"{name}.cir"
+    deck.write_text(deck_text(f"* closed loop, {name}", "\n".join(lines), run_time,
+                              [vector for vector, _ in save], f"{name}.txt", max_step=max_step))
+    run_ngspice(deck, folder / f"{name}.log")
+    return measure.load_wrdata(folder / f"{name}.txt", [label for _, label in save])
+
+
+def observed(extra=()):
+    """Vectors that the cycle figures read, with any extra in front."""
+    return (list(extra) + [("v(refck)", "refck"), ("v(div)", "div"), ("v(lock_a)", "lock")]
+            + [(f"v({net}_a)", net) for net in COUNT_BITS]
+            + [(f"v({net})", net) for net in CODES[4:12]])
+
+
+def cycle_data(data, vdd, tap, phase16=0.0):
+    """Per reference cycle: edge times, TDC codes, lock flags, fine codes and
+    divider phases, the phases also in TDC steps from the count-16 point."""
+    t = data["refck"][0]
+    refs = measure.crossings(*data["refck"], vdd / 2, "rise")
+    if len(refs) < 2:
+        raise BenchError(f"{len(refs)} reference edges in the loop run")
+    divs = measure.crossings(*data["div"], vdd / 2, "rise")
+    paired_refs, phases = measure.phase_pairs(refs, divs, T_REF)
+    if len(paired_refs) != len(refs) or np.any(paired_refs != refs):
+        raise BenchError("a reference edge has no divider edge within half a period")
+
+    # Codes are read just before the next reference edge, well after the falling-edge capture.
+    samples = refs[:-1] + T_REF - 1e-9
+    codes = np.zeros(len(samples), dtype=int)
+    for weight, name in zip([32, 16, 8, 4, 2, 1], COUNT_BITS):
+        codes += weight * (np.interp(samples, t, data[name][1]) > vdd / 2)
+    flags = (np.interp(samples, t, data["lock"][1]) > vdd / 2).astype(int)
+    fine = np.zeros(len(samples), dtype=int)
+    for k in range(8):
+        fine += (1 << k) * (np.interp(samples, *data[f"f{k}"]) > vdd / 2)
+    return {"refs": refs, "divs": divs, "codes": codes, "flags": flags, "fine": fine,
+            "phases": phases[:-1], "errors_steps": (phases[:-1] - phase16) / tap,
+            "first_lock": int(np.argmax(flags)) if flags.any() else -1}
+
+
+def report_cycles(figures, prefix=""):
+    note(f"{prefix}phase error per cycle {np.round(figures['errors_steps'], 2).tolist()} steps")
+    note(f"{prefix}TDC codes {figures['codes'].tolist()}")
+    note(f"{prefix}fine codes {figures['fine'].tolist()}")
+
+
+def settling_figures(data, vdd, tap, phase16):
+    figures = cycle_data(data, vdd, tap, phase16)
+    refs = figures["refs"]
+    if len(refs) < LOCK_CYCLES + 2:
+        raise BenchError(f"{len(refs)} reference edges in the loop run, the criterion needs"
+                         f" {LOCK_CYCLES + 2}")
+    figures["mean_frequency"] = divided_frequency(figures["divs"], refs[-LOCK_CYCLES - 1],
+                                                  refs[-1] + T_REF / 2)
+    figures["locked"] = lock_criterion(figures["codes"], figures["flags"],
+                                       figures["mean_frequency"])
+    figures["first_window"] = settle_cycles(figures["codes"])
+    return figures
+
+
+def settling_run(folder, header, leaves, vdd, corner, cycles=SETTLING_CYCLES):
+    """Settling run: the oscillator with its buffers and the divider as fitted
+    stand-ins, the TDC, reference buffer and code buffers on transistors."""
+    import loop_behavioural
+    folder.mkdir(parents=True, exist_ok=True)
+    standins = loop_behavioural.oscillator_divider(
+        corner["f64"], corner["step"], corner["divider_delay"])
+    netlists = Netlists(folder, header, leaves, standins)
+    lead = reference_lead(corner["tap"], corner["phase16"], corner["buffer_delay"],
+                          SETTLING_STEPS)
+    image = build_logic(folder, corner["band"], corner["fine"],
+                        *registers(corner["tap"], corner["step"]), lead)
+    fine_bits = CODES[4:12]
+    lines = [
+        netlists.text([]),
+        f"vdda vdda 0 {vdd}",
+        f"vddd vddd 0 {vdd}",
+        *logic_lines(vdd, image, corner["band"], corner["fine"], fine_bits),
+        *static_drivers({"ckp": 0, "ckn": 0}),
+
+        "* OSCILLATOR, BUFFERS AND DIVIDER FITTED AT THE CORNER",
+        "xosc " + " ".join(fine_bits) + " div vdda 0 oscillator_divider",
+        "cwdiv div 0 10f",
+
+        "* TDC",
+        "xtdc refck div cal1 cal0 ckp ckn " + " ".join(TDC_BITS) + " vdda 0 tdc",
+    ]
+    # No analog node of this deck runs at the oscillator's rate.
+    run_time = (SKIP + 2 + cycles) * T_REF + 2e-9
+    with Timed("settling run") as timer:
+        data = run_deck(folder, "settling", lines, run_time, observed(), max_step=TDC_STEP)
+    note(f"settling run: {timer.seconds / cycles:.2f} s wall a reference cycle")
+    figures = settling_figures(data, vdd, corner["tap"], corner["phase16"])
+    note("settling run, oscillator and divider fitted at the corner:")
+    report_cycles(figures)
+    note(f"lock asserted after {figures['first_lock']} reference cycles")
+    return figures
+
+
+def locked_figures(data, vdd, corner, cycles=LOCKED_CYCLES):
+    """Tuning error at the preset before the reference starts, the count and
+    sign checks over the ten cycles and the analog power over them."""
+    figures = cycle_data(data, vdd, corner["tap"], corner["phase16"])
+    refs, divs = figures["refs"], figures["divs"]
+    if len(refs) < cycles + 1:
+        raise BenchError(f"{len(refs)} reference edges in the transistor run, {cycles + 1} wanted")
+    clocks = measure.crossings(*data["ck_main"], vdd / 2, "rise")
+
+    # The divider's first period after the operating point is short, so the
+    # preset is timed from its second rise to the first reference edge.
+    open_divs = divs[divs < refs[0]][1:]
+    if len(open_divs) == 0:
+        raise BenchError("no divider rise after the first one before the reference starts")
+    preset = divided_frequency(clocks, open_divs[0], refs[0], ratio=1)
+    codes, fines = figures["codes"][:cycles], figures["fine"][:cycles]
+    judged = divs[(divs > refs[0] - T_REF / 2) & (divs < refs[cycles] - T_REF / 2)]
+    power = measure.average_power(*data["idd"], vdd, refs[0], refs[cycles], sign=-1.0,
+                                  allow_negative=True)
+    return {
+        "tuning_error_lsb": (preset - TARGET) / corner["step"],
+        "preset_frequency": preset,
+        "count_ok": code_check(codes, figures["phases"][:cycles], corner["tap"],
+                               corner["phase16"]),
+        "divider_ok": divider_check(judged, clocks),
+        "sign_ok": sign_check(codes, fines, corner["fine"]),
+        "power_mw": power * 1e3,
+        "cycles": figures,
+        "expected": expected_codes(figures["phases"][:cycles], corner["tap"], corner["phase16"]),
+    }
+
+
+def locked_run(folder, header, leaves, vdd, corner, cycles=LOCKED_CYCLES):
+    """Ten reference cycles with every analog block on transistors, started
+    from the settled oscillator at the preset code and a phase step."""
+    folder.mkdir(parents=True, exist_ok=True)
+    netlists = Netlists(folder, header, leaves, None)
+    lead = reference_lead(corner["tap"], corner["phase16"], corner["buffer_delay"],
+                          LOCKED_STEPS)
+    image = build_logic(folder, corner["band"], corner["fine"],
+                        *registers(corner["tap"], corner["step"]), lead)
+    driven = CODES + ["align"]
+    lines = [
+        netlists.text(["dco", "pll_analog"]),
+        f"vdda vdda 0 {vdd}",
+        f"vddd vddd 0 {vdd}",
+        *logic_lines(vdd, image, corner["band"], corner["fine"], driven),
+        # The tile select and ref_lost are held as in lock.
+        *static_drivers({"sel": 1, "ref_lost": 0}),
 
         "* ANALOG",
         "xpll refck " + " ".join(driven) + " cal1 cal0 sel ref_lost " + " ".join(TDC_BITS)
@@ -555,181 +771,22 @@ def loop_deck(netlists, folder, name, vdd, image, band, fine, gates, first_ref, 
         "ctileout tile_out 0 5f",
 
         "* START",
-        # The logic drives nothing during the operating point, so the code bits
-        # are preset here and the logic takes over within the first picoseconds.
-        ".ic " + " ".join(f"v({net})={vdd if value else 0}" for net, value in codes.items()),
-        *([".ic " + " ".join(ring_start(netlists, "xpll.xdco.", vdd))]
-          if ring_start(netlists, "xpll.xdco.", vdd) else []),
-        *([f".ic v(xpll.xbufp.gate)={gates[0]:.5f} v(xpll.xbufn.gate)={gates[1]:.5f}"]
-          if gates else []),
+        # The oscillator and its buffers start from the state that the tuning
+        # step left settled at the preset code.
+        *initial_conditions(corner["state"], "xpll."),
     ]
-    fine_bits = CODES[4:12]
-    save = ["v(refck)", "v(div)", "v(xpll.ck_main)", "v(lock_a)", "i(vdda)"] + \
-        [f"v({net}_a)" for net in COUNT_BITS] + [f"v({net})" for net in fine_bits]
-    names = ["refck", "div", "ck_main", "lock", "idd"] + COUNT_BITS + fine_bits
-    deck = folder / f"{name}.cir"
-    data = f"{name}.txt"
-    deck.write_text(deck_text(f"* closed loop, {name}", "\n".join(lines), run_time, save, data))
-    run_ngspice(deck, folder / f"{name}.log")
-    return measure.load_wrdata(folder / data, names)
-
-
-def cycle_data(data, vdd, tap):
-    """Per reference cycle: edge times, TDC codes, lock flags, fine codes and
-    divider phase errors in TDC steps."""
-    t = data["refck"][0]
-    refs = measure.crossings(*data["refck"], vdd / 2, "rise")
-    if len(refs) < 2:
-        raise BenchError(f"{len(refs)} reference edges in the loop run")
-    divs = measure.crossings(*data["div"], vdd / 2, "rise")
-    paired_refs, errors = measure.phase_pairs(refs, divs, T_REF)
-
-    # Codes are read just before the next reference edge, well after the falling-edge capture.
-    samples = refs[:-1] + T_REF - 1e-9
-    codes = np.zeros(len(samples), dtype=int)
-    for weight, name in zip([32, 16, 8, 4, 2, 1], COUNT_BITS):
-        codes += weight * (np.interp(samples, t, data[name][1]) > vdd / 2)
-    flags = (np.interp(samples, t, data["lock"][1]) > vdd / 2).astype(int)
-    fine = np.zeros(len(samples), dtype=int)
-    if "f0" in data:
-        for k in range(8):
-            fine += (1 << k) * (np.interp(samples, *data[f"f{k}"]) > vdd / 2)
-    return {"refs": refs, "codes": codes, "flags": flags, "fine": fine,
-            "errors_steps": errors / tap, "error_times": paired_refs,
-            "first_lock": int(np.argmax(flags)) if flags.any() else -1}
-
-
-def loop_figures(data, vdd, tap):
-    figures = cycle_data(data, vdd, tap)
-    refs = figures["refs"]
-    if len(refs) < LOCK_CYCLES + 2:
-        raise BenchError(f"{len(refs)} reference edges in the loop run, the criterion needs"
-                         f" {LOCK_CYCLES + 2}")
-    window_start, window_stop = refs[-LOCK_CYCLES - 1], refs[-1]
-    t_main, v_main = data["ck_main"]
-    inside = (t_main >= window_start) & (t_main <= window_stop)
-    figures["mean_frequency"] = measure.frequency(t_main[inside], v_main[inside], vdd / 2)
-    figures["locked"] = lock_criterion(figures["codes"], figures["flags"],
-                                       figures["mean_frequency"])
-    figures["first_window"] = settle_cycles(figures["codes"])
-    power = measure.average_power(*data["idd"], vdd, window_start, window_stop, sign=-1.0,
-                                  allow_negative=True)
-    figures["power_mw"] = power * 1e3
-    return figures
-
-
-def report_cycles(figures):
-    errors = figures["errors_steps"]
-    note(f"phase error per cycle {np.round(errors, 2).tolist()} steps")
-    note(f"TDC codes {figures['codes'].tolist()}")
-    note(f"fine codes {figures['fine'].tolist()}")
-    note(f"lock asserted after {figures['first_lock']} reference cycles")
-
-
-def pilot_run(netlists, folder, vdd, image, band, fine, gates, tap):
-    """Delay of the reference source that puts its first edge 12 TDC steps
-    ahead of a divider edge, from a run with the logic held in reset."""
-    with Timed("pilot"):
-        pilot = loop_deck(netlists, folder, "pilot", vdd, image, band, fine, gates, 10e-9,
-                          PILOT_TIME, hold_reset=True)
-        refs = measure.crossings(*pilot["refck"], vdd / 2, "rise")
-        divs = measure.crossings(*pilot["div"], vdd / 2, "rise")
-        if len(refs) == 0:
-            raise BenchError("no reference edge in the pilot run")
-        buffer_delay = refs[0] - 10e-9 - 50e-12
-        later = divs[divs >= FIRST_REF + PHASE_STEPS * tap]
-        if len(later) == 0:
-            raise BenchError("the divider gives no edge in the pilot run")
-        if len(divs) >= 2:
-            note(f"pilot: divider period {np.median(np.diff(divs)) * 1e9:.4f} ns")
-        target_ref = later[0] - PHASE_STEPS * tap
-        first_ref = target_ref - buffer_delay - 50e-12
-        note(f"pilot: divider edge at {later[0] * 1e9:.4f} ns, ref buffer"
-             f" {buffer_delay * 1e12:.1f} ps, first ref source edge {first_ref * 1e9:.4f} ns")
-    return first_ref
-
-
-def registers(tap, step):
-    tdc_norm = int(round(128 * tap / TAP_NOMINAL))
-    dco_norm = int(round(128 * STEP_NOMINAL / step))
-    if not (0 < tdc_norm < 256 and 0 < dco_norm < 256):
-        raise BenchError(f"normalisation out of range: tdc {tdc_norm}, dco {dco_norm}")
-    return tdc_norm, dco_norm
-
-
-def corner_steps(netlists, folder, vdd):
-    """Tuning, TDC step and divider delay on transistors, as three ngspice
-    processes at once."""
-    def timed(name, function):
-        with Timed(name):
-            return function(netlists, folder, vdd)
-
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        tuning = pool.submit(timed, "tuning", tune)
-        tdc = pool.submit(timed, "tdc step", tdc_step)
-        divider = pool.submit(timed, "divider fit", divider_delay)
-        return tuning.result(), tdc.result(), divider.result()
-
-
-def settling_run(folder, header, leaves, vdd, band, fine, step, f64, delay, tap, cycles,
-                 low_swing=True, tdc=None):
-    """Settling run, behavioural oscillator and divider fitted at the corner."""
-    import loop_behavioural
-    folder.mkdir(parents=True, exist_ok=True)
-    standins = loop_behavioural.fitted_netlist(band, f64, step, delay, low_swing=low_swing,
-                                               tdc=tdc)
-    if tdc:
-        note("settling run: TDC replaced by a stand-in with the measured step and zero")
-    netlists = Netlists(folder, header, leaves, standins)
-    note("settling run: " + ("low-swing oscillator stand-in into the transistor output buffers"
-                             if low_swing else "output buffers replaced by stand-ins as well"))
-    image = build_logic(folder, band, fine, *registers(tap, step))
-    first_ref = pilot_run(netlists, folder, vdd, image, band, fine, None, tap)
-    with Timed("settling run"):
-        data = loop_deck(netlists, folder, "settling", vdd, image, band, fine, None, first_ref,
-                         first_ref + cycles * T_REF, hold_reset=False)
-    cycles_seen = cycle_data(data, vdd, tap)
-    note("settling run, behavioural oscillator and divider fitted at the corner")
-    report_cycles(cycles_seen)
-    return loop_figures(data, vdd, tap)
-
-
-def reference_lead(tap, zero, buffer_delay, start_error=LOCKED_STEPS):
-    """Lead of the digital reference edge over the next divider edge that puts
-    the clkbuf_4 output start_error TDC steps ahead of the count-16 point. The
-    two bridges add 10 ps each and the 100 ps ramp crosses mid-supply after 50 ps."""
-    return 20e-12 + 50e-12 + buffer_delay + zero + start_error * tap
-
-
-def locked_run(folder, header, leaves, vdd, band, fine, step, gates, tap, zero, buffer_delay,
-               cycles):
-    """Ten reference cycles on transistors, started in lock."""
-    folder.mkdir(parents=True, exist_ok=True)
-    netlists = Netlists(folder, header, leaves, None)
-    lead = reference_lead(tap, zero, buffer_delay)
-    note(f"locked run: reference lead {lead * 1e12:.0f} ps for {LOCKED_STEPS} steps")
-    image = build_logic(folder, band, fine, *registers(tap, step), lead=lead)
+    run_time = (SKIP + 2 + cycles) * T_REF + 2e-9
     with Timed("transistor run"):
-        data = loop_deck(netlists, folder, "locked", vdd, image, band, fine, gates, None,
-                         (cycles + 4) * T_REF, hold_reset=False)
-    figures = cycle_data(data, vdd, tap)
-    codes, fines = figures["codes"][:cycles], figures["fine"][:cycles]
-
-    # The lists carry a prefix so that the lock transient plot reads the settling run only.
-    prefix = "ten reference cycles on transistors, started in lock:"
-    note(f"{prefix} first reference edge at {figures['refs'][0] * 1e9:.3f} ns")
-    note(f"{prefix} phase error per cycle"
-         f" {np.round(figures['errors_steps'][:cycles], 2).tolist()} steps")
-    note(f"{prefix} TDC codes {figures['codes'].tolist()}")
-    note(f"{prefix} fine codes {figures['fine'].tolist()}")
-    if len(codes) < max(cycles, 1):
-        raise BenchError(f"{len(figures['codes'])} reference cycles in the locked run,"
-                         f" {cycles} wanted")
-    refs = figures["refs"]
-    power = measure.average_power(*data["idd"], vdd, refs[0], refs[cycles], sign=-1.0,
-                                  allow_negative=True)
-    return {"count_ok": count_check(codes), "sign_ok": sign_check(codes, fines, fine),
-            "power_mw": power * 1e3, "codes": codes, "fine": fines}
+        data = run_deck(folder, "locked", lines, run_time,
+                        observed([("v(xpll.ck_main)", "ck_main"), ("i(vdda)", "idd")]))
+    figures = locked_figures(data, vdd, corner, cycles)
+    prefix = "ten reference cycles on transistors, started in lock: "
+    note(f"{prefix}preset runs at {figures['preset_frequency'] / 1e6:.4f} MHz,"
+         f" {figures['tuning_error_lsb']:+.2f} LSB")
+    report_cycles({key: value[:cycles] for key, value in figures["cycles"].items()
+                   if key in ("errors_steps", "codes", "fine")}, prefix)
+    note(f"{prefix}codes expected from the phase {figures['expected'].tolist()}")
+    return figures
 
 
 def run_folder(folder, header):
@@ -741,35 +798,36 @@ def run_folder(folder, header):
     return folder, header, header_vdd(header)
 
 
-def run_bench(folder, header=None, leaves=None, fixed=None, cycles=RUN_CYCLES,
-              locked_cycles=LOCKED_CYCLES, runs=("settling", "transistor"), low_swing=True,
-              tdc_standin=False):
-    """Two-run form: the settling run and the transistor run started in lock,
-    side by side after the corner steps."""
+def corner_steps(netlists, folder, vdd):
+    """Tuning, TDC step and divider delay on transistors, one ngspice run at a time."""
+    with Timed("tuning"):
+        corner = tune(netlists, folder, vdd)
+    with Timed("tdc step"):
+        corner["tap"], corner["phase16"], corner["buffer_delay"] = tdc_step(netlists, folder, vdd)
+    with Timed("divider fit"):
+        corner["divider_delay"] = divider_delay(netlists, folder, vdd)
+    return corner
+
+
+def run_bench(folder, header=None, leaves=None, runs=("settling", "transistor"),
+              cycles=SETTLING_CYCLES, locked_cycles=LOCKED_CYCLES):
+    """Two-run form: the corner steps, the settling run and the transistor run
+    started in lock, one ngspice process at a time."""
     folder, header, vdd = run_folder(folder, header)
     netlists = Netlists(folder, header, leaves, None)
-
     try:
-        if fixed:
-            band, fine, step, gates, f64, tap, zero, buffer_delay, delay = fixed
-        else:
-            (band, fine, step, gates, f64), (tap, zero, buffer_delay), delay = \
-                corner_steps(netlists, folder, vdd)
-        note(f"tap {tap * 1e12:.2f} ps, fine step {step / 1e6:.4f} MHz, band {band}, fine {fine},"
-             f" f64 {f64 / 1e6:.3f} MHz, divider delay {delay * 1e12:.1f} ps,"
-             f" registers tdc_norm {registers(tap, step)[0]} dco_norm {registers(tap, step)[1]}")
-
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            settling = locked = None
-            if "settling" in runs:
-                settling = pool.submit(settling_run, folder / "settling", header, leaves, vdd,
-                                       band, fine, step, f64, delay, tap, cycles, low_swing,
-                                       (tap, zero) if tdc_standin else None)
-            if "transistor" in runs:
-                locked = pool.submit(locked_run, folder / "transistor", header, leaves, vdd, band,
-                                     fine, step, gates, tap, zero, buffer_delay, locked_cycles)
-            settled = settling.result() if settling else None
-            started = locked.result() if locked else None
+        corner = corner_steps(netlists, folder, vdd)
+        tdc_norm, dco_norm = registers(corner["tap"], corner["step"])
+        note(f"tap {corner['tap'] * 1e12:.2f} ps, fine step {corner['step'] / 1e6:.4f} MHz,"
+             f" band {corner['band']}, fine {corner['fine']}, divider delay"
+             f" {corner['divider_delay'] * 1e12:.1f} ps, registers tdc_norm {tdc_norm}"
+             f" dco_norm {dco_norm}")
+        settled = started = None
+        if "settling" in runs:
+            settled = settling_run(folder / "settling", header, leaves, vdd, corner, cycles)
+        if "transistor" in runs:
+            started = locked_run(folder / "transistor", header, leaves, vdd, corner,
+                                 locked_cycles)
     except (BenchError, MeasureError) as error:
         note(f"loop bench failed: {error}")
         return 1
@@ -777,59 +835,19 @@ def run_bench(folder, header=None, leaves=None, fixed=None, cycles=RUN_CYCLES,
     if settled is None or started is None:
         note("one of the two runs was left out, so no figures are printed")
         return 1
-    first_in_window = settled["first_window"]
-    locked_figure = int(settled["locked"] and started["count_ok"] and started["sign_ok"])
-    note(f"settling run: mean frequency {settled['mean_frequency'] / 1e6:.4f} MHz over the last"
-         f" {LOCK_CYCLES} cycles")
-    print(f"locked = {locked_figure}")
+    in_tune = abs(started["tuning_error_lsb"]) <= 1
+    locked = int(settled["locked"] and in_tune and started["count_ok"]
+                 and started["divider_ok"] and started["sign_ok"])
+    note(f"settling run: mean frequency {settled['mean_frequency'] / 1e6:.4f} MHz over the"
+         f" last {LOCK_CYCLES} cycles")
+    print(f"locked = {locked}")
     print(f"power_mw = {started['power_mw']:.4g}")
     print(f"settle_locked = {settled['locked']}")
+    print(f"settle_cycles_to_lock = {settled['first_window']}")
+    print(f"tuning_error_lsb = {started['tuning_error_lsb']:.3f}")
     print(f"count_ok = {started['count_ok']}")
+    print(f"divider_ok = {started['divider_ok']}")
     print(f"sign_ok = {started['sign_ok']}")
-    print(f"settle_cycles_to_lock = {first_in_window}")
-    return 0
-
-
-def run_single(folder, header=None, leaves=None, standins=None, fixed_tuning=None,
-              fixed_tap=None, fixed_first_ref=None, cycles=RUN_CYCLES):
-    folder, header, vdd = run_folder(folder, header)
-    netlists = Netlists(folder, header, leaves, standins)
-
-    try:
-        with Timed("tuning"):
-            if fixed_tuning:
-                band, fine, step, gates = fixed_tuning[:4]
-            else:
-                band, fine, step, gates, _ = tune(netlists, folder, vdd)
-        with Timed("tdc step"):
-            tap = fixed_tap or tdc_step(netlists, folder, vdd)[0]
-        tdc_norm = int(round(128 * tap / TAP_NOMINAL))
-        dco_norm = int(round(128 * STEP_NOMINAL / step))
-        if not (0 < tdc_norm < 256 and 0 < dco_norm < 256):
-            raise BenchError(f"normalisation out of range: tdc {tdc_norm}, dco {dco_norm}")
-        note(f"tap {tap * 1e12:.2f} ps, fine step {step / 1e6:.4f} MHz, band {band}, fine {fine},"
-             f" registers tdc_norm {tdc_norm} dco_norm {dco_norm}")
-        image = build_logic(folder, band, fine, tdc_norm, dco_norm)
-
-        if fixed_first_ref:
-            first_ref = fixed_first_ref
-        else:
-            first_ref = pilot_run(netlists, folder, vdd, image, band, fine, gates, tap)
-
-        with Timed("loop"):
-            run_time = first_ref + cycles * T_REF
-            data = loop_deck(netlists, folder, "loop", vdd, image, band, fine, gates, first_ref,
-                             run_time, hold_reset=False)
-        report_cycles(cycle_data(data, vdd, tap))
-        figures = loop_figures(data, vdd, tap)
-    except (BenchError, MeasureError) as error:
-        note(f"loop bench failed: {error}")
-        return 1
-
-    note(f"mean fine code {figures['fine'][-LOCK_CYCLES:].mean():.2f} and mean frequency"
-         f" {figures['mean_frequency'] / 1e6:.4f} MHz over the last {LOCK_CYCLES} cycles")
-    print(f"locked = {figures['locked']}")
-    print(f"power_mw = {figures['power_mw']:.4g}")
     return 0
 
 
@@ -841,65 +859,21 @@ def main():
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
                         help="leaf netlist, or comma-separated leaf files")
-    parser.add_argument("--cycles", type=int, default=RUN_CYCLES,
-                        help="reference cycles of the settling run (or of the --single run)")
+    parser.add_argument("--cycles", type=int, default=SETTLING_CYCLES,
+                        help="reference cycles of the settling run")
     parser.add_argument("--locked-cycles", type=int, default=LOCKED_CYCLES,
                         help="reference cycles of the transistor run started in lock")
     parser.add_argument("--only", choices=["settling", "transistor"], default=None,
                         help="run one of the two closed-loop runs, while designing")
-    parser.add_argument("--preset", default="",
-                        help="band,fine,step_hz,tap_s[,gate_p,gate_n] from an earlier run at the"
-                             " same corner, to skip the corner steps while designing")
-    parser.add_argument("--corner-fit", default="",
-                        help="f64_hz,tdc_zero_s,clkbuf_delay_s,divider_delay_s to go with"
-                             " --preset (defaults from the typical corner)")
-    parser.add_argument("--full-swing", action="store_true",
-                        help="replace the output buffers in the settling run as well")
-    parser.add_argument("--tdc-standin", action="store_true",
-                        help="replace the TDC in the settling run by a fitted stand-in as well")
-    parser.add_argument("--single", action="store_true",
-                        help="one run of the whole transistor loop from a 12-step error")
-    parser.add_argument("--first-ref", type=float, default=None,
-                        help="reference source delay from an earlier pilot (--single only)")
-    parser.add_argument("--behavioural", default="",
-                        help="comma-separated blocks replaced by stand-ins (dco, out_buffer,"
-                             " divider, tdc, clock_switch) in a --single run")
     arguments = parser.parse_args()
 
-    if not arguments.netlist and not arguments.behavioural:
+    if not arguments.netlist:
         note("no leaf netlist: set SIGNOFF_NETLIST or pass --netlist")
         return 2
-    leaves = [name for name in (arguments.netlist or "").split(",") if name]
-    values = [float(value) for value in arguments.preset.split(",") if value]
-
-    if arguments.single:
-        standins = None
-        if arguments.behavioural:
-            import loop_behavioural
-            blocks = [name for name in arguments.behavioural.split(",") if name]
-            base = TARGET - 52e6 * 7 - STEP_NOMINAL * 131.37
-            standins = loop_behavioural.standin_netlist(blocks, base)
-        fixed_tuning = fixed_tap = None
-        if values:
-            gates = values[4:6] if len(values) >= 6 else None
-            fixed_tuning = (int(values[0]), int(values[1]), values[2], gates)
-            fixed_tap = values[3]
-        return run_single(Path(arguments.dir), header=arguments.header, leaves=leaves,
-                          standins=standins, fixed_tuning=fixed_tuning, fixed_tap=fixed_tap,
-                          fixed_first_ref=arguments.first_ref, cycles=arguments.cycles)
-
-    fixed = None
-    if values:
-        band, fine, step, tap = int(values[0]), int(values[1]), values[2], values[3]
-        gates = values[4:6] if len(values) >= 6 else None
-        fit = [float(value) for value in arguments.corner_fit.split(",") if value]
-        f64, zero, buffer_delay, delay = fit if fit else (
-            TARGET - (fine - 64) * step, 12e-12, 101.7e-12, 300e-12)
-        fixed = (band, fine, step, gates, f64, tap, zero, buffer_delay, delay)
+    leaves = [name for name in arguments.netlist.split(",") if name]
     runs = (arguments.only,) if arguments.only else ("settling", "transistor")
-    return run_bench(Path(arguments.dir), header=arguments.header, leaves=leaves, fixed=fixed,
-                     cycles=arguments.cycles, locked_cycles=arguments.locked_cycles, runs=runs,
-                     low_swing=not arguments.full_swing, tdc_standin=arguments.tdc_standin)
+    return run_bench(Path(arguments.dir), header=arguments.header, leaves=leaves, runs=runs,
+                     cycles=arguments.cycles, locked_cycles=arguments.locked_cycles)
 
 
 if __name__ == "__main__":

@@ -95,6 +95,48 @@ def load_wrdata(path, names):
     return result
 
 
+def last_point(path):
+    """{node: voltage} at the last time point of a binary ngspice raw file.
+
+    Only node voltages are kept, and the body nodes that ngspice adds inside
+    each kit device (names with '#') are left out, because .ic cannot reach them."""
+    path = Path(path)
+    try:
+        blob = path.read_bytes()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    marker = b"Binary:\n"
+    at = blob.find(marker)
+    if at < 0:
+        raise MeasureError(f"{path} is not a binary raw file")
+    lines = blob[:at].decode(errors="replace").splitlines()
+    fields = dict(line.split(":", 1) for line in lines if ":" in line and not line.startswith("\t"))
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        start = lines.index("Variables:") + 1
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: raw header lacks its variable count, point count or list") from None
+    if "complex" in fields.get("Flags", ""):
+        raise MeasureError(f"{path} holds complex data")
+    variables = [line.split() for line in lines[start:start + count]]
+    if len(variables) != count or any(len(row) < 3 for row in variables):
+        raise MeasureError(f"{path}: variable list is cut short")
+    values = np.frombuffer(blob[at + len(marker):], dtype="<f8")
+    if points < 1 or len(values) != points * count:
+        raise MeasureError(f"{path}: {len(values)} values for {points} points of {count} variables")
+    last = values[-count:]
+    if not np.all(np.isfinite(last)):
+        raise MeasureError(f"{path}: last point is not finite")
+    result = {}
+    for (_, name, kind), value in zip(variables, last):
+        if kind == "voltage" and name.startswith("v(") and name.endswith(")") and "#" not in name:
+            result[name[2:-1]] = float(value)
+    if not result:
+        raise MeasureError(f"{path} holds no node voltage")
+    return result
+
+
 # INPUT CHECKS
 
 def _waveform(t, v, what="v"):

@@ -165,3 +165,149 @@ A second reading of the plan found the following case.
        transistor error over those same cycles. The 20% limit stands.
      - Not built yet: the model and its comparison in the ``loop`` bench are
        later work. The rule is written into the loop bench description.
+
+The rule of S1 is replaced by M2 below, which compares the per-cycle
+corrections instead of the errors.
+
+Review of the first loop
+------------------------
+
+The first landing was reviewed against the specification by reading its
+netlists, loop bench and notes, by a clean-clone CI run and by short runs of
+its decks with the machine's cores busy.
+
+.. list-table:: Cases from the review of the first loop
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - L1
+     - The lock rows were left out of CI on run times taken beside up to
+       eight other ngspice runs. 100 ns of the transistor run took 210 s
+       with the cores busy, so the loop bench is an hour a corner at worst.
+     - serious
+     - Runs are timed with at most one ngspice process per core, helpers'
+       runs included, and the loop bench is in the configuration with its
+       time limit set from such a timing.
+     - ``lock_typical``, ``lock_corners`` and ``power`` judged in CI, and
+       each step's wall time printed in the CI log. The timings are in
+       ``doc/notes/loop-timing.md``.
+   * - L2
+     - The settling deck kept the output buffers, clock switch and tile
+       load on transistors behind a low-swing oscillator stand-in, so every
+       reference cycle cost 800 or more time points of the full deck.
+     - serious
+     - The settling run's stand-in stands for the ring with both buffers
+       and drives a digital divider, so only div enters the analog deck.
+       The TDC, reference buffer and code buffers stay transistors with the
+       RTL in d_cosim. No TDC stand-in is left in the bench.
+     - The settling run's wall time per cycle, printed in the CI log.
+   * - L3
+     - The preset code came from a tuning run measured 80 to 120 ns after
+       the operating point, and the loop then ran about 0.25% fast.
+     - serious
+     - Each tuning run settles for 300 ns from its own operating point. The
+       oscillator and its buffers start the transistor run from the voltages
+       settled at the preset, and the preset is timed in that run, on the
+       loop's own loads, before the reference starts. The cause was the
+       buffers' self-bias, not the loads (``doc/notes/loop-tuning-settling.md``).
+     - ``tuning_error_lsb`` of the ``loop`` bench, which must lie within one
+       fine LSB for ``locked``.
+   * - L4
+     - ``count_ok`` accepted any code within 16 ± 6, so a TDC reading two
+       steps wrong or a divider counting 15 or 17 passed.
+     - serious
+     - Every divider period in the transistor run must hold exactly N rises
+       of ck_main, and every code must lie within 1 of 16 + (φ - φ16)/τ,
+       with φ from the waveforms. The run starts 5 TDC steps off.
+     - ``count_ok`` and ``divider_ok`` of the ``loop`` bench, with unit
+       tests in which one code is off by 2 and one divider period is 15 or
+       17.
+   * - L5
+     - The fine code reached the ring late, and codes 137 to 144 moved it by
+       0.59 MHz per LSB against 0.32 on the 64-to-192 slope.
+     - serious
+     - The model bench measures the step response and DNL at the major
+       carries and the carries of bit 4 near the lock code, and the model
+       carries them. A lag over half a reference period or a DNL over 1 LSB
+       mends the fine DAC or the control path.
+     - Not built yet: the model bench is later work. The tuning runs of the
+       loop bench found the cause, the fine DAC's filtered mirror gate
+       kicked by every switching cell and recovering over about 3 us
+       (``doc/notes/loop-tuning-settling.md``). The fine DAC is not mended
+       yet, and the item stands in ``signoff/pending``.
+   * - L6
+     - The nbias and vref filters settle over 20 to 30 us after power-up,
+       which every operating point hides, so a band search at once counts a
+       moving DCO.
+     - serious
+     - The sequencer waits a fixed count of reference cycles, at least five
+       of the slowest corner's bias time constants, before band search.
+     - Not built yet: the bias power-up run and the sequencer are later
+       work.
+   * - L7
+     - The band plan tops out at 950 MHz at ss on the schematic, and an
+       extracted ring runs at 0.45 to 0.8 of that.
+     - serious
+     - A row of four delay cells with its return wire is drawn and extracted
+       first, and its frequency ratio sets the top band.
+     - Not built yet: the layout is later work.
+
+Review of the changed plan
+--------------------------
+
+.. list-table:: Cases from the review of the changed plan
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - M1
+     - A mean-frequency clause over the ten transistor cycles fails a
+       correct loop, because removing an 8-step phase error moves the mean
+       0.12 to 0.20% off 800 MHz.
+     - serious
+     - The transistor run has no frequency clause. The preset is judged in
+       the tuning step, and the run starts 5 TDC steps off, inside the lock
+       detector's hold window, with the tile select on the DCO. The lock
+       flag is not preset, because nothing in this version of the logic
+       reads it and no figure of the run uses it.
+     - ``tuning_error_lsb`` and ``locked`` of the ``loop`` bench.
+   * - M2
+     - An error-based model agreement passes loop-gain errors of -30% and
+       +50%.
+     - serious
+     - Compare the per-cycle corrections over cycles 1 to 9, with the local
+       fine step and lag measured at the preset for the model.
+     - Not built yet: ``model_error_pct`` and its unit tests at 0.8 and 1.5
+       times the gain wait for the model.
+   * - M3
+     - A loop bench running two or three ngspice processes at once shares
+       8 cores among 11 to 14 processes under signoff.
+     - serious
+     - The loop bench runs its ngspice processes one at a time, and its time
+       limit comes from a timing under CI's load.
+     - The bench's step wall times and the whole CI run's wall time in the
+       README.
+   * - M4
+     - Drawing the three leaf cells apart leaves the ring's return wire and
+       the wires to the replica in no netlist.
+     - serious
+     - The drawn cell is ``ring_core``, with the row, its return wire, the
+       replica and the amplifier, in place of the three leaves.
+     - Not built yet: the layout is later work.
+   * - M5
+     - A window of ±1 about 16 + φ/τ leaves no room for the TDC's own
+       offset, 1.3 taps at ff for a 30 ps longer stop path.
+     - serious
+     - The TDC step run finds φ16, the phase at which the code steps to 16,
+       and each code is judged against 16 + (φ - φ16)/τ.
+     - ``count_ok`` of the ``loop`` bench, with unit tests in which the
+       offset is 1.3 taps and one code is off by 2.

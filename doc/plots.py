@@ -86,7 +86,9 @@ def plot_lock(log_path, output):
     axes[1].set_ylabel("fine code")
     axes[1].set_xlabel("reference cycle")
     axes[0].legend(fontsize=8)
-    axes[0].set_title("Lock transient at N = 16, tt, schematic (make loop, stand-ins in the settling run)", fontsize=9)
+    corner = Path(log_path).parent.name
+    axes[0].set_title(f"Lock transient at N = 16, {corner}, schematic (loop bench;"
+                      " fitted oscillator and divider in the settling run)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 

@@ -79,63 +79,86 @@ def square(t, rises, high_time, vdd):
     return v
 
 
-def synthetic_run(errors, codes, flags, frequency=TARGET, current=5e-3, vdd=1.8):
-    """Waveforms as the loop deck writes them, with known phase errors and codes."""
+def code_waves(t, refs, values, bits, vdd, top):
+    """Bit waveforms of a word that takes values[k] from 10 ns after refs[k]."""
+    word = np.zeros_like(t, dtype=int)
+    for rise, value in zip(refs, values):
+        word[t >= rise + 10e-9] = value
+    return {name: (t, ((word & weight) > 0) * vdd)
+            for name, weight in zip(bits, [top >> k for k in range(len(bits))])}
+
+
+def synthetic_run(phases, codes, flags, fine=None, frequency=TARGET, current=5e-3, vdd=1.8,
+                  first_ref=60e-9):
+    """Waveforms as the loop decks write them: the reference, a divider whose
+    rises are every 16th rise of ck_main, and the logic's outputs."""
     cycles = len(codes)
     step = 2e-12
-    t = np.arange(0, (cycles + 1) * loop.T_REF, step)
-    refs = 5e-9 + np.arange(cycles) * loop.T_REF
-    divs = refs + np.asarray(errors)
-    data = {"refck": (t, square(t, refs, loop.T_REF / 2, vdd)),
-            "div": (t, square(t, divs, loop.T_REF / 4, vdd))}
+    t = np.arange(0, first_ref + (cycles + 1) * loop.T_REF, step)
     period = 1 / frequency
-    ck_rises = np.arange(1e-9, t[-1] - period, period)
-    data["ck_main"] = (t, square(t, ck_rises, period / 2, vdd))
-
-    # each count and flag is valid from 10 ns after its reference edge
-    code_wave = np.zeros_like(t, dtype=int)
+    refs = first_ref + np.arange(cycles + 1) * loop.T_REF
+    # ck_main rises so that each divider rise falls `phase` after its reference edge
+    divs = np.concatenate([first_ref - np.arange(3, 0, -1) * 16 * period + phases[0],
+                           refs[:cycles] + np.asarray(phases), [refs[cycles] + phases[-1]]])
+    clocks = np.concatenate([np.linspace(d0, d1, 17)[:-1] for d0, d1 in zip(divs[:-1], divs[1:])])
+    data = {"refck": (t, square(t, refs, loop.T_REF / 2, vdd)),
+            "div": (t, square(t, divs, loop.T_REF / 4, vdd)),
+            "ck_main": (t, square(t, clocks - 0.25e-9, period / 2, vdd))}
+    data.update(code_waves(t, refs, codes, loop.COUNT_BITS, vdd, 32))
+    fine = [137] * cycles if fine is None else fine
+    data.update(code_waves(t, refs, fine, [f"f{k}" for k in range(7, -1, -1)], vdd, 128))
     flag_wave = np.zeros_like(t)
-    for k, rise in enumerate(refs):
-        later = t >= rise + 10e-9
-        code_wave[later] = codes[k]
-        flag_wave[later] = flags[k]
-    for weight, name in zip([32, 16, 8, 4, 2, 1], loop.COUNT_BITS):
-        data[name] = (t, ((code_wave & weight) > 0) * vdd)
+    for k, rise in enumerate(refs[:cycles]):
+        flag_wave[t >= rise + 10e-9] = flags[k]
     data["lock"] = (t, flag_wave * vdd)
     data["idd"] = (t, np.full_like(t, -current))
     return data
 
 
-def test_figures_of_a_locked_run():
-    cycles = 30
+def test_divided_frequency_counts_periods():
+    divs = 1e-9 + np.arange(11) * 20e-9
+    assert loop.divided_frequency(divs, 0, 1) == pytest.approx(800e6)
+    assert loop.divided_frequency(divs, 0, 1, ratio=8) == pytest.approx(400e6)
+    assert loop.divided_frequency(divs[::2], 0, 1) == pytest.approx(400e6)
+    with pytest.raises(MeasureError):
+        loop.divided_frequency(divs, 0, 10e-9)
+
+
+def test_settling_figures_of_a_locked_run():
     tap = 34e-12
-    errors = np.concatenate([np.linspace(12, 0, 10), np.zeros(20)]) * tap
+    phases = np.concatenate([np.linspace(12, 0, 10), np.zeros(20)]) * tap
     codes = [28] + [26] * 4 + [16, 17, 15] * 8 + [16]
     flags = [0] * 8 + [1] * 22
-    figures = loop.loop_figures(synthetic_run(errors, codes, flags), 1.8, tap)
+    figures = loop.settling_figures(synthetic_run(phases, codes, flags), 1.8, tap, 0.0)
     assert figures["locked"] == 1
-    assert figures["power_mw"] == pytest.approx(9.0, rel=1e-3)
     assert figures["errors_steps"][0] == pytest.approx(12, abs=0.1)
-    assert figures["codes"].tolist() == codes[:cycles - 1]
+    assert figures["codes"].tolist() == codes
     assert figures["first_lock"] == 8
     assert figures["mean_frequency"] == pytest.approx(TARGET, rel=1e-4)
 
 
-def test_figures_of_an_early_divider_are_negative():
+def test_settling_phase_is_counted_from_the_count16_point():
     tap = 34e-12
-    errors = -np.linspace(12, 0, 30) * tap
-    figures = loop.loop_figures(synthetic_run(errors, [16] * 30, [1] * 30), 1.8, tap)
+    figures = loop.settling_figures(synthetic_run(np.full(25, 5 * tap), [16] * 25, [1] * 25),
+                                    1.8, tap, 2 * tap)
+    assert figures["errors_steps"][0] == pytest.approx(3, abs=0.05)
+
+
+def test_settling_figures_of_an_early_divider_are_negative():
+    tap = 34e-12
+    phases = -np.linspace(12, 0, 30) * tap
+    figures = loop.settling_figures(synthetic_run(phases, [16] * 30, [1] * 30), 1.8, tap, 0.0)
     assert figures["errors_steps"][0] == pytest.approx(-12, abs=0.1)
 
 
-def test_figures_of_an_unlocked_run():
+def test_settling_figures_of_unlocked_runs():
     tap = 34e-12
     codes = [16] * 25 + [20] + [16] * 4
-    figures = loop.loop_figures(synthetic_run(np.zeros(30), codes, [1] * 30), 1.8, tap)
-    assert figures["locked"] == 0
-    figures = loop.loop_figures(
-        synthetic_run(np.zeros(30), [16] * 30, [1] * 30, frequency=TARGET * 1.002), 1.8, tap)
-    assert figures["locked"] == 0
+    assert loop.settling_figures(synthetic_run(np.zeros(30), codes, [1] * 30), 1.8, tap,
+                                 0.0)["locked"] == 0
+    slow = np.arange(30) * -30e-12
+    assert loop.settling_figures(synthetic_run(slow, [16] * 30, [1] * 30), 1.8, tap,
+                                 0.0)["locked"] == 0
 
 
 def test_figures_fail_without_reference_edges():
@@ -144,69 +167,66 @@ def test_figures_fail_without_reference_edges():
     t = data["refck"][0]
     data["refck"] = (t, np.zeros_like(t))
     with pytest.raises((loop.BenchError, MeasureError)):
-        loop.loop_figures(data, 1.8, tap)
-
-
-# DECK PIECES
-
-def test_bits_are_msb_first():
-    assert loop.bits(16, 5) == [1, 0, 0, 0, 0]
-    assert loop.bits(131, 8) == [1, 0, 0, 0, 0, 0, 1, 1]
-    with pytest.raises(loop.BenchError):
-        loop.bits(256, 8)
-
-
-def test_standins_fill_every_value():
-    text = loop_behavioural.standin_netlist(
-        ["dco", "out_buffer", "divider", "tdc", "clock_switch"], 396.6e6)
-    assert "@" not in text
-    assert "div_factor=16 high_cycles=8" in text
-    assert "rise_delay=5.44e-10" in text
-    with pytest.raises(ValueError):
-        loop_behavioural.standin_netlist(["ring"], 396.6e6)
-
-
-def test_fitted_standins_follow_the_measured_line():
-    text = loop_behavioural.fitted_netlist(7, 776.4e6, 0.32e6, 321e-12)
-    base = 776.4e6 - 64 * 0.32e6 - 52e6 * 7
-    assert f"({base:.9g} + 52000000 *" in text
-    assert "+ + 320000 * (128*v(f7)" in text
-    assert "@" not in text
-    assert "rise_delay=3e-10 fall_delay=3e-10" in text
-    assert "out_buffer" not in text
-    assert ".subckt out_buffer" in loop_behavioural.fitted_netlist(7, 776.4e6, 0.32e6, 321e-12,
-                                                                    low_swing=False)
-    with pytest.raises(ValueError):
-        loop_behavioural.fitted_netlist(7, 776.4e6, -0.32e6, 321e-12)
+        loop.settling_figures(data, 1.8, tap, 0.0)
 
 
 # RUN STARTED IN LOCK
 
-def test_counts_within_the_margin_pass():
-    assert loop.count_check([19, 18, 17, 16, 15, 14, 13, 16, 22, 10]) == 1
+def test_codes_that_follow_the_phase_pass():
+    tap, phase16 = 34e-12, 10e-12
+    phases = phase16 + np.array([5.3, 4.1, 2.2, 0.4, -0.7, -1.5]) * tap
+    codes = np.floor(16 + (phases - phase16) / tap)
+    assert loop.code_check(codes, phases, tap, phase16) == 1
 
 
-@pytest.mark.parametrize("outlier", [9, 23])
-def test_a_count_past_the_margin_fails_on_either_side(outlier):
-    assert loop.count_check([19, 18, outlier, 16]) == 0
+@pytest.mark.parametrize("offset", [2, -2])
+def test_a_code_off_by_two_fails_either_way(offset):
+    tap = 34e-12
+    phases = np.array([5.3, 4.1, 2.2, 0.4]) * tap
+    codes = np.floor(16 + phases / tap)
+    codes[2] += offset
+    assert loop.code_check(codes, phases, tap, 0.0) == 0
 
 
-def test_margin_follows_the_starting_error():
-    assert loop.count_check([24], start_error=5) == 1
-    assert loop.count_check([24], start_error=-5) == 1
-    assert loop.count_check([24], start_error=4) == 0
+def test_a_stop_path_offset_is_taken_up_by_the_count16_point():
+    # The stop path is 1.3 taps longer than the start path, so the codes read
+    # high against the bare phase, and the step run finds the code-16 point
+    # earlier by as much.
+    tap = 23e-12
+    offset = 1.3
+    phases = np.array([5.75, 3.8, 1.75, -0.25, -2.2]) * tap
+    codes = np.floor(16 + offset + phases / tap)
+    assert loop.code_check(codes, phases, tap, 0.0) == 0
+    assert loop.code_check(codes, phases, tap, -offset * tap) == 1
+    codes[1] += 2
+    assert loop.code_check(codes, phases, tap, -offset * tap) == 0
 
 
-def test_saturated_counts_fail():
-    assert loop.count_check([19, 32, 17], start_error=20) == 0
-    assert loop.count_check([19, 0, 17], start_error=20) == 0
-    assert loop.count_check([19, 31, 1], start_error=20) == 1
+def test_a_later_divider_expects_a_higher_code():
+    tap = 34e-12
+    expected = loop.expected_codes([-2.5 * tap, 3.5 * tap], tap, 0.0)
+    assert expected.tolist() == [13, 19]
 
 
-@pytest.mark.parametrize("codes", [[], [16, 16.5], [16, np.nan], [16, 33], [[16, 16]], [16, -1]])
-def test_garbled_counts_fail(codes):
+def test_a_code_one_below_a_late_phase_still_passes():
+    # The stop path of the loop may differ from the step run's by part of a
+    # tap, so a code one below its expected value must still pass.
+    tap = 34e-12
+    phases = np.array([3.9, 11.2]) * tap
+    assert loop.code_check([18, 26], phases, tap, 0.0) == 1
+    assert loop.code_check([18, 25], phases, tap, 0.0) == 0
+
+
+@pytest.mark.parametrize("codes, phases, tap", [
+    ([16, 17], [0.0], 34e-12),
+    ([16, 16.5], [0.0, 0.0], 34e-12),
+    ([16, 16], [0.0, np.nan], 34e-12),
+    ([16, 16], [0.0, 0.0], -34e-12),
+    ([], [], 34e-12),
+])
+def test_garbled_code_check_input_fails(codes, phases, tap):
     with pytest.raises(MeasureError):
-        loop.count_check(codes)
+        loop.code_check(codes, phases, tap, 0.0)
 
 
 def test_positive_error_raising_the_code_passes():
@@ -277,10 +297,125 @@ def test_settle_cycles():
     assert loop.settle_cycles([12, 16, 20, 16]) == 3
 
 
+
+def divider_edges(counts, period=1.25e-9, delay=0.25e-9):
+    clocks = np.arange(sum(counts) + 4) * period
+    divs = np.cumsum([0] + list(counts)) * period + delay
+    return divs, clocks
+
+
+def test_divider_of_exact_periods_passes():
+    assert loop.divider_check(*divider_edges([16] * 10)) == 1
+
+
+@pytest.mark.parametrize("wrong", [15, 17])
+def test_one_divider_period_off_fails(wrong):
+    counts = [16] * 10
+    counts[4] = wrong
+    assert loop.divider_check(*divider_edges(counts)) == 0
+    assert loop.divider_check(*divider_edges(counts), ratio=8) == 0
+
+
+def test_divider_by_eight_is_not_sixteen():
+    assert loop.divider_check(*divider_edges([8] * 10)) == 0
+    assert loop.divider_check(*divider_edges([8] * 10), ratio=8) == 1
+
+
+@pytest.mark.parametrize("divs, clocks", [
+    ([1e-9], np.arange(40) * 1.25e-9),
+    ([1e-9, 21e-9], []),
+    ([21e-9, 1e-9], np.arange(40) * 1.25e-9),
+    ([1e-9, 21e-9], np.arange(10) * 1.25e-9),
+    ([1e-9, np.nan], np.arange(40) * 1.25e-9),
+])
+def test_garbled_divider_input_fails(divs, clocks):
+    with pytest.raises(MeasureError):
+        loop.divider_check(divs, clocks)
+
+
+def corner(tap=34e-12, phase16=10e-12, step=0.32e6, fine=137):
+    return {"tap": tap, "phase16": phase16, "step": step, "fine": fine}
+
+
+def locked_case(frequency=TARGET, bad_code=None, fine=None):
+    tap, phase16 = 34e-12, 10e-12
+    steps = np.array([5.4, 4.6, 3.5, 2.6, 1.7, 1.1, 0.6, 0.3, 0.1, -0.2])
+    phases = phase16 + steps * tap
+    codes = np.floor(16 + steps).astype(int)
+    if bad_code is not None:
+        codes[bad_code] += 2
+    fine = [137, 137, 141, 140, 139, 139, 138, 138, 137, 137] if fine is None else fine
+    data = synthetic_run(phases, codes, [1] * 10, fine=fine, frequency=frequency)
+    return loop.locked_figures(data, 1.8, corner(tap, phase16), cycles=10)
+
+
+def test_locked_figures_of_a_good_run():
+    figures = locked_case()
+    assert figures["count_ok"] == 1
+    assert figures["divider_ok"] == 1
+    assert figures["sign_ok"] == 1
+    assert figures["tuning_error_lsb"] == pytest.approx(0, abs=0.05)
+    assert figures["power_mw"] == pytest.approx(9.0, rel=1e-3)
+
+
+def test_locked_figures_catch_a_wrong_code():
+    assert locked_case(bad_code=3)["count_ok"] == 0
+
+
+@pytest.mark.parametrize("offset_lsb", [1.5, -1.5])
+def test_locked_figures_give_the_preset_error_in_lsb(offset_lsb):
+    figures = locked_case(frequency=TARGET + offset_lsb * 0.32e6)
+    assert figures["tuning_error_lsb"] == pytest.approx(offset_lsb, abs=0.1)
+
+
+def test_locked_figures_catch_a_code_moving_the_wrong_way():
+    figures = locked_case(fine=[137, 137, 133, 134, 135, 135, 136, 136, 137, 137])
+    assert figures["sign_ok"] == 0
+
+
+# TDC STEP
+
+@pytest.mark.parametrize("tap, phase16", [(34e-12, 12e-12), (23e-12, -30e-12),
+                                          (50e-12, 40e-12)])
+def test_tdc_fit_recovers_step_and_count16_point(tap, phase16):
+    delays = np.arange(-6, 7) * 30e-12 + 3e-12
+    counts = np.floor(16 + (delays - phase16) / tap)
+    fitted_tap, fitted_phase16 = loop.tdc_fit(delays, counts)
+    assert fitted_tap == pytest.approx(tap, rel=0.05)
+    assert fitted_phase16 == pytest.approx(phase16, abs=0.3 * tap)
+
+
+def test_tdc_fit_rejects_a_falling_count():
+    delays = np.arange(-6, 7) * 30e-12
+    with pytest.raises(loop.BenchError):
+        loop.tdc_fit(delays, np.floor(16 - delays / 34e-12))
+
+
+def test_tdc_fit_needs_counts_off_the_rails():
+    delays = np.arange(-6, 7) * 30e-12
+    with pytest.raises(loop.BenchError):
+        loop.tdc_fit(delays, np.clip(np.floor(16 + delays / 5e-12), 0, 32))
+    with pytest.raises(MeasureError):
+        loop.tdc_fit(delays, np.floor(16 + delays / 34e-12)[:-1])
+
+
 def test_reference_lead_adds_the_delays():
-    lead = loop.reference_lead(36e-12, 12e-12, 100e-12, start_error=3)
+    lead = loop.reference_lead(36e-12, 12e-12, 100e-12, steps=3)
     assert lead == pytest.approx((20 + 50 + 100 + 12 + 108) * 1e-12)
-    assert loop.reference_lead(36e-12, 12e-12, 100e-12, start_error=-3) < lead - 200e-12
+    assert loop.reference_lead(36e-12, 12e-12, 100e-12, steps=-3) < lead - 200e-12
+
+
+# STAND-IN
+
+def test_standin_follows_the_measured_line():
+    text = loop_behavioural.oscillator_divider(776.4e6, 0.32e6, 321e-12)
+    base = 776.4e6 - 64 * 0.32e6
+    assert f"({base:.9g} + 320000 * (128*v(f7)" in text
+    assert "div_factor=16 high_cycles=8" in text
+    assert "rise_delay=3.01e-10 fall_delay=3.01e-10" in text
+    assert "@" not in text
+    with pytest.raises(ValueError):
+        loop_behavioural.oscillator_divider(776.4e6, -0.32e6, 321e-12)
 
 
 # TWO-RUN PLUMBING
@@ -289,10 +424,10 @@ def test_reference_lead_adds_the_delays():
 def stubbed_runs(monkeypatch, tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.8\n")
-    calls = {}
-    monkeypatch.setattr(loop, "tune", lambda *a: (7, 137, 0.32e6, [0.9, 0.9], 776.4e6))
-    monkeypatch.setattr(loop, "tdc_step", lambda *a: (36e-12, -2e-12, 89e-12))
-    monkeypatch.setattr(loop, "divider_delay", lambda *a: 253e-12)
+    calls = {"tuning": 0.3}
+    monkeypatch.setattr(loop, "corner_steps", lambda *a: {
+        "band": 7, "fine": 137, "step": 0.32e6, "tap": 36e-12, "phase16": -2e-12,
+        "divider_delay": 253e-12})
 
     def settling(*arguments):
         calls["settling"] = arguments
@@ -300,34 +435,41 @@ def stubbed_runs(monkeypatch, tmp_path):
 
     def locked(*arguments):
         calls["locked"] = arguments
-        return {"count_ok": 1, "sign_ok": calls.get("sign_ok", 1), "power_mw": 5.7}
+        return {"count_ok": 1, "divider_ok": 1, "sign_ok": calls.get("sign_ok", 1),
+                "power_mw": 5.7, "tuning_error_lsb": calls["tuning"]}
 
     monkeypatch.setattr(loop, "settling_run", settling)
     monkeypatch.setattr(loop, "locked_run", locked)
     return header, calls
 
 
-def test_two_runs_get_the_corner_values(stubbed_runs, tmp_path, capsys):
+def printed(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_two_runs_print_their_figures(stubbed_runs, tmp_path, capsys):
     header, calls = stubbed_runs
     assert loop.run_bench(tmp_path / "run", header=header, leaves=[]) == 0
-    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert lines == {"locked": "1", "power_mw": "5.7", "settle_locked": "1", "count_ok": "1",
-                     "sign_ok": "1", "settle_cycles_to_lock": "12"}
-    assert calls["settling"][4:11] == (7, 137, 0.32e6, 776.4e6, 253e-12, 36e-12, 125)
-    assert calls["locked"][4:12] == (7, 137, 0.32e6, [0.9, 0.9], 36e-12, -2e-12, 89e-12, 10)
+    assert printed(capsys) == {"locked": "1", "power_mw": "5.7", "settle_locked": "1",
+                               "settle_cycles_to_lock": "12", "tuning_error_lsb": "0.300",
+                               "count_ok": "1", "divider_ok": "1", "sign_ok": "1"}
+    assert calls["settling"][4]["band"] == 7
+    assert calls["locked"][4]["fine"] == 137
 
 
-def test_a_wrong_sign_clears_locked(stubbed_runs, tmp_path, capsys):
+@pytest.mark.parametrize("key, value", [("sign_ok", 0), ("tuning", 1.2), ("tuning", -1.2)])
+def test_a_failed_check_clears_locked(stubbed_runs, tmp_path, capsys, key, value):
     header, calls = stubbed_runs
-    calls["sign_ok"] = 0
+    calls[key] = value
     assert loop.run_bench(tmp_path / "run", header=header, leaves=[]) == 0
-    out = capsys.readouterr().out
-    assert "locked = 0" in out and "settle_locked = 1" in out
+    lines = printed(capsys)
+    assert lines["locked"] == "0" and lines["settle_locked"] == "1"
 
 
-def test_fitted_tdc_reads_16_at_the_zero():
-    text = loop_behavioural.fitted_netlist(7, 776.4e6, 0.32e6, 321e-12, tdc=(36e-12, -2e-12))
-    assert ".subckt tdc" in text
-    assert "rise_delay=3.6e-11" in text
-    assert "rise_delay=5.78e-10" in text
-    assert ".subckt tdc" not in loop_behavioural.fitted_netlist(7, 776.4e6, 0.32e6, 321e-12)
+def test_locked_figures_need_an_open_divider_period():
+    tap = 34e-12
+    data = synthetic_run(np.full(10, 5 * tap), [21] * 10, [1] * 10, first_ref=60e-9)
+    t, div = data["div"]
+    data["div"] = (t, np.where(t < 50e-9, 0.0, div))
+    with pytest.raises((loop.BenchError, MeasureError)):
+        loop.locked_figures(data, 1.8, corner(tap, 0.0), cycles=10)

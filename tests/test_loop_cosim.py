@@ -14,9 +14,9 @@ VDD = 1.8
 
 def cosim_deck(folder, ones):
     """The logic alone in ngspice, fed a fixed TDC word, as the loop deck wires it."""
-    image = loop.build_logic(folder, band=7, fine=131, tdc_norm=128, dco_norm=128)
-    inputs = ["refck", "reset_n", "enable"] + loop.TDC_BITS
-    outputs = loop.CODES + ["align", "lock"] + loop.COUNT_BITS
+    image = loop.build_logic(folder, band=7, fine=131, tdc_norm=128, dco_norm=128, lead=500e-12)
+    inputs = ["refck", "reset_n", "enable"] + loop.TDC_BITS + ["div"]
+    outputs = loop.CODES + ["align", "lock"] + loop.COUNT_BITS + ["ref_out"]
     word = ["qhigh" if k < ones else "qlow" for k in range(31, -1, -1)]
     text = "\n".join([
         "* d_cosim link",
@@ -25,7 +25,8 @@ def cosim_deck(folder, ones):
         f"venable enable 0 {VDD}",
         f"vhigh qhigh 0 {VDD}",
         "vlow qlow 0 0",
-        f"ain [refck reset_n enable {' '.join(word)}] [{' '.join(n + '_d' for n in inputs)}] to_logic",
+        "vdiv div 0 0",
+        f"ain [refck reset_n enable {' '.join(word)} div] [{' '.join(n + '_d' for n in inputs)}] to_logic",
         f".model to_logic adc_bridge in_low={VDD / 2} in_high={VDD / 2} rise_delay=10p fall_delay=10p",
         f"alogic [{' '.join(n + '_d' for n in inputs)}] [{' '.join(n + '_d' for n in outputs)}] logic",
         f'.model logic d_cosim simulation="ivlng" sim_args=["{image.name}"] delay=10p',

@@ -547,3 +547,41 @@ def test_ngspice_paired_file():
     delays = measure.phase_errors(measure.crossings(t, clk, MID), measure.crossings(t, out, MID))
     np.testing.assert_allclose(delays, [178.6 * PS] * 2, rtol=0, atol=3 * PS)
     assert measure.differential_peak(t, out, np.full_like(t, MID)) == pytest.approx(0.762, rel=0.02)
+
+
+# RAW SNAPSHOTS
+
+def write_raw(path, names, rows, points=None):
+    header = ["Title: * snapshot", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows) if points is None else points}",
+              "Variables:"]
+    header += [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)]
+    body = np.asarray(rows, dtype="<f8").ravel().tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body)
+
+
+def test_last_point_keeps_node_voltages_of_the_last_row(tmp_path):
+    names = ["time", "v(xdco.s1p)", "v(m.x1.msky130_fd_pr__nfet_01v8#body)", "v(outp)"]
+    write_raw(tmp_path / "s.raw", names, [[0.0, 0.1, 0.2, 0.3], [1e-9, 1.4, 0.5, 1.7]])
+    assert measure.last_point(tmp_path / "s.raw") == {"xdco.s1p": 1.4, "outp": 1.7}
+
+
+def test_last_point_is_not_the_first(tmp_path):
+    names = ["time", "v(a)"]
+    write_raw(tmp_path / "s.raw", names, [[0.0, 1.8], [1e-9, 0.0]])
+    assert measure.last_point(tmp_path / "s.raw") == {"a": 0.0}
+
+
+def test_last_point_fails_on_a_cut_file(tmp_path):
+    names = ["time", "v(a)", "v(b)"]
+    write_raw(tmp_path / "s.raw", names, [0.0, 1.0, 2.0, 1e-9, 1.0], points=2)
+    with pytest.raises(measure.MeasureError):
+        measure.last_point(tmp_path / "s.raw")
+
+
+def test_last_point_fails_on_text_and_missing_files(tmp_path):
+    (tmp_path / "t.raw").write_text("Title: x\nValues:\n0 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.last_point(tmp_path / "t.raw")
+    with pytest.raises(measure.MeasureError):
+        measure.last_point(tmp_path / "none.raw")

@@ -1,6 +1,6 @@
 # Behavioural bring-up loop
 
-The bring-up loop closes the RTL around behavioural stand-ins in ngspice, to debug the logic and the d_cosim link before the transistor blocks are ready. It is the make target `loop-behavioural` (benches/loop_behavioural.py) and is never the signed-off run. It runs the same code as the loop bench (benches/loop.py): the same tuning and TDC decks, the same pilot and loop decks, analog/pll_analog.sp unchanged, and the same lock criterion. Only the five blocks under pll_analog are replaced.
+The bring-up loop closes the RTL around behavioural stand-ins in ngspice, to debug the logic and the d_cosim link before the transistor blocks are ready. It was the make target `loop-behavioural` and was never a signed-off run. It ran the first loop bench's tuning, TDC, pilot and loop decks with analog/pll_analog.sp unchanged and only the five blocks under it replaced. The target and its stand-ins were removed once the loop ran on transistors, and the settling run's single oscillator and divider stand-in took their place (doc/notes/loop-bench.md). This note keeps what the bring-up found.
 
 | Stand-in | Model |
 |---|---|

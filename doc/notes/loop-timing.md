@@ -1,21 +1,29 @@
-# Run time of the transistor loop
+# Run time of the loop decks
 
-The plan budgeted 20 minutes a corner for a 2.5 us closed-loop run of about 900 transistors. The first cut has about 1,350 devices, 852 of them in the TDC, and it runs far slower than that.
+Every figure here is wall time of one single-threaded ngspice run at tt_27C_1v80 (schematic), on the 8-core machine with at most six ngspice processes running at once, helpers' runs included, so no run shared a core. The decks are those of benches/loop.py. ngspice's `rusage all` gives the split.
 
-## What was timed
-
-All runs below are the whole loop on transistors at tt_27C_1v80 (schematic, RTL in d_cosim), one ngspice thread each, on the 8-core machine with five to eight other ngspice runs going at the same time.
-
-| Run | Simulated | Wall time | Notes |
+| Deck | Simulated | Wall time | Split |
 |---|---|---|---|
-| profile slice with `rusage all` | 5 ns | 350 s | 134 s of subcircuit and parameter expansion, 36 s of parsing, about 186 s of operating point (2,100 iterations), 29 s of transient for 306 time points |
-| pilot, logic held in reset | 80 ns | 1,040 s | 5,805 time points |
-| ten-cycle loop from a 12-step error | 240 ns | 2,480 s | phase error 10.8 to -8.6 steps, fine code 137 to 144 and back to 133 |
+| DCO with both output buffers, static codes | 150 ns | 24 s | 3 s expansion, 20 s transient for 6,217 time points, 0.13 s/ns |
+| whole analog loop (pll_analog with the tile load), static codes, TDC idle, no d_cosim | 150 ns | 270 s | 71 s expansion, 18 s parsing, 198 s transient for 6,123 time points, 1.3 s/ns |
+| whole loop with the RTL in d_cosim (transistor run), 25 ps maximum step | 40 ns | 221 s | 92 s expansion, 22 s parsing, 123 s transient for 3,046 time points (655 rejected), 3.1 s/ns |
+| the same, ten cycles with the first loop bench's start | 290 ns | 1,262 s | 4.3 s/ns in all |
+| TDC alone, 13 start and stop pairs, free step | 265 ns | 630 s | |
+| the same, 25 ps maximum step | 265 ns | 203 s | 29 s expansion, 11,112 time points |
+| the same, 50 ps maximum step | 265 ns | 98 s | 7,135 time points |
+| the same, 100 ps maximum step | 265 ns | 86 to 95 s | 23 s expansion, 5,101 time points |
+| the same, 500 ps maximum step | 265 ns | 104 s | 3,602 time points, 707 rejected |
+| settling run: TDC, reference and code buffers on transistors, RTL in d_cosim, fitted oscillator and divider, 100 ps maximum step | 75 cycles | 927 s | 13.3 s a reference cycle |
 
-The transient costs about 95 ms a time point (about 15 ms a Newton iteration, almost all of it in device evaluation), at about 60 time points a nanosecond, which is 6 to 11 s of wall time a simulated nanosecond depending on the load on the machine. Expansion of the kit's device subcircuits costs about 0.1 s an instance, so the TDC alone spends 40 s there.
+- The TDC deck with a free step took three times as long as with a 25 ps step, and the codes at 50 and 100 ps agree within one count and 2 ps of stop delay with those at 25 ps. The TDC step run and the settling run therefore use a 100 ps maximum step.
+- In the transistor run the bridges and d_cosim more than double the cost of each nanosecond against the same analog deck without them (3.1 against 1.3 s/ns), and about 20% of its time points are rejected.
 
-The 250 ns slice at ff that the plan asked for was not run. The tt figures above already put 125 reference cycles at several hours a corner.
+## One run or two
 
-## Consequence
+The lock criterion needs about 70 reference cycles (1.4 us): the count enters the window after about 10 cycles, the lock detector asserts 32 cycles later, and the criterion looks at the last 20. At the 3.1 s/ns measured above, one transistor run of that length would take about 4,400 s of transient plus two minutes of set-up, 75 minutes a corner, and even the analog deck alone at 1.3 s/ns would take over 30 minutes. The loop bench therefore uses the specification's two-run form.
 
-The one-run form of the loop bench cannot finish within 30 minutes a corner. The loop bench therefore uses the two-run form that the specification allows: a settling run with behavioural oscillator and divider fitted at the corner, and ten reference cycles on transistors started in lock. The one-run form stays available as `make loop-single` outside CI.
+## The bench at one corner
+
+The tuning step takes about 5 minutes (four band runs of 130 ns and three or four settled runs of 300 ns), the TDC step about 2 minutes, the divider fit 10 s, the settling run about 15 minutes and the transistor run about 20 minutes, so about 45 minutes a corner, one process at a time. The bench's time limit in the configuration is 90 minutes, for the heavier load of a CI run.
+
+The first loop's notes gave 6 to 13 s/ns for the whole loop, timed beside up to eight other ngspice runs, against 3.1 s/ns here. The 250 ns slice at ff that the plan asked for was not run on its own. The ff corner of the bench's first full run is timed step by step in its log.

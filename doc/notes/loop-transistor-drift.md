@@ -14,6 +14,6 @@ The transistor run started 1.3 steps early and then drifted by about 1.3 steps a
 
 The same offset showed in the earlier single-run try, where the first buffer output ran at 801.1 to 801.9 MHz at fine 137 against 799.95 MHz in its tuning run.
 
-Cause, not yet confirmed: the tuning deck loads the output buffers with 5 fF of wire only, while in the loop they drive the divider, the TDC clock inputs and the clock switch. The control path also drifts for about 100 ns after the operating point.
+We first suspected the buffer loads. Later runs showed that the loads move the frequency by only 0.005%. The cause is the output buffers' self-bias, which settles for about 250 ns after the operating point and moves the ring by about 2 MHz, while the tuning deck measured from 80 to 120 ns.
 
-Fix to try next: measure the tuning in the loop deck itself, with the logic held open, so that the preset code matches the loaded ring. Then rerun the ten cycles.
+Fix: each tuning run settles for 300 ns, and the transistor run starts its oscillator and buffers from the voltages settled at the preset code (doc/notes/loop-tuning-settling.md). The preset is timed again in the transistor run before the reference starts.
