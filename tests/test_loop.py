@@ -411,7 +411,9 @@ def test_standin_follows_the_measured_line():
     text = loop_behavioural.oscillator_divider(776.4e6, 0.32e6, 321e-12)
     base = 776.4e6 - 64 * 0.32e6
     assert f"({base:.9g} + 320000 * (128*v(f7)" in text
-    assert "div_factor=16 high_cycles=8" in text
+    assert "freq_array=[0 125000000]" in text
+    assert "freq_array=[0 250000000]" in loop_behavioural.oscillator_divider(
+        776.4e6, 0.32e6, 321e-12, ratio=8)
     assert "rise_delay=3.01e-10 fall_delay=3.01e-10" in text
     assert "@" not in text
     with pytest.raises(ValueError):
