@@ -9,113 +9,18 @@ c_ckb ckb vss 1f ; wire estimate
 c_cki cki vss 5f ; wire estimate
 
 * COUNT FLOPS
-xc0_p1 c0_a d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two pmos in series, twice the nmos width
-xc0_p2 c0_x cki c0_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two pmos in series, twice the nmos width
-xc0_n1 c0_x d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, x carries one gate
-xc0_p3 c0_y cki vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; precharges y well within half a period
-xc0_n2 c0_y c0_x c0_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; y falls before the z stack can pull z far down
-xc0_n3 c0_b cki vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; y falls before the z stack can pull z far down
-xc0_p4 c0_z c0_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; restores z quickly after y falls
-xc0_n4 c0_z cki c0_c vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; weaker than the y stack, small dip on z
-xc0_n5 c0_c c0_y vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; weaker than the y stack, small dip on z
-xc0_p5 q0 c0_z vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives up to six kit gate inputs
-xc0_n6 q0 c0_z vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives up to six kit gate inputs
-c_c0_x c0_x vss 0.5f ; wire estimate
-c_c0_y c0_y vss 0.5f ; wire estimate
-c_c0_z c0_z vss 0.5f ; wire estimate
-
-xc1_p1 c1_a d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two pmos in series, twice the nmos width
-xc1_p2 c1_x cki c1_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two pmos in series, twice the nmos width
-xc1_n1 c1_x d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, x carries one gate
-xc1_p3 c1_y cki vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; precharges y well within half a period
-xc1_n2 c1_y c1_x c1_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; y falls before the z stack can pull z far down
-xc1_n3 c1_b cki vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; y falls before the z stack can pull z far down
-xc1_p4 c1_z c1_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; restores z quickly after y falls
-xc1_n4 c1_z cki c1_c vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; weaker than the y stack, small dip on z
-xc1_n5 c1_c c1_y vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; weaker than the y stack, small dip on z
-xc1_p5 q1 c1_z vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives up to six kit gate inputs
-xc1_n6 q1 c1_z vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives up to six kit gate inputs
-c_c1_x c1_x vss 0.5f ; wire estimate
-c_c1_y c1_y vss 0.5f ; wire estimate
-c_c1_z c1_z vss 0.5f ; wire estimate
-
-xc2_p1 c2_a d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two pmos in series, twice the nmos width
-xc2_p2 c2_x cki c2_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two pmos in series, twice the nmos width
-xc2_n1 c2_x d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, x carries one gate
-xc2_p3 c2_y cki vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; precharges y well within half a period
-xc2_n2 c2_y c2_x c2_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; y falls before the z stack can pull z far down
-xc2_n3 c2_b cki vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; y falls before the z stack can pull z far down
-xc2_p4 c2_z c2_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; restores z quickly after y falls
-xc2_n4 c2_z cki c2_c vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; weaker than the y stack, small dip on z
-xc2_n5 c2_c c2_y vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; weaker than the y stack, small dip on z
-xc2_p5 q2 c2_z vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives up to six kit gate inputs
-xc2_n6 q2 c2_z vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives up to six kit gate inputs
-c_c2_x c2_x vss 0.5f ; wire estimate
-c_c2_y c2_y vss 0.5f ; wire estimate
-c_c2_z c2_z vss 0.5f ; wire estimate
-
-xc3_p1 c3_a d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two pmos in series, twice the nmos width
-xc3_p2 c3_x cki c3_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two pmos in series, twice the nmos width
-xc3_n1 c3_x d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, x carries one gate
-xc3_p3 c3_y cki vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; precharges y well within half a period
-xc3_n2 c3_y c3_x c3_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; y falls before the z stack can pull z far down
-xc3_n3 c3_b cki vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; y falls before the z stack can pull z far down
-xc3_p4 c3_z c3_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; restores z quickly after y falls
-xc3_n4 c3_z cki c3_c vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; weaker than the y stack, small dip on z
-xc3_n5 c3_c c3_y vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; weaker than the y stack, small dip on z
-xc3_p5 q3 c3_z vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives up to six kit gate inputs
-xc3_n6 q3 c3_z vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives up to six kit gate inputs
-c_c3_x c3_x vss 0.5f ; wire estimate
-c_c3_y c3_y vss 0.5f ; wire estimate
-c_c3_z c3_z vss 0.5f ; wire estimate
-
-xtc_p1 tc_a dt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two pmos in series, twice the nmos width
-xtc_p2 tc_x cki tc_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two pmos in series, twice the nmos width
-xtc_n1 tc_x dt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, x carries one gate
-xtc_p3 tc_y cki vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; precharges y well within half a period
-xtc_n2 tc_y tc_x tc_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; y falls before the z stack can pull z far down
-xtc_n3 tc_b cki vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; y falls before the z stack can pull z far down
-xtc_p4 tc_z tc_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; restores z quickly after y falls
-xtc_n4 tc_z cki tc_c vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; weaker than the y stack, small dip on z
-xtc_n5 tc_c tc_y vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; weaker than the y stack, small dip on z
-xtc_p5 t tc_z vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives up to six kit gate inputs
-xtc_n6 t tc_z vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives up to six kit gate inputs
-c_tc_x tc_x vss 0.5f ; wire estimate
-c_tc_y tc_y vss 0.5f ; wire estimate
-c_tc_z tc_z vss 0.5f ; wire estimate
+xc0 d0 cki q0 vdd vss tspc_flop
+xc1 d1 cki q1 vdd vss tspc_flop
+xc2 d2 cki q2 vdd vss tspc_flop
+xc3 d3 cki q3 vdd vss tspc_flop
+xtc dt cki t vdd vss tspc_flop
 
 * ALIGN SYNCHRONISER
-xs1_p1 s1_a alignb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two pmos in series, twice the nmos width
-xs1_p2 s1_x cki s1_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two pmos in series, twice the nmos width
-xs1_n1 s1_x alignb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, x carries one gate
-xs1_p3 s1_y cki vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; precharges y well within half a period
-xs1_n2 s1_y s1_x s1_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; y falls before the z stack can pull z far down
-xs1_n3 s1_b cki vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; y falls before the z stack can pull z far down
-xs1_p4 s1_z s1_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; restores z quickly after y falls
-xs1_n4 s1_z cki s1_c vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; weaker than the y stack, small dip on z
-xs1_n5 s1_c s1_y vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; weaker than the y stack, small dip on z
-xs1_p5 s1q s1_z vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives one flop input
-xs1_n6 s1q s1_z vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives one flop input
-c_s1_x s1_x vss 0.5f ; wire estimate
-c_s1_y s1_y vss 0.5f ; wire estimate
-c_s1_z s1_z vss 0.5f ; wire estimate
-
-xs2_p1 s2_a s1q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two pmos in series, twice the nmos width
-xs2_p2 s2_x cki s2_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two pmos in series, twice the nmos width
-xs2_n1 s2_x s1q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, x carries one gate
-xs2_p3 s2_y cki vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; precharges y well within half a period
-xs2_n2 s2_y s2_x s2_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; y falls before the z stack can pull z far down
-xs2_n3 s2_b cki vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; y falls before the z stack can pull z far down
-xs2_p4 s2_z s2_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; restores z quickly after y falls
-xs2_n4 s2_z cki s2_c vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; weaker than the y stack, small dip on z
-xs2_n5 s2_c s2_y vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; weaker than the y stack, small dip on z
-xs2_p5 asb s2_z vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives five kit gate inputs
-xs2_n6 asb s2_z vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives five kit gate inputs
-c_s2_x s2_x vss 0.5f ; wire estimate
-c_s2_y s2_y vss 0.5f ; wire estimate
-c_s2_z s2_z vss 0.5f ; wire estimate
+xs1 alignb cki s1q vdd vss tspc_flop
+xs2 s1q cki asb vdd vss tspc_flop
 
 * RETIME FLOP
+* The core matches tspc_flop, but the output stage is twice as wide, so this flop stays inline.
 xrt_p1 rt_a h vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two pmos in series, twice the nmos width
 xrt_p2 rt_x cki rt_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two pmos in series, twice the nmos width
 xrt_n1 rt_x h vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, x carries one gate

@@ -10,6 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, crossings, load_wrdata, average_power  # noqa: E402
 
+LEVEL = Path(__file__).resolve().parent.parent / "analog/divider.sp"
+
 LOAD_DELAY_CK = 2       # n is sampled this many ck periods after the edge that raises div
 SYNC_STAGES = 2         # align is sampled through this many flops before the first load
 GUARD_CK = 0.3          # code changes this close to a sampling edge may go either way
@@ -188,6 +190,7 @@ def deck(title, frequency, schedule, releases, t_stop, wrdata, kit, extra=""):
     if kit:
         lines.append(f".include {kit}")
     lines += [
+        f".include {LEVEL}",
         "",
         "* SUPPLIES",
         "vsupply vdd 0 {vdd}",

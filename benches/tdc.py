@@ -11,6 +11,8 @@ import measure
 from measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
+LEAVES = ["tdc_tap", "tdc_tap_copy", "tdc_sampler", "tdc_sampler_dummy"]
+LEVEL = ROOT / "analog/tdc.sp"
 TAPS = 32
 CENTRE = 16
 PERIOD = 20e-9              # reference period
@@ -184,7 +186,8 @@ def deck(setup, offsets, cal1, cal0, ck, save_native, wrfile, t_step, ck_duty=0.
         "* tdc testbench",
         f".include {setup['header']}",
         f".include {setup['cells']}",
-        f".include {setup['netlist']}",
+        *(f".include {leaf}" for leaf in setup["leaves"]),
+        f".include {setup['level']}",
         "",
         "* SUPPLIES",
         "vtdc vddtdc 0 {vdd}",
@@ -384,7 +387,9 @@ def timing_and_power(setup, tap_ps):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST") or str(ROOT / "analog/tdc.sp"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST")
+                        or ",".join(str(ROOT / f"analog/{name}.sp") for name in LEAVES),
+                        help="leaf netlists, comma-separated; analog/tdc.sp is included after them")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR") or "build/tdc")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "0") or 0))
     parser.add_argument("--coarse", type=float, default=20.0, help="coarse offset step in ps")
@@ -412,7 +417,8 @@ def main():
         work = Path(args.dir)
         work.mkdir(parents=True, exist_ok=True)
         setup = dict(header=Path(args.header).resolve(), cells=kit_cells(),
-                     netlist=Path(args.netlist).resolve(), dir=work.resolve(), vdd=vdd,
+                     leaves=[Path(name).resolve() for name in args.netlist.split(",") if name],
+                     level=LEVEL, dir=work.resolve(), vdd=vdd,
                      t_max=args.tmax * PS, reuse=args.reuse, late_changes=0, undecided=0)
 
         # The stop port carries more load than the start port, so offsets are corrected to the ports

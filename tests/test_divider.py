@@ -248,3 +248,24 @@ def test_load_window_with_a_late_new_code_counts_it_wrong():
 def test_load_window_not_spanning_the_edge_fails():
     with pytest.raises(MeasureError):
         divider.load_outcomes([(-100 * PS, 14), (0.0, 14)], 13, 14)
+
+
+# DECK
+
+def test_deck_includes_the_level_after_the_leaf_netlist(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    text = divider.deck("* divider", 0.8e9, [(0.0, 16)], [(0, 1e-9)], 10e-9, "x.txt", tmp_path / "kit.spice")
+    includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
+    assert includes == [str(tmp_path / "h.spice"), str(tmp_path / "cells.spice"), str(tmp_path / "kit.spice"),
+                        str(divider.LEVEL)]
+    assert "xdut ck n4 n3 n2 n1 n0 align div vddd vss divider" in text
+
+
+def test_level_repeats_the_flop_leaf():
+    level = divider.LEVEL.read_text()
+    flops = [line.split()[0] for line in level.splitlines() if line.rstrip().endswith(" tspc_flop")]
+    assert flops == ["xc0", "xc1", "xc2", "xc3", "xtc", "xs1", "xs2"]
+    leaf = (divider.LEVEL.parent / "tspc_flop.sp").read_text()
+    assert leaf.splitlines()[0] == ".subckt tspc_flop d ck q vdd vss"
+    assert " m=" not in level + leaf

@@ -171,12 +171,53 @@ def test_half_period_swapped_or_saturated_fails():
 # DECK
 
 def test_deck_port_order_and_loads(tmp_path):
-    setup = dict(header=tmp_path / "h.spice", cells=tmp_path / "c.spice", netlist=tmp_path / "tdc.sp")
+    setup = dict(header=tmp_path / "h.spice", cells=tmp_path / "c.spice",
+                 leaves=[tmp_path / "tdc_tap.sp", tmp_path / "tdc_sampler.sp"], level=tmp_path / "tdc.sp")
     text = tdc.deck(setup, [0.0, 100e-12], [0, 0], [0, 0], False, False, "x.dat", 100e-12)
     ports = " ".join(f"q{k}" for k in range(31, -1, -1))
     assert f"xdut start stop cal1 cal0 ckp ckn {ports} vddtdc 0 tdc" in text
     loads = [line for line in text.splitlines() if line.startswith("xload")]
     assert len(loads) == TAPS and all("sky130_fd_sc_hd__buf_2" in line for line in loads)
+
+
+def test_deck_includes_the_level_after_its_leaves(tmp_path):
+    leaves = [tmp_path / "tdc_tap.sp", tmp_path / "tdc_sampler.sp"]
+    setup = dict(header=tmp_path / "h.spice", cells=tmp_path / "c.spice", leaves=leaves, level=tmp_path / "tdc.sp")
+    text = tdc.deck(setup, [0.0], [0], [0], False, False, "x.dat", 100e-12)
+    includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
+    assert includes[-3:] == [str(leaves[0]), str(leaves[1]), str(tmp_path / "tdc.sp")]
+
+
+# NETLIST
+
+def subcircuits(path):
+    """Ports and instantiated models of each subcircuit in a file."""
+    found, name = {}, None
+    for line in path.read_text().splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            name = words[1]
+            found[name] = (words[2:], [])
+        elif words[0] == ".ends":
+            name = None
+        elif name and words[0][0] == "x":
+            found[name][1].append([w for w in words if "=" not in w][-1])
+    return found
+
+
+def test_level_instantiates_only_the_bench_leaves():
+    level = subcircuits(tdc.LEVEL)["tdc"]
+    leaves = {}
+    for name in tdc.LEAVES:
+        leaves.update(subcircuits(tdc.ROOT / f"analog/{name}.sp"))
+    assert sorted(leaves) == sorted(tdc.LEAVES)
+    own = {model for model in level[1] if not model.startswith("sky130_")}
+    assert own == set(tdc.LEAVES)
+    for ports, models in leaves.values():
+        assert ports[-2:] == ["vdd", "vss"]
+        assert all(model.startswith("sky130_fd_pr__") for model in models)
 
 
 def test_divider_edges_carry_the_offset():
