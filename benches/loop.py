@@ -44,6 +44,7 @@ TDC_STEP = 100e-12                # where only the TDC moves; a free step ran th
 BAND_TIME = 130e-9                # enough to rank the bands
 SETTLE_TIME = 300e-9              # the output buffers' self-bias settles with about 50 ns
 WINDOW = 30e-9                    # frequency window at the end of a tuning run
+LOADED_TIME = 60e-9               # two divider periods after the first rise
 
 CODES = ([f"b{k}" for k in range(3, -1, -1)] + [f"f{k}" for k in range(7, -1, -1)]
          + [f"n{k}" for k in range(4, -1, -1)])
@@ -418,8 +419,25 @@ def tune(netlists, folder, vdd):
         fine -= int(round(error))
     fine = min(tried, key=lambda code: abs(tried[code][0] - TARGET))
     frequency, settled = tried[fine]
-    return {"band": found, "fine": fine, "step": step, "f64": f64, "frequency": frequency,
-            "state": settled}
+
+    # The loop's own loads move the frequency by a few tenths of a MHz, so the
+    # preset is run on them and corrected once with the offset found there.
+    for attempt in range(2):
+        loaded = loaded_run(netlists, folder, vdd, found, fine, settled)
+        offset = loaded - frequency
+        error = (loaded - TARGET) / step
+        note(f"preset band {found} fine {fine} on the loop's loads: {loaded / 1e6:.4f} MHz,"
+             f" {error:+.2f} LSB from the target, {offset / 1e6:+.4f} MHz from the DCO deck")
+        if abs(error) <= 0.5 or attempt == 1:
+            break
+        fine -= int(round(error))
+        if not 0 <= fine <= 255:
+            raise BenchError(f"band {found} needs fine code {fine} on the loop's loads")
+        frequency, settled = tuning_run(netlists, folder, vdd, found, fine, SETTLE_TIME,
+                                        snapshot=True)
+        note(f"preset band {found} fine {fine}: {frequency / 1e6:.4f} MHz settled")
+    return {"band": found, "fine": fine, "step": step, "f64": f64 + offset,
+            "tuning_error_lsb": error, "state": settled}
 
 
 def tdc_step(netlists, folder, vdd):
@@ -442,7 +460,7 @@ def tdc_step(netlists, folder, vdd):
 
     run_time = start + len(offsets) * T_REF
     body = "\n".join([
-        netlists.text([]),
+        netlists.text(["tdc"]),
         f"vdda vdda 0 {vdd}",
         f"vddd vddd 0 {vdd}",
         f"vstart start_source 0 {pwl(ref)}",
@@ -505,7 +523,7 @@ def divider_delay(netlists, folder, vdd, frequency=TARGET, run_time=70e-9):
     period = 1 / frequency
     edge = 30e-12
     body = "\n".join([
-        netlists.text([]),
+        netlists.text(["divider"]),
         f"vdda vdda 0 {vdd}",
         f"vddd vddd 0 {vdd}",
         f"vck ck_source 0 pulse(0 {vdd} 1n {edge} {edge} {period / 2 - edge:.6g} {period:.6g})",
@@ -688,7 +706,7 @@ def settling_run(folder, header, leaves, vdd, corner, cycles=SETTLING_CYCLES):
                         *registers(corner["tap"], corner["step"]), lead)
     fine_bits = CODES[4:12]
     lines = [
-        netlists.text([]),
+        netlists.text(["tdc"]),
         f"vdda vdda 0 {vdd}",
         f"vddd vddd 0 {vdd}",
         *logic_lines(vdd, image, corner["band"], corner["fine"], fine_bits),
@@ -733,7 +751,7 @@ def locked_figures(data, vdd, corner, cycles=LOCKED_CYCLES):
     power = measure.average_power(*data["idd"], vdd, refs[0], refs[cycles], sign=-1.0,
                                   allow_negative=True)
     return {
-        "tuning_error_lsb": (preset - TARGET) / corner["step"],
+        "open_error_lsb": (preset - TARGET) / corner["step"],
         "preset_frequency": preset,
         "count_ok": code_check(codes, figures["phases"][:cycles], corner["tap"],
                                corner["phase16"]),
@@ -743,6 +761,43 @@ def locked_figures(data, vdd, corner, cycles=LOCKED_CYCLES):
         "cycles": figures,
         "expected": expected_codes(figures["phases"][:cycles], corner["tap"], corner["phase16"]),
     }
+
+
+def analog_lines(netlists, vdd, state):
+    """The whole analog loop with the tile load, the oscillator and its
+    buffers started from a state settled in the tuning step."""
+    return [
+        netlists.text(["dco", "divider", "tdc", "pll_analog"]),
+        f"vdda vdda 0 {vdd}",
+        f"vddd vddd 0 {vdd}",
+        # The tile select and ref_lost are held as in lock.
+        *static_drivers({"sel": 1, "ref_lost": 0}),
+
+        "* ANALOG",
+        "xpll refck " + " ".join(CODES) + " align cal1 cal0 sel ref_lost " + " ".join(TDC_BITS)
+        + " div tile_clk vdda 0 pll_analog",
+        "xtile tile_clk 0 0 vddd vddd tile_out sky130_fd_sc_hd__clkbuf_16",
+        "cwtile tile_clk 0 200f",
+        "ctileout tile_out 0 5f",
+
+        "* START",
+        *initial_conditions(state, "xpll."),
+    ]
+
+
+def loaded_run(netlists, folder, vdd, band, fine, state):
+    """Frequency at a static code on the loop's own loads, over whole divider
+    periods after the first divider rise, started from the settled DCO."""
+    codes = dict(zip(CODES, bits(band, 4) + bits(fine, 8) + bits(RATIO, 5)))
+    lines = analog_lines(netlists, vdd, state) + static_drivers(
+        dict(codes, align=0, cal1=0, cal0=0, refck=0))
+    data = run_deck(folder, f"loaded_b{band}_f{fine}", lines, LOADED_TIME,
+                    [("v(xpll.ck_main)", "ck_main"), ("v(div)", "div")])
+    clocks = measure.crossings(*data["ck_main"], vdd / 2, "rise")
+    divs = measure.crossings(*data["div"], vdd / 2, "rise")
+    if len(divs) < 3:
+        raise BenchError(f"{len(divs)} divider rises in the loaded tuning run")
+    return divided_frequency(clocks, divs[1], divs[-1], ratio=1)
 
 
 def locked_run(folder, header, leaves, vdd, corner, cycles=LOCKED_CYCLES):
@@ -755,26 +810,8 @@ def locked_run(folder, header, leaves, vdd, corner, cycles=LOCKED_CYCLES):
     image = build_logic(folder, corner["band"], corner["fine"],
                         *registers(corner["tap"], corner["step"]), lead)
     driven = CODES + ["align"]
-    lines = [
-        netlists.text(["dco", "pll_analog"]),
-        f"vdda vdda 0 {vdd}",
-        f"vddd vddd 0 {vdd}",
-        *logic_lines(vdd, image, corner["band"], corner["fine"], driven),
-        # The tile select and ref_lost are held as in lock.
-        *static_drivers({"sel": 1, "ref_lost": 0}),
-
-        "* ANALOG",
-        "xpll refck " + " ".join(driven) + " cal1 cal0 sel ref_lost " + " ".join(TDC_BITS)
-        + " div tile_clk vdda 0 pll_analog",
-        "xtile tile_clk 0 0 vddd vddd tile_out sky130_fd_sc_hd__clkbuf_16",
-        "cwtile tile_clk 0 200f",
-        "ctileout tile_out 0 5f",
-
-        "* START",
-        # The oscillator and its buffers start from the state that the tuning
-        # step left settled at the preset code.
-        *initial_conditions(corner["state"], "xpll."),
-    ]
+    lines = analog_lines(netlists, vdd, corner["state"]) + logic_lines(
+        vdd, image, corner["band"], corner["fine"], driven)
     run_time = (SKIP + 2 + cycles) * T_REF + 2e-9
     with Timed("transistor run"):
         data = run_deck(folder, "locked", lines, run_time,
@@ -782,7 +819,7 @@ def locked_run(folder, header, leaves, vdd, corner, cycles=LOCKED_CYCLES):
     figures = locked_figures(data, vdd, corner, cycles)
     prefix = "ten reference cycles on transistors, started in lock: "
     note(f"{prefix}preset runs at {figures['preset_frequency'] / 1e6:.4f} MHz,"
-         f" {figures['tuning_error_lsb']:+.2f} LSB")
+         f" {figures['open_error_lsb']:+.2f} LSB")
     report_cycles({key: value[:cycles] for key, value in figures["cycles"].items()
                    if key in ("errors_steps", "codes", "fine")}, prefix)
     note(f"{prefix}codes expected from the phase {figures['expected'].tolist()}")
@@ -835,7 +872,7 @@ def run_bench(folder, header=None, leaves=None, runs=("settling", "transistor"),
     if settled is None or started is None:
         note("one of the two runs was left out, so no figures are printed")
         return 1
-    in_tune = abs(started["tuning_error_lsb"]) <= 1
+    in_tune = abs(corner["tuning_error_lsb"]) <= 1
     locked = int(settled["locked"] and in_tune and started["count_ok"]
                  and started["divider_ok"] and started["sign_ok"])
     note(f"settling run: mean frequency {settled['mean_frequency'] / 1e6:.4f} MHz over the"
@@ -844,7 +881,8 @@ def run_bench(folder, header=None, leaves=None, runs=("settling", "transistor"),
     print(f"power_mw = {started['power_mw']:.4g}")
     print(f"settle_locked = {settled['locked']}")
     print(f"settle_cycles_to_lock = {settled['first_window']}")
-    print(f"tuning_error_lsb = {started['tuning_error_lsb']:.3f}")
+    print(f"tuning_error_lsb = {corner['tuning_error_lsb']:.3f}")
+    print(f"open_error_lsb = {started['open_error_lsb']:.3f}")
     print(f"count_ok = {started['count_ok']}")
     print(f"divider_ok = {started['divider_ok']}")
     print(f"sign_ok = {started['sign_ok']}")

@@ -354,7 +354,7 @@ def test_locked_figures_of_a_good_run():
     assert figures["count_ok"] == 1
     assert figures["divider_ok"] == 1
     assert figures["sign_ok"] == 1
-    assert figures["tuning_error_lsb"] == pytest.approx(0, abs=0.05)
+    assert figures["open_error_lsb"] == pytest.approx(0, abs=0.05)
     assert figures["power_mw"] == pytest.approx(9.0, rel=1e-3)
 
 
@@ -365,7 +365,7 @@ def test_locked_figures_catch_a_wrong_code():
 @pytest.mark.parametrize("offset_lsb", [1.5, -1.5])
 def test_locked_figures_give_the_preset_error_in_lsb(offset_lsb):
     figures = locked_case(frequency=TARGET + offset_lsb * 0.32e6)
-    assert figures["tuning_error_lsb"] == pytest.approx(offset_lsb, abs=0.1)
+    assert figures["open_error_lsb"] == pytest.approx(offset_lsb, abs=0.1)
 
 
 def test_locked_figures_catch_a_code_moving_the_wrong_way():
@@ -429,7 +429,7 @@ def stubbed_runs(monkeypatch, tmp_path):
     calls = {"tuning": 0.3}
     monkeypatch.setattr(loop, "corner_steps", lambda *a: {
         "band": 7, "fine": 137, "step": 0.32e6, "tap": 36e-12, "phase16": -2e-12,
-        "divider_delay": 253e-12})
+        "divider_delay": 253e-12, "tuning_error_lsb": calls["tuning"]})
 
     def settling(*arguments):
         calls["settling"] = arguments
@@ -438,7 +438,7 @@ def stubbed_runs(monkeypatch, tmp_path):
     def locked(*arguments):
         calls["locked"] = arguments
         return {"count_ok": 1, "divider_ok": 1, "sign_ok": calls.get("sign_ok", 1),
-                "power_mw": 5.7, "tuning_error_lsb": calls["tuning"]}
+                "power_mw": 5.7, "open_error_lsb": 1.4}
 
     monkeypatch.setattr(loop, "settling_run", settling)
     monkeypatch.setattr(loop, "locked_run", locked)
@@ -454,6 +454,7 @@ def test_two_runs_print_their_figures(stubbed_runs, tmp_path, capsys):
     assert loop.run_bench(tmp_path / "run", header=header, leaves=[]) == 0
     assert printed(capsys) == {"locked": "1", "power_mw": "5.7", "settle_locked": "1",
                                "settle_cycles_to_lock": "12", "tuning_error_lsb": "0.300",
+                               "open_error_lsb": "1.400",
                                "count_ok": "1", "divider_ok": "1", "sign_ok": "1"}
     assert calls["settling"][4]["band"] == 7
     assert calls["locked"][4]["fine"] == 137
