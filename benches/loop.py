@@ -268,11 +268,9 @@ class Netlists:
         self.header = Path(header).resolve()
         self.leaves = [Path(name).resolve() for name in leaves or []]
         self.standins = None
-        self.replaced = set()
         if standins:
             self.standins = folder / "standins.sp"
             self.standins.write_text(standins)
-            self.replaced = set(re.findall(r"^\.subckt\s+(\S+)", standins, re.MULTILINE))
         pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
         self.cells = pdk / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -283,17 +281,12 @@ class Netlists:
         if not has_cells:
             lines.append(f".include {self.cells}")
 
-        # ngspice keeps the first definition of a subcircuit and ignores a
-        # redefinition, so the stand-ins come ahead of the leaf netlist that
-        # also holds the transistor blocks they replace.
         if self.standins:
             lines.append(f".include {self.standins}")
         lines += [f".include {leaf}" for leaf in self.leaves]
-        if "dco" in levels and "dco" not in self.replaced:
+        if "dco" in levels:
             levels = ["ring"] + levels
-        for level in levels:
-            if level not in self.replaced:
-                lines.append(f".include {ROOT / 'analog' / (level + '.sp')}")
+        lines += [f".include {ROOT / 'analog' / (level + '.sp')}" for level in levels]
         return "\n".join(lines)
 
 
@@ -332,10 +325,8 @@ def initial_conditions(state, prefix=""):
 
 # STEP A: WHAT THE LOOP NEEDS
 
-def ring_start(netlists, prefix, vdd):
+def ring_start(prefix, vdd):
     """Node voltages that start the ring off its balanced DC point."""
-    if "dco" in netlists.replaced:
-        return {}
     return {f"{prefix}xring.s1p": vdd, f"{prefix}xring.s1n": vdd - 0.4}
 
 
@@ -355,7 +346,7 @@ def tuning_run(netlists, folder, vdd, band, fine, run_time, snapshot=False):
     kicks the fine DAC's filtered mirror gate, which then takes microseconds
     to recover (doc/notes/loop-tuning-settling.md)."""
     codes = dict(zip(CODES[:12], bits(band, 4) + bits(fine, 8)))
-    state = ring_start(netlists, "xdco.", vdd)
+    state = ring_start("xdco.", vdd)
     body = "\n".join([
         netlists.text(["dco"]),
         f"vdda vdda 0 {vdd}",

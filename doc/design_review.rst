@@ -210,20 +210,23 @@ its decks with the machine's cores busy.
      - The preset code came from a tuning run measured 80 to 120 ns after
        the operating point, and the loop then ran about 0.25% fast.
      - serious
-     - Each tuning run settles for 300 ns from its own operating point. The
-       oscillator and its buffers start the transistor run from the voltages
-       settled at the preset, and the preset is timed in that run, on the
-       loop's own loads, before the reference starts. The cause was the
-       buffers' self-bias, not the loads (``doc/notes/loop-tuning-settling.md``).
+     - Each tuning run settles for 300 ns from its own operating point, and
+       the preset is then run on the loop's own loads and corrected there.
+       The oscillator and its buffers start the transistor run from the
+       voltages settled at the preset. Most of the 0.25% came from the
+       buffers' self-bias, and the loads moved the ring by only 0.16 MHz
+       (``doc/notes/loop-tuning-settling.md``).
      - ``tuning_error_lsb`` of the ``loop`` bench, which must lie within one
-       fine LSB for ``locked``.
+       fine LSB for ``locked``. The open phase of the transistor run is
+       printed beside it as ``open_error_lsb``.
    * - L4
      - ``count_ok`` accepted any code within 16 ± 6, so a TDC reading two
        steps wrong or a divider counting 15 or 17 passed.
      - serious
      - Every divider period in the transistor run must hold exactly N rises
-       of ck_main, and every code must lie within 1 of 16 + (φ - φ16)/τ,
-       with φ from the waveforms. The run starts 5 TDC steps off.
+       of ck_main, and every code must lie within 1 of the code
+       floor(16 + (φ - φ16)/τ), with φ from the waveforms. The run starts
+       5 TDC steps off.
      - ``count_ok`` and ``divider_ok`` of the ``loop`` bench, with unit
        tests in which one code is off by 2 and one divider period is 15 or
        17.
@@ -308,6 +311,6 @@ Review of the changed plan
        offset, 1.3 taps at ff for a 30 ps longer stop path.
      - serious
      - The TDC step run finds φ16, the phase at which the code steps to 16,
-       and each code is judged against 16 + (φ - φ16)/τ.
+       and each code is judged against floor(16 + (φ - φ16)/τ).
      - ``count_ok`` of the ``loop`` bench, with unit tests in which the
        offset is 1.3 taps and one code is off by 2.

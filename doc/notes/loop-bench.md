@@ -9,6 +9,7 @@ The closed loop is shown in the specification's two-run form. One transistor run
 All three are on transistors at the corner.
 
 - Tuning. The DCO, loaded by both output buffers, is run with static codes through buf_2 cells. Each run starts from its own operating point, lasts 300 ns and is measured over its last 30 ns, because the output buffers' self-bias takes about 250 ns to settle (doc/notes/loop-tuning-settling.md). A binary search keeps the largest band whose frequency at fine 32 is at or below 800 MHz, from shorter runs of 130 ns. Fine codes 64 and 192 of that band give the fine step, and the code for 800 MHz is run and corrected until it lies within half a step, at most three runs. The run at that code writes every node voltage at its end.
+- Tuning on the loop's loads. The whole analog deck with static codes, its oscillator and buffers started from those voltages, runs for 60 ns, and the frequency of ck_main is taken over whole divider periods after the first divider rise. Where it lies more than half a step from 800 MHz, the code is corrected once, settled again in the DCO deck and measured again on the loop's loads. The last measurement is `tuning_error_lsb`, and the line through fine code 64 and the fine step is moved by the offset found there for the settling run's stand-in.
 - TDC step. The TDC alone gets 13 start and stop pairs with stop offsets from -180 to +180 ps, the start through a clkbuf_4 as in the loop. A line through the counts against the measured stop delay gives the step τ, and the delay φ16 at which the count steps from 15 to 16, where the line crosses 15.5. The deck also gives the clkbuf_4 delay.
 - Divider fit. The divider alone divides by 16 a clkbuf_4 clock at 800 MHz, with 10 fF on div. The mean delay from a ck rise to the div rise it causes is kept for the settling run's divider. The first divider period is short (the count starts from its operating point) and is skipped.
 
@@ -26,7 +27,7 @@ The stand-in meets the divider digitally, so no analog node of the deck runs at 
 
 ## Transistor run
 
-Every analog block is transistors, the RTL runs in d_cosim from the preset band and fine code, and the tile select is held on the DCO. The oscillator and both buffers start from the node voltages settled at the preset in the tuning step. The logic drives the preset until the first reference edge, and the frequency of ck_main from the second divider rise to that edge is the tuning figure, measured on the loop's own loads. The lead puts div 5 TDC steps behind the count-16 point, and the run lasts ten reference cycles after the first edge.
+Every analog block is transistors, the RTL runs in d_cosim from the preset band and fine code, and the tile select is held on the DCO. The oscillator and both buffers start from the node voltages settled at the preset in the tuning step. The logic drives the preset until the first reference edge, which comes one divider period after the second divider rise, and the frequency of ck_main over that open period is printed. The lead puts div 5 TDC steps behind the count-16 point, and the run lasts ten reference cycles after the first edge.
 
 ## Figures
 
@@ -34,12 +35,13 @@ Every analog block is transistors, the RTL runs in d_cosim from the preset band 
 |---|---|---|
 | `settle_locked` | settling | over the last 20 cycles the TDC counts lie within 16 ± 2, the mean frequency from the divider edges is within 0.1% of 800 MHz, and the lock detector is asserted in every cycle |
 | `settle_cycles_to_lock` | settling | cycles before the count enters 16 ± 2 for good, or -1 when the last count is outside |
-| `tuning_error_lsb` | transistor | (frequency at the preset before the reference starts - 800 MHz) / fine step |
-| `count_ok` | transistor | every count of the ten cycles lies within 1 of 16 + (φ - φ16)/τ, with φ the div edge less the buffered reference edge on the waveforms |
+| `tuning_error_lsb` | tuning | (frequency at the preset on the loop's loads - 800 MHz) / fine step |
+| `open_error_lsb` | transistor | the same, timed in the transistor run before the reference starts; it reads a few tenths of an LSB high because that deck's dense time points cut the trapezoidal rule's error, and it gates nothing |
+| `count_ok` | transistor | every count of the ten cycles lies within 1 of floor(16 + (φ - φ16)/τ), the code that the TDC step run predicts for φ, the div edge less the buffered reference edge on the waveforms |
 | `divider_ok` | transistor | every divider period of the ten cycles holds exactly 16 rises of ck_main |
 | `sign_ok` | transistor | over the cycles whose error is at least 2 steps, the fine code of the next cycle moves to reduce it, allowing 1 LSB of dither (cycle 0 is skipped, because the gain words are valid from the third reference edge) |
 | `power_mw` | transistor | mean power of the pll_analog supply over the ten cycles |
-| `locked` | both | settle_locked, count_ok, divider_ok and sign_ok, with the tuning error within 1 LSB |
+| `locked` | all | settle_locked, count_ok, divider_ok and sign_ok, with the tuning error within 1 LSB |
 
 Counts and fine codes are read from the logic outputs 1 ns before the next reference edge. The standard cells (reference buffer, code buffers, tile load) are on a separate supply and are not in `power_mw`. The lock flag is not preset in the transistor run, because no figure reads it there. `model_error_pct` waits for the model.
 

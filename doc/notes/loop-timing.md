@@ -1,13 +1,15 @@
 # Run time of the loop decks
 
-Every figure here is wall time of one single-threaded ngspice run at tt_27C_1v80 (schematic), on the 8-core machine with at most six ngspice processes running at once, helpers' runs included, so no run shared a core. The decks are those of benches/loop.py. ngspice's `rusage all` gives the split.
+Every figure here is wall time of one single-threaded ngspice run at tt_27C_1v80 (schematic), on the 8-core machine with at most seven ngspice processes running at once, helpers' runs included, so no run shared a core. Runs beside others share the memory bandwidth, so a figure can vary by about a third with the load. The decks are those of benches/loop.py. ngspice's `rusage all` gives the split.
 
 | Deck | Simulated | Wall time | Split |
 |---|---|---|---|
 | DCO with both output buffers, static codes | 150 ns | 24 s | 3 s expansion, 20 s transient for 6,217 time points, 0.13 s/ns |
+| DCO with both output buffers, from its operating point (a tuning run) | 300 ns | 47 to 59 s | |
+| whole analog loop, static codes, from the settled DCO (the loaded tuning run) | 60 ns | 313 s | |
 | whole analog loop (pll_analog with the tile load), static codes, TDC idle, no d_cosim | 150 ns | 270 s | 71 s expansion, 18 s parsing, 198 s transient for 6,123 time points, 1.3 s/ns |
 | whole loop with the RTL in d_cosim (transistor run), 25 ps maximum step | 40 ns | 221 s | 92 s expansion, 22 s parsing, 123 s transient for 3,046 time points (655 rejected), 3.1 s/ns |
-| the same, ten cycles with the first loop bench's start | 290 ns | 1,262 s | 4.3 s/ns in all |
+| the transistor run, ten cycles after two divider periods | 290 ns | 1,262 to 1,703 s | 4.3 to 5.9 s/ns in all, with three to six other runs on the machine |
 | TDC alone, 13 start and stop pairs, free step | 265 ns | 630 s | |
 | the same, 25 ps maximum step | 265 ns | 203 s | 29 s expansion, 11,112 time points |
 | the same, 50 ps maximum step | 265 ns | 98 s | 7,135 time points |
@@ -24,6 +26,6 @@ The lock criterion needs about 70 reference cycles (1.4 us): the count enters th
 
 ## The bench at one corner
 
-The tuning step takes about 5 minutes (four band runs of 130 ns and three or four settled runs of 300 ns), the TDC step about 2 minutes, the divider fit 10 s, the settling run about 15 minutes and the transistor run about 20 minutes, so about 45 minutes a corner, one process at a time. The bench's time limit in the configuration is 90 minutes, for the heavier load of a CI run.
+The tuning step takes about 5 minutes in the DCO deck (four band runs of 130 ns and three or four settled runs of 300 ns) and 5 to 11 minutes on the loop's loads (one or two runs), the TDC step about 2 minutes, the divider fit 10 s, the settling run about 17 minutes and the transistor run 25 to 28 minutes, so 55 to 65 minutes a corner with six other ngspice runs on the machine, one process at a time. The bench's time limit in the configuration is 100 minutes, for the heavier load of a CI run.
 
 The first loop's notes gave 6 to 13 s/ns for the whole loop, timed beside up to eight other ngspice runs, against 3.1 s/ns here. The 250 ns slice at ff that the plan asked for was not run on its own. The ff corner of the bench's first full run is timed step by step in its log.
