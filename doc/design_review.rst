@@ -136,9 +136,9 @@ column says so, and the part stands in ``signoff/pending``.
        at ff first, and the two-run form serves where a corner would pass
        30 minutes.
      - Wall time of each bench step printed in the CI log, and the timed
-       runs recorded in the design notes. The transistor loop was timed at
-       tt. The ff slice was not run, because the tt figures already ruled
-       out the one-run form, and the two-run form serves.
+       runs recorded in ``doc/notes/loop-timing.md``. The ff slice was not
+       timed on its own. In the CI run at 5fd21f5 the ff corner stopped in
+       its tuning step (L1 row below), so no ff loop run is timed yet.
 
 Second review
 -------------
@@ -195,7 +195,10 @@ its decks with the machine's cores busy.
        time limit set from such a timing.
      - ``lock_typical``, ``lock_corners`` and ``power`` judged in CI, and
        each step's wall time printed in the CI log. The timings are in
-       ``doc/notes/loop-timing.md``.
+       ``doc/notes/loop-timing.md``. In the CI run at 5fd21f5 tt and ss
+       locked in 52 and 49 minutes. At ff the whole loop deck found no
+       operating point from the settled DCO, so ``lock_corners`` is pending
+       (``doc/notes/loop-ff-operating-point.md``).
    * - L2
      - The settling deck kept the output buffers, clock switch and tile
        load on transistors behind a low-swing oscillator stand-in, so every
@@ -205,7 +208,8 @@ its decks with the machine's cores busy.
        and drives a digital divider, so only div enters the analog deck.
        The TDC, reference buffer and code buffers stay transistors with the
        RTL in d_cosim. No TDC stand-in is left in the bench.
-     - The settling run's wall time per cycle, printed in the CI log.
+     - The settling run's wall time per cycle, printed in the CI log: 14.0
+       and 13.2 s a reference cycle at tt and ss in the CI run at 5fd21f5.
    * - L3
      - The preset code came from a tuning run measured 80 to 120 ns after
        the operating point, and the loop then ran about 0.25% fast.

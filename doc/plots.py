@@ -87,8 +87,7 @@ def plot_lock(log_path, output):
     axes[1].set_xlabel("reference cycle")
     axes[0].legend(fontsize=8)
     corner = Path(log_path).parent.name
-    axes[0].set_title(f"Lock transient at N = 16, {corner}, schematic (loop bench;"
-                      " fitted oscillator and divider in the settling run)", fontsize=9)
+    axes[0].set_title(f"Lock transient at N = 16, {corner}, schematic (loop bench)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 

@@ -30,7 +30,7 @@ SkyTileClock is an all-digital PLL for the tiles of a many-core chip on SKY130. 
 
 Every figure below is from the schematic (junction areas and estimated wire loads); nothing is drawn yet. Each names the run that made it. Limits are the specification's. Rows not met or not built yet are listed in `signoff/pending`.
 
-The figures come from one `signoff run` of `signoff/skytileclock.toml` at commit 36f016a, made by `.ci/run` on a clean clone (the osc, buffer and logic benches). The duty rows carry 12 fixed-seed mismatch samples at each corner besides the nominal run.
+The figures come from one `signoff run` of `signoff/skytileclock.toml` at commit 5fd21f5, made by `.ci/run` on a clean clone in 62 minutes on 8 cores (the osc, buffer, loop and logic benches). In that run five of the buffer bench's mismatch samples were stopped from outside by a stray kill command, so the two duty rows come from `signoff sim` of the buffer bench alone, at all three corners with its 12 fixed-seed mismatch samples, on the same commit.
 
 | Row (specification) | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -44,41 +44,53 @@ The figures come from one `signoff run` of `signoff/skytileclock.toml` at commit
 | shortest tile-clock pulse (ns) | at least 0.55 | 0.615 | 0.607 | 0.602 | buffer, schematic | met |
 | logic bench failures | at most 0 | 0 | | | logic (Verilator and Icarus) | met |
 | logic bench cases | at least 8 | 24 | | | logic (Verilator and Icarus) | met |
-| lock on transistors, power, model agreement | | | | | loop | pending |
+| lock on transistors, typical | at least 1 | 1 | | | loop, schematic | met |
+| lock on transistors, every corner | at least 1 | 1 | 1 | no figure | loop, schematic | pending (ff) |
+| power of the analog blocks, locked (mW) | at most 22 | 5.918 | | | loop, schematic | met |
+| model agreement | | | | | loop and model | not built yet |
 | jitter, bandwidth, peaking, hop settling, reference loss, holdover | | | | | model | not built yet |
 | routing violations, setup and hold slack | | | | | flow | not built yet |
 
-The loop bench is written in the two-run form that the specification allows where one transistor run would pass 30 minutes a corner, but it has not run end to end yet and is not in the configuration. Its state, the measured run times and the short runs made so far are in `doc/notes/loop-bench.md` and `doc/notes/loop-timing.md`.
+The loop bench is the specification's two-run form, because one transistor run long enough for the lock criterion would take over an hour a corner (`doc/notes/loop-timing.md`). At each corner it tunes the DCO on the loop's own loads, measures the TDC step and the divider delay, and then runs the two closed loops below, one ngspice process at a time. The figures of the CI run above:
 
-A development run of the loop bench at tt (`make loop`, schematic, not signed off) gave these results:
-- The settling run locked from a 12-step error. The count entered 16 ± 2 after 10 cycles, the lock detector asserted after 42 cycles, and the mean frequency was 799.987 MHz. The oscillator, divider and TDC were fitted stand-ins in this run.
-- The ten cycles on transistors corrected in the right direction. They drifted out of the count window, though, because the loaded DCO ran about 0.25% fast at its preset code (`locked = 0`).
-- The analog blocks drew 5.96 mW over those ten cycles, against the 22 mW limit. The loop was not locked at the time, so this is not the `power` row's figure.
+| Loop bench, CI run at 5fd21f5 | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| tuned band and fine code | 7, 142 | 12, 64 | stopped (below) |
+| preset on the loop's loads, tuning step (LSB) | -0.085 | -0.100 | |
+| fine step (MHz per LSB) and TDC step (ps) | 0.3218, 35.32 | 0.2119, 48.42 | |
+| settling run: cycles to enter 16 ± 2, lock detector asserted after | 10, 42 | 9, 41 | |
+| settling run: mean frequency over the last 20 cycles (MHz) | 799.980 | 800.001 | |
+| transistor run: codes against the waveform phase, divider periods, sign of correction | all met | all met | |
+| transistor run: analog power over the ten cycles (mW) | 5.918 | 6.959 | |
+| wall time of the bench (minutes) | 52 | 49 | 35, stopped |
 
-`doc/notes/loop-transistor-drift.md` has the details.
+- The settling run has the TDC, the reference buffer and the code buffers on transistors and the RTL in d_cosim. The oscillator with its buffers and the divider are one stand-in fitted at the corner.
+- The transistor run has every analog block on transistors and the RTL in d_cosim. It starts about 4.3 TDC steps off, from the DCO settled at the preset code.
+- At ff the whole loop deck, started from the settled DCO, found no operating point, so the bench stopped in its tuning step and `lock_corners` stays pending (`doc/notes/loop-ff-operating-point.md`).
+- The fine code's response is not the static slope. A code step kicks the fine DAC's filtered mirror gate, which recovers over about 3 us, so the ten transistor cycles overshoot, as the plot shows. That is listed in `signoff/pending` and is not mended yet (`doc/notes/loop-tuning-settling.md`).
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
 ![DCO bands at the three corners](doc/img/tuning.png)
 
-Both plots are made by `doc/plots.py` (`make plots`): the tuning curves from the osc run folders of the CI run above, and the lock transient from the log of `make loop`.
+Both plots are made by `doc/plots.py` (`make plots`) from the run folders of the CI run above: the tuning curves from the osc bench, and the lock transient from the loop bench at tt.
 
 ## Use
 
 The project needs `signoff`, the project's sign-off command, on the PATH, together with ngspice 45, Icarus Verilog 13, Verilator 5, Yosys and the SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means every failing item is on the pending list.
 
 ```
-make setup loop      # Python packages, then the two-run closed loop at tt_27C_1v80 and its plot
+make setup loop      # Python packages, then the loop bench at tt_27C_1v80 and its lock-transient plot
 make test            # builds the RTL, runs pytest and signoff run on signoff/skytileclock.toml
 ```
 
-`make loop` runs the loop bench outside the configuration, on a typical-corner header that it builds from the PDK, with the TDC replaced by a fitted stand-in in the settling run. It takes about an hour and writes `doc/img/lock_transient.png`. `.ci/run` installs what the tests need and calls `make test`, which takes about 40 minutes on 8 cores. Other targets run one bench at one corner, for example `make osc CORNER=ss_125C_1v71`, `make buffer`, `make loop-behavioural` (the bring-up loop with behavioural stand-ins, never a signed-off run), and `make plots`.
+`make loop` runs the loop bench at one corner through `signoff sim` (tt by default, `CORNER=` for another) and writes `doc/img/lock_transient.png` from its log. It takes about an hour, one ngspice process at a time. `.ci/run` installs what the tests need and calls `make test`, which took 62 minutes on 8 cores in the run above. Other targets run one bench at one corner, for example `make osc CORNER=ss_125C_1v71` and `make buffer`, and `make plots` redraws both plots from the run folders of the last `signoff run`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `analog/` | one hand-written SPICE subcircuit a block, and the levels `ring`, `dco` and `pll_analog` |
+| `analog/` | one hand-written SPICE subcircuit a block or repeated group, and the levels `ring`, `dco`, `tdc`, `divider` and `pll_analog` |
 | `rtl/` | the loop logic in SystemVerilog |
 | `benches/` | bench scripts and decks, and the measurement module |
 | `tests/` | pytest tests, the Verilator loop bench and Icarus reset test (`tests/rtl`), cases and faults |

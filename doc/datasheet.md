@@ -48,6 +48,23 @@ Two AC-coupled self-biased output buffers restore CMOS levels on outp and outn o
 | tdc | power with ckp and ckn at 800 MHz | 0.37 mW | 0.34 mW | 0.40 mW | tdc bench |
 | clock_switch | power with the tile load at 800 MHz | 0.70 mW | 0.63 mW | 0.81 mW | buffer bench |
 
+## Closed loop
+
+The loop bench locks the whole loop at N = 16 in the specification's two-run form. The figures below come from its CI run at commit 5fd21f5 (schematic).
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| band and fine code at 800 MHz, tuned on the loop's loads | 7, 142 | 12, 64 | no figure |
+| fine step near 800 MHz (codes 64 to 192) | 0.3218 MHz | 0.2119 MHz | |
+| TDC step in the loop's own start path | 35.32 ps | 48.42 ps | |
+| ck to div delay at N = 16 | 253.2 ps | 328.7 ps | |
+| tdc_norm and dco_norm registers | 133, 119 | 182, 181 | |
+| settling run from 12 TDC steps: cycles into 16 ± 2, lock detector after | 10, 42 | 9, 41 | |
+| ten transistor cycles from about 4.3 steps: count, divider and sign | met | met | |
+| analog power in the transistor run | 5.918 mW | 6.959 mW | |
+
+At ff the bench stopped in its tuning step, because the whole loop deck found no operating point from the settled DCO. The logic's power is not reported yet, because the flow is not built.
+
 The signed-off figures of the specification's rows are in the README's results table, each with its run.
 
 ## Known limits of this version
@@ -57,3 +74,5 @@ The signed-off figures of the specification's rows are in the README's results t
 - The TDC tap is 35.5 ps at tt against a planned 33 to 35 ps, and at ff its calibration codes differ from half a period by more than one tap.
 - The swing set value moves with the corner (0.27 to 0.60 V over the five corners run), because the constant-gm unit current and the swing resistor do not track exactly.
 - The output buffer gives 40.6% tile duty at ss_n40C_1v71 on its block testbench.
+- The fine DAC switches its cells' sources off rather than steering them, so a code step kicks its filtered mirror gate, which recovers over about 3 us. The frequency then follows the code's history for microseconds, and the transistor loop overshoots.
+- At a 25 ps time step the simulated ring runs about 0.12% slow against a 10 ps step, so a frequency to one fine LSB depends on the deck's time points.

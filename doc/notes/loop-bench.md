@@ -57,3 +57,5 @@ The logic outputs nothing during the operating point, so the code nets are prese
 - A second d_cosim instance with its own Icarus image stops with "This VVP simulation has already run and can not be reused". The reference stimulus is therefore compiled into the logic image (top module loop_stimulus).
 - The divider's first period after the operating point is 13 ck cycles, not 16, because the count starts from wherever the operating point leaves it. The stimulus and the tuning figure skip it.
 - The DCO drifted after the operating point, and a settled state could not be reused for another code (doc/notes/loop-tuning-settling.md).
+- The first waveform count check took the unfloored 16 + (φ - φ16)/τ as the expected code, so a correct floor sits 0 to 1 below it and any offset of the loop's stop path from the step run's pushed some codes past -1. At ss a run whose codes all matched their floored phase read count_ok 0 (12 against 13.09). The expected code is now the floor, and the window of ±1 is about it.
+- signoff starts its benches in the order of the specification's rows, so the loop bench starts after the oscillator and buffer runs, whatever its place in the configuration.

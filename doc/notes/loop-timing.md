@@ -29,3 +29,7 @@ The lock criterion needs about 70 reference cycles (1.4 us): the count enters th
 The tuning step takes about 5 minutes in the DCO deck (four band runs of 130 ns and three or four settled runs of 300 ns) and 5 to 11 minutes on the loop's loads (one or two runs), the TDC step about 2 minutes, the divider fit 10 s, the settling run about 17 minutes and the transistor run 25 to 28 minutes, so 55 to 65 minutes a corner with six other ngspice runs on the machine, one process at a time. The bench's time limit in the configuration is 100 minutes, for the heavier load of a CI run.
 
 The first loop's notes gave 6 to 13 s/ns for the whole loop, timed beside up to eight other ngspice runs, against 3.1 s/ns here. The 250 ns slice at ff that the plan asked for was not run on its own. The ff corner of the bench's first full run is timed step by step in its log.
+
+## In CI
+
+In the CI run at 5fd21f5 (eight benches at a time on 8 cores) the loop bench took 52 minutes at tt and 49 at ss: tuning 625 and 619 s (each with one run on the loop's loads), TDC step 92 and 89 s, divider fit 10 s, settling run 979 and 925 s, transistor run 1,436 and 1,290 s. signoff starts the loop bench after the oscillator and buffer runs, and the whole CI run took 62 minutes. At ff the run on the loop's loads fell back to a transient operating point and took 35 minutes before the bench stopped (doc/notes/loop-ff-operating-point.md).
