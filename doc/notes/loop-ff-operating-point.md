@@ -10,8 +10,9 @@ What was run afterwards, outside CI, on copies of that deck:
 | the same deck with `.options rshunt=1e12` | fails as before, then the transient operating point |
 | the settled state taken where both buffer outputs sit farthest from mid-supply, instead of the last point | fails as before |
 | `uic` with the settled state, every other node from zero | no operating point is needed, but ck_main ran at 265 to 267 MHz from 40 to 60 ns, so the start from zero upsets the ring |
+| `.nodeset` in place of `.ic` for the settled state | converges by true gmin stepping (215 s for the 60 ns run), but the ring restarts from its DC point: ck_main ran at 861.9 MHz in the first 10 ns and then 802.76, 802.49, 802.16, 801.94 and 801.90 MHz in the 10 ns windows that followed |
 
-The last points of the settled runs at all three corners already had both buffer outputs at a rail, so a clock caught mid-edge is not the cause. The failure comes from holding the oscillator's nodes at their oscillating values while the divider, TDC and clock switch at -40 °C look for their own DC state, and it does not appear at tt or ss. The next tries are to start with `uic` from a full state (the settled DCO and the divider, TDC and switch nodes from an operating point of the deck without `.ic`), and to hold the DCO nodes by `.nodeset` instead of `.ic`.
+The last points of the settled runs at all three corners already had both buffer outputs at a rail, so a clock caught mid-edge is not the cause. The failure comes from holding the oscillator's nodes at their oscillating values while the divider, TDC and clock switch at -40 °C look for their own DC state, and it does not appear at tt or ss. The next try is to start with `uic` from a full state: the settled DCO, and the divider, TDC and switch nodes from an operating point of the deck without `.ic`. With `.nodeset` the deck starts, but the settled state is lost, and the drift it brings is the one the snapshot was made to avoid.
 
 The same operating point also stood at the start of the first transistor run at ff (a development run with `signoff sim`), which was stopped after 26 minutes.
 
