@@ -26,7 +26,7 @@ The lock criterion needs about 70 reference cycles (1.4 us): the count enters th
 
 ## The bench at one corner
 
-The tuning step takes about 5 minutes in the DCO deck (four band runs of 130 ns and three or four settled runs of 300 ns) and 5 to 11 minutes on the loop's loads (one or two runs), the TDC step about 2 minutes, the divider fit 10 s, the settling run about 17 minutes and the transistor run 25 to 28 minutes, so 55 to 65 minutes a corner with six other ngspice runs on the machine, one process at a time. The bench's time limit in the configuration is 100 minutes, for the heavier load of a CI run.
+The tuning step takes about 5 minutes in the DCO deck (four band runs of 130 ns and three or four settled runs of 300 ns) and 5 to 11 minutes on the loop's loads (one or two runs), the TDC step about 2 minutes, the divider fit 10 s, the settling run about 17 minutes and the transistor run 25 to 28 minutes, so 55 to 65 minutes a corner with six other ngspice runs on the machine, one process at a time. The bench's time limit in the configuration is 80 minutes: half as much again as the 52 minutes of the slowest corner in CI, and short enough that a stuck corner still leaves the whole CI run within its two hours.
 
 The first loop's notes gave 6 to 13 s/ns for the whole loop, timed beside up to eight other ngspice runs, against 3.1 s/ns here. The 250 ns slice at ff that the plan asked for was not run on its own. The ff corner of the bench's first full run is timed step by step in its log.
 
