@@ -411,8 +411,8 @@ def tune(netlists, folder, vdd):
     fine = min(tried, key=lambda code: abs(tried[code][0] - TARGET))
     frequency, settled = tried[fine]
 
-    # The loop's own loads move the frequency by a few tenths of a MHz, so the
-    # preset is run on them and corrected once with the offset found there.
+    # The loop's own loads move the frequency by up to about half an LSB, so
+    # the preset is run on them and corrected once with the offset found there.
     for attempt in range(2):
         loaded = loaded_run(netlists, folder, vdd, found, fine, settled)
         offset = loaded - frequency
