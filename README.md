@@ -30,7 +30,7 @@ SkyTileClock is an all-digital PLL for the tiles of a many-core chip on SKY130. 
 
 Every figure below is from the schematic (junction areas and estimated wire loads); nothing is drawn yet. Each names the run that made it. Limits are the specification's. Rows not met or not built yet are listed in `signoff/pending`.
 
-The figures come from one `signoff run` of `signoff/skytileclock.toml` at commit 5fd21f5, made by `.ci/run` on a clean clone in 62 minutes on 8 cores (the osc, buffer, loop and logic benches). In that run five of the buffer bench's mismatch samples were stopped from outside by a stray kill command, so the two duty rows come from `signoff sim` of the buffer bench alone, at all three corners with its 12 fixed-seed mismatch samples, on the same commit.
+The figures come from one `signoff run` of `signoff/skytileclock.toml` at commit e78da3f, made by `.ci/run` on a clean clone in 66 minutes on 8 cores (the osc, buffer, loop and logic benches). The duty rows carry 12 fixed-seed mismatch samples at each corner besides the nominal run.
 
 | Row (specification) | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -53,7 +53,7 @@ The figures come from one `signoff run` of `signoff/skytileclock.toml` at commit
 
 The loop bench is the specification's two-run form, because one transistor run long enough for the lock criterion would take over an hour a corner (`doc/notes/loop-timing.md`). At each corner it tunes the DCO on the loop's own loads, measures the TDC step and the divider delay, and then runs the two closed loops below, one ngspice process at a time. The figures of the CI run above:
 
-| Loop bench, CI run at 5fd21f5 | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+| Loop bench, CI run at e78da3f | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | tuned band and fine code | 7, 142 | 12, 64 | stopped (below) |
 | preset on the loop's loads, tuning step (LSB) | -0.085 | -0.100 | |
@@ -62,7 +62,7 @@ The loop bench is the specification's two-run form, because one transistor run l
 | settling run: mean frequency over the last 20 cycles (MHz) | 799.980 | 800.001 | |
 | transistor run: codes against the waveform phase, divider periods, sign of correction | all met | all met | |
 | transistor run: analog power over the ten cycles (mW) | 5.918 | 6.959 | |
-| wall time of the bench (minutes) | 52 | 49 | 35, stopped |
+| wall time of the bench (minutes) | 54 | 48 | 35, stopped |
 
 - The settling run has the TDC, the reference buffer and the code buffers on transistors and the RTL in d_cosim. The oscillator with its buffers and the divider are one stand-in fitted at the corner.
 - The transistor run has every analog block on transistors and the RTL in d_cosim. It starts about 4.3 TDC steps off, from the DCO settled at the preset code.
@@ -84,7 +84,7 @@ make setup loop      # Python packages, then the loop bench at tt_27C_1v80 and i
 make test            # builds the RTL, runs pytest and signoff run on signoff/skytileclock.toml
 ```
 
-`make loop` runs the loop bench at one corner through `signoff sim` (tt by default, `CORNER=` for another) and writes `doc/img/lock_transient.png` from its log. It takes about an hour, one ngspice process at a time. `.ci/run` installs what the tests need and calls `make test`, which took 62 minutes on 8 cores in the run above. Other targets run one bench at one corner, for example `make osc CORNER=ss_125C_1v71` and `make buffer`, and `make plots` redraws both plots from the run folders of the last `signoff run`.
+`make loop` runs the loop bench at one corner through `signoff sim` (tt by default, `CORNER=` for another) and writes `doc/img/lock_transient.png` from its log. It takes about an hour, one ngspice process at a time. `.ci/run` installs what the tests need and calls `make test`, which took 66 minutes on 8 cores in the run above. Other targets run one bench at one corner, for example `make osc CORNER=ss_125C_1v71` and `make buffer`, and `make plots` redraws both plots from the run folders of the last `signoff run`.
 
 ## Layout of the repository
 

@@ -50,7 +50,7 @@ Two AC-coupled self-biased output buffers restore CMOS levels on outp and outn o
 
 ## Closed loop
 
-The loop bench locks the whole loop at N = 16 in the specification's two-run form. The figures below come from its CI run at commit 5fd21f5 (schematic).
+The loop bench locks the whole loop at N = 16 in the specification's two-run form. The figures below come from its CI run at commit e78da3f (schematic).
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|

@@ -33,3 +33,5 @@ The first loop's notes gave 6 to 13 s/ns for the whole loop, timed beside up to 
 ## In CI
 
 In the CI run at 5fd21f5 (eight benches at a time on 8 cores) the loop bench took 52 minutes at tt and 49 at ss: tuning 625 and 619 s (each with one run on the loop's loads), TDC step 92 and 89 s, divider fit 10 s, settling run 979 and 925 s, transistor run 1,436 and 1,290 s. signoff starts the loop bench after the oscillator and buffer runs, and the whole CI run took 62 minutes. At ff the run on the loop's loads fell back to a transient operating point and took 35 minutes before the bench stopped (doc/notes/loop-ff-operating-point.md).
+
+The CI run at e78da3f gave 54 minutes at tt and 48 at ss (tuning 701 and 645 s, settling run 991 and 915 s, transistor run 1,429 and 1,196 s), the ff corner stopped after 35 minutes as before, and the whole CI run took 66 minutes.
