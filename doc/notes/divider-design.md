@@ -24,7 +24,7 @@ div is the retimed decode of state 3 or below (a nor2 of the two upper bits). It
 
 n is sampled on the ck rising edge two periods after the one that raises div. That edge ends the count in progress, so a change of n that arrives anywhere else only sets the length of the next period. Every period is either the old N or the new N, and the new N starts with the first period that begins after the sampling edge.
 
-A change of n inside the load window around that edge can load a mix of old and new bits for one period. At tt_27C_1v80 (window run, schematic) a change at the n pins 157 ps or more before the sampling edge was taken cleanly and one 38 ps or less before it was cleanly left for the next load, so n must not move from 160 ps to 40 ps before the edge. The window moves later at the slow corner with the kit gate delays.
+A change of n inside the load window around that edge can load a mix of old and new bits for one period. At tt_27C_1v80 (window run of `make divider`, schematic, doc/notes/divider-load-window.md) a change at the n pins 188 ps or more before the sampling edge was taken cleanly and one 57 ps or less before it was cleanly left for the next load, so n must not move from 190 ps to 55 ps before the edge. The window moves later at the slow corner with the kit gate delays.
 
 In lock, div rises within a few TDC steps of ref, so the sampling edge falls about 2 ck periods after the rising edge of ref (2.3 ns at 800 MHz, 4.8 ns at 400 MHz). The logic should therefore change n on the falling edge of ref, which keeps every change at least 5 ns from a sampling edge for ck from 400 to 800 MHz. A change clocked on the rising edge of ref would keep only about 1 ns of margin at 800 MHz, after the clock-to-output and buffer delays of the logic.
 

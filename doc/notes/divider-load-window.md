@@ -10,6 +10,6 @@ n comes from the logic clocked by ref, so it is asynchronous to ck. The five bit
 
 ## Fix
 
-The design keeps the single sampling edge and states the window as a timing rule for the logic. The load edge is placed two ck periods after the edge that raises div, and the window was measured in a dedicated run (testbench run `window`: a change from 13 to 14 swept in 25 ps steps around the load edge after an align release). At tt_27C_1v80, 800 MHz, schematic, a change of n1 at the pin 157 ps or more before the ck edge was taken cleanly and one 38 ps or less before it was cleanly ignored until the next load. Changes in between gave mixed codes.
+The design keeps the single sampling edge and states the window as a timing rule for the logic. The load edge is placed two ck periods after the edge that raises div, and the window was measured in a dedicated run (testbench run `window`: a change from 13 to 14 swept in 25 ps steps around the load edge after an align release). At tt_27C_1v80, 800 MHz, schematic, in the run of `make divider` on 2026-12-22 (the divider built from its `tspc_flop` leaf, typical header from the kit, outside signoff), a change of n1 at the pin 188 ps or more before the ck edge was taken cleanly and one 57 ps or less before it was cleanly ignored until the next load; the 5 changes in between (25 ps apart) gave mixed codes. The first figures of this note, 157 ps and 38 ps, came from an earlier state of the divider and its bench and were not reproduced by that run, so they are replaced.
 
 The testbench now changes n half a ck period away from any ck edge in its functional run, so the counts it checks are those of the counting logic and not of the window.
