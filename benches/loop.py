@@ -317,6 +317,30 @@ def deck_text(title, body, run_time, save, data_file, start=0.0, max_step=MAX_ST
     return f"{title}\n{body}\n" + "\n".join(control) + "\n.end\n"
 
 
+def operating_point(folder, name, body):
+    """{node: voltage} at the operating point of a deck with no state held."""
+    deck = folder / f"{name}.cir"
+    deck.write_text(f"* operating point, {name}\n{body}\n" + "\n".join(
+        [".options method=trap", ".control", "set num_threads=1", "op", "rusage all",
+         "set filetype=binary", f"write {name}.raw", ".endc", ".end"]) + "\n")
+    run_ngspice(deck, folder / f"{name}.log")
+    return measure.last_point(folder / f"{name}.raw")
+
+
+def full_state(operating, settled, required=""):
+    """Every node of a deck: its operating point, with the nodes that a settled
+    run also has taken from that run. Every settled node whose name starts with
+    required must be a node of the deck, so a renamed hierarchy cannot slip by."""
+    missing = sorted(node for node in settled
+                     if node.startswith(required) and node not in operating)
+    if missing:
+        raise BenchError(f"{len(missing)} settled nodes are not in the deck, first {missing[0]}")
+    taken = sum(node in operating for node in settled)
+    if taken == 0:
+        raise BenchError("no settled node is a node of the deck")
+    return {node: settled.get(node, value) for node, value in operating.items()}
+
+
 def initial_conditions(state, prefix=""):
     """.ic lines for node voltages, with a hierarchy prefix for a deeper deck."""
     terms = [f"v({prefix}{node})={value:.6g}" for node, value in sorted(state.items())]
@@ -334,7 +358,7 @@ def dco_state(nodes):
     """The nodes of the oscillator and its buffers, as a loop deck's xpll holds them."""
     keep = ("xdco.", "xbufp.", "xbufn.")
     return {node: value for node, value in nodes.items()
-            if node.startswith(keep) or node in ("outp", "outn")}
+            if node.startswith(keep) or node in ("outp", "outn", "ck_main", "ck_tile")}
 
 
 def tuning_run(netlists, folder, vdd, band, fine, run_time, snapshot=False):
@@ -413,11 +437,15 @@ def tune(netlists, folder, vdd):
 
     # The loop's own loads move the frequency by up to about half an LSB, so
     # the preset is run on them and corrected once with the offset found there.
+    # A code step is not always one LSB (the carries have their DNL), so the
+    # nearer of the two codes on the loop's loads is kept.
+    loaded = {}
     for attempt in range(2):
-        loaded = loaded_run(netlists, folder, vdd, found, fine, settled)
-        offset = loaded - frequency
-        error = (loaded - TARGET) / step
-        note(f"preset band {found} fine {fine} on the loop's loads: {loaded / 1e6:.4f} MHz,"
+        measured, state = loaded_run(netlists, folder, vdd, found, fine, settled)
+        offset = measured - frequency
+        error = (measured - TARGET) / step
+        loaded[fine] = {"error": error, "offset": offset, "state": state}
+        note(f"preset band {found} fine {fine} on the loop's loads: {measured / 1e6:.4f} MHz,"
              f" {error:+.2f} LSB from the target, {offset / 1e6:+.4f} MHz from the DCO deck")
         if abs(error) <= 0.5 or attempt == 1:
             break
@@ -427,8 +455,12 @@ def tune(netlists, folder, vdd):
         frequency, settled = tuning_run(netlists, folder, vdd, found, fine, SETTLE_TIME,
                                         snapshot=True)
         note(f"preset band {found} fine {fine}: {frequency / 1e6:.4f} MHz settled")
-    return {"band": found, "fine": fine, "step": step, "f64": f64 + offset,
-            "tuning_error_lsb": error, "state": settled}
+    fine = min(loaded, key=lambda code: abs(loaded[code]["error"]))
+    kept = loaded[fine]
+    if len(loaded) > 1:
+        note(f"preset band {found} fine {fine} kept, {kept['error']:+.2f} LSB on the loop's loads")
+    return {"band": found, "fine": fine, "step": step, "f64": f64 + kept["offset"],
+            "tuning_error_lsb": kept["error"], "state": kept["state"]}
 
 
 def tdc_step(netlists, folder, vdd):
@@ -580,9 +612,10 @@ def reference_lead(tap, phase16, buffer_delay, steps):
     return 20e-12 + 50e-12 + buffer_delay + phase16 + steps * tap
 
 
-def logic_lines(vdd, image, band, fine, drive):
+def logic_lines(vdd, image, band, fine, drive, preset=True):
     """Reference stimulus and loop logic in d_cosim, with the codes through
-    buf_2 cells onto the nets in drive, preset for the operating point."""
+    buf_2 cells onto the nets in drive, preset for the operating point unless
+    the deck starts from a full state."""
     logic_in = ["refck", "reset_n", "enable"] + TDC_BITS + ["div"]
     logic_out = CODES + ["align", "lock"] + COUNT_BITS
     digital_in = [f"{net}_d" for net in logic_in]
@@ -613,21 +646,27 @@ def logic_lines(vdd, image, band, fine, drive):
         *[buffer_cell(f"drive_{net}", f"{net}_a", net) for net in drive],
         *static_drivers({"cal1": 0, "cal0": 0}),
 
+    ] + ([
         # The logic drives nothing during the operating point, so the code bits
         # are preset here and the logic takes over within the first picoseconds.
         ".ic " + " ".join(f"v({net})={vdd if value else 0}" for net, value in codes.items()
                           if net in drive),
-    ]
+    ] if preset else [])
 
 
-def run_deck(folder, name, lines, run_time, save, max_step=MAX_STEP):
+def run_deck(folder, name, lines, run_time, save, max_step=MAX_STEP, snapshot=False):
     """Run a closed-loop deck and read back {name: (t, value)} for save, a
-    list of (vector, name) pairs."""
+    list of (vector, name) pairs; with snapshot, also every node at the end."""
     deck = folder / f"{name}.cir"
+    raw = f"{name}.raw" if snapshot else None
     deck.write_text(deck_text(f"* closed loop, {name}", "\n".join(lines), run_time,
-                              [vector for vector, _ in save], f"{name}.txt", max_step=max_step))
+                              [vector for vector, _ in save], f"{name}.txt", max_step=max_step,
+                              snapshot=raw))
     run_ngspice(deck, folder / f"{name}.log")
-    return measure.load_wrdata(folder / f"{name}.txt", [label for _, label in save])
+    data = measure.load_wrdata(folder / f"{name}.txt", [label for _, label in save])
+    if snapshot:
+        return data, measure.last_point(folder / raw)
+    return data
 
 
 def observed(extra=()):
@@ -754,9 +793,8 @@ def locked_figures(data, vdd, corner, cycles=LOCKED_CYCLES):
     }
 
 
-def analog_lines(netlists, vdd, state):
-    """The whole analog loop with the tile load, the oscillator and its
-    buffers started from a state settled in the tuning step."""
+def analog_lines(netlists, vdd):
+    """The whole analog loop with the tile load."""
     return [
         netlists.text(["dco", "divider", "tdc", "pll_analog"]),
         f"vdda vdda 0 {vdd}",
@@ -770,25 +808,34 @@ def analog_lines(netlists, vdd, state):
         "xtile tile_clk 0 0 vddd vddd tile_out sky130_fd_sc_hd__clkbuf_16",
         "cwtile tile_clk 0 200f",
         "ctileout tile_out 0 5f",
-
-        "* START",
-        *initial_conditions(state, "xpll."),
     ]
 
 
 def loaded_run(netlists, folder, vdd, band, fine, state):
     """Frequency at a static code on the loop's own loads, over whole divider
-    periods after the first divider rise, started from the settled DCO."""
+    periods after the first divider rise, and every node at the end.
+
+    Every node is held by .ic during the operating point: the oscillator and
+    its buffers at the state settled in the DCO deck, every other node at the
+    deck's own operating point found without them. With only the oscillator
+    held, no operating point was found at ff_n40C_1v89, and a start with uic
+    left the kit devices' inner body nodes at zero, which ran the ring 0.25%
+    fast (doc/notes/loop-ff-operating-point.md)."""
     codes = dict(zip(CODES, bits(band, 4) + bits(fine, 8) + bits(RATIO, 5)))
-    lines = analog_lines(netlists, vdd, state) + static_drivers(
+    lines = analog_lines(netlists, vdd) + static_drivers(
         dict(codes, align=0, cal1=0, cal0=0, refck=0))
-    data = run_deck(folder, f"loaded_b{band}_f{fine}", lines, LOADED_TIME,
-                    [("v(xpll.ck_main)", "ck_main"), ("v(div)", "div")])
+    name = f"loaded_b{band}_f{fine}"
+    operating = operating_point(folder, f"{name}_op", "\n".join(lines))
+    start = full_state(operating, {"xpll." + node: value for node, value in state.items()},
+                       "xpll.")
+    data, final = run_deck(folder, name, lines + initial_conditions(start), LOADED_TIME,
+                           [("v(xpll.ck_main)", "ck_main"), ("v(div)", "div")],
+                           snapshot=True)
     clocks = measure.crossings(*data["ck_main"], vdd / 2, "rise")
     divs = measure.crossings(*data["div"], vdd / 2, "rise")
     if len(divs) < 3:
         raise BenchError(f"{len(divs)} divider rises in the loaded tuning run")
-    return divided_frequency(clocks, divs[1], divs[-1], ratio=1)
+    return divided_frequency(clocks, divs[1], divs[-1], ratio=1), final
 
 
 def locked_run(folder, header, leaves, vdd, corner, cycles=LOCKED_CYCLES):
@@ -801,8 +848,19 @@ def locked_run(folder, header, leaves, vdd, corner, cycles=LOCKED_CYCLES):
     image = build_logic(folder, corner["band"], corner["fine"],
                         *registers(corner["tap"], corner["step"]), lead)
     driven = CODES + ["align"]
-    lines = analog_lines(netlists, vdd, corner["state"]) + logic_lines(
-        vdd, image, corner["band"], corner["fine"], driven)
+    # Every node of the loop is held by .ic where the loaded tuning run left
+    # it, and the reference path and the logic's drivers at this deck's own
+    # operating point; only the kit devices' inner nodes are solved.
+    operating = operating_point(folder, "locked_op", "\n".join(
+        analog_lines(netlists, vdd) + logic_lines(vdd, image, corner["band"], corner["fine"],
+                                                  driven)))
+    start = full_state(operating, corner["state"], "xpll.")
+    # The bridges' outputs hold the preset codes from the start, as the buffers they drive do.
+    codes = dict(zip(CODES, bits(corner["band"], 4) + bits(corner["fine"], 8) + bits(RATIO, 5)),
+                 align=0)
+    start.update({f"{net}_a": vdd if codes[net] else 0.0 for net in driven})
+    lines = analog_lines(netlists, vdd) + logic_lines(
+        vdd, image, corner["band"], corner["fine"], driven, preset=False) + initial_conditions(start)
     run_time = (SKIP + 2 + cycles) * T_REF + 2e-9
     with Timed("transistor run"):
         data = run_deck(folder, "locked", lines, run_time,

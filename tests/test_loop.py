@@ -476,3 +476,74 @@ def test_locked_figures_need_an_open_divider_period():
     data["div"] = (t, np.where(t < 50e-9, 0.0, div))
     with pytest.raises((loop.BenchError, MeasureError)):
         loop.locked_figures(data, 1.8, corner(tap, 0.0), cycles=10)
+
+
+# START STATE
+
+def test_full_state_takes_settled_nodes_over_the_operating_point():
+    operating = {"xpll.xdco.a": 0.9, "xpll.xdiv.q": 0.0, "refck": 0.0}
+    settled = {"xpll.xdco.a": 1.7, "drive_refck.x": 1.8}
+    state = loop.full_state(operating, settled, "xpll.")
+    assert state == {"xpll.xdco.a": 1.7, "xpll.xdiv.q": 0.0, "refck": 0.0}
+
+
+def test_full_state_refuses_a_settled_node_missing_from_the_deck():
+    operating = {"xpll.xdco.a": 0.9, "xpll.xdiv.q": 0.0}
+    with pytest.raises(loop.BenchError):
+        loop.full_state(operating, {"xpll.xdco.a": 1.7, "xpll.xdco.b": 0.2}, "xpll.")
+
+
+def test_full_state_refuses_a_settled_state_with_nothing_in_common():
+    with pytest.raises(loop.BenchError):
+        loop.full_state({"xpll.xdco.a": 0.9}, {"xdco.a": 1.7}, "xpll.")
+
+
+def test_dco_state_keeps_the_oscillator_buffers_and_clocks():
+    nodes = {"xdco.xring.s1p": 1.0, "xbufp.mid": 0.9, "ck_main": 1.8, "ck_tile": 0.0,
+             "outp": 1.2, "outn": 0.4, "f7": 1.8, "drive_f7.x": 0.0}
+    assert sorted(loop.dco_state(nodes)) == ["ck_main", "ck_tile", "outn", "outp",
+                                             "xbufp.mid", "xdco.xring.s1p"]
+
+
+
+# TUNING
+
+def stub_tuning(monkeypatch, loaded_offsets):
+    """A DCO of 0.2 MHz per LSB through 800 MHz at fine 64 of band 12, and
+    loads that move each code by its own offset in LSB."""
+    step = 0.2e6
+
+    def tuning_run(netlists, folder, vdd, band, fine, run_time, snapshot=False):
+        frequency = 800e6 + (band - 12) * 40e6 + (fine - 64) * step
+        return frequency, ({"xdco.a": float(fine)} if snapshot else None)
+
+    def loaded_run(netlists, folder, vdd, band, fine, state):
+        assert state == {"xdco.a": float(fine)}
+        return 800e6 + (fine - 64 + loaded_offsets[fine]) * step, {"xpll.fine": float(fine)}
+
+    monkeypatch.setattr(loop, "tuning_run", tuning_run)
+    monkeypatch.setattr(loop, "loaded_run", loaded_run)
+
+
+def test_tuning_keeps_the_nearer_code_on_the_loads(monkeypatch):
+    # 64 reads +0.53 LSB; 63 across the carry reads -1.00: 64 is kept.
+    stub_tuning(monkeypatch, {64: 0.53, 63: -0.0})
+    corner = loop.tune(None, None, 1.71)
+    assert (corner["band"], corner["fine"]) == (12, 64)
+    assert corner["tuning_error_lsb"] == pytest.approx(0.53)
+    assert corner["state"] == {"xpll.fine": 64.0}
+
+
+def test_tuning_takes_the_corrected_code_when_it_is_nearer(monkeypatch):
+    stub_tuning(monkeypatch, {64: 0.9, 63: 0.9})
+    corner = loop.tune(None, None, 1.71)
+    assert corner["fine"] == 63
+    assert corner["tuning_error_lsb"] == pytest.approx(-0.1)
+    assert corner["state"] == {"xpll.fine": 63.0}
+    assert corner["f64"] == pytest.approx(800e6 + 0.9 * 0.2e6)
+
+
+def test_tuning_within_half_an_lsb_needs_one_loaded_run(monkeypatch):
+    stub_tuning(monkeypatch, {64: -0.3})
+    corner = loop.tune(None, None, 1.71)
+    assert corner["fine"] == 64 and corner["tuning_error_lsb"] == pytest.approx(-0.3)

@@ -9,7 +9,7 @@ The closed loop is shown in the specification's two-run form. One transistor run
 All three are on transistors at the corner.
 
 - Tuning. The DCO, loaded by both output buffers, is run with static codes through buf_2 cells. Each run starts from its own operating point, lasts 300 ns and is measured over its last 30 ns, because the output buffers' self-bias takes about 250 ns to settle (doc/notes/loop-tuning-settling.md). A binary search keeps the largest band whose frequency at fine 32 is at or below 800 MHz, from shorter runs of 130 ns. Fine codes 64 and 192 of that band give the fine step, and the code for 800 MHz is run and corrected until it lies within half a step, at most three runs. The run at that code writes every node voltage at its end.
-- Tuning on the loop's loads. The whole analog deck with static codes, its oscillator and buffers started from those voltages, runs for 60 ns, and the frequency of ck_main is taken over whole divider periods after the first divider rise. Where it lies more than half a step from 800 MHz, the code is corrected once, settled again in the DCO deck and measured again on the loop's loads. The last measurement is `tuning_error_lsb`, and the line through fine code 64 and the fine step is moved by the offset found there for the settling run's stand-in.
+- Tuning on the loop's loads. The whole analog deck with static codes, its oscillator and buffers started from those voltages (Start state, below), runs for 60 ns and writes every node voltage at its end, and the frequency of ck_main is taken over whole divider periods after the first divider rise. Where it lies more than half a step from 800 MHz, the code is corrected once, settled again in the DCO deck and measured again on the loop's loads. The last measurement is `tuning_error_lsb`, and the line through fine code 64 and the fine step is moved by the offset found there for the settling run's stand-in.
 - TDC step. The TDC alone gets 13 start and stop pairs with stop offsets from -180 to +180 ps, the start through a clkbuf_4 as in the loop. A line through the counts against the measured stop delay gives the step τ, and the delay φ16 at which the count steps from 15 to 16, where the line crosses 15.5. The deck also gives the clkbuf_4 delay.
 - Divider fit. The divider alone divides by 16 a clkbuf_4 clock at 800 MHz, with 10 fF on div. The mean delay from a ck rise to the div rise it causes is kept for the settling run's divider. The first divider period is short (the count starts from its operating point) and is skipped.
 
@@ -27,7 +27,7 @@ The stand-in meets the divider digitally, so no analog node of the deck runs at 
 
 ## Transistor run
 
-Every analog block is transistors, the RTL runs in d_cosim from the preset band and fine code, and the tile select is held on the DCO. The oscillator and both buffers start from the node voltages settled at the preset in the tuning step. The logic drives the preset until the first reference edge, which comes one divider period after the second divider rise, and the frequency of ck_main over that open period is printed. The lead puts div 5 TDC steps behind the count-16 point, and the run lasts ten reference cycles after the first edge.
+Every analog block is transistors, the RTL runs in d_cosim from the preset band and fine code, and the tile select is held on the DCO. Every node of the loop starts where the run on the loop's loads left it. The logic drives the preset until the first reference edge, which comes one divider period after the second divider rise, and the frequency of ck_main over that open period is printed. The lead puts div 5 TDC steps behind the count-16 point, and the run lasts ten reference cycles after the first edge.
 
 ## Figures
 
@@ -49,13 +49,21 @@ The lock criterion, the frequency from the divider edges, the count, divider and
 
 ## Start state
 
-The logic outputs nothing during the operating point, so the code nets are preset with `.ic`, and the logic drives the same values from about 50 ps on. In the tuning runs the ring is started off balance with `.ic` on its first stage. In the transistor run the oscillator and buffers start from the settled voltages, and the divider and TDC from the operating point.
+In the tuning runs the ring is started off balance with `.ic` on its first stage, and the code nets are driven from the rails through buf_2 cells.
+
+The whole-loop decks hold every named node with `.ic` during their operating point, so that ngspice solves only the kit devices' inner body nodes, which `.ic` cannot name:
+
+- On the loop's loads, the oscillator, its buffers and their outputs are held at the last point of the settled DCO run at the preset code, and every other node at the operating point of the same deck, found first in a run of its own with no node held.
+- In the transistor run, every node of the loop is held at the last point of the run on the loop's loads, the reference path, the logic's bridges and the code buffers at this deck's own operating point, and the bridges' outputs at the preset codes. The logic drives the same codes from its first evaluation.
+
+Holding only the oscillator and buffers found no operating point at ff_n40C_1v89, and a `uic` start left the inner body nodes at zero and ran the ring 0.25% fast (doc/notes/loop-ff-operating-point.md).
 
 ## Problems met on the way
 
 - ngspice keeps the first definition of a subcircuit and only warns about a redefinition, so stand-ins must not share a name with a leaf. The settling stand-in has a name of its own.
 - A second d_cosim instance with its own Icarus image stops with "This VVP simulation has already run and can not be reused". The reference stimulus is therefore compiled into the logic image (top module loop_stimulus).
-- The divider's first period after the operating point is 13 ck cycles, not 16, because the count starts from wherever the operating point leaves it. The stimulus and the tuning figure skip it.
+- The divider's first period after the operating point is 13 ck cycles, not 16, because the count starts from wherever the operating point leaves it. The stimulus and the tuning figure skip it. The transistor run now starts with the divider where the run on the loop's loads left it, and the first period is still skipped.
 - The DCO drifted after the operating point, and a settled state could not be reused for another code (doc/notes/loop-tuning-settling.md).
 - The first waveform count check took the unfloored 16 + (φ - φ16)/τ as the expected code, so a correct floor sits 0 to 1 below it and any offset of the loop's stop path from the step run's pushed some codes past -1. At ss a run whose codes all matched their floored phase read count_ok 0 (12 against 13.09). The expected code is now the floor, and the window of ±1 is about it.
+- Hand runs of a deck gave other frequencies than the same deck under signoff, because signoff's run folders hold a `.spiceinit` and the hand runs' folders did not (doc/notes/loop-ff-operating-point.md).
 - signoff starts its benches in the order of the specification's rows, so the loop bench starts after the oscillator and buffer runs, whatever its place in the configuration.

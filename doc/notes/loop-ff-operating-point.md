@@ -16,6 +16,27 @@ The last points of the settled runs at all three corners already had both buffer
 
 The same operating point also stood at the start of the first transistor run at ff (a development run with `signoff sim`), which was stopped after 26 minutes.
 
+## Fix: every node held
+
+Two more tries followed, outside CI, in folders holding signoff's `.spiceinit`. The first ran in the bench at tt and ss (its ff run was stopped once those two showed the offset); the second ran on copies of the ss and ff loaded decks that the first had written, with `uic` taken out:
+
+| Try | Result |
+|---|---|
+| the operating point of the loaded deck found without `.ic`, the oscillator and buffer nodes replaced by the settled state, and the transient started with `uic` from that full state | no operating point is needed, but ck_main ran 2.05 MHz (6.3 LSB) fast at tt and 2.11 MHz (9.5 LSB) fast at ss over the 60 ns, from 787 MHz in the first 5 ns through 808 MHz back to 800.3 MHz at the end (ss) |
+| the same full state given as `.ic` without `uic`, so that the operating point holds every node | the operating point converges at once, also at ff; over 10 ns windows ck_main stays within 0.3 MHz of the DCO deck's figure at the same code (ss 799.8 to 800.3 MHz against 799.91, ff 799.7 to 800.3 MHz against 800.12) |
+
+The `uic` start fails because each kit device has three inner body nodes (`#body`, `#dbody`, `#sbody`; 6,366 of the 7,003 vectors of the loaded deck), which `.ic` cannot name. With `uic` they start at zero, so every pfet's junctions are forward biased at the first step, and the charge drawn shakes the filtered bias nodes, which recover over tens of nanoseconds. Holding every named node instead lets the operating point solve those inner nodes alone, and nothing in the held state contradicts itself, because the state not taken from the settled run comes from an operating point of the same deck.
+
+The loop bench now starts both whole-loop decks this way:
+
+- the loaded tuning run holds the oscillator and buffers at the settled DCO state and every other node at the loaded deck's own operating point (found in a run of its own, with no node held), and writes every node at its end;
+- the transistor run holds every node of the loop at the end of the loaded run, and the reference path, the logic's bridges and their drivers at its own operating point, with the bridges' outputs at the preset codes.
+
+Each whole-loop deck therefore costs one more ngspice run for its operating point, about two minutes.
+
+
 ## Time step and run-to-run spread
 
-The same tuning deck at ff, fine 153, read 800.119 MHz in the CI run and 801.231 MHz when the identical deck file was run again by hand, with 13,344 and 13,388 time points. Three hand runs agreed to the bit, with and without `OMP_NUM_THREADS=1`, so the cause of the CI run's different step sequence is not known. At a 25 ps maximum step the trapezoidal rule's phase error is about 0.12% (doc/notes/loop-tuning-settling.md), and a change in the step sequence moves the frequency within that error. A figure that must hold to one fine LSB (0.04 to 0.06%) needs a smaller step in the tuning decks.
+The same tuning deck at ff, fine 153, read 800.119 MHz in the CI run and 801.231 MHz when the identical deck file was run again by hand, with 13,344 and 13,388 time points. The cause is the start-up file: signoff writes a `.spiceinit` into its run folders (`set ngbehavior=hsa`, `set ng_nomodcheck`, `set norefvalue`, `set numdgt=10`, `set num_threads=1`), and ngspice reads it from the folder it runs in, while the hand runs had none. The band search's first deck at ff (band 7, fine 32, 130 ns) read 998.40 MHz under signoff and 999.67 MHz by hand; the same deck file run by hand in a folder holding signoff's `.spiceinit` read 998.40 MHz again. Which of the settings moves the figure was not looked into. A run outside signoff that is to be set beside a CI figure therefore runs in a folder with the same `.spiceinit`.
+
+At a 25 ps maximum step the trapezoidal rule's phase error is about 0.12% (doc/notes/loop-tuning-settling.md), so a figure that must hold to one fine LSB (0.04 to 0.06%) is judged only against figures from decks with the same step.
