@@ -136,9 +136,11 @@ column says so, and the part stands in ``signoff/pending``.
        at ff first, and the two-run form serves where a corner would pass
        30 minutes.
      - Wall time of each bench step printed in the CI log, and the timed
-       runs recorded in ``doc/notes/loop-timing.md``. The ff slice was not
-       timed on its own. In the CI run at 5fd21f5 the ff corner stopped in
-       its tuning step (L1 row below), so no ff loop run is timed yet.
+       runs recorded in ``doc/notes/loop-timing.md``. The ff slice is the
+       transistor run at ff (262 ns of the whole loop): 1,706 s in a hand
+       run of the bench at e677738 with four to five ngspice runs on 8
+       cores, about 6.5 s per simulated ns with its operating points. The
+       bench's limit is 100 minutes from that run.
 
 Second review
 -------------
@@ -197,8 +199,10 @@ its decks with the machine's cores busy.
        each step's wall time printed in the CI log. The timings are in
        ``doc/notes/loop-timing.md``. In the CI run at 5fd21f5 tt and ss
        locked in 52 and 49 minutes. At ff the whole loop deck found no
-       operating point from the settled DCO, so ``lock_corners`` is pending
-       (``doc/notes/loop-ff-operating-point.md``).
+       operating point from the settled DCO. The whole-loop decks now hold
+       every node at their start, and the bench ran through at ff
+       (``doc/notes/loop-ff-operating-point.md``); the README names the CI
+       run of ``lock_corners``.
    * - L2
      - The settling deck kept the output buffers, clock switch and tile
        load on transistors behind a low-swing oscillator stand-in, so every

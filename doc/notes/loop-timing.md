@@ -28,10 +28,29 @@ The lock criterion needs about 70 reference cycles (1.4 us): the count enters th
 
 The tuning step takes about 5 minutes in the DCO deck (four band runs of 130 ns and three or four settled runs of 300 ns) and 5 to 11 minutes on the loop's loads (one or two runs), the TDC step about 2 minutes, the divider fit 10 s, the settling run about 17 minutes and the transistor run 25 to 28 minutes, so 55 to 65 minutes a corner with six other ngspice runs on the machine, one process at a time. The bench's time limit in the configuration is 80 minutes: half as much again as the 52 minutes of the slowest corner in CI, and short enough that a stuck corner still leaves the whole CI run within its two hours.
 
-The first loop's notes gave 6 to 13 s/ns for the whole loop, timed beside up to eight other ngspice runs, against 3.1 s/ns here. The 250 ns slice at ff that the plan asked for was not run on its own. The ff corner of the bench's first full run is timed step by step in its log.
+The first loop's notes gave 6 to 13 s/ns for the whole loop, timed beside up to eight other ngspice runs, against 3.1 s/ns here. The 250 ns slice at ff that the plan asked for was not run on its own; the transistor run at ff in the section "With every node held at the start" below gives that figure. The ff corner of the bench's first full run is timed step by step in its log.
 
 ## In CI
 
 In the CI run at 5fd21f5 (eight benches at a time on 8 cores) the loop bench took 52 minutes at tt and 49 at ss: tuning 625 and 619 s (each with one run on the loop's loads), TDC step 92 and 89 s, divider fit 10 s, settling run 979 and 925 s, transistor run 1,436 and 1,290 s. signoff starts the loop bench after the oscillator and buffer runs, and the whole CI run took 62 minutes. At ff the run on the loop's loads fell back to a transient operating point and took 35 minutes before the bench stopped (doc/notes/loop-ff-operating-point.md).
 
 The CI run at e78da3f gave 54 minutes at tt and 48 at ss (tuning 701 and 645 s, settling run 991 and 915 s, transistor run 1,429 and 1,196 s), the ff corner stopped after 35 minutes as before, and the whole CI run took 66 minutes.
+
+## With every node held at the start
+
+After the whole-loop decks were changed to hold every node during their operating point (doc/notes/loop-ff-operating-point.md), the bench at e677738 was run by hand at the three corners at once, in folders holding signoff's `.spiceinit`, beside a TDC development bench: four to five ngspice runs on 8 cores.
+
+| Step | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| tuning, with one run (two at ss) on the loop's loads (s) | 1,059 | 1,458 | 1,224 |
+| TDC step (s) | 208 | 182 | 260 |
+| divider fit (s) | 24 | 16 | 25 |
+| settling run, 70 cycles (s) | 1,547 | 1,473 | 1,553 |
+| transistor run, 262 ns of the whole loop with its operating-point run (s) | 1,595 | 1,259 | 1,706 |
+| whole bench (minutes, about) | 74 | 74 | 79 |
+
+- One run on the loop's loads now costs about 330 s: 22 s for the operating point with no node held, then 70 s for the operating point with every node held and 230 s for the 60 ns (2,523 time points, most of it in the matrix load).
+- The transistor run at ff is the 250 ns slice of the whole loop that the plan asked to time (R11): 262 ns, every block on transistors and the RTL in d_cosim, in 1,706 s with its expansion and operating points, about 6.5 s of wall time per simulated ns with four to five runs on the machine.
+- The settling runs took 21 to 22 s a reference cycle, against 13 to 14 s in the CI runs before; the cause was not looked into.
+
+The bench's `minutes` was raised from 80 to 100 on these figures. The whole CI run is now well over the 30-minute aim, and the loop bench is the long pole.
