@@ -139,8 +139,10 @@ column says so, and the part stands in ``signoff/pending``.
        runs recorded in ``doc/notes/loop-timing.md``. The ff slice is the
        transistor run at ff (262 ns of the whole loop): 1,706 s in a hand
        run of the bench at e677738 with four to five ngspice runs on 8
-       cores, about 6.5 s per simulated ns with its operating points. The
-       bench's limit is 100 minutes from that run.
+       cores, about 6.5 s per simulated ns with its operating points, and
+       1,394 s (5.3 s/ns) in the clean-clone CI run at fcda05e. The bench's
+       limit is 100 minutes from the hand run, about twice the slowest
+       corner of that CI run (47 minutes at ff).
 
 Second review
 -------------
@@ -200,9 +202,10 @@ its decks with the machine's cores busy.
        ``doc/notes/loop-timing.md``. In the CI run at 5fd21f5 tt and ss
        locked in 52 and 49 minutes. At ff the whole loop deck found no
        operating point from the settled DCO. The whole-loop decks now hold
-       every node at their start, and the bench ran through at ff
-       (``doc/notes/loop-ff-operating-point.md``); the README names the CI
-       run of ``lock_corners``.
+       every node at their start (``doc/notes/loop-ff-operating-point.md``).
+       In the clean-clone CI run at fcda05e ``lock_corners`` was met at the
+       three corners, in 40, 38 and 47 minutes at tt, ss and ff, and the
+       whole CI run took 56 minutes.
    * - L2
      - The settling deck kept the output buffers, clock switch and tile
        load on transistors behind a low-swing oscillator stand-in, so every

@@ -30,7 +30,7 @@ SkyTileClock is an all-digital PLL for the tiles of a many-core chip on SKY130. 
 
 Every figure below is from the schematic (junction areas and estimated wire loads); nothing is drawn yet. Each names the run that made it. Limits are the specification's. Rows not met or not built yet are listed in `signoff/pending`.
 
-The figures come from one `signoff run` of `signoff/skytileclock.toml` at commit e78da3f, made by `.ci/run` on a clean clone in 66 minutes on 8 cores (the osc, buffer, loop and logic benches). The duty rows carry 12 fixed-seed mismatch samples at each corner besides the nominal run.
+The figures come from one `signoff run` of `signoff/skytileclock.toml` at commit fcda05e, made by `.ci/run` on a clean clone in 56 minutes on 8 cores (the osc, buffer, loop and logic benches). The duty rows carry 12 fixed-seed mismatch samples at each corner besides the nominal run.
 
 | Row (specification) | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -45,7 +45,7 @@ The figures come from one `signoff run` of `signoff/skytileclock.toml` at commit
 | logic bench failures | at most 0 | 0 | | | logic (Verilator and Icarus) | met |
 | logic bench cases | at least 8 | 24 | | | logic (Verilator and Icarus) | met |
 | lock on transistors, typical | at least 1 | 1 | | | loop, schematic | met |
-| lock on transistors, every corner | at least 1 | 1 | 1 | no figure | loop, schematic | pending (ff) |
+| lock on transistors, every corner | at least 1 | 1 | 1 | 1 | loop, schematic | met |
 | power of the analog blocks, locked (mW) | at most 22 | 5.918 | | | loop, schematic | met |
 | model agreement | | | | | loop and model | not built yet |
 | jitter, bandwidth, peaking, hop settling, reference loss, holdover | | | | | model | not built yet |
@@ -53,20 +53,20 @@ The figures come from one `signoff run` of `signoff/skytileclock.toml` at commit
 
 The loop bench is the specification's two-run form, because one transistor run long enough for the lock criterion would take over an hour a corner (`doc/notes/loop-timing.md`). At each corner it tunes the DCO on the loop's own loads, measures the TDC step and the divider delay, and then runs the two closed loops below, one ngspice process at a time. The figures of the CI run above:
 
-| Loop bench, CI run at e78da3f | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+| Loop bench, CI run at fcda05e | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| tuned band and fine code | 7, 142 | 12, 64 | stopped (below) |
-| preset on the loop's loads, tuning step (LSB) | -0.085 | -0.100 | |
-| fine step (MHz per LSB) and TDC step (ps) | 0.3218, 35.32 | 0.2119, 48.42 | |
-| settling run: cycles to enter 16 ± 2, lock detector asserted after | 10, 42 | 9, 41 | |
-| settling run: mean frequency over the last 20 cycles (MHz) | 799.980 | 800.001 | |
-| transistor run: codes against the waveform phase, divider periods, sign of correction | all met | all met | |
-| transistor run: analog power over the ten cycles (mW) | 5.918 | 6.959 | |
-| wall time of the bench (minutes) | 54 | 48 | 35, stopped |
+| tuned band and fine code | 7, 142 | 12, 64 | 4, 153 |
+| preset on the loop's loads, tuning step (LSB) | -0.206 | +0.533 | +0.135 |
+| fine step (MHz per LSB) and TDC step (ps) | 0.3218, 35.32 | 0.2119, 48.42 | 0.4779, 27.20 |
+| settling run: cycles to enter 16 ± 2, lock detector asserted after | 10, 42 | 9, 41 | 11, 43 |
+| settling run: mean frequency over the last 20 cycles (MHz) | 800.009 | 799.946 | 800.017 |
+| transistor run: codes against the waveform phase, divider periods, sign of correction | all met | all met | all met |
+| transistor run: analog power over the ten cycles (mW) | 5.918 | 6.959 | 5.542 |
+| wall time of the bench (minutes) | 40 | 38 | 47 |
 
 - The settling run has the TDC, the reference buffer and the code buffers on transistors and the RTL in d_cosim. The oscillator with its buffers and the divider are one stand-in fitted at the corner.
-- The transistor run has every analog block on transistors and the RTL in d_cosim. It starts about 4.3 TDC steps off, from the DCO settled at the preset code.
-- At ff the whole loop deck, started from the settled DCO, found no operating point, so the bench stopped in its tuning step and `lock_corners` stays pending (`doc/notes/loop-ff-operating-point.md`).
+- The transistor run has every analog block on transistors and the RTL in d_cosim. It starts 3.7 to 4.4 TDC steps off. Every node of its deck is held at the start: the loop's nodes where the run on the loop's loads ended, the reference path and the logic's drivers at the deck's own operating point (`doc/notes/loop-ff-operating-point.md`).
+- At ss the preset code 64 read +0.53 LSB on the loop's loads and code 63 read -1.00 LSB, a step of 1.5 LSB across the 63/64 carry, so the bench kept 64.
 - The fine code's response is not the static slope. A code step kicks the fine DAC's filtered mirror gate, which recovers over about 3 us, so the ten transistor cycles overshoot, as the plot shows. That is listed in `signoff/pending` and is not mended yet (`doc/notes/loop-tuning-settling.md`).
 
 ![Lock transient at tt](doc/img/lock_transient.png)
@@ -84,7 +84,7 @@ make setup loop      # Python packages, then the loop bench at tt_27C_1v80 and i
 make test            # builds the RTL, runs pytest and signoff run on signoff/skytileclock.toml
 ```
 
-`make loop` runs the loop bench at one corner through `signoff sim` (tt by default, `CORNER=` for another) and writes `doc/img/lock_transient.png` from its log. It takes about an hour, one ngspice process at a time. `.ci/run` installs what the tests need and calls `make test`, which took 66 minutes on 8 cores in the run above. Other targets run one bench at one corner, for example `make osc CORNER=ss_125C_1v71` and `make buffer`, and `make plots` redraws both plots from the run folders of the last `signoff run`.
+`make loop` runs the loop bench at one corner through `signoff sim` (tt by default, `CORNER=` for another) and writes `doc/img/lock_transient.png` from its log. It takes 40 to 50 minutes, one ngspice process at a time. `.ci/run` installs what the tests need and calls `make test`, which took 56 minutes on 8 cores in the run above. Other targets run one bench at one corner, for example `make osc CORNER=ss_125C_1v71` and `make buffer`, and `make plots` redraws both plots from the run folders of the last `signoff run`.
 
 ## Layout of the repository
 

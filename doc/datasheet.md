@@ -50,20 +50,20 @@ Two AC-coupled self-biased output buffers restore CMOS levels on outp and outn o
 
 ## Closed loop
 
-The loop bench locks the whole loop at N = 16 in the specification's two-run form. The figures below come from its CI run at commit e78da3f (schematic).
+The loop bench locks the whole loop at N = 16 in the specification's two-run form, at the three corners. The figures below come from its CI run at commit fcda05e (schematic).
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| band and fine code at 800 MHz, tuned on the loop's loads | 7, 142 | 12, 64 | no figure |
-| fine step near 800 MHz (codes 64 to 192) | 0.3218 MHz | 0.2119 MHz | |
-| TDC step in the loop's own start path | 35.32 ps | 48.42 ps | |
-| ck to div delay at N = 16 | 253.2 ps | 328.7 ps | |
-| tdc_norm and dco_norm registers | 133, 119 | 182, 181 | |
-| settling run from 12 TDC steps: cycles into 16 ± 2, lock detector after | 10, 42 | 9, 41 | |
-| ten transistor cycles from about 4.3 steps: count, divider and sign | met | met | |
-| analog power in the transistor run | 5.918 mW | 6.959 mW | |
+| band and fine code at 800 MHz, tuned on the loop's loads | 7, 142 | 12, 64 | 4, 153 |
+| fine step near 800 MHz (codes 64 to 192) | 0.3218 MHz | 0.2119 MHz | 0.4779 MHz |
+| TDC step in the loop's own start path | 35.32 ps | 48.42 ps | 27.20 ps |
+| ck to div delay at N = 16 | 253.2 ps | 328.7 ps | 197.2 ps |
+| tdc_norm and dco_norm registers | 133, 119 | 182, 181 | 102, 80 |
+| settling run from 12 TDC steps: cycles into 16 ± 2, lock detector after | 10, 42 | 9, 41 | 11, 43 |
+| ten transistor cycles from 3.7 to 4.4 steps: count, divider and sign | met | met | met |
+| analog power in the transistor run | 5.918 mW | 6.959 mW | 5.542 mW |
 
-At ff the bench stopped in its tuning step, because the whole loop deck found no operating point from the settled DCO. The logic's power is not reported yet, because the flow is not built.
+The logic's power is not reported yet, because the flow is not built.
 
 The signed-off figures of the specification's rows are in the README's results table, each with its run.
 

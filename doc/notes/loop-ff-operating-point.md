@@ -32,7 +32,9 @@ The loop bench now starts both whole-loop decks this way:
 - the loaded tuning run holds the oscillator and buffers at the settled DCO state and every other node at the loaded deck's own operating point (found in a run of its own, with no node held), and writes every node at its end;
 - the transistor run holds every node of the loop at the end of the loaded run, and the reference path, the logic's bridges and their drivers at its own operating point, with the bridges' outputs at the preset codes.
 
-Each whole-loop deck therefore costs one more ngspice run for its operating point, about two minutes.
+Each whole-loop deck therefore costs one more ngspice run for its operating point: 9 to 10 s at tt in the hand runs of doc/notes/loop-timing.md on 2026-12-22.
+
+In the clean-clone CI run at fcda05e the bench ran through at the three corners, ff among them, and `locked` read 1 at each (tuning errors on the loop's loads -0.21, +0.53 and +0.14 LSB at tt, ss and ff), so `lock_corners` left the pending list.
 
 
 ## Time step and run-to-run spread

@@ -54,3 +54,35 @@ After the whole-loop decks were changed to hold every node during their operatin
 - The settling runs took 21 to 22 s a reference cycle, against 13 to 14 s in the CI runs before; the cause was not looked into.
 
 The bench's `minutes` was raised from 80 to 100 on these figures. The whole CI run is now well over the 30-minute aim, and the loop bench is the long pole.
+
+## The same decks on another day
+
+On 2026-12-22 in the afternoon the decks of the bench at fcda05e were run again by hand at tt_27C_1v80, in folders holding signoff's `.spiceinit`, with one to seven ngspice runs on 8 cores (the development header of `make divider`, so the figures match the bench's only to a few tenths of an LSB).
+
+| Step | Wall time (s) | Runs on the machine | Notes |
+|---|---|---|---|
+| DCO tuning run, 300 ns | 51 to 56 | 5 | 12,800 time points, 600 rejected, 0.18 s/ns |
+| TDC step run | 80 | 5 | 5,102 time points |
+| divider fit | 9 | 5 | |
+| one run on the loop's loads | 123 | 2 | 10 s operating point with no node held, 112 s for the held operating point and 60 ns |
+| settling run, 20 cycles (23 reference periods simulated) | 226 | 5 | 9.8 s a simulated period, 15,377 time points of which 3,331 rejected |
+| transistor run, ten cycles | 1,031 | 1 to 2 | 9 s operating point, then 262 ns in 1,021 s: 26,032 time points of which 6,828 rejected, 3.9 s/ns |
+
+- Seven copies of the TDC step run at once took 80 to 96 s each, against 80 s beside four other runs, so the load of the machine's own cores moved these figures by a fifth at most.
+- The same decks took two to two and a half times as long in the hand runs of the section above (the run on the loop's loads 330 s against 123 s, the settling run 21 to 22 s a cycle against 10). The host's speed varied between the two days by more than the load of its own cores did, so a figure from one day is not a bound for another.
+- In the settling run a 200 or 400 ps maximum step saved 9 and 18% of its time, and a free step took 991 s for the same 20 cycles, four times as long. The time points gather in windows of about 2.5 ns around each edge of the reference, where the edge runs through the TDC's 32 taps, rising and then falling: about 145 time points a window. The codes of the four runs, read cycle by cycle, differ by one count at most, so the step stays at 100 ps.
+
+## In CI with every node held at the start
+
+`.ci/run` on a clean clone of fcda05e, with an empty HOME, on 8 cores on 2026-12-22, exited 0 in 3,343 s (56 minutes). The osc and buffer runs filled the cores first; the three loop corners started 8 minutes after `.ci/run` did, and the ff corner ended last, 48 minutes later.
+
+| Step (s) | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| tuning | 389 (one run on the loop's loads) | 521 (two) | 445 (one) |
+| TDC step | 80 | 73 | 96 |
+| divider fit | 9 | 9 | 9 |
+| settling run, 70 cycles | 776 (11.1 s a cycle) | 795 (11.4) | 871 (12.4) |
+| transistor run | 1,167 | 901 | 1,394 |
+| whole bench (minutes, about) | 40 | 38 | 47 |
+
+The transistor run at ff, 262 ns of the whole loop with its operating-point runs, took 1,394 s, 5.3 s of wall time a simulated ns, with the three loop corners running on the machine. The bench's `minutes` of 100 is about twice the slowest corner here; on the slower host of the section "With every node held at the start" the same bench took 74 to 79 minutes a corner, so the whole CI run would come near its two hours there.
