@@ -57,7 +57,7 @@ The bench's `minutes` was raised from 80 to 100 on these figures. The whole CI r
 
 ## The same decks on another day
 
-On 2026-12-22 in the afternoon the decks of the bench at fcda05e were run again by hand at tt_27C_1v80, in folders holding signoff's `.spiceinit`, with one to seven ngspice runs on 8 cores (the development header of `make divider`, so the figures match the bench's only to a few tenths of an LSB).
+On 2026-12-22 in the afternoon the decks of the bench at fcda05e were run again by hand at tt_27C_1v80, in folders holding signoff's `.spiceinit`, with one to seven ngspice runs on 8 cores, on the Makefile's typical-corner development header (`build/dev/header_tt.spice`). At band 7, fine 142 its DCO deck read 799.9806 MHz and its run on the loop's loads 799.9339 MHz, the same figures as the tt corner of the CI run below.
 
 | Step | Wall time (s) | Runs on the machine | Notes |
 |---|---|---|---|
