@@ -25,3 +25,14 @@ Each cell now has a second switch, of the same size as its output switch, that t
 The static figures did not move: at tt the fine LSB is 0.146 uA, the steps lie between 0.128 and 0.198 uA and the sweep is monotonic (`make control`), and the osc bench at tt gives the same cover, overlap, swing and supply sensitivity as before (`signoff sim ... osc --corner tt_27C_1v80`). The dumped current adds at most 37 uA at full scale to the control supply.
 
 The step runs are a 3 us transient from the operating point with the code stepped at 100 ns through the logic buffers, 0.2 ns output step and 1 ns maximum step. Each took about 10 s on one core.
+
+## In the loop
+
+The loop bench at tt (`signoff sim signoff/skytileclock.toml loop --corner tt_27C_1v80`, schematic, one ngspice at a time) locked with the steered DAC. The transistor run started 5 TDC steps late in both cases:
+
+| Fine DAC | Phase error per cycle (TDC steps) | Fine codes |
+|---|---|---|
+| switched (CI run at fcda05e) | 4.40, 4.15, 3.85, 2.51, 1.09, -1.35, -2.61, -3.66, -4.19, -4.78 | 142, 142, 144, 145, 143, 143, 141, 140, 139, 139 |
+| steered | 4.35, 4.10, 3.79, 3.33, 2.45, 1.41, 0.62, 0.06, -0.54, -0.93 | 142, 142, 144, 145, 144, 143, 143, 142, 142, 142 |
+
+With switched cells the same codes drove the phase 9 steps in ten cycles and past zero by almost 5 steps. With steered cells the correction follows the static fine step, and the phase settles near zero. The tuning error on the loop's loads was -0.30 LSB and the power 5.943 mW.
