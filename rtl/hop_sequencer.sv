@@ -1,0 +1,216 @@
+// Hop to a new N with its stored code, and the code bank loaded on div.
+
+module hop_sequencer (
+  input  logic       ref_clk,
+  input  logic       div_clk,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic       follow,        // another block drives the loop; track its controls
+  input  logic       follow_close,
+  input  logic [4:0] target_n,
+  input  logic [3:0] table_band,    // stored entry of target_n
+  input  logic [7:0] table_fine,
+  input  logic       lock,
+  // loop controls, ref domain
+  output logic [4:0] n_now,
+  output logic [3:0] band_now,
+  output logic [7:0] preset,
+  output logic       close,
+  output logic       boost,
+  output logic       align,
+  output logic       tile_sel,      // 1 selects the DCO
+  output logic       busy,
+  output logic       lock_timeout,
+  // codes to the DACs and the divider
+  input  logic [4:0] loop_n,        // codes the ref-domain logic drives
+  input  logic [3:0] loop_band,
+  input  logic [7:0] loop_fine,
+  output logic [4:0] n,
+  output logic [3:0] band,
+  output logic [7:0] fine
+);
+
+  localparam logic [7:0]  SWITCH_CYCLES = 8'd4;
+  localparam logic [7:0]  ALIGN_CYCLES  = 8'd3;
+  localparam logic [7:0]  BOOST_CYCLES  = 8'd128;
+  localparam logic [12:0] LOCK_LIMIT    = 13'd1023;   // eight boost periods, then search again
+
+  // REF SIDE
+  typedef enum logic [3:0] {
+    IDLE, SELECT_REF, FREEZE, LOAD, ADOPT, RELEASE, ALIGN, RELOCK, SELECT_DCO
+  } state_t;
+
+  state_t      state;
+  logic [7:0]  timer;
+  logic [12:0] lock_wait;
+  logic        load_request, release_request;
+  logic [4:0]  pending_n;
+  logic [3:0]  pending_band;
+  logic [7:0]  pending_fine;
+  logic [1:0]  load_ack_sync, release_ack_sync;
+
+  // DIV SIDE STATE
+  logic [1:0] load_sync, release_sync;
+  logic       load_ack, release_ack;
+  logic       bank_active;
+  logic [4:0] bank_n;
+  logic [3:0] bank_band;
+  logic [7:0] bank_fine;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state            <= IDLE;
+      timer            <= '0;
+      lock_wait        <= '0;
+      load_request     <= 1'b0;
+      release_request  <= 1'b0;
+      pending_n        <= 5'd16;
+      pending_band     <= '0;
+      pending_fine     <= '0;
+      load_ack_sync    <= '0;
+      release_ack_sync <= '0;
+      n_now            <= 5'd16;
+      band_now         <= '0;
+      preset           <= '0;
+      close            <= 1'b0;
+      boost            <= 1'b0;
+      align            <= 1'b0;
+      tile_sel         <= 1'b0;
+      busy             <= 1'b0;
+      lock_timeout     <= 1'b0;
+    end else begin
+      load_ack_sync    <= {load_ack_sync[0], load_ack};
+      release_ack_sync <= {release_ack_sync[0], release_ack};
+      case (state)
+        IDLE:
+          if (follow) begin
+            n_now    <= loop_n;
+            band_now <= loop_band;
+            preset   <= loop_fine;
+            close    <= follow_close;
+          end else if (start) begin
+            state        <= SELECT_REF;
+            busy         <= 1'b1;
+            tile_sel     <= 1'b0;
+            timer        <= '0;
+            lock_timeout <= 1'b0;
+          end
+        SELECT_REF:
+          if (timer == SWITCH_CYCLES)
+            state <= FREEZE;
+          else
+            timer <= timer + 8'd1;
+
+        // The loop opens on the code it drives now, so the DAC does not move
+        // until the bank takes the new code on a div edge.
+        FREEZE: begin
+          state  <= LOAD;
+          close  <= 1'b0;
+          boost  <= 1'b0;
+          preset <= loop_fine;
+        end
+        LOAD: begin
+          state        <= ADOPT;
+          pending_n    <= target_n;
+          pending_band <= table_band;
+          pending_fine <= table_fine;
+          load_request <= !load_request;
+        end
+        ADOPT:
+          if (load_ack_sync[1] == load_request) begin
+            state           <= RELEASE;
+            n_now           <= pending_n;
+            band_now        <= pending_band;
+            preset          <= pending_fine;
+            release_request <= !release_request;
+          end
+        RELEASE:
+          if (release_ack_sync[1] == release_request) begin
+            state <= ALIGN;
+            align <= 1'b1;
+            timer <= '0;
+          end
+        ALIGN: begin
+          timer <= timer + 8'd1;
+          if (timer == ALIGN_CYCLES - 8'd1) begin
+            state     <= RELOCK;
+            align     <= 1'b0;
+            close     <= 1'b1;
+            boost     <= 1'b1;
+            timer     <= '0;
+            lock_wait <= '0;
+          end
+        end
+        RELOCK: begin
+          if (timer == BOOST_CYCLES)
+            boost <= 1'b0;
+          else
+            timer <= timer + 8'd1;
+          lock_wait <= lock_wait + 13'd1;
+          if ((lock && !boost) || lock_wait == LOCK_LIMIT) begin
+            state        <= SELECT_DCO;
+            lock_timeout <= !lock;
+            boost        <= 1'b0;
+          end
+        end
+        // The tile stays on ref when the relock timed out.
+        SELECT_DCO: begin
+          state    <= IDLE;
+          tile_sel <= !lock_timeout;
+          busy     <= 1'b0;
+        end
+        default:
+          state <= IDLE;
+      endcase
+    end
+  end
+
+  // DIV SIDE
+  // N, band and fine change together on one div edge, so the divider period
+  // that starts there already runs the new N on the new code. When N falls,
+  // the DCO still runs near its old frequency for a few lag times, so the
+  // smaller N waits one div period to keep div under 55 MHz.
+  logic staged;
+
+  always_ff @(posedge div_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      load_sync    <= '0;
+      release_sync <= '0;
+      load_ack     <= 1'b0;
+      release_ack  <= 1'b0;
+      staged       <= 1'b0;
+      bank_active  <= 1'b0;
+      bank_n       <= 5'd16;
+      bank_band    <= '0;
+      bank_fine    <= '0;
+    end else begin
+      load_sync    <= {load_sync[0], load_request};
+      release_sync <= {release_sync[0], release_request};
+      if (staged) begin
+        staged   <= 1'b0;
+        bank_n   <= pending_n;
+        load_ack <= load_sync[1];
+      end else if (load_sync[1] != load_ack) begin
+        bank_active <= 1'b1;
+        bank_band   <= pending_band;
+        bank_fine   <= pending_fine;
+        if (pending_n < n) begin
+          staged <= 1'b1;
+          bank_n <= n;
+        end else begin
+          bank_n   <= pending_n;
+          load_ack <= load_sync[1];
+        end
+      end else if (release_sync[1] != release_ack) begin
+        release_ack <= release_sync[1];
+        bank_active <= 1'b0;
+      end
+    end
+  end
+
+  // CODE OUTPUTS
+  assign n    = bank_active ? bank_n    : loop_n;
+  assign band = bank_active ? bank_band : loop_band;
+  assign fine = bank_active ? bank_fine : loop_fine;
+
+endmodule

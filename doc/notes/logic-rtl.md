@@ -1,6 +1,8 @@
 # Loop logic RTL
 
-The loop logic runs on the 50 MHz reference. The TDC word is counted and captured on the falling edge of ref, half a period after the stop edge, when the TDC flops have settled. The next rising edge loads the integrator and the sigma-delta output, so a new fine code reaches the DAC one period after the error it answers. Band and N pass from their registers unchanged in this version.
+The loop logic runs on the 50 MHz reference. The TDC word is counted and captured on the falling edge of ref, half a period after the stop edge, when the TDC flops have settled. The next rising edge loads the integrator and the sigma-delta output, so a new fine code reaches the DAC one period after the error it answers.
+
+Two tops share the loop path. `pll_logic` takes band, N and the preset from ports and is what the loop bench runs in d_cosim (through `pll_cosim`). `skytileclock_logic` is the calibrating top: it adds the sequencer, the calibrations, the hop sequencer, the registers and the two div-clocked blocks (frequency counter and watchdog), and drives the same loop modules. The loop modules are unchanged, so the loop bench's figures do not move.
 
 | Module | File | Function |
 |---|---|---|
@@ -8,7 +10,17 @@ The loop logic runs on the 50 MHz reference. The TDC word is counted and capture
 | loop_filter | rtl/loop_filter.sv | PI filter with normalised gain words, saturation and anti-windup. Output in 8.4 format. |
 | sigma_delta | rtl/sigma_delta.sv | First-order sigma-delta from 8.4 to the 8-bit fine code, clamped at 255. |
 | lock_detect | rtl/lock_detect.sv | Lock after 32 consecutive cycles within ±2 steps, loss after 4 consecutive cycles outside ±8 steps. |
-| pll_logic | rtl/pll_logic.sv | Top of the loop logic. |
+| pll_logic | rtl/pll_logic.sv | Top of the loop logic alone, registers on ports. |
+| freq_counter | rtl/freq_counter.sv | Counts div edges in the div domain over 128 or 1024 ref periods. The window reaches div through two flops and the count comes back by a ready handshake through two ref flops. A div that returns nothing within 64 periods reads as a count of 0. |
+| watchdog | rtl/watchdog.sv | On div. A three-bit Gray count of ref falling edges is the edge flag. Two div edges that read no new count assert ref_lost, which stays until the watchdog is disarmed. |
+| norm_divide | rtl/norm_divide.sv | 18-bit sequential divider shared in form by both normalisations (one instance each). |
+| tdc_norm | rtl/tdc_norm.sv | Sums 16 codes on the ckp edge and 16 on the ckn edge (after 4 discarded periods each) and forms tdc_norm = round(128 · 625 ps / (34 ps · taps)). |
+| dco_norm | rtl/dco_norm.sv | Counts 1024 ref periods at fine 64 and 192 of the N = 16 band, after 1024 cycles of settling each, and forms dco_norm = round(6291.5 / span). |
+| band_search | rtl/band_search.sv | Band and fine search for one N, the short lock that records the fine code, and the table of band and fine for N = 8 to 16. |
+| hop_sequencer | rtl/hop_sequencer.sv | Hops and the div-side code bank that loads N, band and fine on one div edge. |
+| regs | rtl/regs.sv | Register block, refuses out-of-range writes. |
+| sequencer | rtl/sequencer.sv | Bias wait, calibration order, hand-over to the running loop, and a second search when a hop does not lock. |
+| skytileclock_logic | rtl/skytileclock_logic.sv | Calibrating top. |
 | pll_cosim | rtl/pll_cosim.sv | Simulation wrapper for ngspice d_cosim with the registers as parameters. Not synthesised. |
 
 ## pll_logic ports
@@ -34,7 +46,46 @@ The loop logic runs on the 50 MHz reference. The TDC word is counted and capture
 | tdc_count | out | 6 | captured count, for observation |
 | phase_error | out | 6 | count - 16, signed, for observation |
 
-The register inputs are static ports in this version. Gain formulas and default values are in doc/notes/logic-loop-gain.md.
+The register inputs are static ports in pll_logic. Gain formulas and default values are in doc/notes/logic-loop-gain.md.
+
+## skytileclock_logic ports
+
+| Port | Dir | Width | Description |
+|---|---|---|---|
+| ref_clk | in | 1 | 50 MHz reference, after the clkbuf_4 |
+| div_clk | in | 1 | divider output, up to 170 MHz during band search |
+| rst_n | in | 1 | asynchronous reset, active low |
+| q | in | 32 | TDC word |
+| reg_write | in | 1 | register write strobe, sampled on the rising edge of ref |
+| reg_address | in | 4 | register address |
+| reg_write_data | in | 16 | write data |
+| reg_read_data | out | 16 | read data of reg_address, combinational |
+| band | out | 4 | band code to the band DAC |
+| fine | out | 8 | fine code to the fine DAC |
+| n | out | 5 | division ratio to the divider |
+| align | out | 1 | holds the divider while high, its fall restarts the count |
+| tdc_cal | out | 2 | {calibration mode, ckn sample} to the TDC, changed on the falling edge of ref |
+| tile_sel | out | 1 | clock switch select, 1 for the DCO |
+| ref_lost | out | 1 | from the watchdog, div domain, to the clock switch |
+| lock | out | 1 | lock detector |
+
+band, fine and n come from the div-side bank for the few div periods of a hop's load and from the ref domain otherwise.
+
+## skytileclock_logic registers
+
+| Address | Name | Access | Fields | Reset |
+|---|---|---|---|---|
+| 0 | CONTROL | rw | [0] enable, [1] reuse (enable locks from the stored table without calibrating, once a calibration has completed), [12:8] target N | enable 0, N 16 |
+| 1 | KP | rw | [7:0] kp_mant, [11:8] kp_shift | 176, 12 |
+| 2 | KI | rw | [7:0] ki_mant, [11:8] ki_shift | 22, 15 |
+| 3 | STATUS | r, bit 4 write 1 to clear | [0] calibration done, [1] calibration failed, [2] lock, [3] ref_lost, [4] write error, [5] hop busy, [6] lock timeout | 0 |
+| 4 | NORMS | r | [7:0] tdc_norm, [15:8] dco_norm | 128, 128 |
+| 5 | TABLE_SELECT | rw | [4:0] N of the table entry that TABLE reads and writes | 16 |
+| 6 | TABLE | rw | [7:0] fine, [11:8] band; a write with bits [15:12] set (a band above 15) is refused | 0, 0 |
+| 7 | HALF_TAPS | r | [9:0] taps in half a DCO period from the TDC calibration, 4 fraction bits | 0 |
+| 8 | COUNT_SPAN | r | [12:0] count at fine 192 less count at fine 64 | 0 |
+
+A refused write changes nothing and sets the write error bit. Writes are refused for N outside 8 to 16 (CONTROL, TABLE_SELECT), for set bits outside the fields, and for addresses 4, 7, 8 and 9 to 15. A TABLE write is taken only while no search runs. While a hop runs, the gains are raised by one step of kp_shift and two of ki_shift (Kp doubled, Ki four times), which doubles the bandwidth at the same damping.
 
 ## Sequence
 
@@ -55,7 +106,9 @@ The path from the count register (falling edge) through the 6 by 16 multiply, th
 
 ## Verification run
 
-- Verilator 5.046 lint with -Wall: clean for the five synthesised modules.
+The runs of the calibrating top are in doc/notes/logic-calibration.md. The runs below are of pll_logic.
+
+- Verilator 5.046 lint with -Wall (`make -C tests/rtl lint`): clean for pll_logic and for skytileclock_logic.
 - Verilator loop bench (tests/rtl/loop_bench.cpp, `make -C tests/rtl bench`): closes the loop around a behavioural DCO and TDC model in C++. 19 checks pass: lock from ±12 steps at N = 8 and 16, pull-in from 20 LSB, the first proportional step against Kp at both N and with normalisation, a 45 ps tap with a 0.24 MHz step, bubbles in half the words, saturation at both ends of the code with no wrap and recovery, 32 cycles before lock, loss after exactly 4 cycles outside ±8, and the open loop holding the preset.
-- Icarus 13 reset test (tests/rtl/reset_tb.sv, `make -C tests/rtl reset`): every output is known in reset, at release and after 40 cycles, 5 checks pass.
+- Icarus 13 reset test (tests/rtl/reset_tb.sv, `make -C tests/rtl reset`): every output of pll_logic and of skytileclock_logic is known in reset, at release, after 40 cycles and 2200 cycles into band search, and every register reads known. 13 checks pass.
 - Yosys with read_slang: `synth -top pll_logic` completes with no warning. It was not taken through the OpenROAD flow here.
