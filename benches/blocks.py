@@ -1,0 +1,758 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from contextlib import contextmanager
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import curve_fit
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import control_dc  # noqa: E402
+import loop  # noqa: E402
+import measure  # noqa: E402
+import osc  # noqa: E402
+import tdc  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGET = 800e6
+BANDS = 16
+FINE_CODES = 256
+SEARCH_FINE = 32                  # band search holds the fine code here
+SLOPE_CODES = (64, 192)           # DCO normalisation codes
+MAJOR_CARRIES = (63, 127, 191)
+CARRY_REACH = 32                  # bit-4 carries this close to the lock code
+SEARCH_MARGIN = 0.003             # band table closer than this to the target is rerun settled
+DCO_TIME = loop.SETTLE_TIME       # six buffer self-bias time constants; 200 ns left 1.4 LSB
+DCO_STEP_AT = 60e-9               # ring and replica loop settled, no buffers
+DCO_STEP_SPAN = 160e-9
+DCO_STEP_LEAD = 10e-9
+
+# STEP RESPONSE OF THE CURRENT PATH
+STEP_EDGE = 20e-9
+STEP_TIME = 12e-6                 # four slow-tail time constants after the code step
+STEP_MAX = 20e-9
+STEP_RELTOL = 1e-6
+SOURCE_EDGE = 100e-12
+SLOW_SHARE_FLOOR = 0.02           # a slow share below this is reported as none
+SLOW_SPLIT = 300e-9               # the fast lag is over by then
+
+# BIAS POWER-UP
+RAMP_TIME = 1e-6
+POWER_UP_TIME = 150e-6
+POWER_UP_STEP = 50e-9
+SETTLE_TOLERANCE = 0.01
+
+# NOISE AT TYPICAL
+NOISE_SPOTS = (1e4, 1e5, 1e6, 1e7, 2.5e7)
+KICKS = 20
+KICK_SPACING = 2                  # whole cycles between kicks, for the amplitude to recover
+KICK_CHECKS = (0.0, 0.25, 0.5, 0.75)   # phases given a second kick at twice the charge
+KICK_CHARGE = 0.4e-15
+KICK_WIDTH = 10e-12
+ISF_STEPS = 200                   # time steps a cycle
+ISF_START_CYCLES = 10
+BUFFER_INPUT = 10e-15             # an output buffer's input, its first gate through 400 fF
+CELL_PHASES = 16
+CELL_SPOTS = (1e4, 1e8)           # flicker and white ends of the cell noise
+
+
+class BlockError(Exception):
+    pass
+
+
+def note(text):
+    print(text.replace("=", " "), file=sys.stderr, flush=True)
+
+
+# BAND SEARCH AND TUNING
+
+def fine32_estimate(table, fine=SEARCH_FINE):
+    """Frequency of every band at the search code, on the line through fine 0 and 255."""
+    table = osc._band_table(table)
+    return table[:, 0] + (table[:, 1] - table[:, 0]) * fine / (FINE_CODES - 1)
+
+
+def band_search(frequencies, target=TARGET):
+    """Largest band whose frequency at the search code is at or below the target."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or len(frequencies) == 0 or not np.all(np.isfinite(frequencies)):
+        raise MeasureError("band frequencies must be a finite 1-D list")
+    below = np.flatnonzero(frequencies <= target)
+    if len(below) == 0:
+        raise MeasureError("band 0 at the search code already runs above the target")
+    return int(below[-1])
+
+
+def frequency_per_current(f_low, f_high, i_low, i_high):
+    """d ln f / d ln I between two settled codes."""
+    values = np.array([f_low, f_high, i_low, i_high], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError("frequencies and currents must be positive")
+    if f_high <= f_low or i_high <= i_low:
+        raise MeasureError("frequency and current must both rise from the low code to the high")
+    return float(math.log(f_high / f_low) / math.log(i_high / i_low))
+
+
+def frequencies_from_currents(currents, f_ref, i_ref, exponent):
+    """f = f_ref (I / I_ref)^k, the ring's tuning law near the reference code."""
+    currents = np.asarray(currents, dtype=float)
+    if not np.all(np.isfinite(currents)) or np.any(currents <= 0):
+        raise MeasureError("tail currents must be positive")
+    if not (f_ref > 0 and i_ref > 0 and exponent > 0):
+        raise MeasureError("reference frequency, current and exponent must be positive")
+    return f_ref * (currents / i_ref) ** exponent
+
+
+def nearest_code(frequencies, target=TARGET):
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or len(frequencies) != FINE_CODES:
+        raise MeasureError(f"need {FINE_CODES} fine-code frequencies")
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("frequency does not rise with the fine code")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise MeasureError("the target lies outside the band's fine range")
+    return int(np.argmin(np.abs(frequencies - target)))
+
+
+def carry_codes(lock_fine):
+    """Lower codes of the carries: the major ones and each bit-4 carry near the lock code."""
+    if not 0 <= lock_fine < FINE_CODES:
+        raise MeasureError(f"lock code {lock_fine} out of range")
+    codes = set(MAJOR_CARRIES)
+    for upper in range(16, FINE_CODES, 16):
+        if abs(upper - lock_fine) <= CARRY_REACH:
+            codes.add(upper - 1)
+    return sorted(codes)
+
+
+def carry_steps(frequencies, codes, slope):
+    """[{code, step_hz, dnl_lsb}] for the step from each code to the next."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if slope <= 0:
+        raise MeasureError("fine step must be positive")
+    steps = []
+    for code in codes:
+        if not 0 <= code < len(frequencies) - 1:
+            raise MeasureError(f"carry {code} outside the fine range")
+        step = float(frequencies[code + 1] - frequencies[code])
+        steps.append({"code": int(code), "step_hz": step, "dnl_lsb": step / slope - 1.0})
+    return steps
+
+
+def worst_dnl(steps):
+    if not steps:
+        raise MeasureError("no carry steps")
+    return max((step["dnl_lsb"] for step in steps), key=abs)
+
+
+# STEP RESPONSE
+
+def response_curve(t, delay, lag, slow_fraction, slow_lag):
+    """Normalised response to a unit step at t = 0: a delay, then a fast lag
+    carrying 1 - slow_fraction and a slow lag carrying the rest."""
+    u = np.clip(np.asarray(t, dtype=float) - delay, 0.0, None)
+    slow = slow_fraction * np.exp(-u / slow_lag) if slow_lag > 0 else 0.0
+    return 1.0 - (1.0 - slow_fraction) * np.exp(-u / lag) - slow
+
+
+def fit_response(t, y, edge, split=SLOW_SPLIT):
+    """Delay, fast lag and slow tail of a normalised step response y(t) whose
+    code source crossed mid-supply at edge. y runs from 0 before the step to 1
+    when settled.
+
+    The slow tail is fitted after split. The fast part is then matched in its
+    area and its half-way time, so a switching glitch counts as delay by the
+    phase it costs."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape or len(t) < 20:
+        raise MeasureError("a step response needs twenty points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))) or np.any(np.diff(t) < 0):
+        raise MeasureError("step response times or values are not finite and rising")
+    after = t >= edge
+    u, y = t[after] - edge, y[after]
+    if len(u) < 20 or u[-1] < 4 * split:
+        raise MeasureError("the step response is too short after the code step")
+    tail = u >= split
+    if abs(np.median(y[u > 0.8 * u[-1]]) - 1) > 0.2 or np.max(np.abs(y)) > 5:
+        raise MeasureError("the response does not reach its settled value")
+
+    # Slow tail
+    share, slow_lag = 0.0, 0.0
+    try:
+        (share, slow_lag), _ = curve_fit(lambda x, a, tau: 1 - a * np.exp(-x / tau), u[tail], y[tail],
+                                         p0=(1 - y[tail][0], 3e-6), bounds=([-5, 50e-9], [0.9, 100e-6]))
+    except (RuntimeError, ValueError):
+        raise MeasureError("the slow tail does not fit an exponential") from None
+    if abs(share) < SLOW_SHARE_FLOOR:
+        share, slow_lag = 0.0, 0.0
+
+    # Fast part, as a delayed first-order lag
+    slow = share * np.exp(-u / slow_lag) if slow_lag > 0 else 0.0
+    fast = (y + slow - share) / (1 - share)
+    early = u <= split
+    area = float(np.sum(np.diff(u[early]) * (1 - 0.5 * (fast[early][1:] + fast[early][:-1]))))
+    if not np.any(fast[early] >= 0.5):
+        raise MeasureError("the fast part never reaches half its step")
+    rising = np.flatnonzero(fast[early] < 0.5)
+    last_below = rising[-1]
+    x0, x1 = u[last_below], u[last_below + 1]
+    f0, f1 = fast[last_below], fast[last_below + 1]
+    half = x0 + (0.5 - f0) * (x1 - x0) / (f1 - f0)
+    lag = (area - half) / (1 - math.log(2))
+    delay = area - lag
+    if lag <= 0 or delay < 0:
+        # An overshoot or glitch makes the two conditions disagree, so the lag
+        # alone is kept, from the area where that is positive.
+        delay, lag = 0.0, max(area, half / math.log(2))
+    if not lag > 0:
+        raise MeasureError("the fast part has no positive lag")
+    model = response_curve(u, delay, lag, share, slow_lag)
+    error = float(np.sqrt(np.mean((model - y)[u > delay + lag] ** 2)))
+    return {"delay_s": float(delay), "lag_s": float(lag), "slow_fraction": float(share),
+            "slow_lag_s": float(slow_lag), "fit_rms": error}
+
+
+def settle_time(t, value, final, start=0.0, tolerance=SETTLE_TOLERANCE):
+    """Time from start until value stays within tolerance of final."""
+    t = np.asarray(t, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if t.ndim != 1 or t.shape != value.shape or len(t) < 2:
+        raise MeasureError("a settling trace needs two points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(value))) or not final > 0:
+        raise MeasureError("settling trace or final value is not finite and positive")
+    outside = np.flatnonzero(np.abs(value - final) > tolerance * final)
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] == len(t) - 1:
+        raise MeasureError("the trace has not settled by its end")
+    return float(t[outside[-1] + 1] - start)
+
+
+# IMPULSE SENSITIVITY
+
+def kick_times(first, period, kicks=KICKS, spacing=KICK_SPACING, checks=KICK_CHECKS):
+    """Kick instants stepping through the cycle, then the check kicks at set phases."""
+    times = [first + k * (spacing + 1.0 / kicks) * period for k in range(kicks)]
+    last = times[-1] + spacing * period
+    base = last - (last - first) % period + spacing * period
+    times += [base + k * (spacing + 1) * period + phase * period for k, phase in enumerate(checks)]
+    return np.array(times)
+
+
+def phase_shifts(reference, kicked, kicks, period):
+    """Crossing delay added by each kick, in seconds, and the phase of the kick
+    in the cycle (0 to 1 after the rising crossing of the kicked run).
+
+    The delay is the shift of the kicked run's crossings against the
+    unkicked run's, averaged over the crossings between this kick and the next,
+    less the same average before this kick."""
+    reference = np.asarray(reference, dtype=float)
+    kicked = np.asarray(kicked, dtype=float)
+    kicks = np.asarray(kicks, dtype=float)
+    if not (period > 0 and len(kicks) > 0):
+        raise MeasureError("need a period and kicks")
+    count = min(len(reference), len(kicked))
+    if count < 4:
+        raise MeasureError("too few crossings")
+    if np.any(np.abs(kicked[:count] - reference[:count]) > period / 4):
+        raise MeasureError("kicked and unkicked crossings do not pair; the kick is too large")
+    reference, kicked = reference[:count], kicked[:count]
+    shift = kicked - reference
+    bounds = np.concatenate([kicks, [kicked[-1] + period]])
+    delays, phases = [], []
+    previous = shift[kicked < kicks[0]]
+    if len(previous) == 0:
+        raise MeasureError("no crossing before the first kick")
+    before = float(np.mean(previous[-2:]))
+    for k, when in enumerate(kicks):
+        # the first crossing after a kick still carries the kick's amplitude disturbance
+        window = shift[(kicked > when + period) & (kicked < bounds[k + 1])]
+        if len(window) == 0:
+            raise MeasureError(f"no crossing settled between kick {k} and the next")
+        last = kicked[kicked <= when]
+        after = float(np.mean(window))
+        delays.append(after - before)
+        phases.append(((when - last[-1]) / period) % 1.0)
+        before = after
+    return np.array(delays), np.array(phases)
+
+
+def isf_from_delays(delays, period, charge):
+    """Phase sensitivity in radians per coulomb: a delay is a phase lag."""
+    if not (period > 0 and charge > 0):
+        raise MeasureError("period and charge must be positive")
+    return -2 * math.pi * np.asarray(delays, dtype=float) / period / charge
+
+
+def linearity_error(phases, sensitivity, check_phases, check_sensitivity):
+    """Largest gap between the double-charge kicks and the single-charge
+    sensitivity at the same phase, relative to the largest sensitivity."""
+    phases = np.asarray(phases, dtype=float)
+    order = np.argsort(phases)
+    x = np.concatenate([phases[order] - 1, phases[order], phases[order] + 1])
+    y = np.tile(np.asarray(sensitivity, dtype=float)[order], 3)
+    expected = np.interp(check_phases, x, y)
+    scale = np.max(np.abs(sensitivity))
+    if scale <= 0:
+        raise MeasureError("the sensitivity is zero everywhere")
+    return float(np.max(np.abs(np.asarray(check_sensitivity) - expected)) / scale)
+
+
+# NGSPICE
+
+def run_deck(folder, name, text):
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    (Path(folder) / f"{name}.log").write_text(result.stdout)
+    failed = [line for line in result.stdout.splitlines()
+              if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
+              or "simulation interrupted" in line.lower()
+              or "timestep too small" in line.lower()
+              or "no such vector" in line.lower()
+              or "unable to open" in line.lower()]
+    if result.returncode != 0 or failed:
+        raise BlockError(f"ngspice failed on {name}: "
+                         + (failed[0].strip() if failed else f"exit {result.returncode}"))
+    return result.stdout
+
+
+def rows(text, tag, width):
+    try:
+        table = control_dc.parse_rows(text, tag, width)
+    except ValueError as error:
+        raise MeasureError(str(error)) from None
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{tag} rows hold a value that is not finite")
+    return table
+
+
+@contextmanager
+def corner_files(header, netlist):
+    """The osc bench reads its header and leaves from the environment."""
+    saved = {name: os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
+    os.environ["SIGNOFF_HEADER"] = str(header)
+    os.environ["SIGNOFF_NETLIST"] = str(netlist)
+    try:
+        yield
+    finally:
+        for name, value in saved.items():
+            if value is None:
+                os.environ.pop(name, None)
+            else:
+                os.environ[name] = value
+
+
+def band_table(header, netlist, folder, vdd):
+    """Every band at fine 0 and 255 in Hz, the osc bench's runs and loads."""
+    runs = []
+    for band in range(BANDS):
+        for fine in (0, FINE_CODES - 1):
+            runs.append((f"band{band:02d}_fine{fine:03d}", band, fine, vdd,
+                         osc.PREVIOUS if runs else None))
+    with corner_files(header, netlist):
+        results = osc.simulate(Path(folder), "bands", vdd, runs, ROOT)
+    table = np.array([[results[f"band{band:02d}_fine{fine:03d}"][0] * 1e6
+                       for fine in (0, FINE_CODES - 1)] for band in range(BANDS)])
+    osc._band_table(table)
+    return table
+
+
+def dco_frequency(header, netlist, folder, vdd, band, fine, run_time=DCO_TIME):
+    """Settled frequency of the DCO with both output buffers, from its own operating point."""
+    netlists = loop.Netlists(Path(folder), header, [netlist], None)
+    try:
+        frequency, _ = loop.tuning_run(netlists, Path(folder), vdd, band, fine, run_time)
+    except loop.BenchError as error:
+        raise BlockError(str(error)) from None
+    return frequency
+
+
+def path_body(header, netlist, band, fine):
+    return control_dc.deck_head(header, netlist) + control_dc.deck_circuit(band, fine)
+
+
+def tail_currents(header, netlist, folder, band, codes):
+    """Settled tail current of one ring cell at each fine code, by operating points."""
+    lines = path_body(header, netlist, band, codes[0])
+    lines += ["", ".control", "set num_threads=1", "let vdd_value = @vdd_ctrl[dc]"]
+    for fine in codes:
+        lines += control_dc.alter_lines(band, fine)
+        lines += ["op", "let itail = -i(vtail)", f"echo row {fine} $&itail"]
+    lines += ["quit", ".endc", ".end"]
+    table = rows(run_deck(folder, f"currents_b{band}", "\n".join(lines) + "\n"), "row", 2)
+    if [int(code) for code in table[:, 0]] != list(codes):
+        raise MeasureError("the current sweep lost a code")
+    if np.any(table[:, 1] <= 0):
+        raise MeasureError("a tail current is not positive")
+    return table[:, 1]
+
+
+def code_step_deck(header, netlist, band, before, after, vdd, run_time=STEP_TIME):
+    """Current path with the fine code stepping from before to after at STEP_EDGE."""
+    lines = path_body(header, netlist, band, before)
+    for k in range(8):
+        old, new = (before >> k) & 1, (after >> k) & 1
+        if old == new:
+            continue
+        pattern = re.compile(rf"^vf{k} pf{k} 0 .*$")
+        step = (f"vf{k} pf{k} 0 pwl(0 {old * vdd} {STEP_EDGE - SOURCE_EDGE / 2:.6g} {old * vdd}"
+                f" {STEP_EDGE + SOURCE_EDGE / 2:.6g} {new * vdd})")
+        lines = [step if pattern.match(line) else line for line in lines]
+    # A 1-LSB step is 5e-4 of the tail current, below the default reltol, so the tolerance is tightened.
+    lines += ["", f".options method=trap reltol={STEP_RELTOL:g}", ".control", "set num_threads=1",
+              "set wr_singlescale", f"tran 0.1n {run_time:.6g} 0 {STEP_MAX:.6g}", "let itail = -i(vtail)",
+              f"wrdata step_{before}_{after}.txt itail", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def current_step(header, netlist, folder, vdd, band, before, after, settled):
+    """Normalised tail-current response to a fine-code step, fitted."""
+    name = f"step_{before}_{after}"
+    run_deck(folder, name, code_step_deck(header, netlist, band, before, after, vdd))
+    data = measure.load_wrdata(Path(folder) / f"{name}.txt", ["itail"])
+    t, current = data["itail"]
+    start, end = settled
+    if end == start:
+        raise MeasureError(f"codes {before} and {after} give the same tail current")
+    y = (current - start) / (end - start)
+    return fit_response(t, y, STEP_EDGE)
+
+
+def combined_response(dco, path):
+    """Delay and fast lag from the DCO's own step, slow tail from the current path's."""
+    return {"delay_s": dco["delay_s"], "lag_s": dco["lag_s"], "slow_fraction": path["slow_fraction"],
+            "slow_lag_s": path["slow_lag_s"]}
+
+
+def code_step_response(header, netlist, folder, vdd, band, fine, frequency=None,
+                       exponent=None):
+    """Local fine step (Hz per LSB at fine) and the response to the step from
+    fine to fine + 1. Without frequency and exponent (the DCO's frequency at
+    fine and its d ln f / d ln I), two settled DCO runs at codes 64 and 192
+    give them."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not 0 <= fine < FINE_CODES - 1:
+        raise MeasureError(f"fine code {fine} has no step above it")
+    codes = sorted({SLOPE_CODES[0], SLOPE_CODES[1], fine, fine + 1})
+    currents = dict(zip(codes, tail_currents(header, netlist, folder, band, codes)))
+    if frequency is None or exponent is None:
+        f_low = dco_frequency(header, netlist, folder, vdd, band, SLOPE_CODES[0])
+        f_high = dco_frequency(header, netlist, folder, vdd, band, SLOPE_CODES[1])
+        exponent = frequency_per_current(f_low, f_high, currents[SLOPE_CODES[0]],
+                                         currents[SLOPE_CODES[1]])
+        frequency = float(frequencies_from_currents([currents[fine]], f_low,
+                                                    currents[SLOPE_CODES[0]], exponent)[0])
+    upper = float(frequencies_from_currents([currents[fine + 1]], frequency, currents[fine],
+                                            exponent)[0])
+    path = current_step(header, netlist, folder, vdd, band, fine, fine + 1,
+                        (currents[fine], currents[fine + 1]))
+    dco = dco_frequency_step(header, netlist, folder, vdd, band, fine, fine + 1)
+    return upper - frequency, combined_response(dco, path)
+
+
+def power_up(header, netlist, folder, vdd, band, fine, final):
+    """Time from the start of a 1 us supply ramp until the tail current stays
+    within 1% of its settled value."""
+    lines = path_body(header, netlist, band, fine)
+    ramp = f"pwl(0 0 {RAMP_TIME:.6g} {{vdd}})"
+    lines = [re.sub(r"^(vdd_\w+ \w+ 0) \{vdd\}$", rf"\1 {ramp}", line) for line in lines]
+    lines = [re.sub(r"^(v[bf]\d p[bf]\d 0) \{(\d)\*vdd\}$",
+                    lambda m: f"{m.group(1)} pwl(0 0 {RAMP_TIME:.6g} {{{m.group(2)}*vdd}})", line)
+             for line in lines]
+    lines += ["", ".options method=trap", ".control", "set num_threads=1", "set wr_singlescale",
+              f"tran 10n {POWER_UP_TIME:.6g} 0 {POWER_UP_STEP:.6g}", "let itail = -i(vtail)",
+              "wrdata power_up.txt itail", "quit", ".endc", ".end"]
+    run_deck(folder, "power_up", "\n".join(lines) + "\n")
+    data = measure.load_wrdata(Path(folder) / "power_up.txt", ["itail"])
+    return settle_time(*data["itail"], final)
+
+
+def tdc_figures(header, netlist, folder, vdd):
+    """TDC step, phase of the count-16 step and the two calibration codes."""
+    folder = Path(folder)
+    netlists = loop.Netlists(folder, header, [netlist], None)
+    try:
+        tap, phase16, _ = loop.tdc_step(netlists, folder, vdd)
+    except loop.BenchError as error:
+        raise BlockError(str(error)) from None
+    setup = dict(header=Path(header).resolve(), cells=tdc.kit_cells(), leaves=[Path(netlist).resolve()],
+                 level=tdc.LEVEL, dir=folder.resolve(), vdd=vdd, t_max=100e-12, reuse=False,
+                 late_changes=0, undecided=0)
+    codes, _ = tdc.calibration(setup, 2, 0.5, "calibration")
+    if len(set(codes[0])) != 1 or len(set(codes[1])) != 1:
+        raise MeasureError(f"calibration codes vary between periods: {codes}")
+    code_p, code_n = codes[0][0], codes[1][0]
+    tdc.half_period_taps(code_p, code_n)
+    return {"tap_s": tap, "phase16_s": phase16, "cal_codes": [int(code_p), int(code_n)]}
+
+
+def divider_delay(header, netlist, folder, vdd):
+    netlists = loop.Netlists(Path(folder), header, [netlist], None)
+    try:
+        return loop.divider_delay(netlists, Path(folder), vdd)
+    except loop.BenchError as error:
+        raise BlockError(str(error)) from None
+
+
+def dco_deck(netlists, vdd, band, before, after, edge, run_time, data_file, buffers=True, start=0.0,
+             max_step=loop.MAX_STEP, kicks=(), charge=0.0, saved=("outp", "outn")):
+    """DCO whose fine code steps from before to after at edge, with both output
+    buffers or with their estimated input capacitance, and charge kicks into
+    outp at (time, scale) pairs."""
+    codes_before = dict(zip(loop.CODES[:12], loop.bits(band, 4) + loop.bits(before, 8)))
+    codes_after = dict(zip(loop.CODES[:12], loop.bits(band, 4) + loop.bits(after, 8)))
+    lines = [netlists.text(["dco"]), f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vdd}"]
+    for name in loop.CODES[:12]:
+        old, new = codes_before[name] * vdd, codes_after[name] * vdd
+        lines.append(f"v{name} {name}_source 0 pwl(0 {old} {edge - SOURCE_EDGE / 2:.6g} {old}"
+                     f" {edge + SOURCE_EDGE / 2:.6g} {new})")
+        lines.append(loop.buffer_cell(f"drive_{name}", f"{name}_source", name))
+    lines.append("xdco " + " ".join(loop.CODES[:12]) + " outp outn vdda 0 dco")
+    if buffers:
+        lines += ["xbufp outp ck_main vdda 0 out_buffer", "xbufn outn ck_tile vdda 0 out_buffer",
+                  "cwmain ck_main 0 5f", "cwtile ck_tile 0 5f"]
+    else:
+        # The buffers' self-bias drifts the ring for 300 ns after the operating
+        # point and follows the mean charge of kicks with about 50 ns.
+        lines += [f"cbufp outp 0 {BUFFER_INPUT:g}", f"cbufn outn 0 {BUFFER_INPUT:g}"]
+    if kicks:
+        points = ["0 0"]
+        for when, scale in kicks:
+            peak = 2 * charge * scale / KICK_WIDTH
+            points += [f"{when:.6g} 0", f"{when + KICK_WIDTH / 2:.6g} {peak:.6g}",
+                       f"{when + KICK_WIDTH:.6g} 0"]
+        lines.append(f"ikick 0 outp pwl({' '.join(points)})")
+    lines += loop.initial_conditions(loop.ring_start("xdco.", vdd))
+    return loop.deck_text(f"* DCO, band {band}, fine {before} to {after}", "\n".join(lines), run_time,
+                          [f"v({node})" for node in saved], data_file, start=start, max_step=max_step)
+
+
+def dco_step(header, netlist, folder, vdd, band, before, after, settle=300e-9, span=1.5e-6,
+             window=10e-9):
+    """Frequency of the full DCO in windows around a fine-code step, outside CI:
+    (window centres after the step, frequencies)."""
+    folder = Path(folder)
+    netlists = loop.Netlists(folder, header, [netlist], None)
+    name = f"dco_step_{before}_{after}"
+    deck = folder / f"{name}.cir"
+    deck.write_text(dco_deck(netlists, vdd, band, before, after, settle, settle + span, f"{name}.txt"))
+    try:
+        loop.run_ngspice(deck, folder / f"{name}.log")
+    except loop.BenchError as error:
+        raise BlockError(str(error)) from None
+    data = measure.load_wrdata(folder / f"{name}.txt", ["outp", "outn"])
+    t, outp = data["outp"]
+    rises = measure.crossings(t, outp - data["outn"][1], 0.0, "rise")
+    edges = np.arange(rises[0], rises[-1], window)
+    centres, frequencies = [], []
+    for low, high in zip(edges[:-1], edges[1:]):
+        inside = rises[(rises >= low) & (rises < high)]
+        if len(inside) >= 2:
+            centres.append(0.5 * (inside[0] + inside[-1]) - settle)
+            frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return np.array(centres), np.array(frequencies)
+
+
+# RING NOISE AT TYPICAL
+
+CELL_NODES = {"inp": "xdco.xring.s3p", "inn": "xdco.xring.s3n", "outp": "outp", "outn": "outn",
+              "pgate": "xdco.pgate", "ntail": "xdco.ntail"}
+
+
+def ring_isf(header, netlist, folder, vdd, band, fine, charge=KICK_CHARGE):
+    """Phase sensitivity of the ring to charge into outp, in radians per
+    coulomb, at phases 0 to 1 after the rising differential crossing, from
+    kicks in one transient against an unkicked one. Also the node voltages of
+    the last stage over one cycle, for the cell noise."""
+    folder = Path(folder)
+    netlists = loop.Netlists(folder, header, [netlist], None)
+    names = list(CELL_NODES)
+
+    def run(name, kicks, period_guess):
+        step = period_guess / ISF_STEPS
+        start = (ISF_START_CYCLES - 2) * period_guess
+        deck = folder / f"{name}.cir"
+        deck.write_text(dco_deck(netlists, vdd, band, fine, fine, run_time, run_time, f"{name}.txt",
+                                 buffers=False, start=start, max_step=step, kicks=kicks, charge=charge,
+                                 saved=list(CELL_NODES.values())))
+        try:
+            loop.run_ngspice(deck, folder / f"{name}.log")
+        except loop.BenchError as error:
+            raise BlockError(str(error)) from None
+        data = measure.load_wrdata(folder / f"{name}.txt", names)
+        t = data["outp"][0]
+        return data, measure.crossings(t, data["outp"][1] - data["outn"][1], 0.0, "rise")
+
+    guess = 1 / TARGET
+    cycles = round(ISF_START_CYCLES + KICKS * KICK_SPACING + 1 + (len(KICK_CHECKS) + 2) * (KICK_SPACING + 1) + 3)
+    run_time = cycles * guess
+    data, reference = run("isf_reference", [], guess)
+    if len(reference) < cycles - ISF_START_CYCLES:
+        raise MeasureError("the unkicked ring gave too few crossings")
+    period = float(np.mean(np.diff(reference)))
+    times = kick_times(reference[1] + 0.05 * period, period)
+    if times[-1] + (KICK_SPACING + 1) * period > reference[-1]:
+        raise MeasureError("the kicks run past the end of the transient")
+    scales = [1.0] * KICKS + [2.0] * len(KICK_CHECKS)
+    _, kicked = run("isf_kicked", list(zip(times, scales)), guess)
+    delays, phases = phase_shifts(reference, kicked, times, period)
+    sensitivity = isf_from_delays(delays[:KICKS], period, charge)
+    checks = isf_from_delays(delays[KICKS:], period, 2 * charge)
+    nonlinear = linearity_error(phases[:KICKS], sensitivity, phases[KICKS:], checks)
+
+    # Last stage's nodes over one settled cycle
+    t = data["outp"][0]
+    base = reference[len(reference) // 2]
+    instants = base + np.arange(CELL_PHASES) * period / CELL_PHASES
+    bias = {key: np.interp(instants, t, data[key][1]) for key in names}
+    return {"period": period, "phases": phases[:KICKS], "sensitivity": sensitivity,
+            "linearity_error": nonlinear, "cell_phases": np.arange(CELL_PHASES) / CELL_PHASES,
+            "cell_bias": bias}
+
+
+def cell_noise(header, netlist, folder, vdd, bias):
+    """Noise current density into outp (A^2/Hz, outp and outn held) of one
+    delay cell with every terminal held at each bias point, at CELL_SPOTS."""
+    count = len(bias["outp"])
+    lines = [f"* delay cell noise along the cycle", f".include {header}", f".include {netlist}",
+             f"vsupply vdd 0 {vdd}"]
+    for key in CELL_NODES:
+        held = f"{key}_held" if key == "outp" else key
+        source = " ac 1" if key == "inp" else ""
+        lines.append(f"v{key} {held} 0 dc {bias[key][0]:.6f}{source}")
+    lines += ["vsense outp outp_held 0",
+              "xcell inp inn outp outn pgate ntail vdd 0 delay_cell",
+              "hsense sense 0 vsense 1", "rsense sense 0 1g",
+              ".control", "set num_threads=1"]
+    low, high = CELL_SPOTS
+    decades = round(math.log10(high / low))
+    for j in range(count):
+        lines += [f"alter v{key} dc = {bias[key][j]:.6f}" for key in CELL_NODES]
+        lines += [f"noise v(sense) vinp dec 1 {low:g} {high:g}", "setplot noise1",
+                  "let low_density = onoise_spectrum[0]",
+                  f"let high_density = onoise_spectrum[{decades}]",
+                  f"echo cell {j} $&low_density $&high_density", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    table = rows(run_deck(folder, "cell_noise", "\n".join(lines) + "\n"), "cell", 3)
+    if len(table) != count or np.any(table[:, 1:] <= 0):
+        raise MeasureError("cell noise lost a bias point or gave a density that is not positive")
+    return table[:, 1] ** 2, table[:, 2] ** 2
+
+
+CONTROL_GROUPS = (("mirror", "xvtoi.xmt"), ("vtoi", "xvtoi."), ("dacs", "xband."), ("dacs", "xfine."),
+                  ("dacs", "xbuf"), ("bias", "xbias."))
+
+
+def control_group(device):
+    """Block of a device in an ngspice noise summary name, None for the ring's own tails."""
+    name = device.split(".", 1)[1] if "." in device else device
+    for group, prefix in CONTROL_GROUPS:
+        if name.startswith(prefix):
+            return group
+    return None
+
+
+def control_noise(header, netlist, folder, band, fine, spots=NOISE_SPOTS):
+    """Fractional tail-current noise (per Hz, one-sided) of bias, DACs, V-to-I
+    and the tail mirror at the lock code, by block."""
+    folder = Path(folder)
+    result = {"bias": [], "dacs": [], "vtoi": [], "mirror": []}
+    for spot in spots:
+        name = f"control_noise_{spot:.0e}".replace("+", "")
+        out = folder / f"{name}.txt"
+        deck = control_dc.noise_deck(header, netlist, band, fine, spot).replace("{out}", str(out))
+        text = run_deck(folder, name, deck)
+        current = float(rows(text, "oprow", 1)[0][0])
+        try:
+            _, devices = control_dc.noise_contributions(out)
+        except (ValueError, OSError) as error:
+            raise MeasureError(f"noise summary at {spot:g} Hz unreadable: {error}") from None
+        sums = dict.fromkeys(result, 0.0)
+        for device, density in devices.items():
+            group = control_group(device)
+            if group is not None:
+                sums[group] += density ** 2
+        for group, power in sums.items():
+            result[group].append([float(spot), power / current ** 2])
+    if any(row[1] <= 0 for rows_ in result.values() for row in rows_):
+        raise MeasureError("a control block gave no noise")
+    return result
+
+
+# FREQUENCY STEP OF THE DCO
+
+def phase_ramp(t, delay, lag, step):
+    """Cycles gained after a frequency step through a delay and a first-order lag."""
+    u = np.clip(np.asarray(t, dtype=float) - delay, 0.0, None)
+    return step * (u - lag * (1 - np.exp(-u / lag)))
+
+
+def fit_phase_step(t, cycles, span):
+    """Delay, lag and settled size of a frequency step from the cycles that the
+    stepped ring gains on an unstepped one, t from the code source's edge."""
+    t = np.asarray(t, dtype=float)
+    cycles = np.asarray(cycles, dtype=float)
+    if t.ndim != 1 or t.shape != cycles.shape or len(t) < 20:
+        raise MeasureError("a phase step needs twenty crossings or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(cycles))):
+        raise MeasureError("phase step times or values are not finite")
+    after = (t >= 0) & (t <= span)
+    if after.sum() < 20 or t[after][-1] < 0.8 * span:
+        raise MeasureError("too few crossings after the code step")
+    late = t >= 0.6 * span
+    rate = float(np.polyfit(t[late], cycles[late], 1)[0])
+    if rate == 0:
+        raise MeasureError("the code step moves no frequency")
+    bounds = ([0.0, 1e-11, -abs(rate) * 10], [span / 2, span / 3, abs(rate) * 10])
+    start = (0.0, 2e-9, rate)
+    try:
+        values, _ = curve_fit(phase_ramp, t[after], cycles[after], p0=start, bounds=bounds, maxfev=20000)
+    except (RuntimeError, ValueError):
+        raise MeasureError("the phase step does not fit a delayed lag") from None
+    delay, lag, step = (float(value) for value in values)
+    residual = cycles[after] - phase_ramp(t[after], delay, lag, step)
+    error = float(np.sqrt(np.mean(residual ** 2)) / (abs(step) * span))
+    if error > 0.05:
+        raise MeasureError(f"phase step fit leaves {error:.3f} of its ramp")
+    return {"delay_s": delay, "lag_s": lag, "step_hz": step, "fit_rms": error}
+
+
+def dco_frequency_step(header, netlist, folder, vdd, band, before, after):
+    """Delay, fast lag and size of the DCO's frequency step for a fine-code
+    step, from a stepped run against an unstepped one from the same operating point."""
+    folder = Path(folder)
+    netlists = loop.Netlists(folder, header, [netlist], None)
+    run_time = DCO_STEP_AT + DCO_STEP_SPAN
+    crossings = {}
+    for name, target in (("unstepped", before), ("stepped", after)):
+        stem = f"dco_{name}_{before}_{after}"
+        deck = folder / f"{stem}.cir"
+        deck.write_text(dco_deck(netlists, vdd, band, before, target, DCO_STEP_AT, run_time, f"{stem}.txt",
+                                 buffers=False, start=DCO_STEP_AT - DCO_STEP_LEAD))
+        try:
+            loop.run_ngspice(deck, folder / f"{stem}.log")
+        except loop.BenchError as error:
+            raise BlockError(str(error)) from None
+        data = measure.load_wrdata(folder / f"{stem}.txt", ["outp", "outn"])
+        t, outp = data["outp"]
+        crossings[name] = measure.crossings(t, outp - data["outn"][1], 0.0, "rise")
+    reference, stepped = crossings["unstepped"], crossings["stepped"]
+    count = min(len(reference), len(stepped))
+    if count < 40:
+        raise MeasureError("the DCO step runs gave too few crossings")
+    reference, stepped = reference[:count], stepped[:count]
+    period = float(np.mean(np.diff(reference)))
+    if np.any(np.abs(stepped - reference) > period / 2):
+        raise MeasureError("stepped and unstepped crossings do not pair")
+    cycles = (reference - stepped) / period
+    fit = fit_phase_step(stepped - DCO_STEP_AT, cycles, DCO_STEP_SPAN)
+    fit["frequency_hz"] = 1 / period
+    return fit

@@ -1,0 +1,271 @@
+#!/usr/bin/env python3
+import json
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path[:0] = [str(ROOT), str(HERE)]
+import model.ring_noise as ring_noise  # noqa: E402
+import blocks  # noqa: E402
+import loop  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+ROW_FIGURES = ("bw_n8_mhz", "bw_n16_mhz", "peaking_n8_db", "peaking_n16_db", "jitter_ps",
+               "hop_settle_us", "refloss_detect_periods", "holdover_error_pct")
+LOCK_NEIGHBOURS = 3               # codes either side of the estimated lock code
+
+
+def note(text):
+    blocks.note(text)
+
+
+class Steps:
+    def __init__(self):
+        self.times = {}
+
+    def __call__(self, name):
+        steps = self
+
+        class Step:
+            def __enter__(self):
+                self.start = time.monotonic()
+
+            def __exit__(self, *exception):
+                seconds = time.monotonic() - self.start
+                steps.times[name] = seconds
+                note(f"step {name}: {seconds:.1f} s wall")
+                return False
+
+        return Step()
+
+
+# TUNING
+
+def lock_band(header, netlist, folder, vdd, table):
+    """Band by the band-search rule. The table's line through fine 0 and 255
+    decides, and a band within SEARCH_MARGIN of the target is run settled."""
+    estimate = blocks.fine32_estimate(table)
+    close = [band for band in range(blocks.BANDS)
+             if abs(estimate[band] / blocks.TARGET - 1) < blocks.SEARCH_MARGIN]
+    for band in close:
+        estimate[band] = blocks.dco_frequency(header, netlist, folder, vdd, band, blocks.SEARCH_FINE)
+        note(f"band {band} at fine {blocks.SEARCH_FINE} settled: {estimate[band] / 1e6:.3f} MHz")
+    return blocks.band_search(estimate), estimate
+
+
+def tuning(header, netlist, folder, vdd, band):
+    """Fine step, frequency per current, lock code and carry steps of the lock band."""
+    low_code, high_code = blocks.SLOPE_CODES
+    f_low = blocks.dco_frequency(header, netlist, folder, vdd, band, low_code)
+    f_high = blocks.dco_frequency(header, netlist, folder, vdd, band, high_code)
+    slope = (f_high - f_low) / (high_code - low_code)
+    if slope <= 0:
+        raise MeasureError(f"band {band} does not rise from fine {low_code} to {high_code}")
+    guess = int(round(low_code + (blocks.TARGET - f_low) / slope))
+    near = [code for code in range(guess - LOCK_NEIGHBOURS, guess + LOCK_NEIGHBOURS + 1)
+            if 0 <= code < blocks.FINE_CODES]
+    if not near:
+        raise MeasureError(f"band {band} needs fine code {guess} for the target")
+    carries = sorted(set().union(*(blocks.carry_codes(code) for code in near)))
+    codes = sorted({low_code, high_code, *near, *carries, *(code + 1 for code in carries)})
+    currents = dict(zip(codes, blocks.tail_currents(header, netlist, folder, band, codes)))
+    exponent = blocks.frequency_per_current(f_low, f_high, currents[low_code], currents[high_code])
+
+    def frequency(code):
+        return float(blocks.frequencies_from_currents([currents[code]], f_low, currents[low_code],
+                                                      exponent)[0])
+
+    fine = min(near, key=lambda code: abs(frequency(code) - blocks.TARGET))
+    if fine in (near[0], near[-1]) and 0 < fine < blocks.FINE_CODES - 1:
+        raise MeasureError(f"the code nearest the target ({fine}) lies at the edge of the codes tried")
+    frequencies = {code: frequency(code) for code in codes}
+    steps = [{"code": code, "step_hz": frequencies[code + 1] - frequencies[code],
+              "dnl_lsb": (frequencies[code + 1] - frequencies[code]) / slope - 1.0}
+             for code in blocks.carry_codes(fine)]
+    note(f"band {band}: {f_low / 1e6:.3f} MHz at {low_code}, {f_high / 1e6:.3f} MHz at {high_code},"
+         f" {slope / 1e3:.2f} kHz per LSB, d ln f / d ln I {exponent:.3f}")
+    note(f"lock band {band} fine {fine}, {frequencies[fine] / 1e6:.3f} MHz from the tail current")
+    return {"fine": fine, "slope": slope, "exponent": exponent, "frequencies": frequencies,
+            "currents": currents, "carries": steps}
+
+
+def responses(header, netlist, folder, vdd, band, tuned):
+    currents = tuned["currents"]
+    fine = tuned["fine"]
+    result = {}
+    for code in sorted({fine, *(carry["code"] for carry in tuned["carries"])}):
+        result[code] = blocks.current_step(header, netlist, folder, vdd, band, code, code + 1,
+                                           (currents[code], currents[code + 1]))
+        shape = result[code]
+        note(f"current path, step {code} to {code + 1}: delay {shape['delay_s'] * 1e9:.2f} ns, lag"
+             f" {shape['lag_s'] * 1e9:.2f} ns, slow share {shape['slow_fraction']:.3f} over"
+             f" {shape['slow_lag_s'] * 1e6:.2f} us")
+    return result
+
+
+def dco_check(header, netlist, folder, vdd, band, tuned):
+    """The DCO's own step at the lock code, and the step that the tail current predicts."""
+    fine = tuned["fine"]
+    dco = blocks.dco_frequency_step(header, netlist, folder, vdd, band, fine, fine + 1)
+    currents = tuned["currents"]
+    predicted = dco["frequency_hz"] * ((currents[fine + 1] / currents[fine]) ** tuned["exponent"] - 1)
+    error = 100 * (predicted / dco["step_hz"] - 1)
+    note(f"DCO step {fine} to {fine + 1}: {dco['step_hz'] / 1e3:.1f} kHz at {dco['frequency_hz'] / 1e6:.2f} MHz,"
+         f" tail current predicts {predicted / 1e3:.1f} kHz ({error:+.1f} percent), delay"
+         f" {dco['delay_s'] * 1e9:.2f} ns, lag {dco['lag_s'] * 1e9:.2f} ns")
+    return dict(dco, predicted_step_hz=predicted, conversion_error_pct=error)
+
+
+# NOISE AT TYPICAL
+
+def noise(header, netlist, folder, vdd, band, fine, exponent, steps):
+    with steps("control noise"):
+        control = blocks.control_noise(header, netlist, folder, band, fine)
+    with steps("ring impulse sensitivity"):
+        isf = blocks.ring_isf(header, netlist, folder, vdd, band, fine)
+    note(f"ISF from {blocks.KICKS} kicks, period {isf['period'] * 1e12:.1f} ps, double-charge"
+         f" kicks off by {isf['linearity_error'] * 100:.1f} percent of the peak")
+    with steps("cell noise"):
+        low, high = blocks.cell_noise(header, netlist, folder, vdd, isf["cell_bias"])
+    white, flicker = ring_noise.split_density(low, high, *blocks.CELL_SPOTS)
+    ring = ring_noise.ring_phase_noise(isf["phases"], isf["sensitivity"], isf["cell_phases"],
+                                       white, flicker)
+    summary = ring_noise.isf_summary(isf["phases"], isf["sensitivity"])
+    note(f"ring phase noise estimate: {ring['white_dbc_hz_at_1mhz']:.1f} dBc/Hz at 1 MHz, flicker"
+         f" corner {ring['flicker_corner_hz'] / 1e3:.1f} kHz")
+    return {
+        "about": "estimate from simulated sensitivities and device noise",
+        "ring": ring,
+        "control": control,
+        "frequency_per_current": exponent,
+        "isf": {"phases": isf["phases"].tolist(), "rad_per_coulomb": isf["sensitivity"].tolist(),
+                "dc_over_rms": summary["dc_over_rms"], "linearity_error": isf["linearity_error"],
+                "period_s": isf["period"]},
+    }
+
+
+# BENCH
+
+def measure_corner(header, netlist, folder, vdd, corner, temp, typical):
+    steps = Steps()
+    with steps("band table"):
+        table = blocks.band_table(header, netlist, folder, vdd)
+    with steps("band search"):
+        band, at_search = lock_band(header, netlist, folder, vdd, table)
+    note(f"lock band {band}, {at_search[band] / 1e6:.2f} MHz at fine {blocks.SEARCH_FINE}")
+    with steps("fine tuning and carries"):
+        tuned = tuning(header, netlist, folder, vdd, band)
+    with steps("code step responses"):
+        shapes = responses(header, netlist, folder, vdd, band, tuned)
+    with steps("dco step"):
+        dco = dco_check(header, netlist, folder, vdd, band, tuned)
+    with steps("tdc"):
+        tdc = blocks.tdc_figures(header, netlist, folder, vdd)
+    with steps("divider"):
+        divider = blocks.divider_delay(header, netlist, folder, vdd)
+    with steps("bias power-up"):
+        settle = blocks.power_up(header, netlist, folder, vdd, band, tuned["fine"],
+                                 tuned["currents"][tuned["fine"]])
+    fine = tuned["fine"]
+    response = blocks.combined_response(dco, shapes[fine])
+    params = {
+        "corner": corner, "source": "schematic", "vdd": vdd, "temp": temp,
+        "bands_hz": table.tolist(),
+        "lock": {"band": band, "fine": fine},
+        "fine_step_hz": tuned["slope"],
+        "carries": [dict(carry, current_path_response={key: shapes[carry["code"]][key] for key in response})
+                    for carry in tuned["carries"]],
+        "response": response,
+        "dco_step": {key: dco[key] for key in ("step_hz", "predicted_step_hz", "conversion_error_pct",
+                                               "frequency_hz", "delay_s", "lag_s")},
+        "tdc": tdc,
+        "divider_delay_s": divider,
+        "bias_settle_s": settle,
+        "frequency_per_current": tuned["exponent"],
+        "noise": None,
+    }
+    if typical:
+        params["noise"] = noise(header, netlist, folder, vdd, band, fine, tuned["exponent"], steps)
+    return params, steps.times
+
+
+def diagnostics(params):
+    return {
+        "tap_ps": params["tdc"]["tap_s"] * 1e12,
+        "fine_step_mhz": params["fine_step_hz"] / 1e6,
+        "bias_settle_us": params["bias_settle_s"] * 1e6,
+        "carry_dnl_worst_lsb": blocks.worst_dnl(params["carries"]),
+        "lag_ns": params["response"]["lag_s"] * 1e9,
+        "delay_ns": params["response"]["delay_s"] * 1e9,
+        "frequency_per_current": params["frequency_per_current"],
+        "conversion_error_pct": params["dco_step"]["conversion_error_pct"],
+        "lock_band": params["lock"]["band"],
+        "lock_fine": params["lock"]["fine"],
+    }
+
+
+def main():
+    began = time.monotonic()
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER",
+             "SIGNOFF_TEMP", "PDK_ROOT")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        note(f"model bench: {', '.join(missing)} not set")
+        return 2
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    corner = os.environ["SIGNOFF_CORNER"]
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except ValueError:
+        note("model bench: SIGNOFF_VDD or SIGNOFF_TEMP is not a number")
+        return 2
+    if not (math.isfinite(vdd) and vdd > 0):
+        note("model bench: SIGNOFF_VDD is not a supply voltage")
+        return 2
+
+    try:
+        params, times = measure_corner(header, netlist, folder, vdd, corner, temp,
+                                       corner.startswith("tt"))
+    except (blocks.BlockError, loop.BenchError, MeasureError, OSError, ValueError) as error:
+        note(f"model bench failed: {error}")
+        return 1
+    (folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
+    note(f"block measurements took {sum(times.values()):.0f} s, parameters in model_params.json")
+    for name, value in diagnostics(params).items():
+        print(f"{name} = {value:.6g}")
+
+    try:
+        import model.rows as rows
+    except ImportError as error:
+        note(f"model bench: the model's rows are not available ({error}), so no row figure is given")
+        note(json.dumps(params).replace("=", " "))
+        return 1
+    try:
+        figures = rows.figures(params)
+    except Exception as error:  # the model is another block's code, so any failure fails the bench
+        note(f"model bench: the model failed on these parameters: {type(error).__name__} {error}")
+        return 1
+    for name in ROW_FIGURES:
+        value = figures.get(name)
+        if value is None and name == "jitter_ps" and params["noise"] is None:
+            continue
+        if value is None or not math.isfinite(float(value)):
+            note(f"model bench: the model gave no {name}")
+            return 1
+        print(f"{name} = {float(value):.6g}")
+    note(f"model bench wall time {time.monotonic() - began:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,274 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import blocks
+from measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+# BAND SEARCH AND TUNING
+
+def band_table(lowest=300e6, step=50e6, span=70e6):
+    return [[lowest + band * step, lowest + band * step + span] for band in range(16)]
+
+
+def test_band_search_keeps_the_largest_band_at_or_below_the_target():
+    estimate = blocks.fine32_estimate(band_table())
+    assert estimate[0] == pytest.approx(300e6 + 70e6 * 32 / 255)
+    # 300 + 50 b + 8.8 MHz <= 800 MHz holds up to band 9
+    assert blocks.band_search(estimate) == 9
+
+
+def test_band_search_takes_a_band_exactly_on_the_target():
+    assert blocks.band_search([790e6, 800e6, 810e6]) == 1
+    assert blocks.band_search([790e6, 800.1e6, 810e6]) == 0
+
+
+def test_band_search_fails_when_every_band_is_above_the_target():
+    with pytest.raises(MeasureError):
+        blocks.band_search([810e6, 850e6])
+    with pytest.raises(MeasureError):
+        blocks.band_search([700e6, float("nan")])
+
+
+def test_garbled_band_table_fails():
+    with pytest.raises(MeasureError):
+        blocks.fine32_estimate([[400e6, 350e6]] * 16)
+    with pytest.raises(MeasureError):
+        blocks.fine32_estimate([[400e6]] * 16)
+
+
+def test_frequency_per_current_of_a_power_law():
+    exponent = blocks.frequency_per_current(100e6 * 2 ** 0.8, 100e6 * 3 ** 0.8, 2e-4, 3e-4)
+    assert exponent == pytest.approx(0.8)
+    frequencies = blocks.frequencies_from_currents([2e-4, 4e-4], 500e6, 2e-4, 0.8)
+    assert frequencies[1] / frequencies[0] == pytest.approx(2 ** 0.8)
+
+
+def test_frequency_per_current_rejects_swapped_or_missing_points():
+    with pytest.raises(MeasureError):
+        blocks.frequency_per_current(800e6, 700e6, 2e-4, 3e-4)
+    with pytest.raises(MeasureError):
+        blocks.frequency_per_current(700e6, 800e6, 3e-4, 2e-4)
+    with pytest.raises(MeasureError):
+        blocks.frequency_per_current(700e6, 800e6, 0.0, 2e-4)
+
+
+def test_nearest_code():
+    frequencies = 760e6 + 0.32e6 * np.arange(256)
+    assert blocks.nearest_code(frequencies) == 125
+    with pytest.raises(MeasureError):
+        blocks.nearest_code(frequencies[::-1])
+    with pytest.raises(MeasureError):
+        blocks.nearest_code(frequencies + 100e6)
+
+
+def test_carry_codes_near_the_lock_code():
+    assert blocks.carry_codes(142) == [63, 111, 127, 143, 159, 191]
+    assert blocks.carry_codes(10) == [15, 31, 63, 127, 191]
+    with pytest.raises(MeasureError):
+        blocks.carry_codes(256)
+
+
+def test_carry_steps_and_the_worst_dnl_in_either_order():
+    slope = 0.3e6
+    frequencies = 760e6 + slope * np.arange(256)
+    frequencies[128:] += 0.5 * slope      # 127 to 128 is 1.5 LSB
+    frequencies[192:] -= 0.7 * slope      # 191 to 192 is 0.3 LSB
+    steps = blocks.carry_steps(frequencies, [63, 127, 191], slope)
+    assert [step["dnl_lsb"] for step in steps] == pytest.approx([0.0, 0.5, -0.7])
+    assert blocks.worst_dnl(steps) == pytest.approx(-0.7)
+    assert blocks.worst_dnl(steps[::-1]) == pytest.approx(-0.7)
+    steps[1]["dnl_lsb"] = 0.9
+    assert blocks.worst_dnl(steps) == pytest.approx(0.9)
+    with pytest.raises(MeasureError):
+        blocks.carry_steps(frequencies, [255], slope)
+    with pytest.raises(MeasureError):
+        blocks.worst_dnl([])
+
+
+# STEP RESPONSE
+
+def synthetic_step(delay, lag, share, slow_lag, edge=20e-9, end=12e-6):
+    t = np.unique(np.concatenate([np.linspace(0, edge, 50), edge + np.geomspace(1e-12, end - edge, 2000)]))
+    return t, blocks.response_curve(t - edge, delay, lag, share, slow_lag)
+
+
+@pytest.mark.parametrize("delay, lag", [(2e-9, 5e-9), (0.5e-9, 10e-9), (4e-9, 1e-9)])
+def test_fit_recovers_delay_and_lag(delay, lag):
+    t, y = synthetic_step(delay, lag, 0.0, 0.0)
+    fit = blocks.fit_response(t, y, 20e-9)
+    assert fit["delay_s"] == pytest.approx(delay, rel=0.1, abs=0.1e-9)
+    assert fit["lag_s"] == pytest.approx(lag, rel=0.1)
+    assert fit["slow_fraction"] == 0.0
+
+
+@pytest.mark.parametrize("share", [-0.4, 0.3])
+def test_fit_recovers_a_slow_tail_of_either_sign(share):
+    t, y = synthetic_step(1e-9, 4e-9, share, 3e-6)
+    fit = blocks.fit_response(t, y, 20e-9)
+    assert fit["slow_fraction"] == pytest.approx(share, rel=0.1)
+    assert fit["slow_lag_s"] == pytest.approx(3e-6, rel=0.1)
+    assert fit["lag_s"] == pytest.approx(4e-9, rel=0.25)
+
+
+def test_fit_counts_a_glitch_as_delay():
+    t, y = synthetic_step(0.0, 2e-9, 0.0, 0.0)
+    dip = (t > 20e-9) & (t < 22e-9)
+    y = np.where(dip, -0.5, y)
+    plain = blocks.fit_response(*synthetic_step(0.0, 2e-9, 0.0, 0.0), 20e-9)
+    fit = blocks.fit_response(t, y, 20e-9)
+    assert fit["delay_s"] + fit["lag_s"] > plain["delay_s"] + plain["lag_s"] + 1.5e-9
+
+
+def test_fit_rejects_short_unsettled_or_garbled_responses():
+    t, y = synthetic_step(1e-9, 4e-9, 0.0, 0.0)
+    with pytest.raises(MeasureError):
+        blocks.fit_response(t, 0.3 * y, 20e-9)
+    with pytest.raises(MeasureError):
+        blocks.fit_response(t[:10], y[:10], 20e-9)
+    with pytest.raises(MeasureError):
+        blocks.fit_response(t, np.where(t > 1e-6, np.nan, y), 20e-9)
+    short = t < 500e-9
+    with pytest.raises(MeasureError):
+        blocks.fit_response(t[short], y[short], 20e-9)
+
+
+def test_settle_time_of_an_exponential():
+    t = np.linspace(0, 100e-6, 20001)
+    current = 300e-6 * (1 - np.exp(-t / 5e-6))
+    assert blocks.settle_time(t, current, 300e-6) == pytest.approx(5e-6 * math.log(100), rel=1e-3)
+    overshoot = 300e-6 * (1 + 0.5 * np.exp(-t / 5e-6))
+    assert blocks.settle_time(t, overshoot, 300e-6) == pytest.approx(5e-6 * math.log(50), rel=1e-3)
+
+
+def test_settle_time_fails_when_the_trace_ends_unsettled():
+    t = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasureError):
+        blocks.settle_time(t, 300e-6 * (1 - np.exp(-t / 5e-6)), 300e-6)
+    with pytest.raises(MeasureError):
+        blocks.settle_time(t, np.full(101, np.nan), 300e-6)
+
+
+# IMPULSE SENSITIVITY
+
+def kicked_crossings(period, kicks, delay_of_phase, count):
+    """Rising crossings of a ring whose kicks each add delay_of_phase(phase)."""
+    crossings = []
+    shift = 0.0
+    pending = list(kicks)
+    for n in range(count):
+        nominal = n * period + shift
+        while pending and pending[0] < nominal:
+            last = (n - 1) * period + shift
+            phase = ((pending[0] - last) / period) % 1.0
+            shift += delay_of_phase(phase)
+            pending.pop(0)
+            nominal = n * period + shift
+        crossings.append(nominal)
+    return np.array(crossings)
+
+
+def test_isf_from_kicks_of_known_sensitivity():
+    period, charge = 1.25e-9, 0.5e-15
+    sensitivity = lambda phase: 1e13 * math.sin(2 * math.pi * phase) + 2e12  # noqa: E731
+    delay = lambda phase: -sensitivity(phase) * charge * period / (2 * math.pi)  # noqa: E731
+    kicks = blocks.kick_times(3.05 * period, period)
+    reference = np.arange(120) * period
+    kicked = kicked_crossings(period, kicks, delay, 120)
+    delays, phases = blocks.phase_shifts(reference, kicked, kicks, period)
+    measured = blocks.isf_from_delays(delays, period, charge)
+    expected = np.array([sensitivity(phase) for phase in phases])
+    assert measured == pytest.approx(expected, rel=1e-3, abs=1e9)
+    assert sorted(np.round(phases[:blocks.KICKS] * blocks.KICKS) % blocks.KICKS) == list(range(blocks.KICKS))
+
+
+def test_a_delay_is_a_negative_phase():
+    assert blocks.isf_from_delays([1e-12], 1e-9, 1e-15)[0] < 0
+
+
+def test_phase_shifts_reject_unpaired_crossings_and_empty_windows():
+    period = 1e-9
+    reference = np.arange(50) * period
+    kicks = np.array([10.2e-9])
+    with pytest.raises(MeasureError):
+        blocks.phase_shifts(reference, reference + 0.4 * period, kicks, period)
+    with pytest.raises(MeasureError):
+        blocks.phase_shifts(reference, reference, np.array([60.2e-9]), period)
+
+
+def test_linearity_error_finds_a_charge_dependent_sensitivity():
+    phases = np.arange(20) / 20
+    sensitivity = np.sin(2 * math.pi * phases)
+    checks = np.array([0.25, 0.75])
+    assert blocks.linearity_error(phases, sensitivity, checks, np.sin(2 * math.pi * checks)) < 0.02
+    assert blocks.linearity_error(phases, sensitivity, checks, 0.6 * np.sin(2 * math.pi * checks)) > 0.35
+
+
+def test_control_groups():
+    assert blocks.control_group("m.xvtoi.xmt3.msky130_fd_pr__nfet_01v8") == "mirror"
+    assert blocks.control_group("m.xvtoi.xp1.msky130_fd_pr__pfet_01v8_lvt") == "vtoi"
+    assert blocks.control_group("m.xfine.xcs5p1.msky130_fd_pr__nfet_01v8") == "dacs"
+    assert blocks.control_group("m.xband.xa0.msky130_fd_pr__nfet_01v8") == "dacs"
+    assert blocks.control_group("m.xbias.xm1.msky130_fd_pr__nfet_01v8") == "bias"
+    assert blocks.control_group("m.xtail0.msky130_fd_pr__nfet_01v8") is None
+
+
+# BENCH
+
+def test_bench_fails_without_its_corner(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF")}
+    result = subprocess.run([sys.executable, str(ROOT / "benches/model_bench.py")], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_bench_fails_on_a_missing_header(tmp_path):
+    environment = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "nokit.spice"),
+                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_DIR=str(tmp_path),
+                       SIGNOFF_VDD="1.8", SIGNOFF_CORNER="tt_27C_1v80", SIGNOFF_TEMP="27",
+                       PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    result = subprocess.run([sys.executable, str(ROOT / "benches/model_bench.py")], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode != 0
+    assert not (tmp_path / "model_params.json").exists()
+
+
+# DCO FREQUENCY STEP
+
+@pytest.mark.parametrize("delay, lag, step", [(10e-9, 4e-9, 0.41e6), (2e-9, 8e-9, -0.3e6)])
+def test_phase_step_fit_recovers_delay_lag_and_size(delay, lag, step):
+    t = np.arange(-10e-9, 160e-9, 1.25e-9)
+    cycles = blocks.phase_ramp(t, delay, lag, step)
+    fit = blocks.fit_phase_step(t, cycles, 160e-9)
+    assert fit["delay_s"] == pytest.approx(delay, rel=0.05, abs=0.2e-9)
+    assert fit["lag_s"] == pytest.approx(lag, rel=0.05)
+    assert fit["step_hz"] == pytest.approx(step, rel=0.01)
+
+
+def test_phase_step_fit_rejects_no_step_or_garbled_input():
+    t = np.arange(-10e-9, 160e-9, 1.25e-9)
+    with pytest.raises(MeasureError):
+        blocks.fit_phase_step(t, np.zeros_like(t), 160e-9)
+    with pytest.raises(MeasureError):
+        blocks.fit_phase_step(t[:10], t[:10], 160e-9)
+    cycles = blocks.phase_ramp(t, 5e-9, 4e-9, 0.4e6)
+    with pytest.raises(MeasureError):
+        blocks.fit_phase_step(t, np.where(t > 50e-9, np.inf, cycles), 160e-9)
+    with pytest.raises(MeasureError):
+        blocks.fit_phase_step(t, cycles + 0.02 * np.sin(t / 3e-9), 160e-9)
+
+
+def test_combined_response_takes_the_fast_part_from_the_dco():
+    dco = {"delay_s": 10e-9, "lag_s": 4e-9, "step_hz": 4e5}
+    path = {"delay_s": 0.0, "lag_s": 1.3e-9, "slow_fraction": -0.2, "slow_lag_s": 3e-6}
+    assert blocks.combined_response(dco, path) == {"delay_s": 10e-9, "lag_s": 4e-9, "slow_fraction": -0.2,
+                                                   "slow_lag_s": 3e-6}
