@@ -4,7 +4,7 @@ CORNER  ?= tt_27C_1v80
 PYTHON  ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all setup rtl pytest test signoff osc buffer loop logic divider tdc control plots clean
+.PHONY: all setup rtl pytest test signoff osc buffer loop logic divider tdc control crossings plots clean
 
 all: rtl
 
@@ -58,6 +58,62 @@ tdc: $(DEV_HEADER)
 
 control: $(DEV_HEADER)
 	$(PYTHON) benches/control_dc.py --header $(abspath $(DEV_HEADER)) --work $(DEV)/control
+
+# CROSSINGS, OUTSIDE THE SIGN-OFF
+# Each block's shortest bench at the four crossings, one ngspice run at a time.
+# The first two cases run on a CI corner's process and passives through signoff
+# sim with --at. The crossed passives have no CI corner, so their header comes
+# from benches/crossing_header.py. Every bench's figures and failure go to the
+# summary, and the target fails at the end if any bench failed.
+CROSS_DIR ?= build/crossings
+CROSS_AT := ss_n40C_1v71:ss_125C_1v71:-40:1.71 ff_125C_1v71:ff_n40C_1v89:125:1.71
+CROSS_CASES := ss_n40C_1v71 ff_125C_1v71 ss_125C_1v71_rclow ff_n40C_1v89_rchigh
+OSC_CELLS := bias_ref band_dac fine_dac vtoi delay_cell replica_cell replica_amp out_buffer
+BUFFER_CELLS := $(OSC_CELLS) clock_switch
+
+crossings:
+	@set -u; mkdir -p $(CROSS_DIR); summary=$(abspath $(CROSS_DIR))/summary.txt; : > $$summary; failed=0; \
+	record() { echo "$$1 $$2: $$3" | tee -a $$summary; }; \
+	for entry in $(CROSS_AT); do \
+	  IFS=: read case corner temp vdd <<< "$$entry"; \
+	  for bench in osc buffer; do \
+	    out=$(abspath $(CROSS_DIR))/$$case/$$bench; \
+	    if signoff sim $(CONFIG) $$bench -j 1 --samples 0 --corner $$corner --at temp=$$temp --at vdd=$$vdd \
+	         --out $$out > $$out.log 2>&1; \
+	    then record $$case $$bench "$$(head -1 $$out.log)"; \
+	    else failed=1; record $$case $$bench "failed, see $$out.log"; fi; \
+	  done; \
+	done; \
+	for case in $(CROSS_CASES); do \
+	  folder=$(abspath $(CROSS_DIR))/$$case; mkdir -p $$folder; header=$$folder/header.spice; \
+	  vdd=$$($(PYTHON) benches/crossing_header.py $$case $$header) || { failed=1; record $$case header failed; continue; }; \
+	  case $$case in \
+	  *_rc*) \
+	    record $$case "divider and tdc" "not run, they hold no kit resistor or capacitor, so this case is their CI corner"; \
+	    cat $(OSC_CELLS:%=analog/%.sp) > $$folder/osc_cells.spice; \
+	    cat $(BUFFER_CELLS:%=analog/%.sp) > $$folder/buffer_cells.spice; \
+	    for bench in osc buffer; do \
+	      if SIGNOFF_HEADER=$$header SIGNOFF_NETLIST=$$folder/$${bench}_cells.spice SIGNOFF_DIR=$$folder/$$bench \
+	           SIGNOFF_VDD=$$vdd $(PYTHON) benches/$$bench.py > $$folder/$$bench.txt 2> $$folder/$$bench.err; \
+	      then record $$case $$bench "$$(tr '\n' ' ' < $$folder/$$bench.txt)"; \
+	      else failed=1; record $$case $$bench "failed, see $$folder/$$bench.err"; fi; \
+	    done;; \
+	  *) \
+	    if SIGNOFF_HEADER=$$header SIGNOFF_NETLIST=$(abspath analog/tspc_flop.sp) SIGNOFF_VDD=$$vdd \
+	         $(PYTHON) benches/divider.py --workdir $$folder/divider --runs sweep > $$folder/divider.txt 2> $$folder/divider.err; \
+	    then record $$case divider "$$(tr '\n' ' ' < $$folder/divider.txt)"; \
+	    else failed=1; record $$case divider "failed, see $$folder/divider.err"; fi; \
+	    if $(PYTHON) benches/tdc.py --header $$header --dir $$folder/tdc --coarse 25 --passes 0 --skip-duty \
+	         > $$folder/tdc.txt 2> $$folder/tdc.err; \
+	    then record $$case tdc "$$(tr '\n' ' ' < $$folder/tdc.txt)"; \
+	    else failed=1; record $$case tdc "failed, see $$folder/tdc.err"; fi;; \
+	  esac; \
+	  if $(PYTHON) benches/control_dc.py --header $$header --work $$folder/control --skip-noise \
+	       > $$folder/control.txt 2> $$folder/control.err; \
+	  then record $$case control "$$(tr '\n' ' ' < $$folder/control.txt)"; \
+	  else failed=1; record $$case control "failed, see $$folder/control.err"; fi; \
+	done; \
+	exit $$failed
 
 # PLOTS
 plots:
