@@ -37,4 +37,6 @@ Variant A mended the cold corner but moved the duty cycle up by 1 to 3% elsewher
 | osc swing error (%) | 7.36 (5.55) | 7.60 (6.13) | 7.14 (4.93) |
 | osc cover_high_mhz | 1265 (1279) | 942.1 (950.3) | 1654 (1678) |
 
-The power of both buffers stays within their 1.5 mW budget, with the least margin at ff_n40C_1v89. The osc figures in brackets are the CI run's with the first sizes, and the new ones are `signoff sim` runs in /work/runs/corners/final. The larger input gate loads the last ring stage, which lowers the top of the range by about 1% and raises the swing error by 1.2 to 2.2%, still within the specification's 10%. The mismatch runs (12 samples at each corner) and the AC figures of the design note have not been repeated for the new sizes, so the duty rows with mismatch are still to be confirmed in CI.
+The power of both buffers stays within their 1.5 mW budget, with the least margin at ff_n40C_1v89. The osc figures in brackets are the CI run's with the first sizes, and the new ones are `signoff sim` runs in /work/runs/corners/final. The larger input gate loads the last ring stage, which lowers the top of the range by about 1% and raises the swing error by 1.2 to 2.2%, still within the specification's 10%. The AC figures of the design note have not been repeated for the new sizes.
+
+After the change the buffer bench was run with its 12 mismatch samples at the three CI corners (`signoff sim signoff/skytileclock.toml buffer osc -j 3`, schematic). The tile duty lay between 47.05% (ff_n40C_1v89, sample 8) and 51.66% (ss_125C_1v71, sample 3), the shortest pulse was 0.603 ns, and the osc rows held with a worst swing error of 7.6% at ss_125C_1v71.
