@@ -1,0 +1,174 @@
+import json
+import math
+from pathlib import Path
+
+TDC_TAPS = 32
+TDC_CENTRE = 16
+FINE_CODES = 256
+BANDS = 16
+
+
+def load_params(path):
+    params = json.loads(Path(path).read_text())
+    check_params(params)
+    return params
+
+
+def check_params(params):
+    for key in ("bands_hz", "lock", "fine_step_hz", "response", "tdc", "divider_delay_s"):
+        if key not in params:
+            raise KeyError(f"model parameters lack {key}")
+    bands = params["bands_hz"]
+    if len(bands) != BANDS or any(len(pair) != 2 for pair in bands):
+        raise ValueError("bands_hz needs 16 pairs of fine 0 and fine 255 frequencies")
+    for low, high in bands:
+        if not (0 < low < high) or not math.isfinite(high):
+            raise ValueError(f"band ends {low}, {high} are not rising positive frequencies")
+    if not params["fine_step_hz"] > 0:
+        raise ValueError("fine_step_hz must be positive")
+    tdc = params["tdc"]
+    if not tdc["tap_s"] > 0:
+        raise ValueError("TDC tap must be positive")
+    response = params["response"]
+    for key in ("delay_s", "lag_s", "slow_fraction", "slow_lag_s"):
+        value = response[key]
+        if value is None or not math.isfinite(value):
+            raise ValueError(f"response {key} is missing or not finite")
+    if response["delay_s"] < 0 or response["lag_s"] < 0 or response["slow_lag_s"] < 0:
+        raise ValueError("response times must not be negative")
+
+
+class Plant:
+    """Static tuning and TDC of one corner, from its block measurements."""
+
+    def __init__(self, params):
+        check_params(params)
+        self.params = params
+        self.bands = [(float(low), float(high)) for low, high in params["bands_hz"]]
+        self.fine_step_hz = float(params["fine_step_hz"])
+        self.lock_band = int(params["lock"]["band"])
+        self.lock_fine = int(params["lock"]["fine"])
+        self.response = dict(params["response"])
+        self.tap_s = float(params["tdc"]["tap_s"])
+        self.phase16_s = float(params["tdc"]["phase16_s"])
+        self.cal_codes = tuple(int(code) for code in params["tdc"]["cal_codes"])
+        self.divider_delay_s = float(params["divider_delay_s"])
+        self.bias_settle_s = params.get("bias_settle_s")
+
+        # carry excess in LSB of the slope, shared by every band
+        self.carry_excess = {}
+        for carry in params.get("carries", []):
+            code = int(carry["code"])
+            if not 0 <= code < FINE_CODES - 1:
+                raise ValueError(f"carry code {code} out of range")
+            self.carry_excess[code] = float(carry["step_hz"]) / self.fine_step_hz - 1.0
+
+    def slope(self, band):
+        low, high = self.bands[band]
+        return (high - low) / (FINE_CODES - 1)
+
+    def frequency(self, band, fine):
+        if not 0 <= band < BANDS or not 0 <= fine < FINE_CODES:
+            raise ValueError(f"code {band}, {fine} out of range")
+        low, _ = self.bands[band]
+        excess = sum(value for code, value in self.carry_excess.items() if code < fine)
+        return low + self.slope(band) * (fine + excess)
+
+    # TDC
+    def tdc_count(self, phase_s):
+        """Count for a divider edge late by phase_s against the reference."""
+        count = math.floor(TDC_CENTRE + (phase_s - self.phase16_s) / self.tap_s)
+        return min(max(count, 0), TDC_TAPS)
+
+    def tdc_word(self, phase_s):
+        return (1 << self.tdc_count(phase_s)) - 1
+
+    def calibration_words(self):
+        return tuple((1 << code) - 1 for code in self.cal_codes)
+
+    def half_period_taps(self):
+        return self.cal_codes[1] - self.cal_codes[0]
+
+
+class Dco:
+    """DCO frequency following code changes through the measured delay and two lags.
+
+    A code change moves the static frequency after delay_s. The share
+    1 - slow_fraction arrives with lag_s and the rest with slow_lag_s, so a
+    negative slow_fraction is an overshoot that decays over the slow lag.
+    """
+
+    def __init__(self, plant, band, fine):
+        self.plant = plant
+        self.time = 0.0
+        self.offset_hz = 0.0
+        self.reset(band, fine)
+
+    def reset(self, band, fine):
+        self.band, self.fine = band, fine
+        self.target_hz = self.plant.frequency(band, fine)
+        self.fast_hz = 0.0                      # deviations from target
+        self.slow_hz = 0.0
+        self.pending = []                       # (time, step in Hz, slow share)
+
+    @property
+    def frequency(self):
+        return self.target_hz + self.fast_hz + self.slow_hz + self.offset_hz
+
+    def set_code(self, band, fine):
+        plant = self.plant
+        band_step = plant.frequency(band, self.fine) - plant.frequency(self.band, self.fine)
+        fine_step = plant.frequency(band, fine) - plant.frequency(band, self.fine)
+        self.band, self.fine = band, fine
+        when = self.time + plant.response["delay_s"]
+
+        # The slow tail belongs to the fine DAC's filtered gate, so a band
+        # change takes the fast lag alone.
+        if band_step:
+            self.pending.append((when, band_step, 0.0))
+        if fine_step:
+            self.pending.append((when, fine_step, plant.response["slow_fraction"]))
+
+    def _apply(self, step, share):
+        self.target_hz += step
+        self.fast_hz -= (1.0 - share) * step
+        self.slow_hz -= share * step
+
+    def _relax(self, seconds):
+        cycles = (self.target_hz + self.offset_hz) * seconds
+        response = self.plant.response
+        for name, tau in (("fast_hz", response["lag_s"]), ("slow_hz", response["slow_lag_s"])):
+            deviation = getattr(self, name)
+            if tau > 0:
+                decay = math.exp(-seconds / tau)
+                cycles += deviation * tau * (1.0 - decay)
+                setattr(self, name, deviation * decay)
+            else:
+                setattr(self, name, 0.0)
+        self.time += seconds
+        return cycles
+
+    def advance(self, seconds):
+        """DCO cycles elapsed over the next seconds."""
+        if seconds < 0:
+            raise ValueError("time runs forwards")
+        end = self.time + seconds
+        cycles = 0.0
+        while self.pending and self.pending[0][0] <= end:
+            when, step, share = self.pending.pop(0)
+            cycles += self._relax(max(when - self.time, 0.0))
+            self._apply(step, share)
+        cycles += self._relax(end - self.time)
+        self.time = end
+        return cycles
+
+    def time_for_cycles(self, cycles):
+        """Time from now until `cycles` more DCO cycles, without advancing the state."""
+        saved = dict(self.__dict__, pending=list(self.pending))
+        seconds = cycles / self.frequency
+        for _ in range(4):
+            counted = self.advance(seconds)
+            self.__dict__.update(saved)
+            self.pending = list(saved["pending"])
+            seconds += (cycles - counted) / self.frequency
+        return seconds

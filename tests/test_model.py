@@ -1,0 +1,335 @@
+import copy
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import analysis, loop, rows  # noqa: E402
+from model.plant import Dco, Plant, load_params  # noqa: E402
+
+TYPICAL = ROOT / "tests" / "cases" / "model_params_tt.json"
+PERIOD = 20e-9
+
+
+def synthetic(step_hz=0.3e6, tap_s=34e-12, lag_s=0.0, slow_fraction=0.0, slow_lag_s=0.0):
+    """Sixteen linear bands 60 MHz apart, each spanning 255 fine steps."""
+    bands = [[400e6 + 60e6 * (b - 6), 400e6 + 60e6 * (b - 6) + 255 * step_hz] for b in range(16)]
+    return {
+        "corner": "tt_synthetic", "bands_hz": bands,
+        "lock": {"band": 13, "fine": 0}, "fine_step_hz": step_hz, "carries": [],
+        "response": {"delay_s": 0.0, "lag_s": lag_s, "slow_fraction": slow_fraction,
+                     "slow_lag_s": slow_lag_s},
+        "tdc": {"tap_s": tap_s, "phase16_s": 0.0, "cal_codes": [3, 21]},
+        "divider_delay_s": 0.0, "noise": None,
+    }
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return load_params(TYPICAL)
+
+
+# PLANT
+def test_frequency_follows_the_band_ends_and_slope():
+    plant = Plant(synthetic())
+    assert plant.frequency(6, 0) == pytest.approx(400e6)
+    assert plant.frequency(6, 255) == pytest.approx(400e6 + 255 * 0.3e6)
+    assert plant.frequency(7, 10) - plant.frequency(7, 9) == pytest.approx(0.3e6)
+
+
+def test_carry_step_lands_between_its_two_codes():
+    params = synthetic()
+    params["carries"] = [{"code": 127, "step_hz": 0.9e6}]
+    plant = Plant(params)
+    assert plant.frequency(6, 128) - plant.frequency(6, 127) == pytest.approx(0.9e6)
+    assert plant.frequency(6, 127) - plant.frequency(6, 126) == pytest.approx(0.3e6)
+    assert plant.frequency(6, 129) - plant.frequency(6, 128) == pytest.approx(0.3e6)
+
+
+def test_codes_out_of_range_raise():
+    plant = Plant(synthetic())
+    for band, fine in ((16, 0), (0, 256), (-1, 3)):
+        with pytest.raises(ValueError):
+            plant.frequency(band, fine)
+
+
+def test_garbled_parameters_raise():
+    params = synthetic()
+    params["bands_hz"] = params["bands_hz"][:15]
+    with pytest.raises(ValueError):
+        Plant(params)
+    params = synthetic()
+    del params["tdc"]
+    with pytest.raises(KeyError):
+        Plant(params)
+    params = synthetic()
+    params["response"]["lag_s"] = float("nan")
+    with pytest.raises(ValueError):
+        Plant(params)
+
+
+def test_tdc_count_sign_step_and_saturation():
+    params = synthetic(tap_s=35e-12)
+    params["tdc"]["phase16_s"] = -10e-12
+    plant = Plant(params)
+    assert plant.tdc_count(-10e-12) == 16
+    assert plant.tdc_count(-11e-12) == 15
+    assert plant.tdc_count(25.5e-12) == 17          # late divider counts up
+    assert plant.tdc_count(-45.5e-12) == 14
+    assert plant.tdc_count(1e-9) == 32
+    assert plant.tdc_count(-1e-9) == 0
+    assert plant.tdc_word(25.5e-12) == (1 << 17) - 1
+    assert plant.tdc_word(-1e-9) == 0
+
+
+def test_dco_counts_cycles_and_lags_a_step():
+    plant = Plant(synthetic(lag_s=4e-9))
+    dco = Dco(plant, 6, 0)
+    assert dco.advance(PERIOD) == pytest.approx(400e6 * PERIOD)
+    dco.set_code(6, 10)
+    step = 10 * 0.3e6
+    expected = (400e6 + step) * PERIOD - step * 4e-9 * (1 - math.exp(-PERIOD / 4e-9))
+    assert dco.advance(PERIOD) == pytest.approx(expected, rel=1e-12)
+
+
+def test_negative_slow_fraction_overshoots_then_decays():
+    plant = Plant(synthetic(slow_fraction=-0.5, slow_lag_s=1e-6))
+    dco = Dco(plant, 6, 100)
+    base = dco.frequency
+    dco.set_code(6, 110)
+    dco.advance(1e-12)
+    assert dco.frequency - base == pytest.approx(1.5 * 10 * 0.3e6, rel=1e-3)
+    dco.advance(20e-6)
+    assert dco.frequency - base == pytest.approx(10 * 0.3e6, rel=1e-6)
+
+
+def test_band_change_takes_no_slow_tail():
+    plant = Plant(synthetic(slow_fraction=-0.5, slow_lag_s=1e-6))
+    dco = Dco(plant, 6, 100)
+    dco.set_code(7, 100)
+    dco.advance(1e-12)
+    assert dco.frequency == pytest.approx(plant.frequency(7, 100))
+
+
+# LOOP
+def locked_loop(params, phase_s):
+    closed = loop.Loop(params, n=16, phase_s=phase_s)
+    closed.preset_locked()
+    return closed
+
+
+def test_late_divider_raises_the_fine_code_and_early_lowers_it():
+    params = synthetic()
+    params["lock"] = {"band": 13, "fine": 100}
+    late = [r["fine"] for r in locked_loop(params, 8 * 34e-12).run(3)]
+    early = [r["fine"] for r in locked_loop(params, -8 * 34e-12).run(3)]
+    assert late[0] == early[0] == 100
+    assert late[1] > 100 > early[1]
+
+
+def test_first_proportional_step_matches_kp():
+    params = synthetic()
+    params["lock"] = {"band": 13, "fine": 100}
+    kp, _ = analysis.gains(params, 16)
+    records = locked_loop(params, 8.5 * 34e-12).run(2)
+    assert records[0]["count"] == 24
+    assert records[1]["fine"] - 100 == pytest.approx(8 * kp, abs=1)
+
+
+def test_loop_locks_from_twelve_steps(typical):
+    records = locked_loop(typical, 12 * typical["tdc"]["tap_s"]).run(200)
+    assert records[-1]["lock"] == 1
+    assert all(abs(r["count"] - 16) <= 2 for r in records[-30:])
+
+
+def test_normalisation_forms_the_registers():
+    assert loop.tdc_norm_from_codes((4, 21)) == round(128 * 625 / (17 * 34))
+    assert loop.tdc_norm_from_codes((3, 21)) < loop.tdc_norm_from_codes((4, 21))
+    count_low, count_high = loop.div_count(764e6, 16), loop.div_count(805.2e6, 16)
+    assert loop.dco_norm_from_counts(count_low, count_high) == pytest.approx(119, abs=2)
+    with pytest.raises(ValueError):
+        loop.tdc_norm_from_codes((21, 4))
+    with pytest.raises(ValueError):
+        loop.dco_norm_from_counts(50, 50)
+
+
+def test_shaped_sequence_keeps_its_density():
+    rng = np.random.default_rng(3)
+    density = 1e4
+    sequence = loop.shaped_sequence(lambda f: np.full_like(f, density), 1 << 16, 50e6, rng)
+    assert np.var(sequence) == pytest.approx(density * 25e6, rel=0.05)
+
+
+def test_noise_table_must_be_positive():
+    with pytest.raises(ValueError):
+        loop.interpolate_psd([[1e4, -1.0], [1e5, 1e-12]], np.array([3e4]))
+    value = loop.interpolate_psd([[1e4, 1e-10], [1e6, 1e-14]], np.array([1e5, 1e7]))
+    assert value == pytest.approx([1e-12, 1e-16])
+
+
+# LINEAR LOOP
+def plain_loop(scale=1.0):
+    """The gain note's loop at its defaults with D = 1: 1.76 MHz and 0.70 dB."""
+    params = synthetic()
+    return analysis.LinearLoop(params, 16, kp=scale * 176 * 16 / 4096, ki=scale * 22 * 16 / 32768)
+
+
+def test_bandwidth_of_the_plain_loop():
+    bandwidth, peaking = analysis.bandwidth_and_peaking(plain_loop())
+    assert bandwidth == pytest.approx(1.76e6, rel=0.02)
+    assert peaking == pytest.approx(0.70, abs=0.05)
+    assert analysis.stable(plain_loop())
+
+
+def test_gain_moves_the_bandwidth_the_right_way():
+    low, _ = analysis.bandwidth_and_peaking(plain_loop(0.5))
+    nominal, _ = analysis.bandwidth_and_peaking(plain_loop())
+    high, _ = analysis.bandwidth_and_peaking(plain_loop(2.0))
+    assert low < 0.7 * nominal
+    assert high > 1.4 * nominal
+
+
+def test_runaway_gain_is_unstable():
+    assert not analysis.stable(plain_loop(20.0))
+
+
+def test_response_taps():
+    instant = analysis.response_taps({"delay_s": 0, "lag_s": 0, "slow_fraction": 0, "slow_lag_s": 0})
+    assert instant[0] == 1.0 and not instant[1:].any()
+    taps = analysis.response_taps({"delay_s": 0, "lag_s": 5e-9, "slow_fraction": 0, "slow_lag_s": 0})
+    assert taps.sum() == pytest.approx(1.0)
+    assert taps[0] == pytest.approx(1 - 0.25 * (1 - math.exp(-4)))
+
+
+def test_integrate_band_of_a_flat_density():
+    frequencies = np.linspace(0, 25e6, 10001)
+    jitter = analysis.integrate_band(frequencies, np.full_like(frequencies, 1e-30))
+    assert jitter == pytest.approx(math.sqrt(1e-30 * (25e6 - 10e3)), rel=1e-3)
+    with pytest.raises(ValueError):
+        analysis.integrate_band(frequencies, np.full_like(frequencies, np.nan))
+
+
+def test_time_domain_jitter_agrees_with_the_linear_sum(typical):
+    total, _ = analysis.jitter_time_domain(typical, cycles=1 << 16)
+    linear, parts = analysis.jitter_linear(typical)
+    assert total == pytest.approx(linear, rel=0.15)
+    assert set(parts) == {"ring", "control", "reference", "tdc", "sigma_delta"}
+
+
+# HOP, REFERENCE LOSS, HOLDOVER
+def test_settle_time_counts_to_the_last_period_outside():
+    record = [790e6] * 10 + [800.5e6] * 20
+    assert analysis.settle_time(record, 800e6) == pytest.approx(10 * PERIOD)
+    record = [800e6] * 5 + [801e6] + [800e6] * 5
+    assert analysis.settle_time(record, 800e6) == pytest.approx(6 * PERIOD)
+    assert analysis.settle_time([790e6] * 4, 800e6) == math.inf
+    with pytest.raises(ValueError):
+        analysis.settle_time([], 800e6)
+
+
+def test_watchdog_needs_two_silent_div_edges():
+    watchdog = analysis.WatchdogEdges()
+    for _ in range(10):
+        watchdog.div_edge(1)
+        watchdog.ref_falling()
+    assert watchdog.ref_lost == 0
+    lost_at = None
+    for edge in range(6):
+        watchdog.div_edge(1)
+        if watchdog.ref_lost and lost_at is None:
+            lost_at = edge
+    assert lost_at == 3
+
+
+def test_disarmed_watchdog_never_asserts():
+    watchdog = analysis.WatchdogEdges()
+    for _ in range(10):
+        watchdog.div_edge(0)
+    assert watchdog.ref_lost == 0
+
+
+def test_reference_loss_and_holdover(typical):
+    detect, error = analysis.refloss_case(typical, 1)
+    assert 2 <= detect <= 4
+    assert 0 < error < 0.01
+
+
+def test_band_search_keeps_the_largest_band_below_target(typical):
+    plant = Plant(typical)
+    band, fine = analysis.band_search(plant, 16)
+    assert plant.frequency(band, 32) <= 800e6 < plant.frequency(band + 1, 32)
+    assert abs(plant.frequency(band, fine) - 800e6) <= plant.fine_step_hz
+
+
+def test_rows_pick_the_worst_corner():
+    first = {"bw_n8_mhz": 2.3, "peaking_n8_db": 0.4, "jitter_ps": 9.0, "hop_settle_us": 1.0}
+    second = {"bw_n8_mhz": 1.6, "peaking_n8_db": 1.1, "jitter_ps": None, "hop_settle_us": 3.5}
+    for order in ((first, second), (second, first)):
+        combined = rows.worst(dict(zip(("a", "b"), order)))
+        assert combined == {"bw_n8_mhz": 1.6, "peaking_n8_db": 1.1, "jitter_ps": 9.0, "hop_settle_us": 3.5}
+    with pytest.raises(ValueError):
+        rows.worst({})
+    with pytest.raises(ValueError):
+        rows.worst({"a": {"bw_n8_mhz": float("nan")}})
+
+
+def test_typical_rows_carry_every_key(typical):
+    figures = rows.figures(typical)
+    assert set(figures) == {"bw_n8_mhz", "bw_n16_mhz", "peaking_n8_db", "peaking_n16_db", "jitter_ps",
+                            "hop_settle_us", "refloss_detect_periods", "holdover_error_pct"}
+    assert figures["jitter_ps"] > 0
+
+
+def test_typical_corner_without_noise_fails(typical):
+    params = copy.deepcopy(typical)
+    params["noise"] = None
+    with pytest.raises(ValueError):
+        rows.figures(params)
+
+
+def test_hop_from_the_exact_code_reaches_800_mhz(typical):
+    record = analysis.hop_case(typical, 0, 0.0625, cycles=400)
+    assert abs(np.mean(record[-100:]) / 800e6 - 1) < 1e-4
+    assert analysis.settle_time(record, 800e6) < 4e-6
+
+
+# Listed miss: the hop's frequency acquisition takes the first code after a
+# realignment as one period of frequency error, but the restarted divider is
+# late by part of a DCO period as well, which the acquisition mistakes for
+# frequency error once it passes about a third of a period.
+@pytest.mark.xfail(strict=True, reason="acquisition mistakes the divider restart offset for frequency error")
+def test_hop_from_the_exact_code_settles_at_every_restart_phase(typical):
+    record = analysis.hop_case(typical, 0, 0.5625, cycles=400)
+    assert analysis.settle_time(record, 800e6) < 4e-6
+
+
+def test_reference_lost_during_a_hop_is_held_near_the_target(typical):
+    # The third div edge after the loss lands a few ps past four periods.
+    detect, error = analysis.refloss_in_hop(typical, 21)
+    assert 3.5 <= detect <= 4.05
+    assert error < 0.01
+
+
+def test_target_fraction_moves_the_lock_band(typical):
+    changed = analysis.with_tap_and_fraction(typical, 30e-12, 0.3)
+    plant = Plant(changed)
+    low = plant.frequency(7, 142)
+    assert low + 0.3 * (plant.frequency(7, 143) - low) == pytest.approx(800e6, abs=1.0)
+    assert changed["tdc"]["cal_codes"][1] - changed["tdc"]["cal_codes"][0] == 21
+    assert typical["tdc"]["tap_s"] == 35.32e-12
+
+
+def test_reference_jitter_defaults_to_the_budget_line(typical):
+    params = copy.deepcopy(typical)
+    del params["noise"]["reference_jitter_s"]
+    _, parts = analysis.jitter_linear(params)
+    _, given = analysis.jitter_linear(typical)
+    assert parts["reference"] == pytest.approx(given["reference"])
+    params["noise"]["reference_jitter_s"] = 2e-12
+    _, doubled = analysis.jitter_linear(params)
+    assert doubled["reference"] == pytest.approx(2 * given["reference"])
