@@ -37,6 +37,7 @@ TAP_NOMINAL = 34e-12
 STEP_NOMINAL = 0.3e6
 GAINS = {"KP_MANT": 176, "KP_SHIFT": 12, "KI_MANT": 22, "KI_SHIFT": 15}
 SKIP = 1                          # divider rises before the aligned reference starts
+MODEL_REACH = 6                   # fine codes either side of the preset that the model knows
 
 # TIME STEPS
 MAX_STEP = 25e-12                 # 50 steps a cycle at 800 MHz
@@ -460,6 +461,7 @@ def tune(netlists, folder, vdd):
     if len(loaded) > 1:
         note(f"preset band {found} fine {fine} kept, {kept['error']:+.2f} LSB on the loop's loads")
     return {"band": found, "fine": fine, "step": step, "f64": f64 + kept["offset"],
+            "f192": f192 + kept["offset"],
             "tuning_error_lsb": kept["error"], "state": kept["state"]}
 
 
@@ -875,6 +877,94 @@ def locked_run(folder, header, leaves, vdd, corner, cycles=LOCKED_CYCLES):
     return figures
 
 
+# STEP C: THE MODEL ON THE TRANSISTOR RUN'S START
+
+def single_netlist(folder, leaves):
+    """The leaf netlists as one file, as the block measurements take them."""
+    if len(leaves) == 1:
+        return str(Path(leaves[0]).resolve())
+    joined = folder / "leaves_joined.sp"
+    joined.write_text("".join(Path(name).read_text() + "\n" for name in leaves))
+    return str(joined)
+
+
+def local_tuning(folder, header, leaves, vdd, corner, reach=MODEL_REACH):
+    """Tail current at each fine code near the preset, the ring's d ln f / d ln I
+    between codes 64 and 192 on the loop's loads, and the delay and lag of a
+    1-LSB step at the preset."""
+    import blocks
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = single_netlist(folder, leaves)
+    band, fine = corner["band"], corner["fine"]
+    codes = sorted({64, 192, *range(max(fine - reach, 0), min(fine + reach, 255) + 1)})
+    currents = dict(zip(codes, blocks.tail_currents(header, netlist, folder, band, codes)))
+    exponent = blocks.frequency_per_current(corner["f64"], corner["f192"], currents[64],
+                                            currents[192])
+    _, response = blocks.code_step_response(header, netlist, folder, vdd, band, fine,
+                                            frequency=TARGET, exponent=exponent)
+    return {"currents": currents, "exponent": exponent, "response": response}
+
+
+def model_params(corner, local, preset_frequency, reach=MODEL_REACH):
+    """Model parameters of the preset band from the loop bench's own measurements.
+
+    The loop bench knows only the preset band, so every band entry repeats it
+    and no other band is ever selected. Each code's frequency follows the tail
+    current, f = f_preset (I / I_preset)^k, anchored at the transistor run's
+    open-loop frequency at the preset."""
+    fine, currents = corner["fine"], local["currents"]
+    codes = [code for code in sorted(currents) if abs(code - fine) <= reach]
+    if fine not in codes or len(codes) < 3:
+        raise BenchError(f"too few fine codes about the preset {fine} for the model")
+    frequency = {code: preset_frequency * (currents[code] / currents[fine]) ** local["exponent"]
+                 for code in codes}
+    steps = {code: frequency[code + 1] - frequency[code] for code in codes[:-1]}
+    slope = (frequency[codes[-1]] - frequency[codes[0]]) / (codes[-1] - codes[0])
+    if slope <= 0 or min(steps.values()) <= 0:
+        raise BenchError("the fine codes about the preset do not rise in frequency")
+    below = sum(step / slope - 1 for code, step in steps.items() if code < fine)
+    low = preset_frequency - slope * (fine + below)
+    return {
+        "source": "schematic",
+        "bands_hz": [[low, low + 255 * slope]] * 16,
+        "lock": {"band": corner["band"], "fine": fine},
+        "fine_step_hz": slope,
+        "carries": [{"code": code, "step_hz": step} for code, step in steps.items()],
+        "response": local["response"],
+        "tdc": {"tap_s": corner["tap"], "phase16_s": corner["phase16"],
+                "cal_codes": [0, int(round(T_REF / (2 * RATIO) / corner["tap"]))]},
+        "divider_delay_s": corner["divider_delay"],
+    }
+
+
+def model_errors(params, corner, errors_steps, tdc_norm, dco_norm):
+    """The model's phase error per cycle in TDC steps, started as the transistor
+    run starts: logic out of reset at the first reference edge, the preset
+    code, and the same first phase error."""
+    sys.path.insert(0, str(ROOT))
+    from model import agreement
+    registers = {name.lower(): value for name, value in GAINS.items()}
+    registers.update(tdc_norm=tdc_norm, dco_norm=dco_norm, n_set=RATIO)
+    step = errors_steps[0] * corner["tap"] + corner["phase16"]
+    result = agreement.phase_step_response(params, corner["band"], corner["fine"], step,
+                                           len(errors_steps), registers, from_reset=True)
+    return (np.asarray(result["phase_s"]) - corner["phase16"]) / corner["tap"], result["fine"]
+
+
+def model_error(corner, started, tdc_norm, dco_norm, cycles=LOCKED_CYCLES):
+    sys.path.insert(0, str(ROOT))
+    from model import agreement
+    errors = np.asarray(started["cycles"]["errors_steps"][:cycles], dtype=float)
+    params = model_params(corner, corner["local"], started["preset_frequency"])
+    modelled, fine = model_errors(params, corner, errors, tdc_norm, dco_norm)
+    pct = agreement.model_error_pct(errors, modelled)
+    note(f"model from the transistor run's start: phase error per cycle"
+         f" {np.round(modelled, 2).tolist()} steps, fine codes {list(fine)}")
+    note(f"corrections per cycle, transistor {np.round(np.diff(errors), 2).tolist()},"
+         f" model {np.round(np.diff(modelled), 2).tolist()} steps")
+    return pct
+
+
 def run_folder(folder, header):
     """The resolved run folder, the header (built for tt when none is given) and its supply."""
     folder = Path(folder).resolve()
@@ -885,13 +975,20 @@ def run_folder(folder, header):
 
 
 def corner_steps(netlists, folder, vdd):
-    """Tuning, TDC step and divider delay on transistors, one ngspice run at a time."""
+    """Tuning, TDC step, divider delay and the preset's code response on
+    transistors, one ngspice run at a time."""
     with Timed("tuning"):
         corner = tune(netlists, folder, vdd)
     with Timed("tdc step"):
         corner["tap"], corner["phase16"], corner["buffer_delay"] = tdc_step(netlists, folder, vdd)
     with Timed("divider fit"):
         corner["divider_delay"] = divider_delay(netlists, folder, vdd)
+    with Timed("code response"):
+        local = local_tuning(folder / "response", netlists.header, netlists.leaves, vdd, corner)
+    response = local["response"]
+    note(f"preset code response: delay {response['delay_s'] * 1e9:.1f} ns, lag"
+         f" {response['lag_s'] * 1e9:.1f} ns, d ln f / d ln I {local['exponent']:.3f}")
+    corner["local"] = local
     return corner
 
 
@@ -914,6 +1011,8 @@ def run_bench(folder, header=None, leaves=None, runs=("settling", "transistor"),
         if "transistor" in runs:
             started = locked_run(folder / "transistor", header, leaves, vdd, corner,
                                  locked_cycles)
+        if started is not None:
+            error_pct = model_error(corner, started, tdc_norm, dco_norm)
     except (BenchError, MeasureError) as error:
         note(f"loop bench failed: {error}")
         return 1
@@ -928,6 +1027,7 @@ def run_bench(folder, header=None, leaves=None, runs=("settling", "transistor"),
          f" last {LOCK_CYCLES} cycles")
     print(f"locked = {locked}")
     print(f"power_mw = {started['power_mw']:.4g}")
+    print(f"model_error_pct = {error_pct:.3g}")
     print(f"settle_locked = {settled['locked']}")
     print(f"settle_cycles_to_lock = {settled['first_window']}")
     print(f"tuning_error_lsb = {corner['tuning_error_lsb']:.3f}")

@@ -1,3 +1,6 @@
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -442,6 +445,7 @@ def stubbed_runs(monkeypatch, tmp_path):
 
     monkeypatch.setattr(loop, "settling_run", settling)
     monkeypatch.setattr(loop, "locked_run", locked)
+    monkeypatch.setattr(loop, "model_error", lambda *a: 12.5)
     return header, calls
 
 
@@ -455,7 +459,8 @@ def test_two_runs_print_their_figures(stubbed_runs, tmp_path, capsys):
     assert printed(capsys) == {"locked": "1", "power_mw": "5.7", "settle_locked": "1",
                                "settle_cycles_to_lock": "12", "tuning_error_lsb": "0.300",
                                "open_error_lsb": "1.400",
-                               "count_ok": "1", "divider_ok": "1", "sign_ok": "1"}
+                               "count_ok": "1", "divider_ok": "1", "sign_ok": "1",
+                               "model_error_pct": "12.5"}
     assert calls["settling"][4]["band"] == 7
     assert calls["locked"][4]["fine"] == 137
 
@@ -547,3 +552,66 @@ def test_tuning_within_half_an_lsb_needs_one_loaded_run(monkeypatch):
     stub_tuning(monkeypatch, {64: -0.3})
     corner = loop.tune(None, None, 1.71)
     assert corner["fine"] == 64 and corner["tuning_error_lsb"] == pytest.approx(-0.3)
+
+
+# MODEL ON THE TRANSISTOR RUN'S START
+
+MODEL_CORNER = {"band": 7, "fine": 142, "tap": 35e-12, "phase16": -20e-12,
+                "divider_delay": 250e-12, "step": 0.32e6}
+
+
+def model_local(step_ua=0.14, exponent=0.8, carry=144, carry_extra=0.0):
+    currents = {code: 280e-6 + step_ua * 1e-6 * (code - 64) for code in [64, 192, *range(136, 149)]}
+    for code in currents:
+        if code >= carry:
+            currents[code] += carry_extra * step_ua * 1e-6
+    return {"currents": currents, "exponent": exponent,
+            "response": {"delay_s": 10e-9, "lag_s": 2e-9, "slow_fraction": 0.0, "slow_lag_s": 0.0}}
+
+
+def test_model_params_anchor_the_preset_and_its_step():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+    from model.plant import Plant
+    params = loop.model_params(MODEL_CORNER, model_local(carry_extra=0.5), 800.2e6)
+    plant = Plant(params)
+    assert plant.frequency(7, 142) == pytest.approx(800.2e6, abs=1)
+    steps = {c["code"]: c["step_hz"] for c in params["carries"]}
+    # the 143/144 carry carries half an LSB more current, and the law is nearly linear here
+    assert steps[143] / steps[142] == pytest.approx(1.5, rel=0.02)
+    assert plant.frequency(7, 144) - plant.frequency(7, 143) == pytest.approx(steps[143], rel=1e-6)
+    assert plant.frequency(7, 142) - plant.frequency(7, 141) == pytest.approx(steps[141], rel=1e-6)
+
+
+def test_model_params_need_rising_codes_about_the_preset():
+    local = model_local()
+    local["currents"] = {code: value for code, value in local["currents"].items()
+                         if code in (64, 192, 142)}
+    with pytest.raises(loop.BenchError):
+        loop.model_params(MODEL_CORNER, local, 800e6)
+    falling = model_local(step_ua=-0.14)
+    with pytest.raises(loop.BenchError):
+        loop.model_params(MODEL_CORNER, falling, 800e6)
+
+
+def test_model_error_is_zero_on_its_own_response_and_grows_with_gain():
+    local = model_local()
+    params = loop.model_params(MODEL_CORNER, local, 800.1e6)
+    start = [5.0] + [0.0] * 9
+    own, _ = loop.model_errors(params, MODEL_CORNER, start, 128, 128)
+    started = {"cycles": {"errors_steps": list(own)}, "preset_frequency": 800.1e6}
+    with_local = dict(MODEL_CORNER, local=local)
+    assert loop.model_error(with_local, started, 128, 128) == pytest.approx(0, abs=1e-9)
+
+    # a transistor loop whose fine step is 1.5 times the model's
+    strong = loop.model_params(MODEL_CORNER, model_local(step_ua=0.21), 800.1e6)
+    errors, _ = loop.model_errors(strong, MODEL_CORNER, start, 128, 128)
+    started = {"cycles": {"errors_steps": list(errors)}, "preset_frequency": 800.1e6}
+    assert loop.model_error(with_local, started, 128, 128) > 20
+
+
+def test_model_corrections_have_the_sign_of_the_step():
+    params = loop.model_params(MODEL_CORNER, model_local(), 800e6)
+    late, fine = loop.model_errors(params, MODEL_CORNER, [5.0] + [0.0] * 9, 128, 128)
+    assert late[-1] < late[0] and max(fine) > MODEL_CORNER["fine"]
+    early, fine = loop.model_errors(params, MODEL_CORNER, [-5.0] + [0.0] * 9, 128, 128)
+    assert early[-1] > early[0] and min(fine) < MODEL_CORNER["fine"]
