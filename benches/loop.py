@@ -35,7 +35,7 @@ TDC_CENTRE = 16
 FREQUENCY_TOLERANCE = 1e-3
 TAP_NOMINAL = 34e-12
 STEP_NOMINAL = 0.3e6
-GAINS = {"KP_MANT": 176, "KP_SHIFT": 12, "KI_MANT": 22, "KI_SHIFT": 15}
+GAINS = {"KP_MANT": 153, "KP_SHIFT": 12, "KI_MANT": 19, "KI_SHIFT": 15}
 SKIP = 1                          # divider rises before the aligned reference starts
 MODEL_REACH = 6                   # fine codes either side of the preset that the model knows
 

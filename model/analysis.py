@@ -320,7 +320,10 @@ def hop_run(params, fine_error, phase_fraction, cycles=HOP_CYCLES, start_n=8, n=
         address, data = schedule.get(k, (logic.Registers.STATUS, 0))
         plant.cycle(top, write=int(k in schedule), address=address, data=data)
         k += 1
-        settled = k > max(schedule) and not top.hopper.busy and top.detector.lock
+        # A first hop that timed out leaves the search of start_n running with
+        # the loop locked, so the run waits for the hand-over back to RUN.
+        settled = (k > max(schedule) and top.sequencer.phase == logic.RUN_PHASE
+                   and not top.hopper.busy and top.hopper.tile_sel and top.detector.lock)
         locked = locked + 1 if settled else 0
         if k > first + HOP_START_LIMIT:
             raise ValueError(f"the loop did not lock at N = {start_n} before the hop")

@@ -1,5 +1,5 @@
 # REGISTER DEFAULTS
-DEFAULT_GAINS = {"kp_mant": 176, "kp_shift": 12, "ki_mant": 22, "ki_shift": 15}
+DEFAULT_GAINS = {"kp_mant": 153, "kp_shift": 12, "ki_mant": 19, "ki_shift": 15}
 DEFAULT_TDC_NORM = 128
 DEFAULT_DCO_NORM = 128
 
@@ -225,7 +225,7 @@ class LoopLogic:
 
 
 # CALIBRATION CONSTANTS
-BIAS_WAIT_CYCLES = 2048     # ref cycles from reset to the first count window
+BIAS_WAIT_CYCLES = 4096     # ref cycles from reset to the first count window
 BAND_WINDOW = 128           # ref periods a count window lasts in band and fine search
 DCO_WINDOW = 1024           # ref periods a count window lasts in the DCO normalisation
 COUNT_TARGET = 128          # div edges in a band window at exactly N * 50 MHz
@@ -402,3 +402,812 @@ def read_vectors(path):
     if not rows:
         raise ValueError("vector file is empty")
     return rows
+
+
+# CALIBRATING TOP
+HOP_SWITCH_CYCLES = 4
+ALIGN_CYCLES = 3
+HOP_BOOST_CYCLES = 32
+SEARCH_LOCK_LIMIT = 4095
+ACQUIRE_STEPS = 8
+ACQUIRE_BOUND = 1            # taps of slip in one period that end the acquisition
+ACQUIRE_GAINS = {"kp_mant": 0, "ki_mant": 102, "ki_shift": 9}   # Ki = 0.7/G, Kp = 0
+
+RUN_PHASE = 5
+DCO_PHASE = 4
+
+
+def slot(n):
+    """Table entry of N, 8 for an N outside 8 to 16, as band_search.sv indexes it."""
+    return n - 8 if 8 <= n <= 16 else 8
+
+
+def raised_shifts(kp_shift, ki_shift):
+    """Gain shifts of a hop's relock: Kp doubled and Ki quadrupled."""
+    return (kp_shift - 1 if kp_shift else 0), (ki_shift - 2 if ki_shift > 1 else 0)
+
+
+class Registers:
+    """rtl/regs.sv."""
+
+    CONTROL, KP, KI, STATUS, NORMS, TABLE_SELECT, TABLE, HALF_TAPS, COUNT_SPAN = range(9)
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.enable = 0
+        self.reuse = 0
+        self.target_n = 16
+        self.kp_mant, self.kp_shift = DEFAULT_GAINS["kp_mant"], DEFAULT_GAINS["kp_shift"]
+        self.ki_mant, self.ki_shift = DEFAULT_GAINS["ki_mant"], DEFAULT_GAINS["ki_shift"]
+        self.write_error = 0
+        self.table_n = 16
+        self.table_write = 0
+        self.table_band = 0
+        self.table_fine = 0
+
+    @classmethod
+    def refused(cls, address, data):
+        def n_valid(value):
+            return 8 <= value <= 16
+        if address == cls.CONTROL:
+            return not n_valid((data >> 8) & 0x1F) or bool(data >> 13)
+        if address in (cls.KP, cls.KI, cls.TABLE):
+            return bool(data >> 12)
+        if address == cls.STATUS:
+            return False
+        if address == cls.TABLE_SELECT:
+            return not n_valid(data & 0x1F) or bool(data >> 5)
+        return True
+
+    def step(self, write, address, data):
+        self.table_write = 0
+        if write and self.refused(address, data):
+            self.write_error = 1
+        elif write:
+            if address == self.CONTROL:
+                self.enable, self.reuse, self.target_n = data & 1, (data >> 1) & 1, (data >> 8) & 0x1F
+            elif address == self.KP:
+                self.kp_mant, self.kp_shift = data & 0xFF, (data >> 8) & 0xF
+            elif address == self.KI:
+                self.ki_mant, self.ki_shift = data & 0xFF, (data >> 8) & 0xF
+            elif address == self.STATUS:
+                if data & 0x10:
+                    self.write_error = 0
+            elif address == self.TABLE_SELECT:
+                self.table_n = data & 0x1F
+            elif address == self.TABLE:
+                self.table_write = 1
+                self.table_band, self.table_fine = (data >> 8) & 0xF, data & 0xFF
+
+    def read(self, address, status, stored_band, stored_fine, tdc_norm, dco_norm, half_taps, count_span):
+        """read_data of the address; status is the six-bit word the top assembles."""
+        if address == self.CONTROL:
+            return (self.target_n << 8) | (self.reuse << 1) | self.enable
+        if address == self.KP:
+            return (self.kp_shift << 8) | self.kp_mant
+        if address == self.KI:
+            return (self.ki_shift << 8) | self.ki_mant
+        if address == self.STATUS:
+            return ((status >> 4) << 5) | (self.write_error << 4) | (status & 0xF)
+        if address == self.NORMS:
+            return (dco_norm << 8) | tdc_norm
+        if address == self.TABLE_SELECT:
+            return self.table_n
+        if address == self.TABLE:
+            return (stored_band << 8) | stored_fine
+        if address == self.HALF_TAPS:
+            return half_taps
+        if address == self.COUNT_SPAN:
+            return count_span
+        return 0
+
+
+class FreqCounter:
+    """rtl/freq_counter.sv: step() is a rising edge of ref, div_edge() one of div."""
+
+    SHORT_PERIODS = BAND_WINDOW
+    LONG_PERIODS = DCO_WINDOW
+    READ_LIMIT = 64
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.state = "IDLE"
+        self.window = 0
+        self.periods = 0
+        self.waited = 0
+        self.cleared = 0
+        self.ready_sync = [0, 0]
+        self.done = 0
+        self.count = 0
+        self.window_sync = [0, 0]
+        self.counting = 0
+        self.edges = 0
+        self.held = 0
+        self.held_ready = 0
+
+    def step(self, start, long_window):
+        ready = self.ready_sync[1]
+        self.ready_sync = [self.held_ready, self.ready_sync[0]]
+        self.done = 0
+        if self.state == "IDLE":
+            if start:
+                self.state = "OPEN"
+                self.window = 1
+                self.periods = (self.LONG_PERIODS if long_window else self.SHORT_PERIODS) - 1
+                self.cleared = 0
+        elif self.state == "OPEN":
+            if not ready:
+                self.cleared = 1
+            if self.periods == 0:
+                self.state, self.window, self.waited = "READ", 0, 0
+            else:
+                self.periods -= 1
+        elif ready and self.cleared:
+            self.state, self.done, self.count = "IDLE", 1, self.held
+        elif self.waited == self.READ_LIMIT:
+            self.state, self.done, self.count = "IDLE", 1, 0
+        else:
+            self.waited += 1
+
+    def div_edge(self):
+        window, counting = self.window_sync[1], self.counting
+        self.window_sync = [self.window, self.window_sync[0]]
+        self.counting = window
+        if window:
+            self.held_ready = 0
+            if not counting:
+                self.edges = 1
+            elif self.edges != 0x1FFF:
+                self.edges += 1
+        elif counting:
+            self.held = self.edges
+            self.held_ready = 1
+
+
+class BandSearch:
+    """rtl/band_search.sv: band and fine search, short lock and the code table."""
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.state = "IDLE"
+        self.band_bit = 0
+        self.fine_bit = 0
+        self.best_band = 0
+        self.best_fine = 0
+        self.settle = 0
+        self.timer = 0
+        self.lock_wait = 0
+        self.low_side = 0
+        self.band = 0
+        self.fine = BAND_FINE
+        self.align = 0
+        self.close = 0
+        self.boost = 0
+        self.count_start = 0
+        self.done = 0
+        self.fail = 0
+        self.lock_timeout = 0
+        self.band_table = [0] * 9
+        self.fine_table = [0] * 9
+
+    def read(self, n):
+        return self.band_table[slot(n)], self.fine_table[slot(n)]
+
+    def step(self, start, search, short_lock, n, count_done, count, lock, code,
+             write=0, write_n=16, write_band=0, write_fine=0):
+        state = self.state
+        self.count_start = 0
+        self.done = 0
+        if write and state == "IDLE":
+            self.band_table[slot(write_n)] = write_band
+            self.fine_table[slot(write_n)] = write_fine
+        if state == "IDLE":
+            if start:
+                self.fail = 0
+                self.lock_timeout = 0
+                if search:
+                    self.state, self.band_bit, self.best_band = "BAND_TRY", 8, 0
+                else:
+                    self.state = "ALIGN" if short_lock else "FINISH"
+                    self.best_band, self.best_fine = self.read(n)
+                    self.band, self.fine = self.read(n)
+                    self.timer = 0
+        elif state == "BAND_TRY":
+            self.state = "BAND_WAIT"
+            self.band = self.best_band | self.band_bit
+            self.fine = BAND_FINE
+            self.settle = 0
+        elif state in ("BAND_WAIT", "CHECK_SETTLE", "FINE_WAIT"):
+            limit = SETTLE_BAND if state == "BAND_WAIT" else SETTLE_FINE
+            if self.settle == limit:
+                self.state = {"BAND_WAIT": "BAND_COUNT", "CHECK_SETTLE": "CHECK_COUNT",
+                              "FINE_WAIT": "FINE_COUNT"}[state]
+                self.count_start = 1
+            else:
+                self.settle += 1
+        elif state == "BAND_COUNT":
+            if count_done:
+                if count <= COUNT_TARGET:
+                    self.best_band = self.band
+                self.band_bit >>= 1
+                self.state = "LOW_CHECK" if self.band_bit == 0 else "BAND_TRY"
+        elif state == "LOW_CHECK":
+            self.low_side, self.band, self.fine, self.settle = 1, 0, 0, 0
+            self.state = "CHECK_SETTLE" if self.best_band == 0 else "HIGH_CHECK"
+        elif state == "HIGH_CHECK":
+            self.low_side, self.band, self.fine, self.settle = 0, 15, 255, 0
+            self.state = "CHECK_SETTLE" if self.best_band == 15 else "FINE_TRY"
+            self.fine_bit, self.best_fine = 0x80, 0
+        elif state == "CHECK_COUNT":
+            if count_done:
+                if (count > COUNT_TARGET) if self.low_side else (count < COUNT_TARGET):
+                    self.fail, self.state = 1, "FINISH"
+                else:
+                    self.state = "HIGH_CHECK" if self.low_side else "FINE_TRY"
+                self.fine_bit, self.best_fine = 0x80, 0
+        elif state == "FINE_TRY":
+            self.state = "FINE_WAIT"
+            self.band = self.best_band
+            self.fine = self.best_fine | self.fine_bit
+            self.settle = 0
+        elif state == "FINE_COUNT":
+            if count_done:
+                if count <= COUNT_TARGET:
+                    self.best_fine = self.fine
+                last = self.fine_bit == 1
+                self.fine_bit >>= 1
+                if last:
+                    self.state = "ALIGN" if short_lock else "FINISH"
+                    self.timer = 0
+                else:
+                    self.state = "FINE_TRY"
+        elif state == "ALIGN":
+            self.band, self.fine, self.align = self.best_band, self.best_fine, 1
+            timer = self.timer
+            self.timer = (timer + 1) & 0xFF
+            if timer == ALIGN_CYCLES - 1:
+                self.state, self.align, self.close, self.boost = "RELOCK", 0, 1, 1
+                self.timer, self.lock_wait = 0, 0
+        elif state == "RELOCK":
+            boost, lock_wait = self.boost, self.lock_wait
+            if self.timer == BOOST_CYCLES:
+                self.boost = 0
+            else:
+                self.timer += 1
+            self.lock_wait = (lock_wait + 1) & 0x1FFF
+            if (lock and not boost) or lock_wait == SEARCH_LOCK_LIMIT:
+                self.state, self.lock_timeout, self.boost, self.lock_wait = "RECORD", int(not lock), 0, 0
+        elif state == "RECORD":
+            if self.lock_wait & 0x3FF == RECORD_CYCLES:
+                whole = code >> 4
+                self.best_fine = (whole + ((code >> 3) & 1 if whole != 0xFF else 0)) & 0xFF
+                self.state = "FINISH"
+            else:
+                self.lock_wait = (self.lock_wait + 1) & 0x1FFF
+        elif state == "FINISH":
+            self.state, self.close, self.boost, self.align, self.done = "IDLE", 0, 0, 0, 1
+            if not self.fail:
+                self.band_table[slot(n)] = self.best_band
+                self.fine_table[slot(n)] = self.best_fine
+
+
+class Sequencer:
+    """rtl/sequencer.sv: bias wait, calibration order, hand-over and the second search."""
+
+    BIAS, IDLE, SEARCH, TDC, DCO, RUN, FAILED, SEARCH_AGAIN = range(8)
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.phase = self.BIAS
+        self.bias_wait = 0
+        self.search_start = 0
+        self.search = 0
+        self.short_lock = 0
+        self.search_n = 16
+        self.tdc_start = 0
+        self.dco_start = 0
+        self.hop_start = 0
+        self.running_n = 16
+        self.searched_again = 0
+        self.cal_done = 0
+        self.cal_fail = 0
+
+    def step(self, enable, reuse, target_n, search_done=0, search_fail=0, tdc_done=0, tdc_fail=0,
+             dco_done=0, dco_fail=0, hop_busy=0, hop_timeout=0):
+        phase, hop_start = self.phase, self.hop_start
+        self.search_start = self.tdc_start = self.dco_start = self.hop_start = 0
+        if phase == self.BIAS:
+            if self.bias_wait == BIAS_WAIT_CYCLES - 1:
+                self.phase = self.IDLE
+            else:
+                self.bias_wait += 1
+        elif phase == self.IDLE:
+            if enable and reuse and self.cal_done:
+                self.phase, self.hop_start, self.running_n = self.RUN, 1, target_n
+            elif enable:
+                self.phase, self.search_start, self.search, self.short_lock = self.SEARCH, 1, 1, 0
+                self.search_n, self.cal_done, self.cal_fail = 16, 0, 0
+        elif phase == self.SEARCH:
+            if search_done:
+                if search_fail:
+                    self.phase, self.cal_fail = self.FAILED, 1
+                elif self.search_n == 16 and self.search:
+                    self.phase, self.tdc_start = self.TDC, 1
+                elif self.search_n == 16:
+                    self.search_start, self.search, self.short_lock, self.search_n = 1, 1, 1, 8
+                elif self.search_n == 15:
+                    self.phase, self.cal_done, self.hop_start, self.running_n = self.RUN, 1, 1, target_n
+                else:
+                    self.search_start, self.search_n = 1, self.search_n + 1
+        elif phase == self.TDC:
+            if tdc_done:
+                self.phase = self.FAILED if tdc_fail else self.DCO
+                self.cal_fail, self.dco_start = tdc_fail, int(not tdc_fail)
+        elif phase == self.DCO:
+            if dco_done:
+                self.phase = self.FAILED if dco_fail else self.SEARCH
+                self.cal_fail, self.search_start = dco_fail, int(not dco_fail)
+                self.search, self.short_lock = 0, 1
+        elif phase == self.RUN:
+            if not enable:
+                self.phase = self.IDLE
+            elif not hop_busy and not hop_start and target_n != self.running_n:
+                self.hop_start, self.running_n, self.searched_again = 1, target_n, 0
+            elif not hop_busy and not hop_start and hop_timeout and not self.searched_again:
+                self.phase, self.search_start, self.search, self.short_lock = self.SEARCH_AGAIN, 1, 1, 1
+                self.search_n, self.searched_again = self.running_n, 1
+        elif phase == self.SEARCH_AGAIN:
+            if search_done:
+                self.phase = self.FAILED if search_fail else self.RUN
+                self.cal_fail, self.hop_start = search_fail, int(not search_fail)
+        elif phase == self.FAILED:
+            if not enable:
+                self.phase = self.IDLE
+
+
+class HopSequencer:
+    """rtl/hop_sequencer.sv with the frequency acquisition.
+
+    step() is a rising edge of ref and div_edge() one of div. The div side
+    loads N, band and fine on one div edge (a falling N one div period
+    later). The acquisition realigns the divider, takes the slip between
+    the first two codes after the restart, and moves the code by 0.7 of it
+    over G while both codes lie inside the TDC's range and the slip exceeds
+    ACQUIRE_BOUND taps.
+    """
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.state = "IDLE"
+        self.timer = 0
+        self.lock_wait = 0
+        self.steps = 0
+        self.first_error = 0
+        self.acquire_error = 0
+        self.informed = 0
+        self.load_request = 0
+        self.release_request = 0
+        self.pending_n, self.pending_band, self.pending_fine = 16, 0, 0
+        self.load_ack_sync = [0, 0]
+        self.release_ack_sync = [0, 0]
+        self.n_now, self.band_now, self.preset = 16, 0, 0
+        self.close = self.boost = self.acquire = self.hold = self.align = 0
+        self.tile_sel = self.busy = self.lock_timeout = 0
+        # div side
+        self.load_sync = [0, 0]
+        self.release_sync = [0, 0]
+        self.load_ack = self.release_ack = 0
+        self.staged = 0
+        self.bank_active = 0
+        self.bank_n, self.bank_band, self.bank_fine = 16, 0, 0
+
+    @staticmethod
+    def slip(first, second):
+        """Slip estimate in taps from the first two codes after a restart.
+
+        Saturated codes bound the phase, so their difference is a bound of
+        the right sign. The restart offset only adds lateness, so the slip
+        is at most the first code, which sharpens the bound when the second
+        code is early. Two early codes count as -16 and two late codes as
+        +16.
+        """
+        if first == 16 and second == 16:
+            return 16
+        if first == -16 and second == -16:
+            return -16
+        difference = second - first
+        if second == -16 and first < difference:
+            return first
+        return max(-31, min(31, difference))
+
+    @staticmethod
+    def settled(first, second):
+        """Two codes in range whose slip is within ACQUIRE_BOUND."""
+        return abs(first) != 16 and abs(second) != 16 and abs(second - first) <= ACQUIRE_BOUND
+
+    def codes(self, loop_n, loop_band, loop_fine):
+        """n, band and fine to the divider and the DACs."""
+        if self.bank_active:
+            return self.bank_n, self.bank_band, self.bank_fine
+        return loop_n, loop_band, loop_fine
+
+    def step(self, start, follow, follow_close, target_n, table_band, table_fine, lock, phase_error,
+             loop_n, loop_band, loop_fine):
+        state = self.state
+        load_acked, release_acked = self.load_ack_sync[1], self.release_ack_sync[1]
+        self.load_ack_sync = [self.load_ack, self.load_ack_sync[0]]
+        self.release_ack_sync = [self.release_ack, self.release_ack_sync[0]]
+        if state == "IDLE":
+            if follow:
+                self.n_now, self.band_now, self.preset, self.close = loop_n, loop_band, loop_fine, follow_close
+            elif start:
+                self.state, self.busy, self.tile_sel, self.timer, self.lock_timeout = "SELECT_REF", 1, 0, 0, 0
+        elif state == "SELECT_REF":
+            if self.timer == HOP_SWITCH_CYCLES:
+                self.state = "FREEZE"
+            else:
+                self.timer += 1
+        elif state == "FREEZE":
+            self.state, self.close, self.boost, self.preset = "LOAD", 0, 0, loop_fine
+        elif state == "LOAD":
+            self.state = "ADOPT"
+            self.pending_n, self.pending_band, self.pending_fine = target_n, table_band, table_fine
+            self.load_request ^= 1
+        elif state == "ADOPT":
+            if load_acked == self.load_request:
+                self.state = "RELEASE"
+                self.n_now, self.band_now, self.preset = self.pending_n, self.pending_band, self.pending_fine
+                self.release_request ^= 1
+        elif state == "RELEASE":
+            if release_acked == self.release_request:
+                self.state, self.align, self.acquire, self.hold = "ALIGN", 1, 1, 1
+                self.steps, self.timer, self.informed = 0, 0, 0
+        elif state == "ALIGN":
+            timer = self.timer
+            self.timer = (timer + 1) & 0xFF
+            if timer == ALIGN_CYCLES - 1:
+                self.state = "MEASURE" if self.acquire else "RELOCK"
+                self.align, self.close, self.boost = 0, 1, int(not self.acquire)
+                self.timer, self.lock_wait = 0, 0
+        elif state == "MEASURE":
+            timer = self.timer
+            self.timer = (timer + 1) & 0xFF
+            if timer == 1:
+                self.first_error = phase_error
+            elif timer == 2:
+                late = self.first_error == 16 and phase_error == 16
+                slip = self.slip(self.first_error, phase_error)
+                informed = self.informed
+                self.informed = int(informed or not late)
+                if (late and informed) or self.settled(self.first_error, phase_error):
+                    self.state, self.acquire, self.align, self.timer = "ALIGN", 0, 1, 0
+                else:
+                    self.acquire_error, self.hold = slip, 0
+            elif timer > 2:
+                self.state, self.hold, self.align, self.timer = "ALIGN", 1, 1, 0
+                steps = self.steps
+                self.steps = (steps + 1) & 0xF
+                if steps == ACQUIRE_STEPS - 1:
+                    self.acquire = 0
+        elif state == "RELOCK":
+            boost, lock_wait = self.boost, self.lock_wait
+            self.hold = 0
+            if self.timer == HOP_BOOST_CYCLES:
+                self.boost = 0
+            else:
+                self.timer += 1
+            self.lock_wait = (lock_wait + 1) & 0x1FFF
+            if (lock and not boost) or lock_wait == HOP_LOCK_LIMIT:
+                self.state, self.lock_timeout, self.boost = "SELECT_DCO", int(not lock), 0
+        elif state == "SELECT_DCO":
+            self.state, self.tile_sel, self.busy = "IDLE", int(not self.lock_timeout), 0
+
+    def div_edge(self, n):
+        """One div rising edge; n is the code the divider sees before it."""
+        load, release = self.load_sync[1], self.release_sync[1]
+        self.load_sync = [self.load_request, self.load_sync[0]]
+        self.release_sync = [self.release_request, self.release_sync[0]]
+        if self.staged:
+            self.staged, self.bank_n, self.load_ack = 0, self.pending_n, load
+        elif load != self.load_ack:
+            self.bank_active, self.bank_band, self.bank_fine = 1, self.pending_band, self.pending_fine
+            if self.pending_n < n:
+                self.staged, self.bank_n = 1, n
+            else:
+                self.bank_n, self.load_ack = self.pending_n, load
+        elif release != self.release_ack:
+            self.release_ack, self.bank_active = release, 0
+
+
+class CalibratingLogic:
+    """rtl/skytileclock_logic.sv at the reference cycle.
+
+    rising_edge() applies a rising edge of ref with the register write of
+    the cycle, div_edge() one div edge after it, and falling_edge() the
+    capture of the TDC word. The TDC and DCO normalisations are mirrored by
+    their results only, so a run that reaches them raises; `calibrated`
+    starts from a completed calibration with the given norms, as the
+    replay bench forces it.
+    """
+
+    def __init__(self, calibrated=False, tdc_norm=DEFAULT_TDC_NORM, dco_norm=DEFAULT_DCO_NORM):
+        self.calibrated = calibrated
+        self.norms = (tdc_norm, dco_norm)
+        self.registers = Registers()
+        self.sequencer = Sequencer()
+        self.counter = FreqCounter()
+        self.searcher = BandSearch()
+        self.hopper = HopSequencer()
+        self.decode = TdcDecode()
+        self.filter = LoopFilter()
+        self.modulator = SigmaDelta()
+        self.detector = LockDetect()
+        self.watchdog = Watchdog()
+        self.reset()
+
+    def reset(self):
+        for part in (self.registers, self.sequencer, self.counter, self.searcher, self.hopper,
+                     self.decode, self.filter, self.modulator, self.detector, self.watchdog):
+            part.reset()
+        self.lost_sync = [0, 0]
+        self.falls = 0
+        self.tdc_norm, self.dco_norm = self.norms if self.calibrated else (DEFAULT_TDC_NORM, DEFAULT_DCO_NORM)
+        self.sequencer.cal_done = int(self.calibrated)
+
+    # COMBINATIONAL
+    def controls(self):
+        """Loop controls of the top's mux, from the state before an edge."""
+        hopper, searcher = self.hopper, self.searcher
+        if self.sequencer.phase == RUN_PHASE:
+            return {"run": hopper.close, "boost": hopper.boost, "acquire": hopper.acquire,
+                    "hold": hopper.hold, "preset": hopper.preset, "n": hopper.n_now,
+                    "band": hopper.band_now, "align": hopper.align}
+        if self.sequencer.phase == DCO_PHASE:
+            raise NotImplementedError("the DCO normalisation is mirrored by its result only")
+        return {"run": searcher.close, "boost": searcher.boost, "acquire": 0, "hold": 0,
+                "preset": searcher.fine, "n": self.sequencer.search_n, "band": searcher.band,
+                "align": searcher.align}
+
+    def gains(self, controls):
+        registers = self.registers
+        if controls["acquire"]:
+            return (ACQUIRE_GAINS["kp_mant"], registers.kp_shift,
+                    ACQUIRE_GAINS["ki_mant"], ACQUIRE_GAINS["ki_shift"])
+        kp_shift, ki_shift = registers.kp_shift, registers.ki_shift
+        if controls["boost"]:
+            kp_shift, ki_shift = raised_shifts(kp_shift, ki_shift)
+        return registers.kp_mant, kp_shift, registers.ki_mant, ki_shift
+
+    def loop_error(self, controls):
+        if controls["hold"]:
+            return 0
+        return self.hopper.acquire_error if controls["acquire"] else self.decode.phase_error
+
+    def read_n(self):
+        return self.registers.target_n if self.sequencer.phase == RUN_PHASE else self.registers.table_n
+
+    def status(self):
+        hopper = self.hopper
+        return ((self.searcher.lock_timeout | hopper.lock_timeout) << 5 | hopper.busy << 4
+                | self.lost_sync[1] << 3 | self.detector.lock << 2
+                | self.sequencer.cal_fail << 1 | self.sequencer.cal_done)
+
+    def outputs(self, address=0):
+        controls = self.controls()
+        loop_fine = self.modulator.fine(controls["run"], controls["preset"])
+        n, band, fine = self.hopper.codes(controls["n"], controls["band"], loop_fine)
+        stored_band, stored_fine = self.searcher.read(self.read_n())
+        return {"band": band, "fine": fine, "n": n, "align": controls["align"],
+                "tile_sel": self.hopper.tile_sel, "ref_lost": self.watchdog.ref_lost,
+                "lock": self.detector.lock, "tdc_count": self.decode.count,
+                "read_data": self.registers.read(address, self.status(), stored_band, stored_fine,
+                                                 self.tdc_norm, self.dco_norm, 0, 0)}
+
+    # EDGES
+    def rising_edge(self, write=0, address=0, data=0):
+        registers, sequencer, searcher, hopper = self.registers, self.sequencer, self.searcher, self.hopper
+        controls = self.controls()
+        kp_mant, kp_shift, ki_mant, ki_shift = self.gains(controls)
+        error = self.loop_error(controls)
+        run, preset = controls["run"], controls["preset"]
+        code = self.filter.code(run, error, preset)
+        loop_fine = self.modulator.fine(run, preset)
+        stored_band, stored_fine = searcher.read(self.read_n())
+        lock = self.detector.lock
+        phase = sequencer.phase
+        counter = self.counter
+        search = (searcher.done, searcher.fail)
+        hop_state = (hopper.busy, hopper.lock_timeout)
+        enable, reuse, target_n = registers.enable, registers.reuse, registers.target_n
+        table_write = (registers.table_write, registers.table_n, registers.table_band, registers.table_fine)
+        search_close = searcher.close
+        sequencer_outputs = (sequencer.search_start, sequencer.search, sequencer.short_lock,
+                             sequencer.search_n, sequencer.hop_start)
+        search_count_start = searcher.count_start
+        count_done, count = counter.done, counter.count
+        decoded = self.decode.phase_error
+
+        registers.step(write, address, data)
+        sequencer.step(enable, reuse, target_n, search[0], search[1], 0, 0, 0, 0, *hop_state)
+        if sequencer.phase in (Sequencer.TDC, Sequencer.DCO):
+            raise NotImplementedError("the TDC and DCO normalisations are mirrored by their results only")
+        counter.step(search_count_start, phase == DCO_PHASE)
+        search_start, search_flag, short_lock, search_n, hop_start = sequencer_outputs
+        searcher.step(search_start, search_flag, short_lock, search_n, count_done, count, lock, code,
+                      *table_write)
+        hopper.step(hop_start, int(phase != RUN_PHASE), search_close,
+                    target_n, stored_band, stored_fine, lock, decoded,
+                    controls["n"], controls["band"], loop_fine)
+        self.filter.step(run, error, controls["n"], kp_mant, kp_shift, ki_mant, ki_shift,
+                         self.tdc_norm, self.dco_norm, preset)
+        self.modulator.step(run, code, preset)
+        self.detector.step(int(run and not controls["acquire"] and not controls["hold"]), error)
+        self.lost_sync = [self.watchdog.ref_lost, self.lost_sync[0]]
+
+    def div_edge(self):
+        controls = self.controls()
+        loop_fine = self.modulator.fine(controls["run"], controls["preset"])
+        n, _, _ = self.hopper.codes(controls["n"], controls["band"], loop_fine)
+        armed = int(self.sequencer.phase == RUN_PHASE)
+        self.hopper.div_edge(n)
+        self.counter.div_edge()
+        self.watchdog.step(self.falls, armed)
+        self.falls = 0
+
+    def falling_edge(self, q):
+        self.decode.capture(q)
+        self.falls += 1
+
+    def step(self, q, div_edges, write=0, address=0, data=0):
+        """One reference cycle: rising edge, div_edges div edges, falling edge."""
+        self.rising_edge(write, address, data)
+        for _ in range(div_edges):
+            self.div_edge()
+        result = self.outputs(address)
+        self.falling_edge(q)
+        return result
+
+
+TOP_STIMULUS_FIELDS = 5
+TOP_RESPONSE_NAMES = ("band", "fine", "n", "align", "tile_sel", "ref_lost", "lock", "tdc_count", "read_data")
+
+
+def plant_norms(plant):
+    """tdc_norm and dco_norm of the plant's exact TDC step and lock-band fine step."""
+    return (min(255, round(128 * plant.tap_s / 34e-12)),
+            min(255, round(128 * 0.3e6 / plant.slope(plant.lock_band))))
+
+
+class DividedPlant:
+    """DCO, divider and TDC of the plant around the calibrating top, one ref cycle at a time.
+
+    Div edges follow N DCO cycles from the last one, a div edge while align
+    is high parks the divider, and the fall of align restarts it on the ref
+    edge. The TDC word compares the last div edge with the ref edge.
+    """
+
+    PERIOD = 20e-9
+
+    def __init__(self, params):
+        from model.plant import Dco, Plant
+
+        self.plant = Plant(params)
+        self.dco = Dco(self.plant, 0, BAND_FINE)
+        self.now = 0.0
+        self.next_div = self.time_for_cycles(16)
+        self.last_div = -1.0
+        self.parked = False
+        self.frequencies = []
+
+    def cycles_in(self, seconds):
+        dco = self.dco
+        saved = dict(dco.__dict__, pending=list(dco.pending))
+        counted = dco.advance(seconds)
+        dco.__dict__.update(saved)
+        dco.pending = list(saved["pending"])
+        return counted
+
+    def time_for_cycles(self, cycles):
+        """Time to the end of `cycles` more DCO cycles, by a bracketed secant on a copy of the DCO."""
+        low, high = 0.0, cycles / max(self.dco.frequency, 1e6)
+        counted_low, counted_high = 0.0, self.cycles_in(high)
+        while counted_high < cycles:
+            low, counted_low = high, counted_high
+            high *= 2.0
+            counted_high = self.cycles_in(high)
+        guess = high
+        for _ in range(30):
+            guess = low + (high - low) * (cycles - counted_low) / (counted_high - counted_low)
+            counted = self.cycles_in(guess)
+            if abs(counted - cycles) < 1e-4:
+                break
+            if counted < cycles:
+                low, counted_low = guess, counted
+            else:
+                high, counted_high = guess, counted
+        return guess
+
+    def advance_to(self, when):
+        cycles = self.dco.advance(max(when - self.now, 0.0))
+        self.now = max(when, self.now)
+        return cycles
+
+    def cycle(self, logic, write=0, address=0, data=0):
+        """One ref cycle of logic around the plant; returns the stimulus and response rows."""
+        start = self.now
+        logic.rising_edge(write, address, data)
+        out = logic.outputs(address)
+        self.dco.set_code(out["band"], out["fine"])
+        if self.parked and not out["align"]:
+            self.parked = False
+            self.next_div = start + self.time_for_cycles(out["n"])
+        edges = 0
+        cycles = 0.0
+        seen = self.last_div
+        while not self.parked and self.next_div < start + self.PERIOD:
+            when = self.next_div
+            cycles += self.advance_to(when)
+            logic.div_edge()
+            edges += 1
+            self.last_div = when
+            if when <= start + self.PERIOD / 2:
+                seen = when
+            out = logic.outputs(address)
+            self.dco.set_code(out["band"], out["fine"])
+            if out["align"]:
+                self.parked = True
+            else:
+                self.next_div = when + self.time_for_cycles(out["n"])
+        cycles += self.advance_to(start + self.PERIOD)
+        self.frequencies.append(cycles / self.PERIOD)
+        phase = seen - start
+        if seen < start - self.PERIOD / 2:
+            phase = 1.0
+        q = self.plant.tdc_word(phase)
+        response = [out[name] for name in TOP_RESPONSE_NAMES]
+        logic.falling_edge(q)
+        return [q, edges, write, address, data], response
+
+
+def top_vectors(params, offset=87, cycles_per_hop=700):
+    """Per-cycle inputs and outputs of skytileclock_logic from a completed calibration.
+
+    The table holds the plant's codes for N = 8 and 16, the N = 16 entry off
+    by offset, and the top runs a hop to 16, to 8 and back to 16.
+    """
+    model = DividedPlant(params)
+    tdc_norm, dco_norm = plant_norms(model.plant)
+    logic = CalibratingLogic(calibrated=True, tdc_norm=tdc_norm, dco_norm=dco_norm)
+    band8, fine8 = nearest_code(model.plant, 8)
+    band16, fine16 = nearest_code(model.plant, 16)
+    writes = [(Registers.TABLE_SELECT, 8), (Registers.TABLE, band8 << 8 | fine8),
+              (Registers.TABLE_SELECT, 16),
+              (Registers.TABLE, band16 << 8 | min(max(fine16 + offset, 0), 255)),
+              (Registers.CONTROL, 16 << 8 | 3)]
+    schedule = {BIAS_WAIT_CYCLES + 8 + 2 * k: write for k, write in enumerate(writes)}
+    hop8 = BIAS_WAIT_CYCLES + 20 + cycles_per_hop
+    schedule[hop8] = (Registers.CONTROL, 8 << 8 | 3)
+    schedule[hop8 + cycles_per_hop] = (Registers.CONTROL, 16 << 8 | 3)
+    rows = []
+    for cycle in range(hop8 + 2 * cycles_per_hop):
+        address, data = schedule.get(cycle, (Registers.STATUS, 0))
+        write = int(cycle in schedule)
+        rows.append(model.cycle(logic, write=write, address=address, data=data))
+    return rows, model.frequencies, (tdc_norm, dco_norm)
+
+
+def write_top_vectors(path, rows):
+    with open(path, "w") as handle:
+        for stimulus, response in rows:
+            handle.write(" ".join(f"{value:x}" for value in stimulus) + " | "
+                         + " ".join(str(value) for value in response) + "\n")

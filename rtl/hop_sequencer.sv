@@ -11,12 +11,16 @@ module hop_sequencer (
   input  logic [3:0] table_band,    // stored entry of target_n
   input  logic [7:0] table_fine,
   input  logic       lock,
+  input  logic signed [5:0] phase_error,
   // loop controls, ref domain
   output logic [4:0] n_now,
   output logic [3:0] band_now,
   output logic [7:0] preset,
   output logic       close,
   output logic       boost,
+  output logic       acquire,       // frequency acquisition gains in the filter
+  output logic       hold,          // filter and lock detect see a zero error
+  output logic signed [5:0] acquire_error,   // one period's slip, to the filter while acquiring
   output logic       align,
   output logic       tile_sel,      // 1 selects the DCO
   output logic       busy,
@@ -32,22 +36,63 @@ module hop_sequencer (
 
   localparam logic [7:0]  SWITCH_CYCLES = 8'd4;
   localparam logic [7:0]  ALIGN_CYCLES  = 8'd3;
-  localparam logic [7:0]  BOOST_CYCLES  = 8'd128;
-  localparam logic [12:0] LOCK_LIMIT    = 13'd1023;   // eight boost periods, then search again
+  localparam logic [7:0]  BOOST_CYCLES  = 8'd32;
+  localparam logic [12:0] LOCK_LIMIT    = 13'd1023;   // then search again
+  localparam logic [3:0]  ACQUIRE_STEPS = 4'd8;
+  localparam logic signed [5:0] ACQUIRE_BOUND = 6'sd1;   // taps of slip in one period
 
   // REF SIDE
   typedef enum logic [3:0] {
-    IDLE, SELECT_REF, FREEZE, LOAD, ADOPT, RELEASE, ALIGN, RELOCK, SELECT_DCO
+    IDLE, SELECT_REF, FREEZE, LOAD, ADOPT, RELEASE, ALIGN, MEASURE, RELOCK, SELECT_DCO
   } state_t;
 
   state_t      state;
   logic [7:0]  timer;
+  logic [3:0]  steps;
+  logic signed [5:0] first_error;
+  logic signed [6:0] difference;
+  logic signed [5:0] slip;
+  logic        both_late, both_early, informed;
   logic [12:0] lock_wait;
   logic        load_request, release_request;
   logic [4:0]  pending_n;
   logic [3:0]  pending_band;
   logic [7:0]  pending_fine;
   logic [1:0]  load_ack_sync, release_ack_sync;
+
+  // SLIP ESTIMATE
+  // A saturated code bounds the phase, so the difference is still a bound
+  // of the right sign. The restart offset only adds lateness, so the slip
+  // is at most the first code, which sharpens the bound when the second
+  // code is early, and two early codes mean a fast DCO. Two late codes may
+  // be the offset alone, so they count as a late slip only until a
+  // measurement has shown the phase in range or early. Only two codes in
+  // range can end the acquisition.
+  logic early_second, unsaturated;
+  logic signed [5:0] difference_low;   // outside the always_comb for Icarus
+
+  assign difference   = 7'(phase_error) - 7'(first_error);
+  assign difference_low = difference[5:0];
+  assign both_late    = first_error == 6'sd16 && phase_error == 6'sd16;
+  assign both_early   = first_error == -6'sd16 && phase_error == -6'sd16;
+  assign early_second = phase_error == -6'sd16 && first_error != -6'sd16;
+  assign unsaturated  = phase_error != -6'sd16 && phase_error != 6'sd16
+                        && first_error != -6'sd16 && first_error != 6'sd16;
+
+  always_comb begin
+    if (both_late)
+      slip = 6'sd16;
+    else if (both_early)
+      slip = -6'sd16;
+    else if (early_second && 7'(first_error) < difference)
+      slip = first_error;
+    else if (difference > 7'sd31)
+      slip = 6'sd31;
+    else if (difference < -7'sd31)
+      slip = -6'sd31;
+    else
+      slip = difference_low;
+  end
 
   // DIV SIDE STATE
   logic [1:0] load_sync, release_sync;
@@ -62,6 +107,10 @@ module hop_sequencer (
       state            <= IDLE;
       timer            <= '0;
       lock_wait        <= '0;
+      steps            <= '0;
+      first_error      <= '0;
+      acquire_error    <= '0;
+      informed         <= 1'b0;
       load_request     <= 1'b0;
       release_request  <= 1'b0;
       pending_n        <= 5'd16;
@@ -74,6 +123,8 @@ module hop_sequencer (
       preset           <= '0;
       close            <= 1'b0;
       boost            <= 1'b0;
+      acquire          <= 1'b0;
+      hold             <= 1'b0;
       align            <= 1'b0;
       tile_sel         <= 1'b0;
       busy             <= 1'b0;
@@ -126,22 +177,67 @@ module hop_sequencer (
           end
         RELEASE:
           if (release_ack_sync[1] == release_request) begin
-            state <= ALIGN;
-            align <= 1'b1;
-            timer <= '0;
+            state    <= ALIGN;
+            align    <= 1'b1;
+            acquire  <= 1'b1;
+            hold     <= 1'b1;
+            informed <= 1'b0;
+            steps    <= '0;
+            timer    <= '0;
           end
+
+        // FREQUENCY ACQUISITION
+        // The divider restarts a divider delay plus part of a DCO period
+        // after the ref edge, up to 42 taps at tt, so one code after a
+        // restart holds that offset, and the difference of the first two
+        // codes is one period's slip without it. The filter runs once on
+        // the slip with Ki = 0.7/G and Kp = 0, which moves the code by 0.7
+        // of the frequency error, and the divider is realigned for the next
+        // step, until the slip is within ACQUIRE_BOUND. Every other error is
+        // held at zero, because the parked divider reads as saturated.
         ALIGN: begin
           timer <= timer + 8'd1;
           if (timer == ALIGN_CYCLES - 8'd1) begin
-            state     <= RELOCK;
+            state     <= state_t'(acquire ? MEASURE : RELOCK);
             align     <= 1'b0;
             close     <= 1'b1;
-            boost     <= 1'b1;
+            boost     <= !acquire;
             timer     <= '0;
             lock_wait <= '0;
           end
         end
+        MEASURE: begin
+          timer <= timer + 8'd1;
+          case (timer)
+            8'd0: ;
+            8'd1: first_error <= phase_error;
+            8'd2: begin
+              informed <= informed || !both_late;
+              if ((both_late && informed)
+                  || (unsaturated && difference >= 7'(-ACQUIRE_BOUND) && difference <= 7'(ACQUIRE_BOUND))) begin
+                state   <= ALIGN;
+                acquire <= 1'b0;
+                align   <= 1'b1;
+                timer   <= '0;
+              end else begin
+                acquire_error <= slip;
+                hold          <= 1'b0;
+              end
+            end
+            default: begin
+              state <= ALIGN;
+              hold  <= 1'b1;
+              align <= 1'b1;
+              timer <= '0;
+              steps <= steps + 4'd1;
+              if (steps == ACQUIRE_STEPS - 4'd1)
+                acquire <= 1'b0;
+            end
+          endcase
+        end
+
         RELOCK: begin
+          hold <= 1'b0;
           if (timer == BOOST_CYCLES)
             boost <= 1'b0;
           else

@@ -29,9 +29,10 @@ module sequencer (
   output logic       cal_fail
 );
 
-  // The bias filter is 500 kOhm with 10 pF (5 us) behind the vref filter, so
-  // the wait is eight of its time constants at 50 MHz.
-  localparam logic [11:0] BIAS_WAIT_CYCLES = 12'd2048;
+  // The tail current settles to 1% in 51 us at ss_125C_1v71 (bias power-up
+  // run of the model bench), about 4.6 time constants, so 82 us holds at
+  // least five of the slowest corner's time constants.
+  localparam logic [12:0] BIAS_WAIT_CYCLES = 13'd4096;
 
   localparam logic [2:0] BIAS   = 3'd0;
   localparam logic [2:0] IDLE   = 3'd1;
@@ -42,7 +43,7 @@ module sequencer (
   localparam logic [2:0] FAILED = 3'd6;
   localparam logic [2:0] SEARCH_AGAIN = 3'd7;
 
-  logic [11:0] bias_wait;
+  logic [12:0] bias_wait;
   logic [4:0]  running_n;
   logic        searched_again;
 
@@ -68,10 +69,10 @@ module sequencer (
       hop_start    <= 1'b0;
       case (phase)
         BIAS:
-          if (bias_wait == BIAS_WAIT_CYCLES - 12'd1)
+          if (bias_wait == BIAS_WAIT_CYCLES - 13'd1)
             phase <= IDLE;
           else
-            bias_wait <= bias_wait + 12'd1;
+            bias_wait <= bias_wait + 13'd1;
 
         IDLE:
           if (enable && reuse && cal_done) begin

@@ -194,7 +194,8 @@ module skytileclock_logic (
   logic [4:0] hop_n;
   logic [3:0] hop_band;
   logic [7:0] hop_preset, loop_fine;
-  logic       hop_close, hop_boost, hop_align;
+  logic       hop_close, hop_boost, hop_align, hop_acquire, hop_hold;
+  logic signed [5:0] phase_error, acquire_error;
   logic [4:0] loop_n;
   logic [3:0] loop_band;
 
@@ -209,11 +210,15 @@ module skytileclock_logic (
     .table_band   (stored_band),
     .table_fine   (stored_fine),
     .lock         (lock),
+    .phase_error  (phase_error),
     .n_now        (hop_n),
     .band_now     (hop_band),
     .preset       (hop_preset),
     .close        (hop_close),
     .boost        (hop_boost),
+    .acquire      (hop_acquire),
+    .hold         (hop_hold),
+    .acquire_error(acquire_error),
     .align        (hop_align),
     .tile_sel     (tile_sel),
     .busy         (hop_busy),
@@ -227,14 +232,18 @@ module skytileclock_logic (
   );
 
   // LOOP CONTROLS
-  logic       run, boost;
+  logic       run, boost, acquire, hold;
   logic [7:0] preset;
+  logic [7:0] kp_mant_loop, ki_mant_loop;
   logic [3:0] kp_shift_loop, ki_shift_loop;
+  logic signed [5:0] loop_error;
 
   always_comb begin
     if (phase == RUN) begin
       run       = hop_close;
       boost     = hop_boost;
+      acquire   = hop_acquire;
+      hold      = hop_hold;
       preset    = hop_preset;
       loop_n    = hop_n;
       loop_band = hop_band;
@@ -242,6 +251,8 @@ module skytileclock_logic (
     end else begin
       run       = search_close;
       boost     = search_boost;
+      acquire   = 1'b0;
+      hold      = 1'b0;
       preset    = phase == DCO ? dco_fine : search_fine;
       loop_n    = search_n;
       loop_band = search_band;
@@ -249,14 +260,28 @@ module skytileclock_logic (
     end
   end
 
-  // Raised gains double Kp and quadruple Ki, which doubles the bandwidth at
-  // the same damping.
-  assign kp_shift_loop = (boost && kp_shift != 4'd0) ? kp_shift - 4'd1 : kp_shift;
-  assign ki_shift_loop = !boost ? ki_shift : (ki_shift > 4'd1) ? ki_shift - 4'd2 : 4'd0;
+  // GAINS
+  // Acquisition sets Kp to 0 and Ki to 102/512 of N * tdc_norm * dco_norm,
+  // which is 0.7/G, so one period's slip moves the code 0.7 of the way to
+  // the frequency that zeroes it. Raised gains double Kp and quadruple Ki,
+  // which doubles the bandwidth at the same damping.
+  always_comb begin
+    if (acquire) begin
+      kp_mant_loop  = 8'd0;
+      kp_shift_loop = kp_shift;
+      ki_mant_loop  = 8'd102;
+      ki_shift_loop = 4'd9;
+    end else begin
+      kp_mant_loop  = kp_mant;
+      kp_shift_loop = (boost && kp_shift != 4'd0) ? kp_shift - 4'd1 : kp_shift;
+      ki_mant_loop  = ki_mant;
+      ki_shift_loop = !boost ? ki_shift : (ki_shift > 4'd1) ? ki_shift - 4'd2 : 4'd0;
+    end
+  end
+
+  assign loop_error = hold ? 6'sd0 : acquire ? acquire_error : phase_error;
 
   // LOOP PATH
-  logic signed [5:0] phase_error;
-
   tdc_decode decode (
     .ref_clk     (ref_clk),
     .rst_n       (rst_n),
@@ -269,11 +294,11 @@ module skytileclock_logic (
     .ref_clk     (ref_clk),
     .rst_n       (rst_n),
     .run         (run),
-    .phase_error (phase_error),
+    .phase_error (loop_error),
     .n           (loop_n),
-    .kp_mant     (kp_mant),
+    .kp_mant     (kp_mant_loop),
     .kp_shift    (kp_shift_loop),
-    .ki_mant     (ki_mant),
+    .ki_mant     (ki_mant_loop),
     .ki_shift    (ki_shift_loop),
     .tdc_norm    (tdc_norm_value),
     .dco_norm    (dco_norm_value),
@@ -293,8 +318,8 @@ module skytileclock_logic (
   lock_detect detector (
     .ref_clk     (ref_clk),
     .rst_n       (rst_n),
-    .run         (run),
-    .phase_error (phase_error),
+    .run         (run && !acquire && !hold),
+    .phase_error (loop_error),
     .lock        (lock)
   );
 

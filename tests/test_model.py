@@ -298,11 +298,8 @@ def test_hop_from_the_exact_code_reaches_800_mhz(typical):
     assert analysis.settle_time(record, 800e6) < 4e-6
 
 
-# Listed miss: the hop's frequency acquisition takes the first code after a
-# realignment as one period of frequency error, but the restarted divider is
-# late by part of a DCO period as well, which the acquisition mistakes for
-# frequency error once it passes about a third of a period.
-@pytest.mark.xfail(strict=True, reason="acquisition mistakes the divider restart offset for frequency error")
+# The restarted divider is late by part of a DCO period, which the
+# acquisition must not take for frequency error.
 def test_hop_from_the_exact_code_settles_at_every_restart_phase(typical):
     record = analysis.hop_case(typical, 0, 0.5625, cycles=400)
     assert analysis.settle_time(record, 800e6) < 4e-6

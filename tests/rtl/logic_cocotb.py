@@ -51,6 +51,7 @@ class Harness:
         self.parked = False
         self.div_fall = math.inf
         self.fixed_div_hz = None         # div from a free clock instead of the DCO
+        self.restart_fraction = 0.0      # DCO cycles from the ref edge to the divider's first count
         self.next_fixed_div = math.inf
         self.last_ref_rise = -1.0
         self.last_div_rise = -1.0
@@ -58,6 +59,7 @@ class Harness:
         self.n = 16
         self.align = 0
         self.cycles = 0
+        self.dco_cycles = 0.0            # DCO cycles since reset, for per-period frequencies
         self.writes = []
         self.dither = None               # random generator for a +-1 tap TDC dither
         self.watchers = []
@@ -93,7 +95,7 @@ class Harness:
             self.dco.set_code(band, fine)
         if self.parked and not align:
             self.parked = False
-            self.remaining = float(self.n)
+            self.remaining = float(self.n) + self.restart_fraction
         self.align = align
 
     def set_fixed_div(self, frequency):
@@ -153,7 +155,9 @@ class Harness:
         when = min(ref_edge, div_rise, self.div_fall)
         if when == math.inf:
             raise RuntimeError("no clock edge left")
-        self.remaining -= self.dco.advance(when - self.time)
+        elapsed = self.dco.advance(when - self.time)
+        self.remaining -= elapsed
+        self.dco_cycles += elapsed
         target = max(round(when * 1e12), self.now_ps + 1)
         await Timer(target - self.now_ps, unit="ps")
         self.now_ps = target
@@ -324,7 +328,74 @@ async def calibration_case(dut, corner):
            and harness.n == 16, f"n {harness.n}, state {state}")
     print(f"calibration at {corner}: table {entries}, tdc_norm {tdc_value}, dco_norm {dco_value}",
           file=sys.stderr)
+    if done and state["cal_done"]:
+        await hop_settling_cases(harness, corner)
     return harness
+
+
+# SETTLING AFTER A 400 TO 800 MHZ HOP
+SETTLE_LIMIT_CYCLES = 200
+SETTLE_TOLERANCE = 1e-3
+SETTLE_OFFSETS = (3, -21, 87, -87)
+SETTLE_FRACTIONS = (0.0, 0.25, 0.5, 0.75)
+
+
+def settling_cycles(frequencies, target, tolerance=SETTLE_TOLERANCE):
+    """Periods from the first one until the per-period frequency stays within tolerance."""
+    if not frequencies:
+        raise ValueError("no frequency record")
+    outside = [k for k, value in enumerate(frequencies) if abs(value / target - 1) > tolerance]
+    if outside and outside[-1] == len(frequencies) - 1:
+        return math.inf
+    return outside[-1] + 1 if outside else 0
+
+
+async def hop_settling_cases(harness, corner, record_cycles=600):
+    """Hop 400 to 800 MHz with the N = 16 entry off by each offset; settling from the code load.
+
+    Each hop restarts the divider with the divider delay plus each of
+    SETTLE_FRACTIONS of a DCO period after the ref edge, as the transistor
+    divider does.
+    """
+    dut = harness.dut
+    stored_band, stored_fine = table(harness)[8]
+    delay = harness.plant.divider_delay_s * 800e6
+    await harness.write_now(TABLE_SELECT, 16)
+    worst = {}
+    for offset in SETTLE_OFFSETS:
+        results = []
+        for fraction in SETTLE_FRACTIONS:
+            await hop(harness, 8)
+            await harness.write_now(TABLE, (stored_band << 8) | min(max(stored_fine + offset, 0), 255))
+            marks = []
+
+            def on_cycle(h):
+                if marks or int(h.dut.hopper.bank_active.value):
+                    marks.append(h.dco_cycles)
+
+            harness.watchers.append(on_cycle)
+            harness.restart_fraction = delay + fraction
+            harness.write(CONTROL, (16 << 8) | 1)
+            await harness.run_until(lambda h: len(marks) > record_cycles, 2000)
+            harness.watchers.pop()
+            frequencies = [(later - earlier) / T_REF for earlier, later in zip(marks, marks[1:])]
+            cycles = settling_cycles(frequencies, 16 * 50e6) if frequencies else math.inf
+            await harness.run_until(lambda h: not int(h.dut.hopper.busy.value), 2000)
+            harness.restart_fraction = 0.0
+            state = status_of(harness)
+            outside = [f"{k}: {1e3 * (value / 800e6 - 1):+.2f}" for k, value in enumerate(frequencies)
+                       if abs(value / 800e6 - 1) > SETTLE_TOLERANCE][-3:]
+            results.append((cycles, fraction, int(dut.hopper.steps.value), state, outside))
+        cycles, fraction, steps, state, outside = max(results, key=lambda result: result[0])
+        worst[offset] = cycles
+        report(f"{corner}_hop_settles_fine_off_{offset:+d}", cycles <= SETTLE_LIMIT_CYCLES
+               and not state["hop_timeout"] and not state["ref_lost"],
+               f"within 0.1% of 800 MHz at most {cycles} cycles after the code load (restart {fraction} of a DCO "
+               f"period after the divider delay, {steps} acquisition steps), limit {SETTLE_LIMIT_CYCLES}, "
+               f"all {[result[0] for result in results]}, last periods outside (per mille) {outside}, state {state}")
+    await harness.write_now(TABLE, (stored_band << 8) | stored_fine)
+    print(f"hop settling at {corner}: " + ", ".join(f"{offset:+d} LSB {cycles} cycles"
+                                                     for offset, cycles in worst.items()), file=sys.stderr)
 
 
 @cocotb.test()

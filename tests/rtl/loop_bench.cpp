@@ -10,9 +10,9 @@
 #include "verilated.h"
 
 // REGISTER DEFAULTS
-constexpr int KP_MANT = 176;
+constexpr int KP_MANT = 153;
 constexpr int KP_SHIFT = 12;
-constexpr int KI_MANT = 22;
+constexpr int KI_MANT = 19;
 constexpr int KI_SHIFT = 15;
 
 constexpr double F_REF = 50e6;
@@ -229,10 +229,10 @@ int main(int argc, char** argv) {
   // PROPORTIONAL STEP
   // The first closed-loop code must move by Kp times the error, a factor of
   // 2 in either normalisation or in N shows here.
-  gain_case(Dco{16, STEP_NOMINAL, 128.0}, 12.0, 128, 128, 176.0 * 16 / 4096);
-  gain_case(Dco{8, STEP_NOMINAL, 128.0}, -12.0, 128, 128, 176.0 * 8 / 4096);
-  gain_case(Dco{16, STEP_NOMINAL, 128.0}, -12.0, 128, 128, 176.0 * 16 / 4096);
-  gain_case(Dco{16, 0.24e6, 128.0}, 12.0, 169, 160, 176.0 * 16 / 4096 * 169 / 128 * 160 / 128);
+  gain_case(Dco{16, STEP_NOMINAL, 128.0}, 12.0, 128, 128, 1.0 * KP_MANT * 16 / 4096);
+  gain_case(Dco{8, STEP_NOMINAL, 128.0}, -12.0, 128, 128, 1.0 * KP_MANT * 8 / 4096);
+  gain_case(Dco{16, STEP_NOMINAL, 128.0}, -12.0, 128, 128, 1.0 * KP_MANT * 16 / 4096);
+  gain_case(Dco{16, 0.24e6, 128.0}, 12.0, 169, 160, 1.0 * KP_MANT * 16 / 4096 * 169 / 128 * 160 / 128);
 
   // NORMALISED GAINS AT A SLOW TAP AND A SMALL DCO STEP
   Dco slow{16, 0.24e6, 140.5};

@@ -45,7 +45,7 @@ def main():
                 passed += 1
             else:
                 failed += 1
-        elif line.startswith(("calibration at", "timing")):
+        elif line.startswith(("calibration at", "hop settling at", "timing")):
             print(line, file=sys.stderr)
     for name in crashed_tests(results):
         print(f"FAIL {name}: the test ended in an exception, see {log}")

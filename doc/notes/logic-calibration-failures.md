@@ -20,7 +20,23 @@ The short lock first recorded its code 64 cycles after lock. The fine DAC's slow
 
 ## A hop 87 LSB from lock did not relock
 
-At N = 8, 87 LSB is 28 MHz, so the div edge moves about 40 taps a cycle and the 32-tap TDC sees only a wrapped phase. The loop drove fine to 255 and never locked, with or without the raised gains. A hop now times out after 1023 cycles, keeps the switch on ref, and the sequencer searches that N again and repeats the hop once. This relocks, but in about 90 µs. Case: hop_relock_fine_off_+87.
+At N = 8, 87 LSB is 28 MHz, so the div edge moves about 40 taps a cycle and the 32-tap TDC sees only a wrapped phase. The loop drove fine to 255 and never locked, with or without the raised gains. A timeout after 1023 cycles with a second search relocked, but in about 90 µs. The hop now measures the frequency error from a realigned divider and corrects the code before the phase loop closes (frequency acquisition in the calibration note). The same hop locks 119 cycles after the write, and a 400 to 800 MHz hop 87 LSB off is within 0.1% by cycle 68 at three corners and four restart phases. The timeout and second search stay as a fallback. Cases: hop_relock_fine_off_+87, {tt,ss,ff}_hop_settles_fine_off_+87.
+
+## Acquisition took the divider's restart offset for a frequency error
+
+The first acquisition used the single code after each realignment as the frequency error. The transistor divider's first edge after align comes a divider delay plus part of a DCO period after the ref edge (7 to 42 taps at tt), which the cocotb bench's divider did not have, so the bench passed. The model's hop run, which sweeps that phase over a DCO period, read saturated late codes with no frequency error, and the steps drove the code up by 50 LSB each. Hops from a restart phase of 0.8 of a DCO period and more never settled. The acquisition now takes the slip between the first two codes after a restart, and the bench's settling cases restart the divider with the divider delay and four phases. A first form of the slip ended the acquisition on a small difference with one code saturated (-15 and -16), which is only a bound, and the model's hop at tt with +87 LSB and a restart phase of 0.44 then never settled. Only two codes in range now end it, and an early second code is bounded by the first. Cases: {tt,ss,ff}_hop_settles_fine_off_*.
+
+## Acquisition rang with a gain of 1/G
+
+The first acquisition moved the code by e/G. The plant's fine DAC gives 1.7 times its static step for microseconds and the ff tdc_norm is 10% high, so each correction overshot by 70 to 90% and the error changed sign from step to step. The acquisition took 7 to 8 steps and the hops settled in 151 to 179 cycles. The gain is now 0.7/G, which converges for a fast response from 1.0 to 1.9 times the static step. Cases: {tt,ss,ff}_hop_settles_fine_off_*.
+
+## Raised gains held the frequency outside 0.1% after acquisition
+
+With Kp doubled for 128 cycles after the hop, one tap of phase error moved the code by about 4 LSB at ss (0.9 MHz with the DAC's 1.7-times fast response), so the frequency of single periods left the 0.1% band until the raised gains ended. Settling read 130 to 154 cycles. Acquisition already brings the frequency within one tap per period, so the raised gains now last 32 cycles, which brought the settling of the first acquisition to 18 to 64 cycles. The short lock of the calibration keeps its 128 cycles. Cases: {tt,ss,ff}_hop_settles_fine_off_*.
+
+## The parked divider kicked the integrator when the loop closed
+
+While align is high the divider is parked, and the first TDC code after its restart is from a ref edge with no div edge, which reads as saturated (+16). Closing the loop at the fall of align fed that code into the filter at the first closed edge. The hop sequencer now holds the error at zero (`hold`) while the divider is parked and for the first edge after the restart. The short lock of band search still closes without the hold. It was not changed, and its stored codes pass the bench's checks. Cases: the calibrating-top replay and the hop settling cases.
 
 ## TDC normalisation at ff is 10% high (open)
 

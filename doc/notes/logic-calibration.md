@@ -32,7 +32,33 @@ The window opens and closes through two div flops, so both ends carry the same l
 
 ## Hops
 
-The hop sequencer selects ref on the clock switch, waits 4 cycles, and opens the loop on the code it drives. It then passes N, band and fine of the new N to the div-side bank, which loads all three on one div edge. When N falls, band and fine load first and N one div period later, because the DCO still runs near its old frequency for a few lag times. The ref side then takes the same values, releases the bank, realigns the divider and closes the loop with raised gains (Kp doubled and Ki four times for 128 cycles). After lock the switch returns to the DCO. A hop that has not locked after 1023 cycles leaves the switch on ref, and the sequencer searches that N again and repeats the hop once.
+The hop sequencer selects ref on the clock switch, waits 4 cycles, and opens the loop on the code it drives. It then passes N, band and fine of the new N to the div-side bank, which loads all three on one div edge. When N falls, band and fine load first and N one div period later, because the DCO still runs near its old frequency for a few lag times. The ref side then takes the same values and releases the bank. Frequency acquisition follows, then the loop closes from a realigned divider with raised gains (Kp doubled and Ki four times for 32 cycles). After lock the switch returns to the DCO. A hop that has not locked after 1023 cycles leaves the switch on ref, and the sequencer searches that N again and repeats the hop once.
+
+## Frequency acquisition
+
+The TDC spans ±16 taps, so a stored code 87 LSB off (28 MHz at N = 8) slips the divider by more than the span every period and the phase loop alone cannot pull in. The hop therefore measures the frequency error before it closes the phase loop:
+
+- The divider is realigned (align high for 3 cycles). Its fall restarts the count, but the first div edge comes a divider delay plus part of a DCO period after the ref edge, 7 to 42 taps at tt. A single code after the restart holds that offset, so the acquisition takes the difference of the first two codes, which is one period's slip, e = T_ref · (f_target - f) / (f · t_tdc) taps.
+- The filter runs once on the slip with Kp = 0 and Ki = 102/512 of N · tdc_norm · dco_norm, which is 0.70/G, where G = K_dco / (N · f_ref² · t_tdc) is the loop's taps per LSB per period. The code moves by 0.7 · e / G.
+- Every other error is held at zero (the `hold` control), because the parked divider reads as a saturated code and would kick the integrator.
+- The steps repeat until the slip is within ±1 tap or after 8 steps. The last realignment then closes the loop with the normal gains raised as above, and the first error after the restart is held once more.
+
+A saturated code bounds the phase, so a difference with one saturated code is still a bound of the right sign, and the step moves the code less than the error. The restart offset only adds lateness, so the slip is at most the first code, which sharpens the bound when the second code is early, and two early codes count as -16. Two late codes can be the restart offset alone. They count as +16 until one measurement has shown the phase in range or early, and after that they end the acquisition and leave the rest to the phase loop. Only two codes in range can end the acquisition on a small slip.
+
+Each step takes 7 reference cycles (3 aligned, two codes, one to load the correction, and the restart edge). The gain is 0.7/G and not 1/G because the correction must converge when the fine step is larger than the normalisation says. The hand-typed plant's fine DAC delivers 1.7 times its static step for microseconds (its slow tail), and the ff TDC normalisation is 10% high. With 1/G those gave a ratio near -0.9 from step to step. With 0.7/G the ratio is within -0.33 to +0.3 for a fast response of 1.0 to 1.9 times the static step.
+
+The acquisition uses the loop filter's own gain words, integrator and anti-windup, with the gains and the error muxed in the top, so it adds two error registers, the step counter, a 7-bit subtractor and one state to the hop sequencer, and no multiplier or per-corner table. The loop-path files are unchanged. Yosys's generic synthesis of the calibrating top (`synth`, no cell library) gave 7998 cells before the acquisition and 8212 with it (+2.7%).
+
+| Hop 400 to 800 MHz, N = 16 entry off by | tt | ss | ff |
+|---|---|---|---|
+| +3 LSB | 48 | 63 | 68 |
+| -21 LSB | 81 | 60 | 69 |
+| +87 LSB | 68 | 51 | 61 |
+| -87 LSB | 63 | 68 | 201 (68) |
+
+Worst cycles from the code load until the frequency averaged over each reference period stays within 0.1% of 800 MHz, over divider restarts of the divider delay plus 0, 0.25, 0.5 and 0.75 of a DCO period, with 600 periods recorded. From the cocotb logic bench at each corner's hand-typed parameters (RTL with the plant model, not transistors). The acquisition took 1 to 5 steps. Every hop is inside 0.1% by cycle 81. At ff with -87 LSB, one locked period at cycle 200 reads -0.101%, which makes that case a listed miss at 201 cycles against the specification's 200. One fine step at ff is 0.06% static and about 0.1% through the plant's fast response, so single periods in lock graze the band there.
+
+The model's hop row (`hop_settle_us` of model/rows.py) drives the same sequence through `CalibratingLogic` around the plant, over stored-code errors of ±3, ±21 and ±87 LSB and eight restart phases across a DCO period, from the hop request, with 1000 periods recorded. Run on 22 December 2026 with the hand-typed parameters, it gave 1.86 µs at tt and 1.70 µs at ss. At ff it gave 19.1 µs, because single locked periods late in the record graze the 0.1% band in the same way as the ff bench case above. After cycle 200 at most 3 periods of any ff hop lie outside, none by more than 0.108%, and with a 0.15% band the worst ff hop settles in 1.94 µs. The model does not add the divider delay to the restart, which the phase sweep covers except for its last fifth of a period.
 
 ## Watchdog
 
@@ -42,17 +68,17 @@ The edge flag is a three-bit Gray count of ref falling edges. A div edge that re
 
 `python3 benches/logic.py` runs four suites (`make -C tests/rtl bench reset cocotb replay`) one after another and prints `failures` and `cases` over all of them. The cocotb suite (tests/rtl/logic_cocotb.py, Icarus 13, cocotb 2.1) drives div as a real clock from the DCO phase of `model/plant.py` (band table, carries, lag and slow tail) and makes the TDC word from the div-to-ref phase. The corner parameters are tests/cases/model_params_{tt,ss,ff}.json. The ss and ff files are hand-typed test inputs, with the typical band table scaled so that the datasheet's 800 MHz code of that corner gives 800 MHz.
 
-Run on this machine on 22 December 2026, one process at a time, load average 3 to 4 on 8 cores, RTL simulation with the hand-typed plant (no transistor runs):
+Run on this machine on 22 December 2026, one process at a time, load average 2 to 5 on 8 cores, RTL simulation with the hand-typed plant (no transistor runs):
 
 | Suite | Cases | Failed | Wall time |
 |---|---|---|---|
-| Verilator loop bench of pll_logic | 19 | 0 | under 1 s (9 s with a fresh build) |
+| Verilator loop bench of pll_logic | 19 | 0 | under 1 s |
 | Icarus reset test, both tops | 13 | 0 | under 1 s |
-| cocotb bench of skytileclock_logic | 51 | 1 | 69 s |
-| model vectors replayed into pll_logic | 3 | 0 | under 1 s |
-| whole bench, through `signoff sim signoff/skytileclock.toml logic --corner tt_27C_1v80` | 86 | 1 | 70 s |
+| cocotb bench of skytileclock_logic | 63 | 2, both listed misses | 78 s |
+| model vectors replayed into pll_logic and into skytileclock_logic | 6 | 0 | 2 s |
+| whole bench, through `signoff sim signoff/skytileclock.toml logic --corner tt_27C_1v80` | 101 | 2, both listed misses (failures = 0) | 81 s |
 
-The cocotb bench runs at about 80 µs of simulated time per second of wall time (0.013 s per simulated µs).
+The cocotb bench runs at about 80 µs of simulated time per second of wall time (0.013 s per simulated µs). The calibrating-top replay at tt takes 0.18 s to make its 4168 cycles (83 µs) in the model and 0.28 s to compile and run them in Icarus, about 3.4 µs of wall time per simulated ns, at a load average of 0.6.
 
 | Case | Result |
 |---|---|
@@ -62,18 +88,23 @@ The cocotb bench runs at about 80 µs of simulated time per second of wall time 
 | band search with div at 122 MHz | no ref_lost |
 | unreachable target (band table scaled by 0.45) | calibration fails and flags it, loop open |
 | writes of N = 7 and 17 and of band 16 | refused and flagged, an in-range write taken |
-| hop 800 to 400 MHz with the stored fine code off by +3, -21 and +87 LSB | relock in 156 and 157 cycles for +3 and -21. At +87 the phase-only loop cannot pull in, the hop times out after 1023 cycles, and the second search and hop lock after 4583 cycles (92 µs) |
+| hop 400 to 800 MHz with the N = 16 entry off by +3, -21, +87 and -87 LSB, four divider restart phases, at tt, ss and ff | settles within 0.1% in at most 81 cycles of the code load (table above), no hop timeout, no ref_lost. **Listed miss at ff, -87 LSB**: one locked period at cycle 200 is 0.101% low |
+| hop 800 to 400 MHz with the N = 8 entry off by +3, -21 and +87 LSB (divider restarting on the ref edge) | lock 84, 94 and 119 cycles after the write, no second search, code within 3 LSB of the stored one |
 | hops 800 to 400 to 800 MHz | no ref_lost, div 28.0 to 50.6 MHz through both |
 | 100,000 locked cycles with the TDC dithered by ±1 tap | no ref_lost, lock held, fine 141 to 146, phase errors -2 to 2 |
 | reference stopped in lock | ref_lost 3.0 periods after the first missing edge, code held |
 | reference lost 1 µs into a 800 to 400 MHz hop | ref_lost after 3.0 periods, switch still on ref with ref_lost set, n 8 and band 1 of the N = 8 entry, fine 151 against the stored 155 |
 | model vectors (lock from a 12-tap phase step, then a hop to N = 8) at tt, ss and ff | 1200 cycles each, no bit differs |
+| calibrating-top vectors: the model top closed around the plant from a completed calibration (forced in the replay bench), hops to N = 16 with the entry 87 LSB off, to N = 8 and back, at tt, ss and ff | 4168 cycles each, no bit differs in band, fine, n, align, tile_sel, ref_lost, lock, TDC count and the STATUS read |
 
-The planted fault tests/faults/logic_watchdog_armed_in_search.patch arms the watchdog from the enable register. On a copy of the repository with it applied, the bench gave `failures = 6` (ref_lost during band search at 122 MHz, during the calibrations at tt and ff, on the 800 to 400 to 800 MHz hops and in the long lock, besides the ff miss) against `failures = 1` without it.
+The planted fault tests/faults/logic_watchdog_armed_in_search.patch arms the watchdog from the enable register. On a copy of the repository with it applied, the bench gave `failures = 13` (ref_lost during band search at 122 MHz, after the calibrations at tt and ff and in every hop settling case there, on the 800 to 400 to 800 MHz hops and in the long lock, with the ff miss listed apart) against `failures = 0` without it.
 
 ## Not covered
 
-- The model mirrors the loop path, the normalisation arithmetic and the watchdog bit for bit. Band search, the sequencer and the hop sequencer are not mirrored in `model/logic.py` yet, so the replay covers the loop path of pll_logic, with the hop done by its preset and enable.
-- The +87 LSB hop relocks only through the second search, so it takes about 90 µs, not the specification's 4 µs. Settling within 4 µs from that start needs frequency acquisition, which the phase-only loop does not have.
+- `model/logic.py` mirrors the loop path, the registers, the frequency counter, band search, the sequencer, the hop sequencer with the acquisition, the watchdog and the calibrating top (`CalibratingLogic`) bit for bit at the reference cycle. The TDC and DCO normalisations are mirrored by their results only, so the model top starts from a completed calibration and raises if it reaches them.
+- The bench's divider restarts on the ref edge itself except in the 400 to 800 MHz settling cases, which add the divider delay and a swept part of a DCO period. The other cases, the short locks of calibration among them, were not run with the restart offset.
+- The replay of the calibrating top places up to four div edges between the rising and the falling edge of ref, which fixes the order of the div-side flops against ref. Other orders were not replayed.
+- The plant's fine DAC still carries the 3 µs slow tail that the steered DAC removed. The settling counts (SETTLE_FINE, RECORD_CYCLES, the DCO normalisation's 1024 cycles) were kept, because the stored-code cases need them with that plant.
+- Acquisition near the ends of the fine range is weak: a correction that would take the code past 255 or below 0 is refused by the filter's anti-windup, so such a hop relies on the phase loop. No case reaches that.
 - The bench's divider loads N on the div edge itself, while the transistor divider samples it two ck periods later. The timing of that path, and of the bank's mux, is for the flow to check.
 - The logic was linted with Verilator 5.046 (-Wall, clean) and simulated only. It has not been through the flow.

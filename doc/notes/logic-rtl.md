@@ -17,7 +17,7 @@ Two tops share the loop path. `pll_logic` takes band, N and the preset from port
 | tdc_norm | rtl/tdc_norm.sv | Sums 16 codes on the ckp edge and 16 on the ckn edge (after 4 discarded periods each) and forms tdc_norm = round(128 · 625 ps / (34 ps · taps)). |
 | dco_norm | rtl/dco_norm.sv | Counts 1024 ref periods at fine 64 and 192 of the N = 16 band, after 1024 cycles of settling each, and forms dco_norm = round(6291.5 / span). |
 | band_search | rtl/band_search.sv | Band and fine search for one N, the short lock that records the fine code, and the table of band and fine for N = 8 to 16. |
-| hop_sequencer | rtl/hop_sequencer.sv | Hops and the div-side code bank that loads N, band and fine on one div edge. |
+| hop_sequencer | rtl/hop_sequencer.sv | Hops, the div-side code bank that loads N, band and fine on one div edge, and the frequency acquisition that corrects the code from realigned one-period errors before the loop closes. |
 | regs | rtl/regs.sv | Register block, refuses out-of-range writes. |
 | sequencer | rtl/sequencer.sv | Bias wait, calibration order, hand-over to the running loop, and a second search when a hop does not lock. |
 | skytileclock_logic | rtl/skytileclock_logic.sv | Calibrating top. |
