@@ -27,9 +27,9 @@ column says so, and the part stands in ``signoff/pending``.
      - ``freq_counter`` counts in the div domain, with its window passed
        through two-flop synchronisers and a handshake read-back. div is a
        clock in the flow at 170 MHz.
-     - Logic bench cases with div at 45, 50, 55, 60 and 120 MHz, counts
-       within 1, and flow slack on div. Not built yet: calibration logic
-       and the flow are later work.
+     - Logic bench cases (cocotb with Icarus around the calibrating top)
+       with div as a clock at 45, 50, 55, 60, 120 and 122 MHz, counts within
+       1. Flow slack on div is not built yet: the flow is later work.
    * - R2
      - A free-running ckp through a chain longer than half a period left two
        or three transitions in the word, so TDC normalisation read 6 taps
@@ -42,8 +42,11 @@ column says so, and the part stands in ``signoff/pending``.
      - TDC block bench in calibration mode at tt, ss and ff, the two codes
        within 1 tap of 625 ps over the normal-mode tap delay. They differ by
        -0.6 taps at tt and -0.3 at ss, but by about -1.3 to -2.1 at ff,
-       which is still open. The ``tdc_norm`` unit test on synthetic words is
-       not built yet.
+       which is still open (``tdc_tap_delay_tt`` in ``signoff/pending``).
+       The logic bench forms ``tdc_norm`` from the plant's calibration words
+       at the three corners and checks the RTL against the model's
+       arithmetic. At ff it reads 112 against 102 because of the TDC's own
+       offset, a listed miss of the logic bench.
    * - R3
      - A binary band search at fine mid-scale could leave the target a whole
        band step from the chosen band, beyond the fine range. At ss no band
@@ -52,17 +55,23 @@ column says so, and the part stands in ``signoff/pending``.
      - Search with fine at code 32 and keep the largest band at or below the
        target, then search the fine code, then a short lock that records the
        fine code. Failure is judged at fine 0 and 255.
-     - Model calibration for N = 8 to 16 at three corners, and logic bench
-       cases at ss with N = 16, ff with N = 8 and an unreachable case. Not
-       built yet: the model and the calibration logic are later work.
+     - Logic bench band search for every N from 8 to 16 at tt, ss and ff
+       with the stored fine codes within 16 to 239, and an unreachable
+       target that must fail and flag it. The model's own cold start and
+       calibration are not built yet (``model_cold_start`` in
+       ``signoff/pending``).
    * - R4
      - With the low Ki/Kp needed for 1 dB peaking, a hop starting 21 LSB
        from lock took 3.8 to 6.4 us to settle.
      - serious
      - The locked fine code is stored for each N, and the gains are raised
        for a fixed count of cycles after a hop.
-     - Model hop row with the stored entry off by 3, 21 and 87 LSB and the
-       starting phase swept over a DCO period. Not built yet.
+     - The model's ``hop_settling`` row, with the stored entry off by ±3,
+       ±21 and ±87 LSB and the divider's restart swept over a DCO period,
+       through the logic's own hop sequencer. From 87 LSB the phase-only
+       loop could not pull in, so the hop sequencer now acquires frequency
+       from realigned one-period TDC readings before it closes the loop.
+       Logic bench hop cases at the three corners.
    * - R5
      - A ref toggle sampled on div can read alike three times in lock and
        raise a false reference loss. At ff during band search two div edges
@@ -74,8 +83,9 @@ column says so, and the part stands in ``signoff/pending``.
        55 MHz.
      - Logic bench cases with 100,000 locked cycles dithered by 1 LSB, band
        search at 122 MHz and an 800 to 400 to 800 MHz hop, none raising
-       ref_lost, and a stopped reference detected within 4 periods. Not
-       built yet: the watchdog is later work.
+       ref_lost, and a stopped reference detected within 4 periods: built in
+       the logic bench (3.0 periods), and the model's ``refloss_detect``
+       row.
    * - R6
      - With ref selected during a hop, a reference that stops leaves the
        switch's ref-side enable set and tile_clk static.
@@ -83,8 +93,9 @@ column says so, and the part stands in ``signoff/pending``.
      - ref_lost clears the ref-side enable at once, and the DCO side takes
        over. The held code is that of the current N.
      - ``buffer`` bench on transistors with ref stopped while selected,
-       tile_clk resuming with no pulse under 0.55 ns. The model and logic
-       cases with ref lost during a hop are not built yet.
+       tile_clk resuming with no pulse under 0.55 ns. Logic bench case with
+       ref lost 1 us into a hop (switch released, held code the current
+       N's), and the same case in the model.
    * - R7
      - A follower V-to-I gives I = (Vctrl - Vgs)/Rdeg, and the threshold
        term moves band 0 to about 530 MHz at ss and 125 C.
@@ -114,9 +125,12 @@ column says so, and the part stands in ``signoff/pending``.
      - A first-order sigma-delta on 4 fractional bits at the ref rate, a
        2.0 mW control path with an amplifier V-to-I and RC-filtered nbias
        and vref, and jitter from the bit-exact loop with noise injected.
-     - A ``.noise`` run of the control path at the 800 MHz code, recorded
-       in the design notes. The model jitter row over tap delays and code
-       fractions is not built yet.
+     - The model's ``jitter`` row at tt from the bit-exact loop with the
+       ring, control-path, reference, TDC and sigma-delta noise injected,
+       cross-checked against the linear sum, and swept over taps of 30, 33
+       and 35 ps and code fractions of 0.1, 0.3 and 0.5 in the model tests.
+       The row is not met: the control path's in-band noise (ntail diode
+       and bias core, 10 kHz to 3 MHz) dominates (``doc/notes/model.md``).
    * - R10
      - Rounding of the TDC normalisation is 10% at a 60 ps tap, which with
        the DCO count put the bandwidth at 2.5 to 2.6 MHz at ss. At ff a
@@ -125,8 +139,9 @@ column says so, and the part stands in ``signoff/pending``.
      - Tap delay 33 to 35 ps at tt, at most 50 ps at ss and at least
        23 ps at ff, the half period taken between ckp and ckn edges, and a
        bandwidth target of 1.9 MHz.
-     - TDC block bench tap delay at three corners. The model bandwidth rows
-       at the worst rounding are not built yet.
+     - TDC block bench tap delay at three corners, and the model's
+       bandwidth and peaking rows at N = 8 and 16 at every corner, with
+       ``tdc_norm`` formed from the calibration codes as the RTL forms it.
    * - R11
      - Measuring every block before a 20-minute loop run took about
        35 minutes, over the bench limit, and CI came to 47 minutes or more.
@@ -249,11 +264,16 @@ its decks with the machine's cores busy.
        carries and the carries of bit 4 near the lock code, and the model
        carries them. A lag over half a reference period or a DNL over 1 LSB
        mends the fine DAC or the control path.
-     - Not built yet: the model bench is later work. The tuning runs of the
-       loop bench found the cause, the fine DAC's filtered mirror gate
-       kicked by every switching cell and recovering over about 3 us
-       (``doc/notes/loop-tuning-settling.md``). The fine DAC is not mended
-       yet, and the item stands in ``signoff/pending``.
+     - The model bench measures the carry steps (worst +0.43 LSB) and the
+       code-to-frequency delay and lag at each corner, and the bandwidth
+       and peaking rows carry them. The fine DAC's slow tail came from cells
+       that switched their sources off, which kicked the filtered mirror
+       gate. The cells now steer their current
+       (``doc/notes/control-fine-dac-steering.md``). The delay that remains,
+       12 to 31 ns, is the replica loop's and exceeds half a reference
+       period. It is not mended (``fine_code_delay`` in
+       ``signoff/pending``, ``doc/notes/ring-code-delay.md``), and the
+       register defaults were lowered to keep the bandwidth centred with it.
    * - L6
      - The nbias and vref filters settle over 20 to 30 us after power-up,
        which every operating point hides, so a band search at once counts a
@@ -261,8 +281,10 @@ its decks with the machine's cores busy.
      - serious
      - The sequencer waits a fixed count of reference cycles, at least five
        of the slowest corner's bias time constants, before band search.
-     - Not built yet: the bias power-up run and the sequencer are later
-       work.
+     - The model bench's bias power-up run at the three corners (1% in
+       40.9, 50.6 and 32.8 us at tt, ss and ff), and the sequencer's wait of
+       4096 reference cycles (82 us), checked by the logic bench's start-up
+       case.
    * - L7
      - The band plan tops out at 950 MHz at ss on the schematic, and an
        extracted ring runs at 0.45 to 0.8 of that.
@@ -300,8 +322,11 @@ Review of the changed plan
      - serious
      - Compare the per-cycle corrections over cycles 1 to 9, with the local
        fine step and lag measured at the preset for the model.
-     - Not built yet: ``model_error_pct`` and its unit tests at 0.8 and 1.5
-       times the gain wait for the model.
+     - ``model_error_pct`` of the ``loop`` bench, from the preset's tail
+       currents, delay and lag measured after tuning, with the model's logic
+       leaving reset at the first reference edge as the transistor run's
+       does. Unit tests on synthetic responses at 0.8 and 1.5 times the
+       gain (22 and 38%).
    * - M3
      - A loop bench running two or three ngspice processes at once shares
        8 cores among 11 to 14 processes under signoff.

@@ -295,6 +295,10 @@ class PhasedPlant(logic.DividedPlant):
         return super().cycle(logic_top, **write)
 
 
+class HopStartError(ValueError):
+    """The loop did not lock at the starting N, so the measured hop never began."""
+
+
 def hop_run(params, fine_error, phase_fraction, cycles=HOP_CYCLES, start_n=8, n=16):
     """The logic's top from a completed calibration, hopping from start_n to n.
 
@@ -326,7 +330,7 @@ def hop_run(params, fine_error, phase_fraction, cycles=HOP_CYCLES, start_n=8, n=
                    and not top.hopper.busy and top.hopper.tile_sel and top.detector.lock)
         locked = locked + 1 if settled else 0
         if k > first + HOP_START_LIMIT:
-            raise ValueError(f"the loop did not lock at N = {start_n} before the hop")
+            raise HopStartError(f"the loop did not lock at N = {start_n} before the hop")
 
     hop = k
     plant.cycle(top, write=1, address=logic.Registers.CONTROL, data=n << 8 | 3)
@@ -357,7 +361,13 @@ def hop_settling(params, errors=HOP_ERRORS_LSB, phases=HOP_PHASES):
     cases = {}
     for error in errors:
         for i in range(phases):
-            record = hop_case(params, error, (i + 0.5) / phases)
+            # A hop to the starting N that never locks is a hop that never
+            # settles, so the case reads as unsettled rather than stopping the row.
+            try:
+                record = hop_case(params, error, (i + 0.5) / phases)
+            except HopStartError:
+                cases[(error, i)] = math.inf
+                continue
             cases[(error, i)] = settle_time(record, 16 * REF_HZ)
     return max(cases.values()), cases
 

@@ -330,3 +330,15 @@ def test_reference_jitter_defaults_to_the_budget_line(typical):
     params["noise"]["reference_jitter_s"] = 2e-12
     _, doubled = analysis.jitter_linear(params)
     assert doubled["reference"] == pytest.approx(2 * given["reference"])
+
+
+def test_a_hop_that_never_starts_reads_as_unsettled(monkeypatch, typical):
+    def fails(params, error, phase):
+        if error == 3:
+            raise analysis.HopStartError("the loop did not lock at N = 8 before the hop")
+        return np.full(50, 800e6)
+
+    monkeypatch.setattr(analysis, "hop_case", fails)
+    worst, cases = analysis.hop_settling(typical, errors=(-3, 3), phases=2)
+    assert worst == float("inf")
+    assert cases[(-3, 0)] < 1e-6 and cases[(3, 1)] == float("inf")
