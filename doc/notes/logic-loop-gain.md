@@ -60,3 +60,7 @@ The TDC spans ±16 steps (±0.54 ns), a small part of the period, so outside it 
 | 60 LSB off | 1145 to 1184 | not run |
 
 Calibration must therefore leave the starting code within a few LSB of lock, as the stored fine codes do. The raised gains after a hop are later work and will shorten these times.
+
+## Defaults with the measured code delay
+
+The model bench later measured the delay from fine code to ring frequency at 12 to 31 ns (doc/notes/ring-code-delay.md), more than the quarter period assumed above. With kp 176 and ki 22 the model's bandwidth came to 2.42, 2.52 and 2.17 MHz at tt, ss and ff, over the window at ss. The defaults are now kp_mant 153 and ki_mant 19 (shifts unchanged, Ki/Kp still about 1/64), which give 1.87, 2.01 and 1.76 MHz with at most 0.92 dB of peaking on the model bench's parameters (model, schematic parameters). The loop bench runs the transistor loop with the same defaults.

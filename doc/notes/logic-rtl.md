@@ -76,8 +76,8 @@ band, fine and n come from the div-side bank for the few div periods of a hop's 
 | Address | Name | Access | Fields | Reset |
 |---|---|---|---|---|
 | 0 | CONTROL | rw | [0] enable, [1] reuse (enable locks from the stored table without calibrating, once a calibration has completed), [12:8] target N | enable 0, N 16 |
-| 1 | KP | rw | [7:0] kp_mant, [11:8] kp_shift | 176, 12 |
-| 2 | KI | rw | [7:0] ki_mant, [11:8] ki_shift | 22, 15 |
+| 1 | KP | rw | [7:0] kp_mant, [11:8] kp_shift | 153, 12 |
+| 2 | KI | rw | [7:0] ki_mant, [11:8] ki_shift | 19, 15 |
 | 3 | STATUS | r, bit 4 write 1 to clear | [0] calibration done, [1] calibration failed, [2] lock, [3] ref_lost, [4] write error, [5] hop busy, [6] lock timeout | 0 |
 | 4 | NORMS | r | [7:0] tdc_norm, [15:8] dco_norm | 128, 128 |
 | 5 | TABLE_SELECT | rw | [4:0] N of the table entry that TABLE reads and writes | 16 |
@@ -109,6 +109,6 @@ The path from the count register (falling edge) through the 6 by 16 multiply, th
 The runs of the calibrating top are in doc/notes/logic-calibration.md. The runs below are of pll_logic.
 
 - Verilator 5.046 lint with -Wall (`make -C tests/rtl lint`): clean for pll_logic and for skytileclock_logic.
-- Verilator loop bench (tests/rtl/loop_bench.cpp, `make -C tests/rtl bench`): closes the loop around a behavioural DCO and TDC model in C++. 19 checks pass: lock from ±12 steps at N = 8 and 16, pull-in from 20 LSB, the first proportional step against Kp at both N and with normalisation, a 45 ps tap with a 0.24 MHz step, bubbles in half the words, saturation at both ends of the code with no wrap and recovery, 32 cycles before lock, loss after exactly 4 cycles outside ±8, and the open loop holding the preset.
+- Verilator loop bench (tests/rtl/loop_bench.cpp, `make -C tests/rtl bench`): closes the loop around a behavioural DCO and TDC model in C++. 19 checks: lock from ±12 steps at N = 8 and 16, pull-in from 20 LSB (at N = 8 a listed miss since the register defaults were lowered to kp 153 and ki 19), the first proportional step against Kp at both N and with normalisation, a 45 ps tap with a 0.24 MHz step, bubbles in half the words, saturation at both ends of the code with no wrap and recovery, 32 cycles before lock, loss after exactly 4 cycles outside ±8, and the open loop holding the preset.
 - Icarus 13 reset test (tests/rtl/reset_tb.sv, `make -C tests/rtl reset`): every output of pll_logic and of skytileclock_logic is known in reset, at release, after 40 cycles and 2200 cycles into band search, and every register reads known. 13 checks pass.
 - Yosys with read_slang: `synth -top pll_logic` completes with no warning. It was not taken through the OpenROAD flow here.
