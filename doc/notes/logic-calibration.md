@@ -4,7 +4,7 @@ The calibrating top `skytileclock_logic` runs the start-up on the reference and 
 
 ## Start-up sequence
 
-- Reset, then `BIAS_WAIT_CYCLES` = 2048 reference cycles (41 µs) with the loop open. The nbias filter is 500 kOhm with 10 pF (5 µs) behind the vref filter, and the tail current settles in 20 to 30 µs, so the wait is eight nbias time constants. The sequencer leaves the wait whether or not enable is set, and calibration starts when enable is written.
+- Reset, then `BIAS_WAIT_CYCLES` = 4096 reference cycles (82 µs) with the loop open. The model bench's bias power-up run puts the tail current within 1% of its final value 40.9, 50.6 and 32.8 µs after the supply ramp at tt, ss and ff, about 4.6 time constants, so the wait holds at least five time constants of the slowest corner. The sequencer leaves the wait whether or not enable is set, and calibration starts when enable is written.
 - Band and fine search at N = 16.
 - TDC normalisation, then DCO normalisation on the N = 16 band.
 - Short lock at N = 16 with the normalised gains.
@@ -108,3 +108,7 @@ The planted fault tests/faults/logic_watchdog_armed_in_search.patch arms the wat
 - Acquisition near the ends of the fine range is weak: a correction that would take the code past 255 or below 0 is refused by the filter's anti-windup, so such a hop relies on the phase loop. No case reaches that.
 - The bench's divider loads N on the div edge itself, while the transistor divider samples it two ck periods later. The timing of that path, and of the bank's mux, is for the flow to check.
 - The logic was linted with Verilator 5.046 (-Wall, clean) and simulated only. It has not been through the flow.
+
+The table above was taken with the first register defaults (kp 176, ki 22). With the defaults lowered to kp 153 and ki 19, the ff case from -87 LSB settles within 200 cycles and is no longer a listed miss; the rest of the table was not rerun.
+
+In the model's hop row on the model bench's own parameters, every case first hops from the power-up N = 16 to N = 8 and locks there. At tt with the divider's restart 0.94 of a DCO period late, and at ff from 0.69 of a period, that first hop did not lock: at N = 8 a DCO period is about 70 taps, so the first code after the restart saturates and the difference of the first two codes no longer measures the slip. Those cases read as unsettled, so the row is 20 µs at tt and ff and 1.8 µs at ss. The acquisition needs a restart that puts the first div edge inside the TDC's span, for example by measuring the offset over a third code, and this is not done yet.
