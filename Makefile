@@ -14,7 +14,7 @@ setup:
 
 # LOGIC
 rtl:
-	$(MAKE) -C tests/rtl
+	$(MAKE) -C tests/rtl build lint
 
 # TESTS
 pytest:

@@ -6,9 +6,13 @@ TOP   := $(LOOP) $(addprefix $(ROOT)/rtl/,freq_counter.sv watchdog.sv norm_divid
            dco_norm.sv band_search.sv hop_sequencer.sv regs.sv sequencer.sv skytileclock_logic.sv)
 PYTHON ?= python3
 
-.PHONY: all bench reset cocotb replay lint synth clean
+.PHONY: all build bench reset cocotb replay lint synth clean
 
 all: bench reset
+
+# The suites report their own failed cases, listed misses among them, so the
+# build of the project stops only on a compile or lint error.
+build: $(BUILD)/loop/Vpll_logic $(BUILD)/reset_tb.vvp
 
 # VERILATOR LOOP BENCH
 $(BUILD)/loop/Vpll_logic: $(RTL) loop_bench.cpp
