@@ -82,13 +82,13 @@ The cocotb bench runs at about 80 µs of simulated time per second of wall time 
 
 | Case | Result |
 |---|---|
-| calibration at tt, ss and ff: completion, first window after the bias wait (cycle 2069), stored fine codes within 16 to 239, every stored code within 4 LSB of N · 50 MHz in the plant, dco_norm within 3%, norms equal to the model's arithmetic, lock at N = 16 without ref_lost | pass at all three. Tables: tt band 1 to 7, fine 31 to 216; ss band 3 to 12, fine 28 to 185; ff band 0 to 4, fine 45 to 215. dco_norm 119, 175 and 83 against 118.8, 175.5 and 82.9 |
+| calibration at tt, ss and ff: completion, first window after the bias wait (cycle 2069 in this run, with the first wait of 2048 cycles; the case checks that it follows the wait), stored fine codes within 16 to 239, every stored code within 4 LSB of N · 50 MHz in the plant, dco_norm within 3%, norms equal to the model's arithmetic, lock at N = 16 without ref_lost | pass at all three. Tables: tt band 1 to 7, fine 31 to 216; ss band 3 to 12, fine 28 to 185; ff band 0 to 4, fine 45 to 215. dco_norm 119, 175 and 83 against 118.8, 175.5 and 82.9 |
 | TDC half period within 1 tap of 625 ps over the tap | pass at tt (17 against 17.7) and ss (13 against 12.9), **miss at ff**: the hand-typed ff codes are 21 taps apart against 23.0 expected from a 27.2 ps tap, so tdc_norm is 112 against 102. The logic's arithmetic is right (norms-match case), and the offset is the TDC's, as the datasheet's known limits say |
 | div as a real clock at 45, 50, 55, 60, 120 and 122 MHz | counts 115, 128, 140, 154, 307 and 312, each within 1 of f · 2.56 µs |
 | band search with div at 122 MHz | no ref_lost |
 | unreachable target (band table scaled by 0.45) | calibration fails and flags it, loop open |
 | writes of N = 7 and 17 and of band 16 | refused and flagged, an in-range write taken |
-| hop 400 to 800 MHz with the N = 16 entry off by +3, -21, +87 and -87 LSB, four divider restart phases, at tt, ss and ff | settles within 0.1% in at most 81 cycles of the code load (table above), no hop timeout, no ref_lost. **Listed miss at ff, -87 LSB**: one locked period at cycle 200 is 0.101% low |
+| hop 400 to 800 MHz with the N = 16 entry off by +3, -21, +87 and -87 LSB, four divider restart phases, at tt, ss and ff | settles within 0.1% in at most 81 cycles of the code load (table above), no hop timeout, no ref_lost. At ff from -87 LSB one locked period at cycle 200 was 0.101% low with the first register defaults; with kp 153 and ki 19 the case passes |
 | hop 800 to 400 MHz with the N = 8 entry off by +3, -21 and +87 LSB (divider restarting on the ref edge) | lock 84, 94 and 119 cycles after the write, no second search, code within 3 LSB of the stored one |
 | hops 800 to 400 to 800 MHz | no ref_lost, div 28.0 to 50.6 MHz through both |
 | 100,000 locked cycles with the TDC dithered by ±1 tap | no ref_lost, lock held, fine 141 to 146, phase errors -2 to 2 |
