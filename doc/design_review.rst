@@ -220,7 +220,9 @@ its decks with the machine's cores busy.
        every node at their start (``doc/notes/loop-ff-operating-point.md``).
        In the clean-clone CI run at fcda05e ``lock_corners`` was met at the
        three corners, in 40, 38 and 47 minutes at tt, ss and ff, and the
-       whole CI run took 56 minutes.
+       whole CI run took 56 minutes. At 8e695bd, with the model comparison
+       added, the corners took 40, 37 and 45 minutes and the whole CI run
+       67 minutes.
    * - L2
      - The settling deck kept the output buffers, clock switch and tile
        load on transistors behind a low-swing oscillator stand-in, so every
@@ -334,7 +336,9 @@ Review of the changed plan
      - The loop bench runs its ngspice processes one at a time, and its time
        limit comes from a timing under CI's load.
      - The bench's step wall times and the whole CI run's wall time in the
-       README.
+       README. At 8e695bd the run took 67 minutes and about 257
+       core-minutes, over the 45 minutes and 200 core-minutes aimed at; the
+       budget by bench is in ``doc/notes/loop-timing.md``.
    * - M4
      - Drawing the three leaf cells apart leaves the ring's return wire and
        the wires to the replica in no netlist.

@@ -1,6 +1,6 @@
 # SkyTileClock
 
-SkyTileClock is an all-digital PLL for the tiles of a many-core chip on SKY130. Each tile gets its own clock from 400 to 800 MHz in 50 MHz steps (N = 8 to 16) from a shared 50 MHz reference, at 1.8 V ±5% and -40 to 125 °C. The oscillator is a four-stage low-swing differential ring whose swing is held at VDD - Vref by a replica cell and amplifier, so its frequency follows the tail current alone. A band DAC and a fine DAC set that current through an amplifier V-to-I. A 32-tap TDC compares the reference with the divider, and a PI filter in SystemVerilog, with gains normalised by N, by the TDC step and by the DCO step, closes the loop at the reference rate.
+SkyTileClock is an all-digital PLL for the tiles of a many-core chip on SKY130. Each tile gets its own clock from 400 to 800 MHz in 50 MHz steps (N = 8 to 16) from a shared 50 MHz reference, at 1.8 V ±5% and -40 to 125 °C. The oscillator is a four-stage low-swing differential ring whose swing is held at VDD - Vref by a replica cell and amplifier, so its frequency follows the tail current alone. A band DAC and a fine DAC set that current through an amplifier V-to-I. A 32-tap TDC compares the reference with the divider, and a PI filter in SystemVerilog, with gains normalised by N, by the TDC step and by the DCO step, closes the loop at the reference rate. The logic calibrates itself after reset, stores a band and a locked fine code for each N, hops between frequencies with frequency acquisition, and holds the code when the reference is lost. A phase-domain model in Python, fed by block measurements at each corner, predicts bandwidth, jitter, hops and holdover.
 
 ## Block diagram
 
@@ -8,19 +8,21 @@ SkyTileClock is an all-digital PLL for the tiles of a many-core chip on SKY130. 
  ref 50 MHz ──► clkbuf_4 ──┬──────────────────────────────► tdc start ──┐ q[31:0]
                            │                 div ─────────► tdc stop    │
                            │                                            ▼
-                           │   ┌──────── logic on ref (sky130_fd_sc_hd) ───────────┐
-                           │   │ tdc_decode ► loop_filter ► sigma_delta ► fine      │
-                           │   │ lock_detect, registers (band, N, gains, norms)     │
-                           │   └───┬──────────┬───────────┬──────────┬─────────────┘
-                           │    band[3:0]  fine[7:0]    n[4:0]     align      (each via buf_2)
-                           │       ▼          ▼           │          │
-                           │   band_dac    fine_dac       │          │
-                           │       └─► vtoi ◄─┘           │          │
-                           │  bias_ref ─┘  │ ntail        │          │
-                           │               ▼              ▼          ▼
-                           │  replica_amp ◄ replica_cell  divider ◄──┘
-                           │       │ pgate                  ▲
-                           │       ▼                        │ ck_main
+                           │   ┌──────── logic on ref (sky130_fd_sc_hd) ──────────────┐
+                           │   │ tdc_decode ► loop_filter ► sigma_delta ► fine         │
+                           │   │ lock_detect · sequencer · band_search · tdc_norm ·    │
+                           │   │ dco_norm · hop_sequencer · regs                       │
+                           │   │ on div: freq_counter · watchdog                       │
+                           │   └───┬──────────┬───────────┬─────────┬────────┬────────┘
+                           │    band[3:0]  fine[7:0]    n[4:0]    align   tile_sel, ref_lost
+                           │       ▼          ▼           │         │        │  (codes via buf_2)
+                           │   band_dac    fine_dac       │         │        │
+                           │       └─► vtoi ◄─┘           │         │        │
+                           │  bias_ref ─┘  │ ntail        │         │        │
+                           │               ▼              ▼         ▼        │
+                           │  replica_amp ◄ replica_cell  divider ◄─┘        │
+                           │       │ pgate                  ▲                │
+                           │       ▼                        │ ck_main        ▼
                            │  ring (4 × delay_cell) ─outp─► out_buffer ─┬─► divider, tdc ckp
                            │                        └outn─► out_buffer ─┴─► clock_switch, tdc ckn
                            └───────────────────────────────► clock_switch ─► tile_clk (clkbuf_16 + 200 fF)
@@ -28,52 +30,61 @@ SkyTileClock is an all-digital PLL for the tiles of a many-core chip on SKY130. 
 
 ## Results
 
-Every figure below is from the schematic (junction areas and estimated wire loads); nothing is drawn yet. Each names the run that made it. Limits are the specification's. Rows not met or not built yet are listed in `signoff/pending`.
+The figures below come from one `signoff run` of `signoff/skytileclock.toml` at commit 8e695bd, made by `.ci/run` on a clean clone in 67 minutes (4,025 s) on 8 cores. Schematic figures are from ngspice on the kit devices with junction areas and estimated wire loads; nothing is drawn yet. Model figures are from the phase-domain model on block measurements that the model bench makes on the schematic at the same corner. Jitter is an estimate from simulated sensitivities and device noise. Limits are the specification's, and every row not met or part not built is listed in `signoff/pending`. The duty rows carry 12 fixed-seed mismatch samples at each corner besides the nominal run.
 
-The figures come from one `signoff run` of `signoff/skytileclock.toml` at commit fcda05e, made by `.ci/run` on a clean clone in 56 minutes on 8 cores (the osc, buffer, loop and logic benches). The duty rows carry 12 fixed-seed mismatch samples at each corner besides the nominal run.
-
-| Row (specification) | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench | Status |
+| Row (specification) | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench, kind | Status |
 |---|---|---|---|---|---|---|
-| range low (MHz) | at most 400 | 250.7 | 190.9 | 328.6 | osc, schematic | met |
-| range high (MHz) | at least 800 | 1279 | 950.3 | 1678 | osc, schematic | met |
-| least band overlap (%) | at least 10 | 24.88 | 24.49 | 25.6 | osc, schematic | met |
-| swing error, 400 to 800 MHz (%) | at most 10 | 5.55 | 6.13 | 4.93 | osc, schematic | met |
-| supply sensitivity (%/%), stretch | at most 0.3 | 0.361 | 0.318 | 0.434 | osc, schematic | missed (stretch) |
-| lowest duty, with mismatch (%) | at least 45 | 48.27 | 49.37 | 47.93 | buffer, schematic | met |
-| highest duty, with mismatch (%) | at most 55 | 51.32 | 52.78 | 50.80 | buffer, schematic | met |
-| shortest tile-clock pulse (ns) | at least 0.55 | 0.615 | 0.607 | 0.602 | buffer, schematic | met |
-| logic bench failures | at most 0 | 0 | | | logic (Verilator and Icarus) | met |
-| logic bench cases | at least 8 | 24 | | | logic (Verilator and Icarus) | met |
+| range low (MHz) | at most 400 | 246.2 | 188.0 | 321.9 | osc, schematic | met |
+| range high (MHz) | at least 800 | 1265 | 942.1 | 1654 | osc, schematic | met |
+| least band overlap (%) | at least 10 | 24.91 | 24.52 | 25.63 | osc, schematic | met |
+| swing error, 400 to 800 MHz (%) | at most 10 | 7.36 | 7.60 | 7.14 | osc, schematic | met |
+| supply sensitivity (%/%), stretch | at most 0.3 | 0.351 | 0.310 | 0.439 | osc, schematic | missed (stretch) |
+| lowest duty, with mismatch (%) | at least 45 | 48.63 | 49.32 | 47.05 | buffer, schematic | met |
+| highest duty, with mismatch (%) | at most 55 | 50.61 | 51.66 | 49.84 | buffer, schematic | met |
+| shortest tile-clock pulse (ns) | at least 0.55 | 0.618 | 0.611 | 0.603 | buffer, schematic | met |
+| rms jitter 10 kHz to 25 MHz at 800 MHz (ps) | at most 15 (stretch 12) | 42.4 | | | model bench, model estimate | missed |
+| bandwidth at N = 8 and 16 (MHz) | 1.5 to 2.5 | 1.865, 1.866 | 2.011, 2.013 | 1.756, 1.756 | model bench, model | met |
+| peaking at N = 8 and 16 (dB) | at most 2 | 0.83, 0.83 | 0.91, 0.92 | 0.79, 0.79 | model bench, model | met |
+| settling after a 400 to 800 MHz hop (us) | at most 4 | 20 (unsettled) | 1.82 | 20 (unsettled) | model bench, model | missed |
+| reference loss detected (periods) | at most 4 | 3.0 | 3.0 | 3.0 | model bench, model | met |
+| holdover error over 100 us (%) | at most 1 | 0.027 | 0.020 | 0.035 | model bench, model | met |
 | lock on transistors, typical | at least 1 | 1 | | | loop, schematic | met |
 | lock on transistors, every corner | at least 1 | 1 | 1 | 1 | loop, schematic | met |
-| power of the analog blocks, locked (mW) | at most 22 | 5.918 | | | loop, schematic | met |
-| model agreement | | | | | loop and model | not built yet |
-| jitter, bandwidth, peaking, hop settling, reference loss, holdover | | | | | model | not built yet |
+| power of the analog blocks, locked (mW) | at most 22 | 6.335 | | | loop, schematic | met |
+| model agreement (%) | at most 20 | 25.5 | 26.7 | 39.3 | loop, schematic and model | missed |
+| logic bench failures | at most 0 | 0 | | | logic (Verilator, cocotb with Icarus, Icarus reset test) | met |
+| logic bench cases | at least 8 | 101 | | | logic | met |
 | routing violations, setup and hold slack | | | | | flow | not built yet |
 
-The loop bench is the specification's two-run form, because one transistor run long enough for the lock criterion would take over an hour a corner (`doc/notes/loop-timing.md`). At each corner it tunes the DCO on the loop's own loads, measures the TDC step and the divider delay, and then runs the two closed loops below, one ngspice process at a time. The figures of the CI run above:
+The logic bench also reports two listed misses, cases that fail and stay in: the TDC normalisation at ff is 10% high because of the TDC's own calibration offset, and phase-only pull-in at N = 8 from 20 LSB no longer completes within 600 cycles with the lowered register defaults (`tests/cases/logic_listed_misses.txt`).
 
-| Loop bench, CI run at fcda05e | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+The loop bench is the specification's two-run form, because one transistor run long enough for the lock criterion would take over an hour a corner (`doc/notes/loop-timing.md`). At each corner it tunes the DCO on the loop's own loads, measures the TDC step, the divider delay and the preset's code response, runs the two closed loops one ngspice process at a time, and then runs the model from the transistor run's start. The figures of the CI run above:
+
+| Loop bench, CI run at 8e695bd | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| tuned band and fine code | 7, 142 | 12, 64 | 4, 153 |
-| preset on the loop's loads, tuning step (LSB) | -0.206 | +0.533 | +0.135 |
-| fine step (MHz per LSB) and TDC step (ps) | 0.3218, 35.32 | 0.2119, 48.42 | 0.4779, 27.20 |
-| settling run: cycles to enter 16 ± 2, lock detector asserted after | 10, 42 | 9, 41 | 11, 43 |
-| settling run: mean frequency over the last 20 cycles (MHz) | 800.009 | 799.946 | 800.017 |
+| tuned band and fine code | 7, 173 | 12, 101 | 4, 179 |
+| preset on the loop's loads, tuning step (LSB) | +0.171 | -0.482 | -0.393 |
+| fine step (MHz per LSB) and TDC step (ps) | 0.3193, 35.32 | 0.2102, 48.42 | 0.4728, 27.20 |
+| delay and lag from fine code to frequency at the preset (ns) | 14.3, 3.5 | 22.5, 7.4 | 7.0, 4.5 |
+| settling run: cycles to enter 16 ± 2, lock detector asserted after | 10, 42 | 11, 43 | 13, 45 |
+| settling run: mean frequency over the last 20 cycles (MHz) | 799.958 | 800.017 | 800.013 |
 | transistor run: codes against the waveform phase, divider periods, sign of correction | all met | all met | all met |
-| transistor run: analog power over the ten cycles (mW) | 5.918 | 6.959 | 5.542 |
-| wall time of the bench (minutes) | 40 | 38 | 47 |
+| transistor run: analog power over the ten cycles (mW) | 6.335 | 7.243 | 6.284 |
+| model agreement on per-cycle corrections (%) | 25.5 | 26.7 | 39.3 |
+| wall time of the bench (minutes) | 40 | 37 | 45 |
 
 - The settling run has the TDC, the reference buffer and the code buffers on transistors and the RTL in d_cosim. The oscillator with its buffers and the divider are one stand-in fitted at the corner.
-- The transistor run has every analog block on transistors and the RTL in d_cosim. It starts 3.7 to 4.4 TDC steps off. Every node of its deck is held at the start: the loop's nodes where the run on the loop's loads ended, the reference path and the logic's drivers at the deck's own operating point (`doc/notes/loop-ff-operating-point.md`).
-- At ss the preset code 64 read +0.53 LSB on the loop's loads and code 63 read -1.00 LSB, a step of 1.5 LSB across the 63/64 carry, so the bench kept 64.
-- The fine code's response is not the static slope. A code step kicks the fine DAC's filtered mirror gate, which recovers over about 3 us, so the ten transistor cycles overshoot, as the plot shows. That is listed in `signoff/pending` and is not mended yet (`doc/notes/loop-tuning-settling.md`).
+- The transistor run has every analog block on transistors and the RTL in d_cosim. It starts 4.1 to 4.4 TDC steps off, from a deck whose every node is held at the start (`doc/notes/loop-ff-operating-point.md`).
+- The fine DAC now steers its cells' current, so the transistor run's correction follows the static fine step without the overshoot of the first loop (`doc/notes/control-fine-dac-steering.md`).
+- The model's corrections are smaller than the transistor run's from the first cycle, while the code is still at the preset: the transistor DCO drifts faster in the closed run than its open-loop reading at the preset (`doc/notes/model-agreement.md`).
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
 ![DCO bands at the three corners](doc/img/tuning.png)
 
-Both plots are made by `doc/plots.py` (`make plots`) from the run folders of the CI run above: the tuning curves from the osc bench, and the lock transient from the loop bench at tt.
+![Phase noise by source at tt, model estimate](doc/img/phase_noise.png)
+
+The first two plots are made by `doc/plots.py` (`make plots`) from the run folders of the CI run above: the tuning curves from the osc bench, and the lock transient from the loop bench at tt. The phase-noise plot is made by `model/plot_noise.py` from the model bench's tt parameters of the same run.
 
 ## Use
 
@@ -84,15 +95,16 @@ make setup loop      # Python packages, then the loop bench at tt_27C_1v80 and i
 make test            # builds the RTL, runs pytest and signoff run on signoff/skytileclock.toml
 ```
 
-`make loop` runs the loop bench at one corner through `signoff sim` (tt by default, `CORNER=` for another) and writes `doc/img/lock_transient.png` from its log. It takes 40 to 50 minutes, one ngspice process at a time. `.ci/run` installs what the tests need and calls `make test`, which took 56 minutes on 8 cores in the run above. Other targets run one bench at one corner, for example `make osc CORNER=ss_125C_1v71` and `make buffer`, and `make plots` redraws both plots from the run folders of the last `signoff run`.
+`make loop` runs the loop bench at one corner through `signoff sim` (tt by default, `CORNER=` for another) and writes `doc/img/lock_transient.png` from its log. It takes 40 to 50 minutes, one ngspice process at a time. `.ci/run` installs what the tests need and calls `make test`, which took 67 minutes on 8 cores in the run above: the three loop-bench corners (37 to 45 minutes each) start after the osc, buffer and model runs, and the two faults add 11 minutes at the end. That is over the 45 minutes aimed at, and the budget is in `doc/notes/loop-timing.md`. Other targets run one bench at one corner, for example `make osc CORNER=ss_125C_1v71` and `make buffer`, and `make plots` redraws both plots from the run folders of the last `signoff run`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `analog/` | one hand-written SPICE subcircuit a block or repeated group, and the levels `ring`, `dco`, `tdc`, `divider` and `pll_analog` |
-| `rtl/` | the loop logic in SystemVerilog |
+| `rtl/` | the loop and calibrating logic in SystemVerilog |
+| `model/` | the phase-domain model, its plant, the logic's bit-exact mirror and the phase-noise plot |
 | `benches/` | bench scripts and decks, and the measurement module |
-| `tests/` | pytest tests, the Verilator loop bench and Icarus reset test (`tests/rtl`), cases and faults |
+| `tests/` | pytest tests, the logic suites (`tests/rtl`: Verilator loop bench, cocotb bench, vector replays, Icarus reset test), cases and faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes and plots |

@@ -1,14 +1,23 @@
 # SkyTileClock datasheet
 
-SkyTileClock is an integer-N all-digital PLL that clocks one tile from 400 to 800 MHz (N = 8 to 16) off a 50 MHz reference. It runs from 1.8 V ±5% over -40 to 125 °C on SKY130.
+SkyTileClock is an integer-N all-digital PLL that clocks one tile from 400 to 800 MHz (N = 8 to 16) off a 50 MHz reference. It runs from 1.8 V ±5% over -40 to 125 °C on SKY130. After reset it calibrates itself, stores one band and one locked fine code for each N, and hops between frequencies on a register write.
 
-Every figure here comes from the schematic (kit devices with junction areas and estimated wire loads) unless it says otherwise. No block is drawn yet, so no figure comes from an extracted layout, and the area is not reported. Random jitter and phase noise are not reported yet. They will be estimates from simulated sensitivities and device noise, made by the phase-domain model, which is not built yet.
+Every figure here is marked as one of two kinds. Schematic figures come from ngspice runs of the kit devices with junction areas and estimated wire loads. Model figures come from the phase-domain model in `model/`, whose parameters the model bench measures on the schematic at the same corner. No block is drawn yet, so no figure comes from an extracted layout, and no area is reported. Jitter and phase noise are estimates from simulated sensitivities and device noise, not from a noise simulation of the running loop.
 
 ## Operation
 
 The ring is four differential cells with nfet_01v8_lvt input pairs and pfet_01v8 triode loads. A replica cell carries four fifths of a ring tail with all of its current on one side, and the replica amplifier drives the load gates (pgate) until the replica's low output equals vref. The oscillating ring's swing then sits at VDD - Vref, and each stage delay follows the tail current. bias_ref makes both the DAC unit current (nbias) and vref from a constant-gm core on res_high_po. The band DAC (15 thermometer cells and a base current) and the fine DAC (8 bits, 1.35 band steps full scale) sink current from the V-to-I, whose amplifier forces the control voltage across a res_high_po degeneration resistor and mirrors the result onto the ring tails (ntail).
 
 Two AC-coupled self-biased output buffers restore CMOS levels on outp and outn of one stage. The first clocks the TSPC divider and the TDC's ckp, the second feeds the glitch-free clock switch and the TDC's ckn. The TDC is a 32-tap pseudo-differential inverter chain started by the reference and sampled by TSPC flops on the divider edge after a 16-tap centring delay, so the count reads 16 at zero phase error. The logic captures the count on the falling edge of the reference and updates the fine code on the next rising edge.
+
+## Operating modes
+
+| Mode | What the logic does | Figure |
+|---|---|---|
+| Start-up and calibration | Waits 4096 reference cycles (82 us) for the bias, then searches band and fine code at N = 16, normalises the TDC and DCO steps, locks briefly at N = 16 to record the fine code, and repeats the search and short lock for N = 8 to 15. A target no band reaches stops calibration with the failure bit set. | bias settling to 1% in at most 50.6 us (ss, schematic) |
+| Lock | The PI filter runs at the reference rate with gains normalised by N, the TDC step and the DCO step, and a first-order sigma-delta dithers the fine code. Lock is flagged after 32 cycles within ±2 TDC steps. | bandwidth, peaking and jitter below (model) |
+| Hop | The tile takes the reference while N, band and stored fine code load on one div edge. The divider is realigned, the fine code is corrected from one-period TDC readings, and the loop closes with raised gains before the tile returns to the DCO. | hop settling below (model) |
+| Holdover | The watchdog on div flags a reference missing for two div edges, releases the switch's reference side and holds the last code of the current N. | detection and holdover error below (model) |
 
 ## Ports of the analog top (`pll_analog`)
 
@@ -27,6 +36,45 @@ Two AC-coupled self-biased output buffers restore CMOS levels on outp and outn o
 | tile_clk | out | tile clock, drives a clkbuf_16 input and 200 fF of wire |
 | vdd, vss | supply | 1.8 V ±5% |
 
+## Ports of the logic top (`skytileclock_logic`)
+
+| Port | Dir | Width | Description |
+|---|---|---|---|
+| ref_clk | in | 1 | 50 MHz reference, after the clkbuf_4 |
+| div_clk | in | 1 | divider output, up to 170 MHz during band search |
+| rst_n | in | 1 | asynchronous reset, active low |
+| q | in | 32 | TDC word |
+| reg_write | in | 1 | register write strobe, sampled on the rising edge of ref |
+| reg_address | in | 4 | register address |
+| reg_write_data | in | 16 | write data |
+| reg_read_data | out | 16 | read data of reg_address, combinational |
+| band | out | 4 | band code to the band DAC |
+| fine | out | 8 | fine code to the fine DAC |
+| n | out | 5 | division ratio to the divider |
+| align | out | 1 | holds the divider while high, its fall restarts the count |
+| tdc_cal | out | 2 | {calibration mode, ckn sample} to the TDC, changed on the falling edge of ref |
+| tile_sel | out | 1 | clock switch select, 1 for the DCO |
+| ref_lost | out | 1 | from the watchdog, div domain, to the clock switch |
+| lock | out | 1 | lock detector |
+
+band, fine and n come from the div-side bank for the few div periods of a hop's load and from the ref domain otherwise.
+
+## Registers
+
+| Address | Name | Access | Fields | Reset |
+|---|---|---|---|---|
+| 0 | CONTROL | rw | [0] enable, [1] reuse (enable locks from the stored table without calibrating, once a calibration has completed), [12:8] target N | enable 0, N 16 |
+| 1 | KP | rw | [7:0] kp_mant, [11:8] kp_shift | 153, 12 |
+| 2 | KI | rw | [7:0] ki_mant, [11:8] ki_shift | 19, 15 |
+| 3 | STATUS | r, bit 4 write 1 to clear | [0] calibration done, [1] calibration failed, [2] lock, [3] ref_lost, [4] write error, [5] hop busy, [6] lock timeout | 0 |
+| 4 | NORMS | r | [7:0] tdc_norm, [15:8] dco_norm | 128, 128 |
+| 5 | TABLE_SELECT | rw | [4:0] N of the table entry that TABLE reads and writes | 16 |
+| 6 | TABLE | rw | [7:0] fine, [11:8] band; a write with bits [15:12] set (a band above 15) is refused | 0, 0 |
+| 7 | HALF_TAPS | r | [9:0] taps in half a DCO period from the TDC calibration, 4 fraction bits | 0 |
+| 8 | COUNT_SPAN | r | [12:0] count at fine 192 less count at fine 64 | 0 |
+
+A refused write changes nothing and sets the write error bit. Writes are refused for N outside 8 to 16 (CONTROL, TABLE_SELECT), for set bits outside the fields, and for addresses 4, 7, 8 and 9 to 15. A TABLE write is taken only while no search runs. While a hop runs, the gains are raised by one step of kp_shift and two of ki_shift (Kp doubled, Ki four times), which doubles the bandwidth at the same damping.
+
 ## Block figures
 
 | Block | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
@@ -38,8 +86,8 @@ Two AC-coupled self-biased output buffers restore CMOS levels on outp and outn o
 | control path | ntail pole | 39 MHz | 28 MHz | 52 MHz | control_dc bench, `.ac` |
 | control path | power of DACs and V-to-I at the 800 MHz code | 1.41 mW | | | control_dc bench |
 | bias_ref | VDD - vref (swing set value) | 0.398 V | 0.482 V | 0.339 V | control_dc bench |
-| out_buffer | input capacitance at 800 MHz | 18.5 fF | 21.5 fF | 15.7 fF | `.ac` of one buffer |
-| out_buffer | high-pass corner | 6.3 MHz | 5.6 MHz | 6.9 MHz | `.ac` of one buffer |
+| out_buffer | input capacitance at 800 MHz | 18.5 fF | 21.5 fF | 15.7 fF | `.ac` of one buffer, first sizes, not rerun after the low-threshold inverters |
+| out_buffer | high-pass corner | 6.3 MHz | 5.6 MHz | 6.9 MHz | `.ac` of one buffer, first sizes, not rerun after the low-threshold inverters |
 | divider | highest working clock | 1.8 GHz | 1.3 GHz | 2.4 GHz | divider bench, frequency sweep |
 | divider | ck to div delay, N = 8 and 16 | 235.8 ps | 308.6 ps | 183.0 ps | divider bench |
 | divider | power at 800 MHz, N = 16 | 0.28 mW | 0.26 mW | 0.30 mW | divider bench |
@@ -48,31 +96,74 @@ Two AC-coupled self-biased output buffers restore CMOS levels on outp and outn o
 | tdc | power with ckp and ckn at 800 MHz | 0.37 mW | 0.34 mW | 0.40 mW | tdc bench |
 | clock_switch | power with the tile load at 800 MHz | 0.70 mW | 0.63 mW | 0.81 mW | buffer bench |
 
-## Closed loop
+## Model parameters
 
-The loop bench locks the whole loop at N = 16 in the specification's two-run form, at the three corners. The figures below come from its CI run at commit fcda05e (schematic).
+The model bench measures these at each corner in its CI run (schematic), then runs the model on them.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| band and fine code at 800 MHz, tuned on the loop's loads | 7, 142 | 12, 64 | 4, 153 |
-| fine step near 800 MHz (codes 64 to 192) | 0.3218 MHz | 0.2119 MHz | 0.4779 MHz |
+| band and fine code nearest 800 MHz | 7, 173 | 12, 102 | 4, 179 |
+| fine step, codes 64 to 192 of that band | 319.3 kHz | 210.2 kHz | 472.8 kHz |
+| largest carry step, over the static step | 1.35 (127/128) | 1.43 (127/128) | 1.30 (127/128) |
+| delay and lag from fine code to frequency | 14.3 ns, 3.5 ns | 23.0 ns, 8.7 ns | 7.0 ns, 4.5 ns |
+| TDC step, calibration codes | 35.32 ps, 3 and 20 | 48.42 ps, 3 and 16 | 27.20 ps, 3 and 25 |
+| divider delay at N = 16 | 253.2 ps | 328.7 ps | 197.2 ps |
+| tail current within 1% after power-up | 41.0 us | 50.6 us | 32.9 us |
+| ring phase noise at 1 MHz, flicker corner (estimate) | -89.5 dBc/Hz, 158 kHz | | |
+
+Every carry steps high because the series stacks of bits 0 and 1 give less than their share. The delay is the replica loop's (doc/notes/ring-code-delay.md).
+
+## Loop figures (model)
+
+From the model bench's CI run, on the parameters above. The limits are the specification's.
+
+| Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
+|---|---|---|---|---|---|
+| bandwidth at N = 8 and 16 | 1.5 to 2.5 MHz | 1.865, 1.866 MHz | 2.011, 2.013 MHz | 1.756, 1.756 MHz | met |
+| peaking at N = 8 and 16 | at most 2 dB | 0.83, 0.83 dB | 0.91, 0.92 dB | 0.79, 0.79 dB | met |
+| rms jitter 10 kHz to 25 MHz at 800 MHz (estimate) | at most 15 ps (stretch 12) | 42.4 ps | | | missed |
+| settling after a 400 to 800 MHz hop | at most 4 us | 20 us, unsettled | 1.82 us | 20 us, unsettled | missed |
+| reference loss detected | at most 4 periods | 3.0 | 3.0 | 3.0 | met |
+| holdover error over 100 us | at most 1% | 0.03% | 0.02% | 0.04% | met |
+
+The jitter estimate by source, from the linear sum on the tt parameters (43.7 ps in all against 42.4 ps from the bit-exact loop): bias, DACs and V-to-I 40.8 ps, ring 15.0 ps, TDC quantisation 3.2 ps, sigma-delta 2.1 ps, reference 0.3 ps. The control path's share comes from the bias core and the ntail mirror below about 3 MHz.
+
+A hop reads 20 us where a case never settled. At tt and ff some of the 48 cases (stored code off by ±3, ±21 and ±87 LSB, eight divider restart phases) could not lock at N = 8 before the hop, because a late restart saturates the frequency acquisition's first TDC code (doc/notes/logic-calibration.md). On the CI parameters 6 of the 48 cases at tt and 18 at ff did not start (restarts of 0.94, and of 0.69 to 0.94, of a DCO period), and every case that started settled within 2.84 us at tt and 1.76 us at ff (model runs of `analysis.hop_settling` on the parameter files of that CI run).
+
+![Phase noise by source at tt, model estimate](img/phase_noise.png)
+
+The plot is drawn by `model/plot_noise.py` from the model bench's tt parameters of the CI run.
+
+## Closed loop
+
+The loop bench locks the whole loop at N = 16 in the specification's two-run form, at the three corners. The figures below come from its CI run at commit 8e695bd (schematic, and model for the agreement).
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| band and fine code at 800 MHz, tuned on the loop's loads | 7, 173 | 12, 101 | 4, 179 |
+| fine step near 800 MHz (codes 64 to 192) | 0.3193 MHz | 0.2102 MHz | 0.4728 MHz |
 | TDC step in the loop's own start path | 35.32 ps | 48.42 ps | 27.20 ps |
 | ck to div delay at N = 16 | 253.2 ps | 328.7 ps | 197.2 ps |
-| tdc_norm and dco_norm registers | 133, 119 | 182, 181 | 102, 80 |
-| settling run from 12 TDC steps: cycles into 16 ± 2, lock detector after | 10, 42 | 9, 41 | 11, 43 |
-| ten transistor cycles from 3.7 to 4.4 steps: count, divider and sign | met | met | met |
-| analog power in the transistor run | 5.918 mW | 6.959 mW | 5.542 mW |
+| tdc_norm and dco_norm registers, from the measured steps | 133, 120 | 182, 183 | 102, 81 |
+| settling run from 12 TDC steps: cycles into 16 ± 2, lock detector after | 10, 42 | 11, 43 | 13, 45 |
+| ten transistor cycles from 4.1 to 4.4 steps: count, divider and sign | met | met | met |
+| analog power in the transistor run | 6.335 mW | 7.243 mW | 6.284 mW |
+| model agreement on per-cycle corrections (model and schematic) | 25.5% | 26.7% | 39.3% |
 
 The logic's power is not reported yet, because the flow is not built.
 
-The signed-off figures of the specification's rows are in the README's results table, each with its run.
+The specification's rows with their limits are in the README's results table, each with its run.
 
 ## Known limits of this version
 
+- The estimated jitter is 42 ps at tt against 15 ps. The bias core and the ntail mirror set it between 10 kHz and 3 MHz, and neither has been redesigned for noise yet.
+- A hop whose divider restarts late by most of a DCO period at N = 8 saturates the frequency acquisition's first TDC code and does not lock, so the hop settling row is not met at tt and ff.
+- The fine code reaches the ring frequency 11 to 32 ns late (delay and lag), over half a reference period. The replica amplifier's compensation sets it. The register defaults (kp 153, ki 19) keep the bandwidth in its window with it.
+- The model's corrections after a phase step differ from the transistor run's by more than 20% (model agreement), because the transistor DCO drifts faster in the closed run than its open-loop reading at the preset (doc/notes/model-agreement.md).
 - The loads cannot keep the planned overdrive of twice the swing at 400 MHz, because pfet_01v8 at 0.3 um has a threshold of 0.94 to 1.08 V. A res_high_po resistor in parallel with each load keeps the swing within its row instead.
 - The swing spreads under mismatch (one sigma of 9% at 400 MHz over ten seeds at tt), mostly from the ratio of ring and replica tails. The specification's swing row carries no mismatch samples, so this is recorded here and in the ring notes.
-- The TDC tap is 35.5 ps at tt against a planned 33 to 35 ps, and at ff its calibration codes differ from half a period by more than one tap.
+- The TDC tap is 35.8 ps at tt against a planned 33 to 35 ps, and its calibration codes differ from half a period by -0.44 taps at tt and -1.81 at ff. The logic then forms a TDC normalisation about 10% high at ff.
 - The swing set value moves with the corner (0.27 to 0.60 V over the five corners run), because the constant-gm unit current and the swing resistor do not track exactly.
-- The output buffer gives 40.6% tile duty at ss_n40C_1v71 on its block testbench.
-- The fine DAC switches its cells' sources off rather than steering them, so a code step kicks its filtered mirror gate, which recovers over about 3 us. The frequency then follows the code's history for microseconds, and the transistor loop overshoots.
+- The supply sensitivity misses the specification's stretch limit of 0.3%/% at every corner.
 - At a 25 ps time step the simulated ring runs about 0.12% slow against a 10 ps step, so a frequency to one fine LSB depends on the deck's time points.
+- The logic has not been through the OpenROAD flow, so its power, area and timing are not reported.

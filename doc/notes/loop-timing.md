@@ -86,3 +86,20 @@ On 2026-12-22 in the afternoon the decks of the bench at fcda05e were run again 
 | whole bench (minutes, about) | 40 | 38 | 47 |
 
 The transistor run at ff, 262 ns of the whole loop with its operating-point runs, took 1,394 s, 5.3 s of wall time a simulated ns, with the three loop corners running on the machine. The bench's `minutes` of 100 is about twice the slowest corner here; on the slower host of the section "With every node held at the start" the same bench took 74 to 79 minutes a corner, so the whole CI run would come near its two hours there.
+
+## CI budget at 8e695bd
+
+The clean-clone CI run at 8e695bd (`.ci/run`, empty HOME, 8 cores, nothing else running) took 4,025 s, 67 minutes, with SIGNOFF OPEN. The spec check took 3,329 s and the two faults 658 s after it. Core time by bench, from the run folders' file times (approximate for osc, buffer and logic) and the benches' printed wall times:
+
+| Bench | Runs | Core-minutes | Longest run |
+|---|---|---|---|
+| osc | 3 | 6 | about 2 min |
+| buffer | 39 (13 at each corner) | 68 | about 2 min |
+| model | 3 | 27 | 9.9 min (tt) |
+| loop | 3 | 123 | 45 min (ff) |
+| logic | 1 | 1.4 | 1.4 min |
+| fault_circuit_model_row (model bench at three corners) | 3 | 30 | 10.9 min |
+| fault_logic (logic bench) | 1 | about 1.5 | |
+| total | | about 257 | |
+
+The loop bench's corners started about 16 minutes into the run, after the osc, buffer and model runs had taken the slots, and the ff corner then ran 45 minutes. The faults run after every other check, so the model bench's 11 minutes add to the end. The run is over the 45 minutes and the 200 core-minutes aimed at. The loop bench's steps at ff were tuning 467 s, TDC step 83 s, divider fit 9 s, code response 67 s, settling run 780 s and transistor run 1,322 s. The cuts examined so far (a 400 ps settling step, which saved 8% of that step in one hand run and moved the first TDC codes by one, and a shorter pre-roll) are each worth a few percent, so the budget needs a shorter transistor run or a cheaper buffer mismatch run.
