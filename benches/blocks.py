@@ -432,17 +432,19 @@ def combined_response(dco, path):
 
 
 def code_step_response(header, netlist, folder, vdd, band, fine, frequency=None,
-                       exponent=None):
+                       exponent=None, currents=None):
     """Local fine step (Hz per LSB at fine) and the response to the step from
     fine to fine + 1. Without frequency and exponent (the DCO's frequency at
     fine and its d ln f / d ln I), two settled DCO runs at codes 64 and 192
-    give them."""
+    give them. Tail currents already swept over those codes can be passed in
+    currents, by code."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not 0 <= fine < FINE_CODES - 1:
         raise MeasureError(f"fine code {fine} has no step above it")
     codes = sorted({SLOPE_CODES[0], SLOPE_CODES[1], fine, fine + 1})
-    currents = dict(zip(codes, tail_currents(header, netlist, folder, band, codes)))
+    if currents is None or any(code not in currents for code in codes):
+        currents = dict(zip(codes, tail_currents(header, netlist, folder, band, codes)))
     if frequency is None or exponent is None:
         f_low = dco_frequency(header, netlist, folder, vdd, band, SLOPE_CODES[0])
         f_high = dco_frequency(header, netlist, folder, vdd, band, SLOPE_CODES[1])

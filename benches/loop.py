@@ -901,7 +901,8 @@ def local_tuning(folder, header, leaves, vdd, corner, reach=MODEL_REACH):
     exponent = blocks.frequency_per_current(corner["f64"], corner["f192"], currents[64],
                                             currents[192])
     _, response = blocks.code_step_response(header, netlist, folder, vdd, band, fine,
-                                            frequency=TARGET, exponent=exponent)
+                                            frequency=TARGET, exponent=exponent,
+                                            currents=currents)
     return {"currents": currents, "exponent": exponent, "response": response}
 
 
