@@ -77,6 +77,8 @@ A refused write changes nothing and sets the write error bit. Writes are refused
 
 ## Block figures
 
+Every figure in this table is from the schematic, on the block's own testbench named in the last column. These runs predate the steered fine DAC and the low-threshold buffer inverters unless the row says otherwise; the static control-path figures and the osc rows were rerun after the fine DAC change and did not move.
+
 | Block | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|---|
 | ring | tail current at 800 MHz | 293 uA | 364 uA | 236 uA | ring testbench with a bench tail current |

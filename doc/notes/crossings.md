@@ -1,6 +1,6 @@
 # Crossings
 
-Each block's shortest bench was run once, outside CI, at four crossings of the specification's ranges. Every figure here is from schematic simulation with junction areas and estimated wire loads, one nominal run without mismatch. The limits are the specification's. `make crossings` runs the whole set one bench at a time and writes a summary. The figures below come from hand runs of the same commands, with the run folders named in each table.
+Each block's shortest bench was run once, outside CI, at four crossings of the specification's ranges. Every figure here is from schematic simulation with junction areas and estimated wire loads, one nominal run without mismatch. The limits are the specification's. `make crossings` is meant to run the whole set one bench at a time and write a summary, but it has not been run as a whole. The figures below come from hand runs of the same commands, with the run folders named in each table.
 
 | Case | Devices | res and cap | Temperature | Supply | How it runs |
 |---|---|---|---|---|---|

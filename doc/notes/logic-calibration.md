@@ -56,7 +56,7 @@ The acquisition uses the loop filter's own gain words, integrator and anti-windu
 | +87 LSB | 68 | 51 | 61 |
 | -87 LSB | 63 | 68 | 201 (68) |
 
-Worst cycles from the code load until the frequency averaged over each reference period stays within 0.1% of 800 MHz, over divider restarts of the divider delay plus 0, 0.25, 0.5 and 0.75 of a DCO period, with 600 periods recorded. From the cocotb logic bench at each corner's hand-typed parameters (RTL with the plant model, not transistors). The acquisition took 1 to 5 steps. Every hop is inside 0.1% by cycle 81. At ff with -87 LSB, one locked period at cycle 200 reads -0.101%, which makes that case a listed miss at 201 cycles against the specification's 200. One fine step at ff is 0.06% static and about 0.1% through the plant's fast response, so single periods in lock graze the band there.
+Worst cycles from the code load until the frequency averaged over each reference period stays within 0.1% of 800 MHz, over divider restarts of the divider delay plus 0, 0.25, 0.5 and 0.75 of a DCO period, with 600 periods recorded. From the cocotb logic bench at each corner's hand-typed parameters (RTL with the plant model, not transistors). The acquisition took 1 to 5 steps. Every hop is inside 0.1% by cycle 81. At ff with -87 LSB, one locked period at cycle 200 read -0.101% with the first register defaults, 201 cycles against the specification's 200. One fine step at ff is 0.06% static and about 0.1% through the plant's fast response, so single periods in lock graze the band there.
 
 The model's hop row (`hop_settle_us` of model/rows.py) drives the same sequence through `CalibratingLogic` around the plant, over stored-code errors of ±3, ±21 and ±87 LSB and eight restart phases across a DCO period, from the hop request, with 1000 periods recorded. Run on 22 December 2026 with the hand-typed parameters, it gave 1.86 µs at tt and 1.70 µs at ss. At ff it gave 19.1 µs, because single locked periods late in the record graze the 0.1% band in the same way as the ff bench case above. After cycle 200 at most 3 periods of any ff hop lie outside, none by more than 0.108%, and with a 0.15% band the worst ff hop settles in 1.94 µs. The model does not add the divider delay to the restart, which the phase sweep covers except for its last fifth of a period.
 
@@ -68,15 +68,15 @@ The edge flag is a three-bit Gray count of ref falling edges. A div edge that re
 
 `python3 benches/logic.py` runs four suites (`make -C tests/rtl bench reset cocotb replay`) one after another and prints `failures` and `cases` over all of them. The cocotb suite (tests/rtl/logic_cocotb.py, Icarus 13, cocotb 2.1) drives div as a real clock from the DCO phase of `model/plant.py` (band table, carries, lag and slow tail) and makes the TDC word from the div-to-ref phase. The corner parameters are tests/cases/model_params_{tt,ss,ff}.json. The ss and ff files are hand-typed test inputs, with the typical band table scaled so that the datasheet's 800 MHz code of that corner gives 800 MHz.
 
-Run on this machine on 22 December 2026, one process at a time, load average 2 to 5 on 8 cores, RTL simulation with the hand-typed plant (no transistor runs):
+The logic bench in the clean-clone CI run at 8e695bd (RTL simulation with the hand-typed plant, no transistor runs; wall times as printed by the bench under signoff's eight slots on eight cores):
 
 | Suite | Cases | Failed | Wall time |
 |---|---|---|---|
-| Verilator loop bench of pll_logic | 19 | 0 | under 1 s |
+| Verilator loop bench of pll_logic | 19 | 1, a listed miss (n8_fine_plus20) | under 1 s |
 | Icarus reset test, both tops | 13 | 0 | under 1 s |
-| cocotb bench of skytileclock_logic | 63 | 2, both listed misses | 78 s |
+| cocotb bench of skytileclock_logic | 63 | 1, a listed miss (ff_tdc_norm_within_1_tap) | 85 s |
 | model vectors replayed into pll_logic and into skytileclock_logic | 6 | 0 | 2 s |
-| whole bench, through `signoff sim signoff/skytileclock.toml logic --corner tt_27C_1v80` | 101 | 2, both listed misses (failures = 0) | 81 s |
+| whole bench | 101 | 2, both listed misses (failures = 0) | about 87 s, the sum of the suites |
 
 The cocotb bench runs at about 80 µs of simulated time per second of wall time (0.013 s per simulated µs). The calibrating-top replay at tt takes 0.18 s to make its 4168 cycles (83 µs) in the model and 0.28 s to compile and run them in Icarus, about 3.4 µs of wall time per simulated ns, at a load average of 0.6.
 

@@ -99,7 +99,7 @@ Wall time of each step, with the three corners running at once and two to four n
 | Control noise, ISF, cell noise | 105 | | |
 | Total | 570 | 443 | 522 |
 
-Every corner stays under 12 minutes in these runs, but every corner is over its aim (8 minutes at tt, 5 at ss and ff). A repeat at tt (out/tt2) with a load average of 12 on the 8 cores took 746 s, 274 s of it in the TDC decks, so the bench passes 12 minutes on an oversubscribed machine. The TDC decks take the most time. At ff the step deck took 90 s and the calibration deck 100 s.
+Every corner stays under 12 minutes in these runs, but every corner is over its aim (8 minutes at tt, 5 at ss and ff). A repeat at tt (out/tt2) ran while the machine was oversubscribed (load average 12 on 8 cores), so its wall time is not a timing. In the clean-clone CI run at 8e695bd, with signoff's eight slots on eight cores, the bench took 592, 469 and 566 s at tt, ss and ff. The TDC decks take the most time. At ff the step deck took 90 s and the calibration deck 100 s.
 
 | Deck | Simulated | s per simulated ns |
 |---|---|---|
