@@ -77,7 +77,7 @@ A refused write changes nothing and sets the write error bit. Writes are refused
 
 ## Block figures
 
-Every figure in this table is from the schematic, on the block's own testbench named in the last column. These runs predate the steered fine DAC and the low-threshold buffer inverters unless the row says otherwise; the static control-path figures and the osc rows were rerun after the fine DAC change and did not move.
+Every figure in this table is from the schematic, on the block's own testbench named in the last column. These runs predate the steered fine DAC and the low-threshold buffer inverters unless the row says otherwise; the control path's static figures and the osc rows were rerun at tt after the fine DAC change and did not move.
 
 | Block | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|---|
