@@ -77,7 +77,7 @@ crossings:
 	for entry in $(CROSS_AT); do \
 	  IFS=: read case corner temp vdd <<< "$$entry"; \
 	  for bench in osc buffer; do \
-	    out=$(abspath $(CROSS_DIR))/$$case/$$bench; \
+	    out=$(abspath $(CROSS_DIR))/$$case/$$bench; mkdir -p $$out; \
 	    if signoff sim $(CONFIG) $$bench -j 1 --samples 0 --corner $$corner --at temp=$$temp --at vdd=$$vdd \
 	         --out $$out > $$out.log 2>&1; \
 	    then record $$case $$bench "$$(head -1 $$out.log)"; \
