@@ -36,13 +36,14 @@ FREQUENCY_TOLERANCE = 1e-3
 TAP_NOMINAL = 34e-12
 STEP_NOMINAL = 0.3e6
 GAINS = {"KP_MANT": 153, "KP_SHIFT": 12, "KI_MANT": 19, "KI_SHIFT": 15}
-SKIP = 1                          # divider rises before the aligned reference starts
+SKIP = 0                          # divider rises before the aligned reference starts
 MODEL_REACH = 6                   # fine codes either side of the preset that the model knows
 
 # TIME STEPS
 MAX_STEP = 25e-12                 # 50 steps a cycle at 800 MHz
 TDC_STEP = 100e-12                # where only the TDC moves; a free step ran three times slower
-BAND_TIME = 130e-9                # enough to rank the bands
+SETTLING_STEP = 200e-12           # 100 steps a reference cycle, the fastest clock of that deck
+BAND_TIME = 80e-9                 # ranks the bands, which lie about 7% apart
 SETTLE_TIME = 300e-9              # the output buffers' self-bias settles with about 50 ns
 WINDOW = 30e-9                    # frequency window at the end of a tuning run
 LOADED_TIME = 60e-9               # two divider periods after the first rise
@@ -220,10 +221,12 @@ def run_ngspice(deck, log):
     reversals = result.stdout.count("time reversal")
     if reversals:
         note(f"{deck.name}: {reversals} time reversals of the Icarus shim after rejected steps")
+    # A transient ended by the deck's own stop condition says so first.
+    stopped = "condition met: stop" in result.stdout
     failed = [line for line in result.stdout.splitlines()
               if (re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
                   and "time reversal" not in line)
-              or "simulation interrupted" in line.lower()
+              or ("simulation interrupted" in line.lower() and not stopped)
               or "mismatched xspice/co-simulator" in line.lower()
               or "unable to open" in line.lower()
               or "timestep too small" in line.lower()]
@@ -305,12 +308,14 @@ def static_drivers(values, supply="vddd"):
 
 
 def deck_text(title, body, run_time, save, data_file, start=0.0, max_step=MAX_STEP,
-              snapshot=None):
+              snapshot=None, stop=None):
     """The deck with its transient, saved from start on. With snapshot, every
-    node is also written to that binary raw file, for a later run to start from."""
+    node is also written to that binary raw file, for a later run to start from.
+    With stop, a condition that ends the transient early."""
     step = f" {max_step:.6g}" if max_step else ""
     control = [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale",
-               "set wr_vecnames", f"tran 5p {run_time:.6g} {start:.6g}{step}",
+               "set wr_vecnames", *([f"stop when {stop}"] if stop else []),
+               f"tran 5p {run_time:.6g} {start:.6g}{step}",
                "rusage all", f"wrdata {data_file} " + " ".join(save)]
     if snapshot:
         control += ["set filetype=binary", f"write {snapshot}"]
@@ -590,11 +595,13 @@ def registers(tap, step):
 
 # STEP B: THE CLOSED LOOP
 
-def build_logic(folder, band, fine, tdc_norm, dco_norm, lead):
+def build_logic(folder, band, fine, tdc_norm, dco_norm, lead, done=0):
     """Compile the RTL for d_cosim with the registers as top parameters and
-    the reference stimulus aligned to the divider."""
+    the reference stimulus aligned to the divider. With done, the stimulus
+    raises its done output after that many cycles with the lock flag held."""
     values = dict(GAINS, BAND=band, FINE=fine, N=RATIO, TDC_NORM=tdc_norm, DCO_NORM=dco_norm,
-                  PERIOD=int(round(T_REF * 1e12)), LEAD=int(round(lead * 1e12)), SKIP=SKIP)
+                  PERIOD=int(round(T_REF * 1e12)), LEAD=int(round(lead * 1e12)), SKIP=SKIP,
+                  DONE=done)
     sources = [ROOT / "rtl" / name for name in RTL] + [ROOT / "benches" / "ref_align.sv"]
     top = "loop_stimulus"
     image = folder / f"{top}.vvp"
@@ -639,11 +646,11 @@ def logic_lines(vdd, image, band, fine, drive, preset=True):
         f"alogic_in [{' '.join(logic_in)}] [{' '.join(digital_in)}] to_logic",
         f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2}"
         " rise_delay=10p fall_delay=10p",
-        f"alogic [{' '.join(digital_in)}] [{' '.join(digital_out)} ref_out_d] logic",
+        f"alogic [{' '.join(digital_in)}] [{' '.join(digital_out)} ref_out_d done_d] logic",
         # ngspice lowers the case of model strings, so the image is named from the run folder.
         f'.model logic d_cosim simulation="ivlng" sim_args=["{image.name}"] delay=10p',
-        f"alogic_out [{' '.join(digital_out)}] [{' '.join(net + '_a' for net in logic_out)}]"
-        " from_logic",
+        f"alogic_out [{' '.join(digital_out)} done_d] [{' '.join(net + '_a' for net in logic_out)}"
+        " done_a] from_logic",
         f".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
         *[buffer_cell(f"drive_{net}", f"{net}_a", net) for net in drive],
         *static_drivers({"cal1": 0, "cal0": 0}),
@@ -656,14 +663,15 @@ def logic_lines(vdd, image, band, fine, drive, preset=True):
     ] if preset else [])
 
 
-def run_deck(folder, name, lines, run_time, save, max_step=MAX_STEP, snapshot=False):
+def run_deck(folder, name, lines, run_time, save, max_step=MAX_STEP, snapshot=False,
+             stop=None):
     """Run a closed-loop deck and read back {name: (t, value)} for save, a
     list of (vector, name) pairs; with snapshot, also every node at the end."""
     deck = folder / f"{name}.cir"
     raw = f"{name}.raw" if snapshot else None
     deck.write_text(deck_text(f"* closed loop, {name}", "\n".join(lines), run_time,
                               [vector for vector, _ in save], f"{name}.txt", max_step=max_step,
-                              snapshot=raw))
+                              snapshot=raw, stop=stop))
     run_ngspice(deck, folder / f"{name}.log")
     data = measure.load_wrdata(folder / f"{name}.txt", [label for _, label in save])
     if snapshot:
@@ -734,8 +742,10 @@ def settling_run(folder, header, leaves, vdd, corner, cycles=SETTLING_CYCLES):
     netlists = Netlists(folder, header, leaves, standins)
     lead = reference_lead(corner["tap"], corner["phase16"], corner["buffer_delay"],
                           SETTLING_STEPS)
+    # The run ends once the lock flag has held for the criterion's window and
+    # two cycles more, or after cycles without that.
     image = build_logic(folder, corner["band"], corner["fine"],
-                        *registers(corner["tap"], corner["step"]), lead)
+                        *registers(corner["tap"], corner["step"]), lead, done=LOCK_CYCLES + 2)
     fine_bits = CODES[4:12]
     lines = [
         netlists.text(["tdc"]),
@@ -754,9 +764,12 @@ def settling_run(folder, header, leaves, vdd, corner, cycles=SETTLING_CYCLES):
     # No analog node of this deck runs at the oscillator's rate.
     run_time = (SKIP + 2 + cycles) * T_REF + 2e-9
     with Timed("settling run") as timer:
-        data = run_deck(folder, "settling", lines, run_time, observed(), max_step=TDC_STEP)
-    note(f"settling run: {timer.seconds / cycles:.2f} s wall a reference cycle")
+        data = run_deck(folder, "settling", lines, run_time, observed(), max_step=SETTLING_STEP,
+                        stop=f"v(done_a) > {vdd / 2:.6g}")
     figures = settling_figures(data, vdd, corner["tap"], corner["phase16"])
+    simulated = data["refck"][0][-1] / T_REF
+    note(f"settling run: {simulated:.1f} reference periods simulated,"
+         f" {timer.seconds / simulated:.2f} s wall a period")
     note("settling run, oscillator and divider fitted at the corner:")
     report_cycles(figures)
     note(f"lock asserted after {figures['first_lock']} reference cycles")
@@ -772,12 +785,12 @@ def locked_figures(data, vdd, corner, cycles=LOCKED_CYCLES):
         raise BenchError(f"{len(refs)} reference edges in the transistor run, {cycles + 1} wanted")
     clocks = measure.crossings(*data["ck_main"], vdd / 2, "rise")
 
-    # The divider's first period after the operating point is short, so the
-    # preset is timed from its second rise to the first reference edge.
-    open_divs = divs[divs < refs[0]][1:]
+    # The preset is timed on ck_main from the last divider rise before the
+    # first reference edge, so the window is most of a divider period.
+    open_divs = divs[divs < refs[0]]
     if len(open_divs) == 0:
-        raise BenchError("no divider rise after the first one before the reference starts")
-    preset = divided_frequency(clocks, open_divs[0], refs[0], ratio=1)
+        raise BenchError("no divider rise before the reference starts")
+    preset = divided_frequency(clocks, open_divs[-1], refs[0], ratio=1)
     codes, fines = figures["codes"][:cycles], figures["fine"][:cycles]
     judged = divs[(divs > refs[0] - T_REF / 2) & (divs < refs[cycles] - T_REF / 2)]
     power = measure.average_power(*data["idd"], vdd, refs[0], refs[cycles], sign=-1.0,

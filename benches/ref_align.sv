@@ -5,7 +5,7 @@
 module ref_align #(
   parameter int PERIOD = 20000,
   parameter int LEAD   = 500,
-  parameter int SKIP   = 1      // divider rises ignored
+  parameter int SKIP   = 0      // divider rises ignored
 ) (
   input  logic div,
   output logic ref_out
@@ -17,8 +17,8 @@ module ref_align #(
   initial ref_out = 1'b0;
 
   // The divider's first period after the operating point is short, so the
-  // stimulus starts from a later rise. The first reference edge then leads
-  // the next divider rise by LEAD.
+  // stimulus is timed from the rise that ends it, or from a later one. The
+  // first reference edge then leads the next divider rise by LEAD.
   always @(posedge div) begin
     rises = rises + 1;
     if (!started && rises > SKIP) begin
@@ -49,7 +49,8 @@ module loop_stimulus #(
   parameter logic [7:0] DCO_NORM = 8'd128,
   parameter int         PERIOD   = 20000,
   parameter int         LEAD     = 500,
-  parameter int         SKIP     = 1
+  parameter int         SKIP     = 0,
+  parameter int         DONE     = 0        // locked cycles that end the run, 0 for never
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -62,8 +63,11 @@ module loop_stimulus #(
   output logic        align,
   output logic        lock,
   output logic [5:0]  tdc_count,
-  output logic        ref_out
+  output logic        ref_out,
+  output logic        done
 );
+
+  int locked_cycles = 0;
 
   pll_cosim #(
     .BAND(BAND), .FINE(FINE), .N(N), .KP_MANT(KP_MANT), .KP_SHIFT(KP_SHIFT),
@@ -74,5 +78,17 @@ module loop_stimulus #(
   );
 
   ref_align #(.PERIOD(PERIOD), .LEAD(LEAD), .SKIP(SKIP)) reference (.div(div), .ref_out(ref_out));
+
+  // RUN END
+  // done rises on a falling reference edge, so the deck that stops on it
+  // still holds the last rising edge and the divider edge beside it.
+  initial done = 1'b0;
+
+  always @(posedge ref_clk)
+    locked_cycles <= lock ? locked_cycles + 1 : 0;
+
+  always @(negedge ref_clk)
+    if (DONE > 0 && locked_cycles >= DONE)
+      done <= 1'b1;
 
 endmodule

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -82,6 +83,16 @@ def square(t, rises, high_time, vdd):
     return v
 
 
+def ramped(t, rises, high_time, vdd, edge=40e-12):
+    """Trapezoids with linear edges, so that a crossing interpolates exactly."""
+    knots = [(t[0], 0.0)]
+    for rise in rises:
+        knots += [(rise, 0.0), (rise + edge, vdd), (rise + high_time, vdd),
+                  (rise + high_time + edge, 0.0)]
+    times, values = zip(*sorted(knots))
+    return np.interp(t, times, values)
+
+
 def code_waves(t, refs, values, bits, vdd, top):
     """Bit waveforms of a word that takes values[k] from 10 ns after refs[k]."""
     word = np.zeros_like(t, dtype=int)
@@ -106,7 +117,7 @@ def synthetic_run(phases, codes, flags, fine=None, frequency=TARGET, current=5e-
     clocks = np.concatenate([np.linspace(d0, d1, 17)[:-1] for d0, d1 in zip(divs[:-1], divs[1:])])
     data = {"refck": (t, square(t, refs, loop.T_REF / 2, vdd)),
             "div": (t, square(t, divs, loop.T_REF / 4, vdd)),
-            "ck_main": (t, square(t, clocks - 0.25e-9, period / 2, vdd))}
+            "ck_main": (t, ramped(t, clocks - 0.25e-9, period / 2, vdd))}
     data.update(code_waves(t, refs, codes, loop.COUNT_BITS, vdd, 32))
     fine = [137] * cycles if fine is None else fine
     data.update(code_waves(t, refs, fine, [f"f{k}" for k in range(7, -1, -1)], vdd, 128))
@@ -615,3 +626,31 @@ def test_model_corrections_have_the_sign_of_the_step():
     assert late[-1] < late[0] and max(fine) > MODEL_CORNER["fine"]
     early, fine = loop.model_errors(params, MODEL_CORNER, [-5.0] + [0.0] * 9, 128, 128)
     assert early[-1] > early[0] and min(fine) < MODEL_CORNER["fine"]
+
+
+# NGSPICE OUTPUT
+
+def fake_ngspice(monkeypatch, output):
+    def run(command, **kwargs):
+        return subprocess.CompletedProcess(command, 0, stdout=output)
+    monkeypatch.setattr(loop.subprocess, "run", run)
+
+
+def test_an_interrupted_transient_fails(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, "doAnalyses: pause requested\ntran simulation interrupted\n")
+    with pytest.raises(loop.BenchError):
+        loop.run_ngspice(tmp_path / "deck.cir", tmp_path / "deck.log")
+
+
+def test_a_transient_ended_by_its_stop_condition_passes(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, "1 : condition met: stop  when v(done_a) > 0.9\n"
+                              "doAnalyses: pause requested\ntran simulation interrupted\n")
+    output = loop.run_ngspice(tmp_path / "deck.cir", tmp_path / "deck.log")
+    assert "condition met" in (tmp_path / "deck.log").read_text() and output
+
+
+def test_a_stopped_transient_still_fails_on_an_error(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, "1 : condition met: stop  when v(done_a) > 0.9\n"
+                              "Error: no such vector done_a\n")
+    with pytest.raises(loop.BenchError):
+        loop.run_ngspice(tmp_path / "deck.cir", tmp_path / "deck.log")

@@ -12,11 +12,12 @@ pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which(
 VDD = 1.8
 
 
-def cosim_deck(folder, ones):
+def cosim_deck(folder, ones, done=0, run_time=400e-9, stop=None):
     """The logic alone in ngspice, fed a fixed TDC word, as the loop deck wires it."""
-    image = loop.build_logic(folder, band=7, fine=131, tdc_norm=128, dco_norm=128, lead=500e-12)
+    image = loop.build_logic(folder, band=7, fine=131, tdc_norm=128, dco_norm=128, lead=500e-12,
+                             done=done)
     inputs = ["refck", "reset_n", "enable"] + loop.TDC_BITS + ["div"]
-    outputs = loop.CODES + ["align", "lock"] + loop.COUNT_BITS + ["ref_out"]
+    outputs = loop.CODES + ["align", "lock"] + loop.COUNT_BITS + ["ref_out", "done"]
     word = ["qhigh" if k < ones else "qlow" for k in range(31, -1, -1)]
     text = "\n".join([
         "* d_cosim link",
@@ -37,7 +38,8 @@ def cosim_deck(folder, ones):
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        "tran 20p 400n 0 100p",
+        *([f"stop when {stop}"] if stop else []),
+        f"tran 20p {run_time:.6g} 0 100p",
         "wrdata cosim.txt " + " ".join(f"v({n})" for n in outputs),
         ".endc",
         ".end",
@@ -92,3 +94,32 @@ def test_early_divider_lowers_the_code(early_divider):
     later = word_at(early_divider, loop.CODES[4:12], 395e-9)
     assert 121 <= first <= 124
     assert later <= first - 2
+
+
+# RUN END
+
+@pytest.fixture(scope="module")
+def centred(tmp_path_factory):
+    # Code 16 holds the lock detector's window, so lock rises after 32 cycles.
+    return cosim_deck(tmp_path_factory.mktemp("centred"), ones=16, done=3, run_time=1e-6)
+
+
+def test_done_rises_a_few_cycles_after_lock(centred):
+    t, lock = centred["lock"]
+    _, done = centred["done"]
+    lock_rise = t[np.argmax(lock > VDD / 2)]
+    done_rise = t[np.argmax(done > VDD / 2)]
+    assert lock.max() > VDD / 2 and done.max() > VDD / 2
+    # three or four locked cycles, then the next falling reference edge
+    assert 3 * 20e-9 < done_rise - lock_rise < 5 * 20e-9
+    assert (done_rise - 15e-9) % 20e-9 < 1e-9
+
+
+def test_done_stays_low_when_not_asked(late_divider):
+    assert late_divider["done"][1].max() < VDD / 2
+
+
+def test_a_stop_on_done_ends_the_run_early(tmp_path):
+    data = cosim_deck(tmp_path, ones=16, done=3, run_time=2e-6, stop=f"v(done) > {VDD / 2}")
+    end = data["done"][0][-1]
+    assert 700e-9 < end < 900e-9
