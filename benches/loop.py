@@ -595,13 +595,14 @@ def registers(tap, step):
 
 # STEP B: THE CLOSED LOOP
 
-def build_logic(folder, band, fine, tdc_norm, dco_norm, lead, done=0):
+def build_logic(folder, band, fine, tdc_norm, dco_norm, lead, done=0, edges=0):
     """Compile the RTL for d_cosim with the registers as top parameters and
-    the reference stimulus aligned to the divider. With done, the stimulus
-    raises its done output after that many cycles with the lock flag held."""
+    the reference stimulus aligned to the divider. The stimulus raises its
+    done output after done cycles with the lock flag held, or 2 ns after its
+    reference edge number edges, whichever is set."""
     values = dict(GAINS, BAND=band, FINE=fine, N=RATIO, TDC_NORM=tdc_norm, DCO_NORM=dco_norm,
                   PERIOD=int(round(T_REF * 1e12)), LEAD=int(round(lead * 1e12)), SKIP=SKIP,
-                  DONE=done)
+                  DONE=done, EDGES=edges, TAIL=2000)
     sources = [ROOT / "rtl" / name for name in RTL] + [ROOT / "benches" / "ref_align.sv"]
     top = "loop_stimulus"
     image = folder / f"{top}.vvp"
@@ -860,8 +861,9 @@ def locked_run(folder, header, leaves, vdd, corner, cycles=LOCKED_CYCLES):
     netlists = Netlists(folder, header, leaves, None)
     lead = reference_lead(corner["tap"], corner["phase16"], corner["buffer_delay"],
                           LOCKED_STEPS)
+    # The run ends 2 ns after the reference edge that closes the last cycle.
     image = build_logic(folder, corner["band"], corner["fine"],
-                        *registers(corner["tap"], corner["step"]), lead)
+                        *registers(corner["tap"], corner["step"]), lead, edges=cycles + 1)
     driven = CODES + ["align"]
     # Every node of the loop is held by .ic where the loaded tuning run left
     # it, and the reference path and the logic's drivers at this deck's own
@@ -879,7 +881,8 @@ def locked_run(folder, header, leaves, vdd, corner, cycles=LOCKED_CYCLES):
     run_time = (SKIP + 2 + cycles) * T_REF + 2e-9
     with Timed("transistor run"):
         data = run_deck(folder, "locked", lines, run_time,
-                        observed([("v(xpll.ck_main)", "ck_main"), ("i(vdda)", "idd")]))
+                        observed([("v(xpll.ck_main)", "ck_main"), ("i(vdda)", "idd")]),
+                        stop=f"v(done_a) > {vdd / 2:.6g}")
     figures = locked_figures(data, vdd, corner, cycles)
     prefix = "ten reference cycles on transistors, started in lock: "
     note(f"{prefix}preset runs at {figures['preset_frequency'] / 1e6:.4f} MHz,"

@@ -50,7 +50,9 @@ module loop_stimulus #(
   parameter int         PERIOD   = 20000,
   parameter int         LEAD     = 500,
   parameter int         SKIP     = 0,
-  parameter int         DONE     = 0        // locked cycles that end the run, 0 for never
+  parameter int         DONE     = 0,       // locked cycles that end the run, 0 for never
+  parameter int         EDGES    = 0,       // reference edges that end the run, 0 for never
+  parameter int         TAIL     = 2000     // from the last of those edges to the end
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -68,6 +70,7 @@ module loop_stimulus #(
 );
 
   int locked_cycles = 0;
+  int reference_edges = 0;
 
   pll_cosim #(
     .BAND(BAND), .FINE(FINE), .N(N), .KP_MANT(KP_MANT), .KP_SHIFT(KP_SHIFT),
@@ -80,8 +83,9 @@ module loop_stimulus #(
   ref_align #(.PERIOD(PERIOD), .LEAD(LEAD), .SKIP(SKIP)) reference (.div(div), .ref_out(ref_out));
 
   // RUN END
-  // done rises on a falling reference edge, so the deck that stops on it
-  // still holds the last rising edge and the divider edge beside it.
+  // done rises on a falling reference edge, or TAIL after the last edge
+  // counted, so the deck that stops on it still holds the last rising edge
+  // and the divider edge beside it.
   initial done = 1'b0;
 
   always @(posedge ref_clk)
@@ -90,5 +94,11 @@ module loop_stimulus #(
   always @(negedge ref_clk)
     if (DONE > 0 && locked_cycles >= DONE)
       done <= 1'b1;
+
+  always @(posedge ref_out) begin
+    reference_edges = reference_edges + 1;
+    if (EDGES > 0 && reference_edges == EDGES)
+      done <= #(TAIL) 1'b1;
+  end
 
 endmodule

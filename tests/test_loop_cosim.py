@@ -12,10 +12,10 @@ pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which(
 VDD = 1.8
 
 
-def cosim_deck(folder, ones, done=0, run_time=400e-9, stop=None):
+def cosim_deck(folder, ones, done=0, run_time=400e-9, stop=None, edges=0, div=None):
     """The logic alone in ngspice, fed a fixed TDC word, as the loop deck wires it."""
     image = loop.build_logic(folder, band=7, fine=131, tdc_norm=128, dco_norm=128, lead=500e-12,
-                             done=done)
+                             done=done, edges=edges)
     inputs = ["refck", "reset_n", "enable"] + loop.TDC_BITS + ["div"]
     outputs = loop.CODES + ["align", "lock"] + loop.COUNT_BITS + ["ref_out", "done"]
     word = ["qhigh" if k < ones else "qlow" for k in range(31, -1, -1)]
@@ -26,7 +26,7 @@ def cosim_deck(folder, ones, done=0, run_time=400e-9, stop=None):
         f"venable enable 0 {VDD}",
         f"vhigh qhigh 0 {VDD}",
         "vlow qlow 0 0",
-        "vdiv div 0 0",
+        f"vdiv div 0 {div}" if div else "vdiv div 0 0",
         f"ain [refck reset_n enable {' '.join(word)} div] [{' '.join(n + '_d' for n in inputs)}] to_logic",
         f".model to_logic adc_bridge in_low={VDD / 2} in_high={VDD / 2} rise_delay=10p fall_delay=10p",
         f"alogic [{' '.join(n + '_d' for n in inputs)}] [{' '.join(n + '_d' for n in outputs)}] logic",
@@ -123,3 +123,15 @@ def test_a_stop_on_done_ends_the_run_early(tmp_path):
     data = cosim_deck(tmp_path, ones=16, done=3, run_time=2e-6, stop=f"v(done) > {VDD / 2}")
     end = data["done"][0][-1]
     assert 700e-9 < end < 900e-9
+
+
+def test_done_rises_two_nanoseconds_after_the_counted_reference_edge(tmp_path):
+    # A divider at 50 MHz from 3 ns starts the stimulus, whose edges then come
+    # every 20 ns; done follows the third of them by 2 ns.
+    div = f"pulse(0 {VDD} 3n 100p 100p 9.9n 20n)"
+    data = cosim_deck(tmp_path, ones=16, edges=3, run_time=200e-9, div=div)
+    t, ref = data["ref_out"]
+    rises = measure.crossings(t, ref, VDD / 2, "rise")
+    done = measure.crossings(*data["done"], VDD / 2, "rise")
+    assert len(rises) >= 4 and len(done) == 1
+    assert done[0] - rises[2] == pytest.approx(2e-9, abs=0.1e-9)
