@@ -27,6 +27,8 @@ MAJOR_CARRIES = (63, 127, 191)
 CARRY_REACH = 32                  # bit-4 carries this close to the lock code
 SEARCH_MARGIN = 0.003             # band table closer than this to the target is rerun settled
 DCO_TIME = loop.SETTLE_TIME       # six buffer self-bias time constants; 200 ns left 1.4 LSB
+SETTLED_TIME = 120e-9             # outputs held mid-swing at the operating point
+SETTLED_DRIFT = 1e-4              # between the last two windows; their own scatter is up to 4e-5
 DCO_STEP_AT = 60e-9               # ring and replica loop settled, no buffers
 DCO_STEP_SPAN = 160e-9
 DCO_STEP_LEAD = 10e-9
@@ -42,8 +44,8 @@ SLOW_SPLIT = 300e-9               # the fast lag is over by then
 
 # BIAS POWER-UP
 RAMP_TIME = 1e-6
-POWER_UP_TIME = 150e-6
-POWER_UP_STEP = 50e-9
+POWER_UP_TIME = 100e-6            # twice the slowest corner's settling
+POWER_UP_STEP = 100e-9
 SETTLE_TOLERANCE = 0.01
 
 # NOISE AT TYPICAL
@@ -218,19 +220,23 @@ def fit_response(t, y, edge, split=SLOW_SPLIT):
 
 
 def settle_time(t, value, final, start=0.0, tolerance=SETTLE_TOLERANCE):
-    """Time from start until value stays within tolerance of final."""
+    """Time from start until value stays within tolerance of final. The last
+    entry into the tolerance band is interpolated between its two samples."""
     t = np.asarray(t, dtype=float)
     value = np.asarray(value, dtype=float)
     if t.ndim != 1 or t.shape != value.shape or len(t) < 2:
         raise MeasureError("a settling trace needs two points or more")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(value))) or not final > 0:
         raise MeasureError("settling trace or final value is not finite and positive")
-    outside = np.flatnonzero(np.abs(value - final) > tolerance * final)
+    excess = np.abs(value - final) - tolerance * final
+    outside = np.flatnonzero(excess > 0)
     if len(outside) == 0:
         return 0.0
-    if outside[-1] == len(t) - 1:
+    last = outside[-1]
+    if last == len(t) - 1:
         raise MeasureError("the trace has not settled by its end")
-    return float(t[outside[-1] + 1] - start)
+    fraction = excess[last] / (excess[last] - excess[last + 1])
+    return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
 
 
 # IMPULSE SENSITIVITY
@@ -305,6 +311,20 @@ def linearity_error(phases, sensitivity, check_phases, check_sensitivity):
 
 # NGSPICE
 
+class KluNetlists(loop.Netlists):
+    """The loop bench's includes with the KLU solver, which factors the TDC
+    deck's matrix in half the time. .noise decks keep the default solver."""
+
+    def text(self, levels):
+        return super().text(levels) + "\n.options klu"
+
+
+def with_klu(deck):
+    if deck.count(".options method=trap\n") != 1:
+        raise MeasureError("a deck to be given KLU has no single '.options method=trap' line")
+    return deck.replace(".options method=trap\n", ".options method=trap klu\n")
+
+
 def run_deck(folder, name, text):
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(text)
@@ -350,18 +370,26 @@ def corner_files(header, netlist):
 
 
 def band_table(header, netlist, folder, vdd):
-    """Every band at fine 0 and 255 in Hz, the osc bench's runs and loads."""
+    """Every band at fine 0 and 255 in Hz, the osc bench's runs and loads, and
+    the level halfway through the ring's swing, between vdd and the replica's
+    reference."""
     runs = []
     for band in range(BANDS):
         for fine in (0, FINE_CODES - 1):
             runs.append((f"band{band:02d}_fine{fine:03d}", band, fine, vdd,
                          osc.PREVIOUS if runs else None))
+    folder = Path(folder)
     with corner_files(header, netlist):
-        results = osc.simulate(Path(folder), "bands", vdd, runs, ROOT)
+        deck = with_klu(osc.deck("bands", vdd, runs, ROOT))
+    for label, *_ in runs:
+        (folder / f"{label}.txt").unlink(missing_ok=True)
+    run_deck(folder, "bands", deck)
+    results = {label: osc.measure_run(folder / f"{label}.txt") for label, *_ in runs}
     table = np.array([[results[f"band{band:02d}_fine{fine:03d}"][0] * 1e6
                        for fine in (0, FINE_CODES - 1)] for band in range(BANDS)])
     osc._band_table(table)
-    return table
+    swing = float(np.median([result[2] for result in results.values()]))
+    return table, vdd - swing / 2
 
 
 def dco_frequency(header, netlist, folder, vdd, band, fine, run_time=DCO_TIME):
@@ -372,6 +400,62 @@ def dco_frequency(header, netlist, folder, vdd, band, fine, run_time=DCO_TIME):
     except loop.BenchError as error:
         raise BlockError(str(error)) from None
     return frequency
+
+
+def window_frequencies(t, v, run_time, window=loop.WINDOW):
+    """Frequency over the last window of a run and over the window before it."""
+    rises = measure.crossings(t, v, 0.0, "rise")
+    result = []
+    for end in (run_time - window, run_time):
+        inside = rises[(rises >= end - window) & (rises <= end)]
+        if len(inside) < 2:
+            raise MeasureError(f"{len(inside)} rising edges in the window ending at {end * 1e9:.0f} ns")
+        result.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return result
+
+
+def settled_frequency(header, netlist, folder, vdd, band, fine, middle, run_time=SETTLED_TIME):
+    """Frequency of the DCO with both output buffers over the last window of a
+    run from its own operating point, the loop bench's tuning deck.
+
+    The ring starts off balance inside as in the loop bench, but its outputs
+    are held at middle (halfway through their swing) for the operating point.
+    The buffers' coupling capacitors then start near their charge in
+    oscillation, where an output held at the rail took them 300 ns and more
+    to recover (1.2 LSB short at ss_125C_1v71 after 300 ns)."""
+    folder = Path(folder)
+    netlists = KluNetlists(folder, header, [netlist], None)
+    codes = dict(zip(loop.CODES[:12], loop.bits(band, 4) + loop.bits(fine, 8)))
+    state = dict(loop.ring_start("xdco.", vdd), outp=middle, outn=middle)
+    body = "\n".join([
+        netlists.text(["dco"]),
+        f"vdda vdda 0 {vdd}",
+        f"vddd vddd 0 {vdd}",
+        *loop.static_drivers(codes),
+        "xdco " + " ".join(loop.CODES[:12]) + " outp outn vdda 0 dco",
+        "xbufp outp ck_main vdda 0 out_buffer",
+        "xbufn outn ck_tile vdda 0 out_buffer",
+        "cwmain ck_main 0 5f",
+        "cwtile ck_tile 0 5f",
+        *loop.initial_conditions(state),
+    ])
+    stem = f"settled_b{band}_f{fine}"
+    deck = folder / f"{stem}.cir"
+    deck.write_text(loop.deck_text(f"* DCO settled, band {band} fine {fine}", body, run_time,
+                                   ["v(outp)", "v(outn)"], f"{stem}.txt", start=run_time - 2 * loop.WINDOW))
+    try:
+        loop.run_ngspice(deck, folder / f"{stem}.log")
+    except loop.BenchError as error:
+        raise BlockError(str(error)) from None
+    data = measure.load_wrdata(folder / f"{stem}.txt", ["outp", "outn"])
+    t, outp = data["outp"]
+    earlier, last = window_frequencies(t, outp - data["outn"][1], run_time)
+    if abs(last / earlier - 1) > SETTLED_DRIFT:
+        raise MeasureError(f"band {band} fine {fine} moved {(last - earlier) / 1e3:+.1f} kHz between its"
+                           " last two windows, so it has not settled")
+    note(f"band {band} fine {fine}: {last / 1e6:.4f} MHz, {(last - earlier) / 1e3:+.1f} kHz from the window"
+         " before")
+    return last
 
 
 def path_body(header, netlist, band, fine):
@@ -423,6 +507,46 @@ def current_step(header, netlist, folder, vdd, band, before, after, settled):
         raise MeasureError(f"codes {before} and {after} give the same tail current")
     y = (current - start) / (end - start)
     return fit_response(t, y, STEP_EDGE)
+
+
+def current_steps_deck(header, netlist, band, steps, vdd):
+    """The current path with each (before, after) step of steps run in turn,
+    the fine bits set for each run by alter."""
+    lines = path_body(header, netlist, band, steps[0][0])
+
+    # Each fine bit becomes a PWL source for alter to reach.
+    for k in range(8):
+        pattern = re.compile(rf"^vf{k} pf{k} 0 .*$")
+        lines = [f"vf{k} pf{k} 0 pwl(0 0 1 0)" if pattern.match(line) else line for line in lines]
+    lines += ["", f".options method=trap klu reltol={STEP_RELTOL:g}", ".control", "set num_threads=1",
+              "set wr_singlescale"]
+    for before, after in steps:
+        for k in range(8):
+            old, new = ((before >> k) & 1) * vdd, ((after >> k) & 1) * vdd
+            lines.append(f"alter @vf{k}[pwl] = [ 0 {old:g} {STEP_EDGE - SOURCE_EDGE / 2:.6g} {old:g}"
+                         f" {STEP_EDGE + SOURCE_EDGE / 2:.6g} {new:g} ]")
+        lines += [f"tran 0.1n {STEP_TIME:.6g} 0 {STEP_MAX:.6g}", "let itail = -i(vtail)",
+                  f"wrdata step_{before}_{after}.txt itail", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def current_steps(header, netlist, folder, vdd, band, steps):
+    """current_step for each (before, after, settled) in steps, every run in
+    one ngspice session: {before: fit}."""
+    folder = Path(folder)
+    for before, after, _ in steps:
+        (folder / f"step_{before}_{after}.txt").unlink(missing_ok=True)
+    deck = current_steps_deck(header, netlist, band, [step[:2] for step in steps], vdd)
+    run_deck(folder, f"steps_b{band}", deck)
+    fits = {}
+    for before, after, (start, end) in steps:
+        data = measure.load_wrdata(folder / f"step_{before}_{after}.txt", ["itail"])
+        t, current = data["itail"]
+        if end == start:
+            raise MeasureError(f"codes {before} and {after} give the same tail current")
+        fits[before] = fit_response(t, (current - start) / (end - start), STEP_EDGE)
+    return fits
 
 
 def combined_response(dco, path):
@@ -480,7 +604,7 @@ def power_up(header, netlist, folder, vdd, band, fine, final):
 def tdc_figures(header, netlist, folder, vdd):
     """TDC step, phase of the count-16 step and the two calibration codes."""
     folder = Path(folder)
-    netlists = loop.Netlists(folder, header, [netlist], None)
+    netlists = KluNetlists(folder, header, [netlist], None)
     try:
         tap, phase16, _ = loop.tdc_step(netlists, folder, vdd)
     except loop.BenchError as error:
@@ -488,7 +612,7 @@ def tdc_figures(header, netlist, folder, vdd):
     setup = dict(header=Path(header).resolve(), cells=tdc.kit_cells(), leaves=[Path(netlist).resolve()],
                  level=tdc.LEVEL, dir=folder.resolve(), vdd=vdd, t_max=100e-12, reuse=False,
                  late_changes=0, undecided=0)
-    codes, _ = tdc.calibration(setup, 2, 0.5, "calibration")
+    codes = tdc_calibration(setup)
     if len(set(codes[0])) != 1 or len(set(codes[1])) != 1:
         raise MeasureError(f"calibration codes vary between periods: {codes}")
     code_p, code_n = codes[0][0], codes[1][0]
@@ -496,8 +620,24 @@ def tdc_figures(header, netlist, folder, vdd):
     return {"tap_s": tap, "phase16_s": phase16, "cal_codes": [int(code_p), int(code_n)]}
 
 
+def tdc_calibration(setup, periods=2, ck_duty=0.5, name="calibration"):
+    """The TDC bench's calibration run with KLU: ckp and ckn codes of every
+    period but the first of each group, by cal0."""
+    cal0 = [0] * periods + [1] * periods
+    text = with_klu(tdc.deck(setup, [0.0] * len(cal0), [1] * len(cal0), cal0, True, False, f"{name}.dat",
+                             50 * tdc.PS, ck_duty))
+    data_file = tdc.simulate(setup, name, text)
+    edges = np.array([tdc.FIRST_EDGE + n * tdc.PERIOD for n in range(len(cal0))])
+    words, _ = tdc.sample_words(setup, data_file, edges + tdc.PERIOD / 2)
+    codes = {0: [], 1: []}
+    for n, word in enumerate(words):
+        if n % periods:
+            codes[cal0[n]].append(tdc.decode(word)[0])
+    return codes
+
+
 def divider_delay(header, netlist, folder, vdd):
-    netlists = loop.Netlists(Path(folder), header, [netlist], None)
+    netlists = KluNetlists(Path(folder), header, [netlist], None)
     try:
         return loop.divider_delay(netlists, Path(folder), vdd)
     except loop.BenchError as error:
@@ -575,7 +715,7 @@ def ring_isf(header, netlist, folder, vdd, band, fine, charge=KICK_CHARGE):
     kicks in one transient against an unkicked one. Also the node voltages of
     the last stage over one cycle, for the cell noise."""
     folder = Path(folder)
-    netlists = loop.Netlists(folder, header, [netlist], None)
+    netlists = KluNetlists(folder, header, [netlist], None)
     names = list(CELL_NODES)
 
     def run(name, kicks, period_guess):
@@ -667,12 +807,17 @@ def control_noise(header, netlist, folder, band, fine, spots=NOISE_SPOTS):
     and the tail mirror at the lock code, by block."""
     folder = Path(folder)
     result = {"bias": [], "dacs": [], "vtoi": [], "mirror": []}
-    for spot in spots:
-        name = f"control_noise_{spot:.0e}".replace("+", "")
+    names = [f"control_noise_{spot:.0e}".replace("+", "") for spot in spots]
+    circuit = control_dc.noise_deck(header, netlist, band, fine, spots[0]).split(".control\n")[0]
+    lines = [circuit + ".control", "set num_threads=1", "op", "let itail = -i(vtail)", "echo oprow $&itail"]
+    for spot, name in zip(spots, names):
+        (folder / f"{name}.txt").unlink(missing_ok=True)
+        lines += [f"noise v(nsense) vdd_ctrl dec 1 {spot:g} {spot:g} 1", "setplot noise1",
+                  f"print all > {folder / name}.txt", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    current = float(rows(run_deck(folder, "control_noise", "\n".join(lines) + "\n"), "oprow", 1)[0][0])
+    for spot, name in zip(spots, names):
         out = folder / f"{name}.txt"
-        deck = control_dc.noise_deck(header, netlist, band, fine, spot).replace("{out}", str(out))
-        text = run_deck(folder, name, deck)
-        current = float(rows(text, "oprow", 1)[0][0])
         try:
             _, devices = control_dc.noise_contributions(out)
         except (ValueError, OSError) as error:
@@ -727,11 +872,11 @@ def fit_phase_step(t, cycles, span):
     return {"delay_s": delay, "lag_s": lag, "step_hz": step, "fit_rms": error}
 
 
-def dco_frequency_step(header, netlist, folder, vdd, band, before, after):
+def dco_frequency_step(header, netlist, folder, vdd, band, before, after, klu=False):
     """Delay, fast lag and size of the DCO's frequency step for a fine-code
     step, from a stepped run against an unstepped one from the same operating point."""
     folder = Path(folder)
-    netlists = loop.Netlists(folder, header, [netlist], None)
+    netlists = (KluNetlists if klu else loop.Netlists)(folder, header, [netlist], None)
     run_time = DCO_STEP_AT + DCO_STEP_SPAN
     crossings = {}
     for name, target in (("unstepped", before), ("stepped", after)):

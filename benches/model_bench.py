@@ -47,23 +47,24 @@ class Steps:
 
 # TUNING
 
-def lock_band(header, netlist, folder, vdd, table):
+def lock_band(header, netlist, folder, vdd, table, middle):
     """Band by the band-search rule. The table's line through fine 0 and 255
     decides, and a band within SEARCH_MARGIN of the target is run settled."""
     estimate = blocks.fine32_estimate(table)
     close = [band for band in range(blocks.BANDS)
              if abs(estimate[band] / blocks.TARGET - 1) < blocks.SEARCH_MARGIN]
     for band in close:
-        estimate[band] = blocks.dco_frequency(header, netlist, folder, vdd, band, blocks.SEARCH_FINE)
+        estimate[band] = blocks.settled_frequency(header, netlist, folder, vdd, band, blocks.SEARCH_FINE,
+                                                  middle)
         note(f"band {band} at fine {blocks.SEARCH_FINE} settled: {estimate[band] / 1e6:.3f} MHz")
     return blocks.band_search(estimate), estimate
 
 
-def tuning(header, netlist, folder, vdd, band):
+def tuning(header, netlist, folder, vdd, band, middle):
     """Fine step, frequency per current, lock code and carry steps of the lock band."""
     low_code, high_code = blocks.SLOPE_CODES
-    f_low = blocks.dco_frequency(header, netlist, folder, vdd, band, low_code)
-    f_high = blocks.dco_frequency(header, netlist, folder, vdd, band, high_code)
+    f_low = blocks.settled_frequency(header, netlist, folder, vdd, band, low_code, middle)
+    f_high = blocks.settled_frequency(header, netlist, folder, vdd, band, high_code, middle)
     slope = (f_high - f_low) / (high_code - low_code)
     if slope <= 0:
         raise MeasureError(f"band {band} does not rise from fine {low_code} to {high_code}")
@@ -97,11 +98,10 @@ def tuning(header, netlist, folder, vdd, band):
 
 def responses(header, netlist, folder, vdd, band, tuned):
     currents = tuned["currents"]
-    fine = tuned["fine"]
-    result = {}
-    for code in sorted({fine, *(carry["code"] for carry in tuned["carries"])}):
-        result[code] = blocks.current_step(header, netlist, folder, vdd, band, code, code + 1,
-                                           (currents[code], currents[code + 1]))
+    codes = sorted({tuned["fine"], *(carry["code"] for carry in tuned["carries"])})
+    result = blocks.current_steps(header, netlist, folder, vdd, band,
+                                  [(code, code + 1, (currents[code], currents[code + 1])) for code in codes])
+    for code in codes:
         shape = result[code]
         note(f"current path, step {code} to {code + 1}: delay {shape['delay_s'] * 1e9:.2f} ns, lag"
              f" {shape['lag_s'] * 1e9:.2f} ns, slow share {shape['slow_fraction']:.3f} over"
@@ -112,7 +112,7 @@ def responses(header, netlist, folder, vdd, band, tuned):
 def dco_check(header, netlist, folder, vdd, band, tuned):
     """The DCO's own step at the lock code, and the step that the tail current predicts."""
     fine = tuned["fine"]
-    dco = blocks.dco_frequency_step(header, netlist, folder, vdd, band, fine, fine + 1)
+    dco = blocks.dco_frequency_step(header, netlist, folder, vdd, band, fine, fine + 1, klu=True)
     currents = tuned["currents"]
     predicted = dco["frequency_hz"] * ((currents[fine + 1] / currents[fine]) ** tuned["exponent"] - 1)
     error = 100 * (predicted / dco["step_hz"] - 1)
@@ -155,12 +155,12 @@ def noise(header, netlist, folder, vdd, band, fine, exponent, steps):
 def measure_corner(header, netlist, folder, vdd, corner, temp, typical):
     steps = Steps()
     with steps("band table"):
-        table = blocks.band_table(header, netlist, folder, vdd)
+        table, middle = blocks.band_table(header, netlist, folder, vdd)
     with steps("band search"):
-        band, at_search = lock_band(header, netlist, folder, vdd, table)
+        band, at_search = lock_band(header, netlist, folder, vdd, table, middle)
     note(f"lock band {band}, {at_search[band] / 1e6:.2f} MHz at fine {blocks.SEARCH_FINE}")
     with steps("fine tuning and carries"):
-        tuned = tuning(header, netlist, folder, vdd, band)
+        tuned = tuning(header, netlist, folder, vdd, band, middle)
     with steps("code step responses"):
         shapes = responses(header, netlist, folder, vdd, band, tuned)
     with steps("dco step"):

@@ -149,12 +149,69 @@ def test_settle_time_of_an_exponential():
     assert blocks.settle_time(t, overshoot, 300e-6) == pytest.approx(5e-6 * math.log(50), rel=1e-3)
 
 
+def test_settle_time_interpolates_between_coarse_samples():
+    t = np.linspace(0, 100e-6, 101)
+    current = 300e-6 * (1 - np.exp(-t / 5e-6))
+    assert blocks.settle_time(t, current, 300e-6) == pytest.approx(5e-6 * math.log(100), rel=2e-3)
+    assert blocks.settle_time(t, current, 300e-6, start=1e-6) == pytest.approx(5e-6 * math.log(100) - 1e-6,
+                                                                              rel=2e-3)
+
+
 def test_settle_time_fails_when_the_trace_ends_unsettled():
     t = np.linspace(0, 10e-6, 101)
     with pytest.raises(MeasureError):
         blocks.settle_time(t, 300e-6 * (1 - np.exp(-t / 5e-6)), 300e-6)
     with pytest.raises(MeasureError):
         blocks.settle_time(t, np.full(101, np.nan), 300e-6)
+
+
+# SETTLED FREQUENCY
+
+def test_window_frequencies_of_a_drifting_ring():
+    t = np.arange(0, 120e-9, 5e-12)
+    # 800 MHz until 90 ns, then 801 MHz
+    phase = 800e6 * t + 1e6 * np.clip(t - 90e-9, 0, None)
+    earlier, last = blocks.window_frequencies(t, np.sin(2 * np.pi * phase), 120e-9, 30e-9)
+    assert earlier == pytest.approx(800e6, rel=2e-5)
+    assert last == pytest.approx(801e6, rel=2e-5)
+
+
+def test_window_frequencies_need_edges_in_both_windows():
+    t = np.arange(0, 120e-9, 5e-12)
+    wave = np.where(t < 90e-9, np.sin(2 * np.pi * 800e6 * t), -1.0)
+    with pytest.raises(MeasureError):
+        blocks.window_frequencies(t, wave, 120e-9, 30e-9)
+
+
+# DECKS
+
+def test_klu_goes_into_the_one_options_line():
+    deck = "* title\nr1 a 0 1\n.options method=trap\n.control\ntran 1n 10n\n.endc\n.end\n"
+    assert ".options method=trap klu\n.control" in blocks.with_klu(deck)
+    with pytest.raises(MeasureError):
+        blocks.with_klu(deck.replace(".options method=trap\n", ""))
+    with pytest.raises(MeasureError):
+        blocks.with_klu(deck + ".options method=trap\n")
+
+
+def test_current_steps_deck_sets_every_fine_bit_for_each_run():
+    deck = blocks.current_steps_deck("/kit/header.spice", "/cells.spice", 7, [(127, 128), (173, 174)], 1.8)
+    alters = [line for line in deck.splitlines() if line.startswith("alter @vf")]
+    assert len(alters) == 16
+    # 127 to 128 turns bits 0 to 6 off and bit 7 on
+    assert alters[0] == "alter @vf0[pwl] = [ 0 1.8 1.995e-08 1.8 2.005e-08 0 ]"
+    assert alters[7] == "alter @vf7[pwl] = [ 0 0 1.995e-08 0 2.005e-08 1.8 ]"
+    # 173 to 174 moves bits 0 and 1 only
+    assert alters[8] == "alter @vf0[pwl] = [ 0 1.8 1.995e-08 1.8 2.005e-08 0 ]"
+    assert alters[9] == "alter @vf1[pwl] = [ 0 0 1.995e-08 0 2.005e-08 1.8 ]"
+    assert alters[10] == "alter @vf2[pwl] = [ 0 1.8 1.995e-08 1.8 2.005e-08 1.8 ]"
+    lines = deck.splitlines()
+    positions = [number for number, line in enumerate(lines) if line.startswith("alter @vf")]
+    assert positions[7] < lines.index("wrdata step_127_128.txt itail") < positions[8]
+    assert "wrdata step_173_174.txt itail" in lines
+    assert sum(line.startswith("tran ") for line in lines) == 2
+    assert all(f"vf{k} pf{k} 0 pwl(0 0 1 0)" in lines for k in range(8))
+    assert ".options method=trap klu reltol=1e-06" in lines
 
 
 # IMPULSE SENSITIVITY
