@@ -36,7 +36,8 @@ FREQUENCY_TOLERANCE = 1e-3
 TAP_NOMINAL = 34e-12
 STEP_NOMINAL = 0.3e6
 GAINS = {"KP_MANT": 153, "KP_SHIFT": 12, "KI_MANT": 19, "KI_SHIFT": 15}
-SKIP = 0                          # divider rises before the aligned reference starts
+SETTLING_SKIP = 0                 # divider rises before the aligned reference starts
+LOCKED_SKIP = 1                   # one more, for the preset's open-loop window
 MODEL_REACH = 6                   # fine codes either side of the preset that the model knows
 
 # TIME STEPS
@@ -595,13 +596,13 @@ def registers(tap, step):
 
 # STEP B: THE CLOSED LOOP
 
-def build_logic(folder, band, fine, tdc_norm, dco_norm, lead, done=0, edges=0):
+def build_logic(folder, band, fine, tdc_norm, dco_norm, lead, skip, done=0, edges=0):
     """Compile the RTL for d_cosim with the registers as top parameters and
     the reference stimulus aligned to the divider. The stimulus raises its
     done output after done cycles with the lock flag held, or 2 ns after its
     reference edge number edges, whichever is set."""
     values = dict(GAINS, BAND=band, FINE=fine, N=RATIO, TDC_NORM=tdc_norm, DCO_NORM=dco_norm,
-                  PERIOD=int(round(T_REF * 1e12)), LEAD=int(round(lead * 1e12)), SKIP=SKIP,
+                  PERIOD=int(round(T_REF * 1e12)), LEAD=int(round(lead * 1e12)), SKIP=skip,
                   DONE=done, EDGES=edges, TAIL=2000)
     sources = [ROOT / "rtl" / name for name in RTL] + [ROOT / "benches" / "ref_align.sv"]
     top = "loop_stimulus"
@@ -746,7 +747,8 @@ def settling_run(folder, header, leaves, vdd, corner, cycles=SETTLING_CYCLES):
     # The run ends once the lock flag has held for the criterion's window and
     # two cycles more, or after cycles without that.
     image = build_logic(folder, corner["band"], corner["fine"],
-                        *registers(corner["tap"], corner["step"]), lead, done=LOCK_CYCLES + 2)
+                        *registers(corner["tap"], corner["step"]), lead, SETTLING_SKIP,
+                        done=LOCK_CYCLES + 2)
     fine_bits = CODES[4:12]
     lines = [
         netlists.text(["tdc"]),
@@ -763,7 +765,7 @@ def settling_run(folder, header, leaves, vdd, corner, cycles=SETTLING_CYCLES):
         "xtdc refck div cal1 cal0 ckp ckn " + " ".join(TDC_BITS) + " vdda 0 tdc",
     ]
     # No analog node of this deck runs at the oscillator's rate.
-    run_time = (SKIP + 2 + cycles) * T_REF + 2e-9
+    run_time = (SETTLING_SKIP + 2 + cycles) * T_REF + 2e-9
     with Timed("settling run") as timer:
         data = run_deck(folder, "settling", lines, run_time, observed(), max_step=SETTLING_STEP,
                         stop=f"v(done_a) > {vdd / 2:.6g}")
@@ -787,7 +789,9 @@ def locked_figures(data, vdd, corner, cycles=LOCKED_CYCLES):
     clocks = measure.crossings(*data["ck_main"], vdd / 2, "rise")
 
     # The preset is timed on ck_main from the last divider rise before the
-    # first reference edge, so the window is most of a divider period.
+    # first reference edge, so the window is most of a divider period. The
+    # DCO is still rising there, so that window is kept where the CI runs
+    # took it, one divider period after the first rise.
     open_divs = divs[divs < refs[0]]
     if len(open_divs) == 0:
         raise BenchError("no divider rise before the reference starts")
@@ -863,7 +867,8 @@ def locked_run(folder, header, leaves, vdd, corner, cycles=LOCKED_CYCLES):
                           LOCKED_STEPS)
     # The run ends 2 ns after the reference edge that closes the last cycle.
     image = build_logic(folder, corner["band"], corner["fine"],
-                        *registers(corner["tap"], corner["step"]), lead, edges=cycles + 1)
+                        *registers(corner["tap"], corner["step"]), lead, LOCKED_SKIP,
+                        edges=cycles + 1)
     driven = CODES + ["align"]
     # Every node of the loop is held by .ic where the loaded tuning run left
     # it, and the reference path and the logic's drivers at this deck's own
@@ -878,7 +883,7 @@ def locked_run(folder, header, leaves, vdd, corner, cycles=LOCKED_CYCLES):
     start.update({f"{net}_a": vdd if codes[net] else 0.0 for net in driven})
     lines = analog_lines(netlists, vdd) + logic_lines(
         vdd, image, corner["band"], corner["fine"], driven, preset=False) + initial_conditions(start)
-    run_time = (SKIP + 2 + cycles) * T_REF + 2e-9
+    run_time = (LOCKED_SKIP + 2 + cycles) * T_REF + 2e-9
     with Timed("transistor run"):
         data = run_deck(folder, "locked", lines, run_time,
                         observed([("v(xpll.ck_main)", "ck_main"), ("i(vdda)", "idd")]),
