@@ -3,6 +3,7 @@ import math
 import os
 import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -162,29 +163,35 @@ def bits(value, width):
 
 
 CODE_NAMES = [f"b{k}" for k in (3, 2, 1, 0)] + [f"f{k}" for k in range(7, -1, -1)]
+SEARCH_VECTORS = ["v(ck_main)", "v(outp)", "v(outn)", "v(xbufp.gate)", "v(xbufn.gate)", "v(xbufp.first)",
+                  "v(xbufn.first)"]
+TILE_VECTORS = ["v(tile_clk)", "i(vbuffer)", "i(vswitch)"]
+GATE_PARAMETERS = ("gate_start_p", "gate_start_n")
+
+# One run of the whole circuit: its data file, its stop time in ns, the start of each buffer
+# gate, and the PWL points of every source by name
+Run = namedtuple("Run", "data stop gates sources")
 
 
-def code_sources(steps, vdd, suffix=""):
-    """PWL sources and buf_2 drivers for the twelve code bits.
+def code_points(steps, vdd):
+    """PWL points of each code bit, by bit name.
 
     steps lists (time_ns, band, fine); the first entry holds from time zero.
     """
-    lines = []
-    for index, name in enumerate(CODE_NAMES):
-        points = []
-        for number, (time, band, fine) in enumerate(steps):
-            level = (bits(band, 4) + bits(fine, 8))[index] * vdd
+    points = {name: [] for name in CODE_NAMES}
+    previous = {}
+    for number, (time, band, fine) in enumerate(steps):
+        for name, bit in zip(CODE_NAMES, bits(band, 4) + bits(fine, 8)):
+            level = bit * vdd
             if number == 0:
-                points.append(f"0 {level}")
+                points[name] += ["0", f"{level}"]
             else:
-                points.append(f"{time}n {previous} {time + 0.1}n {level}")
-            previous = level
-        lines.append(f"v{name}{suffix} {name}{suffix}_s 0 pwl({' '.join(points)})")
-        lines.append(f"xd{name}{suffix} {name}{suffix}_s vss vss vdd vdd {name}{suffix} sky130_fd_sc_hd__buf_2")
-    return lines
+                points[name] += [f"{time}n", f"{previous[name]}", f"{time + 0.1}n", f"{level}"]
+            previous[name] = level
+    return points
 
 
-def deck(env, vdd, codes, control, switch=None):
+def deck(env, vdd, codes, control, switch=None, saved=()):
     cells = Path(env["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     lines = [
         "buffer bench",
@@ -193,7 +200,7 @@ def deck(env, vdd, codes, control, switch=None):
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'analog/ring.sp'}",
         f".include {ROOT / 'analog/dco.sp'}",
-        ".options method=trap",
+        ".options method=trap klu",
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
         "",
@@ -216,7 +223,9 @@ def deck(env, vdd, codes, control, switch=None):
         "cwtile ck_tile vss 5f",
     ]
     if switch:
-        lines += switch_part(vdd, *switch)
+        lines += switch
+    if saved:
+        lines += ["", ".save " + " ".join(saved)]
     lines += [
         "",
         ".control",
@@ -228,15 +237,15 @@ def deck(env, vdd, codes, control, switch=None):
     return "\n".join(lines) + "\n"
 
 
-def switch_part(vdd, select, lost, ref_stop):
+def switch_part(sources):
     return [
         "",
         "* REFERENCE, SELECT AND REFERENCE LOSS",
-        reference_source(vdd, ref_stop),
+        pwl_line("vref", "ref_s", sources["vref"]),
         "xrefbuf ref_s vss vss vdd vdd ref sky130_fd_sc_hd__clkbuf_4",
-        step_source("sel", select, vdd),
+        pwl_line("vsel", "sel_s", sources["vsel"]),
         "xselbuf sel_s vss vss vdd vdd sel sky130_fd_sc_hd__buf_2",
-        step_source("lost", lost, vdd),
+        pwl_line("vlost", "lost_s", sources["vlost"]),
         "xlostbuf lost_s vss vss vdd vdd ref_lost sky130_fd_sc_hd__buf_2",
         "",
         "* SWITCH AND TILE LOAD",
@@ -260,43 +269,72 @@ def search_deck(env, vdd, data):
         if number:
             for name, bit in zip(CODE_NAMES, bits(band, 4) + bits(fine, 8)):
                 control.append(f"alter v{name} dc = {bit * vdd}")
-        control += [f"tran 25p {SEARCH_STOP}n",
-                    f"wrdata {data}_{number}.txt v(ck_main) v(outp) v(outn) v(xbufp.gate) v(xbufn.gate) "
-                    "v(xbufp.first) v(xbufn.first)"]
-    return deck(env, vdd, codes, control)
+        control += [f"tran 25p {SEARCH_STOP}n", f"wrdata {data}_{number}.txt {' '.join(SEARCH_VECTORS)}"]
+    return deck(env, vdd, codes, control, saved=SEARCH_VECTORS)
 
 
-def duty_deck(env, vdd, code, gates, data):
-    codes = code_sources([(0, *code)], vdd)
-    codes.append(f".ic v(xbufp.gate)={gates[0]:.5f} v(xbufn.gate)={gates[1]:.5f}")
-    control = [f"tran 25p {DUTY_STOP + 0.5}n", f"wrdata {data} v(tile_clk) i(vbuffer) i(vswitch)"]
-    return deck(env, vdd, codes, control, ([(0, 1)], [(0, 0)], DUTY_STOP + 20))
+def tile_inputs(vdd, code_steps, select, lost, ref_stop):
+    """PWL points of every source of the whole circuit, by source name."""
+    sources = {f"v{name}": points for name, points in code_points(code_steps, vdd).items()}
+    sources["vref"] = reference_points(vdd, ref_stop)
+    sources["vsel"] = step_points(select, vdd)
+    sources["vlost"] = step_points(lost, vdd)
+    return sources
 
 
-def hop_deck(env, vdd, high, low, gates, data):
-    codes = code_sources([(0, *high), (BAND_CHANGE, *low)], vdd)
-    codes.append(f".ic v(xbufp.gate)={gates[0]:.5f} v(xbufn.gate)={gates[1]:.5f}")
-    control = [f"tran 25p {STOP}n", f"wrdata {data} v(tile_clk) i(vbuffer) i(vswitch)"]
-    select = [(0, 1), (TO_REF, 0), (TO_DCO, 1), (TO_REF_AGAIN, 0)]
-    return deck(env, vdd, codes, control, (select, [(0, 0), (REF_LOST, 1)], REF_STOP))
+def tile_deck(env, vdd, runs):
+    """One deck for every run of the whole circuit, so that the kit is expanded once."""
+    if not runs:
+        raise MeasureError("no run of the whole circuit")
+    names = set(runs[0].sources)
+    for run in runs:
+        if set(run.sources) != names or not all(run.sources.values()):
+            raise MeasureError(f"run {run.data} does not drive every source of the circuit")
+        if len(run.gates) != 2 or not all(math.isfinite(gate) for gate in run.gates):
+            raise MeasureError(f"run {run.data} has no usable buffer gate start")
+        if not run.stop > 0:
+            raise MeasureError(f"run {run.data} has no stop time")
+
+    first = runs[0]
+    codes = []
+    for name in CODE_NAMES:
+        codes.append(pwl_line(f"v{name}", f"{name}_s", first.sources[f"v{name}"]))
+        codes.append(f"xd{name} {name}_s vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2")
+    codes.append(".param " + " ".join(f"{name}={gate:.5f}" for name, gate in zip(GATE_PARAMETERS, first.gates)))
+    codes.append(".ic " + " ".join(f"v(xbuf{side}.gate)={{{name}}}" for side, name in zip("pn", GATE_PARAMETERS)))
+
+    # A new gate start reaches .ic only through reset, which also undoes every alter, so
+    # each later run alters its sources after the reset
+    control = []
+    for number, run in enumerate(runs):
+        if number:
+            control += [f"alterparam {name}={gate:.5f}" for name, gate in zip(GATE_PARAMETERS, run.gates)]
+            control.append("reset")
+            control += [f"alter @{name}[pwl] = [ {' '.join(points)} ]" for name, points in run.sources.items()]
+        control += [f"tran 25p {run.stop}n", f"wrdata {run.data} {' '.join(TILE_VECTORS)}"]
+    return deck(env, vdd, codes, control, switch_part(first.sources), saved=TILE_VECTORS)
 
 
-def reference_source(vdd, ref_stop):
+def pwl_line(name, node, points):
+    return f"{name} {node} 0 pwl({' '.join(points)})"
+
+
+def reference_points(vdd, ref_stop):
     # 50 MHz with 100 ps edges, left high after its last rising edge
-    points = ["0 0"]
+    points = ["0", "0"]
     rise = 5.0
     while rise < ref_stop:
-        points.append(f"{rise}n 0 {rise + 0.1}n {vdd} {rise + 10}n {vdd} {rise + 10.1}n 0")
+        points += [f"{rise}n", "0", f"{rise + 0.1}n", f"{vdd}", f"{rise + 10}n", f"{vdd}", f"{rise + 10.1}n", "0"]
         rise += 20
-    points.append(f"{rise}n 0 {rise + 0.1}n {vdd}")
-    return f"vref ref_s 0 pwl({' '.join(points)})"
+    points += [f"{rise}n", "0", f"{rise + 0.1}n", f"{vdd}"]
+    return points
 
 
-def step_source(name, changes, vdd):
-    points = [f"0 {changes[0][1] * vdd}"]
+def step_points(changes, vdd):
+    points = ["0", f"{changes[0][1] * vdd}"]
     for (time, level), (_, previous) in zip(changes[1:], changes[:-1]):
-        points.append(f"{time}n {previous * vdd} {time + 0.1}n {level * vdd}")
-    return f"v{name} {name}_s 0 pwl({' '.join(points)})"
+        points += [f"{time}n", f"{previous * vdd}", f"{time + 0.1}n", f"{level * vdd}"]
+    return points
 
 
 def simulate(folder, name, text):
@@ -353,22 +391,28 @@ def run():
     # Duty at 400 MHz from its own start, because a band change leaves the buffers
     # settling for longer than the hop can wait
     duty_data = folder / "buffer_duty.txt"
-    simulate(folder, "buffer_duty", duty_deck(env, vdd, low, gates[TARGETS_MHZ[1]], duty_data))
-    t, tile = load_wrdata(duty_data, ["tile_clk", "i_buffer", "i_switch"])["tile_clk"]
-    windows = [(t, tile, SETTLE * NS, DUTY_STOP * NS, CYCLES_LOW, TARGETS_MHZ[1])]
+    runs = [Run(duty_data, DUTY_STOP + 0.5, gates[TARGETS_MHZ[1]],
+                tile_inputs(vdd, [(0, *low)], [(0, 1)], [(0, 0)], DUTY_STOP + 20))]
 
     # A mismatch sample judges duty alone, because only the duty rows carry samples,
-    # so it takes the 800 MHz duty from a short run in place of the 250 ns hop
+    # so it takes the 800 MHz duty from a short run in place of the 250 ns hop. That run
+    # ends where its window closes.
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     if sample:
         high_data = folder / "buffer_duty_high.txt"
-        simulate(folder, "buffer_duty_high",
-                 duty_deck(env, vdd, high, gates[TARGETS_MHZ[0]], high_data))
-        waves = load_wrdata(high_data, ["tile_clk", "i_buffer", "i_switch"])
+        runs.append(Run(high_data, TO_REF + 0.5, gates[TARGETS_MHZ[0]],
+                        tile_inputs(vdd, [(0, *high)], [(0, 1)], [(0, 0)], DUTY_STOP + 20)))
     else:
-        hop_data = folder / "buffer_hop.txt"
-        simulate(folder, "buffer_hop", hop_deck(env, vdd, high, low, gates[TARGETS_MHZ[0]], hop_data))
-        waves = load_wrdata(hop_data, ["tile_clk", "i_buffer", "i_switch"])
+        high_data = folder / "buffer_hop.txt"
+        select = [(0, 1), (TO_REF, 0), (TO_DCO, 1), (TO_REF_AGAIN, 0)]
+        runs.append(Run(high_data, STOP, gates[TARGETS_MHZ[0]],
+                        tile_inputs(vdd, [(0, *high), (BAND_CHANGE, *low)], select, [(0, 0), (REF_LOST, 1)],
+                                    REF_STOP)))
+    simulate(folder, "buffer_tile", tile_deck(env, vdd, runs))
+
+    t, tile = load_wrdata(duty_data, ["tile_clk", "i_buffer", "i_switch"])["tile_clk"]
+    windows = [(t, tile, SETTLE * NS, DUTY_STOP * NS, CYCLES_LOW, TARGETS_MHZ[1])]
+    waves = load_wrdata(high_data, ["tile_clk", "i_buffer", "i_switch"])
     t, tile = waves["tile_clk"]
     windows.append((t, tile, SETTLE * NS, TO_REF * NS, CYCLES_HIGH, TARGETS_MHZ[0]))
 

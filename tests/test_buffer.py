@@ -199,3 +199,83 @@ def test_garbled_wrdata_fails(tmp_path):
         load_wrdata(path, ["tile_clk", "ck_tile"])
     with pytest.raises(MeasureError):
         load_wrdata(tmp_path / "missing.txt", ["tile_clk"])
+
+
+# DECKS
+
+ENV = {"SIGNOFF_HEADER": "/corner/header.spice", "SIGNOFF_NETLIST": "/corner/cells.spice", "PDK_ROOT": "/pdk"}
+
+
+def test_code_points_follow_the_code_steps():
+    points = buffer.code_points([(0, 5, 0xA3), (96.0, 10, 0x0F)], VDD)
+    assert points["b3"] == ["0", "0.0", "96.0n", "0.0", "96.1n", "1.8"]
+    assert points["b2"] == ["0", "1.8", "96.0n", "1.8", "96.1n", "0.0"]
+    assert points["f7"] == ["0", "1.8", "96.0n", "1.8", "96.1n", "0.0"]
+    assert points["f0"] == ["0", "1.8", "96.0n", "1.8", "96.1n", "1.8"]
+    assert points["f4"] == ["0", "0.0", "96.0n", "0.0", "96.1n", "0.0"]
+
+
+def test_reference_points_stop_high_after_the_last_rise():
+    points = buffer.reference_points(VDD, 50.0)
+    times = [float(text.rstrip("n")) for text in points[0::2]]
+    levels = [float(text) for text in points[1::2]]
+    assert times == sorted(times)
+    rises = [times[k] for k in range(1, len(levels)) if levels[k] > levels[k - 1]]
+    assert rises == pytest.approx([5.1, 25.1, 45.1, 65.1])
+    assert levels[-1] == VDD
+
+
+def test_step_points_hold_each_level_until_its_change():
+    assert buffer.step_points([(0, 1), (70.5, 0), (133.0, 1)], VDD) == [
+        "0", "1.8", "70.5n", "1.8", "70.6n", "0.0", "133.0n", "0.0", "133.1n", "1.8"]
+
+
+def tile_runs():
+    duty = buffer.tile_inputs(VDD, [(0, 1, 192)], [(0, 1)], [(0, 0)], 102.0)
+    hop = buffer.tile_inputs(VDD, [(0, 7, 186), (96.0, 1, 192)], [(0, 1), (70.5, 0)], [(0, 0), (220.0, 1)], 205.0)
+    return [buffer.Run("duty.txt", 82.5, [0.91138, 0.91115], duty),
+            buffer.Run("hop.txt", 250.0, [0.89777, 0.89785], hop)]
+
+
+def test_tile_deck_runs_every_run_on_one_netlist():
+    runs = tile_runs()
+    lines = buffer.tile_deck(ENV, VDD, runs).splitlines()
+    assert "vb2 b2_s 0 pwl(0 0.0)" in lines
+    assert ".param gate_start_p=0.91138 gate_start_n=0.91115" in lines
+    assert ".ic v(xbufp.gate)={gate_start_p} v(xbufn.gate)={gate_start_n}" in lines
+    assert ".save v(tile_clk) i(vbuffer) i(vswitch)" in lines
+
+    control = lines[lines.index(".control"):]
+    assert [line for line in control if line.startswith("tran")] == ["tran 25p 82.5n", "tran 25p 250.0n"]
+    assert [line for line in control if line.startswith("wrdata")] == [
+        "wrdata duty.txt v(tile_clk) i(vbuffer) i(vswitch)", "wrdata hop.txt v(tile_clk) i(vbuffer) i(vswitch)"]
+    first, reset, second = (control.index(line) for line in ("tran 25p 82.5n", "reset", "tran 25p 250.0n"))
+    assert first < reset < second
+    assert control[reset - 2:reset] == ["alterparam gate_start_p=0.89777", "alterparam gate_start_n=0.89785"]
+    alters = control[reset + 1:second]
+    assert len(alters) == len(runs[1].sources)
+    assert "alter @vb3[pwl] = [ 0 0.0 96.0n 0.0 96.1n 0.0 ]" in alters
+    assert "alter @vsel[pwl] = [ 0 1.8 70.5n 1.8 70.6n 0.0 ]" in alters
+
+
+def test_tile_deck_rejects_an_incomplete_run():
+    runs = tile_runs()
+    with pytest.raises(MeasureError):
+        buffer.tile_deck(ENV, VDD, [])
+    sources = dict(runs[1].sources)
+    del sources["vlost"]
+    with pytest.raises(MeasureError):
+        buffer.tile_deck(ENV, VDD, [runs[0], runs[1]._replace(sources=sources)])
+    with pytest.raises(MeasureError):
+        buffer.tile_deck(ENV, VDD, [runs[0], runs[1]._replace(gates=[0.9, float("nan")])])
+    with pytest.raises(MeasureError):
+        buffer.tile_deck(ENV, VDD, [runs[0]._replace(stop=0)])
+
+
+def test_search_deck_saves_what_the_search_reads():
+    lines = buffer.search_deck(ENV, VDD, "search").splitlines()
+    saved = ".save v(ck_main) v(outp) v(outn) v(xbufp.gate) v(xbufn.gate) v(xbufp.first) v(xbufn.first)"
+    assert saved in lines
+    writes = [line for line in lines if line.startswith("wrdata")]
+    assert writes == [f"wrdata search_{number}.txt {saved[6:]}" for number in range(len(buffer.SEARCH_CODES))]
+    assert sum(line.startswith("tran 25p") for line in lines) == len(buffer.SEARCH_CODES)
