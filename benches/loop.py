@@ -49,6 +49,9 @@ SETTLE_TIME = 300e-9              # the output buffers' self-bias settles with a
 WINDOW = 30e-9                    # frequency window at the end of a tuning run
 LOADED_TIME = 60e-9               # two divider periods after the first rise
 
+# SOLVER
+SOLVER = "klu"                    # a quarter off the loaded run, same frequency to 1e-12
+
 CODES = ([f"b{k}" for k in range(3, -1, -1)] + [f"f{k}" for k in range(7, -1, -1)]
          + [f"n{k}" for k in range(4, -1, -1)])
 TDC_BITS = [f"q{k}" for k in range(31, -1, -1)]
@@ -314,7 +317,7 @@ def deck_text(title, body, run_time, save, data_file, start=0.0, max_step=MAX_ST
     node is also written to that binary raw file, for a later run to start from.
     With stop, a condition that ends the transient early."""
     step = f" {max_step:.6g}" if max_step else ""
-    control = [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale",
+    control = [f".options method=trap {SOLVER}", ".control", "set num_threads=1", "set wr_singlescale",
                "set wr_vecnames", *([f"stop when {stop}"] if stop else []),
                f"tran 5p {run_time:.6g} {start:.6g}{step}",
                "rusage all", f"wrdata {data_file} " + " ".join(save)]
@@ -328,7 +331,7 @@ def operating_point(folder, name, body):
     """{node: voltage} at the operating point of a deck with no state held."""
     deck = folder / f"{name}.cir"
     deck.write_text(f"* operating point, {name}\n{body}\n" + "\n".join(
-        [".options method=trap", ".control", "set num_threads=1", "op", "rusage all",
+        [f".options method=trap {SOLVER}", ".control", "set num_threads=1", "op", "rusage all",
          "set filetype=binary", f"write {name}.raw", ".endc", ".end"]) + "\n")
     run_ngspice(deck, folder / f"{name}.log")
     return measure.last_point(folder / f"{name}.raw")
