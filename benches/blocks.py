@@ -389,6 +389,8 @@ def band_table(header, netlist, folder, vdd):
                        for fine in (0, FINE_CODES - 1)] for band in range(BANDS)])
     osc._band_table(table)
     swing = float(np.median([result[2] for result in results.values()]))
+    if not 0 < swing < vdd:
+        raise MeasureError(f"the ring's swing of {swing:.3f} V does not fit in the supply")
     return table, vdd - swing / 2
 
 
