@@ -311,14 +311,6 @@ def linearity_error(phases, sensitivity, check_phases, check_sensitivity):
 
 # NGSPICE
 
-class KluNetlists(loop.Netlists):
-    """The loop bench's includes with the KLU solver, which factors the TDC
-    deck's matrix in half the time. .noise decks keep the default solver."""
-
-    def text(self, levels):
-        return super().text(levels) + "\n.options klu"
-
-
 def with_klu(deck):
     if deck.count(".options method=trap\n") != 1:
         raise MeasureError("a deck to be given KLU has no single '.options method=trap' line")
@@ -426,7 +418,7 @@ def settled_frequency(header, netlist, folder, vdd, band, fine, middle, run_time
     oscillation, where an output held at the rail took them 300 ns and more
     to recover (1.2 LSB short at ss_125C_1v71 after 300 ns)."""
     folder = Path(folder)
-    netlists = KluNetlists(folder, header, [netlist], None)
+    netlists = loop.Netlists(folder, header, [netlist], None)
     codes = dict(zip(loop.CODES[:12], loop.bits(band, 4) + loop.bits(fine, 8)))
     state = dict(loop.ring_start("xdco.", vdd), outp=middle, outn=middle)
     body = "\n".join([
@@ -606,7 +598,7 @@ def power_up(header, netlist, folder, vdd, band, fine, final):
 def tdc_figures(header, netlist, folder, vdd):
     """TDC step, phase of the count-16 step and the two calibration codes."""
     folder = Path(folder)
-    netlists = KluNetlists(folder, header, [netlist], None)
+    netlists = loop.Netlists(folder, header, [netlist], None)
     try:
         tap, phase16, _ = loop.tdc_step(netlists, folder, vdd)
     except loop.BenchError as error:
@@ -639,7 +631,7 @@ def tdc_calibration(setup, periods=2, ck_duty=0.5, name="calibration"):
 
 
 def divider_delay(header, netlist, folder, vdd):
-    netlists = KluNetlists(Path(folder), header, [netlist], None)
+    netlists = loop.Netlists(Path(folder), header, [netlist], None)
     try:
         return loop.divider_delay(netlists, Path(folder), vdd)
     except loop.BenchError as error:
@@ -717,7 +709,7 @@ def ring_isf(header, netlist, folder, vdd, band, fine, charge=KICK_CHARGE):
     kicks in one transient against an unkicked one. Also the node voltages of
     the last stage over one cycle, for the cell noise."""
     folder = Path(folder)
-    netlists = KluNetlists(folder, header, [netlist], None)
+    netlists = loop.Netlists(folder, header, [netlist], None)
     names = list(CELL_NODES)
 
     def run(name, kicks, period_guess):
@@ -874,11 +866,11 @@ def fit_phase_step(t, cycles, span):
     return {"delay_s": delay, "lag_s": lag, "step_hz": step, "fit_rms": error}
 
 
-def dco_frequency_step(header, netlist, folder, vdd, band, before, after, klu=False):
+def dco_frequency_step(header, netlist, folder, vdd, band, before, after):
     """Delay, fast lag and size of the DCO's frequency step for a fine-code
     step, from a stepped run against an unstepped one from the same operating point."""
     folder = Path(folder)
-    netlists = (KluNetlists if klu else loop.Netlists)(folder, header, [netlist], None)
+    netlists = loop.Netlists(folder, header, [netlist], None)
     run_time = DCO_STEP_AT + DCO_STEP_SPAN
     crossings = {}
     for name, target in (("unstepped", before), ("stepped", after)):

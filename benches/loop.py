@@ -50,7 +50,10 @@ WINDOW = 30e-9                    # frequency window at the end of a tuning run
 LOADED_TIME = 60e-9               # two divider periods after the first rise
 
 # SOLVER
-SOLVER = "klu"                    # a quarter off the loaded run, same frequency to 1e-12
+# KLU takes a quarter off the run on the loop's loads with the same frequency
+# to 1e-12. With d_cosim and .ic together, as in the transistor run, ngspice
+# stops at once with "out of memory", so that deck keeps the default solver.
+SOLVER = "klu"
 
 CODES = ([f"b{k}" for k in range(3, -1, -1)] + [f"f{k}" for k in range(7, -1, -1)]
          + [f"n{k}" for k in range(4, -1, -1)])
@@ -231,6 +234,7 @@ def run_ngspice(deck, log):
               if (re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
                   and "time reversal" not in line)
               or ("simulation interrupted" in line.lower() and not stopped)
+              or "aborted" in line.lower()
               or "mismatched xspice/co-simulator" in line.lower()
               or "unable to open" in line.lower()
               or "timestep too small" in line.lower()]
@@ -312,12 +316,13 @@ def static_drivers(values, supply="vddd"):
 
 
 def deck_text(title, body, run_time, save, data_file, start=0.0, max_step=MAX_STEP,
-              snapshot=None, stop=None):
+              snapshot=None, stop=None, solver=SOLVER):
     """The deck with its transient, saved from start on. With snapshot, every
     node is also written to that binary raw file, for a later run to start from.
     With stop, a condition that ends the transient early."""
     step = f" {max_step:.6g}" if max_step else ""
-    control = [f".options method=trap {SOLVER}", ".control", "set num_threads=1", "set wr_singlescale",
+    control = [f".options method=trap {solver}".strip(), ".control", "set num_threads=1",
+               "set wr_singlescale",
                "set wr_vecnames", *([f"stop when {stop}"] if stop else []),
                f"tran 5p {run_time:.6g} {start:.6g}{step}",
                "rusage all", f"wrdata {data_file} " + " ".join(save)]
@@ -669,14 +674,14 @@ def logic_lines(vdd, image, band, fine, drive, preset=True):
 
 
 def run_deck(folder, name, lines, run_time, save, max_step=MAX_STEP, snapshot=False,
-             stop=None):
+             stop=None, solver=SOLVER):
     """Run a closed-loop deck and read back {name: (t, value)} for save, a
     list of (vector, name) pairs; with snapshot, also every node at the end."""
     deck = folder / f"{name}.cir"
     raw = f"{name}.raw" if snapshot else None
     deck.write_text(deck_text(f"* closed loop, {name}", "\n".join(lines), run_time,
                               [vector for vector, _ in save], f"{name}.txt", max_step=max_step,
-                              snapshot=raw, stop=stop))
+                              snapshot=raw, stop=stop, solver=solver))
     run_ngspice(deck, folder / f"{name}.log")
     data = measure.load_wrdata(folder / f"{name}.txt", [label for _, label in save])
     if snapshot:
@@ -890,7 +895,7 @@ def locked_run(folder, header, leaves, vdd, corner, cycles=LOCKED_CYCLES):
     with Timed("transistor run"):
         data = run_deck(folder, "locked", lines, run_time,
                         observed([("v(xpll.ck_main)", "ck_main"), ("i(vdda)", "idd")]),
-                        stop=f"v(done_a) > {vdd / 2:.6g}")
+                        stop=f"v(done_a) > {vdd / 2:.6g}", solver="")
     figures = locked_figures(data, vdd, corner, cycles)
     prefix = "ten reference cycles on transistors, started in lock: "
     note(f"{prefix}preset runs at {figures['preset_frequency'] / 1e6:.4f} MHz,"

@@ -112,7 +112,7 @@ def responses(header, netlist, folder, vdd, band, tuned):
 def dco_check(header, netlist, folder, vdd, band, tuned):
     """The DCO's own step at the lock code, and the step that the tail current predicts."""
     fine = tuned["fine"]
-    dco = blocks.dco_frequency_step(header, netlist, folder, vdd, band, fine, fine + 1, klu=True)
+    dco = blocks.dco_frequency_step(header, netlist, folder, vdd, band, fine, fine + 1)
     currents = tuned["currents"]
     predicted = dco["frequency_hz"] * ((currents[fine + 1] / currents[fine]) ** tuned["exponent"] - 1)
     error = 100 * (predicted / dco["step_hz"] - 1)

@@ -654,3 +654,9 @@ def test_a_stopped_transient_still_fails_on_an_error(monkeypatch, tmp_path):
                               "Error: no such vector done_a\n")
     with pytest.raises(loop.BenchError):
         loop.run_ngspice(tmp_path / "deck.cir", tmp_path / "deck.log")
+
+
+def test_an_aborted_transient_fails(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, "doAnalyses: out of memory\n\ntran simulation(s) aborted\n")
+    with pytest.raises(loop.BenchError):
+        loop.run_ngspice(tmp_path / "deck.cir", tmp_path / "deck.log")
