@@ -55,6 +55,15 @@ LOADED_TIME = 60e-9               # two divider periods after the first rise
 # stops at once with "out of memory", so that deck keeps the default solver.
 SOLVER = "klu"
 
+# TRUNCATION ERROR
+# ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device, so the
+# closed-loop decks would integrate the ring more tightly than the tuning
+# runs that set their preset. At trtol 1 the ring of the transistor run ran
+# 0.3 to 0.5 MHz faster than at 7 (1 to 1.5 LSB at tt), which is how far its
+# open-loop window read above the run on the loop's loads. xtrtol keeps every
+# deck at the default.
+TRTOL = 7
+
 CODES = ([f"b{k}" for k in range(3, -1, -1)] + [f"f{k}" for k in range(7, -1, -1)]
          + [f"n{k}" for k in range(4, -1, -1)])
 TDC_BITS = [f"q{k}" for k in range(31, -1, -1)]
@@ -322,7 +331,7 @@ def deck_text(title, body, run_time, save, data_file, start=0.0, max_step=MAX_ST
     With stop, a condition that ends the transient early."""
     step = f" {max_step:.6g}" if max_step else ""
     control = [f".options method=trap {solver}".strip(), ".control", "set num_threads=1",
-               "set wr_singlescale",
+               f"set xtrtol={TRTOL}", "set wr_singlescale",
                "set wr_vecnames", *([f"stop when {stop}"] if stop else []),
                f"tran 5p {run_time:.6g} {start:.6g}{step}",
                "rusage all", f"wrdata {data_file} " + " ".join(save)]
