@@ -56,12 +56,12 @@ LOADED_TIME = 60e-9               # two divider periods after the first rise
 SOLVER = "klu"
 
 # TRUNCATION ERROR
-# ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device, so the
-# closed-loop decks would integrate the ring more tightly than the tuning
-# runs that set their preset. At trtol 1 the ring of the transistor run ran
-# 0.3 to 0.5 MHz faster than at 7 (1 to 1.5 LSB at tt), which is how far its
-# open-loop window read above the run on the loop's loads. xtrtol keeps every
-# deck at the default.
+# ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device. The
+# transistor run keeps 7, the default that the tuning runs setting its preset
+# integrate the ring at: at 1 its ring ran 0.3 to 0.5 MHz faster than at 7
+# (1 to 1.5 LSB at tt), which is how far its open-loop window read above the
+# run on the loop's loads. The settling run keeps 1, because at its 200 ps
+# step a trtol of 7 scattered the reference and divider edges by tens of ps.
 TRTOL = 7
 
 CODES = ([f"b{k}" for k in range(3, -1, -1)] + [f"f{k}" for k in range(7, -1, -1)]
@@ -325,13 +325,15 @@ def static_drivers(values, supply="vddd"):
 
 
 def deck_text(title, body, run_time, save, data_file, start=0.0, max_step=MAX_STEP,
-              snapshot=None, stop=None, solver=SOLVER):
+              snapshot=None, stop=None, solver=SOLVER, trtol=None):
     """The deck with its transient, saved from start on. With snapshot, every
     node is also written to that binary raw file, for a later run to start from.
-    With stop, a condition that ends the transient early."""
+    With stop, a condition that ends the transient early. With trtol, a deck
+    holding an XSPICE device keeps that truncation-error factor, which ngspice
+    would otherwise cut to 1."""
     step = f" {max_step:.6g}" if max_step else ""
     control = [f".options method=trap {solver}".strip(), ".control", "set num_threads=1",
-               f"set xtrtol={TRTOL}", "set wr_singlescale",
+               *([f"set xtrtol={trtol:g}"] if trtol else []), "set wr_singlescale",
                "set wr_vecnames", *([f"stop when {stop}"] if stop else []),
                f"tran 5p {run_time:.6g} {start:.6g}{step}",
                "rusage all", f"wrdata {data_file} " + " ".join(save)]
@@ -683,14 +685,14 @@ def logic_lines(vdd, image, band, fine, drive, preset=True):
 
 
 def run_deck(folder, name, lines, run_time, save, max_step=MAX_STEP, snapshot=False,
-             stop=None, solver=SOLVER):
+             stop=None, solver=SOLVER, trtol=None):
     """Run a closed-loop deck and read back {name: (t, value)} for save, a
     list of (vector, name) pairs; with snapshot, also every node at the end."""
     deck = folder / f"{name}.cir"
     raw = f"{name}.raw" if snapshot else None
     deck.write_text(deck_text(f"* closed loop, {name}", "\n".join(lines), run_time,
                               [vector for vector, _ in save], f"{name}.txt", max_step=max_step,
-                              snapshot=raw, stop=stop, solver=solver))
+                              snapshot=raw, stop=stop, solver=solver, trtol=trtol))
     run_ngspice(deck, folder / f"{name}.log")
     data = measure.load_wrdata(folder / f"{name}.txt", [label for _, label in save])
     if snapshot:
@@ -904,7 +906,7 @@ def locked_run(folder, header, leaves, vdd, corner, cycles=LOCKED_CYCLES):
     with Timed("transistor run"):
         data = run_deck(folder, "locked", lines, run_time,
                         observed([("v(xpll.ck_main)", "ck_main"), ("i(vdda)", "idd")]),
-                        stop=f"v(done_a) > {vdd / 2:.6g}", solver="")
+                        stop=f"v(done_a) > {vdd / 2:.6g}", solver="", trtol=TRTOL)
     figures = locked_figures(data, vdd, corner, cycles)
     prefix = "ten reference cycles on transistors, started in lock: "
     note(f"{prefix}preset runs at {figures['preset_frequency'] / 1e6:.4f} MHz,"

@@ -660,3 +660,12 @@ def test_an_aborted_transient_fails(monkeypatch, tmp_path):
     fake_ngspice(monkeypatch, "doAnalyses: out of memory\n\ntran simulation(s) aborted\n")
     with pytest.raises(loop.BenchError):
         loop.run_ngspice(tmp_path / "deck.cir", tmp_path / "deck.log")
+
+
+def test_a_deck_keeps_its_truncation_factor_only_when_asked():
+    kept = loop.deck_text("* t", "r1 a 0 1k", 1e-9, ["v(a)"], "a.txt", trtol=7)
+    plain = loop.deck_text("* t", "r1 a 0 1k", 1e-9, ["v(a)"], "a.txt")
+    assert "set xtrtol=7\n" in kept and "xtrtol" not in plain
+    assert ".options method=trap klu\n" in plain
+    assert ".options method=trap\n" in loop.deck_text("* t", "r1 a 0 1k", 1e-9, ["v(a)"], "a.txt",
+                                                       solver="")
