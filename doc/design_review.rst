@@ -337,8 +337,9 @@ Review of the changed plan
        limit comes from a timing under CI's load.
      - The bench's step wall times and the whole CI run's wall time in the
        README. At 8e695bd the run took 67 minutes and about 257
-       core-minutes, over the 45 minutes and 200 core-minutes aimed at; the
-       budget by bench is in ``doc/notes/loop-timing.md``.
+       core-minutes, over the 45 minutes and 200 core-minutes aimed at. At
+       a1292b4 it took 41.8 minutes and about 191 core-minutes. The budget
+       by bench is in ``doc/notes/loop-timing.md``.
    * - M4
      - Drawing the three leaf cells apart leaves the ring's return wire and
        the wires to the replica in no netlist.
@@ -354,3 +355,159 @@ Review of the changed plan
        and each code is judged against floor(16 + (φ - φ16)/τ).
      - ``count_ok`` of the ``loop`` bench, with unit tests in which the
        offset is 1.3 taps and one code is off by 2.
+
+Review of the calibrating loop
+------------------------------
+
+The calibrating loop was reviewed by reading its netlists, the loop and model
+notes, the lock transient and the pending list, by a clean-clone CI run at
+b53c319, and by a hand calculation of the model's loop gain, bandwidth and
+jitter from its parameter files.
+
+.. list-table:: Cases from the review of the calibrating loop
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - C1
+     - Jitter is 42.4 ps against 15 (model estimate at tt): the control path
+       gives 40.8 ps, most of it from the undegenerated ntail diode whose
+       flicker reaches all four tails, and the ring 15.0 ps.
+     - serious
+     - Degenerated long tails and ntail diode sized at the ss top band, the
+       largest contributors of a per-device noise table cut to the lines of
+       the architecture's jitter table.
+     - Not built yet: the noise redesign is open, and ``jitter`` stays in
+       ``signoff/pending`` at 42.4 ps. The per-device tables are not made
+       yet.
+   * - C2
+     - The ring's noise estimate has no known answer, so nothing shows the
+       method right within a factor of two.
+     - serious
+     - A seeded white noise current of known density injected at the ring's
+       outputs over at least 1000 cycles at 800 MHz, against the method's
+       prediction for that source, within 2 dB.
+     - Not built yet.
+   * - C3
+     - The N = 8 bandwidth is computed with the 800 MHz band's fine step. At
+       tt band 1 steps 398 kHz per LSB against 319 kHz, so the N = 8 loop is
+       about 2.64 MHz wide while the row reads 1.87.
+     - serious
+     - ``dco_norm`` counted on each N's band and stored with it, or a fine
+       DAC whose unit follows the band current, and the model's rows on each
+       N's own step.
+     - Not built yet: ``bandwidth_n8`` is still computed with the N = 16
+       step.
+   * - C4
+     - A hop does not settle when the restarted divider's first edge lands
+       outside the TDC, so ``hop_settling`` reads 20 us (unsettled) at tt and
+       ff.
+     - serious
+     - Frequency acquisition of ±90 LSB that needs no in-span first code.
+     - Not built yet: ``hop_settling`` stays in ``signoff/pending``.
+   * - C5
+     - The transistor run drifts from its first cycle, about 0.45 LSB faster
+       than the model's preset reading, which keeps ``model_agreement`` at
+       25.5 to 39.3%.
+     - serious
+     - A frozen twin of the transistor run (codes tied to the preset, five
+       cycles) gives the model its frequency, and any node it shows moving
+       is started settled.
+     - The twin is not built yet. Part of the drift was a tolerance, not a
+       node: ngspice cut trtol to 1 in the decks with d_cosim, and the
+       transistor run's ring ran 0.3 to 0.5 MHz faster there than in the
+       tuning runs at 7. The transistor run now keeps 7, and at tt its first
+       seven corrections agree with the model's within 0.08 steps. In the
+       clean-clone CI run at a1292b4 ``model_error_pct`` was 25.8, 27.8 and
+       43.5% at tt, ss and ff, and ``model_agreement`` stays in
+       ``signoff/pending`` (``doc/notes/model-agreement.md``).
+   * - C6
+     - The fine code reaches the ring 11 to 32 ns late, which the replica
+       loop sets.
+     - serious
+     - A faster replica loop with at least 60° of phase margin with the full
+       pgate load at every corner, delay and lag together at most 10 ns.
+     - Not built yet: the model bench measures the delay and lag at three
+       corners, and ``fine_code_delay`` stays in ``signoff/pending``.
+   * - C7
+     - The logic bench's corner files are hand-typed and keep the old fine
+       DAC's slow tail.
+     - serious
+     - Corner files written from the model bench's CI run by a committed
+       generator.
+     - Not built yet.
+   * - C8
+     - CI took 77 minutes at b53c319 against the aim of 30, with the loop
+       bench started after the osc, buffer and model benches.
+     - serious
+     - The locked limits list the loop's rows first, so signoff starts the
+       loop bench at once. The loop, model and buffer benches are cut
+       without dropping a measurement, and each bench's wall time is tabled
+       in the README.
+     - The README's table of the clean-clone CI run at a1292b4: 41.8
+       minutes and about 191 core-minutes, the loop bench 28 to 32 minutes a
+       corner. The cuts (KLU, trtol 7 in the transistor run, runs that end
+       on a done flag, shorter band search) and the bench-by-bench budget are
+       in ``doc/notes/loop-timing.md``. The loop bench is still over the
+       25 minutes a corner aimed at.
+   * - C9
+     - Lock at N = 8 has never run on transistors.
+     - serious
+     - The loop bench takes N, and a run at N = 8 at tt is recorded.
+     - Not built yet: the loop bench runs N = 16 only.
+
+Review of the changed plan, noise and hops
+------------------------------------------
+
+.. list-table:: Cases from the review of the noise and hop plan
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - N1
+     - Tail degeneration sized at tt leaves the ss tail in triode: 0.3 V at
+       350 uA grows to about 0.57 V at 560 uA with res high at 125 °C.
+     - serious
+     - The resistor is sized at the ss top band, so the tail keeps Vdsat +
+       50 mV there.
+     - Not built yet: the tails are not degenerated yet. ``cover_high_mhz``
+       and ``swing_error_pct`` at ss will cover it.
+   * - N2
+     - Saturated codes pull in only 8 to 11 MHz, so a stored code 87 LSB off
+       slips for ever.
+     - serious
+     - Frequency acquisition of ±90 LSB that needs no in-span first code.
+     - Not built yet (with C4).
+   * - N3
+     - The swing loop had no jitter line, while its amplifier alone gives
+       about 3 ps.
+     - margin
+     - A 3 ps line, and the model takes the `.noise` of the set swing.
+     - Not built yet: the model has no swing-loop source.
+   * - N4
+     - A 7 ps ring line needs about 19 mW at today's figure of merit.
+     - margin
+     - A 7.5 ps ring line reached through the figure of merit with widths
+       scaled by at most 2.
+     - Not built yet.
+   * - N5
+     - Twice the swing of load overdrive at 400 MHz asks 1.6 V at 800 MHz.
+     - margin
+     - Overdrive at least 1.2 times the swing at 400 MHz and pgate at least
+       0.2 V at the ss top band.
+     - Not built yet: the overdrive and pgate figures are not measured.
+       ``swing_error_pct`` is met at three corners on today's ring.
+   * - N6
+     - The frozen twin was not in the run-time budget: ten cycles with the
+       RTL cost about 340 s a corner.
+     - margin
+     - Codes tied by static drivers, five cycles, about 140 s.
+     - Not built yet (with C5).

@@ -30,7 +30,7 @@ SkyTileClock is an all-digital PLL for the tiles of a many-core chip on SKY130. 
 
 ## Results
 
-The figures below come from one `signoff run` of `signoff/skytileclock.toml` at commit 8e695bd, made by `.ci/run` on a clean clone in 67 minutes (4,025 s) on 8 cores. Schematic figures are from ngspice on the kit devices with junction areas and estimated wire loads; nothing is drawn yet. Model figures are from the phase-domain model on block measurements that the model bench makes on the schematic at the same corner. Jitter is an estimate from simulated sensitivities and device noise. Limits are the specification's, and every row not met or part not built is listed in `signoff/pending`. The duty rows carry 12 fixed-seed mismatch samples at each corner besides the nominal run.
+The figures below come from one `signoff run` of `signoff/skytileclock.toml` at commit a1292b4, made by `.ci/run` on a clean clone in 41.8 minutes (2,508 s) on 8 cores. Schematic figures are from ngspice on the kit devices with junction areas and estimated wire loads; nothing is drawn yet. Model figures are from the phase-domain model on block measurements that the model bench makes on the schematic at the same corner. Jitter is an estimate from simulated sensitivities and device noise. Limits are the specification's, and every row not met or part not built is listed in `signoff/pending`. The duty rows carry 12 fixed-seed mismatch samples at each corner besides the nominal run.
 
 | Row (specification) | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench, kind | Status |
 |---|---|---|---|---|---|---|
@@ -41,17 +41,17 @@ The figures below come from one `signoff run` of `signoff/skytileclock.toml` at 
 | supply sensitivity (%/%), stretch | at most 0.3 | 0.351 | 0.310 | 0.439 | osc, schematic | missed (stretch) |
 | lowest duty, with mismatch (%) | at least 45 | 48.63 | 49.32 | 47.05 | buffer, schematic | met |
 | highest duty, with mismatch (%) | at most 55 | 50.61 | 51.66 | 49.84 | buffer, schematic | met |
-| shortest tile-clock pulse (ns) | at least 0.55 | 0.618 | 0.611 | 0.603 | buffer, schematic | met |
-| rms jitter 10 kHz to 25 MHz at 800 MHz (ps) | at most 15 (stretch 12) | 42.4 | | | model bench, model estimate | missed |
-| bandwidth at N = 8 and 16 (MHz) | 1.5 to 2.5 | 1.865, 1.866 | 2.011, 2.013 | 1.756, 1.756 | model bench, model | met |
-| peaking at N = 8 and 16 (dB) | at most 2 | 0.83, 0.83 | 0.91, 0.92 | 0.79, 0.79 | model bench, model | met |
-| settling after a 400 to 800 MHz hop (us) | at most 4 | 20 (unsettled) | 1.82 | 20 (unsettled) | model bench, model | missed |
+| shortest tile-clock pulse (ns) | at least 0.55 | 0.618 | 0.611 | 0.602 | buffer, schematic | met |
+| rms jitter 10 kHz to 25 MHz at 800 MHz (ps) | at most 15 (stretch 12) | 42.5 | | | model bench, model estimate | missed |
+| bandwidth at N = 8 and 16 (MHz) | 1.5 to 2.5 | 1.864, 1.866 | 1.981, 1.983 | 1.756, 1.756 | model bench, model | met |
+| peaking at N = 8 and 16 (dB) | at most 2 | 0.83, 0.83 | 0.90, 0.91 | 0.79, 0.79 | model bench, model | met |
+| settling after a 400 to 800 MHz hop (us) | at most 4 | 20 (unsettled) | 1.96 | 20 (unsettled) | model bench, model | missed |
 | reference loss detected (periods) | at most 4 | 3.0 | 3.0 | 3.0 | model bench, model | met |
 | holdover error over 100 us (%) | at most 1 | 0.027 | 0.020 | 0.035 | model bench, model | met |
 | lock on transistors, typical | at least 1 | 1 | | | loop, schematic | met |
 | lock on transistors, every corner | at least 1 | 1 | 1 | 1 | loop, schematic | met |
-| power of the analog blocks, locked (mW) | at most 22 | 6.335 | | | loop, schematic | met |
-| model agreement (%) | at most 20 | 25.5 | 26.7 | 39.3 | loop, schematic and model | missed |
+| power of the analog blocks, locked (mW) | at most 22 | 6.34 | | | loop, schematic | met |
+| model agreement (%) | at most 20 | 25.8 | 27.8 | 43.5 | loop, schematic and model | missed |
 | logic bench failures | at most 0 | 0 | | | logic (Verilator, cocotb with Icarus, Icarus reset test) | met |
 | logic bench cases | at least 8 | 101 | | | logic | met |
 | routing violations, setup and hold slack | | | | | flow | not built yet |
@@ -60,23 +60,37 @@ The logic bench also reports two listed misses, cases that fail and stay in: the
 
 The loop bench is the specification's two-run form, because one transistor run long enough for the lock criterion would take over an hour a corner (`doc/notes/loop-timing.md`). At each corner it tunes the DCO on the loop's own loads, measures the TDC step, the divider delay and the preset's code response, runs the two closed loops one ngspice process at a time, and then runs the model from the transistor run's start. The figures of the CI run above:
 
-| Loop bench, CI run at 8e695bd | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+| Loop bench, CI run at a1292b4 | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | tuned band and fine code | 7, 173 | 12, 101 | 4, 179 |
-| preset on the loop's loads, tuning step (LSB) | +0.171 | -0.482 | -0.393 |
-| fine step (MHz per LSB) and TDC step (ps) | 0.3193, 35.32 | 0.2102, 48.42 | 0.4728, 27.20 |
+| preset on the loop's loads, tuning step (LSB) | +0.171 | -0.288 | -0.153 |
+| fine step (MHz per LSB) and TDC step (ps) | 0.3195, 35.36 | 0.2102, 48.42 | 0.4727, 27.20 |
 | delay and lag from fine code to frequency at the preset (ns) | 14.3, 3.5 | 22.5, 7.4 | 7.0, 4.5 |
-| settling run: cycles to enter 16 ± 2, lock detector asserted after | 10, 42 | 11, 43 | 13, 45 |
-| settling run: mean frequency over the last 20 cycles (MHz) | 799.958 | 800.017 | 800.013 |
+| settling run: cycles to enter 16 ± 2, lock detector asserted after | 10, 42 | 11, 43 | 12, 44 |
+| settling run: mean frequency over the last 20 cycles (MHz) | 799.971 | 800.003 | 799.980 |
 | transistor run: codes against the waveform phase, divider periods, sign of correction | all met | all met | all met |
-| transistor run: analog power over the ten cycles (mW) | 6.335 | 7.243 | 6.284 |
-| model agreement on per-cycle corrections (%) | 25.5 | 26.7 | 39.3 |
-| wall time of the bench (minutes) | 40 | 37 | 45 |
+| transistor run: open-loop preset before the first reference edge (LSB) | +0.35 | -0.81 | -0.60 |
+| transistor run: analog power over the ten cycles (mW) | 6.34 | 7.283 | 6.249 |
+| model agreement on per-cycle corrections (%) | 25.8 | 27.8 | 43.5 |
+| wall time of the bench (minutes) | 28.1 | 29.6 | 32.4 |
 
-- The settling run has the TDC, the reference buffer and the code buffers on transistors and the RTL in d_cosim. The oscillator with its buffers and the divider are one stand-in fitted at the corner.
-- The transistor run has every analog block on transistors and the RTL in d_cosim. It starts 4.1 to 4.4 TDC steps off, from a deck whose every node is held at the start (`doc/notes/loop-ff-operating-point.md`).
-- The fine DAC now steers its cells' current, so the transistor run's correction follows the static fine step without the overshoot of the first loop (`doc/notes/control-fine-dac-steering.md`).
-- The model's corrections are smaller than the transistor run's from the first cycle, while the code is still at the preset: the transistor DCO drifts faster in the closed run than its open-loop reading at the preset (`doc/notes/model-agreement.md`).
+- The settling run has the TDC, the reference buffer and the code buffers on transistors and the RTL in d_cosim. The oscillator with its buffers and the divider are one stand-in fitted at the corner. It starts 11.6 to 11.9 TDC steps off and ends 22 cycles after the lock detector asserts.
+- The transistor run has every analog block on transistors and the RTL in d_cosim. It starts 4.0 to 4.7 TDC steps off, from a deck whose every node is held at the start (`doc/notes/loop-ff-operating-point.md`), and ends 2 ns after the reference edge that closes its tenth cycle.
+- ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices. The transistor run keeps 7, the tuning runs' own, because at 1 its ring ran 0.3 to 0.5 MHz faster than the tuning runs at the same code. The settling run keeps 1 (`doc/notes/loop-timing.md`).
+- At tt the model's first seven corrections now agree with the transistor run's within 0.08 steps. At ss and ff the open-loop window that anchors the model reads about 0.5 LSB below the tuning step, and the agreement misses there most (`doc/notes/model-agreement.md`).
+
+| Bench in the CI run at a1292b4 | Runs | Longest run (minutes) | Core-minutes |
+|---|---|---|---|
+| loop | 3 | 32.7 | 90.6 |
+| buffer | 39 | 2.5 | 45.1 |
+| model | 3 | 7.8 | 21.5 |
+| osc | 3 | 2.5 | 7.4 |
+| logic | 1 | 1.8 | 1.8 |
+| fault_circuit_model_row (model bench) | 3 | 8.4 | 22.5 |
+| fault_logic (logic bench) | 1 | 1.7 | 1.7 |
+| whole `.ci/run` | | 41.8 | 191 |
+
+The spec check took 1,960 s and ended with the loop bench's ff corner, which signoff starts first. The faults took 505 s after it, and the setup (packages, RTL build and lint, pytest) about 45 s. Core-minutes are from the run folders' file times, and the whole run's from the shell's user and system time.
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
@@ -95,7 +109,7 @@ make setup loop      # Python packages, then the loop bench at tt_27C_1v80 and i
 make test            # builds the RTL, runs pytest and signoff run on signoff/skytileclock.toml
 ```
 
-`make loop` runs the loop bench at one corner through `signoff sim` (tt by default, `CORNER=` for another) and writes `doc/img/lock_transient.png` from its log. It takes 40 to 50 minutes, one ngspice process at a time. `.ci/run` installs what the tests need and calls `make test`, which took 67 minutes on 8 cores in the run above: the three loop-bench corners (37 to 45 minutes each) start after the osc, buffer and model runs, and the two faults add 11 minutes at the end. That is over the 45 minutes aimed at, and the budget is in `doc/notes/loop-timing.md`. Other targets run one bench at one corner, for example `make osc CORNER=ss_125C_1v71` and `make buffer`, and `make plots` redraws both plots from the run folders of the last `signoff run`.
+`make loop` runs the loop bench at one corner through `signoff sim` (tt by default, `CORNER=` for another) and writes `doc/img/lock_transient.png` from its log. It takes about 30 minutes, one ngspice process at a time. `.ci/run` installs what the tests need and calls `make test`, which took 41.8 minutes and about 191 core-minutes on 8 cores in the run above (the table of benches above, and `doc/notes/loop-timing.md`). Other targets run one bench at one corner, for example `make osc CORNER=ss_125C_1v71` and `make buffer`, and `make plots` redraws both plots from the run folders of the last `signoff run`.
 
 ## Layout of the repository
 

@@ -100,57 +100,57 @@ Every figure in this table is from the schematic, on the block's own testbench n
 
 ## Model parameters
 
-The model bench measures these at each corner in its CI run (schematic), then runs the model on them.
+The model bench measures these at each corner in the clean-clone CI run at a1292b4 (schematic), then runs the model on them.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| band and fine code nearest 800 MHz | 7, 173 | 12, 102 | 4, 179 |
-| fine step, codes 64 to 192 of that band | 319.3 kHz | 210.2 kHz | 472.8 kHz |
+| band and fine code nearest 800 MHz | 7, 173 | 12, 101 | 4, 179 |
+| fine step, codes 64 to 192 of that band | 319.6 kHz | 210.4 kHz | 472.7 kHz |
 | largest carry step, over the static step | 1.35 (127/128) | 1.43 (127/128) | 1.30 (127/128) |
-| delay and lag from fine code to frequency | 14.3 ns, 3.5 ns | 23.0 ns, 8.7 ns | 7.0 ns, 4.5 ns |
-| TDC step, calibration codes | 35.32 ps, 3 and 20 | 48.42 ps, 3 and 16 | 27.20 ps, 3 and 25 |
+| delay and lag from fine code to frequency | 14.3 ns, 3.5 ns | 22.5 ns, 7.4 ns | 7.0 ns, 4.5 ns |
+| TDC step, calibration codes | 35.36 ps, 3 and 20 | 48.42 ps, 3 and 16 | 27.20 ps, 3 and 25 |
 | divider delay at N = 16 | 253.2 ps | 328.7 ps | 197.2 ps |
-| tail current within 1% after power-up | 41.0 us | 50.6 us | 32.9 us |
+| tail current within 1% after power-up | 41.0 us | 50.6 us | 32.8 us |
 | ring phase noise at 1 MHz, flicker corner (estimate) | -89.5 dBc/Hz, 158 kHz | | |
 
 Every carry steps high because the series stacks of bits 0 and 1 give less than their share. The delay is the replica loop's (doc/notes/ring-code-delay.md).
 
 ## Loop figures (model)
 
-From the model bench's CI run, on the parameters above. The limits are the specification's.
+From the model bench's CI run at a1292b4, on the parameters above. The limits are the specification's.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
-| bandwidth at N = 8 and 16 | 1.5 to 2.5 MHz | 1.865, 1.866 MHz | 2.011, 2.013 MHz | 1.756, 1.756 MHz | met |
-| peaking at N = 8 and 16 | at most 2 dB | 0.83, 0.83 dB | 0.91, 0.92 dB | 0.79, 0.79 dB | met |
-| rms jitter 10 kHz to 25 MHz at 800 MHz (estimate) | at most 15 ps (stretch 12) | 42.4 ps | | | missed |
-| settling after a 400 to 800 MHz hop | at most 4 us | 20 us, unsettled | 1.82 us | 20 us, unsettled | missed |
+| bandwidth at N = 8 and 16 | 1.5 to 2.5 MHz | 1.864, 1.866 MHz | 1.981, 1.983 MHz | 1.756, 1.756 MHz | met |
+| peaking at N = 8 and 16 | at most 2 dB | 0.83, 0.83 dB | 0.90, 0.91 dB | 0.79, 0.79 dB | met |
+| rms jitter 10 kHz to 25 MHz at 800 MHz (estimate) | at most 15 ps (stretch 12) | 42.5 ps | | | missed |
+| settling after a 400 to 800 MHz hop | at most 4 us | 20 us, unsettled | 1.96 us | 20 us, unsettled | missed |
 | reference loss detected | at most 4 periods | 3.0 | 3.0 | 3.0 | met |
 | holdover error over 100 us | at most 1% | 0.03% | 0.02% | 0.04% | met |
 
-The jitter estimate by source, from the linear sum on the tt parameters (43.7 ps in all against 42.4 ps from the bit-exact loop): bias, DACs and V-to-I 40.8 ps, ring 15.0 ps, TDC quantisation 3.2 ps, sigma-delta 2.1 ps, reference 0.3 ps. The control path's share comes from the bias core and the ntail mirror below about 3 MHz.
+The jitter estimate by source, from the linear sum on the tt parameters (43.7 ps in all against 42.5 ps from the bit-exact loop): bias, DACs and V-to-I 40.8 ps, ring 15.0 ps, TDC quantisation 3.2 ps, sigma-delta 2.1 ps, reference 0.3 ps. The control path's share comes from the bias core and the ntail mirror below about 3 MHz.
 
-A hop reads 20 us where a case never settled. At tt and ff some of the 48 cases (stored code off by ±3, ±21 and ±87 LSB, eight divider restart phases) could not lock at N = 8 before the hop, because a late restart saturates the frequency acquisition's first TDC code (doc/notes/logic-calibration.md). On the CI parameters 6 of the 48 cases at tt and 18 at ff did not start (restarts of 0.94, and of 0.69 to 0.94, of a DCO period), and every case that started settled within 2.84 us at tt and 1.76 us at ff (model runs of `analysis.hop_settling` on the parameter files of that CI run).
+A hop reads 20 us where a case never settled. At tt and ff some of the 48 cases (stored code off by ±3, ±21 and ±87 LSB, eight divider restart phases) could not lock at N = 8 before the hop, because a late restart saturates the frequency acquisition's first TDC code (doc/notes/logic-calibration.md). On the parameter files of the CI run at 8e695bd, 6 of the 48 cases at tt and 18 at ff did not start (restarts of 0.94, and of 0.69 to 0.94, of a DCO period), and every case that started settled within 2.84 us at tt and 1.76 us at ff (model runs of `analysis.hop_settling` on those files). These runs were not repeated on the files of the CI run at a1292b4.
 
 ![Phase noise by source at tt, model estimate](img/phase_noise.png)
 
-The plot is drawn by `model/plot_noise.py` from the model bench's tt parameters of the CI run.
+The plot is drawn by `model/plot_noise.py` from the model bench's tt parameters of the CI run at a1292b4.
 
 ## Closed loop
 
-The loop bench locks the whole loop at N = 16 in the specification's two-run form, at the three corners. The figures below come from its CI run at commit 8e695bd (schematic, and model for the agreement).
+The loop bench locks the whole loop at N = 16 in the specification's two-run form, at the three corners. The figures below come from its clean-clone CI run at commit a1292b4 (schematic, and model for the agreement).
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | band and fine code at 800 MHz, tuned on the loop's loads | 7, 173 | 12, 101 | 4, 179 |
-| fine step near 800 MHz (codes 64 to 192) | 0.3193 MHz | 0.2102 MHz | 0.4728 MHz |
-| TDC step in the loop's own start path | 35.32 ps | 48.42 ps | 27.20 ps |
+| fine step near 800 MHz (codes 64 to 192) | 0.3195 MHz | 0.2102 MHz | 0.4727 MHz |
+| TDC step in the loop's own start path | 35.36 ps | 48.42 ps | 27.20 ps |
 | ck to div delay at N = 16 | 253.2 ps | 328.7 ps | 197.2 ps |
 | tdc_norm and dco_norm registers, from the measured steps | 133, 120 | 182, 183 | 102, 81 |
-| settling run from 12 TDC steps: cycles into 16 ± 2, lock detector after | 10, 42 | 11, 43 | 13, 45 |
-| ten transistor cycles from 4.1 to 4.4 steps: count, divider and sign | met | met | met |
-| analog power in the transistor run | 6.335 mW | 7.243 mW | 6.284 mW |
-| model agreement on per-cycle corrections (model and schematic) | 25.5% | 26.7% | 39.3% |
+| settling run from 12 TDC steps: cycles into 16 ± 2, lock detector after | 10, 42 | 11, 43 | 12, 44 |
+| ten transistor cycles from 4.0 to 4.7 steps: count, divider and sign | met | met | met |
+| analog power in the transistor run | 6.34 mW | 7.283 mW | 6.249 mW |
+| model agreement on per-cycle corrections (model and schematic) | 25.8% | 27.8% | 43.5% |
 
 The logic's power is not reported yet, because the flow is not built.
 
@@ -161,7 +161,7 @@ The specification's rows with their limits are in the README's results table, ea
 - The estimated jitter is 42 ps at tt against 15 ps. The bias core and the ntail mirror set it between 10 kHz and 3 MHz, and neither has been redesigned for noise yet.
 - A hop whose divider restarts late by most of a DCO period at N = 8 saturates the frequency acquisition's first TDC code and does not lock, so the hop settling row is not met at tt and ff.
 - The fine code reaches the ring frequency 11 to 32 ns late (delay and lag), over half a reference period. The replica amplifier's compensation sets it. The register defaults (kp 153, ki 19) keep the bandwidth in its window with it.
-- The model's corrections after a phase step differ from the transistor run's by more than 20% (model agreement), because the transistor DCO drifts faster in the closed run than its open-loop reading at the preset (doc/notes/model-agreement.md).
+- The model's corrections after a phase step differ from the transistor run's by more than 20% (model agreement). At tt the first seven cycles agree within 0.08 steps since the transistor run keeps the tuning runs' trtol, and the last two differ. At ss and ff the open-loop window that anchors the model reads about 0.5 LSB below the tuning step (doc/notes/model-agreement.md).
 - The loads cannot keep the planned overdrive of twice the swing at 400 MHz, because pfet_01v8 at 0.3 um has a threshold of 0.94 to 1.08 V. A res_high_po resistor in parallel with each load keeps the swing within its row instead.
 - The swing spreads under mismatch (one sigma of 9% at 400 MHz over ten seeds at tt), mostly from the ratio of ring and replica tails. The specification's swing row carries no mismatch samples, so this is recorded here and in the ring notes.
 - The TDC tap is 35.8 ps at tt against a planned 33 to 35 ps, and its calibration codes differ from half a period by -0.44 taps at tt and -1.81 at ff. The logic then forms a TDC normalisation about 10% high at ff.

@@ -18,7 +18,7 @@ A 100 uA current pulse of 0.2 ns into one ring node starts the ring from its bal
 
 ## Runs
 
-The testbench runs three decks in `$SIGNOFF_DIR`, one after the other.
+The testbench runs two ngspice processes in `$SIGNOFF_DIR`, one after the other: the search, then the whole circuit, which runs the 400 MHz duty run and, after a reset, the hop (nominal run) or the 800 MHz duty run alone up to 71 ns (mismatch sample).
 
 1. Search. The oscillator and buffers alone, for 18.5 ns at each of four codes (band 0 fine 32, band 2 fine 128, band 6 fine 128, band 12 fine 128), measured from 5 ns. The frequency at each code gives the codes for 800 and 400 MHz by piecewise-linear interpolation in band x 189 + fine. A code too slow to give two cycles is left out. The same run gives the start voltage of each buffer gate for both targets (see the note on buffer settling).
 2. Duty at 400 MHz. The whole circuit for 82.5 ns at the 400 MHz code with sel = 1, and the duty window from 55 to 82 ns.
@@ -64,4 +64,4 @@ Through the sign-off tool (`signoff sim signoff/skytileclock.toml buffer --corne
 
 In every run the tile clock resumed on the DCO after ref_lost with no pulse shorter than half a DCO period. The shortest pulse is always a phase of the 800 MHz clock, so min_pulse_ns follows the duty cycle at 800 MHz.
 
-The run time is far above the two minutes we aimed for. Subcircuit and parameter expansion of the kit models takes 12 to 22 s for each deck, and the transient costs about 1 s for each ns with about 650 transistors at a 25 ps step. With 12 mismatch samples and the nominal run at three corners, the testbench needs nearly 5 hours of one thread.
+These hand runs took 6 to 9 minutes, with 12 to 22 s of subcircuit expansion a deck, on a header and start-up file of their own. Without signoff's start-up file (which sets `ngbehavior=hsa` and `ng_nomodcheck`) a copy of the loop's deck on its loads took 80 s to expand against 5 s, so that is the likely cause, though these runs were not repeated. Through signoff a launch costs 2 to 3 s, and after the changes in the note Buffer testbench run time a mismatch sample takes about a minute and a nominal run about two under load.

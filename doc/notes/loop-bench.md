@@ -8,12 +8,12 @@ The closed loop is shown in the specification's two-run form. One transistor run
 
 All three are on transistors at the corner.
 
-- Tuning. The DCO, loaded by both output buffers, is run with static codes through buf_2 cells. Each run starts from its own operating point, lasts 300 ns and is measured over its last 30 ns, because the output buffers' self-bias takes about 250 ns to settle (doc/notes/loop-tuning-settling.md). A binary search keeps the largest band whose frequency at fine 32 is at or below 800 MHz, from shorter runs of 130 ns. Fine codes 64 and 192 of that band give the fine step, and the code for 800 MHz is run and corrected until it lies within half a step, at most three runs. The run at that code writes every node voltage at its end.
+- Tuning. The DCO, loaded by both output buffers, is run with static codes through buf_2 cells. Each run starts from its own operating point, lasts 300 ns and is measured over its last 30 ns, because the output buffers' self-bias takes about 250 ns to settle (doc/notes/loop-tuning-settling.md). A binary search keeps the largest band whose frequency at fine 32 is at or below 800 MHz, from shorter runs of 80 ns, which rank bands about 7% apart. Fine codes 64 and 192 of that band give the fine step, and the code for 800 MHz is run and corrected until it lies within half a step, at most three runs. The run at that code writes every node voltage at its end.
 - Tuning on the loop's loads. The whole analog deck with static codes, its oscillator and buffers started from those voltages (Start state, below), runs for 60 ns and writes every node voltage at its end, and the frequency of ck_main is taken over whole divider periods after the first divider rise. Where it lies more than half a step from 800 MHz, the code is corrected once, settled again in the DCO deck and measured again on the loop's loads. The last measurement is `tuning_error_lsb`, and the line through fine code 64 and the fine step is moved by the offset found there for the settling run's stand-in.
 - TDC step. The TDC alone gets 13 start and stop pairs with stop offsets from -180 to +180 ps, the start through a clkbuf_4 as in the loop. A line through the counts against the measured stop delay gives the step τ, and the delay φ16 at which the count steps from 15 to 16, where the line crosses 15.5. The deck also gives the clkbuf_4 delay.
 - Divider fit. The divider alone divides by 16 a clkbuf_4 clock at 800 MHz, with 10 fF on div. The mean delay from a ck rise to the div rise it causes is kept for the settling run's divider. The first divider period is short (the count starts from its operating point) and is skipped.
 
-The registers follow: tdc_norm = 128·τ/34 ps and dco_norm = 128·0.3 MHz/fine step, with the default gains (doc/notes/logic-loop-gain.md). The RTL is compiled with them for d_cosim, together with the reference stimulus of benches/ref_align.sv. The stimulus waits for two divider rises and then gives a 50 MHz reference whose first edge leads the next divider rise by the chosen lead. The reference leaves the logic through a dac_bridge with 100 ps edges and enters the loop through the clkbuf_4.
+The registers follow: tdc_norm = 128·τ/34 ps and dco_norm = 128·0.3 MHz/fine step, with the default gains (doc/notes/logic-loop-gain.md). The RTL is compiled with them for d_cosim, together with the reference stimulus of benches/ref_align.sv. The stimulus waits for the first divider rise (settling run) or the second (transistor run) and then gives a 50 MHz reference whose first edge leads the next divider rise by the chosen lead. It also raises a done output that ends each run through a `stop when` in its deck. The reference leaves the logic through a dac_bridge with 100 ps edges and enters the loop through the clkbuf_4.
 
 ## Settling run
 
@@ -23,11 +23,11 @@ The registers follow: tdc_norm = 128·τ/34 ps and dco_norm = 128·0.3 MHz/fine 
 | TDC, reference clkbuf_4, fine-code buf_2 cells | transistors |
 | loop logic | RTL in d_cosim |
 
-The stand-in meets the divider digitally, so no analog node of the deck runs at 800 MHz and only div enters it. The clock switch and the tile load belong to the transistor run. The TDC's clock inputs are held low, as they are gated off outside calibration. The lead puts div 12 TDC steps behind the count-16 point, and the run lasts 70 reference cycles. Its maximum step is 100 ps, because a free step made the TDC deck three times slower.
+The stand-in meets the divider digitally, so no analog node of the deck runs at 800 MHz and only div enters it. The clock switch and the tile load belong to the transistor run. The TDC's clock inputs are held low, as they are gated off outside calibration. The lead puts div 12 TDC steps behind the count-16 point. The run ends on the falling reference edge after the lock detector has been asserted for 22 cycles, or after 70 reference cycles without that. Its maximum step is 200 ps, 100 steps a reference cycle, because a free step made the TDC deck three times slower. Like every deck with an XSPICE device, it runs at the trtol of 1 to which ngspice cuts the default, because at 7 its measured phase scattered by about a step from cycle to cycle.
 
 ## Transistor run
 
-Every analog block is transistors, the RTL runs in d_cosim from the preset band and fine code, and the tile select is held on the DCO. Every node of the loop starts where the run on the loop's loads left it. The logic drives the preset until the first reference edge, which comes one divider period after the second divider rise, and the frequency of ck_main over that open period is printed. The lead puts div 5 TDC steps behind the count-16 point, and the run lasts ten reference cycles after the first edge.
+Every analog block is transistors, the RTL runs in d_cosim from the preset band and fine code, and the tile select is held on the DCO. Every node of the loop starts where the run on the loop's loads left it. The logic drives the preset until the first reference edge, which comes one divider period after the second divider rise, and the frequency of ck_main over that open period is printed. The lead puts div 5 TDC steps behind the count-16 point, and the run ends 2 ns after the reference edge that closes the tenth cycle. It keeps trtol at 7 with `set xtrtol=7`, the tolerance of the tuning runs that set its preset, and the default Sparse solver, because KLU with d_cosim and `.ic` in one deck stops ngspice at once. Every other deck of the bench uses KLU (doc/notes/loop-timing.md).
 
 ## Figures
 

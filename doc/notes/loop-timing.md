@@ -103,3 +103,56 @@ The clean-clone CI run at 8e695bd (`.ci/run`, empty HOME, 8 cores, nothing else 
 | total | | about 257 | |
 
 The loop bench's corners started about 16 minutes into the run, after the osc, buffer and model runs had taken the slots, and the ff corner then ran 45 minutes. The faults run after every other check, so the model bench's 11 minutes add to the end. The run is over the 45 minutes and the 200 core-minutes aimed at. The loop bench's steps at ff were tuning 467 s, TDC step 83 s, divider fit 9 s, code response 67 s, settling run 780 s and transistor run 1,322 s. The cuts examined so far (a 400 ps settling step, which saved 8% of that step in one hand run and moved the first TDC codes by one, and a shorter pre-roll) are each worth a few percent, so the budget needs a shorter transistor run or a cheaper buffer mismatch run.
+
+## Cuts for the 45-minute budget
+
+The loop bench is the long pole of CI, so we cut its work without dropping a step or a check. Every figure below is from `signoff sim signoff/skytileclock.toml loop --corner tt_27C_1v80` on 2026-12-23 (schematic), with 2 to 7 ngspice processes on the 8-core machine, or from hand copies of its decks beside it. Wall times moved by up to half with that load, so the table also gives the Newton iterations, which do not.
+
+The baseline is the bench at 3ca68c0, whose figures equal the CI run at 8e695bd (power 6.335 mW, model_error_pct 25.5, tuning +0.171 LSB). It took about 50 minutes: tuning 429 s, TDC step 81 s, divider fit 9 s, code response 80 s, settling run 963 s and transistor run 1,433 s.
+
+| Change | Deck | Before | After |
+|---|---|---|---|
+| Band search runs of 80 ns instead of 130 ns | each band run | 18,162 to 18,619 iterations | 10,830 to 10,980 iterations, band 8 at fine 32 814.00 against 813.93 MHz, the same band chosen |
+| Settling run ends on a done flag from its stimulus, 22 cycles after the lock detector asserts, and runs at a 200 ps maximum step instead of 100 ps | settling run | 73 periods, 51,287 time points, 186,299 iterations | 66 periods, 41,079 time points, 149,900 iterations, lock after 42 cycles and the same TDC and fine codes cycle for cycle |
+| KLU instead of Sparse on every deck but the transistor run | run on the loop's loads, side by side | 122 s of transient | 89 s, the same frequency to 1e-12 |
+| the same | settling run | 857 s (heavy load) | 499 s (light load), the same 149,923 iterations |
+| Transistor run ends 2 ns after the reference edge that closes its tenth cycle | transistor run | 262 ns | 242 to 262 ns, by where the first divider rise falls |
+| Transistor run keeps trtol at 7 (see below) | transistor run | 242 ns at e5a74cc: 25,419 time points (7,037 rejected), 100,262 iterations, 1,338 s | about 250 ns: 11,511 time points (704 rejected), 53,808 iterations, 573 s |
+
+At tt the changed bench took 341 s to tune, 66 s for the TDC step, 10 s for the divider fit, 73 s for the code response, 499 s for the settling run and 573 s for the transistor run, about 26 minutes with 2 to 4 ngspice processes on the machine (the settling run from the run at 51f107e, the rest from a1292b4's parent, which differ only in the settling run's tolerance).
+
+- KLU moved the TDC step run's result by one count at the 6 to 8 ps stop delay, so the step read 35.36 ps against 35.32 and the count-16 phase -23.0 ps against -20.2. The tuning run at fine 192 read 806.128 against 806.096 MHz. Both are within the scatter of the decks' own time steps.
+- With d_cosim and `.ic` in one deck, as in the transistor run, KLU stops ngspice at once with "doAnalyses: out of memory". The same deck without `.ic`, and the settling run with d_cosim but no `.ic`, run with KLU. The transistor run therefore keeps Sparse. An aborted transient now fails the bench.
+- ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device, so the two closed-loop runs integrated at a tighter tolerance than the tuning runs that set their preset. In the transistor run trtol 1 ran the ring 0.3 to 0.5 MHz faster than trtol 7 (the note on model agreement has the windows), so the transistor run now keeps 7 with `set xtrtol=7`. At tt it then read its open-loop preset at +0.35 LSB against +0.17 LSB on the loop's loads (+1.09 LSB at trtol 1), and model_error_pct was 25.8%.
+- In the settling run a trtol of 7 at the 200 ps step moved the measured phase off a smooth path by about one TDC step from cycle to cycle (266 s for the run), so that run keeps the cut to 1.
+- Starting the transistor run's reference one divider period earlier saved 20 ns but moved model_error_pct from 25.5 to 38.3%, because the open-loop window that anchors the model then falls in the DCO's first 20 ns, where it still reads low. That start was kept for the settling run only.
+- Not adopted: tuning runs started from a state settled at another code (their readings moved by up to 0.27 LSB), device bypass (0.2% off in frequency), saving only the vectors that are read (no gain) and a trtol of 7 in the settling run.
+
+## CI budget at a1292b4
+
+`.ci/run` on a clean clone of a1292b4, with shared/ beside it, an empty HOME and CI=true, on 8 cores with nothing else running, exited 0 after 2,508 s (41.8 minutes) with SIGNOFF OPEN. The setup (packages, RTL build and lint, pytest) took about 45 s, the spec check 1,960 s and the two faults 505 s. The shell's user and system time came to 191 core-minutes.
+
+| Bench | Runs | Core-minutes | Longest run (minutes) |
+|---|---|---|---|
+| loop | 3 | 90.6 | 32.7 (ff) |
+| buffer | 39 (13 at each corner) | 45.1 | 2.5 |
+| model | 3 | 21.5 | 7.8 (tt) |
+| osc | 3 | 7.4 | 2.5 |
+| logic | 1 | 1.8 | 1.8 |
+| fault_circuit_model_row (model bench at three corners) | 3 | 22.5 | 8.4 (tt) |
+| fault_logic (logic bench) | 1 | 1.7 | 1.7 |
+| total | | 190.6 | |
+
+The figures are from the run folders' file times. The loop bench's steps, in seconds:
+
+| Step | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| tuning | 393 (one run on the loop's loads) | 533 (two) | 433 (one) |
+| TDC step | 60 | 79 | 89 |
+| divider fit | 9 | 10 | 8 |
+| code response | 64 | 64 | 68 |
+| settling run | 545 (66 periods) | 510 (67) | 580 (68) |
+| transistor run | 616 | 581 | 763 |
+| whole bench (minutes) | 28.1 | 29.6 | 32.4 |
+
+signoff started the three loop corners first, so the spec check ended with the ff corner. The other benches had finished about 20 minutes into the run. The bench's `minutes` stays at 100, three times the slowest corner here, because the host's speed has varied between days by more than a factor of two.

@@ -33,3 +33,64 @@ With the register defaults kp 153 and ki 19 and the mended output buffer, the lo
 | ff_n40C_1v89 | -0.19, -0.21, -0.21, -0.44, -0.71, -0.73, -0.78, -0.46, -0.20 | -0.12, -0.12, -0.35, -0.66, -0.43, -0.36, -0.66, -0.43, -0.36 |
 
 At ff the fine codes differ as well: the transistor run held 179, 179, 179, 180, 180, 180, 180, 179, 179, 179 and the model 179, 179, 180, 180, 179, 180, 180, 179, 180, 179. One ff LSB is 0.06% of the frequency, so a single dithered code moves a correction by about 0.4 steps (G = 0.43 steps per LSB per period), and that makes the ff figure the largest.
+
+## The preset reading is not settled
+
+Hand runs at tt on 2026-12-23, on the DCO tuning deck of the loop bench at 3ca68c0 (band 7, both buffers loaded by 5 fF, schematic), point at a slow rise of the DCO after its operating point:
+
+| Start of the run | Length | Frequency at fine 173 (MHz) |
+|---|---|---|
+| operating point (the bench's tuning run) | 300 ns | 800.042 |
+| state settled 300 ns at fine 64, code stepped to 173 | 100 ns | 800.082 |
+| the same | 150 ns | 800.084 |
+| operating point, output buffers held at the state settled at fine 64 | 100 ns | 798.673 |
+| the same | 150 ns | 799.598 |
+
+- Holding the buffers alone leaves the run further off, so the slow part is in the ring or the control path, not the buffers' self-bias.
+- From a settled state the stepped code reads 0.13 LSB above the 300 ns run from the operating point, so that run has not settled either.
+- In the same day's loop bench at tt (baseline run of the CI timing work, figures equal to the CI run at 8e695bd) the transistor run's open-loop window read 800.349 MHz (+1.09 LSB) against 800.055 MHz (+0.17 LSB) in the run on the loop's loads that it starts from, so the DCO keeps rising there too.
+
+A node with a time constant of hundreds of nanoseconds or more is still moving when the tuning runs end. Finding it and starting it settled is the next step for this row. The 128-LSB step from 64 to 192 read 806.114 and 806.027 MHz at 100 and 150 ns against 806.096 MHz from the operating point, so a large code step also disturbs a slow node.
+
+## Truncation error in the decks with d_cosim
+
+ngspice cuts trtol from 7 to 1 in every deck that holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices" in the log), so the settling and transistor runs integrated the ring and the TDC more tightly than the tuning runs and the TDC step run, which have no XSPICE device and keep 7. We ran the first 100 ns of the transistor deck of the baseline run at tt (3ca68c0's bench, schematic) both ways, beside each other:
+
+| Window of the run (ns) | 2 to 20 | 20 to 40 | 40 to 60 | 60 to 80 | 80 to 99 |
+|---|---|---|---|---|---|
+| ck_main at trtol 1 (MHz) | 799.805 | 800.298 | 800.407 | 800.458 | 800.578 |
+| ck_main at trtol 7 (MHz) | 799.524 | 800.033 | 800.036 | 800.204 | 800.061 |
+
+- Up to 40 ns the code is still at the preset. At trtol 7 the ring runs at 800.03 MHz there, as the run on the loop's loads read it (800.055 MHz), while at trtol 1 it runs 0.27 MHz (0.8 LSB) faster. Most of the gap between the tuning step and the transistor run's open-loop window is therefore the tolerance, not a node left unsettled.
+- trtol 1 took 34,522 Newton iterations and 8,582 time points (2,086 rejected) for the 100 ns, trtol 7 20,101 and 4,396 (218 rejected).
+- The loop decks now set `xtrtol` to 7, so every deck of the bench integrates at the same tolerance. The absolute error of the ring's frequency at trtol 7 was not measured against a finer step.
+
+With the transistor run at trtol 7 (loop bench at 62f7ebc, tt, hand run through `signoff sim`, schematic and model), the transistor run's open-loop window read +0.35 LSB and the corrections were:
+
+| Cycle | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|---|
+| Δe transistor (TDC steps) | -0.09 | -0.08 | -0.11 | -0.28 | -0.41 | -0.52 | -0.49 | -0.23 | -0.55 |
+| Δe model | -0.08 | -0.08 | -0.11 | -0.31 | -0.49 | -0.49 | -0.47 | -0.30 | -0.30 |
+
+The first seven cycles now agree within 0.08 steps, and the steady extra drift of the earlier runs is gone. model_error_pct was still 25.8%, almost all of it from cycles 8 and 9, where the transistor run's corrections are -0.23 and -0.55 steps against the model's -0.30 and -0.30 with the same fine codes. We have not found what moves those two cycles.
+
+## CI run at a1292b4
+
+The clean-clone CI run at a1292b4 gave 25.8, 27.8 and 43.5% at tt, ss and ff (schematic and model), against 25.5, 26.7 and 39.3% at 8e695bd.
+
+| Corner | Open-loop window, tuning on the loop's loads (LSB) | Δe transistor, cycles 1 to 9 (TDC steps) | Δe model |
+|---|---|---|---|
+| tt_27C_1v80 | +0.35, +0.17 | -0.09, -0.08, -0.11, -0.28, -0.41, -0.52, -0.49, -0.23, -0.55 | -0.08, -0.08, -0.11, -0.31, -0.49, -0.49, -0.47, -0.30, -0.30 |
+| ss_125C_1v71 | -0.81, -0.29 | -0.06, 0.01, 0.02, -0.31, -0.48, -0.58, -0.56, -0.54, -0.50 | 0.09, 0.09, 0.09, -0.14, -0.39, -0.45, -0.45, -0.45, -0.40 |
+| ff_n40C_1v89 | -0.60, -0.15 | 0.10, -0.01, -0.19, -0.48, -0.45, -0.59, -0.42, -0.39, -0.26 | 0.26, 0.26, 0.03, -0.27, -0.45, -0.49, -0.29, -0.28, -0.28 |
+
+At ss and ff the open-loop window now reads about 0.5 LSB below the run on the loop's loads, and the first cycles, with the code still at the preset, drift less than the model anchored on that window. The window lies in the transistor run's first 40 ns, where the hand runs at tt also read low (799.52 MHz from 2 to 20 ns against 800.03 MHz after). The frozen twin of the architecture, which takes the frequency from five cycles of the deck with its codes tied, is the next attempt. It is not built yet.
+
+## Attempts
+
+| Attempt | Result |
+|---|---|
+| Carries about the preset from the tail currents | model_error_pct moved by less than 1% at tt |
+| A code delay of 10 ns instead of the measured 16.9 ns | 27% at tt against 29% |
+| The transistor run's reference one divider period earlier | 38.3% at tt against 25.5%, not adopted |
+| The transistor run at trtol 7, the tuning runs' own | 25.8, 27.8 and 43.5% at tt, ss and ff in CI |

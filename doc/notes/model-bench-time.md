@@ -111,3 +111,7 @@ At ss the lock code moves from 102 to 101, because the old tuning runs read 1.2 
 - The aim is not met: 609 s at tt, 366 s at ss and 461 s at ff after the change, against 360 and 300 s. What is left is the band table, the TDC decks, the DCO step and the ISF, each at the length and step that its measurement needs (above).
 - The loop bench's tuning runs use the same 300 ns start from an output at the rail, so its frequencies at 64 and 192 and its fine step also read low at ss. Its run on the loop's own loads starts from the end of such a run and lasts 60 ns, so its preset may be a code off at ss. We have not checked this in the loop bench.
 - The model rows at ss moved with the lock code. With the circuit fault (the replica amplifier's compensation plates four times larger) planted in a worktree of cd664c4, the changed bench gave peaking_n16 of 1.21, 3.21 and 0.91 dB at tt, ss and ff (runs `fault_new_tt`, `fault_new_ss`, `fault_new_ff`), so the fault still fails its row at ss. Its settled runs passed their window check, with changes of 13 to 37 kHz. The unchanged bench was not run with the fault, and CI was not run.
+
+## In CI
+
+Since 51f107e the loop bench's deck text carries KLU itself, so the bench's own KLU netlist class was dropped and its decks are otherwise unchanged. In the clean-clone CI run at a1292b4 (eight runs at a time on 8 cores) the bench took 465, 384 and 441 s at tt, ss and ff by its own clock and printed lock code 101 at ss. Its figures are in the README and the datasheet. We did not compare them figure by figure with the "after" columns above. The circuit fault reran it at the three corners in 6.4 to 8.4 minutes and failed peaking_n16 at ss with 3.21 dB.
