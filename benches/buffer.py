@@ -3,6 +3,7 @@ import math
 import os
 import subprocess
 import sys
+import time
 from collections import namedtuple
 from pathlib import Path
 
@@ -451,8 +452,11 @@ def run():
 
 
 if __name__ == "__main__":
+    began = time.monotonic()
     try:
         run()
     except MeasureError as error:
         print(f"buffer bench: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print(f"buffer bench wall time {time.monotonic() - began:.0f} s", file=sys.stderr)

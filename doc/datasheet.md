@@ -128,7 +128,18 @@ From the model bench's CI run at a1292b4, on the parameters above. The limits ar
 | reference loss detected | at most 4 periods | 3.0 | 3.0 | 3.0 | met |
 | holdover error over 100 us | at most 1% | 0.03% | 0.02% | 0.04% | met |
 
-The jitter estimate by source, from the linear sum on the tt parameters (43.7 ps in all against 42.5 ps from the bit-exact loop): bias, DACs and V-to-I 40.8 ps, ring 15.0 ps, TDC quantisation 3.2 ps, sigma-delta 2.1 ps, reference 0.3 ps. The control path's share comes from the bias core and the ntail mirror below about 3 MHz.
+The jitter estimate by source, from the linear sum on the tt parameters of the CI run at a1292b4 (43.7 ps in all against 42.5 ps from the bit-exact loop), against the lines of the jitter budget:
+
+| Source (model estimate) | Jitter (ps rms) | Budget line (ps rms) |
+|---|---|---|
+| bias, DACs, V-to-I and ntail mirror | 40.9 | 5 |
+| ring | 15.0 | 7.5 |
+| swing loop | not modelled | 3 |
+| TDC quantisation | 3.3 | 3.5 |
+| fine code after sigma-delta | 2.1 | 2 |
+| reference | 0.3 | 1 |
+
+The control path's share comes from the bias core and the ntail mirror below about 3 MHz.
 
 A hop reads 20 us where a case never settled. At tt and ff some of the 48 cases (stored code off by ±3, ±21 and ±87 LSB, eight divider restart phases) could not lock at N = 8 before the hop, because a late restart saturates the frequency acquisition's first TDC code (doc/notes/logic-calibration.md). On the parameter files of the CI run at 8e695bd, 6 of the 48 cases at tt and 18 at ff did not start (restarts of 0.94, and of 0.69 to 0.94, of a DCO period), and every case that started settled within 2.84 us at tt and 1.76 us at ff (model runs of `analysis.hop_settling` on those files). These runs were not repeated on the files of the CI run at a1292b4.
 
