@@ -90,7 +90,9 @@ The loop bench is the specification's two-run form, because one transistor run l
 | fault_logic (logic bench) | 1 | 1.7 | 1.7 |
 | whole `.ci/run` | | 41.8 | 191 |
 
-The spec check took 1,960 s and ended with the loop bench's ff corner, which signoff starts first. The faults took 505 s after it, and the setup (packages, RTL build and lint, pytest) about 45 s. Core-minutes are from the run folders' file times, and the whole run's from the shell's user and system time.
+A second clean-clone `.ci/run` at 6ddec64, whose only code change is the buffer bench's wall-time line, gave every figure of the table above again in 37.2 minutes (2,231 s: spec check 1,778 s, faults 403 s) and about 185 core-minutes, the loop bench's ff corner taking about 29 minutes.
+
+In the run at a1292b4 the spec check took 1,960 s and ended with the loop bench's ff corner, which signoff starts first. The faults took 505 s after it, and the setup (packages, RTL build and lint, pytest) about 45 s. Core-minutes are from the run folders' file times, and the whole run's from the shell's user and system time.
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 

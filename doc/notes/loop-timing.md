@@ -156,3 +156,5 @@ The figures are from the run folders' file times. The loop bench's steps, in sec
 | whole bench (minutes) | 28.1 | 29.6 | 32.4 |
 
 signoff started the three loop corners first, so the spec check ended with the ff corner. The other benches had finished about 20 minutes into the run. The bench's `minutes` stays at 100, three times the slowest corner here, because the host's speed has varied between days by more than a factor of two.
+
+A second clean-clone run at 6ddec64 (the buffer bench now prints its wall time, no other code change) exited 0 after 2,231 s (37.2 minutes): spec check 1,778 s, faults 403 s, 184.5 core-minutes of user and system time. Every row's figure equalled the run at a1292b4. The loop bench's steps at ff were tuning 479 s, TDC step 79 s, divider fit 9 s, code response 70 s, settling run 520 s and transistor run 606 s, and the buffer bench's runs took at most 134 s by its own clock.
