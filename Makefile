@@ -4,7 +4,7 @@ CORNER  ?= tt_27C_1v80
 PYTHON  ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all setup rtl pytest test signoff osc buffer loop logic divider tdc control crossings plots clean
+.PHONY: all setup rtl pytest test signoff osc buffer loop loop-n8 logic divider tdc control crossings plots clean
 
 all: rtl
 
@@ -34,6 +34,14 @@ osc buffer logic:
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) doc/plots.py --loop build/signoff/skytileclock/spec/loop/$(CORNER)/command.log
+
+# LOOP AT N = 8 AND TT, OUTSIDE CI
+# signoff sim writes where the N = 16 run does, so the log is copied aside.
+LOOP_N8 := build/loop_n8
+loop-n8:
+	LOOP_N=8 signoff sim $(CONFIG) loop --corner tt_27C_1v80
+	mkdir -p $(LOOP_N8)
+	cp build/signoff/skytileclock.sim.loop/spec/loop/tt_27C_1v80/command.log $(LOOP_N8)/command.log
 
 # DEVELOPMENT BENCHES AT TT, OUTSIDE THE SIGN-OFF
 # No signed-off row reads these. They run on a typical-corner header built

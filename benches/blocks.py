@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from contextlib import contextmanager
 from pathlib import Path
@@ -11,10 +10,11 @@ from scipy.optimize import curve_fit
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import control_dc  # noqa: E402
-import loop  # noqa: E402
+import decks  # noqa: E402
 import measure  # noqa: E402
 import osc  # noqa: E402
 import tdc  # noqa: E402
+from decks import DeckError as BlockError, note, run_deck, window_frequencies, with_klu  # noqa: E402,F401
 from measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,9 +26,8 @@ SLOPE_CODES = (64, 192)           # DCO normalisation codes
 MAJOR_CARRIES = (63, 127, 191)
 CARRY_REACH = 32                  # bit-4 carries this close to the lock code
 SEARCH_MARGIN = 0.003             # band table closer than this to the target is rerun settled
-DCO_TIME = loop.SETTLE_TIME       # six buffer self-bias time constants; 200 ns left 1.4 LSB
+DCO_TIME = 300e-9                 # six buffer self-bias time constants; 200 ns left 1.4 LSB
 SETTLED_TIME = 120e-9             # outputs held mid-swing at the operating point
-SETTLED_DRIFT = 1e-4              # between the last two windows; their own scatter is up to 4e-5
 DCO_STEP_AT = 60e-9               # ring and replica loop settled, no buffers
 DCO_STEP_SPAN = 160e-9
 DCO_STEP_LEAD = 10e-9
@@ -60,14 +59,6 @@ ISF_START_CYCLES = 10
 BUFFER_INPUT = 10e-15             # an output buffer's input, its first gate through 400 fF
 CELL_PHASES = 16
 CELL_SPOTS = (1e4, 1e8)           # flicker and white ends of the cell noise
-
-
-class BlockError(Exception):
-    pass
-
-
-def note(text):
-    print(text.replace("=", " "), file=sys.stderr, flush=True)
 
 
 # BAND SEARCH AND TUNING
@@ -309,32 +300,6 @@ def linearity_error(phases, sensitivity, check_phases, check_sensitivity):
     return float(np.max(np.abs(np.asarray(check_sensitivity) - expected)) / scale)
 
 
-# NGSPICE
-
-def with_klu(deck):
-    if deck.count(".options method=trap\n") != 1:
-        raise MeasureError("a deck to be given KLU has no single '.options method=trap' line")
-    return deck.replace(".options method=trap\n", ".options method=trap klu\n")
-
-
-def run_deck(folder, name, text):
-    deck = Path(folder) / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True)
-    (Path(folder) / f"{name}.log").write_text(result.stdout)
-    failed = [line for line in result.stdout.splitlines()
-              if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
-              or "simulation interrupted" in line.lower()
-              or "timestep too small" in line.lower()
-              or "no such vector" in line.lower()
-              or "unable to open" in line.lower()]
-    if result.returncode != 0 or failed:
-        raise BlockError(f"ngspice failed on {name}: "
-                         + (failed[0].strip() if failed else f"exit {result.returncode}"))
-    return result.stdout
-
-
 def rows(text, tag, width):
     try:
         table = control_dc.parse_rows(text, tag, width)
@@ -388,68 +353,18 @@ def band_table(header, netlist, folder, vdd):
 
 def dco_frequency(header, netlist, folder, vdd, band, fine, run_time=DCO_TIME):
     """Settled frequency of the DCO with both output buffers, from its own operating point."""
-    netlists = loop.Netlists(Path(folder), header, [netlist], None)
-    try:
-        frequency, _ = loop.tuning_run(netlists, Path(folder), vdd, band, fine, run_time)
-    except loop.BenchError as error:
-        raise BlockError(str(error)) from None
+    netlists = decks.Netlists(folder, header, [netlist])
+    frequency, _, _ = decks.tuning_run(netlists, folder, vdd, band, fine, run_time)
     return frequency
-
-
-def window_frequencies(t, v, run_time, window=loop.WINDOW):
-    """Frequency over the last window of a run and over the window before it."""
-    rises = measure.crossings(t, v, 0.0, "rise")
-    result = []
-    for end in (run_time - window, run_time):
-        inside = rises[(rises >= end - window) & (rises <= end)]
-        if len(inside) < 2:
-            raise MeasureError(f"{len(inside)} rising edges in the window ending at {end * 1e9:.0f} ns")
-        result.append((len(inside) - 1) / (inside[-1] - inside[0]))
-    return result
 
 
 def settled_frequency(header, netlist, folder, vdd, band, fine, middle, run_time=SETTLED_TIME):
     """Frequency of the DCO with both output buffers over the last window of a
-    run from its own operating point, the loop bench's tuning deck.
-
-    The ring starts off balance inside as in the loop bench, but its outputs
-    are held at middle (halfway through their swing) for the operating point.
-    The buffers' coupling capacitors then start near their charge in
-    oscillation, where an output held at the rail took them 300 ns and more
-    to recover (1.2 LSB short at ss_125C_1v71 after 300 ns)."""
-    folder = Path(folder)
-    netlists = loop.Netlists(folder, header, [netlist], None)
-    codes = dict(zip(loop.CODES[:12], loop.bits(band, 4) + loop.bits(fine, 8)))
-    state = dict(loop.ring_start("xdco.", vdd), outp=middle, outn=middle)
-    body = "\n".join([
-        netlists.text(["dco"]),
-        f"vdda vdda 0 {vdd}",
-        f"vddd vddd 0 {vdd}",
-        *loop.static_drivers(codes),
-        "xdco " + " ".join(loop.CODES[:12]) + " outp outn vdda 0 dco",
-        "xbufp outp ck_main vdda 0 out_buffer",
-        "xbufn outn ck_tile vdda 0 out_buffer",
-        "cwmain ck_main 0 5f",
-        "cwtile ck_tile 0 5f",
-        *loop.initial_conditions(state),
-    ])
-    stem = f"settled_b{band}_f{fine}"
-    deck = folder / f"{stem}.cir"
-    deck.write_text(loop.deck_text(f"* DCO settled, band {band} fine {fine}", body, run_time,
-                                   ["v(outp)", "v(outn)"], f"{stem}.txt", start=run_time - 2 * loop.WINDOW))
-    try:
-        loop.run_ngspice(deck, folder / f"{stem}.log")
-    except loop.BenchError as error:
-        raise BlockError(str(error)) from None
-    data = measure.load_wrdata(folder / f"{stem}.txt", ["outp", "outn"])
-    t, outp = data["outp"]
-    earlier, last = window_frequencies(t, outp - data["outn"][1], run_time)
-    if abs(last / earlier - 1) > SETTLED_DRIFT:
-        raise MeasureError(f"band {band} fine {fine} moved {(last - earlier) / 1e3:+.1f} kHz between its"
-                           " last two windows, so it has not settled")
-    note(f"band {band} fine {fine}: {last / 1e6:.4f} MHz, {(last - earlier) / 1e3:+.1f} kHz from the window"
-         " before")
-    return last
+    run from its own operating point with the outputs held at middle, the
+    level halfway through their swing."""
+    netlists = decks.Netlists(folder, header, [netlist])
+    frequency, _, _ = decks.tuning_run(netlists, folder, vdd, band, fine, run_time, middle=middle)
+    return frequency
 
 
 def path_body(header, netlist, band, fine):
@@ -598,11 +513,8 @@ def power_up(header, netlist, folder, vdd, band, fine, final):
 def tdc_figures(header, netlist, folder, vdd):
     """TDC step, phase of the count-16 step and the two calibration codes."""
     folder = Path(folder)
-    netlists = loop.Netlists(folder, header, [netlist], None)
-    try:
-        tap, phase16, _ = loop.tdc_step(netlists, folder, vdd)
-    except loop.BenchError as error:
-        raise BlockError(str(error)) from None
+    netlists = decks.Netlists(folder, header, [netlist])
+    tap, phase16, _ = decks.tdc_step(netlists, folder, vdd)
     setup = dict(header=Path(header).resolve(), cells=tdc.kit_cells(), leaves=[Path(netlist).resolve()],
                  level=tdc.LEVEL, dir=folder.resolve(), vdd=vdd, t_max=100e-12, reuse=False,
                  late_changes=0, undecided=0)
@@ -631,27 +543,24 @@ def tdc_calibration(setup, periods=2, ck_duty=0.5, name="calibration"):
 
 
 def divider_delay(header, netlist, folder, vdd):
-    netlists = loop.Netlists(Path(folder), header, [netlist], None)
-    try:
-        return loop.divider_delay(netlists, Path(folder), vdd)
-    except loop.BenchError as error:
-        raise BlockError(str(error)) from None
+    netlists = decks.Netlists(folder, header, [netlist])
+    return decks.divider_delay(netlists, Path(folder), vdd)
 
 
 def dco_deck(netlists, vdd, band, before, after, edge, run_time, data_file, buffers=True, start=0.0,
-             max_step=loop.MAX_STEP, kicks=(), charge=0.0, saved=("outp", "outn")):
+             max_step=decks.MAX_STEP, kicks=(), charge=0.0, saved=("outp", "outn")):
     """DCO whose fine code steps from before to after at edge, with both output
     buffers or with their estimated input capacitance, and charge kicks into
     outp at (time, scale) pairs."""
-    codes_before = dict(zip(loop.CODES[:12], loop.bits(band, 4) + loop.bits(before, 8)))
-    codes_after = dict(zip(loop.CODES[:12], loop.bits(band, 4) + loop.bits(after, 8)))
+    codes_before = dict(zip(decks.CODES[:12], decks.bits(band, 4) + decks.bits(before, 8)))
+    codes_after = dict(zip(decks.CODES[:12], decks.bits(band, 4) + decks.bits(after, 8)))
     lines = [netlists.text(["dco"]), f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vdd}"]
-    for name in loop.CODES[:12]:
+    for name in decks.CODES[:12]:
         old, new = codes_before[name] * vdd, codes_after[name] * vdd
         lines.append(f"v{name} {name}_source 0 pwl(0 {old} {edge - SOURCE_EDGE / 2:.6g} {old}"
                      f" {edge + SOURCE_EDGE / 2:.6g} {new})")
-        lines.append(loop.buffer_cell(f"drive_{name}", f"{name}_source", name))
-    lines.append("xdco " + " ".join(loop.CODES[:12]) + " outp outn vdda 0 dco")
+        lines.append(decks.buffer_cell(f"drive_{name}", f"{name}_source", name))
+    lines.append("xdco " + " ".join(decks.CODES[:12]) + " outp outn vdda 0 dco")
     if buffers:
         lines += ["xbufp outp ck_main vdda 0 out_buffer", "xbufn outn ck_tile vdda 0 out_buffer",
                   "cwmain ck_main 0 5f", "cwtile ck_tile 0 5f"]
@@ -666,8 +575,8 @@ def dco_deck(netlists, vdd, band, before, after, edge, run_time, data_file, buff
             points += [f"{when:.6g} 0", f"{when + KICK_WIDTH / 2:.6g} {peak:.6g}",
                        f"{when + KICK_WIDTH:.6g} 0"]
         lines.append(f"ikick 0 outp pwl({' '.join(points)})")
-    lines += loop.initial_conditions(loop.ring_start("xdco.", vdd))
-    return loop.deck_text(f"* DCO, band {band}, fine {before} to {after}", "\n".join(lines), run_time,
+    lines += decks.initial_conditions(decks.ring_start("xdco.", vdd))
+    return decks.deck_text(f"* DCO, band {band}, fine {before} to {after}", "\n".join(lines), run_time,
                           [f"v({node})" for node in saved], data_file, start=start, max_step=max_step)
 
 
@@ -676,14 +585,11 @@ def dco_step(header, netlist, folder, vdd, band, before, after, settle=300e-9, s
     """Frequency of the full DCO in windows around a fine-code step, outside CI:
     (window centres after the step, frequencies)."""
     folder = Path(folder)
-    netlists = loop.Netlists(folder, header, [netlist], None)
+    netlists = decks.Netlists(folder, header, [netlist])
     name = f"dco_step_{before}_{after}"
     deck = folder / f"{name}.cir"
     deck.write_text(dco_deck(netlists, vdd, band, before, after, settle, settle + span, f"{name}.txt"))
-    try:
-        loop.run_ngspice(deck, folder / f"{name}.log")
-    except loop.BenchError as error:
-        raise BlockError(str(error)) from None
+    decks.run_ngspice(deck, folder / f"{name}.log")
     data = measure.load_wrdata(folder / f"{name}.txt", ["outp", "outn"])
     t, outp = data["outp"]
     rises = measure.crossings(t, outp - data["outn"][1], 0.0, "rise")
@@ -709,7 +615,7 @@ def ring_isf(header, netlist, folder, vdd, band, fine, charge=KICK_CHARGE):
     kicks in one transient against an unkicked one. Also the node voltages of
     the last stage over one cycle, for the cell noise."""
     folder = Path(folder)
-    netlists = loop.Netlists(folder, header, [netlist], None)
+    netlists = decks.Netlists(folder, header, [netlist])
     names = list(CELL_NODES)
 
     def run(name, kicks, period_guess):
@@ -719,10 +625,7 @@ def ring_isf(header, netlist, folder, vdd, band, fine, charge=KICK_CHARGE):
         deck.write_text(dco_deck(netlists, vdd, band, fine, fine, run_time, run_time, f"{name}.txt",
                                  buffers=False, start=start, max_step=step, kicks=kicks, charge=charge,
                                  saved=list(CELL_NODES.values())))
-        try:
-            loop.run_ngspice(deck, folder / f"{name}.log")
-        except loop.BenchError as error:
-            raise BlockError(str(error)) from None
+        decks.run_ngspice(deck, folder / f"{name}.log")
         data = measure.load_wrdata(folder / f"{name}.txt", names)
         t = data["outp"][0]
         return data, measure.crossings(t, data["outp"][1] - data["outn"][1], 0.0, "rise")
@@ -870,7 +773,7 @@ def dco_frequency_step(header, netlist, folder, vdd, band, before, after):
     """Delay, fast lag and size of the DCO's frequency step for a fine-code
     step, from a stepped run against an unstepped one from the same operating point."""
     folder = Path(folder)
-    netlists = loop.Netlists(folder, header, [netlist], None)
+    netlists = decks.Netlists(folder, header, [netlist])
     run_time = DCO_STEP_AT + DCO_STEP_SPAN
     crossings = {}
     for name, target in (("unstepped", before), ("stepped", after)):
@@ -878,10 +781,7 @@ def dco_frequency_step(header, netlist, folder, vdd, band, before, after):
         deck = folder / f"{stem}.cir"
         deck.write_text(dco_deck(netlists, vdd, band, before, target, DCO_STEP_AT, run_time, f"{stem}.txt",
                                  buffers=False, start=DCO_STEP_AT - DCO_STEP_LEAD))
-        try:
-            loop.run_ngspice(deck, folder / f"{stem}.log")
-        except loop.BenchError as error:
-            raise BlockError(str(error)) from None
+        decks.run_ngspice(deck, folder / f"{stem}.log")
         data = measure.load_wrdata(folder / f"{stem}.txt", ["outp", "outn"])
         t, outp = data["outp"]
         crossings[name] = measure.crossings(t, outp - data["outn"][1], 0.0, "rise")

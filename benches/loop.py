@@ -11,7 +11,14 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
 import measure  # noqa: E402
+from decks import (CODES, F_REF, MAX_STEP, SOLVER, T_REF, TDC_BITS, TDC_CENTRE,  # noqa: E402
+                   Netlists, bits, buffer_cell, dco_state, deck_text, default_header,
+                   full_state, header_vdd, initial_conditions, note, operating_point,
+                   run_ngspice, static_drivers, tdc_fit, tdc_step, tuning_run)
+from decks import divider_delay as divider_fit  # noqa: E402
+from decks import DeckError as BenchError  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,9 +26,9 @@ RTL = ["pll_cosim.sv", "tdc_decode.sv", "loop_filter.sv", "sigma_delta.sv", "loc
        "pll_logic.sv"]
 
 # LOOP SETTINGS
-F_REF = 50e6
-T_REF = 1 / F_REF
-RATIO = 16
+# CI runs N = 16. Another division ratio is set through LOOP_N in the
+# environment, and the band is then tuned for N times the reference.
+RATIO = int(os.environ.get("LOOP_N", "16"))
 TARGET = RATIO * F_REF
 SETTLING_STEPS = 12               # starting phase error of the settling run, divider late
 SETTLING_CYCLES = 70
@@ -31,7 +38,6 @@ CODE_TOLERANCE = 1                # TDC LSB between a code and the phase on the 
 DITHER = 1                        # fine LSB of sigma-delta dither
 LOCK_CYCLES = 20                  # window of the lock criterion
 LOCK_WINDOW = 2                   # TDC LSB about the centre
-TDC_CENTRE = 16
 FREQUENCY_TOLERANCE = 1e-3
 TAP_NOMINAL = 34e-12
 STEP_NOMINAL = 0.3e6
@@ -39,21 +45,16 @@ GAINS = {"KP_MANT": 153, "KP_SHIFT": 12, "KI_MANT": 19, "KI_SHIFT": 15}
 SETTLING_SKIP = 0                 # divider rises before the aligned reference starts
 LOCKED_SKIP = 1                   # one more, for the preset's open-loop window
 MODEL_REACH = 6                   # fine codes either side of the preset that the model knows
+TWIN_CYCLES = 5
+TWIN_LIMIT = 0.1                  # TDC steps a cycle between the twin and the tuning
+REFERENCE_RAMP = 100e-12          # edges of the reference bridge
 
 # TIME STEPS
-MAX_STEP = 25e-12                 # 50 steps a cycle at 800 MHz
-TDC_STEP = 100e-12                # where only the TDC moves; a free step ran three times slower
 SETTLING_STEP = 200e-12           # 100 steps a reference cycle, the fastest clock of that deck
 BAND_TIME = 80e-9                 # ranks the bands, which lie about 7% apart
+BAND_RATIO = 1.07                 # between neighbouring bands, until two runs give it
 SETTLE_TIME = 300e-9              # the output buffers' self-bias settles with about 50 ns
-WINDOW = 30e-9                    # frequency window at the end of a tuning run
 LOADED_TIME = 60e-9               # two divider periods after the first rise
-
-# SOLVER
-# KLU takes a quarter off the run on the loop's loads with the same frequency
-# to 1e-12. With d_cosim and .ic together, as in the transistor run, ngspice
-# stops at once with "out of memory", so that deck keeps the default solver.
-SOLVER = "klu"
 
 # TRUNCATION ERROR
 # ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device. The
@@ -64,18 +65,7 @@ SOLVER = "klu"
 # step a trtol of 7 scattered the reference and divider edges by tens of ps.
 TRTOL = 7
 
-CODES = ([f"b{k}" for k in range(3, -1, -1)] + [f"f{k}" for k in range(7, -1, -1)]
-         + [f"n{k}" for k in range(4, -1, -1)])
-TDC_BITS = [f"q{k}" for k in range(31, -1, -1)]
 COUNT_BITS = [f"c{k}" for k in range(5, -1, -1)]
-
-
-class BenchError(Exception):
-    pass
-
-
-def note(text):
-    print(text.replace("=", " "), file=sys.stderr, flush=True)
 
 
 class Timed:
@@ -90,13 +80,6 @@ class Timed:
         self.seconds = time.monotonic() - self.start
         note(f"step {self.name}: {self.seconds:.1f} s wall")
         return False
-
-
-def bits(value, width):
-    """MSB first."""
-    if not 0 <= value < 1 << width:
-        raise BenchError(f"{value} does not fit in {width} bits")
-    return [(value >> k) & 1 for k in range(width - 1, -1, -1)]
 
 
 # LOCK CRITERION
@@ -226,222 +209,66 @@ def sign_check(codes, fine, preset, first=1, latency=1, dither=DITHER):
     return int(not wrong.any() and np.sum(errors * offsets) > 0)
 
 
-# NGSPICE
-
-def run_ngspice(deck, log):
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(result.stdout)
-    # The Icarus shim reports a few picoseconds of time reversal as an error
-    # after a rejected time step, and carries on correctly, so it is only counted.
-    reversals = result.stdout.count("time reversal")
-    if reversals:
-        note(f"{deck.name}: {reversals} time reversals of the Icarus shim after rejected steps")
-    # A transient ended by the deck's own stop condition says so first.
-    stopped = "condition met: stop" in result.stdout
-    failed = [line for line in result.stdout.splitlines()
-              if (re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
-                  and "time reversal" not in line)
-              or ("simulation interrupted" in line.lower() and not stopped)
-              or "aborted" in line.lower()
-              or "mismatched xspice/co-simulator" in line.lower()
-              or "unable to open" in line.lower()
-              or "timestep too small" in line.lower()]
-    if result.returncode != 0 or failed:
-        raise BenchError(f"ngspice failed on {deck.name}: "
-                         + (failed[0].strip() if failed else f"exit {result.returncode}"))
-    return result.stdout
-
-
-def default_header(folder, corner="tt"):
-    """Typical corner header built from the PDK, for runs outside signoff."""
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
-    lines = ["* typical corner", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
-             ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    for name in ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
-                 "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
-                 "continuous/models_fet.spice", "continuous/models_bjt.spice",
-                 "continuous/models_diodes.spice", "continuous/models_resistors.spice",
-                 "continuous/models_capacitors.spice", "corners/tt.spice",
-                 "corners/tt/specialized_cells.spice",
-                 "rescap/res_typical__cap_typical.spice",
-                 "rescap/res_typical__cap_typical__lin.spice"]:
-        lines.append(f".include {root / name}")
-    lines += [".temp 27", ".param vdd=1.8"]
-    path = folder / "header_tt.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def header_vdd(header):
-    match = re.findall(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", Path(header).read_text(),
-                       re.IGNORECASE | re.MULTILINE)
-    if not match:
-        raise BenchError(f"no .param vdd in {header}")
-    return float(match[-1])
-
-
-class Netlists:
-    """What a deck includes: models, standard cells, leaves, levels and stand-ins."""
-
-    def __init__(self, folder, header, leaves, standins):
-        self.folder = folder
-        self.header = Path(header).resolve()
-        self.leaves = [Path(name).resolve() for name in leaves or []]
-        self.standins = None
-        if standins:
-            self.standins = folder / "standins.sp"
-            self.standins.write_text(standins)
-        pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-        self.cells = pdk / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
-    def text(self, levels):
-        lines = [f".include {self.header}"]
-        has_cells = any(".subckt sky130_fd_sc_hd__buf_2" in leaf.read_text().lower()
-                        for leaf in self.leaves)
-        if not has_cells:
-            lines.append(f".include {self.cells}")
-
-        if self.standins:
-            lines.append(f".include {self.standins}")
-        lines += [f".include {leaf}" for leaf in self.leaves]
-        if "dco" in levels:
-            levels = ["ring"] + levels
-        lines += [f".include {ROOT / 'analog' / (level + '.sp')}" for level in levels]
-        return "\n".join(lines)
-
-
-def buffer_cell(name, source, output, supply="vddd"):
-    return f"x{name} {source} 0 0 {supply} {supply} {output} sky130_fd_sc_hd__buf_2"
-
-
-def static_drivers(values, supply="vddd"):
-    """Static code bits through buf_2 cells from the rails."""
-    lines = []
-    for name, value in values.items():
-        rail = supply if value else "0"
-        lines.append(buffer_cell(f"drive_{name}", rail, name, supply))
-    return lines
-
-
-def deck_text(title, body, run_time, save, data_file, start=0.0, max_step=MAX_STEP,
-              snapshot=None, stop=None, solver=SOLVER, trtol=None):
-    """The deck with its transient, saved from start on. With snapshot, every
-    node is also written to that binary raw file, for a later run to start from.
-    With stop, a condition that ends the transient early. With trtol, a deck
-    holding an XSPICE device keeps that truncation-error factor, which ngspice
-    would otherwise cut to 1."""
-    step = f" {max_step:.6g}" if max_step else ""
-    control = [f".options method=trap {solver}".strip(), ".control", "set num_threads=1",
-               *([f"set xtrtol={trtol:g}"] if trtol else []), "set wr_singlescale",
-               "set wr_vecnames", *([f"stop when {stop}"] if stop else []),
-               f"tran 5p {run_time:.6g} {start:.6g}{step}",
-               "rusage all", f"wrdata {data_file} " + " ".join(save)]
-    if snapshot:
-        control += ["set filetype=binary", f"write {snapshot}"]
-    control.append(".endc")
-    return f"{title}\n{body}\n" + "\n".join(control) + "\n.end\n"
-
-
-def operating_point(folder, name, body):
-    """{node: voltage} at the operating point of a deck with no state held."""
-    deck = folder / f"{name}.cir"
-    deck.write_text(f"* operating point, {name}\n{body}\n" + "\n".join(
-        [f".options method=trap {SOLVER}", ".control", "set num_threads=1", "op", "rusage all",
-         "set filetype=binary", f"write {name}.raw", ".endc", ".end"]) + "\n")
-    run_ngspice(deck, folder / f"{name}.log")
-    return measure.last_point(folder / f"{name}.raw")
-
-
-def full_state(operating, settled, required=""):
-    """Every node of a deck: its operating point, with the nodes that a settled
-    run also has taken from that run. Every settled node whose name starts with
-    required must be a node of the deck, so a renamed hierarchy cannot slip by."""
-    missing = sorted(node for node in settled
-                     if node.startswith(required) and node not in operating)
-    if missing:
-        raise BenchError(f"{len(missing)} settled nodes are not in the deck, first {missing[0]}")
-    taken = sum(node in operating for node in settled)
-    if taken == 0:
-        raise BenchError("no settled node is a node of the deck")
-    return {node: settled.get(node, value) for node, value in operating.items()}
-
-
-def initial_conditions(state, prefix=""):
-    """.ic lines for node voltages, with a hierarchy prefix for a deeper deck."""
-    terms = [f"v({prefix}{node})={value:.6g}" for node, value in sorted(state.items())]
-    return [".ic " + " ".join(terms[k:k + 8]) for k in range(0, len(terms), 8)]
-
-
 # STEP A: WHAT THE LOOP NEEDS
 
-def ring_start(prefix, vdd):
-    """Node voltages that start the ring off its balanced DC point."""
-    return {f"{prefix}xring.s1p": vdd, f"{prefix}xring.s1n": vdd - 0.4}
+def next_band(known, low, high, target=TARGET, ratio=BAND_RATIO):
+    """Band to run next in the search for the largest band at or below target
+    at fine 32: where the bands' frequencies, geometric between the nearest
+    runs, reach the target, kept within low and high."""
+    if not known:
+        return (low + high) // 2
+    below = [band for band in known if known[band] <= target]
+    above = [band for band in known if known[band] > target]
+    if below and above:
+        first, second = max(below), min(above)
+    else:
+        ordered = sorted(known, key=lambda band: abs(math.log(known[band] / target)))
+        first, second = (sorted(ordered[:2]) if len(ordered) > 1 else (ordered[0], None))
+    if second is not None and second != first and known[second] > known[first] > 0:
+        ratio = (known[second] / known[first]) ** (1 / (second - first))
+    position = first + math.log(target / known[first]) / math.log(ratio)
+    band = math.floor(position)
+    if band in known:
+        band += 1
+    return min(max(band, low), high)
 
 
-def dco_state(nodes):
-    """The nodes of the oscillator and its buffers, as a loop deck's xpll holds them."""
-    keep = ("xdco.", "xbufp.", "xbufn.")
-    return {node: value for node, value in nodes.items()
-            if node.startswith(keep) or node in ("outp", "outn", "ck_main", "ck_tile")}
-
-
-def tuning_run(netlists, folder, vdd, band, fine, run_time, snapshot=False):
-    """Frequency of the DCO loaded by both output buffers over the last WINDOW
-    of the run from its operating point, and the settled state at the end
-    when snapshot is set.
-
-    A settled state is not reused for another code: a large fine-code step
-    kicks the fine DAC's filtered mirror gate, which then takes microseconds
-    to recover (doc/notes/loop-tuning-settling.md)."""
-    codes = dict(zip(CODES[:12], bits(band, 4) + bits(fine, 8)))
-    state = ring_start("xdco.", vdd)
-    body = "\n".join([
-        netlists.text(["dco"]),
-        f"vdda vdda 0 {vdd}",
-        f"vddd vddd 0 {vdd}",
-        *static_drivers(codes),
-        "xdco " + " ".join(CODES[:12]) + " outp outn vdda 0 dco",
-        "xbufp outp ck_main vdda 0 out_buffer",
-        "xbufn outn ck_tile vdda 0 out_buffer",
-        "cwmain ck_main 0 5f",
-        "cwtile ck_tile 0 5f",
-        *initial_conditions(state),
-    ])
-    stem = f"tune_b{band}_f{fine}_{round(run_time * 1e9)}ns"
-    raw = f"{stem}.raw" if snapshot else None
-    deck = folder / f"{stem}.cir"
-    deck.write_text(deck_text(f"* DCO tuning, band {band} fine {fine}", body, run_time,
-                              ["v(outp)", "v(outn)"], f"{stem}.txt",
-                              start=run_time - WINDOW, snapshot=raw))
-    run_ngspice(deck, folder / f"{stem}.log")
-    data = measure.load_wrdata(folder / f"{stem}.txt", ["outp", "outn"])
-    t, outp = data["outp"]
-    frequency = measure.frequency(t, outp - data["outn"][1], 0.0)
-    settled = dco_state(measure.last_point(folder / raw)) if snapshot else None
-    return frequency, settled
-
-
-def tune(netlists, folder, vdd):
-    """Largest band at or below the target at fine 32, then the fine step from
-    codes 64 and 192 and the code for the target, each settled from its own
-    operating point."""
-    low, high = 0, 15
+def band_search(measure_band, bands=16, target=TARGET):
+    """Largest band whose frequency at fine 32 is at or below target, found
+    as a binary search would, but with each probe placed where the runs so
+    far put the target."""
+    known = {}
+    low, high = 0, bands - 1
     found = None
     while low <= high:
-        band = (low + high) // 2
-        frequency, _ = tuning_run(netlists, folder, vdd, band, 32, BAND_TIME)
-        note(f"band {band} fine 32: {frequency / 1e6:.2f} MHz")
-        if frequency <= TARGET:
+        band = next_band(known, low, high, target)
+        known[band] = measure_band(band)
+        if known[band] <= target:
             found, low = band, band + 1
         else:
             high = band - 1
     if found is None:
         raise BenchError("band 0 at fine 32 is already above the target")
+    return found
 
-    f64, _ = tuning_run(netlists, folder, vdd, found, 64, SETTLE_TIME)
-    f192, _ = tuning_run(netlists, folder, vdd, found, 192, SETTLE_TIME)
+
+def tune(netlists, folder, vdd):
+    """Largest band at or below the target at fine 32, then the fine step from
+    codes 64 and 192 and the code for the target, each settled from its own
+    operating point.
+
+    These runs start with the outputs at the rail and last 300 ns. Started
+    mid-swing, 120 ns read the preset 0.42 LSB above the run on the loop's
+    loads at tt, against 0.006 LSB for these (doc/notes/loop-bench.md)."""
+    def measure_band(band):
+        frequency, _, _ = tuning_run(netlists, folder, vdd, band, 32, BAND_TIME)
+        note(f"band {band} fine 32: {frequency / 1e6:.2f} MHz")
+        return frequency
+
+    found = band_search(measure_band)
+
+    f64, _, _ = tuning_run(netlists, folder, vdd, found, 64, SETTLE_TIME)
+    f192, _, _ = tuning_run(netlists, folder, vdd, found, 192, SETTLE_TIME)
     step = (f192 - f64) / 128
     if step <= 0:
         raise BenchError(f"fine step {step / 1e6:.3f} MHz per LSB is not positive")
@@ -453,7 +280,7 @@ def tune(netlists, folder, vdd):
     while fine not in tried and len(tried) < 3:
         if not 0 <= fine <= 255:
             raise BenchError(f"band {found} needs fine code {fine} for the target")
-        tried[fine] = tuning_run(netlists, folder, vdd, found, fine, SETTLE_TIME, snapshot=True)
+        tried[fine] = tuning_run(netlists, folder, vdd, found, fine, SETTLE_TIME, snapshot=True)[:2]
         error = (tried[fine][0] - TARGET) / step
         note(f"preset band {found} fine {fine}: {tried[fine][0] / 1e6:.4f} MHz settled,"
              f" {error:+.2f} LSB from the target")
@@ -478,8 +305,8 @@ def tune(netlists, folder, vdd):
         fine -= int(round(error))
         if not 0 <= fine <= 255:
             raise BenchError(f"band {found} needs fine code {fine} on the loop's loads")
-        frequency, settled = tuning_run(netlists, folder, vdd, found, fine, SETTLE_TIME,
-                                        snapshot=True)
+        frequency, settled, _ = tuning_run(netlists, folder, vdd, found, fine, SETTLE_TIME,
+                                           snapshot=True)
         note(f"preset band {found} fine {fine}: {frequency / 1e6:.4f} MHz settled")
     fine = min(loaded, key=lambda code: abs(loaded[code]["error"]))
     kept = loaded[fine]
@@ -488,121 +315,6 @@ def tune(netlists, folder, vdd):
     return {"band": found, "fine": fine, "step": step, "f64": f64 + kept["offset"],
             "f192": f192 + kept["offset"],
             "tuning_error_lsb": kept["error"], "state": kept["state"]}
-
-
-def tdc_step(netlists, folder, vdd):
-    """TDC step from the slope of the count against stop minus start, and the
-    phase at which the count steps to 16."""
-    offsets = np.arange(-6, 7) * 30e-12
-    start = 5e-9
-    edge = 100e-12
-    ref = [(0.0, 0.0)]
-    stop = [(0.0, 0.0)]
-    for k, offset in enumerate(offsets):
-        rise = start + k * T_REF
-        ref += [(rise, 0.0), (rise + edge, vdd), (rise + T_REF / 2, vdd),
-                (rise + T_REF / 2 + edge, 0.0)]
-        stop += [(rise + offset, 0.0), (rise + offset + edge, vdd),
-                 (rise + offset + T_REF / 4, vdd), (rise + offset + T_REF / 4 + edge, 0.0)]
-
-    def pwl(points):
-        return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
-
-    run_time = start + len(offsets) * T_REF
-    body = "\n".join([
-        netlists.text(["tdc"]),
-        f"vdda vdda 0 {vdd}",
-        f"vddd vddd 0 {vdd}",
-        f"vstart start_source 0 {pwl(ref)}",
-        f"vstop stop_source 0 {pwl(stop)}",
-        "xstartbuf start_source 0 0 vddd vddd start sky130_fd_sc_hd__clkbuf_4",
-        buffer_cell("stopbuf", "stop_source", "stop"),
-        *static_drivers({"cal1": 0, "cal0": 0, "ckp": 0, "ckn": 0}),
-        "xtdc start stop cal1 cal0 ckp ckn " + " ".join(TDC_BITS) + " vdda 0 tdc",
-        *[f"cq{k} q{k} 0 2f" for k in range(32)],
-    ])
-    deck = folder / "tdc_step.cir"
-    names = ["start", "stop"] + TDC_BITS
-    deck.write_text(deck_text("* TDC step", body, run_time, [f"v({name})" for name in names],
-                              "tdc_step.txt", max_step=TDC_STEP))
-    run_ngspice(deck, folder / "tdc_step.log")
-    data = measure.load_wrdata(folder / "tdc_step.txt", names)
-    t = data["start"][0]
-    starts = measure.crossings(*data["start"], vdd / 2, "rise")
-    stops = measure.crossings(*data["stop"], vdd / 2, "rise")
-    if len(starts) != len(offsets) or len(stops) != len(offsets):
-        raise BenchError("TDC step deck lost start or stop edges")
-    delays = stops - starts
-    counts = []
-    for rise in starts:
-        sample = rise + T_REF / 2 - 1e-9
-        counts.append(sum(int(np.interp(sample, t, data[name][1]) > vdd / 2)
-                          for name in TDC_BITS))
-    counts = np.array(counts)
-    tap, phase16 = tdc_fit(delays, counts)
-    sources = start + np.arange(len(offsets)) * T_REF + edge / 2
-    buffer_delay = float(np.mean(starts - sources))
-    note(f"TDC counts {counts.tolist()} for stop delays "
-         f"{[round(d * 1e12) for d in delays]} ps, step {tap * 1e12:.2f} ps,"
-         f" code 16 from {phase16 * 1e12:.1f} ps, clkbuf_4 delay {buffer_delay * 1e12:.1f} ps")
-    return tap, phase16, buffer_delay
-
-
-def tdc_fit(delays, counts):
-    """Step and the delay at which the count steps from 15 to 16, from a line
-    through the counts off the rails. A count is the floor of its delay in
-    steps, so the line lies half a step below the steps and the count-16 step
-    is where the line crosses 15.5."""
-    delays = np.asarray(delays, dtype=float)
-    counts = np.asarray(counts, dtype=float)
-    if delays.shape != counts.shape or delays.ndim != 1:
-        raise MeasureError("delays and counts must be 1-D and of equal length")
-    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(counts))):
-        raise MeasureError("delays and counts must be finite")
-    inside = (counts > 0) & (counts < 2 * TDC_CENTRE)
-    if inside.sum() < 6:
-        raise BenchError(f"TDC counts {counts.tolist()} leave too few points off the rails")
-    slope, intercept = np.polyfit(delays[inside], counts[inside], 1)
-    if slope <= 0:
-        raise BenchError(f"TDC count falls with a later stop: counts {counts.tolist()}")
-    return float(1 / slope), float((TDC_CENTRE - 0.5 - intercept) / slope)
-
-
-def divider_delay(netlists, folder, vdd, frequency=TARGET, run_time=70e-9):
-    """Mean delay from a ck rise to the div rise it causes, dividing by 16."""
-    period = 1 / frequency
-    edge = 30e-12
-    body = "\n".join([
-        netlists.text(["divider"]),
-        f"vdda vdda 0 {vdd}",
-        f"vddd vddd 0 {vdd}",
-        f"vck ck_source 0 pulse(0 {vdd} 1n {edge} {edge} {period / 2 - edge:.6g} {period:.6g})",
-        "xckbuf ck_source 0 0 vddd vddd ck sky130_fd_sc_hd__clkbuf_4",
-        "cwck ck 0 5f",
-        *static_drivers(dict(zip(CODES[12:], bits(RATIO, 5)), align=0)),
-        "xdiv ck " + " ".join(CODES[12:]) + " align div vdda 0 divider",
-        "cwdiv div 0 10f",             # TDC stop input and wire
-    ])
-    deck = folder / "divider_fit.cir"
-    deck.write_text(deck_text("* divider delay", body, run_time, ["v(ck)", "v(div)"],
-                              "divider_fit.txt"))
-    run_ngspice(deck, folder / "divider_fit.log")
-    data = measure.load_wrdata(folder / "divider_fit.txt", ["ck", "div"])
-    clocks = measure.crossings(*data["ck"], vdd / 2, "rise")
-    divs = measure.crossings(*data["div"], vdd / 2, "rise")
-    divs = divs[divs > clocks[0]] if len(clocks) else divs
-    if len(divs) < 3:
-        raise BenchError(f"{len(divs)} divider edges in the divider deck")
-
-    # The count starts from its operating point, so the first period is short.
-    ratios = np.diff(divs)[1:] / period
-    divs = divs[1:]
-    if np.any(np.abs(ratios - RATIO) > 0.5):
-        raise BenchError(f"divider periods of {np.round(ratios, 2).tolist()} ck cycles")
-    delays = [d - clocks[clocks < d][-1] for d in divs]
-    delay = float(np.mean(delays))
-    note(f"divider: ck to div {delay * 1e12:.1f} ps over {len(delays)} edges")
-    return delay
 
 
 def registers(tap, step):
@@ -651,7 +363,7 @@ def logic_lines(vdd, image, band, fine, drive, preset=True):
     digital_in = [f"{net}_d" for net in logic_in]
     digital_out = [f"{net}_d" for net in logic_out]
     codes = dict(zip(CODES, bits(band, 4) + bits(fine, 8) + bits(RATIO, 5)))
-    edge = 100e-12
+    edge = REFERENCE_RAMP
     return [
         "* REFERENCE",
         "aref [ref_out_d] [ref_source] ref_bridge",
@@ -759,7 +471,7 @@ def settling_run(folder, header, leaves, vdd, corner, cycles=SETTLING_CYCLES):
     import loop_behavioural
     folder.mkdir(parents=True, exist_ok=True)
     standins = loop_behavioural.oscillator_divider(
-        corner["f64"], corner["step"], corner["divider_delay"])
+        corner["f64"], corner["step"], corner["divider_delay"], RATIO)
     netlists = Netlists(folder, header, leaves, standins)
     lead = reference_lead(corner["tap"], corner["phase16"], corner["buffer_delay"],
                           SETTLING_STEPS)
@@ -881,7 +593,7 @@ def locked_run(folder, header, leaves, vdd, corner, cycles=LOCKED_CYCLES):
     """Ten reference cycles with every analog block on transistors, started
     from the settled oscillator at the preset code and a phase step."""
     folder.mkdir(parents=True, exist_ok=True)
-    netlists = Netlists(folder, header, leaves, None)
+    netlists = Netlists(folder, header, leaves)
     lead = reference_lead(corner["tap"], corner["phase16"], corner["buffer_delay"],
                           LOCKED_STEPS)
     # The run ends 2 ns after the reference edge that closes the last cycle.
@@ -905,9 +617,11 @@ def locked_run(folder, header, leaves, vdd, corner, cycles=LOCKED_CYCLES):
     run_time = (LOCKED_SKIP + 2 + cycles) * T_REF + 2e-9
     with Timed("transistor run"):
         data = run_deck(folder, "locked", lines, run_time,
-                        observed([("v(xpll.ck_main)", "ck_main"), ("i(vdda)", "idd")]),
+                        observed([("v(xpll.ck_main)", "ck_main"), ("i(vdda)", "idd"),
+                                  ("v(ref_source)", "ref_source")]),
                         stop=f"v(done_a) > {vdd / 2:.6g}", solver="", trtol=TRTOL)
     figures = locked_figures(data, vdd, corner, cycles)
+    figures["reference_edges"] = measure.crossings(*data["ref_source"], vdd / 2, "rise")
     prefix = "ten reference cycles on transistors, started in lock: "
     note(f"{prefix}preset runs at {figures['preset_frequency'] / 1e6:.4f} MHz,"
          f" {figures['open_error_lsb']:+.2f} LSB")
@@ -915,6 +629,70 @@ def locked_run(folder, header, leaves, vdd, corner, cycles=LOCKED_CYCLES):
                    if key in ("errors_steps", "codes", "fine")}, prefix)
     note(f"{prefix}codes expected from the phase {figures['expected'].tolist()}")
     return figures
+
+
+# FROZEN TWIN
+
+def reference_source(vdd, edges, ramp=REFERENCE_RAMP):
+    """The reference as a source whose ramps cross mid-supply at edges, into
+    the clkbuf_4 of the loop decks."""
+    points = ["0 0"]
+    for edge in edges:
+        rise = edge - ramp / 2
+        points += [f"{rise:.6g} 0", f"{rise + ramp:.6g} {vdd}", f"{rise + T_REF / 2:.6g} {vdd}",
+                   f"{rise + T_REF / 2 + ramp:.6g} 0"]
+    return [f"vref ref_source 0 pwl({' '.join(points)})",
+            "xrefbuf ref_source 0 0 vddd vddd refck sky130_fd_sc_hd__clkbuf_4"]
+
+
+def twin_drift(phases, tap, loaded_frequency, ratio=RATIO):
+    """Mean phase drift a cycle of the frozen twin in TDC steps, the open-loop
+    frequency it gives, and its excess over the drift that the frequency on
+    the loop's loads predicts, in TDC steps a cycle."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or len(phases) < 2 or not np.all(np.isfinite(phases)):
+        raise MeasureError("the twin needs two finite phases or more")
+    if not (tap > 0 and loaded_frequency > 0):
+        raise MeasureError("the TDC step and the frequency must be positive")
+    drift = (phases[-1] - phases[0]) / (len(phases) - 1)
+    frequency = ratio / (T_REF + drift)
+    expected = ratio / loaded_frequency - T_REF
+    return drift / tap, frequency, (drift - expected) / tap
+
+
+def frozen_twin(folder, header, leaves, vdd, corner, edges, cycles=TWIN_CYCLES):
+    """The transistor run's deck and start with the codes tied to the preset by
+    static drivers instead of the logic, and that run's reference edges, over
+    cycles reference cycles."""
+    folder.mkdir(parents=True, exist_ok=True)
+    netlists = Netlists(folder, header, leaves)
+    if len(edges) < cycles + 1:
+        raise BenchError(f"{len(edges)} reference edges for {cycles} cycles of the twin")
+    codes = dict(zip(CODES, bits(corner["band"], 4) + bits(corner["fine"], 8) + bits(RATIO, 5)),
+                 align=0, cal1=0, cal0=0)
+    lines = (analog_lines(netlists, vdd) + static_drivers(codes)
+             + reference_source(vdd, edges[:cycles + 1]))
+    operating = operating_point(folder, "twin_op", "\n".join(lines))
+    start = full_state(operating, corner["state"], "xpll.")
+    with Timed("frozen twin"):
+        data = run_deck(folder, "twin", lines + initial_conditions(start), edges[cycles] + 2e-9,
+                        [("v(refck)", "refck"), ("v(div)", "div")])
+    refs = measure.crossings(*data["refck"], vdd / 2, "rise")
+    divs = measure.crossings(*data["div"], vdd / 2, "rise")
+    paired, phases = measure.phase_pairs(refs, divs, T_REF)
+    if len(refs) != cycles + 1 or len(paired) != len(refs):
+        raise BenchError(f"{len(paired)} of {len(refs)} reference edges of the twin paired with div")
+    loaded = TARGET + corner["tuning_error_lsb"] * corner["step"]
+    drift, frequency, excess = twin_drift(phases, corner["tap"], loaded)
+    steps = (phases - corner["phase16"]) / corner["tap"]
+    note(f"frozen twin: phase per cycle {np.round(steps, 3).tolist()} steps, drift"
+         f" {np.round(np.diff(steps), 3).tolist()} steps a cycle, mean {drift:+.3f}")
+    note(f"frozen twin: open loop at the preset {frequency / 1e6:.4f} MHz,"
+         f" {(frequency - TARGET) / corner['step']:+.2f} LSB, against {loaded / 1e6:.4f} MHz on"
+         f" the loop's loads, {excess:+.3f} steps a cycle apart (limit {TWIN_LIMIT})")
+    if abs(excess) > TWIN_LIMIT:
+        note("frozen twin: a node of the transistor run's start is away from its settled value")
+    return {"frequency": frequency, "drift_steps": drift, "excess_steps": excess, "phases": phases}
 
 
 # STEP C: THE MODEL ON THE TRANSISTOR RUN'S START
@@ -932,7 +710,6 @@ def local_tuning(folder, header, leaves, vdd, corner, reach=MODEL_REACH):
     """Tail current at each fine code near the preset, the ring's d ln f / d ln I
     between codes 64 and 192 on the loop's loads, and the delay and lag of a
     1-LSB step at the preset."""
-    import blocks
     folder.mkdir(parents=True, exist_ok=True)
     netlist = single_netlist(folder, leaves)
     band, fine = corner["band"], corner["fine"]
@@ -992,11 +769,13 @@ def model_errors(params, corner, errors_steps, tdc_norm, dco_norm):
     return (np.asarray(result["phase_s"]) - corner["phase16"]) / corner["tap"], result["fine"]
 
 
-def model_error(corner, started, tdc_norm, dco_norm, cycles=LOCKED_CYCLES):
+def model_error(corner, started, open_frequency, tdc_norm, dco_norm, cycles=LOCKED_CYCLES):
+    """model_error_pct of the transistor run against the model anchored at the
+    open-loop frequency that the frozen twin measured."""
     sys.path.insert(0, str(ROOT))
     from model import agreement
     errors = np.asarray(started["cycles"]["errors_steps"][:cycles], dtype=float)
-    params = model_params(corner, corner["local"], started["preset_frequency"])
+    params = model_params(corner, corner["local"], open_frequency)
     modelled, fine = model_errors(params, corner, errors, tdc_norm, dco_norm)
     pct = agreement.model_error_pct(errors, modelled)
     note(f"model from the transistor run's start: phase error per cycle"
@@ -1023,7 +802,7 @@ def corner_steps(netlists, folder, vdd):
     with Timed("tdc step"):
         corner["tap"], corner["phase16"], corner["buffer_delay"] = tdc_step(netlists, folder, vdd)
     with Timed("divider fit"):
-        corner["divider_delay"] = divider_delay(netlists, folder, vdd)
+        corner["divider_delay"] = divider_fit(netlists, folder, vdd, RATIO)
     with Timed("code response"):
         local = local_tuning(folder / "response", netlists.header, netlists.leaves, vdd, corner)
     response = local["response"]
@@ -1035,25 +814,30 @@ def corner_steps(netlists, folder, vdd):
 
 def run_bench(folder, header=None, leaves=None, runs=("settling", "transistor"),
               cycles=SETTLING_CYCLES, locked_cycles=LOCKED_CYCLES):
-    """Two-run form: the corner steps, the settling run and the transistor run
-    started in lock, one ngspice process at a time."""
+    """Two-run form: the corner steps, the settling run, the transistor run
+    started in lock and its frozen twin, one ngspice process at a time."""
     folder, header, vdd = run_folder(folder, header)
-    netlists = Netlists(folder, header, leaves, None)
+    netlists = Netlists(folder, header, leaves)
+    note(f"loop bench at N {RATIO}, {TARGET / 1e6:g} MHz")
     try:
-        corner = corner_steps(netlists, folder, vdd)
-        tdc_norm, dco_norm = registers(corner["tap"], corner["step"])
-        note(f"tap {corner['tap'] * 1e12:.2f} ps, fine step {corner['step'] / 1e6:.4f} MHz,"
-             f" band {corner['band']}, fine {corner['fine']}, divider delay"
-             f" {corner['divider_delay'] * 1e12:.1f} ps, registers tdc_norm {tdc_norm}"
-             f" dco_norm {dco_norm}")
-        settled = started = None
-        if "settling" in runs:
-            settled = settling_run(folder / "settling", header, leaves, vdd, corner, cycles)
-        if "transistor" in runs:
-            started = locked_run(folder / "transistor", header, leaves, vdd, corner,
-                                 locked_cycles)
-        if started is not None:
-            error_pct = model_error(corner, started, tdc_norm, dco_norm)
+        with Timed("loop bench"):
+            corner = corner_steps(netlists, folder, vdd)
+            tdc_norm, dco_norm = registers(corner["tap"], corner["step"])
+            note(f"tap {corner['tap'] * 1e12:.2f} ps, fine step {corner['step'] / 1e6:.4f} MHz,"
+                 f" band {corner['band']}, fine {corner['fine']}, divider delay"
+                 f" {corner['divider_delay'] * 1e12:.1f} ps, registers tdc_norm {tdc_norm}"
+                 f" dco_norm {dco_norm}")
+            settled = started = twin = None
+            if "settling" in runs:
+                settled = settling_run(folder / "settling", header, leaves, vdd, corner, cycles)
+            if "transistor" in runs:
+                started = locked_run(folder / "transistor", header, leaves, vdd, corner,
+                                     locked_cycles)
+                twin = frozen_twin(folder / "twin", header, leaves, vdd, corner,
+                                   started["reference_edges"])
+                with Timed("model"):
+                    error_pct = model_error(corner, started, twin["frequency"], tdc_norm,
+                                            dco_norm)
     except (BenchError, MeasureError) as error:
         note(f"loop bench failed: {error}")
         return 1
@@ -1073,6 +857,8 @@ def run_bench(folder, header=None, leaves=None, runs=("settling", "transistor"),
     print(f"settle_cycles_to_lock = {settled['first_window']}")
     print(f"tuning_error_lsb = {corner['tuning_error_lsb']:.3f}")
     print(f"open_error_lsb = {started['open_error_lsb']:.3f}")
+    print(f"twin_error_lsb = {(twin['frequency'] - TARGET) / corner['step']:.3f}")
+    print(f"twin_excess_steps = {twin['excess_steps']:.3f}")
     print(f"count_ok = {started['count_ok']}")
     print(f"divider_ok = {started['divider_ok']}")
     print(f"sign_ok = {started['sign_ok']}")

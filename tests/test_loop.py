@@ -452,11 +452,16 @@ def stubbed_runs(monkeypatch, tmp_path):
     def locked(*arguments):
         calls["locked"] = arguments
         return {"count_ok": 1, "divider_ok": 1, "sign_ok": calls.get("sign_ok", 1),
-                "power_mw": 5.7, "open_error_lsb": 1.4}
+                "power_mw": 5.7, "open_error_lsb": 1.4, "reference_edges": [61e-9, 81e-9]}
+
+    def twin(*arguments):
+        calls["twin"] = arguments
+        return {"frequency": 800e6 + 0.25 * 0.32e6, "excess_steps": 0.04}
 
     monkeypatch.setattr(loop, "settling_run", settling)
     monkeypatch.setattr(loop, "locked_run", locked)
-    monkeypatch.setattr(loop, "model_error", lambda *a: 12.5)
+    monkeypatch.setattr(loop, "frozen_twin", twin)
+    monkeypatch.setattr(loop, "model_error", lambda *a: calls.setdefault("model", a) and 12.5)
     return header, calls
 
 
@@ -469,11 +474,15 @@ def test_two_runs_print_their_figures(stubbed_runs, tmp_path, capsys):
     assert loop.run_bench(tmp_path / "run", header=header, leaves=[]) == 0
     assert printed(capsys) == {"locked": "1", "power_mw": "5.7", "settle_locked": "1",
                                "settle_cycles_to_lock": "12", "tuning_error_lsb": "0.300",
-                               "open_error_lsb": "1.400",
+                               "open_error_lsb": "1.400", "twin_error_lsb": "0.250",
+                               "twin_excess_steps": "0.040",
                                "count_ok": "1", "divider_ok": "1", "sign_ok": "1",
                                "model_error_pct": "12.5"}
     assert calls["settling"][4]["band"] == 7
     assert calls["locked"][4]["fine"] == 137
+    # the twin takes the transistor run's reference, and the model the twin's frequency
+    assert calls["twin"][5] == [61e-9, 81e-9]
+    assert calls["model"][2] == pytest.approx(800e6 + 0.25 * 0.32e6)
 
 
 @pytest.mark.parametrize("key, value", [("sign_ok", 0), ("tuning", 1.2), ("tuning", -1.2)])
@@ -529,9 +538,10 @@ def stub_tuning(monkeypatch, loaded_offsets):
     loads that move each code by its own offset in LSB."""
     step = 0.2e6
 
-    def tuning_run(netlists, folder, vdd, band, fine, run_time, snapshot=False):
+    def tuning_run(netlists, folder, vdd, band, fine, run_time, snapshot=False, middle=None):
+        assert middle is None
         frequency = 800e6 + (band - 12) * 40e6 + (fine - 64) * step
-        return frequency, ({"xdco.a": float(fine)} if snapshot else None)
+        return frequency, ({"xdco.a": float(fine)} if snapshot else None), 1.5 + band / 100
 
     def loaded_run(netlists, folder, vdd, band, fine, state):
         assert state == {"xdco.a": float(fine)}
@@ -611,13 +621,13 @@ def test_model_error_is_zero_on_its_own_response_and_grows_with_gain():
     own, _ = loop.model_errors(params, MODEL_CORNER, start, 128, 128)
     started = {"cycles": {"errors_steps": list(own)}, "preset_frequency": 800.1e6}
     with_local = dict(MODEL_CORNER, local=local)
-    assert loop.model_error(with_local, started, 128, 128) == pytest.approx(0, abs=1e-9)
+    assert loop.model_error(with_local, started, 800.1e6, 128, 128) == pytest.approx(0, abs=1e-9)
 
     # a transistor loop whose fine step is 1.5 times the model's
     strong = loop.model_params(MODEL_CORNER, model_local(step_ua=0.21), 800.1e6)
     errors, _ = loop.model_errors(strong, MODEL_CORNER, start, 128, 128)
     started = {"cycles": {"errors_steps": list(errors)}, "preset_frequency": 800.1e6}
-    assert loop.model_error(with_local, started, 128, 128) > 20
+    assert loop.model_error(with_local, started, 800.1e6, 128, 128) > 20
 
 
 def test_model_corrections_have_the_sign_of_the_step():
@@ -669,3 +679,102 @@ def test_a_deck_keeps_its_truncation_factor_only_when_asked():
     assert ".options method=trap klu\n" in plain
     assert ".options method=trap\n" in loop.deck_text("* t", "r1 a 0 1k", 1e-9, ["v(a)"], "a.txt",
                                                        solver="")
+
+
+# FROZEN TWIN
+
+def test_twin_drift_gives_the_open_loop_frequency():
+    tap = 35e-12
+    # a DCO 0.5 MHz above 800 MHz: each divider period is 16 / 800.5 MHz
+    frequency = 800.5e6
+    phases = 100e-12 + np.arange(6) * (16 / frequency - 20e-9)
+    drift, measured, excess = loop.twin_drift(phases, tap, 800.5e6)
+    assert measured == pytest.approx(frequency, rel=1e-9)
+    assert drift == pytest.approx((16 / frequency - 20e-9) / tap, rel=1e-9)
+    assert drift < 0 and excess == pytest.approx(0, abs=1e-9)
+
+
+def test_twin_excess_has_the_sign_of_the_gap_to_the_tuning():
+    tap = 35e-12
+    phases = np.arange(6) * (16 / 800.5e6 - 20e-9)
+    # the tuning read 800.3 MHz, so the twin's divider arrives earlier than it predicts
+    _, _, excess = loop.twin_drift(phases, tap, 800.3e6)
+    expected = (16 / 800.5e6 - 16 / 800.3e6) / tap
+    assert excess == pytest.approx(expected, rel=1e-6) and excess < -0.1
+    _, _, excess = loop.twin_drift(phases, tap, 800.7e6)
+    assert excess == pytest.approx(-expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("phases, tap, loaded", [([1e-12], 35e-12, 800e6),
+                                                  ([0.0, float("nan")], 35e-12, 800e6),
+                                                  ([0.0, 1e-12], 0.0, 800e6),
+                                                  ([0.0, 1e-12], 35e-12, -1.0)])
+def test_twin_drift_refuses_garbled_input(phases, tap, loaded):
+    with pytest.raises(MeasureError):
+        loop.twin_drift(phases, tap, loaded)
+
+
+def test_twin_reference_crosses_mid_supply_at_the_given_edges():
+    lines = loop.reference_source(1.8, [61e-9, 81e-9])
+    points = [float(value) for value in lines[0].split("pwl(")[1].rstrip(")").split()]
+    t, v = np.array(points[0::2]), np.array(points[1::2])
+    assert np.all(np.diff(t) > 0)
+    rises = [t[k] + (t[k + 1] - t[k]) * (0.9 - v[k]) / (v[k + 1] - v[k])
+             for k in range(len(t) - 1) if v[k] < 0.9 <= v[k + 1]]
+    assert rises == pytest.approx([61e-9, 81e-9], abs=1e-15)
+    assert "clkbuf_4" in lines[1] and lines[1].split()[1] == "ref_source"
+
+
+def test_model_error_follows_the_twins_anchor():
+    local = model_local()
+    params = loop.model_params(MODEL_CORNER, local, 800.1e6)
+    own, _ = loop.model_errors(params, MODEL_CORNER, [5.0] + [0.0] * 9, 128, 128)
+    started = {"cycles": {"errors_steps": list(own)}}
+    with_local = dict(MODEL_CORNER, local=local)
+    assert loop.model_error(with_local, started, 800.1e6, 128, 128) == pytest.approx(0, abs=1e-9)
+    assert loop.model_error(with_local, started, 800.1e6 + 0.32e6, 128, 128) > 20
+
+
+# BAND SEARCH
+
+def binary_search(table, target):
+    low, high, found = 0, len(table) - 1, None
+    while low <= high:
+        band = (low + high) // 2
+        if table[band] <= target:
+            found, low = band, band + 1
+        else:
+            high = band - 1
+    return found
+
+
+@pytest.mark.parametrize("table", [
+    [753.47e6 / 1.08 ** (7 - b) for b in range(16)],                  # tt, geometric
+    [500e6 + 40e6 * b for b in range(16)],                            # linear
+    [300e6 * 1.12 ** b for b in range(16)],                            # wider bands
+    [700e6 * 1.01 ** b for b in range(16)],                            # all below
+    [810e6 * 1.05 ** b for b in range(16)],                            # all above
+    [600e6, 620e6, 700e6, 705e6, 790e6, 799e6, 801e6, 900e6] + [950e6 + b for b in range(8)],
+])
+@pytest.mark.parametrize("target", [800e6, 400e6])
+def test_band_search_agrees_with_a_binary_search(table, target):
+    runs = []
+
+    def measure_band(band):
+        runs.append(band)
+        return table[band]
+
+    expected = binary_search(table, target)
+    if expected is None:
+        with pytest.raises(loop.BenchError):
+            loop.band_search(measure_band, target=target)
+    else:
+        assert loop.band_search(measure_band, target=target) == expected
+    assert len(runs) == len(set(runs)) and len(runs) <= 6
+
+
+def test_band_search_needs_two_runs_when_the_bands_are_as_estimated():
+    table = [753.47e6 * 1.08 ** (b - 7) for b in range(16)]
+    runs = []
+    assert loop.band_search(lambda band: runs.append(band) or table[band]) == 7
+    assert runs == [7, 8]
