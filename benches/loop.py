@@ -628,6 +628,9 @@ def locked_run(folder, header, leaves, vdd, corner, cycles=LOCKED_CYCLES):
     report_cycles({key: value[:cycles] for key, value in figures["cycles"].items()
                    if key in ("errors_steps", "codes", "fine")}, prefix)
     note(f"{prefix}codes expected from the phase {figures['expected'].tolist()}")
+    periods = (np.diff(figures["cycles"]["divs"]) - T_REF) / corner["tap"]
+    note(f"{prefix}every divider period from the start, {np.round(periods, 3).tolist()}"
+         " steps off the reference period")
     return figures
 
 
@@ -685,6 +688,9 @@ def frozen_twin(folder, header, leaves, vdd, corner, edges, cycles=TWIN_CYCLES):
     loaded = TARGET + corner["tuning_error_lsb"] * corner["step"]
     drift, frequency, excess = twin_drift(phases, corner["tap"], loaded)
     steps = (phases - corner["phase16"]) / corner["tap"]
+    periods = (np.diff(divs) - T_REF) / corner["tap"]
+    note(f"frozen twin: every divider period from the start, {np.round(periods, 3).tolist()}"
+         " steps off the reference period")
     note(f"frozen twin: phase per cycle {np.round(steps, 3).tolist()} steps, drift"
          f" {np.round(np.diff(steps), 3).tolist()} steps a cycle, mean {drift:+.3f}")
     note(f"frozen twin: open loop at the preset {frequency / 1e6:.4f} MHz,"
