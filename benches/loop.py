@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import math
 import os
 import re
@@ -729,7 +730,29 @@ def local_tuning(folder, header, leaves, vdd, corner, reach=MODEL_REACH):
     return {"currents": currents, "exponent": exponent, "response": response}
 
 
-def model_params(corner, local, preset_frequency, reach=MODEL_REACH):
+def loop_tdc_zero(phases, codes, tap):
+    """The phase at which the count steps to 16 as the TDC shows it in the
+    loop's own deck: the middle of the zeros for which floor(16 + (phase -
+    zero) / tap) gives every count off the rails, or, where no zero gives
+    them all, the mean of the zeros that put each phase mid-code."""
+    phases = np.asarray(phases, dtype=float)
+    codes = checked_codes(codes, 2 * TDC_CENTRE, "TDC codes")
+    if phases.shape != codes.shape or not np.all(np.isfinite(phases)):
+        raise MeasureError("phases and codes must be finite and of equal length")
+    if not (math.isfinite(tap) and tap > 0):
+        raise MeasureError("the TDC step must be positive")
+    inside = (codes > 0) & (codes < 2 * TDC_CENTRE)
+    if not inside.any():
+        raise MeasureError("every count lies on a rail")
+    phases, codes = phases[inside], codes[inside]
+    low = float(np.max(phases - (codes - TDC_CENTRE + 1) * tap))
+    high = float(np.min(phases - (codes - TDC_CENTRE) * tap))
+    if low < high:
+        return 0.5 * (low + high)
+    return float(np.mean(phases - (codes - TDC_CENTRE + 0.5) * tap))
+
+
+def model_params(corner, local, preset_frequency, tdc_zero=None, reach=MODEL_REACH):
     """Model parameters of the preset band from the loop bench's own measurements.
 
     The loop bench knows only the preset band, so every band entry repeats it
@@ -755,13 +778,14 @@ def model_params(corner, local, preset_frequency, reach=MODEL_REACH):
         "fine_step_hz": slope,
         "carries": [{"code": code, "step_hz": step} for code, step in steps.items()],
         "response": local["response"],
-        "tdc": {"tap_s": corner["tap"], "phase16_s": corner["phase16"],
+        "tdc": {"tap_s": corner["tap"],
+                "phase16_s": corner["phase16"] if tdc_zero is None else tdc_zero,
                 "cal_codes": [0, int(round(T_REF / (2 * RATIO) / corner["tap"]))]},
         "divider_delay_s": corner["divider_delay"],
     }
 
 
-def model_errors(params, corner, errors_steps, tdc_norm, dco_norm):
+def model_errors(params, corner, errors_steps, tdc_norm, dco_norm, counts=None):
     """The model's phase error per cycle in TDC steps, started as the transistor
     run starts: logic out of reset at the first reference edge, the preset
     code, and the same first phase error."""
@@ -771,24 +795,56 @@ def model_errors(params, corner, errors_steps, tdc_norm, dco_norm):
     registers.update(tdc_norm=tdc_norm, dco_norm=dco_norm, n_set=RATIO)
     step = errors_steps[0] * corner["tap"] + corner["phase16"]
     result = agreement.phase_step_response(params, corner["band"], corner["fine"], step,
-                                           len(errors_steps), registers, from_reset=True)
+                                           len(errors_steps), registers, from_reset=True,
+                                           counts=counts)
     return (np.asarray(result["phase_s"]) - corner["phase16"]) / corner["tap"], result["fine"]
 
 
-def model_error(corner, started, open_frequency, tdc_norm, dco_norm, cycles=LOCKED_CYCLES):
+def model_error(corner, started, open_frequency, tdc_norm, dco_norm, cycles=LOCKED_CYCLES,
+                tdc_zero=None):
     """model_error_pct of the transistor run against the model anchored at the
     open-loop frequency that the frozen twin measured."""
     sys.path.insert(0, str(ROOT))
     from model import agreement
     errors = np.asarray(started["cycles"]["errors_steps"][:cycles], dtype=float)
-    params = model_params(corner, corner["local"], open_frequency)
+    params = model_params(corner, corner["local"], open_frequency, tdc_zero)
     modelled, fine = model_errors(params, corner, errors, tdc_norm, dco_norm)
     pct = agreement.model_error_pct(errors, modelled)
     note(f"model from the transistor run's start: phase error per cycle"
          f" {np.round(modelled, 2).tolist()} steps, fine codes {list(fine)}")
     note(f"corrections per cycle, transistor {np.round(np.diff(errors), 2).tolist()},"
          f" model {np.round(np.diff(modelled), 2).tolist()} steps")
-    return pct
+
+    # The same model with the logic fed the transistor run's TDC counts shows
+    # how much of the figure comes from a count that falls the other way.
+    counts = np.asarray(started["cycles"]["codes"][:cycles], dtype=int)
+    replayed, replayed_fine = model_errors(params, corner, errors, tdc_norm, dco_norm, counts)
+    replay = {"pct": agreement.model_error_pct(errors, replayed),
+              "same_fine": int(list(replayed_fine) == list(started["cycles"]["fine"][:cycles]))}
+    note(f"model fed the transistor run's TDC counts: fine codes {list(replayed_fine)},"
+         f" corrections {np.round(np.diff(replayed), 2).tolist()} steps,"
+         f" {replay['pct']:.3g}% from the transistor run")
+    return pct, replay
+
+
+def write_model_inputs(path, corner, started, twin):
+    """What the model was given and what it was compared with, for runs of
+    the model outside the bench."""
+    def plain(value):
+        if isinstance(value, dict):
+            return {str(key): plain(item) for key, item in value.items()}
+        if isinstance(value, (list, tuple, np.ndarray)):
+            return [plain(item) for item in value]
+        if isinstance(value, (np.integer, int)):
+            return int(value)
+        if isinstance(value, (np.floating, float)):
+            return float(value)
+        return value
+
+    kept = {key: value for key, value in corner.items() if key != "state"}
+    cycles = {key: started["cycles"][key] for key in ("errors_steps", "codes", "fine", "phases")}
+    path.write_text(json.dumps(plain({"ratio": RATIO, "corner": kept, "transistor": cycles,
+                                      "twin_frequency": twin["frequency"]}), indent=1) + "\n")
 
 
 def run_folder(folder, header):
@@ -842,8 +898,9 @@ def run_bench(folder, header=None, leaves=None, runs=("settling", "transistor"),
                 twin = frozen_twin(folder / "twin", header, leaves, vdd, corner,
                                    started["reference_edges"])
                 with Timed("model"):
-                    error_pct = model_error(corner, started, twin["frequency"], tdc_norm,
-                                            dco_norm)
+                    error_pct, replay = model_error(corner, started, twin["frequency"],
+                                                    tdc_norm, dco_norm)
+                write_model_inputs(folder / "model_inputs.json", corner, started, twin)
     except (BenchError, MeasureError) as error:
         note(f"loop bench failed: {error}")
         return 1
@@ -865,6 +922,8 @@ def run_bench(folder, header=None, leaves=None, runs=("settling", "transistor"),
     print(f"open_error_lsb = {started['open_error_lsb']:.3f}")
     print(f"twin_error_lsb = {(twin['frequency'] - TARGET) / corner['step']:.3f}")
     print(f"twin_excess_steps = {twin['excess_steps']:.3f}")
+    print(f"model_replay_error_pct = {replay['pct']:.3g}")
+    print(f"model_replay_fine_ok = {replay['same_fine']}")
     print(f"count_ok = {started['count_ok']}")
     print(f"divider_ok = {started['divider_ok']}")
     print(f"sign_ok = {started['sign_ok']}")

@@ -26,14 +26,17 @@ def model_error_pct(errors_transistor, errors_model):
     return float(100 * np.sqrt(np.mean((measured - modelled) ** 2)) / scale)
 
 
-def phase_step_response(params, band, fine, step_s, cycles, registers=None, from_reset=False):
+def phase_step_response(params, band, fine, step_s, cycles, registers=None, from_reset=False,
+                        counts=None):
     """Per-cycle phase errors (s), TDC counts and fine codes after a divider-late step.
 
     The loop starts in lock at the preset code with the integrator at the
     preset, and step_s is the divider edge's lateness at the first reference
     edge, the same phase that the loop bench measures on its waveforms. With
     from_reset the logic leaves reset at the first reference edge instead, with
-    its gain pipeline empty, as the transistor run's logic does.
+    its gain pipeline empty, as the transistor run's logic does. With counts,
+    the TDC reads those counts at the edges instead of its own, so the logic
+    takes the codes of another run.
     """
     if cycles < 1:
         raise ValueError("need at least one cycle")
@@ -42,6 +45,11 @@ def phase_step_response(params, band, fine, step_s, cycles, registers=None, from
     loop = Loop(params, n=n, band=band, preset=fine, registers=registers, phase_s=step_s)
     if not from_reset:
         loop.preset_locked()
+    if counts is not None:
+        if len(counts) < cycles:
+            raise ValueError(f"{len(counts)} counts for {cycles} cycles")
+        replayed = iter(counts)
+        loop.plant.tdc_word = lambda phase: (1 << next(replayed)) - 1
     records = loop.run(cycles)
     return {"phase_s": [r["phase_s"] for r in records],
             "count": [r["count"] for r in records],

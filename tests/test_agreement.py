@@ -73,3 +73,24 @@ def test_model_step_response_corrects_a_late_divider():
     assert result["count"][0] == 16 + math.floor((5 * tap - params["tdc"]["phase16_s"]) / tap)
     assert result["fine"][0] == 142 and result["fine"][1] > 142
     assert result["phase_s"][-1] < result["phase_s"][0]
+
+
+def test_replayed_counts_drive_the_logic():
+    params = json.loads(TYPICAL.read_text())
+    tap = params["tdc"]["tap_s"]
+    own = phase_step_response(params, 7, 142, 5 * tap, 10, from_reset=True)
+    replayed = phase_step_response(params, 7, 142, 5 * tap, 10, from_reset=True,
+                                   counts=own["count"])
+    assert replayed["fine"] == own["fine"] and replayed["phase_s"] == own["phase_s"]
+
+    # counts held at the centre leave the fine code at the preset
+    centred = phase_step_response(params, 7, 142, 5 * tap, 10, from_reset=True, counts=[16] * 10)
+    assert set(centred["fine"]) == {142}
+    late = phase_step_response(params, 7, 142, 5 * tap, 10, from_reset=True, counts=[24] * 10)
+    assert late["fine"][-1] > 142
+
+
+def test_replay_needs_a_count_for_every_cycle():
+    params = json.loads(TYPICAL.read_text())
+    with pytest.raises(ValueError):
+        phase_step_response(params, 7, 142, 0.0, 10, counts=[16] * 9)

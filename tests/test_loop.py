@@ -452,7 +452,9 @@ def stubbed_runs(monkeypatch, tmp_path):
     def locked(*arguments):
         calls["locked"] = arguments
         return {"count_ok": 1, "divider_ok": 1, "sign_ok": calls.get("sign_ok", 1),
-                "power_mw": 5.7, "open_error_lsb": 1.4, "reference_edges": [61e-9, 81e-9]}
+                "power_mw": 5.7, "open_error_lsb": 1.4, "reference_edges": [61e-9, 81e-9],
+                "cycles": {"errors_steps": [5.0, 4.9], "codes": [21, 20], "fine": [137, 138],
+                           "phases": [150e-12, 146e-12]}}
 
     def twin(*arguments):
         calls["twin"] = arguments
@@ -461,7 +463,8 @@ def stubbed_runs(monkeypatch, tmp_path):
     monkeypatch.setattr(loop, "settling_run", settling)
     monkeypatch.setattr(loop, "locked_run", locked)
     monkeypatch.setattr(loop, "frozen_twin", twin)
-    monkeypatch.setattr(loop, "model_error", lambda *a: calls.setdefault("model", a) and 12.5)
+    monkeypatch.setattr(loop, "model_error", lambda *a: calls.setdefault("model", a) and (
+        12.5, {"pct": 8.25, "same_fine": 1}))
     return header, calls
 
 
@@ -475,7 +478,8 @@ def test_two_runs_print_their_figures(stubbed_runs, tmp_path, capsys):
     assert printed(capsys) == {"locked": "1", "power_mw": "5.7", "settle_locked": "1",
                                "settle_cycles_to_lock": "12", "tuning_error_lsb": "0.300",
                                "open_error_lsb": "1.400", "twin_error_lsb": "0.250",
-                               "twin_excess_steps": "0.040",
+                               "twin_excess_steps": "0.040", "model_replay_error_pct": "8.25",
+                               "model_replay_fine_ok": "1",
                                "count_ok": "1", "divider_ok": "1", "sign_ok": "1",
                                "model_error_pct": "12.5"}
     assert calls["settling"][4]["band"] == 7
@@ -483,6 +487,7 @@ def test_two_runs_print_their_figures(stubbed_runs, tmp_path, capsys):
     # the twin takes the transistor run's reference, and the model the twin's frequency
     assert calls["twin"][5] == [61e-9, 81e-9]
     assert calls["model"][2] == pytest.approx(800e6 + 0.25 * 0.32e6)
+    assert (tmp_path / "run" / "model_inputs.json").exists()
 
 
 @pytest.mark.parametrize("key, value", [("sign_ok", 0), ("tuning", 1.2), ("tuning", -1.2)])
@@ -614,20 +619,28 @@ def test_model_params_need_rising_codes_about_the_preset():
         loop.model_params(MODEL_CORNER, falling, 800e6)
 
 
+def model_run(params, start, corner=MODEL_CORNER):
+    """A transistor run as the model would give it: errors, counts and fine codes."""
+    errors, fine = loop.model_errors(params, corner, start, 128, 128)
+    codes = np.floor(16 + np.asarray(errors)).astype(int)
+    return {"cycles": {"errors_steps": list(errors), "codes": codes, "fine": np.asarray(fine)}}
+
+
 def test_model_error_is_zero_on_its_own_response_and_grows_with_gain():
     local = model_local()
     params = loop.model_params(MODEL_CORNER, local, 800.1e6)
     start = [5.0] + [0.0] * 9
-    own, _ = loop.model_errors(params, MODEL_CORNER, start, 128, 128)
-    started = {"cycles": {"errors_steps": list(own)}, "preset_frequency": 800.1e6}
+    started = model_run(params, start)
     with_local = dict(MODEL_CORNER, local=local)
-    assert loop.model_error(with_local, started, 800.1e6, 128, 128) == pytest.approx(0, abs=1e-9)
+    pct, replay = loop.model_error(with_local, started, 800.1e6, 128, 128)
+    assert pct == pytest.approx(0, abs=1e-9)
+    assert replay == {"pct": pytest.approx(0, abs=1e-9), "same_fine": 1}
 
     # a transistor loop whose fine step is 1.5 times the model's
     strong = loop.model_params(MODEL_CORNER, model_local(step_ua=0.21), 800.1e6)
-    errors, _ = loop.model_errors(strong, MODEL_CORNER, start, 128, 128)
-    started = {"cycles": {"errors_steps": list(errors)}, "preset_frequency": 800.1e6}
-    assert loop.model_error(with_local, started, 800.1e6, 128, 128) > 20
+    started = model_run(strong, start)
+    pct, replay = loop.model_error(with_local, started, 800.1e6, 128, 128)
+    assert pct > 20 and replay["pct"] > 20
 
 
 def test_model_corrections_have_the_sign_of_the_step():
@@ -728,11 +741,26 @@ def test_twin_reference_crosses_mid_supply_at_the_given_edges():
 def test_model_error_follows_the_twins_anchor():
     local = model_local()
     params = loop.model_params(MODEL_CORNER, local, 800.1e6)
-    own, _ = loop.model_errors(params, MODEL_CORNER, [5.0] + [0.0] * 9, 128, 128)
-    started = {"cycles": {"errors_steps": list(own)}}
+    started = model_run(params, [5.0] + [0.0] * 9)
     with_local = dict(MODEL_CORNER, local=local)
-    assert loop.model_error(with_local, started, 800.1e6, 128, 128) == pytest.approx(0, abs=1e-9)
-    assert loop.model_error(with_local, started, 800.1e6 + 0.32e6, 128, 128) > 20
+    assert loop.model_error(with_local, started, 800.1e6, 128, 128)[0] == pytest.approx(0, abs=1e-9)
+    assert loop.model_error(with_local, started, 800.1e6 + 0.32e6, 128, 128)[0] > 20
+
+
+def test_replayed_counts_give_the_transistor_runs_codes():
+    local = model_local()
+    params = loop.model_params(MODEL_CORNER, local, 800.1e6)
+    started = model_run(params, [5.0] + [0.0] * 9)
+    # one count of the transistor run fell the other way: its logic took another path
+    started["cycles"]["codes"][3] -= 1
+    with_local = dict(MODEL_CORNER, local=local)
+    replayed, fine = loop.model_errors(params, MODEL_CORNER, [5.0] + [0.0] * 9, 128, 128,
+                                       counts=started["cycles"]["codes"])
+    own, own_fine = loop.model_errors(params, MODEL_CORNER, [5.0] + [0.0] * 9, 128, 128)
+    assert list(fine) != list(own_fine)
+    started["cycles"]["fine"] = np.asarray(fine)
+    _, replay = loop.model_error(with_local, started, 800.1e6, 128, 128)
+    assert replay["same_fine"] == 1
 
 
 # BAND SEARCH
@@ -778,3 +806,54 @@ def test_band_search_needs_two_runs_when_the_bands_are_as_estimated():
     runs = []
     assert loop.band_search(lambda band: runs.append(band) or table[band]) == 7
     assert runs == [7, 8]
+
+
+def test_model_inputs_are_written_as_plain_json(tmp_path):
+    import json
+    corner = {"band": np.int64(7), "tap": np.float64(35e-12), "state": {"xpll.a": 1.0},
+              "local": {"currents": {142: 3e-4}, "response": {"delay_s": 1.4e-8}}}
+    started = {"cycles": {"errors_steps": np.array([4.0, 3.9]), "codes": np.array([19, 19]),
+                          "fine": np.array([173, 173]), "phases": np.array([1e-10, 9e-11]),
+                          "refs": np.array([1.0])}}
+    loop.write_model_inputs(tmp_path / "m.json", corner, started, {"frequency": np.float64(8e8)})
+    written = json.loads((tmp_path / "m.json").read_text())
+    assert "state" not in written["corner"] and written["corner"]["band"] == 7
+    assert written["corner"]["local"]["currents"] == {"142": 3e-4}
+    assert written["transistor"]["codes"] == [19, 19] and written["twin_frequency"] == 8e8
+
+
+# TDC ZERO IN THE LOOP'S DECK
+
+def test_loop_tdc_zero_reproduces_every_count():
+    tap, zero = 35e-12, -20e-12
+    phases = zero + np.array([4.02, 3.95, 3.81, 3.2, 2.6, 2.05, 1.5, 1.1, 0.4, -0.3]) * tap
+    codes = np.floor(16 + (phases - zero) / tap).astype(int)
+    found = loop.loop_tdc_zero(phases, codes, tap)
+    assert np.all(np.floor(16 + (phases - found) / tap) == codes)
+    # the phases bound the zero to within 0.05 of a step here
+    assert found == pytest.approx(zero, abs=0.05 * tap)
+
+
+def test_loop_tdc_zero_moves_with_the_counts():
+    tap = 35e-12
+    phases = np.array([4.01, 3.93, 3.85]) * tap
+    # the TDC read 19 where a zero of 0 gives 20: the zero lies just above 0.01 steps
+    found = loop.loop_tdc_zero(phases, [19, 19, 19], tap)
+    assert 0.01 * tap < found <= 0.85 * tap
+    assert np.all(np.floor(16 + (phases - found) / tap) == 19)
+    assert loop.loop_tdc_zero(-phases, [12, 12, 12], tap) < 0
+
+
+def test_loop_tdc_zero_falls_back_to_mid_code_when_no_zero_fits():
+    tap = 35e-12
+    phases = np.array([0.2, 0.2]) * tap
+    assert loop.loop_tdc_zero(phases, [16, 17], tap) == pytest.approx(-0.8 * tap)
+
+
+@pytest.mark.parametrize("phases, codes, tap", [([0.0, 1e-12], [16], 35e-12),
+                                                 ([0.0], [0], 35e-12),
+                                                 ([float("nan")], [16], 35e-12),
+                                                 ([0.0], [16], -35e-12)])
+def test_loop_tdc_zero_refuses_garbled_input(phases, codes, tap):
+    with pytest.raises(MeasureError):
+        loop.loop_tdc_zero(phases, codes, tap)

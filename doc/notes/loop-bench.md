@@ -1,6 +1,6 @@
 # Loop bench
 
-benches/loop.py is the command bench of the `loop` rows. signoff runs it once a corner from the project root, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. It includes analog/ring.sp, analog/dco.sp and analog/pll_analog.sp as the levels above the leaves, and it runs its ngspice processes one after another, because signoff counts a command bench as one core. The figures go to stdout, and each step's wall time and the per-cycle lists go to stderr. It exits with 1 when a simulation or a measurement fails.
+benches/loop.py is the command bench of the `loop` rows. signoff runs it once a corner from the project root, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. The deck helpers that it shares with the model bench's block measurements (benches/blocks.py) live in benches/decks.py: running ngspice and judging its output, deck text, corner headers, the start state, the DCO tuning run, the TDC step and the divider fit. It includes analog/ring.sp, analog/dco.sp and analog/pll_analog.sp as the levels above the leaves, and it runs its ngspice processes one after another, because signoff counts a command bench as one core. The figures go to stdout, and each step's wall time, the whole bench's wall time and the per-cycle lists go to stderr. It exits with 1 when a simulation or a measurement fails.
 
 The closed loop is shown in the specification's two-run form. One transistor run long enough for the lock criterion (about 70 reference cycles, 1.4 us) would take over 30 minutes a corner (doc/notes/loop-timing.md).
 
@@ -8,10 +8,10 @@ The closed loop is shown in the specification's two-run form. One transistor run
 
 All three are on transistors at the corner.
 
-- Tuning. The DCO, loaded by both output buffers, is run with static codes through buf_2 cells. Each run starts from its own operating point, lasts 300 ns and is measured over its last 30 ns, because the output buffers' self-bias takes about 250 ns to settle (doc/notes/loop-tuning-settling.md). A binary search keeps the largest band whose frequency at fine 32 is at or below 800 MHz, from shorter runs of 80 ns, which rank bands about 7% apart. Fine codes 64 and 192 of that band give the fine step, and the code for 800 MHz is run and corrected until it lies within half a step, at most three runs. The run at that code writes every node voltage at its end.
+- Tuning. The DCO, loaded by both output buffers, is run with static codes through buf_2 cells. Each run starts from its own operating point, lasts 300 ns and is measured over its last 30 ns, because the output buffers' self-bias takes about 250 ns to settle (doc/notes/loop-tuning-settling.md). The band search keeps the largest band whose frequency at fine 32 is at or below N × 50 MHz, from shorter runs of 80 ns, which rank bands about 7% apart. It narrows its range as a binary search does, but it places each run where the bands run so far, taken as geometric, put the target, so at tt it needs two runs (bands 7 and 8) instead of four. Fine codes 64 and 192 of that band give the fine step, and the code for 800 MHz is run and corrected until it lies within half a step, at most three runs. The run at that code writes every node voltage at its end.
 - Tuning on the loop's loads. The whole analog deck with static codes, its oscillator and buffers started from those voltages (Start state, below), runs for 60 ns and writes every node voltage at its end, and the frequency of ck_main is taken over whole divider periods after the first divider rise. Where it lies more than half a step from 800 MHz, the code is corrected once, settled again in the DCO deck and measured again on the loop's loads. The last measurement is `tuning_error_lsb`, and the line through fine code 64 and the fine step is moved by the offset found there for the settling run's stand-in.
 - TDC step. The TDC alone gets 13 start and stop pairs with stop offsets from -180 to +180 ps, the start through a clkbuf_4 as in the loop. A line through the counts against the measured stop delay gives the step τ, and the delay φ16 at which the count steps from 15 to 16, where the line crosses 15.5. The deck also gives the clkbuf_4 delay.
-- Divider fit. The divider alone divides by 16 a clkbuf_4 clock at 800 MHz, with 10 fF on div. The mean delay from a ck rise to the div rise it causes is kept for the settling run's divider. The first divider period is short (the count starts from its operating point) and is skipped.
+- Divider fit. The divider alone divides by N a clkbuf_4 clock at N × 50 MHz, with 10 fF on div. The mean delay from a ck rise to the div rise it causes is kept for the settling run's divider. The first divider period is short (the count starts from its operating point) and is skipped.
 
 The registers follow: tdc_norm = 128·τ/34 ps and dco_norm = 128·0.3 MHz/fine step, with the default gains (doc/notes/logic-loop-gain.md). The RTL is compiled with them for d_cosim, together with the reference stimulus of benches/ref_align.sv. The stimulus waits for the first divider rise (settling run) or the second (transistor run) and then gives a 50 MHz reference whose first edge leads the next divider rise by the chosen lead. It also raises a done output that ends each run through a `stop when` in its deck. The reference leaves the logic through a dac_bridge with 100 ps edges and enters the loop through the clkbuf_4.
 
@@ -29,6 +29,12 @@ The stand-in meets the divider digitally, so no analog node of the deck runs at 
 
 Every analog block is transistors, the RTL runs in d_cosim from the preset band and fine code, and the tile select is held on the DCO. Every node of the loop starts where the run on the loop's loads left it. The logic drives the preset until the first reference edge, which comes one divider period after the second divider rise, and the frequency of ck_main over that open period is printed. The lead puts div 5 TDC steps behind the count-16 point, and the run ends 2 ns after the reference edge that closes the tenth cycle. It keeps trtol at 7 with `set xtrtol=7`, the tolerance of the tuning runs that set its preset, and the default Sparse solver, because KLU with d_cosim and `.ic` in one deck stops ngspice at once. Every other deck of the bench uses KLU (doc/notes/loop-timing.md).
 
+## Frozen twin
+
+The twin is the transistor run's deck and start with the logic taken out. The band, fine and divider codes are tied to the preset by buf_2 cells from the rails, and the reference is a source whose 100 ps ramps cross mid-supply at the instants where the transistor run's reference bridge crossed it, into the same clkbuf_4. Its nodes are held at the same start (the run on the loop's loads for the loop, its own operating point for the rest), it runs at the default trtol of 7 with KLU, and it ends 2 ns after the fifth reference cycle. Both runs print every divider period from their start.
+
+The twin's phase drift over its five cycles gives the transistor DCO's open-loop frequency at the preset in the loop's own deck, `twin_error_lsb` in LSB from the target, and the model is anchored there. `twin_excess_steps` is the twin's drift less the drift that the run on the loop's loads predicts, in TDC steps a cycle. Beyond 0.1 steps a cycle a node of the start is away from its settled value, and the bench says so in its log.
+
 ## Figures
 
 | Figure | Run | Rule |
@@ -37,15 +43,17 @@ Every analog block is transistors, the RTL runs in d_cosim from the preset band 
 | `settle_cycles_to_lock` | settling | cycles before the count enters 16 ± 2 for good, or -1 when the last count is outside |
 | `tuning_error_lsb` | tuning | (frequency at the preset on the loop's loads - 800 MHz) / fine step |
 | `open_error_lsb` | transistor | the same, timed in the transistor run before the reference starts; it reads a few tenths of an LSB high because that deck's dense time points cut the trapezoidal rule's error, and it gates nothing |
+| `twin_error_lsb` | twin | the open-loop frequency from the twin's drift over five cycles, less the target, over the fine step; it anchors the model and gates nothing |
+| `twin_excess_steps` | twin | the twin's drift less the drift at the frequency on the loop's loads, in TDC steps a cycle; it gates nothing |
 | `count_ok` | transistor | every count of the ten cycles lies within 1 of floor(16 + (φ - φ16)/τ), the code that the TDC step run predicts for φ, the div edge less the buffered reference edge on the waveforms |
 | `divider_ok` | transistor | every divider period of the ten cycles holds exactly 16 rises of ck_main |
 | `sign_ok` | transistor | over the cycles whose error is at least 2 steps, the fine code of the next cycle moves to reduce it, allowing 1 LSB of dither (cycle 0 is skipped, because the gain words are valid from the third reference edge) |
 | `power_mw` | transistor | mean power of the pll_analog supply over the ten cycles |
 | `locked` | all | settle_locked, count_ok, divider_ok and sign_ok, with the tuning error within 1 LSB |
 
-Counts and fine codes are read from the logic outputs 1 ns before the next reference edge. The standard cells (reference buffer, code buffers, tile load) are on a separate supply and are not in `power_mw`. The lock flag is not preset in the transistor run, because no figure reads it there. `model_error_pct` waits for the model.
+Counts and fine codes are read from the logic outputs 1 ns before the next reference edge. The standard cells (reference buffer, code buffers, tile load) are on a separate supply and are not in `power_mw`. The lock flag is not preset in the transistor run, because no figure reads it there. `model_error_pct` compares the transistor run with the model anchored at the twin (doc/notes/model-agreement.md).
 
-The lock criterion, the frequency from the divider edges, the count, divider and sign checks, the TDC fit and the stand-in's values have tests in tests/test_loop.py on synthetic edges with known answers, both signs, one code off by 2, a 1.3-tap stop-path offset, divider periods of 15 and 17, and garbled input. The reading of the settled node voltages has its tests in tests/test_measure.py.
+The lock criterion, the frequency from the divider edges, the count, divider and sign checks, the TDC fit, the stand-in's values, the band search, the twin's drift and reference have tests in tests/test_loop.py on synthetic edges with known answers, both signs, one code off by 2, a 1.3-tap stop-path offset, divider periods of 15 and 17, and garbled input. The tuning run's reading and its mid-swing check have tests in tests/test_loop_decks.py on a synthetic ring. The reading of the settled node voltages has its tests in tests/test_measure.py.
 
 ## Start state
 
