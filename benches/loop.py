@@ -800,14 +800,18 @@ def model_errors(params, corner, errors_steps, tdc_norm, dco_norm, counts=None):
     return (np.asarray(result["phase_s"]) - corner["phase16"]) / corner["tap"], result["fine"]
 
 
-def model_error(corner, started, open_frequency, tdc_norm, dco_norm, cycles=LOCKED_CYCLES,
-                tdc_zero=None):
+def model_error(corner, started, open_frequency, tdc_norm, dco_norm, cycles=LOCKED_CYCLES):
     """model_error_pct of the transistor run against the model anchored at the
-    open-loop frequency that the frozen twin measured."""
+    open-loop frequency that the frozen twin measured, its TDC zero where the
+    transistor run's counts put it."""
     sys.path.insert(0, str(ROOT))
     from model import agreement
     errors = np.asarray(started["cycles"]["errors_steps"][:cycles], dtype=float)
-    params = model_params(corner, corner["local"], open_frequency, tdc_zero)
+    zero = loop_tdc_zero(started["cycles"]["phases"][:cycles], started["cycles"]["codes"][:cycles],
+                         corner["tap"])
+    note(f"TDC zero in the loop's deck {zero * 1e12:.1f} ps, in the TDC step run"
+         f" {corner['phase16'] * 1e12:.1f} ps")
+    params = model_params(corner, corner["local"], open_frequency, zero)
     modelled, fine = model_errors(params, corner, errors, tdc_norm, dco_norm)
     pct = agreement.model_error_pct(errors, modelled)
     note(f"model from the transistor run's start: phase error per cycle"

@@ -623,7 +623,9 @@ def model_run(params, start, corner=MODEL_CORNER):
     """A transistor run as the model would give it: errors, counts and fine codes."""
     errors, fine = loop.model_errors(params, corner, start, 128, 128)
     codes = np.floor(16 + np.asarray(errors)).astype(int)
-    return {"cycles": {"errors_steps": list(errors), "codes": codes, "fine": np.asarray(fine)}}
+    phases = np.asarray(errors) * corner["tap"] + corner["phase16"]
+    return {"cycles": {"errors_steps": list(errors), "codes": codes, "fine": np.asarray(fine),
+                       "phases": phases}}
 
 
 def test_model_error_is_zero_on_its_own_response_and_grows_with_gain():
