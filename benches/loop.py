@@ -49,6 +49,7 @@ MODEL_REACH = 6                   # fine codes either side of the preset that th
 TWIN_CYCLES = 5
 TWIN_LIMIT = 0.1                  # TDC steps a cycle between the twin and the tuning
 REFERENCE_RAMP = 100e-12          # edges of the reference bridge
+HOLD_TIME = 1e-9                  # preset held on the code bits while d_cosim starts
 
 # TIME STEPS
 SETTLING_STEP = 200e-12           # 100 steps a reference cycle, the fastest clock of that deck
@@ -364,6 +365,8 @@ def logic_lines(vdd, image, band, fine, drive, preset=True):
     digital_in = [f"{net}_d" for net in logic_in]
     digital_out = [f"{net}_d" for net in logic_out]
     codes = dict(zip(CODES, bits(band, 4) + bits(fine, 8) + bits(RATIO, 5)))
+    presets = dict(codes, align=0)
+    held = {net: f"{net}_h" for net in drive}
     edge = REFERENCE_RAMP
     return [
         "* REFERENCE",
@@ -383,11 +386,25 @@ def logic_lines(vdd, image, band, fine, drive, preset=True):
         f"alogic [{' '.join(digital_in)}] [{' '.join(digital_out)} ref_out_d done_d] logic",
         # ngspice lowers the case of model strings, so the image is named from the run folder.
         f'.model logic d_cosim simulation="ivlng" sim_args=["{image.name}"] delay=10p',
-        f"alogic_out [{' '.join(digital_out)} done_d] [{' '.join(net + '_a' for net in logic_out)}"
-        " done_a] from_logic",
+        f"alogic_out [{' '.join(held.get(net, net + '_d') for net in logic_out)} done_d]"
+        f" [{' '.join(net + '_a' for net in logic_out)} done_a] from_logic",
         f".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
         *[buffer_cell(f"drive_{net}", f"{net}_a", net) for net in drive],
         *static_drivers({"cal1": 0, "cal0": 0}),
+
+        "* PRESET HOLD",
+        # d_cosim drives its outputs only from its first evaluation, and until
+        # then the bridges pulled every code bit to 0 for about 150 ps, which
+        # kicked the DCO at the start. The preset is held on the driven bits
+        # through the first nanosecond.
+        f"vhold hold 0 pwl(0 {vdd} {HOLD_TIME:.6g} {vdd} {HOLD_TIME + 10e-12:.6g} 0)",
+        "ahold [hold] [hold_d] to_logic",
+        "ainvert_hold hold_d hold_n_d hold_inverter",
+        ".model hold_inverter d_inverter rise_delay=1p fall_delay=1p",
+        *[f"ahold_{net} [{net}_d {'hold_d' if presets[net] else 'hold_n_d'}] {held[net]}"
+          f" {'hold_or' if presets[net] else 'hold_and'}" for net in drive],
+        ".model hold_or d_or rise_delay=1p fall_delay=1p",
+        ".model hold_and d_and rise_delay=1p fall_delay=1p",
 
     ] + ([
         # The logic drives nothing during the operating point, so the code bits

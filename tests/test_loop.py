@@ -859,3 +859,32 @@ def test_loop_tdc_zero_falls_back_to_mid_code_when_no_zero_fits():
 def test_loop_tdc_zero_refuses_garbled_input(phases, codes, tap):
     with pytest.raises(MeasureError):
         loop.loop_tdc_zero(phases, codes, tap)
+
+
+# PRESET HOLD
+
+def test_the_bridges_take_the_preset_while_the_logic_starts():
+    lines = loop.logic_lines(1.8, Path("loop_stimulus.vvp"), 7, 173, loop.CODES + ["align"],
+                             preset=False)
+    gates = {line.split()[0]: line for line in lines if line.startswith("ahold_")}
+    presets = dict(zip(loop.CODES, loop.bits(7, 4) + loop.bits(173, 8) + loop.bits(16, 5)),
+                   align=0)
+    assert len(gates) == len(presets)
+    for net, value in presets.items():
+        words = gates[f"ahold_{net}"].split()
+        # a 1-bit is ORed with the hold, a 0-bit ANDed with its inverse
+        assert words[1:3] == [f"[{net}_d", "hold_d]" if value else "hold_n_d]"]
+        assert words[-1] == ("hold_or" if value else "hold_and")
+    bridge = next(line for line in lines if line.startswith("alogic_out"))
+    inputs = bridge.split("]")[0]
+    assert "f7_h" in inputs and "f7_d" not in inputs and "lock_d" in inputs
+    hold = next(line for line in lines if line.startswith("vhold"))
+    assert "1e-09 1.8 1.01e-09 0" in hold
+
+
+def test_the_settling_run_holds_only_the_bits_it_drives():
+    lines = loop.logic_lines(1.8, Path("loop_stimulus.vvp"), 7, 173, loop.CODES[4:12])
+    gates = [line for line in lines if line.startswith("ahold_")]
+    assert len(gates) == 8 and not any("ahold_b" in line for line in gates)
+    bridge = next(line for line in lines if line.startswith("alogic_out"))
+    assert "b3_d" in bridge and "f0_h" in bridge

@@ -55,6 +55,26 @@ Counts and fine codes are read from the logic outputs 1 ns before the next refer
 
 The lock criterion, the frequency from the divider edges, the count, divider and sign checks, the TDC fit, the stand-in's values, the band search, the twin's drift and reference have tests in tests/test_loop.py on synthetic edges with known answers, both signs, one code off by 2, a 1.3-tap stop-path offset, divider periods of 15 and 17, and garbled input. The tuning run's reading and its mid-swing check have tests in tests/test_loop_decks.py on a synthetic ring. The reading of the settled node voltages has its tests in tests/test_measure.py.
 
+## Division ratio
+
+CI runs the bench at N = 16. `LOOP_N` in the environment sets another ratio, and the band search, the divider fit, the stand-in, the logic's n register, the divider check and the model then work at N × 50 MHz. `make loop-n8` runs it at N = 8 and tt through `signoff sim` and copies the log to build/loop_n8/command.log, because `signoff sim` writes where the N = 16 run does.
+
+The run at N = 8 (bd27554, tt_27C_1v80, schematic, by hand with `LOOP_N=8 signoff sim`, 4 to 7 ngspice runs on the machine) locked on transistors:
+
+| Figure | N = 8 |
+|---|---|
+| band, preset fine code, fine step | 1, 193, 0.400 MHz per LSB |
+| tuning_error_lsb | -0.373 |
+| settling run | count in window after 13 cycles, lock asserted after 45, mean 399.9853 MHz over the last 20 cycles, settle_locked 1 |
+| transistor run | count_ok 1, divider_ok 1, sign_ok 1, fine codes 193, 193, 193, 194, 194, 194, 194, 194, 194, 193 |
+| frozen twin | -0.352 LSB, -0.012 TDC steps a cycle from the run on the loop's loads |
+| locked | 1 |
+| power_mw | 3.702 |
+| model_error_pct | 22.4 (twin anchor, the TDC step run's zero) |
+| wall time | 1,645 s |
+
+The twin's drift rose from 0.16 to 0.27 steps a cycle over its five cycles (the DCO slowing by about 0.25 LSB in 100 ns), so at 400 MHz a node of the start is still moving, although the mean stays within the 0.1-step rule.
+
 ## Start state
 
 In the tuning runs the ring is started off balance with `.ic` on its first stage, and the code nets are driven from the rails through buf_2 cells.
@@ -67,6 +87,8 @@ The whole-loop decks hold every named node with `.ic` during their operating poi
 Holding only the oscillator and buffers found no operating point at ff_n40C_1v89, and a `uic` start left the inner body nodes at zero and ran the ring 0.25% fast (doc/notes/loop-ff-operating-point.md).
 
 ## Problems met on the way
+
+- A tuning run started with the outputs held mid-swing for 120 ns, as the model bench's are, reads the loop's loads worse than the 300 ns run from the rail. At tt on band 7, fine 173 (hand runs on the corner of a copy of f9e4640 run through `signoff sim`, schematic), the 300 ns run read 800.0566 MHz and the run on the loop's loads from its end 800.0546 MHz (-0.002 MHz), while the 120 ns mid-swing run read 800.1584 MHz and the run on the loop's loads from its end 800.0236 MHz (-0.135 MHz, 0.42 LSB). Fine codes 64 and 192 read 765.290 and 806.063 MHz mid-swing against 765.227 and 806.128 MHz, a fine step 1% smaller. The loop therefore keeps its 300 ns runs, which cost about 44 s each against 20 s.
 
 - ngspice keeps the first definition of a subcircuit and only warns about a redefinition, so stand-ins must not share a name with a leaf. The settling stand-in has a name of its own.
 - A second d_cosim instance with its own Icarus image stops with "This VVP simulation has already run and can not be reused". The reference stimulus is therefore compiled into the logic image (top module loop_stimulus).

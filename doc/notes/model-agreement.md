@@ -4,10 +4,11 @@ The loop bench compares the per-cycle corrections of the transistor run, Δe(k) 
 
 ## How the model is started
 
-- The bench knows only the preset band. After tuning it takes the tail current at each fine code within 6 of the preset (operating points of the control path) and the ring's d ln f / d ln I between codes 64 and 192 on the loop's loads, and sets each code's frequency by the tail-current law, anchored at the transistor run's open-loop frequency at the preset.
+- The bench knows only the preset band. After tuning it takes the tail current at each fine code within 6 of the preset (operating points of the control path) and the ring's d ln f / d ln I between codes 64 and 192 on the loop's loads, and sets each code's frequency by the tail-current law, anchored at the open-loop frequency at the preset that the frozen twin measures (doc/notes/loop-bench.md). Up to the CI run at a1292b4 the anchor was the transistor run's own open period before its first reference edge.
 - The delay and lag of a 1-LSB step at the preset come from the same DCO step runs as the model bench's.
 - The model's logic leaves reset at the first reference edge, as the transistor run's logic does, so its gain pipeline is empty for the first two edges and the first correction comes at the same edge (fine codes 142, 142, 144, 145 at tt in both).
 - The first phase error is the transistor run's own.
+- The model's TDC has the step of the TDC step run and the zero that the transistor run's counts give against its waveform phases: the middle of the zeros that reproduce every count, or the mean of the mid-code zeros where none does. The zero from the TDC step run is still the one that `count_ok` uses.
 
 ## What it shows
 
