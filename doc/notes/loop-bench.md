@@ -13,7 +13,7 @@ All three are on transistors at the corner.
 - TDC step. The TDC alone gets 13 start and stop pairs with stop offsets from -180 to +180 ps, the start through a clkbuf_4 as in the loop. A line through the counts against the measured stop delay gives the step τ, and the delay φ16 at which the count steps from 15 to 16, where the line crosses 15.5. The deck also gives the clkbuf_4 delay.
 - Divider fit. The divider alone divides by N a clkbuf_4 clock at N × 50 MHz, with 10 fF on div. The mean delay from a ck rise to the div rise it causes is kept for the settling run's divider. The first divider period is short (the count starts from its operating point) and is skipped.
 
-The registers follow: tdc_norm = 128·τ/34 ps and dco_norm = 128·0.3 MHz/fine step, with the default gains (doc/notes/logic-loop-gain.md). The RTL is compiled with them for d_cosim, together with the reference stimulus of benches/ref_align.sv. The stimulus waits for the first divider rise (settling run) or the second (transistor run) and then gives a 50 MHz reference whose first edge leads the next divider rise by the chosen lead. It also raises a done output that ends each run through a `stop when` in its deck. The reference leaves the logic through a dac_bridge with 100 ps edges and enters the loop through the clkbuf_4.
+The registers follow: tdc_norm = 128·τ/34 ps and dco_norm = 128·0.3 MHz/fine step, with the default gains (doc/notes/logic-loop-gain.md). The RTL is compiled with them for d_cosim, together with the reference stimulus of benches/ref_align.sv. The stimulus waits for the first divider rise (settling run) or the second (transistor run) and then gives a 50 MHz reference whose first edge leads the next divider rise by the chosen lead. It also raises a done output that ends each run through a `stop when` in its deck. The reference leaves the logic through a dac_bridge with 100 ps edges and enters the loop through the clkbuf_4. The code bits that the logic drives pass an OR gate (bits preset to 1) or an AND gate (bits preset to 0) with a hold signal that lasts the deck's first nanosecond, because d_cosim drives nothing before its first evaluation and the bridges then pulled every bit to 0 V for about 150 ps.
 
 ## Settling run
 
@@ -82,7 +82,7 @@ In the tuning runs the ring is started off balance with `.ic` on its first stage
 The whole-loop decks hold every named node with `.ic` during their operating point, so that ngspice solves only the kit devices' inner body nodes, which `.ic` cannot name:
 
 - On the loop's loads, the oscillator, its buffers and their outputs are held at the last point of the settled DCO run at the preset code, and every other node at the operating point of the same deck, found first in a run of its own with no node held.
-- In the transistor run, every node of the loop is held at the last point of the run on the loop's loads, the reference path, the logic's bridges and the code buffers at this deck's own operating point, and the bridges' outputs at the preset codes. The logic drives the same codes from its first evaluation.
+- In the transistor run, every node of the loop is held at the last point of the run on the loop's loads, the reference path, the logic's bridges and the code buffers at this deck's own operating point, and the bridges' outputs at the preset codes. The hold gates keep the preset on the bridges until the logic drives the same codes, from its first evaluation.
 
 Holding only the oscillator and buffers found no operating point at ff_n40C_1v89, and a `uic` start left the inner body nodes at zero and ran the ring 0.25% fast (doc/notes/loop-ff-operating-point.md).
 

@@ -158,3 +158,26 @@ The figures are from the run folders' file times. The loop bench's steps, in sec
 signoff started the three loop corners first, so the spec check ended with the ff corner. The other benches had finished about 20 minutes into the run. The bench's `minutes` stays at 100, three times the slowest corner here, because the host's speed has varied between days by more than a factor of two.
 
 A second clean-clone run at 6ddec64 (the buffer bench now prints its wall time, no other code change) exited 0 after 2,231 s (37.2 minutes): spec check 1,778 s, faults 403 s, 184.5 core-minutes of user and system time. Every row's figure equalled the run at a1292b4. The loop bench's steps at ff were tuning 479 s, TDC step 79 s, divider fit 9 s, code response 70 s, settling run 520 s and transistor run 606 s, and the buffer bench's runs took at most 134 s by its own clock.
+
+## The frozen twin and the 25-minute aim
+
+The bench gained the frozen twin (a sixth ngspice deck of the whole analog loop, about 160 ns with its operating points) and lost two of its four band runs at tt. Every run below is `signoff sim signoff/skytileclock.toml loop` by hand on a copy of the named commit in its own folder, schematic, on 2026-12-23 with two of the runs mine. The machine's ngspice count was sampled every 30 s.
+
+| Step (s) | tt, base (f9e4640 copy) | ss, 92c89ac | tt at N = 8, bd27554 |
+|---|---|---|---|
+| tuning | 303 (4 band runs, 1 run on the loop's loads) | 471 (3 band runs, 2 on the loop's loads) | 289 (4 band runs, 1) |
+| TDC step | 62 | 59 | 50 |
+| divider fit | 8 | 7 | 7 |
+| code response | 58 | 57 | 61 |
+| settling run | 451 (66 periods) | 408 (67) | 498 (69) |
+| transistor run | 557 | 496 | 480 |
+| frozen twin | | 259 | 250 |
+| whole bench | 1,446 (24.1 minutes) | 1,771 (29.5) | 1,645 (27.4) |
+| ngspice runs on the machine | 5 to 7 (sampled from 08:57 only) | 3 to 7, mean 5 | 4 to 8, mean 5 |
+
+- The twin costs 250 to 260 s: about 46 s for its operating point with every node held, where KLU takes about 180 Newton iterations, and 208 s for 6,550 time points. The transistor run's held operating point, with the default solver, took 28 iterations and 12 s, and the run on the loop's loads (KLU) 168 iterations and 40 s. Whether the default solver would cut the twin's and the loaded run's operating points without slowing their transients was not measured.
+- The twin's 160 ns are set by the transistor run's open pre-roll of two divider periods and by the 25 ps maximum step (40 time points a ns).
+- The new band search saved two 80 ns runs at tt (11 s each) and one at ss. At N = 8 it took as many runs as the binary search.
+- Tuning runs of 120 ns from a mid-swing start would have saved about 24 s a run, three to four runs a corner, but they read the loop's loads 0.42 LSB worse at tt (doc/notes/loop-bench.md), so they were not adopted.
+
+With the twin the bench takes 27 to 30 minutes a corner on this machine with about five ngspice runs beside it, so it misses the 25-minute aim by 2 to 5 minutes, and by more under CI's load of three loop corners and the other benches. The cuts still open are the twin's and the loaded run's operating points, a transistor run and twin that start their reference one divider period earlier (20 ns each, about 70 s, which moves the window that the model compares), and a transistor run with KLU, which needs the `.ic` on the bridges' outputs out of that deck first. None of these was run to a figure.

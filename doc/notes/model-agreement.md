@@ -85,7 +85,36 @@ The clean-clone CI run at a1292b4 gave 25.8, 27.8 and 43.5% at tt, ss and ff (sc
 | ss_125C_1v71 | -0.81, -0.29 | -0.06, 0.01, 0.02, -0.31, -0.48, -0.58, -0.56, -0.54, -0.50 | 0.09, 0.09, 0.09, -0.14, -0.39, -0.45, -0.45, -0.45, -0.40 |
 | ff_n40C_1v89 | -0.60, -0.15 | 0.10, -0.01, -0.19, -0.48, -0.45, -0.59, -0.42, -0.39, -0.26 | 0.26, 0.26, 0.03, -0.27, -0.45, -0.49, -0.29, -0.28, -0.28 |
 
-At ss and ff the open-loop window now reads about 0.5 LSB below the run on the loop's loads, and the first cycles, with the code still at the preset, drift less than the model anchored on that window. The window lies in the transistor run's first 40 ns, where the hand runs at tt also read low (799.52 MHz from 2 to 20 ns against 800.03 MHz after). The frozen twin of the architecture, which takes the frequency from five cycles of the deck with its codes tied, is the next attempt. It is not built yet.
+At ss and ff the open-loop window now reads about 0.5 LSB below the run on the loop's loads, and the first cycles, with the code still at the preset, drift less than the model anchored on that window. The window lies in the transistor run's first 40 ns, where the hand runs at tt also read low (799.52 MHz from 2 to 20 ns against 800.03 MHz after). The frozen twin of the architecture, which takes the frequency from five cycles of the deck with its codes tied, was the next attempt (below).
+
+## The frozen twin as the anchor
+
+The twin (doc/notes/loop-bench.md) reads the open-loop frequency after the transistor run's first reference edge, over the cycles that the model compares, instead of the open period before it.
+
+| Run | Twin (LSB) | Twin less the loop's loads (TDC steps a cycle) | Twin's drift, cycles 1 to 5 (TDC steps) |
+|---|---|---|---|
+| tt, hand run of the twin on the corner of the base run below, reference edges at 60 + 20k ns | +0.32 (800.1030 MHz) | -0.034 | -0.073, -0.075, -0.061, -0.076, -0.079 |
+| ss, bench at 92c89ac | -0.02 (799.9959 MHz) | -0.029 | +0.004, +0.005, +0.011, 0.000, -0.009 |
+| tt at N = 8, bench at bd27554 | -0.35 (399.8591 MHz) | -0.012 | +0.157, +0.182, +0.172, +0.217, +0.269 |
+
+Every twin lies within the 0.1-step rule of the run on the loop's loads, so no node of the start has been found away from its settled value by that rule. The base run is `signoff sim` on a copy of f9e4640 at tt (the bench before this work; every figure equal to the CI run at a1292b4).
+
+| Anchor and TDC zero | tt (base run, offline) | ss (92c89ac) |
+|---|---|---|
+| open window before the first reference edge, step-run zero (CI) | 26.3 | 28.2 (offline) |
+| twin, step-run zero | 26.6 | 11.8 (bench), 12.3 (offline) |
+| twin, the loop's own zero | 26.6 | 10.3 (offline) |
+| run on the loop's loads, step-run zero | 17.8 | 15.5 (offline) |
+
+The offline figures rerun the bench's code response step on the run's corner files and then the model with the bench's own code (`/work/runs/loop/offline`), so they differ from the bench's by a few tenths. At ss the twin takes the figure from 28 to 12%, because the open window read 0.8 LSB low and the twin -0.02 LSB. At tt the twin and the window agree within 0.03 LSB, and the figure stays at 26%.
+
+## Counts that fall the other way
+
+At tt the model's phase error of cycle 7 is 1.99 steps, the transistor run's 2.04, either side of the count boundary, so the model's TDC gives 17 where the transistor's gave 18. From there its integrator and sigma-delta take another path (fine codes 174, 174, 173 in cycles 7 to 9 against 175, 174, 174), and cycles 8 and 9 carry most of the 26%. The bench now also runs the model with its logic fed the transistor run's TDC counts and prints that figure as `model_replay_error_pct`, which gates nothing. Replayed, the model gives the transistor run's fine codes exactly at tt and ss, and 15.1 and 10.3% (offline, twin anchor), so about 15% is left in the plant's response at tt. By hand, a code delay of 18 ns instead of the measured 14.3 ns would take the closed-loop tt figure to 13.4% and a lag of 7 ns instead of 3.5 ns to 15.4%. These were not adopted, because they fit the model to the run it is judged against.
+
+## Preset hold at the start
+
+The transistor run's code bits dipped to 0 V for about 150 ps at its start (f7 at 0.01 V from 10 to 130 ps in the base run at tt), because d_cosim drives its outputs only from its first evaluation and the bridges pull every bit to 0 until then. Every 1-bit of band, fine and n dipped, which kicked the DCO before the first reference edge; at N = 8 the transistor run's first divider period came 0.59 steps late against the twin's 0.20. The closed-loop decks now hold the preset on the bits for their first nanosecond through XSPICE gates (f43cb3a).
 
 ## Attempts
 
@@ -95,3 +124,6 @@ At ss and ff the open-loop window now reads about 0.5 LSB below the run on the l
 | A code delay of 10 ns instead of the measured 16.9 ns | 27% at tt against 29% |
 | The transistor run's reference one divider period earlier | 38.3% at tt against 25.5%, not adopted |
 | The transistor run at trtol 7, the tuning runs' own | 25.8, 27.8 and 43.5% at tt, ss and ff in CI |
+| The frozen twin as the anchor | 26.6% at tt (offline), 11.8% at ss (bench at 92c89ac), 22.4% at tt and N = 8 (bd27554) |
+| The model's TDC zero where the transistor run's counts put it | 26.6% at tt, 10.3% at ss (offline) |
+| The preset held on the code bits through the first nanosecond | see below |
