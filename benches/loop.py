@@ -3,7 +3,6 @@ import argparse
 import json
 import math
 import os
-import re
 import subprocess
 import sys
 import time
@@ -15,9 +14,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import measure  # noqa: E402
 from decks import (CODES, F_REF, MAX_STEP, SOLVER, T_REF, TDC_BITS, TDC_CENTRE,  # noqa: E402
-                   Netlists, bits, buffer_cell, dco_state, deck_text, default_header,
-                   full_state, header_vdd, initial_conditions, note, operating_point,
-                   run_ngspice, static_drivers, tdc_fit, tdc_step, tuning_run)
+                   Netlists, bits, buffer_cell, deck_text, default_header, full_state,
+                   header_vdd, initial_conditions, note, operating_point, run_ngspice,
+                   static_drivers, tdc_step, tuning_run)
 from decks import divider_delay as divider_fit  # noqa: E402
 from decks import DeckError as BenchError  # noqa: E402
 from measure import MeasureError  # noqa: E402

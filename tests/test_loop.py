@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import decks
 import loop
 import loop_behavioural
 from measure import MeasureError
@@ -394,7 +395,7 @@ def test_locked_figures_catch_a_code_moving_the_wrong_way():
 def test_tdc_fit_recovers_step_and_count16_point(tap, phase16):
     delays = np.arange(-6, 7) * 30e-12 + 3e-12
     counts = np.floor(16 + (delays - phase16) / tap)
-    fitted_tap, fitted_phase16 = loop.tdc_fit(delays, counts)
+    fitted_tap, fitted_phase16 = decks.tdc_fit(delays, counts)
     assert fitted_tap == pytest.approx(tap, rel=0.05)
     assert fitted_phase16 == pytest.approx(phase16, abs=0.3 * tap)
 
@@ -402,15 +403,15 @@ def test_tdc_fit_recovers_step_and_count16_point(tap, phase16):
 def test_tdc_fit_rejects_a_falling_count():
     delays = np.arange(-6, 7) * 30e-12
     with pytest.raises(loop.BenchError):
-        loop.tdc_fit(delays, np.floor(16 - delays / 34e-12))
+        decks.tdc_fit(delays, np.floor(16 - delays / 34e-12))
 
 
 def test_tdc_fit_needs_counts_off_the_rails():
     delays = np.arange(-6, 7) * 30e-12
     with pytest.raises(loop.BenchError):
-        loop.tdc_fit(delays, np.clip(np.floor(16 + delays / 5e-12), 0, 32))
+        decks.tdc_fit(delays, np.clip(np.floor(16 + delays / 5e-12), 0, 32))
     with pytest.raises(MeasureError):
-        loop.tdc_fit(delays, np.floor(16 + delays / 34e-12)[:-1])
+        decks.tdc_fit(delays, np.floor(16 + delays / 34e-12)[:-1])
 
 
 def test_reference_lead_adds_the_delays():
@@ -531,7 +532,7 @@ def test_full_state_refuses_a_settled_state_with_nothing_in_common():
 def test_dco_state_keeps_the_oscillator_buffers_and_clocks():
     nodes = {"xdco.xring.s1p": 1.0, "xbufp.mid": 0.9, "ck_main": 1.8, "ck_tile": 0.0,
              "outp": 1.2, "outn": 0.4, "f7": 1.8, "drive_f7.x": 0.0}
-    assert sorted(loop.dco_state(nodes)) == ["ck_main", "ck_tile", "outn", "outp",
+    assert sorted(decks.dco_state(nodes)) == ["ck_main", "ck_tile", "outn", "outp",
                                              "xbufp.mid", "xdco.xring.s1p"]
 
 
