@@ -180,4 +180,17 @@ The bench gained the frozen twin (a sixth ngspice deck of the whole analog loop,
 - The new band search saved two 80 ns runs at tt (11 s each) and one at ss. At N = 8 it took as many runs as the binary search.
 - Tuning runs of 120 ns from a mid-swing start would have saved about 24 s a run, three to four runs a corner, but they read the loop's loads 0.42 LSB worse at tt (doc/notes/loop-bench.md), so they were not adopted.
 
+The runs with the preset hold (f43cb3a, tt and ss side by side, 4 to 13 ngspice runs on the machine, mean 7.4, because another helper's buffer samples ran then):
+
+| Step (s) | tt_27C_1v80 | ss_125C_1v71 |
+|---|---|---|
+| tuning | 359 (2 band runs, 1 on the loop's loads) | 542 (3 band runs, 2 on the loop's loads) |
+| TDC step | 61 | 75 |
+| divider fit | 9 | 7 |
+| code response | 63 | 64 |
+| settling run | 503 | 418 |
+| transistor run | 577 | 516 |
+| frozen twin | 279 | 258 |
+| whole bench | 1,865 (31.1 minutes) | 1,896 (31.6 minutes) |
+
 With the twin the bench takes 27 to 30 minutes a corner on this machine with about five ngspice runs beside it, so it misses the 25-minute aim by 2 to 5 minutes, and by more under CI's load of three loop corners and the other benches. The cuts still open are the twin's and the loaded run's operating points, a transistor run and twin that start their reference one divider period earlier (20 ns each, about 70 s, which moves the window that the model compares), and a transistor run with KLU, which needs the `.ic` on the bridges' outputs out of that deck first. None of these was run to a figure.

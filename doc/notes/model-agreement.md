@@ -116,6 +116,15 @@ At tt the model's phase error of cycle 7 is 1.99 steps, the transistor run's 2.0
 
 The transistor run's code bits dipped to 0 V for about 150 ps at its start (f7 at 0.01 V from 10 to 130 ps in the base run at tt), because d_cosim drives its outputs only from its first evaluation and the bridges pull every bit to 0 until then. Every 1-bit of band, fine and n dipped, which kicked the DCO before the first reference edge; at N = 8 the transistor run's first divider period came 0.59 steps late against the twin's 0.20. The closed-loop decks now hold the preset on the bits for their first nanosecond through XSPICE gates (f43cb3a).
 
+With the hold (bench at f43cb3a, `signoff sim` by hand, schematic and model), the transistor run's divider periods before its first reference edge read -0.05 to -0.12 steps off the reference period at tt, as the twin's do (-0.05 to -0.11), and its open window moved from +0.35 to +0.31 LSB at tt and from -0.81 to -0.07 LSB at ss. model_error_pct came to 21.2% at tt and 10.2% at ss:
+
+| Corner | Twin (LSB), less the loop's loads (steps a cycle) | TDC zero, loop and step run (ps) | Δe transistor, cycles 1 to 9 | Δe model | model_error_pct | replayed counts |
+|---|---|---|---|---|---|---|
+| tt_27C_1v80 | +0.28, -0.025 | -22.4, -23.0 | -0.08, -0.07, -0.12, -0.28, -0.42, -0.52, -0.45, -0.33, -0.48 | -0.06, -0.06, -0.09, -0.30, -0.47, -0.48, -0.45, -0.29, -0.28 | 21.2 | 8.46, fine codes equal |
+| ss_125C_1v71 | -0.02, -0.029 | -21.5, -19.6 | 0.03, -0.03, 0.03, -0.32, -0.50, -0.56, -0.58, -0.49, -0.45 | 0.00, 0.00, 0.00, -0.23, -0.47, -0.53, -0.54, -0.48, -0.44 | 10.2 | 10.2, fine codes equal |
+
+At tt the model's fine code of cycle 7 is again one LSB below the transistor run's (174 against 175), after its integrator took a count at the boundary the other way, and its cycle 9 correction is -0.28 against -0.48 steps, which gives most of the 21.2%. With the transistor run's counts the model gives 8.5%.
+
 ## Attempts
 
 | Attempt | Result |
@@ -126,4 +135,4 @@ The transistor run's code bits dipped to 0 V for about 150 ps at its start (f7 a
 | The transistor run at trtol 7, the tuning runs' own | 25.8, 27.8 and 43.5% at tt, ss and ff in CI |
 | The frozen twin as the anchor | 26.6% at tt (offline), 11.8% at ss (bench at 92c89ac), 22.4% at tt and N = 8 (bd27554) |
 | The model's TDC zero where the transistor run's counts put it | 26.6% at tt, 10.3% at ss (offline) |
-| The preset held on the code bits through the first nanosecond | see below |
+| The preset held on the code bits through the first nanosecond | 21.2% at tt, 10.2% at ss (f43cb3a), ff in the section on the last runs |
