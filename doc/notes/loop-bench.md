@@ -59,21 +59,22 @@ The lock criterion, the frequency from the divider edges, the count, divider and
 
 CI runs the bench at N = 16. `LOOP_N` in the environment sets another ratio, and the band search, the divider fit, the stand-in, the logic's n register, the divider check and the model then work at N × 50 MHz. `make loop-n8` runs it at N = 8 and tt through `signoff sim` and copies the log to build/loop_n8/command.log, because `signoff sim` writes where the N = 16 run does.
 
-The run at N = 8 (bd27554, tt_27C_1v80, schematic, by hand with `LOOP_N=8 signoff sim`, 4 to 7 ngspice runs on the machine) locked on transistors:
+The target itself was not run; both runs below used its command from a copy of the commit. Two runs at N = 8 and tt_27C_1v80 (schematic, by hand with `LOOP_N=8 signoff sim`) locked on transistors, the first before the preset hold (bd27554, 4 to 8 ngspice runs on the machine), the second with it (676ebbd, beside the ff run and other helpers' runs):
 
-| Figure | N = 8 |
-|---|---|
-| band, preset fine code, fine step | 1, 193, 0.400 MHz per LSB |
-| tuning_error_lsb | -0.373 |
-| settling run | count in window after 13 cycles, lock asserted after 45, mean 399.9853 MHz over the last 20 cycles, settle_locked 1 |
-| transistor run | count_ok 1, divider_ok 1, sign_ok 1, fine codes 193, 193, 193, 194, 194, 194, 194, 194, 194, 193 |
-| frozen twin | -0.352 LSB, -0.012 TDC steps a cycle from the run on the loop's loads |
-| locked | 1 |
-| power_mw | 3.702 |
-| model_error_pct | 22.4 (twin anchor, the TDC step run's zero) |
-| wall time | 1,645 s |
+| Figure | bd27554 | 676ebbd |
+|---|---|---|
+| band, preset fine code, fine step | 1, 193, 0.400 MHz per LSB | the same |
+| tuning_error_lsb | -0.373 | -0.373 |
+| settling run | in window after 13 cycles, lock after 45, 399.9853 MHz over the last 20 | in window after 13, lock after 45 |
+| transistor run | count_ok, divider_ok and sign_ok 1, fine codes 193, 193, 193, 194 (six cycles), 193 | the same fine codes and checks |
+| first divider period of the transistor run, twin's (steps off the reference period) | 0.588, 0.195 | 0.195, 0.195 |
+| frozen twin | -0.352 LSB, -0.012 steps a cycle from the loop's loads | -0.372 LSB, 0.000 |
+| locked | 1 | 1 |
+| power_mw | 3.702 | 3.703 |
+| model_error_pct | 22.4 (step-run TDC zero) | 18.6 (the loop's TDC zero), the same with replayed counts |
+| wall time | 1,645 s | 1,427 s |
 
-The twin's drift rose from 0.16 to 0.27 steps a cycle over its five cycles (the DCO slowing by about 0.25 LSB in 100 ns), so at 400 MHz a node of the start is still moving, although the mean stays within the 0.1-step rule.
+The twin's drift wanders between 0.10 and 0.33 steps a cycle over its five cycles at 400 MHz, more than at 800 MHz, but its mean stays within the 0.1-step rule of the run on the loop's loads.
 
 ## Start state
 
