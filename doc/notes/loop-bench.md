@@ -55,6 +55,26 @@ Counts and fine codes are read from the logic outputs 1 ns before the next refer
 
 The lock criterion, the frequency from the divider edges, the count, divider and sign checks, the TDC fit, the stand-in's values, the band search, the twin's drift and reference have tests in tests/test_loop.py on synthetic edges with known answers, both signs, one code off by 2, a 1.3-tap stop-path offset, divider periods of 15 and 17, and garbled input. The tuning run's reading and its mid-swing check have tests in tests/test_loop_decks.py on a synthetic ring. The reading of the settled node voltages has its tests in tests/test_measure.py.
 
+## Figures at the three corners
+
+`signoff sim` by hand on copies of f43cb3a (tt, ss) and 676ebbd (ff, the same behaviour), schematic, N = 16:
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| band, preset fine code, fine step (MHz) | 7, 173, 0.3195 | 12, 101, 0.2102 | 4, 179, 0.4727 |
+| tuning_error_lsb | 0.171 | -0.288 | -0.153 |
+| open_error_lsb | 0.314 | -0.073 | -0.536 |
+| twin_error_lsb, twin_excess_steps | 0.279, -0.025 | -0.024, -0.029 | -0.234, +0.035 |
+| settle_locked, settle_cycles_to_lock | 1, 10 | 1, 11 | 1, 12 |
+| count_ok, divider_ok, sign_ok | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
+| locked | 1 | 1 | 1 |
+| power_mw | 6.339 | 7.283 | 6.25 |
+| model_error_pct (limit 20) | 21.2 | 10.2 | 36.8 |
+| model_replay_error_pct, model_replay_fine_ok | 8.46, 1 | 10.2, 1 | 26.0, 1 |
+| whole bench (s) | 1,865 | 1,896 | 1,796 |
+
+Step times and the machine's load are in doc/notes/loop-timing.md, and the model's figures in doc/notes/model-agreement.md.
+
 ## Division ratio
 
 CI runs the bench at N = 16. `LOOP_N` in the environment sets another ratio, and the band search, the divider fit, the stand-in, the logic's n register, the divider check and the model then work at N × 50 MHz. `make loop-n8` runs it at N = 8 and tt through `signoff sim` and copies the log to build/loop_n8/command.log, because `signoff sim` writes where the N = 16 run does.

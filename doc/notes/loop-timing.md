@@ -182,15 +182,17 @@ The bench gained the frozen twin (a sixth ngspice deck of the whole analog loop,
 
 The runs with the preset hold (f43cb3a, tt and ss side by side, 4 to 13 ngspice runs on the machine, mean 7.4, because another helper's buffer samples ran then):
 
-| Step (s) | tt_27C_1v80 | ss_125C_1v71 |
-|---|---|---|
-| tuning | 359 (2 band runs, 1 on the loop's loads) | 542 (3 band runs, 2 on the loop's loads) |
-| TDC step | 61 | 75 |
-| divider fit | 9 | 7 |
-| code response | 63 | 64 |
-| settling run | 503 | 418 |
-| transistor run | 577 | 516 |
-| frozen twin | 279 | 258 |
-| whole bench | 1,865 (31.1 minutes) | 1,896 (31.6 minutes) |
+| Step (s) | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 (676ebbd) |
+|---|---|---|---|
+| tuning | 359 (2 band runs, 1 on the loop's loads) | 542 (3 band runs, 2 on the loop's loads) | 334 (4 band runs, 1) |
+| TDC step | 61 | 75 | 65 |
+| divider fit | 9 | 7 | 8 |
+| code response | 63 | 64 | 56 |
+| settling run | 503 | 418 | 457 |
+| transistor run | 577 | 516 | 552 |
+| frozen twin | 279 | 258 | 280 |
+| whole bench | 1,865 (31.1 minutes) | 1,896 (31.6 minutes) | 1,796 (29.9 minutes) |
 
-With the twin the bench takes 27 to 30 minutes a corner on this machine with about five ngspice runs beside it, so it misses the 25-minute aim by 2 to 5 minutes, and by more under CI's load of three loop corners and the other benches. The cuts still open are the twin's and the loaded run's operating points, a transistor run and twin that start their reference one divider period earlier (20 ns each, about 70 s, which moves the window that the model compares), and a transistor run with KLU, which needs the `.ic` on the bridges' outputs out of that deck first. None of these was run to a figure.
+The ff run went beside the N = 8 run (1,427 s) from 10:26 to 10:56 with nothing else on the machine: 1 to 2 ngspice runs, both ours, mean 1.8 in the samples. So on quiet cores the bench with the twin takes about 30 minutes at ff, and the load of the tt and ss runs above (mean 7.4) cost them about a tenth.
+
+With the twin the bench takes 30 to 32 minutes a corner at N = 16, about 30 even on quiet cores, so it misses the 25-minute aim by 5 to 7 minutes, and by more under CI's load of three loop corners and the other benches. The twin alone is 250 to 280 s of it. The cuts still open are the twin's and the loaded run's operating points, a transistor run and twin that start their reference one divider period earlier (20 ns each, about 70 s, which moves the window that the model compares), and a transistor run with KLU. None of these was run to a figure. KLU in the transistor run still stops at once with "doAnalyses: out of memory" when the `.ic` terms on the bridges' outputs (the `_a` nets and ref_source) are left out of the deck (3 ns hand runs of the base run's deck at tt, 5 s each), so the trigger is d_cosim with `.ic` on any node.

@@ -125,6 +125,18 @@ With the hold (bench at f43cb3a, `signoff sim` by hand, schematic and model), th
 
 At tt the model's fine code of cycle 7 is again one LSB below the transistor run's (174 against 175), after its integrator took a count at the boundary the other way, and its cycle 9 correction is -0.28 against -0.48 steps, which gives most of the 21.2%. With the transistor run's counts the model gives 8.5%.
 
+At ff (676ebbd, the same bench with no change of behaviour) the figure is 36.8% against 43.5% in CI:
+
+| Corner | Twin (LSB), less the loop's loads | TDC zero, loop and step run (ps) | Δe transistor, cycles 1 to 9 | Δe model | model_error_pct | replayed counts |
+|---|---|---|---|---|---|---|
+| ff_n40C_1v89 | -0.23, +0.035 | -13.5, -17.8 | 0.05, 0.02, -0.34, -0.49, -0.34, -0.53, -0.45, -0.40, -0.16 | 0.10, 0.10, -0.13, -0.43, -0.44, -0.44, -0.44, -0.44, -0.44 | 36.8 | 26.0, fine codes equal |
+
+At ff the fine step is 0.47 MHz (one LSB moves a correction by about 0.4 steps), the code of cycle 8 dithers to 179 in the transistor run, and the transistor run answers its first code step faster than the model does (cycle 3, -0.34 against -0.13 steps). Its second divider period before the first reference edge also read 0.26 steps against the twin's 0.11, so a start effect remains there that the hold does not cover.
+
+## Where the row stands
+
+model_agreement is met at ss (10.2%) and missed at tt (21.2%) and ff (36.8%) after the twin anchor, the loop's own TDC zero and the preset hold, which took the figures from 25.8, 27.8 and 43.5% in CI. Both misses are dominated by one dithered or boundary count in the last cycles; with the transistor run's counts replayed the model gives 8.5, 10.2 and 26.0%. The replayed figure would judge the plant model without the count coincidences, but it is not the row's figure, and the choice between them is not ours.
+
 ## Attempts
 
 | Attempt | Result |
@@ -135,4 +147,4 @@ At tt the model's fine code of cycle 7 is again one LSB below the transistor run
 | The transistor run at trtol 7, the tuning runs' own | 25.8, 27.8 and 43.5% at tt, ss and ff in CI |
 | The frozen twin as the anchor | 26.6% at tt (offline), 11.8% at ss (bench at 92c89ac), 22.4% at tt and N = 8 (bd27554) |
 | The model's TDC zero where the transistor run's counts put it | 26.6% at tt, 10.3% at ss (offline) |
-| The preset held on the code bits through the first nanosecond | 21.2% at tt, 10.2% at ss (f43cb3a), ff in the section on the last runs |
+| The preset held on the code bits through the first nanosecond | 21.2% at tt, 10.2% at ss (f43cb3a), 36.8% at ff (676ebbd) |
