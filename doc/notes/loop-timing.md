@@ -175,7 +175,7 @@ The bench gained the frozen twin (a sixth ngspice deck of the whole analog loop,
 | whole bench | 1,446 (24.1 minutes) | 1,771 (29.5) | 1,645 (27.4) |
 | ngspice runs on the machine | 5 to 7 (sampled from 08:57 only) | 3 to 7, mean 5 | 4 to 8, mean 5 |
 
-- The twin costs 250 to 260 s: about 46 s for its operating point with every node held, where KLU takes about 180 Newton iterations, and 208 s for 6,550 time points. The transistor run's held operating point, with the default solver, took 28 iterations and 12 s, and the run on the loop's loads (KLU) 168 iterations and 40 s. Whether the default solver would cut the twin's and the loaded run's operating points without slowing their transients was not measured.
+- The twin costs 250 to 260 s: about 46 s for its operating point with every node held, where KLU takes about 180 Newton iterations, and 208 s for 6,550 time points. The transistor run's held operating point, with the default solver, took 28 iterations and 12 s, and the run on the loop's loads (KLU) 168 iterations and 40 s. Side by side on the twin's deck of the ss run at 92c89ac, with only those two runs on the machine, the default solver took 289 s (26 operating-point iterations, 273 s of transient) against 245 s with KLU (181 iterations, 193 s of transient), so the twin keeps KLU.
 - The twin's 160 ns are set by the transistor run's open pre-roll of two divider periods and by the 25 ps maximum step (40 time points a ns).
 - The new band search saved two 80 ns runs at tt (11 s each) and one at ss. At N = 8 it took as many runs as the binary search.
 - Tuning runs of 120 ns from a mid-swing start would have saved about 24 s a run, three to four runs a corner, but they read the loop's loads 0.42 LSB worse at tt (doc/notes/loop-bench.md), so they were not adopted.
@@ -195,4 +195,4 @@ The runs with the preset hold (f43cb3a, tt and ss side by side, 4 to 13 ngspice 
 
 The ff run went beside the N = 8 run (1,427 s) from 10:26 to 10:56 with nothing else on the machine: 1 to 2 ngspice runs, both ours, mean 1.8 in the samples. So on quiet cores the bench with the twin takes about 30 minutes at ff, and the load of the tt and ss runs above (mean 7.4) cost them about a tenth.
 
-With the twin the bench takes 30 to 32 minutes a corner at N = 16, about 30 even on quiet cores, so it misses the 25-minute aim by 5 to 7 minutes, and by more under CI's load of three loop corners and the other benches. The twin alone is 250 to 280 s of it. The cuts still open are the twin's and the loaded run's operating points, a transistor run and twin that start their reference one divider period earlier (20 ns each, about 70 s, which moves the window that the model compares), and a transistor run with KLU. None of these was run to a figure. KLU in the transistor run still stops at once with "doAnalyses: out of memory" when the `.ic` terms on the bridges' outputs (the `_a` nets and ref_source) are left out of the deck (3 ns hand runs of the base run's deck at tt, 5 s each), so the trigger is d_cosim with `.ic` on any node.
+With the twin the bench takes 30 to 32 minutes a corner at N = 16, about 30 even on quiet cores, so it misses the 25-minute aim by 5 to 7 minutes, and by more under CI's load of three loop corners and the other benches. The twin alone is 250 to 280 s of it. The cuts still open are the held operating points under KLU (about 40 s each in the twin and the run on the loop's loads), a transistor run and twin that start their reference one divider period earlier (20 ns each, about 70 s, which moves the window that the model compares), and a transistor run with KLU. None of these was run to a figure. KLU in the transistor run still stops at once with "doAnalyses: out of memory" when the `.ic` terms on the bridges' outputs (the `_a` nets and ref_source) are left out of the deck (3 ns hand runs of the base run's deck at tt, 5 s each), so the trigger is d_cosim with `.ic` on any node.
