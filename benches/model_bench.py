@@ -19,6 +19,8 @@ from measure import MeasureError  # noqa: E402
 ROW_FIGURES = ("bw_n8_mhz", "bw_n16_mhz", "peaking_n8_db", "peaking_n16_db", "jitter_ps",
                "hop_settle_us", "refloss_detect_periods", "holdover_error_pct")
 LOCK_NEIGHBOURS = 3               # codes either side of the estimated lock code
+LOW_N = 8                         # the other N whose band the model needs
+REF_HZ = 50e6
 
 
 def note(text):
@@ -47,20 +49,20 @@ class Steps:
 
 # TUNING
 
-def lock_band(header, netlist, folder, vdd, table, middle):
+def lock_band(header, netlist, folder, vdd, table, middle, target=blocks.TARGET):
     """Band by the band-search rule. The table's line through fine 0 and 255
     decides, and a band within SEARCH_MARGIN of the target is run settled."""
     estimate = blocks.fine32_estimate(table)
     close = [band for band in range(blocks.BANDS)
-             if abs(estimate[band] / blocks.TARGET - 1) < blocks.SEARCH_MARGIN]
+             if abs(estimate[band] / target - 1) < blocks.SEARCH_MARGIN]
     for band in close:
         estimate[band] = blocks.settled_frequency(header, netlist, folder, vdd, band, blocks.SEARCH_FINE,
                                                   middle)
         note(f"band {band} at fine {blocks.SEARCH_FINE} settled: {estimate[band] / 1e6:.3f} MHz")
-    return blocks.band_search(estimate), estimate
+    return blocks.band_search(estimate, target), estimate
 
 
-def tuning(header, netlist, folder, vdd, band, middle):
+def tuning(header, netlist, folder, vdd, band, middle, target=blocks.TARGET):
     """Fine step, frequency per current, lock code and carry steps of the lock band."""
     low_code, high_code = blocks.SLOPE_CODES
     f_low = blocks.settled_frequency(header, netlist, folder, vdd, band, low_code, middle)
@@ -68,7 +70,7 @@ def tuning(header, netlist, folder, vdd, band, middle):
     slope = (f_high - f_low) / (high_code - low_code)
     if slope <= 0:
         raise MeasureError(f"band {band} does not rise from fine {low_code} to {high_code}")
-    guess = int(round(low_code + (blocks.TARGET - f_low) / slope))
+    guess = int(round(low_code + (target - f_low) / slope))
     near = [code for code in range(guess - LOCK_NEIGHBOURS, guess + LOCK_NEIGHBOURS + 1)
             if 0 <= code < blocks.FINE_CODES]
     if not near:
@@ -82,7 +84,7 @@ def tuning(header, netlist, folder, vdd, band, middle):
         return float(blocks.frequencies_from_currents([currents[code]], f_low, currents[low_code],
                                                       exponent)[0])
 
-    fine = min(near, key=lambda code: abs(frequency(code) - blocks.TARGET))
+    fine = min(near, key=lambda code: abs(frequency(code) - target))
     if fine in (near[0], near[-1]) and 0 < fine < blocks.FINE_CODES - 1:
         raise MeasureError(f"the code nearest the target ({fine}) lies at the edge of the codes tried")
     frequencies = {code: frequency(code) for code in codes}
@@ -152,42 +154,61 @@ def noise(header, netlist, folder, vdd, band, fine, exponent, steps):
 
 # BENCH
 
+def band_at(header, netlist, folder, vdd, table, middle, n, steps):
+    """Band, lock code, fine step, carries and code step response of the band
+    that calibration finds for n * 50 MHz."""
+    target = n * REF_HZ
+    with steps(f"band search n{n}"):
+        band, at_search = lock_band(header, netlist, folder, vdd, table, middle, target)
+    note(f"N = {n}: band {band}, {at_search[band] / 1e6:.2f} MHz at fine {blocks.SEARCH_FINE}")
+    with steps(f"fine tuning and carries n{n}"):
+        tuned = tuning(header, netlist, folder, vdd, band, middle, target)
+    with steps(f"code step responses n{n}"):
+        shapes = responses(header, netlist, folder, vdd, band, tuned)
+    with steps(f"dco step n{n}"):
+        dco = dco_check(header, netlist, folder, vdd, band, tuned)
+    fine = tuned["fine"]
+    return {
+        "band": band,
+        "fine": fine,
+        "fine_step_hz": tuned["slope"],
+        "carries": [dict(carry, current_path_response={key: shapes[carry["code"]][key]
+                                                       for key in ("delay_s", "lag_s", "slow_fraction",
+                                                                   "slow_lag_s")})
+                    for carry in tuned["carries"]],
+        "response": blocks.combined_response(dco, shapes[fine]),
+        "dco_step": {key: dco[key] for key in ("step_hz", "predicted_step_hz", "conversion_error_pct",
+                                               "frequency_hz", "delay_s", "lag_s")},
+        "frequency_per_current": tuned["exponent"],
+    }, tuned
+
+
 def measure_corner(header, netlist, folder, vdd, corner, temp, typical):
     steps = Steps()
     with steps("band table"):
         table, middle = blocks.band_table(header, netlist, folder, vdd)
-    with steps("band search"):
-        band, at_search = lock_band(header, netlist, folder, vdd, table, middle)
-    note(f"lock band {band}, {at_search[band] / 1e6:.2f} MHz at fine {blocks.SEARCH_FINE}")
-    with steps("fine tuning and carries"):
-        tuned = tuning(header, netlist, folder, vdd, band, middle)
-    with steps("code step responses"):
-        shapes = responses(header, netlist, folder, vdd, band, tuned)
-    with steps("dco step"):
-        dco = dco_check(header, netlist, folder, vdd, band, tuned)
+    top, tuned = band_at(header, netlist, folder, vdd, table, middle, 16, steps)
+    low, _ = band_at(header, netlist, folder, vdd, table, middle, LOW_N, steps)
     with steps("tdc"):
         tdc = blocks.tdc_figures(header, netlist, folder, vdd)
     with steps("divider"):
         divider = blocks.divider_delay(header, netlist, folder, vdd)
+    band, fine = top["band"], top["fine"]
     with steps("bias power-up"):
-        settle = blocks.power_up(header, netlist, folder, vdd, band, tuned["fine"],
-                                 tuned["currents"][tuned["fine"]])
-    fine = tuned["fine"]
-    response = blocks.combined_response(dco, shapes[fine])
+        settle = blocks.power_up(header, netlist, folder, vdd, band, fine, tuned["currents"][fine])
     params = {
         "corner": corner, "source": "schematic", "vdd": vdd, "temp": temp,
         "bands_hz": table.tolist(),
         "lock": {"band": band, "fine": fine},
-        "fine_step_hz": tuned["slope"],
-        "carries": [dict(carry, current_path_response={key: shapes[carry["code"]][key] for key in response})
-                    for carry in tuned["carries"]],
-        "response": response,
-        "dco_step": {key: dco[key] for key in ("step_hz", "predicted_step_hz", "conversion_error_pct",
-                                               "frequency_hz", "delay_s", "lag_s")},
+        "fine_step_hz": top["fine_step_hz"],
+        "carries": top["carries"],
+        "response": top["response"],
+        "dco_step": top["dco_step"],
+        "n_bands": {str(LOW_N): low},
         "tdc": tdc,
         "divider_delay_s": divider,
         "bias_settle_s": settle,
-        "frequency_per_current": tuned["exponent"],
+        "frequency_per_current": top["frequency_per_current"],
         "noise": None,
     }
     if typical:
@@ -207,6 +228,11 @@ def diagnostics(params):
         "conversion_error_pct": params["dco_step"]["conversion_error_pct"],
         "lock_band": params["lock"]["band"],
         "lock_fine": params["lock"]["fine"],
+        "fine_step_n8_mhz": params["n_bands"]["8"]["fine_step_hz"] / 1e6,
+        "lag_n8_ns": params["n_bands"]["8"]["response"]["lag_s"] * 1e9,
+        "delay_n8_ns": params["n_bands"]["8"]["response"]["delay_s"] * 1e9,
+        "lock_band_n8": params["n_bands"]["8"]["band"],
+        "lock_fine_n8": params["n_bands"]["8"]["fine"],
     }
 
 
