@@ -15,7 +15,8 @@ JITTER_CYCLES = 1 << 17
 JITTER_SEGMENT = 1 << 14            # 3.05 kHz bins, below the 10 kHz band edge
 JITTER_SETTLE = 2000
 HOP_ERRORS_LSB = (-87, -21, -3, 3, 21, 87)
-HOP_PHASES = 8
+HOP_PHASES = 16
+HOP_DIRECTIONS = ((8, 16), (16, 8))   # start N and N of the up and down hops
 HOP_CYCLES = 1000
 HOP_LOCK_CYCLES = 200               # locked at the starting N before the hop
 HOP_START_LIMIT = 20000
@@ -49,11 +50,17 @@ def response_taps(response, period=REF_PERIOD_S, longest=6000):
     return taps
 
 
+def norms(plant):
+    """tdc_norm from the calibration codes and the dco_norm that calibration counts for each N."""
+    tdc_norm, _ = normalisation(plant)
+    return tdc_norm, {n: logic.dco_norm_counted(plant, n) for n in range(8, 17)}
+
+
 def gains(params, n, registers=None):
-    """(Kp, Ki) in fine LSB per TDC step as the logic forms them at this corner."""
+    """(Kp, Ki) in fine LSB per TDC step as the logic forms them for N at this corner."""
     plant = Plant(params)
-    tdc_norm, dco_norm = normalisation(plant)
-    settings = {**logic.DEFAULT_GAINS, "tdc_norm": tdc_norm, "dco_norm": dco_norm}
+    tdc_norm, dco_norms = norms(plant)
+    settings = {**logic.DEFAULT_GAINS, "tdc_norm": tdc_norm, "dco_norm": dco_norms[n]}
     settings.update(registers or {})
     kp_word, ki_word = logic.gain_words(settings["kp_mant"], settings["kp_shift"],
                                         settings["ki_mant"], settings["ki_shift"], n,
@@ -66,22 +73,25 @@ class LinearLoop:
 
     L(z) = G P(z) C(z) z^-1 / (z - 1), with C(z) = Kp + Ki / (z - 1), G the
     phase moved by one LSB over one period in TDC steps, and P(z) the fine
-    code's period-averaged response with its delay and lags.
+    code's period-averaged response with its delay and lags. The step and
+    the response are those measured on N's own band where the parameters
+    hold them.
     """
 
     def __init__(self, params, n, registers=None, kp=None, ki=None):
         plant = Plant(params)
+        tuning = plant.tuning(n)
         self.params = params
         self.n = n
         self.tap_s = plant.tap_s
-        self.step_hz = plant.fine_step_hz
+        self.step_hz = tuning["fine_step_hz"]
         self.centre_hz = n * REF_HZ
         self.g = self.step_hz / (n * REF_HZ ** 2 * self.tap_s)
         if kp is None or ki is None:
             kp, ki = gains(params, n, registers)
         self.kp, self.ki = kp, ki
-        self.response_params = dict(plant.response)
-        self.taps = response_taps(plant.response)
+        self.response_params = dict(tuning["response"])
+        self.taps = response_taps(tuning["response"])
 
     def z(self, frequencies):
         return np.exp(2j * np.pi * np.asarray(frequencies) / REF_HZ)
@@ -276,7 +286,8 @@ class PhasedPlant(logic.DividedPlant):
     """The logic's divided plant, whose divider restarts a set fraction of a DCO period late.
 
     The first DCO edge after a realigning ref edge comes anywhere within one
-    DCO period, so each restart adds phase_fraction of a cycle.
+    DCO period, and the divider's delay follows it, so each restart adds
+    phase_fraction of a cycle and the delay.
     """
 
     def __init__(self, params, phase_fraction):
@@ -287,7 +298,7 @@ class PhasedPlant(logic.DividedPlant):
     def time_for_cycles(self, cycles):
         if self.restarting:
             self.restarting = False
-            cycles += self.phase_fraction
+            return super().time_for_cycles(cycles + self.phase_fraction) + self.plant.divider_delay_s
         return super().time_for_cycles(cycles)
 
     def cycle(self, logic_top, **write):
@@ -302,12 +313,14 @@ class HopStartError(ValueError):
 def hop_run(params, fine_error, phase_fraction, cycles=HOP_CYCLES, start_n=8, n=16):
     """The logic's top from a completed calibration, hopping from start_n to n.
 
+    The top comes out of reset at N = 16 and its first hop goes to start_n.
     The table holds the codes of the band-search rule, the entry of n off
-    by fine_error. Returns the plant and the cycle of the hop request.
+    by fine_error. Returns the plant, the top, the cycle of the hop request
+    and that of the first hop's request.
     """
     plant = PhasedPlant(params, phase_fraction)
-    tdc_norm, dco_norm = normalisation(plant.plant)
-    top = logic.CalibratingLogic(calibrated=True, tdc_norm=tdc_norm, dco_norm=dco_norm)
+    tdc_norm, dco_norms = norms(plant.plant)
+    top = logic.CalibratingLogic(calibrated=True, tdc_norm=tdc_norm, dco_norm=dco_norms)
     start_band, start_fine = band_search(plant.plant, start_n)
     band, fine = band_search(plant.plant, n)
     writes = [(logic.Registers.TABLE_SELECT, start_n), (logic.Registers.TABLE, start_band << 8 | start_fine),
@@ -316,6 +329,7 @@ def hop_run(params, fine_error, phase_fraction, cycles=HOP_CYCLES, start_n=8, n=
               (logic.Registers.CONTROL, start_n << 8 | 3)]
     first = logic.BIAS_WAIT_CYCLES + 8
     schedule = {first + 2 * k: write for k, write in enumerate(writes)}
+    first_hop = max(schedule)
 
     # run at start_n until the first hop has locked and handed the tile back
     locked = 0
@@ -336,13 +350,14 @@ def hop_run(params, fine_error, phase_fraction, cycles=HOP_CYCLES, start_n=8, n=
     plant.cycle(top, write=1, address=logic.Registers.CONTROL, data=n << 8 | 3)
     for _ in range(cycles - 1):
         plant.cycle(top, write=0, address=logic.Registers.STATUS, data=0)
-    return plant, top, hop
+    return plant, top, hop, first_hop
 
 
-def hop_case(params, fine_error, phase_fraction, cycles=HOP_CYCLES):
-    """Per-period output frequency after a 400 to 800 MHz hop, from the hop request."""
-    plant, _, hop = hop_run(params, fine_error, phase_fraction, cycles)
-    return np.array(plant.frequencies[hop:])
+def hop_case(params, fine_error, phase_fraction, cycles=HOP_CYCLES, start_n=8, n=16):
+    """Per-period output frequency from the request of a hop from start_n to n, and from
+    the request of the first hop (from N = 16 to start_n) to the hop's request."""
+    plant, _, hop, first = hop_run(params, fine_error, phase_fraction, cycles, start_n, n)
+    return np.array(plant.frequencies[hop:]), np.array(plant.frequencies[first:hop])
 
 
 def settle_time(frequencies, target_hz, tolerance=SETTLE_TOLERANCE):
@@ -357,19 +372,39 @@ def settle_time(frequencies, target_hz, tolerance=SETTLE_TOLERANCE):
 
 
 def hop_settling(params, errors=HOP_ERRORS_LSB, phases=HOP_PHASES):
-    """Worst settling time (s) over the stored-code errors and starting phases, with every case."""
+    """Worst settling time (s) of the 400 to 800 MHz hops, with every case.
+
+    Over the stored-code errors and the restart phases, each run hops from
+    N = 16 out of reset to 8 (the first hop, with its exact entry) and then
+    to 16, or out of reset to 16 and then to 8. Cases are keyed ("up",
+    error, phase), ("down", error, phase) and ("first", phase).
+    """
     cases = {}
     for error in errors:
         for i in range(phases):
-            # A hop to the starting N that never locks is a hop that never
-            # settles, so the case reads as unsettled rather than stopping the row.
-            try:
-                record = hop_case(params, error, (i + 0.5) / phases)
-            except HopStartError:
-                cases[(error, i)] = math.inf
-                continue
-            cases[(error, i)] = settle_time(record, 16 * REF_HZ)
-    return max(cases.values()), cases
+            for name, (start_n, n) in zip(("up", "down"), HOP_DIRECTIONS):
+                # A hop to the starting N that never locks is a hop that never
+                # settles, so the case reads as unsettled rather than stopping the row.
+                try:
+                    record, first = hop_case(params, error, (i + 0.5) / phases, start_n=start_n, n=n)
+                except HopStartError:
+                    cases[(name, error, i)] = math.inf
+                    if start_n == 8:
+                        cases[("first", i)] = math.inf
+                    continue
+                cases[(name, error, i)] = settle_time(record, n * REF_HZ)
+                if start_n == 8:
+                    first_time = settle_time(first, start_n * REF_HZ)
+                    cases[("first", i)] = max(first_time, cases.get(("first", i), 0.0))
+    up = [value for key, value in cases.items() if key[0] == "up"]
+    return max(up), cases
+
+
+def worst_of(cases, name):
+    values = [value for key, value in cases.items() if key[0] == name]
+    if not values:
+        raise ValueError(f"no {name} hop cases")
+    return max(values)
 
 
 # REFERENCE LOSS AND HOLDOVER
@@ -464,7 +499,7 @@ def refloss_in_hop(params, fine_error, after_s=1e-6, phase_fraction=0.0625, hold
     the detection time in reference periods from the first missing edge and
     the held frequency's largest error against 800 MHz.
     """
-    plant, top, _ = hop_run(params, fine_error, phase_fraction, cycles=round(after_s / REF_PERIOD_S))
+    plant, top, _, _ = hop_run(params, fine_error, phase_fraction, cycles=round(after_s / REF_PERIOD_S))
     missing = plant.now
     dco = plant.dco
     edge = max(plant.next_div, missing)

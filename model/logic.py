@@ -1,3 +1,5 @@
+import math
+
 # REGISTER DEFAULTS
 DEFAULT_GAINS = {"kp_mant": 153, "kp_shift": 12, "ki_mant": 19, "ki_shift": 15}
 DEFAULT_TDC_NORM = 128
@@ -228,6 +230,7 @@ class LoopLogic:
 BIAS_WAIT_CYCLES = 4096     # ref cycles from reset to the first count window
 BAND_WINDOW = 128           # ref periods a count window lasts in band and fine search
 DCO_WINDOW = 1024           # ref periods a count window lasts in the DCO normalisation
+HOP_WINDOW = 64             # ref periods a count window lasts in a hop's frequency acquisition
 COUNT_TARGET = 128          # div edges in a band window at exactly N * 50 MHz
 BAND_FINE = 32
 BOOST_CYCLES = 128
@@ -268,9 +271,9 @@ class TdcNorm:
 
 
 class DcoNorm:
-    """rtl/dco_norm.sv result from the counts at fine 64 and 192."""
+    """rtl/dco_norm.sv result from the counts at fine 64 and 192 on one N's band."""
 
-    NUMERATOR = 12583       # 2 * 128 * 0.3 MHz * 1024 * 128 / (16 * 50 MHz)
+    NUMERATOR = 201328      # 2 * 128 * 0.3 MHz * 1024 * 128 / 50 MHz, rounded as 16 * 12583
 
     def __init__(self):
         self.reset()
@@ -280,14 +283,15 @@ class DcoNorm:
         self.norm = DEFAULT_DCO_NORM
         self.fail = 0
 
-    def step(self, count_low, count_high):
+    def step(self, count_low, count_high, n=16):
         span = (count_high - count_low) & 0x1FFF
         self.span = span
-        if span == 0 or span >> 12:
+        if span == 0 or span >> 11:
             self.fail = 1
             return self.norm
         self.fail = 0
-        quotient = (self.NUMERATOR + span) // (2 * span)
+        product = span * n
+        quotient = (self.NUMERATOR + product) // (2 * product)
         self.norm = 0xFF if quotient > 0xFF else quotient
         return self.norm
 
@@ -407,11 +411,15 @@ def read_vectors(path):
 # CALIBRATING TOP
 HOP_SWITCH_CYCLES = 4
 ALIGN_CYCLES = 3
-HOP_BOOST_CYCLES = 32
+HOP_BOOST_CYCLES = 64
 SEARCH_LOCK_LIMIT = 4095
-ACQUIRE_STEPS = 8
-ACQUIRE_BOUND = 1            # taps of slip in one period that end the acquisition
-ACQUIRE_GAINS = {"kp_mant": 0, "ki_mant": 102, "ki_shift": 9}   # Ki = 0.7/G, Kp = 0
+ACQUIRE_LIMIT = 31          # largest count error the filter takes, in div edges
+# One div edge short in the hop window is N * 50 MHz / HOP_WINDOW of DCO
+# frequency, N * 167 / 2^6 LSB at dco_norm 128. The filter takes it over
+# ACQUIRE_CYCLES cycles at Ki = 167 / 2^9 with Kp = 0 and tdc_norm held at
+# 128, because the whole gain would overflow the 16-bit gain word.
+ACQUIRE_CYCLES = 8
+ACQUIRE_GAINS = {"kp_mant": 0, "ki_mant": 167, "ki_shift": 9}
 
 RUN_PHASE = 5
 DCO_PHASE = 4
@@ -509,6 +517,7 @@ class FreqCounter:
 
     SHORT_PERIODS = BAND_WINDOW
     LONG_PERIODS = DCO_WINDOW
+    HOP_PERIODS = HOP_WINDOW
     READ_LIMIT = 64
 
     def __init__(self):
@@ -529,7 +538,7 @@ class FreqCounter:
         self.held = 0
         self.held_ready = 0
 
-    def step(self, start, long_window):
+    def step(self, start, long_window, hop_window=0):
         ready = self.ready_sync[1]
         self.ready_sync = [self.held_ready, self.ready_sync[0]]
         self.done = 0
@@ -537,7 +546,8 @@ class FreqCounter:
             if start:
                 self.state = "OPEN"
                 self.window = 1
-                self.periods = (self.LONG_PERIODS if long_window else self.SHORT_PERIODS) - 1
+                periods = self.LONG_PERIODS if long_window else self.HOP_PERIODS if hop_window else self.SHORT_PERIODS
+                self.periods = periods - 1
                 self.cleared = 0
         elif self.state == "OPEN":
             if not ready:
@@ -739,14 +749,15 @@ class Sequencer:
             if search_done:
                 if search_fail:
                     self.phase, self.cal_fail = self.FAILED, 1
-                elif self.search_n == 16 and self.search:
+                elif self.search and self.search_n == 16:
                     self.phase, self.tdc_start = self.TDC, 1
-                elif self.search_n == 16:
-                    self.search_start, self.search, self.short_lock, self.search_n = 1, 1, 1, 8
+                elif self.search:
+                    self.phase, self.dco_start = self.DCO, 1
                 elif self.search_n == 15:
                     self.phase, self.cal_done, self.hop_start, self.running_n = self.RUN, 1, 1, target_n
                 else:
-                    self.search_start, self.search_n = 1, self.search_n + 1
+                    self.search_start, self.search, self.short_lock = 1, 1, 0
+                    self.search_n = 8 if self.search_n == 16 else self.search_n + 1
         elif phase == self.TDC:
             if tdc_done:
                 self.phase = self.FAILED if tdc_fail else self.DCO
@@ -778,10 +789,9 @@ class HopSequencer:
 
     step() is a rising edge of ref and div_edge() one of div. The div side
     loads N, band and fine on one div edge (a falling N one div period
-    later). The acquisition realigns the divider, takes the slip between
-    the first two codes after the restart, and moves the code by 0.7 of it
-    over G while both codes lie inside the TDC's range and the slip exceeds
-    ACQUIRE_BOUND taps.
+    later). The acquisition counts div edges over HOP_WINDOW reference
+    periods on the stored code, moves the code once by the count's error,
+    and only then realigns the divider and closes the phase loop.
     """
 
     def __init__(self):
@@ -791,10 +801,8 @@ class HopSequencer:
         self.state = "IDLE"
         self.timer = 0
         self.lock_wait = 0
-        self.steps = 0
-        self.first_error = 0
         self.acquire_error = 0
-        self.informed = 0
+        self.count_start = 0
         self.load_request = 0
         self.release_request = 0
         self.pending_n, self.pending_band, self.pending_fine = 16, 0, 0
@@ -812,28 +820,9 @@ class HopSequencer:
         self.bank_n, self.bank_band, self.bank_fine = 16, 0, 0
 
     @staticmethod
-    def slip(first, second):
-        """Slip estimate in taps from the first two codes after a restart.
-
-        Saturated codes bound the phase, so their difference is a bound of
-        the right sign. The restart offset only adds lateness, so the slip
-        is at most the first code, which sharpens the bound when the second
-        code is early. Two early codes count as -16 and two late codes as
-        +16.
-        """
-        if first == 16 and second == 16:
-            return 16
-        if first == -16 and second == -16:
-            return -16
-        difference = second - first
-        if second == -16 and first < difference:
-            return first
-        return max(-31, min(31, difference))
-
-    @staticmethod
-    def settled(first, second):
-        """Two codes in range whose slip is within ACQUIRE_BOUND."""
-        return abs(first) != 16 and abs(second) != 16 and abs(second - first) <= ACQUIRE_BOUND
+    def count_error(count):
+        """Div edges short of HOP_WINDOW, limited to ACQUIRE_LIMIT; positive when the DCO is slow."""
+        return max(-ACQUIRE_LIMIT, min(ACQUIRE_LIMIT, HOP_WINDOW - count))
 
     def codes(self, loop_n, loop_band, loop_fine):
         """n, band and fine to the divider and the DACs."""
@@ -841,12 +830,13 @@ class HopSequencer:
             return self.bank_n, self.bank_band, self.bank_fine
         return loop_n, loop_band, loop_fine
 
-    def step(self, start, follow, follow_close, target_n, table_band, table_fine, lock, phase_error,
-             loop_n, loop_band, loop_fine):
+    def step(self, start, follow, follow_close, target_n, table_band, table_fine, lock,
+             loop_n, loop_band, loop_fine, count_done=0, count=0):
         state = self.state
         load_acked, release_acked = self.load_ack_sync[1], self.release_ack_sync[1]
         self.load_ack_sync = [self.load_ack, self.load_ack_sync[0]]
         self.release_ack_sync = [self.release_ack, self.release_ack_sync[0]]
+        self.count_start = 0
         if state == "IDLE":
             if follow:
                 self.n_now, self.band_now, self.preset, self.close = loop_n, loop_band, loop_fine, follow_close
@@ -870,35 +860,22 @@ class HopSequencer:
                 self.release_request ^= 1
         elif state == "RELEASE":
             if release_acked == self.release_request:
-                self.state, self.align, self.acquire, self.hold = "ALIGN", 1, 1, 1
-                self.steps, self.timer, self.informed = 0, 0, 0
+                self.state, self.close, self.acquire, self.hold, self.count_start = "COUNT", 1, 1, 1, 1
+        elif state == "COUNT":
+            if count_done:
+                self.state, self.hold, self.timer = "CORRECT", 0, 0
+                self.acquire_error = self.count_error(count)
+        elif state == "CORRECT":
+            timer = self.timer
+            self.timer = (timer + 1) & 0xFF
+            if timer == ACQUIRE_CYCLES - 1:
+                self.state, self.hold, self.acquire, self.align, self.timer = "ALIGN", 1, 0, 1, 0
         elif state == "ALIGN":
             timer = self.timer
             self.timer = (timer + 1) & 0xFF
             if timer == ALIGN_CYCLES - 1:
-                self.state = "MEASURE" if self.acquire else "RELOCK"
-                self.align, self.close, self.boost = 0, 1, int(not self.acquire)
+                self.state, self.align, self.close, self.boost = "RELOCK", 0, 1, 1
                 self.timer, self.lock_wait = 0, 0
-        elif state == "MEASURE":
-            timer = self.timer
-            self.timer = (timer + 1) & 0xFF
-            if timer == 1:
-                self.first_error = phase_error
-            elif timer == 2:
-                late = self.first_error == 16 and phase_error == 16
-                slip = self.slip(self.first_error, phase_error)
-                informed = self.informed
-                self.informed = int(informed or not late)
-                if (late and informed) or self.settled(self.first_error, phase_error):
-                    self.state, self.acquire, self.align, self.timer = "ALIGN", 0, 1, 0
-                else:
-                    self.acquire_error, self.hold = slip, 0
-            elif timer > 2:
-                self.state, self.hold, self.align, self.timer = "ALIGN", 1, 1, 0
-                steps = self.steps
-                self.steps = (steps + 1) & 0xF
-                if steps == ACQUIRE_STEPS - 1:
-                    self.acquire = 0
         elif state == "RELOCK":
             boost, lock_wait = self.boost, self.lock_wait
             self.hold = 0
@@ -937,7 +914,8 @@ class CalibratingLogic:
     capture of the TDC word. The TDC and DCO normalisations are mirrored by
     their results only, so a run that reaches them raises; `calibrated`
     starts from a completed calibration with the given norms, as the
-    replay bench forces it.
+    replay bench forces it. dco_norm is one factor for every N or a
+    mapping from N to its own.
     """
 
     def __init__(self, calibrated=False, tdc_norm=DEFAULT_TDC_NORM, dco_norm=DEFAULT_DCO_NORM):
@@ -961,8 +939,16 @@ class CalibratingLogic:
             part.reset()
         self.lost_sync = [0, 0]
         self.falls = 0
-        self.tdc_norm, self.dco_norm = self.norms if self.calibrated else (DEFAULT_TDC_NORM, DEFAULT_DCO_NORM)
+        self.tdc_norm = self.norms[0] if self.calibrated else DEFAULT_TDC_NORM
+        self.dco_norms = [DEFAULT_DCO_NORM] * 9
+        if self.calibrated:
+            given = self.norms[1]
+            for n in range(8, 17):
+                self.dco_norms[slot(n)] = given[n] if isinstance(given, dict) else given
         self.sequencer.cal_done = int(self.calibrated)
+
+    def dco_norm(self, n):
+        return self.dco_norms[slot(n)]
 
     # COMBINATIONAL
     def controls(self):
@@ -1011,7 +997,7 @@ class CalibratingLogic:
                 "tile_sel": self.hopper.tile_sel, "ref_lost": self.watchdog.ref_lost,
                 "lock": self.detector.lock, "tdc_count": self.decode.count,
                 "read_data": self.registers.read(address, self.status(), stored_band, stored_fine,
-                                                 self.tdc_norm, self.dco_norm, 0, 0)}
+                                                 self.tdc_norm, self.dco_norm(self.read_n()), 0, 0)}
 
     # EDGES
     def rising_edge(self, write=0, address=0, data=0):
@@ -1033,23 +1019,23 @@ class CalibratingLogic:
         search_close = searcher.close
         sequencer_outputs = (sequencer.search_start, sequencer.search, sequencer.short_lock,
                              sequencer.search_n, sequencer.hop_start)
-        search_count_start = searcher.count_start
+        count_start = searcher.count_start | hopper.count_start
         count_done, count = counter.done, counter.count
-        decoded = self.decode.phase_error
 
         registers.step(write, address, data)
         sequencer.step(enable, reuse, target_n, search[0], search[1], 0, 0, 0, 0, *hop_state)
         if sequencer.phase in (Sequencer.TDC, Sequencer.DCO):
             raise NotImplementedError("the TDC and DCO normalisations are mirrored by their results only")
-        counter.step(search_count_start, phase == DCO_PHASE)
+        counter.step(count_start, phase == DCO_PHASE, phase == RUN_PHASE)
         search_start, search_flag, short_lock, search_n, hop_start = sequencer_outputs
         searcher.step(search_start, search_flag, short_lock, search_n, count_done, count, lock, code,
                       *table_write)
         hopper.step(hop_start, int(phase != RUN_PHASE), search_close,
-                    target_n, stored_band, stored_fine, lock, decoded,
-                    controls["n"], controls["band"], loop_fine)
+                    target_n, stored_band, stored_fine, lock,
+                    controls["n"], controls["band"], loop_fine, count_done, count)
+        tdc_norm = DEFAULT_TDC_NORM if controls["acquire"] else self.tdc_norm
         self.filter.step(run, error, controls["n"], kp_mant, kp_shift, ki_mant, ki_shift,
-                         self.tdc_norm, self.dco_norm, preset)
+                         tdc_norm, self.dco_norm(controls["n"]), preset)
         self.modulator.step(run, code, preset)
         self.detector.step(int(run and not controls["acquire"] and not controls["hold"]), error)
         self.lost_sync = [self.watchdog.ref_lost, self.lost_sync[0]]
@@ -1082,10 +1068,24 @@ TOP_STIMULUS_FIELDS = 5
 TOP_RESPONSE_NAMES = ("band", "fine", "n", "align", "tile_sel", "ref_lost", "lock", "tdc_count", "read_data")
 
 
+DCO_NORM_CODES = (64, 192)
+
+
+def dco_norm_counted(plant, n):
+    """dco_norm that calibration forms from its two DCO_WINDOW counts on the band it finds for n."""
+    band, _ = nearest_code(plant, n)
+    counts = [math.floor(DCO_WINDOW * plant.frequency(band, code) / (n * 50e6)) for code in DCO_NORM_CODES]
+    normaliser = DcoNorm()
+    norm = normaliser.step(*counts, n=n)
+    if normaliser.fail:
+        raise ValueError(f"DCO normalisation counts {counts} at N = {n} do not rise")
+    return norm
+
+
 def plant_norms(plant):
-    """tdc_norm and dco_norm of the plant's exact TDC step and lock-band fine step."""
+    """tdc_norm of the plant's exact TDC step, and the dco_norm that calibration counts for each N."""
     return (min(255, round(128 * plant.tap_s / 34e-12)),
-            min(255, round(128 * 0.3e6 / plant.slope(plant.lock_band))))
+            {n: dco_norm_counted(plant, n) for n in range(8, 17)})
 
 
 class DividedPlant:

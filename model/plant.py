@@ -29,13 +29,38 @@ def check_params(params):
     tdc = params["tdc"]
     if not tdc["tap_s"] > 0:
         raise ValueError("TDC tap must be positive")
-    response = params["response"]
+    check_response(params["response"])
+    for n, entry in params.get("n_bands", {}).items():
+        if not 8 <= int(n) <= 16:
+            raise ValueError(f"band entry for N = {n} is outside 8 to 16")
+        for key in ("band", "fine", "fine_step_hz", "response"):
+            if key not in entry:
+                raise KeyError(f"band entry for N = {n} lacks {key}")
+        if not 0 <= int(entry["band"]) < BANDS or not 0 <= int(entry["fine"]) < FINE_CODES:
+            raise ValueError(f"band entry for N = {n} has its code out of range")
+        if not entry["fine_step_hz"] > 0:
+            raise ValueError(f"fine_step_hz of N = {n} must be positive")
+        check_response(entry["response"])
+
+
+def check_response(response):
     for key in ("delay_s", "lag_s", "slow_fraction", "slow_lag_s"):
         value = response[key]
         if value is None or not math.isfinite(value):
             raise ValueError(f"response {key} is missing or not finite")
     if response["delay_s"] < 0 or response["lag_s"] < 0 or response["slow_lag_s"] < 0:
         raise ValueError("response times must not be negative")
+
+
+def carry_excess(carries, step_hz):
+    """Carry step less the slope, in LSB of the slope, by the carry's lower code."""
+    excess = {}
+    for carry in carries:
+        code = int(carry["code"])
+        if not 0 <= code < FINE_CODES - 1:
+            raise ValueError(f"carry code {code} out of range")
+        excess[code] = float(carry["step_hz"]) / step_hz - 1.0
+    return excess
 
 
 class Plant:
@@ -55,13 +80,32 @@ class Plant:
         self.divider_delay_s = float(params["divider_delay_s"])
         self.bias_settle_s = params.get("bias_settle_s")
 
-        # carry excess in LSB of the slope, shared by every band
-        self.carry_excess = {}
-        for carry in params.get("carries", []):
-            code = int(carry["code"])
-            if not 0 <= code < FINE_CODES - 1:
-                raise ValueError(f"carry code {code} out of range")
-            self.carry_excess[code] = float(carry["step_hz"]) / self.fine_step_hz - 1.0
+        # TUNING OF EACH N
+        # N = 16 is the lock band of the top-level keys. Another N with an
+        # entry of its own keeps its band's step, carries and response, and
+        # any other N falls back on the lock band's.
+        self.tunings = {16: {"band": self.lock_band, "fine": self.lock_fine,
+                             "fine_step_hz": self.fine_step_hz, "response": self.response}}
+        for n, entry in params.get("n_bands", {}).items():
+            self.tunings[int(n)] = {"band": int(entry["band"]), "fine": int(entry["fine"]),
+                                    "fine_step_hz": float(entry["fine_step_hz"]),
+                                    "response": dict(entry["response"])}
+
+        # Carry excess of the lock band serves every band without carries of its own.
+        self.carry_excess = carry_excess(params.get("carries", []), self.fine_step_hz)
+        self.band_carries = {}
+        self.band_responses = {self.lock_band: self.response}
+        for entry in params.get("n_bands", {}).values():
+            band = int(entry["band"])
+            self.band_carries[band] = carry_excess(entry.get("carries", []), float(entry["fine_step_hz"]))
+            self.band_responses.setdefault(band, dict(entry["response"]))
+
+    def tuning(self, n):
+        """Band, lock code, fine step and code response measured for N, else the lock band's."""
+        return self.tunings.get(n, self.tunings[16])
+
+    def response_of(self, band):
+        return self.band_responses.get(band, self.response)
 
     def slope(self, band):
         low, high = self.bands[band]
@@ -71,7 +115,8 @@ class Plant:
         if not 0 <= band < BANDS or not 0 <= fine < FINE_CODES:
             raise ValueError(f"code {band}, {fine} out of range")
         low, _ = self.bands[band]
-        excess = sum(value for code, value in self.carry_excess.items() if code < fine)
+        carries = self.band_carries.get(band, self.carry_excess)
+        excess = sum(value for code, value in carries.items() if code < fine)
         return low + self.slope(band) * (fine + excess)
 
     # TDC
@@ -120,14 +165,15 @@ class Dco:
         band_step = plant.frequency(band, self.fine) - plant.frequency(self.band, self.fine)
         fine_step = plant.frequency(band, fine) - plant.frequency(band, self.fine)
         self.band, self.fine = band, fine
-        when = self.time + plant.response["delay_s"]
+        response = plant.response_of(band)
+        when = self.time + response["delay_s"]
 
         # The slow tail belongs to the fine DAC's filtered gate, so a band
         # change takes the fast lag alone.
         if band_step:
             self.pending.append((when, band_step, 0.0))
         if fine_step:
-            self.pending.append((when, fine_step, plant.response["slow_fraction"]))
+            self.pending.append((when, fine_step, response["slow_fraction"]))
 
     def _apply(self, step, share):
         self.target_hz += step
@@ -136,7 +182,7 @@ class Dco:
 
     def _relax(self, seconds):
         cycles = (self.target_hz + self.offset_hz) * seconds
-        response = self.plant.response
+        response = self.plant.response_of(self.band)
         for name, tau in (("fast_hz", response["lag_s"]), ("slow_hz", response["slow_lag_s"])):
             deviation = getattr(self, name)
             if tau > 0:

@@ -32,9 +32,13 @@ def figures_of_corner(params):
 
     # A hop that never settles reads the length of its record, so the row
     # fails with a number instead of stopping the bench.
-    settle, _ = analysis.hop_settling(params)
+    # The row is the 400 to 800 MHz hop. The 800 to 400 MHz hops and the
+    # first hop out of reset go beside it, read by no row.
+    settle, cases = analysis.hop_settling(params)
     record_s = analysis.HOP_CYCLES * analysis.REF_PERIOD_S
     rows["hop_settle_us"] = float(min(settle, record_s) * 1e6)
+    rows["hop_settle_down_us"] = float(min(analysis.worst_of(cases, "down"), record_s) * 1e6)
+    rows["hop_settle_first_us"] = float(min(analysis.worst_of(cases, "first"), record_s) * 1e6)
 
     detect, holdover, _ = analysis.refloss_and_holdover(params)
     rows["refloss_detect_periods"] = float(detect)

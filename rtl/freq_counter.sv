@@ -6,12 +6,14 @@ module freq_counter (
   input  logic        rst_n,
   input  logic        start,        // ref domain, one-cycle pulse
   input  logic        long_window,  // 1024 ref periods instead of 128
+  input  logic        hop_window,   // 64 ref periods, when long_window is low
   output logic        done,         // ref domain, one-cycle pulse
   output logic [12:0] count
 );
 
   localparam logic [10:0] SHORT_PERIODS = 11'd128;
   localparam logic [10:0] LONG_PERIODS  = 11'd1024;
+  localparam logic [10:0] HOP_PERIODS   = 11'd64;
   localparam logic [7:0]  READ_LIMIT    = 8'd64;    // ref periods to wait for the read-back
 
   // REF SIDE
@@ -49,7 +51,7 @@ module freq_counter (
           if (start) begin
             state   <= OPEN;
             window  <= 1'b1;
-            periods <= (long_window ? LONG_PERIODS : SHORT_PERIODS) - 11'd1;
+            periods <= (long_window ? LONG_PERIODS : hop_window ? HOP_PERIODS : SHORT_PERIODS) - 11'd1;
             cleared <= 1'b0;
           end
         OPEN: begin

@@ -11,7 +11,10 @@ module hop_sequencer (
   input  logic [3:0] table_band,    // stored entry of target_n
   input  logic [7:0] table_fine,
   input  logic       lock,
-  input  logic signed [5:0] phase_error,
+  // frequency counter, for the acquisition
+  output logic       count_start,
+  input  logic       count_done,
+  input  logic [12:0] count,
   // loop controls, ref domain
   output logic [4:0] n_now,
   output logic [3:0] band_now,
@@ -20,7 +23,7 @@ module hop_sequencer (
   output logic       boost,
   output logic       acquire,       // frequency acquisition gains in the filter
   output logic       hold,          // filter and lock detect see a zero error
-  output logic signed [5:0] acquire_error,   // one period's slip, to the filter while acquiring
+  output logic signed [5:0] acquire_error,   // count error in div edges, to the filter while acquiring
   output logic       align,
   output logic       tile_sel,      // 1 selects the DCO
   output logic       busy,
@@ -36,23 +39,19 @@ module hop_sequencer (
 
   localparam logic [7:0]  SWITCH_CYCLES = 8'd4;
   localparam logic [7:0]  ALIGN_CYCLES  = 8'd3;
-  localparam logic [7:0]  BOOST_CYCLES  = 8'd32;
+  localparam logic [7:0]  BOOST_CYCLES  = 8'd64;
   localparam logic [12:0] LOCK_LIMIT    = 13'd1023;   // then search again
-  localparam logic [3:0]  ACQUIRE_STEPS = 4'd8;
-  localparam logic signed [5:0] ACQUIRE_BOUND = 6'sd1;   // taps of slip in one period
+  localparam logic [12:0] HOP_WINDOW    = 13'd64;     // ref periods the counter's hop window lasts
+  localparam logic signed [13:0] ACQUIRE_LIMIT = 14'sd31;
+  localparam logic [7:0]  ACQUIRE_CYCLES = 8'd8;     // cycles the filter takes the count error
 
   // REF SIDE
   typedef enum logic [3:0] {
-    IDLE, SELECT_REF, FREEZE, LOAD, ADOPT, RELEASE, ALIGN, MEASURE, RELOCK, SELECT_DCO
+    IDLE, SELECT_REF, FREEZE, LOAD, ADOPT, RELEASE, COUNT, CORRECT, ALIGN, RELOCK, SELECT_DCO
   } state_t;
 
   state_t      state;
   logic [7:0]  timer;
-  logic [3:0]  steps;
-  logic signed [5:0] first_error;
-  logic signed [6:0] difference;
-  logic signed [5:0] slip;
-  logic        both_late, both_early, informed;
   logic [12:0] lock_wait;
   logic        load_request, release_request;
   logic [4:0]  pending_n;
@@ -60,38 +59,21 @@ module hop_sequencer (
   logic [7:0]  pending_fine;
   logic [1:0]  load_ack_sync, release_ack_sync;
 
-  // SLIP ESTIMATE
-  // A saturated code bounds the phase, so the difference is still a bound
-  // of the right sign. The restart offset only adds lateness, so the slip
-  // is at most the first code, which sharpens the bound when the second
-  // code is early, and two early codes mean a fast DCO. Two late codes may
-  // be the offset alone, so they count as a late slip only until a
-  // measurement has shown the phase in range or early. Only two codes in
-  // range can end the acquisition.
-  logic early_second, unsaturated;
-  logic signed [5:0] difference_low;   // outside the always_comb for Icarus
+  // COUNT ERROR
+  // Div edges short of the window's length, positive when the DCO is slow,
+  // limited to what the filter's error input holds.
+  logic signed [13:0] shortfall;
+  logic signed [5:0]  count_error;
 
-  assign difference   = 7'(phase_error) - 7'(first_error);
-  assign difference_low = difference[5:0];
-  assign both_late    = first_error == 6'sd16 && phase_error == 6'sd16;
-  assign both_early   = first_error == -6'sd16 && phase_error == -6'sd16;
-  assign early_second = phase_error == -6'sd16 && first_error != -6'sd16;
-  assign unsaturated  = phase_error != -6'sd16 && phase_error != 6'sd16
-                        && first_error != -6'sd16 && first_error != 6'sd16;
+  assign shortfall = $signed({1'b0, HOP_WINDOW}) - $signed({1'b0, count});
 
   always_comb begin
-    if (both_late)
-      slip = 6'sd16;
-    else if (both_early)
-      slip = -6'sd16;
-    else if (early_second && 7'(first_error) < difference)
-      slip = first_error;
-    else if (difference > 7'sd31)
-      slip = 6'sd31;
-    else if (difference < -7'sd31)
-      slip = -6'sd31;
+    if (shortfall > ACQUIRE_LIMIT)
+      count_error = 6'(ACQUIRE_LIMIT);
+    else if (shortfall < -ACQUIRE_LIMIT)
+      count_error = 6'(-ACQUIRE_LIMIT);
     else
-      slip = difference_low;
+      count_error = 6'(shortfall);
   end
 
   // DIV SIDE STATE
@@ -107,10 +89,8 @@ module hop_sequencer (
       state            <= IDLE;
       timer            <= '0;
       lock_wait        <= '0;
-      steps            <= '0;
-      first_error      <= '0;
       acquire_error    <= '0;
-      informed         <= 1'b0;
+      count_start      <= 1'b0;
       load_request     <= 1'b0;
       release_request  <= 1'b0;
       pending_n        <= 5'd16;
@@ -132,6 +112,7 @@ module hop_sequencer (
     end else begin
       load_ack_sync    <= {load_ack_sync[0], load_ack};
       release_ack_sync <= {release_ack_sync[0], release_ack};
+      count_start      <= 1'b0;
       case (state)
         IDLE:
           if (follow) begin
@@ -177,63 +158,48 @@ module hop_sequencer (
           end
         RELEASE:
           if (release_ack_sync[1] == release_request) begin
-            state    <= ALIGN;
-            align    <= 1'b1;
-            acquire  <= 1'b1;
-            hold     <= 1'b1;
-            informed <= 1'b0;
-            steps    <= '0;
-            timer    <= '0;
+            state       <= COUNT;
+            close       <= 1'b1;
+            acquire     <= 1'b1;
+            hold        <= 1'b1;
+            count_start <= 1'b1;
           end
 
         // FREQUENCY ACQUISITION
-        // The divider restarts a divider delay plus part of a DCO period
-        // after the ref edge, up to 42 taps at tt, so one code after a
-        // restart holds that offset, and the difference of the first two
-        // codes is one period's slip without it. The filter runs once on
-        // the slip with Ki = 0.7/G and Kp = 0, which moves the code by 0.7
-        // of the frequency error, and the divider is realigned for the next
-        // step, until the slip is within ACQUIRE_BOUND. Every other error is
-        // held at zero, because the parked divider reads as saturated.
+        // The loop runs on the stored code with its error held at zero while
+        // the counter takes div edges over HOP_WINDOW ref periods. The filter
+        // then takes the count error for ACQUIRE_CYCLES cycles with the
+        // acquisition gains, which together move the code by the whole
+        // error, and the divider is realigned for the phase loop. No TDC code
+        // is read, so a restart whose first div edge falls outside the TDC's
+        // span cannot mislead the acquisition.
+        COUNT:
+          if (count_done) begin
+            state         <= CORRECT;
+            hold          <= 1'b0;
+            timer         <= '0;
+            acquire_error <= count_error;
+          end
+        CORRECT: begin
+          timer <= timer + 8'd1;
+          if (timer == ACQUIRE_CYCLES - 8'd1) begin
+            state   <= ALIGN;
+            hold    <= 1'b1;
+            acquire <= 1'b0;
+            align   <= 1'b1;
+            timer   <= '0;
+          end
+        end
         ALIGN: begin
           timer <= timer + 8'd1;
           if (timer == ALIGN_CYCLES - 8'd1) begin
-            state     <= state_t'(acquire ? MEASURE : RELOCK);
+            state     <= RELOCK;
             align     <= 1'b0;
             close     <= 1'b1;
-            boost     <= !acquire;
+            boost     <= 1'b1;
             timer     <= '0;
             lock_wait <= '0;
           end
-        end
-        MEASURE: begin
-          timer <= timer + 8'd1;
-          case (timer)
-            8'd0: ;
-            8'd1: first_error <= phase_error;
-            8'd2: begin
-              informed <= informed || !both_late;
-              if ((both_late && informed)
-                  || (unsaturated && difference >= 7'(-ACQUIRE_BOUND) && difference <= 7'(ACQUIRE_BOUND))) begin
-                state   <= ALIGN;
-                acquire <= 1'b0;
-                align   <= 1'b1;
-                timer   <= '0;
-              end else begin
-                acquire_error <= slip;
-                hold          <= 1'b0;
-              end
-            end
-            default: begin
-              state <= ALIGN;
-              hold  <= 1'b1;
-              align <= 1'b1;
-              timer <= '0;
-              steps <= steps + 4'd1;
-              if (steps == ACQUIRE_STEPS - 4'd1)
-                acquire <= 1'b0;
-            end
-          endcase
         end
 
         RELOCK: begin

@@ -89,21 +89,20 @@ module sequencer (
             cal_fail     <= 1'b0;
           end
 
-        // N = 16 is searched, the two normalisations run near 800 MHz, then
-        // N = 16 locks with normalised gains and N = 8 to 15 follow.
+        // Each N is searched, its DCO step is normalised on the band found,
+        // and it locks briefly with its own factor. N = 16 comes first and
+        // the TDC normalisation runs after its search, then N = 8 to 15.
         SEARCH:
           if (search_done) begin
             if (search_fail) begin
               phase    <= FAILED;
               cal_fail <= 1'b1;
-            end else if (search_n == 5'd16 && search) begin
+            end else if (search && search_n == 5'd16) begin
               phase     <= TDC;
               tdc_start <= 1'b1;
-            end else if (search_n == 5'd16) begin
-              search_start <= 1'b1;
-              search       <= 1'b1;
-              short_lock   <= 1'b1;
-              search_n     <= 5'd8;
+            end else if (search) begin
+              phase     <= DCO;
+              dco_start <= 1'b1;
             end else if (search_n == 5'd15) begin
               phase     <= RUN;
               cal_done  <= 1'b1;
@@ -111,7 +110,9 @@ module sequencer (
               running_n <= target_n;
             end else begin
               search_start <= 1'b1;
-              search_n     <= search_n + 5'd1;
+              search       <= 1'b1;
+              short_lock   <= 1'b0;
+              search_n     <= search_n == 5'd16 ? 5'd8 : search_n + 5'd1;
             end
           end
         TDC:

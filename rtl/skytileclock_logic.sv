@@ -32,7 +32,8 @@ module skytileclock_logic (
   logic       table_write;
   logic [3:0] table_band, stored_band;
   logic [7:0] table_fine, stored_fine;
-  logic [7:0] tdc_norm_value, dco_norm_value;
+  logic [7:0] tdc_norm_value, dco_norm_read, dco_norm_loop;
+  logic [4:0] loop_n, read_n;
   logic [9:0] half_taps;
   logic [12:0] count_span;
   logic       cal_done, cal_fail, hop_busy, search_timeout, hop_timeout;
@@ -60,7 +61,7 @@ module skytileclock_logic (
     .stored_fine (stored_fine),
     .status      ({search_timeout | hop_timeout, hop_busy, lost_sync[1], lock, cal_fail, cal_done}),
     .tdc_norm    (tdc_norm_value),
-    .dco_norm    (dco_norm_value),
+    .dco_norm    (dco_norm_read),
     .half_taps   (half_taps),
     .count_span  (count_span)
   );
@@ -101,10 +102,10 @@ module skytileclock_logic (
 
   // FREQUENCY COUNTER
   logic        count_start, count_done;
-  logic        search_count_start, dco_count_start;
+  logic        search_count_start, dco_count_start, hop_count_start;
   logic [12:0] count;
 
-  assign count_start = search_count_start | dco_count_start;
+  assign count_start = search_count_start | dco_count_start | hop_count_start;
 
   freq_counter counter (
     .ref_clk     (ref_clk),
@@ -112,6 +113,7 @@ module skytileclock_logic (
     .rst_n       (rst_n),
     .start       (count_start),
     .long_window (phase == DCO),
+    .hop_window  (phase == RUN),
     .done        (count_done),
     .count       (count)
   );
@@ -123,7 +125,6 @@ module skytileclock_logic (
   logic [11:0] code;
   logic [5:0]  tdc_count;
   logic [1:0]  cal_select;
-  logic [4:0]  read_n;
 
   assign read_n = phase == RUN ? target_n : table_n;
 
@@ -172,6 +173,7 @@ module skytileclock_logic (
     .ref_clk     (ref_clk),
     .rst_n       (rst_n),
     .start       (dco_start),
+    .n           (search_n),
     .count_done  (count_done),
     .count       (count),
     .count_start (dco_count_start),
@@ -179,7 +181,10 @@ module skytileclock_logic (
     .done        (dco_done),
     .fail        (dco_fail),
     .count_span  (count_span),
-    .norm        (dco_norm_value)
+    .loop_n      (loop_n),
+    .loop_norm   (dco_norm_loop),
+    .read_n      (read_n),
+    .read_norm   (dco_norm_read)
   );
 
   // The TDC takes a new calibration select on the falling edge of ref only.
@@ -196,7 +201,6 @@ module skytileclock_logic (
   logic [7:0] hop_preset, loop_fine;
   logic       hop_close, hop_boost, hop_align, hop_acquire, hop_hold;
   logic signed [5:0] phase_error, acquire_error;
-  logic [4:0] loop_n;
   logic [3:0] loop_band;
 
   hop_sequencer hopper (
@@ -210,7 +214,9 @@ module skytileclock_logic (
     .table_band   (stored_band),
     .table_fine   (stored_fine),
     .lock         (lock),
-    .phase_error  (phase_error),
+    .count_start  (hop_count_start),
+    .count_done   (count_done),
+    .count        (count),
     .n_now        (hop_n),
     .band_now     (hop_band),
     .preset       (hop_preset),
@@ -261,15 +267,18 @@ module skytileclock_logic (
   end
 
   // GAINS
-  // Acquisition sets Kp to 0 and Ki to 102/512 of N * tdc_norm * dco_norm,
-  // which is 0.7/G, so one period's slip moves the code 0.7 of the way to
-  // the frequency that zeroes it. Raised gains double Kp and quadruple Ki,
-  // which doubles the bandwidth at the same damping.
+  // Acquisition sets Kp to 0 and Ki to 167/512 of N * dco_norm with the TDC
+  // factor held at 1. The hop sequencer applies the count error for eight
+  // cycles, so one div edge missing from the hop window moves the code by
+  // N * 50 MHz / 64 over N's fine step, which zeroes the counted error; a
+  // single cycle at eight times the gain would overflow the gain word.
+  // Raised gains double Kp and quadruple Ki, which doubles the bandwidth at
+  // the same damping.
   always_comb begin
     if (acquire) begin
       kp_mant_loop  = 8'd0;
       kp_shift_loop = kp_shift;
-      ki_mant_loop  = 8'd102;
+      ki_mant_loop  = 8'd167;
       ki_shift_loop = 4'd9;
     end else begin
       kp_mant_loop  = kp_mant;
@@ -300,8 +309,8 @@ module skytileclock_logic (
     .kp_shift    (kp_shift_loop),
     .ki_mant     (ki_mant_loop),
     .ki_shift    (ki_shift_loop),
-    .tdc_norm    (tdc_norm_value),
-    .dco_norm    (dco_norm_value),
+    .tdc_norm    (acquire ? 8'd128 : tdc_norm_value),
+    .dco_norm    (dco_norm_loop),
     .preset      (preset),
     .code        (code)
   );

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from model.agreement import model_error_pct, phase_step_response  # noqa: E402
 
-TYPICAL = ROOT / "tests" / "cases" / "model_params_tt.json"
+TYPICAL = ROOT / "tests" / "cases" / "model_params_handtyped_tt.json"
 
 
 def step_response(gain, cycles=10, start=12.0, ratio=1 / 64):

@@ -95,4 +95,5 @@ def test_listed_misses_need_a_reason(tmp_path):
 
 
 def test_project_misses_file_reads():
-    assert "ff_tdc_norm_within_1_tap" in logic.listed_misses()
+    misses = logic.listed_misses()
+    assert "n8_fine_plus20" in misses and "ff_tdc_norm_within_1_tap" not in misses

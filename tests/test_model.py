@@ -12,7 +12,8 @@ sys.path.insert(0, str(ROOT))
 from model import analysis, loop, rows  # noqa: E402
 from model.plant import Dco, Plant, load_params  # noqa: E402
 
-TYPICAL = ROOT / "tests" / "cases" / "model_params_tt.json"
+TYPICAL = ROOT / "tests" / "cases" / "model_params_handtyped_tt.json"
+MEASURED = ROOT / "tests" / "cases" / "model_params_tt.json"
 PERIOD = 20e-9
 
 
@@ -32,6 +33,11 @@ def synthetic(step_hz=0.3e6, tap_s=34e-12, lag_s=0.0, slow_fraction=0.0, slow_la
 @pytest.fixture(scope="module")
 def typical():
     return load_params(TYPICAL)
+
+
+@pytest.fixture(scope="module")
+def measured():
+    return load_params(MEASURED)
 
 
 # PLANT
@@ -194,6 +200,42 @@ def test_gain_moves_the_bandwidth_the_right_way():
     assert high > 1.4 * nominal
 
 
+def with_n8_band(step_hz, table_step_hz):
+    """Synthetic corner whose N = 8 band (band 5) measures step_hz near its lock code
+    while its band table rises table_step_hz per code."""
+    params = synthetic()
+    params["bands_hz"][5] = [340e6, 340e6 + 255 * table_step_hz]
+    params["n_bands"] = {"8": {"band": 5, "fine": 100, "fine_step_hz": step_hz, "carries": [],
+                               "response": dict(params["response"])}}
+    return params
+
+
+def test_each_n_takes_its_own_band_step_and_normalisation():
+    params = with_n8_band(0.6e6, 0.6e6)
+    low, high = analysis.LinearLoop(params, 8), analysis.LinearLoop(params, 16)
+    assert (low.step_hz, high.step_hz) == (0.6e6, 0.3e6)
+    tdc_norm, dco_norms = analysis.norms(Plant(params))
+    assert dco_norms[8] == pytest.approx(64, abs=1) and dco_norms[16] == pytest.approx(128, abs=1)
+    bandwidth8, _ = analysis.bandwidth_and_peaking(low)
+    bandwidth16, _ = analysis.bandwidth_and_peaking(high)
+    assert bandwidth8 == pytest.approx(bandwidth16, rel=0.05)
+
+
+def test_a_norm_that_misses_the_n8_step_moves_its_bandwidth():
+    # The step near the lock code is twice what the band table gives, so the
+    # counted factor leaves the N = 8 loop twice as fast.
+    params = with_n8_band(0.6e6, 0.3e6)
+    bandwidth8, _ = analysis.bandwidth_and_peaking(analysis.LinearLoop(params, 8))
+    bandwidth16, _ = analysis.bandwidth_and_peaking(analysis.LinearLoop(params, 16))
+    assert bandwidth8 > 1.4 * bandwidth16
+
+
+def test_measured_corner_bandwidth_at_both_n(measured):
+    for n in (8, 16):
+        bandwidth, peaking = analysis.bandwidth_and_peaking(analysis.LinearLoop(measured, n))
+        assert 1.5e6 <= bandwidth <= 2.5e6 and peaking <= 2.0
+
+
 def test_runaway_gain_is_unstable():
     assert not analysis.stable(plain_loop(20.0))
 
@@ -281,7 +323,8 @@ def test_rows_pick_the_worst_corner():
 def test_typical_rows_carry_every_key(typical):
     figures = rows.figures(typical)
     assert set(figures) == {"bw_n8_mhz", "bw_n16_mhz", "peaking_n8_db", "peaking_n16_db", "jitter_ps",
-                            "hop_settle_us", "refloss_detect_periods", "holdover_error_pct"}
+                            "hop_settle_us", "hop_settle_down_us", "hop_settle_first_us",
+                            "refloss_detect_periods", "holdover_error_pct"}
     assert figures["jitter_ps"] > 0
 
 
@@ -292,23 +335,28 @@ def test_typical_corner_without_noise_fails(typical):
         rows.figures(params)
 
 
-def test_hop_from_the_exact_code_reaches_800_mhz(typical):
-    record = analysis.hop_case(typical, 0, 0.0625, cycles=400)
+def test_hop_from_the_exact_code_reaches_800_mhz(measured):
+    record, first = analysis.hop_case(measured, 0, 0.0625, cycles=400)
     assert abs(np.mean(record[-100:]) / 800e6 - 1) < 1e-4
     assert analysis.settle_time(record, 800e6) < 4e-6
+    assert abs(np.mean(first[-100:]) / 400e6 - 1) < 1e-4
 
 
-# The restarted divider is late by part of a DCO period, which the
-# acquisition must not take for frequency error.
-def test_hop_from_the_exact_code_settles_at_every_restart_phase(typical):
-    record = analysis.hop_case(typical, 0, 0.5625, cycles=400)
-    assert analysis.settle_time(record, 800e6) < 4e-6
+# The restarted divider is late by its delay and part of a DCO period, more
+# than the TDC spans at N = 8, which the acquisition must not take for
+# frequency error.
+@pytest.mark.parametrize("start_n, n", [(8, 16), (16, 8)])
+def test_hop_from_a_far_code_settles_at_a_late_restart(measured, start_n, n):
+    record, first = analysis.hop_case(measured, 87, 0.96875, cycles=400, start_n=start_n, n=n)
+    assert analysis.settle_time(record, n * 50e6) < 4e-6
+    assert analysis.settle_time(first, start_n * 50e6) < 4e-6
 
 
-def test_reference_lost_during_a_hop_is_held_near_the_target(typical):
-    # The third div edge after the loss lands a few ps past four periods.
-    detect, error = analysis.refloss_in_hop(typical, 21)
-    assert 3.5 <= detect <= 4.05
+def test_reference_lost_during_a_hop_is_held_near_the_target(measured):
+    # One microsecond in, the hop is counting with its divider running, so
+    # the watchdog sees the loss as in lock, three periods after it.
+    detect, error = analysis.refloss_in_hop(measured, 21)
+    assert 2.9 <= detect <= 3.2
     assert error < 0.01
 
 
@@ -333,12 +381,30 @@ def test_reference_jitter_defaults_to_the_budget_line(typical):
 
 
 def test_a_hop_that_never_starts_reads_as_unsettled(monkeypatch, typical):
-    def fails(params, error, phase):
-        if error == 3:
+    def fails(params, error, phase, start_n, n):
+        if error == 3 and start_n == 8:
             raise analysis.HopStartError("the loop did not lock at N = 8 before the hop")
-        return np.full(50, 800e6)
+        return np.full(50, n * 50e6), np.full(50, start_n * 50e6)
 
     monkeypatch.setattr(analysis, "hop_case", fails)
     worst, cases = analysis.hop_settling(typical, errors=(-3, 3), phases=2)
     assert worst == float("inf")
-    assert cases[(-3, 0)] < 1e-6 and cases[(3, 1)] == float("inf")
+    assert cases[("up", -3, 0)] < 1e-6 and cases[("up", 3, 1)] == float("inf")
+    assert cases[("down", 3, 1)] < 1e-6 and cases[("first", 1)] == float("inf")
+
+
+def test_hop_row_takes_the_slowest_up_hop_and_keeps_the_others(monkeypatch, typical):
+    def record(params, error, phase, start_n, n):
+        late = {(8, -3): 60, (16, 3): 100}.get((start_n, error), 10)
+        frequencies = np.full(300, n * 50e6)
+        frequencies[:late] *= 1.01
+        first = np.full(50, start_n * 50e6)
+        first[:30] *= 0.99
+        return frequencies, first
+
+    monkeypatch.setattr(analysis, "hop_case", record)
+    worst, cases = analysis.hop_settling(typical, errors=(-3, 3), phases=2)
+    assert worst == pytest.approx(60 * 20e-9)
+    assert analysis.worst_of(cases, "down") == pytest.approx(100 * 20e-9)
+    assert analysis.worst_of(cases, "first") == pytest.approx(30 * 20e-9)
+    assert cases[("up", 3, 1)] == pytest.approx(10 * 20e-9)

@@ -144,6 +144,33 @@ def test_dco_norm_known_spans():
     assert norm.fail
 
 
+def test_dco_norm_scales_the_span_by_n():
+    # A 0.3 MHz step gives a span of 1024 * 128 * 0.3 MHz / (N * 50 MHz): 49.2 at 16, 98.3 at 8.
+    assert logic.DcoNorm().step(1000, 1098, n=8) == 128
+    assert logic.DcoNorm().step(1000, 1049, n=8) == 255      # half the step, clamped
+    assert logic.DcoNorm().step(1000, 1131, n=8) == 96       # a 0.4 MHz step
+    assert logic.DcoNorm().step(1000, 1098, n=16) == 64
+    norm = logic.DcoNorm()
+    norm.step(0, 2048, n=8)
+    assert norm.fail and norm.norm == 128
+
+
+def test_counted_dco_norm_follows_each_n_band():
+    step8, step16 = 0.4e6, 0.3e6
+
+    class Flat:
+        def frequency(self, band, fine):
+            return (380e6 + step8 * fine) if band == 1 else (760e6 + step16 * fine)
+
+    original = logic.nearest_code
+    try:
+        logic.nearest_code = lambda plant, n: (1 if n == 8 else 7, 100)
+        assert logic.dco_norm_counted(Flat(), 8) == pytest.approx(96, abs=1)
+        assert logic.dco_norm_counted(Flat(), 16) == pytest.approx(128, abs=1)
+    finally:
+        logic.nearest_code = original
+
+
 # WATCHDOG
 def run_watchdog(pattern, edges=40, armed=1):
     dog = logic.Watchdog()
@@ -188,12 +215,25 @@ def test_garbled_vectors_raise(tmp_path):
 
 
 # CALIBRATING TOP
-def test_acquisition_gain_is_0_7_of_one_over_g():
+def test_acquisition_gain_moves_the_code_by_the_counted_error():
+    # One div edge missing from the hop window is N * 50 MHz / HOP_WINDOW of DCO frequency.
     for n in (8, 16):
-        _, ki_word = logic.gain_words(0, 12, logic.ACQUIRE_GAINS["ki_mant"], logic.ACQUIRE_GAINS["ki_shift"],
-                                      n, 128, 128)
-        inverse_g = n * 34e-12 * 50e6 ** 2 / 0.3e6
-        assert ki_word / 4096 / inverse_g == pytest.approx(0.7, abs=0.01)
+        for dco_norm, step in ((128, 0.3e6), (96, 0.4e6)):
+            _, ki_word = logic.gain_words(0, 12, logic.ACQUIRE_GAINS["ki_mant"], logic.ACQUIRE_GAINS["ki_shift"],
+                                          n, 128, dco_norm)
+            lsb_per_edge = n * 50e6 / logic.HOP_WINDOW / step
+            total = logic.ACQUIRE_CYCLES * ki_word / 4096
+            assert total / lsb_per_edge == pytest.approx(1.0, abs=0.01)
+    _, widest = logic.gain_words(0, 12, logic.ACQUIRE_GAINS["ki_mant"], logic.ACQUIRE_GAINS["ki_shift"],
+                                 16, 128, 255)
+    assert widest < 0xFFFF
+
+
+def test_count_error_sign_and_limit():
+    assert logic.HopSequencer.count_error(logic.HOP_WINDOW - 5) == 5
+    assert logic.HopSequencer.count_error(logic.HOP_WINDOW + 3) == -3
+    assert logic.HopSequencer.count_error(0) == logic.ACQUIRE_LIMIT
+    assert logic.HopSequencer.count_error(logic.HOP_WINDOW + 40) == -logic.ACQUIRE_LIMIT
 
 
 def test_registers_refuse_n_out_of_range_and_take_a_table_write():
@@ -235,68 +275,47 @@ def test_band_search_keeps_the_largest_codes_at_or_below_the_target():
     assert searcher.read(16) == (7, 89)
 
 
-def hop_states(pairs):
-    """Hop sequencer from a hop start, given the first two codes after each restart as errors."""
+def hop_states(count, lock_after=40):
+    """Hop sequencer from a hop start, with the counter answering `count` 70 cycles after its start."""
     hop = logic.HopSequencer()
-    pairs = list(pairs)
     states = []
     start = 1
+    answer = None
+    relocked = 0
     for cycle in range(600):
-        error = 0
-        if hop.state == "MEASURE" and hop.timer in (1, 2):
-            error = pairs[0][hop.timer - 1]
-            if hop.timer == 2 and len(pairs) > 1:
-                pairs = pairs[1:]
-        hop.step(start, 0, 0, 16, 7, 142, int(hop.state == "RELOCK" and hop.timer == logic.HOP_BOOST_CYCLES),
-                 error, 8, 1, 150)
+        done = int(answer == 0)
+        answer = 70 if hop.count_start else (answer - 1 if answer else None)
+        relocked = relocked + 1 if hop.state == "RELOCK" else 0
+        hop.step(start, 0, 0, 16, 7, 142, int(relocked > lock_after), 8, 1, 150, done, count if done else 0)
         start = 0
         hop.div_edge(8)
-        states.append((hop.state, hop.acquire, hop.hold, hop.align, hop.steps, hop.acquire_error))
+        states.append((hop.state, hop.acquire, hop.hold, hop.align, hop.close, hop.acquire_error))
         if hop.state == "IDLE":
             break
     return hop, states
 
 
-def test_slip_from_two_codes():
-    assert logic.HopSequencer.slip(3, 10) == 7
-    assert logic.HopSequencer.slip(10, 3) == -7
-    assert logic.HopSequencer.slip(16, 16) == 16
-    assert logic.HopSequencer.slip(-16, -16) == -16
-    assert logic.HopSequencer.slip(-16, 16) == 31
-    assert logic.HopSequencer.slip(16, -16) == -31
-    assert logic.HopSequencer.slip(16, 5) == -11
-    assert logic.HopSequencer.slip(-15, -16) == -15
+def test_acquisition_applies_the_count_error_once_then_relocks():
+    hop, states = hop_states(logic.HOP_WINDOW - 6)
+    names = [state for state, *_ in states]
+    assert names.index("COUNT") < names.index("CORRECT") < names.index("ALIGN") < names.index("RELOCK")
+    correct = names.index("CORRECT")
+    assert names.count("CORRECT") == logic.ACQUIRE_CYCLES
+    assert states[correct][1:3] == (1, 0) and states[correct][5] == 6
+    assert all(hold for state, acquire, hold, *_ in states[:correct] if acquire)
+    assert hop.tile_sel and not hop.lock_timeout
 
 
-def test_only_two_codes_in_range_settle():
-    assert logic.HopSequencer.settled(12, 13)
-    assert not logic.HopSequencer.settled(-15, -16)
-    assert not logic.HopSequencer.settled(16, 15)
-
-
-def test_acquisition_stops_at_a_small_slip_and_relocks():
-    hop, states = hop_states([(12, 13)])
-    assert hop.steps == 0 and hop.tile_sel and not hop.lock_timeout
-    assert "RELOCK" in [state for state, *_ in states]
-
-
-def test_acquisition_applies_each_slip_and_gives_up_after_eight_steps():
-    hop, states = hop_states([(0, 10)])
-    assert hop.steps == logic.ACQUIRE_STEPS
-    assert {error for *_, error in states} >= {10}
-    relock = [index for index, (state, *_) in enumerate(states) if state == "RELOCK"]
-    assert not states[relock[0]][1] and states[relock[0]][2]
-
-
-def test_two_late_codes_end_the_acquisition_once_the_phase_was_seen():
-    hop, _ = hop_states([(16, 16), (16, 16), (16, 16)])
-    assert hop.steps == logic.ACQUIRE_STEPS
-    hop, _ = hop_states([(-5, 5), (16, 16)])
-    assert hop.steps == 1
+def test_acquisition_counts_with_the_loop_closed_and_divider_running():
+    _, states = hop_states(logic.HOP_WINDOW + 9)
+    counting = [entry for entry in states if entry[0] == "COUNT"]
+    assert len(counting) > 60
+    assert all(close and acquire and hold and not align for _, acquire, hold, align, close, _ in counting)
+    assert [entry[5] for entry in states if entry[0] == "CORRECT"] == [-9] * logic.ACQUIRE_CYCLES
 
 
 def test_hop_error_held_while_the_divider_is_parked():
-    _, states = hop_states([(0, 10), (0, 0)])
+    _, states = hop_states(logic.HOP_WINDOW)
     assert all(hold for state, acquire, hold, align, *_ in states if align)
 
 

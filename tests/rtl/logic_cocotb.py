@@ -276,18 +276,23 @@ async def calibrate(dut, corner, target_n=16):
     harness.write(CONTROL, (target_n << 8) | 1)
     done = await harness.run_until(
         lambda h: int(h.dut.control.cal_fail.value) or (int(h.dut.control.phase.value) == RUN_PHASE
-                                                         and int(h.dut.tile_sel.value)), 80000)
+                                                         and int(h.dut.tile_sel.value)), 160000)
     return harness, done, windows[0] if windows else None
 
 
 
 
-def expected_norms(plant, band16):
-    """tdc_norm and dco_norm that the exact TDC step and fine step would give."""
+def expected_norms(plant, band):
+    """tdc_norm, and the dco_norm that the exact fine step of a band would give."""
     tdc = 128 * plant.tap_s / 34e-12
-    step = (plant.frequency(band16, 192) - plant.frequency(band16, 64)) / 128
+    step = (plant.frequency(band, 192) - plant.frequency(band, 64)) / 128
     dco = 128 * 0.3e6 / step
     return tdc, dco
+
+
+def norm_entries(dut):
+    packed = int(dut.dco_calibration.norm_table.value)
+    return {n: (packed >> 8 * (n - 8)) & 0xFF for n in range(8, 17)}
 
 
 def locked_frequency_error(plant, n, band, fine):
@@ -313,17 +318,28 @@ async def calibration_case(dut, corner):
     report(f"{corner}_stored_codes_lock", all(abs(error) <= 4 * step for error in errors),
            f"worst static frequency error {100 * worst:.3f}% against a limit of 4 LSB, {400 * step:.3f}%")
     tdc_expected, dco_expected = expected_norms(plant, entries[8][0])
-    tdc_value, dco_value = int(dut.tdc_norm_value.value), int(dut.dco_norm_value.value)
+    norms = norm_entries(dut)
+    tdc_value, dco_value = int(dut.tdc_norm_value.value), norms[16]
     half_taps = int(dut.half_taps.value) / 16
     true_taps = 625e-12 / plant.tap_s
     report(f"{corner}_tdc_norm_within_1_tap", abs(half_taps - true_taps) <= 1.0,
            f"half period {half_taps:.2f} taps against {true_taps:.2f}, tdc_norm {tdc_value} against {tdc_expected:.1f}")
+    # The span register holds the last normalisation's, which is that of N = 15.
     half_sixteenths, span = int(dut.half_taps.value), int(dut.count_span.value)
     report(f"{corner}_norms_match_model", tdc_value == (75294 + half_sixteenths) // (2 * half_sixteenths)
-           and dco_value == min(255, model_logic.DcoNorm().step(0, span)),
-           f"tdc_norm {tdc_value} from {half_sixteenths} sixteenths, dco_norm {dco_value} from a span of {span}")
+           and norms[15] == model_logic.DcoNorm().step(0, span, n=15),
+           f"tdc_norm {tdc_value} from {half_sixteenths} sixteenths, dco_norm of N = 15 {norms[15]} from a span"
+           f" of {span}")
     report(f"{corner}_dco_norm_within_3_percent", abs(dco_value / dco_expected - 1) <= 0.03,
-           f"dco_norm {dco_value} against {dco_expected:.1f}")
+           f"dco_norm of N = 16 {dco_value} against {dco_expected:.1f}")
+    band8 = entries[0][0]
+    _, dco8_expected = expected_norms(plant, band8)
+    step8 = plant.tuning(8)
+    report(f"{corner}_dco_norm_n8_matches_its_band", abs(norms[8] / dco8_expected - 1) <= 0.03
+           and band8 == step8["band"],
+           f"dco_norm of N = 8 {norms[8]} against {dco8_expected:.1f} for band {band8} (the plant's N = 8 band"
+           f" {step8['band']}, fine step {step8['fine_step_hz'] / 1e3:.1f} kHz measured there), N = 16 reads"
+           f" {norms[16]}; all {norms}")
     report(f"{corner}_running_at_n16", state["lock"] and state["tile_sel"] and not state["ref_lost"]
            and harness.n == 16, f"n {harness.n}, state {state}")
     print(f"calibration at {corner}: table {entries}, tdc_norm {tdc_value}, dco_norm {dco_value}",
@@ -333,11 +349,12 @@ async def calibration_case(dut, corner):
     return harness
 
 
-# SETTLING AFTER A 400 TO 800 MHZ HOP
+# SETTLING AFTER HOPS BETWEEN 400 AND 800 MHZ
 SETTLE_LIMIT_CYCLES = 200
 SETTLE_TOLERANCE = 1e-3
-SETTLE_OFFSETS = (3, -21, 87, -87)
-SETTLE_FRACTIONS = (0.0, 0.25, 0.5, 0.75)
+SETTLE_OFFSETS = (-87, -21, -3, 3, 21, 87)
+RESTART_PHASES = 16
+RECORD_CYCLES = 260
 
 
 def settling_cycles(frequencies, target, tolerance=SETTLE_TOLERANCE):
@@ -350,52 +367,55 @@ def settling_cycles(frequencies, target, tolerance=SETTLE_TOLERANCE):
     return outside[-1] + 1 if outside else 0
 
 
-async def hop_settling_cases(harness, corner, record_cycles=600):
-    """Hop 400 to 800 MHz with the N = 16 entry off by each offset; settling from the code load.
+async def settling_hop(harness, n, restart_fraction, record_cycles=RECORD_CYCLES):
+    """Hop to n with the divider restarting its delay plus restart_fraction of a DCO period
+    after the ref edge; cycles from the code load until 0.1% of n * 50 MHz, and the state."""
+    marks = []
 
-    Each hop restarts the divider with the divider delay plus each of
-    SETTLE_FRACTIONS of a DCO period after the ref edge, as the transistor
-    divider does.
-    """
-    dut = harness.dut
-    stored_band, stored_fine = table(harness)[8]
-    delay = harness.plant.divider_delay_s * 800e6
-    await harness.write_now(TABLE_SELECT, 16)
+    def on_cycle(h):
+        if marks or int(h.dut.hopper.bank_active.value):
+            marks.append(h.dco_cycles)
+
+    harness.watchers.append(on_cycle)
+    harness.restart_fraction = harness.plant.divider_delay_s * n * 50e6 + restart_fraction
+    harness.write(CONTROL, (n << 8) | 1)
+    await harness.run_until(lambda h: len(marks) > record_cycles, 2000)
+    harness.watchers.pop()
+    await harness.run_until(lambda h: not int(h.dut.hopper.busy.value), 2000)
+    harness.restart_fraction = 0.0
+    frequencies = [(later - earlier) / T_REF for earlier, later in zip(marks, marks[1:])]
+    cycles = settling_cycles(frequencies, n * 50e6) if frequencies else math.inf
+    return cycles, status_of(harness)
+
+
+async def hop_settling_cases(harness, corner):
+    """Hops 800 to 400 and 400 to 800 MHz with the stored entry of the new N off by each offset,
+    over RESTART_PHASES restart phases across a DCO period after the divider delay. The first
+    hop of all, from N = 16 after calibration, is the first 800 to 400 MHz case."""
+    entries = table(harness)
+    stored = {8: entries[0], 16: entries[8]}
     worst = {}
     for offset in SETTLE_OFFSETS:
-        results = []
-        for fraction in SETTLE_FRACTIONS:
-            await hop(harness, 8)
-            await harness.write_now(TABLE, (stored_band << 8) | min(max(stored_fine + offset, 0), 255))
-            marks = []
-
-            def on_cycle(h):
-                if marks or int(h.dut.hopper.bank_active.value):
-                    marks.append(h.dco_cycles)
-
-            harness.watchers.append(on_cycle)
-            harness.restart_fraction = delay + fraction
-            harness.write(CONTROL, (16 << 8) | 1)
-            await harness.run_until(lambda h: len(marks) > record_cycles, 2000)
-            harness.watchers.pop()
-            frequencies = [(later - earlier) / T_REF for earlier, later in zip(marks, marks[1:])]
-            cycles = settling_cycles(frequencies, 16 * 50e6) if frequencies else math.inf
-            await harness.run_until(lambda h: not int(h.dut.hopper.busy.value), 2000)
-            harness.restart_fraction = 0.0
-            state = status_of(harness)
-            outside = [f"{k}: {1e3 * (value / 800e6 - 1):+.2f}" for k, value in enumerate(frequencies)
-                       if abs(value / 800e6 - 1) > SETTLE_TOLERANCE][-3:]
-            results.append((cycles, fraction, int(dut.hopper.steps.value), state, outside))
-        cycles, fraction, steps, state, outside = max(results, key=lambda result: result[0])
-        worst[offset] = cycles
-        report(f"{corner}_hop_settles_fine_off_{offset:+d}", cycles <= SETTLE_LIMIT_CYCLES
-               and not state["hop_timeout"] and not state["ref_lost"],
-               f"within 0.1% of 800 MHz at most {cycles} cycles after the code load (restart {fraction} of a DCO "
-               f"period after the divider delay, {steps} acquisition steps), limit {SETTLE_LIMIT_CYCLES}, "
-               f"all {[result[0] for result in results]}, last periods outside (per mille) {outside}, state {state}")
-    await harness.write_now(TABLE, (stored_band << 8) | stored_fine)
-    print(f"hop settling at {corner}: " + ", ".join(f"{offset:+d} LSB {cycles} cycles"
-                                                     for offset, cycles in worst.items()), file=sys.stderr)
+        results = {8: [], 16: []}
+        for phase in range(RESTART_PHASES):
+            fraction = (phase + 0.5) / RESTART_PHASES
+            for n in (8, 16):
+                band, fine = stored[n]
+                await harness.write_now(TABLE_SELECT, n)
+                await harness.write_now(TABLE, (band << 8) | min(max(fine + offset, 0), 255))
+                cycles, state = await settling_hop(harness, n, fraction)
+                ok = not state["hop_timeout"] and not state["ref_lost"]
+                results[n].append((cycles if ok else math.inf, fraction, state))
+                await harness.write_now(TABLE, (band << 8) | fine)
+        for n, mhz in ((16, "400_to_800"), (8, "800_to_400")):
+            cycles, fraction, state = max(results[n], key=lambda result: result[0])
+            worst[(offset, n)] = cycles
+            report(f"{corner}_hop_{mhz}_settles_fine_off_{offset:+d}", cycles <= SETTLE_LIMIT_CYCLES,
+                   f"within 0.1% of {n * 50} MHz at most {cycles} cycles after the code load (restart"
+                   f" {fraction:.4f} of a DCO period after the divider delay), limit {SETTLE_LIMIT_CYCLES},"
+                   f" all {[result[0] for result in results[n]]}, state {state}")
+    print(f"hop settling at {corner}: " + ", ".join(f"N = {n} {offset:+d} LSB {cycles} cycles"
+                                                     for (offset, n), cycles in worst.items()), file=sys.stderr)
 
 
 @cocotb.test()

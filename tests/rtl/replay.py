@@ -41,8 +41,9 @@ def replay_top(rows, norms, build):
     response = build / "top_response.txt"
     stimulus.write_text("".join(" ".join(f"{value:x}" for value in row) + "\n" for row, _ in rows))
     binary = build / "top_replay.vvp"
+    packed = sum(norms[1][n] << 8 * (n - 8) for n in range(8, 17))
     subprocess.run(["iverilog", "-g2012", f"-Ptop_vectors_tb.TDC_NORM={norms[0]}",
-                    f"-Ptop_vectors_tb.DCO_NORM={norms[1]}", "-o", str(binary), *map(str, TOP_RTL),
+                    f"-Ptop_vectors_tb.DCO_NORMS=72'h{packed:018x}", "-o", str(binary), *map(str, TOP_RTL),
                     str(HERE / "top_vectors_tb.sv")], check=True)
     subprocess.run(["vvp", "-N", str(binary), f"+stimulus={stimulus}", f"+response={response}"],
                    check=True, stdout=subprocess.DEVNULL)

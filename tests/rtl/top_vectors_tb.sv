@@ -2,7 +2,7 @@
 
 `timescale 1ns/1ps
 
-module top_vectors_tb #(parameter int TDC_NORM = 128, parameter int DCO_NORM = 128);
+module top_vectors_tb #(parameter int TDC_NORM = 128, parameter logic [71:0] DCO_NORMS = {9{8'd128}});
 
   logic        ref_clk = 1'b0;
   logic        div_clk = 1'b0;
@@ -34,7 +34,8 @@ module top_vectors_tb #(parameter int TDC_NORM = 128, parameter int DCO_NORM = 1
 
     // RESET
     // The calibration is taken as done with the norms of the parameters,
-    // which the flops hold after the force is released.
+    // which the flops hold after the force is released. DCO_NORMS holds the
+    // factor of N = 8 in its low byte and of N = 16 in its high byte.
     fields = $fscanf(stimulus, "%h %h %h %h %h\n", q, div_edges, reg_write, reg_address, reg_write_data);
     if (fields != 5)
       $fatal(1, "garbled stimulus line 1");
@@ -42,10 +43,10 @@ module top_vectors_tb #(parameter int TDC_NORM = 128, parameter int DCO_NORM = 1
     #4 rst_n = 1'b1;
     #1 force dut.control.cal_done = 1'b1;
     force dut.tdc_calibration.norm = 8'(TDC_NORM);
-    force dut.dco_calibration.norm = 8'(DCO_NORM);
+    force dut.dco_calibration.norm_table = DCO_NORMS;
     #1 release dut.control.cal_done;
     release dut.tdc_calibration.norm;
-    release dut.dco_calibration.norm;
+    release dut.dco_calibration.norm_table;
     #8;
 
     // ONE LINE A REF CYCLE

@@ -11,13 +11,13 @@ Two tops share the loop path. `pll_logic` takes band, N and the preset from port
 | sigma_delta | rtl/sigma_delta.sv | First-order sigma-delta from 8.4 to the 8-bit fine code, clamped at 255. |
 | lock_detect | rtl/lock_detect.sv | Lock after 32 consecutive cycles within ±2 steps, loss after 4 consecutive cycles outside ±8 steps. |
 | pll_logic | rtl/pll_logic.sv | Top of the loop logic alone, registers on ports. |
-| freq_counter | rtl/freq_counter.sv | Counts div edges in the div domain over 128 or 1024 ref periods. The window reaches div through two flops and the count comes back by a ready handshake through two ref flops. A div that returns nothing within 64 periods reads as a count of 0. |
+| freq_counter | rtl/freq_counter.sv | Counts div edges in the div domain over 128, 1024 or (in a hop) 64 ref periods. The window reaches div through two flops and the count comes back by a ready handshake through two ref flops. A div that returns nothing within 64 periods reads as a count of 0. |
 | watchdog | rtl/watchdog.sv | On div. A three-bit Gray count of ref falling edges is the edge flag. Two div edges that read no new count assert ref_lost, which stays until the watchdog is disarmed. |
 | norm_divide | rtl/norm_divide.sv | 18-bit sequential divider shared in form by both normalisations (one instance each). |
 | tdc_norm | rtl/tdc_norm.sv | Sums 16 codes on the ckp edge and 16 on the ckn edge (after 4 discarded periods each) and forms tdc_norm = round(128 · 625 ps / (34 ps · taps)). |
-| dco_norm | rtl/dco_norm.sv | Counts 1024 ref periods at fine 64 and 192 of the N = 16 band, after 1024 cycles of settling each, and forms dco_norm = round(6291.5 / span). |
+| dco_norm | rtl/dco_norm.sv | Counts 1024 ref periods at fine 64 and 192 of each N's band, after 1024 cycles of settling each, and forms dco_norm = round(100664 / (N · span)). Holds one factor for each N from 8 to 16, and gives the loop the factor of the N it runs. |
 | band_search | rtl/band_search.sv | Band and fine search for one N, the short lock that records the fine code, and the table of band and fine for N = 8 to 16. |
-| hop_sequencer | rtl/hop_sequencer.sv | Hops, the div-side code bank that loads N, band and fine on one div edge, and the frequency acquisition that corrects the code from realigned one-period errors before the loop closes. |
+| hop_sequencer | rtl/hop_sequencer.sv | Hops, the div-side code bank that loads N, band and fine on one div edge, and the frequency acquisition that counts div edges over 64 ref periods and corrects the code once before the divider is realigned and the loop closes. |
 | regs | rtl/regs.sv | Register block, refuses out-of-range writes. |
 | sequencer | rtl/sequencer.sv | Bias wait, calibration order, hand-over to the running loop, and a second search when a hop does not lock. |
 | skytileclock_logic | rtl/skytileclock_logic.sv | Calibrating top. |
@@ -79,7 +79,7 @@ band, fine and n come from the div-side bank for the few div periods of a hop's 
 | 1 | KP | rw | [7:0] kp_mant, [11:8] kp_shift | 153, 12 |
 | 2 | KI | rw | [7:0] ki_mant, [11:8] ki_shift | 19, 15 |
 | 3 | STATUS | r, bit 4 write 1 to clear | [0] calibration done, [1] calibration failed, [2] lock, [3] ref_lost, [4] write error, [5] hop busy, [6] lock timeout | 0 |
-| 4 | NORMS | r | [7:0] tdc_norm, [15:8] dco_norm | 128, 128 |
+| 4 | NORMS | r | [7:0] tdc_norm, [15:8] dco_norm of the selected N (TABLE_SELECT, or the target N while running) | 128, 128 |
 | 5 | TABLE_SELECT | rw | [4:0] N of the table entry that TABLE reads and writes | 16 |
 | 6 | TABLE | rw | [7:0] fine, [11:8] band; a write with bits [15:12] set (a band above 15) is refused | 0, 0 |
 | 7 | HALF_TAPS | r | [9:0] taps in half a DCO period from the TDC calibration, 4 fraction bits | 0 |
