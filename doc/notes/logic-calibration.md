@@ -1,6 +1,6 @@
 # Calibration, hops and the watchdog
 
-The calibrating top `skytileclock_logic` runs the start-up on the reference and counts div in the div domain. After reset it waits a fixed count of reference cycles for the bias, then calibrates every N from the frequency counter, normalises the TDC and DCO steps near 800 MHz, and hands over to the running loop at the requested N. Hops reuse the stored band and fine code of the new N, so the loop restarts close to lock.
+The calibrating top `skytileclock_logic` runs the start-up on the reference and counts div in the div domain. After reset it waits a fixed count of reference cycles for the bias, then calibrates every N from the frequency counter, normalises the TDC step near 800 MHz and the DCO step on the band of each N, and hands over to the running loop at the requested N. Hops reuse the stored band and fine code of the new N, so the loop restarts close to lock.
 
 ## Start-up sequence
 
@@ -8,8 +8,12 @@ The calibrating top `skytileclock_logic` runs the start-up on the reference and 
 - Band and fine search at N = 16.
 - TDC normalisation, then DCO normalisation on the N = 16 band.
 - Short lock at N = 16 with the normalised gains.
-- Band search, fine search and short lock for each N from 8 to 15.
+- For each N from 8 to 15: band and fine search, DCO normalisation on the band just found, and a short lock with that N's own factor.
 - A hop to the requested N, after which the watchdog is armed.
+
+The loop filter always takes the factor of the N it runs, so the loop gain at N = 8 follows the N = 8 band's own fine step. With one factor counted near 800 MHz, the N = 8 loop would run at 2.64, 2.94 and 2.21 MHz at tt, ss and ff on today's plant, against 1.89, 1.79 and 1.88 MHz with its own factor (model, generated plant files, 1.87, 1.98 and 1.76 MHz at N = 16). The tt band 1 step is 400.1 kHz against 319.6 kHz for band 7 (model bench at 3277970), and the factors are 96 against 119.
+
+The eight extra normalisations cost about 4,130 reference cycles each (two settling waits and two windows of 1024 periods, the read-back and the division), 33,000 cycles or 0.66 ms in all. In the cocotb bench on the generated plant files, calibration to the hand-over took 72,095, 72,020 and 72,523 reference cycles at tt, ss and ff (1.44 to 1.45 ms).
 
 With `reuse` set in CONTROL, enable after a completed calibration goes straight to the hop and keeps the table and normalisations.
 
@@ -19,9 +23,12 @@ With `reuse` set in CONTROL, enable after a completed calibration goes straight 
 |---|---|---|---|
 | band search (fine 32) | 128 ref periods | 16 cycles after a band change | 128 div edges (N · 50 MHz) |
 | fine search and failure checks | 128 ref periods | 128 cycles after a fine change | 128 div edges |
-| DCO normalisation (fine 64 and 192) | 1024 ref periods | 1024 cycles | span of the two counts |
+| DCO normalisation (fine 64 and 192), each N | 1024 ref periods | 1024 cycles | span of the two counts |
+| hop frequency acquisition | 64 ref periods | none, the loop holds the stored code | 64 div edges |
 
-The window opens and closes through two div flops, so both ends carry the same latency and the count is within one of f_div · M · 20 ns. The count comes back through a ready flag and two ref flops. The settling after a fine change is long because the fine DAC's step carries a slow tail (in the hand-typed plant, 70% overshoot decaying with 3 µs). Over 1024 cycles the tail leaves under 0.1% of the 64-to-192 span, where 16 cycles left about 10%.
+The window opens and closes through two div flops, so both ends carry the same latency and the count is within one of f_div · M · 20 ns. The count comes back through a ready flag and two ref flops. The settling after a fine change is long because the first fine DAC's step carried a slow tail (in the hand-typed plant, 70% overshoot decaying with 3 µs). Over 1024 cycles that tail leaves under 0.1% of the 64-to-192 span, where 16 cycles left about 10%. The model bench measures no slow tail on today's steered DAC at any CI corner, but the waits were kept.
+
+The factor is dco_norm = round(128 · 0.3 MHz / step) = round(100664 / (N · span)), because a window of 1024 periods counts div edges, so the span of a given fine step halves as N doubles. At N = 16 it gives the same result as the first single factor. A span of 2048 or more (a step over 6 MHz) fails the calibration.
 
 ## Search and failure rule
 
@@ -32,33 +39,44 @@ The window opens and closes through two div flops, so both ends carry the same l
 
 ## Hops
 
-The hop sequencer selects ref on the clock switch, waits 4 cycles, and opens the loop on the code it drives. It then passes N, band and fine of the new N to the div-side bank, which loads all three on one div edge. When N falls, band and fine load first and N one div period later, because the DCO still runs near its old frequency for a few lag times. The ref side then takes the same values and releases the bank. Frequency acquisition follows, then the loop closes from a realigned divider with raised gains (Kp doubled and Ki four times for 32 cycles). After lock the switch returns to the DCO. A hop that has not locked after 1023 cycles leaves the switch on ref, and the sequencer searches that N again and repeats the hop once.
+The hop sequencer selects ref on the clock switch, waits 4 cycles, and opens the loop on the code it drives. It then passes N, band and fine of the new N to the div-side bank, which loads all three on one div edge. When N falls, band and fine load first and N one div period later, because the DCO still runs near its old frequency for a few lag times. The ref side then takes the same values and releases the bank. Frequency acquisition follows, then the loop closes from a realigned divider with raised gains (Kp doubled and Ki four times for 64 cycles). After lock the switch returns to the DCO. A hop that has not locked after 1023 cycles leaves the switch on ref, and the sequencer searches that N again and repeats the hop once.
 
 ## Frequency acquisition
 
-The TDC spans ±16 taps, so a stored code 87 LSB off (28 MHz at N = 8) slips the divider by more than the span every period and the phase loop alone cannot pull in. The hop therefore measures the frequency error before it closes the phase loop:
+The TDC spans ±16 taps, so a stored code 87 LSB off (28 MHz at N = 16) slips the divider by more than the span every period and the phase loop alone cannot pull in. The first acquisition measured that slip as the difference of the first two codes after a realignment. The restarted divider's first edge comes its delay plus up to one DCO period after the ref edge, up to 2.8 ns at 400 MHz, which is past the TDC's span once the restart passes about a third of a period. Those codes saturate and the acquisition read the offset as frequency error, so hops at late restarts never settled (model, 20 µs at tt and ff).
 
-- The divider is realigned (align high for 3 cycles). Its fall restarts the count, but the first div edge comes a divider delay plus part of a DCO period after the ref edge, 7 to 42 taps at tt. A single code after the restart holds that offset, so the acquisition takes the difference of the first two codes, which is one period's slip, e = T_ref · (f_target - f) / (f · t_tdc) taps.
-- The filter runs once on the slip with Kp = 0 and Ki = 102/512 of N · tdc_norm · dco_norm, which is 0.70/G, where G = K_dco / (N · f_ref² · t_tdc) is the loop's taps per LSB per period. The code moves by 0.7 · e / G.
-- Every other error is held at zero (the `hold` control), because the parked divider reads as a saturated code and would kick the integrator.
-- The steps repeat until the slip is within ±1 tap or after 8 steps. The last realignment then closes the loop with the normal gains raised as above, and the first error after the restart is held once more.
+The acquisition now reads no TDC code. It counts div edges:
 
-A saturated code bounds the phase, so a difference with one saturated code is still a bound of the right sign, and the step moves the code less than the error. The restart offset only adds lateness, so the slip is at most the first code, which sharpens the bound when the second code is early, and two early codes count as -16. Two late codes can be the restart offset alone. They count as +16 until one measurement has shown the phase in range or early, and after that they end the acquisition and leave the rest to the phase loop. Only two codes in range can end the acquisition on a small slip.
+- After the bank has been released, the loop closes on the stored code with its error held at zero, and the frequency counter counts div edges over 64 reference periods. The divider runs on through the window, so its restart phase does not matter.
+- The count error e = 64 - count, limited to ±31, is positive when the DCO is slow. One div edge is N · 50 MHz / 64 of DCO frequency.
+- The filter takes e for 8 cycles with Kp = 0, Ki = 167/512 of N · dco_norm and the TDC factor held at 128, so the code moves by e · N · 50 MHz / (64 · step) in all. A single cycle at the whole gain would overflow the 16-bit gain word at N = 16.
+- The divider is then realigned, the loop closes with raised gains, and the first error after the restart is held once more.
 
-Each step takes 7 reference cycles (3 aligned, two codes, one to load the correction, and the restart edge). The gain is 0.7/G and not 1/G because the correction must converge when the fine step is larger than the normalisation says. The hand-typed plant's fine DAC delivers 1.7 times its static step for microseconds (its slow tail), and the ff TDC normalisation is 10% high. With 1/G those gave a ratio near -0.9 from step to step. With 0.7/G the ratio is within -0.33 to +0.3 for a fast response of 1.0 to 1.9 times the static step.
+The count is exact to one div edge, so the code is left within 1/64 (1.6%) of the target frequency at any restart phase and N. That residual and the restart offset are left to the phase loop. We chose 64 periods from the model on the measured parameters (attempts below). A window of 96 periods brought the ff 800 to 400 MHz hop down in a sampled run but not the 400 to 800 MHz hop of the row, and every period of the window adds to every hop.
 
-The acquisition uses the loop filter's own gain words, integrator and anti-windup, with the gains and the error muxed in the top, so it adds two error registers, the step counter, a 7-bit subtractor and one state to the hop sequencer, and no multiplier or per-corner table. The loop-path files are unchanged. Yosys's generic synthesis of the calibrating top (`synth`, no cell library) gave 7998 cells before the acquisition and 8212 with it (+2.7%).
+The acquisition adds a 14-bit subtractor, a limiter and two states to the hop sequencer and a third window length to the counter, and drops the two error registers, the step counter and the slip logic of the first acquisition. The per-N factors add a 72-bit table and a 16-bit product to dco_norm.
 
-| Hop 400 to 800 MHz, N = 16 entry off by | tt | ss | ff |
-|---|---|---|---|
-| +3 LSB | 48 | 63 | 68 |
-| -21 LSB | 81 | 60 | 69 |
-| +87 LSB | 68 | 51 | 61 |
-| -87 LSB | 63 | 68 | 201 (68) |
+| Hop, entry of the new N off by | 400 to 800 MHz, tt | ss | ff | 800 to 400 MHz, tt | ss | ff |
+|---|---|---|---|---|---|---|
+| -87 LSB | 115 | 128 | 163 | 142 | 118 | 163 |
+| -21 LSB | 119 | 135 | 108 | 132 | 116 | 164 |
+| -3 LSB | 110 | 112 | 108 | 124 | 156 | 147 |
+| +3 LSB | 109 | 116 | 108 | 171 | 114 | **202** |
+| +21 LSB | 119 | 123 | 112 | 128 | 116 | **not settled** |
+| +87 LSB | 109 | 129 | 151 | 133 | 116 | 165 |
 
-Worst cycles from the code load until the frequency averaged over each reference period stays within 0.1% of 800 MHz, over divider restarts of the divider delay plus 0, 0.25, 0.5 and 0.75 of a DCO period, with 600 periods recorded. From the cocotb logic bench at each corner's hand-typed parameters (RTL with the plant model, not transistors). The acquisition took 1 to 5 steps. Every hop is inside 0.1% by cycle 81. At ff with -87 LSB, one locked period at cycle 200 read -0.101% with the first register defaults, 201 cycles against the specification's 200. One fine step at ff is 0.06% static and about 0.1% through the plant's fast response, so single periods in lock graze the band there.
+Worst cycles from the code load until the frequency averaged over each reference period stays within 0.1% of the target, over 16 divider restarts at the divider delay plus (k + 0.5)/16 of a DCO period, with 260 periods recorded. From the cocotb logic bench on the generated plant files (RTL with the plant model, schematic block figures, `python3 benches/logic.py` at 31be929 by hand, 149 s for the cocotb suite on one core). Every 400 to 800 MHz hop settles within 163 cycles. At ff two 800 to 400 MHz cases miss the bench's 200-cycle limit and are listed misses: from a code 3 LSB high the latest restart takes 202 cycles, and from 21 LSB high the settling grows with the restart phase from 195 cycles to beyond the record at the three latest. The count leaves the code up to one edge in 64 off, and at N = 8 the restart is up to a 2.5 ns DCO period late (92 taps at ff), so the phase loop pulls in a larger step there with its integral path.
 
-The model's hop row (`hop_settle_us` of model/rows.py) drives the same sequence through `CalibratingLogic` around the plant, over stored-code errors of ±3, ±21 and ±87 LSB and eight restart phases across a DCO period, from the hop request, with 1000 periods recorded. Run on 22 December 2026 with the hand-typed parameters, it gave 1.86 µs at tt and 1.70 µs at ss. At ff it gave 19.1 µs, because single locked periods late in the record graze the 0.1% band in the same way as the ff bench case above. After cycle 200 at most 3 periods of any ff hop lie outside, none by more than 0.108%, and with a 0.15% band the worst ff hop settles in 1.94 µs. The model does not add the divider delay to the restart, which the phase sweep covers except for its last fifth of a period.
+Design attempts on the 800 to 400 MHz hop at ff, model on the generated ff file, worst over the phases tried:
+
+| Attempt | 400 to 800 MHz | 800 to 400 MHz |
+|---|---|---|
+| count of 64 periods, raised gains for 32 cycles | 6.44 µs | 9.80 µs |
+| the same, raised gains for 64 cycles (kept) | 3.78 µs | 5.24 µs |
+| count of 96 periods, raised gains for 64 cycles | 3.86 µs | 4.12 µs |
+| count of 128 periods, raised gains for 64 cycles | 3.76 µs | 4.76 µs |
+
+The first two rows cover every case of the hop row. The last two were run on restart phases 0, 5, 10 and 15 of 16 and on errors of -87, +3, +21 and +87 LSB only. Raising the gains for 128 cycles gave nothing over 64 in the same sampling at ss.
 
 ## Watchdog
 
@@ -66,49 +84,45 @@ The edge flag is a three-bit Gray count of ref falling edges. A div edge that re
 
 ## Logic bench
 
-`python3 benches/logic.py` runs four suites (`make -C tests/rtl bench reset cocotb replay`) one after another and prints `failures` and `cases` over all of them. The cocotb suite (tests/rtl/logic_cocotb.py, Icarus 13, cocotb 2.1) drives div as a real clock from the DCO phase of `model/plant.py` (band table, carries, lag and slow tail) and makes the TDC word from the div-to-ref phase. The corner parameters are tests/cases/model_params_{tt,ss,ff}.json. The ss and ff files are hand-typed test inputs, with the typical band table scaled so that the datasheet's 800 MHz code of that corner gives 800 MHz.
+`python3 benches/logic.py` runs four suites (`make -C tests/rtl bench reset cocotb replay`) one after another and prints `failures` and `cases` over all of them. The cocotb suite (tests/rtl/logic_cocotb.py, Icarus 13, cocotb 2.1) drives div as a real clock from the DCO phase of `model/plant.py` (band table, carries, delay and lags of each measured band) and makes the TDC word from the div-to-ref phase. The corner parameters tests/cases/model_params_{tt,ss,ff}.json are written by tests/cases/write_plant_files.py from the `model_params.json` that `signoff sim signoff/skytileclock.toml model --corner X` leaves, and each file names its run. The present files come from the model bench of 3277970 at the three CI corners (schematic). They carry no slow tail, a code delay of 14.3, 22.5 and 7.0 ns at N = 16 and a band of its own for N = 8. After a circuit change the bench is rerun at each corner and the generator run again:
 
-The logic bench in the clean-clone CI run at 8e695bd (RTL simulation with the hand-typed plant, no transistor runs; wall times as printed by the bench under signoff's eight slots on eight cores):
+    python3 tests/cases/write_plant_files.py --run "commit and date of the runs" --tt PATH --ss PATH --ff PATH
+
+The logic bench at 31be929, run by hand on one core with nothing else of ours running:
 
 | Suite | Cases | Failed | Wall time |
 |---|---|---|---|
 | Verilator loop bench of pll_logic | 19 | 1, a listed miss (n8_fine_plus20) | under 1 s |
 | Icarus reset test, both tops | 13 | 0 | under 1 s |
-| cocotb bench of skytileclock_logic | 63 | 1, a listed miss (ff_tdc_norm_within_1_tap) | 85 s |
+| cocotb bench of skytileclock_logic | 90 | 2, listed misses (the ff 800 to 400 MHz hops from +3 and +21 LSB) | 149 s |
 | model vectors replayed into pll_logic and into skytileclock_logic | 6 | 0 | 2 s |
-| whole bench | 101 | 2, both listed misses (failures = 0) | about 87 s, the sum of the suites |
-
-The cocotb bench runs at about 80 µs of simulated time per second of wall time (0.013 s per simulated µs). The calibrating-top replay at tt takes 0.18 s to make its 4168 cycles (83 µs) in the model and 0.28 s to compile and run them in Icarus, about 3.4 µs of wall time per simulated ns, at a load average of 0.6.
+| whole bench | 128 | 3, all listed misses (failures = 0) | 151 s |
 
 | Case | Result |
 |---|---|
-| calibration at tt, ss and ff: completion, first window after the bias wait (cycle 2069 in this run, with the first wait of 2048 cycles; the case checks that it follows the wait), stored fine codes within 16 to 239, every stored code within 4 LSB of N · 50 MHz in the plant, dco_norm within 3%, norms equal to the model's arithmetic, lock at N = 16 without ref_lost | pass at all three. Tables: tt band 1 to 7, fine 31 to 216; ss band 3 to 12, fine 28 to 185; ff band 0 to 4, fine 45 to 215. dco_norm 119, 175 and 83 against 118.8, 175.5 and 82.9 |
-| TDC half period within 1 tap of 625 ps over the tap | pass at tt (17 against 17.7) and ss (13 against 12.9), **miss at ff**: the hand-typed ff codes are 21 taps apart against 23.0 expected from a 27.2 ps tap, so tdc_norm is 112 against 102. The logic's arithmetic is right (norms-match case), and the offset is the TDC's, as the datasheet's known limits say |
-| div as a real clock at 45, 50, 55, 60, 120 and 122 MHz | counts 115, 128, 140, 154, 307 and 312, each within 1 of f · 2.56 µs |
-| band search with div at 122 MHz | no ref_lost |
-| unreachable target (band table scaled by 0.45) | calibration fails and flags it, loop open |
-| writes of N = 7 and 17 and of band 16 | refused and flagged, an in-range write taken |
-| hop 400 to 800 MHz with the N = 16 entry off by +3, -21, +87 and -87 LSB, four divider restart phases, at tt, ss and ff | settles within 0.1% in at most 81 cycles of the code load (table above), no hop timeout, no ref_lost. At ff from -87 LSB one locked period at cycle 200 was 0.101% low with the first register defaults; with kp 153 and ki 19 the case passes |
-| hop 800 to 400 MHz with the N = 8 entry off by +3, -21 and +87 LSB (divider restarting on the ref edge) | lock 84, 94 and 119 cycles after the write, no second search, code within 3 LSB of the stored one |
-| hops 800 to 400 to 800 MHz | no ref_lost, div 28.0 to 50.6 MHz through both |
-| 100,000 locked cycles with the TDC dithered by ±1 tap | no ref_lost, lock held, fine 141 to 146, phase errors -2 to 2 |
+| calibration at tt, ss and ff: completion, first window after the bias wait, stored fine codes within 16 to 239, every stored code within 4 LSB of N · 50 MHz in the plant, dco_norm of N = 16 within 3%, norms equal to the model's arithmetic (N = 15's factor from the last span), lock at N = 16 without ref_lost | pass at all three. Tables: tt band 1 to 7, fine 61 to 210; ss band 3 to 12, fine 56 to 209; ff band 0 to 4, fine 57 to 187. dco_norm of N = 16 is 119, 180 and 80 against 118.5, 180.0 and 80.6 |
+| the stored factor of N = 8 against the plant's N = 8 band | pass at all three: 96, 132 and 72 against 95.8, 132.9 and 72.5, on bands 1, 3 and 0, which are the bands the model bench measured for N = 8. The factors of N = 8 to 16 are 96 to 119 at tt, 132 to 180 at ss and 72 to 81 at ff |
+| TDC half period within 1 tap of 625 ps over the tap | pass at tt (17 against 17.7), ss (13 against 12.9) and ff (22 against 23.0). The ff case was a listed miss on the hand-typed file |
+| div as a real clock at 45, 50, 55, 60, 120 and 122 MHz | counts 115, 128, 141, 154, 307 and 312, each within 1 of f · 2.56 µs |
+| band search with div at 122 MHz, unreachable target, writes out of range | as before: no ref_lost, failure flagged with the loop open, writes refused and flagged |
+| hops 400 to 800 MHz and 800 to 400 MHz, entry of the new N off by ±3, ±21 and ±87 LSB, 16 restart phases with the divider delay, at tt, ss and ff; the first of them is the first hop from N = 16 to 8 after calibration | the table above. 70 of 72 cases within 200 cycles, no hop timeout and no ref_lost in any |
+| hop 800 to 400 MHz with the N = 8 entry off by +3, -21 and +87 LSB (divider restarting on the ref edge) | lock 195, 187 and 218 cycles after the write, no second search, code within 1 LSB of the stored one |
+| hops 800 to 400 to 800 MHz | no ref_lost, div 34.6 to 53.3 MHz through both |
+| 100,000 locked cycles with the TDC dithered by ±1 tap | no ref_lost, lock held, fine 174 to 177, phase errors -2 to 2 |
 | reference stopped in lock | ref_lost 3.0 periods after the first missing edge, code held |
-| reference lost 1 µs into a 800 to 400 MHz hop | ref_lost after 3.0 periods, switch still on ref with ref_lost set, n 8 and band 1 of the N = 8 entry, fine 151 against the stored 155 |
+| reference lost 1 µs into a 800 to 400 MHz hop | ref_lost after 3.5 periods, switch still on ref with ref_lost set, n 8, band 1 and fine 198 of the N = 8 entry |
 | model vectors (lock from a 12-tap phase step, then a hop to N = 8) at tt, ss and ff | 1200 cycles each, no bit differs |
-| calibrating-top vectors: the model top closed around the plant from a completed calibration (forced in the replay bench), hops to N = 16 with the entry 87 LSB off, to N = 8 and back, at tt, ss and ff | 4168 cycles each, no bit differs in band, fine, n, align, tile_sel, ref_lost, lock, TDC count and the STATUS read |
+| calibrating-top vectors: the model top closed around the plant from a completed calibration with a factor for each N (forced in the replay bench), hops to N = 16 with the entry 87 LSB off, to N = 8 and back, at tt, ss and ff | 6216 cycles each, no bit differs in band, fine, n, align, tile_sel, ref_lost, lock, TDC count and the STATUS read, and the tile ends on the DCO at N = 16 |
 
-The planted fault tests/faults/logic_watchdog_armed_in_search.patch arms the watchdog from the enable register. On a copy of the repository with it applied, the bench gave `failures = 13` (ref_lost during band search at 122 MHz, after the calibrations at tt and ff and in every hop settling case there, on the 800 to 400 to 800 MHz hops and in the long lock, with the ff miss listed apart) against `failures = 0` without it.
+The planted fault tests/faults/logic_watchdog_armed_in_search.patch was not rerun on this version.
 
 ## Not covered
 
-- `model/logic.py` mirrors the loop path, the registers, the frequency counter, band search, the sequencer, the hop sequencer with the acquisition, the watchdog and the calibrating top (`CalibratingLogic`) bit for bit at the reference cycle. The TDC and DCO normalisations are mirrored by their results only, so the model top starts from a completed calibration and raises if it reaches them.
-- The bench's divider restarts on the ref edge itself except in the 400 to 800 MHz settling cases, which add the divider delay and a swept part of a DCO period. The other cases, the short locks of calibration among them, were not run with the restart offset.
+- `model/logic.py` mirrors the loop path, the registers, the frequency counter, band search, the sequencer, the hop sequencer with the acquisition, the watchdog and the calibrating top (`CalibratingLogic`) bit for bit at the reference cycle. The TDC and DCO normalisations are mirrored by their results only, so the model top starts from a completed calibration and raises if it reaches them. The cocotb bench runs them on the RTL.
+- The bench's divider restarts on the ref edge itself except in the hop settling cases, which add the divider delay and a swept part of a DCO period. The short locks of calibration were not run with the restart offset.
 - The replay of the calibrating top places up to four div edges between the rising and the falling edge of ref, which fixes the order of the div-side flops against ref. Other orders were not replayed.
-- The plant's fine DAC still carries the 3 µs slow tail that the steered DAC removed. The settling counts (SETTLE_FINE, RECORD_CYCLES, the DCO normalisation's 1024 cycles) were kept, because the stored-code cases need them with that plant.
+- The settling counts (SETTLE_FINE, RECORD_CYCLES, the DCO normalisation's 1024 cycles) were sized for the first fine DAC's slow tail, which today's plant does not show. They were kept, so calibration is longer than today's plant needs.
 - Acquisition near the ends of the fine range is weak: a correction that would take the code past 255 or below 0 is refused by the filter's anti-windup, so such a hop relies on the phase loop. No case reaches that.
+- A reference lost during the 64-period count leaves the code at the stored entry, up to 87 LSB off in the cases above, until ref returns.
 - The bench's divider loads N on the div edge itself, while the transistor divider samples it two ck periods later. The timing of that path, and of the bank's mux, is for the flow to check.
 - The logic was linted with Verilator 5.046 (-Wall, clean) and simulated only. It has not been through the flow.
-
-The table above was taken with the first register defaults (kp 176, ki 22). With the defaults lowered to kp 153 and ki 19, the ff case from -87 LSB settles within 200 cycles and is no longer a listed miss; the rest of the table was not rerun.
-
-In the model's hop row on the model bench's own parameters, every case first hops from the power-up N = 16 to N = 8 and locks there. At tt with the divider's restart 0.94 of a DCO period late, and at ff from 0.69 of a period, that first hop did not lock: at N = 8 a DCO period is about 70 taps, so the first code after the restart saturates and the difference of the first two codes no longer measures the slip. Those cases read as unsettled, so the row is 20 µs at tt and ff and 1.8 µs at ss. The acquisition needs a restart that puts the first div edge inside the TDC's span, for example by measuring the offset over a third code, and this is not done yet.

@@ -20,7 +20,9 @@ The linearised loop, with e in TDC steps and u in fine LSB, is
 
 where P(z) is the period-averaged response of the frequency to a held code step, computed from d, τ1, s and τ2 as a finite impulse response of up to 6000 taps. With P = 1 and the default registers this gives 1.76 MHz and 0.70 dB, the gain note's figures at one period of latency, and a test holds that.
 
-Static tuning is linear between each band's ends at fine 0 and 255. The measured step at every listed carry replaces the slope there, as an excess in LSB that is the same in every band.
+Static tuning is linear between each band's ends at fine 0 and 255. The measured step at every listed carry replaces the slope there, as an excess in LSB. A band measured for another N (`n_bands` of the parameters, today N = 8) keeps its own carries and code response, and every other band takes those of the N = 16 lock band.
+
+The linearised loop of each N takes that N's own fine step K_dco and response P(z), and the gains that the logic forms with that N's own dco_norm. The factor is the one the logic counts over 1024 periods at fine 64 and 192 of the band that calibration finds for N (`dco_norm_counted` of the logic mirror). An N without a band of its own in the parameters falls back on the lock band's step and response.
 
 ## Noise injection
 
@@ -38,7 +40,7 @@ The linear sum takes the same sources through the closed-loop transfers: the DCO
 
 ## Parameters
 
-Every figure the model uses comes from the parameter file of the corner, which the `model` bench writes from its block runs. The tests use a hand-typed typical file instead, and its `about` string says so.
+Every figure the model uses comes from the parameter file of the corner, which the `model` bench writes from its block runs. The logic bench and the hop tests use the files that tests/cases/write_plant_files.py writes from those runs. The unit tests that need fixed figures use the hand-typed typical file tests/cases/model_params_handtyped_tt.json, whose `about` string says so, and the table below is that file's.
 
 | Parameter | Hand-typed typical value | From |
 |---|---|---|
@@ -125,20 +127,41 @@ A development run of the `model` bench's block measurements (schematic, the thre
 - The tt jitter splits into 36.9 ps from the control path, 14.0 ps from the ring, 3.6 ps from TDC quantisation, 2.3 ps from the sigma-delta and 0.4 ps from the reference (linear sum 39.7 ps).
 - The hops fail as on the hand-typed parameters, for the reason given below.
 
+## Each N's own gain and the counted acquisition
+
+The model bench of 3277970 measures the N = 8 band beside the N = 16 lock band (schematic, the three CI corners, by hand with `signoff sim signoff/skytileclock.toml model --corner X`). The model was then run on the plant files generated from those runs, at 31be929 (`rows.figures_of_corner`, 34 to 41 s a corner on one core).
+
+| Corner | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| N = 16: band, lock code, fine step | 7, 173, 319.6 kHz | 12, 101, 210.4 kHz | 4, 179, 472.7 kHz |
+| N = 8: band, lock code, fine step | 1, 193, 400.1 kHz | 3, 153, 286.8 kHz | 0, 143, 530.5 kHz |
+| code delay and lag, N = 16 | 14.3, 3.5 ns | 22.5, 7.4 ns | 7.0, 4.5 ns |
+| code delay and lag, N = 8 | 10.9, 7.3 ns | 16.0, 4.8 ns | 11.2, 4.5 ns |
+| dco_norm of N = 8 and 16 | 96, 119 | 132, 180 | 73, 81 |
+| bw_n8_mhz, bw_n16_mhz | 1.886, 1.866 | 1.793, 1.983 | 1.882, 1.756 |
+| bw_n8_mhz with the N = 16 factor | 2.641 | 2.942 | 2.206 |
+| peaking_n8_db, peaking_n16_db | 0.81, 0.83 | 0.85, 0.91 | 0.80, 0.79 |
+| hop_settle_us (400 to 800 MHz) | 2.70 | 2.96 | 3.78 |
+| 800 to 400 MHz, worst | 3.64 | 3.28 | 5.24 |
+| first hop from reset N = 16 to 8, worst | 2.78 | 2.78 | 2.72 |
+| refloss_detect_periods, holdover_error_pct | 3.0, 0.027 | 3.0, 0.020 | 3.0, 0.035 |
+
+The hop row runs the logic's own top from a completed calibration with a factor for each N, over stored-code errors of ±3, ±21 and ±87 LSB, 16 restart phases ((k + 0.5)/16 of a DCO period, after the divider delay, which the phased plant now adds at each restart) and both directions. Each run first hops from N = 16 out of reset to the starting N with its exact entry, locks there for 200 cycles and then hops. `hop_settle_us` is the worst 400 to 800 MHz case, and a first hop that does not lock makes it unsettled. The 800 to 400 MHz hops and the first hops are returned beside the row as `hop_settle_down_us` and `hop_settle_first_us`, which no row reads. The acquisition is the count of div edges described in the calibration note. At ff the 800 to 400 MHz hop from a code 21 LSB high takes 5.24 µs, because the count leaves up to 1.6% and the restart at 400 MHz is up to 2.5 ns late.
+
 ## Run time
 
-No SPICE deck is run by the model. On one core of this machine, with a load average of about 4 on its 8 cores, the time-domain loop takes about 15 us of CPU per reference cycle, so one jitter run of 133,000 cycles takes about 2 s. `rows.figures` takes 12.5 s at tt (jitter, 48 hop cases and 8 reference-loss cases) and less at the other corners, which skip the jitter. The jitter sweep above takes 22 s and is not part of the rows.
+No SPICE deck is run by the model. On one core of this machine, with a load average of about 4 on its 8 cores, the time-domain loop takes about 15 us of CPU per reference cycle, so one jitter run of 133,000 cycles takes about 2 s. `rows.figures` took 12.5 s at tt with 48 hop cases. With the 192 hop runs of both directions it takes 39 s at tt (jitter included) and 34 to 41 s at ss and ff, on one core with no other process of ours running. The jitter sweep above takes 22 s and is not part of the rows.
 
 ## What fails, and why
 
 - **Bandwidth with the fine DAC's slow tail.** The measured overshoot of a small code step (+70%, decaying over 3 us) raises the loop gain at every frequency above about 50 kHz by 1.7 times, so the bandwidth reads 4.4 MHz against 2.5 MHz. The fix belongs to the fine DAC (steered cells, as the DCO settling note proposes), and the first measured parameters above show no slow tail. With the current DAC, the register defaults that centre the loop at 1.9 MHz are kp = 53, shift 11 and ki = 7, shift 15 (1.90 MHz, 0.25 dB at N = 8 and 16). With s = 0 the defaults give 1.93 MHz and 0.70 dB, within the window, and kp = 44, shift 10, ki = 15, shift 15 would centre it (1.89 MHz, 0.49 dB). No RTL default was changed.
 - **Jitter from the control path.** The bias and ntail-mirror noise of the control path noise note gives 26 ps on its own. About 21.6 ps comes from the ntail diode and 14.2 ps from the rest of the path, most of it between 10 kHz and 3 MHz, where the loop only partly suppresses it. The note's own estimate integrated the open loop from 2 MHz up (we reproduce its 10.5 ps there) and so left out the in-band part. Centring the bandwidth with the gains above raises the jitter to 44 ps, because the lower integral gain suppresses less in band. The mirror options in the control path noise note (longer tail unit, a diode of K units) are the fix to pursue.
-- **Hop acquisition and the divider restart.** The hop sequencer's frequency acquisition realigns the divider and takes the next TDC code as one period of frequency error. The restarted divider is also late by the part of a DCO period before its first counted edge, up to 1.25 ns (35 taps at tt), and by the divider delay, which the plant model of the logic mirror leaves out. Once the restart passes about a third of a DCO period, the code saturates, the acquisition moves the fine code by 16 taps over G (about 50 LSB), and the hop does not lock within 20 us. At restarts up to 0.31 of a period every case settles in 1.3 to 1.7 us, the ±87 LSB ones included. The model does not add the divider delay to this restart, so the margin is smaller still. A fix is to measure the change of the code over two periods after each realignment, which cancels any fixed offset. The logic and its note are not changed here.
+- **Hop acquisition and the divider restart (mended, see above).** The first hop sequencer's frequency acquisition realigned the divider and took the next TDC code as one period of frequency error. The restarted divider is also late by the part of a DCO period before its first counted edge, up to 1.25 ns (35 taps at tt), and by the divider delay, which the plant model of the logic mirror leaves out. Once the restart passes about a third of a DCO period, the code saturates, the acquisition moves the fine code by 16 taps over G (about 50 LSB), and the hop does not lock within 20 us. At restarts up to 0.31 of a period every case settles in 1.3 to 1.7 us, the ±87 LSB ones included. The model does not add the divider delay to this restart, so the margin is smaller still. The acquisition now counts div edges over 64 periods instead, which reads no TDC code.
 
 ## Not modelled yet
 
 - The ring's noise is a placeholder until the ring noise from the ISF and `.noise` is in the parameters.
-- The hop's plant is the logic mirror's divided plant, whose TDC phase has no divider delay. Cold start and the calibrations are not run, because the mirror holds the normalisations by their results only.
+- The hop's plant is the logic mirror's divided plant. Its divider delay enters only at a restart, as an offset. Cold start and the calibrations are not run, because the mirror holds the normalisations by their results only.
 - Each div edge is taken to fall between two falling edges of ref when the watchdog is fed, which holds while the divider phase stays within half a period. The calibration sequences themselves (sample discard, count windows) are not run, and the normalisations take settled codes and counts.
 - The table codes come from the band-search rule on the static tuning (`nearest_code` of the logic mirror), not from a simulated search.
 - Holdover is at fixed supply and temperature with no noise injected, so the free ring's frequency wander is not in the figure.
