@@ -13,7 +13,7 @@ The calibrating top `skytileclock_logic` runs the start-up on the reference and 
 
 The loop filter always takes the factor of the N it runs, so the loop gain at N = 8 follows the N = 8 band's own fine step. With one factor counted near 800 MHz, the N = 8 loop would run at 2.64, 2.94 and 2.21 MHz at tt, ss and ff on today's plant, against 1.89, 1.79 and 1.88 MHz with its own factor (model, generated plant files, 1.87, 1.98 and 1.76 MHz at N = 16). The tt band 1 step is 400.1 kHz against 319.6 kHz for band 7 (model bench at 3277970), and the factors are 96 against 119.
 
-The eight extra normalisations cost about 4,130 reference cycles each (two settling waits and two windows of 1024 periods, the read-back and the division), 33,000 cycles or 0.66 ms in all. In the cocotb bench on the generated plant files, calibration to the hand-over took 72,095, 72,020 and 72,523 reference cycles at tt, ss and ff (1.44 to 1.45 ms).
+The eight extra normalisations cost about 4,130 reference cycles each (two settling waits and two windows of 1024 periods, the read-back and the division). In the cocotb bench on the generated tt plant file, calibration to the hand-over took 72,095 reference cycles (1.44 ms) against 38,806 (0.78 ms) for the logic before this change (f9e4640) on the same file, 33,289 cycles or 0.67 ms more. At ss and ff it took 72,020 and 72,523 cycles.
 
 With `reuse` set in CONTROL, enable after a completed calibration goes straight to the hop and keeps the table and normalisations.
 
@@ -54,7 +54,7 @@ The acquisition now reads no TDC code. It counts div edges:
 
 The count is exact to one div edge, so the code is left within 1/64 (1.6%) of the target frequency at any restart phase and N. That residual and the restart offset are left to the phase loop. We chose 64 periods from the model on the measured parameters (attempts below). A window of 96 periods brought the ff 800 to 400 MHz hop down in a sampled run but not the 400 to 800 MHz hop of the row, and every period of the window adds to every hop.
 
-The acquisition adds a 14-bit subtractor, a limiter and two states to the hop sequencer and a third window length to the counter, and drops the two error registers, the step counter and the slip logic of the first acquisition. The per-N factors add a 72-bit table and a 16-bit product to dco_norm.
+The acquisition adds a 14-bit subtractor, a limiter and two states to the hop sequencer and a third window length to the counter, and drops the two error registers, the step counter and the slip logic of the first acquisition. The per-N factors add a 72-bit table and a 16-bit product to dco_norm. Yosys's generic synthesis of the calibrating top (`make -C tests/rtl synth`, no cell library) gives 8914 cells against 8265 before this change (+7.9%).
 
 | Hop, entry of the new N off by | 400 to 800 MHz, tt | ss | ff | 800 to 400 MHz, tt | ss | ff |
 |---|---|---|---|---|---|---|
@@ -76,7 +76,12 @@ Design attempts on the 800 to 400 MHz hop at ff, model on the generated ff file,
 | count of 96 periods, raised gains for 64 cycles | 3.86 µs | 4.12 µs |
 | count of 128 periods, raised gains for 64 cycles | 3.76 µs | 4.76 µs |
 
-The first two rows cover every case of the hop row. The last two were run on restart phases 0, 5, 10 and 15 of 16 and on errors of -87, +3, +21 and +87 LSB only. Raising the gains for 128 cycles gave nothing over 64 in the same sampling at ss.
+The first two rows cover every case of the hop row. The last two were run on restart phases 0, 5, 10 and 15 of 16 and on errors of -87, +3, +21 and +87 LSB only. Raising the gains for 128 cycles gave nothing over 64 in the same sampling at ss. Two more attempts were not kept:
+
+- Kp four times and Ki sixteen times for the first 16 cycles of the relock brought the ff 800 to 400 MHz hop to 3.66 µs (phases 0, 3, 6, 9, 12 and 15, every error), but those gains give 10 to 18 dB of peaking in the linear loop at every corner and an unstable loop at ss, N = 16. A transient that only settles because the TDC saturates was not taken.
+- Realigning the divider before the count, so that the window starts a known part of a period after the restart, and rounding the count error to half an edge. The count still moved by one edge with the restart phase when the first div edge fell next to the window's opening edge (ff, N = 8, 65.7 expected edges counted as 65 at restart 0.03 and 66 at 0.97), so the rounding left up to 1.3 edges and some hops did not settle.
+
+Freezing the integrator while the TDC reads saturated during the relock left the loop on the proportional path alone, and hops with a residual error did not settle.
 
 ## Watchdog
 
@@ -114,7 +119,7 @@ The logic bench at 31be929, run by hand on one core with nothing else of ours ru
 | model vectors (lock from a 12-tap phase step, then a hop to N = 8) at tt, ss and ff | 1200 cycles each, no bit differs |
 | calibrating-top vectors: the model top closed around the plant from a completed calibration with a factor for each N (forced in the replay bench), hops to N = 16 with the entry 87 LSB off, to N = 8 and back, at tt, ss and ff | 6216 cycles each, no bit differs in band, fine, n, align, tile_sel, ref_lost, lock, TDC count and the STATUS read, and the tile ends on the DCO at N = 16 |
 
-The planted fault tests/faults/logic_watchdog_armed_in_search.patch was not rerun on this version.
+The planted fault tests/faults/logic_watchdog_armed_in_search.patch arms the watchdog from the enable register. On a copy of 0215e9f with it applied, the bench gave `failures = 27` (ref_lost in band search at 122 MHz, at the hand-over at tt and ff and in every hop settling case there, on the 800 to 400 to 800 MHz hops and in the long lock) against `failures = 0` without it.
 
 ## Not covered
 
