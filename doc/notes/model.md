@@ -148,6 +148,10 @@ The model bench of 3277970 measures the N = 8 band beside the N = 16 lock band (
 
 The hop row runs the logic's own top from a completed calibration with a factor for each N, over stored-code errors of ±3, ±21 and ±87 LSB, 16 restart phases ((k + 0.5)/16 of a DCO period, after the divider delay, which the phased plant now adds at each restart) and both directions. Each run first hops from N = 16 out of reset to the starting N with its exact entry, locks there for 200 cycles and then hops. `hop_settle_us` is the worst 400 to 800 MHz case, and a first hop that does not lock makes it unsettled. The 800 to 400 MHz hops and the first hops are returned beside the row as `hop_settle_down_us` and `hop_settle_first_us`, which no row reads. The acquisition is the count of div edges described in the calibration note. At ff the 800 to 400 MHz hop from a code 21 LSB high takes 5.24 µs, because the count leaves up to 1.6% and the restart at 400 MHz is up to 2.5 ns late.
 
+The 0.1% band is tight at ff, N = 8. There the fine step is 530 kHz, 0.13% of 400 MHz, and in lock the per-period frequency already spreads up to 0.75‰ from the target (the last 400 of 1000 periods after a hop, against 0.24‰ at tt and 0.69‰ at ss for N = 8, and at most 0.34‰ at N = 16). The relock's tail therefore has 0.25‰ left before a period counts as unsettled.
+
+Measuring the N = 8 band adds about 100 to 110 s to the model bench at each corner (band search, tuning, code steps and the DCO step at 400 MHz: 104 s at tt, 110 s at ss and 101 s at ff in the runs above, with up to two of our processes on the core). The whole bench took 506, 451 and 502 s.
+
 ## Run time
 
 No SPICE deck is run by the model. On one core of this machine, with a load average of about 4 on its 8 cores, the time-domain loop takes about 15 us of CPU per reference cycle, so one jitter run of 133,000 cycles takes about 2 s. `rows.figures` took 12.5 s at tt with 48 hop cases. With the 192 hop runs of both directions it takes 39 s at tt (jitter included) and 34 to 41 s at ss and ff, on one core with no other process of ours running. The jitter sweep above takes 22 s and is not part of the rows.
