@@ -73,15 +73,15 @@ Design attempts on the 800 to 400 MHz hop at ff, model on the generated ff file,
 |---|---|---|
 | count of 64 periods, raised gains for 32 cycles | 6.44 µs | 9.80 µs |
 | the same, raised gains for 64 cycles (kept) | 3.78 µs | 5.24 µs |
+| count of 64 periods, raised gains for 128 cycles | 3.64 µs | 4.72 µs, and the first hop from N = 16 to 8 took 4.44 µs against 2.72 |
 | count of 96 periods, raised gains for 64 cycles | 3.86 µs | 4.12 µs |
 | count of 128 periods, raised gains for 64 cycles | 3.76 µs | 4.76 µs |
 
-The first two rows cover every case of the hop row. The last two were run on restart phases 0, 5, 10 and 15 of 16 and on errors of -87, +3, +21 and +87 LSB only. Raising the gains for 128 cycles gave nothing over 64 in the same sampling at ss. Two more attempts were not kept:
+The first three rows cover every case of the hop row. The last two were run on restart phases 0, 5, 10 and 15 of 16 and on errors of -87, +3, +21 and +87 LSB only. At ss, in the sampling of the last two rows, 128 cycles of raised gains gave nothing over 64. Three more attempts were not kept:
 
 - Kp four times and Ki sixteen times for the first 16 cycles of the relock brought the ff 800 to 400 MHz hop to 3.66 µs (phases 0, 3, 6, 9, 12 and 15, every error), but those gains give 10 to 18 dB of peaking in the linear loop at every corner and an unstable loop at ss, N = 16. A transient that only settles because the TDC saturates was not taken.
 - Realigning the divider before the count, so that the window starts a known part of a period after the restart, and rounding the count error to half an edge. The count still moved by one edge with the restart phase when the first div edge fell next to the window's opening edge (ff, N = 8, 65.7 expected edges counted as 65 at restart 0.03 and 66 at 0.97), so the rounding left up to 1.3 edges and some hops did not settle.
-
-Freezing the integrator while the TDC reads saturated during the relock left the loop on the proportional path alone, and hops with a residual error did not settle.
+- Freezing the integrator while the TDC reads saturated during the relock left the loop on the proportional path alone, and hops with a residual error did not settle.
 
 ## Watchdog
 
