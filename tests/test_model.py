@@ -57,6 +57,42 @@ def test_carry_step_lands_between_its_two_codes():
     assert plant.frequency(6, 129) - plant.frequency(6, 128) == pytest.approx(0.3e6)
 
 
+def test_a_band_measured_for_n8_keeps_its_own_carries_and_response():
+    params = synthetic(lag_s=2e-9)
+    params["carries"] = [{"code": 127, "step_hz": 0.9e6}]
+    params["n_bands"] = {"8": {"band": 5, "fine": 100, "fine_step_hz": 0.3e6,
+                               "carries": [{"code": 63, "step_hz": 0.6e6}],
+                               "response": {"delay_s": 0.0, "lag_s": 8e-9, "slow_fraction": 0.0,
+                                            "slow_lag_s": 0.0}}}
+    plant = Plant(params)
+    assert plant.frequency(5, 64) - plant.frequency(5, 63) == pytest.approx(0.6e6)
+    assert plant.frequency(5, 128) - plant.frequency(5, 127) == pytest.approx(0.3e6)
+    assert plant.frequency(6, 128) - plant.frequency(6, 127) == pytest.approx(0.9e6)
+    assert plant.tuning(8)["band"] == 5 and plant.tuning(12)["band"] == 13
+    assert plant.response_of(5)["lag_s"] == 8e-9 and plant.response_of(6)["lag_s"] == 2e-9
+
+    # The slower lag of band 5 leaves more of a code step still to come after 4 ns.
+    steps = {}
+    for band in (5, 6):
+        dco = Dco(plant, band, 100)
+        dco.set_code(band, 110)
+        dco.advance(4e-9)
+        steps[band] = dco.frequency - plant.frequency(band, 100)
+    assert steps[5] == pytest.approx(3e6 * (1 - math.exp(-0.5)), rel=1e-6)
+    assert steps[6] == pytest.approx(3e6 * (1 - math.exp(-2)), rel=1e-6)
+
+
+def test_an_n_band_out_of_range_fails():
+    params = synthetic()
+    params["n_bands"] = {"8": {"band": 16, "fine": 100, "fine_step_hz": 0.3e6,
+                               "response": dict(params["response"])}}
+    with pytest.raises(ValueError):
+        Plant(params)
+    params["n_bands"] = {"8": {"band": 5, "fine": 100, "response": dict(params["response"])}}
+    with pytest.raises(KeyError):
+        Plant(params)
+
+
 def test_codes_out_of_range_raise():
     plant = Plant(synthetic())
     for band, fine in ((16, 0), (0, 256), (-1, 3)):
