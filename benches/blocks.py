@@ -751,7 +751,69 @@ def ring_isf(header, netlist, folder, vdd, band, fine, charge=KICK_CHARGE):
     bias = {key: np.interp(instants, t, data[key][1]) for key in names}
     return {"period": period, "phases": phases[:KICKS], "sensitivity": sensitivity,
             "linearity_error": nonlinear, "cell_phases": np.arange(CELL_PHASES) / CELL_PHASES,
-            "cell_bias": bias}
+            "cell_bias": bias, "crossings": reference}
+
+
+# NOISE INJECTED IN A TRANSIENT
+
+RING_NODES = ("xdco.xring.s1p", "xdco.xring.s1n", "xdco.xring.s2p", "xdco.xring.s2n",
+              "xdco.xring.s3p", "xdco.xring.s3n", "outp", "outn")
+INJECTION_LEAD_CYCLES = 10        # ring started and settled before the crossings count
+INJECTION_TRTOL = 7               # as in the ISF runs, which hold no XSPICE device
+
+
+def noise_current(density, spacing, count, rng):
+    """Samples, spacing apart, of a current whose linear interpolation has the
+    one-sided density (A^2/Hz) well below 1/spacing."""
+    if not (density > 0 and spacing > 0 and count >= 2):
+        raise MeasureError("a noise current needs a positive density, spacing and two samples")
+    return math.sqrt(density / (2 * spacing)) * rng.standard_normal(count)
+
+
+def injected_ring(header, netlist, folder, vdd, band, fine, density, cycles, period, seed):
+    """Rising crossings of outp - outn with an independent white current of the
+    given density into every ring output, in the ISF runs' deck and time step.
+
+    The currents are seeded sample files read by XSPICE filesource, which
+    interpolates linearly as a PWL source does. A PWL source would put a
+    breakpoint at every sample, and ngspice cuts the step to a tenth and the
+    order to one after each, which took 2.5 times the time points.
+    """
+    folder = Path(folder)
+    netlists = loop.Netlists(folder, header, [netlist], None)
+    step = period / ISF_STEPS
+    lead = INJECTION_LEAD_CYCLES * period
+    run_time = lead + (cycles + 3) * period
+    times = np.arange(0.0, run_time + 4 * step, step)
+    rng = np.random.default_rng(seed)
+    lines = []
+    for k, node in enumerate(RING_NODES):
+        name = f"injected_{k}.txt"
+        values = noise_current(density, step, len(times), rng)
+        np.savetxt(folder / name, np.column_stack([times, values]), fmt="%.9e")
+        lines += [f"anoise{k} %i([{node}]) noise{k}",
+                  f".model noise{k} filesource (file=\"{name}\" amploffset=[0] amplscale=[1]"
+                  " timeoffset=0 timescale=1 timerelative=false amplstep=false)"]
+    deck = dco_deck(netlists, vdd, band, fine, fine, run_time, run_time, "injected.txt", buffers=False,
+                    start=lead - 2 * period, max_step=step)
+    anchor = "\n.options method=trap"
+    if deck.count(anchor) != 1 or deck.count("set num_threads=1\n") != 1:
+        raise MeasureError("the DCO deck has no single options line to place the noise sources before")
+    deck = deck.replace(anchor, "\n" + "\n".join(lines) + anchor)
+    deck = deck.replace("set num_threads=1\n", f"set num_threads=1\nset xtrtol={INJECTION_TRTOL}\n")
+    path = folder / "injected.cir"
+    path.write_text(deck)
+    try:
+        loop.run_ngspice(path, folder / "injected.log")
+    except loop.BenchError as error:
+        raise BlockError(str(error)) from None
+    data = measure.load_wrdata(folder / "injected.txt", ["outp", "outn"])
+    t, outp = data["outp"]
+    rises = measure.crossings(t, outp - data["outn"][1], 0.0, "rise")
+    rises = rises[rises >= lead]
+    if len(rises) < cycles + 1:
+        raise MeasureError(f"the injected run gave {len(rises)} crossings for {cycles} cycles")
+    return rises[:cycles + 1]
 
 
 def cell_noise(header, netlist, folder, vdd, bias):
@@ -826,6 +888,103 @@ def control_noise(header, netlist, folder, band, fine, spots=NOISE_SPOTS):
     if any(row[1] <= 0 for rows_ in result.values() for row in rows_):
         raise MeasureError("a control block gave no noise")
     return result
+
+
+# SWING LOOP NOISE AT TYPICAL
+
+SWING_SPOTS = (1e4, 1e5, 3e5, 1e6, 3e6, 1e7, 2.5e7)
+SWING_GROUPS = (("vref", "xbias."), ("amplifier", "xamp."), ("replica", "xrep."))
+SWING_AC = (1e4, 1e9, 20)         # start, stop and points a decade of the reference response
+
+
+def swing_group(device):
+    """Part of the swing loop that a noise summary's device belongs to, None for the held cells."""
+    name = device.split(".", 1)[1] if "." in device else device
+    for group, prefix in SWING_GROUPS:
+        if name.startswith(prefix):
+            return group
+    return None
+
+
+def loop_bandwidth(frequencies, magnitude):
+    """Frequency at which a response falls 3 dB below its first point."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if frequencies.shape != magnitude.shape or len(frequencies) < 3 or np.any(magnitude <= 0):
+        raise MeasureError("the swing loop's response needs three positive points or more")
+    level = 20 * np.log10(magnitude / magnitude[0])
+    below = np.flatnonzero(level < -3.0103)
+    if len(below) == 0:
+        raise MeasureError("the swing loop's response never falls 3 dB")
+    i = below[0]
+    fraction = (-3.0103 - level[i - 1]) / (level[i] - level[i - 1])
+    return float(frequencies[i - 1] * (frequencies[i] / frequencies[i - 1]) ** fraction)
+
+
+def swing_noise(header, netlist, folder, vdd, ntail, inputs, spots=SWING_SPOTS):
+    """Fractional noise of the swing that the ring's loads are set to (per Hz,
+    one-sided) from vref, the replica amplifier and the replica cell, by part,
+    with the swing, and the replica loop's bandwidth for a step of vref.
+
+    A sense copy of the replica cell follows pgate through a unity VCVS, so its
+    output is the swing of a cell whose own devices are left out. The ring's
+    four cells, inputs held at their cycle mean, load pgate. ntail is held by a
+    source at its oscillating mean, because its noise is the control path's.
+    """
+    folder = Path(folder)
+    lines = ["* swing loop noise", f".include {header}", f".include {netlist}",
+             f"vsupply vdd 0 {vdd}", f"vntail ntail 0 {ntail:.6f}", f"vinput cellin 0 {inputs:.6f}",
+             "xbias nbias vref vdd 0 bias_ref",
+             "vstep vref_in vref dc 0 ac 1",
+             "xamp vrep vref_in pgate nbias vdd 0 replica_amp",
+             "xrep vrep pgate ntail vdd 0 replica_cell",
+             "cwpgate pgate 0 5f", "cwvref vref 0 2f", "cwvrep vrep 0 2f"]
+    lines += [f"xload{k} cellin cellin loadp{k} loadn{k} pgate ntail vdd 0 delay_cell" for k in range(4)]
+    lines += ["efollow psense 0 pgate 0 1",
+              "xsense vsense psense ntail vdd 0 replica_cell",
+              ".control", "set num_threads=1", "op",
+              "let swing_now = v(vdd) - v(vsense)", "let pgate_now = v(pgate)",
+              "echo swingrow $&swing_now $&pgate_now"]
+    start, stop, points = SWING_AC
+    lines += [f"ac dec {points} {start:g} {stop:g}", "let response = mag(v(vsense))",
+              "print response > swing_ac.txt", "destroy all"]
+    names = [f"swing_noise_{spot:.0e}".replace("+", "") for spot in spots]
+    for spot, name in zip(spots, names):
+        (folder / f"{name}.txt").unlink(missing_ok=True)
+        lines += [f"noise v(vsense) vstep dec 1 {spot:g} {spot:g} 1", "setplot noise1",
+                  f"print all > {folder / name}.txt", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    (folder / "swing_ac.txt").unlink(missing_ok=True)
+    swing, pgate = rows(run_deck(folder, "swing_noise", "\n".join(lines) + "\n"), "swingrow", 2)[0]
+    if not 0 < swing < vdd:
+        raise MeasureError(f"the set swing of {swing:.3f} V does not fit in the supply")
+
+    try:
+        table = np.array([[float(line.split()[1]), float(line.split()[-1])]
+                          for line in (folder / "swing_ac.txt").read_text().splitlines()
+                          if line.strip()[:1].isdigit()])
+    except (ValueError, IndexError):
+        table = np.zeros(0)
+    if table.ndim != 2 or len(table) < 3:
+        raise MeasureError("the swing loop's ac response is unreadable")
+    bandwidth = loop_bandwidth(table[:, 0], table[:, 1])
+
+    result = {group: [] for group, _ in SWING_GROUPS}
+    for spot, name in zip(spots, names):
+        try:
+            _, devices = control_dc.noise_contributions(folder / f"{name}.txt")
+        except (ValueError, OSError) as error:
+            raise MeasureError(f"swing noise summary at {spot:g} Hz unreadable: {error}") from None
+        sums = dict.fromkeys(result, 0.0)
+        for device, density in devices.items():
+            group = swing_group(device)
+            if group is not None:
+                sums[group] += density ** 2
+        for group, power in sums.items():
+            result[group].append([float(spot), power / swing ** 2])
+    if any(row[1] <= 0 for rows_ in result.values() for row in rows_):
+        raise MeasureError("a part of the swing loop gave no noise")
+    return {"groups": result, "swing_v": float(swing), "pgate_v": float(pgate), "bandwidth_hz": bandwidth}
 
 
 # FREQUENCY STEP OF THE DCO

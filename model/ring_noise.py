@@ -91,6 +91,19 @@ def phase_noise(f, white_dbc_hz_at_1mhz, flicker_corner_hz):
     return white * (OFFSET / f) ** 2 * (1 + flicker_corner_hz / f)
 
 
+def time_error_diffusion(frequency_psd, frequency_hz):
+    """Growth of the time error's variance (s^2 per s) from white frequency noise.
+
+    A one-sided frequency-noise density S_f (Hz^2/Hz) gives a fractional
+    density S_f / f0^2, and the time error, its integral, then spreads as
+    var(x(t + tau) - x(t)) = S_f tau / (2 f0^2).
+    """
+    frequency_psd = float(frequency_psd)
+    if not (math.isfinite(frequency_psd) and frequency_psd > 0 and frequency_hz > 0):
+        raise ValueError("the frequency noise and the frequency must be positive")
+    return frequency_psd / (2 * frequency_hz ** 2)
+
+
 def isf_summary(phases, isf):
     """Mean and rms of the sampled ISF, and the ratio that sets the corner for a stationary source."""
     phases = _cycle(phases, "ISF phases")
