@@ -139,10 +139,18 @@ def noise(header, netlist, folder, vdd, band, fine, exponent, steps):
     summary = ring_noise.isf_summary(isf["phases"], isf["sensitivity"])
     note(f"ring phase noise estimate: {ring['white_dbc_hz_at_1mhz']:.1f} dBc/Hz at 1 MHz, flicker"
          f" corner {ring['flicker_corner_hz'] / 1e3:.1f} kHz")
+    bias = isf["cell_bias"]
+    with steps("swing noise"):
+        swing = blocks.swing_noise(header, netlist, folder, vdd, float(np.mean(bias["ntail"])),
+                                   float(np.mean((bias["inp"] + bias["inn"]) / 2)))
+    at_1mhz = sum(dict(map(tuple, table))[1e6] for table in swing["groups"].values())
+    note(f"swing {swing['swing_v'] * 1e3:.1f} mV, fractional noise {math.sqrt(at_1mhz):.3g} per root Hz at"
+         f" 1 MHz, replica loop bandwidth {swing['bandwidth_hz'] / 1e6:.2f} MHz for a step of vref")
     return {
         "about": "estimate from simulated sensitivities and device noise",
         "ring": ring,
         "control": control,
+        "swing": swing,
         "frequency_per_current": exponent,
         "isf": {"phases": isf["phases"].tolist(), "rad_per_coulomb": isf["sensitivity"].tolist(),
                 "dc_over_rms": summary["dc_over_rms"], "linearity_error": isf["linearity_error"],
@@ -193,6 +201,18 @@ def measure_corner(header, netlist, folder, vdd, corner, temp, typical):
     if typical:
         params["noise"] = noise(header, netlist, folder, vdd, band, fine, tuned["exponent"], steps)
     return params, steps.times
+
+
+def noise_split(params):
+    """Integrated jitter of each source through the linear loop, as text lines (estimate)."""
+    from model import analysis
+    total, each = analysis.jitter_linear(params)
+    for name in ("ring", "control", "swing", "tdc", "sigma_delta", "reference"):
+        if name in each:
+            note(f"jitter from {name.replace('_', '-')}: {each[name] * 1e12:.2f} ps rms, linear loop estimate")
+        else:
+            note(f"jitter from {name.replace('_', '-')}: not in the parameters")
+    note(f"jitter, linear sum of all sources: {total * 1e12:.2f} ps rms")
 
 
 def diagnostics(params):
@@ -255,6 +275,12 @@ def main():
     except Exception as error:  # the model is another block's code, so any failure fails the bench
         note(f"model bench: the model failed on these parameters: {type(error).__name__} {error}")
         return 1
+    if params["noise"]:
+        try:
+            noise_split(params)
+        except Exception as error:  # the model is another block's code, so any failure fails the bench
+            note(f"model bench: the model's noise split failed: {type(error).__name__} {error}")
+            return 1
     for name in ROW_FIGURES:
         value = figures.get(name)
         if value is None and name == "jitter_ps" and params["noise"] is None:

@@ -5,8 +5,8 @@ import numpy as np
 from scipy import signal
 
 from model import logic
-from model.loop import (REF_HZ, REF_PERIOD_S, Loop, control_frequency_psd, noise_sequences,
-                        normalisation, reference_jitter, ring_frequency_psd)
+from model.loop import (REF_HZ, REF_PERIOD_S, SOURCES, Loop, control_frequency_psd, noise_sequences,
+                        normalisation, reference_jitter, ring_frequency_psd, swing_frequency_psd)
 from model.plant import Plant
 
 BAND_LOW_HZ = 10e3
@@ -208,7 +208,7 @@ def integrate_band(frequencies, density, low=BAND_LOW_HZ, high=BAND_HIGH_HZ):
 
 
 def simulate_output_phase(params, n=16, cycles=JITTER_CYCLES, seed=1,
-                          sources=("ring", "control", "reference")):
+                          sources=SOURCES):
     """Output time error per reference period of the bit-exact loop, in lock."""
     loop = Loop(params, n=n)
     loop.preset_locked()
@@ -225,7 +225,7 @@ def simulate_output_phase(params, n=16, cycles=JITTER_CYCLES, seed=1,
 
 
 def jitter_time_domain(params, n=16, cycles=JITTER_CYCLES, seed=1,
-                       sources=("ring", "control", "reference")):
+                       sources=SOURCES):
     """Integrated rms jitter (s) of the bit-exact loop with the noise injected, an estimate."""
     phases = simulate_output_phase(params, n, cycles, seed, sources)
     frequencies, density = output_phase_psd(phases)
@@ -248,6 +248,8 @@ def linear_noise(params, n=16, frequencies=None):
         parts["ring"] = ring_frequency_psd(noise["ring"], centre, f) * integrate * error
     if noise.get("control"):
         parts["control"] = control_frequency_psd(noise, centre, f) * integrate * error
+    if noise.get("swing"):
+        parts["swing"] = swing_frequency_psd(noise, centre, f) * integrate * error
     if noise:
         parts["reference"] = reference_jitter(noise) ** 2 * white * closed
     parts["tdc"] = linear.tap_s ** 2 / 12 * white * closed
@@ -506,7 +508,7 @@ def with_tap_and_fraction(params, tap_s, fraction, n=16):
 
 
 def jitter_sweep(params, taps_s=(30e-12, 33e-12, 35e-12), fractions=(0.1, 0.3, 0.5),
-                 cycles=JITTER_CYCLES // 2, sources=("ring", "control", "reference")):
+                 cycles=JITTER_CYCLES // 2, sources=SOURCES):
     """Time-domain jitter (s) for each TDC tap and target-code fraction, an estimate."""
     results = {}
     for tap in taps_s:

@@ -84,6 +84,17 @@ def control_frequency_psd(noise, centre_hz, frequencies):
     return gain ** 2 * current
 
 
+def swing_frequency_psd(noise, centre_hz, frequencies):
+    """Frequency-noise PSD from the fractional noise of the set swing, since df/f = -dV/V.
+
+    The measured swing already carries the replica loop's roll-off, because
+    its noise was taken at pgate through the loop.
+    """
+    swing = noise["swing"]["groups"]
+    fractional = sum(interpolate_psd(table, frequencies) for table in swing.values())
+    return centre_hz ** 2 * fractional
+
+
 def shaped_sequence(psd, count, rate, rng):
     """Real sequence whose one-sided PSD is psd(f), sampled at rate."""
     frequencies = np.fft.rfftfreq(count, 1.0 / rate)
@@ -101,7 +112,10 @@ def reference_jitter(noise):
     return noise.get("reference_jitter_s", REFERENCE_JITTER_S)
 
 
-def noise_sequences(noise, centre_hz, count, seed, sources=("ring", "control", "reference")):
+SOURCES = ("ring", "control", "swing", "reference")
+
+
+def noise_sequences(noise, centre_hz, count, seed, sources=SOURCES):
     """Per-period frequency offsets (Hz) of the DCO and reference edge offsets (s)."""
     rng = np.random.default_rng(seed)
     frequency = np.zeros(count)
@@ -116,6 +130,10 @@ def noise_sequences(noise, centre_hz, count, seed, sources=("ring", "control", "
                                      count, REF_HZ, rng)
     if "reference" in sources:
         reference = reference_jitter(noise) * rng.standard_normal(count)
+    # Drawn last, so a file without the swing loop keeps its earlier sequences.
+    if "swing" in sources and noise.get("swing"):
+        frequency += shaped_sequence(lambda f: swing_frequency_psd(noise, centre_hz, f),
+                                     count, REF_HZ, rng)
     return frequency, reference
 
 

@@ -17,8 +17,8 @@ from model import analysis  # noqa: E402
 from model.plant import load_params  # noqa: E402
 
 CENTRE_HZ = 800e6
-LABELS = {"ring": "ring", "control": "bias, DACs and V-to-I", "reference": "reference",
-          "tdc": "TDC quantisation", "sigma_delta": "sigma-delta"}
+LABELS = {"ring": "ring", "control": "bias, DACs and V-to-I", "swing": "swing loop",
+          "reference": "reference", "tdc": "TDC quantisation", "sigma_delta": "sigma-delta"}
 
 
 def phase_noise_dbc(density_s2):
