@@ -987,6 +987,56 @@ def swing_noise(header, netlist, folder, vdd, ntail, inputs, spots=SWING_SPOTS):
     return {"groups": result, "swing_v": float(swing), "pgate_v": float(pgate), "bandwidth_hz": bandwidth}
 
 
+SWING_SHIFT_CURRENT = 80e-9       # into vref, about 10 mV through the reference's 120 kOhm
+SWING_RUN = 100e-9
+SWING_WINDOW = 40e-9
+SWING_STEPS = 50                  # a cycle, for frequency
+
+
+def swing_sensitivity(header, netlist, folder, vdd, band, fine, period, current=SWING_SHIFT_CURRENT):
+    """d ln f / d ln (VDD - vref) of the DCO at a code, in the ISF runs' deck,
+    from two runs with a small DC current into vref and out of it.
+
+    vref itself is saved, so the shift need not be known in advance, and no
+    netlist is changed."""
+    folder = Path(folder)
+    netlists = loop.Netlists(folder, header, [netlist], None)
+    readings = []
+    for sign, name in ((1, "swing_up"), (-1, "swing_down")):
+        deck = dco_deck(netlists, vdd, band, fine, fine, SWING_RUN, SWING_RUN, f"{name}.txt", buffers=False,
+                        start=SWING_RUN - SWING_WINDOW, max_step=period / SWING_STEPS,
+                        saved=("outp", "outn", "xdco.vref"))
+        anchor = "\n.options method=trap"
+        if deck.count(anchor) != 1:
+            raise MeasureError("the DCO deck has no single options line to place the vref shift before")
+        deck = deck.replace(anchor, f"\nishift 0 xdco.vref dc {sign * current:.6g}" + anchor)
+        path = folder / f"{name}.cir"
+        path.write_text(deck)
+        try:
+            loop.run_ngspice(path, folder / f"{name}.log")
+        except loop.BenchError as error:
+            raise BlockError(str(error)) from None
+        data = measure.load_wrdata(folder / f"{name}.txt", ["outp", "outn", "vref"])
+        t, outp = data["outp"]
+        rises = measure.crossings(t, outp - data["outn"][1], 0.0, "rise")
+        if len(rises) < 10:
+            raise MeasureError(f"{name} gave {len(rises)} crossings")
+        readings.append(((len(rises) - 1) / (rises[-1] - rises[0]), vdd - float(np.mean(data["vref"][1]))))
+    (f_up, v_up), (f_down, v_down) = readings
+    return {"sensitivity": log_slope(f_down, f_up, v_down, v_up, vdd),
+            "swings_v": [v_down, v_up], "frequencies_hz": [f_down, f_up]}
+
+
+def log_slope(f_down, f_up, v_down, v_up, vdd):
+    """d ln f / d ln V between two runs."""
+    values = np.array([f_down, f_up, v_down, v_up], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0) or max(v_down, v_up) >= vdd:
+        raise MeasureError("frequencies and swings must be positive, and the swings below the supply")
+    if abs(v_up / v_down - 1) < 1e-3:
+        raise MeasureError(f"the vref shift moved the swing only from {v_down:.4f} to {v_up:.4f} V")
+    return float(math.log(f_up / f_down) / math.log(v_up / v_down))
+
+
 # FREQUENCY STEP OF THE DCO
 
 def phase_ramp(t, delay, lag, step):

@@ -143,9 +143,14 @@ def noise(header, netlist, folder, vdd, band, fine, exponent, steps):
     with steps("swing noise"):
         swing = blocks.swing_noise(header, netlist, folder, vdd, float(np.mean(bias["ntail"])),
                                    float(np.mean((bias["inp"] + bias["inn"]) / 2)))
+    with steps("swing sensitivity"):
+        shifted = blocks.swing_sensitivity(header, netlist, folder, vdd, band, fine, isf["period"])
+    swing["frequency_per_swing"] = shifted["sensitivity"]
     at_1mhz = sum(dict(map(tuple, table))[1e6] for table in swing["groups"].values())
     note(f"swing {swing['swing_v'] * 1e3:.1f} mV, fractional noise {math.sqrt(at_1mhz):.3g} per root Hz at"
-         f" 1 MHz, replica loop bandwidth {swing['bandwidth_hz'] / 1e6:.2f} MHz for a step of vref")
+         f" 1 MHz, replica loop bandwidth {swing['bandwidth_hz'] / 1e6:.2f} MHz for a step of vref,"
+         f" d ln f / d ln V {shifted['sensitivity']:.3f} from a vref shift of"
+         f" {(shifted['swings_v'][1] - shifted['swings_v'][0]) * 1e3:+.1f} mV")
     return {
         "about": "estimate from simulated sensitivities and device noise",
         "ring": ring,

@@ -85,14 +85,18 @@ def control_frequency_psd(noise, centre_hz, frequencies):
 
 
 def swing_frequency_psd(noise, centre_hz, frequencies):
-    """Frequency-noise PSD from the fractional noise of the set swing, since df/f = -dV/V.
+    """Frequency-noise PSD from the fractional noise of the set swing and the
+    measured d ln f / d ln V, about -0.57 where the plan's rule takes -1.
 
     The measured swing already carries the replica loop's roll-off, because
     its noise was taken at pgate through the loop.
     """
-    swing = noise["swing"]["groups"]
-    fractional = sum(interpolate_psd(table, frequencies) for table in swing.values())
-    return centre_hz ** 2 * fractional
+    swing = noise["swing"]
+    sensitivity = swing["frequency_per_swing"]
+    if not (math.isfinite(sensitivity) and sensitivity != 0):
+        raise ValueError("the frequency's sensitivity to the swing must be finite and not zero")
+    fractional = sum(interpolate_psd(table, frequencies) for table in swing["groups"].values())
+    return (sensitivity * centre_hz) ** 2 * fractional
 
 
 def shaped_sequence(psd, count, rate, rng):
