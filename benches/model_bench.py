@@ -149,8 +149,8 @@ def noise(header, netlist, folder, vdd, band, fine, exponent, steps):
     at_1mhz = sum(dict(map(tuple, table))[1e6] for table in swing["groups"].values())
     note(f"swing {swing['swing_v'] * 1e3:.1f} mV, fractional noise {math.sqrt(at_1mhz):.3g} per root Hz at"
          f" 1 MHz, replica loop bandwidth {swing['bandwidth_hz'] / 1e6:.2f} MHz for a step of vref,"
-         f" d ln f / d ln V {shifted['sensitivity']:.3f} from a vref shift of"
-         f" {(shifted['swings_v'][1] - shifted['swings_v'][0]) * 1e3:+.1f} mV")
+         f" d ln f / d ln V {shifted['sensitivity']:.3f} between swings of"
+         f" {shifted['swings_v'][0] * 1e3:.1f} and {shifted['swings_v'][1] * 1e3:.1f} mV")
     return {
         "about": "estimate from simulated sensitivities and device noise",
         "ring": ring,
