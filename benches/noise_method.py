@@ -20,11 +20,11 @@ from measure import MeasureError  # noqa: E402
 CYCLES = 1000
 LAG_CYCLES = 4                    # past the kick's amplitude disturbance, which lasts about a cycle
 SEED = 1
-# The injected source is sized for this period jitter, about three times the
-# ring's own device noise and far above the noiseless run's numerical floor,
-# while its voltage on a node stays a few mV against a swing of some 400 mV.
+# The injected source is sized for this period jitter, about three times what
+# the ring's own white device noise gives and far above the numerical floor of
+# a noiseless run (0.06 ps at tt).
 TARGET_PERIOD_JITTER = 4e-12
-ANCHOR = (8, blocks.SEARCH_FINE)
+ANCHOR = (8, blocks.SEARCH_FINE)  # settled run that scales the tail currents to frequency
 NOMINAL_EXPONENT = 0.81           # f against tail current, only to pick the band
 NEIGHBOURS = 3                    # codes either side of the line's estimate
 TABLE_CODE_HZ = 800e6             # the model's ring table is taken at the 800 MHz code

@@ -130,3 +130,17 @@ def test_swing_table_must_be_positive(typical):
     with pytest.raises(ValueError):
         analysis.linear_noise(params)
     assert not math.isnan(analysis.jitter_linear(typical)[0])
+
+
+def test_model_bench_prints_the_split_as_text(typical, capsys):
+    import model_bench
+    params = copy.deepcopy(typical)
+    params["noise"]["swing"] = {"groups": {"vref": WHITE}, "frequency_per_swing": -0.57}
+    model_bench.noise_split(params)
+    lines = capsys.readouterr().err.splitlines()
+    assert not any("=" in line for line in lines)
+    for name in ("ring", "control", "swing", "tdc", "sigma-delta", "reference"):
+        assert any(line.startswith(f"jitter from {name}: ") and "ps rms" in line for line in lines)
+    del params["noise"]["swing"]
+    model_bench.noise_split(params)
+    assert "jitter from swing: not in the parameters" in capsys.readouterr().err

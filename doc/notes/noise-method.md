@@ -1,0 +1,84 @@
+# Ring noise method and swing loop noise
+
+## Known answer for the ISF method
+
+The ring's phase noise is an estimate from the impulse sensitivity function (20 charge kicks in one transient) and the cell's `.noise` at 16 points along the cycle. To show that this chain is right, the `noise_method` bench injects a white current of known density into the ring in a transient and compares the jitter that accumulates with the method's prediction for that same source.
+
+The bench works on the DCO at its 800 MHz code, in the ISF runs' deck: the whole DCO with its control path, each output loaded by 10 fF for a buffer's input, and 200 time steps a cycle. It runs as follows:
+
+- The band is picked by the band-search rule from the tail currents at fine 32 and one settled run, and the fine code from settled runs at fine 64 and 192 and the tail currents near the estimate, both with the output buffers.
+- `blocks.ring_isf` measures the ISF at that code, exactly as the model bench does.
+- A seeded white current (numpy `default_rng(1)`) goes into each of the eight ring outputs, independent from node to node, for 1000 cycles after a lead of 10 cycles. Its density is sized from the measured ISF for 4 ps of period jitter, about three times the ring's own device noise.
+- The time error of the rising differential crossings against their mean period gives the variance growth, from increments over 4 cycles. Their relative standard error is sqrt(2 (2m² + 1) / (3 m n)) for m = 4 and n = 1000, that is 7.4% or 0.31 dB.
+- The prediction passes the injected density, in place of the device densities, through `ring_noise.ring_phase_noise` with its eight nodes, then through the model's `ring_frequency_psd`, and turns the white frequency noise into the same variance growth.
+
+`error_db` is the absolute difference of the two in dB, and the `noise_method_error` row holds it to 2 dB at tt.
+
+We use XSPICE `filesource` for the injected currents. It interpolates its samples linearly, as a PWL source does. A PWL source puts a breakpoint at each sample, after which ngspice cuts the step to a tenth and the integration order to one. Over 100 cycles, PWL samples every 12.5 ps gave 52,805 time points and 104 s, while filesource samples every 6.25 ps gave 21,134 points and 45 s (hand runs at tt of an earlier model bench's ISF reference deck with eight sources added, one ngspice process). The XSPICE device would cut trtol to 1, so the deck sets it back to 7, as in the ISF runs.
+
+### Result
+
+Run: `signoff sim signoff/skytileclock.toml noise_method --corner tt_27C_1v80`, bench as committed in 3399011, schematic, one ngspice process at a time.
+
+| Figure | Value |
+|---|---|
+| code | band 7, fine 173 (800.12 MHz with buffers, from the tail current) |
+| ring without buffers | 829.4 MHz (period 1205.8 ps in the ISF run) |
+| ISF double-charge kicks | 12.6% of the peak off the single-charge ISF |
+| injected density | 7.545e-22 A²/Hz into each of eight nodes |
+| method's phase noise for it | -80.40 dBc/Hz at 1 MHz |
+| predicted period jitter | 4.00 ps |
+| measured, lag 4 cycles | 4.12 ps |
+| error | +0.26 dB, statistical uncertainty 0.31 dB (1 sigma) |
+| noiseless ISF run, period jitter | 0.056 ps |
+| wall time | 596 s, of which 467 s for the injected run |
+
+A second run with seed 2 (hand run of `noise_method.run` on the same netlists, without signoff's `.spiceinit`, tree at b5772bc) gave 4.35 ps measured against 4.00 ps predicted, +0.73 dB, in 541 s. Its ISF came out the same to the picosecond of period, but its double-charge check read 5.7% instead of 12.6%. Both runs read high, by 0.26 and 0.73 dB, so a bias of a few tenths of a dB may hide under the statistics.
+
+The measured figure does not depend on the lag beyond its statistics. From the same crossings, the period jitter equivalent at lags of 1, 2, 4, 8, 16 and 32 cycles reads 3.99, 4.01, 4.12, 4.09, 3.91 and 3.66 ps (relative standard errors of the variance 4.5% to 21%), and the two halves of the record give 4.01 and 4.23 ps.
+
+The test covers the white part of the method: the ISF's rms over the cycle, the count of equal nodes, and the factors of two between one-sided densities, single-sideband phase noise and time error. It does not cover the flicker upconversion through the ISF's mean, because the injected source is white. The samples every 6.25 ps attenuate the injected density at the ISF's 10th harmonic (8.3 GHz) by 7%, which lowers the measured jitter by well under that, since the ISF's power lies mostly in its first harmonics.
+
+The bench takes 10 minutes against an aim of 4. The injected run is 1000 cycles at 200 steps a cycle, as the tool notes ask for jitter, at about 2.3 ms a time point. Fewer steps a cycle would shorten it, and we have not tried them.
+
+## Swing loop noise
+
+The replica amplifier holds the replica's low output (vrep) on vref, and its output (pgate) sets the triode loads of every ring cell. Noise of vref and its filter, of the amplifier, and of the replica cell's own devices therefore moves the loads of all four cells together, and the frequency with them. None of this was in the model before.
+
+### Measurement
+
+`blocks.swing_noise` runs `.noise` on the swing loop at the 800 MHz bias, taken from the ISF run: ntail held at its mean over the cycle, and the ring's four cells, inputs held at their cycle mean, as the load on pgate. The noise is read at a sense copy of the replica cell whose pgate follows the loop's pgate through a unity VCVS. Its output is the swing that a cell sees when its own devices are left out of the summary. This catches the replica tail's noise, which the loop removes from vrep by moving pgate, so a reading at vrep itself would miss it. ntail is held by a source because its noise belongs to the control path's source.
+
+The densities are summed by part (vref for the bias_ref devices, amplifier, replica) and divided by the set swing squared. The table already carries the replica loop's roll-off, so the model applies none of its own. The loop's bandwidth for a step of vref, from an ac run of the same deck, is 37 MHz, well above the band that counts.
+
+The plan takes df/f = -dV/V. We measured d ln f / d ln (VDD - Vref) with two runs of the DCO at the lock code in the ISF runs' deck, with 80 nA into and out of vref (`blocks.swing_sensitivity`). It gives -0.570 at tt. A hand run with ±10 mV in series with the amplifier's vref input, 200 steps a cycle, gave -0.575, and showed the ring's own peak swing moving only 0.79 times as far as the set swing. The model takes the measured figure, `noise.swing.frequency_per_swing`, so it predicts 4.8 dB less swing noise than the plan's rule would.
+
+### Result
+
+Run: `signoff sim signoff/skytileclock.toml model --corner tt_27C_1v80` on a04a432, schematic (swing noise 1.3 s, sensitivity 32.7 s, bench 443 s). Set swing 400.6 mV.
+
+| Frequency | vref | amplifier | replica cell | sum |
+|---|---|---|---|---|
+| 10 kHz | 5.2e-6 | 6.5e-7 | 3.9e-6 | 6.5e-6 |
+| 100 kHz | 8.7e-7 | 2.6e-7 | 1.5e-6 | 1.8e-6 |
+| 1 MHz | 9.9e-8 | 1.2e-7 | 5.8e-7 | 6.0e-7 |
+| 10 MHz | 6.1e-9 | 7.9e-8 | 2.3e-7 | 2.4e-7 |
+
+(fractional swing noise per root Hz)
+
+| Jitter at tt, 10 kHz to 25 MHz (ps rms, estimate) | before | with the swing loop |
+|---|---|---|
+| ring | 15.0 | 15.0 |
+| control path | 40.9 | 40.9 |
+| swing loop: vref 27.2, amplifier 16.4, replica cell 81.1 | not modelled | 87.1 |
+| TDC quantisation | 3.3 | 3.3 |
+| sigma-delta | 2.1 | 2.1 |
+| reference | 0.3 | 0.3 |
+| linear sum | 43.7 | 97.4 |
+| bit-exact loop (`jitter_ps`) | 42.5 | 95.8 |
+
+The per-part figures come from `analysis.jitter_linear` on that run's parameters with one part at a time. The plot `doc/img/phase_noise.png` is drawn from the same parameters.
+
+### Finding
+
+The swing loop is now the largest source, at 87 ps against its 3 ps line, and the replica cell's tail gives most of it. Its four nfet_01v8 units (w=3 l=0.3, no degeneration) add flicker noise that the loop turns straight into a swing error on every cell. Each unit carries about a fifth of a ring tail's current, and its fractional flicker at 1 MHz reads 1.15e-6 per root Hz, so the four together give 5.8e-7. This is the same mechanism as the ntail diode of the control path, and the same cure applies: a long, degenerated replica tail like the one planned for the ring's tails, and more units. vref (the bias core's copy and its 100 kOhm filter, mostly below 300 kHz) and the amplifier (its pair and the nfet mirror xn3, xn4) come next, each several times over the line. The replica cell and the amplifier belong to the ring's designers, so nothing was changed here.
