@@ -27,6 +27,7 @@ TARGET_PERIOD_JITTER = 4e-12
 ANCHOR = (8, blocks.SEARCH_FINE)  # settled run that scales the tail currents to frequency
 NOMINAL_EXPONENT = 0.81           # f against tail current, only to pick the band
 NEIGHBOURS = 3                    # codes either side of the line's estimate
+BAND_TRIES = 3
 TABLE_CODE_HZ = 800e6             # the model's ring table is taken at the 800 MHz code
 
 
@@ -108,6 +109,14 @@ def code_currents(header, netlist, folder, pairs):
     return table[:, 2], float(np.median(table[:, 3]))
 
 
+def fine_guess(f_low, f_high):
+    """Fine code at 800 MHz on the line through the two slope codes, unbounded."""
+    low_code, high_code = blocks.SLOPE_CODES
+    if not (0 < f_low < f_high):
+        raise MeasureError("the band's frequency does not rise from one slope code to the other")
+    return round(low_code + (blocks.TARGET - f_low) * (high_code - low_code) / (f_high - f_low))
+
+
 def target_code(header, netlist, folder, vdd):
     """Band by the band-search rule and the fine code nearest 800 MHz, with
     both output buffers, from settled runs and the tail current's power law."""
@@ -118,10 +127,17 @@ def target_code(header, netlist, folder, vdd):
     estimate = anchor * (currents / currents[ANCHOR[0]]) ** NOMINAL_EXPONENT
     band = blocks.band_search(estimate)
 
+    # The band's own line moves the band by one where the estimate missed.
     low_code, high_code = blocks.SLOPE_CODES
-    f_low = blocks.settled_frequency(header, netlist, folder, vdd, band, low_code, middle)
-    f_high = blocks.settled_frequency(header, netlist, folder, vdd, band, high_code, middle)
-    guess = round(low_code + (blocks.TARGET - f_low) * (high_code - low_code) / (f_high - f_low))
+    for _ in range(BAND_TRIES):
+        f_low = blocks.settled_frequency(header, netlist, folder, vdd, band, low_code, middle)
+        f_high = blocks.settled_frequency(header, netlist, folder, vdd, band, high_code, middle)
+        guess = fine_guess(f_low, f_high)
+        step = -1 if guess < 0 else 1 if guess >= blocks.FINE_CODES else 0
+        if step == 0 or not 0 <= band + step < blocks.BANDS:
+            break
+        note(f"band {band} needs fine code {guess} for 800 MHz, so band {band + step} is tried")
+        band += step
     near = [code for code in range(guess - NEIGHBOURS, guess + NEIGHBOURS + 1) if 0 <= code < blocks.FINE_CODES]
     if not near:
         raise MeasureError(f"band {band} needs fine code {guess} for 800 MHz")

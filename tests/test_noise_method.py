@@ -137,3 +137,12 @@ def test_noise_current_rejects_bad_input():
         blocks.noise_current(0.0, 1e-12, 100, rng)
     with pytest.raises(MeasureError):
         blocks.noise_current(1e-21, -1e-12, 100, rng)
+
+
+def test_fine_guess_on_the_slope_line():
+    assert noise_method.fine_guess(760e6, 800e6) == 192
+    assert noise_method.fine_guess(780e6, 820e6) == 128
+    assert noise_method.fine_guess(850e6, 890e6) < 0
+    assert noise_method.fine_guess(700e6, 740e6) > 255
+    with pytest.raises(MeasureError):
+        noise_method.fine_guess(800e6, 790e6)

@@ -8,7 +8,7 @@ The bench works on the DCO at its 800 MHz code, in the ISF runs' deck: the whole
 
 - The band is picked by the band-search rule from the tail currents at fine 32 and one settled run, and the fine code from settled runs at fine 64 and 192 and the tail currents near the estimate, both with the output buffers.
 - `blocks.ring_isf` measures the ISF at that code, exactly as the model bench does.
-- A seeded white current (numpy `default_rng(1)`) goes into each of the eight ring outputs, independent from node to node, for 1000 cycles after a lead of 10 cycles. Its density is sized from the measured ISF for 4 ps of period jitter, about three times the ring's own device noise.
+- A seeded white current (numpy `default_rng(1)`) goes into each of the eight ring outputs, independent from node to node, for 1000 cycles after a lead of 10 cycles. Its density is sized from the measured ISF for 4 ps of period jitter, about three times what the ring's own white device noise gives.
 - The time error of the rising differential crossings against their mean period gives the variance growth, from increments over 4 cycles. Their relative standard error is sqrt(2 (2m² + 1) / (3 m n)) for m = 4 and n = 1000, that is 7.4% or 0.31 dB.
 - The prediction passes the injected density, in place of the device densities, through `ring_noise.ring_phase_noise` with its eight nodes, then through the model's `ring_frequency_psd`, and turns the white frequency noise into the same variance growth.
 
@@ -33,6 +33,8 @@ Run: `signoff sim signoff/skytileclock.toml noise_method --corner tt_27C_1v80`, 
 | noiseless ISF run, period jitter | 0.056 ps |
 | wall time | 596 s, of which 467 s for the injected run |
 
+The same command on the bench with its band retry (committed with this note) gave the same figures to six digits in 636 s (504 s for the injected run), with a load average of about 11 on the 8 cores.
+
 A second run with seed 2 (hand run of `noise_method.run` on the same netlists, without signoff's `.spiceinit`, tree at b5772bc) gave 4.35 ps measured against 4.00 ps predicted, +0.73 dB, in 541 s. Its ISF came out the same to the picosecond of period, but its double-charge check read 5.7% instead of 12.6%. Both runs read high, by 0.26 and 0.73 dB, so a bias of a few tenths of a dB may hide under the statistics.
 
 The measured figure does not depend on the lag beyond its statistics. From the same crossings, the period jitter equivalent at lags of 1, 2, 4, 8, 16 and 32 cycles reads 3.99, 4.01, 4.12, 4.09, 3.91 and 3.66 ps (relative standard errors of the variance 4.5% to 21%), and the two halves of the record give 4.01 and 4.23 ps.
@@ -51,7 +53,7 @@ The replica amplifier holds the replica's low output (vrep) on vref, and its out
 
 The densities are summed by part (vref for the bias_ref devices, amplifier, replica) and divided by the set swing squared. The table already carries the replica loop's roll-off, so the model applies none of its own. The loop's bandwidth for a step of vref, from an ac run of the same deck, is 37 MHz, well above the band that counts.
 
-The plan takes df/f = -dV/V. We measured d ln f / d ln (VDD - Vref) with two runs of the DCO at the lock code in the ISF runs' deck, with 80 nA into and out of vref (`blocks.swing_sensitivity`). It gives -0.570 at tt. A hand run with ±10 mV in series with the amplifier's vref input, 200 steps a cycle, gave -0.575, and showed the ring's own peak swing moving only 0.79 times as far as the set swing. The model takes the measured figure, `noise.swing.frequency_per_swing`, so it predicts 4.8 dB less swing noise than the plan's rule would.
+The plan takes df/f = -dV/V. We measured d ln f / d ln (VDD - Vref) with two runs of the DCO at the lock code in the ISF runs' deck, with 80 nA into and out of vref (`blocks.swing_sensitivity`). It gives -0.570 at tt. A hand run on a copy of dco.sp with ±10 mV in series with the amplifier's vref input, 200 steps a cycle, gave -0.575, and showed the ring's own peak swing moving only 0.79 times as far as the set swing. The model takes the measured figure, `noise.swing.frequency_per_swing`, so it predicts 4.8 dB less swing noise than the plan's rule would.
 
 ### Result
 
@@ -77,8 +79,8 @@ Run: `signoff sim signoff/skytileclock.toml model --corner tt_27C_1v80` on a04a4
 | linear sum | 43.7 | 97.4 |
 | bit-exact loop (`jitter_ps`) | 42.5 | 95.8 |
 
-The per-part figures come from `analysis.jitter_linear` on that run's parameters with one part at a time. The plot `doc/img/phase_noise.png` is drawn from the same parameters.
+The first column takes the same parameters without the swing loop (42.5 ps, as in the CI run at a1292b4). The swing sequence is drawn after the others, so the other sources' sequences are unchanged. The per-part figures come from `analysis.jitter_linear` with one part at a time. The plot `doc/img/phase_noise.png` is drawn from the same parameters.
 
 ### Finding
 
-The swing loop is now the largest source, at 87 ps against its 3 ps line, and the replica cell's tail gives most of it. Its four nfet_01v8 units (w=3 l=0.3, no degeneration) add flicker noise that the loop turns straight into a swing error on every cell. Each unit carries about a fifth of a ring tail's current, and its fractional flicker at 1 MHz reads 1.15e-6 per root Hz, so the four together give 5.8e-7. This is the same mechanism as the ntail diode of the control path, and the same cure applies: a long, degenerated replica tail like the one planned for the ring's tails, and more units. vref (the bias core's copy and its 100 kOhm filter, mostly below 300 kHz) and the amplifier (its pair and the nfet mirror xn3, xn4) come next, each several times over the line. The replica cell and the amplifier belong to the ring's designers, so nothing was changed here.
+The swing loop is now the largest source, at 87 ps against its 3 ps line, and the replica cell's tail gives most of it. Its four nfet_01v8 units (w=3 l=0.3, no degeneration) add flicker noise that the loop turns straight into a swing error on every cell. Each unit carries about a fifth of a ring tail's current, and its own fractional current noise at 1 MHz, nearly all flicker, reads 1.15e-6 per root Hz, so the four together give 5.8e-7. This is the same mechanism as the ntail diode of the control path, and the same cure applies: a long, degenerated replica tail like the one planned for the ring's tails, and more units. vref (the bias core's copy and its 100 kOhm filter, mostly below 300 kHz) and the amplifier (its pair and the nfet mirror xn3, xn4) come next, each several times over the line. The replica cell and the amplifier belong to the ring's designers, so nothing was changed here.
