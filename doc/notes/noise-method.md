@@ -49,7 +49,7 @@ The replica amplifier holds the replica's low output (vrep) on vref, and its out
 
 ### Measurement
 
-`blocks.swing_noise` runs `.noise` on the swing loop at the 800 MHz bias, taken from the ISF run: ntail held at its mean over the cycle, and the ring's four cells, inputs held at their cycle mean, as the load on pgate. The noise is read at a sense copy of the replica cell whose pgate follows the loop's pgate through a unity VCVS. Its output is the swing that a cell sees when its own devices are left out of the summary. This catches the replica tail's noise, which the loop removes from vrep by moving pgate, so a reading at vrep itself would miss it. ntail is held by a source because its noise belongs to the control path's source.
+`blocks.swing_noise` runs `.noise` on the swing loop at the 800 MHz bias, taken from the ISF run: ntail held at its mean over the cycle, and the ring's four cells, inputs held at their cycle mean, as the load on pgate. The noise is read at a sense copy of the replica cell whose pgate follows the loop's pgate through a unity VCVS. Its output is the swing that a cell sees when its own devices are left out of the summary. This catches the replica tail's noise, which the loop removes from vrep by moving pgate, so a reading at vrep itself would miss it. The reading is the change of the set swing that would move pgate as far, which is what the sensitivity below is taken against. ntail is held by a source because its noise belongs to the control path's source.
 
 The densities are summed by part (vref for the bias_ref devices, amplifier, replica) and divided by the set swing squared. The table already carries the replica loop's roll-off, so the model applies none of its own. The loop's bandwidth for a step of vref, from an ac run of the same deck, is 37 MHz, well above the band that counts.
 
@@ -83,4 +83,9 @@ The first column takes the same parameters without the swing loop (42.5 ps, as i
 
 ### Finding
 
-The swing loop is now the largest source, at 87 ps against its 3 ps line, and the replica cell's tail gives most of it. Its four nfet_01v8 units (w=3 l=0.3, no degeneration) add flicker noise that the loop turns straight into a swing error on every cell. Each unit carries about a fifth of a ring tail's current, and its own fractional current noise at 1 MHz, nearly all flicker, reads 1.15e-6 per root Hz, so the four together give 5.8e-7. This is the same mechanism as the ntail diode of the control path, and the same cure applies: a long, degenerated replica tail like the one planned for the ring's tails, and more units. vref (the bias core's copy and its 100 kOhm filter, mostly below 300 kHz) and the amplifier (its pair and the nfet mirror xn3, xn4) come next, each several times over the line. The replica cell and the amplifier belong to the ring's designers, so nothing was changed here.
+The swing loop is now the largest source, at 87 ps against its 3 ps line, and the replica cell's tail gives most of it. Its four nfet_01v8 units (w=3 l=0.3, no degeneration) carry 59.8 uA each, and their flicker noise moves the swing of every cell. Two factors make it large:
+
+- The tail current itself is noisy. One unit alone at the same gate voltage, with 1.1 V on its drain against 0.95 V in the cell, reads 2.4e-11 A per root Hz at 1 MHz, 3.9e-7 of its 60.9 uA (hand `.noise` run at tt), so the four give 2.0e-7 of the replica's 239 uA.
+- The loop turns a current error into a larger swing error. To hold vrep it must move the loads by the current error times their incremental resistance at vrep, 4.9 kOhm, while the swing is set by their large-signal resistance, V/I = 1.68 kOhm. An ac run with a current into the replica's tail node gave 4.9 kOhm at vsense up to 1 MHz (4.8 kOhm at 10 MHz), so the swing error is 2.9 times the fractional current error, 5.8e-7 at 1 MHz.
+
+With d ln f / d ln V = -0.57, the replica tail's fractional noise reaches the frequency 1.67 times over, against 0.81 for the control path's tail current. The cure is the one planned for the ring's tails and the ntail diode: a long, degenerated replica tail, and more units. Loads with more overdrive, whose incremental resistance lies closer to their large-signal one, would also cut the second factor. vref (the bias core's copy and its 100 kOhm filter, mostly below 300 kHz) and the amplifier (its pair and the nfet mirror xn3, xn4) come next, each several times over the line. The replica cell and the amplifier belong to the ring's designers, so nothing was changed here.
