@@ -783,13 +783,14 @@ def injected_ring(header, netlist, folder, vdd, band, fine, density, cycles, per
     netlists = loop.Netlists(folder, header, [netlist], None)
     step = period / ISF_STEPS
     lead = INJECTION_LEAD_CYCLES * period
-    run_time = lead + (cycles + 3) * period
+    # Spare cycles, because a ring run with fewer steps a cycle ran 1% slower
+    # than the ISF run that gives the period.
+    run_time = lead + (cycles + cycles // 50 + 3) * period
     times = np.arange(0.0, run_time + 4 * step, step)
-    rng = np.random.default_rng(seed)
     lines = []
     for k, node in enumerate(RING_NODES):
         name = f"injected_{k}.txt"
-        values = noise_current(density, step, len(times), rng)
+        values = noise_current(density, step, len(times), np.random.default_rng([seed, k]))
         np.savetxt(folder / name, np.column_stack([times, values]), fmt="%.9e")
         lines += [f"anoise{k} %i([{node}]) noise{k}",
                   f".model noise{k} filesource (file=\"{name}\" amploffset=[0] amplscale=[1]"

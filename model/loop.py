@@ -86,7 +86,7 @@ def control_frequency_psd(noise, centre_hz, frequencies):
 
 def swing_frequency_psd(noise, centre_hz, frequencies):
     """Frequency-noise PSD from the fractional noise of the set swing and the
-    measured d ln f / d ln V, about -0.57 where the plan's rule takes -1.
+    measured d ln f / d ln V (about -0.57 at tt, not the -1 of f = I/(C V)).
 
     The measured swing already carries the replica loop's roll-off, because
     its noise was taken at pgate through the loop.

@@ -18,7 +18,7 @@ We use XSPICE `filesource` for the injected currents. It interpolates its sample
 
 ### Result
 
-Run: `signoff sim signoff/skytileclock.toml noise_method --corner tt_27C_1v80`, bench as committed in 3399011, schematic, one ngspice process at a time.
+Run: `signoff sim signoff/skytileclock.toml noise_method --corner tt_27C_1v80` on the bench as committed with this table, schematic, one ngspice process at a time, load average about 8 on the 8 cores.
 
 | Figure | Value |
 |---|---|
@@ -28,20 +28,29 @@ Run: `signoff sim signoff/skytileclock.toml noise_method --corner tt_27C_1v80`, 
 | injected density | 7.545e-22 A²/Hz into each of eight nodes |
 | method's phase noise for it | -80.40 dBc/Hz at 1 MHz |
 | predicted period jitter | 4.00 ps |
-| measured, lag 4 cycles | 4.12 ps |
-| error | +0.26 dB, statistical uncertainty 0.31 dB (1 sigma) |
+| measured, lag 4 cycles | 4.18 ps |
+| error | +0.39 dB, statistical uncertainty 0.31 dB (1 sigma) |
 | noiseless ISF run, period jitter | 0.056 ps |
-| wall time | 596 s, of which 467 s for the injected run |
+| wall time | 595 s, of which 456 s for the injected run |
 
-The same command on the bench with its band retry (committed with this note) gave the same figures to six digits in 636 s (504 s for the injected run), with a load average of about 11 on the 8 cores.
+Other runs of the known answer, all at tt on the schematic:
 
-A second run with seed 2 (hand run of `noise_method.run` on the same netlists, without signoff's `.spiceinit`, tree at b5772bc) gave 4.35 ps measured against 4.00 ps predicted, +0.73 dB, in 541 s. Its ISF came out the same to the picosecond of period, but its double-charge check read 5.7% instead of 12.6%. Both runs read high, by 0.26 and 0.73 dB, so a bias of a few tenths of a dB may hide under the statistics.
+| Run | Error | Wall time |
+|---|---|---|
+| the same command at 3399011, one generator for all eight nodes | +0.26 dB | 596 s |
+| the same at c0121b2, band retry added | +0.26 dB (same to six digits) | 636 s, load average about 11 |
+| hand run of `noise_method.run` with seed 2, one generator, without signoff's `.spiceinit` (tree at b5772bc) | +0.73 dB | 541 s |
+| hand run with 100 steps a cycle in the injected run only (tree at 755242f), 993 cycles | +0.05 dB | 312 s for the injected run |
 
-The measured figure does not depend on the lag beyond its statistics. From the same crossings, the period jitter equivalent at lags of 1, 2, 4, 8, 16 and 32 cycles reads 3.99, 4.01, 4.12, 4.09, 3.91 and 3.66 ps (relative standard errors of the variance 4.5% to 21%), and the two halves of the record give 4.01 and 4.23 ps.
+In the seed 2 run the ISF came out the same to the picosecond of period, but its double-charge check read 5.7% instead of 12.6%. Each node now draws from its own generator (`default_rng([seed, node])`), so a longer run keeps the earlier samples.
 
-The test covers the white part of the method: the ISF's rms over the cycle, the count of equal nodes, and the factors of two between one-sided densities, single-sideband phase noise and time error. It does not cover the flicker upconversion through the ISF's mean, because the injected source is white. The samples every 6.25 ps attenuate the injected density at the ISF's 10th harmonic (8.3 GHz) by 7%, which lowers the measured jitter by well under that, since the ISF's power lies mostly in its first harmonics.
+Every run reads high, by 0.05 to 0.73 dB, so the method may read a few tenths of a dB low. Part of this is its own quadrature: the ISF interpolated linearly onto the 16 cell phases has a mean square 0.12 dB below that of its 20 measured points. The ISF's power lies 81% in its first harmonic and under 1% above its fifth.
 
-The bench takes 10 minutes against an aim of 4. The injected run is 1000 cycles at 200 steps a cycle, as the tool notes ask for jitter, at about 2.3 ms a time point. Fewer steps a cycle would shorten it, and we have not tried them.
+The measured figure does not depend on the lag beyond its statistics. From the crossings of the run at 3399011, the period jitter equivalent at lags of 1, 2, 4, 8, 16 and 32 cycles reads 3.99, 4.01, 4.12, 4.09, 3.91 and 3.66 ps (relative standard errors of the variance 4.5% to 21%), and the two halves of the record give 4.01 and 4.23 ps.
+
+The test covers the white part of the method: the ISF's rms over the cycle, the count of equal nodes, and the factors of two between one-sided densities, single-sideband phase noise and time error. It does not cover the flicker upconversion through the ISF's mean, because the injected source is white. The samples every 6.25 ps attenuate the injected density by 1.8% at the ISF's 10th harmonic (8.3 GHz) and by 0.4% at its 5th, which moves the measured jitter by well under 0.1%.
+
+The bench takes 10 minutes against an aim of 4. The injected run is 1000 cycles at 200 steps a cycle, as the tool notes ask for jitter, at about 2.3 ms a time point. With 100 steps a cycle in the injected run the known answer held (table above), but the ring ran at 821.4 MHz instead of 829.4 MHz and the run ended 7 cycles short. The bench keeps 200 steps a cycle, and its run now has 2% spare cycles.
 
 ## Swing loop noise
 
