@@ -8,7 +8,7 @@ The bench works on the DCO at its 800 MHz code, in the ISF runs' deck: the whole
 
 - The band is picked by the band-search rule from the tail currents at fine 32 and one settled run, and the fine code from settled runs at fine 64 and 192 and the tail currents near the estimate, both with the output buffers.
 - `blocks.ring_isf` measures the ISF at that code, exactly as the model bench does.
-- A seeded white current (numpy `default_rng(1)`) goes into each of the eight ring outputs, independent from node to node, for 1000 cycles after a lead of 10 cycles. Its density is sized from the measured ISF for 4 ps of period jitter, about three times what the ring's own white device noise gives.
+- A seeded white current (numpy `default_rng([1, node])`) goes into each of the eight ring outputs, independent from node to node, for 1000 cycles after a lead of 10 cycles. Its density is sized from the measured ISF for 4 ps of period jitter, about three times what the ring's own white device noise gives.
 - The time error of the rising differential crossings against their mean period gives the variance growth, from increments over 4 cycles. Their relative standard error is sqrt(2 (2m² + 1) / (3 m n)) for m = 4 and n = 1000, that is 7.4% or 0.31 dB.
 - The prediction passes the injected density, in place of the device densities, through `ring_noise.ring_phase_noise` with its eight nodes, then through the model's `ring_frequency_psd`, and turns the white frequency noise into the same variance growth.
 
@@ -62,11 +62,11 @@ The replica amplifier holds the replica's low output (vrep) on vref, and its out
 
 The densities are summed by part (vref for the bias_ref devices, amplifier, replica) and divided by the set swing squared. The table already carries the replica loop's roll-off, so the model applies none of its own. The loop's bandwidth for a step of vref, from an ac run of the same deck, is 37 MHz, well above the band that counts.
 
-The plan takes df/f = -dV/V. We measured d ln f / d ln (VDD - Vref) with two runs of the DCO at the lock code in the ISF runs' deck, with 80 nA into and out of vref (`blocks.swing_sensitivity`). It gives -0.570 at tt. A hand run on a copy of dco.sp with ±10 mV in series with the amplifier's vref input, 200 steps a cycle, gave -0.575, and showed the ring's own peak swing moving only 0.79 times as far as the set swing. The model takes the measured figure, `noise.swing.frequency_per_swing`, so it predicts 4.8 dB less swing noise than the plan's rule would.
+The architecture's Noise paragraph takes df/f = -dV/V. We measured d ln f / d ln (VDD - Vref) with two runs of the DCO at the lock code in the ISF runs' deck, with 80 nA into and out of vref (`blocks.swing_sensitivity`). It gives -0.570 at tt. A hand run on a copy of dco.sp with ±10 mV in series with the amplifier's vref input, 200 steps a cycle, gave -0.575, and showed the ring's own peak swing moving only 0.79 times as far as the set swing. The model takes the measured figure, `noise.swing.frequency_per_swing`, so it predicts 4.8 dB less swing noise than that rule would.
 
 ### Result
 
-Run: `signoff sim signoff/skytileclock.toml model --corner tt_27C_1v80` on a04a432, schematic (swing noise 1.3 s, sensitivity 32.7 s, bench 443 s). Set swing 400.6 mV.
+Run: `signoff sim signoff/skytileclock.toml model --corner tt_27C_1v80` on a04a432, schematic (swing noise 1.3 s, sensitivity 32.7 s, bench 443 s), repeated on 4020389 with the same figures (bench 466 s). Set swing 400.6 mV.
 
 | Frequency | vref | amplifier | replica cell | sum |
 |---|---|---|---|---|
@@ -94,7 +94,7 @@ The first column takes the same parameters without the swing loop (42.5 ps, as i
 
 The swing loop is now the largest source, at 87 ps against its 3 ps line, and the replica cell's tail gives most of it. Its four nfet_01v8 units (w=3 l=0.3, no degeneration) carry 59.8 uA each, and their flicker noise moves the swing of every cell. Two factors make it large:
 
-- The tail current itself is noisy. One unit alone at the same gate voltage, with 1.1 V on its drain against 0.95 V in the cell, reads 2.4e-11 A per root Hz at 1 MHz, 3.9e-7 of its 60.9 uA (hand `.noise` run at tt), so the four give 2.0e-7 of the replica's 239 uA.
-- The loop turns a current error into a larger swing error. To hold vrep it must move the loads by the current error times their incremental resistance at vrep, 4.9 kOhm, while the swing is set by their large-signal resistance, V/I = 1.68 kOhm. An ac run with a current into the replica's tail node gave 4.9 kOhm at vsense up to 1 MHz (4.8 kOhm at 10 MHz), so the swing error is 2.9 times the fractional current error, 5.8e-7 at 1 MHz.
+- The tail current itself is noisy. One unit alone at the same gate voltage, with 1.1 V on its drain against 0.95 V in the cell, reads 2.4e-11 A per root Hz at 1 MHz, 3.9e-7 of its 60.9 uA (hand `.noise` run at tt on that model bench run's netlists), so the four give 2.0e-7 of the replica's 239 uA.
+- The loop turns a current error into a larger swing error. To hold vrep it must move the loads by the current error times their incremental resistance at vrep, 4.9 kOhm, while the swing is set by their large-signal resistance, V/I = 1.68 kOhm. A hand ac run of the swing deck with a current into the replica's tail node gave 4.9 kOhm at vsense up to 1 MHz (4.8 kOhm at 10 MHz), so the swing error is 2.9 times the fractional current error, 5.8e-7 at 1 MHz.
 
 With d ln f / d ln V = -0.57, the replica tail's fractional noise reaches the frequency 1.67 times over, against 0.81 for the control path's tail current. The cure is the one planned for the ring's tails and the ntail diode: a long, degenerated replica tail, and more units. Loads with more overdrive, whose incremental resistance lies closer to their large-signal one, would also cut the second factor. vref (the bias core's copy and its 100 kOhm filter, mostly below 300 kHz) and the amplifier (its pair and the nfet mirror xn3, xn4) come next, each several times over the line. The replica cell and the amplifier belong to the ring's designers, so nothing was changed here.
