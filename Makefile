@@ -4,7 +4,7 @@ CORNER  ?= tt_27C_1v80
 PYTHON  ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all setup rtl pytest test signoff osc buffer loop logic divider tdc control crossings plots clean
+.PHONY: all setup rtl pytest test signoff osc buffer loop logic divider tdc control replica_loop crossings plots clean
 
 all: rtl
 
@@ -58,6 +58,12 @@ tdc: $(DEV_HEADER)
 
 control: $(DEV_HEADER)
 	$(PYTHON) benches/control_dc.py --header $(abspath $(DEV_HEADER)) --work $(DEV)/control
+
+# The replica loop runs at the three CI corners on its own headers, so it needs
+# no signoff header. It fails on a phase margin under 60 degrees or a pgate that
+# cannot reach 0.2 V, and rewrites the noise table in the notes.
+replica_loop:
+	$(PYTHON) benches/replica_loop.py --work $(DEV)/replica_loop --noise-note doc/notes/swing-loop-noise-table.md
 
 # CROSSINGS, OUTSIDE THE SIGN-OFF
 # Each block's shortest bench at the four crossings, one ngspice run at a time.
