@@ -25,9 +25,11 @@ xcf3 nbias vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * SWING REFERENCE
 xmv vr0 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy of the unit current
 xrsw vdd vr0 vss sky130_fd_pr__res_high_po w=0.69 l=39.5 $ 0.40 V drop at tt
-xrv vr0 vref vss sky130_fd_pr__res_high_po w=0.35 l=108 $ 100k
-xcv0 vref vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ to vdd so vref follows supply steps
-xcv1 vref vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrv vr0 vref vss sky130_fd_pr__res_high_po w=0.35 l=540 $ 500k, corner near 32 kHz; 1M left vref settling past the bias wait at ss
+xcv0 vref vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 10 pF to vdd, so vref follows supply steps
+xcv1 vref vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcv2 vref vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcv3 vref vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * WIRE
 cw_pg pg vss 2f $ wire estimate
