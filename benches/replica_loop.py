@@ -44,7 +44,8 @@ AC_START, AC_STOP, AC_POINTS = 1e3, 1e10, 40
 # NOISE
 NOISE_CORNER = "tt_27C_1v80"
 NOISE_SPOTS = (1e5, 1e6, 3e6)
-SWEEP_START, SWEEP_STOP, SWEEP_POINTS = 1e4, 1e8, 10
+SWEEP_DECADES, SWEEP_POINTS = (4, 8), 5       # spectrum for the jitter estimate, per decade
+TOP_DEVICES = 8
 SWING_GUIDE = 2.3e-8              # fractional swing noise per root Hz that gives about 3 ps
 GUIDE_JITTER = 3e-12
 NOISE_GROUPS = (
@@ -185,20 +186,29 @@ def range_deck(header, netlist, vdd, tail, output):
     return "\n".join(lines) + "\n"
 
 
+def noise_spots():
+    """The table's spots and a log grid from 10 kHz to 100 MHz for the jitter estimate."""
+    low, high = SWEEP_DECADES
+    grid = np.logspace(low, high, (high - low) * SWEEP_POINTS + 1)
+    return sorted(set(NOISE_SPOTS) | {float(f"{value:.4g}") for value in grid})
+
+
+def noise_file(folder, spot):
+    return Path(folder) / f"noise_{spot:.4e}.txt"
+
+
 def noise_deck(header, netlist, vdd, tail, folder):
+    """Per-device noise at pgate, one summary for each spot."""
     lines = ["* swing loop noise at pgate"]
     lines += circuit(header, netlist, vdd, tail, 1, broken=False)
     lines = [line.replace(f"vsupply vdd 0 dc {vdd:g} ac 0", f"vsupply vdd 0 dc {vdd:g} ac 1") for line in lines]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op",
+    lines += [".control", "set num_threads=1", "op",
               "let vrep_dc = v(vrep)", "let vref_dc = v(vref)", "let pgate_dc = v(pgate)",
               "echo oprow $&vrep_dc $&vref_dc $&pgate_dc"]
-    for spot in NOISE_SPOTS:
-        name = Path(folder) / f"noise_{spot:.0e}.txt".replace("+", "")
+    for spot in noise_spots():
         lines += [f"noise v(pgate) vsupply dec 1 {spot:g} {spot:g} 1", "setplot noise1",
-                  f"print all > {name}", "destroy all"]
-    lines += [f"noise v(pgate) vsupply dec {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_STOP:g}",
-              "setplot noise1", "let density = onoise_spectrum",
-              f"wrdata {Path(folder) / 'noise_sweep.txt'} density", "quit", ".endc", ".end"]
+                  f"print all > {noise_file(folder, spot)}", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -330,8 +340,10 @@ def jitter_estimate(frequencies, fractional, f0=800e6, bandwidth=1.9e6, low=1e4,
         raise LoopError("noise sweep is garbled")
     if frequencies[0] > low or frequencies[-1] < high:
         raise LoopError("the noise sweep does not span 10 kHz to 25 MHz")
+    if np.any(fractional < 0) or not np.all(np.isfinite(fractional)):
+        raise LoopError("noise densities must be finite and not negative")
     grid = np.logspace(math.log10(low), math.log10(high), 2000)
-    density = np.exp(np.interp(np.log(grid), np.log(frequencies), np.log(fractional)))
+    density = np.sqrt(np.exp(np.interp(np.log(grid), np.log(frequencies), np.log(fractional ** 2 + 1e-300))))
     ratio = grid / bandwidth
     damping = 0.707
     error = ratio ** 4 / ((1 - ratio ** 2) ** 2 + (2 * damping * ratio) ** 2)
@@ -341,24 +353,33 @@ def jitter_estimate(frequencies, fractional, f0=800e6, bandwidth=1.9e6, low=1e4,
 
 
 def measure_noise(header, netlist, folder, vdd, tail, replica_gain):
+    for spot in noise_spots():
+        noise_file(folder, spot).unlink(missing_ok=True)
     text = run(folder, "noise", noise_deck(header, netlist, vdd, tail, folder))
     vrep, vref, pgate = rows(text, "oprow", 3)[0]
     swing = vdd - vrep
-    table = {}
-    for spot in NOISE_SPOTS:
-        path = Path(folder) / f"noise_{spot:.0e}.txt".replace("+", "")
+    spectra = {}
+    for spot in noise_spots():
         try:
-            total, devices = control_dc.noise_contributions(path)
+            _, devices = control_dc.noise_contributions(noise_file(folder, spot))
         except (ValueError, OSError) as error:
             raise LoopError(f"noise summary at {spot:g} Hz unreadable: {error}") from None
+        spectra[spot] = devices
+    table = {}
+    for spot in NOISE_SPOTS:
+        devices = spectra[spot]
         groups = fractional_noise(devices, replica_gain, swing)
-        top = sorted(devices.items(), key=lambda item: -item[1])[:6]
-        table[spot] = {"groups": groups, "line": line_total(groups), "total_pgate": total,
+        inside = {device: value for device, value in devices.items() if noise_group(device) not in OUTSIDE_LINE}
+        top = sorted(inside.items(), key=lambda item: -item[1])[:TOP_DEVICES]
+        table[spot] = {"groups": groups, "line": line_total(groups),
                        "top": [(device, density * replica_gain / swing) for device, density in top]}
-    sweep = read_columns(Path(folder) / "noise_sweep.txt", ["density"])
-    fractional = sweep[:, 1] * replica_gain / swing
-    return {"swing": swing, "vref": vref, "pgate": pgate, "table": table,
-            "sweep": (sweep[:, 0], fractional)}
+    frequencies = np.array(list(spectra))
+    by_group = [fractional_noise(spectra[spot], replica_gain, swing) for spot in frequencies]
+    names = [name for name, _ in NOISE_GROUPS if any(name in groups for groups in by_group)]
+    jitter = {name: jitter_estimate(frequencies, np.array([groups.get(name, 0.0) for groups in by_group]))
+              for name in names}
+    jitter["swing loop line"] = jitter_estimate(frequencies, np.array([line_total(groups) for groups in by_group]))
+    return {"swing": swing, "vref": vref, "pgate": pgate, "table": table, "jitter": jitter}
 
 
 def noise_note(result, replica_gain, corner, tail, commit):
@@ -369,15 +390,18 @@ def noise_note(result, replica_gain, corner, tail, commit):
              f" (800 MHz bias), one ring and replica on pgate. Schematic. Swing {result['swing']:.4f} V,"
              f" replica gain from pgate to vrep {replica_gain:.3f}.", "",
              "Fractional swing noise per root Hz:", "",
-             "| Group | " + " | ".join(f"{spot / 1e6:g} MHz" for spot in spots) + " |",
-             "|---|" + "---|" * len(spots)]
+             "| Group | " + " | ".join(f"{spot / 1e6:g} MHz" for spot in spots) + " | Jitter estimate (ps) |",
+             "|---|" + "---|" * (len(spots) + 1)]
     for group in groups:
         values = [result["table"][spot]["groups"].get(group, 0.0) for spot in spots]
         mark = " (own line)" if group in OUTSIDE_LINE else ""
-        lines.append(f"| {group}{mark} | " + " | ".join(f"{value:.3g}" for value in values) + " |")
+        lines.append(f"| {group}{mark} | " + " | ".join(f"{value:.3g}" for value in values)
+                     + f" | {result['jitter'][group] * 1e12:.2f} |")
     lines.append("| swing loop line | " + " | ".join(f"{result['table'][spot]['line']:.3g}" for spot in spots)
-                 + " |")
-    lines += ["", "Largest devices (fractional swing noise per root Hz):", "",
+                 + f" | {result['jitter']['swing loop line'] * 1e12:.2f} |")
+    lines += ["", "The jitter column integrates each group from 10 kHz to 25 MHz through the error function of a"
+              " second-order 1.9 MHz loop at 800 MHz (estimate).", "",
+              "Largest devices of the swing loop's line (fractional swing noise per root Hz):", "",
               "| Frequency | Device | Noise |", "|---|---|---|"]
     for spot in spots:
         for device, value in result["table"][spot]["top"]:
@@ -399,9 +423,10 @@ def header_for(corner, folder):
 
 def commit_name():
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    state = subprocess.run(["git", "status", "--porcelain", "analog"], cwd=ROOT, capture_output=True, text=True)
+    state = subprocess.run(["git", "status", "--porcelain", "analog", "benches"], cwd=ROOT, capture_output=True,
+                           text=True)
     name = result.stdout.strip() or "unknown"
-    return name + (" with uncommitted analog changes" if state.stdout.strip() else "")
+    return name + (" with uncommitted changes to the netlists or benches" if state.stdout.strip() else "")
 
 
 def main(argv=None):
@@ -461,15 +486,12 @@ def main(argv=None):
             work = folder / NOISE_CORNER
             tail = TAILS[NOISE_CORNER][1]
             result = measure_noise(header, netlist, work, vdd, tail, noise_gain)
-            frequencies, fractional = result["sweep"]
-            jitter = jitter_estimate(frequencies, fractional)
+            jitter = result["jitter"]["swing loop line"]
             for spot, row in result["table"].items():
                 print(f"swing noise at {spot / 1e6:g} MHz: {row['line']:.3g} per root Hz in the line"
                       f" (guide {SWING_GUIDE:.2g})")
             print(f"swing loop jitter estimate {jitter * 1e12:.2f} ps (line {GUIDE_JITTER * 1e12:.0f} ps)")
             text = noise_note(result, noise_gain, NOISE_CORNER, tail, commit_name())
-            text += (f"\nJitter estimate over 10 kHz to 25 MHz through a 1.9 MHz second-order loop:"
-                     f" {jitter * 1e12:.2f} ps.\n")
             print(text)
             if args.noise_note:
                 args.noise_note.write_text(text)

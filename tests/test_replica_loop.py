@@ -180,3 +180,17 @@ def test_read_columns(tmp_path):
         replica_loop.read_columns(path, ["density"])
     with pytest.raises(replica_loop.LoopError):
         replica_loop.read_columns(tmp_path / "missing.txt", ["density"])
+
+
+def test_noise_spots_cover_the_table_and_the_jitter_band():
+    spots = replica_loop.noise_spots()
+    assert set(replica_loop.NOISE_SPOTS) <= set(spots)
+    assert spots[0] <= 1e4 and spots[-1] >= 2.5e7
+    assert spots == sorted(spots)
+
+
+def test_jitter_takes_a_silent_group():
+    frequencies = np.logspace(4, 8, 41)
+    assert replica_loop.jitter_estimate(frequencies, np.zeros(frequencies.shape)) < 1e-20
+    with pytest.raises(replica_loop.LoopError):
+        replica_loop.jitter_estimate(frequencies, np.full(frequencies.shape, -1e-8))
