@@ -4,7 +4,7 @@ CORNER  ?= tt_27C_1v80
 PYTHON  ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all setup rtl pytest test signoff osc buffer loop logic divider tdc control crossings plots clean
+.PHONY: all setup rtl pytest test signoff osc buffer loop logic divider tdc control noise-tables crossings plots clean
 
 all: rtl
 
@@ -59,6 +59,18 @@ tdc: $(DEV_HEADER)
 control: $(DEV_HEADER)
 	$(PYTHON) benches/control_dc.py --header $(abspath $(DEV_HEADER)) --work $(DEV)/control
 
+# NOISE TABLES AT TT, OUTSIDE THE SIGN-OFF
+# Per-device noise of the control path and the ring's split by device group at
+# the 800 MHz code. The code and the loop for the jitter figures come from a
+# model bench run at tt, so run `signoff sim $(CONFIG) model --corner tt_27C_1v80` first.
+NOISE_PARAMS ?= build/signoff/skytileclock.sim.model/spec/model/tt_27C_1v80/model_params.json
+
+noise-tables: $(DEV_HEADER)
+	cat $(OSC_CELLS:%=analog/%.sp) > $(DEV)/noise_leaves.sp
+	$(PYTHON) benches/noise_tables.py --header $(abspath $(DEV_HEADER)) --netlist $(abspath $(DEV)/noise_leaves.sp) \
+	  --work $(DEV)/noise --params $(NOISE_PARAMS) > $(DEV)/noise_tables.md
+	@echo "tables in $(DEV)/noise_tables.md"
+
 # CROSSINGS, OUTSIDE THE SIGN-OFF
 # Each block's shortest bench at the four crossings, one ngspice run at a time.
 # The first two cases run on a CI corner's process and passives through signoff
@@ -68,7 +80,7 @@ control: $(DEV_HEADER)
 CROSS_DIR ?= build/crossings
 CROSS_AT := ss_n40C_1v71:ss_125C_1v71:-40:1.71 ff_125C_1v71:ff_n40C_1v89:125:1.71
 CROSS_CASES := ss_n40C_1v71 ff_125C_1v71 ss_125C_1v71_rclow ff_n40C_1v89_rchigh
-OSC_CELLS := bias_ref band_dac fine_dac vtoi delay_cell replica_cell replica_amp out_buffer
+OSC_CELLS := bias_ref band_dac fine_dac vtoi tail_unit delay_cell replica_cell replica_amp out_buffer
 BUFFER_CELLS := $(OSC_CELLS) clock_switch
 
 crossings:
