@@ -19,90 +19,90 @@ xdt13 t12 b0 t14 vss vss vdd vdd t13 sky130_fd_sc_hd__a21o_1
 xdt15 t14 b0 vss vss vdd vdd t15 sky130_fd_sc_hd__and2_1
 
 * BASE CURRENT
-* Every current source is two parallel pairs of series l=1 devices. The stack
-* keeps the reference device's W/L and its corner behaviour at four times the
-* gate area, which halves the flicker current.
-xbasea0 nbase nbias basem0 vss sky130_fd_pr__nfet_01v8 w=7.1 l=1 as=2.059 ad=2.059 ps=14.78 pd=14.78 $ 3.5 units, band 0 tail near 80 uA
-xbaseb0 basem0 nbias vss vss sky130_fd_pr__nfet_01v8 w=7.1 l=1 as=2.059 ad=2.059 ps=14.78 pd=14.78
-xbasea1 nbase nbias basem1 vss sky130_fd_pr__nfet_01v8 w=7.1 l=1 as=2.059 ad=2.059 ps=14.78 pd=14.78
-xbaseb1 basem1 nbias vss vss sky130_fd_pr__nfet_01v8 w=7.1 l=1 as=2.059 ad=2.059 ps=14.78 pd=14.78
+* Every current source is two parallel pairs of series l=2 devices, the bias
+* core's own device. The stack keeps the reference's W/L and its corner
+* behaviour at 16 times the first build's gate area, against flicker.
+xbasea0 nbase nbias basem0 vss sky130_fd_pr__nfet_01v8 w=14.2 l=2 as=4.118 ad=4.118 ps=28.98 pd=28.98 $ 3.5 units, band 0 tail near 80 uA
+xbaseb0 basem0 nbias vss vss sky130_fd_pr__nfet_01v8 w=14.2 l=2 as=4.118 ad=4.118 ps=28.98 pd=28.98
+xbasea1 nbase nbias basem1 vss sky130_fd_pr__nfet_01v8 w=14.2 l=2 as=4.118 ad=4.118 ps=28.98 pd=28.98
+xbaseb1 basem1 nbias vss vss sky130_fd_pr__nfet_01v8 w=14.2 l=2 as=4.118 ad=4.118 ps=28.98 pd=28.98
 xbasec iout vdd nbase vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ always-on copy of the cell switch
 
 * UNIT CELLS
-xcs1a0 n1 nbias cs1m0 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64 $ 1.4 units, about 27.5 uA band step
-xcs1b0 cs1m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs1a1 n1 nbias cs1m1 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs1b1 cs1m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
+xcs1a0 n1 nbias cs1m0 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7 $ 1.4 units, about 27.5 uA band step
+xcs1b0 cs1m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs1a1 n1 nbias cs1m1 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs1b1 cs1m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
 xsw1 iout t1 n1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ switch, saturated when on so it also cascodes
-xcs2a0 n2 nbias cs2m0 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs2b0 cs2m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs2a1 n2 nbias cs2m1 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs2b1 cs2m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
+xcs2a0 n2 nbias cs2m0 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs2b0 cs2m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs2a1 n2 nbias cs2m1 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs2b1 cs2m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
 xsw2 iout t2 n2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcs3a0 n3 nbias cs3m0 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs3b0 cs3m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs3a1 n3 nbias cs3m1 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs3b1 cs3m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
+xcs3a0 n3 nbias cs3m0 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs3b0 cs3m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs3a1 n3 nbias cs3m1 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs3b1 cs3m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
 xsw3 iout t3 n3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcs4a0 n4 nbias cs4m0 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs4b0 cs4m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs4a1 n4 nbias cs4m1 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs4b1 cs4m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
+xcs4a0 n4 nbias cs4m0 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs4b0 cs4m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs4a1 n4 nbias cs4m1 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs4b1 cs4m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
 xsw4 iout t4 n4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcs5a0 n5 nbias cs5m0 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs5b0 cs5m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs5a1 n5 nbias cs5m1 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs5b1 cs5m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
+xcs5a0 n5 nbias cs5m0 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs5b0 cs5m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs5a1 n5 nbias cs5m1 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs5b1 cs5m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
 xsw5 iout t5 n5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcs6a0 n6 nbias cs6m0 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs6b0 cs6m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs6a1 n6 nbias cs6m1 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs6b1 cs6m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
+xcs6a0 n6 nbias cs6m0 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs6b0 cs6m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs6a1 n6 nbias cs6m1 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs6b1 cs6m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
 xsw6 iout t6 n6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcs7a0 n7 nbias cs7m0 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs7b0 cs7m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs7a1 n7 nbias cs7m1 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs7b1 cs7m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
+xcs7a0 n7 nbias cs7m0 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs7b0 cs7m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs7a1 n7 nbias cs7m1 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs7b1 cs7m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
 xsw7 iout t7 n7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcs8a0 n8 nbias cs8m0 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs8b0 cs8m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs8a1 n8 nbias cs8m1 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs8b1 cs8m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
+xcs8a0 n8 nbias cs8m0 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs8b0 cs8m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs8a1 n8 nbias cs8m1 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs8b1 cs8m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
 xsw8 iout t8 n8 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcs9a0 n9 nbias cs9m0 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs9b0 cs9m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs9a1 n9 nbias cs9m1 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs9b1 cs9m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
+xcs9a0 n9 nbias cs9m0 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs9b0 cs9m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs9a1 n9 nbias cs9m1 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs9b1 cs9m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
 xsw9 iout t9 n9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcs10a0 n10 nbias cs10m0 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs10b0 cs10m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs10a1 n10 nbias cs10m1 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs10b1 cs10m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
+xcs10a0 n10 nbias cs10m0 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs10b0 cs10m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs10a1 n10 nbias cs10m1 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs10b1 cs10m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
 xsw10 iout t10 n10 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcs11a0 n11 nbias cs11m0 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs11b0 cs11m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs11a1 n11 nbias cs11m1 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs11b1 cs11m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
+xcs11a0 n11 nbias cs11m0 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs11b0 cs11m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs11a1 n11 nbias cs11m1 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs11b1 cs11m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
 xsw11 iout t11 n11 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcs12a0 n12 nbias cs12m0 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs12b0 cs12m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs12a1 n12 nbias cs12m1 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs12b1 cs12m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
+xcs12a0 n12 nbias cs12m0 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs12b0 cs12m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs12a1 n12 nbias cs12m1 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs12b1 cs12m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
 xsw12 iout t12 n12 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcs13a0 n13 nbias cs13m0 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs13b0 cs13m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs13a1 n13 nbias cs13m1 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs13b1 cs13m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
+xcs13a0 n13 nbias cs13m0 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs13b0 cs13m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs13a1 n13 nbias cs13m1 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs13b1 cs13m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
 xsw13 iout t13 n13 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcs14a0 n14 nbias cs14m0 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs14b0 cs14m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs14a1 n14 nbias cs14m1 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs14b1 cs14m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
+xcs14a0 n14 nbias cs14m0 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs14b0 cs14m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs14a1 n14 nbias cs14m1 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs14b1 cs14m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
 xsw14 iout t14 n14 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcs15a0 n15 nbias cs15m0 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs15b0 cs15m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs15a1 n15 nbias cs15m1 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xcs15b1 cs15m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
+xcs15a0 n15 nbias cs15m0 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs15b0 cs15m0 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs15a1 n15 nbias cs15m1 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xcs15b1 cs15m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
 xsw15 iout t15 n15 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * WIRE

@@ -3,10 +3,10 @@
 * LOCAL REFERENCE
 * The reference is a copy of a band cell, so the fine span tracks the band step
 * over the corners. A single narrow copy of nbias drifted by 20% against it.
-xfra0 pd nbias frm0 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64 $ band cell copy, about 27 uA
-xfrb0 frm0 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xfra1 pd nbias frm1 vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
-xfrb1 frm1 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=1 as=0.8787 ad=0.8787 ps=6.64 pd=6.64
+xfra0 pd nbias frm0 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7 $ band cell copy, about 27 uA
+xfrb0 frm0 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xfra1 pd nbias frm1 vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
+xfrb1 frm1 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 as=1.7574 ad=1.7574 ps=12.7 pd=12.7
 xpd0 pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 4 to 1 mirror, long for match
 xpd1 pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xpd2 pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -25,8 +25,10 @@ xnl9 nl nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.
 xnl10 nl nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xnl11 nl nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xrl nl nlf vss sky130_fd_pr__res_high_po w=0.35 l=540 $ 500k
-xcl0 nlf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.6 pF, corner near 90 kHz
+xcl0 nlf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 7.2 pF, corner near 45 kHz, against xrl's own noise
 xcl1 nlf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcl2 nlf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcl3 nlf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * BINARY CELLS
 * Every cell is built from one unit device, so width effects cannot skew the

@@ -9,9 +9,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ("bias_ref", "band_dac", "fine_dac", "vtoi")
-TARGET_TAIL_UA = 278.0    # 800 MHz in the ring tuning at tt, schematic
+LEAVES = ("tail_unit", "bias_ref", "band_dac", "fine_dac", "vtoi")
+TARGET_TAIL_UA = 556.0    # 800 MHz in the ring tuning at tt, schematic
 FINE_BAND = 6             # band holding the target code
+CELL_UNITS = 10           # tail units in one ring cell
+OTHER_UNITS = 34          # three more ring cells and the replica
 
 
 def fail(message):
@@ -47,15 +49,11 @@ def deck_circuit(band, fine):
               "vdac iin idac 0",
               "xvtoi iin ntail vddc 0 vtoi"]
     lines += ["", "* RING TAIL LOAD",
-              "* One measured tail unit, drain held at 0.9 V; the other four ring tails",
-              "* and the replica tail load ntail with 19 more gates.",
+              "* One measured ring cell's tail, drain held at 0.9 V; the other three cells",
+              "* and the replica load ntail with the rest of the units.",
               "vtail dtail 0 0.9", "vrest drest 0 0.9"]
-    for i in range(5):
-        lines.append(f"xtail{i} dtail ntail 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.3 "
-                     "as=0.87 ad=0.87 ps=6.58 pd=6.58")
-    for i in range(19):
-        lines.append(f"xrest{i} drest ntail 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.3 "
-                     "as=0.87 ad=0.87 ps=6.58 pd=6.58")
+    lines += [f"xtail{i} dtail ntail 0 tail_unit" for i in range(CELL_UNITS)]
+    lines += [f"xrest{i} drest ntail 0 tail_unit" for i in range(OTHER_UNITS)]
     lines.append("cwire_ntail ntail 0 30f")
     lines.append("* replica amplifier mirror on nbias")
     lines.append("xrepl drepl nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58")
@@ -265,8 +263,8 @@ def main():
                 total, devices = noise_contributions(out)
             except (ValueError, OSError) as error:
                 fail(f"noise run at {label} unreadable ({error})")
-            ring = sum(v * v for k, v in devices.items() if k.startswith("m.xtail"))
-            mirror = sum(v * v for k, v in devices.items() if k.startswith("m.xvtoi.xmt"))
+            ring = sum(v * v for k, v in devices.items() if k.split(".", 1)[1].startswith("xtail"))
+            mirror = sum(v * v for k, v in devices.items() if k.split(".", 1)[1].startswith("xvtoi.xmt"))
             control = max(total ** 2 - ring, 0.0) ** 0.5
             print(f"noise_frac_{label} = {total / op[0][0]:.6g}")
             print(f"noise_frac_control_{label} = {control / op[0][0]:.6g}")

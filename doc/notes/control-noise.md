@@ -29,6 +29,9 @@ Below 100 kHz the bias core's reference device (the fixed nbias unit, w=2 l=1) d
 
 ## Still open
 
+The redesign that followed, with degenerated tail units and a diode of ten of them, is in the note DCO noise redesign. What follows is the state of the first build.
+
+
 A rough estimate, with the slope of the ring's schematic tuning at 800 MHz (d ln f / d ln I = 0.81 at tt) and the open-loop phase noise integrated from 2 to 25 MHz, gives about 11 ps rms for the path, 9 ps of it from the ntail diode, against 5 ps in the jitter budget. This is an estimate from `.noise`, not a jitter simulation.
 
 The diode's noise comes with any mirror whose reference is the ring's tail unit. We simulated a scratch variant of vtoi (not kept) that drives ntail from the amplifier with the five tail devices inside the loop instead of diode-connected. The loop quiets the replica's own current by moving ntail, which puts the same noise on every ring tail, so the tail noise at 1 MHz stayed at 1.9e-7 from that device group. The options left are:

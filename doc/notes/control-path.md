@@ -31,18 +31,24 @@ Both DACs sink current from iin. Vctrl (the iin node) sits 0.13 V below VDD at b
 
 | Device | Size | Reason |
 |---|---|---|
-| bias_ref xm1 | nfet_01v8 w=2 l=1 | nbias unit, 20 uA |
-| bias_ref xm2a to xm2d | 4 × nfet_01v8 w=2 l=1 | K = 4 |
+| bias_ref xm1 | 2 × 2 stack of nfet_01v8 w=4 l=2 | nbias unit, 20 uA, the band DAC's own device |
+| bias_ref xm2 | four copies of the xm1 stack | K = 4 |
 | bias_ref xrs | res_high_po w=1.41 l=25.5 | 20 uA at tt |
-| bias_ref xpa, xpb | pfet_01v8_lvt w=8 l=2 | headroom at ss cold |
+| bias_ref xpa, xpb | pfet_01v8_lvt w=32 l=8 | headroom at ss cold, area against flicker |
+| bias_ref xrf, xcf | res_high_po 125 kOhm, 16 cap_mim_m3_1 (40 pF) | 5 us, the first build's time constant |
 | bias_ref xrsw | res_high_po w=0.69 l=39.5 | 0.40 V swing at tt |
-| band_dac base | 2 × 2 nfet_01v8 w=7.1 l=1 | band 0 tail near 80 uA |
-| band_dac cell | 2 × 2 nfet_01v8 w=3.03 l=1 | band step near 27.5 uA |
-| fine_dac unit | nfet_01v8 w=1 l=4 | LSB 0.146 uA (a quarter unit) |
-| vtoi xrload, xrdeg | res_high_po w=5.73 l=13 | matched, 0.50 V at the top code at tt |
-| vtoi xp1, xp2 | pfet_01v8_lvt w=80 l=1 | gm·Rdeg above 1, low flicker |
-| vtoi xmp | pfet_01v8_lvt w=160 l=0.5 | headroom at the top code |
-| vtoi xmt0 to xmt4 | 5 × nfet_01v8 w=3 l=0.3 | ring tail unit |
+| band_dac base | 2 × 2 nfet_01v8 w=14.2 l=2 | band 0 tail near 160 uA a ring cell |
+| band_dac cell | 2 × 2 nfet_01v8 w=6.06 l=2 | band step near 61 uA a ring cell |
+| fine_dac unit | nfet_01v8 w=1 l=4 | LSB 0.32 uA a ring cell (a quarter unit) |
+| fine_dac xrl, xcl | res_high_po 500 kOhm, 7.2 pF | local filter, against xrl's own noise |
+| vtoi xrload | res_high_po w=5.73 l=13 | 0.50 V at the top code at tt |
+| vtoi xrdeg0, xrdeg1 | two copies of xrload | the diode carries twice the DAC current |
+| vtoi xp1, xp2a, xp2b | pfet_01v8_lvt w=160 l=0.5 | gm divides the pair's and the sinks' noise |
+| vtoi sinks | 100 uA and 200 uA on 0.3 V of res_high_po | |
+| vtoi xmpa, xmpb | pfet_01v8_lvt w=160 l=0.5 each | headroom at the top code |
+| vtoi xmt0 to xmt9 | 10 tail units | the ring cell's tail, copied 1:1 |
+
+These are the sizes of the noise redesign (see the note DCO noise redesign). The results and band table below are the first build's, in which one ring cell's tail was half the current it is now.
 
 ## Results
 

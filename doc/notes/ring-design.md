@@ -2,7 +2,7 @@
 
 The oscillator is a four-stage differential ring of low-swing cells. Each cell steers its tail current between two triode loads whose gates share one node, pgate. A replica cell carries a fixed share of the same tail current with all of it on one side, and an amplifier moves pgate until the replica's low output sits at vref. The swing is then held at VDD - Vref (0.40 V), and the stage delay follows the tail current alone, so the frequency is close to linear in the current code.
 
-All figures in this note are from schematic simulation with junction areas and estimated wire loads. The dev testbench drives ntail from a bench current into a diode of five tail units and sets vref to VDD - 0.40 V behind 10 kOhm. The osc testbench uses the real bias, DAC and V-to-I blocks.
+All figures in this note are from schematic simulation with junction areas and estimated wire loads. The sizes below are those of the noise redesign (see the note DCO noise redesign), which doubled every width of the cell and built its tail from degenerated units. The tuning, replica-loop, power and mismatch tables further down were taken on the first build, whose cell was half as wide with five short tail devices. The dev testbench drives ntail from a bench current into a diode of five tail units and sets vref to VDD - 0.40 V behind 10 kOhm. The osc testbench uses the real bias, DAC and V-to-I blocks.
 
 ## Files and ports
 
@@ -12,6 +12,7 @@ All figures in this note are from schematic simulation with junction areas and e
 | `analog/replica_cell.sp` | `replica_cell vrep pgate ntail vdd vss` |
 | `analog/replica_amp.sp` | `replica_amp inp inn out nbias vdd vss` |
 | `analog/ring.sp` | `ring outp outn pgate ntail vdd vss` |
+| `analog/tail_unit.sp` | `tail_unit drain gate vss` |
 | `analog/dco.sp` | `dco b3 b2 b1 b0 f7 ... f0 outp outn vdd vss` |
 
 Each stage is non-inverting from inp to outp. Stage four feeds stage one crossed, which gives the loop its one inversion. outp and outn are the outputs of stage four and carry the two output buffers. In the DCO, the replica amplifier takes vrep on inp and vref on inn.
@@ -20,12 +21,12 @@ Each stage is non-inverting from inp to outp. Stage four feeds stage one crossed
 
 | Device | Size | Reason |
 |---|---|---|
-| input pair | nfet_01v8_lvt, 4 x 4 um / 0.3 um a side | steers 700 uA fully within 0.4 V |
-| loads | pfet_01v8, 3 x 4 um / 0.3 um a side | twice minimum length, pgate off ground up to 560 uA at ss |
-| load resistor | res_high_po 0.69 um x 20 um, 10 kOhm a side | keeps the load linear at the low end |
-| tail | 5 x nfet_01v8 3 um / 0.3 um | the V-to-I output unit, copied 1:1 |
-| stage capacitor | cap_mim_m3_1 4 um x 4 um across outp and outn | sets 800 MHz near 290 uA at tt |
-| replica tail | 4 of the 5 tail units | see below |
+| input pair | nfet_01v8_lvt, 8 x 4 um / 0.3 um a side | steers 1.4 mA fully within 0.4 V |
+| loads | pfet_01v8, 6 x 4 um / 0.3 um a side | twice minimum length, pgate off ground up to 1.1 mA at ss |
+| load resistor | two res_high_po 0.69 um x 14 um, 3.5 kOhm a side | keeps the load linear at the low end |
+| tail | 10 tail units (nfet_01v8 20 um / 1 um on 1.6 kOhm of res_high_po) | the ntail diode's own unit, copied 1:1 |
+| stage capacitor | two cap_mim_m3_1 4.75 um x 4.75 um across outp and outn | sets 800 MHz near 600 uA at tt |
+| replica | first-build size, loads 3 x 3.9 um a side, 7.2 kOhm resistors, 4 tail units | see below |
 | amplifier | symmetric OTA, nfet_01v8 8/1 pair, pfet_01v8_lvt 3/1.5 mirrors, nfet_01v8 4/1 output mirror, 20 uA tail from nbias | offset, output reaches 0.1 V |
 | compensation | two cap_mim_m3_1 30 um x 30 um from pgate to VDD (3.8 pF) | dominant pole on pgate |
 
