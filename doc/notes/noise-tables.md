@@ -113,3 +113,51 @@ Bias core and band DAC devices at 16 times the first build's gate area (w=4 l=2 
 | all | -96.8 | 40 | -96.6 | 6.0 |
 
 Ring power 4.31 mW, figure of merit -148.6 dB. The ring moved by 3 dB between the two redesigns, more than their small changes to the ring explain. The ISF's double-charge check was off by 14.3% in attempt 1 and 21.6% in attempt 2 (12.6% on the first build). The bench's kick is a fixed 0.4 fC, and the doubled ring's nodes carry about 2.5 times the charge, so the kick's phase shift is smaller against the simulator's own scatter. The ring's figure should be read as good to about 3 dB until the kick follows the node charge.
+
+## Third redesign (attempt 3)
+
+The fine DAC's local filter at 14.4 pF and the V-to-I sinks on 0.3 V, over attempt 2. Netlists as `/work/runs/dco/a3/cells.spice`. Lock code band 6 fine 208. Model bench at tt: jitter_ps 13.9.
+
+| Group | 100 kHz | 1 MHz | 3 MHz | Jitter alone (ps) |
+|---|---|---|---|---|
+| mirror (ntail diode) | 4.62e-8 | 2.19e-8 | 1.77e-8 | 4.0 |
+| bias | 1.34e-7 | 9.67e-9 | 2.66e-9 | 4.8 |
+| vtoi | 6.17e-8 | 4.02e-8 | 3.74e-8 | 7.2 |
+| dacs | 5.69e-8 | 3.01e-8 | 2.68e-8 | 5.5 |
+| whole path | 1.64e-7 | 5.57e-8 | 4.94e-8 | |
+
+The ring was unchanged from attempt 2 and gave 6.5 ps (white -96.4 dBc/Hz at 1 MHz, flicker corner 39 kHz, figure of merit -148.1 dB).
+
+## Committed design (268f898)
+
+The V-to-I pair at w=160 l=0.5, the fine DAC's filter back to 7.2 pF, and 3.5 kOhm load resistors in the ring (the replica's scaled with its 3.9 um loads), over attempt 3. Run: `signoff sim signoff/skytileclock.toml model --corner tt_27C_1v80` on the tree committed as 268f898, then the noise tables on its parameters. Lock code band 7 fine 94, tail 608 uA a cell, ring at 822 MHz in the ISF run. jitter_ps 13.1.
+
+| Device | Group | 100 kHz | 1 MHz | 3 MHz |
+|---|---|---|---|---|
+| xvtoi.xrload | vtoi | 1.39e-8 | 1.39e-8 | 1.38e-8 |
+| xvtoi.xp1 | vtoi | 2.15e-8 | 1.38e-8 | 1.28e-8 |
+| xvtoi.xrs1 | vtoi | 9.91e-9 | 9.91e-9 | 9.88e-9 |
+| xband.xbasea0, xbasea1 (each) | dacs | 1.58e-8 | 7.88e-9 | 6.54e-9 |
+| xvtoi.xrdeg0, xrdeg1 (each) | vtoi | 6.97e-9 | 6.97e-9 | 6.97e-9 |
+| xbias.xrf | bias | 6.52e-8 | 6.80e-9 | 2.38e-9 |
+| xvtoi.xp2a, xp2b (each) | vtoi | 1.01e-8 | 6.55e-9 | 6.11e-9 |
+| xvtoi.xi10 to xi14 (each) | vtoi | 1.33e-8 | 6.15e-9 | 4.86e-9 |
+
+| Group | 100 kHz | 1 MHz | 3 MHz | Jitter alone (ps) |
+|---|---|---|---|---|
+| mirror (ntail diode) | 4.57e-8 | 2.16e-8 | 1.74e-8 | 4.0 |
+| bias | 1.45e-7 | 1.05e-8 | 2.89e-9 | 5.2 |
+| vtoi | 4.95e-8 | 3.20e-8 | 2.97e-8 | 5.7 |
+| dacs | 5.41e-8 | 2.88e-8 | 2.54e-8 | 5.3 |
+| whole path | 1.69e-7 | 4.94e-8 | 4.29e-8 | |
+
+| Ring group | White at 1 MHz (dBc/Hz) | Flicker corner (kHz) | L at 1 MHz (dBc/Hz) | Jitter alone (ps) |
+|---|---|---|---|---|
+| pair | -104.5 | 27 | -104.4 | 2.5 |
+| loads | -104.1 | 5 | -104.0 | 2.6 |
+| load resistors | -111.9 | 0 | -111.9 | 1.1 |
+| tails | -105.8 | 90 | -105.4 | 2.3 |
+| degeneration | -106.4 | 0 | -106.4 | 2.0 |
+| all | -98.8 | 19 | -98.7 | 4.8 |
+
+Ring power 4.38 mW, figure of merit -150.6 dB. The diode's ten resistors give 9.5e-9 of its 2.2e-8 at 1 MHz, and its devices the rest. Below 100 kHz the upper devices of the bias core's xm1 stack (6.9e-8 each) and the nbias filter resistor (6.5e-8) still lead.
