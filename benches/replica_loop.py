@@ -38,7 +38,7 @@ LOADS = (1, 2)                    # copies of the ring and replica on pgate; 2 s
 MARGIN_LIMIT = 60.0
 REGULATION = 0.01                 # error growth, as a share of the set swing, that still counts as held
 
-LEAVES = ("bias_ref", "vtoi", "delay_cell", "ring", "replica_cell", "replica_amp")
+LEAVES = ("bias_ref", "vtoi", "tail_unit", "delay_cell", "ring", "replica_cell", "replica_amp")
 AC_START, AC_STOP, AC_POINTS = 1e3, 1e10, 40
 
 # NOISE
