@@ -23,4 +23,4 @@ A run with the compensation capacitor four times larger (the planted circuit fau
 
 ## Still open
 
-The amplifier has not been made faster. A larger pair current or a smaller compensation capacitor would shorten the delay, but the replica loop must keep 60° of phase margin with the full pgate load at every corner, and that has not been rerun. The item stands in `signoff/pending` as `fine_code_delay`.
+The adopted amplifier meets 10 ns at tt (5.74 ns) and ff (8.41 ns) and misses it at ss (16.45 ns). The figure depends on the lock code. At tt the lock code moved from 186 to 175, because the smaller offset lowers the swing, and 175 to 176 is a carry whose current path takes 1.75 ns. A bit-0 step at tt (186 to 187 without cascodes) took 10.56 ns, and one with the adopted amplifier was not run. At ss the lock code's bit-0 step takes 8.8 ns in the current path alone, so a faster loop cannot close the rest. The fine DAC's bit-0 step and the V-to-I's iin pole set it. The item stays in `signoff/pending` as `fine_code_delay` with these figures.
