@@ -22,12 +22,21 @@ xm2d d2 inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 
 * Low-threshold diodes hold d1 and d2 high enough that the pair stays saturated with its gates 0.4 V below VDD.
 xp1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ l=1 here cost 6 to 8 degrees of margin
 xp2 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xp3 out d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xp4 d3 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xp3 x3 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xp4 x4 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xn3a d3 d3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ wide for low saturation voltage, so out reaches 0.2 V at the ss top band
 xn3b d3 d3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xn4a out d3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xn4b out d3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* CASCODES
+* The short mirrors alone give about 45 dB of loop gain, and the loop's error then moves
+* the swing with the supply. The cascodes hold xp3 and xp4 at the diodes' drain voltage.
+xc3 out vcas x3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xc4 d3 vcas x4 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xb1 vb1 vb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xb2 vcas vcas vb1 vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xbn vcas nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sits at 0.2 to 0.3 V, below saturation, and still sinks 16 to 19 uA
 
 * COMPENSATION
 xcc0 vdd out sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ 5.2 pF in two plates, so doubling the ring's pgate load moves crossover by under 5%
@@ -39,4 +48,8 @@ cwtail tail vss 1f
 cwd1 d1 vss 1f
 cwd2 d2 vss 1f
 cwd3 d3 vss 1f
+cwx3 x3 vss 1f
+cwx4 x4 vss 1f
+cwvb1 vb1 vss 1f
+cwvcas vcas vss 1f
 .ends
