@@ -22,8 +22,8 @@ The bench runs `.noise` on the closed loop at 293 uA a cell (800 MHz bias): bias
 | bias core | 9.61e-9 | 8.62e-10 | 1.34 | 0.49 |
 | amplifier | 1.19e-7 | 8.78e-8 | 11.25 | 7.52 |
 | replica tail | 5.76e-7 | 5.76e-7 | 45.65 | 45.88 |
-| replica cell (pair, loads, resistors) | 6.82e-8 | 6.83e-8 | 6.81 | 6.9 |
-| swing loop line | 6.00e-7 | 5.87e-7 | 47.91 | 47.0 |
+| replica cell (pair, loads, resistors) | 6.82e-8 | 6.83e-8 | 6.81 | 6.88 |
+| swing loop line | 6.00e-7 | 5.87e-7 | 47.91 | 47.01 |
 
 "Old" is the bench at 6144962 run on the netlists of f9e4640 (old amplifier, 100 kOhm and 3.8 pF on vref). "Now" is `make replica_loop` at this note's commit. The line is missed by about 16 times, and the replica tail (four nfet_01v8 3/0.3 fingers with no degeneration) sets nearly all of it. The parts that the swing loop's own design owns (vref, its filter, the bias core as it reaches vref, and the amplifier) come to 7.6 ps together.
 
