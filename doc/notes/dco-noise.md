@@ -83,3 +83,22 @@ bias_settle_us at tt was 41.0 on the first build, 40.0, 46.6, 55.9 and 46.6 over
 
 The ntail pole (control_dc bench, .ac from iin to a ring cell's tail) on attempt 3's netlists: 28.7, 34.2 and 29.7 MHz at the low, 800 MHz and top codes at tt, and 22.3, 25.9 and 25.0 MHz at ss_125C_1v71. The V-to-I pair and filter changes after attempt 3 do not load ntail.
 
+
+## Closed loop on 268f898
+
+`signoff sim signoff/skytileclock.toml loop --corner X`, three corners run at once (three ngspice processes of ours, the machine shared with other runs at a load near 10 on 8 cores).
+
+| Corner | locked | power_mw | model_error_pct | Wall |
+|---|---|---|---|---|
+| tt_27C_1v80 | 1 | 9.38 | 12.9 | 1602 s |
+| ss_125C_1v71 | 1 | 11.71 | 17.9 | 1553 s |
+| ff_n40C_1v89 | 1 | 8.60 | 52.5 (misses 20) | 1765 s |
+
+The analog power at tt is 9.4 mW against the 14 mW budget (6.3 mW on the first build). model_error_pct at ff was 43.5% in the CI run at a1292b4 and is 52.5% here, so the ff miss is not new. Its cause was not looked into in this work.
+
+## Not run
+
+- The model bench at ss and ff, so bias_settle_us at the slow corner is not known for this design (46.8 us at tt).
+- `make crossings` on 268f898. It was started and stopped for lack of time, so the crossings note holds the first build's figures only.
+- The buffer bench at ss and ff, and the control_dc bench on the final netlists (the ntail poles above are attempt 3's).
+- pgate at the ss top code with the 3.5 kOhm load resistors.
