@@ -66,7 +66,7 @@ The architecture's Noise paragraph takes df/f = -dV/V. We measured d ln f / d ln
 
 ### Result
 
-Run: `signoff sim signoff/skytileclock.toml model --corner tt_27C_1v80` on a04a432, schematic (swing noise 1.3 s, sensitivity 32.7 s, bench 443 s), repeated on 4020389 with the same figures (bench 466 s). Set swing 400.6 mV.
+Run: `signoff sim signoff/skytileclock.toml model --corner tt_27C_1v80` on a04a432, schematic (swing noise 1.3 s, sensitivity 32.7 s, bench 443 s), repeated on 4020389 with the same figures (bench 464 s). Set swing 400.6 mV.
 
 | Frequency | vref | amplifier | replica cell | sum |
 |---|---|---|---|---|
