@@ -683,7 +683,7 @@ def injected_ring(header, netlist, folder, vdd, band, fine, density, cycles, per
     order to one after each, which took 2.5 times the time points.
     """
     folder = Path(folder)
-    netlists = loop.Netlists(folder, header, [netlist], None)
+    netlists = decks.Netlists(folder, header, [netlist], None)
     step = period / ISF_STEPS
     lead = INJECTION_LEAD_CYCLES * period
     # Spare cycles, because a ring run with fewer steps a cycle ran 1% slower
@@ -708,8 +708,8 @@ def injected_ring(header, netlist, folder, vdd, band, fine, density, cycles, per
     path = folder / "injected.cir"
     path.write_text(deck)
     try:
-        loop.run_ngspice(path, folder / "injected.log")
-    except loop.BenchError as error:
+        decks.run_ngspice(path, folder / "injected.log")
+    except decks.DeckError as error:
         raise BlockError(str(error)) from None
     data = measure.load_wrdata(folder / "injected.txt", ["outp", "outn"])
     t, outp = data["outp"]
@@ -904,7 +904,7 @@ def swing_sensitivity(header, netlist, folder, vdd, band, fine, period, current=
     vref itself is saved, so the shift need not be known in advance, and no
     netlist is changed."""
     folder = Path(folder)
-    netlists = loop.Netlists(folder, header, [netlist], None)
+    netlists = decks.Netlists(folder, header, [netlist], None)
     readings = []
     for sign, name in ((1, "swing_up"), (-1, "swing_down")):
         deck = dco_deck(netlists, vdd, band, fine, fine, SWING_RUN, SWING_RUN, f"{name}.txt", buffers=False,
@@ -917,8 +917,8 @@ def swing_sensitivity(header, netlist, folder, vdd, band, fine, period, current=
         path = folder / f"{name}.cir"
         path.write_text(deck)
         try:
-            loop.run_ngspice(path, folder / f"{name}.log")
-        except loop.BenchError as error:
+            decks.run_ngspice(path, folder / f"{name}.log")
+        except decks.DeckError as error:
             raise BlockError(str(error)) from None
         data = measure.load_wrdata(folder / f"{name}.txt", ["outp", "outn", "vref"])
         t, outp = data["outp"]
