@@ -381,9 +381,14 @@ jitter from its parameter files.
      - Degenerated long tails and ntail diode sized at the ss top band, the
        largest contributors of a per-device noise table cut to the lines of
        the architecture's jitter table.
-     - Not built yet: the noise redesign is open, and ``jitter`` stays in
-       ``signoff/pending`` at 42.4 ps. The per-device tables are not made
-       yet.
+     - ``make noise-tables`` (``benches/noise_tables.py``) writes the
+       per-device table of the control path and the ring's split by device
+       group, recorded in ``doc/notes/noise-tables.md``. The redesign (tail
+       unit, doubled ring, quieter bias and V-to-I) gave 13.1 ps at tt
+       without the swing loop (model bench, ``signoff sim`` on 268f898,
+       model estimate) in five recorded attempts
+       (``doc/notes/dco-noise.md``). The control path's lines are still
+       missed, and ``jitter`` stays in ``signoff/pending``.
    * - C2
      - The ring's noise estimate has no known answer, so nothing shows the
        method right within a factor of two.
@@ -391,7 +396,12 @@ jitter from its parameter files.
      - A seeded white noise current of known density injected at the ring's
        outputs over at least 1000 cycles at 800 MHz, against the method's
        prediction for that source, within 2 dB.
-     - Not built yet.
+     - The ``noise_method`` bench and the project's own row
+       ``noise_method_error`` (at most 2 dB at tt): 0.39 dB on the first
+       build's ring (``signoff sim`` on 4020389,
+       ``doc/notes/noise-method.md``). Its first CI run on the redesigned
+       ring stopped on a merge error, so the row is in
+       ``signoff/pending`` until a run on that ring.
    * - C3
      - The N = 8 bandwidth is computed with the 800 MHz band's fine step. At
        tt band 1 steps 398 kHz per LSB against 319 kHz, so the N = 8 loop is
@@ -400,15 +410,24 @@ jitter from its parameter files.
      - ``dco_norm`` counted on each N's band and stored with it, or a fine
        DAC whose unit follows the band current, and the model's rows on each
        N's own step.
-     - Not built yet: ``bandwidth_n8`` is still computed with the N = 16
-       step.
+     - ``dco_norm`` counts on each N's band, and the model bench measures
+       the N = 8 band. In the CI run at 3435962 ``bandwidth_n8`` read 1.68
+       and 1.73 MHz at ss and ff (its tt run stopped on a merge error), and
+       1.89 MHz at tt by ``signoff sim`` on bbd9a0e. The logic bench checks
+       the stored N = 8 factor against the plant's N = 8 band
+       (``doc/notes/logic-calibration.md``).
    * - C4
      - A hop does not settle when the restarted divider's first edge lands
        outside the TDC, so ``hop_settling`` reads 20 us (unsettled) at tt and
        ff.
      - serious
      - Frequency acquisition of ±90 LSB that needs no in-span first code.
-     - Not built yet: ``hop_settling`` stays in ``signoff/pending``.
+     - Acquisition by a count of div edges over 64 reference periods. The
+       model's hop row and the logic bench run 16 restart phases, both
+       directions and the stored code off by ±3, ±21 and ±87 LSB.
+       ``hop_settling`` read 2.48 and 2.50 us at ss and ff in the CI run at
+       3435962 and 2.70 us at tt on bbd9a0e. The 800 to 400 MHz hop at ff
+       (5.24 us) and two logic-bench cases stay listed misses.
    * - C5
      - The transistor run drifts from its first cycle, about 0.45 LSB faster
        than the model's preset reading, which keeps ``model_agreement`` at
@@ -417,7 +436,12 @@ jitter from its parameter files.
      - A frozen twin of the transistor run (codes tied to the preset, five
        cycles) gives the model its frequency, and any node it shows moving
        is started settled.
-     - The twin is not built yet. Part of the drift was a tolerance, not a
+     - The frozen twin is built and anchors the model. Its drift is within
+       0.04 TDC steps a cycle of the tuning at every corner, so it found no
+       unsettled node, but it led to the code bits' dip at the start, which
+       is now held. In the CI run at 3435962 ``model_error_pct`` was 26.1,
+       7.85 and 58.3%, and the row stays pending
+       (``doc/notes/model-agreement.md``). Part of the drift was a tolerance, not a
        node: ngspice cut trtol to 1 in the decks with d_cosim, and the
        transistor run's ring ran 0.3 to 0.5 MHz faster there than in the
        tuning runs at 7. The transistor run now keeps 7, and at tt its first
@@ -431,15 +455,19 @@ jitter from its parameter files.
      - serious
      - A faster replica loop with at least 60° of phase margin with the full
        pgate load at every corner, delay and lag together at most 10 ns.
-     - Not built yet: the model bench measures the delay and lag at three
-       corners, and ``fine_code_delay`` stays in ``signoff/pending``.
+     - ``make replica_loop`` gives at least 61° of margin at every corner
+       with the drawn and the doubled pgate load. The faster cascoded
+       amplifier gave 5.74, 16.45 and 8.41 ns (model bench on bcd491f). At
+       ss the current path's bit-0 step leaves it over 10 ns, and
+       ``fine_code_delay`` stays in ``signoff/pending``.
    * - C7
      - The logic bench's corner files are hand-typed and keep the old fine
        DAC's slow tail.
      - serious
      - Corner files written from the model bench's CI run by a committed
        generator.
-     - Not built yet.
+     - ``tests/cases/write_plant_files.py`` writes the three files from
+       the model bench's runs, and the logic bench runs on them.
    * - C8
      - CI took 77 minutes at b53c319 against the aim of 30, with the loop
        bench started after the osc, buffer and model benches.
@@ -452,13 +480,16 @@ jitter from its parameter files.
        minutes and about 191 core-minutes, the loop bench 28 to 32 minutes a
        corner. The cuts (KLU, trtol 7 in the transistor run, runs that end
        on a done flag, shorter band search) and the bench-by-bench budget are
-       in ``doc/notes/loop-timing.md``. The loop bench is still over the
-       25 minutes a corner aimed at.
+       in ``doc/notes/loop-timing.md``. With the frozen twin the loop bench
+       took 30.8 minutes at tt in the CI run at 3435962 (``loop_bench_time``
+       in ``signoff/pending``).
    * - C9
      - Lock at N = 8 has never run on transistors.
      - serious
      - The loop bench takes N, and a run at N = 8 at tt is recorded.
-     - Not built yet: the loop bench runs N = 16 only.
+     - ``LOOP_N`` sets the loop bench's ratio (``make loop-n8``). Two runs
+       at N = 8 and tt locked on transistors, power 3.70 mW
+       (``doc/notes/loop-bench.md``).
 
 Review of the changed plan, noise and hops
 ------------------------------------------
@@ -478,36 +509,42 @@ Review of the changed plan, noise and hops
      - serious
      - The resistor is sized at the ss top band, so the tail keeps Vdsat +
        50 mV there.
-     - Not built yet: the tails are not degenerated yet. ``cover_high_mhz``
-       and ``swing_error_pct`` at ss will cover it.
+     - The tail unit's resistor is sized at the ss top band.
+       ``cover_high_mhz`` 876.9 MHz and ``swing_error_pct`` 6.0% at ss in
+       the CI run at 3435962.
    * - N2
      - Saturated codes pull in only 8 to 11 MHz, so a stored code 87 LSB off
        slips for ever.
      - serious
      - Frequency acquisition of ±90 LSB that needs no in-span first code.
-     - Not built yet (with C4).
+     - As C4.
    * - N3
      - The swing loop had no jitter line, while its amplifier alone gives
        about 3 ps.
      - margin
      - A 3 ps line, and the model takes the `.noise` of the set swing.
-     - Not built yet: the model has no swing-loop source.
+     - The model takes the swing loop as a source of its own, with the
+       measured d ln f / d ln V of -0.57. The replica loop bench's table
+       gives 47 ps at tt against the 3 ps line, led by the replica cell's
+       undegenerated tail (``doc/notes/swing-loop-noise.md``). Open.
    * - N4
      - A 7 ps ring line needs about 19 mW at today's figure of merit.
      - margin
      - A 7.5 ps ring line reached through the figure of merit with widths
        scaled by at most 2.
-     - Not built yet.
+     - Ring widths doubled: the ring's split is 4.8 ps and its figure of
+       merit -150.6 dB at tt (``doc/notes/dco-noise.md``).
    * - N5
      - Twice the swing of load overdrive at 400 MHz asks 1.6 V at 800 MHz.
      - margin
      - Overdrive at least 1.2 times the swing at 400 MHz and pgate at least
        0.2 V at the ss top band.
-     - Not built yet: the overdrive and pgate figures are not measured.
-       ``swing_error_pct`` is met at three corners on today's ring.
+     - pgate 0.35 V at 880 uA at ss. The overdrive at 400 MHz is about
+       0.2 V, short of the rule, which triode loads with pgate at 0.2 V at
+       the ss top band cannot meet (``doc/notes/dco-noise.md``).
    * - N6
      - The frozen twin was not in the run-time budget: ten cycles with the
        RTL cost about 340 s a corner.
      - margin
      - Codes tied by static drivers, five cycles, about 140 s.
-     - Not built yet (with C5).
+     - The twin took 289 s at tt in the CI run at 3435962.
