@@ -720,20 +720,24 @@ def injected_ring(header, netlist, folder, vdd, band, fine, density, cycles, per
     return rises[:cycles + 1]
 
 
-def cell_noise(header, netlist, folder, vdd, bias):
-    """Noise current density into outp (A^2/Hz, outp and outn held) of one
-    delay cell with every terminal held at each bias point, at CELL_SPOTS."""
-    count = len(bias["outp"])
-    lines = [f"* delay cell noise along the cycle", f".include {header}", f".include {netlist}",
-             f"vsupply vdd 0 {vdd}"]
+def held_cell_lines(title, header, netlist, vdd, bias):
+    """One delay cell with every terminal held at the first bias point, its outp current sensed."""
+    lines = [title, f".include {header}", f".include {netlist}", f"vsupply vdd 0 {vdd}"]
     for key in CELL_NODES:
         held = f"{key}_held" if key == "outp" else key
         source = " ac 1" if key == "inp" else ""
         lines.append(f"v{key} {held} 0 dc {bias[key][0]:.6f}{source}")
-    lines += ["vsense outp outp_held 0",
-              "xcell inp inn outp outn pgate ntail vdd 0 delay_cell",
-              "hsense sense 0 vsense 1", "rsense sense 0 1g",
-              ".control", "set num_threads=1"]
+    return lines + ["vsense outp outp_held 0",
+                    "xcell inp inn outp outn pgate ntail vdd 0 delay_cell",
+                    "hsense sense 0 vsense 1", "rsense sense 0 1g",
+                    ".control", "set num_threads=1"]
+
+
+def cell_noise(header, netlist, folder, vdd, bias):
+    """Noise current density into outp (A^2/Hz, outp and outn held) of one
+    delay cell with every terminal held at each bias point, at CELL_SPOTS."""
+    count = len(bias["outp"])
+    lines = held_cell_lines("* delay cell noise along the cycle", header, netlist, vdd, bias)
     low, high = CELL_SPOTS
     decades = round(math.log10(high / low))
     for j in range(count):
@@ -776,21 +780,27 @@ def control_noise(header, netlist, folder, band, fine, spots=NOISE_SPOTS):
                   f"print all > {folder / name}.txt", "destroy all"]
     lines += ["quit", ".endc", ".end"]
     current = float(rows(run_deck(folder, "control_noise", "\n".join(lines) + "\n"), "oprow", 1)[0][0])
+    return grouped_noise(folder, spots, names, ("bias", "dacs", "vtoi", "mirror"), control_group, current,
+                         "noise summary", "a control block gave no noise")
+
+
+def grouped_noise(folder, spots, names, groups, group_of, scale, summary, silent):
+    """Noise power of each group at each spot from ngspice noise summaries, over scale squared."""
+    result = {group: [] for group in groups}
     for spot, name in zip(spots, names):
-        out = folder / f"{name}.txt"
         try:
-            _, devices = control_dc.noise_contributions(out)
+            _, devices = control_dc.noise_contributions(folder / f"{name}.txt")
         except (ValueError, OSError) as error:
-            raise MeasureError(f"noise summary at {spot:g} Hz unreadable: {error}") from None
+            raise MeasureError(f"{summary} at {spot:g} Hz unreadable: {error}") from None
         sums = dict.fromkeys(result, 0.0)
         for device, density in devices.items():
-            group = control_group(device)
+            group = group_of(device)
             if group is not None:
                 sums[group] += density ** 2
         for group, power in sums.items():
-            result[group].append([float(spot), power / current ** 2])
+            result[group].append([float(spot), power / scale ** 2])
     if any(row[1] <= 0 for rows_ in result.values() for row in rows_):
-        raise MeasureError("a control block gave no noise")
+        raise MeasureError(silent)
     return result
 
 
@@ -873,21 +883,8 @@ def swing_noise(header, netlist, folder, vdd, ntail, inputs, spots=SWING_SPOTS):
         raise MeasureError("the swing loop's ac response is unreadable")
     bandwidth = loop_bandwidth(table[:, 0], table[:, 1])
 
-    result = {group: [] for group, _ in SWING_GROUPS}
-    for spot, name in zip(spots, names):
-        try:
-            _, devices = control_dc.noise_contributions(folder / f"{name}.txt")
-        except (ValueError, OSError) as error:
-            raise MeasureError(f"swing noise summary at {spot:g} Hz unreadable: {error}") from None
-        sums = dict.fromkeys(result, 0.0)
-        for device, density in devices.items():
-            group = swing_group(device)
-            if group is not None:
-                sums[group] += density ** 2
-        for group, power in sums.items():
-            result[group].append([float(spot), power / swing ** 2])
-    if any(row[1] <= 0 for rows_ in result.values() for row in rows_):
-        raise MeasureError("a part of the swing loop gave no noise")
+    result = grouped_noise(folder, spots, names, [group for group, _ in SWING_GROUPS], swing_group, swing,
+                           "swing noise summary", "a part of the swing loop gave no noise")
     return {"groups": result, "swing_v": float(swing), "pgate_v": float(pgate), "bandwidth_hz": bandwidth}
 
 

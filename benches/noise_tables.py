@@ -123,16 +123,7 @@ def cell_noise_by_group(header, netlist, folder, vdd, bias, spots=blocks.CELL_SP
     bias point, by device group, at the two spots: {group: (low, high)}."""
     folder = Path(folder)
     count = len(bias["outp"])
-    lines = ["* delay cell noise by device along the cycle", f".include {header}", f".include {netlist}",
-             f"vsupply vdd 0 {vdd}"]
-    for key in blocks.CELL_NODES:
-        held = f"{key}_held" if key == "outp" else key
-        source = " ac 1" if key == "inp" else ""
-        lines.append(f"v{key} {held} 0 dc {bias[key][0]:.6f}{source}")
-    lines += ["vsense outp outp_held 0",
-              "xcell inp inn outp outn pgate ntail vdd 0 delay_cell",
-              "hsense sense 0 vsense 1", "rsense sense 0 1g",
-              ".control", "set num_threads=1"]
+    lines = blocks.held_cell_lines("* delay cell noise by device along the cycle", header, netlist, vdd, bias)
     files = {}
     for j in range(count):
         lines += [f"alter v{key} dc = {bias[key][j]:.6f}" for key in blocks.CELL_NODES]
