@@ -32,6 +32,8 @@ SkyTileClock is an all-digital PLL for the tiles of a many-core chip on SKY130. 
 
 The figures below come from one `signoff run` of `signoff/skytileclock.toml` at commit a1292b4, made by `.ci/run` on a clean clone in 41.8 minutes (2,508 s) on 8 cores. Schematic figures are from ngspice on the kit devices with junction areas and estimated wire loads; nothing is drawn yet. Model figures are from the phase-domain model on block measurements that the model bench makes on the schematic at the same corner. Jitter is an estimate from simulated sensitivities and device noise. Limits are the specification's, and every row not met or part not built is listed in `signoff/pending`. The duty rows carry 12 fixed-seed mismatch samples at each corner besides the nominal run.
 
+A later clean-clone `.ci/run` at 0ecb604, after the DCO noise redesign, per-N loop gain, counted hop acquisition and the frozen twin, took 37.5 minutes (about 197 core-minutes) and ended SIGNOFF FAIL only because three rows listed as pending passed (hop_settling 2.7 us at tt, duty_low, noise_method_error 0.16 dB), which have since left `signoff/pending`. Its figures: jitter 18.9 ps at tt (model estimate), lock 1 at three corners, power 9.60 mW at tt, model agreement 5.99, 8.15 and 40.9% at tt, ss and ff (schematic and model), loop bench 30 to 34 minutes a corner. The table below is still the run at a1292b4.
+
 | Row (specification) | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench, kind | Status |
 |---|---|---|---|---|---|---|
 | range low (MHz) | at most 400 | 246.2 | 188.0 | 321.9 | osc, schematic | met |
