@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -38,7 +39,9 @@ class DeckError(Exception):
 
 
 def note(text):
-    print(text.replace("=", " "), file=sys.stderr, flush=True)
+    # One write a line, so that lines from concurrent runs never interleave.
+    sys.stderr.write(text.replace("=", " ") + "\n")
+    sys.stderr.flush()
 
 
 def bits(value, width):
@@ -48,20 +51,72 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width - 1, -1, -1)]
 
 
-# NGSPICE
+# NGSPICE PROCESSES
+
+class Runs:
+    """The ngspice processes of one bench: at most limit at once, and once
+    stop is called every running one is killed and no new one starts."""
+
+    def __init__(self, limit=1):
+        if limit < 1:
+            raise DeckError(f"{limit} ngspice runs at once")
+        self.limit = limit
+        self.slots = threading.BoundedSemaphore(limit)
+        self.lock = threading.Lock()
+        self.live = set()
+        self.stopped = False
+
+    def run(self, deck):
+        """ngspice's output on deck and its exit code."""
+        with self.slots:
+            with self.lock:
+                if self.stopped:
+                    raise DeckError(f"{deck.name} not run, because another run failed")
+                process = subprocess.Popen(["ngspice", "-b", str(deck.name)], cwd=deck.parent,
+                                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                           text=True)
+                self.live.add(process)
+            try:
+                output, _ = process.communicate()
+            finally:
+                with self.lock:
+                    self.live.discard(process)
+            if self.stopped:
+                raise DeckError(f"ngspice on {deck.name} ended, because another run failed")
+            return output, process.returncode
+
+    def stop(self):
+        with self.lock:
+            self.stopped = True
+            for process in self.live:
+                process.kill()
+
+
+RUNS = Runs()
+
+
+def allow_runs(limit):
+    """A fresh set of ngspice processes, at most limit at once."""
+    global RUNS
+    RUNS = Runs(limit)
+    return RUNS
+
+
+def stop_runs():
+    RUNS.stop()
+
 
 def run_ngspice(deck, log):
-    result = subprocess.run(["ngspice", "-b", str(deck.name)], cwd=deck.parent,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(result.stdout)
+    output, returncode = RUNS.run(deck)
+    log.write_text(output)
     # The Icarus shim reports a few picoseconds of time reversal as an error
     # after a rejected time step, and carries on correctly, so it is only counted.
-    reversals = result.stdout.count("time reversal")
+    reversals = output.count("time reversal")
     if reversals:
         note(f"{deck.name}: {reversals} time reversals of the Icarus shim after rejected steps")
     # A transient ended by the deck's own stop condition says so first.
-    stopped = "condition met: stop" in result.stdout
-    failed = [line for line in result.stdout.splitlines()
+    stopped = "condition met: stop" in output
+    failed = [line for line in output.splitlines()
               if (re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
                   and "time reversal" not in line)
               or ("simulation interrupted" in line.lower() and not stopped)
@@ -70,10 +125,10 @@ def run_ngspice(deck, log):
               or "no such vector" in line.lower()
               or "unable to open" in line.lower()
               or "timestep too small" in line.lower()]
-    if result.returncode != 0 or failed:
+    if returncode != 0 or failed:
         raise DeckError(f"ngspice failed on {deck.name}: "
-                        + (failed[0].strip() if failed else f"exit {result.returncode}"))
-    return result.stdout
+                        + (failed[0].strip() if failed else f"exit {returncode}"))
+    return output
 
 
 def run_deck(folder, name, text):

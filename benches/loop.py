@@ -3,15 +3,18 @@ import argparse
 import json
 import math
 import os
+import signal
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
+import decks  # noqa: E402
 import measure  # noqa: E402
 from decks import (CODES, F_REF, MAX_STEP, SOLVER, T_REF, TDC_BITS, TDC_CENTRE,  # noqa: E402
                    Netlists, bits, buffer_cell, deck_text, default_header, full_state,
@@ -30,6 +33,9 @@ RTL = ["pll_cosim.sv", "tdc_decode.sv", "loop_filter.sv", "sigma_delta.sv", "loc
 # environment, and the band is then tuned for N times the reference.
 RATIO = int(os.environ.get("LOOP_N", "16"))
 TARGET = RATIO * F_REF
+# CI runs the three corners at once beside the other benches on 8 cores, so
+# a corner runs two ngspice processes at most.
+JOBS = int(os.environ.get("LOOP_JOBS", "2"))
 SETTLING_STEPS = 12               # starting phase error of the settling run, divider late
 SETTLING_CYCLES = 70
 LOCKED_STEPS = 5                  # phase step of the run started in lock, divider late
@@ -81,6 +87,21 @@ class Timed:
         self.seconds = time.monotonic() - self.start
         note(f"step {self.name}: {self.seconds:.1f} s wall")
         return False
+
+
+def concurrently(*tasks):
+    """The tasks' results in order, each task run in its own thread. The
+    first failure kills every ngspice run of the bench and is raised, so a
+    lane still running cannot hide it or outlive it."""
+    with ThreadPoolExecutor(len(tasks)) as pool:
+        futures = [pool.submit(task) for task in tasks]
+        try:
+            for future in as_completed(futures):
+                future.result()
+        except BaseException:
+            decks.stop_runs()
+            raise
+    return [future.result() for future in futures]
 
 
 # LOCK CRITERION
@@ -268,8 +289,9 @@ def tune(netlists, folder, vdd):
 
     found = band_search(measure_band)
 
-    f64, _, _ = tuning_run(netlists, folder, vdd, found, 64, SETTLE_TIME)
-    f192, _, _ = tuning_run(netlists, folder, vdd, found, 192, SETTLE_TIME)
+    (f64, _, _), (f192, _, _) = concurrently(
+        lambda: tuning_run(netlists, folder, vdd, found, 64, SETTLE_TIME),
+        lambda: tuning_run(netlists, folder, vdd, found, 192, SETTLE_TIME))
     step = (f192 - f64) / 128
     if step <= 0:
         raise BenchError(f"fine step {step / 1e6:.3f} MHz per LSB is not positive")
@@ -877,30 +899,66 @@ def run_folder(folder, header):
 
 
 def corner_steps(netlists, folder, vdd):
-    """Tuning, TDC step, divider delay and the preset's code response on
-    transistors, one ngspice run at a time."""
-    with Timed("tuning"):
-        corner = tune(netlists, folder, vdd)
-    with Timed("tdc step"):
-        corner["tap"], corner["phase16"], corner["buffer_delay"] = tdc_step(netlists, folder, vdd)
-    with Timed("divider fit"):
-        corner["divider_delay"] = divider_fit(netlists, folder, vdd, RATIO)
+    """Tuning beside the TDC step and the divider fit."""
+    def tuning():
+        with Timed("tuning"):
+            return tune(netlists, folder, vdd)
+
+    def timing():
+        with Timed("tdc step"):
+            tdc = tdc_step(netlists, folder, vdd)
+        with Timed("divider fit"):
+            return tdc, divider_fit(netlists, folder, vdd, RATIO)
+
+    with Timed("corner steps"):
+        corner, (tdc, divider) = concurrently(tuning, timing)
+    corner["tap"], corner["phase16"], corner["buffer_delay"] = tdc
+    corner["divider_delay"] = divider
+    return corner
+
+
+def code_response(netlists, folder, vdd, corner):
+    """The preset's code response on transistors, for the model."""
     with Timed("code response"):
         local = local_tuning(folder / "response", netlists.header, netlists.leaves, vdd, corner)
     response = local["response"]
     note(f"preset code response: delay {response['delay_s'] * 1e9:.1f} ns, lag"
          f" {response['lag_s'] * 1e9:.1f} ns, d ln f / d ln I {local['exponent']:.3f}")
-    corner["local"] = local
-    return corner
+    return local
+
+
+def closed_loop(netlists, folder, vdd, corner, runs, cycles, locked_cycles):
+    """The transistor run and its frozen twin, which takes that run's reference
+    edges, beside the code response and the settling run."""
+    header, leaves = netlists.header, netlists.leaves
+
+    def transistor():
+        if "transistor" not in runs:
+            return None, None
+        started = locked_run(folder / "transistor", header, leaves, vdd, corner, locked_cycles)
+        return started, frozen_twin(folder / "twin", header, leaves, vdd, corner,
+                                    started["reference_edges"])
+
+    def settling():
+        local = code_response(netlists, folder, vdd, corner)
+        if "settling" not in runs:
+            return local, None
+        return local, settling_run(folder / "settling", header, leaves, vdd, corner, cycles)
+
+    with Timed("closed-loop runs"):
+        (started, twin), (local, settled) = concurrently(transistor, settling)
+    return local, settled, started, twin
 
 
 def run_bench(folder, header=None, leaves=None, runs=("settling", "transistor"),
-              cycles=SETTLING_CYCLES, locked_cycles=LOCKED_CYCLES):
-    """Two-run form: the corner steps, the settling run, the transistor run
-    started in lock and its frozen twin, one ngspice process at a time."""
+              cycles=SETTLING_CYCLES, locked_cycles=LOCKED_CYCLES, jobs=JOBS):
+    """Two-run form: the corner steps, then the settling run beside the
+    transistor run started in lock and its frozen twin, at most jobs ngspice
+    processes at once."""
     folder, header, vdd = run_folder(folder, header)
     netlists = Netlists(folder, header, leaves)
-    note(f"loop bench at N {RATIO}, {TARGET / 1e6:g} MHz")
+    decks.allow_runs(jobs)
+    note(f"loop bench at N {RATIO}, {TARGET / 1e6:g} MHz, at most {jobs} ngspice runs at once")
     try:
         with Timed("loop bench"):
             corner = corner_steps(netlists, folder, vdd)
@@ -909,14 +967,9 @@ def run_bench(folder, header=None, leaves=None, runs=("settling", "transistor"),
                  f" band {corner['band']}, fine {corner['fine']}, divider delay"
                  f" {corner['divider_delay'] * 1e12:.1f} ps, registers tdc_norm {tdc_norm}"
                  f" dco_norm {dco_norm}")
-            settled = started = twin = None
-            if "settling" in runs:
-                settled = settling_run(folder / "settling", header, leaves, vdd, corner, cycles)
-            if "transistor" in runs:
-                started = locked_run(folder / "transistor", header, leaves, vdd, corner,
-                                     locked_cycles)
-                twin = frozen_twin(folder / "twin", header, leaves, vdd, corner,
-                                   started["reference_edges"])
+            corner["local"], settled, started, twin = closed_loop(
+                netlists, folder, vdd, corner, runs, cycles, locked_cycles)
+            if started is not None:
                 with Timed("model"):
                     error_pct, replay = model_error(corner, started, twin["frequency"],
                                                     tdc_norm, dco_norm)
@@ -964,15 +1017,20 @@ def main():
                         help="reference cycles of the transistor run started in lock")
     parser.add_argument("--only", choices=["settling", "transistor"], default=None,
                         help="run one of the two closed-loop runs, while designing")
+    parser.add_argument("--jobs", type=int, default=JOBS,
+                        help="ngspice runs at once")
     arguments = parser.parse_args()
 
+    # A bench that is ended kills its ngspice runs on the way out.
+    signal.signal(signal.SIGTERM, lambda number, frame: sys.exit(128 + number))
     if not arguments.netlist:
         note("no leaf netlist: set SIGNOFF_NETLIST or pass --netlist")
         return 2
     leaves = [name for name in arguments.netlist.split(",") if name]
     runs = (arguments.only,) if arguments.only else ("settling", "transistor")
     return run_bench(Path(arguments.dir), header=arguments.header, leaves=leaves, runs=runs,
-                     cycles=arguments.cycles, locked_cycles=arguments.locked_cycles)
+                     cycles=arguments.cycles, locked_cycles=arguments.locked_cycles,
+                     jobs=arguments.jobs)
 
 
 if __name__ == "__main__":

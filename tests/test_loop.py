@@ -461,6 +461,7 @@ def stubbed_runs(monkeypatch, tmp_path):
         calls["twin"] = arguments
         return {"frequency": 800e6 + 0.25 * 0.32e6, "excess_steps": 0.04}
 
+    monkeypatch.setattr(loop, "code_response", lambda *a: {"currents": {}})
     monkeypatch.setattr(loop, "settling_run", settling)
     monkeypatch.setattr(loop, "locked_run", locked)
     monkeypatch.setattr(loop, "frozen_twin", twin)
@@ -656,10 +657,17 @@ def test_model_corrections_have_the_sign_of_the_step():
 
 # NGSPICE OUTPUT
 
-def fake_ngspice(monkeypatch, output):
-    def run(command, **kwargs):
-        return subprocess.CompletedProcess(command, 0, stdout=output)
-    monkeypatch.setattr(loop.subprocess, "run", run)
+class FakeProcess:
+    def __init__(self, output, returncode=0):
+        self.output, self.returncode = output, returncode
+
+    def communicate(self):
+        return self.output, None
+
+
+def fake_ngspice(monkeypatch, output, returncode=0):
+    monkeypatch.setattr(decks.subprocess, "Popen",
+                        lambda command, **kwargs: FakeProcess(output, returncode))
 
 
 def test_an_interrupted_transient_fails(monkeypatch, tmp_path):

@@ -82,9 +82,13 @@ def test_run_deck_writes_the_text_and_runs_it_in_its_folder(monkeypatch, tmp_pat
 
 
 def test_a_missing_vector_fails_the_deck(monkeypatch, tmp_path):
-    import subprocess
-    monkeypatch.setattr(decks.subprocess, "run", lambda command, **kwargs: subprocess.CompletedProcess(
-        command, 0, stdout="print: no such vector itail\n"))
+    class Process:
+        returncode = 0
+
+        def communicate(self):
+            return "print: no such vector itail\n", None
+
+    monkeypatch.setattr(decks.subprocess, "Popen", lambda command, **kwargs: Process())
     with pytest.raises(decks.DeckError):
         decks.run_ngspice(tmp_path / "deck.sp", tmp_path / "deck.log")
 
