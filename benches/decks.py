@@ -220,14 +220,16 @@ def static_drivers(values, supply="vddd"):
 
 
 def deck_text(title, body, run_time, save, data_file, start=0.0, max_step=MAX_STEP,
-              snapshot=None, stop=None, solver=SOLVER, trtol=None):
+              snapshot=None, stop=None, solver=SOLVER, trtol=None, gmin_first=False):
     """The deck with its transient, saved from start on. With snapshot, every
     node is also written to that binary raw file, for a later run to start from.
     With stop, a condition that ends the transient early. With trtol, a deck
     holding an XSPICE device keeps that truncation-error factor, which ngspice
-    would otherwise cut to 1."""
+    would otherwise cut to 1. With gmin_first, the operating point starts with
+    gmin stepping."""
     step = f" {max_step:.6g}" if max_step else ""
-    control = [f".options method=trap {solver}".strip(), ".control", "set num_threads=1",
+    options = f".options method=trap {solver}".strip() + (" noopiter" if gmin_first else "")
+    control = [options, ".control", "set num_threads=1",
                *([f"set xtrtol={trtol:g}"] if trtol else []), "set wr_singlescale",
                "set wr_vecnames", *([f"stop when {stop}"] if stop else []),
                f"tran 5p {run_time:.6g} {start:.6g}{step}",

@@ -6,6 +6,7 @@ import os
 import signal
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
@@ -62,6 +63,14 @@ BAND_TIME = 80e-9                 # ranks the bands, which lie about 7% apart
 BAND_RATIO = 1.07                 # between neighbouring bands, until two runs give it
 SETTLE_TIME = 300e-9              # the output buffers' self-bias settles with about 50 ns
 LOADED_TIME = 60e-9               # two divider periods after the first rise
+
+# HELD OPERATING POINTS
+# With every node held and KLU, the operating point's direct Newton attempt
+# ran out its 100 iterations at tt and ss before dynamic gmin stepping found
+# the point. Gmin stepping starts from zero, so without that attempt the
+# twin's deck at tt reached the same point to ten digits 33 s sooner. The
+# transistor run, on the default solver, converges directly and keeps it.
+GMIN_FIRST = True
 
 # TRUNCATION ERROR
 # ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device. The
@@ -274,7 +283,7 @@ def band_search(measure_band, bands=16, target=TARGET):
     return found
 
 
-def tune(netlists, folder, vdd):
+def tune(netlists, folder, vdd, spread=None):
     """Largest band at or below the target at fine 32, then the fine step from
     codes 64 and 192 and the code for the target, each settled from its own
     operating point.
@@ -292,6 +301,8 @@ def tune(netlists, folder, vdd):
     (f64, _, _), (f192, _, _) = concurrently(
         lambda: tuning_run(netlists, folder, vdd, found, 64, SETTLE_TIME),
         lambda: tuning_run(netlists, folder, vdd, found, 192, SETTLE_TIME))
+    if spread is not None:
+        spread.set()
     step = (f192 - f64) / 128
     if step <= 0:
         raise BenchError(f"fine step {step / 1e6:.3f} MHz per LSB is not positive")
@@ -436,14 +447,15 @@ def logic_lines(vdd, image, band, fine, drive, preset=True):
 
 
 def run_deck(folder, name, lines, run_time, save, max_step=MAX_STEP, snapshot=False,
-             stop=None, solver=SOLVER, trtol=None):
+             stop=None, solver=SOLVER, trtol=None, gmin_first=False):
     """Run a closed-loop deck and read back {name: (t, value)} for save, a
     list of (vector, name) pairs; with snapshot, also every node at the end."""
     deck = folder / f"{name}.cir"
     raw = f"{name}.raw" if snapshot else None
     deck.write_text(deck_text(f"* closed loop, {name}", "\n".join(lines), run_time,
                               [vector for vector, _ in save], f"{name}.txt", max_step=max_step,
-                              snapshot=raw, stop=stop, solver=solver, trtol=trtol))
+                              snapshot=raw, stop=stop, solver=solver, trtol=trtol,
+                              gmin_first=gmin_first))
     run_ngspice(deck, folder / f"{name}.log")
     data = measure.load_wrdata(folder / f"{name}.txt", [label for _, label in save])
     if snapshot:
@@ -620,7 +632,7 @@ def loaded_run(netlists, folder, vdd, band, fine, state):
                        "xpll.")
     data, final = run_deck(folder, name, lines + initial_conditions(start), LOADED_TIME,
                            [("v(xpll.ck_main)", "ck_main"), ("v(div)", "div")],
-                           snapshot=True)
+                           snapshot=True, gmin_first=GMIN_FIRST)
     clocks = measure.crossings(*data["ck_main"], vdd / 2, "rise")
     divs = measure.crossings(*data["div"], vdd / 2, "rise")
     if len(divs) < 3:
@@ -718,7 +730,7 @@ def frozen_twin(folder, header, leaves, vdd, corner, edges, cycles=TWIN_CYCLES):
     start = full_state(operating, corner["state"], "xpll.")
     with Timed("frozen twin"):
         data = run_deck(folder, "twin", lines + initial_conditions(start), edges[cycles] + 2e-9,
-                        [("v(refck)", "refck"), ("v(div)", "div")])
+                        [("v(refck)", "refck"), ("v(div)", "div")], gmin_first=GMIN_FIRST)
     refs = measure.crossings(*data["refck"], vdd / 2, "rise")
     divs = measure.crossings(*data["div"], vdd / 2, "rise")
     paired, phases = measure.phase_pairs(refs, divs, T_REF)
@@ -900,15 +912,23 @@ def run_folder(folder, header):
 
 def corner_steps(netlists, folder, vdd):
     """Tuning beside the TDC step and the divider fit."""
-    def tuning():
-        with Timed("tuning"):
-            return tune(netlists, folder, vdd)
+    spread = threading.Event()
 
+    def tuning():
+        try:
+            with Timed("tuning"):
+                return tune(netlists, folder, vdd, spread)
+        finally:
+            spread.set()
+
+    # The TDC step waits for codes 64 and 192, which take both runs, and
+    # then goes beside the preset's runs, which leave one free.
     def timing():
-        with Timed("tdc step"):
-            tdc = tdc_step(netlists, folder, vdd)
         with Timed("divider fit"):
-            return tdc, divider_fit(netlists, folder, vdd, RATIO)
+            divider = divider_fit(netlists, folder, vdd, RATIO)
+        spread.wait()
+        with Timed("tdc step"):
+            return tdc_step(netlists, folder, vdd), divider
 
     with Timed("corner steps"):
         corner, (tdc, divider) = concurrently(tuning, timing)

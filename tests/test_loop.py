@@ -1,5 +1,7 @@
+import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -705,6 +707,30 @@ def test_a_deck_keeps_its_truncation_factor_only_when_asked():
                                                        solver="")
 
 
+def test_a_held_deck_can_start_its_operating_point_with_gmin_stepping():
+    assert ".options method=trap klu noopiter\n" in loop.deck_text(
+        "* t", "r1 a 0 1k", 1e-9, ["v(a)"], "a.txt", gmin_first=True)
+
+
+def test_the_tdc_step_waits_for_codes_64_and_192(monkeypatch):
+    events = []
+
+    def tuning_run(netlists, folder, vdd, band, fine, run_time, snapshot=False, middle=None):
+        events.append(f"start {fine}")
+        time.sleep(0.1)
+        events.append(f"end {fine}")
+        return 790e6 + (band - 7) * 50e6 + (fine - 64) * 0.3e6, {"xdco.a": 1.0}, 1.5
+
+    monkeypatch.setattr(loop, "tuning_run", tuning_run)
+    monkeypatch.setattr(loop, "loaded_run", lambda *a: (800e6, {"xpll.a": 1.0}))
+    monkeypatch.setattr(loop, "tdc_step", lambda *a: events.append("tdc") or (35e-12, -20e-12, 88e-12))
+    monkeypatch.setattr(loop, "divider_fit", lambda *a: events.append("divider") or 253e-12)
+    corner = loop.corner_steps(None, None, 1.8)
+    assert events.index("tdc") > max(events.index("end 64"), events.index("end 192"))
+    assert events.index("divider") < events.index("start 64")
+    assert (corner["tap"], corner["divider_delay"]) == (35e-12, 253e-12)
+
+
 # FROZEN TWIN
 
 def test_twin_drift_gives_the_open_loop_frequency():
@@ -897,3 +923,123 @@ def test_the_settling_run_holds_only_the_bits_it_drives():
     assert len(gates) == 8 and not any("ahold_b" in line for line in gates)
     bridge = next(line for line in lines if line.startswith("alogic_out"))
     assert "b3_d" in bridge and "f0_h" in bridge
+
+
+# CONCURRENT RUNS
+
+FAKE_NGSPICE = """#!/bin/sh
+# Every run leaves a file in $RUNS while it lasts and notes how many it saw.
+touch "$RUNS/$$"
+ls "$RUNS" | wc -l >> "$RUNS.counts"
+case "$2" in
+  slow*) rm "$RUNS/$$"; echo $$ >> "$RUNS.slow"; exec sleep 30 ;;
+  aborted*) echo "doAnalyses: out of memory"; echo "tran simulation(s) aborted" ;;
+  *) sleep 0.3; echo "run ends" ;;
+esac
+rm "$RUNS/$$"
+"""
+
+
+@pytest.fixture
+def slow_ngspice(monkeypatch, tmp_path):
+    """An ngspice stand-in on PATH that sleeps 30 s on a deck named slow*,
+    reports an aborted transient on aborted* and takes 0.3 s on any other."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(FAKE_NGSPICE)
+    script.chmod(0o755)
+    runs = tmp_path / "live"
+    runs.mkdir()
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    monkeypatch.setenv("RUNS", str(runs))
+    decks.allow_runs(2)
+    yield tmp_path
+    decks.allow_runs(1)
+
+
+def slow_pids(folder):
+    return [int(pid) for pid in (folder / "live.slow").read_text().split()]
+
+
+def alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    return True
+
+
+def deck_run(folder, name):
+    def run():
+        deck = folder / f"{name}.cir"
+        deck.write_text("* stand-in\n")
+        return loop.run_ngspice(deck, folder / f"{name}.log")
+    return run
+
+
+def test_concurrent_tasks_give_their_results_in_order():
+    assert loop.concurrently(lambda: (time.sleep(0.2), 1)[1], lambda: 2) == [1, 2]
+
+
+def test_no_more_runs_at_once_than_allowed(slow_ngspice):
+    outputs = loop.concurrently(*[deck_run(slow_ngspice, f"quick{k}") for k in range(5)])
+    assert all("run ends" in output for output in outputs)
+    counts = [int(line) for line in (slow_ngspice / "live.counts").read_text().split()]
+    assert len(counts) == 5 and max(counts) == 2
+
+
+@pytest.mark.parametrize("failing", ["aborted", "garbled"])
+def test_a_failed_run_ends_the_other_lane_and_fails(slow_ngspice, failing):
+    def garbled():
+        deck_run(slow_ngspice, "quick")()
+        raise MeasureError("no divider edges")
+
+    failed = deck_run(slow_ngspice, "aborted") if failing == "aborted" else garbled
+    start = time.monotonic()
+    with pytest.raises((loop.BenchError, MeasureError)) as raised:
+        loop.concurrently(deck_run(slow_ngspice, "slow"), failed)
+    assert time.monotonic() - start < 10
+    # the first failure is raised, not the slow run that it ended
+    assert "slow" not in str(raised.value)
+    assert not any(alive(pid) for pid in slow_pids(slow_ngspice))
+    with pytest.raises(loop.BenchError):
+        deck_run(slow_ngspice, "quick")()
+
+
+def test_a_failed_lane_fails_the_bench(stubbed_runs, slow_ngspice, tmp_path, monkeypatch, capsys):
+    header, calls = stubbed_runs
+    monkeypatch.setattr(loop, "settling_run", lambda *a: deck_run(slow_ngspice, "slow")())
+    monkeypatch.setattr(loop, "locked_run", lambda *a: deck_run(slow_ngspice, "aborted")())
+    start = time.monotonic()
+    assert loop.run_bench(tmp_path / "run", header=header, leaves=[]) == 1
+    assert time.monotonic() - start < 10
+    assert capsys.readouterr().out == ""
+    assert "twin" not in calls
+
+
+def test_a_bench_ended_by_sigterm_kills_its_runs(slow_ngspice, tmp_path):
+    lane = slow_ngspice / "lane.py"
+    lane.write_text(
+        "import sys\n"
+        f"sys.path.insert(0, {str(Path(loop.__file__).parent)!r})\n"
+        "import signal, decks, loop\n"
+        "from pathlib import Path\n"
+        "signal.signal(signal.SIGTERM, lambda number, frame: sys.exit(128 + number))\n"
+        "decks.allow_runs(2)\n"
+        "folder = Path(sys.argv[1])\n"
+        "def run(name):\n"
+        "    (folder / f'{name}.cir').write_text('* stand-in')\n"
+        "    return lambda: loop.run_ngspice(folder / f'{name}.cir', folder / f'{name}.log')\n"
+        "loop.concurrently(run('slow1'), run('slow2'))\n")
+    process = subprocess.Popen([sys.executable, str(lane), str(slow_ngspice)])
+    slow = slow_ngspice / "live.slow"
+    for _ in range(200):
+        if slow.exists() and len(slow.read_text().split()) == 2:
+            break
+        time.sleep(0.05)
+    process.terminate()
+    assert process.wait(timeout=10) != 0
+    time.sleep(0.2)
+    assert len(slow_pids(slow_ngspice)) == 2
+    assert not any(alive(pid) for pid in slow_pids(slow_ngspice))
