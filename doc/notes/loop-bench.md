@@ -1,6 +1,6 @@
 # Loop bench
 
-benches/loop.py is the command bench of the `loop` rows. signoff runs it once a corner from the project root, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. The deck helpers that it shares with the model bench's block measurements (benches/blocks.py) live in benches/decks.py: running ngspice and judging its output, deck text, corner headers, the start state, the DCO tuning run, the TDC step and the divider fit. It includes analog/ring.sp, analog/dco.sp and analog/pll_analog.sp as the levels above the leaves, and it runs its ngspice processes one after another, because signoff counts a command bench as one core. The figures go to stdout, and each step's wall time, the whole bench's wall time and the per-cycle lists go to stderr. It exits with 1 when a simulation or a measurement fails.
+benches/loop.py is the command bench of the `loop` rows. signoff runs it once a corner from the project root, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. The deck helpers that it shares with the model bench's block measurements (benches/blocks.py) live in benches/decks.py: running ngspice and judging its output, deck text, corner headers, the start state, the DCO tuning run, the TDC step and the divider fit. It includes analog/ring.sp, analog/dco.sp and analog/pll_analog.sp as the levels above the leaves, and it runs two ngspice processes at a time (`LOOP_JOBS`): tuning beside the TDC step and divider fit, then the transistor run and its twin beside the code response and the settling run (doc/notes/loop-timing.md). signoff counts a command bench as one core. The figures go to stdout, and each step's wall time, the whole bench's wall time and the per-cycle lists go to stderr. It exits with 1 when a simulation or a measurement fails.
 
 The closed loop is shown in the specification's two-run form. One transistor run long enough for the lock criterion (about 70 reference cycles, 1.4 us) would take over 30 minutes a corner (doc/notes/loop-timing.md).
 
@@ -27,7 +27,7 @@ The stand-in meets the divider digitally, so no analog node of the deck runs at 
 
 ## Transistor run
 
-Every analog block is transistors, the RTL runs in d_cosim from the preset band and fine code, and the tile select is held on the DCO. Every node of the loop starts where the run on the loop's loads left it. The logic drives the preset until the first reference edge, which comes one divider period after the second divider rise, and the frequency of ck_main over that open period is printed. The lead puts div 5 TDC steps behind the count-16 point, and the run ends 2 ns after the reference edge that closes the tenth cycle. It keeps trtol at 7 with `set xtrtol=7`, the tolerance of the tuning runs that set its preset, and the default Sparse solver, because KLU with d_cosim and `.ic` in one deck stops ngspice at once. Every other deck of the bench uses KLU (doc/notes/loop-timing.md).
+Every analog block is transistors, the RTL runs in d_cosim from the preset band and fine code, and the tile select is held on the DCO. Every node of the loop starts where the run on the loop's loads left it. The logic drives the preset until the first reference edge, which comes one divider period after the second divider rise, and the frequency of ck_main over that open period is printed. The lead puts div 5 TDC steps behind the count-16 point, and the run ends 2 ns after the reference edge that closes the tenth cycle. It keeps trtol at 7 with `set xtrtol=7`, the tolerance of the tuning runs that set its preset, and the default Sparse solver, because KLU with d_cosim and `.ic` in one deck stops ngspice at once. Every other deck of the bench uses KLU, and the run on the loop's loads and the twin start their held operating point with gmin stepping (`noopiter`), because KLU's direct attempt there ran out its iterations at tt and ss (doc/notes/loop-timing.md).
 
 ## Frozen twin
 

@@ -196,3 +196,41 @@ The runs with the preset hold (f43cb3a, tt and ss side by side, 4 to 13 ngspice 
 The ff run went beside the N = 8 run (1,427 s) from 10:26 to 10:56 with nothing else on the machine: 1 to 2 ngspice runs, both ours, mean 1.8 in the samples. So on quiet cores the bench with the twin takes about 30 minutes at ff, and the load of the tt and ss runs above (mean 7.4) cost them about a tenth.
 
 With the twin the bench takes 30 to 32 minutes a corner at N = 16, about 30 even on quiet cores, so it misses the 25-minute aim by 5 to 7 minutes, and by more under CI's load of three loop corners and the other benches. The twin alone is 250 to 280 s of it. The cuts still open are the held operating points under KLU (about 40 s each in the twin and the run on the loop's loads), a transistor run and twin that start their reference one divider period earlier (20 ns each, about 70 s, which moves the window that the model compares), and a transistor run with KLU. None of these was run to a figure. KLU in the transistor run still stops at once with "doAnalyses: out of memory" when the `.ic` terms on the bridges' outputs (the `_a` nets and ref_source) are left out of the deck (3 ns hand runs of the base run's deck at tt, 5 s each), so the trigger is d_cosim with `.ic` on any node.
+
+## Two runs at once
+
+The bench now runs two ngspice processes at a time at each corner, in threads that share one pool of processes (`LOOP_JOBS` sets another count, and 1 gives the old order). The decks are the same, and only their order changed:
+
+| Stage | One lane | The other lane |
+|---|---|---|
+| corner steps | band search, then codes 64 and 192 side by side, then the preset's runs and the runs on the loop's loads | divider fit beside the band search, then the TDC step beside the preset's runs |
+| closed-loop runs | transistor run, then the frozen twin | code response, then the settling run |
+
+The twin cannot go beside the transistor run, because its reference source is built from the edges that the transistor run's reference bridge produced. A corner therefore takes its tuning plus the transistor run and the twin, and the code response and settling run fit beside them. The TDC step waits for codes 64 and 192 because in the first run below it held a process while one of them queued, which cost the tuning about 28 s. Any failed run or measurement kills the bench's other ngspice processes and fails the bench, and so does a SIGTERM. tests/test_loop.py checks both with a stand-in for ngspice.
+
+In the twin's deck and the run on the loop's loads, KLU's direct Newton attempt at the held operating point ran out its 100 iterations, and dynamic gmin stepping then found the point in 67 more. Gmin stepping starts again from zero, so it does not use what the failed attempt reached. We cut a hand copy of the first run's twin deck to 50 ps and ran it with and without `noopiter`, beside each other with 5 to 6 ngspice runs on the machine. All 781 nodes of the initial solution agreed to the ten digits printed, the waveforms were the same, and the run took 31.7 s against 65.2 s. Both decks now start with gmin stepping. At ss the twin took 181 iterations in the runs at 92c89ac (above), so its direct attempt failed there too. At ff this was not checked. The transistor run on Sparse converges directly in 41 iterations and keeps the attempt, and the operating points with no node held (7 to 12 s each) were left as they were.
+
+Both runs are `signoff sim signoff/skytileclock.toml loop --corner tt_27C_1v80 -j 1` by hand on 2026-12-23 (schematic), with nothing else of ours running. The machine's ngspice count was sampled every 30 s.
+
+| Step (s) | 13a5257 (order only) | 0f6929b (with the TDC wait and gmin first) |
+|---|---|---|
+| tuning (2 band runs, 1 run on the loop's loads) | 352 | 377 |
+| divider fit | 37 (about 28 of it waiting for a process) | 8 |
+| TDC step | 68 | 108 |
+| code response | 79 | 116 |
+| settling run, 67 periods | 578 | 979 |
+| transistor run | 684 | 1,060 |
+| frozen twin | 306 | 325 |
+| closed-loop runs, both lanes | 1,008 | 1,410 |
+| whole bench | 1,360 (22.7 minutes) | 1,788 (29.8 minutes) |
+| user and system time of `signoff sim` | 2,122 s | 3,081 s |
+| ngspice runs on the machine | 2 to 7, mean 4.3 | 3 to 7, mean 5.5 |
+
+Both runs printed the same figures, equal to the tt corner of the clean-clone CI run at 0ecb604 where that run gives them (locked 1, power 9.60 mW, model_error_pct 5.99): locked 1, power_mw 9.598, model_error_pct 5.99, settle_locked 1, settle_cycles_to_lock 11, tuning_error_lsb -0.085, open_error_lsb 0.132, twin_error_lsb -0.088, twin_excess_steps 0.001, model_replay_error_pct 5.99, model_replay_fine_ok 1, and count_ok, divider_ok and sign_ok 1. Their logs are the same line for line apart from the wall times.
+
+- Every transient of the 18 runs took the same number of iterations in both bench runs, and each held operating point of the second took 67 iterations against 168 (twin 24 s against 55 s, run on the loop's loads 23 s against 54 s). The unchanged decks took 1.35 to 1.7 times as long in the second run (the tuning run at code 64 85 s against 63 s, the settling run 979 s against 578 s, the transistor run 1,060 s against 684 s), so the host was slower then and the two whole-bench times cannot be compared.
+- On the first run's host, the second run's order and operating points would give about 290 s of tuning and 977 s of closed-loop runs, about 21 minutes (estimate from the first run's deck times, not run).
+- The bench adds no work by running two processes: the ngspice runs' own elapsed times in the first run add up to 2,111 s against 2,122 s of user and system time for the whole command.
+- Per simulated ns in the first run: transistor run 2.6 s (262 ns), twin 1.9 s with its operating point and 1.5 s for the transient alone (159 ns), run on the loop's loads 2.5 s with its operating point and 1.5 s for the transient (60 ns), settling run 0.43 s (8.6 s a reference period), tuning runs 0.21 s, TDC step 0.25 s.
+
+signoff counts a command bench as one core, so in CI the three loop corners now put up to six ngspice processes on the 8 cores beside the benches that signoff starts with them. The whole work stays the same, but a corner's wall time under that load was not measured; neither a CI run nor the ss and ff corners were run with this order.
