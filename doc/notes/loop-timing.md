@@ -208,7 +208,7 @@ The bench now runs two ngspice processes at a time at each corner, in threads th
 
 The twin cannot go beside the transistor run, because its reference source is built from the edges that the transistor run's reference bridge produced. A corner therefore takes its tuning plus the transistor run and the twin, and the code response and settling run fit beside them. The TDC step waits for codes 64 and 192 because in the first run below it held a process while one of them queued, which cost the tuning about 28 s. Any failed run or measurement kills the bench's other ngspice processes and fails the bench, and so does a SIGTERM. tests/test_loop.py checks both with a stand-in for ngspice.
 
-In the twin's deck and the run on the loop's loads, KLU's direct Newton attempt at the held operating point ran out its 100 iterations, and dynamic gmin stepping then found the point in 67 more. Gmin stepping starts again from zero, so it does not use what the failed attempt reached. We cut a hand copy of the first run's twin deck to 50 ps and ran it with and without `noopiter`, beside each other with 5 to 6 ngspice runs on the machine. All 781 nodes of the initial solution agreed to the ten digits printed, the waveforms were the same, and the run took 31.7 s against 65.2 s. Both decks now start with gmin stepping. At ss the twin took 181 iterations in the runs at 92c89ac (above), so its direct attempt failed there too. At ff this was not checked. The transistor run on Sparse converges directly in 41 iterations and keeps the attempt, and the operating points with no node held (7 to 12 s each) were left as they were.
+In the twin's deck and the run on the loop's loads, KLU's direct Newton attempt at the held operating point ran out its 100 iterations, and dynamic gmin stepping then found the point in 67 more. Gmin stepping starts again from zero, so it does not use what the failed attempt reached. We cut a hand copy of the first run's twin deck to 50 ps and ran it with and without `noopiter`, beside each other with 5 to 6 ngspice runs on the machine. All 781 nodes of the initial solution agreed to the ten digits printed, the waveforms were the same, and the run took 31.7 s against 65.2 s. Both decks now start with gmin stepping. At ss the twin took 181 iterations in the runs at 92c89ac (above), so its direct attempt failed there too. At ff we ran a copy of the bench's deck on the loop's loads (ff run below) with the direct attempt and cut to 50 ps: the operating point took 183 iterations against 82, and all 779 nodes of its initial solution equalled the bench's to the ten digits printed. The transistor run on Sparse converges directly in 41 iterations and keeps the attempt, and the operating points with no node held (7 to 12 s each) were left as they were.
 
 Both runs are `signoff sim signoff/skytileclock.toml loop --corner tt_27C_1v80 -j 1` by hand on 2026-12-23 (schematic), with nothing else of ours running. The machine's ngspice count was sampled every 30 s.
 
@@ -228,9 +228,11 @@ Both runs are `signoff sim signoff/skytileclock.toml loop --corner tt_27C_1v80 -
 
 Both runs printed the same figures, equal to the tt corner of the clean-clone CI run at 0ecb604 where that run gives them (locked 1, power 9.60 mW, model_error_pct 5.99): locked 1, power_mw 9.598, model_error_pct 5.99, settle_locked 1, settle_cycles_to_lock 11, tuning_error_lsb -0.085, open_error_lsb 0.132, twin_error_lsb -0.088, twin_excess_steps 0.001, model_replay_error_pct 5.99, model_replay_fine_ok 1, and count_ok, divider_ok and sign_ok 1. Their logs are the same line for line apart from the wall times.
 
-- Every transient of the 18 runs took the same number of iterations in both bench runs, and each held operating point of the second took 67 iterations against 168 (twin 24 s against 55 s, run on the loop's loads 23 s against 54 s). The unchanged decks took 1.35 to 1.7 times as long in the second run (the tuning run at code 64 85 s against 63 s, the settling run 979 s against 578 s, the transistor run 1,060 s against 684 s), so the host was slower then and the two whole-bench times cannot be compared.
+- Every transient of the 18 runs took the same number of iterations in both bench runs, and each held operating point of the second took 67 iterations against 168 (twin 24 s against 55 s, run on the loop's loads 23 s against 54 s). The unchanged decks took 1.35 to 1.7 times as long in the second run (85 s against 63 s for the tuning run at code 64, 979 s against 578 s for the settling run and 1,060 s against 684 s for the transistor run), so the host was slower then and the two whole-bench times cannot be compared.
 - On the first run's host, the second run's order and operating points would give about 290 s of tuning and 977 s of closed-loop runs, about 21 minutes (estimate from the first run's deck times, not run).
 - The bench adds no work by running two processes: the ngspice runs' own elapsed times in the first run add up to 2,111 s against 2,122 s of user and system time for the whole command.
 - Per simulated ns in the first run: transistor run 2.6 s (262 ns), twin 1.9 s with its operating point and 1.5 s for the transient alone (159 ns), run on the loop's loads 2.5 s with its operating point and 1.5 s for the transient (60 ns), settling run 0.43 s (8.6 s a reference period), tuning runs 0.21 s, TDC step 0.25 s.
 
-signoff counts a command bench as one core, so in CI the three loop corners now put up to six ngspice processes on the 8 cores beside the benches that signoff starts with them. The whole work stays the same, but a corner's wall time under that load was not measured; neither a CI run nor the ss and ff corners were run with this order.
+The bench at e80f43c, whose code runs as 0f6929b's does, was also run at ff_n40C_1v89 in the same way (3 to 6 ngspice runs on the machine, mean 4.8). It took 2,042 s (34.0 minutes): tuning 591 s with four band runs and one run on the loop's loads, divider fit 13 s, TDC step 105 s, code response 97 s, settling run 616 s (9.2 s a period), transistor run 950 s and twin 427 s, so the closed-loop runs took 1,451 s. The user and system time was 2,996 s against 2,981 s of the runs' own elapsed times. It printed locked 1, power_mw 8.828, model_error_pct 40.9 (40.9 in the CI run at 0ecb604), settle_locked 1, settle_cycles_to_lock 11, tuning_error_lsb 0.262, open_error_lsb 0.487, twin_error_lsb 0.437, twin_excess_steps -0.075, model_replay_error_pct 33.6, model_replay_fine_ok 1, and count_ok, divider_ok and sign_ok 1. The ff corner is the slowest, because its transistor run and twin take about 1,400 s on this host, and ss was not run.
+
+signoff counts a command bench as one core, so in CI the three loop corners now put up to six ngspice processes on the 8 cores beside the benches that signoff starts with them. The whole work stays the same, but a corner's wall time under that load was not measured. No CI run was made with this order.
