@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -14,6 +15,11 @@ TARGET_TAIL_UA = 556.0    # 800 MHz in the ring tuning at tt, schematic
 FINE_BAND = 6             # band holding the target code
 CELL_UNITS = 10           # tail units in one ring cell
 OTHER_UNITS = 34          # three more ring cells and the replica
+BAND_STEPS = ((8, 7), (7, 8), (4, 3), (12, 11), (0, 15), (15, 0))   # decoder hazards and full swings
+BAND_STEP_FINE = 128
+STEP_EDGE = 20e-9
+STEP_TIME = 300e-9
+STEP_SETTLED = 0.1         # last share of a band step run taken as settled
 
 
 def fail(message):
@@ -125,6 +131,20 @@ def noise_deck(header, netlist, band, fine, spot):
     return "\n".join(lines) + "\n"
 
 
+def band_step_deck(header, netlist, before, after, vdd, fine=BAND_STEP_FINE):
+    """Path transient with the band code stepping from before to after at STEP_EDGE."""
+    lines = deck_head(header, netlist) + deck_circuit(before, fine)
+    for k in range(4):
+        old, new = ((before >> k) & 1) * vdd, ((after >> k) & 1) * vdd
+        source = f"vb{k} pb{k} 0 "
+        lines = [f"{source}pwl(0 {old:g} {STEP_EDGE - 50e-12:.6g} {old:g} {STEP_EDGE + 50e-12:.6g} {new:g})"
+                 if line.startswith(source) else line for line in lines]
+    lines += ["", ".options method=trap", ".control", "set num_threads=1", "set wr_singlescale",
+              f"tran 0.01n {STEP_TIME:.6g} 0 0.05n", "let itail = -i(vtail)",
+              f"wrdata band_{before}_{after}.txt itail", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def noise_contributions(path):
     """Per-device output noise from an ngspice noise summary, in A per root Hz."""
     devices = {}
@@ -167,6 +187,30 @@ def parse_rows(text, tag, width):
     if not rows:
         raise ValueError(f"no {tag} lines")
     return np.array(rows)
+
+
+def band_step_excess(t, current, edge=STEP_EDGE, settled=STEP_SETTLED):
+    """How far a band step's tail current leaves the span between its two
+    settled levels, in steps: (above the higher level, below the lower)."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.ndim != 1 or t.shape != current.shape or len(t) < 20:
+        raise ValueError("a band step trace needs twenty points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(current))) or np.any(np.diff(t) < 0):
+        raise ValueError("band step times or currents are not finite and rising")
+    before = t < edge
+    late = t >= t[-1] - settled * (t[-1] - edge)
+    if not np.any(before) or t[-1] <= edge or late.sum() < 5:
+        raise ValueError("the band step trace does not span its edge")
+    start, end = current[before][-1], float(np.mean(current[late]))
+    step = abs(end - start)
+    if step == 0:
+        raise ValueError("the band step moves no current")
+    if np.ptp(current[late]) > 0.05 * step:
+        raise ValueError("the band step has not settled by the end of its run")
+    after = current[t >= edge]
+    high, low = max(start, end), min(start, end)
+    return (max(float(after.max()) - high, 0.0) / step, max(low - float(after.min()), 0.0) / step)
 
 
 def analyse_sweep(rows):
@@ -216,6 +260,8 @@ def main():
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--skip-noise", action="store_true")
+    parser.add_argument("--band-steps", action="store_true", help="band code steps through the decoder")
+    parser.add_argument("--code-steps", default="", help="band:fine pairs, each stepped by one fine LSB")
     args = parser.parse_args()
     if not args.header:
         fail("no corner header given")
@@ -273,6 +319,68 @@ def main():
             with open(Path(work) / f"noise_rank_{label}.txt", "w") as handle:
                 for name, value in ranked:
                     handle.write(f"{value / op[0][0]:.4e} {name}\n")
+
+    if args.band_steps:
+        vdd = header_vdd(args.header)
+        for before, after in BAND_STEPS:
+            run(band_step_deck(args.header, args.netlist, before, after, vdd), work, f"band_{before}_{after}")
+            try:
+                data = np.loadtxt(Path(work) / f"band_{before}_{after}.txt", ndmin=2)
+                above, below = band_step_excess(data[:, 0], data[:, 1])
+            except (ValueError, OSError, IndexError) as error:
+                fail(f"band step {before} to {after} unreadable ({error})")
+            print(f"band_step_{before}_{after}_above = {above:.6g}")
+            print(f"band_step_{before}_{after}_below = {below:.6g}")
+
+    if args.code_steps:
+        code_steps(args.header, args.netlist, work, args.code_steps)
+
+
+def header_vdd(header):
+    found = re.findall(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", Path(header).read_text(), re.I | re.M)
+    if not found:
+        fail(f"no .param vdd in {header}")
+    return float(found[-1])
+
+
+def parse_code_steps(text):
+    """'11:166,7:175' as [(11, 166), (7, 175)]."""
+    pairs = []
+    for item in text.split(","):
+        try:
+            band, fine = (int(part) for part in item.split(":"))
+        except ValueError:
+            raise ValueError(f"code step {item!r} is not band:fine") from None
+        if not (0 <= band < 16 and 0 <= fine < 255):
+            raise ValueError(f"code step {item!r} is out of range")
+        pairs.append((band, fine))
+    return pairs
+
+
+def code_steps(header, netlist, work, text):
+    """Delay and lag of the tail current for 1-LSB fine steps, with the model bench's decks and fit."""
+    import blocks  # imports this module, so it is loaded only here
+    try:
+        pairs = parse_code_steps(text)
+    except ValueError as error:
+        fail(str(error))
+    vdd = header_vdd(header)
+    folder = Path(work)
+    for band in sorted({band for band, _ in pairs}):
+        codes = sorted({fine for b, fine in pairs if b == band})
+        swept = sorted(set(codes) | {fine + 1 for fine in codes})
+        try:
+            currents = dict(zip(swept, blocks.tail_currents(header, netlist, folder, band, swept)))
+            fits = blocks.current_steps(header, netlist, folder, vdd, band,
+                                        [(fine, fine + 1, (currents[fine], currents[fine + 1])) for fine in codes])
+        except (blocks.BlockError, blocks.MeasureError) as error:
+            fail(f"code steps in band {band} failed ({error})")
+        for fine in codes:
+            fit = fits[fine]
+            name = f"code_step_{band}_{fine}"
+            print(f"{name}_delay_ns = {fit['delay_s'] * 1e9:.6g}")
+            print(f"{name}_lag_ns = {fit['lag_s'] * 1e9:.6g}")
+            print(f"{name}_ns = {(fit['delay_s'] + fit['lag_s']) * 1e9:.6g}")
 
 
 if __name__ == "__main__":

@@ -143,3 +143,65 @@ def test_every_code_input_passes_a_logic_buffer():
     buffers = [line for line in lines if line.startswith("xbuf")]
     assert len(buffers) == 12
     assert all(line.endswith("sky130_fd_sc_hd__buf_2") for line in buffers)
+
+
+# BAND AND CODE STEPS
+
+def band_trace(start=680e-6, end=616e-6, pulse=0.0, width=0.5e-9):
+    t = np.linspace(0, control_dc.STEP_TIME, 3001)
+    current = np.where(t < control_dc.STEP_EDGE, start, end)
+    inside = (t >= control_dc.STEP_EDGE) & (t < control_dc.STEP_EDGE + width)
+    return t, np.where(inside, max(start, end) + pulse, current)
+
+
+def test_clean_band_step_stays_within_its_levels():
+    assert control_dc.band_step_excess(*band_trace()) == pytest.approx((0.0, 0.0), abs=1e-9)
+
+
+def test_hazard_is_counted_in_band_steps():
+    above, below = control_dc.band_step_excess(*band_trace(pulse=45e-6))
+    assert above == pytest.approx(45 / 64, rel=1e-6)
+    assert below == pytest.approx(0.0, abs=1e-9)
+
+
+def test_undershoot_of_a_rising_step_is_counted_below():
+    t, current = band_trace(start=616e-6, end=680e-6)
+    current = np.where((t > 21e-9) & (t < 22e-9), 600e-6, current)
+    assert control_dc.band_step_excess(t, current)[1] == pytest.approx(16 / 64, rel=1e-6)
+
+
+def test_band_step_that_moves_nothing_fails():
+    with pytest.raises(ValueError):
+        control_dc.band_step_excess(*band_trace(end=680e-6))
+
+
+def test_unsettled_band_step_fails():
+    t, current = band_trace()
+    with pytest.raises(ValueError):
+        control_dc.band_step_excess(t, current + 300.0 * t)
+
+
+def test_garbled_band_step_fails():
+    t, current = band_trace()
+    current[5] = np.nan
+    with pytest.raises(ValueError):
+        control_dc.band_step_excess(t, current)
+    with pytest.raises(ValueError):
+        control_dc.band_step_excess(t[:10], current[:10])
+
+
+def test_band_step_deck_drives_only_the_changing_bits():
+    deck = control_dc.band_step_deck("header.spice", "cells.spice", 8, 7, 1.8)
+    lines = deck.splitlines()
+    for k in range(4):
+        source = [line for line in lines if line.startswith(f"vb{k} pb{k} 0 ")]
+        assert len(source) == 1 and "pwl(" in source[0]
+    assert "pwl(0 1.8" in [line for line in lines if line.startswith("vb3 ")][0]
+    assert "wrdata band_8_7.txt itail" in deck
+
+
+def test_code_steps_are_read_as_band_and_fine():
+    assert control_dc.parse_code_steps("11:166,7:175") == [(11, 166), (7, 175)]
+    for text in ("11-166", "16:3", "3:255", "a:b", ""):
+        with pytest.raises(ValueError):
+            control_dc.parse_code_steps(text)

@@ -6,11 +6,11 @@ The control path turns the band code b[3:0] and the fine code f[7:0] into the ta
 
 **Bias.** A constant-gm core (K = 4, 20 uA a branch at tt) sets the unit. Its diode device xm1 (nfet_01v8 w=2 l=1) is the nbias reference, and nbias is xm1's gate through a 500 kΩ, 10 pF filter (corner near 30 kHz). A weak pull-up and two small NMOS devices start the core from the zero-current state and turn off once it runs. A copy of the unit current through Rsw (res_high_po, about 20 kΩ) sets vref = VDD - Iref·Rsw, and vref leaves through a 100 kΩ, 3.6 pF filter returned to vdd. The core and the swing reference draw 0.11 mW at tt.
 
-**Band DAC.** A fixed base source and 15 unit cells sink current from iout. Every source is two parallel stacks of two nfet_01v8 l=1 devices, which keeps the reference's W/L and corner behaviour at four times its gate area. A cell is switched by an nfet_01v8 w=1 l=0.15 in its drain. When on, that switch is saturated and acts as a cascode. The binary-to-thermometer decoder is 15 sky130_fd_sc_hd cells (or2, and2, a21o, buf_1) on the block's own supply.
+**Band DAC.** A fixed base source and 15 unit cells sink current from iout. Every source is two parallel stacks of two nfet_01v8 l=1 devices, which keeps the reference's W/L and corner behaviour at four times its gate area. A cell is switched by an nfet_01v8 w=1 l=0.15 in its drain. When on, that switch is saturated and acts as a cascode. The binary-to-thermometer decoder is 15 sky130_fd_sc_hd cells (or2, and2, a21o, buf_1) on the block's own supply, and each of its outputs reaches its switch gate through about 5 ns of RC against the decoder's hazards (see the control-decoder-glitch note).
 
 **Fine DAC.** A copy of a band cell feeds a 4 to 1 pfet_01v8_lvt mirror into a local diode of 12 unit devices (nfet_01v8 w=1 l=4), filtered by 500 kΩ and 3.6 pF. The eight binary cells are built from the same unit: bits 2 to 7 are 1 to 32 units in parallel, and bits 1 and 0 are stacks of 2 and 4 units in series. Full scale is about 1.35 band steps at every corner, because the reference is a band cell.
 
-**V-to-I.** Rload and Rdeg are equal res_high_po resistors (w=5.73 l=13, about 790 Ω at tt) from vdd to iin and to vs. A common-gate pfet_01v8_lvt pair, each side biased by a degenerated 100 uA sink, compares vs with iin and drives the gate of the pass device xmp. The loop holds vs at iin, so the current in xmp equals the DAC current, with no threshold term. The two 100 uA bias currents flow through matched resistors and cancel. xmp feeds the ntail diode, which is five nfet_01v8 w=3 l=0.3, the ring's tail unit. A 4.9 pF cap_mim_m3_1 across Rload filters decoder hazards (see the control-decoder-glitch note).
+**V-to-I.** Rload and Rdeg are equal res_high_po resistors (w=5.73 l=13, about 790 Ω at tt) from vdd to iin and to vs. A common-gate pfet_01v8_lvt pair, each side biased by a degenerated 100 uA sink, compares vs with iin and drives the gate of the pass device xmp. The loop holds vs at iin, so the current in xmp equals the DAC current, with no threshold term. The two 100 uA bias currents flow through matched resistors and cancel. xmp feeds the ntail diode, which is five nfet_01v8 w=3 l=0.3, the ring's tail unit. iin carries no filter capacitor, so a fine code step reaches the tail within a few nanoseconds (see the control-code-step note).
 
 Both DACs sink current from iin. Vctrl (the iin node) sits 0.13 V below VDD at band 0 and 0.50 V below at the top code at tt, counting the 100 uA of the amplifier.
 
@@ -40,12 +40,14 @@ Both DACs sink current from iin. Vctrl (the iin node) sits 0.13 V below VDD at b
 | band_dac base | 2 × 2 nfet_01v8 w=14.2 l=2 | band 0 tail near 160 uA a ring cell |
 | band_dac cell | 2 × 2 nfet_01v8 w=6.06 l=2 | band step near 61 uA a ring cell |
 | fine_dac unit | nfet_01v8 w=1 l=4 | LSB 0.32 uA a ring cell (a quarter unit) |
+| fine_dac bit 0 and 1 switches | nfet_01v8 w=0.42 l=0.5 | less DIBL on the small cells' common node |
+| band_dac gate filters | res_high_po w=0.35 l=55, cap_mim_m3_1 7 x 7 um | about 5 ns against decoder hazards |
 | fine_dac xrl, xcl | res_high_po 500 kOhm, 7.2 pF | local filter, against xrl's own noise |
 | vtoi xrload | res_high_po w=5.73 l=13 | 0.50 V at the top code at tt |
 | vtoi xrdeg0, xrdeg1 | two copies of xrload | the diode carries twice the DAC current |
 | vtoi xp1, xp2a, xp2b | pfet_01v8_lvt w=160 l=0.5 | gm divides the pair's and the sinks' noise |
 | vtoi sinks | 100 uA and 200 uA on 0.3 V of res_high_po | |
-| vtoi xmpa, xmpb | pfet_01v8_lvt w=160 l=0.5 each | headroom at the top code |
+| vtoi xmpa, xmpb | pfet_01v8_lvt w=160 l=0.35 each | headroom at the top code, light load on d1 |
 | vtoi xmt0 to xmt9 | 10 tail units | the ring cell's tail, copied 1:1 |
 
 These are the sizes of the noise redesign (see the note DCO noise redesign). The results and band table below are the first build's, in which one ring cell's tail was half the current it is now.
@@ -107,7 +109,7 @@ The sign-off corners (tt, ss_125C_1v71, ff_n40C_1v89) and ss_n40C_1v71 meet the 
 - The constant-gm unit moves with temperature and process. Relative to tt the tail currents are 0.65 times at ss_n40C_1v71 and 1.4 to 1.8 times at ff_125C_1v71. VDD - vref follows the same unit: 0.27 V at ss_n40C_1v71, 0.34 V at ff_n40C_1v89, 0.40 V at tt, 0.48 V at ss_125C_1v71 and 0.60 V at ff_125C_1v71. The ring's frequency then depends on the current over the swing, which a tuning table taken at a fixed 0.40 V swing does not show.
 - The 800 MHz code at tt is band 6, fine 231 (278 uA). The DACs and vtoi draw 1.41 mW there and bias_ref 0.11 mW, against 2.0 mW and 0.3 mW.
 - nbias has a 500 kΩ source impedance and settles with a 5 us time constant after power-up. Only gates may load it.
-- The ntail load in the bench is 24 tail gates and 30 fF. The ntail pole (27 MHz at ss_125C_1v71, top code) is set mostly by the capacitor on iin. Without it the pole was above 180 MHz at every sign-off corner, so a somewhat larger ntail load costs little.
+- The ntail load in the bench is the ring's and replica's tail gates and 30 fF. Without the capacitor that iin once carried, the ntail pole is 66 to 118 MHz over the codes at tt and 56 to 99 MHz at ss_125C_1v71 (control_dc bench on 57800bb, see the control-code-step note).
 - The ntail diode sits at 0.75 V (band 0) to 0.95 V (top code) at tt. A ring tail whose drain is below that carries less current than the diode.
 - The fractional tail-current noise of the path is given in the control-noise note. From 1 MHz up it is dominated by the ntail diode.
 
