@@ -42,7 +42,7 @@ A run with the compensation capacitor four times larger (the old planted circuit
 
 On 6ef8c2b the same bench at ss gave 1.68 and 1.73 MHz, 0.83 and 0.85 dB and 2.48 us. The bandwidths now lie within 0.1 MHz of the 1.5 MHz floor at ss.
 
-At ff the 400 to 800 MHz hop with a stored code 3 LSB high takes 4.9 us against the 4 us limit. The loop holds the frequency 0.2% high for about 80 cycles and then wanders up to 0.47% before it settles. The same parameters with the delay and lag set to 3.3 and 2.9 ns (or 5.0 and 4.5 ns) at both N give 2.72 and 2.74 us (the model's `analysis.hop_settling` on the run's model_params.json), so the shorter lag at ff has moved the hop's acquisition. The lock codes at ff are also low in their bands (band 0, fine 37 at N = 8), because the V-to-I's larger offset raised the band plan.
+At ff the 400 to 800 MHz hop with a stored code 3 LSB high takes 4.9 us against the 4 us limit. The loop holds the frequency 0.2% high for about 80 cycles and then wanders up to 0.47% before it settles. On 6ef8c2b the model bench at ff gave 2.64 us, with a delay of 6.63 ns and a lag of 2.90 ns at N = 16 (lock band 4, fine 98). The hop is a threshold in the N = 16 delay alone. With the run's own model_params.json and only that delay changed (the model's `analysis.hop_settling`), 2.8 and 3.0 ns give 4.94 and 4.88 us, and 3.5, 4.0 and 6.63 ns give 2.72 us. Changing the N = 8 response instead leaves 4.9 us. A faster fine code should not slow a hop, so the hop's relock (its gains or its acquisition) needs a look at small delays. We did not slow the control path to pass the row. The lock codes at ff are also low in their bands (band 0, fine 37 at N = 8), because the V-to-I's larger offset raised the band plan.
 
 ## Still open
 
