@@ -24,14 +24,15 @@ CORNERS = {
     "ff_n40C_1v89": ("ff", "low", "low", -40.0, 1.89),
 }
 
-# Tail current of one ring cell at 400 and 800 MHz, from the ring's tuning on
-# the dev testbench. The V-to-I copies iin to each tail one to one.
+# Tail current of one ring cell at 400 and 800 MHz. tt and ss are the ring testbench's
+# tuning, ff a transient of this bench's ring (433 and 875 MHz at 200 and 480 uA).
 TAILS = {
-    "tt_27C_1v80": (130e-6, 293e-6),
-    "ss_125C_1v71": (157e-6, 364e-6),
-    "ff_n40C_1v89": (107e-6, 236e-6),
+    "tt_27C_1v80": (260e-6, 600e-6),
+    "ss_125C_1v71": (390e-6, 880e-6),
+    "ff_n40C_1v89": (180e-6, 430e-6),
 }
-TOP_BAND_TAIL = 560e-6            # ss top band, where pgate sits lowest
+TOP_BAND_TAIL = 1120e-6           # above the ss top code, where pgate sits lowest
+VTOI_GAIN = 2                     # ring tail current over iin
 PGATE_FLOOR = 0.2
 RAISE_STOP, RAISE_STEP = 0.2, 0.002
 LOADS = (1, 2)                    # copies of the ring and replica on pgate; 2 stands for cells twice as wide
@@ -139,7 +140,7 @@ def circuit(header, netlist, vdd, tail, copies, broken):
     amp_input = "ampin" if broken else "vrep"
     lines = [f".include {header}", f".include {netlist}", f"vsupply vdd 0 dc {vdd:g} ac 0",
              "xbias nbias vref vdd 0 bias_ref",
-             f"iset iin 0 dc {tail:.6g}",
+             f"iset iin 0 dc {tail / VTOI_GAIN:.6g}",
              "xvtoi iin ntail vdd 0 vtoi"]
     for copy in range(1, copies + 1):
         lines += [f"xring{copy} outp{copy} outn{copy} pgate ntail vdd 0 ring",

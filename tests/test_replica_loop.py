@@ -194,3 +194,16 @@ def test_jitter_takes_a_silent_group():
     assert replica_loop.jitter_estimate(frequencies, np.zeros(frequencies.shape)) < 1e-20
     with pytest.raises(replica_loop.LoopError):
         replica_loop.jitter_estimate(frequencies, np.full(frequencies.shape, -1e-8))
+
+
+def test_bench_current_feeds_the_vtoi_for_the_ring_tail():
+    lines = replica_loop.circuit("header.spice", "leaves.sp", 1.8, 600e-6, 1, broken=False)
+    assert "iset iin 0 dc 0.0003" in lines
+    with pytest.raises(replica_loop.LoopError):
+        replica_loop.circuit("header.spice", "leaves.sp", 1.8, 600e-6, 0, broken=False)
+
+
+def test_corner_tails_rise_from_400_to_800_mhz():
+    for corner, (low, high) in replica_loop.TAILS.items():
+        assert corner in replica_loop.CORNERS
+        assert 0 < low < high < replica_loop.TOP_BAND_TAIL
