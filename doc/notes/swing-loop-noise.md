@@ -65,10 +65,11 @@ Fine code delay and lag (DCO step deck of the model bench at the same code for b
 | tt, band 1, 130 to 131 | 7.27 + 5.12 | 6.87 + 5.36 |
 | tt, band 7, 92 to 93 | 8.20 + 4.28 | 6.79 + 5.03 |
 | ss, band 11, 207 to 208 | 8.60 + 8.35 | 8.39 + 6.68 |
+| ff, band 4, 96 to 97 | 5.62 + 4.31 | 6.22 + 3.20 |
 
-The model bench at ss on 836e829 gives 7.22 + 8.13 ns at its lock code (band 11, fine 207) and 8.14 + 6.10 ns at N = 8 (band 3, fine 56), with bias_settle_us 57.9, under the 75 us that the bias wait allows. The model bench at tt on 836e829 locks at band 7, fine 92 (95 on 6ef8c2b, a carry with a fast current path) and gives delay and lag of 7.72 and 4.52 ns. The same deck reads a few tenths of a ns apart from run to run, so the two columns are equal within that.
+The model bench at ss on 836e829 gives 7.22 + 8.13 ns at its lock code (band 11, fine 207) and 8.14 + 6.10 ns at N = 8 (band 3, fine 56), with bias_settle_us 57.9, under the 75 us that the bias wait allows. At ff it gives 5.85 + 3.50 ns at band 4, fine 96, and 6.14 + 4.87 ns at N = 8 (band 0, fine 104), with bias_settle_us 37.2. The ss and ff runs print no jitter, as the bench measures noise at tt only. The model bench at tt on 836e829 locks at band 7, fine 92 (95 on 6ef8c2b, a carry with a fast current path) and gives delay and lag of 7.72 and 4.52 ns. The same deck reads a few tenths of a ns apart from run to run, so delay and lag together are no worse at any of the four steps.
 
-Power. The loop bench at tt on the six-plate version (`signoff sim signoff/skytileclock.toml loop --corner tt_27C_1v80`) gave 12.27 mW, locked, with model_error_pct 12.4. The plates draw no current, so 836e829 draws the same. That is within the 14 mW analog budget, from 9.4 mW before. In the replica loop bench the supply current at tt and 600 uA rose from 3986 to 5438 uA.
+Power. The loop bench at tt on the six-plate version (`signoff sim signoff/skytileclock.toml loop --corner tt_27C_1v80`) gave 12.27 mW, locked, with model_error_pct 12.4. The plates draw no current, so 836e829 draws the same. That is within the 14 mW analog budget, against 9.60 mW in the CI run at 0ecb604. In the replica loop bench the supply current at tt and 600 uA rose from 3986 to 5438 uA.
 
 ## Attempts
 
