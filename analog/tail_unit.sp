@@ -1,7 +1,7 @@
 .subckt tail_unit drain gate vss
 
 * Every tail current of the oscillator is built from this unit: ten in a ring cell,
-* four in the replica and ten in the ntail diode, so the copies match by construction.
+* 24 in the replica and ten in the ntail diode, so the copies match by construction.
 * The long device keeps its flicker low, and the resistor divides the rest by (1 + gm*R)^2.
 * The resistor is sized at the slow, hot corner's top band (about 105 uA a unit, res high),
 * where the drop must leave the device Vdsat + 50 mV under the ring's lowest tail node.

@@ -524,9 +524,11 @@ Review of the changed plan, noise and hops
      - margin
      - A 3 ps line, and the model takes the `.noise` of the set swing.
      - The model takes the swing loop as a source of its own, with the
-       measured d ln f / d ln V of -0.57. The replica loop bench's table
-       gives 47 ps at tt against the 3 ps line, led by the replica cell's
-       undegenerated tail (``doc/notes/swing-loop-noise.md``). Open.
+       d ln f / d ln V that the model bench measures (-0.445 at tt). A
+       replica cell of six first-build replicas and an amplifier at three
+       times its current took the swing loop from 14.9 to 6.6 ps at tt
+       (model estimate, model bench at 836e829), against the 3 ps line
+       (``doc/notes/swing-loop-noise.md``). The line stays missed.
    * - N4
      - A 7 ps ring line needs about 19 mW at today's figure of merit.
      - margin

@@ -4,12 +4,12 @@ The first build's jitter estimate was 42.5 ps against the specification's 15 ps 
 
 ## Tail unit
 
-Every tail current of the oscillator is now built from one subcircuit, `tail_unit` (`analog/tail_unit.sp`): an nfet_01v8 of w=20 l=1 with a res_high_po of w=1.41 l=6.7 (about 1.6 kOhm) in its source. Each unit takes the place of one first-build tail device (w=3 l=0.3) at 22 times its gate area. A ring cell holds ten units, the replica four and the ntail diode ten.
+Every tail current of the oscillator is now built from one subcircuit, `tail_unit` (`analog/tail_unit.sp`): an nfet_01v8 of w=20 l=1 with a res_high_po of w=1.41 l=6.7 (about 1.6 kOhm) in its source. Each unit takes the place of one first-build tail device (w=3 l=0.3) at 22 times its gate area. A ring cell holds ten units, the replica 24 (four in this note's runs) and the ntail diode ten.
 
 | Place | Units | Current at 800 MHz, tt |
 |---|---|---|
 | ring cell tail | 10 | about 600 uA |
-| replica tail | 4 | about 240 uA |
+| replica tail | 4 in this note's runs, now 24 | about 240 uA, now about 1.44 mA |
 | ntail diode | 10 | about 600 uA |
 
 The diode copies a ring cell 1:1, at twice the first build's diode area and current, so its share of the noise power is half that of a diode of one first-build cell. The V-to-I gives the diode twice the DAC current, so the DACs were left at their first-build currents (see the V-to-I below).
@@ -20,7 +20,7 @@ A larger resistor would cut the device's noise further, but the drop adds to the
 
 ## Ring
 
-Every width of the delay cell is twice the first build's (eight pair fingers and six load fingers a side, ten tail units), with two 4.75 um stage capacitor plates, so 800 MHz falls near 600 uA a cell at tt. The replica keeps the first build's size and four tail units. With the degenerated tails the replica no longer carries the extra current that the short tail gave it through its higher drain voltage, and the ring's swing came out 5 to 18% high with identical loads. A 3.6 um replica load gave -17 to -9%, so the swing moves about 2.5 times the replica's width change.
+Every width of the delay cell is twice the first build's (eight pair fingers and six load fingers a side, ten tail units), with two 4.75 um stage capacitor plates, so 800 MHz falls near 600 uA a cell at tt. The replica kept the first build's size and four tail units in this note's runs. It is now six such replicas in parallel, 24 units, for the swing loop's noise (see the note Swing loop noise). With the degenerated tails the replica no longer carries the extra current that the short tail gave it through its higher drain voltage, and the ring's swing came out 5 to 18% high with identical loads. A 3.6 um replica load gave -17 to -9%, so the swing moves about 2.5 times the replica's width change.
 
 With 3.85 um replica loads and the first build's 5 kOhm a side, the osc bench at ss_125C_1v71 read the swing 12.2% low at 400 MHz (0.417 V against 0.475 V) and 2.1% low at 800 MHz, a miss of the swing row. The triode loads sag at the bottom of the range, and the degenerated tails no longer offset that. The load resistors are now 3.5 kOhm a side, which carries more of the load current at the low end, and the replica's loads are 3.9 um with 7.2 kOhm. On the ring testbench this moved the swing at ss from -9.9 and +0.2% (390 and 880 uA) to -4.2 and +3.1%, and at tt from -7.5 and -3.0% (260 and 600 uA) to -0.8 and 0.0%. The resistor must stay above the load resistance at 400 MHz at every corner and crossing (about 2.5 kOhm at ff_125C_1v71, where the swing is 0.6 V), so it was not taken lower.
 
