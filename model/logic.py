@@ -8,6 +8,7 @@ DEFAULT_DCO_NORM = 128
 FRAC = 12
 TOP = (256 << FRAC) - 1
 CENTRE = 16
+TDC_SPAN = 16               # saturated phase error of the decode
 
 
 def wrap(value, bits):
@@ -413,12 +414,16 @@ HOP_SWITCH_CYCLES = 4
 ALIGN_CYCLES = 3
 HOP_BOOST_CYCLES = 64
 SEARCH_LOCK_LIMIT = 4095
-ACQUIRE_LIMIT = 31          # largest count error the filter takes, in div edges
+ACQUIRE_LIMIT = 28          # largest count error the filter takes, in div edges
 # One div edge short in the hop window is N * 50 MHz / HOP_WINDOW of DCO
 # frequency, N * 167 / 2^6 LSB at dco_norm 128. The filter takes it over
 # ACQUIRE_CYCLES cycles at Ki = 167 / 2^9 with Kp = 0 and tdc_norm held at
-# 128, because the whole gain would overflow the 16-bit gain word.
+# 128, because the whole gain would overflow the 16-bit gain word. The
+# quarter edges of the count error go in on the first ACQUIRE_REST_CYCLES.
 ACQUIRE_CYCLES = 8
+ACQUIRE_REST_CYCLES = 2
+WINDOW_OPEN_CYCLE = 1       # COUNT cycle that reads the TDC of the window's opening edge
+WINDOW_CLOSE_CYCLE = HOP_WINDOW + 1
 ACQUIRE_GAINS = {"kp_mant": 0, "ki_mant": 167, "ki_shift": 9}
 
 RUN_PHASE = 5
@@ -802,6 +807,9 @@ class HopSequencer:
         self.timer = 0
         self.lock_wait = 0
         self.acquire_error = 0
+        self.acquire_whole = 0
+        self.opening = 0
+        self.closing = 0
         self.count_start = 0
         self.load_request = 0
         self.release_request = 0
@@ -820,9 +828,24 @@ class HopSequencer:
         self.bank_n, self.bank_band, self.bank_fine = 16, 0, 0
 
     @staticmethod
-    def count_error(count):
-        """Div edges short of HOP_WINDOW, limited to ACQUIRE_LIMIT; positive when the DCO is slow."""
-        return max(-ACQUIRE_LIMIT, min(ACQUIRE_LIMIT, HOP_WINDOW - count))
+    def edge_quarters(phase_error):
+        """Part of a div period since the last div edge at a ref edge, in quarters, from the TDC."""
+        if phase_error >= TDC_SPAN:
+            return 3
+        if phase_error > 0:
+            return 4
+        if phase_error == 0:
+            return 2
+        if phase_error > -TDC_SPAN:
+            return 0
+        return 1
+
+    @staticmethod
+    def count_error(count, opening=0, closing=0):
+        """Quarter div edges short of HOP_WINDOW, limited to ACQUIRE_LIMIT edges; positive when
+        the DCO is slow. opening and closing are edge_quarters() at the window's two ref edges."""
+        shortfall = 4 * (HOP_WINDOW - count) + opening - closing
+        return max(-4 * ACQUIRE_LIMIT, min(4 * ACQUIRE_LIMIT, shortfall))
 
     def codes(self, loop_n, loop_band, loop_fine):
         """n, band and fine to the divider and the DACs."""
@@ -831,7 +854,7 @@ class HopSequencer:
         return loop_n, loop_band, loop_fine
 
     def step(self, start, follow, follow_close, target_n, table_band, table_fine, lock,
-             loop_n, loop_band, loop_fine, count_done=0, count=0):
+             loop_n, loop_band, loop_fine, count_done=0, count=0, phase_error=0):
         state = self.state
         load_acked, release_acked = self.load_ack_sync[1], self.release_ack_sync[1]
         self.load_ack_sync = [self.load_ack, self.load_ack_sync[0]]
@@ -861,13 +884,25 @@ class HopSequencer:
         elif state == "RELEASE":
             if release_acked == self.release_request:
                 self.state, self.close, self.acquire, self.hold, self.count_start = "COUNT", 1, 1, 1, 1
+                self.timer = 0
         elif state == "COUNT":
+            timer = self.timer
+            if timer != 0xFF:
+                self.timer = timer + 1
+            if timer == WINDOW_OPEN_CYCLE:
+                self.opening = self.edge_quarters(phase_error)
+            if timer == WINDOW_CLOSE_CYCLE:
+                self.closing = self.edge_quarters(phase_error)
             if count_done:
                 self.state, self.hold, self.timer = "CORRECT", 0, 0
-                self.acquire_error = self.count_error(count)
+                shortfall = self.count_error(count, self.opening, self.closing)
+                self.acquire_whole = shortfall >> 2
+                self.acquire_error = (shortfall >> 2) + (shortfall & 3)
         elif state == "CORRECT":
             timer = self.timer
             self.timer = (timer + 1) & 0xFF
+            if timer == ACQUIRE_REST_CYCLES - 1:
+                self.acquire_error = self.acquire_whole
             if timer == ACQUIRE_CYCLES - 1:
                 self.state, self.hold, self.acquire, self.align, self.timer = "ALIGN", 1, 0, 1, 0
         elif state == "ALIGN":
@@ -1032,7 +1067,7 @@ class CalibratingLogic:
                       *table_write)
         hopper.step(hop_start, int(phase != RUN_PHASE), search_close,
                     target_n, stored_band, stored_fine, lock,
-                    controls["n"], controls["band"], loop_fine, count_done, count)
+                    controls["n"], controls["band"], loop_fine, count_done, count, self.decode.phase_error)
         tdc_norm = DEFAULT_TDC_NORM if controls["acquire"] else self.tdc_norm
         self.filter.step(run, error, controls["n"], kp_mant, kp_shift, ki_mant, ki_shift,
                          tdc_norm, self.dco_norm(controls["n"]), preset)

@@ -15,6 +15,7 @@ module hop_sequencer (
   output logic       count_start,
   input  logic       count_done,
   input  logic [12:0] count,
+  input  logic signed [5:0] phase_error,     // TDC decode, for the window's two ends
   // loop controls, ref domain
   output logic [4:0] n_now,
   output logic [3:0] band_now,
@@ -23,7 +24,7 @@ module hop_sequencer (
   output logic       boost,
   output logic       acquire,       // frequency acquisition gains in the filter
   output logic       hold,          // filter and lock detect see a zero error
-  output logic signed [5:0] acquire_error,   // count error in div edges, to the filter while acquiring
+  output logic signed [5:0] acquire_error,   // count error, to the filter while acquiring
   output logic       align,
   output logic       tile_sel,      // 1 selects the DCO
   output logic       busy,
@@ -42,8 +43,12 @@ module hop_sequencer (
   localparam logic [7:0]  BOOST_CYCLES  = 8'd64;
   localparam logic [12:0] LOCK_LIMIT    = 13'd1023;   // then search again
   localparam logic [12:0] HOP_WINDOW    = 13'd64;     // ref periods the counter's hop window lasts
-  localparam logic signed [13:0] ACQUIRE_LIMIT = 14'sd31;
+  localparam logic signed [15:0] ACQUIRE_LIMIT = 16'sd112;   // quarter edges, 28 div edges
   localparam logic [7:0]  ACQUIRE_CYCLES = 8'd8;     // cycles the filter takes the count error
+  localparam logic [7:0]  ACQUIRE_REST_CYCLES = 8'd2;   // of them, cycles that add the quarters
+  localparam logic [7:0]  WINDOW_OPEN_CYCLE  = 8'd1;    // COUNT cycles at which the TDC code
+  localparam logic [7:0]  WINDOW_CLOSE_CYCLE = 8'd65;   // of the window's opening and closing edge is read
+  localparam logic signed [5:0] TDC_SPAN = 6'sd16;
 
   // REF SIDE
   typedef enum logic [3:0] {
@@ -59,22 +64,48 @@ module hop_sequencer (
   logic [7:0]  pending_fine;
   logic [1:0]  load_ack_sync, release_ack_sync;
 
-  // COUNT ERROR
-  // Div edges short of the window's length, positive when the DCO is slow,
-  // limited to what the filter's error input holds.
-  logic signed [13:0] shortfall;
-  logic signed [5:0]  count_error;
+  // WINDOW ENDS
+  // Part of a div period since the last div edge at a ref edge, in quarters.
+  // An edge inside the TDC's span is within a few taps of the ref edge, so
+  // its sign tells whether the count window took it. This holds only while
+  // the TDC and the counter's div flops see the two clocks within a few taps
+  // of each other.
+  logic [2:0] edge_quarters, opening, closing;
 
-  assign shortfall = $signed({1'b0, HOP_WINDOW}) - $signed({1'b0, count});
+  always_comb begin
+    if (phase_error >= TDC_SPAN)
+      edge_quarters = 3'd3;
+    else if (phase_error > 6'sd0)
+      edge_quarters = 3'd4;
+    else if (phase_error == 6'sd0)
+      edge_quarters = 3'd2;
+    else if (phase_error > -TDC_SPAN)
+      edge_quarters = 3'd0;
+    else
+      edge_quarters = 3'd1;
+  end
+
+  // COUNT ERROR
+  // Quarter div edges short of the window's length, positive when the DCO is
+  // slow. The whole edges go to the filter on every acquisition cycle and the
+  // quarters on the first two, which keeps each input within six bits.
+  logic signed [15:0] shortfall, limited;
+  logic signed [5:0]  whole_edges, first_error, acquire_whole;
+
+  assign shortfall = ($signed({3'd0, HOP_WINDOW}) - $signed({3'd0, count})) * 16'sd4
+                     + $signed({13'd0, opening}) - $signed({13'd0, closing});
 
   always_comb begin
     if (shortfall > ACQUIRE_LIMIT)
-      count_error = 6'(ACQUIRE_LIMIT);
+      limited = ACQUIRE_LIMIT;
     else if (shortfall < -ACQUIRE_LIMIT)
-      count_error = 6'(-ACQUIRE_LIMIT);
+      limited = -ACQUIRE_LIMIT;
     else
-      count_error = 6'(shortfall);
+      limited = shortfall;
   end
+
+  assign whole_edges = 6'(limited >>> 2);
+  assign first_error = whole_edges + $signed({4'd0, limited[1:0]});
 
   // DIV SIDE STATE
   logic [1:0] load_sync, release_sync;
@@ -90,6 +121,9 @@ module hop_sequencer (
       timer            <= '0;
       lock_wait        <= '0;
       acquire_error    <= '0;
+      acquire_whole    <= '0;
+      opening          <= '0;
+      closing          <= '0;
       count_start      <= 1'b0;
       load_request     <= 1'b0;
       release_request  <= 1'b0;
@@ -163,6 +197,7 @@ module hop_sequencer (
             acquire     <= 1'b1;
             hold        <= 1'b1;
             count_start <= 1'b1;
+            timer       <= '0;
           end
 
         // FREQUENCY ACQUISITION
@@ -173,15 +208,25 @@ module hop_sequencer (
         // error, and the divider is realigned for the phase loop. No TDC code
         // is read, so a restart whose first div edge falls outside the TDC's
         // span cannot mislead the acquisition.
-        COUNT:
+        COUNT: begin
+          if (timer != 8'hFF)
+            timer <= timer + 8'd1;
+          if (timer == WINDOW_OPEN_CYCLE)
+            opening <= edge_quarters;
+          if (timer == WINDOW_CLOSE_CYCLE)
+            closing <= edge_quarters;
           if (count_done) begin
             state         <= CORRECT;
             hold          <= 1'b0;
             timer         <= '0;
-            acquire_error <= count_error;
+            acquire_whole <= whole_edges;
+            acquire_error <= first_error;
           end
+        end
         CORRECT: begin
           timer <= timer + 8'd1;
+          if (timer == ACQUIRE_REST_CYCLES - 8'd1)
+            acquire_error <= acquire_whole;
           if (timer == ACQUIRE_CYCLES - 8'd1) begin
             state   <= ALIGN;
             hold    <= 1'b1;

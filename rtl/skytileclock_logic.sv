@@ -217,6 +217,7 @@ module skytileclock_logic (
     .count_start  (hop_count_start),
     .count_done   (count_done),
     .count        (count),
+    .phase_error  (phase_error),
     .n_now        (hop_n),
     .band_now     (hop_band),
     .preset       (hop_preset),

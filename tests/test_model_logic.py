@@ -230,10 +230,23 @@ def test_acquisition_gain_moves_the_code_by_the_counted_error():
 
 
 def test_count_error_sign_and_limit():
-    assert logic.HopSequencer.count_error(logic.HOP_WINDOW - 5) == 5
-    assert logic.HopSequencer.count_error(logic.HOP_WINDOW + 3) == -3
-    assert logic.HopSequencer.count_error(0) == logic.ACQUIRE_LIMIT
-    assert logic.HopSequencer.count_error(logic.HOP_WINDOW + 40) == -logic.ACQUIRE_LIMIT
+    assert logic.HopSequencer.count_error(logic.HOP_WINDOW - 5) == 20
+    assert logic.HopSequencer.count_error(logic.HOP_WINDOW + 3) == -12
+    assert logic.HopSequencer.count_error(0) == 4 * logic.ACQUIRE_LIMIT
+    assert logic.HopSequencer.count_error(logic.HOP_WINDOW + 40) == -4 * logic.ACQUIRE_LIMIT
+
+
+def test_edge_quarters_from_the_tdc_code():
+    quarters = logic.HopSequencer.edge_quarters
+    assert [quarters(code) for code in (-16, -15, -1, 0, 1, 15, 16)] == [1, 0, 0, 2, 4, 4, 3]
+
+
+def test_window_ends_refine_the_count_by_quarter_edges():
+    # 64.4 edges in the window: the count reads 65 when the window opens
+    # 0.9 of a div period after an edge and closes 0.3 after one
+    assert logic.HopSequencer.count_error(logic.HOP_WINDOW + 1, 3, 1) == -2
+    # and 64 when it opens 0.2 after an edge and closes 0.6 after one
+    assert logic.HopSequencer.count_error(logic.HOP_WINDOW, 1, 3) == -2
 
 
 def test_registers_refuse_n_out_of_range_and_take_a_table_write():
@@ -275,18 +288,23 @@ def test_band_search_keeps_the_largest_codes_at_or_below_the_target():
     assert searcher.read(16) == (7, 89)
 
 
-def hop_states(count, lock_after=40):
-    """Hop sequencer from a hop start, with the counter answering `count` 70 cycles after its start."""
+def hop_states(count, lock_after=40, opening=0, closing=0):
+    """Hop sequencer from a hop start, with the counter answering `count` 70 cycles after its start
+    and the TDC reading `opening` and `closing` at the window's two ends."""
     hop = logic.HopSequencer()
     states = []
     start = 1
     answer = None
     relocked = 0
+    window = None
     for cycle in range(600):
         done = int(answer == 0)
         answer = 70 if hop.count_start else (answer - 1 if answer else None)
         relocked = relocked + 1 if hop.state == "RELOCK" else 0
-        hop.step(start, 0, 0, 16, 7, 142, int(relocked > lock_after), 8, 1, 150, done, count if done else 0)
+        window = 0 if hop.count_start else (None if window is None else window + 1)
+        phase_error = {1: opening, logic.HOP_WINDOW + 1: closing}.get(window, 0)
+        hop.step(start, 0, 0, 16, 7, 142, int(relocked > lock_after), 8, 1, 150, done, count if done else 0,
+                 phase_error)
         start = 0
         hop.div_edge(8)
         states.append((hop.state, hop.acquire, hop.hold, hop.align, hop.close, hop.acquire_error))
@@ -312,6 +330,14 @@ def test_acquisition_counts_with_the_loop_closed_and_divider_running():
     assert len(counting) > 60
     assert all(close and acquire and hold and not align for _, acquire, hold, align, close, _ in counting)
     assert [entry[5] for entry in states if entry[0] == "CORRECT"] == [-9] * logic.ACQUIRE_CYCLES
+
+
+def test_acquisition_adds_the_quarter_edges_on_its_first_cycles():
+    # window opened 0.9 of a period after a div edge and closed just before one
+    _, states = hop_states(logic.HOP_WINDOW - 2, opening=16, closing=-3)
+    errors = [entry[5] for entry in states if entry[0] == "CORRECT"]
+    assert errors == [2 + 3] * logic.ACQUIRE_REST_CYCLES + [2] * (logic.ACQUIRE_CYCLES - logic.ACQUIRE_REST_CYCLES)
+    assert sum(errors) == logic.ACQUIRE_CYCLES * 11 / 4
 
 
 def test_hop_error_held_while_the_divider_is_parked():
