@@ -45,14 +45,23 @@ The hop sequencer selects ref on the clock switch, waits 4 cycles, and opens the
 
 The TDC spans ±16 taps, so a stored code 87 LSB off (28 MHz at N = 16) slips the divider by more than the span every period and the phase loop alone cannot pull in. The first acquisition measured that slip as the difference of the first two codes after a realignment. The restarted divider's first edge comes its delay plus up to one DCO period after the ref edge, up to 2.8 ns at 400 MHz, which is past the TDC's span once the restart passes about a third of a period. Those codes saturate and the acquisition read the offset as frequency error, so hops at late restarts never settled (model, 20 µs at tt and ff).
 
-The acquisition now reads no TDC code. It counts div edges:
+The acquisition now counts div edges, and reads the TDC only at the two ends of the count window:
 
 - After the bank has been released, the loop closes on the stored code with its error held at zero, and the frequency counter counts div edges over 64 reference periods. The divider runs on through the window, so its restart phase does not matter.
-- The count error e = 64 - count, limited to ±31, is positive when the DCO is slow. One div edge is N · 50 MHz / 64 of DCO frequency.
-- The filter takes e for 8 cycles with Kp = 0, Ki = 167/512 of N · dco_norm and the TDC factor held at 128, so the code moves by e · N · 50 MHz / (64 · step) in all. A single cycle at the whole gain would overflow the 16-bit gain word at N = 16.
+- The TDC code of the ref edges that open and close the window gives the part of a div period since the last div edge at each end, in quarters (table below).
+- The count error in quarter edges, e4 = 4 · (64 - count) + q_open - q_close, limited to ±112 (28 edges), is positive when the DCO is slow. One div edge is N · 50 MHz / 64 of DCO frequency.
+- The filter takes the whole edges of e4 (e4 shifted right by two) for 8 cycles and the two low bits of e4 on the first 2 of them, with Kp = 0, Ki = 167/512 of N · dco_norm and the TDC factor held at 128, so the code moves by (e4 / 4) · N · 50 MHz / (64 · step) in all and every input stays within the filter's six bits. A single cycle at the whole gain would overflow the 16-bit gain word at N = 16.
 - The divider is then realigned, the loop closes with raised gains, and the first error after the restart is held once more.
 
-The count is exact to one div edge, so the code is left within 1/64 (1.6%) of the target frequency at any restart phase and N. That residual and the restart offset are left to the phase loop. We chose 64 periods from the model on the measured parameters (attempts below). A window of 96 periods brought the ff 800 to 400 MHz hop down in a sampled run but not the 400 to 800 MHz hop of the row, and every period of the window adds to every hop.
+| TDC code at the window's edge | Div edge | Quarters since the last div edge |
+|---|---|---|
+| +1 to +15 | just after the ref edge | 4 |
+| +16 (saturated late) | later in the first half period | 3 |
+| 0 | on the ref edge | 2 |
+| -16 (saturated early) | in the half period before | 1 |
+| -15 to -1 | just before the ref edge | 0 |
+
+The count alone is exact to one div edge (1/64, 1.6%). With the two ends read to a quarter, the code is left within half an edge (0.8%) of the target frequency at any restart phase and N, and within three quarters when an end reads exactly 0. That residual and the restart offset are left to the phase loop. The rule assumes that the TDC and the counter's div flops see a div edge on the same side of the ref edge. A skew between them of a few taps reads a window end that falls within the skew a whole edge wrong, which is no worse than the count alone. The note on the hop at short code delays gives the cause and the figures. We chose 64 periods from the model on the measured parameters (attempts below). A window of 96 periods brought the ff 800 to 400 MHz hop down in a sampled run but not the 400 to 800 MHz hop of the row, and every period of the window adds to every hop.
 
 The acquisition adds a 14-bit subtractor, a limiter and two states to the hop sequencer and a third window length to the counter, and drops the two error registers, the step counter and the slip logic of the first acquisition. The per-N factors add a 72-bit table and a 16-bit product to dco_norm. Yosys's generic synthesis of the calibrating top (`make -C tests/rtl synth`, no cell library) gives 8914 cells against 8265 before this change (+7.9%).
 
@@ -99,7 +108,7 @@ The logic bench at 31be929, run by hand on one core with nothing else of ours ru
 |---|---|---|---|
 | Verilator loop bench of pll_logic | 19 | 1, a listed miss (n8_fine_plus20) | under 1 s |
 | Icarus reset test, both tops | 13 | 0 | under 1 s |
-| cocotb bench of skytileclock_logic | 90 | 2, listed misses (the ff 800 to 400 MHz hops from +3 and +21 LSB) | 149 s |
+| cocotb bench of skytileclock_logic | 90 | 2, listed misses (the ff 800 to 400 MHz hops from +3 and +21 LSB), which pass after the quarter-edge refinement | 149 s |
 | model vectors replayed into pll_logic and into skytileclock_logic | 6 | 0 | 2 s |
 | whole bench | 128 | 3, all listed misses (failures = 0) | 151 s |
 
