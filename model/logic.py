@@ -1,7 +1,7 @@
 import math
 
 # REGISTER DEFAULTS
-DEFAULT_GAINS = {"kp_mant": 153, "kp_shift": 12, "ki_mant": 19, "ki_shift": 15}
+DEFAULT_GAINS = {"kp_mant": 176, "kp_shift": 12, "ki_mant": 22, "ki_shift": 15}
 DEFAULT_TDC_NORM = 128
 DEFAULT_DCO_NORM = 128
 

@@ -6,9 +6,9 @@ module pll_cosim #(
   parameter logic [3:0] BAND     = 4'd7,
   parameter logic [7:0] FINE     = 8'd128,
   parameter logic [4:0] N        = 5'd16,
-  parameter logic [7:0] KP_MANT  = 8'd153,
+  parameter logic [7:0] KP_MANT  = 8'd176,
   parameter logic [3:0] KP_SHIFT = 4'd12,
-  parameter logic [7:0] KI_MANT  = 8'd19,
+  parameter logic [7:0] KI_MANT  = 8'd22,
   parameter logic [3:0] KI_SHIFT = 4'd15,
   parameter logic [7:0] TDC_NORM = 8'd128,
   parameter logic [7:0] DCO_NORM = 8'd128

@@ -82,9 +82,9 @@ module regs (
       enable      <= 1'b0;
       reuse       <= 1'b0;
       target_n    <= 5'd16;
-      kp_mant     <= 8'd153;
+      kp_mant     <= 8'd176;
       kp_shift    <= 4'd12;
-      ki_mant     <= 8'd19;
+      ki_mant     <= 8'd22;
       ki_shift    <= 4'd15;
       write_error <= 1'b0;
       table_n     <= 5'd16;

@@ -389,11 +389,12 @@ def test_hop_from_a_far_code_settles_at_a_late_restart(measured, start_n, n):
 
 
 def test_reference_lost_during_a_hop_is_held_near_the_target(measured):
-    # One microsecond in, the hop is counting with its divider running, so
-    # the watchdog sees the loss as in lock, three periods after it.
-    detect, error = analysis.refloss_in_hop(measured, 21)
-    assert 2.9 <= detect <= 3.2
-    assert error < 0.01
+    # While the hop counts, div is not phase-aligned with ref, so the watchdog's
+    # three periods end on a div edge up to one period after the third missing edge.
+    for after_s in (0.6e-6, 0.8e-6, 1e-6, 1.2e-6):
+        detect, error = analysis.refloss_in_hop(measured, 21, after_s=after_s)
+        assert 2.9 <= detect < 4.0
+        assert error < 0.01
 
 
 def test_target_fraction_moves_the_lock_band(typical):

@@ -103,6 +103,7 @@ def test_swing_passes_the_loop_as_the_control_path_does(typical):
 
 def test_swing_sequence_has_its_density_and_leaves_the_others_alone(typical):
     noise = copy.deepcopy(typical["noise"])
+    noise.pop("swing", None)
     before = noise_sequences(noise, 800e6, 1 << 16, seed=4)
     noise["swing"] = {"groups": {"amplifier": WHITE}, "frequency_per_swing": -1.0}
     after = noise_sequences(noise, 800e6, 1 << 16, seed=4)

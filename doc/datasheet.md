@@ -64,8 +64,8 @@ band, fine and n come from the div-side bank for the few div periods of a hop's 
 | Address | Name | Access | Fields | Reset |
 |---|---|---|---|---|
 | 0 | CONTROL | rw | [0] enable, [1] reuse (enable locks from the stored table without calibrating, once a calibration has completed), [12:8] target N | enable 0, N 16 |
-| 1 | KP | rw | [7:0] kp_mant, [11:8] kp_shift | 153, 12 |
-| 2 | KI | rw | [7:0] ki_mant, [11:8] ki_shift | 19, 15 |
+| 1 | KP | rw | [7:0] kp_mant, [11:8] kp_shift | 176, 12 |
+| 2 | KI | rw | [7:0] ki_mant, [11:8] ki_shift | 22, 15 |
 | 3 | STATUS | r, bit 4 write 1 to clear | [0] calibration done, [1] calibration failed, [2] lock, [3] ref_lost, [4] write error, [5] hop busy, [6] lock timeout | 0 |
 | 4 | NORMS | r | [7:0] tdc_norm, [15:8] dco_norm | 128, 128 |
 | 5 | TABLE_SELECT | rw | [4:0] N of the table entry that TABLE reads and writes | 16 |

@@ -64,3 +64,16 @@ Calibration must therefore leave the starting code within a few LSB of lock, as 
 ## Defaults with the measured code delay
 
 The model bench later measured the delay from fine code to ring frequency at 12 to 31 ns (doc/notes/ring-code-delay.md), more than the quarter period assumed above. With kp 176 and ki 22 the model's bandwidth came to 2.42, 2.52 and 2.17 MHz at tt, ss and ff, over the window at ss. The defaults are now kp_mant 153 and ki_mant 19 (shifts unchanged, Ki/Kp still about 1/64), which give 1.87, 2.01 and 1.76 MHz with at most 0.92 dB of peaking on the model bench's parameters (model, schematic parameters). The loop bench runs the transistor loop with the same defaults.
+
+## Defaults after the faster control path
+
+The faster fine DAC and V-to-I and the larger replica loop brought delay and lag together down to 5.9, 6.8 and 6.2 ns at tt, ss and ff (model bench runs at 40d137a, `signoff sim signoff/skytileclock.toml model --corner C`, schematic). With kp 153 and ki 19 the model's bandwidth then fell to 1.60 to 1.66 MHz at tt and 1.55 MHz at ss, within 0.05 MHz of the floor. We went back to kp_mant 176 and ki_mant 22 (shifts unchanged). On the same three parameter files (model, `rows.figures_of_corner` with the hop logic of 2c60cd3):
+
+| Defaults | tt N = 8, 16 (MHz) | ss N = 8, 16 (MHz) | ff N = 8, 16 (MHz) | Largest peaking (dB) | Jitter at tt (ps, linear, estimate) |
+|---|---|---|---|---|---|
+| 153, 19 | 1.66, 1.60 | 1.55, 1.56 | 1.66, 1.77 | 0.80 | 13.27 |
+| 168, 21 | 1.89, 1.81 | 1.76, 1.76 | 1.87, 2.02 | 0.75 | |
+| 176, 22 (adopted) | 2.01, 1.93 | 1.87, 1.88 | 2.00, 2.16 | 0.73 | 12.33 |
+| 184, 23 | 2.15, 2.06 | 2.00, 2.00 | 2.13, 2.31 | 0.71 | |
+
+With 176 and 22 the bit-exact loop gives 13.3 ps at tt, and the hop rows 2.42, 2.62 and 2.46 us. The 800 to 400 MHz hops, which no row reads, settle within 2.74 to 3.52 us on these files. The logic bench at tt (`signoff sim signoff/skytileclock.toml logic --corner tt_27C_1v80`) passed with 128 cases and one listed miss, n8_fine_plus20, which still does not pull in within 600 cycles.
