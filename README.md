@@ -32,7 +32,29 @@ SkyTileClock is an all-digital PLL for the tiles of a many-core chip on SKY130. 
 
 The figures below come from one `signoff run` of `signoff/skytileclock.toml` at commit a1292b4, made by `.ci/run` on a clean clone in 41.8 minutes (2,508 s) on 8 cores. Schematic figures are from ngspice on the kit devices with junction areas and estimated wire loads; nothing is drawn yet. Model figures are from the phase-domain model on block measurements that the model bench makes on the schematic at the same corner. Jitter is an estimate from simulated sensitivities and device noise. Limits are the specification's, and every row not met or part not built is listed in `signoff/pending`. The duty rows carry 12 fixed-seed mismatch samples at each corner besides the nominal run.
 
-A later clean-clone `.ci/run` at 0ecb604, after the DCO noise redesign, per-N loop gain, counted hop acquisition and the frozen twin, took 37.5 minutes (about 197 core-minutes) and ended SIGNOFF FAIL only because three rows listed as pending passed (hop_settling 2.7 us at tt, duty_low, noise_method_error 0.16 dB), which have since left `signoff/pending`. Its figures: jitter 18.9 ps at tt (model estimate), lock 1 at three corners, power 9.60 mW at tt, model agreement 5.99, 8.15 and 40.9% at tt, ss and ff (schematic and model), loop bench 30 to 34 minutes a corner. The table below is still the run at a1292b4.
+The last clean-clone `.ci/run`, at 2123e8b (six-fold replica cell, larger replica amplifier, faster fine DAC and V-to-I, quarter-edge hop count, register defaults kp 176 and ki 22, two ngspice runs a loop corner), took 62.5 minutes and about 333 core-minutes on 8 cores and ended SIGNOFF FAIL. Three rows failed that are not on the pending list: lock at ff (the settling run's lock detector did not assert, 0 against 1), the lowest duty at ff in mismatch sample 1 (44.45% against 45), and the noise method's known answer, whose bench did not finish within its 20 minutes under the load. Their causes have not been looked into yet. Its other figures, schematic unless marked:
+
+| Row (CI run at 2123e8b) | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
+|---|---|---|---|---|---|
+| range low, high (MHz) | at most 400, at least 800 | 280.2, 1287 | 208.1, 900.7 | 376.5, 1703 | met |
+| least band overlap (%) | at least 10 | 24.51 | 24.2 | 25.23 | met |
+| swing error (%) | at most 10 | 4.29 | 6.24 | 3.15 | met |
+| supply sensitivity (%/%), stretch | at most 0.3 | 0.247 | 0.218 | 0.316 | stretch missed at ff |
+| lowest and highest duty, 12 mismatch samples and nominal (%) | 45 to 55 | 46.58, 49.66 | 48.51, 50.37 | 44.45, 48.75 | missed at ff |
+| shortest tile-clock pulse (ns) | at least 0.55 | 0.607 | 0.619 | 0.589 | met |
+| jitter (ps, model estimate) | at most 15 (stretch 12) | 13.30 | | | met, stretch missed |
+| bandwidth N = 8, 16 (MHz, model) | 1.5 to 2.5 | 2.01, 1.93 | 1.87, 1.87 | 2.00, 2.16 | met |
+| peaking N = 8, 16 (dB, model) | at most 2 | 0.68, 0.71 | 0.72, 0.73 | 0.68, 0.65 | met |
+| hop settling (us, model) | at most 4 | 2.42 | 2.62 | 2.46 | met |
+| reference loss (periods), holdover (%) (model) | at most 4, at most 1 | 3.00, 0.002 | 3.00, 0.028 | 3.00, 0.035 | met |
+| fine code delay and lag (ns, model bench) | at most 10 (plan) | 5.94 | 6.78 | 6.17 | met |
+| lock on transistors | at least 1 | 1 | 1 | 0 | missed at ff |
+| analog power, locked (mW) | at most 22 | 12.27 | 15.49 | 11.01 | met |
+| model agreement (%) | at most 20 | 24.6 | 14.7 | 22.6 | missed at tt and ff (pending) |
+| loop bench wall time (minutes) | 25 (plan) | 37.7 | 35.3 | 45.5 | missed |
+| model bench wall time (minutes) | | 29.5 | 21.2 | 24.2 | |
+
+The table after this paragraph is still the run at a1292b4.
 
 | Row (specification) | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench, kind | Status |
 |---|---|---|---|---|---|---|
@@ -113,7 +135,7 @@ make setup loop      # Python packages, then the loop bench at tt_27C_1v80 and i
 make test            # builds the RTL, runs pytest and signoff run on signoff/skytileclock.toml
 ```
 
-`make loop` runs the loop bench at one corner through `signoff sim` (tt by default, `CORNER=` for another) and writes `doc/img/lock_transient.png` from its log. It takes about 30 minutes, one ngspice process at a time. `.ci/run` installs what the tests need and calls `make test`, which took 41.8 minutes and about 191 core-minutes on 8 cores in the run above (the table of benches above, and `doc/notes/loop-timing.md`). Other targets run one bench at one corner, for example `make osc CORNER=ss_125C_1v71` and `make buffer`, and `make plots` redraws both plots from the run folders of the last `signoff run`.
+`make loop` runs the loop bench at one corner through `signoff sim` (tt by default, `CORNER=` for another) and writes `doc/img/lock_transient.png` from its log. It runs at most two ngspice processes at once (`LOOP_JOBS`) and took 22.7 minutes at tt by hand on quiet cores, and 35 to 46 minutes a corner in the CI run at 2123e8b. `.ci/run` installs what the tests need and calls `make test`, which took 41.8 minutes and about 191 core-minutes on 8 cores in the run above (the table of benches above, and `doc/notes/loop-timing.md`). Other targets run one bench at one corner, for example `make osc CORNER=ss_125C_1v71` and `make buffer`, and `make plots` redraws both plots from the run folders of the last `signoff run`.
 
 ## Layout of the repository
 

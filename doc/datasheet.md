@@ -6,7 +6,7 @@ Every figure here is marked as one of two kinds. Schematic figures come from ngs
 
 ## Operation
 
-The ring is four differential cells with nfet_01v8_lvt input pairs and pfet_01v8 triode loads. A replica cell carries four fifths of a ring tail with all of its current on one side, and the replica amplifier drives the load gates (pgate) until the replica's low output equals vref. The oscillating ring's swing then sits at VDD - Vref, and each stage delay follows the tail current. bias_ref makes both the DAC unit current (nbias) and vref from a constant-gm core on res_high_po. The band DAC (15 thermometer cells and a base current) and the fine DAC (8 bits, 1.35 band steps full scale) sink current from the V-to-I, whose amplifier forces the control voltage across a res_high_po degeneration resistor and mirrors the result onto the ring tails (ntail).
+The ring is four differential cells with nfet_01v8_lvt input pairs and pfet_01v8 triode loads. A replica cell of 24 tail units (2.4 ring tails, six replicas of the first build in parallel so that its own noise averages down) carries all of its current on one side, and the replica amplifier drives the load gates (pgate) until the replica's low output equals vref. The oscillating ring's swing then sits at VDD - Vref, and each stage delay follows the tail current. bias_ref makes both the DAC unit current (nbias) and vref from a constant-gm core on res_high_po. The band DAC (15 thermometer cells and a base current) and the fine DAC (8 bits, 1.35 band steps full scale) sink current from the V-to-I, whose amplifier forces the control voltage across a res_high_po degeneration resistor and mirrors the result onto the ring tails (ntail).
 
 Two AC-coupled self-biased output buffers restore CMOS levels on outp and outn of one stage. The first clocks the TSPC divider and the TDC's ckp, the second feeds the glitch-free clock switch and the TDC's ckn. The TDC is a 32-tap pseudo-differential inverter chain started by the reference and sampled by TSPC flops on the divider edge after a 16-tap centring delay, so the count reads 16 at zero phase error. The logic captures the count on the falling edge of the reference and updates the fine code on the next rising edge.
 
@@ -14,9 +14,9 @@ Two AC-coupled self-biased output buffers restore CMOS levels on outp and outn o
 
 | Mode | What the logic does | Figure |
 |---|---|---|
-| Start-up and calibration | Waits 4096 reference cycles (82 us) for the bias, then searches band and fine code at N = 16, normalises the TDC and DCO steps, locks briefly at N = 16 to record the fine code, and repeats the search and short lock for N = 8 to 15. A target no band reaches stops calibration with the failure bit set. | bias settling to 1% in at most 50.6 us (ss, schematic) |
+| Start-up and calibration | Waits 4096 reference cycles (82 us) for the bias, then searches band and fine code at N = 16, normalises the TDC and DCO steps, locks briefly at N = 16 to record the fine code, and repeats the search and short lock for N = 8 to 15. A target no band reaches stops calibration with the failure bit set. | bias settling to 1% in at most 58.1 us (ss, schematic, model bench at 40d137a) |
 | Lock | The PI filter runs at the reference rate with gains normalised by N, the TDC step and the DCO step, and a first-order sigma-delta dithers the fine code. Lock is flagged after 32 cycles within ±2 TDC steps. | bandwidth, peaking and jitter below (model) |
-| Hop | The tile takes the reference while N, band and stored fine code load on one div edge. The divider is realigned, the fine code is corrected from one-period TDC readings, and the loop closes with raised gains before the tile returns to the DCO. | hop settling below (model) |
+| Hop | The tile takes the reference while N, band and stored fine code load on one div edge. The divider is realigned, the fine code is corrected from the div edges counted over 64 reference periods, read to a quarter edge from the TDC codes at the window's two ends, and the loop closes with raised gains before the tile returns to the DCO. | hop settling below (model) |
 | Holdover | The watchdog on div flags a reference missing for two div edges, releases the switch's reference side and holds the last code of the current N. | detection and holdover error below (model) |
 
 ## Ports of the analog top (`pll_analog`)
