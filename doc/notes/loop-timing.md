@@ -236,3 +236,7 @@ Both runs printed the same figures, equal to the tt corner of the clean-clone CI
 The bench at e80f43c, whose code runs as 0f6929b's does, was also run at ff_n40C_1v89 in the same way (3 to 6 ngspice runs on the machine, mean 4.8). It took 2,042 s (34.0 minutes): tuning 591 s with four band runs and one run on the loop's loads, divider fit 13 s, TDC step 105 s, code response 97 s, settling run 616 s (9.2 s a period), transistor run 950 s and twin 427 s, so the closed-loop runs took 1,451 s. The user and system time was 2,996 s against 2,981 s of the runs' own elapsed times. It printed locked 1, power_mw 8.828, model_error_pct 40.9 (40.9 in the CI run at 0ecb604), settle_locked 1, settle_cycles_to_lock 11, tuning_error_lsb 0.262, open_error_lsb 0.487, twin_error_lsb 0.437, twin_excess_steps -0.075, model_replay_error_pct 33.6, model_replay_fine_ok 1, and count_ok, divider_ok and sign_ok 1. The ff corner is the slowest, because its transistor run and twin take about 1,400 s on this host, and ss was not run.
 
 signoff counts a command bench as one core, so in CI the three loop corners now put up to six ngspice processes on the 8 cores beside the benches that signoff starts with them. The whole work stays the same, but a corner's wall time under that load was not measured. No CI run was made with this order.
+
+## Clean-clone CI run at 2123e8b
+
+`.ci/run` on a clean clone of 2123e8b (empty HOME, CI=true, 8 cores, nothing else running) took 62.5 minutes with about 333 core-minutes of user and system time, and ended SIGNOFF FAIL. The spec check took 3,470 s. The loop bench took 37.7, 35.3 and 45.5 minutes at tt, ss and ff, and the model bench 29.5, 21.2 and 24.2 minutes. With two ngspice runs a loop corner, three corners and the model, osc and buffer benches beside them put 9 to 12 ngspice runs on the 8 cores for most of the run, so each run took longer than on quiet cores (ff tuning 877 s against 591 s by hand). The noise_method bench did not finish within its 20 minutes. The larger replica cell and amplifier also made every DCO deck longer (the model bench at tt took 923 s on quieter cores against about 650 s before). The whole run is over the 45-minute aim and the 200 core-minute budget, and the scheduling of the loop bench beside the others has to be revisited.
