@@ -205,9 +205,9 @@ module hop_sequencer (
         // the counter takes div edges over HOP_WINDOW ref periods. The filter
         // then takes the count error for ACQUIRE_CYCLES cycles with the
         // acquisition gains, which together move the code by the whole
-        // error, and the divider is realigned for the phase loop. No TDC code
-        // is read, so a restart whose first div edge falls outside the TDC's
-        // span cannot mislead the acquisition.
+        // error, and the divider is realigned for the phase loop. The TDC code
+        // is read only at the window's two ends, to a quarter edge, so a
+        // saturated code there costs at most a quarter edge more.
         COUNT: begin
           if (timer != 8'hFF)
             timer <= timer + 8'd1;
