@@ -93,7 +93,7 @@ xb2 vcas vcas vb1 vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 
 xbn vcas nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sits at 0.2 to 0.3 V, below saturation, and still sinks 16 to 19 uA
 
 * COMPENSATION
-xcc0 vdd out sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ 6.5 pF in five plates for three times the old current, so crossover rises and the code step settles sooner
+xcc0 vdd out sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ about 12 pF in five plates (2.5 pF a plate) for three times the old current, so crossover rises and the code step settles sooner
 xcc1 vdd out sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xcc2 vdd out sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xcc3 vdd out sky130_fd_pr__cap_mim_m3_1 w=35 l=35

@@ -206,8 +206,8 @@ module hop_sequencer (
         // then takes the count error for ACQUIRE_CYCLES cycles with the
         // acquisition gains, which together move the code by the whole
         // error, and the divider is realigned for the phase loop. The TDC code
-        // is read only at the window's two ends, to a quarter edge, so a
-        // saturated code there costs at most a quarter edge more.
+        // is read only at the window's two ends, where it places the count's
+        // end edges to a quarter of a div period.
         COUNT: begin
           if (timer != 8'hFF)
             timer <= timer + 8'd1;

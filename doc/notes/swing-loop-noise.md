@@ -5,7 +5,7 @@ The swing loop holds the replica's low output vrep at vref by moving pgate, and 
 The loop's own noise comes from vref and its filter, from the amplifier, and from the replica cell's devices (its tail units, loads and resistors). All of them move every ring cell's loads at once, so nothing averages over the ring. Two changes take the swing loop from 14.9 to 6.6 ps in the model at tt, and the total jitter estimate from 18.9 to 14.0 ps:
 
 - The replica cell is six first-build replicas in parallel: 24 pair fingers a side, 18 loads of 3.9 um a side, six 7.2 kOhm resistors a side and 24 tail units. The current per load width is unchanged, so the swing is unchanged, and the replica's share of the swing noise falls by the square root of six. It draws about 1.44 mA at 800 MHz at tt.
-- The amplifier runs at three times its current (240 uA in its tail), with 16 pair fingers of 6/0.5 a side, PMOS mirrors and cascodes at three times their width, and its NMOS output mirror at 6 fingers of 10/1 a side (the same W/L at twice the length). Compensation is 6.5 pF in five plates.
+- The amplifier runs at three times its current (240 uA in its tail), with 16 pair fingers of 6/0.5 a side, PMOS mirrors and cascodes at three times their width, and its NMOS output mirror at 6 fingers of 10/1 a side (the same W/L at twice the length). Compensation is about 12 pF in five plates (2.5 pF a plate at 2 fF per square um).
 
 Every figure here is from the schematic with junction areas and wire estimates, and every jitter figure is an estimate from simulated device noise and sensitivities.
 
@@ -30,7 +30,7 @@ Model bench at tt (`signoff sim signoff/skytileclock.toml model --corner tt_27C_
 | six-plate version (attempt 8) | 14.14 | 6.73 | 5.09 | 10.09 | 5.89e-8 | 81.9 MHz |
 | 836e829 | 13.99 | 6.64 | 5.02 | 9.96 | 5.89e-8 | 104.6 MHz |
 
-The 6ef8c2b run was made on an archive of that commit in a separate folder. The 836e829 run measured every block, but the bench passed its 20-minute limit just before the model step (three of our runs and other work on the machine), so its rows were computed by hand from that run's model_params.json with the bench's own calls (`model.rows.figures` and `noise_split`, 50 s). The same run gives bw_n16_mhz 1.75, peaking_n16_db 0.80, hop_settle_us 3.38 and bias_settle_us 46.8. The six-plate run differs from 836e829 only in the compensation (7.8 pF in six plates), and it took 923 s with the machine less busy. A first run on 836e829 also passed the limit, in the ring's impulse sensitivity step.
+The 6ef8c2b run was made on an archive of that commit in a separate folder. The 836e829 run measured every block, but the bench passed its 20-minute limit just before the model step (three of our runs and other work on the machine), so its rows were computed by hand from that run's model_params.json with the bench's own calls (`model.rows.figures` and `noise_split`, 50 s). The same run gives bw_n16_mhz 1.75, peaking_n16_db 0.80, hop_settle_us 3.38 and bias_settle_us 46.8. The six-plate run differs from 836e829 only in the compensation (six plates, about 15 pF), and it took 923 s with the machine less busy. A first run on 836e829 also passed the limit, in the ring's impulse sensitivity step.
 
 `make replica_loop` at 836e829 (swing loop line, jitter column of that bench):
 
@@ -111,7 +111,7 @@ This work, screened at tt as described under Method (fractional swing noise at 1
    Beyond M = 3 the gain is small for the current, because the pair's fingers cannot grow with it.
 
 7. Larger pair gates, on the six-fold replica, replica loop bench. Pair fingers 12/1 at M = 2 gave 3.80e-8 but a least margin of 50.1°. Pair fingers 12/0.5 at M = 3 gave 3.35e-8 with 58.1° at ff and 430 uA (60.6° with eight replica copies). Not adopted. The pair's gate capacitance on vrep still limits it, as its comment says.
-8. Six replica copies with the M = 3 amplifier and 7.8 pF (three times the old plates): 5.89e-8 at 1 MHz and 6.73 ps of swing loop in the model, least margin 68.5°. But the DCO step at tt, band 1, 130 to 131, took 7.46 + 5.27 ns against 7.27 + 5.12 before, and the model bench at ss read 7.97 + 8.76 ns at band 11, 207 to 208. The 20 added tail units load ntail, which slows the step. With four plates (5.2 pF) the step took 6.43 + 5.26 ns, but the least margin fell to 58.7° at ff. Five plates give 6.87 + 5.36 ns and at least 63.6°. Adopted at five plates.
+8. Six replica copies with the M = 3 amplifier and six plates, about 15 pF (three times the old plates): 5.89e-8 at 1 MHz and 6.73 ps of swing loop in the model, least margin 68.5°. But the DCO step at tt, band 1, 130 to 131, took 7.46 + 5.27 ns against 7.27 + 5.12 before, and the model bench at ss read 7.97 + 8.76 ns at band 11, 207 to 208. The 20 added tail units load ntail, which slows the step. With four plates (5.2 pF) the step took 6.43 + 5.26 ns, but the least margin fell to 58.7° at ff. Five plates give 6.87 + 5.36 ns and at least 63.6°. Adopted at five plates.
 
 Eight copies (32 units) would take the swing loop down by only about 8% more for another 0.5 mA, so we kept six.
 
