@@ -31,9 +31,23 @@ osc buffer logic:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # LOOP AT ONE CORNER, WITH ITS LOCK TRANSIENT
+# The bench's log is followed while it runs, so each step shows as it ends.
+# The plot is drawn whatever the rows say, and the target still fails after
+# it when signoff sim does, naming the rows that missed.
+LOOP_OUT = build/loop/$(CORNER)
+LOOP_LOG = $(LOOP_OUT)/spec/loop/$(CORNER)/command.log
+
 loop:
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) doc/plots.py --loop build/signoff/skytileclock/spec/loop/$(CORNER)/command.log
+	@set -u; rm -rf $(LOOP_OUT); mkdir -p $(LOOP_OUT); summary=$(LOOP_OUT).summary; \
+	PYTHONUNBUFFERED=1 signoff sim $(CONFIG) loop --corner $(CORNER) --out $(LOOP_OUT) > $$summary 2>&1 & sim=$$!; \
+	tail -n +1 -F --pid=$$sim $(LOOP_LOG) 2> /dev/null; \
+	wait $$sim; status=$$?; \
+	cat $$summary; \
+	if [ -s $(LOOP_LOG) ]; then $(PYTHON) doc/plots.py --loop $(LOOP_LOG) || status=1; \
+	else echo "no loop log at $(LOOP_LOG), so no lock transient"; status=1; fi; \
+	if [ $$status -ne 0 ]; then echo "make loop failed (status $$status); rows not met:"; \
+	  grep '^row ' $$summary | grep -v ', met:' || echo "  none printed, see $$summary"; fi; \
+	exit $$status
 
 # LOOP AT N = 8 AND TT, OUTSIDE CI
 # signoff sim writes where the N = 16 run does, so the log is copied aside.

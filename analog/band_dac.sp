@@ -22,10 +22,10 @@ xdt15 t14 b0 vss vss vdd vdd t15 sky130_fd_sc_hd__and2_1
 * Every current source is two parallel pairs of series l=2 devices, the bias
 * core's own device. The stack keeps the reference's W/L and its corner
 * behaviour at 16 times the first build's gate area, against flicker.
-xbasea0 nbase nbias basem0 vss sky130_fd_pr__nfet_01v8 w=14.2 l=2 as=4.118 ad=4.118 ps=28.98 pd=28.98 $ 3.5 units, band 0 tail near 80 uA
-xbaseb0 basem0 nbias vss vss sky130_fd_pr__nfet_01v8 w=14.2 l=2 as=4.118 ad=4.118 ps=28.98 pd=28.98
-xbasea1 nbase nbias basem1 vss sky130_fd_pr__nfet_01v8 w=14.2 l=2 as=4.118 ad=4.118 ps=28.98 pd=28.98
-xbaseb1 basem1 nbias vss vss sky130_fd_pr__nfet_01v8 w=14.2 l=2 as=4.118 ad=4.118 ps=28.98 pd=28.98
+xbasea0 nbase nbias basem0 vss sky130_fd_pr__nfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 2.5 units, so band 0 at the search code (fine 32) stays under 400 MHz at ff with the smaller stage capacitor
+xbaseb0 basem0 nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xbasea1 nbase nbias basem1 vss sky130_fd_pr__nfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xbaseb1 basem1 nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xbasec iout vdd nbase vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ always-on copy of the cell switch
 
 * UNIT CELLS

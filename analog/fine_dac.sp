@@ -31,22 +31,25 @@ xcl2 nlf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcl3 nlf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * BINARY CELLS
-* Every cell is built from one unit device, so width effects cannot skew the
-* binary ratios. Bits 1 and 0 are stacks of 2 and 4 units in series.
+* Every cell from bit 2 up is built from one unit device, so width effects
+* cannot skew those ratios. Bits 1 and 0 are stacks of 2 and 4 devices in
+* series, widened to 1.07 and 1.11 um. At unit width their upper devices lose
+* current to body effect, so bit 0 gave 0.86 to 0.89 LSB and every carry into
+* bit 2 or above was 0.25 to 0.32 LSB too large at the three corners.
 * A cell whose bit is low steers its current to vdd instead of stopping it.
 * A stopped source fell into triode and its channel charge kicked nlf, which
 * then took about 3 us to recover and gave a code step 40 to 60% too large.
 * The switches of bits 1 and 0 are l=0.5 against DIBL. At l=0.15 the common
 * node of bit 0 sat 29 mV apart in the two states at ss, and its quarter-unit
 * current took about a nanosecond to slew it on every step of that bit.
-xcs0s0 n0 nlf n0s1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series stack, a quarter unit
-xcs0s1 n0s1 nlf n0s2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcs0s2 n0s2 nlf n0s3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcs0s3 n0s3 nlf vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcs0s0 n0 nlf n0s1 vss sky130_fd_pr__nfet_01v8 w=1.11 l=4 as=0.3219 ad=0.3219 ps=2.8 pd=2.8 $ series stack, a quarter unit, widened for body effect
+xcs0s1 n0s1 nlf n0s2 vss sky130_fd_pr__nfet_01v8 w=1.11 l=4 as=0.3219 ad=0.3219 ps=2.8 pd=2.8
+xcs0s2 n0s2 nlf n0s3 vss sky130_fd_pr__nfet_01v8 w=1.11 l=4 as=0.3219 ad=0.3219 ps=2.8 pd=2.8
+xcs0s3 n0s3 nlf vss vss sky130_fd_pr__nfet_01v8 w=1.11 l=4 as=0.3219 ad=0.3219 ps=2.8 pd=2.8
 xsw0 iout f0 n0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xsd0 vdd f0b n0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dump switch, same size as its cell's switch
-xcs1s0 n1 nlf n1s1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcs1s1 n1s1 nlf vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcs1s0 n1 nlf n1s1 vss sky130_fd_pr__nfet_01v8 w=1.07 l=4 as=0.3103 ad=0.3103 ps=2.72 pd=2.72 $ series stack, half a unit, widened for body effect
+xcs1s1 n1s1 nlf vss vss sky130_fd_pr__nfet_01v8 w=1.07 l=4 as=0.3103 ad=0.3103 ps=2.72 pd=2.72
 xsw1 iout f1 n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xsd1 vdd f1b n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xcs2p0 n2 nlf vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit, 4 LSB or 0.5 uA

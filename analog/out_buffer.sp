@@ -13,7 +13,7 @@ cfirst first vss 1f                                                             
 * error, and its area sets the mismatch spread. It must use the first
 * stage's device types, or its threshold leaves that bias point over the corners.
 xm1n second first vss vss sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62  $ same devices as the first stage so its threshold tracks the bias
-xm1p second first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.35 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ 10% under the first stage's ratio, centres the tile duty over the corners
+xm1p second first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 25% over the first stage's ratio, lifts ff at 400 MHz and keeps ss at 800 MHz under 54%
 csecond second vss 1f                                                                                $ wire estimate
 xm2n third second vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58    $ same ratio again
 xm2p third second vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98

@@ -548,19 +548,27 @@ def divider_delay(header, netlist, folder, vdd):
 
 
 def dco_deck(netlists, vdd, band, before, after, edge, run_time, data_file, buffers=True, start=0.0,
-             max_step=decks.MAX_STEP, kicks=(), charge=0.0, saved=("outp", "outn")):
+             max_step=decks.MAX_STEP, kicks=(), charge=0.0, saved=("outp", "outn"), held=None):
     """DCO whose fine code steps from before to after at edge, with both output
     buffers or with their estimated input capacitance, and charge kicks into
-    outp at (time, scale) pairs."""
-    codes_before = dict(zip(decks.CODES[:12], decks.bits(band, 4) + decks.bits(before, 8)))
-    codes_after = dict(zip(decks.CODES[:12], decks.bits(band, 4) + decks.bits(after, 8)))
-    lines = [netlists.text(["dco"]), f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vdd}"]
-    for name in decks.CODES[:12]:
-        old, new = codes_before[name] * vdd, codes_after[name] * vdd
-        lines.append(f"v{name} {name}_source 0 pwl(0 {old} {edge - SOURCE_EDGE / 2:.6g} {old}"
-                     f" {edge + SOURCE_EDGE / 2:.6g} {new})")
-        lines.append(decks.buffer_cell(f"drive_{name}", f"{name}_source", name))
-    lines.append("xdco " + " ".join(decks.CODES[:12]) + " outp outn vdda 0 dco")
+    outp at (time, scale) pairs. With held, a (pgate, ntail) pair, the ring
+    alone runs on those two levels and the codes are unused."""
+    if held:
+        pgate, ntail = held
+        # Instance and node names keep the DCO's hierarchy, so every probe holds.
+        lines = [netlists.text(["ring"]), f"vdda vdda 0 {vdd}",
+                 "xdco.xring outp outn xdco.pgate xdco.ntail vdda 0 ring",
+                 f"vpgate xdco.pgate 0 {pgate:.6f}", f"vntail xdco.ntail 0 {ntail:.6f}"]
+    else:
+        codes_before = dict(zip(decks.CODES[:12], decks.bits(band, 4) + decks.bits(before, 8)))
+        codes_after = dict(zip(decks.CODES[:12], decks.bits(band, 4) + decks.bits(after, 8)))
+        lines = [netlists.text(["dco"]), f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vdd}"]
+        for name in decks.CODES[:12]:
+            old, new = codes_before[name] * vdd, codes_after[name] * vdd
+            lines.append(f"v{name} {name}_source 0 pwl(0 {old} {edge - SOURCE_EDGE / 2:.6g} {old}"
+                         f" {edge + SOURCE_EDGE / 2:.6g} {new})")
+            lines.append(decks.buffer_cell(f"drive_{name}", f"{name}_source", name))
+        lines.append("xdco " + " ".join(decks.CODES[:12]) + " outp outn vdda 0 dco")
     if buffers:
         lines += ["xbufp outp ck_main vdda 0 out_buffer", "xbufn outn ck_tile vdda 0 out_buffer",
                   "cwmain ck_main 0 5f", "cwtile ck_tile 0 5f"]
@@ -609,11 +617,11 @@ CELL_NODES = {"inp": "xdco.xring.s3p", "inn": "xdco.xring.s3n", "outp": "outp", 
               "pgate": "xdco.pgate", "ntail": "xdco.ntail"}
 
 
-def ring_isf(header, netlist, folder, vdd, band, fine, charge=KICK_CHARGE):
+def ring_isf(header, netlist, folder, vdd, band, fine, charge=KICK_CHARGE, held=None):
     """Phase sensitivity of the ring to charge into outp, in radians per
     coulomb, at phases 0 to 1 after the rising differential crossing, from
     kicks in one transient against an unkicked one. Also the node voltages of
-    the last stage over one cycle, for the cell noise."""
+    the last stage over one cycle, for the cell noise. held as in dco_deck."""
     folder = Path(folder)
     netlists = decks.Netlists(folder, header, [netlist])
     names = list(CELL_NODES)
@@ -624,7 +632,7 @@ def ring_isf(header, netlist, folder, vdd, band, fine, charge=KICK_CHARGE):
         deck = folder / f"{name}.cir"
         deck.write_text(dco_deck(netlists, vdd, band, fine, fine, run_time, run_time, f"{name}.txt",
                                  buffers=False, start=start, max_step=step, kicks=kicks, charge=charge,
-                                 saved=list(CELL_NODES.values())))
+                                 saved=list(CELL_NODES.values()), held=held))
         decks.run_ngspice(deck, folder / f"{name}.log")
         data = measure.load_wrdata(folder / f"{name}.txt", names)
         t = data["outp"][0]
@@ -657,6 +665,53 @@ def ring_isf(header, netlist, folder, vdd, band, fine, charge=KICK_CHARGE):
             "cell_bias": bias, "crossings": reference}
 
 
+# RING ON HELD BIAS
+
+HELD_CYCLES = 40                  # a held ring settles within a few cycles
+HELD_STEPS = 50                   # a cycle, for frequency
+
+
+def dco_bias(header, netlist, folder, vdd, pairs):
+    """(pgate, ntail) of the DCO at each (band, fine), by operating points."""
+    netlists = decks.Netlists(folder, header, [netlist])
+    lines = ["* DCO bias", netlists.text(["dco"]), f"vdda vdda 0 {vdd}"]
+    lines += [f"v{name} {name} 0 0" for name in decks.CODES[:12]]
+    lines += ["xdco " + " ".join(decks.CODES[:12]) + " outp outn vdda 0 dco",
+              f"cbufp outp 0 {BUFFER_INPUT:g}", f"cbufn outn 0 {BUFFER_INPUT:g}",
+              ".options method=trap klu", ".control", "set num_threads=1"]
+    for band, fine in pairs:
+        levels = decks.bits(band, 4) + decks.bits(fine, 8)
+        lines += [f"alter v{name} dc = {level * vdd}" for name, level in zip(decks.CODES[:12], levels)]
+        lines += ["op", "let pgate_now = v(xdco.pgate)", "let ntail_now = v(xdco.ntail)",
+                  f"echo bias {band} {fine} $&pgate_now $&ntail_now"]
+    lines += ["quit", ".endc", ".end"]
+    table = rows(run_deck(folder, "dco_bias", "\n".join(lines) + "\n"), "bias", 4)
+    if [(int(b), int(f)) for b, f in table[:, :2]] != list(pairs):
+        raise MeasureError("the bias sweep lost a code")
+    if np.any(table[:, 2:] <= 0) or np.any(table[:, 2:] >= vdd):
+        raise MeasureError("a held bias lies outside the supply")
+    return [tuple(row) for row in table[:, 2:]]
+
+
+def held_frequency(header, netlist, folder, vdd, held, cycles=HELD_CYCLES):
+    """Frequency of the ring alone on a held (pgate, ntail), over its second half."""
+    folder = Path(folder)
+    netlists = decks.Netlists(folder, header, [netlist])
+    period = 1 / TARGET
+    name = f"held_{held[0]:.5f}_{held[1]:.5f}"
+    deck = folder / f"{name}.cir"
+    deck.write_text(dco_deck(netlists, vdd, 0, 0, 0, cycles * period, cycles * period, f"{name}.txt",
+                             buffers=False, start=cycles * period / 2, max_step=period / HELD_STEPS,
+                             held=held))
+    decks.run_ngspice(deck, folder / f"{name}.log")
+    data = measure.load_wrdata(folder / f"{name}.txt", ["outp", "outn"])
+    t = data["outp"][0]
+    rises = measure.crossings(t, data["outp"][1] - data["outn"][1], 0.0, "rise")
+    if len(rises) < cycles // 4:
+        raise MeasureError(f"the held ring gave {len(rises)} crossings in {cycles} cycles")
+    return (len(rises) - 1) / (rises[-1] - rises[0])
+
+
 # NOISE INJECTED IN A TRANSIENT
 
 RING_NODES = ("xdco.xring.s1p", "xdco.xring.s1n", "xdco.xring.s2p", "xdco.xring.s2n",
@@ -673,7 +728,7 @@ def noise_current(density, spacing, count, rng):
     return math.sqrt(density / (2 * spacing)) * rng.standard_normal(count)
 
 
-def injected_ring(header, netlist, folder, vdd, band, fine, density, cycles, period, seed):
+def injected_ring(header, netlist, folder, vdd, band, fine, density, cycles, period, seed, held=None):
     """Rising crossings of outp - outn with an independent white current of the
     given density into every ring output, in the ISF runs' deck and time step.
 
@@ -699,7 +754,7 @@ def injected_ring(header, netlist, folder, vdd, band, fine, density, cycles, per
                   f".model noise{k} filesource (file=\"{name}\" amploffset=[0] amplscale=[1]"
                   " timeoffset=0 timescale=1 timerelative=false amplstep=false)"]
     deck = dco_deck(netlists, vdd, band, fine, fine, run_time, run_time, "injected.txt", buffers=False,
-                    start=lead - 2 * period, max_step=step)
+                    start=lead - 2 * period, max_step=step, held=held)
     anchor = "\n.options method=trap"
     if deck.count(anchor) != 1 or deck.count("set num_threads=1\n") != 1:
         raise MeasureError("the DCO deck has no single options line to place the noise sources before")

@@ -25,19 +25,24 @@ FREQUENCY_TOLERANCE = 0.05
 GATE_GAIN_LIMITS = (3.0, 20.0)
 
 # TIMING, ns
-# The reference falls at 15.2 ns and every 20 ns after. Each select change is placed just
-# before a falling edge so that no handover waits a whole reference period longer.
+# Each tile run holds ref_lost high for its first 2 ns. The operating point leaves the
+# reference side of the switch enabled, and the pulse clears it, so the DCO reaches tile_clk
+# within a few of its own cycles. The reference falls at 15.2 ns and every 20 ns after, and
+# each select change is placed just before a falling edge so that no handover waits a whole
+# reference period longer.
 SEARCH_START = 5.0
 SEARCH_STOP = 18.5
-SETTLE = 55.0
-DUTY_STOP = 82.0
-TO_REF = 70.5
-BAND_CHANGE = 96.0
-TO_DCO = 133.0
-TO_REF_AGAIN = 166.0
-REF_STOP = 205.0
-REF_LOST = 220.0
-STOP = 250.0
+LOST_RELEASE = 2.0
+SETTLE = 15.0
+DUTY_STOP = 42.0
+TO_REF = 30.5
+BAND_CHANGE = 56.0
+TO_DCO = 93.0
+TO_REF_AGAIN = 126.0
+REF_STOP = 165.0
+REF_LOST = 180.0
+STOP = 210.0
+STARTUP = [(0, 1), (LOST_RELEASE, 0)]
 CYCLES_HIGH = 10
 CYCLES_LOW = 9
 RESUME_CYCLES = 8
@@ -393,21 +398,21 @@ def run():
     # settling for longer than the hop can wait
     duty_data = folder / "buffer_duty.txt"
     runs = [Run(duty_data, DUTY_STOP + 0.5, gates[TARGETS_MHZ[1]],
-                tile_inputs(vdd, [(0, *low)], [(0, 1)], [(0, 0)], DUTY_STOP + 20))]
+                tile_inputs(vdd, [(0, *low)], [(0, 1)], STARTUP, DUTY_STOP + 20))]
 
     # A mismatch sample judges duty alone, because only the duty rows carry samples,
-    # so it takes the 800 MHz duty from a short run in place of the 250 ns hop. That run
+    # so it takes the 800 MHz duty from a short run in place of the 210 ns hop. That run
     # ends where its window closes.
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     if sample:
         high_data = folder / "buffer_duty_high.txt"
         runs.append(Run(high_data, TO_REF + 0.5, gates[TARGETS_MHZ[0]],
-                        tile_inputs(vdd, [(0, *high)], [(0, 1)], [(0, 0)], DUTY_STOP + 20)))
+                        tile_inputs(vdd, [(0, *high)], [(0, 1)], STARTUP, DUTY_STOP + 20)))
     else:
         high_data = folder / "buffer_hop.txt"
         select = [(0, 1), (TO_REF, 0), (TO_DCO, 1), (TO_REF_AGAIN, 0)]
         runs.append(Run(high_data, STOP, gates[TARGETS_MHZ[0]],
-                        tile_inputs(vdd, [(0, *high), (BAND_CHANGE, *low)], select, [(0, 0), (REF_LOST, 1)],
+                        tile_inputs(vdd, [(0, *high), (BAND_CHANGE, *low)], select, [*STARTUP, (REF_LOST, 1)],
                                     REF_STOP)))
     simulate(folder, "buffer_tile", tile_deck(env, vdd, runs))
 

@@ -11,8 +11,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ("tail_unit", "bias_ref", "band_dac", "fine_dac", "vtoi")
-TARGET_TAIL_UA = 556.0    # 800 MHz in the ring tuning at tt, schematic
-FINE_BAND = 6             # band holding the target code
+TARGET_TAIL_UA = 500.0    # 800 MHz at tt, osc bench code (band 5, fine 178) at 0922008
+FINE_BAND = 5             # band holding the target code
 CELL_UNITS = 10           # tail units in one ring cell
 OTHER_UNITS = 34          # three more ring cells and the replica
 BAND_STEPS = ((8, 7), (7, 8), (4, 3), (12, 11), (0, 15), (15, 0))   # decoder hazards and full swings
@@ -20,6 +20,7 @@ BAND_STEP_FINE = 128
 STEP_EDGE = 20e-9
 STEP_TIME = 300e-9
 STEP_SETTLED = 0.1         # last share of a band step run taken as settled
+PASS_DEVICE = "@m.xvtoi.xmpa.msky130_fd_pr__pfet_01v8_lvt"   # one of the V-to-I's two pass devices
 
 
 def fail(message):
@@ -106,7 +107,9 @@ def dc_deck(header, netlist):
 def ac_deck(header, netlist, band, fine):
     lines = deck_head(header, netlist) + deck_circuit(band, fine)
     lines += ["", "* SMALL-SIGNAL INJECTION AT IIN", "iac 0 iin dc 0 ac 1e-6"]
-    lines += ["", ".control", "set num_threads=1",
+    lines += ["", ".control", "set num_threads=1", "op",
+              f"let vdsat = abs({PASS_DEVICE}[vdsat])",
+              "echo oprow $&v(xvtoi.vs) $&v(ntail) $&vdsat",
               "ac dec 40 1e4 1e10",
               "let gain = mag(i(vtail))/1e-6",
               "let g0 = gain[0]",
@@ -292,9 +295,14 @@ def main():
 
     for label, (b, f) in (("low", (0, 0)), ("target", (band, code)), ("high", (15, 255))):
         try:
-            ac = parse_rows(run(ac_deck(args.header, args.netlist, b, f), work, f"ac_{label}"), "acrow", 3)
+            text = run(ac_deck(args.header, args.netlist, b, f), work, f"ac_{label}")
+            ac = parse_rows(text, "acrow", 3)
+            vs, ntail, vdsat = parse_rows(text, "oprow", 3)[0]
         except ValueError as error:
             fail(f"ac run {label} unreadable ({error})")
+        print(f"vs_{label}_v = {vs:.6g}")
+        print(f"pass_vsd_{label}_v = {vs - ntail:.6g}")
+        print(f"pass_vdsat_{label}_v = {vdsat:.6g}")
         print(f"ac_gain_{label} = {ac[0][0]:.6g}")
         print(f"ntail_pole_{label}_mhz = {ac[0][1] / 1e6:.6g}")
         print(f"ac_peaking_{label}_db = {20 * np.log10(ac[0][2]):.6g}")

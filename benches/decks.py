@@ -60,6 +60,7 @@ class Runs:
     def __init__(self, limit=1):
         if limit < 1:
             raise DeckError(f"{limit} ngspice runs at once")
+        self.limit = limit
         self.slots = threading.BoundedSemaphore(limit)
         self.lock = threading.Lock()
         self.live = set()

@@ -34,11 +34,13 @@ RTL = ["pll_cosim.sv", "tdc_decode.sv", "loop_filter.sv", "sigma_delta.sv", "loc
 # environment, and the band is then tuned for N times the reference.
 RATIO = int(os.environ.get("LOOP_N", "16"))
 TARGET = RATIO * F_REF
-# CI runs the three corners at once beside the other benches on 8 cores, so
-# a corner runs two ngspice processes at most.
-JOBS = int(os.environ.get("LOOP_JOBS", "2"))
+# CI runs the three corners at once beside the other benches, so a corner
+# runs one ngspice process at a time unless LOOP_JOBS allows more.
+JOBS = int(os.environ.get("LOOP_JOBS", "1"))
 SETTLING_STEPS = 12               # starting phase error of the settling run, divider late
-SETTLING_CYCLES = 70
+# The settling run ends once the lock criterion can hold, and this cap lies
+# four times Kp/Ki (64 cycles) past its start, so a slow lock is seen.
+SETTLING_CYCLES = 256
 LOCKED_STEPS = 5                  # phase step of the run started in lock, divider late
 LOCKED_CYCLES = 10
 CODE_TOLERANCE = 1                # TDC LSB between a code and the phase on the waveforms
@@ -55,11 +57,12 @@ MODEL_REACH = 6                   # fine codes either side of the preset that th
 TWIN_CYCLES = 5
 TWIN_LIMIT = 0.1                  # TDC steps a cycle between the twin and the tuning
 REFERENCE_RAMP = 100e-12          # edges of the reference bridge
+FRACTION_BITS = 4                 # of the logic's preset word
 HOLD_TIME = 1e-9                  # preset held on the code bits while d_cosim starts
 
 # TIME STEPS
 SETTLING_STEP = 200e-12           # 100 steps a reference cycle, the fastest clock of that deck
-BAND_TIME = 80e-9                 # ranks the bands, which lie about 7% apart
+BAND_TIME = 50e-9                 # ranks the bands; 0.04% below 80 ns at ff
 BAND_RATIO = 1.07                 # between neighbouring bands, until two runs give it
 SETTLE_TIME = 300e-9              # the output buffers' self-bias settles with about 50 ns
 LOADED_TIME = 60e-9               # two divider periods after the first rise
@@ -101,7 +104,11 @@ class Timed:
 def concurrently(*tasks):
     """The tasks' results in order, each task run in its own thread. The
     first failure kills every ngspice run of the bench and is raised, so a
-    lane still running cannot hide it or outlive it."""
+    lane still running cannot hide it or outlive it. With one ngspice run
+    allowed at a time the tasks run one after another, so that each step's
+    wall time holds no wait for another lane's run."""
+    if decks.RUNS.limit == 1:
+        return [task() for task in tasks]
     with ThreadPoolExecutor(len(tasks)) as pool:
         futures = [pool.submit(task) for task in tasks]
         try:
@@ -285,8 +292,8 @@ def band_search(measure_band, bands=16, target=TARGET):
 
 def tune(netlists, folder, vdd, spread=None):
     """Largest band at or below the target at fine 32, then the fine step from
-    codes 64 and 192 and the code for the target, each settled from its own
-    operating point.
+    codes 64 and 192, the code nearest the target, each settled from its own
+    operating point, and on the loop's loads the fractional preset.
 
     These runs start with the outputs at the rail and last 300 ns. Started
     mid-swing, 120 ns read the preset 0.42 LSB above the run on the loop's
@@ -309,7 +316,14 @@ def tune(netlists, folder, vdd, spread=None):
     note(f"band {found}: {f64 / 1e6:.3f} MHz at 64, {f192 / 1e6:.3f} MHz at 192,"
          f" step {step / 1e6:.4f} MHz per LSB")
 
-    fine = int(round(64 + (TARGET - f64) / step))
+    # The first preset run goes to the code that the tail currents put
+    # nearest the target, which sees the carries that the line misses.
+    currents = local_currents(netlists, folder, found, int(round(64 + (TARGET - f64) / step)))
+    exponent = blocks.frequency_per_current(f64, f192, currents[64], currents[192])
+    swept = sorted(currents)
+    estimates = blocks.frequencies_from_currents([currents[code] for code in swept], f64,
+                                                 currents[64], exponent)
+    fine = swept[int(np.argmin(np.abs(estimates - TARGET)))]
     tried = {}
     while fine not in tried and len(tried) < 3:
         if not 0 <= fine <= 255:
@@ -323,32 +337,96 @@ def tune(netlists, folder, vdd, spread=None):
     frequency, settled = tried[fine]
 
     # The loop's own loads move the frequency by up to about half an LSB, so
-    # the preset is run on them and corrected once with the offset found there.
-    # A code step is not always one LSB (the carries have their DNL), so the
-    # nearer of the two codes on the loop's loads is kept.
+    # the preset is run on them. Its fraction comes from the tail currents
+    # about that code, which carry the carries' DNL, and the logic drives the
+    # code nearest the word while the loop is open. Where that code is not
+    # the one run on the loads, the run is repeated once at that code, so the
+    # transistor run starts settled at the code it is given.
+    if any(code not in currents for code in range(fine - 2, fine + 3) if 0 <= code <= 255):
+        currents = local_currents(netlists, folder, found, fine)
     loaded = {}
     for attempt in range(2):
         measured, state = loaded_run(netlists, folder, vdd, found, fine, settled)
         offset = measured - frequency
+        preset, local_step = fractional_preset(currents, exponent, fine, measured)
         error = (measured - TARGET) / step
-        loaded[fine] = {"error": error, "offset": offset, "state": state}
+        loaded[fine] = {"error": error, "offset": offset, "state": state, "preset": preset,
+                        "local_step": local_step, "frequency": measured}
         note(f"preset band {found} fine {fine} on the loop's loads: {measured / 1e6:.4f} MHz,"
-             f" {error:+.2f} LSB from the target, {offset / 1e6:+.4f} MHz from the DCO deck")
-        if abs(error) <= 0.5 or attempt == 1:
+             f" {error:+.2f} LSB from the target, {offset / 1e6:+.4f} MHz from the DCO deck,"
+             f" target at fine {preset:.3f} (local step {local_step / 1e6:.4f} MHz)")
+        opened = open_code(preset_word(preset))
+        if opened == fine or attempt == 1:
             break
-        fine -= int(round(error))
-        if not 0 <= fine <= 255:
-            raise BenchError(f"band {found} needs fine code {fine} on the loop's loads")
+        fine = opened
+        if fine not in currents:
+            raise BenchError(f"band {found} needs fine code {fine}, outside the swept currents")
         frequency, settled, _ = tuning_run(netlists, folder, vdd, found, fine, SETTLE_TIME,
                                            snapshot=True)
         note(f"preset band {found} fine {fine}: {frequency / 1e6:.4f} MHz settled")
-    fine = min(loaded, key=lambda code: abs(loaded[code]["error"]))
+    matching = [code for code in loaded if open_code(preset_word(loaded[code]["preset"])) == code]
+    fine = min(matching or loaded, key=lambda code: abs(loaded[code]["preset"] - code))
     kept = loaded[fine]
-    if len(loaded) > 1:
-        note(f"preset band {found} fine {fine} kept, {kept['error']:+.2f} LSB on the loop's loads")
-    return {"band": found, "fine": fine, "step": step, "f64": f64 + kept["offset"],
-            "f192": f192 + kept["offset"],
+    word = preset_word(kept["preset"])
+    if open_code(word) != fine:
+        # Both codes put the target in the other's cell (a carry between
+        # them), so the word is kept in the cell of the code whose state is held.
+        half = 1 << FRACTION_BITS - 1
+        word = min(max(word, (fine << FRACTION_BITS) - half), (fine << FRACTION_BITS) + half - 1)
+        note(f"preset word {word} held in the cell of fine {fine}")
+    note(f"preset band {found} fine {fine}, word {word} ({word / (1 << FRACTION_BITS):.4f}),"
+         f" {kept['error']:+.2f} LSB at fine {fine} on the loop's loads")
+    return {"band": found, "fine": fine, "word": word, "preset": word / (1 << FRACTION_BITS),
+            "local_step": kept["local_step"], "loaded_frequency": kept["frequency"],
+            "step": step, "f64": f64 + kept["offset"], "f192": f192 + kept["offset"],
+            "currents": currents, "exponent": exponent,
             "tuning_error_lsb": kept["error"], "state": kept["state"]}
+
+
+# FRACTIONAL PRESET
+
+def preset_word(code):
+    """The logic's FINE word for a fractional code, rounded half up as the model rounds it."""
+    word = math.floor(code * (1 << FRACTION_BITS) + 0.5)
+    if not 0 <= word < 256 << FRACTION_BITS:
+        raise BenchError(f"preset code {code:.3f} is out of range")
+    return word
+
+
+def open_code(word):
+    """The fine code that the logic drives while the loop is open, the
+    nearest to the word, half up."""
+    return min((word + (1 << FRACTION_BITS - 1)) >> FRACTION_BITS, 255)
+
+
+def local_currents(netlists, folder, band, fine, reach=MODEL_REACH):
+    """Tail current of one ring cell at codes 64, 192 and each code within reach of fine."""
+    codes = sorted({64, 192, *range(max(fine - reach, 0), min(fine + reach, 255) + 1)})
+    netlist = single_netlist(folder, netlists.leaves)
+    with Timed("tail currents"):
+        values = blocks.tail_currents(netlists.header, netlist, folder, band, codes)
+    return dict(zip(codes, values))
+
+
+def fractional_preset(currents, exponent, fine, frequency, target=TARGET):
+    """The fractional fine code at which the frequency reaches target, and
+    the step between the two codes about it. Each code's frequency follows
+    its tail current, f = frequency (I / I_fine)^exponent, and the target is
+    placed on the straight line between its two neighbours."""
+    codes = sorted(code for code in currents if abs(code - fine) <= MODEL_REACH)
+    if fine not in codes or not (math.isfinite(frequency) and frequency > 0 and exponent > 0):
+        raise BenchError(f"no current or frequency at the preset fine {fine}")
+    values = np.array([currents[code] for code in codes], dtype=float)
+    if np.any(values <= 0) or not np.all(np.isfinite(values)):
+        raise BenchError("a tail current about the preset is not positive")
+    frequencies = frequency * (values / currents[fine]) ** exponent
+    if np.any(np.diff(codes) != 1) or np.any(np.diff(frequencies) <= 0):
+        raise BenchError("the fine codes about the preset do not rise in frequency")
+    if not frequencies[0] <= target < frequencies[-1]:
+        raise BenchError(f"the target is beyond fine {codes[0]} to {codes[-1]}")
+    below = int(np.searchsorted(frequencies, target, side="right")) - 1
+    local_step = float(frequencies[below + 1] - frequencies[below])
+    return codes[below] + (target - frequencies[below]) / local_step, local_step
 
 
 def registers(tap, step):
@@ -362,10 +440,11 @@ def registers(tap, step):
 # STEP B: THE CLOSED LOOP
 
 def build_logic(folder, band, fine, tdc_norm, dco_norm, lead, skip, done=0, edges=0):
-    """Compile the RTL for d_cosim with the registers as top parameters and
-    the reference stimulus aligned to the divider. The stimulus raises its
-    done output after done cycles with the lock flag held, or 2 ns after its
-    reference edge number edges, whichever is set."""
+    """Compile the RTL for d_cosim with the registers as top parameters, fine
+    being the 8.4 preset word, and the reference stimulus aligned to the
+    divider. The stimulus raises its done output after done cycles with the
+    lock flag held, or 2 ns after its reference edge number edges, whichever
+    is set."""
     values = dict(GAINS, BAND=band, FINE=fine, N=RATIO, TDC_NORM=tdc_norm, DCO_NORM=dco_norm,
                   PERIOD=int(round(T_REF * 1e12)), LEAD=int(round(lead * 1e12)), SKIP=skip,
                   DONE=done, EDGES=edges, TAIL=2000)
@@ -386,6 +465,13 @@ def reference_lead(tap, phase16, buffer_delay, steps):
     the divider steps TDC steps behind the count-16 point. The two bridges add
     10 ps each and the 100 ps ramp crosses mid-supply after 50 ps."""
     return 20e-12 + 50e-12 + buffer_delay + phase16 + steps * tap
+
+
+def code_drivers(drive):
+    """buf_2 cells from the bridges' outputs onto the nets in drive, and the
+    TDC's calibration inputs tied low."""
+    return [*[buffer_cell(f"drive_{net}", f"{net}_a", net) for net in drive],
+            *static_drivers({"cal1": 0, "cal0": 0})]
 
 
 def logic_lines(vdd, image, band, fine, drive, preset=True):
@@ -421,8 +507,7 @@ def logic_lines(vdd, image, band, fine, drive, preset=True):
         f"alogic_out [{' '.join(held.get(net, net + '_d') for net in logic_out)} done_d]"
         f" [{' '.join(net + '_a' for net in logic_out)} done_a] from_logic",
         f".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
-        *[buffer_cell(f"drive_{net}", f"{net}_a", net) for net in drive],
-        *static_drivers({"cal1": 0, "cal0": 0}),
+        *code_drivers(drive),
 
         "* PRESET HOLD",
         # d_cosim drives its outputs only from its first evaluation, and until
@@ -444,6 +529,24 @@ def logic_lines(vdd, image, band, fine, drive, preset=True):
         ".ic " + " ".join(f"v({net})={vdd if value else 0}" for net, value in codes.items()
                           if net in drive),
     ] if preset else [])
+
+
+def logic_at_rest(vdd, band, fine, drive):
+    """The analog side of logic_lines as it stands at time zero, with sources
+    on the bridges' outputs in place of d_cosim, for an operating point.
+
+    At ff_n40C_1v89 the whole loop's operating point needs ngspice's
+    transient fallback, and with d_cosim in the deck every event of the
+    logic started that fallback again, so the operating point never ended."""
+    codes = dict(zip(CODES, bits(band, 4) + bits(fine, 8) + bits(RATIO, 5)))
+    outputs = dict(codes, align=0, lock=0, done=0, **{bit: 0 for bit in COUNT_BITS})
+    return [
+        "* LOGIC AT REST",
+        "vref_rest ref_source 0 0",
+        "xrefbuf ref_source 0 0 vddd vddd refck sky130_fd_sc_hd__clkbuf_4",
+        *[f"vrest_{net} {net}_a 0 {vdd if value else 0}" for net, value in outputs.items()],
+        *code_drivers(drive),
+    ]
 
 
 def run_deck(folder, name, lines, run_time, save, max_step=MAX_STEP, snapshot=False,
@@ -516,19 +619,28 @@ def settling_figures(data, vdd, tap, phase16):
     return figures
 
 
+def standin_line(corner):
+    """Frequency at fine 64 and step of the stand-in's line, which reaches
+    the target at the fractional preset with the step that the loop sees there."""
+    step = corner["local_step"]
+    if not (math.isfinite(step) and step > 0):
+        raise BenchError(f"local fine step {step} is not positive")
+    return TARGET - (corner["preset"] - 64) * step, step
+
+
 def settling_run(folder, header, leaves, vdd, corner, cycles=SETTLING_CYCLES):
     """Settling run: the oscillator with its buffers and the divider as fitted
     stand-ins, the TDC, reference buffer and code buffers on transistors."""
     import loop_behavioural
     folder.mkdir(parents=True, exist_ok=True)
-    standins = loop_behavioural.oscillator_divider(
-        corner["f64"], corner["step"], corner["divider_delay"], RATIO)
+    standins = loop_behavioural.oscillator_divider(*standin_line(corner),
+                                                   corner["divider_delay"], RATIO)
     netlists = Netlists(folder, header, leaves, standins)
     lead = reference_lead(corner["tap"], corner["phase16"], corner["buffer_delay"],
                           SETTLING_STEPS)
     # The run ends once the lock flag has held for the criterion's window and
     # two cycles more, or after cycles without that.
-    image = build_logic(folder, corner["band"], corner["fine"],
+    image = build_logic(folder, corner["band"], corner["word"],
                         *registers(corner["tap"], corner["step"]), lead, SETTLING_SKIP,
                         done=LOCK_CYCLES + 2)
     fine_bits = CODES[4:12]
@@ -588,7 +700,7 @@ def locked_figures(data, vdd, corner, cycles=LOCKED_CYCLES):
         "count_ok": code_check(codes, figures["phases"][:cycles], corner["tap"],
                                corner["phase16"]),
         "divider_ok": divider_check(judged, clocks),
-        "sign_ok": sign_check(codes, fines, corner["fine"]),
+        "sign_ok": sign_check(codes, fines, corner["preset"]),
         "power_mw": power * 1e3,
         "cycles": figures,
         "expected": expected_codes(figures["phases"][:cycles], corner["tap"], corner["phase16"]),
@@ -648,16 +760,16 @@ def locked_run(folder, header, leaves, vdd, corner, cycles=LOCKED_CYCLES):
     lead = reference_lead(corner["tap"], corner["phase16"], corner["buffer_delay"],
                           LOCKED_STEPS)
     # The run ends 2 ns after the reference edge that closes the last cycle.
-    image = build_logic(folder, corner["band"], corner["fine"],
+    image = build_logic(folder, corner["band"], corner["word"],
                         *registers(corner["tap"], corner["step"]), lead, LOCKED_SKIP,
                         edges=cycles + 1)
     driven = CODES + ["align"]
     # Every node of the loop is held by .ic where the loaded tuning run left
-    # it, and the reference path and the logic's drivers at this deck's own
-    # operating point; only the kit devices' inner nodes are solved.
+    # it, and the reference path and the logic's drivers at the operating
+    # point of this deck with the logic at rest; only the kit devices' inner
+    # nodes are solved.
     operating = operating_point(folder, "locked_op", "\n".join(
-        analog_lines(netlists, vdd) + logic_lines(vdd, image, corner["band"], corner["fine"],
-                                                  driven)))
+        analog_lines(netlists, vdd) + logic_at_rest(vdd, corner["band"], corner["fine"], driven)))
     start = full_state(operating, corner["state"], "xpll.")
     # The bridges' outputs hold the preset codes from the start, as the buffers they drive do.
     codes = dict(zip(CODES, bits(corner["band"], 4) + bits(corner["fine"], 8) + bits(RATIO, 5)),
@@ -726,10 +838,13 @@ def frozen_twin(folder, header, leaves, vdd, corner, edges, cycles=TWIN_CYCLES):
                  align=0, cal1=0, cal0=0)
     lines = (analog_lines(netlists, vdd) + static_drivers(codes)
              + reference_source(vdd, edges[:cycles + 1]))
-    operating = operating_point(folder, "twin_op", "\n".join(lines))
-    start = full_state(operating, corner["state"], "xpll.")
+    # The twin holds every node of the loaded run's end and leaves the reference
+    # buffer and the drivers to the transient's own operating point. An
+    # operating point of this deck with nothing held ran over 8 minutes at
+    # ff_n40C_1v89 in ngspice's transient fallback, where the ring oscillates.
     with Timed("frozen twin"):
-        data = run_deck(folder, "twin", lines + initial_conditions(start), edges[cycles] + 2e-9,
+        data = run_deck(folder, "twin", lines + initial_conditions(corner["state"]),
+                        edges[cycles] + 2e-9,
                         [("v(refck)", "refck"), ("v(div)", "div")], gmin_first=GMIN_FIRST)
     refs = measure.crossings(*data["refck"], vdd / 2, "rise")
     divs = measure.crossings(*data["div"], vdd / 2, "rise")
@@ -763,20 +878,15 @@ def single_netlist(folder, leaves):
     return str(joined)
 
 
-def local_tuning(folder, header, leaves, vdd, corner, reach=MODEL_REACH):
-    """Tail current at each fine code near the preset, the ring's d ln f / d ln I
-    between codes 64 and 192 on the loop's loads, and the delay and lag of a
-    1-LSB step at the preset."""
+def local_tuning(folder, header, leaves, vdd, corner):
+    """The delay and lag of a 1-LSB step at the preset, with the tail
+    currents and d ln f / d ln I that the tuning measured."""
     folder.mkdir(parents=True, exist_ok=True)
     netlist = single_netlist(folder, leaves)
-    band, fine = corner["band"], corner["fine"]
-    codes = sorted({64, 192, *range(max(fine - reach, 0), min(fine + reach, 255) + 1)})
-    currents = dict(zip(codes, blocks.tail_currents(header, netlist, folder, band, codes)))
-    exponent = blocks.frequency_per_current(corner["f64"], corner["f192"], currents[64],
-                                            currents[192])
-    _, response = blocks.code_step_response(header, netlist, folder, vdd, band, fine,
-                                            frequency=TARGET, exponent=exponent,
-                                            currents=currents)
+    currents, exponent = corner["currents"], corner["exponent"]
+    _, response = blocks.code_step_response(header, netlist, folder, vdd,
+                                            corner["band"], corner["fine"], frequency=TARGET,
+                                            exponent=exponent, currents=currents)
     return {"currents": currents, "exponent": exponent, "response": response}
 
 
@@ -844,7 +954,7 @@ def model_errors(params, corner, errors_steps, tdc_norm, dco_norm, counts=None):
     registers = {name.lower(): value for name, value in GAINS.items()}
     registers.update(tdc_norm=tdc_norm, dco_norm=dco_norm, n_set=RATIO)
     step = errors_steps[0] * corner["tap"] + corner["phase16"]
-    result = agreement.phase_step_response(params, corner["band"], corner["fine"], step,
+    result = agreement.phase_step_response(params, corner["band"], corner["preset"], step,
                                            len(errors_steps), registers, from_reset=True,
                                            counts=counts)
     return (np.asarray(result["phase_s"]) - corner["phase16"]) / corner["tap"], result["fine"]
@@ -984,7 +1094,8 @@ def run_bench(folder, header=None, leaves=None, runs=("settling", "transistor"),
             corner = corner_steps(netlists, folder, vdd)
             tdc_norm, dco_norm = registers(corner["tap"], corner["step"])
             note(f"tap {corner['tap'] * 1e12:.2f} ps, fine step {corner['step'] / 1e6:.4f} MHz,"
-                 f" band {corner['band']}, fine {corner['fine']}, divider delay"
+                 f" band {corner['band']}, preset {corner['preset']:.4f} (word {corner['word']},"
+                 f" fine {corner['fine']} while open), divider delay"
                  f" {corner['divider_delay'] * 1e12:.1f} ps, registers tdc_norm {tdc_norm}"
                  f" dco_norm {dco_norm}")
             corner["local"], settled, started, twin = closed_loop(

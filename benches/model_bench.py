@@ -12,6 +12,8 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path[:0] = [str(ROOT), str(HERE)]
 import model.ring_noise as ring_noise  # noqa: E402
+from model import logic  # noqa: E402
+from model.plant import Plant  # noqa: E402
 import blocks  # noqa: E402
 import loop  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -49,16 +51,9 @@ class Steps:
 
 # TUNING
 
-def lock_band(header, netlist, folder, vdd, table, middle, target=blocks.TARGET):
-    """Band by the band-search rule. The table's line through fine 0 and 255
-    decides, and a band within SEARCH_MARGIN of the target is run settled."""
+def lock_band(table, target=blocks.TARGET):
+    """Band by the logic's search rule on the table's line through fine 0 and 255."""
     estimate = blocks.fine32_estimate(table)
-    close = [band for band in range(blocks.BANDS)
-             if abs(estimate[band] / target - 1) < blocks.SEARCH_MARGIN]
-    for band in close:
-        estimate[band] = blocks.settled_frequency(header, netlist, folder, vdd, band, blocks.SEARCH_FINE,
-                                                  middle)
-        note(f"band {band} at fine {blocks.SEARCH_FINE} settled: {estimate[band] / 1e6:.3f} MHz")
     return blocks.band_search(estimate, target), estimate
 
 
@@ -95,7 +90,8 @@ def tuning(header, netlist, folder, vdd, band, middle, target=blocks.TARGET):
          f" {slope / 1e3:.2f} kHz per LSB, d ln f / d ln I {exponent:.3f}")
     note(f"lock band {band} fine {fine}, {frequencies[fine] / 1e6:.3f} MHz from the tail current")
     return {"fine": fine, "slope": slope, "exponent": exponent, "frequencies": frequencies,
-            "currents": currents, "carries": steps}
+            "currents": currents, "carries": steps,
+            "codes_hz": {str(code): frequencies[code] for code in near}}
 
 
 def responses(header, netlist, folder, vdd, band, tuned):
@@ -129,8 +125,11 @@ def dco_check(header, netlist, folder, vdd, band, tuned):
 def noise(header, netlist, folder, vdd, band, fine, exponent, steps):
     with steps("control noise"):
         control = blocks.control_noise(header, netlist, folder, band, fine)
+    # The kicks run on the ring alone, with pgate and ntail held at the DCO's
+    # operating point, because the whole DCO took seven times as long.
     with steps("ring impulse sensitivity"):
-        isf = blocks.ring_isf(header, netlist, folder, vdd, band, fine)
+        held = blocks.dco_bias(header, netlist, folder, vdd, [(band, fine)])[0]
+        isf = blocks.ring_isf(header, netlist, folder, vdd, band, fine, held=held)
     note(f"ISF from {blocks.KICKS} kicks, period {isf['period'] * 1e12:.1f} ps, double-charge"
          f" kicks off by {isf['linearity_error'] * 100:.1f} percent of the peak")
     with steps("cell noise"):
@@ -167,13 +166,13 @@ def noise(header, netlist, folder, vdd, band, fine, exponent, steps):
 
 # BENCH
 
-def band_at(header, netlist, folder, vdd, table, middle, n, steps):
+def band_at(header, netlist, folder, vdd, table, middle, n, steps, band=None):
     """Band, lock code, fine step, carries and code step response of the band
-    that calibration finds for n * 50 MHz."""
+    that calibration finds for n * 50 MHz, or of the band given."""
     target = n * REF_HZ
-    with steps(f"band search n{n}"):
-        band, at_search = lock_band(header, netlist, folder, vdd, table, middle, target)
-    note(f"N = {n}: band {band}, {at_search[band] / 1e6:.2f} MHz at fine {blocks.SEARCH_FINE}")
+    if band is None:
+        band, at_search = lock_band(table, target)
+        note(f"N = {n}: band {band}, {at_search[band] / 1e6:.2f} MHz at fine {blocks.SEARCH_FINE} on the line")
     with steps(f"fine tuning and carries n{n}"):
         tuned = tuning(header, netlist, folder, vdd, band, middle, target)
     with steps(f"code step responses n{n}"):
@@ -185,6 +184,7 @@ def band_at(header, netlist, folder, vdd, table, middle, n, steps):
         "band": band,
         "fine": fine,
         "fine_step_hz": tuned["slope"],
+        "codes_hz": tuned["codes_hz"],
         "carries": [dict(carry, current_path_response={key: shapes[carry["code"]][key]
                                                        for key in ("delay_s", "lag_s", "slow_fraction",
                                                                    "slow_lag_s")})
@@ -194,6 +194,27 @@ def band_at(header, netlist, folder, vdd, table, middle, n, steps):
                                                "frequency_hz", "delay_s", "lag_s")},
         "frequency_per_current": tuned["exponent"],
     }, tuned
+
+
+def corner_params(table, top, low, tdc=None, divider=None):
+    """The model's parameters of one corner. Without the TDC and divider
+    figures they stand in with placeholders, for the band search alone."""
+    return {
+        "corner": None, "source": "schematic", "vdd": None, "temp": None,
+        "bands_hz": table.tolist(),
+        "lock": {"band": top["band"], "fine": top["fine"]},
+        "fine_step_hz": top["fine_step_hz"],
+        "codes_hz": top["codes_hz"],
+        "carries": top["carries"],
+        "response": top["response"],
+        "dco_step": top["dco_step"],
+        "n_bands": {str(LOW_N): low},
+        "tdc": tdc or {"tap_s": 1.0, "phase16_s": 0.0, "cal_codes": [0, 1]},
+        "divider_delay_s": divider or 0.0,
+        "bias_settle_s": None,
+        "frequency_per_current": top["frequency_per_current"],
+        "noise": None,
+    }
 
 
 def measure_corner(header, netlist, folder, vdd, corner, temp, typical):
@@ -206,24 +227,22 @@ def measure_corner(header, netlist, folder, vdd, corner, temp, typical):
         tdc = blocks.tdc_figures(header, netlist, folder, vdd)
     with steps("divider"):
         divider = blocks.divider_delay(header, netlist, folder, vdd)
+    # The model's logic searches on the plant, whose carries can move a band
+    # at its edge, so an N whose band differs is measured again on that band.
+    for n in (16, LOW_N):
+        entry = top if n == 16 else low
+        picked, _ = logic.nearest_code(Plant(corner_params(table, top, low)), n)
+        if picked != entry["band"]:
+            note(f"N = {n}: the logic's search picks band {picked}, not {entry['band']}, so it is measured")
+            if n == 16:
+                top, tuned = band_at(header, netlist, folder, vdd, table, middle, n, steps, picked)
+            else:
+                low, _ = band_at(header, netlist, folder, vdd, table, middle, n, steps, picked)
     band, fine = top["band"], top["fine"]
     with steps("bias power-up"):
         settle = blocks.power_up(header, netlist, folder, vdd, band, fine, tuned["currents"][fine])
-    params = {
-        "corner": corner, "source": "schematic", "vdd": vdd, "temp": temp,
-        "bands_hz": table.tolist(),
-        "lock": {"band": band, "fine": fine},
-        "fine_step_hz": top["fine_step_hz"],
-        "carries": top["carries"],
-        "response": top["response"],
-        "dco_step": top["dco_step"],
-        "n_bands": {str(LOW_N): low},
-        "tdc": tdc,
-        "divider_delay_s": divider,
-        "bias_settle_s": settle,
-        "frequency_per_current": top["frequency_per_current"],
-        "noise": None,
-    }
+    params = dict(corner_params(table, top, low, tdc, divider), corner=corner, vdd=vdd, temp=temp,
+                  bias_settle_s=settle)
     if typical:
         params["noise"] = noise(header, netlist, folder, vdd, band, fine, tuned["exponent"], steps)
     return params, steps.times
@@ -242,7 +261,10 @@ def noise_split(params):
 
 
 def diagnostics(params):
+    plant = Plant(params)
     return {
+        "lock_step_mhz": plant.local_step(16) / 1e6,
+        "lock_step_n8_mhz": plant.local_step(LOW_N) / 1e6,
         "tap_ps": params["tdc"]["tap_s"] * 1e12,
         "fine_step_mhz": params["fine_step_hz"] / 1e6,
         "bias_settle_us": params["bias_settle_s"] * 1e6,

@@ -24,7 +24,7 @@ SEED = 1
 # the ring's own white device noise gives and far above the numerical floor of
 # a noiseless run (0.06 ps at tt).
 TARGET_PERIOD_JITTER = 4e-12
-ANCHOR = (8, blocks.SEARCH_FINE)  # settled run that scales the tail currents to frequency
+ANCHOR = (8, blocks.SEARCH_FINE)  # held run that scales the tail currents to frequency
 NOMINAL_EXPONENT = 0.81           # f against tail current, only to pick the band
 NEIGHBOURS = 3                    # codes either side of the line's estimate
 BAND_TRIES = 3
@@ -117,21 +117,25 @@ def fine_guess(f_low, f_high):
     return round(low_code + (blocks.TARGET - f_low) * (high_code - low_code) / (f_high - f_low))
 
 
+def held_frequencies(header, netlist, folder, vdd, pairs):
+    """Frequency of the ring alone at each (band, fine), on the DCO's bias there."""
+    biases = blocks.dco_bias(header, netlist, folder, vdd, pairs)
+    return [blocks.held_frequency(header, netlist, folder, vdd, held) for held in biases]
+
+
 def target_code(header, netlist, folder, vdd):
-    """Band by the band-search rule and the fine code nearest 800 MHz, with
-    both output buffers, from settled runs and the tail current's power law."""
+    """Band by the band-search rule and the fine code nearest 800 MHz for the
+    ring on held bias, from short runs and the tail current's power law."""
     bands = [(band, blocks.SEARCH_FINE) for band in range(blocks.BANDS)]
-    currents, vref = code_currents(header, netlist, folder, bands)
-    middle = (vdd + vref) / 2
-    anchor = blocks.settled_frequency(header, netlist, folder, vdd, *ANCHOR, middle)
+    currents, _ = code_currents(header, netlist, folder, bands)
+    anchor, = held_frequencies(header, netlist, folder, vdd, [ANCHOR])
     estimate = anchor * (currents / currents[ANCHOR[0]]) ** NOMINAL_EXPONENT
     band = blocks.band_search(estimate)
 
     # The band's own line moves the band by one where the estimate missed.
     low_code, high_code = blocks.SLOPE_CODES
     for _ in range(BAND_TRIES):
-        f_low = blocks.settled_frequency(header, netlist, folder, vdd, band, low_code, middle)
-        f_high = blocks.settled_frequency(header, netlist, folder, vdd, band, high_code, middle)
+        f_low, f_high = held_frequencies(header, netlist, folder, vdd, [(band, low_code), (band, high_code)])
         guess = fine_guess(f_low, f_high)
         step = -1 if guess < 0 else 1 if guess >= blocks.FINE_CODES else 0
         if step == 0 or not 0 <= band + step < blocks.BANDS:
@@ -149,9 +153,8 @@ def target_code(header, netlist, folder, vdd):
     fine = near[nearest]
     if nearest in (0, len(near) - 1) and 0 < fine < blocks.FINE_CODES - 1:
         raise MeasureError(f"the code nearest 800 MHz ({fine}) lies at the edge of the codes tried")
-    frequencies = {code: value for code, value in zip(near, frequencies)}
-    note(f"800 MHz code: band {band} fine {fine}, {frequencies[fine] / 1e6:.2f} MHz from the tail"
-         f" current, d ln f / d ln I {exponent:.3f}")
+    note(f"800 MHz code of the held ring: band {band} fine {fine}, {frequencies[nearest] / 1e6:.2f} MHz from"
+         f" the tail current, d ln f / d ln I {exponent:.3f}")
     return band, fine
 
 
@@ -160,7 +163,9 @@ def target_code(header, netlist, folder, vdd):
 def run(header, netlist, folder, vdd):
     began = time.monotonic()
     band, fine = target_code(header, netlist, folder, vdd)
-    isf = blocks.ring_isf(header, netlist, folder, vdd, band, fine)
+    held = blocks.dco_bias(header, netlist, folder, vdd, [(band, fine)])[0]
+    note(f"ring held at pgate {held[0]:.4f} V and ntail {held[1]:.4f} V; {time.monotonic() - began:.0f} s wall")
+    isf = blocks.ring_isf(header, netlist, folder, vdd, band, fine, held=held)
     floor, _, _ = diffusion(isf["crossings"][1:], lag=1)
     note(f"ISF from {blocks.KICKS} kicks, period {isf['period'] * 1e12:.1f} ps, double-charge kicks off"
          f" by {isf['linearity_error'] * 100:.1f} percent of the peak")
@@ -168,14 +173,15 @@ def run(header, netlist, folder, vdd):
     searched = time.monotonic()
 
     crossings = blocks.injected_ring(header, netlist, folder, vdd, band, fine, density, CYCLES,
-                                     isf["period"], SEED)
+                                     isf["period"], SEED, held=held)
     measured, spread, period = diffusion(crossings)
     predicted, ring = predicted_diffusion(isf["phases"], isf["sensitivity"], density, 1 / period)
     error = error_db(measured, predicted)
     note(f"injected {density:.4g} A^2/Hz into each of {ring_noise.NODES} ring outputs, seed {SEED},"
          f" {CYCLES} cycles at {1e-6 / period:.2f} MHz; method predicts"
          f" {ring['white_dbc_hz_at_1mhz']:.2f} dBc/Hz at 1 MHz")
-    note(f"injected run {time.monotonic() - searched:.0f} s wall, one ngspice process")
+    note(f"search and ISF {searched - began:.0f} s, injected run {time.monotonic() - searched:.0f} s wall,"
+         " one ngspice process")
     return {
         "error_db": abs(error),
         "signed_error_db": error,

@@ -16,17 +16,25 @@ FINE_CODES = (0, 255)
 WINDOW_MHZ = (400.0, 800.0)
 SUPPLY_STEP = 0.01
 
-# Transients are counted in cycles. Each run takes its step from a frequency
-# guess raised by GUESS_MARGIN, so a faster ring still gets 50 steps a cycle.
-# With no guess, the first run spans 8 cycles at 200 MHz in steps for 800 MHz.
+# Transients are counted in cycles of a guessed period. A band run guesses
+# from the runs before it (see band_runs), a target run from its target. The
+# step is set for a ring GUESS_MARGIN faster than guessed, or BAND_ZERO_SPAN
+# faster where the guess may be a whole band span slow, so that it still gets
+# 50 steps a cycle. The first run spans 35 ns in steps for 500 MHz, above the
+# lowest band at every corner.
 STEPS_PER_CYCLE = 50
-SETTLE_CYCLES = 3
-MEASURE_CYCLES = 10
-GUESS_MARGIN = 1.3
-FIRST_STEP = 25e-12
-FIRST_STOP = 45e-9
+SETTLE_CYCLES = 2
+MEASURE_CYCLES = 5
+GUESS_MARGIN = 1.1
+BAND_ZERO_SPAN = 1.6      # fine 255 over fine 0 in band 0, an upper bound
+FIRST_STEP = 40e-12
+FIRST_STOP = 35e-9
 FIRST_START = 5e-9
-PREVIOUS = "previous"
+PREVIOUS = "previous"     # guess from the run before, which may be a band span slower
+
+# Extraction stand-in: signoff sim --at node_cap_scale=1.25 adds a quarter to
+# every ring node's capacitance (see analog/ring.sp). CI leaves it at 1.
+NODE_CAP_SCALE = "SIGNOFF_NODE_CAP_SCALE"
 
 
 # FIGURES
@@ -161,8 +169,48 @@ def bits(band, fine):
 PINS = ["b3", "b2", "b1", "b0", "f7", "f6", "f5", "f4", "f3", "f2", "f1", "f0"]
 
 
-def deck(name, vdd, runs, root):
-    """One deck with a transient for each (label, band, fine, supply, guess) in runs."""
+def node_cap_scale():
+    text = os.environ.get(NODE_CAP_SCALE, "1")
+    try:
+        scale = float(text)
+    except ValueError:
+        raise MeasureError(f"{NODE_CAP_SCALE} is not a number: {text!r}") from None
+    if not math.isfinite(scale) or scale <= 0:
+        raise MeasureError(f"{NODE_CAP_SCALE} must be positive, not {text!r}")
+    return scale
+
+
+def band_runs(vdd):
+    """Band runs in rising band order, each with the period it guesses.
+
+    A guess is an ngspice expression of earlier periods, which are kept in
+    variables because every plot is destroyed after its run, and how much
+    faster than that the ring may be. Band k at fine 0 lies below band k-1 at
+    fine 255 while the bands overlap, and band k's span is taken to be no
+    wider than band k-1's, which holds as the bands narrow towards the top."""
+    runs = []
+    for band in range(BANDS):
+        low = f"$period_{label(band, FINE_CODES[0])}"
+        if band == 0:
+            guesses = (None, (low, BAND_ZERO_SPAN))
+        else:
+            below_low, below_high = (f"$period_{label(band - 1, fine)}" for fine in FINE_CODES)
+            guesses = ((below_high, 1.0), (f"{low} * {below_high} / {below_low}", 1.0))
+        for fine, guess in zip(FINE_CODES, guesses):
+            runs.append((label(band, fine), band, fine, vdd, guess))
+    return runs
+
+
+def label(band, fine):
+    return f"band{band:02d}_fine{fine:03d}"
+
+
+def deck(name, vdd, runs, root, scale=1.0):
+    """One deck with a transient for each (label, band, fine, supply, guess) in runs.
+
+    guess is a frequency in MHz, (ngspice expression for the period from
+    earlier runs, how much faster the ring may be), PREVIOUS, or None for the
+    first run."""
     library = kit_library()
     first = runs[0]
     lines = [
@@ -201,40 +249,49 @@ def deck(name, vdd, runs, root):
         ".control",
         "set num_threads=1",
     ]
-    for label, band, fine, supply, guess in runs:
+    if scale != 1.0:
+        lines += [f"alterparam ring node_cap_scale={scale:g}", "reset"]
+    previous = None
+    for run_label, band, fine, supply, guess in runs:
+        if guess == PREVIOUS:
+            guess = (f"$period_{previous}", BAND_ZERO_SPAN)
+        previous = run_label
         lines.append(f"alter vdd dc = {supply:.6f}")
         for pin, bit in zip(PINS, bits(band, fine)):
             lines.append(f"alter v{pin} dc = {supply * bit:.6f}")
-        if guess == PREVIOUS:
-            lines.append("tran $step $stop $start $step")
+        if isinstance(guess, tuple):
+            # A failed measure leaves its period at zero, which stops the runs that guess from it.
+            expression, ahead = guess
+            lines += [
+                f"let guess = {expression}",
+                f"let step_next = guess / {ahead * GUESS_MARGIN * STEPS_PER_CYCLE:.4g}",
+                f"let start_next = guess * {SETTLE_CYCLES}",
+                f"let stop_next = guess * {SETTLE_CYCLES + MEASURE_CYCLES}",
+                "set step = \"$&step_next\"",
+                "set start = \"$&start_next\"",
+                "set stop = \"$&stop_next\"",
+                "tran $step $stop $start $step",
+            ]
         else:
             step, start, stop = transient(guess)
             lines.append(f"tran {step:.4e} {stop:.4e} {start:.4e} {step:.4e}")
-        lines.append(f"wrdata {label}.txt v(outp) v(outn) v(xdco.vref) v(vdd)")
-
-        # Next step from this period
-        # A failed measure leaves the step zero or negative, so the next run fails instead of reusing this one.
         lines += [
-            "let rise_first = -1",
-            "let rise_last = -1",
+            f"wrdata {run_label}.txt v(outp) v(outn) v(xdco.vref) v(vdd)",
+            "let rise_first = 0",
+            "let rise_last = 0",
             "meas tran rise_first when v(outp)=v(outn) rise=1",
-            "meas tran rise_last when v(outp)=v(outn) rise=5",
-            f"let period = (rise_last - rise_first) / 4 / {GUESS_MARGIN}",
-            f"let step_next = period / {STEPS_PER_CYCLE}",
-            f"let start_next = period * {SETTLE_CYCLES}",
-            f"let stop_next = period * {SETTLE_CYCLES + MEASURE_CYCLES}",
-            "set step = \"$&step_next\"",
-            "set start = \"$&start_next\"",
-            "set stop = \"$&stop_next\"",
+            "meas tran rise_last when v(outp)=v(outn) rise=3",
+            "let period = (rise_last - rise_first) / 2",
+            f"set period_{run_label} = \"$&period\"",
             "destroy all",
         ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(workdir, name, vdd, runs, root):
+def simulate(workdir, name, vdd, runs, root, scale=1.0):
     path = workdir / f"{name}.sp"
-    path.write_text(deck(name, vdd, runs, root))
+    path.write_text(deck(name, vdd, runs, root, scale))
     for label, *_ in runs:
         (workdir / f"{label}.txt").unlink(missing_ok=True)
     with open(workdir / f"{name}.log", "w") as log:
@@ -263,15 +320,14 @@ def measure_run(path):
 def run(workdir, vdd, root):
     table = np.zeros((BANDS, 2))
     swings, set_values = [], []
-    runs = []
-    for band in range(BANDS):
-        for fine in FINE_CODES:
-            runs.append((f"band{band:02d}_fine{fine:03d}", band, fine, vdd, PREVIOUS if runs else None))
-    results = simulate(workdir, "bands", vdd, runs, root)
+    scale = node_cap_scale()
+    if scale != 1.0:
+        print(f"ring node capacitance scaled by {scale:g}", file=sys.stderr)
+    results = simulate(workdir, "bands", vdd, band_runs(vdd), root, scale)
 
     for band in range(BANDS):
         for column, fine in enumerate(FINE_CODES):
-            f, swing, set_value = results[f"band{band:02d}_fine{fine:03d}"]
+            f, swing, set_value = results[label(band, fine)]
             table[band, column] = f
             if WINDOW_MHZ[0] <= f <= WINDOW_MHZ[1]:
                 swings.append(swing)
@@ -283,7 +339,7 @@ def run(workdir, vdd, root):
         band, fine = choose_code(table, target)
         for tag, supply in (("low", vdd * (1 - SUPPLY_STEP)), ("nom", vdd), ("high", vdd * (1 + SUPPLY_STEP))):
             runs.append((f"f{target:.0f}_{tag}", band, fine, supply, target))
-    results = simulate(workdir, "targets", vdd, runs, root)
+    results = simulate(workdir, "targets", vdd, runs, root, scale)
 
     sensitivities = []
     for target in WINDOW_MHZ:

@@ -39,7 +39,7 @@ endmodule
 // logic and the stimulus share one top module.
 module loop_stimulus #(
   parameter logic [3:0] BAND     = 4'd7,
-  parameter logic [7:0] FINE     = 8'd128,
+  parameter logic [11:0] FINE    = 12'd2048,   // fine preset times 16
   parameter logic [4:0] N        = 5'd16,
   parameter logic [7:0] KP_MANT  = 8'd176,
   parameter logic [3:0] KP_SHIFT = 4'd12,

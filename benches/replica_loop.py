@@ -24,14 +24,14 @@ CORNERS = {
     "ff_n40C_1v89": ("ff", "low", "low", -40.0, 1.89),
 }
 
-# Tail current of one ring cell at 400 and 800 MHz. tt and ss are the ring testbench's
-# tuning, ff a transient of this bench's ring (433 and 875 MHz at 200 and 480 uA).
+# Tail current of one ring cell at 400 and 800 MHz: the osc bench's codes for
+# them at 0922008, through the control path into one cell's tail.
 TAILS = {
-    "tt_27C_1v80": (260e-6, 600e-6),
-    "ss_125C_1v71": (390e-6, 880e-6),
-    "ff_n40C_1v89": (180e-6, 430e-6),
+    "tt_27C_1v80": (220e-6, 500e-6),
+    "ss_125C_1v71": (305e-6, 735e-6),
+    "ff_n40C_1v89": (170e-6, 365e-6),
 }
-TOP_BAND_TAIL = 1120e-6           # above the ss top code, where pgate sits lowest
+TOP_BAND_TAIL = 1155e-6           # just above the ss top code (1150 uA), where pgate sits lowest
 VTOI_GAIN = 2                     # ring tail current over iin
 PGATE_FLOOR = 0.2
 RAISE_STOP, RAISE_STEP = 0.2, 0.002

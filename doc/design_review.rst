@@ -151,7 +151,7 @@ column says so, and the part stands in ``signoff/pending``.
        at ff first, and the two-run form serves where a corner would pass
        30 minutes.
      - Wall time of each bench step printed in the CI log, and the timed
-       runs recorded in ``doc/notes/loop-timing.md``. The ff slice is the
+       runs recorded in ``doc/notes/run-time.md``. The ff slice is the
        transistor run at ff (262 ns of the whole loop): 1,706 s in a hand
        run of the bench at e677738 with four to five ngspice runs on 8
        cores, about 6.5 s per simulated ns with its operating points, and
@@ -214,7 +214,7 @@ its decks with the machine's cores busy.
        time limit set from such a timing.
      - ``lock_typical``, ``lock_corners`` and ``power`` judged in CI, and
        each step's wall time printed in the CI log. The timings are in
-       ``doc/notes/loop-timing.md``. In the CI run at 5fd21f5 tt and ss
+       ``doc/notes/run-time.md``. In the CI run at 5fd21f5 tt and ss
        locked in 52 and 49 minutes. At ff the whole loop deck found no
        operating point from the settled DCO. The whole-loop decks now hold
        every node at their start (``doc/notes/loop-ff-operating-point.md``).
@@ -339,7 +339,7 @@ Review of the changed plan
        README. At 8e695bd the run took 67 minutes and about 257
        core-minutes, over the 45 minutes and 200 core-minutes aimed at. At
        a1292b4 it took 41.8 minutes and about 191 core-minutes. The budget
-       by bench is in ``doc/notes/loop-timing.md``.
+       by bench is in ``doc/notes/run-time.md``.
    * - M4
      - Drawing the three leaf cells apart leaves the ring's return wire and
        the wires to the replica in no netlist.
@@ -480,7 +480,7 @@ jitter from its parameter files.
        minutes and about 191 core-minutes, the loop bench 28 to 32 minutes a
        corner. The cuts (KLU, trtol 7 in the transistor run, runs that end
        on a done flag, shorter band search) and the bench-by-bench budget are
-       in ``doc/notes/loop-timing.md``. With the frozen twin the loop bench
+       in ``doc/notes/run-time.md``. With the frozen twin the loop bench
        took 30.8 minutes at tt in the CI run at 3435962 (``loop_bench_time``
        in ``signoff/pending``).
    * - C9
@@ -550,3 +550,87 @@ Review of the changed plan, noise and hops
      - margin
      - Codes tied by static drivers, five cycles, about 140 s.
      - The twin took 289 s at tt in the CI run at 3435962.
+
+Review of the quiet DCO
+-----------------------
+
+.. list-table:: Cases from the review of the quiet DCO
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - Q1
+     - Three met rows (lock at ff, the lowest duty at ff, the noise
+       method's known answer) were put on the pending list after a CI run
+       missed them.
+     - serious
+     - The three rows leave the pending list and are met again through Q2,
+       Q4 and Q5. The ``load_overdrive`` reason gives pgate at the ss top
+       band as it is measured.
+     - ``duty_low`` and ``noise_method_error`` met in the clean-clone CI
+       run at f8a1515, and ``lock_corners`` at tt and ss there. That run
+       was stopped before the ff corner's lock (``doc/notes/run-time.md``),
+       so lock at ff is shown only by the hand runs at 8448b62 and 6892798. pgate is 0.222 V at 1155 uA
+       at ss on the new V-to-I (``make replica_loop`` at 025b2c3).
+   * - Q2
+     - An integer preset holds the phase up to 0.5/Kp taps off (1.43 taps
+       at ff), which with the 12-step start sits on the lock window's edge,
+       and the settling run ended at 70 cycles.
+     - serious
+     - The integrator is preset with 4 fraction bits from the loop bench's
+       tuning and from the code stored for each N (register FRACTION).
+       The settling run is capped at 256 cycles and ends on the lock
+       criterion.
+     - Logic bench and model cases with the preset exact and 0.5 LSB off
+       either way from the 12-step start lock at three corners (40 to 44
+       cycles, ``doc/notes/logic-fractional-preset.md``). The loop bench
+       locked at ff, tt and ss by hand (``doc/notes/loop-ff-lock.md``)
+       and ``lock_corners`` at tt and ss in the CI run at f8a1515.
+   * - Q3
+     - The extracted ring cannot reach 800 MHz at ss without a trim, and
+       the V-to-I's pass device is in triode at the ss top code.
+     - serious
+     - Stage plates 4.1 um (the trim, about 54% of each node at ss),
+       V-to-I resistors at w=7.5 for 0.11 V more on vs, band DAC base at
+       w=10, and a ``node_cap_scale`` parameter on the ring's wire
+       estimates.
+     - The osc bench at ss with ``node_cap_scale=1.25`` reaches 800 MHz at
+       band 13, fine 184, with no band compressed
+       (``doc/notes/ring-extraction-headroom.md``). The pass device is at
+       the edge of saturation at that code and still in triode at the
+       very top code, which the note says.
+   * - Q4
+     - The duty at ff sat 1.6 sigma from 45%, and a sample's miss said
+       nothing about the change that preceded it.
+     - serious
+     - The second inverter's pfet is 7.5 um, which centres the 400 MHz
+       duty at ff. The cause was the ring's own 42.5% single-ended duty at
+       band 0, not spread.
+     - A 40-sample buffer run at ff (mean 47.09%, sigma 0.373, lowest
+       46.35%) and 12 samples at tt and ss (``doc/notes/buffer-duty-ff.md``),
+       and ``duty_low`` and ``duty_high`` in CI.
+   * - Q5
+     - CI took 62.5 minutes and about 333 core-minutes, beyond what a
+       2-core machine finishes within two hours.
+     - serious
+     - The noise method runs on the ring with its bias held (4.3 minutes
+       against a 20-minute time-out). The loop bench runs one ngspice run
+       at a time with shorter band runs, the buffer bench starts its
+       windows 40 ns earlier, and the osc bench guesses each run's period.
+     - The README's table of core-minutes by bench from the clean-clone
+       run. The budget is still missed there (``doc/notes/run-time.md``).
+   * - Q6
+     - The bandwidth rows took the band's mean step, while at ss the lock
+       code sat on a carry 22% above it, and at ff they mixed two bands.
+     - margin
+     - The model takes the step between the two measured codes that
+       bracket N times 50 MHz on the band that the logic's search picks.
+       The fine DAC's bit 0 and 1 stacks were widened, which brings the
+       carries into bit 2 and above from 0.25 to 0.44 LSB to within
+       0.06 LSB.
+     - ``bandwidth_n8``, ``bandwidth_n16`` and ``peaking_*`` at three
+       corners in CI (``doc/notes/model-lock-step.md``).

@@ -75,7 +75,9 @@ class LinearLoop:
     phase moved by one LSB over one period in TDC steps, and P(z) the fine
     code's period-averaged response with its delay and lags. The step and
     the response are those measured on N's own band where the parameters
-    hold them.
+    hold them. The step is the one at the lock code where the parameters
+    hold the codes about it, which must then lie on the band that the
+    logic's search picks, the band its normalisation is counted on.
     """
 
     def __init__(self, params, n, registers=None, kp=None, ki=None):
@@ -84,7 +86,14 @@ class LinearLoop:
         self.params = params
         self.n = n
         self.tap_s = plant.tap_s
-        self.step_hz = tuning["fine_step_hz"]
+        self.step_hz = plant.local_step(n)
+        if self.step_hz is None:
+            self.step_hz = tuning["fine_step_hz"]
+        else:
+            band, _ = band_search(plant, n)
+            if band != tuning["band"]:
+                raise ValueError(f"the logic's search picks band {band} for N = {n}, but the step was"
+                                 f" measured on band {tuning['band']}")
         self.centre_hz = n * REF_HZ
         self.g = self.step_hz / (n * REF_HZ ** 2 * self.tap_s)
         if kp is None or ki is None:

@@ -82,10 +82,15 @@ class LoopFilter:
         total = wrap(self.integral + proportional, 23)
         return increment, total
 
+    @property
+    def level(self):
+        """Integrator in 8.4 format."""
+        return (self.integral >> 8) & 0xFFF
+
     def code(self, run, phase_error, preset):
-        """Filter output in 8.4 format, as seen between two rising edges."""
+        """Filter output in 8.4 format, as seen between two rising edges; preset is 8.4 too."""
         if not run:
-            return preset << 4
+            return preset
         _, total = self._terms(phase_error)
         if total > TOP:
             return 0xFFF
@@ -97,7 +102,7 @@ class LoopFilter:
              tdc_norm, dco_norm, preset):
         increment, total = self._terms(phase_error)
         if not run:
-            integral = preset << FRAC
+            integral = preset << (FRAC - 4)
         else:
             integral = wrap(self.integral + increment, 23)
             if (total > TOP and increment > 0) or (total < 0 and increment < 0):
@@ -112,23 +117,38 @@ class LoopFilter:
         self.integral = integral
 
 
+def preset_word(code):
+    """8.4 word of a fine code with a fraction, to the nearest sixteenth."""
+    word = math.floor(16 * code + 0.5)
+    if not 0 <= word <= 0xFFF:
+        raise ValueError(f"fine code {code} is outside the 8.4 range")
+    return word
+
+
+def nearest_fine(preset):
+    """Fine code nearest an 8.4 preset, half up, held at 255."""
+    return min(0xFF, (preset + 8) >> 4)
+
+
 class SigmaDelta:
     """First-order sigma-delta from the 8.4 code to the 8-bit fine code."""
+
+    HALF = 8
 
     def __init__(self):
         self.reset()
 
     def reset(self):
-        self.residue = 0
+        self.residue = self.HALF
         self.fine_reg = 0
 
     def fine(self, run, preset):
-        return self.fine_reg if run else preset
+        return self.fine_reg if run else nearest_fine(preset)
 
     def step(self, run, code, preset):
         if not run:
-            self.residue = 0
-            self.fine_reg = preset
+            self.residue = self.HALF
+            self.fine_reg = nearest_fine(preset)
             return
         total = self.residue + (code & 0xF)
         rounded = (code >> 4) + (total >> 4)
@@ -175,7 +195,7 @@ class LoopLogic:
     """
 
     def __init__(self, **registers):
-        self.registers = {"band_set": 7, "fine_preset": 128, "n_set": 16,
+        self.registers = {"band_set": 7, "fine_preset": 128 << 4, "n_set": 16,
                           "tdc_norm": DEFAULT_TDC_NORM, "dco_norm": DEFAULT_DCO_NORM,
                           **DEFAULT_GAINS}
         self.registers.update(registers)
@@ -340,42 +360,47 @@ STIMULUS_NAMES = ("band_set", "fine_preset", "n_set", "kp_mant", "kp_shift", "ki
 RESPONSE_NAMES = ("band", "fine", "n", "align", "lock", "tdc_count", "phase_error")
 
 
-def loop_vectors(params, lock_cycles=200, hop_cycles=1000, step_taps=12, hop_n=8):
-    """Per-cycle inputs and outputs of pll_logic closed around the plant.
+def loop_vectors(params, lock_cycles=200, hop_cycles=1000, step_taps=12, hop_n=8, preset=None):
+    """Per-cycle inputs and outputs of pll_logic closed around the plant, and
+    the DCO's mean frequency over each reference period.
 
     A lock at N = 16 from a divider-late phase step, then a hop: the loop is
     opened for three cycles with N, band and fine set to the hop's entry and
-    closed again from a realigned divider.
+    closed again from a realigned divider. preset is the 8.4 fine preset at
+    N = 16, by default the plant's lock code; the DCO starts on its nearest
+    code, which the open loop drives.
     """
     from model.plant import Dco, Plant
 
     plant = Plant(params)
-    band, fine = plant.lock_band, plant.lock_fine
-    registers = {"band_set": band, "fine_preset": fine, "n_set": 16,
+    band = plant.lock_band
+    preset = plant.lock_fine << 4 if preset is None else preset
+    registers = {"band_set": band, "fine_preset": preset, "n_set": 16,
                  "tdc_norm": min(255, round(128 * plant.tap_s / 34e-12)),
                  "dco_norm": min(255, round(128 * 0.3e6 / plant.slope(band))), **DEFAULT_GAINS}
     hop_band, hop_fine = nearest_code(plant, hop_n)
     loop = LoopLogic(**registers)
-    dco = Dco(plant, band, fine)
+    dco = Dco(plant, band, nearest_fine(preset))
     phase = step_taps * plant.tap_s + plant.phase16_s
-    rows = []
+    rows, frequencies = [], []
     for cycle in range(lock_cycles + hop_cycles):
         enable = 1
         if lock_cycles <= cycle < lock_cycles + 3:
             enable = 0
-            registers.update(band_set=hop_band, fine_preset=hop_fine, n_set=hop_n)
+            registers.update(band_set=hop_band, fine_preset=hop_fine << 4, n_set=hop_n)
         q = plant.tdc_word(phase)
         out = loop.step(enable, q, **registers)
         rows.append(([enable, q] + [registers[name] for name in STIMULUS_NAMES],
                      [out[name] for name in RESPONSE_NAMES]))
         dco.set_code(out["band"], out["fine"])
         cycles = dco.advance(20e-9)
+        frequencies.append(cycles / 20e-9)
         if out["align"]:
             phase = plant.phase16_s
         else:
             phase += (out["n"] - cycles) / dco.frequency
             phase -= 20e-9 * round(phase / 20e-9)
-    return rows
+    return rows, frequencies
 
 
 def nearest_code(plant, n):
@@ -384,6 +409,61 @@ def nearest_code(plant, n):
     band = max([b for b in range(16) if plant.frequency(b, BAND_FINE) <= target] or [0])
     fine = min(range(256), key=lambda code: abs(plant.frequency(band, code) - target))
     return band, fine
+
+
+def tuned_code(plant, band, n):
+    """Fine code with fraction whose dither between the two codes around
+    n * 50 MHz averages to that frequency, in band."""
+    target = n * 50e6
+    below = [code for code in range(255) if plant.frequency(band, code) <= target < plant.frequency(band, code + 1)]
+    if not below:
+        raise ValueError(f"band {band} does not reach {target / 1e6:.1f} MHz between two fine codes")
+    code = below[0]
+    low, high = plant.frequency(band, code), plant.frequency(band, code + 1)
+    return code + (target - low) / (high - low)
+
+
+# PRESET CASES
+# The integrator starts on the preset. A preset half an LSB off the tuned
+# code is what an integer preset can cost, and its static phase error of
+# 0.5 / Kp taps decays with the loop's slow mode of about Kp / Ki cycles.
+PRESET_CASE_CYCLES = 600        # about 9 Kp / Ki at the register defaults
+PRESET_CASE_OFFSETS = {"exact": 0.0, "plus_half": 0.5, "minus_half": -0.5}
+LOCK_JUDGED_CYCLES = 20
+LOCK_TAPS = 2
+LOCK_FREQUENCY_ERROR = 1e-3
+
+
+def preset_case(params, offset, cycles=PRESET_CASE_CYCLES, step_taps=12):
+    """Vectors and frequencies of a lock at N = 16 with the 8.4 preset nearest the tuned
+    code plus offset LSB; returns them with the preset and the tuned code."""
+    from model.plant import Plant
+
+    plant = Plant(params)
+    tuned = tuned_code(plant, plant.lock_band, 16)
+    preset = preset_word(tuned + offset)
+    rows, frequencies = loop_vectors(params, lock_cycles=cycles, hop_cycles=0, step_taps=step_taps,
+                                     preset=preset)
+    return rows, frequencies, preset, tuned
+
+
+def lock_verdict(rows, frequencies, n=16):
+    """The loop's lock criterion over the last LOCK_JUDGED_CYCLES cycles of a run:
+    every TDC code within LOCK_TAPS of centre, the mean frequency within
+    LOCK_FREQUENCY_ERROR of n * 50 MHz and lock asserted. Returns (locked,
+    first cycle with lock asserted or None, worst TDC offset, frequency error)."""
+    if len(rows) != len(frequencies) or len(rows) < LOCK_JUDGED_CYCLES:
+        raise ValueError(f"{len(rows)} vector rows and {len(frequencies)} frequencies, "
+                         f"at least {LOCK_JUDGED_CYCLES} of each needed")
+    lock_index = RESPONSE_NAMES.index("lock")
+    count_index = RESPONSE_NAMES.index("tdc_count")
+    tail = rows[-LOCK_JUDGED_CYCLES:]
+    worst = max(abs(response[count_index] - CENTRE) for _, response in tail)
+    error = sum(frequencies[-LOCK_JUDGED_CYCLES:]) / LOCK_JUDGED_CYCLES / (n * 50e6) - 1.0
+    asserted = all(response[lock_index] for _, response in tail)
+    first = next((cycle for cycle, (_, response) in enumerate(rows) if response[lock_index]), None)
+    locked = asserted and worst <= LOCK_TAPS and abs(error) <= LOCK_FREQUENCY_ERROR
+    return locked, first, worst, error
 
 
 def write_vectors(path, rows):
@@ -443,7 +523,7 @@ def raised_shifts(kp_shift, ki_shift):
 class Registers:
     """rtl/regs.sv."""
 
-    CONTROL, KP, KI, STATUS, NORMS, TABLE_SELECT, TABLE, HALF_TAPS, COUNT_SPAN = range(9)
+    CONTROL, KP, KI, STATUS, NORMS, TABLE_SELECT, TABLE, HALF_TAPS, COUNT_SPAN, FRACTION = range(10)
 
     def __init__(self):
         self.reset()
@@ -459,6 +539,7 @@ class Registers:
         self.table_write = 0
         self.table_band = 0
         self.table_fine = 0
+        self.fraction = 0
 
     @classmethod
     def refused(cls, address, data):
@@ -472,6 +553,8 @@ class Registers:
             return False
         if address == cls.TABLE_SELECT:
             return not n_valid(data & 0x1F) or bool(data >> 5)
+        if address == cls.FRACTION:
+            return bool(data >> 4)
         return True
 
     def step(self, write, address, data):
@@ -492,10 +575,13 @@ class Registers:
                 self.table_n = data & 0x1F
             elif address == self.TABLE:
                 self.table_write = 1
-                self.table_band, self.table_fine = (data >> 8) & 0xF, data & 0xFF
+                self.table_band, self.table_fine = (data >> 8) & 0xF, (data & 0xFF) << 4 | self.fraction
+                self.fraction = 0
+            elif address == self.FRACTION:
+                self.fraction = data & 0xF
 
     def read(self, address, status, stored_band, stored_fine, tdc_norm, dco_norm, half_taps, count_span):
-        """read_data of the address; status is the six-bit word the top assembles."""
+        """read_data of the address; status is the six-bit word the top assembles, stored_fine is 8.4."""
         if address == self.CONTROL:
             return (self.target_n << 8) | (self.reuse << 1) | self.enable
         if address == self.KP:
@@ -509,11 +595,13 @@ class Registers:
         if address == self.TABLE_SELECT:
             return self.table_n
         if address == self.TABLE:
-            return (stored_band << 8) | stored_fine
+            return (stored_band << 8) | stored_fine >> 4
         if address == self.HALF_TAPS:
             return half_taps
         if address == self.COUNT_SPAN:
             return count_span
+        if address == self.FRACTION:
+            return stored_fine & 0xF
         return 0
 
 
@@ -584,7 +672,10 @@ class FreqCounter:
 
 
 class BandSearch:
-    """rtl/band_search.sv: band and fine search, short lock and the code table."""
+    """rtl/band_search.sv: band and fine search, short lock and the code table.
+
+    fine, best_fine and the table's fine codes are 8.4.
+    """
 
     def __init__(self):
         self.reset()
@@ -600,7 +691,7 @@ class BandSearch:
         self.lock_wait = 0
         self.low_side = 0
         self.band = 0
-        self.fine = BAND_FINE
+        self.fine = BAND_FINE << 4
         self.align = 0
         self.close = 0
         self.boost = 0
@@ -614,7 +705,7 @@ class BandSearch:
     def read(self, n):
         return self.band_table[slot(n)], self.fine_table[slot(n)]
 
-    def step(self, start, search, short_lock, n, count_done, count, lock, code,
+    def step(self, start, search, short_lock, n, count_done, count, lock, level,
              write=0, write_n=16, write_band=0, write_fine=0):
         state = self.state
         self.count_start = 0
@@ -636,7 +727,7 @@ class BandSearch:
         elif state == "BAND_TRY":
             self.state = "BAND_WAIT"
             self.band = self.best_band | self.band_bit
-            self.fine = BAND_FINE
+            self.fine = BAND_FINE << 4
             self.settle = 0
         elif state in ("BAND_WAIT", "CHECK_SETTLE", "FINE_WAIT"):
             limit = SETTLE_BAND if state == "BAND_WAIT" else SETTLE_FINE
@@ -656,7 +747,7 @@ class BandSearch:
             self.low_side, self.band, self.fine, self.settle = 1, 0, 0, 0
             self.state = "CHECK_SETTLE" if self.best_band == 0 else "HIGH_CHECK"
         elif state == "HIGH_CHECK":
-            self.low_side, self.band, self.fine, self.settle = 0, 15, 255, 0
+            self.low_side, self.band, self.fine, self.settle = 0, 15, 255 << 4, 0
             self.state = "CHECK_SETTLE" if self.best_band == 15 else "FINE_TRY"
             self.fine_bit, self.best_fine = 0x80, 0
         elif state == "CHECK_COUNT":
@@ -669,7 +760,7 @@ class BandSearch:
         elif state == "FINE_TRY":
             self.state = "FINE_WAIT"
             self.band = self.best_band
-            self.fine = self.best_fine | self.fine_bit
+            self.fine = ((self.best_fine >> 4) | self.fine_bit) << 4
             self.settle = 0
         elif state == "FINE_COUNT":
             if count_done:
@@ -700,8 +791,7 @@ class BandSearch:
                 self.state, self.lock_timeout, self.boost, self.lock_wait = "RECORD", int(not lock), 0, 0
         elif state == "RECORD":
             if self.lock_wait & 0x3FF == RECORD_CYCLES:
-                whole = code >> 4
-                self.best_fine = (whole + ((code >> 3) & 1 if whole != 0xFF else 0)) & 0xFF
+                self.best_fine = level
                 self.state = "FINISH"
             else:
                 self.lock_wait = (self.lock_wait + 1) & 0x1FFF
@@ -813,7 +903,7 @@ class HopSequencer:
         self.count_start = 0
         self.load_request = 0
         self.release_request = 0
-        self.pending_n, self.pending_band, self.pending_fine = 16, 0, 0
+        self.pending_n, self.pending_band, self.pending_fine, self.pending_code = 16, 0, 0, 0
         self.load_ack_sync = [0, 0]
         self.release_ack_sync = [0, 0]
         self.n_now, self.band_now, self.preset = 16, 0, 0
@@ -862,7 +952,8 @@ class HopSequencer:
         self.count_start = 0
         if state == "IDLE":
             if follow:
-                self.n_now, self.band_now, self.preset, self.close = loop_n, loop_band, loop_fine, follow_close
+                self.n_now, self.band_now, self.close = loop_n, loop_band, follow_close
+                self.preset = loop_fine << 4
             elif start:
                 self.state, self.busy, self.tile_sel, self.timer, self.lock_timeout = "SELECT_REF", 1, 0, 0, 0
         elif state == "SELECT_REF":
@@ -871,10 +962,11 @@ class HopSequencer:
             else:
                 self.timer += 1
         elif state == "FREEZE":
-            self.state, self.close, self.boost, self.preset = "LOAD", 0, 0, loop_fine
+            self.state, self.close, self.boost, self.preset = "LOAD", 0, 0, loop_fine << 4
         elif state == "LOAD":
             self.state = "ADOPT"
             self.pending_n, self.pending_band, self.pending_fine = target_n, table_band, table_fine
+            self.pending_code = nearest_fine(table_fine)
             self.load_request ^= 1
         elif state == "ADOPT":
             if load_acked == self.load_request:
@@ -932,7 +1024,7 @@ class HopSequencer:
         if self.staged:
             self.staged, self.bank_n, self.load_ack = 0, self.pending_n, load
         elif load != self.load_ack:
-            self.bank_active, self.bank_band, self.bank_fine = 1, self.pending_band, self.pending_fine
+            self.bank_active, self.bank_band, self.bank_fine = 1, self.pending_band, self.pending_code
             if self.pending_n < n:
                 self.staged, self.bank_n = 1, n
             else:
@@ -1042,6 +1134,7 @@ class CalibratingLogic:
         error = self.loop_error(controls)
         run, preset = controls["run"], controls["preset"]
         code = self.filter.code(run, error, preset)
+        level = self.filter.level
         loop_fine = self.modulator.fine(run, preset)
         stored_band, stored_fine = searcher.read(self.read_n())
         lock = self.detector.lock
@@ -1063,7 +1156,7 @@ class CalibratingLogic:
             raise NotImplementedError("the TDC and DCO normalisations are mirrored by their results only")
         counter.step(count_start, phase == DCO_PHASE, phase == RUN_PHASE)
         search_start, search_flag, short_lock, search_n, hop_start = sequencer_outputs
-        searcher.step(search_start, search_flag, short_lock, search_n, count_done, count, lock, code,
+        searcher.step(search_start, search_flag, short_lock, search_n, count_done, count, lock, level,
                       *table_write)
         hopper.step(hop_start, int(phase != RUN_PHASE), search_close,
                     target_n, stored_band, stored_fine, lock,
@@ -1217,18 +1310,20 @@ class DividedPlant:
 def top_vectors(params, offset=87, cycles_per_hop=700):
     """Per-cycle inputs and outputs of skytileclock_logic from a completed calibration.
 
-    The table holds the plant's codes for N = 8 and 16, the N = 16 entry off
-    by offset, and the top runs a hop to 16, to 8 and back to 16.
+    The table holds the plant's tuned codes for N = 8 and 16 with their
+    fractions, the N = 16 entry off by offset, and the top runs a hop to 16,
+    to 8 and back to 16.
     """
     model = DividedPlant(params)
     tdc_norm, dco_norm = plant_norms(model.plant)
     logic = CalibratingLogic(calibrated=True, tdc_norm=tdc_norm, dco_norm=dco_norm)
-    band8, fine8 = nearest_code(model.plant, 8)
-    band16, fine16 = nearest_code(model.plant, 16)
-    writes = [(Registers.TABLE_SELECT, 8), (Registers.TABLE, band8 << 8 | fine8),
-              (Registers.TABLE_SELECT, 16),
-              (Registers.TABLE, band16 << 8 | min(max(fine16 + offset, 0), 255)),
-              (Registers.CONTROL, 16 << 8 | 3)]
+    writes = []
+    for n, moved in ((8, 0), (16, offset)):
+        band, _ = nearest_code(model.plant, n)
+        fine = preset_word(min(max(tuned_code(model.plant, band, n) + moved, 0), 255))
+        writes += [(Registers.TABLE_SELECT, n), (Registers.FRACTION, fine & 0xF),
+                   (Registers.TABLE, band << 8 | fine >> 4)]
+    writes.append((Registers.CONTROL, 16 << 8 | 3))
     schedule = {BIAS_WAIT_CYCLES + 8 + 2 * k: write for k, write in enumerate(writes)}
     hop8 = BIAS_WAIT_CYCLES + 20 + cycles_per_hop
     schedule[hop8] = (Registers.CONTROL, 8 << 8 | 3)

@@ -153,7 +153,9 @@ class Loop:
         band = self.plant.lock_band if band is None else band
         preset = self.plant.lock_fine if preset is None else preset
         tdc_norm, dco_norm = normalisation(self.plant)
-        settings = {"band_set": band, "fine_preset": preset, "n_set": n,
+        fine_preset = logic.preset_word(preset)
+        preset = logic.nearest_fine(fine_preset)
+        settings = {"band_set": band, "fine_preset": fine_preset, "n_set": n,
                     "tdc_norm": tdc_norm, "dco_norm": dco_norm, **logic.DEFAULT_GAINS}
         settings.update(registers or {})
         self.logic = logic.LoopLogic(**settings)
@@ -175,11 +177,11 @@ class Loop:
         for _ in range(3):
             self.logic.rising_edge(1)
             self.logic.decode.capture(self.plant.tdc_word(0.0))
-        self.logic.filter.integral = preset << logic.FRAC
-        self.logic.modulator.residue = 0
-        self.logic.modulator.fine_reg = preset
+        self.logic.filter.integral = preset << (logic.FRAC - 4)
+        self.logic.modulator.residue = logic.SigmaDelta.HALF
+        self.logic.modulator.fine_reg = logic.nearest_fine(preset)
         self.logic.decode.count = logic.CENTRE
-        self.dco.reset(self.logic.registers["band_set"], preset)
+        self.dco.reset(self.logic.registers["band_set"], logic.nearest_fine(preset))
 
     def inject(self, frequency_hz, reference_s):
         self.frequency_noise = np.asarray(frequency_hz, dtype=float)

@@ -52,6 +52,22 @@ def check_response(response):
         raise ValueError("response times must not be negative")
 
 
+def code_frequencies(table):
+    """{code: Hz} of the codes measured about a lock code, rising with the code."""
+    if not table:
+        return {}
+    codes = {int(code): float(value) for code, value in table.items()}
+    ordered = sorted(codes)
+    if ordered[0] < 0 or ordered[-1] >= FINE_CODES:
+        raise ValueError("a measured fine code is out of range")
+    values = [codes[code] for code in ordered]
+    if not all(value > 0 and math.isfinite(value) for value in values):
+        raise ValueError("code frequencies must be positive and finite")
+    if any(high <= low for low, high in zip(values, values[1:])):
+        raise ValueError("code frequencies do not rise with the code")
+    return codes
+
+
 def carry_excess(carries, step_hz):
     """Carry step less the slope, in LSB of the slope, by the carry's lower code."""
     excess = {}
@@ -85,11 +101,13 @@ class Plant:
         # entry of its own keeps its band's step, carries and response, and
         # any other N falls back on the lock band's.
         self.tunings = {16: {"band": self.lock_band, "fine": self.lock_fine,
-                             "fine_step_hz": self.fine_step_hz, "response": self.response}}
+                             "fine_step_hz": self.fine_step_hz, "response": self.response,
+                             "codes_hz": code_frequencies(params.get("codes_hz"))}}
         for n, entry in params.get("n_bands", {}).items():
             self.tunings[int(n)] = {"band": int(entry["band"]), "fine": int(entry["fine"]),
                                     "fine_step_hz": float(entry["fine_step_hz"]),
-                                    "response": dict(entry["response"])}
+                                    "response": dict(entry["response"]),
+                                    "codes_hz": code_frequencies(entry.get("codes_hz"))}
 
         # Carry excess of the lock band serves every band without carries of its own.
         self.carry_excess = carry_excess(params.get("carries", []), self.fine_step_hz)
@@ -103,6 +121,22 @@ class Plant:
     def tuning(self, n):
         """Band, lock code, fine step and code response measured for N, else the lock band's."""
         return self.tunings.get(n, self.tunings[16])
+
+    def local_step(self, n):
+        """Fine step that the loop dithers across at N's lock: between the two
+        measured codes about n * 50 MHz on N's band. None where the parameters
+        hold no code frequencies."""
+        codes = self.tuning(n)["codes_hz"]
+        if not codes:
+            return None
+        target = n * 50e6
+        below = [code for code, frequency in codes.items() if frequency <= target and code + 1 in codes]
+        if not below:
+            raise ValueError(f"no measured pair of codes brackets {target / 1e6:.0f} MHz at N = {n}")
+        code = max(below)
+        if codes[code + 1] < target:
+            raise ValueError(f"no measured pair of codes brackets {target / 1e6:.0f} MHz at N = {n}")
+        return codes[code + 1] - codes[code]
 
     def response_of(self, band):
         return self.band_responses.get(band, self.response)

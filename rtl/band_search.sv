@@ -13,14 +13,12 @@ module band_search (
   input  logic [12:0] count,
   // loop
   output logic [3:0]  band,
-  output logic [7:0]  fine,          // open-loop code and loop preset
+  output logic [11:0] fine,          // open-loop code and loop preset, 8.4
   output logic        align,
   output logic        close,
   output logic        boost,
   input  logic        lock,
-  /* verilator lint_off UNUSEDSIGNAL */
-  input  logic [11:0] code,          // filter output, 8.4
-  /* verilator lint_on UNUSEDSIGNAL */
+  input  logic [11:0] level,         // filter's integrator, 8.4
   // results
   output logic        done,          // one-cycle pulse
   output logic        fail,          // sticky until the next start
@@ -28,11 +26,11 @@ module band_search (
   // table, read by N and written from the registers
   input  logic [4:0]  read_n,
   output logic [3:0]  read_band,
-  output logic [7:0]  read_fine,
+  output logic [11:0] read_fine,
   input  logic        write,
   input  logic [4:0]  write_n,
   input  logic [3:0]  write_band,
-  input  logic [7:0]  write_fine
+  input  logic [11:0] write_fine
 );
 
   localparam logic [12:0] TARGET        = 13'd128;   // div edges in 128 ref periods at N * 50 MHz
@@ -45,8 +43,8 @@ module band_search (
   localparam logic [9:0]  RECORD_CYCLES = 10'd512;   // three time constants of the fine DAC's slow tail
 
   // CODE TABLE
-  logic [3:0] band_table [9];
-  logic [7:0] fine_table [9];
+  logic [3:0]  band_table [9];
+  logic [11:0] fine_table [9];   // 8.4
 
   function automatic logic [3:0] slot(input logic [4:0] value);
     return (value >= 5'd8 && value <= 5'd16) ? 4'(value - 5'd8) : 4'd8;
@@ -66,7 +64,7 @@ module band_search (
   logic [3:0]  band_bit;
   logic [7:0]  fine_bit;
   logic [3:0]  best_band;
-  logic [7:0]  best_fine;
+  logic [11:0] best_fine;
   logic [7:0]  settle;
   logic [7:0]  timer;
   logic [12:0] lock_wait;
@@ -84,7 +82,7 @@ module band_search (
       lock_wait    <= '0;
       low_side     <= 1'b0;
       band         <= '0;
-      fine         <= BAND_FINE;
+      fine         <= {BAND_FINE, 4'd0};
       align        <= 1'b0;
       close        <= 1'b0;
       boost        <= 1'b0;
@@ -126,7 +124,7 @@ module band_search (
         BAND_TRY: begin
           state  <= BAND_WAIT;
           band   <= best_band | band_bit;
-          fine   <= BAND_FINE;
+          fine   <= {BAND_FINE, 4'd0};
           settle <= '0;
         end
         BAND_WAIT:
@@ -156,7 +154,7 @@ module band_search (
         HIGH_CHECK: begin
           low_side <= 1'b0;
           band     <= 4'd15;
-          fine     <= 8'd255;
+          fine     <= {8'd255, 4'd0};
           settle   <= '0;
           state    <= state_t'(best_band == 4'd15 ? CHECK_SETTLE : FINE_TRY);
           fine_bit <= 8'h80;
@@ -185,7 +183,7 @@ module band_search (
         FINE_TRY: begin
           state  <= FINE_WAIT;
           band   <= best_band;
-          fine   <= best_fine | fine_bit;
+          fine   <= {best_fine[11:4] | fine_bit, 4'd0};
           settle <= '0;
         end
         FINE_WAIT:
@@ -210,7 +208,9 @@ module band_search (
 
         // SHORT LOCK
         // The divider is realigned to ref, the loop closes from the searched
-        // code with raised gains, and the settled code is recorded.
+        // code with raised gains, and the settled integrator is recorded
+        // with its fraction. The filter output would add the proportional
+        // term of the last phase error.
         ALIGN: begin
           band  <= best_band;
           fine  <= best_fine;
@@ -240,7 +240,7 @@ module band_search (
         end
         RECORD:
           if (lock_wait[9:0] == RECORD_CYCLES) begin
-            best_fine <= code[11:4] + {7'd0, code[3] & (code[11:4] != 8'hff)};
+            best_fine <= level;
             state     <= FINISH;
           end else begin
             lock_wait <= lock_wait + 13'd1;

@@ -9,7 +9,7 @@ module hop_sequencer (
   input  logic       follow_close,
   input  logic [4:0] target_n,
   input  logic [3:0] table_band,    // stored entry of target_n
-  input  logic [7:0] table_fine,
+  input  logic [11:0] table_fine,   // 8.4
   input  logic       lock,
   // frequency counter, for the acquisition
   output logic       count_start,
@@ -19,7 +19,7 @@ module hop_sequencer (
   // loop controls, ref domain
   output logic [4:0] n_now,
   output logic [3:0] band_now,
-  output logic [7:0] preset,
+  output logic [11:0] preset,      // 8.4
   output logic       close,
   output logic       boost,
   output logic       acquire,       // frequency acquisition gains in the filter
@@ -61,7 +61,8 @@ module hop_sequencer (
   logic        load_request, release_request;
   logic [4:0]  pending_n;
   logic [3:0]  pending_band;
-  logic [7:0]  pending_fine;
+  logic [11:0] pending_fine;
+  logic [7:0]  pending_code;
   logic [1:0]  load_ack_sync, release_ack_sync;
 
   // WINDOW ENDS
@@ -107,6 +108,16 @@ module hop_sequencer (
   assign whole_edges = 6'(limited >>> 2);
   assign first_error = whole_edges + $signed({4'd0, limited[1:0]});
 
+  // STORED CODE
+  // The bank drives the stored code's nearest whole code, which is the code
+  // the sigma-delta gives for the same preset while the loop is open, so
+  // the DAC does not move when the bank releases it.
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [12:0] table_half;
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  assign table_half = {1'b0, table_fine} + 13'd8;
+
   // DIV SIDE STATE
   logic [1:0] load_sync, release_sync;
   logic       load_ack, release_ack;
@@ -130,6 +141,7 @@ module hop_sequencer (
       pending_n        <= 5'd16;
       pending_band     <= '0;
       pending_fine     <= '0;
+      pending_code     <= '0;
       load_ack_sync    <= '0;
       release_ack_sync <= '0;
       n_now            <= 5'd16;
@@ -152,7 +164,7 @@ module hop_sequencer (
           if (follow) begin
             n_now    <= loop_n;
             band_now <= loop_band;
-            preset   <= loop_fine;
+            preset   <= {loop_fine, 4'd0};
             close    <= follow_close;
           end else if (start) begin
             state        <= SELECT_REF;
@@ -173,13 +185,14 @@ module hop_sequencer (
           state  <= LOAD;
           close  <= 1'b0;
           boost  <= 1'b0;
-          preset <= loop_fine;
+          preset <= {loop_fine, 4'd0};
         end
         LOAD: begin
           state        <= ADOPT;
           pending_n    <= target_n;
           pending_band <= table_band;
           pending_fine <= table_fine;
+          pending_code <= table_half[12] ? 8'hff : table_half[11:4];
           load_request <= !load_request;
         end
         ADOPT:
@@ -300,7 +313,7 @@ module hop_sequencer (
       end else if (load_sync[1] != load_ack) begin
         bank_active <= 1'b1;
         bank_band   <= pending_band;
-        bank_fine   <= pending_fine;
+        bank_fine   <= pending_code;
         if (pending_n < n) begin
           staged <= 1'b1;
           bank_n <= n;

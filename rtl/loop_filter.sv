@@ -12,8 +12,9 @@ module loop_filter (
   input  logic [3:0]        ki_shift,
   input  logic [7:0]        tdc_norm,     // TDC step over 34 ps, U1.7
   input  logic [7:0]        dco_norm,     // 0.3 MHz over the DCO fine step, U1.7
-  input  logic [7:0]        preset,
-  output logic [11:0]       code          // fine code with 4 fractional bits
+  input  logic [11:0]       preset,       // 8.4, like code
+  output logic [11:0]       code,         // fine code with 4 fractional bits
+  output logic [11:0]       level         // integrator alone, 8.4
 );
 
   localparam int FRAC = 12;                             // integrator fraction bits
@@ -76,7 +77,7 @@ module loop_filter (
     if (!rst_n)
       integral <= '0;
     else if (!run)
-      integral <= $signed({3'b000, preset, {FRAC{1'b0}}});
+      integral <= $signed({3'b000, preset, {(FRAC - 4){1'b0}}});
     else
       integral <= integral_next;
   end
@@ -95,6 +96,7 @@ module loop_filter (
       clipped = unclipped;
   end
 
-  assign code = run ? clipped : {preset, 4'b0000};
+  assign code  = run ? clipped : preset;
+  assign level = integral[19:8];
 
 endmodule

@@ -6,7 +6,7 @@ module pll_logic (
   input  logic              enable,
   input  logic [31:0]       q,
   input  logic [3:0]        band_set,
-  input  logic [7:0]        fine_preset,
+  input  logic [11:0]       fine_preset,  // 8.4
   input  logic [4:0]        n_set,
   input  logic [7:0]        kp_mant,
   input  logic [3:0]        kp_shift,
@@ -64,7 +64,10 @@ module pll_logic (
     .tdc_norm    (tdc_norm),
     .dco_norm    (dco_norm),
     .preset      (fine_preset),
-    .code        (code)
+    .code        (code),
+    /* verilator lint_off PINCONNECTEMPTY */
+    .level       ()   // no code table on the loop path
+    /* verilator lint_on PINCONNECTEMPTY */
   );
 
   sigma_delta modulator (

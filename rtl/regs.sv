@@ -19,9 +19,9 @@ module regs (
   output logic [4:0]  table_n,
   output logic        table_write,
   output logic [3:0]  table_band,
-  output logic [7:0]  table_fine,
+  output logic [11:0] table_fine,   // 8.4
   input  logic [3:0]  stored_band,
-  input  logic [7:0]  stored_fine,
+  input  logic [11:0] stored_fine,
   // status and results
   input  logic [5:0]  status,       // lock_timeout, hop busy, ref_lost, lock, cal fail, cal done
   input  logic [7:0]  tdc_norm,
@@ -39,12 +39,14 @@ module regs (
   localparam logic [3:0] TABLE        = 4'h6;
   localparam logic [3:0] HALF_TAPS    = 4'h7;
   localparam logic [3:0] COUNT_SPAN   = 4'h8;
+  localparam logic [3:0] FRACTION     = 4'h9;
 
   function automatic logic n_valid(input logic [4:0] value);
     return value >= 5'd8 && value <= 5'd16;
   endfunction
 
-  logic write_error;
+  logic       write_error;
+  logic [3:0] fraction;     // taken by the next TABLE write
 
   // WRITES
   // Fields are taken apart outside the always_comb, which Icarus cannot make
@@ -53,6 +55,7 @@ module regs (
   logic [4:0] data_n, data_low_n;
   logic [2:0] data_top3;
   logic [3:0] data_top4;
+  logic [11:0] data_top12;
   logic [10:0] data_top11;
   logic [1:0] status_hop;
   logic [3:0] status_loop;
@@ -62,6 +65,7 @@ module regs (
   assign data_top3   = write_data[15:13];
   assign data_top4   = write_data[15:12];
   assign data_top11  = write_data[15:5];
+  assign data_top12  = write_data[15:4];
   assign status_hop  = status[5:4];
   assign status_loop = status[3:0];
 
@@ -73,6 +77,7 @@ module regs (
       STATUS:       refused = 1'b0;
       TABLE_SELECT: refused = !n_valid(data_low_n) || |data_top11;
       TABLE:        refused = |data_top4;   // band above 15
+      FRACTION:     refused = |data_top12;
       default:      refused = 1'b1;
     endcase
   end
@@ -91,6 +96,7 @@ module regs (
       table_write <= 1'b0;
       table_band  <= '0;
       table_fine  <= '0;
+      fraction    <= '0;
     end else begin
       table_write <= 1'b0;
       if (write && refused) begin
@@ -111,8 +117,10 @@ module regs (
           TABLE: begin
             table_write <= 1'b1;
             table_band  <= write_data[11:8];
-            table_fine  <= write_data[7:0];
+            table_fine  <= {write_data[7:0], fraction};
+            fraction    <= '0;
           end
+          FRACTION: fraction <= write_data[3:0];
           default: ;
         endcase
       end
@@ -120,6 +128,12 @@ module regs (
   end
 
   // READS
+  logic [7:0] stored_whole;
+  logic [3:0] stored_fraction;
+
+  assign stored_whole    = stored_fine[11:4];
+  assign stored_fraction = stored_fine[3:0];
+
   always_comb begin
     case (address)
       CONTROL:      read_data = {3'd0, target_n, 6'd0, reuse, enable};
@@ -128,9 +142,10 @@ module regs (
       STATUS:       read_data = {9'd0, status_hop, write_error, status_loop};
       NORMS:        read_data = {dco_norm, tdc_norm};
       TABLE_SELECT: read_data = {11'd0, table_n};
-      TABLE:        read_data = {4'd0, stored_band, stored_fine};
+      TABLE:        read_data = {4'd0, stored_band, stored_whole};
       HALF_TAPS:    read_data = {6'd0, half_taps};
       COUNT_SPAN:   read_data = {3'd0, count_span};
+      FRACTION:     read_data = {12'd0, stored_fraction};
       default:      read_data = '0;
     endcase
   end

@@ -31,7 +31,7 @@ module skytileclock_logic (
   logic [3:0] kp_shift, ki_shift;
   logic       table_write;
   logic [3:0] table_band, stored_band;
-  logic [7:0] table_fine, stored_fine;
+  logic [11:0] table_fine, stored_fine;   // 8.4
   logic [7:0] tdc_norm_value, dco_norm_read, dco_norm_loop;
   logic [4:0] loop_n, read_n;
   logic [9:0] half_taps;
@@ -120,9 +120,10 @@ module skytileclock_logic (
 
   // CALIBRATIONS
   logic [3:0]  search_band;
-  logic [7:0]  search_fine, dco_fine;
+  logic [11:0] search_fine;
+  logic [7:0]  dco_fine;
   logic        search_align, search_close, search_boost;
-  logic [11:0] code;
+  logic [11:0] code, level;
   logic [5:0]  tdc_count;
   logic [1:0]  cal_select;
 
@@ -144,7 +145,7 @@ module skytileclock_logic (
     .close        (search_close),
     .boost        (search_boost),
     .lock         (lock),
-    .code         (code),
+    .level        (level),
     .done         (search_done),
     .fail         (search_fail),
     .lock_timeout (search_timeout),
@@ -198,7 +199,8 @@ module skytileclock_logic (
   // HOPS
   logic [4:0] hop_n;
   logic [3:0] hop_band;
-  logic [7:0] hop_preset, loop_fine;
+  logic [11:0] hop_preset;
+  logic [7:0]  loop_fine;
   logic       hop_close, hop_boost, hop_align, hop_acquire, hop_hold;
   logic signed [5:0] phase_error, acquire_error;
   logic [3:0] loop_band;
@@ -240,7 +242,7 @@ module skytileclock_logic (
 
   // LOOP CONTROLS
   logic       run, boost, acquire, hold;
-  logic [7:0] preset;
+  logic [11:0] preset;
   logic [7:0] kp_mant_loop, ki_mant_loop;
   logic [3:0] kp_shift_loop, ki_shift_loop;
   logic signed [5:0] loop_error;
@@ -260,7 +262,7 @@ module skytileclock_logic (
       boost     = search_boost;
       acquire   = 1'b0;
       hold      = 1'b0;
-      preset    = phase == DCO ? dco_fine : search_fine;
+      preset    = phase == DCO ? {dco_fine, 4'd0} : search_fine;
       loop_n    = search_n;
       loop_band = search_band;
       align     = search_align;
@@ -313,7 +315,8 @@ module skytileclock_logic (
     .tdc_norm    (acquire ? 8'd128 : tdc_norm_value),
     .dco_norm    (dco_norm_loop),
     .preset      (preset),
-    .code        (code)
+    .code        (code),
+    .level       (level)
   );
 
   sigma_delta modulator (

@@ -230,6 +230,38 @@ def test_step_points_hold_each_level_until_its_change():
         "0", "1.8", "70.5n", "1.8", "70.6n", "0.0", "133.0n", "0.0", "133.1n", "1.8"]
 
 
+def test_start_pulse_clears_the_reference_side_before_the_reference_moves():
+    sources = buffer.tile_inputs(VDD, [(0, 1, 192)], [(0, 1)], buffer.STARTUP, 62.0)
+    assert sources["vlost"][:2] == ["0", "1.8"]
+    assert sources["vlost"][-1] == "0.0"
+    released = float(sources["vlost"][-2].rstrip("n"))
+    first_move = float(sources["vref"][2].rstrip("n"))
+    assert released < first_move
+
+
+def falls_after(time, ref_stop):
+    points = buffer.reference_points(VDD, ref_stop)
+    times = [float(text.rstrip("n")) for text in points[0::2]]
+    levels = [float(text) for text in points[1::2]]
+    return [times[k] for k in range(1, len(levels)) if levels[k] < levels[k - 1] and times[k] > time]
+
+
+def test_hop_events_follow_the_handovers():
+    # A handover completes on the second falling reference edge after the select change
+    to_ref = falls_after(buffer.TO_REF, buffer.REF_STOP)[1]
+    assert buffer.TO_REF < to_ref < buffer.BAND_CHANGE < buffer.TO_DCO
+    assert falls_after(buffer.TO_DCO, buffer.REF_STOP)[1] < buffer.TO_REF_AGAIN
+    assert falls_after(buffer.TO_REF_AGAIN, buffer.REF_STOP)[1] < buffer.REF_STOP < buffer.REF_LOST < buffer.STOP
+
+
+def test_duty_windows_hold_their_cycles():
+    low, high = (1e3 / target for target in reversed(buffer.TARGETS_MHZ))
+    slow = 1 + buffer.FREQUENCY_TOLERANCE
+    assert (buffer.DUTY_STOP - buffer.SETTLE) / (low * slow) >= buffer.CYCLES_LOW + 1
+    assert (buffer.TO_REF - buffer.SETTLE) / (high * slow) >= buffer.CYCLES_HIGH + 1
+    assert buffer.SETTLE > buffer.LOST_RELEASE
+
+
 def tile_runs():
     duty = buffer.tile_inputs(VDD, [(0, 1, 192)], [(0, 1)], [(0, 0)], 102.0)
     hop = buffer.tile_inputs(VDD, [(0, 7, 186), (96.0, 1, 192)], [(0, 1), (70.5, 0)], [(0, 0), (220.0, 1)], 205.0)

@@ -95,5 +95,6 @@ def test_listed_misses_need_a_reason(tmp_path):
 
 
 def test_project_misses_file_reads():
+    # Both cases pass today, so neither may stand on the list.
     misses = logic.listed_misses()
-    assert "n8_fine_plus20" in misses and "ff_tdc_norm_within_1_tap" not in misses
+    assert "n8_fine_plus20" not in misses and "ff_tdc_norm_within_1_tap" not in misses

@@ -351,7 +351,7 @@ def test_garbled_divider_input_fails(divs, clocks):
 
 
 def corner(tap=34e-12, phase16=10e-12, step=0.32e6, fine=137):
-    return {"tap": tap, "phase16": phase16, "step": step, "fine": fine}
+    return {"tap": tap, "phase16": phase16, "step": step, "fine": fine, "preset": fine + 0.25}
 
 
 def locked_case(frequency=TARGET, bad_code=None, fine=None):
@@ -445,7 +445,8 @@ def stubbed_runs(monkeypatch, tmp_path):
     header.write_text(".param vdd=1.8\n")
     calls = {"tuning": 0.3}
     monkeypatch.setattr(loop, "corner_steps", lambda *a: {
-        "band": 7, "fine": 137, "step": 0.32e6, "tap": 36e-12, "phase16": -2e-12,
+        "band": 7, "fine": 137, "preset": 137.25, "word": 2196, "step": 0.32e6, "tap": 36e-12,
+        "phase16": -2e-12,
         "divider_delay": 253e-12, "tuning_error_lsb": calls["tuning"]})
 
     def settling(*arguments):
@@ -542,51 +543,172 @@ def test_dco_state_keeps_the_oscillator_buffers_and_clocks():
 
 # TUNING
 
-def stub_tuning(monkeypatch, loaded_offsets):
-    """A DCO of 0.2 MHz per LSB through 800 MHz at fine 64 of band 12, and
-    loads that move each code by its own offset in LSB."""
+def stub_tuning(monkeypatch, loaded_offsets, centre=64, carry=None, carry_extra=0.0):
+    """A DCO of 0.2 MHz per LSB through 800 MHz at fine centre of band 12,
+    with carry_extra LSB more from fine carry up, loads that move each code
+    by its own offset in LSB, and a tail current in proportion to the DCO
+    deck's frequency. Gives the codes run on the loads and the preset runs."""
     step = 0.2e6
+    runs = []
+
+    def dco(band, fine):
+        extra = carry_extra if carry is not None and fine >= carry else 0.0
+        return 800e6 + (band - 12) * 40e6 + (fine - centre + extra) * step
 
     def tuning_run(netlists, folder, vdd, band, fine, run_time, snapshot=False, middle=None):
         assert middle is None
-        frequency = 800e6 + (band - 12) * 40e6 + (fine - 64) * step
-        return frequency, ({"xdco.a": float(fine)} if snapshot else None), 1.5 + band / 100
+        if snapshot:
+            runs.append(f"dco {fine}")
+        return dco(band, fine), ({"xdco.a": float(fine)} if snapshot else None), 1.5 + band / 100
 
     def loaded_run(netlists, folder, vdd, band, fine, state):
         assert state == {"xdco.a": float(fine)}
-        return 800e6 + (fine - 64 + loaded_offsets[fine]) * step, {"xpll.fine": float(fine)}
+        runs.append(fine)
+        return dco(band, fine) + loaded_offsets[fine] * step, {"xpll.fine": float(fine)}
+
+    def local_currents(netlists, folder, band, fine):
+        codes = [64, 192, *range(fine - loop.MODEL_REACH, fine + loop.MODEL_REACH + 1)]
+        return {code: dco(band, code) * 1e-12 for code in codes}
 
     monkeypatch.setattr(loop, "tuning_run", tuning_run)
     monkeypatch.setattr(loop, "loaded_run", loaded_run)
+    monkeypatch.setattr(loop, "local_currents", local_currents)
+    return runs
 
 
-def test_tuning_keeps_the_nearer_code_on_the_loads(monkeypatch):
-    # 64 reads +0.53 LSB; 63 across the carry reads -1.00: 64 is kept.
-    stub_tuning(monkeypatch, {64: 0.53, 63: -0.0})
+def test_tuning_within_the_cell_needs_one_loaded_run(monkeypatch):
+    runs = stub_tuning(monkeypatch, {64: -0.3})
     corner = loop.tune(None, None, 1.71)
+    assert runs == ["dco 64", 64]
     assert (corner["band"], corner["fine"]) == (12, 64)
-    assert corner["tuning_error_lsb"] == pytest.approx(0.53)
+    assert corner["preset"] == pytest.approx(64.3125)
+    assert corner["word"] == 1029
+    assert corner["tuning_error_lsb"] == pytest.approx(-0.3)
+    assert corner["local_step"] == pytest.approx(0.2e6, rel=1e-3)
     assert corner["state"] == {"xpll.fine": 64.0}
 
 
-def test_tuning_takes_the_corrected_code_when_it_is_nearer(monkeypatch):
-    stub_tuning(monkeypatch, {64: 0.9, 63: 0.9})
+def test_tuning_keeps_a_target_within_half_an_lsb_below(monkeypatch):
+    runs = stub_tuning(monkeypatch, {64: 0.4})
     corner = loop.tune(None, None, 1.71)
-    assert corner["fine"] == 63
-    assert corner["tuning_error_lsb"] == pytest.approx(-0.1)
+    assert runs == ["dco 64", 64]
+    assert corner["fine"] == 64 and corner["word"] == 1018
+
+
+def test_tuning_moves_to_the_code_nearest_the_target(monkeypatch):
+    # 64 reads +0.7 LSB on the loads, so the target lies at 63.3
+    runs = stub_tuning(monkeypatch, {64: 0.7, 63: 0.7})
+    corner = loop.tune(None, None, 1.71)
+    assert runs == ["dco 64", 64, "dco 63", 63]
+    assert corner["fine"] == 63 and corner["word"] == 1013
+    assert corner["tuning_error_lsb"] == pytest.approx(-0.3)
     assert corner["state"] == {"xpll.fine": 63.0}
-    assert corner["f64"] == pytest.approx(800e6 + 0.9 * 0.2e6)
+    assert corner["f64"] == pytest.approx(800e6 + 0.7 * 0.2e6)
 
 
-def test_tuning_within_half_an_lsb_needs_one_loaded_run(monkeypatch):
-    stub_tuning(monkeypatch, {64: -0.3})
+def test_tuning_across_a_carry_keeps_the_word_in_the_held_cell(monkeypatch):
+    # 64 puts the target at 63.3 and 63 puts it at 64.3
+    runs = stub_tuning(monkeypatch, {64: 0.7, 63: -1.3})
     corner = loop.tune(None, None, 1.71)
-    assert corner["fine"] == 64 and corner["tuning_error_lsb"] == pytest.approx(-0.3)
+    assert runs == ["dco 64", 64, "dco 63", 63]
+    assert (corner["fine"], corner["word"]) == (64, 1016)
+    assert loop.open_code(corner["word"]) == corner["fine"]
+    assert corner["state"] == {"xpll.fine": float(corner["fine"])}
+
+
+def test_the_first_preset_run_follows_the_tail_currents(monkeypatch):
+    # a carry of three LSB at 80 puts the target at 97, where the line
+    # through 64 and 192 gives 99
+    runs = stub_tuning(monkeypatch, {97: 0.0}, centre=100, carry=80, carry_extra=3.0)
+    corner = loop.tune(None, None, 1.71)
+    assert runs == ["dco 97", 97]
+    assert corner["fine"] == 97 and corner["word"] == 97 * 16
+
+
+# FRACTIONAL PRESET
+
+def straight_currents(fine=140, step_ua=0.2, carry=None, carry_extra=0.0):
+    currents = {code: 300e-6 + step_ua * 1e-6 * (code - 64)
+                for code in [64, 192, *range(fine - 6, fine + 7)]}
+    for code in currents:
+        if carry is not None and code >= carry:
+            currents[code] += carry_extra * step_ua * 1e-6
+    return currents
+
+
+def test_fractional_preset_on_a_straight_line():
+    currents = straight_currents()
+    frequency = 800e6 - 0.3 * 0.5e6
+    code, local = loop.fractional_preset(currents, 1.0, 140, frequency)
+    # f = frequency * I / I_140, so one code is frequency * 0.2 / I_140 uA
+    step = frequency * 0.2e-6 / currents[140]
+    assert local == pytest.approx(step, rel=1e-9)
+    assert code == pytest.approx(140 + (800e6 - frequency) / step, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset_lsb", [-0.8, -0.3, 0.3, 0.8])
+def test_fractional_preset_has_the_sign_of_the_error(offset_lsb):
+    currents = straight_currents()
+    step = 800e6 * 0.2e-6 / currents[140]
+    code, _ = loop.fractional_preset(currents, 1.0, 140, 800e6 + offset_lsb * step)
+    assert code == pytest.approx(140 - offset_lsb, abs=0.01)
+
+
+def test_fractional_preset_takes_the_step_across_a_carry():
+    # the 140 to 141 step carries twice the current of the others
+    currents = straight_currents(carry=141, carry_extra=1.0)
+    frequency = 800e6 - 0.9 * 0.16e6
+    code, local = loop.fractional_preset(currents, 1.0, 140, frequency)
+    single = frequency * 0.2e-6 / currents[140]
+    assert local == pytest.approx(2 * single, rel=1e-9)
+    assert code == pytest.approx(140 + (800e6 - frequency) / (2 * single), abs=1e-6)
+
+
+def test_fractional_preset_follows_the_exponent():
+    currents = straight_currents()
+    frequency = 800e6 - 0.2e6
+    code_one, step_one = loop.fractional_preset(currents, 1.0, 140, frequency)
+    code_half, step_half = loop.fractional_preset(currents, 0.5, 140, frequency)
+    assert step_half == pytest.approx(step_one / 2, rel=0.01)
+    assert code_half - 140 == pytest.approx(2 * (code_one - 140), rel=0.01)
+
+
+@pytest.mark.parametrize("currents, exponent, frequency", [
+    (straight_currents(), 1.0, 790e6),            # target beyond the swept codes
+    (straight_currents(step_ua=-0.2), 1.0, 800e6),
+    ({**straight_currents(), 140: 0.0}, 1.0, 800e6),
+    (straight_currents(), 1.0, float("nan")),
+    (straight_currents(), -1.0, 800e6),
+    ({code: value for code, value in straight_currents().items() if code != 140}, 1.0, 800e6),
+])
+def test_fractional_preset_refuses_garbled_input(currents, exponent, frequency):
+    with pytest.raises(loop.BenchError):
+        loop.fractional_preset(currents, exponent, 140, frequency)
+
+
+def test_standin_line_reaches_the_target_at_the_fractional_preset():
+    f64, step = loop.standin_line({"preset": 31.875, "local_step": 0.5457e6})
+    assert step == 0.5457e6
+    assert f64 + (31.875 - 64) * step == pytest.approx(TARGET, abs=1e-3)
+    assert f64 == pytest.approx(TARGET + 32.125 * 0.5457e6)
+    for step in (0.0, -0.3e6, float("nan")):
+        with pytest.raises(loop.BenchError):
+            loop.standin_line({"preset": 31.875, "local_step": step})
+
+
+def test_preset_word_and_open_code():
+    assert loop.preset_word(142.37) == 2278 and loop.preset_word(142.40625) == 2279
+    assert loop.open_code(2279) == 142 and loop.open_code(2264) == 141 + 1
+    assert loop.open_code(2263) == 141 and loop.open_code(2280) == 143
+    assert loop.open_code(4095) == 255
+    for code in (-0.1, 256.0):
+        with pytest.raises(loop.BenchError):
+            loop.preset_word(code)
 
 
 # MODEL ON THE TRANSISTOR RUN'S START
 
-MODEL_CORNER = {"band": 7, "fine": 142, "tap": 35e-12, "phase16": -20e-12,
+MODEL_CORNER = {"band": 7, "fine": 142, "preset": 142.0, "tap": 35e-12, "phase16": -20e-12,
                 "divider_delay": 250e-12, "step": 0.32e6}
 
 
@@ -723,9 +845,15 @@ def test_the_tdc_step_waits_for_codes_64_and_192(monkeypatch):
 
     monkeypatch.setattr(loop, "tuning_run", tuning_run)
     monkeypatch.setattr(loop, "loaded_run", lambda *a: (800e6, {"xpll.a": 1.0}))
+    monkeypatch.setattr(loop, "local_currents", lambda netlists, folder, band, fine: {
+        code: 1e-6 * code for code in [64, 192, *range(fine - 6, fine + 7)]})
     monkeypatch.setattr(loop, "tdc_step", lambda *a: events.append("tdc") or (35e-12, -20e-12, 88e-12))
     monkeypatch.setattr(loop, "divider_fit", lambda *a: events.append("divider") or 253e-12)
-    corner = loop.corner_steps(None, None, 1.8)
+    decks.allow_runs(2)
+    try:
+        corner = loop.corner_steps(None, None, 1.8)
+    finally:
+        decks.allow_runs(1)
     assert events.index("tdc") > max(events.index("end 64"), events.index("end 192"))
     assert events.index("divider") < events.index("start 64")
     assert (corner["tap"], corner["divider_delay"]) == (35e-12, 253e-12)
@@ -959,7 +1087,9 @@ def slow_ngspice(monkeypatch, tmp_path):
 
 
 def slow_pids(folder):
-    return [int(pid) for pid in (folder / "live.slow").read_text().split()]
+    # A slow run that a quicker failure stopped before it started leaves no file.
+    slow = folder / "live.slow"
+    return [int(pid) for pid in slow.read_text().split()] if slow.exists() else []
 
 
 def alive(pid):
@@ -976,6 +1106,14 @@ def deck_run(folder, name):
         deck.write_text("* stand-in\n")
         return loop.run_ngspice(deck, folder / f"{name}.log")
     return run
+
+
+def test_one_run_at_a_time_runs_the_tasks_in_order(monkeypatch):
+    decks.allow_runs(1)
+    events = []
+    assert loop.concurrently(lambda: events.append(1) or "a", lambda: events.append(2) or "b") \
+        == ["a", "b"]
+    assert events == [1, 2]
 
 
 def test_concurrent_tasks_give_their_results_in_order():

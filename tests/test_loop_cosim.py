@@ -13,8 +13,9 @@ VDD = 1.8
 
 
 def cosim_deck(folder, ones, done=0, run_time=400e-9, stop=None, edges=0, div=None):
-    """The logic alone in ngspice, fed a fixed TDC word, as the loop deck wires it."""
-    image = loop.build_logic(folder, band=7, fine=131, tdc_norm=128, dco_norm=128, lead=500e-12,
+    """The logic alone in ngspice, fed a fixed TDC word, as the loop deck wires it.
+    FINE is the 8.4 preset, here 131.3125, which drives fine code 131."""
+    image = loop.build_logic(folder, band=7, fine=131 * 16 + 5, tdc_norm=128, dco_norm=128, lead=500e-12,
                              skip=0, done=done, edges=edges)
     inputs = ["refck", "reset_n", "enable"] + loop.TDC_BITS + ["div"]
     outputs = loop.CODES + ["align", "lock"] + loop.COUNT_BITS + ["ref_out", "done"]

@@ -266,6 +266,50 @@ def test_a_norm_that_misses_the_n8_step_moves_its_bandwidth():
     assert bandwidth8 > 1.4 * bandwidth16
 
 
+def with_lock_codes(carry_hz=0.6e6):
+    """Synthetic corner locked on band 12, the band the search picks for 800 MHz,
+    with measured codes about 800 MHz and a carry of carry_hz from 133 to 134."""
+    params = synthetic()
+    params["lock"] = {"band": 12, "fine": 133}
+    frequency = 760e6 + 131 * 0.3e6
+    params["codes_hz"] = {}
+    for code in range(131, 137):
+        params["codes_hz"][str(code)] = frequency
+        frequency += carry_hz if code == 133 else 0.3e6
+    return params
+
+
+def test_the_loop_takes_the_step_its_lock_code_dithers_across():
+    params = with_lock_codes()
+    assert Plant(params).frequency(12, 133) < 800e6 < Plant(params).frequency(12, 134)
+    local = analysis.LinearLoop(params, 16)
+    assert local.step_hz == pytest.approx(0.6e6)
+    del params["codes_hz"]
+    mean = analysis.LinearLoop(params, 16)
+    assert mean.step_hz == pytest.approx(0.3e6)
+    faster, _ = analysis.bandwidth_and_peaking(local)
+    slower, _ = analysis.bandwidth_and_peaking(mean)
+    assert faster > 1.4 * slower
+
+
+def test_a_step_measured_off_the_searched_band_fails():
+    params = with_lock_codes()
+    params["lock"]["band"] = 13
+    with pytest.raises(ValueError, match="picks band 12"):
+        analysis.LinearLoop(params, 16)
+
+
+def test_lock_codes_that_fall_or_miss_the_target_fail():
+    params = with_lock_codes()
+    params["codes_hz"]["135"] = params["codes_hz"]["134"] - 1.0
+    with pytest.raises(ValueError, match="rise"):
+        Plant(params)
+    params = with_lock_codes()
+    params["codes_hz"] = {code: value for code, value in params["codes_hz"].items() if int(code) > 133}
+    with pytest.raises(ValueError, match="brackets"):
+        analysis.LinearLoop(params, 16)
+
+
 def test_measured_corner_bandwidth_at_both_n(measured):
     for n in (8, 16):
         bandwidth, peaking = analysis.bandwidth_and_peaking(analysis.LinearLoop(measured, n))

@@ -45,6 +45,27 @@ def test_garbled_band_table_fails():
         blocks.fine32_estimate([[400e6]] * 16)
 
 
+def measured_band(band, fine, step_hz):
+    response = {"delay_s": 0.0, "lag_s": 0.0, "slow_fraction": 0.0, "slow_lag_s": 0.0}
+    return {"band": band, "fine": fine, "fine_step_hz": step_hz, "carries": [], "response": response,
+            "dco_step": {}, "frequency_per_current": 0.8, "codes_hz": {}}
+
+
+def test_the_bench_and_the_model_logic_pick_the_same_band():
+    import model_bench
+    from model import logic
+    from model.plant import Plant
+
+    table = np.array(band_table())
+    params = model_bench.corner_params(table, measured_band(9, 100, 70e6 / 255),
+                                       measured_band(1, 100, 70e6 / 255))
+    plant = Plant(params)
+    for n in (8, 16):
+        band, _ = model_bench.lock_band(table, n * 50e6)
+        assert logic.nearest_code(plant, n)[0] == band
+    assert model_bench.lock_band(table, 800e6)[0] == 9 and model_bench.lock_band(table, 400e6)[0] == 1
+
+
 def test_frequency_per_current_of_a_power_law():
     exponent = blocks.frequency_per_current(100e6 * 2 ** 0.8, 100e6 * 3 ** 0.8, 2e-4, 3e-4)
     assert exponent == pytest.approx(0.8)

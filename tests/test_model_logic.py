@@ -71,7 +71,7 @@ def random_stimulus(cycles, seed):
     count = 16
     for cycle in range(cycles):
         if registers is None or rng.random() < 0.01:
-            registers = [rng.randrange(16), rng.randrange(256), rng.randrange(8, 17),
+            registers = [rng.randrange(16), rng.randrange(4096), rng.randrange(8, 17),
                          rng.randrange(256), rng.randrange(16), rng.randrange(256),
                          rng.randrange(16), rng.randrange(64, 256), rng.randrange(64, 256)]
             if rng.random() < 0.5:
@@ -254,9 +254,23 @@ def test_registers_refuse_n_out_of_range_and_take_a_table_write():
     registers.step(1, logic.Registers.CONTROL, 7 << 8 | 1)
     assert registers.write_error and not registers.enable and registers.target_n == 16
     registers.step(1, logic.Registers.TABLE, 9 << 8 | 100)
-    assert registers.table_write and (registers.table_band, registers.table_fine) == (9, 100)
+    assert registers.table_write and (registers.table_band, registers.table_fine) == (9, 100 << 4)
     registers.step(0, 0, 0)
     assert not registers.table_write
+
+
+def test_fraction_goes_with_the_next_table_write_only():
+    registers = logic.Registers()
+    registers.step(1, logic.Registers.FRACTION, 0x10)
+    assert registers.write_error and registers.fraction == 0
+    registers.step(1, logic.Registers.FRACTION, 5)
+    registers.step(1, logic.Registers.TABLE, 9 << 8 | 100)
+    assert registers.table_fine == 100 << 4 | 5
+    registers.step(1, logic.Registers.TABLE, 9 << 8 | 100)
+    assert registers.table_fine == 100 << 4
+    stored = 100 << 4 | 11
+    assert registers.read(logic.Registers.TABLE, 0, 9, stored, 0, 0, 0, 0) == 9 << 8 | 100
+    assert registers.read(logic.Registers.FRACTION, 0, 9, stored, 0, 0, 0, 0) == 11
 
 
 def test_sequencer_waits_for_the_bias_then_hops_from_a_calibration():
@@ -279,13 +293,13 @@ def test_band_search_keeps_the_largest_codes_at_or_below_the_target():
     waited = None
     for _ in range(20000):
         done = waited == 3
-        value = round(count(searcher.band, searcher.fine) * 1000) // 1000 if done else 0
+        value = round(count(searcher.band, searcher.fine >> 4) * 1000) // 1000 if done else 0
         waited = 0 if searcher.count_start else (None if done or waited is None else waited + 1)
         searcher.step(0, 1, 0, 16, int(done), int(value), 0, 0)
         if searcher.done:
             break
     assert searcher.done and not searcher.fail
-    assert searcher.read(16) == (7, 89)
+    assert searcher.read(16) == (7, 89 << 4)
 
 
 def hop_states(count, lock_after=40, opening=0, closing=0):
@@ -303,7 +317,7 @@ def hop_states(count, lock_after=40, opening=0, closing=0):
         relocked = relocked + 1 if hop.state == "RELOCK" else 0
         window = 0 if hop.count_start else (None if window is None else window + 1)
         phase_error = {1: opening, logic.HOP_WINDOW + 1: closing}.get(window, 0)
-        hop.step(start, 0, 0, 16, 7, 142, int(relocked > lock_after), 8, 1, 150, done, count if done else 0,
+        hop.step(start, 0, 0, 16, 7, 142 << 4, int(relocked > lock_after), 8, 1, 150, done, count if done else 0,
                  phase_error)
         start = 0
         hop.div_edge(8)
@@ -371,3 +385,117 @@ def test_calibrating_top_matches_the_model(tmp_path):
     rows, _, norms = logic.top_vectors(params, offset=-87, cycles_per_hop=400)
     cycles, mismatches = replay.replay_top(rows, norms, tmp_path)
     assert cycles == len(rows) and not mismatches
+
+
+# FRACTIONAL PRESET
+def test_nearest_fine_rounds_half_up_and_holds_at_255():
+    assert logic.nearest_fine(100 << 4 | 7) == 100
+    assert logic.nearest_fine(100 << 4 | 8) == 101
+    assert logic.nearest_fine(0xFF7) == 255 and logic.nearest_fine(0xFFF) == 255
+
+
+def test_sigma_delta_starts_on_the_open_loop_code_and_averages_the_fraction():
+    preset = 100 << 4 | 11
+    modulator = logic.SigmaDelta()
+    modulator.step(0, preset, preset)
+    assert modulator.fine(0, preset) == 101
+    outputs = []
+    for _ in range(32):
+        modulator.step(1, preset, preset)
+        outputs.append(modulator.fine(1, preset))
+    assert outputs[0] == 101
+    assert sum(outputs[:16]) == 16 * 100 + 11 and sum(outputs) == 32 * 100 + 22
+
+
+def test_filter_integrator_takes_the_preset_fraction():
+    preset = 57 << 4 | 3
+    loop = logic.LoopLogic(fine_preset=preset)
+    loop.step(0, thermometer(16))
+    loop.step(1, thermometer(16))
+    assert loop.filter.integral == preset << (logic.FRAC - 4) and loop.filter.level == preset
+    assert loop.outputs()["fine"] == 57
+
+
+class LinePlant:
+    def __init__(self, base):
+        self.base = base
+
+    def frequency(self, band, fine):
+        return self.base + 2e6 * band + 1e6 * fine
+
+
+def test_tuned_code_interpolates_between_fine_codes():
+    assert logic.tuned_code(LinePlant(700e6), 0, 16) == pytest.approx(100.0)
+    assert logic.tuned_code(LinePlant(700.25e6), 0, 16) == pytest.approx(99.75)
+    assert logic.tuned_code(LinePlant(700e6), 5, 16) == pytest.approx(90.0)
+    with pytest.raises(ValueError):
+        logic.tuned_code(LinePlant(900e6), 0, 16)
+
+
+def verdict_rows(counts, locks):
+    return [([1, 0] + [0] * len(logic.STIMULUS_NAMES), [7, 45, 16, 0, lock, count, count - 16])
+            for count, lock in zip(counts, locks)]
+
+
+def test_lock_verdict_known_answers():
+    cycles = 60
+    locks = [0] * 25 + [1] * 35
+    rows = verdict_rows([16] * cycles, locks)
+    locked, first, worst, error = logic.lock_verdict(rows, [800e6] * cycles)
+    assert locked and first == 25 and worst == 0 and error == 0.0
+
+    # TDC code three taps off in the judged cycles, either side
+    for count in (13, 19):
+        rows = verdict_rows([16] * 50 + [count] + [16] * 9, locks)
+        assert logic.lock_verdict(rows, [800e6] * cycles)[:3] == (False, 25, 3)
+
+    # mean frequency 0.2% high and 0.2% low; 0.05% passes
+    for scale in (1.002, 0.998):
+        locked, _, _, error = logic.lock_verdict(verdict_rows([16] * cycles, locks), [800e6 * scale] * cycles)
+        assert not locked and error == pytest.approx(scale - 1.0)
+    assert logic.lock_verdict(verdict_rows([16] * cycles, locks), [800.4e6] * cycles)[0]
+
+    # lock dropped in the judged cycles, and never asserted
+    assert not logic.lock_verdict(verdict_rows([16] * cycles, locks[:-1] + [0]), [800e6] * cycles)[0]
+    assert logic.lock_verdict(verdict_rows([16] * cycles, [0] * cycles), [800e6] * cycles)[:2] == (False, None)
+
+
+def test_lock_verdict_refuses_short_or_unequal_records():
+    rows = verdict_rows([16] * 30, [1] * 30)
+    with pytest.raises(ValueError):
+        logic.lock_verdict(rows, [800e6] * 29)
+    with pytest.raises(ValueError):
+        logic.lock_verdict(rows[:10], [800e6] * 10)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("name", sorted(logic.PRESET_CASE_OFFSETS))
+def test_model_locks_from_a_preset_half_an_lsb_off(corner, name):
+    import json
+    params = json.loads((ROOT / "tests" / "cases" / f"model_params_{corner}.json").read_text())
+    offset = logic.PRESET_CASE_OFFSETS[name]
+    rows, frequencies, preset, tuned = logic.preset_case(params, offset)
+    assert abs(preset / 16 - tuned - offset) <= 1 / 32
+    locked, first, worst, error = logic.lock_verdict(rows, frequencies)
+    assert locked, f"first lock {first}, worst {worst} taps, frequency {100 * error:+.4f}%"
+    assert first < logic.PRESET_CASE_CYCLES - logic.LOCK_JUDGED_CYCLES
+
+
+@pytest.mark.parametrize("preset, count, end", [(0xFFF, 32, 255), (0x007, 0, 0)])
+def test_fractional_preset_at_the_code_ends_saturates_without_wrap(preset, count, end):
+    loop = logic.LoopLogic(fine_preset=preset)
+    loop.step(0, thermometer(16))
+    codes = [loop.step(1, thermometer(count))["fine"] for _ in range(100)]
+    assert codes[0] == end and set(codes[3:]) == {end}
+    assert 0 <= loop.filter.integral <= logic.TOP
+    codes = [loop.step(1, thermometer(32 - count))["fine"] for _ in range(20)]
+    assert abs(codes[-1] - end) > 5
+
+
+def test_preset_word_rounds_to_sixteenths_and_refuses_the_outside():
+    assert logic.preset_word(45.04) == 45 * 16 + 1
+    assert logic.preset_word(223.5) == 223 * 16 + 8
+    assert logic.preset_word(255.96) == 0xFFF
+    for code in (-0.1, 256.0):
+        with pytest.raises(ValueError):
+            logic.preset_word(code)

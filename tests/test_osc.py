@@ -146,6 +146,91 @@ def test_transient_counts_cycles_of_the_guess():
         osc.transient(0.0)
 
 
+def evaluate_guess(guess, periods):
+    """Shortest period a band run's guess allows, with the periods of a band table."""
+    expression, ahead = guess
+    for name, period in periods.items():
+        expression = expression.replace(f"$period_{name}", repr(period))
+    return eval(expression) / ahead
+
+
+def periods_of(table):
+    return {osc.label(band, fine): 1 / table[band][column]
+            for band in range(len(table)) for column, fine in enumerate(osc.FINE_CODES)}
+
+
+def test_band_runs_guess_from_earlier_runs_only():
+    runs = osc.band_runs(1.8)
+    assert [(band, fine) for _, band, fine, _, _ in runs[:3]] == [(0, 0), (0, 255), (1, 0)]
+    assert len(runs) == 2 * osc.BANDS
+    assert runs[0][4] is None
+    done = set()
+    for name, _, _, supply, guess in runs:
+        assert supply == 1.8
+        if guess is not None:
+            used = {word.split("period_")[1] for word in guess[0].split() if word.startswith("$period_")}
+            assert used and used <= done
+        done.add(name)
+
+
+def test_band_guesses_run_a_little_ahead_of_the_ring():
+    # Bands that narrow towards the top and overlap by about a fifth, as the osc bench finds them.
+    table = [[200 + 60 * band, 280 + 59.5 * band] for band in range(osc.BANDS)]
+    periods = periods_of(table)
+    for name, band, fine, _, guess in osc.band_runs(1.8)[1:]:
+        ahead = periods[name] / evaluate_guess(guess, periods)
+        assert 1.0 <= ahead < 1.3, (name, ahead)
+        # the measuring window still holds five cycles of the ring, less a tenth
+        cycles = evaluate_guess((guess[0], 1.0), periods) * osc.MEASURE_CYCLES / periods[name]
+        assert cycles > 0.9 * osc.MEASURE_CYCLES, (name, cycles)
+
+
+def test_band_guess_of_band_zero_allows_its_span():
+    table = [[200, 300], [280, 360]]
+    periods = periods_of(table)
+    guess = osc.band_runs(1.8)[1][4]
+    assert evaluate_guess(guess, periods) == pytest.approx(1 / (200 * osc.BAND_ZERO_SPAN))
+
+
+def test_previous_guess_allows_a_whole_band_span(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    runs = [("first", 0, 0, 1.8, None), ("second", 0, 255, 1.8, osc.PREVIOUS)]
+    text = osc.deck("bands", 1.8, runs, tmp_path)
+    assert "let guess = $period_first\n" in text
+    assert f"let step_next = guess / {osc.BAND_ZERO_SPAN * osc.GUESS_MARGIN * 50:.4g}\n" in text
+
+
+def test_node_cap_scale_defaults_to_one(monkeypatch):
+    monkeypatch.delenv(osc.NODE_CAP_SCALE, raising=False)
+    assert osc.node_cap_scale() == 1.0
+    monkeypatch.setenv(osc.NODE_CAP_SCALE, "1.25")
+    assert osc.node_cap_scale() == 1.25
+
+
+@pytest.mark.parametrize("text", ["", "abc", "0", "-1.25", "nan"])
+def test_garbled_node_cap_scale_fails(monkeypatch, text):
+    monkeypatch.setenv(osc.NODE_CAP_SCALE, text)
+    with pytest.raises(MeasureError):
+        osc.node_cap_scale()
+
+
+def test_deck_scales_the_ring_only_when_asked(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    runs = osc.band_runs(1.8)[:2]
+    plain = osc.deck("bands", 1.8, runs, tmp_path)
+    scaled = osc.deck("bands", 1.8, runs, tmp_path, 1.25)
+    assert "alterparam" not in plain
+    assert "alterparam ring node_cap_scale=1.25\nreset\n" in scaled
+    assert scaled.index("alterparam") < scaled.index("tran ")
+    assert plain.count("\ntran ") == 2 and "set period_band00_fine000" in plain
+
+
 # WAVEFORMS
 
 def write_run(path, f, amplitude, vref=1.4, vdd=1.8, cycles=12, points=60):

@@ -20,6 +20,7 @@ CASES = ROOT / "tests" / "cases"
 
 # REGISTER MAP
 CONTROL, KP, KI, STATUS, NORMS, TABLE_SELECT, TABLE = range(7)
+FRACTION = 9
 CAL_DONE, CAL_FAIL, LOCK, REF_LOST, WRITE_ERROR, HOP_BUSY, LOCK_TIMEOUT = (1 << k for k in range(7))
 
 
@@ -259,9 +260,17 @@ def status_of(harness):
 
 
 def table(harness):
+    """Band and fine code of each N's entry, the fine code with its fraction."""
     dut = harness.dut
-    return [(int(dut.searcher.band_table[k].value), int(dut.searcher.fine_table[k].value))
+    return [(int(dut.searcher.band_table[k].value), int(dut.searcher.fine_table[k].value) / 16)
             for k in range(9)]
+
+
+async def write_entry(harness, band, fine):
+    """Table entry of the selected N, the fine code rounded to sixteenths and held in range."""
+    sixteenths = model_logic.preset_word(min(max(fine, 0), 255))
+    await harness.write_now(FRACTION, sixteenths & 0xF)
+    await harness.write_now(TABLE, (band << 8) | sixteenths >> 4)
 
 
 RUN_PHASE = 5
@@ -402,11 +411,11 @@ async def hop_settling_cases(harness, corner):
             for n in (8, 16):
                 band, fine = stored[n]
                 await harness.write_now(TABLE_SELECT, n)
-                await harness.write_now(TABLE, (band << 8) | min(max(fine + offset, 0), 255))
+                await write_entry(harness, band, fine + offset)
                 cycles, state = await settling_hop(harness, n, fraction)
                 ok = not state["hop_timeout"] and not state["ref_lost"]
                 results[n].append((cycles if ok else math.inf, fraction, state))
-                await harness.write_now(TABLE, (band << 8) | fine)
+                await write_entry(harness, band, fine)
         for n, mhz in ((16, "400_to_800"), (8, "800_to_400")):
             cycles, fraction, state = max(results[n], key=lambda result: result[0])
             worst[(offset, n)] = cycles
@@ -501,6 +510,15 @@ async def register_range(dut):
     await harness.write_now(TABLE, (9 << 8) | 100)
     report("write_in_range_taken", not status_of(harness)["write_error"] and table(harness)[1] == (9, 100),
            f"entry {table(harness)[1]}")
+    await harness.write_now(FRACTION, 0x15)
+    report("write_fraction_above_15_refused", status_of(harness)["write_error"] and table(harness)[1] == (9, 100),
+           f"entry {table(harness)[1]}")
+    await harness.write_now(STATUS, WRITE_ERROR)
+    await harness.write_now(FRACTION, 5)
+    await harness.write_now(TABLE, (9 << 8) | 101)
+    fraction, entry = await harness.read(FRACTION), await harness.read(TABLE)
+    report("write_fraction_taken_with_the_table", table(harness)[1] == (9, 101 + 5 / 16) and fraction == 5
+           and entry == (9 << 8) | 101, f"entry {table(harness)[1]}, reads {entry:#x} and {fraction}")
 
 
 # HOPS, LONG LOCK AND REFERENCE LOSS
@@ -544,7 +562,7 @@ async def hops_and_reference_loss(dut):
     # Stored fine code off by 3, 21 and 87 LSB
     for offset in (3, -21, 87):
         await harness.write_now(TABLE_SELECT, 8)
-        await harness.write_now(TABLE, (stored_band << 8) | min(max(stored_fine + offset, 0), 255))
+        await write_entry(harness, stored_band, stored_fine + offset)
         start = harness.cycles
         searches = []
         harness.watchers.append(lambda h: searches.append(h.cycles) if int(h.dut.control.phase.value) == 7 and not searches else None)
@@ -556,7 +574,7 @@ async def hops_and_reference_loss(dut):
                f"{harness.cycles - start} cycles, searched again {'at cycle ' + str(searches[0] - start) if searches else 'no'}, "
                f"fine {harness.fine} against {stored_fine}, lock {state['lock']}")
         await hop(harness, 16)
-    await harness.write_now(TABLE, (stored_band << 8) | stored_fine)
+    await write_entry(harness, stored_band, stored_fine)
 
     # 800 to 400 to 800 MHz with the div period watched
     periods = []

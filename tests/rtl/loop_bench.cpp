@@ -10,9 +10,9 @@
 #include "verilated.h"
 
 // REGISTER DEFAULTS
-constexpr int KP_MANT = 153;
+constexpr int KP_MANT = 176;
 constexpr int KP_SHIFT = 12;
-constexpr int KI_MANT = 19;
+constexpr int KI_MANT = 22;
 constexpr int KI_SHIFT = 15;
 
 constexpr double F_REF = 50e6;
@@ -36,10 +36,11 @@ struct Result {
 
 class Loop {
  public:
-  Loop(const Dco& dco, double tap, int tdc_norm, int dco_norm, int preset, double phase)
+  // The preset is a fine code with up to four fraction bits.
+  Loop(const Dco& dco, double tap, int tdc_norm, int dco_norm, double preset, double phase)
       : dco_(dco), tap_(tap), phase_(phase), top_(new Vpll_logic{&context_}) {
     top_->band_set = 7;
-    top_->fine_preset = preset;
+    top_->fine_preset = static_cast<int>(std::floor(16 * preset + 0.5));
     top_->n_set = dco.n;
     top_->kp_mant = KP_MANT;
     top_->kp_shift = KP_SHIFT;
@@ -152,7 +153,7 @@ static bool locked_at_end(const Result& r, int n, std::string& detail) {
 }
 
 static void lock_case(const std::string& name, const Dco& dco, double tap, int tdc_norm,
-                      int dco_norm, int preset, double phase_taps, int cycles,
+                      int dco_norm, double preset, double phase_taps, int cycles,
                       double bubbles = 0.0) {
   Loop loop(dco, tap, tdc_norm, dco_norm, preset, phase_taps * tap);
   loop.set_bubbles(bubbles);
@@ -221,6 +222,13 @@ int main(int argc, char** argv) {
   lock_case("n16_phase_minus12", n16, TAP_NOMINAL, 128, 128, 128, -12.0, 200);
   lock_case("n8_phase_plus12", n8, TAP_NOMINAL, 128, 128, 91, 12.0, 200);
   lock_case("n8_phase_minus12", n8, TAP_NOMINAL, 128, 128, 91, -12.0, 200);
+
+  // LOCK FROM A FRACTIONAL PRESET
+  // The lock code 128.3 is 128 5/16 to 4 fraction bits, and half an LSB
+  // either way is what an integer preset can cost.
+  lock_case("n16_preset_fraction_exact", n16, TAP_NOMINAL, 128, 128, 128.3, 12.0, 600);
+  lock_case("n16_preset_half_above", n16, TAP_NOMINAL, 128, 128, 128.8, 12.0, 600);
+  lock_case("n16_preset_half_below", n16, TAP_NOMINAL, 128, 128, 127.8, 12.0, 600);
 
   // LOCK FROM A FREQUENCY ERROR WITH THE TDC SATURATED
   lock_case("n16_fine_minus20", n16, TAP_NOMINAL, 128, 128, 108, 0.0, 600);

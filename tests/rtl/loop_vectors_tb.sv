@@ -9,7 +9,7 @@ module loop_vectors_tb;
   logic        enable;
   logic [31:0] q;
   logic [3:0]  band_set;
-  logic [7:0]  fine_preset;
+  logic [11:0] fine_preset;
   logic [4:0]  n_set;
   logic [7:0]  kp_mant, ki_mant, tdc_norm, dco_norm;
   logic [3:0]  kp_shift, ki_shift;

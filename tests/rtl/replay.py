@@ -61,7 +61,7 @@ def main():
     for corner in ("tt", "ss", "ff"):
         params = logic_params(corner)
         vectors = build / f"vectors_{corner}.txt"
-        rows = logic.loop_vectors(params)
+        rows, _ = logic.loop_vectors(params)
         logic.write_vectors(vectors, rows)
         locked = [response[4] for _, response in rows]
         cycles, mismatches = replay(vectors, build)
@@ -82,8 +82,33 @@ def main():
                   + f", tile on the DCO at N = {rows[-1][1][2]} at the end {tile[-1]}")
         print(f"{'PASS' if ok else 'FAIL'} replay_{corner}_calibrating_top_hops: {detail}")
         passed, failed = passed + ok, failed + (not ok)
+
+        for name, offset in logic.PRESET_CASE_OFFSETS.items():
+            ok = preset_case(params, corner, name, offset, build)
+            passed, failed = passed + ok, failed + (not ok)
     print(f"{passed} passed, {failed} failed")
     return 1 if failed else 0
+
+
+def preset_case(params, corner, name, offset, build):
+    """Lock at N = 16 from the 12-step start with the preset offset LSB off the tuned code,
+    judged by the loop's lock criterion on the model's run, which the RTL must replay exactly."""
+    rows, frequencies, preset, tuned = logic.preset_case(params, offset)
+    vectors = build / f"preset_{corner}_{name}.txt"
+    logic.write_vectors(vectors, rows)
+    cycles, mismatches = replay(vectors, build)
+    locked, first, worst, error = logic.lock_verdict(rows, frequencies)
+    ok = locked and not mismatches
+
+    # Phase after the step has decayed, where a static offset shows.
+    errors = [response[logic.RESPONSE_NAMES.index("phase_error")] for _, response in rows[16:100]]
+    edge = sum(abs(value) >= logic.LOCK_TAPS for value in errors)
+    print(f"{'PASS' if ok else 'FAIL'} preset_{corner}_{name}: preset {preset / 16:.4f} against the tuned"
+          f" code {tuned:.4f}, lock asserted after {first} cycles, last {logic.LOCK_JUDGED_CYCLES} cycles within"
+          f" {worst} taps of centre and {100 * error:+.4f}% of 800 MHz, phase {min(errors)} to {max(errors)} taps"
+          f" over cycles 16 to 99 with {edge} of them at {logic.LOCK_TAPS} taps or more, {cycles} cycles,"
+          f" {len(mismatches)} mismatches from cycle {mismatches[0] if mismatches else 'none'}")
+    return ok
 
 
 def logic_params(corner):

@@ -24,7 +24,7 @@ module reset_tb;
     .enable      (enable),
     .q           (q),
     .band_set    (4'd7),
-    .fine_preset (8'd128),
+    .fine_preset (12'd2048),
     .n_set       (5'd16),
     .kp_mant     (8'd176),
     .kp_shift    (4'd12),

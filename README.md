@@ -1,6 +1,6 @@
 # SkyTileClock
 
-SkyTileClock is an all-digital PLL for the tiles of a many-core chip on SKY130. Each tile gets its own clock from 400 to 800 MHz in 50 MHz steps (N = 8 to 16) from a shared 50 MHz reference, at 1.8 V ±5% and -40 to 125 °C. The oscillator is a four-stage low-swing differential ring whose swing is held at VDD - Vref by a replica cell and amplifier, so its frequency follows the tail current alone. A band DAC and a fine DAC set that current through an amplifier V-to-I. A 32-tap TDC compares the reference with the divider, and a PI filter in SystemVerilog, with gains normalised by N, by the TDC step and by the DCO step, closes the loop at the reference rate. The logic calibrates itself after reset, stores a band and a locked fine code for each N, hops between frequencies with frequency acquisition, and holds the code when the reference is lost. A phase-domain model in Python, fed by block measurements at each corner, predicts bandwidth, jitter, hops and holdover.
+SkyTileClock is an all-digital PLL for the tiles of a many-core chip on SKY130. Each tile gets its own clock from 400 to 800 MHz in 50 MHz steps (N = 8 to 16) from a shared 50 MHz reference, at 1.8 V ±5% and -40 to 125 °C. The oscillator is a four-stage low-swing differential ring whose swing is held at VDD - Vref by a replica cell and amplifier, so its frequency follows the tail current alone. A band DAC and a fine DAC set that current through an amplifier V-to-I. A 32-tap TDC compares the reference with the divider, and a PI filter in SystemVerilog, with gains normalised by N, by the TDC step and by the DCO step, closes the loop at the reference rate. The logic calibrates itself after reset, stores a band and a locked fine code with four fraction bits for each N, hops between frequencies with frequency acquisition, and holds the code when the reference is lost. A phase-domain model in Python, fed by block measurements at each corner, predicts bandwidth, jitter, hops and holdover.
 
 ## Block diagram
 
@@ -28,95 +28,65 @@ SkyTileClock is an all-digital PLL for the tiles of a many-core chip on SKY130. 
                            └───────────────────────────────► clock_switch ─► tile_clk (clkbuf_16 + 200 fF)
 ```
 
+
 ## Results
 
-The figures below come from one `signoff run` of `signoff/skytileclock.toml` at commit a1292b4, made by `.ci/run` on a clean clone in 41.8 minutes (2,508 s) on 8 cores. Schematic figures are from ngspice on the kit devices with junction areas and estimated wire loads; nothing is drawn yet. Model figures are from the phase-domain model on block measurements that the model bench makes on the schematic at the same corner. Jitter is an estimate from simulated sensitivities and device noise. Limits are the specification's, and every row not met or part not built is listed in `signoff/pending`. The duty rows carry 12 fixed-seed mismatch samples at each corner besides the nominal run.
+Every figure below comes from one clean-clone `.ci/run` at commit f8a1515 (`signoff run signoff/skytileclock.toml`, 8 cores, empty HOME), which was stopped after 55 minutes, before its end, because the loop bench's ff corner sat in the frozen twin's operating point (see below). Schematic figures are ngspice runs on the kit devices with junction areas and estimated wire loads, since nothing is drawn yet. Model figures are from the phase-domain model on the block measurements that the model bench makes on the schematic at the same corner. Jitter is an estimate from simulated sensitivities and device noise. The limits are the specification's. Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
 
-The last clean-clone `.ci/run`, at 2123e8b (six-fold replica cell, larger replica amplifier, faster fine DAC and V-to-I, quarter-edge hop count, register defaults kp 176 and ki 22, two ngspice runs a loop corner), took 62.5 minutes and about 333 core-minutes on 8 cores and ended SIGNOFF FAIL. Three rows failed that are not on the pending list: lock at ff (the settling run's lock detector did not assert, 0 against 1), the lowest duty at ff in mismatch sample 1 (44.45% against 45), and the noise method's known answer, whose bench did not finish within its 20 minutes under the load. Their causes have not been looked into yet. Its other figures, schematic unless marked:
-
-| Row (CI run at 2123e8b) | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
-|---|---|---|---|---|---|
-| range low, high (MHz) | at most 400, at least 800 | 280.2, 1287 | 208.1, 900.7 | 376.5, 1703 | met |
-| least band overlap (%) | at least 10 | 24.51 | 24.2 | 25.23 | met |
-| swing error (%) | at most 10 | 4.29 | 6.24 | 3.15 | met |
-| supply sensitivity (%/%), stretch | at most 0.3 | 0.247 | 0.218 | 0.316 | stretch missed at ff |
-| lowest and highest duty, 12 mismatch samples and nominal (%) | 45 to 55 | 46.58, 49.66 | 48.51, 50.37 | 44.45, 48.75 | missed at ff |
-| shortest tile-clock pulse (ns) | at least 0.55 | 0.607 | 0.619 | 0.589 | met |
-| jitter (ps, model estimate) | at most 15 (stretch 12) | 13.30 | | | met, stretch missed |
-| bandwidth N = 8, 16 (MHz, model) | 1.5 to 2.5 | 2.01, 1.93 | 1.87, 1.87 | 2.00, 2.16 | met |
-| peaking N = 8, 16 (dB, model) | at most 2 | 0.68, 0.71 | 0.72, 0.73 | 0.68, 0.65 | met |
-| hop settling (us, model) | at most 4 | 2.42 | 2.62 | 2.46 | met |
-| reference loss (periods), holdover (%) (model) | at most 4, at most 1 | 3.00, 0.002 | 3.00, 0.028 | 3.00, 0.035 | met |
-| fine code delay and lag (ns, model bench) | at most 10 (plan) | 5.94 | 6.78 | 6.17 | met |
-| lock on transistors | at least 1 | 1 | 1 | 0 | missed at ff |
-| analog power, locked (mW) | at most 22 | 12.27 | 15.49 | 11.01 | met |
-| model agreement (%) | at most 20 | 24.6 | 14.7 | 22.6 | missed at tt and ff (pending) |
-| loop bench wall time (minutes) | 25 (plan) | 37.7 | 35.3 | 45.5 | missed |
-| model bench wall time (minutes) | | 29.5 | 21.2 | 24.2 | |
-
-The table after this paragraph is still the run at a1292b4.
-
-| Row (specification) | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench, kind | Status |
+| Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench, kind | Status |
 |---|---|---|---|---|---|---|
-| range low (MHz) | at most 400 | 246.2 | 188.0 | 321.9 | osc, schematic | met |
-| range high (MHz) | at least 800 | 1265 | 942.1 | 1654 | osc, schematic | met |
-| least band overlap (%) | at least 10 | 24.91 | 24.52 | 25.63 | osc, schematic | met |
-| swing error, 400 to 800 MHz (%) | at most 10 | 7.36 | 7.60 | 7.14 | osc, schematic | met |
-| supply sensitivity (%/%), stretch | at most 0.3 | 0.351 | 0.310 | 0.439 | osc, schematic | missed (stretch) |
-| lowest duty, with mismatch (%) | at least 45 | 48.63 | 49.32 | 47.05 | buffer, schematic | met |
-| highest duty, with mismatch (%) | at most 55 | 50.61 | 51.66 | 49.84 | buffer, schematic | met |
-| shortest tile-clock pulse (ns) | at least 0.55 | 0.618 | 0.611 | 0.602 | buffer, schematic | met |
-| rms jitter 10 kHz to 25 MHz at 800 MHz (ps) | at most 15 (stretch 12) | 42.5 | | | model bench, model estimate | missed |
-| bandwidth at N = 8 and 16 (MHz) | 1.5 to 2.5 | 1.864, 1.866 | 1.981, 1.983 | 1.756, 1.756 | model bench, model | met |
-| peaking at N = 8 and 16 (dB) | at most 2 | 0.83, 0.83 | 0.90, 0.91 | 0.79, 0.79 | model bench, model | met |
-| settling after a 400 to 800 MHz hop (us) | at most 4 | 20 (unsettled) | 1.96 | 20 (unsettled) | model bench, model | missed |
-| reference loss detected (periods) | at most 4 | 3.0 | 3.0 | 3.0 | model bench, model | met |
-| holdover error over 100 us (%) | at most 1 | 0.027 | 0.020 | 0.035 | model bench, model | met |
-| lock on transistors, typical | at least 1 | 1 | | | loop, schematic | met |
-| lock on transistors, every corner | at least 1 | 1 | 1 | 1 | loop, schematic | met |
-| power of the analog blocks, locked (mW) | at most 22 | 6.34 | | | loop, schematic | met |
-| model agreement (%) | at most 20 | 25.8 | 27.8 | 43.5 | loop, schematic and model | missed |
-| logic bench failures | at most 0 | 0 | | | logic (Verilator, cocotb with Icarus, Icarus reset test) | met |
-| logic bench cases | at least 8 | 101 | | | logic | met |
+| range low, high (MHz) | at most 400, at least 800 | 261.1, 1452 | 192.5, 1091 | 356.6, 1906 | osc, schematic | met |
+| least band overlap (%) | at least 10 | 24.59 | 24.11 | 25.28 | osc, schematic | met |
+| swing error, 400 to 800 MHz (%) | at most 10 | 2.253 | 2.473 | 2.59 | osc, schematic | met |
+| supply sensitivity (%/%), stretch | at most 0.3 | 0.3329 | 0.2843 | 0.4083 | osc, schematic | stretch missed at tt and ff |
+| lowest and highest duty, nominal and 12 mismatch samples (%) | 45 to 55 | 48.40, 51.93 | 49.97, 53.42 | 46.34, 51.83 | buffer, schematic | met |
+| shortest tile-clock pulse (ns) | at least 0.55 | 0.605 | 0.585 | 0.613 | buffer, schematic | met |
+| rms jitter 10 kHz to 25 MHz at 800 MHz (ps) | at most 15 (stretch 12) | 14.92 | | | model bench, model estimate | met, stretch missed |
+| bandwidth at N = 8, 16 (MHz) | 1.5 to 2.5 | 1.95, 1.94 | 1.89, 1.89 | 2.08, 2.02 | model bench, model | met |
+| peaking at N = 8, 16 (dB) | at most 2 | 0.67, 0.70 | 0.73, 0.74 | 0.63, 0.69 | model bench, model | met |
+| settling after a 400 to 800 MHz hop (us) | at most 4 | 2.44 | 2.6 | 2.5 | model bench, model | met |
+| reference loss detected (periods) | at most 4 | 3.00 | 3.00 | 3.00 | model bench, model | met |
+| holdover error over 100 us (%) | at most 1 | 0.035 | 0.00026 | 0.04 | model bench, model | met |
+| noise method against a known injected noise (dB) | at most 2 | 0.27 | | | noise_method, schematic and model estimate | met |
+| lock on transistors | at least 1 | 1 | 1 | not finished | loop, schematic | met at tt and ss; ff not finished in this run |
+| analog power, locked at 800 MHz (mW) | at most 22 | 10.7 | 13.14 | not finished | loop, schematic | met |
+| model agreement on per-cycle corrections (%) | at most 20 | 16.9 | 9.15 | not finished | loop, schematic and model | met at tt and ss; ff missed at 8448b62 (49.7, by hand), pending |
+| logic bench failures, cases | at most 0, at least 8 | 0, 142 | | | logic (Verilator, cocotb with Icarus, Icarus reset test) | met |
 | routing violations, setup and hold slack | | | | | flow | not built yet |
 
-The logic bench also reports two listed misses, cases that fail and stay in: the TDC normalisation at ff is 10% high because of the TDC's own calibration offset, and phase-only pull-in at N = 8 from 20 LSB no longer completes within 600 cycles with the lowered register defaults (`tests/cases/logic_listed_misses.txt`).
+The logic bench has no listed miss. The circuit fault that leaves out the nbias filter's plates takes the jitter to 21.77 (hand run at afb267e; the faults did not run in this CI run) ps at tt and fails that row, and the logic fault fails the logic bench.
 
-The loop bench is the specification's two-run form, because one transistor run long enough for the lock criterion would take over an hour a corner (`doc/notes/loop-timing.md`). At each corner it tunes the DCO on the loop's own loads, measures the TDC step, the divider delay and the preset's code response, runs the two closed loops one ngspice process at a time, and then runs the model from the transistor run's start. The figures of the CI run above:
+The loop bench is the specification's two-run form, because one transistor run long enough for the lock criterion would take over an hour a corner. At each corner it tunes the DCO on the loop's own loads to a sixteenth of an LSB, measures the TDC step, the divider delay and the preset's code response, runs the settling run (the TDC, reference buffer and code buffers on transistors, the RTL in d_cosim, the oscillator with its buffers and the divider as one stand-in fitted at the corner) until the lock criterion holds, and runs ten reference cycles with every analog block on transistors from a held start. Its figures in the same run:
 
-| Loop bench, CI run at a1292b4 | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+| Loop bench | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| tuned band and fine code | 7, 173 | 12, 101 | 4, 179 |
-| preset on the loop's loads, tuning step (LSB) | +0.171 | -0.288 | -0.153 |
-| fine step (MHz per LSB) and TDC step (ps) | 0.3195, 35.36 | 0.2102, 48.42 | 0.4727, 27.20 |
-| delay and lag from fine code to frequency at the preset (ns) | 14.3, 3.5 | 22.5, 7.4 | 7.0, 4.5 |
-| settling run: cycles to enter 16 ± 2, lock detector asserted after | 10, 42 | 11, 43 | 12, 44 |
-| settling run: mean frequency over the last 20 cycles (MHz) | 799.971 | 800.003 | 799.980 |
-| transistor run: codes against the waveform phase, divider periods, sign of correction | all met | all met | all met |
-| transistor run: open-loop preset before the first reference edge (LSB) | +0.35 | -0.81 | -0.60 |
-| transistor run: analog power over the ten cycles (mW) | 6.34 | 7.283 | 6.249 |
-| model agreement on per-cycle corrections (%) | 25.8 | 27.8 | 43.5 |
-| wall time of the bench (minutes) | 28.1 | 29.6 | 32.4 |
+| band and fractional preset (fine code) | 5, 200.1875 | 9, 129.8750 | 3, 113.25 |
+| settling run: cycles to enter 16 ± 2, lock detector asserted after | 10, 42 | 9, 41 | not run |
+| settling run: mean frequency over the last 20 cycles (MHz) | 800.0089 | 800.0181 | not run |
+| transistor run: codes against the waveform phase, divider periods, sign of correction | all met | all met | codes as the phase expects, run printed no verdict |
+| transistor run: open-loop error before the first reference edge (LSB) | -0.271 | 0.536 | -0.39 |
+| frozen twin: open-loop error at the preset (LSB) | -0.258 | 0.202 | not finished |
+| wall time of the bench (minutes) | 45.8 | 43.8 | stopped after 55 |
 
-- The settling run has the TDC, the reference buffer and the code buffers on transistors and the RTL in d_cosim. The oscillator with its buffers and the divider are one stand-in fitted at the corner. It starts 11.6 to 11.9 TDC steps off and ends 22 cycles after the lock detector asserts.
-- The transistor run has every analog block on transistors and the RTL in d_cosim. It starts 4.0 to 4.7 TDC steps off, from a deck whose every node is held at the start (`doc/notes/loop-ff-operating-point.md`), and ends 2 ns after the reference edge that closes its tenth cycle.
-- ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices. The transistor run keeps 7, the tuning runs' own, because at 1 its ring ran 0.3 to 0.5 MHz faster than the tuning runs at the same code. The settling run keeps 1 (`doc/notes/loop-timing.md`).
-- At tt the model's first seven corrections now agree with the transistor run's within 0.08 steps. At ss and ff the open-loop window that anchors the model reads about 0.5 LSB below the tuning step, and the agreement misses there most (`doc/notes/model-agreement.md`).
+## Run time
 
-| Bench in the CI run at a1292b4 | Runs | Longest run (minutes) | Core-minutes |
-|---|---|---|---|
-| loop | 3 | 32.7 | 90.6 |
-| buffer | 39 | 2.5 | 45.1 |
-| model | 3 | 7.8 | 21.5 |
-| osc | 3 | 2.5 | 7.4 |
-| logic | 1 | 1.8 | 1.8 |
-| fault_circuit_model_row (model bench) | 3 | 8.4 | 22.5 |
-| fault_logic (logic bench) | 1 | 1.7 | 1.7 |
-| whole `.ci/run` | | 41.8 | 191 |
+The benches' time in that run, from the run folders' file times (one ngspice process per run, so a run's wall time is its core time):
 
-A second clean-clone `.ci/run` at 6ddec64, whose only code change is the buffer bench's wall-time line, gave every figure of the table above again in 37.2 minutes (2,231 s: spec check 1,778 s, faults 403 s) and about 185 core-minutes, the loop bench's ff corner taking about 29 minutes.
+| Bench | Runs | Longest run (minutes) | Core-minutes | Plan's budget |
+|---|---|---|---|---|
+| loop | 3 | 45.9 (tt), ff not finished | 124 and more | 75 |
+| buffer | 39 | 3.1 | 68.0 | 45 |
+| model | 3 | 18.2 | 50.9 | 30 |
+| osc | 3 | 4.1 | 10.9 | 20 with the next two |
+| noise_method | 1 | 4.7 | 4.7 | |
+| logic | 1 | 3.2 | 3.2 | |
+| faults (model bench at tt, logic bench) | | not run | about 20 by hand | 30 |
+| whole spec check, ff loop unfinished | | 55, stopped | about 262 | about 200 |
 
-In the run at a1292b4 the spec check took 1,960 s and ended with the loop bench's ff corner, which signoff starts first. The faults took 505 s after it, and the setup (packages, RTL build and lint, pytest) about 45 s. Core-minutes are from the run folders' file times, and the whole run's from the shell's user and system time.
+The run is over the plan's aim of 45 minutes and 200 core-minutes, so a 2-core machine would need about 150 minutes against CI's hard limit of 120. The loop bench is the largest share: its transistor run, frozen twin and settling run take 25 to 30 minutes a corner with nothing cut from them yet (`doc/notes/run-time.md`).
+
+
+The ff corner of the loop bench in that run tuned to band 3, preset 113.25, and its ten transistor cycles ran with TDC codes equal to those the waveform phase expects. Its frozen twin then looked for an operating point of the whole loop with nothing held, which at ff needs ngspice's transient fallback while the ring oscillates, and it had not ended after 8 minutes when the run was stopped. The twin now starts from the loaded run's end with every node held, as the transistor run does (`doc/notes/loop-ff-operating-point.md`). That fix was run by hand on the ff twin's deck from that run's loaded state (c5eda26): the twin ran its five cycles in 415 s and read the open loop at 799.80 MHz, -0.35 LSB, against -0.39 LSB in the transistor run. No clean-clone CI run has been made on it yet. In the run before (at 848ae0b) the transistor run's own operating point hung the same way, which the logic-at-rest operating point of f8a1515 mended: in the run above it took about a minute at ff.
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
@@ -124,7 +94,7 @@ In the run at a1292b4 the spec check took 1,960 s and ended with the loop bench'
 
 ![Phase noise by source at tt, model estimate](doc/img/phase_noise.png)
 
-The first two plots are made by `doc/plots.py` (`make plots`) from the run folders of the CI run above: the tuning curves from the osc bench, and the lock transient from the loop bench at tt. The phase-noise plot is made by `model/plot_noise.py` from the model bench's tt parameters of the same run.
+The first two plots are made by `doc/plots.py` (`make plots`) from the run folders of the CI run above: the tuning curves from the osc bench, and the lock transient from the loop bench's settling run at tt. The phase-noise plot is made by `model/plot_noise.py` from the model bench's tt parameters of the same run.
 
 ## Use
 
@@ -135,7 +105,7 @@ make setup loop      # Python packages, then the loop bench at tt_27C_1v80 and i
 make test            # builds the RTL, runs pytest and signoff run on signoff/skytileclock.toml
 ```
 
-`make loop` runs the loop bench at one corner through `signoff sim` (tt by default, `CORNER=` for another) and writes `doc/img/lock_transient.png` from its log. It runs at most two ngspice processes at once (`LOOP_JOBS`) and took 22.7 minutes at tt by hand on quiet cores, and 35 to 46 minutes a corner in the CI run at 2123e8b. `.ci/run` installs what the tests need and calls `make test`, which took 41.8 minutes and about 191 core-minutes on 8 cores in the run above (the table of benches above, and `doc/notes/loop-timing.md`). Other targets run one bench at one corner, for example `make osc CORNER=ss_125C_1v71` and `make buffer`, and `make plots` redraws both plots from the run folders of the last `signoff run`.
+`make loop` runs the loop bench at one corner through `signoff sim` into `build/loop/CORNER` (tt by default, `CORNER=` for another), prints the bench's log as each step ends, and draws `doc/img/lock_transient.png` from it whatever the rows say. When a row misses it still ends with a non-zero status and names the rows. The bench runs one ngspice process at a time (`LOOP_JOBS=2` allows two) and took 45.8 minutes at tt in the CI run above. `.ci/run` installs what the tests need and calls `make test`. Other targets run one bench at one corner, for example `make osc CORNER=ss_125C_1v71` and `make buffer`, and `make plots` redraws the tuning and lock plots from the run folders of the last `signoff run`.
 
 ## Layout of the repository
 

@@ -69,11 +69,12 @@ band, fine and n come from the div-side bank for the few div periods of a hop's 
 | 3 | STATUS | r, bit 4 write 1 to clear | [0] calibration done, [1] calibration failed, [2] lock, [3] ref_lost, [4] write error, [5] hop busy, [6] lock timeout | 0 |
 | 4 | NORMS | r | [7:0] tdc_norm, [15:8] dco_norm | 128, 128 |
 | 5 | TABLE_SELECT | rw | [4:0] N of the table entry that TABLE reads and writes | 16 |
-| 6 | TABLE | rw | [7:0] fine, [11:8] band; a write with bits [15:12] set (a band above 15) is refused | 0, 0 |
+| 6 | TABLE | rw | [7:0] fine, whole code, [11:8] band; a write with bits [15:12] set (a band above 15) is refused | 0, 0 |
 | 7 | HALF_TAPS | r | [9:0] taps in half a DCO period from the TDC calibration, 4 fraction bits | 0 |
 | 8 | COUNT_SPAN | r | [12:0] count at fine 192 less count at fine 64 | 0 |
+| 9 | FRACTION | rw | read: [3:0] fraction of the selected entry's fine code in sixteenths; write: [3:0] fraction taken by the next TABLE write, then cleared | 0 |
 
-A refused write changes nothing and sets the write error bit. Writes are refused for N outside 8 to 16 (CONTROL, TABLE_SELECT), for set bits outside the fields, and for addresses 4, 7, 8 and 9 to 15. A TABLE write is taken only while no search runs. While a hop runs, the gains are raised by one step of kp_shift and two of ki_shift (Kp doubled, Ki four times), which doubles the bandwidth at the same damping.
+A refused write changes nothing and sets the write error bit. Writes are refused for N outside 8 to 16 (CONTROL, TABLE_SELECT), for set bits outside the fields, and for addresses 4, 7, 8 and 10 to 15. A TABLE write is taken only while no search runs. While a hop runs, the gains are raised by one step of kp_shift and two of ki_shift (Kp doubled, Ki four times), which doubles the bandwidth at the same damping.
 
 ## Block figures
 
@@ -100,83 +101,76 @@ Every figure in this table is from the schematic, on the block's own testbench n
 
 ## Model parameters
 
-The model bench measures these at each corner in the clean-clone CI run at a1292b4 (schematic), then runs the model on them.
+The model bench measures these at each corner in the clean-clone CI run at f8a1515 (schematic), then runs the model on them. The fine step is the one between the two measured codes around 800 MHz on the band that the logic's search picks for N = 16.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| band and fine code nearest 800 MHz | 7, 173 | 12, 101 | 4, 179 |
-| fine step, codes 64 to 192 of that band | 319.6 kHz | 210.4 kHz | 472.7 kHz |
-| largest carry step, over the static step | 1.35 (127/128) | 1.43 (127/128) | 1.30 (127/128) |
-| delay and lag from fine code to frequency | 14.3 ns, 3.5 ns | 22.5 ns, 7.4 ns | 7.0 ns, 4.5 ns |
-| TDC step, calibration codes | 35.36 ps, 3 and 20 | 48.42 ps, 3 and 16 | 27.20 ps, 3 and 25 |
+| band and fine code nearest 800 MHz | 5, 200 | 9, 130 | 3, 114 |
+| fine step at that code | 386.1 kHz | 250.7 kHz | 575.4 kHz |
+| worst carry error near the lock code | -0.09 LSB | +0.14 LSB | -0.09 LSB |
+| delay and lag from fine code to frequency | 4.4 ns, 2.8 ns | 7.6 ns, 1.7 ns | 4.9 ns, 1.1 ns |
+| TDC step | 35.36 ps | 48.42 ps | 27.20 ps |
 | divider delay at N = 16 | 253.2 ps | 328.7 ps | 197.2 ps |
-| tail current within 1% after power-up | 41.0 us | 50.6 us | 32.8 us |
-| ring phase noise at 1 MHz, flicker corner (estimate) | -89.5 dBc/Hz, 158 kHz | | |
+| tail current within 1% after power-up | 47.5 us | 58.3 us | 37.0 us |
+| ring phase noise at 1 MHz, flicker corner (estimate) | -97.7 dBc/Hz, 34.1 kHz | | |
 
-Every carry steps high because the series stacks of bits 0 and 1 give less than their share. The delay is the replica loop's (doc/notes/ring-code-delay.md).
+The fine DAC's bit 0 and 1 stacks are widened against their body effect, so the carries into bit 2 and above are within about 0.2 LSB (`doc/notes/model-lock-step.md`).
 
 ## Loop figures (model)
 
-From the model bench's CI run at a1292b4, on the parameters above. The limits are the specification's.
+From the model bench in the same CI run, on the parameters above. The limits are the specification's.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
-| bandwidth at N = 8 and 16 | 1.5 to 2.5 MHz | 1.864, 1.866 MHz | 1.981, 1.983 MHz | 1.756, 1.756 MHz | met |
-| peaking at N = 8 and 16 | at most 2 dB | 0.83, 0.83 dB | 0.90, 0.91 dB | 0.79, 0.79 dB | met |
-| rms jitter 10 kHz to 25 MHz at 800 MHz (estimate) | at most 15 ps (stretch 12) | 42.5 ps | | | missed |
-| settling after a 400 to 800 MHz hop | at most 4 us | 20 us, unsettled | 1.96 us | 20 us, unsettled | missed |
-| reference loss detected | at most 4 periods | 3.0 | 3.0 | 3.0 | met |
-| holdover error over 100 us | at most 1% | 0.03% | 0.02% | 0.04% | met |
+| bandwidth at N = 8 and 16 | 1.5 to 2.5 MHz | 1.95, 1.94 MHz | 1.89, 1.89 MHz | 2.08, 2.02 MHz | met |
+| peaking at N = 8 and 16 | at most 2 dB | 0.67, 0.70 dB | 0.73, 0.74 dB | 0.63, 0.69 dB | met |
+| rms jitter 10 kHz to 25 MHz at 800 MHz (estimate) | at most 15 ps (stretch 12) | 14.92 ps | | | met, stretch missed |
+| settling after a 400 to 800 MHz hop | at most 4 us | 2.44 us | 2.6 us | 2.5 us | met |
+| reference loss detected | at most 4 periods | 3.00 | 3.00 | 3.00 | met |
+| holdover error over 100 us | at most 1% | 0.035% | 0.00026% | 0.04% | met |
 
-The jitter estimate by source, from the linear sum on the tt parameters of the CI run at a1292b4 (43.7 ps in all against 42.5 ps from the bit-exact loop), against the lines of the jitter budget:
+The jitter estimate by source, from the linear sum on the tt parameters of the same run (14.54 ps in all against 14.92 ps from the bit-exact loop), against the lines of the jitter budget:
 
 | Source (model estimate) | Jitter (ps rms) | Budget line (ps rms) |
 |---|---|---|
-| bias, DACs, V-to-I and ntail mirror | 40.9 | 5 |
-| ring | 15.0 | 7.5 |
-| swing loop | not modelled | 3 |
-| TDC quantisation | 3.3 | 3.5 |
-| fine code after sigma-delta | 2.1 | 2 |
-| reference | 0.3 | 1 |
+| bias, DACs, V-to-I and ntail mirror | 11.31 | 5 |
+| ring | 4.98 | 7.5 |
+| swing loop | 6.53 | 3 |
+| TDC quantisation | 3.32 | 3.5 |
+| fine code after sigma-delta | 2.23 | 2 |
+| reference | 0.33 | 1 |
 
-The control path's share comes from the bias core and the ntail mirror below about 3 MHz.
-
-A hop reads 20 us where a case never settled. At tt and ff some of the 48 cases (stored code off by ±3, ±21 and ±87 LSB, eight divider restart phases) could not lock at N = 8 before the hop, because a late restart saturates the frequency acquisition's first TDC code (doc/notes/logic-calibration.md). On the parameter files of the CI run at 8e695bd, 6 of the 48 cases at tt and 18 at ff did not start (restarts of 0.94, and of 0.69 to 0.94, of a DCO period), and every case that started settled within 2.84 us at tt and 1.76 us at ff (model runs of `analysis.hop_settling` on those files). These runs were not repeated on the files of the CI run at a1292b4.
+The control path and the swing loop miss their lines. The smaller stage plates and wider V-to-I resistors that give the ring its headroom for extraction raised the control path's share from 8.9 to about 11 ps (`doc/notes/ring-extraction-headroom.md`).
 
 ![Phase noise by source at tt, model estimate](img/phase_noise.png)
 
-The plot is drawn by `model/plot_noise.py` from the model bench's tt parameters of the CI run at a1292b4.
+The plot is drawn by `model/plot_noise.py` from the model bench's tt parameters of the same run.
 
 ## Closed loop
 
-The loop bench locks the whole loop at N = 16 in the specification's two-run form, at the three corners. The figures below come from its clean-clone CI run at commit a1292b4 (schematic, and model for the agreement).
+The loop bench locks the whole loop at N = 16 in the specification's two-run form, at the three corners. The figures below come from the same clean-clone CI run (schematic, and model for the agreement). That run was stopped while the ff corner's frozen twin looked for its operating point, so the ff column ends with the transistor run.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| band and fine code at 800 MHz, tuned on the loop's loads | 7, 173 | 12, 101 | 4, 179 |
-| fine step near 800 MHz (codes 64 to 192) | 0.3195 MHz | 0.2102 MHz | 0.4727 MHz |
+| band and fractional preset, tuned on the loop's loads | 5, 200.1875 | 9, 129.8750 | 3, 113.25 |
+| fine step near 800 MHz | 0.3912 MHz | 0.2521 MHz | 0.5736 MHz |
 | TDC step in the loop's own start path | 35.36 ps | 48.42 ps | 27.20 ps |
-| ck to div delay at N = 16 | 253.2 ps | 328.7 ps | 197.2 ps |
-| tdc_norm and dco_norm registers, from the measured steps | 133, 120 | 182, 183 | 102, 81 |
-| settling run from 12 TDC steps: cycles into 16 ± 2, lock detector after | 10, 42 | 11, 43 | 12, 44 |
-| ten transistor cycles from 4.0 to 4.7 steps: count, divider and sign | met | met | met |
-| analog power in the transistor run | 6.34 mW | 7.283 mW | 6.249 mW |
-| model agreement on per-cycle corrections (model and schematic) | 25.8% | 27.8% | 43.5% |
+| tdc_norm and dco_norm registers, from the measured steps | 133, 98 | 182, 152 | 102, 67 |
+| delay and lag of the preset's code response | 4.4 ns, 2.8 ns | 7.6 ns, 1.7 ns | not run |
+| settling run from 12 TDC steps: cycles into 16 ± 2, lock detector after | 10, 42 | 9, 41 | not run |
+| ten transistor cycles: count, divider and sign | all met | all met | codes as expected, no verdict printed |
+| analog power in the transistor run | 10.7 mW | 13.14 mW | not finished |
+| model agreement on per-cycle corrections (model and schematic) | 16.9% | 9.15% | 49.7% at 8448b62 by hand, not finished in CI |
 
 The logic's power is not reported yet, because the flow is not built.
 
-The specification's rows with their limits are in the README's results table, each with its run.
-
 ## Known limits of this version
 
-- The estimated jitter is 42 ps at tt against 15 ps. The bias core and the ntail mirror set it between 10 kHz and 3 MHz, and neither has been redesigned for noise yet.
-- A hop whose divider restarts late by most of a DCO period at N = 8 saturates the frequency acquisition's first TDC code and does not lock, so the hop settling row is not met at tt and ff.
-- The fine code reaches the ring frequency 11 to 32 ns late (delay and lag), over half a reference period. The replica amplifier's compensation sets it. The register defaults (kp 153, ki 19) keep the bandwidth in its window with it.
-- The model's corrections after a phase step differ from the transistor run's by more than 20% (model agreement). At tt the first seven cycles agree within 0.08 steps since the transistor run keeps the tuning runs' trtol, and the last two differ. At ss and ff the open-loop window that anchors the model reads about 0.5 LSB below the tuning step (doc/notes/model-agreement.md).
-- The loads cannot keep the planned overdrive of twice the swing at 400 MHz, because pfet_01v8 at 0.3 um has a threshold of 0.94 to 1.08 V. A res_high_po resistor in parallel with each load keeps the swing within its row instead.
-- The swing spreads under mismatch (one sigma of 9% at 400 MHz over ten seeds at tt), mostly from the ratio of ring and replica tails. The specification's swing row carries no mismatch samples, so this is recorded here and in the ring notes.
-- The TDC tap is 35.8 ps at tt against a planned 33 to 35 ps, and its calibration codes differ from half a period by -0.44 taps at tt and -1.81 at ff. The logic then forms a TDC normalisation about 10% high at ff.
-- The swing set value moves with the corner (0.27 to 0.60 V over the five corners run), because the constant-gm unit current and the swing resistor do not track exactly.
-- The supply sensitivity misses the specification's stretch limit of 0.3%/% at every corner.
+- The estimated jitter is 14.92 ps at tt, within the specification's 15 ps but over its 12 ps stretch and the budget's 10.4 ps. The control path (about 11 ps) and the swing loop (about 6.5 ps) miss their lines.
+- The model's corrections after a phase step differ from the transistor run's by more than 20% at ff (model agreement, `doc/notes/model-agreement.md`).
+- The loads cannot keep the planned overdrive of 1.2 times the swing at 400 MHz, because pfet_01v8 at 0.3 um has a threshold of 0.94 to 1.08 V and pgate must stay at 0.2 V or more at the ss top band (0.222 V there). The swing row, which stands for it, is met.
+- The V-to-I's pass device is at the edge of saturation at the 800 MHz code of the ss extraction check and in triode at the very top code (`doc/notes/ring-extraction-headroom.md`).
+- The TDC tap is 35.8 ps at tt against a planned 33 to 35 ps, and its calibration codes differ from half a period by -0.44 taps at tt and -1.81 at ff.
+- The supply sensitivity misses the specification's stretch limit of 0.3%/% at tt and ff.
 - At a 25 ps time step the simulated ring runs about 0.12% slow against a 10 ps step, so a frequency to one fine LSB depends on the deck's time points.
-- The logic has not been through the OpenROAD flow, so its power, area and timing are not reported.
+

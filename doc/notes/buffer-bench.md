@@ -18,25 +18,28 @@ A 100 uA current pulse of 0.2 ns into one ring node starts the ring from its bal
 
 ## Runs
 
-The testbench runs two ngspice processes in `$SIGNOFF_DIR`, one after the other: the search, then the whole circuit, which runs the 400 MHz duty run and, after a reset, the hop (nominal run) or the 800 MHz duty run alone up to 71 ns (mismatch sample).
+The testbench runs two ngspice processes in `$SIGNOFF_DIR`, one after the other: the search, then the whole circuit, which runs the 400 MHz duty run and, after a reset, the hop (nominal run) or the 800 MHz duty run alone up to 31 ns (mismatch sample).
 
 1. Search. The oscillator and buffers alone, for 18.5 ns at each of four codes (band 0 fine 32, band 2 fine 128, band 6 fine 128, band 12 fine 128), measured from 5 ns. The frequency at each code gives the codes for 800 and 400 MHz by piecewise-linear interpolation in band x 189 + fine. A code too slow to give two cycles is left out. The same run gives the start voltage of each buffer gate for both targets (see the note on buffer settling).
-2. Duty at 400 MHz. The whole circuit for 82.5 ns at the 400 MHz code with sel = 1, and the duty window from 55 to 82 ns.
-3. Hop. The whole circuit for 250 ns on the sequence below.
+2. Duty at 400 MHz. The whole circuit for 42.5 ns at the 400 MHz code with sel = 1, and the duty window from 15 to 42 ns.
+3. Hop. The whole circuit for 210 ns on the sequence below.
+
+Every whole-circuit run starts with ref_lost high for its first 2 ns. The operating point leaves the reference side of the switch enabled, and the pulse clears it, so the DCO reaches tile_clk within a few of its own cycles (3 to 6 ns). Without it the DCO took over only after the reference's falling edges at 15.2 and 35.2 ns, which cost 40 ns of every run. Once ref_lost is low again the reference side stays off, because its request is held low while sel is high.
 
 | Time (ns) | Event |
 |---|---|
-| 0 | 800 MHz code, sel = 1, buffer gates started from the search |
-| 55 to 70.5 | duty window at 800 MHz |
-| 70.5 | sel = 0, the reference takes over at 95.2 ns |
-| 96 | band and fine code step to the 400 MHz code while the reference is selected |
-| 133 | sel = 1, the DCO takes over at about 160 ns |
-| 166 | sel = 0, the reference takes over at 195.2 ns |
-| 205 | last reference rising edge, the reference then stays high |
-| 220 | ref_lost = 1, the DCO takes over about 5 ns later |
-| 250 | end |
+| 0 | 800 MHz code, sel = 1, ref_lost = 1, buffer gates started from the search |
+| 2 | ref_lost = 0 |
+| 15 to 30.5 | duty window at 800 MHz |
+| 30.5 | sel = 0, the reference takes over at 55.2 ns |
+| 56 | band and fine code step to the 400 MHz code while the reference is selected |
+| 93 | sel = 1, the DCO takes over at about 120 ns |
+| 126 | sel = 0, the reference takes over at 155.2 ns |
+| 165 | last reference rising edge, the reference then stays high |
+| 180 | ref_lost = 1, the DCO takes over about 5 ns later |
+| 210 | end |
 
-Each select change is placed just before a falling edge of the reference, so no handover waits an extra reference period. After the band change the buffers take over 150 ns to settle on the new ring level (see the note on buffer settling), so the 400 MHz duty cycle has its own run. The switch back at 133 ns lands on a buffer that is still settling, which makes the pulse check harder than a real hop, where the tile returns to the DCO only after relock.
+Each select change is placed just before a falling edge of the reference, so no handover waits an extra reference period. After the band change the buffers take over 150 ns to settle on the new ring level (see the note on buffer settling), so the 400 MHz duty cycle has its own run. The switch back at 93 ns lands on a buffer that is still settling, which makes the pulse check harder than a real hop, where the tile returns to the DCO only after relock.
 
 ## Figures
 
@@ -44,7 +47,7 @@ Each select change is placed just before a falling edge of the reference, so no 
 |---|---|
 | duty_min_pct | lowest single-cycle duty cycle of tile_clk at VDD/2 over both duty windows |
 | duty_max_pct | highest single-cycle duty cycle over both duty windows |
-| min_pulse_ns | shortest complete high or low pulse of tile_clk in the hop run, from 55 ns to the end |
+| min_pulse_ns | shortest complete high or low pulse of tile_clk in the hop run, from 15 ns to the end |
 
 The testbench exits non-zero when a simulation fails, when a window holds too few cycles, when the tile clock in a window is more than 5% off its target frequency, or when fewer than 8 tile-clock rising edges follow ref_lost. The figures are printed before the last two checks, so a run that misses its frequency still shows them.
 

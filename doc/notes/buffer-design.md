@@ -21,7 +21,7 @@ All figures here are from schematic simulation with junction areas and estimated
 | coupling capacitor | cap_mim_m3_1 14 um x 14 um (about 400 fF) | about 25 times the gate it drives, so over 90% of the swing arrives |
 | feedback resistor | res_high_po 0.35 um x 800 um (800 kOhm) | high-pass corner below 10 MHz at every corner, with the Miller gain of the first stage |
 | first inverter | nfet_01v8_lvt 1.89/0.15, pfet_01v8_lvt 4.5/0.35 | low threshold keeps it out of weak inversion at ss and -40 °C, threshold near VDD/2 |
-| second inverter | nfet_01v8_lvt 2.52/0.15, pfet_01v8_lvt 5.4/0.35 | same devices as the first, so its threshold follows the bias point. The pfet is 10% under the first stage's ratio, which centres the duty cycle |
+| second inverter | nfet_01v8_lvt 2.52/0.15, pfet_01v8_lvt 7.5/0.35 | same devices as the first, so its threshold follows the bias point. The pfet is 25% over the first stage's ratio, which centres the tile duty cycle between ff at 400 MHz and ss at 800 MHz (see the note on the duty cycle at ff) |
 | third inverter | nfet 3.0/0.15, pfet 7.2/0.15 | same ratio |
 | driver | nfet 3.0/0.15, pfet 7.2/0.15 | 20 to 30 fF of clock load with edges near 50 ps |
 
@@ -48,6 +48,8 @@ At ss_n40C_1v71 the first sizes' inverter sat near the sum of the two thresholds
 The high-pass time constant is about 20 ns. The balanced operating point of the ring is about 40 mV above the mean of the oscillating ring, so a testbench that starts from the operating point sees a duty error of about 20% that decays over 100 ns. The buffer testbench removes most of that error by starting each buffer gate with an initial condition derived from the short frequency search, which measures the ring's oscillating mean.
 
 ## Results
+
+The present sizes are judged in the note on the buffer duty cycle at ff, with 12 mismatch samples at tt and ss and 40 at ff. The figures below are from the earlier sizes with the second pfet at 5.4 um and the ring before the six-fold replica cell.
 
 Duty cycle of the tile clock from the buffer testbench (nominal runs, schematic, runs in /work/runs/corners/exp/final):
 

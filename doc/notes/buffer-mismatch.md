@@ -13,3 +13,7 @@ The self-bias cancels the offset of the first inverter only. The second inverter
 The chain was widened: first inverter nfet 1.26 um and pfet 3.0 um, second nfet 2.52 um and pfet 6.0 um, third and driver nfet 3.0 um and pfet 7.2 um. On the same samples the tile duty cycle now moves by at most 1.2% from its value without mismatch. The input capacitance rose from 15 to 18 fF at tt, and the coupling capacitor went to 14 um x 14 um to keep the high-pass corner at 6.3 MHz (tt) and 6.9 MHz (ff_n40C_1v89).
 
 Widening the chain a further third cut the spread by about a third on two of the samples, but added 1.6 fF of input load and 0.17 mW of standing current to each buffer, so we stopped at the sizes above.
+
+## Spread with the quiet DCO
+
+With the six-fold replica cell (ea0f7c0) the 12 CI samples at ff_n40C_1v89 gave a sigma of 0.344% in the lowest duty and 0.475% in the highest, and 0.605% and 0.519% at ss_125C_1v71 after the second pfet went to 7.5 um (52fbfce). The spread stayed near these figures, and the miss at ff came from the centring (see the note on the buffer duty cycle at ff).

@@ -15,3 +15,5 @@ This is not a fault of the buffer in use, because a hop returns the tile to the 
 The testbench now starts each buffer gate with an initial condition. The frequency search measures, for each search code, the ring's oscillating mean and the settled gate bias. The settled bias is found by one Newton step on the means of the gate and of the first inverter's output over two halves of the search window. Both are interpolated to the target frequency and the gate is started at the settled bias less the ring's shift. With the final buffer sizes the duty cycle is then within about 0.5% of its settled value 55 ns after the start.
 
 After a band change the settling is slower still. With the final sizes the tile duty cycle at 400 MHz fell to 39% and recovered with a time constant of about 55 ns, because the averaged gain of a switching inverter is well below its small-signal gain. The testbench therefore measures the 400 MHz duty cycle in a run of its own that starts at the 400 MHz code, and the hop run checks only the pulse widths after the band change.
+
+The duty windows now open at 15 ns, because the DCO reaches tile_clk within a few ns (see the note on the buffer testbench run time). At ff and ss the duty is within 0.2% of its later value from the first cycle. At tt the 400 MHz gate start is low, because no search code near 400 MHz gives the five rising edges that the estimate needs, and the duty still rises by about 0.5% from the window to 100 ns.

@@ -16,3 +16,5 @@ At ss_125C_1v71 the top code now gives 525 uA, with a small-signal gain of 0.76 
 At ff_125C_1v71 (a crossing, not a sign-off corner) the DAC current at the top code is 1.7 times the tt value and the upper bands still compress. The sweep stays monotonic, but the last band step is 17 uA against 44 uA lower down and the gain from iin to the tail is 0.17 at the top code. The ring needs a much smaller code than that for 800 MHz at this corner, because the swing there is 0.60 V, so we keep the resistor rather than give up noise at every corner.
 
 The pass devices have since moved to l=0.35 for speed (see the control-code-step note). On the trees after the noise redesign the ss top code compresses again: the small-signal gain from iin to the tail at band 15, fine 255 is 0.40 on 6ef8c2b and 0.32 on 57800bb (control_dc bench, ss_125C_1v71), and the smallest band step is 26.8 and 28.8 uA against a mean near 58 uA.
+
+xrload and xrdeg are now w=7.5 l=13 (about 600 Ω at tt). At ss_125C_1v71 the top code gives vs 1.227 V against 1.114 V before (0922008). With the first stage plates of that work the gain from iin to the tail at band 15, fine 255 was 1.73 against 0.32, and the smallest band step 57.9 uA (control_dc bench at 7bf3001). The runs are in the note Ring headroom for extraction.

@@ -18,6 +18,8 @@ The resistor is sized at the slow, hot top band. At ss_125C_1v71 with res high, 
 
 A larger resistor would cut the device's noise further, but the drop adds to the diode's Vgs on ntail. At the ss top code ntail reaches 1.05 V while the V-to-I's output node vs sits at 1.125 V, so the pass device is already out of saturation there and the path's small-signal gain at the top code falls to 0.3. The tail current still rises to 1060 uA, and the bands from 12 up compress (band 15 spans 1045 to 1061 uA). 800 MHz at ss needs about 880 uA (band 11), below the compression.
 
+The note Ring headroom for extraction has since widened xrload and xrdeg to w=7.5, which puts vs 0.112 V higher at the ss top code and removes the compression, and cut the stage capacitor to two 4.1 um plates, so 800 MHz at tt now falls near 500 uA a cell. The ss top code now gives 1150 uA, a little above the 1120 uA at which the tail unit's headroom above was checked, and that check has not been rerun.
+
 ## Ring
 
 Every width of the delay cell is twice the first build's (eight pair fingers and six load fingers a side, ten tail units), with two 4.75 um stage capacitor plates, so 800 MHz falls near 600 uA a cell at tt. The replica kept the first build's size and four tail units in this note's runs. It is now six such replicas in parallel, 24 units, for the swing loop's noise (see the note Swing loop noise). With the degenerated tails the replica no longer carries the extra current that the short tail gave it through its higher drain voltage, and the ring's swing came out 5 to 18% high with identical loads. A 3.6 um replica load gave -17 to -9%, so the swing moves about 2.5 times the replica's width change.
@@ -95,6 +97,21 @@ The ntail pole (control_dc bench, .ac from iin to a ring cell's tail) on attempt
 | ff_n40C_1v89 | 1 | 8.60 | 52.5 (misses 20) | 1765 s |
 
 The analog power at tt is 9.4 mW against the 14 mW budget (6.3 mW on the first build). model_error_pct at ff was 43.5% in the CI run at a1292b4 and is 52.5% here, so the ff miss is not new. Its cause was not looked into in this work.
+
+## Jitter by source with the mended fine DAC
+
+`signoff sim signoff/skytileclock.toml model --corner tt_27C_1v80 -j 1` on ad0c30d (ISF on the whole DCO) and on fc53879 (ISF on the ring alone with its bias held), schematic. The shares are the linear loop's, one source at a time, and every figure is an estimate from simulated sensitivities and device noise.
+
+| Source | ad0c30d | fc53879 |
+|---|---|---|
+| ring | 4.70 ps | 4.78 ps |
+| control path | 8.72 ps | 8.72 ps |
+| swing loop | 5.88 ps | 5.88 ps |
+| TDC quantisation | 3.39 ps | 3.39 ps |
+| sigma-delta | 1.87 ps | 1.87 ps |
+| reference | 0.33 ps | 0.33 ps |
+| linear sum | 12.16 ps | 12.19 ps |
+| bit-exact loop (`jitter_ps`, row at most 15 ps) | 13.34 ps | 13.36 ps |
 
 ## Not run
 

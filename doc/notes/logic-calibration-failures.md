@@ -41,3 +41,11 @@ While align is high the divider is parked, and the first TDC code after its rest
 ## TDC normalisation at ff is 10% high (open)
 
 The hand-typed ff calibration codes (3 and 24, from the TDC bench) differ by 21 taps where a 27.2 ps tap gives 23.0, so tdc_norm is 112 where 102 is right. The logic forms its result correctly from the codes. The offset is the TDC's and is mended there, not in the logic. Case: ff_tdc_norm_within_1_tap, a listed miss.
+
+## An integer preset held the ff phase on the lock window's edge
+
+This one showed in the loop bench's settling run at ff, not in the cocotb bench. The short lock stored the filter output rounded to a whole code, and the hops and the loop bench preset the integrator with whole codes. A whole code is up to half an LSB from the tuned one, which holds the phase 0.5/Kp taps off (1.43 taps at ff) until the integrator's slow mode of about 64 cycles has moved it. Together with the integrator's share of the 12-step start, the ff settling run sat at about -2 taps. The preset now carries 4 fraction bits, the short lock stores the integrator with its fraction, and the hops preset with it (see the note Fractional preset). Cases: the nine preset cases of the replay suite and their model tests.
+
+## The Verilator bench kept the old gains
+
+This one was found by reading the Verilator loop bench. When the register defaults returned to kp 176 and ki 22, that bench kept 153 and 19, and the reason given for its listed miss n8_fine_plus20 described the new defaults and the plant files, which that bench does not read. The bench now takes the register defaults, and the case locks after 557 of its 600 cycles, so it has left the list. Case: n8_fine_plus20.

@@ -35,7 +35,7 @@ The factor is dco_norm = round(128 · 0.3 MHz / step) = round(100664 / (N · spa
 - Band: a binary search over four bits with fine at 32 keeps the largest band whose count is at or below 128.
 - Failure: if the result is band 0, band 0 at fine 0 is counted and a count above 128 fails. If the result is band 15, band 15 at fine 255 is counted and a count below 128 fails. A failure stops calibration with the status bit set and the loop open.
 - Fine: a binary search over eight bits keeps the largest code at or below 128.
-- Short lock: the divider is realigned (align high for 3 cycles), the loop closes from the searched code with raised gains for 128 cycles, and once the lock detector holds after that the loop runs 512 more cycles before the filter output, rounded to an integer, is stored. The 512 cycles let the fine DAC's slow tail die out, so the stored code is the static lock code. A short lock that has not locked after 4095 cycles stores its code anyway and sets the lock-timeout status bit.
+- Short lock: the divider is realigned (align high for 3 cycles), the loop closes from the searched code with raised gains for 128 cycles, and once the lock detector holds after that the loop runs 512 more cycles before the integrator is stored with its 4 fraction bits. The 512 cycles let the fine DAC's slow tail die out, so the stored code is the static lock code. The integrator is stored rather than the filter output, which adds Kp times the last phase error. A hop presets the filter with the stored 8.4 code (see the note Fractional preset). A short lock that has not locked after 4095 cycles stores its code anyway and sets the lock-timeout status bit.
 
 ## Hops
 
@@ -111,6 +111,10 @@ The logic bench at 31be929, run by hand on one core with nothing else of ours ru
 | cocotb bench of skytileclock_logic | 90 | 2, listed misses (the ff 800 to 400 MHz hops from +3 and +21 LSB), which pass after the quarter-edge refinement | 149 s |
 | model vectors replayed into pll_logic and into skytileclock_logic | 6 | 0 | 2 s |
 | whole bench | 128 | 3, all listed misses (failures = 0) | 151 s |
+
+At 7851cb0, after the fractional preset, the bench ran 142 cases in 171 s on one process, with 7 ngspice runs of other work on the 8-core machine: the Verilator bench 22 (1 failed, the listed miss n8_fine_plus20), the reset test 13, cocotb 92 (the FRACTION register cases added) and the replay 15 (the nine preset cases added), with `failures = 0`. The stored fine codes now carry fractions, for example band 7, fine 45.0625 for N = 16 at tt. The worst hop settling over the 72 cases was 165 cycles (ff, 800 to 400 MHz, entry 87 LSB low). The case table below is still from the run at 31be929.
+
+At 8d14578 the Verilator bench runs the register defaults of the gains (kp 176 and ki 22), which it had kept at 153 and 19 since those defaults were restored. Its pull-in case n8_fine_plus20 then locks after 557 of its 600 cycles and has left the listed misses. The bench gave 142 cases, `failures = 0` and `listed_misses = 0` in 165 s on one process, with 8 ngspice runs of other work on the machine.
 
 | Case | Result |
 |---|---|

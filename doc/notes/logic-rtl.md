@@ -8,7 +8,7 @@ Two tops share the loop path. `pll_logic` takes band, N and the preset from port
 |---|---|---|
 | tdc_decode | rtl/tdc_decode.sv | Ones count of q[31:0] (0 to 32), captured on the falling edge. phase_error = count - 16. A bubble swaps a one and a zero and leaves the count unchanged. |
 | loop_filter | rtl/loop_filter.sv | PI filter with normalised gain words, saturation and anti-windup. Output in 8.4 format. |
-| sigma_delta | rtl/sigma_delta.sv | First-order sigma-delta from 8.4 to the 8-bit fine code, clamped at 255. |
+| sigma_delta | rtl/sigma_delta.sv | First-order sigma-delta from 8.4 to the 8-bit fine code, clamped at 255. While the loop is open it drives the preset's nearest code. |
 | lock_detect | rtl/lock_detect.sv | Lock after 32 consecutive cycles within ±2 steps, loss after 4 consecutive cycles outside ±8 steps. |
 | pll_logic | rtl/pll_logic.sv | Top of the loop logic alone, registers on ports. |
 | freq_counter | rtl/freq_counter.sv | Counts div edges in the div domain over 128, 1024 or (in a hop) 64 ref periods. The window reaches div through two flops and the count comes back by a ready handshake through two ref flops. A div that returns nothing within 64 periods reads as a count of 0. |
@@ -16,7 +16,7 @@ Two tops share the loop path. `pll_logic` takes band, N and the preset from port
 | norm_divide | rtl/norm_divide.sv | 18-bit sequential divider shared in form by both normalisations (one instance each). |
 | tdc_norm | rtl/tdc_norm.sv | Sums 16 codes on the ckp edge and 16 on the ckn edge (after 4 discarded periods each) and forms tdc_norm = round(128 · 625 ps / (34 ps · taps)). |
 | dco_norm | rtl/dco_norm.sv | Counts 1024 ref periods at fine 64 and 192 of each N's band, after 1024 cycles of settling each, and forms dco_norm = round(100664 / (N · span)). Holds one factor for each N from 8 to 16, and gives the loop the factor of the N it runs. |
-| band_search | rtl/band_search.sv | Band and fine search for one N, the short lock that records the fine code, and the table of band and fine for N = 8 to 16. |
+| band_search | rtl/band_search.sv | Band and fine search for one N, the short lock that records the integrator with its fraction, and the table of band and 8.4 fine code for N = 8 to 16. |
 | hop_sequencer | rtl/hop_sequencer.sv | Hops, the div-side code bank that loads N, band and fine on one div edge, and the frequency acquisition that counts div edges over 64 ref periods and corrects the code once before the divider is realigned and the loop closes. |
 | regs | rtl/regs.sv | Register block, refuses out-of-range writes. |
 | sequencer | rtl/sequencer.sv | Bias wait, calibration order, hand-over to the running loop, and a second search when a hop does not lock. |
@@ -32,7 +32,7 @@ Two tops share the loop path. `pll_logic` takes band, N and the preset from port
 | enable | in | 1 | closes the loop, sampled on the rising edge |
 | q | in | 32 | TDC word, q[k] = 1 when the ref edge has passed tap k |
 | band_set | in | 4 | band register |
-| fine_preset | in | 8 | fine code while the loop is open, and the integrator start |
+| fine_preset | in | 12 | integrator start, 8.4; its nearest code drives fine while the loop is open |
 | n_set | in | 5 | division ratio, 8 to 16 |
 | kp_mant, kp_shift | in | 8, 4 | proportional gain |
 | ki_mant, ki_shift | in | 8, 4 | integral gain |
@@ -76,21 +76,22 @@ band, fine and n come from the div-side bank for the few div periods of a hop's 
 | Address | Name | Access | Fields | Reset |
 |---|---|---|---|---|
 | 0 | CONTROL | rw | [0] enable, [1] reuse (enable locks from the stored table without calibrating, once a calibration has completed), [12:8] target N | enable 0, N 16 |
-| 1 | KP | rw | [7:0] kp_mant, [11:8] kp_shift | 153, 12 |
-| 2 | KI | rw | [7:0] ki_mant, [11:8] ki_shift | 19, 15 |
+| 1 | KP | rw | [7:0] kp_mant, [11:8] kp_shift | 176, 12 |
+| 2 | KI | rw | [7:0] ki_mant, [11:8] ki_shift | 22, 15 |
 | 3 | STATUS | r, bit 4 write 1 to clear | [0] calibration done, [1] calibration failed, [2] lock, [3] ref_lost, [4] write error, [5] hop busy, [6] lock timeout | 0 |
 | 4 | NORMS | r | [7:0] tdc_norm, [15:8] dco_norm of the selected N (TABLE_SELECT, or the target N while running) | 128, 128 |
 | 5 | TABLE_SELECT | rw | [4:0] N of the table entry that TABLE reads and writes | 16 |
-| 6 | TABLE | rw | [7:0] fine, [11:8] band; a write with bits [15:12] set (a band above 15) is refused | 0, 0 |
+| 6 | TABLE | rw | [7:0] fine, whole code, [11:8] band; a write with bits [15:12] set (a band above 15) is refused | 0, 0 |
 | 7 | HALF_TAPS | r | [9:0] taps in half a DCO period from the TDC calibration, 4 fraction bits | 0 |
 | 8 | COUNT_SPAN | r | [12:0] count at fine 192 less count at fine 64 | 0 |
+| 9 | FRACTION | rw | read: [3:0] fraction of the selected entry's fine code in sixteenths; write: [3:0] fraction taken by the next TABLE write, then cleared | 0 |
 
-A refused write changes nothing and sets the write error bit. Writes are refused for N outside 8 to 16 (CONTROL, TABLE_SELECT), for set bits outside the fields, and for addresses 4, 7, 8 and 9 to 15. A TABLE write is taken only while no search runs. While a hop runs, the gains are raised by one step of kp_shift and two of ki_shift (Kp doubled, Ki four times), which doubles the bandwidth at the same damping.
+A refused write changes nothing and sets the write error bit. Writes are refused for N outside 8 to 16 (CONTROL, TABLE_SELECT), for set bits outside the fields, and for addresses 4, 7, 8 and 10 to 15. A TABLE write is taken only while no search runs. While a hop runs, the gains are raised by one step of kp_shift and two of ki_shift (Kp doubled, Ki four times), which doubles the bandwidth at the same damping.
 
 ## Sequence
 
-- Reset clears the count to 16, the lock flag and align. While the loop is open (`run` low), the fine output is taken from fine_preset combinationally, so the DAC sees the preset from reset onwards and not one ref period later.
-- `run` follows enable one rising edge later. The first closed-loop edge starts the integrator from fine_preset.
+- Reset clears the count to 16, the lock flag and align. While the loop is open (`run` low), the fine output is the nearest code to fine_preset, taken combinationally, so the DAC sees the preset from reset onwards and not one ref period later.
+- `run` follows enable one rising edge later. The first closed-loop edge starts the integrator from fine_preset with its 4 fraction bits, and the sigma-delta from a residue of one half.
 - The gain words are products of static registers and are pipelined over two edges, so the loop acts from the third rising edge after reset.
 - Opening the loop again returns the fine code to fine_preset. Holding the last code is part of the later hop and holdover work.
 
@@ -98,7 +99,7 @@ A refused write changes nothing and sets the write error bit. Writes are refused
 
 - Gain words hold 12 fraction bits and saturate at 16 LSB per step. The integrator holds 8.12 bits and is clamped to 0 to 255.9998.
 - The sum of integrator and proportional term saturates to the code range. While it is saturated the integrator does not move further in the same direction (conditional integration).
-- The sigma-delta adds the 4 fraction bits to a residue each period and carries into the integer code.
+- The sigma-delta adds the 4 fraction bits to a residue each period and carries into the integer code. The residue is held at one half while the loop is open, so the first closed-loop output on an unchanged code is the open-loop one (see the note Fractional preset, section Design).
 
 ## Timing
 
@@ -109,6 +110,6 @@ The path from the count register (falling edge) through the 6 by 16 multiply, th
 The runs of the calibrating top are in doc/notes/logic-calibration.md. The runs below are of pll_logic.
 
 - Verilator 5.046 lint with -Wall (`make -C tests/rtl lint`): clean for pll_logic and for skytileclock_logic.
-- Verilator loop bench (tests/rtl/loop_bench.cpp, `make -C tests/rtl bench`): closes the loop around a behavioural DCO and TDC model in C++. 19 checks: lock from ±12 steps at N = 8 and 16, pull-in from 20 LSB (at N = 8 a listed miss since the register defaults were lowered to kp 153 and ki 19), the first proportional step against Kp at both N and with normalisation, a 45 ps tap with a 0.24 MHz step, bubbles in half the words, saturation at both ends of the code with no wrap and recovery, 32 cycles before lock, loss after exactly 4 cycles outside ±8, and the open loop holding the preset.
+- Verilator loop bench (tests/rtl/loop_bench.cpp, `make -C tests/rtl bench`): closes the loop around a behavioural DCO and TDC model in C++, with the register defaults of the gains. 22 checks: lock from ±12 steps at N = 8 and 16, lock from +12 steps with a fractional preset at the lock code and half an LSB either side, pull-in from 20 LSB with the TDC saturated, the first proportional step against Kp at both N and with normalisation, a 45 ps tap with a 0.24 MHz step, bubbles in half the words, saturation at both ends of the code with no wrap and recovery, 32 cycles before lock, loss after exactly 4 cycles outside ±8, and the open loop holding the preset.
 - Icarus 13 reset test (tests/rtl/reset_tb.sv, `make -C tests/rtl reset`): every output of pll_logic and of skytileclock_logic is known in reset, at release, after 40 cycles and 2200 cycles into band search, and every register reads known. 13 checks pass.
 - Yosys with read_slang: `synth -top pll_logic` completes with no warning. It was not taken through the OpenROAD flow here.

@@ -30,7 +30,6 @@ Run with `python3 benches/loop_behavioural.py`, 125 reference cycles.
 | Mean frequency, last 20 cycles | 799.9943 MHz (-7 ppm) |
 | locked | 1 |
 | power_mw | 0 (the stand-ins draw no supply current) |
-| Wall time | tuning 72 s, TDC deck 9 s, pilot 41 s, loop 1400 s on a loaded machine |
 
 The phase error fell as 11.99, 12.08, 12.16, 10.87, 8.99, 7.52, 6.49, 5.16, 4.45, 3.79, 2.74 steps over the first cycles. It holds for three cycles because the gain words become valid on the third edge after reset and the new code acts one period later. The same run in the Verilator bench model locks after 42 cycles as well.
 

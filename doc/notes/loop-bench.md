@@ -1,15 +1,15 @@
 # Loop bench
 
-benches/loop.py is the command bench of the `loop` rows. signoff runs it once a corner from the project root, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. The deck helpers that it shares with the model bench's block measurements (benches/blocks.py) live in benches/decks.py: running ngspice and judging its output, deck text, corner headers, the start state, the DCO tuning run, the TDC step and the divider fit. It includes analog/ring.sp, analog/dco.sp and analog/pll_analog.sp as the levels above the leaves, and it runs two ngspice processes at a time (`LOOP_JOBS`): tuning beside the TDC step and divider fit, then the transistor run and its twin beside the code response and the settling run (doc/notes/loop-timing.md). signoff counts a command bench as one core. The figures go to stdout, and each step's wall time, the whole bench's wall time and the per-cycle lists go to stderr. It exits with 1 when a simulation or a measurement fails.
+benches/loop.py is the command bench of the `loop` rows. signoff runs it once a corner from the project root, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. The deck helpers that it shares with the model bench's block measurements (benches/blocks.py) live in benches/decks.py: running ngspice and judging its output, deck text, corner headers, the start state, the DCO tuning run, the TDC step and the divider fit. It includes analog/ring.sp, analog/dco.sp and analog/pll_analog.sp as the levels above the leaves, and it runs one ngspice process at a time. `LOOP_JOBS` allows more, and with 2 the tuning goes beside the TDC step and divider fit, then the transistor run and its twin beside the code response and the settling run (doc/notes/run-time.md). signoff counts a command bench as one core. The figures go to stdout, and each step's wall time, the whole bench's wall time and the per-cycle lists go to stderr. It exits with 1 when a simulation or a measurement fails.
 
-The closed loop is shown in the specification's two-run form. One transistor run long enough for the lock criterion (about 70 reference cycles, 1.4 us) would take over 30 minutes a corner (doc/notes/loop-timing.md).
+The closed loop is shown in the specification's two-run form. One transistor run long enough for the lock criterion (about 70 reference cycles, 1.4 us) would take over 30 minutes a corner (doc/notes/run-time.md).
 
 ## Corner steps
 
 All three are on transistors at the corner.
 
-- Tuning. The DCO, loaded by both output buffers, is run with static codes through buf_2 cells. Each run starts from its own operating point, lasts 300 ns and is measured over its last 30 ns, because the output buffers' self-bias takes about 250 ns to settle (doc/notes/loop-tuning-settling.md). The band search keeps the largest band whose frequency at fine 32 is at or below N × 50 MHz, from shorter runs of 80 ns, which rank bands about 7% apart. It narrows its range as a binary search does, but it places each run where the bands run so far, taken as geometric, put the target, so at tt it needs two runs (bands 7 and 8) instead of four. Fine codes 64 and 192 of that band give the fine step, and the code for 800 MHz is run and corrected until it lies within half a step, at most three runs. The run at that code writes every node voltage at its end.
-- Tuning on the loop's loads. The whole analog deck with static codes, its oscillator and buffers started from those voltages (Start state, below), runs for 60 ns and writes every node voltage at its end, and the frequency of ck_main is taken over whole divider periods after the first divider rise. Where it lies more than half a step from 800 MHz, the code is corrected once, settled again in the DCO deck and measured again on the loop's loads. The last measurement is `tuning_error_lsb`, and the line through fine code 64 and the fine step is moved by the offset found there for the settling run's stand-in.
+- Tuning. The DCO, loaded by both output buffers, is run with static codes through buf_2 cells. Each run starts from its own operating point, lasts 300 ns and is measured over its last 30 ns, because the output buffers' self-bias takes about 250 ns to settle (doc/notes/loop-tuning-settling.md). The band search keeps the largest band whose frequency at fine 32 is at or below N × 50 MHz, from shorter runs of 50 ns, which rank bands 9 to 13% apart at ff. It narrows its range as a binary search does, but it places each run where the bands run so far, taken as geometric, put the target, so at tt it needs two runs (bands 7 and 8) instead of four. Fine codes 64 and 192 of that band give the fine step. The tail current of one ring cell is then swept by operating points over codes 64, 192 and the 13 codes about the code that the line through 64 and 192 gives, and each code's frequency follows f = f64 (I / I64)^k, with k from codes 64 and 192. The first preset run goes to the code that this law puts nearest 800 MHz, so a carry between 64 and the preset is seen, and the code is corrected until it lies within half a step, at most three runs. The run at that code writes every node voltage at its end.
+- Tuning on the loop's loads. The whole analog deck with static codes, its oscillator and buffers started from those voltages (Start state, below), runs for 60 ns and writes every node voltage at its end, and the frequency of ck_main is taken over whole divider periods after the first divider rise. The tail-current law, anchored at that frequency, places 800 MHz on the straight line between the two codes about it, and that fractional code, rounded to 1/16, is the preset word (8.4) that the logic's integrator starts from. While the loop is open the logic drives the code nearest the word. Where that is not the code run on the loads, that code is settled in the DCO deck and run on the loop's loads once more, and the code whose word falls in its own half-step is kept (where neither does, across a carry, the word is held at the edge of the kept code's half-step). `tuning_error_lsb` is the kept code's error on the loop's loads in mean fine steps.
 - TDC step. The TDC alone gets 13 start and stop pairs with stop offsets from -180 to +180 ps, the start through a clkbuf_4 as in the loop. A line through the counts against the measured stop delay gives the step τ, and the delay φ16 at which the count steps from 15 to 16, where the line crosses 15.5. The deck also gives the clkbuf_4 delay.
 - Divider fit. The divider alone divides by N a clkbuf_4 clock at N × 50 MHz, with 10 fF on div. The mean delay from a ck rise to the div rise it causes is kept for the settling run's divider. The first divider period is short (the count starts from its operating point) and is skipped.
 
@@ -19,15 +19,15 @@ The registers follow: tdc_norm = 128·τ/34 ps and dco_norm = 128·0.3 MHz/fine 
 
 | Part | In the deck |
 |---|---|
-| oscillator with both output buffers, and divider | one stand-in (benches/loop_behavioural.py): a d_osc on the straight line through the tuned band's fine code 64 and the measured fine step, a d_fdiv by 16 and a dac_bridge for div, with the measured ck to div delay |
+| oscillator with both output buffers, and divider | one stand-in (benches/loop_behavioural.py): a d_osc on the straight line that reaches 800 MHz at the fractional preset with the step between the two codes about it, a d_fdiv by 16 and a dac_bridge for div, with the measured ck to div delay |
 | TDC, reference clkbuf_4, fine-code buf_2 cells | transistors |
 | loop logic | RTL in d_cosim |
 
-The stand-in meets the divider digitally, so no analog node of the deck runs at 800 MHz and only div enters it. The clock switch and the tile load belong to the transistor run. The TDC's clock inputs are held low, as they are gated off outside calibration. The lead puts div 12 TDC steps behind the count-16 point. The run ends on the falling reference edge after the lock detector has been asserted for 22 cycles, or after 70 reference cycles without that. Its maximum step is 200 ps, 100 steps a reference cycle, because a free step made the TDC deck three times slower. Like every deck with an XSPICE device, it runs at the trtol of 1 to which ngspice cuts the default, because at 7 its measured phase scattered by about a step from cycle to cycle.
+The stand-in meets the divider digitally, so no analog node of the deck runs at 800 MHz and only div enters it. The clock switch and the tile load belong to the transistor run. The TDC's clock inputs are held low, as they are gated off outside calibration. The lead puts div 12 TDC steps behind the count-16 point. The logic starts from the fractional preset word. The run ends on the falling reference edge after the lock detector has been asserted for 22 cycles, or after 256 reference cycles without that, four times Ki/Kp's 64 cycles, so a lock that waits for the integrator is seen. Its maximum step is 200 ps, 100 steps a reference cycle, because a free step made the TDC deck three times slower. Like every deck with an XSPICE device, it runs at the trtol of 1 to which ngspice cuts the default, because at 7 its measured phase scattered by about a step from cycle to cycle.
 
 ## Transistor run
 
-Every analog block is transistors, the RTL runs in d_cosim from the preset band and fine code, and the tile select is held on the DCO. Every node of the loop starts where the run on the loop's loads left it. The logic drives the preset until the first reference edge, which comes one divider period after the second divider rise, and the frequency of ck_main over that open period is printed. The lead puts div 5 TDC steps behind the count-16 point, and the run ends 2 ns after the reference edge that closes the tenth cycle. It keeps trtol at 7 with `set xtrtol=7`, the tolerance of the tuning runs that set its preset, and the default Sparse solver, because KLU with d_cosim and `.ic` in one deck stops ngspice at once. Every other deck of the bench uses KLU, and the run on the loop's loads and the twin start their held operating point with gmin stepping (`noopiter`), because KLU's direct attempt there ran out its iterations at tt and ss (doc/notes/loop-timing.md).
+Every analog block is transistors, the RTL runs in d_cosim from the preset band and fractional preset word, and the tile select is held on the DCO. Every node of the loop starts where the run on the loop's loads left it. The logic drives the code nearest the word until the first reference edge, which comes one divider period after the second divider rise, and the frequency of ck_main over that open period is printed. The lead puts div 5 TDC steps behind the count-16 point, and the run ends 2 ns after the reference edge that closes the tenth cycle. It keeps trtol at 7 with `set xtrtol=7`, the tolerance of the tuning runs that set its preset, and the default Sparse solver, because KLU with d_cosim and `.ic` in one deck stops ngspice at once. Every other deck of the bench uses KLU, and the run on the loop's loads and the twin start their held operating point with gmin stepping (`noopiter`), because KLU's direct attempt there ran out its iterations at tt and ss (doc/notes/run-time.md).
 
 ## Frozen twin
 
@@ -41,13 +41,13 @@ The twin's phase drift over its five cycles gives the transistor DCO's open-loop
 |---|---|---|
 | `settle_locked` | settling | over the last 20 cycles the TDC counts lie within 16 ± 2, the mean frequency from the divider edges is within 0.1% of 800 MHz, and the lock detector is asserted in every cycle |
 | `settle_cycles_to_lock` | settling | cycles before the count enters 16 ± 2 for good, or -1 when the last count is outside |
-| `tuning_error_lsb` | tuning | (frequency at the preset on the loop's loads - 800 MHz) / fine step |
+| `tuning_error_lsb` | tuning | (frequency on the loop's loads at the code driven while the loop is open - 800 MHz) / fine step |
 | `open_error_lsb` | transistor | the same, timed in the transistor run before the reference starts; it reads a few tenths of an LSB high because that deck's dense time points cut the trapezoidal rule's error, and it gates nothing |
 | `twin_error_lsb` | twin | the open-loop frequency from the twin's drift over five cycles, less the target, over the fine step; it anchors the model and gates nothing |
 | `twin_excess_steps` | twin | the twin's drift less the drift at the frequency on the loop's loads, in TDC steps a cycle; it gates nothing |
 | `count_ok` | transistor | every count of the ten cycles lies within 1 of floor(16 + (φ - φ16)/τ), the code that the TDC step run predicts for φ, the div edge less the buffered reference edge on the waveforms |
 | `divider_ok` | transistor | every divider period of the ten cycles holds exactly 16 rises of ck_main |
-| `sign_ok` | transistor | over the cycles whose error is at least 2 steps, the fine code of the next cycle moves to reduce it, allowing 1 LSB of dither (cycle 0 is skipped, because the gain words are valid from the third reference edge) |
+| `sign_ok` | transistor | over the cycles whose error is at least 2 steps, the fine code of the next cycle moves from the fractional preset to reduce it, allowing 1 LSB of dither (cycle 0 is skipped, because the gain words are valid from the third reference edge) |
 | `power_mw` | transistor | mean power of the pll_analog supply over the ten cycles |
 | `locked` | all | settle_locked, count_ok, divider_ok and sign_ok, with the tuning error within 1 LSB |
 
@@ -71,9 +71,8 @@ The lock criterion, the frequency from the divider edges, the count, divider and
 | power_mw | 6.339 | 7.283 | 6.25 |
 | model_error_pct (limit 20) | 21.2 | 10.2 | 36.8 |
 | model_replay_error_pct, model_replay_fine_ok | 8.46, 1 | 10.2, 1 | 26.0, 1 |
-| whole bench (s) | 1,865 | 1,896 | 1,796 |
 
-Step times and the machine's load are in doc/notes/loop-timing.md, and the model's figures in doc/notes/model-agreement.md.
+Step times and the machine's load are in doc/notes/run-time.md, and the model's figures in doc/notes/model-agreement.md.
 
 ## Division ratio
 
@@ -92,7 +91,6 @@ The target itself was not run; both runs below used its command from a copy of t
 | locked | 1 | 1 |
 | power_mw | 3.702 | 3.703 |
 | model_error_pct | 22.4 (step-run TDC zero) | 18.6 (the loop's TDC zero), the same with replayed counts |
-| wall time | 1,645 s | 1,427 s |
 
 The twin's drift wanders between 0.10 and 0.33 steps a cycle over its five cycles at 400 MHz, more than at 800 MHz, but its mean stays within the 0.1-step rule of the run on the loop's loads.
 

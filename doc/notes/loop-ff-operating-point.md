@@ -32,7 +32,7 @@ The loop bench now starts both whole-loop decks this way:
 - the loaded tuning run holds the oscillator and buffers at the settled DCO state and every other node at the loaded deck's own operating point (found in a run of its own, with no node held), and writes every node at its end;
 - the transistor run holds every node of the loop at the end of the loaded run, and the reference path, the logic's bridges and their drivers at its own operating point, with the bridges' outputs at the preset codes.
 
-Each whole-loop deck therefore costs one more ngspice run for its operating point: 9 to 10 s at tt in the hand runs of doc/notes/loop-timing.md on 2026-12-22.
+Each whole-loop deck therefore costs one more ngspice run for its operating point: 9 to 10 s at tt in the hand runs of doc/notes/run-time.md on 2026-12-22.
 
 In the clean-clone CI run at fcda05e the bench ran through at the three corners, ff among them, and `locked` read 1 at each (tuning errors on the loop's loads -0.21, +0.53 and +0.14 LSB at tt, ss and ff), so `lock_corners` left the pending list.
 
@@ -42,3 +42,20 @@ In the clean-clone CI run at fcda05e the bench ran through at the three corners,
 The same tuning deck at ff, fine 153, read 800.119 MHz in the CI run and 801.231 MHz when the identical deck file was run again by hand, with 13,344 and 13,388 time points. The cause is the start-up file: signoff writes a `.spiceinit` into its run folders (`set ngbehavior=hsa`, `set ng_nomodcheck`, `set norefvalue`, `set numdgt=10`, `set num_threads=1`), and ngspice reads it from the folder it runs in, while the hand runs had none. The band search's first deck at ff (band 7, fine 32, 130 ns) read 998.40 MHz under signoff and 999.67 MHz by hand; the same deck file run by hand in a folder holding signoff's `.spiceinit` read 998.40 MHz again. Which of the settings moves the figure was not looked into. A run outside signoff that is to be set beside a CI figure therefore runs in a folder with the same `.spiceinit`.
 
 At a 25 ps maximum step the trapezoidal rule's phase error is about 0.12% (doc/notes/loop-tuning-settling.md), so a figure that must hold to one fine LSB (0.04 to 0.06%) is judged only against figures from decks with the same step.
+
+## The transistor run's operating point with the logic in the deck
+
+The transistor run takes the reference path and the logic's drivers from an operating point of its own deck, run before the held transient. In the clean-clone CI run at 848ae0b (new V-to-I, stage plates and fine DAC, band 3, fine 113 at ff) that operating point ran for 50 minutes at ff_n40C_1v89 without ending, while tt and ss took under a minute. Its log repeated the same sequence: dynamic gmin stepping failed, true gmin stepping failed, source stepping failed, and the transient operating point finished. At ff the whole loop's operating point needs ngspice's transient fallback, and with d_cosim in the deck every event of the logic started the whole search again.
+
+We ran copies of that deck by hand beside the CI run:
+
+| Try | Result |
+|---|---|
+| `.options noopiter` | the same repeated sequence, stopped after 5 minutes |
+| `.nodeset` at the loaded run's end state | the same, stopped after 5 minutes |
+| the fine DAC, or the band DAC, V-to-I and delay cell, of ea0f7c0 in place of today's | the same, stopped after 5 minutes |
+| the logic and its bridges replaced by sources at their time-zero outputs | the transient fallback once, 55 s in all |
+
+A `.ic` line does not hold a node in a standalone `op`, so holding the loaded state that way changed nothing. The fix is the last try: the transistor run's operating point is now found with the logic at rest (`logic_at_rest` in benches/loop.py), which drives the bridges' outputs with sources at the preset codes, align low and the reference low. Only the reference path, the drivers and the kit devices' inner nodes are taken from it, because every loop node is then held at the loaded run's end.
+
+The frozen twin's own operating point (the twin's deck with the reference low and nothing held) hung the same way at ff in the clean-clone CI run at f8a1515: it had run over 8 minutes in the transient fallback when the run was stopped. The twin now takes no operating point of its own and holds every node of the loaded run's end by `.ic`, leaving the reference buffer and the drivers to the transient's own operating point. Run by hand on that run's ff deck and loaded state at c5eda26, the twin took 415 s for its five cycles and read the open loop at 799.80 MHz (-0.35 LSB), against -0.39 LSB before the first reference edge of that run's transistor run.

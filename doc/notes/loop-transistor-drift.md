@@ -8,7 +8,6 @@
 | count_ok | 0 |
 | sign_ok | 1 |
 | power_mw (ten transistor cycles, not locked) | 5.96 |
-| wall time | corner steps 559 s, settling run 2,635 s, transistor run 2,725 s |
 
 The transistor run started 1.3 steps early and then drifted by about 1.3 steps a cycle, to -9.1 steps after ten cycles (TDC codes 18, 16, 15, 14, 12, 11, 10, 8, 7, 7, 7). That is the DCO running about 0.25% (2 MHz) fast at the preset fine code 147, which the tuning run had put at 799.93 MHz. The fine code fell from 147 to 141 in the right direction, but the proportional step of about 0.7 LSB a step cannot cancel a 6 LSB offset in ten cycles.
 

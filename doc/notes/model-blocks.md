@@ -7,9 +7,9 @@ The `model` bench (benches/model_bench.py, with the measurements in benches/bloc
 | Step | What runs | Result |
 |---|---|---|
 | Band table | The osc bench's deck: every band at fine 0 and 255, 13 cycles from the operating point, both buffers loaded | `bands_hz` |
-| Band search | Largest band at or below 800 MHz at fine 32, on the line through each band's ends; a band within 0.3% of the target is rerun settled | `lock.band` |
+| Band search | Largest band at or below N × 50 MHz at fine 32, on the line through each band's ends, which is the logic's search on the plant; an N is measured again where the model's logic picks another band once the carries are in | `lock.band`, `n_bands` |
 | Tuning | DCO with both buffers (the loop bench's tuning deck), 300 ns from its own operating point, at codes 64 and 192 of the lock band | `fine_step_hz`, `frequency_per_current` |
-| Fine codes | Operating points of the control path (bias, DACs, V-to-I, the ring's 24 tail devices, the osc codes through buf_2) at the codes near the lock code and either side of each carry | `lock.fine`, `carries` |
+| Fine codes | Operating points of the control path (bias, DACs, V-to-I, the ring's 24 tail devices, the osc codes through buf_2) at the codes near the lock code and either side of each carry | `lock.fine`, `carries`, `codes_hz` |
 | Current-path step | The same path in transient, fine code stepped by 1 LSB at 20 ns, 12 us long, reltol 1e-6 | slow tail of `response`, `carries[].current_path_response` |
 | DCO step | DCO without buffers from its operating point, fine code stepped by 1 LSB at 60 ns, against the same deck unstepped, 160 ns after the step | `response.delay_s`, `response.lag_s`, `dco_step` |
 | TDC | The loop bench's TDC step deck and the TDC bench's calibration deck | `tdc` |
@@ -71,7 +71,7 @@ The tail-current law gives the step within 0.6%. The in-bench deck without buffe
 
 These are estimates from simulated sensitivities and device noise, not a noise simulation of the oscillator.
 
-- ISF. The DCO without buffers runs 90 ns at 200 steps a cycle. Twenty triangular kicks of 0.4 fC, 10 ps wide, go into outp, 2.05 cycles apart, so they step through the cycle. Each kick's phase shift is the change in the crossing delay against an unkicked run of the same deck, read from the second crossing after the kick. Four more kicks at twice the charge land near phases 0, 0.25, 0.5 and 0.75. They differ from the single-charge ISF by 6.9% of its peak, so the kick is in the linear range.
+- ISF. The ring alone runs 90 ns at 200 steps a cycle, with pgate and ntail held at the whole DCO's operating point for the lock code (before fc53879 the whole DCO without buffers ran, doc/notes/run-time.md). Twenty triangular kicks of 0.4 fC, 10 ps wide, go into outp, 2.05 cycles apart, so they step through the cycle. Each kick's phase shift is the change in the crossing delay against an unkicked run of the same deck, read from the second crossing after the kick. Four more kicks at twice the charge land near phases 0, 0.25, 0.5 and 0.75. They differ from the single-charge ISF by 6.9% of its peak, so the kick is in the linear range.
 - Cell noise. One delay cell has every terminal held at the last stage's voltages at 16 phases of the same cycle. The noise current into outp is read at 10 kHz and 100 MHz and split into white and 1/f parts.
 - Phase noise. model/ring_noise.py combines the two, with eight equal and independent nodes. The white level is -89.4 dBc/Hz at 1 MHz, and the 1/f^3 corner is 93 kHz. The ISF's mean is 0.19 of its rms. The correlation of a cell's two outputs through its tail is left out, which can misstate the tail's share by up to a factor of 2.
 - Control path. `.noise` of the control_dc deck at the lock code, at 10 kHz, 100 kHz, 1 MHz, 10 MHz and 25 MHz, summed by block as fractional tail-current noise per Hz. At 1 MHz the mirror (ntail diode) gives 3.0e-14, the V-to-I 2.6e-15, the DACs 1.6e-15 and the bias 6.0e-16. The measured ring tail device is left out, because the cell noise already holds it.

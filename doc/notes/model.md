@@ -22,7 +22,7 @@ where P(z) is the period-averaged response of the frequency to a held code step,
 
 Static tuning is linear between each band's ends at fine 0 and 255. The measured step at every listed carry replaces the slope there, as an excess in LSB. A band measured for another N (`n_bands` of the parameters, today N = 8) keeps its own carries and code response, and every other band takes those of the N = 16 lock band.
 
-The linearised loop of each N takes that N's own fine step K_dco and response P(z), and the gains that the logic forms with that N's own dco_norm. The factor is the one the logic counts over 1024 periods at fine 64 and 192 of the band that calibration finds for N (`dco_norm_counted` of the logic mirror). An N without a band of its own in the parameters falls back on the lock band's step and response.
+The linearised loop of each N takes that N's own fine step K_dco and response P(z), and the gains that the logic forms with that N's own dco_norm. The factor is the one the logic counts over 1024 periods at fine 64 and 192 of the band that calibration finds for N (`dco_norm_counted` of the logic mirror). K_dco is the step between the two measured codes whose frequencies bracket N × 50 MHz (`codes_hz` of the parameters), because the sigma-delta dithers across exactly that step in lock. Where the parameters hold those codes, their band must be the one the logic's search picks on the plant, or the model stops with an error. Older parameters without `codes_hz` take the slope from fine 64 to 192. An N without a band of its own in the parameters falls back on the lock band's step and response.
 
 ## Noise injection
 

@@ -4,10 +4,10 @@
 
 The ring's phase noise is an estimate from the impulse sensitivity function (20 charge kicks in one transient) and the cell's `.noise` at 16 points along the cycle. To show that this chain is right, the `noise_method` bench injects a white current of known density into the ring in a transient and compares the jitter that accumulates with the method's prediction for that same source.
 
-The bench works on the DCO at its 800 MHz code, in the ISF runs' deck: the whole DCO with its control path, each output loaded by 10 fF for a buffer's input, and 200 time steps a cycle. It runs as follows:
+The bench works on the ring alone, with pgate and ntail held by sources at the DCO's operating point for the chosen code. Each output is loaded by 10 fF for a buffer's input, and the runs take 200 time steps a cycle. It runs as follows:
 
-- The band is picked by the band-search rule from the tail currents at fine 32 and one settled run, and the fine code from settled runs at fine 64 and 192 and the tail currents near the estimate, both with the output buffers.
-- `blocks.ring_isf` measures the ISF at that code, exactly as the model bench does.
+- The band is picked by the band-search rule from the tail currents at fine 32 and one short run of the held ring, and the fine code from held runs at fine 64 and 192 and the tail currents near the estimate. Each held run takes pgate and ntail from an operating point of the whole DCO at its code, and its frequency from the second half of 40 cycles at 50 steps a cycle.
+- `blocks.ring_isf` measures the ISF at that code on the same held ring.
 - A seeded white current (numpy `default_rng([1, node])`) goes into each of the eight ring outputs, independent from node to node, for 1000 cycles after a lead of 10 cycles. Its density is sized from the measured ISF for 4 ps of period jitter, about three times what the ring's own white device noise gives.
 - The time error of the rising differential crossings against their mean period gives the variance growth, from increments over 4 cycles. Their relative standard error is sqrt(2 (2m² + 1) / (3 m n)) for m = 4 and n = 1000, that is 7.4% or 0.31 dB.
 - The prediction passes the injected density, in place of the device densities, through `ring_noise.ring_phase_noise` with its eight nodes, then through the model's `ring_frequency_psd`, and turns the white frequency noise into the same variance growth.
@@ -18,7 +18,34 @@ We use XSPICE `filesource` for the injected currents. It interpolates its sample
 
 ### Result
 
-Run: `signoff sim signoff/skytileclock.toml noise_method --corner tt_27C_1v80` on the bench as committed with this table, schematic, one ngspice process at a time, load average about 8 on the 8 cores.
+Run: `signoff sim signoff/skytileclock.toml noise_method --corner tt_27C_1v80 -j 1` on 3f3a1d2, schematic, held ring. The machine had a load average of 7 to 9 on its 8 cores, two of the processes ours (this run and a model bench).
+
+| Figure | Value |
+|---|---|
+| code | band 6, fine 202 (799.96 MHz for the held ring, from the tail current) |
+| held bias | pgate 0.4762 V, ntail 0.8601 V |
+| ring in the ISF run | period 1248.4 ps (801.0 MHz) |
+| ISF double-charge kicks | 1.3% of the peak off the single-charge ISF |
+| injected density | 4.52e-21 A²/Hz into each of eight nodes |
+| method's phase noise for it | -80.85 dBc/Hz at 1 MHz |
+| predicted period jitter | 4.00 ps |
+| measured, lag 4 cycles | 3.94 ps |
+| error | -0.13 dB, statistical uncertainty 0.31 dB (1 sigma) |
+| noiseless ISF run, period jitter | 0.006 ps |
+| injected run | 1000 cycles at 800.91 MHz |
+| wall time | 254 s in the bench (search and ISF 49 s, injected run 205 s), 4 min 15 s for the whole `signoff sim` |
+
+The density that gives 4 ps on the held ring is 10% below the one that the whole DCO's ISF at 40d137a gives (5.02e-21 A²/Hz, from the model bench's parameters at tt), so holding the two bias nodes changes the ring's sensitivity little.
+
+### Run time
+
+The same command on ea0f7c0, with the whole DCO in every run, did not finish within the bench's 20 minutes beside the model bench at ss and the other worktrees' runs (load average 7 to 9). Its search took about 3 minutes and its ISF pair about 2.5 minutes, and its injected run, started 5.5 minutes in, was still running when signoff stopped the bench. In a 110-cycle copy of that injected deck run by hand beside it, the whole DCO took 126 s and the held ring 21 s for the same 23,608 time points. Device evaluation is most of a time point, and the control path, replica cell and amplifier hold most of the devices.
+
+The held ring keeps the known answer a test of the method. The method describes the ring's cells, and the ISF and the injected run now see the same circuit. What the held bias leaves out is the ripple on pgate and ntail (0.1 mV peak to peak at tt in the whole DCO's ISF run) and any noise that the injected currents could couple onto those nodes, neither of which the method models. The run stays at 1000 cycles and 200 steps a cycle.
+
+### Earlier runs on the whole DCO
+
+Before the held ring, the bench ran the whole DCO with its control path at the code for 800 MHz with both output buffers, and `signoff sim signoff/skytileclock.toml noise_method --corner tt_27C_1v80` gave these figures, one ngspice process at a time, load average about 8 on the 8 cores. The ring ran without buffers at 829 MHz there.
 
 | Figure | Value |
 |---|---|
@@ -44,13 +71,13 @@ Other runs of the known answer, all at tt on the schematic:
 
 In the seed 2 run the ISF came out the same to the picosecond of period, but its double-charge check read 5.7% instead of 12.6%. Each node now draws from its own generator (`default_rng([seed, node])`), so a longer run keeps the earlier samples.
 
-Every run reads high, by 0.05 to 0.73 dB, so the method may read a few tenths of a dB low. Part of this is its own quadrature: the ISF interpolated linearly onto the 16 cell phases has a mean square 0.12 dB below that of its 20 measured points. The ISF's power lies 81% in its first harmonic and under 1% above its fifth.
+Every run on the whole DCO read high, by 0.05 to 0.73 dB, so the method may read a few tenths of a dB low. The held ring's run reads 0.13 dB low, within its statistical uncertainty. Part of this is its own quadrature: the ISF interpolated linearly onto the 16 cell phases has a mean square 0.12 dB below that of its 20 measured points. The ISF's power lies 81% in its first harmonic and under 1% above its fifth.
 
 The measured figure does not depend on the lag beyond its statistics. From the crossings of the run at 3399011, the period jitter equivalent at lags of 1, 2, 4, 8, 16 and 32 cycles reads 3.99, 4.01, 4.12, 4.09, 3.91 and 3.66 ps (relative standard errors of the variance 4.5% to 21%), and the two halves of the record give 4.01 and 4.23 ps.
 
 The test covers the white part of the method: the ISF's rms over the cycle, the count of equal nodes, and the factors of two between one-sided densities, single-sideband phase noise and time error. It does not cover the flicker upconversion through the ISF's mean, because the injected source is white. The samples every 6.25 ps attenuate the injected density by 1.8% at the ISF's 10th harmonic (8.3 GHz) and by 0.4% at its 5th, which moves the measured jitter by well under 0.1%.
 
-The bench takes 10 minutes against an aim of 4. The injected run is 1000 cycles at 200 steps a cycle, as the tool notes ask for jitter, at about 2.3 ms a time point. With 100 steps a cycle in the injected run the known answer held (table above), but the ring ran at 821.4 MHz instead of 829.4 MHz and the run ended 7 cycles short. The bench keeps 200 steps a cycle, and its run now has 2% spare cycles.
+On the whole DCO the bench took 10 minutes on quieter cores. Its injected run was 1000 cycles at 200 steps a cycle at about 2.3 ms a time point. With 100 steps a cycle the known answer held (table above), but the ring ran at 821.4 MHz instead of 829.4 MHz and the run ended 7 cycles short, so the bench kept 200 steps a cycle and 2% spare cycles.
 
 ## Swing loop noise
 

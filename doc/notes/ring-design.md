@@ -25,12 +25,12 @@ Each stage is non-inverting from inp to outp. Stage four feeds stage one crossed
 | loads | pfet_01v8, 6 x 4 um / 0.3 um a side | twice minimum length, pgate off ground up to 1.1 mA at ss |
 | load resistor | two res_high_po 0.69 um x 14 um, 3.5 kOhm a side | keeps the load linear at the low end |
 | tail | 10 tail units (nfet_01v8 20 um / 1 um on 1.6 kOhm of res_high_po) | the ntail diode's own unit, copied 1:1 |
-| stage capacitor | two cap_mim_m3_1 4.75 um x 4.75 um across outp and outn | sets 800 MHz near 600 uA at tt |
+| stage capacitor | two cap_mim_m3_1 4.1 um x 4.1 um across outp and outn | 800 MHz at ss with every node a quarter heavier (see the note Ring headroom for extraction) |
 | replica | first-build size, loads 3 x 3.9 um a side, 7.2 kOhm resistors, 4 tail units | see below |
 | amplifier | symmetric OTA, nfet_01v8 8/1 pair, pfet_01v8_lvt 3/1.5 mirrors, nfet_01v8 4/1 output mirror, 20 uA tail from nbias | offset, output reaches 0.1 V |
 | compensation | two cap_mim_m3_1 30 um x 30 um from pgate to VDD (3.8 pF) | dominant pole on pgate |
 
-The wire estimates are 3 fF on every inner stage node, 5 fF on outp, outn, pgate and ntail, and 2 fF on each tail node.
+The wire estimates are 3 fF on every inner stage node, 5 fF on outp, outn, pgate and ntail, and 2 fF on each tail node. The ring's `node_cap_scale` adds a share of each stage node's whole capacitance on top, for the extraction check (see the note Ring headroom for extraction).
 
 The loads cannot meet the plan's overdrive of twice the swing at 400 MHz. The pfet_01v8 threshold at L = 0.3 um is 0.94 V at tt and 1.08 V at ss, -40 °C, so the overdrive at 400 MHz is about 0.2 V (tt). The parallel resistor restores the swing accuracy instead (see the note on load linearity).
 
@@ -85,7 +85,7 @@ With an ideal tail current and vref tracking VDD, the ring moves 0.26%/% at 400 
 
 ## Osc testbench
 
-`benches/osc.py` runs the DCO with both output buffers, each buffer loaded by a sky130_fd_sc_hd__clkinv_4 and 10 fF. The codes enter through sky130_fd_sc_hd__buf_2 cells from static sources. One ngspice deck runs every band at fine codes 0 and 255 in rising order, and each transient takes its step and length from the previous run's period. A run then has 50 to 65 steps a cycle and 10 to 13 cycles, provided the ring is no more than 30% faster than in the run before. A second deck runs the codes nearest 400 and 800 MHz at nominal supply and at ±1%.
+`benches/osc.py` runs the DCO with both output buffers, each buffer loaded by a sky130_fd_sc_hd__clkinv_4 and 10 fF. The codes enter through sky130_fd_sc_hd__buf_2 cells from static sources. One ngspice deck runs every band at fine codes 0 and 255 in rising order, and each transient takes its step and length from a period guessed from the runs before it (see the note Osc bench run time). A run has 2 cycles to settle and 5 to measure, at 50 steps a cycle or more. A second deck runs the codes nearest 400 and 800 MHz at nominal supply and at ±1%.
 
 | Figure | How it is formed |
 |---|---|

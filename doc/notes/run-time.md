@@ -1,0 +1,635 @@
+# Run time of the benches
+
+Every bench prints its wall time, and every figure here was taken with at most one ngspice process per core unless a section says otherwise. Wall times move with the host and its load, so the sections also give time points or iterations where they were counted.
+
+## CI budget
+
+The plan's budget is about 200 core-minutes for the whole CI run (loop bench 75, model 30, buffer 45, osc, noise method and logic 20, faults 30), so a 2-core machine still finishes within CI's 120 minutes.
+
+The clean-clone `.ci/run` at f8a1515 (8 cores, empty HOME, CI=true) was stopped after 55 minutes, while the loop bench's ff corner sat in the frozen twin's operating point. Core time by bench, from the run folders' file times:
+
+| Bench | Runs | Longest run (minutes) | Core-minutes |
+|---|---|---|---|
+| loop | 3 | 45.9 (tt), ff unfinished at 55 | 124 when stopped |
+| buffer | 39 | 3.1 | 68.0 |
+| model | 3 | 18.2 | 50.9 |
+| osc | 3 | 4.1 | 10.9 |
+| noise_method | 1 | 4.7 | 4.7 |
+| logic | 1 | 3.2 | 3.2 |
+
+The spec check had used about 262 core-minutes when it was stopped, and the faults (a model bench at tt and the logic bench, about 20 core-minutes by hand) had not started. The loop bench's steps at tt were tuning 462 s, TDC step 72 s, transistor run 719 s, frozen twin 307 s, code response 105 s and settling run 566 s in the run at 848ae0b, whose osc, buffer, model, noise method and logic figures equal those at f8a1515. The run at 848ae0b was stopped after 42 minutes for the same kind of hang in the transistor run's own operating point at ff.
+
+The budget is missed by about a third. What is left to cut is the loop bench's transistor run, twin and settling run (25 to 30 minutes a corner), the buffer bench's search runs (half of each sample's time points) and the model bench at tt (18 minutes under CI's load against 14 by hand).
+
+## Loop bench
+
+Every figure here is wall time of one single-threaded ngspice run at tt_27C_1v80 (schematic), on the 8-core machine with at most seven ngspice processes running at once, helpers' runs included, so no run shared a core. Runs beside others share the memory bandwidth, so a figure can vary by about a third with the load. The decks are those of benches/loop.py. ngspice's `rusage all` gives the split.
+
+| Deck | Simulated | Wall time | Split |
+|---|---|---|---|
+| DCO with both output buffers, static codes | 150 ns | 24 s | 3 s expansion, 20 s transient for 6,217 time points, 0.13 s/ns |
+| DCO with both output buffers, from its operating point (a tuning run) | 300 ns | 47 to 59 s | |
+| whole analog loop, static codes, from the settled DCO (the loaded tuning run) | 60 ns | 313 s | |
+| whole analog loop (pll_analog with the tile load), static codes, TDC idle, no d_cosim | 150 ns | 270 s | 71 s expansion, 18 s parsing, 198 s transient for 6,123 time points, 1.3 s/ns |
+| whole loop with the RTL in d_cosim (transistor run), 25 ps maximum step | 40 ns | 221 s | 92 s expansion, 22 s parsing, 123 s transient for 3,046 time points (655 rejected), 3.1 s/ns |
+| the transistor run, ten cycles after two divider periods | 290 ns | 1,262 to 1,703 s | 4.3 to 5.9 s/ns in all, with three to six other runs on the machine |
+| TDC alone, 13 start and stop pairs, free step | 265 ns | 630 s | |
+| the same, 25 ps maximum step | 265 ns | 203 s | 29 s expansion, 11,112 time points |
+| the same, 50 ps maximum step | 265 ns | 98 s | 7,135 time points |
+| the same, 100 ps maximum step | 265 ns | 86 to 95 s | 23 s expansion, 5,101 time points |
+| the same, 500 ps maximum step | 265 ns | 104 s | 3,602 time points, 707 rejected |
+| settling run: TDC, reference and code buffers on transistors, RTL in d_cosim, fitted oscillator and divider, 100 ps maximum step | 75 cycles | 927 s | 13.3 s a reference cycle |
+
+- The TDC deck with a free step took three times as long as with a 25 ps step, and the codes at 50 and 100 ps agree within one count and 2 ps of stop delay with those at 25 ps. The TDC step run and the settling run therefore use a 100 ps maximum step.
+- In the transistor run the bridges and d_cosim more than double the cost of each nanosecond against the same analog deck without them (3.1 against 1.3 s/ns), and about 20% of its time points are rejected.
+
+### One run or two
+
+The lock criterion needs about 70 reference cycles (1.4 us): the count enters the window after about 10 cycles, the lock detector asserts 32 cycles later, and the criterion looks at the last 20. At the 3.1 s/ns measured above, one transistor run of that length would take about 4,400 s of transient plus two minutes of set-up, 75 minutes a corner, and even the analog deck alone at 1.3 s/ns would take over 30 minutes. The loop bench therefore uses the specification's two-run form.
+
+### The bench at one corner
+
+The tuning step takes about 5 minutes in the DCO deck (four band runs of 130 ns and three or four settled runs of 300 ns) and 5 to 11 minutes on the loop's loads (one or two runs), the TDC step about 2 minutes, the divider fit 10 s, the settling run about 17 minutes and the transistor run 25 to 28 minutes, so 55 to 65 minutes a corner with six other ngspice runs on the machine, one process at a time. The bench's time limit in the configuration is 80 minutes: half as much again as the 52 minutes of the slowest corner in CI, and short enough that a stuck corner still leaves the whole CI run within its two hours.
+
+The first loop's notes gave 6 to 13 s/ns for the whole loop, timed beside up to eight other ngspice runs, against 3.1 s/ns here. The 250 ns slice at ff that the plan asked for was not run on its own; the transistor run at ff in the section "With every node held at the start" below gives that figure. The ff corner of the bench's first full run is timed step by step in its log.
+
+### In CI
+
+In the CI run at 5fd21f5 (eight benches at a time on 8 cores) the loop bench took 52 minutes at tt and 49 at ss: tuning 625 and 619 s (each with one run on the loop's loads), TDC step 92 and 89 s, divider fit 10 s, settling run 979 and 925 s, transistor run 1,436 and 1,290 s. signoff starts the loop bench after the oscillator and buffer runs, and the whole CI run took 62 minutes. At ff the run on the loop's loads fell back to a transient operating point and took 35 minutes before the bench stopped (doc/notes/loop-ff-operating-point.md).
+
+The CI run at e78da3f gave 54 minutes at tt and 48 at ss (tuning 701 and 645 s, settling run 991 and 915 s, transistor run 1,429 and 1,196 s), the ff corner stopped after 35 minutes as before, and the whole CI run took 66 minutes.
+
+### With every node held at the start
+
+After the whole-loop decks were changed to hold every node during their operating point (doc/notes/loop-ff-operating-point.md), the bench at e677738 was run by hand at the three corners at once, in folders holding signoff's `.spiceinit`, beside a TDC development bench: four to five ngspice runs on 8 cores.
+
+| Step | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| tuning, with one run (two at ss) on the loop's loads (s) | 1,059 | 1,458 | 1,224 |
+| TDC step (s) | 208 | 182 | 260 |
+| divider fit (s) | 24 | 16 | 25 |
+| settling run, 70 cycles (s) | 1,547 | 1,473 | 1,553 |
+| transistor run, 262 ns of the whole loop with its operating-point run (s) | 1,595 | 1,259 | 1,706 |
+| whole bench (minutes, about) | 74 | 74 | 79 |
+
+- One run on the loop's loads now costs about 330 s: 22 s for the operating point with no node held, then 70 s for the operating point with every node held and 230 s for the 60 ns (2,523 time points, most of it in the matrix load).
+- The transistor run at ff is the 250 ns slice of the whole loop that the plan asked to time (R11): 262 ns, every block on transistors and the RTL in d_cosim, in 1,706 s with its expansion and operating points, about 6.5 s of wall time per simulated ns with four to five runs on the machine.
+- The settling runs took 21 to 22 s a reference cycle, against 13 to 14 s in the CI runs before; the cause was not looked into.
+
+The bench's `minutes` was raised from 80 to 100 on these figures. The whole CI run is now well over the 30-minute aim, and the loop bench is the long pole.
+
+### The same decks on another day
+
+On 2026-12-22 in the afternoon the decks of the bench at fcda05e were run again by hand at tt_27C_1v80, in folders holding signoff's `.spiceinit`, with one to seven ngspice runs on 8 cores, on the Makefile's typical-corner development header (`build/dev/header_tt.spice`). At band 7, fine 142 its DCO deck read 799.9806 MHz and its run on the loop's loads 799.9339 MHz, the same figures as the tt corner of the CI run below.
+
+| Step | Wall time (s) | Runs on the machine | Notes |
+|---|---|---|---|
+| DCO tuning run, 300 ns | 51 to 56 | 5 | 12,800 time points, 600 rejected, 0.18 s/ns |
+| TDC step run | 80 | 5 | 5,102 time points |
+| divider fit | 9 | 5 | |
+| one run on the loop's loads | 123 | 2 | 10 s operating point with no node held, 112 s for the held operating point and 60 ns |
+| settling run, 20 cycles (23 reference periods simulated) | 226 | 5 | 9.8 s a simulated period, 15,377 time points of which 3,331 rejected |
+| transistor run, ten cycles | 1,031 | 1 to 2 | 9 s operating point, then 262 ns in 1,021 s: 26,032 time points of which 6,828 rejected, 3.9 s/ns |
+
+- Seven copies of the TDC step run at once took 80 to 96 s each, against 80 s beside four other runs, so the load of the machine's own cores moved these figures by a fifth at most.
+- The same decks took two to two and a half times as long in the hand runs of the section above (the run on the loop's loads 330 s against 123 s, the settling run 21 to 22 s a cycle against 10). The host's speed varied between the two days by more than the load of its own cores did, so a figure from one day is not a bound for another.
+- In the settling run a 200 or 400 ps maximum step saved 9 and 18% of its time, and a free step took 991 s for the same 20 cycles, four times as long. The time points gather in windows of about 2.5 ns around each edge of the reference, where the edge runs through the TDC's 32 taps, rising and then falling: about 145 time points a window. The codes of the four runs, read cycle by cycle, differ by one count at most, so the step stays at 100 ps.
+
+### In CI with every node held at the start
+
+`.ci/run` on a clean clone of fcda05e, with an empty HOME, on 8 cores on 2026-12-22, exited 0 in 3,343 s (56 minutes). The osc and buffer runs filled the cores first; the three loop corners started 8 minutes after `.ci/run` did, and the ff corner ended last, 48 minutes later.
+
+| Step (s) | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| tuning | 389 (one run on the loop's loads) | 521 (two) | 445 (one) |
+| TDC step | 80 | 73 | 96 |
+| divider fit | 9 | 9 | 9 |
+| settling run, 70 cycles | 776 (11.1 s a cycle) | 795 (11.4) | 871 (12.4) |
+| transistor run | 1,167 | 901 | 1,394 |
+| whole bench (minutes, about) | 40 | 38 | 47 |
+
+The transistor run at ff, 262 ns of the whole loop with its operating-point runs, took 1,394 s, 5.3 s of wall time a simulated ns, with the three loop corners running on the machine. The bench's `minutes` of 100 is about twice the slowest corner here; on the slower host of the section "With every node held at the start" the same bench took 74 to 79 minutes a corner, so the whole CI run would come near its two hours there.
+
+### CI budget at 8e695bd
+
+The clean-clone CI run at 8e695bd (`.ci/run`, empty HOME, 8 cores, nothing else running) took 4,025 s, 67 minutes, with SIGNOFF OPEN. The spec check took 3,329 s and the two faults 658 s after it. Core time by bench, from the run folders' file times (approximate for osc, buffer and logic) and the benches' printed wall times:
+
+| Bench | Runs | Core-minutes | Longest run |
+|---|---|---|---|
+| osc | 3 | 6 | about 2 min |
+| buffer | 39 (13 at each corner) | 68 | about 2 min |
+| model | 3 | 27 | 9.9 min (tt) |
+| loop | 3 | 123 | 45 min (ff) |
+| logic | 1 | 1.4 | 1.4 min |
+| fault_circuit_model_row (model bench at three corners) | 3 | 30 | 10.9 min |
+| fault_logic (logic bench) | 1 | about 1.5 | |
+| total | | about 257 | |
+
+The loop bench's corners started about 16 minutes into the run, after the osc, buffer and model runs had taken the slots, and the ff corner then ran 45 minutes. The faults run after every other check, so the model bench's 11 minutes add to the end. The run is over the 45 minutes and the 200 core-minutes aimed at. The loop bench's steps at ff were tuning 467 s, TDC step 83 s, divider fit 9 s, code response 67 s, settling run 780 s and transistor run 1,322 s. The cuts examined so far (a 400 ps settling step, which saved 8% of that step in one hand run and moved the first TDC codes by one, and a shorter pre-roll) are each worth a few percent, so the budget needs a shorter transistor run or a cheaper buffer mismatch run.
+
+### Cuts for the 45-minute budget
+
+The loop bench is the long pole of CI, so we cut its work without dropping a step or a check. Every figure below is from `signoff sim signoff/skytileclock.toml loop --corner tt_27C_1v80` on 2026-12-23 (schematic), with 2 to 7 ngspice processes on the 8-core machine, or from hand copies of its decks beside it. Wall times moved by up to half with that load, so the table also gives the Newton iterations, which do not.
+
+The baseline is the bench at 3ca68c0, whose figures equal the CI run at 8e695bd (power 6.335 mW, model_error_pct 25.5, tuning +0.171 LSB). It took about 50 minutes: tuning 429 s, TDC step 81 s, divider fit 9 s, code response 80 s, settling run 963 s and transistor run 1,433 s.
+
+| Change | Deck | Before | After |
+|---|---|---|---|
+| Band search runs of 80 ns instead of 130 ns | each band run | 18,162 to 18,619 iterations | 10,830 to 10,980 iterations, band 8 at fine 32 814.00 against 813.93 MHz, the same band chosen |
+| Settling run ends on a done flag from its stimulus, 22 cycles after the lock detector asserts, and runs at a 200 ps maximum step instead of 100 ps | settling run | 73 periods, 51,287 time points, 186,299 iterations | 66 periods, 41,079 time points, 149,900 iterations, lock after 42 cycles and the same TDC and fine codes cycle for cycle |
+| KLU instead of Sparse on every deck but the transistor run | run on the loop's loads, side by side | 122 s of transient | 89 s, the same frequency to 1e-12 |
+| the same | settling run | 857 s (heavy load) | 499 s (light load), the same 149,923 iterations |
+| Transistor run ends 2 ns after the reference edge that closes its tenth cycle | transistor run | 262 ns | 242 to 262 ns, by where the first divider rise falls |
+| Transistor run keeps trtol at 7 (see below) | transistor run | 242 ns at e5a74cc: 25,419 time points (7,037 rejected), 100,262 iterations, 1,338 s | about 250 ns: 11,511 time points (704 rejected), 53,808 iterations, 573 s |
+
+At tt the changed bench took 341 s to tune, 66 s for the TDC step, 10 s for the divider fit, 73 s for the code response, 499 s for the settling run and 573 s for the transistor run, about 26 minutes with 2 to 4 ngspice processes on the machine (the settling run from the run at 51f107e, the rest from a1292b4's parent, which differ only in the settling run's tolerance).
+
+- KLU moved the TDC step run's result by one count at the 6 to 8 ps stop delay, so the step read 35.36 ps against 35.32 and the count-16 phase -23.0 ps against -20.2. The tuning run at fine 192 read 806.128 against 806.096 MHz. Both are within the scatter of the decks' own time steps.
+- With d_cosim and `.ic` in one deck, as in the transistor run, KLU stops ngspice at once with "doAnalyses: out of memory". The same deck without `.ic`, and the settling run with d_cosim but no `.ic`, run with KLU. The transistor run therefore keeps Sparse. An aborted transient now fails the bench.
+- ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device, so the two closed-loop runs integrated at a tighter tolerance than the tuning runs that set their preset. In the transistor run trtol 1 ran the ring 0.3 to 0.5 MHz faster than trtol 7 (the note on model agreement has the windows), so the transistor run now keeps 7 with `set xtrtol=7`. At tt it then read its open-loop preset at +0.35 LSB against +0.17 LSB on the loop's loads (+1.09 LSB at trtol 1), and model_error_pct was 25.8%.
+- In the settling run a trtol of 7 at the 200 ps step moved the measured phase off a smooth path by about one TDC step from cycle to cycle (266 s for the run), so that run keeps the cut to 1.
+- Starting the transistor run's reference one divider period earlier saved 20 ns but moved model_error_pct from 25.5 to 38.3%, because the open-loop window that anchors the model then falls in the DCO's first 20 ns, where it still reads low. That start was kept for the settling run only.
+- Not adopted: tuning runs started from a state settled at another code (their readings moved by up to 0.27 LSB), device bypass (0.2% off in frequency), saving only the vectors that are read (no gain) and a trtol of 7 in the settling run.
+
+### CI budget at a1292b4
+
+`.ci/run` on a clean clone of a1292b4, with shared/ beside it, an empty HOME and CI=true, on 8 cores with nothing else running, exited 0 after 2,508 s (41.8 minutes) with SIGNOFF OPEN. The setup (packages, RTL build and lint, pytest) took about 45 s, the spec check 1,960 s and the two faults 505 s. The shell's user and system time came to 191 core-minutes.
+
+| Bench | Runs | Core-minutes | Longest run (minutes) |
+|---|---|---|---|
+| loop | 3 | 90.6 | 32.7 (ff) |
+| buffer | 39 (13 at each corner) | 45.1 | 2.5 |
+| model | 3 | 21.5 | 7.8 (tt) |
+| osc | 3 | 7.4 | 2.5 |
+| logic | 1 | 1.8 | 1.8 |
+| fault_circuit_model_row (model bench at three corners) | 3 | 22.5 | 8.4 (tt) |
+| fault_logic (logic bench) | 1 | 1.7 | 1.7 |
+| total | | 190.6 | |
+
+The figures are from the run folders' file times. The loop bench's steps, in seconds:
+
+| Step | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| tuning | 393 (one run on the loop's loads) | 533 (two) | 433 (one) |
+| TDC step | 60 | 79 | 89 |
+| divider fit | 9 | 10 | 8 |
+| code response | 64 | 64 | 68 |
+| settling run | 545 (66 periods) | 510 (67) | 580 (68) |
+| transistor run | 616 | 581 | 763 |
+| whole bench (minutes) | 28.1 | 29.6 | 32.4 |
+
+signoff started the three loop corners first, so the spec check ended with the ff corner. The other benches had finished about 20 minutes into the run. The bench's `minutes` stays at 100, three times the slowest corner here, because the host's speed has varied between days by more than a factor of two.
+
+A second clean-clone run at 6ddec64 (the buffer bench now prints its wall time, no other code change) exited 0 after 2,231 s (37.2 minutes): spec check 1,778 s, faults 403 s, 184.5 core-minutes of user and system time. Every row's figure equalled the run at a1292b4. The loop bench's steps at ff were tuning 479 s, TDC step 79 s, divider fit 9 s, code response 70 s, settling run 520 s and transistor run 606 s, and the buffer bench's runs took at most 134 s by its own clock.
+
+### The frozen twin and the 25-minute aim
+
+The bench gained the frozen twin (a sixth ngspice deck of the whole analog loop, about 160 ns with its operating points) and lost two of its four band runs at tt. Every run below is `signoff sim signoff/skytileclock.toml loop` by hand on a copy of the named commit in its own folder, schematic, on 2026-12-23 with two of the runs mine. The machine's ngspice count was sampled every 30 s.
+
+| Step (s) | tt, base (f9e4640 copy) | ss, 92c89ac | tt at N = 8, bd27554 |
+|---|---|---|---|
+| tuning | 303 (4 band runs, 1 run on the loop's loads) | 471 (3 band runs, 2 on the loop's loads) | 289 (4 band runs, 1) |
+| TDC step | 62 | 59 | 50 |
+| divider fit | 8 | 7 | 7 |
+| code response | 58 | 57 | 61 |
+| settling run | 451 (66 periods) | 408 (67) | 498 (69) |
+| transistor run | 557 | 496 | 480 |
+| frozen twin | | 259 | 250 |
+| whole bench | 1,446 (24.1 minutes) | 1,771 (29.5) | 1,645 (27.4) |
+| ngspice runs on the machine | 5 to 7 (sampled from 08:57 only) | 3 to 7, mean 5 | 4 to 8, mean 5 |
+
+- The twin costs 250 to 260 s: about 46 s for its operating point with every node held, where KLU takes about 180 Newton iterations, and 208 s for 6,550 time points. The transistor run's held operating point, with the default solver, took 28 iterations and 12 s, and the run on the loop's loads (KLU) 168 iterations and 40 s. Side by side on the twin's deck of the ss run at 92c89ac, with only those two runs on the machine, the default solver took 289 s (26 operating-point iterations, 273 s of transient) against 245 s with KLU (181 iterations, 193 s of transient), so the twin keeps KLU.
+- The twin's 160 ns are set by the transistor run's open pre-roll of two divider periods and by the 25 ps maximum step (40 time points a ns).
+- The new band search saved two 80 ns runs at tt (11 s each) and one at ss. At N = 8 it took as many runs as the binary search.
+- Tuning runs of 120 ns from a mid-swing start would have saved about 24 s a run, three to four runs a corner, but they read the loop's loads 0.42 LSB worse at tt (doc/notes/loop-bench.md), so they were not adopted.
+
+The runs with the preset hold (f43cb3a, tt and ss side by side, 4 to 13 ngspice runs on the machine, mean 7.4, because another helper's buffer samples ran then):
+
+| Step (s) | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 (676ebbd) |
+|---|---|---|---|
+| tuning | 359 (2 band runs, 1 on the loop's loads) | 542 (3 band runs, 2 on the loop's loads) | 334 (4 band runs, 1) |
+| TDC step | 61 | 75 | 65 |
+| divider fit | 9 | 7 | 8 |
+| code response | 63 | 64 | 56 |
+| settling run | 503 | 418 | 457 |
+| transistor run | 577 | 516 | 552 |
+| frozen twin | 279 | 258 | 280 |
+| whole bench | 1,865 (31.1 minutes) | 1,896 (31.6 minutes) | 1,796 (29.9 minutes) |
+
+The ff run went beside the N = 8 run (1,427 s) from 10:26 to 10:56 with nothing else on the machine: 1 to 2 ngspice runs, both ours, mean 1.8 in the samples. So on quiet cores the bench with the twin takes about 30 minutes at ff, and the load of the tt and ss runs above (mean 7.4) cost them about a tenth.
+
+With the twin the bench takes 30 to 32 minutes a corner at N = 16, about 30 even on quiet cores, so it misses the 25-minute aim by 5 to 7 minutes, and by more under CI's load of three loop corners and the other benches. The twin alone is 250 to 280 s of it. The cuts still open are the held operating points under KLU (about 40 s each in the twin and the run on the loop's loads), a transistor run and twin that start their reference one divider period earlier (20 ns each, about 70 s, which moves the window that the model compares), and a transistor run with KLU. None of these was run to a figure. KLU in the transistor run still stops at once with "doAnalyses: out of memory" when the `.ic` terms on the bridges' outputs (the `_a` nets and ref_source) are left out of the deck (3 ns hand runs of the base run's deck at tt, 5 s each), so the trigger is d_cosim with `.ic` on any node.
+
+### Two runs at once
+
+The bench now runs two ngspice processes at a time at each corner, in threads that share one pool of processes (`LOOP_JOBS` sets another count, and 1 gives the old order). The decks are the same, and only their order changed:
+
+| Stage | One lane | The other lane |
+|---|---|---|
+| corner steps | band search, then codes 64 and 192 side by side, then the preset's runs and the runs on the loop's loads | divider fit beside the band search, then the TDC step beside the preset's runs |
+| closed-loop runs | transistor run, then the frozen twin | code response, then the settling run |
+
+The twin cannot go beside the transistor run, because its reference source is built from the edges that the transistor run's reference bridge produced. A corner therefore takes its tuning plus the transistor run and the twin, and the code response and settling run fit beside them. The TDC step waits for codes 64 and 192 because in the first run below it held a process while one of them queued, which cost the tuning about 28 s. Any failed run or measurement kills the bench's other ngspice processes and fails the bench, and so does a SIGTERM. tests/test_loop.py checks both with a stand-in for ngspice.
+
+In the twin's deck and the run on the loop's loads, KLU's direct Newton attempt at the held operating point ran out its 100 iterations, and dynamic gmin stepping then found the point in 67 more. Gmin stepping starts again from zero, so it does not use what the failed attempt reached. We cut a hand copy of the first run's twin deck to 50 ps and ran it with and without `noopiter`, beside each other with 5 to 6 ngspice runs on the machine. All 781 nodes of the initial solution agreed to the ten digits printed, the waveforms were the same, and the run took 31.7 s against 65.2 s. Both decks now start with gmin stepping. At ss the twin took 181 iterations in the runs at 92c89ac (above), so its direct attempt failed there too. At ff we ran a copy of the bench's deck on the loop's loads (ff run below) with the direct attempt and cut to 50 ps: the operating point took 183 iterations against 82, and all 779 nodes of its initial solution equalled the bench's to the ten digits printed. The transistor run on Sparse converges directly in 41 iterations and keeps the attempt, and the operating points with no node held (7 to 12 s each) were left as they were.
+
+Both runs are `signoff sim signoff/skytileclock.toml loop --corner tt_27C_1v80 -j 1` by hand on 2026-12-23 (schematic), with nothing else of ours running. The machine's ngspice count was sampled every 30 s.
+
+| Step (s) | 13a5257 (order only) | 0f6929b (with the TDC wait and gmin first) |
+|---|---|---|
+| tuning (2 band runs, 1 run on the loop's loads) | 352 | 377 |
+| divider fit | 37 (about 28 of it waiting for a process) | 8 |
+| TDC step | 68 | 108 |
+| code response | 79 | 116 |
+| settling run, 67 periods | 578 | 979 |
+| transistor run | 684 | 1,060 |
+| frozen twin | 306 | 325 |
+| closed-loop runs, both lanes | 1,008 | 1,410 |
+| whole bench | 1,360 (22.7 minutes) | 1,788 (29.8 minutes) |
+| user and system time of `signoff sim` | 2,122 s | 3,081 s |
+| ngspice runs on the machine | 2 to 7, mean 4.3 | 3 to 7, mean 5.5 |
+
+Both runs printed the same figures, equal to the tt corner of the clean-clone CI run at 0ecb604 where that run gives them (locked 1, power 9.60 mW, model_error_pct 5.99): locked 1, power_mw 9.598, model_error_pct 5.99, settle_locked 1, settle_cycles_to_lock 11, tuning_error_lsb -0.085, open_error_lsb 0.132, twin_error_lsb -0.088, twin_excess_steps 0.001, model_replay_error_pct 5.99, model_replay_fine_ok 1, and count_ok, divider_ok and sign_ok 1. Their logs are the same line for line apart from the wall times.
+
+- Every transient of the 18 runs took the same number of iterations in both bench runs, and each held operating point of the second took 67 iterations against 168 (twin 24 s against 55 s, run on the loop's loads 23 s against 54 s). The unchanged decks took 1.35 to 1.7 times as long in the second run (85 s against 63 s for the tuning run at code 64, 979 s against 578 s for the settling run and 1,060 s against 684 s for the transistor run), so the host was slower then and the two whole-bench times cannot be compared.
+- On the first run's host, the second run's order and operating points would give about 290 s of tuning and 977 s of closed-loop runs, about 21 minutes (estimate from the first run's deck times, not run).
+- The bench adds no work by running two processes: the ngspice runs' own elapsed times in the first run add up to 2,111 s against 2,122 s of user and system time for the whole command.
+- Per simulated ns in the first run: transistor run 2.6 s (262 ns), twin 1.9 s with its operating point and 1.5 s for the transient alone (159 ns), run on the loop's loads 2.5 s with its operating point and 1.5 s for the transient (60 ns), settling run 0.43 s (8.6 s a reference period), tuning runs 0.21 s, TDC step 0.25 s.
+
+The bench at e80f43c, whose code runs as 0f6929b's does, was also run at ff_n40C_1v89 in the same way (3 to 6 ngspice runs on the machine, mean 4.8). It took 2,042 s (34.0 minutes): tuning 591 s with four band runs and one run on the loop's loads, divider fit 13 s, TDC step 105 s, code response 97 s, settling run 616 s (9.2 s a period), transistor run 950 s and twin 427 s, so the closed-loop runs took 1,451 s. The user and system time was 2,996 s against 2,981 s of the runs' own elapsed times. It printed locked 1, power_mw 8.828, model_error_pct 40.9 (40.9 in the CI run at 0ecb604), settle_locked 1, settle_cycles_to_lock 11, tuning_error_lsb 0.262, open_error_lsb 0.487, twin_error_lsb 0.437, twin_excess_steps -0.075, model_replay_error_pct 33.6, model_replay_fine_ok 1, and count_ok, divider_ok and sign_ok 1. The ff corner is the slowest, because its transistor run and twin take about 1,400 s on this host, and ss was not run.
+
+signoff counts a command bench as one core, so in CI the three loop corners now put up to six ngspice processes on the 8 cores beside the benches that signoff starts with them. The whole work stays the same, but a corner's wall time under that load was not measured. No CI run was made with this order.
+
+### Clean-clone CI run at 2123e8b
+
+`.ci/run` on a clean clone of 2123e8b (empty HOME, CI=true, 8 cores, nothing else running) took 62.5 minutes with about 333 core-minutes of user and system time, and ended SIGNOFF FAIL. The spec check took 3,470 s. The loop bench took 37.7, 35.3 and 45.5 minutes at tt, ss and ff, and the model bench 29.5, 21.2 and 24.2 minutes. With two ngspice runs a loop corner, three corners and the model, osc and buffer benches beside them put 9 to 12 ngspice runs on the 8 cores for most of the run, so each run took longer than on quiet cores (ff tuning 877 s against 591 s by hand). The noise_method bench did not finish within its 20 minutes. The larger replica cell and amplifier also made every DCO deck longer (the model bench at tt took 923 s on quieter cores against about 650 s before). The whole run is over the 45-minute aim and the 200 core-minute budget, and the scheduling of the loop bench beside the others has to be revisited.
+
+### One run at a time
+
+signoff starts the three loop corners at once beside the other benches, and with two ngspice runs a corner the loop alone asked for six of the 8 cores in CI and all of a 2-core machine twice over. The bench now runs one ngspice process at a time (`LOOP_JOBS` defaults to 1), so a corner holds one core for its whole run and its wall time is its core time. With one run allowed, the lanes of the corner steps and of the closed-loop runs run one after another, so that each step's printed wall time holds no wait for the other lane's run. `LOOP_JOBS=2` gives the old order for a quiet machine.
+
+The runs below are `LOOP_JOBS=1 signoff sim signoff/skytileclock.toml loop --corner CORNER -j 1` by hand on 2026-12-24, schematic, N = 16. Two of them ran at a time, and the machine's ngspice count, sampled every 30 s, was 4 to 8 (mean 6.6) from 00:39 to 01:31. On this day a 300 ns DCO run took 91 to 148 s against 51 to 56 s on 2026-12-22, so the host was slower, and the time points are the figures to compare. The first two runs interleaved their lanes on one process (8448b62 and ded83af), so their step times hold waits, and the table gives each deck's own elapsed time from its `rusage`.
+
+| Deck (s, time points) | ff_n40C_1v89, 8448b62 | tt_27C_1v80, ded83af |
+|---|---|---|
+| band runs at fine 32 | 4 of 80 ns: 26.7 to 29.4 s, 3,477 to 3,510 each | 2 of 50 ns: 19.8 and 20.8 s, 2,053 and 2,056 |
+| codes 64 and 192, 300 ns | 99.3 and 106.3 s, 13,441 and 13,459 | 130.4 and 114.7 s, 12,794 and 12,906 |
+| tail-current sweep (15 operating points) | about 3 s | about 3 s |
+| preset runs, 300 ns | 2 (fine 31, 32): 147.6 and 113.1 s, 13,311 and 13,330 | 1 (fine 41): 90.6 s, 12,966 |
+| run on the loop's loads, its operating point first | 19.5 + 159.9 s, 2,667 | 7.4 + 139.8 s, 2,608 |
+| TDC step | 104.6 s, 5,505 | 70.5 s, 5,098 |
+| divider fit | 7.6 s | 9.1 s |
+| code response (two DCO step runs and the current step) | 75.0 + 66.7 s and the current step | 50.2 + 58.5 s and the current step |
+| transistor run, its operating point first | 41.8 + 906.2 s, 12,633 (1,271 rejected) | 14.2 + 798.5 s, 11,731 (826 rejected) |
+| frozen twin, its operating point first | 27.6 + 460.5 s, 7,500 | 9.1 + 364.4 s, 7,032 |
+| settling run | 614.3 s, 64 periods, 39,521 (9,034 rejected) | 660.6 s, 66 periods, 41,160 (10,479 rejected) |
+| whole bench | 3,074 s (51.2 minutes) | 2,569 s (42.8 minutes) |
+
+The ngspice runs' own elapsed times add up to within 20 s of the whole bench, so one process at a time adds no idle time.
+
+The ss run at 6892798 ran its steps one after another, so its printed step times are clean (3 to 8 ngspice runs on the machine, mean 6.0, from 01:33 to 02:13):
+
+| Step | ss_125C_1v71, 6892798 (s) | Time points |
+|---|---|---|
+| tuning: 3 band runs of 50 ns, codes 64 and 192, 1 preset run, the tail currents, 1 run on the loop's loads | 551.6 | band runs 2,010 to 2,012 each, 300 ns runs 12,223 to 12,251, run on the loop's loads 2,447 |
+| divider fit | 8.3 | 3,476 |
+| TDC step | 82.2 | 4,949 |
+| transistor run | 760.6 | 10,716 |
+| frozen twin | 303.9 | 6,576 |
+| code response | 116.9 | 8,816 in each DCO step run |
+| settling run, 66 periods (8.24 s a period) | 543.6 | 39,105 (9,400 rejected) |
+| whole bench | 2,384.7 (39.7 minutes) | |
+
+The ff corner was run again at 6892798 in the same way (2 to 8 ngspice runs on the machine, mean 5.1, from 01:35 to 02:27). Every printed figure equalled the run at 8448b62, so the 50 ns band runs changed none of them. Its four band runs took 19.9 to 25.6 s with 2,112 to 2,144 time points each, against 26.7 to 29.4 s and 3,477 to 3,510 at 80 ns. Its steps took: tuning 787.9 s (4 band runs, 2 preset runs, 1 run on the loop's loads), divider fit 9.1 s, TDC step 93.5 s, transistor run 961.4 s, frozen twin 409.8 s, code response 111.8 s and settling run 565.0 s (64 periods, 8.83 s a period), and the whole bench 3,005.7 s (50.1 minutes).
+
+### Cuts toward 25 core-minutes
+
+| Cut | Before | After | Printed figures |
+|---|---|---|---|
+| band runs of 50 ns instead of 80 ns | band 4 and band 7 of the ff deck at 8448b62, run by hand: 26.7 and 27.5 s, 3,486 and 3,510 time points | 20.6 and 15.1 s, 2,139 and 2,144 time points | the band frequencies read 0.04% and 0.03% lower (799.73 against 799.40 MHz, 1047.90 against 1047.63 MHz); the band found is the same at ff (band 4, confirmed in the ff run at 6892798) |
+| first preset run placed by the tail currents, not by the line through codes 64 and 192 | | | no run saved in these runs: the line and the currents both gave fine 31 at ff and 41 at tt; at ff the law read fine 31 at 799.73 MHz against 799.52 MHz settled, so the run at 32 was still needed |
+| tail-current sweep moved from the code response into the tuning | | the same deck, about 3 s | the code response takes the same currents |
+| one ngspice run at a time | two at once: 2,122 s of user and system time for 1,360 s of wall time (tt, 13a5257) | the whole bench's wall time is its core time | none |
+
+Measured and not adopted:
+
+- Band runs at a 50 ps maximum step read 0.3 to 0.6% low (band 7 at ff 1041.46 MHz against 1047.90 MHz at 80 ns and 25 ps), enough to move the band found where a band lies near 800 MHz at fine 32, as band 4 does at ff. They saved 16 to 24% of a band run.
+- Codes 64 and 192 in 150 ns instead of 300 ns (tt, band 7, on the development header, 6 to 8 ngspice runs on the machine): 806.8548 and 846.1111 MHz against 807.0734 and 846.3407 MHz, in 21,936 against 45,719 transient iterations (53.8 s against 93.7 s for code 64). The fine step moved by 0.03%, but both codes read 0.027% low, which puts the first preset run about 0.7 LSB high and costs a second preset run of about 90 s about as often as not.
+
+The bench still takes 40 to 51 core-minutes a corner on this host, about twice the aim of 25. The three closed-loop decks are 1,610 to 1,980 s of it and none of them was cut: the transistor run and the twin are held to 40 time points a ns by their 25 ps maximum step, which sets the ring's frequency to the precision that the twin reads (a 50 ps step moved the DCO by 0.3 to 0.6%), and the settling run spends its time points in the TDC at each reference edge. The settling run now ends on the lock criterion, after 64 to 66 periods, as before.
+
+### Earlier wall times from other loop notes
+
+- The first behavioural settling run at tt (the note on the behavioural loop): tuning 72 s, TDC deck 9 s, pilot 41 s and the loop 1,400 s, on a loaded machine.
+- The first transistor two-run form at tt with `make loop` (the note on the transistor loop's drift): corner steps 559 s, settling run 2,635 s, transistor run 2,725 s.
+
+## Model bench
+
+The model bench measures every block on transistors at its corner, one ngspice process at a time, and then runs the model (see the note Model bench: block measurements). CI runs it at three corners and again at three corners for the circuit fault, so its cost counts six times. The CI run at 8e695bd took 592, 469 and 566 s at tt, ss and ff. The aim is about 5 minutes a corner under load (6 at tt, which adds the noise runs).
+
+### Where the time goes
+
+Every deck of the bench in which a ring or a clock runs sits at the step that the tool notes ask for (50 steps a cycle for frequency, 200 for the ISF), so its cost is its simulated length times the time points that step allows and 2 to 5 Newton iterations a point. Device evaluation takes about 70% of the transient time and matrix factor and solve the rest. A launch costs 1 to 3 s (netlist loading 0.3 to 0.5 s, subcircuit expansion 0.5 to 2.7 s, parsing up to 0.7 s). The corner header from signoff includes the model files directly, so no launch pays the 12 s of the kit's `.lib` call. Launching fewer processes therefore saves seconds, not minutes.
+
+Decks of the unchanged bench at tt (`rusage all`, run `base_tt` below):
+
+| Deck | Simulated | Maximum step | Time points | Newton iterations | Wall (s) |
+|---|---|---|---|---|---|
+| Band table, 32 runs of 13 cycles from their operating points | | 1/50 of a cycle | | | 115 |
+| Tuning, DCO with both buffers, codes 64 and 192 | 2 × 300 ns | 25 ps | 2 × 12,270 | 2 × 45,800 | 115 |
+| Current-path steps, 7 runs, reltol 1e-6 | 7 × 12 us | 20 ns | 7 × 720 | | 22 |
+| DCO step, stepped and unstepped | 2 × 220 ns | 25 ps | 2 × 8,816 | 2 × 26,440 | 69 |
+| TDC step (the loop bench's deck, 5,930 equations) | 265 ns | 100 ps | 4,418 | 20,883 | 93 |
+| TDC calibration, ckp and ckn at 800 MHz | 82 ns | 50 ps | | | 81 |
+| Divider | 70 ns | 25 ps | 3,476 | 14,153 | 9 |
+| Bias power-up | 150 us | 50 ns | 3,018 | 6,405 | 7 |
+| Control-path noise, 5 launches | | | | | 8 |
+| ISF, kicked and unkicked | 2 × 90 ns | 6.25 ps | 2 × 14,540 | 2 × 32,190 | 107 |
+
+### What was changed
+
+The changes are in commit cd664c4, with a check that the measured swing fits in the supply added after the runs below.
+
+- **Tuning runs.** For its operating point the loop bench's tuning deck holds the first ring stage off balance, which puts outp at the rail and outn about 0.8 V below it. The output buffers' 400 fF coupling capacitors charge to those levels, and in oscillation both outputs sit near 1.6 V, so the buffers' self-bias must recover 0.2 and 0.6 V, with a time constant of about 50 ns. After 300 ns this recovery is not finished. The bench now also holds outp and outn at the middle of their swing, vdd less half of (vdd - Vref) as the band table measures it, for the operating point. The run is 120 ns long, and the frequencies over its last two 30 ns windows must agree within 1e-4 (their own scatter is up to 3.6e-5), or the bench fails.
+- **KLU** on every transient deck of the bench (band table, tuning, current-path steps, DCO step, TDC step and calibration, divider, ISF). It halves the TDC step deck's factor and solve time (19.3 s to 9.1 s) and saves 0.7 to 2.3 s on a DCO deck. The `.noise` decks keep the default solver.
+- **One session** for the seven current-path steps (each fine bit's PWL source set by `alter` before each transient) and one for the five control-noise frequencies.
+- **Bias power-up** runs 100 us at a 100 ns maximum step, twice the slowest corner's settling time, and the 1% crossing is interpolated between its two samples. Before, the first sample after the crossing was taken, which could be up to 50 ns late.
+
+Frequencies of the tuning deck in 30 ns windows (schematic, probe runs in /work/runs/model_speed/probe):
+
+| Corner, code | Old start, end of 300 ns | Old start, later | New start, from 45 to 75 ns on | Bench, 120 ns |
+|---|---|---|---|---|
+| tt, band 7 fine 64 | 765.223 MHz | 765.27 to 765.29 MHz from 330 to 600 ns | 765.268 to 765.291 MHz | 765.282 MHz |
+| tt, band 7 fine 192 | 806.096 MHz | | 806.154 to 806.204 MHz up to 300 ns | 806.188 MHz |
+| ss, band 12 fine 64 | 791.997 MHz | 792.24 to 792.25 MHz from 555 to 690 ns | 792.248 to 792.251 MHz | 792.249 MHz |
+| ff, band 4 fine 192 | 805.977 MHz | | 805.965 to 805.979 MHz | 805.972 MHz |
+
+The old runs read 60 to 90 kHz low at tt and 250 to 270 kHz low at ss (1.2 LSB of ss's 210 kHz step), and agree within the window scatter at ff. The new start reaches the value that the old one approaches after 600 ns.
+
+### What was not cut
+
+- **Band table.** These are the osc bench's runs, 13 cycles from each operating point, whose buffers have not settled. A shorter or a settled run would move the band ends by up to about 6 LSB, so the deck is kept and only given KLU.
+- **TDC step.** The loop bench's deck, kept as it is. A 400 ps maximum step saves 20% of its iterations, but the note Run time of the loop decks found a free step three times slower and 500 ps no faster than 100 ps.
+- **TDC calibration.** ckp and ckn run at 800 MHz through the whole 82 ns, and the 50 ps step is already 25 steps a cycle, half what the tool notes ask for. It is now the largest single deck.
+- **DCO step.** Both runs need 50 steps a cycle and the 160 ns span. Fitting the unchanged runs over 130 ns instead moves the delay by 0.9 ns at tt and 2.7 ns at ff, because delay and lag trade off in the fit. The 60 ns before the step could be about 35 ns (the DCO without buffers is within 20 ppm of its period 25 ns after its operating point), which would save about 11% of this step, but `dco_frequency_step` is shared with the loop bench's code-step response and was left alone. Both runs stay in separate launches, because the stepped run must start from exactly the operating point of the unstepped one. A second operating point in the same session would start its iterations from the first run's last state, and was not tried.
+- **ISF.** Two 90 ns runs at 200 steps a cycle with 20 kicks and 4 check kicks. The unkicked run cannot be replaced by a straight line through the kicked run's crossings, because the ring's period still moves by 0.25 ps in its first 25 ns, against kick shifts of 0.01 to 1.5 ps.
+- **Current-path steps.** The 12 us length is four time constants of the slowest tail the fit allows. No tail shows at present, but the run is there to find one.
+- **Device bypass** (`.options bypass=1`) made the tuning deck 30% faster but moved its frequency by 1.17 MHz (3.7 LSB at tt), so it is not used.
+- **Saving only the vectors that are read** (`.save`) on the TDC step deck cut its memory from 980 to 854 MB and its wall time by 4%, within the scatter from the machine's load, so it is not used.
+
+### Results
+
+Every run is `signoff sim signoff/skytileclock.toml model --corner CORNER -j 1 --out /work/runs/model_speed/NAME`, schematic. "Before" is commit 3ca68c0, run from a worktree of it. "After" is the bench files of cd664c4. Each column pair ran side by side, so both saw the same load: `base2_tt` and `new_tt` with 5 ngspice processes on the 8-core machine, `base2_ss` and `new2_ss` with 3, `base2_ff` and `new2_ff` with 2 to 5, two of them ours each time. The unchanged bench took 653 s at tt in an earlier run (`base_tt`, 2 to 6 processes) against 798 s here, so a wall time scatters by about 20% with the load.
+
+Wall time of each step (s):
+
+| Step | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| Band table | 145.2 | 113.3 | 119.4 | 99.7 | 124.2 | 102.4 |
+| Tuning, fine codes and carries | 135.7 | 56.3 | 106.3 | 46.0 | 147.7 | 55.8 |
+| Current-path steps | 26.1 | 16.0 | 19.2 | 12.4 | 27.9 | 18.2 |
+| DCO step | 85.7 | 95.5 | 68.6 | 58.8 | 83.3 | 61.4 |
+| TDC step and calibration | 241.1 | 169.1 | 175.0 | 127.6 | 209.4 | 184.3 |
+| Divider | 15.1 | 10.7 | 10.8 | 7.9 | 9.1 | 8.5 |
+| Bias power-up | 12.5 | 6.0 | 7.5 | 4.3 | 7.5 | 3.7 |
+| Control-path noise | 9.2 | 2.5 | | | | |
+| ISF and cell noise | 102.6 | 115.2 | | | | |
+| Whole bench, model included | 798 | 609 | 519 | 366 | 636 | 461 |
+
+A first pair of rounds, with the ss and ff runs of each column side by side and 4 to 6 processes on the machine, gave 663 and 830 s before (`base_ss`, `base_ff`) and 456 and 504 s after (`new_ss`, `new_ff`). The decks that report `rusage` (tuning, DCO step, TDC step, divider, ISF) took 243,950, 169,442 and 192,253 Newton iterations before and 190,267, 121,608 and 132,524 after, at tt, ss and ff. The rest of the spread, as in the DCO step at tt, is the machine's load.
+
+Figures printed by the bench:
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| tap_ps | 35.3245 | 35.3605 | 48.4234 | 48.4234 | 27.2013 | 27.2013 |
+| fine_step_mhz | 0.319285 | 0.319579 | 0.210238 | 0.210363 | 0.472799 | 0.472709 |
+| bias_settle_us | 41.025 | 40.974 | 50.625 | 50.602 | 32.875 | 32.827 |
+| carry_dnl_worst_lsb | 0.352164 | 0.352164 | 0.432738 | 0.432738 | 0.297483 | 0.297483 |
+| lag_ns | 3.52224 | 3.52225 | 8.65924 | 7.41375 | 4.47185 | 4.47185 |
+| delay_ns | 14.3179 | 14.3179 | 22.9776 | 22.4752 | 7.01086 | 7.01086 |
+| frequency_per_current | 0.810688 | 0.811358 | 0.78567 | 0.785884 | 0.855342 | 0.85518 |
+| conversion_error_pct | 0.992587 | 1.07606 | 0.556053 | 0.151336 | 0.618997 | 0.599931 |
+| lock_band | 7 | 7 | 12 | 12 | 4 | 4 |
+| lock_fine | 173 | 173 | 102 | 101 | 179 | 179 |
+| bw_n8_mhz | 1.86474 | 1.86446 | 2.01114 | 1.98067 | 1.75614 | 1.75567 |
+| bw_n16_mhz | 1.86583 | 1.86556 | 2.01298 | 1.98257 | 1.75614 | 1.75567 |
+| peaking_n8_db | 0.828421 | 0.828476 | 0.911417 | 0.900625 | 0.790827 | 0.790932 |
+| peaking_n16_db | 0.827874 | 0.827929 | 0.92322 | 0.912219 | 0.790827 | 0.790932 |
+| jitter_ps | 42.4388 | 42.5494 | | | | |
+| hop_settle_us | 20 | 20 | 1.82 | 1.96 | 20 | 20 |
+| refloss_detect_periods | 3.00047 | 3.00043 | 3.00102 | 3.00101 | 3.00046 | 3.00011 |
+| holdover_error_pct | 0.027005 | 0.0269225 | 0.0197589 | 0.0197589 | 0.0350318 | 0.0349668 |
+
+At tt and ff, where the lock code is unchanged:
+
+- The fine step moves by +0.09% and -0.02%, and d ln f / d ln I by +0.08% and -0.02%, which is the old runs' unsettled error. The conversion error follows d ln f / d ln I, so it moves by 0.08 and 0.02 percentage points.
+- The bias settling time is 0.05% to 0.15% shorter, from the interpolated crossing.
+- Delay, lag, DCO step, carries, divider delay, calibration codes, band ends (within 1.2e-6), ring noise and control noise are unchanged.
+- The jitter estimate moves by +0.26%, bandwidth and peaking by 0.03% or less, and the holdover error by 0.2% to 0.3%.
+- At tt the TDC step deck's seventh pair, whose stop edge lands 8 ps after start, reads 6.2 ps and count 17 with KLU against 8.2 ps and count 16 before. The TDC step moves by 0.036 ps and the phase of code 16 from -20.2 to -23.0 ps. The solver alone moves this pair, so it sits at the deck's numerical resolution. At ss and ff the TDC figures are unchanged.
+
+At ss the lock code moves from 102 to 101, because the old tuning runs read 1.2 LSB low there. The figures that do not depend on the code (TDC, bias, worst carry, divider, band ends) agree as at the other corners. Delay, lag, DCO step, conversion error, bandwidth (-1.5%), peaking (-1.2%) and hop settling (1.82 to 1.96 us) are now those of the step from 101 to 102 instead of 102 to 103.
+
+### Open points
+
+- The aim is not met: 609 s at tt, 366 s at ss and 461 s at ff after the change, against 360 and 300 s. What is left is the band table, the TDC decks, the DCO step and the ISF, each at the length and step that its measurement needs (above).
+- The loop bench's tuning runs use the same 300 ns start from an output at the rail, so its frequencies at 64 and 192 and its fine step also read low at ss. Its run on the loop's own loads starts from the end of such a run and lasts 60 ns, so its preset may be a code off at ss. We have not checked this in the loop bench.
+- The model rows at ss moved with the lock code. With the circuit fault (the replica amplifier's compensation plates four times larger) planted in a worktree of cd664c4, the changed bench gave peaking_n16 of 1.21, 3.21 and 0.91 dB at tt, ss and ff (runs `fault_new_tt`, `fault_new_ss`, `fault_new_ff`), so the fault still fails its row at ss. Its settled runs passed their window check, with changes of 13 to 37 kHz. The unchanged bench was not run with the fault, and CI was not run.
+
+### In CI
+
+Since 51f107e the loop bench's deck text carries KLU itself, so the bench's own KLU netlist class was dropped and its decks are otherwise unchanged. In the clean-clone CI run at a1292b4 (eight runs at a time on 8 cores) the bench took 465, 384 and 441 s at tt, ss and ff by its own clock and printed lock code 101 at ss. Its figures are in the README and the datasheet. We did not compare them figure by figure with the "after" columns above. The circuit fault reran it at the three corners in 6.4 to 8.4 minutes and failed peaking_n16 at ss with 3.21 dB.
+
+### The quiet DCO's bench
+
+With the six-fold replica cell, the faster control path and the N = 8 band, the bench takes 13 to 19 minutes a corner beside other work, against an aim of about 10 core-minutes. Runs of `signoff sim signoff/skytileclock.toml model --corner C -j 1 --out build/runs/NAME`, schematic, with two of our ngspice processes and the other worktrees' runs on the 8 cores (load average 7 to 9). Wall time of each step (s):
+
+| Step | tt, ad0c30d | tt, fc53879 | ss, d9b9696 | ff, ad0c30d |
+|---|---|---|---|---|
+| Band table | 196.0 | 230.2 | 200.6 | 189.1 |
+| Tuning, fine codes and carries, N = 16 and 8 | 81.5 + 83.2 | 80.7 + 104.7 | 74.9 + 76.3 | 95.9 + 95.6 |
+| Current-path steps, N = 16 and 8 | 14.6 + 15.2 | 15.8 + 19.9 | 12.2 + 19.3 | 15.6 + 14.9 |
+| DCO step, N = 16 and 8 | 115.0 + 124.8 | 167.8 + 165.4 | 114.8 + 115.2 | 113.7 + 122.4 |
+| TDC step and calibration | 148.8 | 173.3 | 134.0 | 202.1 |
+| Divider and bias power-up | 13.5 | 15.2 | 12.3 | 13.2 |
+| Control and cell noise | 2.7 | 2.5 | | |
+| ISF | 230.7 | 32.4 | | |
+| Swing noise and sensitivity | 64.2 | 54.8 | | |
+| Whole bench, model included | 1134 | 1106 | 798 | 908 |
+
+The fc53879 run saw a heavier load than the ad0c30d run at tt, so that every step that did not change took 10% to 45% longer.
+
+#### Cuts
+
+- **ISF on the held ring.** The two kick runs now run the ring alone, with pgate and ntail held by sources at the DCO's operating point for the lock code, as in the noise method bench (doc/notes/noise-method.md). This took the step from 230.7 to 32.4 s at tt. The ISF period is 1234.4 ps against 1234.3 ps on the whole DCO, the double-charge check 0.9% against 3.6% of the peak, the ring's phase noise -97.8 against -98.0 dBc/Hz at 1 MHz, the ring's share of the jitter 4.78 against 4.70 ps, and `jitter_ps` 13.356 against 13.338 ps (model estimate). Every other printed figure is unchanged.
+- **Band search.** The bench no longer reruns settled the bands whose line estimate at fine 32 lies within 0.3% of the target, because each N's band now follows the logic's search on the band table's line (doc/notes/model-lock-step.md). That saved up to two 120 ns runs with both buffers, about 35 s each, at the corners where a band sat that close.
+
+#### Not cut
+
+The band table, the TDC decks, the tuning runs and the DCO step for each N are each at the length and step that their measurement needs (above), and the model reads every one of them. The N = 8 band adds 210 to 290 s a corner under this load. The aim of about 10 core-minutes a corner is not met: about 13 minutes at ss, 15 at ff and 18 at tt in these runs.
+
+## Buffer bench
+
+The buffer testbench starts two ngspice processes for each corner and sample: the search, and the whole circuit (DCO, both buffers, clock switch and tile load) with its two runs. Every whole-circuit run now begins with a 2 ns ref_lost pulse, so the DCO drives tile_clk from 3 to 6 ns instead of from about 40 ns, and the duty windows open at 15 ns instead of 55 ns. The runs keep their windows' lengths, checks, time step and cycle counts. The earlier change to one process for the whole circuit is described after this one.
+
+### Start pulse and earlier windows
+
+In the old runs the DCO reached tile_clk only after two falling reference edges (15.2 and 35.2 ns), because the operating point leaves the switch's reference side enabled. The buffers had settled long before that. In the sample-1 deck at ff (old sizes) the single-cycle duty of ck_tile at 400 MHz read 45.37% from 5 to 20 ns and 45.26% from 40 to 62 ns. A ref_lost pulse for the first 2 ns clears the reference side, and the DCO takes over at its own next falling edges. The reference still runs through the windows, as before.
+
+| Run | Before (ns) | After (ns) |
+|---|---|---|
+| 400 MHz duty run, window | 82.5, 55 to 82 | 42.5, 15 to 42 |
+| 800 MHz duty run of a sample, window | 71, 55 to 70.5 | 31, 15 to 30.5 |
+| hop of a nominal run | 250 | 210, every event 40 ns earlier |
+| search | 4 x 18.5 | 4 x 18.5 |
+
+Time points (ngspice's data rows) and wall time, before at ea0f7c0 and after at 52fbfce, each through `signoff sim signoff/skytileclock.toml buffer --corner CORNER -j 2` with two of our ngspice processes at a time:
+
+| Run | Search points | Whole-circuit points | Wall time (s) | ngspice processes on the machine |
+|---|---|---|---|---|
+| ff sample, before (sample 2) | 3,197 | 3,462 + 3,024 | 106 to 124, mean 116 (12 samples) | 4 to 7 |
+| ff sample, after (sample 2) | 3,157 | 1,809 + 1,357 | 72 to 131, mean 101 (40 samples) | 6 to 8 |
+| ff nominal, before | 3,193 | 3,457 + 10,467 | 180 | 4 to 7 |
+| ff nominal, after | 3,181 | 1,806 + 8,808 | 163 | 6 to 8 |
+| tt nominal, after | 3,101 | 1,783 + 8,683 | 120 | 6 to 8 |
+| ss sample, after (sample 2) | 3,047 | 1,754 + 1,290 | 60 to 73, mean 66 (12 samples) | 6 to 8 |
+| ss nominal, after | 3,050 | 1,753 + 8,568 | 131 | 6 to 8 |
+
+A sample's whole-circuit points fell by half and its total by 35%, and a nominal run's total by 19%. The search now holds about half of a sample's points. The circuits of the two runs differ by one pfet width, which does not change the cost of a time point, but the after runs had a heavier load on the machine, so their seconds are not comparable with the before run's.
+
+For a fair comparison we ran both benches side by side on ff sample 2 of 52fbfce (the bench of ea0f7c0 and that of 52fbfce, each as signoff runs it, with that sample's header and netlist), with 8 ngspice processes on the machine:
+
+| ff sample 2 | Search (s) | Whole circuit (s) | Total (s) | duty_min_pct | duty_max_pct |
+|---|---|---|---|---|---|
+| bench of ea0f7c0 | 35 | 99 | 134 | 47.257 | 51.003 |
+| bench of 52fbfce | 43 | 51 | 94 | 46.973 | 51.091 |
+
+The new bench's figures equal those of the signoff run of that sample. The figures moved by up to 0.28%, because the windows hold other cycles (see below). A sample took 30% less time. Weighted as in CI (36 samples at 30% less and 3 nominal runs at 19% less, from their time points), CI's 87 core-minutes at ea0f7c0 would become about 62, still above the 45 that the plan gives the bench. We did not find a further cut that keeps every figure. The search's four codes are needed to bracket both targets at every corner, and its window is as short as the gate start allows.
+
+The earlier windows read the 400 MHz duty at tt before its buffer has quite settled. In a nominal tt run at 52fbfce with the 400 MHz run extended to 102 ns (a copy of the bench on `signoff sim`'s header and netlist), the single-cycle duty read 48.68 to 48.91% from 15 to 42 ns, 48.95 to 49.13% from 55 to 82 ns and 49.11 to 49.25% from 75 to 102 ns. The search's gate start at 400 MHz is low at tt, where no search code near 400 MHz has the five rising edges that the estimate needs. The ring's mean stays at 1.606 V while the gate's mean climbs, so the drift is the buffer's own high-pass settling. The new window therefore reads the lowest duty at tt about 0.27% lower than the old one, which was itself low. At ff the gate start comes from a search code at 402 MHz and the duty is flat from the first cycle. Taking the gate start from three rising edges instead of five, so that the 298 MHz search code enters it at tt, made the start worse (48.37 to 48.73% from 15 to 42 ns) and was not kept.
+
+### One process for the whole circuit
+
+This change brought the testbench from three ngspice processes for each corner and sample to two. The search deck runs as before. The whole circuit (DCO, both buffers, clock switch and tile load) runs in one process: first the 400 MHz duty run, then, after a reset, the 250 ns hop for a nominal run or the 800 MHz duty run for a mismatch sample. Every window, stimulus, time step and check is the same as before, and all figures are still measured on transistors.
+
+Under load a mismatch sample took 58 to 99 s (mean 70 s) against 82 to 132 s (mean 113 s) before, and a nominal run 103 to 149 s against 168 to 251 s. Weighted as in CI (36 samples and 3 nominal runs), these means give 38% less. The figures are unchanged at tt and within 0.001% at ss. At ff and in one tt sample the solver change moved them by less than the 25 ps step's own error.
+
+#### Changes
+
+- KLU in place of Sparse 1.3 (`.options method=trap klu`) in both decks. It cuts the 82.5 ns duty run by about 30% (table below). The time points and rejected points are the same as with Sparse at tt.
+- One process for the two whole-circuit runs. `.ic` takes the gate starts through two parameters (gate_start_p, gate_start_n). For the second run, `alterparam` and `reset` set the new gate starts, and `alter @vname[pwl]` then sets every source, because a reset undoes each earlier alter. The deck and the order of its devices are unchanged, so every run draws the same mismatch as before. With Sparse, the merged process gave the unchanged bench's figures exactly at ff (below). The reset costs about 1 s, and a new process cost about 3 s.
+- The sample's 800 MHz duty run ends at 71 ns instead of 82.5 ns, because its window closes at 70.5 ns (TO_REF). Its figures did not change.
+- `.save` of the vectors that the script reads (3 in the whole-circuit deck, 7 in the search). This brings a process from 444 to 723 MB down to 400 to 522 MB. Its effect on time was within the scatter of these measurements.
+
+KLU against Sparse on the tt 400 MHz duty deck. Each row is a hand copy of that deck with signoff's settings (below), run twice, once in each of two slots that ran side by side (3 to 5 ngspice processes on the 8-core machine):
+
+| Solver, saved vectors | Wall (s) | Transient (s) | Device evaluation (s) | Factor and solve (s) |
+|---|---|---|---|---|
+| Sparse, all | 35.4, 32.5 | 32.9, 30.0 | 22.1, 19.7 | 7.3, 6.7 |
+| Sparse, read only | 40.0, 30.4 | 36.8, 27.4 | 25.7, 18.4 | 8.1, 6.4 |
+| KLU, all | 23.7, 28.1 | 21.3, 25.4 | 14.4, 17.5 | 3.2, 3.6 |
+| KLU, read only | 22.8, 24.0 | 20.8, 21.7 | 14.3, 15.2 | 3.2, 3.4 |
+
+#### Where the time goes
+
+These are the rusage figures of each deck at tt, from hand copies of the decks that `signoff sim signoff/skytileclock.toml buffer --corner tt_27C_1v80 --samples 0` wrote (before at 3ca68c0, after at 42c01c5). Each copy had `rusage all` after each wrdata and ran with `set ngbehavior=hsa` in a .spiceinit, which gives signoff's figures at tt exactly. The before and after sets ran side by side, with 3 to 6 ngspice processes on the machine.
+
+| Deck | Simulated | Time points (rejected) | Read and expansion (s) | Operating points (s) | Transient (s) | Wall (s) |
+|---|---|---|---|---|---|---|
+| search before, four runs | 4 x 18.5 ns | 3192 (113) | 2.0 | 2.5 | 20.5 | 24.7 |
+| 400 MHz duty before | 82.5 ns | 3510 (99) | 2.2 | 1.5 | 45.3 | 48.4 |
+| hop before | 250 ns | 10627 (302) | 2.8 | 0.9 | 106.4 | 109.4 |
+| search after | 4 x 18.5 ns | 3192 (113) | 1.7 | 1.4 | 12.9 | 15.7 |
+| whole circuit after, 400 MHz duty | 82.5 ns | 3510 (99) | 2.3 | 0.8 | 24.1 | 26.7 |
+| whole circuit after, hop after the reset | 250 ns | 10627 (302) | 1.0 | 0.5 | 77.1 | 78.2 |
+
+With signoff's settings the kit is read and expanded in 2 to 3 s a process, far less than the 12 to 22 s given under Results in the note on the buffer and switch testbench. Nearly all the time is in the transient, 10 to 13 ms per time point of the whole circuit before the change and about 7 ms after, of which device evaluation is about two thirds. Each whole-circuit time point is set by the 25 ps maximum step (40 points a ns against 43 taken).
+
+#### Figures
+
+Each pair below ran side by side through `signoff sim signoff/skytileclock.toml buffer --corner CORNER -j 1` with `--samples 0` or, at tt, `--samples 2`. Before is the bench of 3ca68c0 and after is the bench of 42c01c5 (round 1 ran a working copy that wrote the same decks), both on the circuit of 3ca68c0, schematic. Two rounds gave the same figures.
+
+| Run | duty_min_pct before, after | duty_max_pct before, after | min_pulse_ns before, after |
+|---|---|---|---|
+| tt_27C_1v80 | 49.962, 49.962 | 50.291, 50.291 | 0.6183, 0.6183 |
+| ss_125C_1v71 | 50.261, 50.261 | 51.082, 51.083 | 0.6112, 0.6112 |
+| ff_n40C_1v89 | 47.587, 47.587 | 49.259, 49.317 | 0.6028, 0.6017 |
+| tt_27C_1v80 sample 1 | 49.476, 49.475 | 49.859, 49.859 | |
+| tt_27C_1v80 sample 2 | 49.989, 50.006 | 50.446, 50.446 | |
+
+The search codes and frequencies, the tile-clock frequencies and the switch power printed on stderr are equal in every run. The buffer power at ff went from 1.265 to 1.266 mW.
+
+To separate the two changes at ff, the merged process without KLU was run the same way (a copy of the new bench with `.options method=trap`). It gave 47.587, 49.259 and 0.6028, the unchanged bench's figures, so the differences come from KLU's round-off alone. The new bench run a second time at ff gave 49.317 and 0.6017 again. In the samples duty_high is exact, and it comes from the run after the reset, so the reset keeps the sample's mismatch.
+
+#### Resolution
+
+At 800 MHz the 25 ps step is 50 steps a cycle, and it leaves a cycle-to-cycle scatter in the single-cycle duty that a round-off change can move. We halved the step of the whole-circuit runs (the search kept 25 ps, so the codes did not change) at ff_n40C_1v89, once with each solver, through `signoff sim` as above:
+
+| ff_n40C_1v89 | Sparse, 25 ps (before) | KLU, 25 ps (after) | Sparse, 12.5 ps | KLU, 12.5 ps |
+|---|---|---|---|---|
+| duty_min_pct | 47.587 | 47.587 | 47.747 | 47.747 |
+| duty_max_pct | 49.259 | 49.317 | 49.213 | 49.214 |
+| min_pulse_ns | 0.6028 | 0.6017 | 0.6076 | 0.6076 |
+| 800 MHz single-cycle duty (%) | 48.73 to 49.26 | 48.67 to 49.32 | 49.12 to 49.21 | 49.12 to 49.21 |
+
+At 25 ps the figures at ff are off by up to 0.16% in duty and 6 ps in min_pulse, and KLU moved them by 0.058% and 1.1 ps, inside that error. At 12.5 ps the two solvers agree within 0.001%. The tt sample 2 change of 0.017% is 0.4 ps of a 400 MHz period.
+
+#### Run time
+
+Wall seconds for each run, from the file times of each deck and its log, before and after, in two rounds. Two of our ngspice processes ran at a time. On the machine as a whole there were 2 to 7 ngspice processes in round 1 (mostly 4 or 5) and 2 to 6 in round 2 (mostly 3 to 5).
+
+| Run | Round 1 before | Round 1 after | Round 2 before | Round 2 after |
+|---|---|---|---|---|
+| tt_27C_1v80 | 202 (32 + 40 + 130) | 132 (28 + 103) | 177 (23 + 32 + 122) | 113 (15 + 98) |
+| ss_125C_1v71 | 178 (25 + 37 + 116) | 138 (25 + 112) | 188 (29 + 40 + 118) | 117 (15 + 101) |
+| ff_n40C_1v89 | 251 (31 + 64 + 155) | 149 (26 + 123) | 203 (26 + 60 + 117) | 147 (36 + 112) |
+| tt_27C_1v80 beside its samples | 195 (25 + 45 + 125) | 109 (16 + 92) | 168 (22 + 43 + 103) | 103 (18 + 85) |
+| tt_27C_1v80 sample 1 | 128 (28 + 41 + 59) | 99 (34 + 65) | 82 (20 + 29 + 32) | 59 (16 + 43) |
+| tt_27C_1v80 sample 2 | 132 (35 + 48 + 49) | 62 (17 + 45) | 109 (23 + 41 + 44) | 58 (16 + 41) |
+
+The parts are the search, then the 400 MHz duty and the hop or 800 MHz duty before, or the one whole-circuit deck after. A sample averaged 113 s before and 70 s after, and a nominal run 195 s and 126 s. A nominal run stays above a minute because its hop simulates 250 ns of the whole circuit.
+
+#### What was kept
+
+- The 25 ps step at 400 MHz. It is 100 steps a cycle, twice the tool notes' figure for frequency, but duty needs it. Hand runs of the tt 400 MHz duty deck (plain ngspice settings, not signoff's) gave single-cycle duties of 50.087 to 50.155% at 10 ps, 50.075 to 50.145% at 25 ps and 49.783 to 49.992% at 50 ps. The 50 ps run moved the edges by about 7 ps and was no faster, because it rejected 245 of 2138 points and took more iterations for each.
+- The 55 ns before the duty windows, which the start pulse above later cut to 15 ns. In the duty runs the switch hands tile_clk to the DCO only after two falling reference edges (15.2 and 35.2 ns), and the first whole DCO cycle on tile_clk ends at about 43 ns at all three corners (the runs before, above). At 400 MHz the buffer is still settling. A 300 ns copy of the tt 400 MHz duty run (signoff's settings, reference static after 105 ns as in the duty run) read 49.962 to 50.050% in the bench's window, as signoff does, but about 50.19% at 280 ns. After the window the gate mean moved another 1 mV and the first inverter's mean 4 mV, with a time constant of about 75 ns. A window from 45 ns read duty_min 0.019% lower, twice the step's resolution at 400 MHz, and a window from 35 ns holds only 8 DCO cycles, one short of the check.
+- The search. Its four codes bracket both targets at every corner. Its window (5 to 18 ns) gives band 2 fine 128 six rising edges at tt and seven at ff, just over the five that the gate start needs, so a shorter run would move the 400 MHz gate start to a faster code. A larger step at the slow codes would shift their frequency by about 0.1% (as at 400 MHz with 50 ps) and can move the picked code by one LSB.
+- The hop sequence. Each handover waits for synchroniser edges of the reference, and the 250 ns end leaves room for the eight rising edges after ref_lost.
+
+#### Findings
+
+- At ff_n40C_1v89 the 25 ps step spreads the single-cycle duty at 800 MHz over 0.5 to 0.65% against 0.1% at 12.5 ps (table above). The lowest 800 MHz cycle read 48.73% at 25 ps and 49.12% at 12.5 ps. The printed figures at ff come from other cycles and are off by up to 0.16%, but any single-cycle extreme can carry up to 0.4% of this spread. Halving the step of the whole-circuit runs took about 1.6 times as long at ff.
+- The 400 MHz gate start is taken from the slowest search code with five rising edges, which runs at 450 MHz at tt, 547 MHz at ss and 591 MHz at ff, because the interpolation holds its end value. This is likely part of why the 400 MHz duty at tt still rises by about 0.2% after its window. It was left as it is, because a better start would change the figures.
+
+## Osc bench
+
+The osc bench runs 32 band transients (every band at fine 0 and 255) in one ngspice session and six target transients (400 and 800 MHz at nominal supply and ±1%) in a second one. In the clean-clone CI run at ea0f7c0 it took 18 core-minutes over its three corners, against a plan share of 20 core-minutes for osc, the noise method and the logic together.
+
+### Where the time went
+
+One band run at tt with the old settings (`rusage everything`, dev deck of one run) had 661 time points, 4.5 s of analysis, of which 3.3 s was device evaluation, and its operating point took about 0.45 s. Loading and expanding the deck costs about 9 s a session. The transient is therefore most of the cost, and it scales with the time points a run takes.
+
+The old runs took their step from the run before, raised by 30% in case the ring was faster, and ran 3 cycles to settle and 10 to measure. Because the runs alternate between fine 0 and fine 255, the run before was often the wrong guess, so most runs took about 65 steps a cycle over 13 cycles. The first run spanned 45 ns in 25 ps steps (1,800 points).
+
+### What changed
+
+- Each band run guesses its period from the runs before it (`band_runs` in `benches/osc.py`). Band k at fine 0 guesses band k-1 at fine 255, which it lies below while the bands overlap. Band k at fine 255 guesses band k at fine 0 times band k-1's span, which is no narrower than band k's. The step allows a ring 10% faster than the guess, and band 0 at fine 255 allows a whole band span (1.6).
+- A run settles for 2 cycles and measures 5, and the step stays at 50 steps a cycle or more.
+- The first run spans 35 ns in 40 ps steps, which is 50 steps a cycle up to 500 MHz, above band 0 at every corner.
+- The model bench's band table calls the same deck with the old `PREVIOUS` guess. Such a run now measures over five cycles of the previous run's period, with the step allowing a whole band span, so it still holds five cycles when the ring is a band span slower or faster.
+
+Measured settling over the 5 cycles of the new runs at ss (schematic): band 0's period drifts 0.5% and its peak swing 0.5%, and the runs from band 3 up drift under 0.2%. The old runs had the same drift over their first cycles.
+
+### Before and after
+
+Both benches on the circuits of ea0f7c0 at ss_125C_1v71, `signoff sim signoff/skytileclock.toml osc --corner ss_125C_1v71 -j 1`, the old bench from a copy of ea0f7c0 and the new one from a copy with only `benches/osc.py` and `analog/ring.sp` of c7ad76b. They ran one after the other, with one model bench of ours beside them and five ngspice processes on the 8-core machine (load average near 8):
+
+| Bench | Wall (s) | User (s) | Time points saved a band run | Wall a band run (s) | cover_low_mhz | cover_high_mhz | overlap_min_pct | swing_error_pct | supply_sensitivity |
+|---|---|---|---|---|---|---|---|---|---|
+| ea0f7c0 | 212.7 | 210.4 | 501 | 4.3 to 6.3, mean 5.3 | 208.1 | 900.7 | 24.20 | 6.241 | 0.2179 |
+| c7ad76b | 182.8 | 181.2 | 276 | 3.1 to 6.8, mean 4.6 | 208.0 | 900.5 | 24.23 | 6.208 | 0.2180 |
+
+The cut is 14%, far less than the halved time points promise. A band run still costs about 4.6 s on the loaded machine, so a cost that does not follow the time points remains in each run (its operating point, the start of each transient from the off-balance stage, or the machine's load). We ran out of time to find it with `rusage` on a quiet core. The figures agree within 0.2 MHz on the range and within 0.04 percentage points on the swing error and overlap.
+
+An earlier pass with 3 cycles to settle and 6 to measure took 168.6 s against 217.6 s for the old bench at ss (run alone at 00:31, about four ngspice processes on the machine), but the two were not run under the same load. On the final sizes the bench took 145 to 226 s a corner, depending on the load. CI's three corners should take about 15 core-minutes instead of 18, an estimate from these runs and not from a CI run.
