@@ -286,11 +286,12 @@ def dco_state(nodes):
             if node.startswith(keep) or node in ("outp", "outn", "ck_main", "ck_tile")}
 
 
-def window_frequencies(t, v, run_time, window=WINDOW):
-    """Frequency over the last window of a run and over the window before it."""
+def window_frequencies(t, v, run_time, window=WINDOW, ends=None):
+    """Frequency over the windows that end at ends, by default the last
+    window of a run and the window before it."""
     rises = measure.crossings(t, v, 0.0, "rise")
     result = []
-    for end in (run_time - window, run_time):
+    for end in (run_time - window, run_time) if ends is None else ends:
         inside = rises[(rises >= end - window) & (rises <= end)]
         if len(inside) < 2:
             raise MeasureError(f"{len(inside)} rising edges in the window ending at {end * 1e9:.0f} ns")
@@ -306,7 +307,8 @@ def swing_middle(outp, outn):
     return float(np.mean(levels))
 
 
-def tuning_run(netlists, folder, vdd, band, fine, run_time, snapshot=False, middle=None):
+def tuning_run(netlists, folder, vdd, band, fine, run_time, snapshot=False, middle=None,
+               ends=None):
     """DCO with both output buffers from its own operating point: its frequency
     over the last window, every node at the end when snapshot is set, and the
     level halfway through the outputs' swing.
@@ -316,6 +318,9 @@ def tuning_run(netlists, folder, vdd, band, fine, run_time, snapshot=False, midd
     where an output held at the rail took them 300 ns and more to recover
     (1.2 LSB short at ss_125C_1v71 after 300 ns). Such a run must agree with
     its window before within SETTLED_DRIFT.
+
+    With ends, the first value is the list of frequencies over the windows
+    that end there instead.
 
     A settled state is not reused for another code: a large fine-code step
     kicks the fine DAC's filtered mirror gate, which then takes microseconds
@@ -339,16 +344,19 @@ def tuning_run(netlists, folder, vdd, band, fine, run_time, snapshot=False, midd
     ])
     stem = f"tune_b{band}_f{fine}_{round(run_time * 1e9)}ns" + ("_mid" if middle is not None else "")
     windows = 1 if middle is None else 2
+    first = run_time - windows * WINDOW if ends is None else min(ends) - WINDOW
     raw = f"{stem}.raw" if snapshot else None
     deck = folder / f"{stem}.cir"
     deck.write_text(deck_text(f"* DCO tuning, band {band} fine {fine}", body, run_time,
                               ["v(outp)", "v(outn)"], f"{stem}.txt",
-                              start=run_time - windows * WINDOW, snapshot=raw))
+                              start=first, snapshot=raw))
     run_ngspice(deck, folder / f"{stem}.log")
     data = measure.load_wrdata(folder / f"{stem}.txt", ["outp", "outn"])
     t, outp = data["outp"]
     outn = data["outn"][1]
-    if middle is None:
+    if ends is not None:
+        frequency = window_frequencies(t, outp - outn, run_time, ends=ends)
+    elif middle is None:
         frequency = measure.frequency(t, outp - outn, 0.0)
     else:
         earlier, frequency = window_frequencies(t, outp - outn, run_time)

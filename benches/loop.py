@@ -65,6 +65,7 @@ SETTLING_STEP = 200e-12           # 100 steps a reference cycle, the fastest clo
 BAND_TIME = 50e-9                 # ranks the bands; 0.04% below 80 ns at ff
 BAND_RATIO = 1.07                 # between neighbouring bands, until two runs give it
 SETTLE_TIME = 300e-9              # the output buffers' self-bias settles with about 50 ns
+SHORT_TIME = 150e-9               # code 192, whose drift from here on is code 64's within 0.1% of the step
 LOADED_TIME = 60e-9               # two divider periods after the first rise
 
 # HELD OPERATING POINTS
@@ -305,11 +306,17 @@ def tune(netlists, folder, vdd, spread=None):
 
     found = band_search(measure_band)
 
-    (f64, _, _), (f192, _, _) = concurrently(
-        lambda: tuning_run(netlists, folder, vdd, found, 64, SETTLE_TIME),
-        lambda: tuning_run(netlists, folder, vdd, found, 192, SETTLE_TIME))
+    # Code 192 runs for half the time and takes the drift that code 64 shows
+    # over the rest, because the buffers' self-bias moves both codes alike.
+    (early64, f64), (early192,) = [run[0] for run in concurrently(
+        lambda: tuning_run(netlists, folder, vdd, found, 64, SETTLE_TIME,
+                           ends=(SHORT_TIME, SETTLE_TIME)),
+        lambda: tuning_run(netlists, folder, vdd, found, 192, SHORT_TIME, ends=(SHORT_TIME,)))]
     if spread is not None:
         spread.set()
+    f192 = early192 + f64 - early64
+    note(f"band {found} after {SHORT_TIME * 1e9:.0f} ns: {early64 / 1e6:.3f} MHz at 64,"
+         f" {early192 / 1e6:.3f} MHz at 192")
     step = (f192 - f64) / 128
     if step <= 0:
         raise BenchError(f"fine step {step / 1e6:.3f} MHz per LSB is not positive")

@@ -555,11 +555,13 @@ def stub_tuning(monkeypatch, loaded_offsets, centre=64, carry=None, carry_extra=
         extra = carry_extra if carry is not None and fine >= carry else 0.0
         return 800e6 + (band - 12) * 40e6 + (fine - centre + extra) * step
 
-    def tuning_run(netlists, folder, vdd, band, fine, run_time, snapshot=False, middle=None):
+    def tuning_run(netlists, folder, vdd, band, fine, run_time, snapshot=False, middle=None,
+                   ends=None):
         assert middle is None
         if snapshot:
             runs.append(f"dco {fine}")
-        return dco(band, fine), ({"xdco.a": float(fine)} if snapshot else None), 1.5 + band / 100
+        frequency = dco(band, fine) if ends is None else [dco(band, fine)] * len(ends)
+        return frequency, ({"xdco.a": float(fine)} if snapshot else None), 1.5 + band / 100
 
     def loaded_run(netlists, folder, vdd, band, fine, state):
         assert state == {"xdco.a": float(fine)}
@@ -837,11 +839,13 @@ def test_a_held_deck_can_start_its_operating_point_with_gmin_stepping():
 def test_the_tdc_step_waits_for_codes_64_and_192(monkeypatch):
     events = []
 
-    def tuning_run(netlists, folder, vdd, band, fine, run_time, snapshot=False, middle=None):
+    def tuning_run(netlists, folder, vdd, band, fine, run_time, snapshot=False, middle=None,
+                   ends=None):
         events.append(f"start {fine}")
         time.sleep(0.1)
         events.append(f"end {fine}")
-        return 790e6 + (band - 7) * 50e6 + (fine - 64) * 0.3e6, {"xdco.a": 1.0}, 1.5
+        frequency = 790e6 + (band - 7) * 50e6 + (fine - 64) * 0.3e6
+        return frequency if ends is None else [frequency] * len(ends), {"xdco.a": 1.0}, 1.5
 
     monkeypatch.setattr(loop, "tuning_run", tuning_run)
     monkeypatch.setattr(loop, "loaded_run", lambda *a: (800e6, {"xpll.a": 1.0}))
