@@ -543,13 +543,23 @@ def test_dco_state_keeps_the_oscillator_buffers_and_clocks():
 
 # TUNING
 
-def stub_tuning(monkeypatch, loaded_offsets, centre=64, carry=None, carry_extra=0.0):
+class Runs(list):
+    """Codes run on the loads and preset runs, with the timed runs of codes 64 and 192 apart."""
+
+    def __init__(self):
+        super().__init__()
+        self.timed = []
+
+
+def stub_tuning(monkeypatch, loaded_offsets, centre=64, carry=None, carry_extra=0.0, early=None):
     """A DCO of 0.2 MHz per LSB through 800 MHz at fine centre of band 12,
     with carry_extra LSB more from fine carry up, loads that move each code
     by its own offset in LSB, and a tail current in proportion to the DCO
-    deck's frequency. Gives the codes run on the loads and the preset runs."""
+    deck's frequency. A window that ends before the full settling time reads
+    early(fine) Hz low. Gives the codes run on the loads and the preset runs."""
     step = 0.2e6
-    runs = []
+    runs = Runs()
+    early = early or (lambda fine: 0.0)
 
     def dco(band, fine):
         extra = carry_extra if carry is not None and fine >= carry else 0.0
@@ -560,7 +570,13 @@ def stub_tuning(monkeypatch, loaded_offsets, centre=64, carry=None, carry_extra=
         assert middle is None
         if snapshot:
             runs.append(f"dco {fine}")
-        frequency = dco(band, fine) if ends is None else [dco(band, fine)] * len(ends)
+        if ends is None:
+            frequency = dco(band, fine)
+        else:
+            assert max(ends) == run_time
+            runs.timed.append((fine, round(run_time * 1e9)))
+            frequency = [dco(band, fine) - (early(fine) if end < loop.SETTLE_TIME else 0.0)
+                         for end in ends]
         return frequency, ({"xdco.a": float(fine)} if snapshot else None), 1.5 + band / 100
 
     def loaded_run(netlists, folder, vdd, band, fine, state):
@@ -588,6 +604,23 @@ def test_tuning_within_the_cell_needs_one_loaded_run(monkeypatch):
     assert corner["tuning_error_lsb"] == pytest.approx(-0.3)
     assert corner["local_step"] == pytest.approx(0.2e6, rel=1e-3)
     assert corner["state"] == {"xpll.fine": 64.0}
+
+
+def test_code_192_takes_the_drift_of_code_64(monkeypatch):
+    # both codes read 0.3 MHz low at 150 ns, 1.5 LSB, which the step must not see
+    runs = stub_tuning(monkeypatch, {64: -0.3}, early=lambda fine: 0.3e6)
+    corner = loop.tune(None, None, 1.71)
+    assert runs.timed == [(64, 300), (192, 150)]
+    assert corner["step"] == pytest.approx(0.2e6, rel=1e-9)
+    assert corner["f192"] - corner["f64"] == pytest.approx(128 * 0.2e6, rel=1e-9)
+    assert runs == ["dco 64", 64] and corner["word"] == 1029
+
+
+def test_a_drift_apart_between_the_codes_moves_the_step(monkeypatch):
+    # code 192 still 25.6 kHz lower than code 64 at 150 ns puts the step 0.1% low
+    stub_tuning(monkeypatch, {64: -0.3}, early=lambda fine: 0.3e6 + (25.6e3 if fine == 192 else 0.0))
+    corner = loop.tune(None, None, 1.71)
+    assert corner["step"] == pytest.approx(0.2e6 - 200.0, rel=1e-9)
 
 
 def test_tuning_keeps_a_target_within_half_an_lsb_below(monkeypatch):

@@ -197,6 +197,19 @@ def test_window_frequencies_of_a_drifting_ring():
     assert last == pytest.approx(801e6, rel=2e-5)
 
 
+def test_window_frequencies_at_chosen_ends():
+    t = np.arange(0, 300e-9, 5e-12)
+    # 800 MHz until 140 ns, then 801 MHz
+    phase = 800e6 * t + 1e6 * np.clip(t - 140e-9, 0, None)
+    early, last = blocks.window_frequencies(t, np.sin(2 * np.pi * phase), 300e-9, 30e-9,
+                                            ends=(140e-9, 300e-9))
+    assert early == pytest.approx(800e6, rel=2e-5)
+    assert last == pytest.approx(801e6, rel=2e-5)
+    stopped = np.where(t < 250e-9, np.sin(2 * np.pi * phase), -1.0)
+    with pytest.raises(MeasureError):
+        blocks.window_frequencies(t, stopped, 300e-9, 30e-9, ends=(140e-9, 300e-9))
+
+
 def test_window_frequencies_need_edges_in_both_windows():
     t = np.arange(0, 120e-9, 5e-12)
     wave = np.where(t < 90e-9, np.sin(2 * np.pi * 800e6 * t), -1.0)

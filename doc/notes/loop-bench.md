@@ -8,7 +8,7 @@ The closed loop is shown in the specification's two-run form. One transistor run
 
 All three are on transistors at the corner.
 
-- Tuning. The DCO, loaded by both output buffers, is run with static codes through buf_2 cells. Each run starts from its own operating point, lasts 300 ns and is measured over its last 30 ns, because the output buffers' self-bias takes about 250 ns to settle (doc/notes/loop-tuning-settling.md). The band search keeps the largest band whose frequency at fine 32 is at or below N × 50 MHz, from shorter runs of 50 ns, which rank bands 9 to 13% apart at ff. It narrows its range as a binary search does, but it places each run where the bands run so far, taken as geometric, put the target, so at tt it needs two runs (bands 7 and 8) instead of four. Fine codes 64 and 192 of that band give the fine step. The tail current of one ring cell is then swept by operating points over codes 64, 192 and the 13 codes about the code that the line through 64 and 192 gives, and each code's frequency follows f = f64 (I / I64)^k, with k from codes 64 and 192. The first preset run goes to the code that this law puts nearest 800 MHz, so a carry between 64 and the preset is seen, and the code is corrected until it lies within half a step, at most three runs. The run at that code writes every node voltage at its end.
+- Tuning. The DCO, loaded by both output buffers, is run with static codes through buf_2 cells. Each run starts from its own operating point, lasts 300 ns and is measured over its last 30 ns, because the output buffers' self-bias takes about 250 ns to settle (doc/notes/loop-tuning-settling.md). The band search keeps the largest band whose frequency at fine 32 is at or below N × 50 MHz, from shorter runs of 50 ns, which rank bands 9 to 13% apart at ff. It narrows its range as a binary search does, but it places each run where the bands run so far, taken as geometric, put the target. On the design of 2026-12-24 it took three runs at tt and ss (bands 7, 5, 6 and 7, 9, 10) and four at ff (7, 1, 4, 3). Fine codes 64 and 192 of that band give the fine step. Code 64 runs the full 300 ns and code 192 only 150 ns, and code 192 is given the drift that code 64 shows between its window ending at 150 ns and its last window. The self-bias moves both codes alike: in 300 ns runs saved from 90 ns, their difference at 150 ns was within 0.042 MHz (0.08% of the step) of its value at 300 ns at tt, and within 0.004 MHz at ss and ff, while each code alone was still 0.05 to 0.27 MHz low (doc/notes/run-time.md). Code 64 keeps its full run because its frequency anchors the first preset run. The tail current of one ring cell is then swept by operating points over codes 64, 192 and the 13 codes about the code that the line through 64 and 192 gives, and each code's frequency follows f = f64 (I / I64)^k, with k from codes 64 and 192. The first preset run goes to the code that this law puts nearest 800 MHz, so a carry between 64 and the preset is seen, and the code is corrected until it lies within half a step, at most three runs. The run at that code writes every node voltage at its end.
 - Tuning on the loop's loads. The whole analog deck with static codes, its oscillator and buffers started from those voltages (Start state, below), runs for 60 ns and writes every node voltage at its end, and the frequency of ck_main is taken over whole divider periods after the first divider rise. The tail-current law, anchored at that frequency, places 800 MHz on the straight line between the two codes about it, and that fractional code, rounded to 1/16, is the preset word (8.4) that the logic's integrator starts from. While the loop is open the logic drives the code nearest the word. Where that is not the code run on the loads, that code is settled in the DCO deck and run on the loop's loads once more, and the code whose word falls in its own half-step is kept (where neither does, across a carry, the word is held at the edge of the kept code's half-step). `tuning_error_lsb` is the kept code's error on the loop's loads in mean fine steps.
 - TDC step. The TDC alone gets 13 start and stop pairs with stop offsets from -180 to +180 ps, the start through a clkbuf_4 as in the loop. A line through the counts against the measured stop delay gives the step τ, and the delay φ16 at which the count steps from 15 to 16, where the line crosses 15.5. The deck also gives the clkbuf_4 delay.
 - Divider fit. The divider alone divides by N a clkbuf_4 clock at N × 50 MHz, with 10 fF on div. The mean delay from a ck rise to the div rise it causes is kept for the settling run's divider. The first divider period is short (the count starts from its operating point) and is skipped.

@@ -318,6 +318,55 @@ Measured and not adopted:
 
 The bench still takes 40 to 51 core-minutes a corner on this host, about twice the aim of 25. The three closed-loop decks are 1,610 to 1,980 s of it and none of them was cut: the transistor run and the twin are held to 40 time points a ns by their 25 ps maximum step, which sets the ring's frequency to the precision that the twin reads (a 50 ps step moved the DCO by 0.3 to 0.6%), and the settling run spends its time points in the TDC at each reference edge. The settling run now ends on the lock criterion, after 64 to 66 periods, as before.
 
+### Tuning step and held starts
+
+The tuning step of d57b914 was run alone at tt_27C_1v80 and ss_125C_1v71 by a script that calls `tune` (run folder `/work/runs/loop/exp`, `base_tt` and `base_ss`, in folders holding signoff's `.spiceinit` settings, schematic), two of them at once with 6 to 8 ngspice runs on the 8 cores. Each deck's `rusage` gives its share:
+
+| Deck (s) | tt_27C_1v80 | ss_125C_1v71 |
+|---|---|---|
+| band runs, 50 ns | 3: 21.3, 14.0, 14.8 | 3: 20.9, 19.0, 17.1 |
+| codes 64 and 192, 300 ns | 141.2, 138.6 | 119.8, 127.9 |
+| tail currents | 2.7 | 3.1 |
+| preset runs, 300 ns | 1: 124.9 | 1: 105.3 |
+| loop's loads, operating point with nothing held | 19.1 | 26.7 |
+| loop's loads, held operating point and 60 ns | 162.4 | 149.9 (about 33 s operating point, 110.6 s transient, 2,440 time points) |
+| tuning | 643 | 592 |
+
+The 300 ns DCO runs are about 65% of the step, the run on the loop's loads about 30% and the band runs under 10%.
+
+Codes 64 and 192, run for 300 ns from their operating points and read over 30 ns windows, were still low at 150 ns by 0.214 and 0.256 MHz at tt, 0.271 and 0.275 MHz at ss and 0.047 and 0.051 MHz at ff, but their difference was within 0.042, 0.004 and 0.003 MHz of its value at 300 ns. At ss neither code had settled at 300 ns (code 64 still rose 0.042 MHz over the last 30 ns, after falling from 120 to 150 ns). Code 192 now runs 150 ns and is given code 64's drift from its window ending at 150 ns to its last window, so the fine step moves by 0.08% at tt and 0.01% at ss and ff. Code 64 keeps its 300 ns, because it places the first preset run and at 150 ns it would put that run 0.55 LSB high at tt and 1.07 LSB high at ss.
+
+Measured and not adopted:
+
+- Starting a DCO run from another code's settled state, every node held by `.ic` for its operating point (tt, band 5, from the state settled at fine 200): fine 192, 201 and 64 were flat within 0.01 MHz from 45 ns on, but fine 192 and 64 read 0.02 to 0.03 MHz (0.05 to 0.08 LSB) above their 300 ns runs from their own operating points, with fine 192 still rising 0.015 MHz from 90 to 150 ns. A preset run of about 100 ns started this way would have saved about 200 ns of every preset run, at a bias of the order of the 0.05 LSB that the tuning must keep.
+- The band runs cannot be fewer without moving the band found. The geometric placement from band 7 took three runs at tt and ss and four at ff, and a larger assumed band ratio (1.10) saves one run at ff and costs one at ss.
+- Shorter runs on the loop's loads. The frequency is already taken over one divider period (the first divider rise came at 7.1 ns at ss and 14.6 ns at tt), and the end state is the transistor run's start.
+
+### Held operating points of the whole-loop decks
+
+The run on the loop's loads at ss (108 `.ic` lines of 8 nodes, 857 nodes) had 5.6 s of expansion, against the 71 to 92 s of the whole-loop decks in the first table of this section. Why those were so much longer was not looked into. The same deck as an operating point with its 857 nodes on `.ic` lines of 8, one a line, or all on one line took 19.7, 20.6 and 24.7 s with 5.4, 6.2 and 6.1 s of expansion, and 23.3 s with 7.5 s of expansion without them, so the `.ic` lines cost nothing measurable and were left as they are. The time is in the held operating point itself, with 12,686 equations of which only the 857 named nodes are held. That held operating point, alone in a 10 ps transient, took:
+
+| Start of the held operating point | Wall time (s) | Note |
+|---|---|---|
+| gmin stepping first (`noopiter`, as the bench does) | 47.8 | dynamic gmin stepping completed |
+| direct Newton first | 97.7 | direct iteration failed, then dynamic gmin stepping |
+| direct Newton with `itl1=400` | over 175 | stopped |
+| source stepping first (`noopiter gminsteps=0`) | 59.5 | |
+| fixed gmin ladder of 4 steps | 133.7 | the ladder failed, then source stepping |
+
+So the decks keep gmin stepping first.
+
+The ff corner of the unchanged bench at d57b914 (`signoff sim`, run folder `/work/main/build/run_ff`, beside the runs above) gives the same split for every deck that holds its start. Their `.ic` lines cost nothing visible here either, and the operating points with nothing held are the larger part at ff:
+
+| Deck at ff_n40C_1v89 | Expansion (s) | Held operating point (s) | Operating point run with nothing held (s) |
+|---|---|---|---|
+| run on the loop's loads | 6.9 | 38.1 | 90.0 (gmin stepping failed both ways, then source stepping) |
+| transistor run (Sparse, direct Newton) | 6.8 | 40.6 | 78.7 (the same) |
+| frozen twin | 5.4 | 36.8 | none |
+
+Starting the loop's-loads operating point at ff with source stepping (`noopiter gminsteps=0`) failed there and fell back to ngspice's transient operating point (58 s), so the gmin attempts stay in front of it.
+
+
 ### Earlier wall times from other loop notes
 
 - The first behavioural settling run at tt (the note on the behavioural loop): tuning 72 s, TDC deck 9 s, pilot 41 s and the loop 1,400 s, on a loaded machine.
