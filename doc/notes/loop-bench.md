@@ -74,6 +74,21 @@ The lock criterion, the frequency from the divider edges, the count, divider and
 
 Step times and the machine's load are in doc/notes/run-time.md, and the model's figures in doc/notes/model-agreement.md.
 
+The latest runs, `signoff sim` by hand at 40cd2dd (tt, ss, run folders `/work/runs/loop/full_CORNER`) and at d57b914 (ff, `/work/main/build/run_ff`), schematic, N = 16. The two commits differ only in the length of the code 192 run, and the ff tuning at 40cd2dd, run alone, gave the same band, code, frequency on the loop's loads and preset word as at d57b914:
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| band, preset fine code, word, fine step (MHz) | 5, 200, 3203, 0.3909 | 9, 130, 2078, 0.2521 | 3, 113, 1812, 0.5736 |
+| tuning_error_lsb | -0.160 | 0.150 | -0.247 |
+| open_error_lsb | -0.271 | 0.536 | -0.392 |
+| twin_error_lsb, twin_excess_steps | -0.258, 0.027 | 0.202, -0.007 | -0.346, 0.052 |
+| settle_locked, settle_cycles_to_lock | 1, 10 | 1, 9 | 1, 10 |
+| count_ok, divider_ok, sign_ok | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
+| locked | 1 | 1 | 1 |
+| power_mw | 10.7 | 13.14 | 9.988 |
+| model_error_pct (limit 20) | 16.9 | 9.15 | 41.5 |
+| model_replay_error_pct, model_replay_fine_ok | 23, 1 | 9.15, 1 | 21.7, 1 |
+
 ## Division ratio
 
 CI runs the bench at N = 16. `LOOP_N` in the environment sets another ratio, and the band search, the divider fit, the stand-in, the logic's n register, the divider check and the model then work at N × 50 MHz. `make loop-n8` runs it at N = 8 and tt through `signoff sim` and copies the log to build/loop_n8/command.log, because `signoff sim` writes where the N = 16 run does.

@@ -332,15 +332,31 @@ The tuning step of d57b914 was run alone at tt_27C_1v80 and ss_125C_1v71 by a sc
 | loop's loads, held operating point and 60 ns | 162.4 | 149.9 (about 33 s operating point, 110.6 s transient, 2,440 time points) |
 | tuning | 643 | 592 |
 
-The 300 ns DCO runs are about 65% of the step, the run on the loop's loads about 30% and the band runs under 10%.
+The 300 ns DCO runs are about 60% of the step, the run on the loop's loads about 30% and the band runs about 10%.
 
 Codes 64 and 192, run for 300 ns from their operating points and read over 30 ns windows, were still low at 150 ns by 0.214 and 0.256 MHz at tt, 0.271 and 0.275 MHz at ss and 0.047 and 0.051 MHz at ff, but their difference was within 0.042, 0.004 and 0.003 MHz of its value at 300 ns. At ss neither code had settled at 300 ns (code 64 still rose 0.042 MHz over the last 30 ns, after falling from 120 to 150 ns). Code 192 now runs 150 ns and is given code 64's drift from its window ending at 150 ns to its last window, so the fine step moves by 0.08% at tt and 0.01% at ss and ff. Code 64 keeps its 300 ns, because it places the first preset run and at 150 ns it would put that run 0.55 LSB high at tt and 1.07 LSB high at ss.
 
 Measured and not adopted:
 
-- Starting a DCO run from another code's settled state, every node held by `.ic` for its operating point (tt, band 5, from the state settled at fine 200): fine 192, 201 and 64 were flat within 0.01 MHz from 45 ns on, but fine 192 and 64 read 0.02 to 0.03 MHz (0.05 to 0.08 LSB) above their 300 ns runs from their own operating points, with fine 192 still rising 0.015 MHz from 90 to 150 ns. A preset run of about 100 ns started this way would have saved about 200 ns of every preset run, at a bias of the order of the 0.05 LSB that the tuning must keep.
+- Starting a DCO run from another code's settled state, every node held by `.ic` for its operating point (tt, band 5, from the state settled at fine 200): fine 192, 201 and 64 were flat within 0.01 MHz from 45 ns on, but fine 192 and 64 read 0.02 to 0.03 MHz (0.05 to 0.08 LSB) above their 300 ns runs from their own operating points, with fine 192 still rising about 0.02 MHz from 90 to 150 ns. The held starts read nearer the settled value, not farther: fine 64 run from its own operating point for 600 ns read 746.750 MHz at 300 ns and 746.767 to 746.784 MHz from 420 ns on, where the held start read 746.763 to 746.787 MHz from 45 ns on. A preset run of about 100 ns started this way would have saved about 200 ns of every preset run, but it would move the tuning by about 0.06 LSB at tt from the 300 ns runs that the rest of the bench was set against, so it was left for a change of its own.
 - The band runs cannot be fewer without moving the band found. The geometric placement from band 7 took three runs at tt and ss and four at ff, and a larger assumed band ratio (1.10) saves one run at ff and costs one at ss.
 - Shorter runs on the loop's loads. The frequency is already taken over one divider period (the first divider rise came at 7.1 ns at ss and 14.6 ns at tt), and the end state is the transistor run's start.
+
+The whole bench at 40cd2dd was then run with `signoff sim signoff/skytileclock.toml loop --corner CORNER -j 1` at tt and ss at once (run folders `/work/runs/loop/full_tt_27C_1v80` and `/work/runs/loop/full_ss_125C_1v71`, schematic, N = 16), with 5 to 8 ngspice runs on the 8 cores where they were counted. The ff column is the unchanged bench at d57b914 run beside them (`/work/main/build/run_ff`), and the ff tuning of 40cd2dd was run alone by the script above (`new_ff`):
+
+| Step (s) | tt, before (tuning alone) | tt, 40cd2dd | ss, before (tuning alone) | ss, 40cd2dd | ff, d57b914 | ff, 40cd2dd (tuning alone) |
+|---|---|---|---|---|---|---|
+| tuning | 643 | 584.5 | 592 | 560.2 | 949.1 | 798 |
+| code 192 | 138.6 (300 ns) | 51.6 (150 ns) | 127.9 | 50.3 | 179.0 | 62.7 |
+| divider fit | | 8.9 | | 8.8 | 13.4 | |
+| TDC step | | 91.2 | | 79.2 | 125.5 | |
+| transistor run | | 879.5 | | 746.7 | 1,005.0 | |
+| frozen twin | | 341.1 | | 307.2 | 363.5 | |
+| code response | | 106.7 | | 141.9 | 161.9 | |
+| settling run | | 605.2 (66 periods) | | 502.4 (65 periods) | 653.5 | |
+| whole bench | | 2,645.5 (44.1 minutes) | | 2,375.0 (39.6 minutes) | 3,350.8 (55.8 minutes) | |
+
+The band, the preset code, the run on the loop's loads and the preset word are the same as before at all three corners (tt: band 5, fine 200, 799.9376 MHz, word 3203; ss: band 9, fine 130, 800.0379 MHz, word 2078; ff: band 3, fine 113 after 114, 799.8583 MHz, word 1812). `tuning_error_lsb` moved by the step's change alone, from -0.1596 to -0.1597 at tt. The cut saves 78 to 116 s of deck time a corner, about an eighth of the tuning step's deck time and 3 to 4% of the bench, far from the third that was sought. The other deck times moved with the machine's load by as much as the cut (code 64 took 137.9 against 141.2 s at tt, 152.2 against 119.8 s at ss).
 
 ### Held operating points of the whole-loop decks
 
@@ -356,16 +372,17 @@ The run on the loop's loads at ss (108 `.ic` lines of 8 nodes, 857 nodes) had 5.
 
 So the decks keep gmin stepping first.
 
-The ff corner of the unchanged bench at d57b914 (`signoff sim`, run folder `/work/main/build/run_ff`, beside the runs above) gives the same split for every deck that holds its start. Their `.ic` lines cost nothing visible here either, and the operating points with nothing held are the larger part at ff:
+The ff corner of the unchanged bench at d57b914 (`signoff sim`, run folder `/work/main/build/run_ff`, beside the runs above) gives the same split for every deck that holds its start. Expansion is again 5 to 7 s, so the `.ic` lines cannot cost more than that, and the operating points with nothing held are the larger part at ff:
 
 | Deck at ff_n40C_1v89 | Expansion (s) | Held operating point (s) | Operating point run with nothing held (s) |
 |---|---|---|---|
 | run on the loop's loads | 6.9 | 38.1 | 90.0 (gmin stepping failed both ways, then source stepping) |
-| transistor run (Sparse, direct Newton) | 6.8 | 40.6 | 78.7 (the same) |
+| transistor run (Sparse, no stepping reported) | 6.8 | 40.6 | 78.7 (the same) |
 | frozen twin | 5.4 | 36.8 | none |
 
-Starting the loop's-loads operating point at ff with source stepping (`noopiter gminsteps=0`) failed there and fell back to ngspice's transient operating point (58 s), so the gmin attempts stay in front of it.
+In the runs at 40cd2dd the held operating points took 36 and 35 s on the loop's loads, 44 and 28 s in the transistor run and 29 and 42 s in the twin (tt and ss), with 5.4 to 8.6 s of expansion in every whole-loop deck.
 
+Starting the loop's-loads operating point at ff with source stepping (`noopiter gminsteps=0`) failed there and fell back to ngspice's transient operating point (58 s), so the gmin attempts stay in front of it.
 
 ### Earlier wall times from other loop notes
 
