@@ -34,8 +34,8 @@ RTL = ["pll_cosim.sv", "tdc_decode.sv", "loop_filter.sv", "sigma_delta.sv", "loc
 # environment, and the band is then tuned for N times the reference.
 RATIO = int(os.environ.get("LOOP_N", "16"))
 TARGET = RATIO * F_REF
-# CI runs the three corners at once beside the other benches, so a corner
-# runs one ngspice process at a time unless LOOP_JOBS allows more.
+# A corner runs one ngspice process at a time unless LOOP_JOBS or --jobs
+# allows more. CI gives it two.
 JOBS = int(os.environ.get("LOOP_JOBS", "1"))
 SETTLING_STEPS = 12               # starting phase error of the settling run, divider late
 # The settling run ends once the lock criterion can hold, and this cap lies
