@@ -39,3 +39,7 @@ Every run is `LOOP_JOBS=1 signoff sim signoff/skytileclock.toml loop --corner CO
 - The ff run missed model_agreement (49.7% against 20). It was 22.6% at ff in the CI run at 2123e8b, and with the transistor run's counts replayed the model now gives 30.5%. In the first two cycles, before the gain words are valid, the transistor run's phase moved 0.17 steps a cycle and the model's 0.09, the twin's drift at the same code. The cause was not looked into, and the row stays on the pending list.
 - The ff corner run again at 6892798 printed the same figures as the run at 8448b62.
 - At ss the local step at the preset is 14% below the band's mean, so a fraction taken on the mean step would have put the word about 0.05 LSB off. At ff it is 19% above.
+
+## Whole bench at ff with the held twin
+
+The bench at d57b914 was run once more at ff_n40C_1v89 (`signoff sim signoff/skytileclock.toml loop --corner ff_n40C_1v89 --out build/run_ff`, one ngspice process at a time, with 5 to 9 other ngspice processes on the 8-core machine). Its frozen twin started from the run on the loop's loads with every node held and ran in 364 s. The bench took 3,351 s (tuning 949 s, divider fit 13 s, TDC step 126 s, transistor run 1,005 s, twin 364 s, code response 162 s, settling run 654 s) and printed locked 1, power_mw 9.988, model_error_pct 41.5, settle_locked 1, settle_cycles_to_lock 10, tuning_error_lsb -0.247, open_error_lsb -0.392, twin_error_lsb -0.346, twin_excess_steps 0.052, model_replay_error_pct 21.7, and count_ok, divider_ok and sign_ok 1. Band 3 and the word 1812 (113.25) were those of the stopped CI run at f8a1515. The settling run's lock detector asserted after 42 cycles.
