@@ -19,10 +19,21 @@ NS = 1e-9
 # CODE PLAN
 # One band step is worth 255 / 1.35 fine steps, because the fine DAC spans 1.35 band steps.
 FINE_PER_BAND = 255 / 1.35
-SEARCH_CODES = ((0, 32), (2, 128), (6, 128), (12, 128))
 TARGETS_MHZ = (800.0, 400.0)
 FREQUENCY_TOLERANCE = 0.05
 GATE_GAIN_LIMITS = (3.0, 20.0)
+
+# The full search plan brackets both targets at every corner. At a sign-off corner the code
+# that brackets neither target there is left out, which leaves the picked codes and gate
+# starts as the full plan gives them while the targets lie between the corner's codes. A
+# target beyond them by more than the reach sends the search back to the full plan.
+SEARCH_CODES = ((0, 32), (2, 128), (6, 128), (12, 128))
+CORNER_CODES = {
+    "tt_27C_1v80": SEARCH_CODES[:3],
+    "ss_125C_1v71": SEARCH_CODES[1:],
+    "ff_n40C_1v89": SEARCH_CODES[:3],
+}
+SEARCH_REACH = 0.02
 
 # TIMING, ns
 # Each tile run holds ref_lost high for its first 2 ns. The operating point leaves the
@@ -33,8 +44,9 @@ GATE_GAIN_LIMITS = (3.0, 20.0)
 SEARCH_START = 5.0
 SEARCH_STOP = 18.5
 LOST_RELEASE = 2.0
-SETTLE = 15.0
+SETTLE = 10.0
 DUTY_STOP = 42.0
+HIGH_STOP = 25.5
 TO_REF = 30.5
 BAND_CHANGE = 56.0
 TO_DCO = 93.0
@@ -263,15 +275,15 @@ def switch_part(sources):
     ]
 
 
-def search_deck(env, vdd, data):
+def search_deck(env, vdd, data, plan):
     # The oscillator and buffers come first in both decks, so they draw the same mismatch
-    band, fine = SEARCH_CODES[0]
+    band, fine = plan[0]
     codes = []
     for name, bit in zip(CODE_NAMES, bits(band, 4) + bits(fine, 8)):
         codes.append(f"v{name} {name}_s 0 dc {bit * vdd}")
         codes.append(f"xd{name} {name}_s vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2")
     control = []
-    for number, (band, fine) in enumerate(SEARCH_CODES):
+    for number, (band, fine) in enumerate(plan):
         if number:
             for name, bit in zip(CODE_NAMES, bits(band, 4) + bits(fine, 8)):
                 control.append(f"alter v{name} dc = {bit * vdd}")
@@ -355,21 +367,15 @@ def simulate(folder, name, text):
         raise MeasureError(f"ngspice failed on {deck.name}, see {log}")
 
 
-# BENCH
-
-def run():
-    env = environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(env["SIGNOFF_VDD"])
+def search(env, folder, name, plan, vdd):
+    """Search points (band, fine, frequency) and gate starts (frequency, [p, n]) of a plan."""
+    data = folder / name
+    simulate(folder, name, search_deck(env, vdd, data, plan))
     level = vdd / 2
-
-    search_data = folder / "buffer_search"
-    simulate(folder, "buffer_search", search_deck(env, vdd, search_data))
     points = []
     starts = []
-    for number, (band, fine) in enumerate(SEARCH_CODES):
-        waves = load_wrdata(f"{search_data}_{number}.txt",
+    for number, (band, fine) in enumerate(plan):
+        waves = load_wrdata(f"{data}_{number}.txt",
                             ["ck_main", "outp", "outn", "gate_p", "gate_n", "first_p", "first_n"])
         t, v = waves["ck_main"]
         wt, wv = window(t, v, SEARCH_START * NS, (SEARCH_STOP - 0.5) * NS)
@@ -383,6 +389,33 @@ def run():
         if len(edges) >= 5:
             starts.append((points[-1][2], [gate_start(t, waves["out" + side][1], waves["gate_" + side][1],
                                                       waves["first_" + side][1], edges) for side in "pn"]))
+    return points, starts
+
+
+def search_covers(points, codes):
+    """True when every code gave a frequency and both targets lie within reach of them."""
+    if len(points) != codes:
+        return False
+    hertz = [frequency for _, _, frequency in points]
+    return all(min(hertz) * (1 - SEARCH_REACH) <= target * 1e6 <= max(hertz) * (1 + SEARCH_REACH)
+               for target in TARGETS_MHZ)
+
+
+# BENCH
+
+def run():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(env["SIGNOFF_VDD"])
+    level = vdd / 2
+
+    plan = CORNER_CODES.get(os.environ.get("SIGNOFF_CORNER", ""), SEARCH_CODES)
+    points, starts = search(env, folder, "buffer_search", plan, vdd)
+    if plan != SEARCH_CODES and not search_covers(points, len(plan)):
+        print("the corner's search codes miss a target, so the full plan runs", file=sys.stderr)
+        points, starts = search(env, folder, "buffer_search_full", SEARCH_CODES, vdd)
+
     # A slow search code can hold too few cycles for the gate estimate, and is left out of it
     if not starts:
         raise MeasureError("no search code gave enough cycles for the buffer gate start")
@@ -406,7 +439,7 @@ def run():
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     if sample:
         high_data = folder / "buffer_duty_high.txt"
-        runs.append(Run(high_data, TO_REF + 0.5, gates[TARGETS_MHZ[0]],
+        runs.append(Run(high_data, HIGH_STOP + 0.5, gates[TARGETS_MHZ[0]],
                         tile_inputs(vdd, [(0, *high)], [(0, 1)], STARTUP, DUTY_STOP + 20)))
     else:
         high_data = folder / "buffer_hop.txt"
@@ -420,7 +453,7 @@ def run():
     windows = [(t, tile, SETTLE * NS, DUTY_STOP * NS, CYCLES_LOW, TARGETS_MHZ[1])]
     waves = load_wrdata(high_data, ["tile_clk", "i_buffer", "i_switch"])
     t, tile = waves["tile_clk"]
-    windows.append((t, tile, SETTLE * NS, TO_REF * NS, CYCLES_HIGH, TARGETS_MHZ[0]))
+    windows.append((t, tile, SETTLE * NS, HIGH_STOP * NS, CYCLES_HIGH, TARGETS_MHZ[0]))
 
     problems = []
     duties = []

@@ -258,8 +258,9 @@ def test_duty_windows_hold_their_cycles():
     low, high = (1e3 / target for target in reversed(buffer.TARGETS_MHZ))
     slow = 1 + buffer.FREQUENCY_TOLERANCE
     assert (buffer.DUTY_STOP - buffer.SETTLE) / (low * slow) >= buffer.CYCLES_LOW + 1
-    assert (buffer.TO_REF - buffer.SETTLE) / (high * slow) >= buffer.CYCLES_HIGH + 1
+    assert (buffer.HIGH_STOP - buffer.SETTLE) / (high * slow) >= buffer.CYCLES_HIGH + 1
     assert buffer.SETTLE > buffer.LOST_RELEASE
+    assert buffer.HIGH_STOP < buffer.TO_REF
 
 
 def tile_runs():
@@ -305,9 +306,53 @@ def test_tile_deck_rejects_an_incomplete_run():
 
 
 def test_search_deck_saves_what_the_search_reads():
-    lines = buffer.search_deck(ENV, VDD, "search").splitlines()
+    lines = buffer.search_deck(ENV, VDD, "search", buffer.SEARCH_CODES).splitlines()
     saved = ".save v(ck_main) v(outp) v(outn) v(xbufp.gate) v(xbufn.gate) v(xbufp.first) v(xbufn.first)"
     assert saved in lines
     writes = [line for line in lines if line.startswith("wrdata")]
     assert writes == [f"wrdata search_{number}.txt {saved[6:]}" for number in range(len(buffer.SEARCH_CODES))]
     assert sum(line.startswith("tran 25p") for line in lines) == len(buffer.SEARCH_CODES)
+
+
+def test_search_deck_runs_the_given_plan():
+    plan = ((2, 128), (6, 128), (12, 128))
+    lines = buffer.search_deck(ENV, VDD, "search", plan).splitlines()
+    assert sum(line.startswith("tran 25p 18.5n") for line in lines) == 3
+    assert [line for line in lines if line.startswith("wrdata")][-1].startswith("wrdata search_2.txt")
+    # band 2 fine 128 first, then band 6 and band 12 by alter
+    assert "vb1 b1_s 0 dc 1.8" in lines and "vb2 b2_s 0 dc 0.0" in lines
+    assert "vf7 f7_s 0 dc 1.8" in lines and "vf6 f6_s 0 dc 0.0" in lines
+    control = lines[lines.index(".control"):]
+    assert control.count("alter vb3 dc = 1.8") == 1 and control.count("alter vb2 dc = 1.8") == 2
+
+
+# SEARCH PLAN
+
+def test_corner_plans_are_runs_of_the_full_plan():
+    full = list(buffer.SEARCH_CODES)
+    for plan in buffer.CORNER_CODES.values():
+        assert len(plan) >= 2
+        start = full.index(plan[0])
+        assert full[start:start + len(plan)] == list(plan)
+
+
+def test_search_covers_targets_between_its_points():
+    points = [(0, 32, 380e6), (2, 128, 700e6), (6, 128, 1100e6)]
+    assert buffer.search_covers(points, 3)
+
+
+@pytest.mark.parametrize("lowest, highest", [(380e6, 790e6), (406e6, 1100e6)])
+def test_search_covers_a_target_just_beyond_its_points(lowest, highest):
+    points = [(2, 128, lowest), (6, 128, 600e6), (12, 128, highest)]
+    assert buffer.search_covers(points, 3)
+
+
+@pytest.mark.parametrize("lowest, highest", [(380e6, 780e6), (410e6, 1100e6)])
+def test_search_misses_a_target_beyond_its_reach(lowest, highest):
+    points = [(2, 128, lowest), (6, 128, 600e6), (12, 128, highest)]
+    assert not buffer.search_covers(points, 3)
+
+
+def test_search_misses_when_a_code_dropped_out():
+    points = [(2, 128, 398e6), (6, 128, 647e6), (12, 128, 939e6)]
+    assert not buffer.search_covers(points[1:], 3)

@@ -18,11 +18,21 @@ A 100 uA current pulse of 0.2 ns into one ring node starts the ring from its bal
 
 ## Runs
 
-The testbench runs two ngspice processes in `$SIGNOFF_DIR`, one after the other: the search, then the whole circuit, which runs the 400 MHz duty run and, after a reset, the hop (nominal run) or the 800 MHz duty run alone up to 31 ns (mismatch sample).
+The testbench runs two ngspice processes in `$SIGNOFF_DIR`, one after the other: the search, then the whole circuit, which runs the 400 MHz duty run and, after a reset, the hop (nominal run) or the 800 MHz duty run alone up to 26 ns (mismatch sample).
 
-1. Search. The oscillator and buffers alone, for 18.5 ns at each of four codes (band 0 fine 32, band 2 fine 128, band 6 fine 128, band 12 fine 128), measured from 5 ns. The frequency at each code gives the codes for 800 and 400 MHz by piecewise-linear interpolation in band x 189 + fine. A code too slow to give two cycles is left out. The same run gives the start voltage of each buffer gate for both targets (see the note on buffer settling).
-2. Duty at 400 MHz. The whole circuit for 42.5 ns at the 400 MHz code with sel = 1, and the duty window from 15 to 42 ns.
+1. Search. The oscillator and buffers alone, for 18.5 ns at each search code, measured from 5 ns. The full plan has four codes (band 0 fine 32, band 2 fine 128, band 6 fine 128, band 12 fine 128). The frequency at each code gives the codes for 800 and 400 MHz by piecewise-linear interpolation in band x 189 + fine. A code too slow to give two cycles is left out. The same run gives the start voltage of each buffer gate for both targets (see the note on buffer settling).
+2. Duty at 400 MHz. The whole circuit for 42.5 ns at the 400 MHz code with sel = 1, and the duty window from 10 to 42 ns.
 3. Hop. The whole circuit for 210 ns on the sequence below.
+
+At the three sign-off corners the search runs three of the four codes, the ones that bracket the two targets there:
+
+| Corner | Search codes (band, fine) |
+|---|---|
+| tt_27C_1v80 | 0 32, 2 128, 6 128 |
+| ss_125C_1v71 | 2 128, 6 128, 12 128 |
+| ff_n40C_1v89 | 0 32, 2 128, 6 128 |
+
+The interpolation uses only the two codes around a target, and the gate start only the codes with five rising edges around it, so while both targets lie between the corner's codes the code left out changes neither. At tt and ff band 12 runs above 1.2 GHz. At ss band 0 fine 32 runs near 200 MHz, too slow for a gate start, and a sample whose band 2 fine 128 runs just above 400 MHz takes its 400 MHz code by extrapolation from band 2 and band 6. From the nominal ss frequencies that pick can lie up to about 4 fine steps from the full plan's. When a target lies more than 2% beyond the corner's codes, or a code gives too few cycles, the testbench runs the full plan in a second search deck, and at any other corner it runs the full plan at once.
 
 Every whole-circuit run starts with ref_lost high for its first 2 ns. The operating point leaves the reference side of the switch enabled, and the pulse clears it, so the DCO reaches tile_clk within a few of its own cycles (3 to 6 ns). Without it the DCO took over only after the reference's falling edges at 15.2 and 35.2 ns, which cost 40 ns of every run. Once ref_lost is low again the reference side stays off, because its request is held low while sel is high.
 
@@ -30,7 +40,7 @@ Every whole-circuit run starts with ref_lost high for its first 2 ns. The operat
 |---|---|
 | 0 | 800 MHz code, sel = 1, ref_lost = 1, buffer gates started from the search |
 | 2 | ref_lost = 0 |
-| 15 to 30.5 | duty window at 800 MHz |
+| 10 to 25.5 | duty window at 800 MHz |
 | 30.5 | sel = 0, the reference takes over at 55.2 ns |
 | 56 | band and fine code step to the 400 MHz code while the reference is selected |
 | 93 | sel = 1, the DCO takes over at about 120 ns |
@@ -47,7 +57,7 @@ Each select change is placed just before a falling edge of the reference, so no 
 |---|---|
 | duty_min_pct | lowest single-cycle duty cycle of tile_clk at VDD/2 over both duty windows |
 | duty_max_pct | highest single-cycle duty cycle over both duty windows |
-| min_pulse_ns | shortest complete high or low pulse of tile_clk in the hop run, from 15 ns to the end |
+| min_pulse_ns | shortest complete high or low pulse of tile_clk in the hop run, from 10 ns to the end |
 
 The testbench exits non-zero when a simulation fails, when a window holds too few cycles, when the tile clock in a window is more than 5% off its target frequency, or when fewer than 8 tile-clock rising edges follow ref_lost. The figures are printed before the last two checks, so a run that misses its frequency still shows them.
 
@@ -67,4 +77,4 @@ Through the sign-off tool (`signoff sim signoff/skytileclock.toml buffer --corne
 
 In every run the tile clock resumed on the DCO after ref_lost with no pulse shorter than half a DCO period. The shortest pulse is always a phase of the 800 MHz clock, so min_pulse_ns follows the duty cycle at 800 MHz.
 
-These hand runs took 6 to 9 minutes, with 12 to 22 s of subcircuit expansion a deck, on a header and start-up file of their own. Without signoff's start-up file (which sets `ngbehavior=hsa` and `ng_nomodcheck`) a copy of the loop's deck on its loads took 80 s to expand against 5 s, so that is the likely cause, though these runs were not repeated. Through signoff a launch costs 2 to 3 s, and after the changes in the note Buffer testbench run time a mismatch sample takes about a minute and a nominal run about two under load.
+These hand runs took 6 to 9 minutes, with 12 to 22 s of subcircuit expansion a deck, on a header and start-up file of their own. Without signoff's start-up file (which sets `ngbehavior=hsa` and `ng_nomodcheck`) a copy of the loop's deck on its loads took 80 s to expand against 5 s, so that is the likely cause, though these runs were not repeated. Through signoff a launch costs 2 to 3 s. The run time of the testbench and of each change to it is kept in the section on the buffer bench of the note on run time.

@@ -471,7 +471,82 @@ The band table, the TDC decks, the tuning runs and the DCO step for each N are e
 
 ## Buffer bench
 
-The buffer testbench starts two ngspice processes for each corner and sample: the search, and the whole circuit (DCO, both buffers, clock switch and tile load) with its two runs. Every whole-circuit run now begins with a 2 ns ref_lost pulse, so the DCO drives tile_clk from 3 to 6 ns instead of from about 40 ns, and the duty windows open at 15 ns instead of 55 ns. The runs keep their windows' lengths, checks, time step and cycle counts. The earlier change to one process for the whole circuit is described after this one.
+The buffer testbench starts two ngspice processes for each corner and sample: the search, and the whole circuit (DCO, both buffers, clock switch and tile load) with its two runs. Every whole-circuit run begins with a 2 ns ref_lost pulse, so the DCO drives tile_clk from 3 to 6 ns instead of from about 40 ns. The latest change, three search codes at a sign-off corner and duty windows from 10 ns, comes first below. The start pulse and the change to one process for the whole circuit follow it.
+
+### Three search codes and an earlier 800 MHz window
+
+The clean-clone CI run charged the bench 68 core-minutes for its 39 runs (longest 3.1 minutes), against the plan's 45. A mismatch sample has to cost about a third less to fit.
+
+#### Where the time goes
+
+We copied the two decks of ff_n40C_1v89 sample 1 (seed 10001) from `signoff sim signoff/skytileclock.toml buffer --corner ff_n40C_1v89 --samples 4 --seed 1 -j 2`, added `rusage all` after every wrdata and put signoff's `set ngbehavior=hsa` in a .spiceinit. The old and new copies ran one after the other on one core, with 6 ngspice processes on the 8-core machine (schematic, bench of d57b914 and of this change).
+
+| Deck, ff sample 1 | Transient time points | Transient iterations | Analysis (s) | Elapsed (s) |
+|---|---|---|---|---|
+| search before, 4 codes of 18.5 ns | 805 + 866 + 882 + 863 | 15,271 | 8.0 + 10.3 + 9.9 + 9.9 | 40.5 |
+| search after, 3 codes | 805 + 866 + 882 | 10,759 | 7.4 + 9.3 + 8.4 | 27.5 |
+| whole circuit before, 400 MHz run (42.5 ns) | 1,928 | 7,821 | 29.3 | 31.6 |
+| whole circuit before, 800 MHz run (31 ns) | 1,435 | 7,041 | 17.8 | 18.7 |
+| whole circuit after, 400 MHz run (42.5 ns) | 1,928 | 7,821 | 21.9 | 24.4 |
+| whole circuit after, 800 MHz run (26 ns) | 1,210 | 5,932 | 18.3 | 19.2 |
+
+Reading the kit and expanding the subcircuits took 3.2 s in each process, and the reset before the second whole-circuit run about 1.4 s. The rest is the transient. The search (4,459 equations) and the whole circuit (5,545) cost about the same for each time point on this host, 11 to 15 ms, so the search held half of a sample's time (3,416 of 6,779 time points). The same 400 MHz run took 29.3 s and 21.9 s in the two copies, so wall times on this machine scatter by a third, and the time points and iterations are the figures to compare.
+
+#### What changed
+
+- At a sign-off corner the search runs the three codes that bracket both targets there (tt and ff leave out band 12 fine 128, ss leaves out band 0 fine 32). The codes are picked by interpolation between the two search points around each target, and the gate starts come from the codes with five rising edges around it, so the code left out changes neither at tt and ff. At ss a sample whose band 2 fine 128 runs above 400 MHz takes its 400 MHz code by extrapolation from band 2 and band 6 instead of by interpolation from band 0. A target more than 2% beyond the corner's codes sends the search to the full plan in a second deck, which costs one more process and four more codes.
+- The duty windows open at 10 ns instead of 15 ns. The 400 MHz window runs to 42 ns as before, so it holds every cycle that the old one held. The 800 MHz window keeps its 15.5 ns and now ends at 25.5 ns, so a sample's 800 MHz run ends at 26 ns instead of 31 ns. In the hop the 800 MHz window moves the same way and min_pulse is taken from 10 ns.
+- Cycle counts (9 and 10), the 5% frequency tolerance, the pulse check and the resume count are unchanged, and so are the time step, the hop and the decks' circuits.
+
+A sample now takes 5,691 time points and 24,512 iterations against 6,779 and 30,133 (16% and 19% fewer). A nominal run loses one search code (about 860 time points of about 14,000). Scaled from CI's 68 core-minutes by these counts (36 samples at about 17% less, 3 nominal runs at about 7% less), the bench would take about 58 core-minutes, still about 13 over the plan's 45.
+
+#### Figures
+
+Before is the bench of d57b914 and after the bench of this change, both through `signoff sim signoff/skytileclock.toml buffer --corner CORNER --seed 1` with `--samples 0 -j 1`, or `--samples 4 -j 2` at ff and ss, on the circuit of d57b914, schematic. Run folders are under /work/runs/buffer (before_tt, before_ss, before_ff, before_ss4, after2_tt, after2_ss, after2_ff, after2_ss4).
+
+| Run | duty_min_pct before, after | duty_max_pct before, after | min_pulse_ns before, after |
+|---|---|---|---|
+| tt_27C_1v80 | 49.073, 49.073 | 51.377, 51.377 | 0.6046, 0.6043 |
+| ss_125C_1v71 | 50.610, 50.610 | 52.838, 52.895 | 0.5850, 0.5842 |
+| ff_n40C_1v89 | 47.126, 47.126 | 50.418, 50.418 | 0.6125, 0.6125 |
+| ff_n40C_1v89 sample 10001 | 46.911, 46.911 | 50.128, 50.166 | |
+| ff_n40C_1v89 sample 10002 | 47.678, 47.678 | 50.772, 50.772 | |
+| ff_n40C_1v89 sample 10003 | 47.579, 47.579 | 50.788, 50.788 | |
+| ff_n40C_1v89 sample 10004 | 46.727, 46.727 | 50.295, 50.298 | |
+| ss_125C_1v71 sample 10001 | 50.306, 50.306 | 52.572, 52.572 | |
+| ss_125C_1v71 sample 10002 | 50.954, 50.948 | 52.886, 52.890 | |
+| ss_125C_1v71 sample 10003 | 51.082, 51.082 | 53.570, 53.616 | |
+| ss_125C_1v71 sample 10004 | 50.615, 50.615 | 52.699, 52.737 | |
+
+The search frequencies and gate starts are equal in every pair, and so are the picked codes except in ss sample 10002. There band 2 fine 128 ran at 402 MHz, so the three codes reached 400 MHz by extrapolation and picked band 2 fine 122 where the full plan picked fine 123, which moved duty_min by 0.006%. Every other change comes from the earlier windows and moved a figure toward its limit. The 800 MHz window from 10 ns read duty_max up to 0.057% higher, and the pulse window from 10 ns found pulses up to 0.8 ps shorter.
+
+#### Run time
+
+| Run | Before (s) | After (s) | ngspice processes on the machine |
+|---|---|---|---|
+| tt_27C_1v80, nominal | 184 (34 + 150) | 153 (18 + 134) | 5 to 8 before, 6 to 8 after |
+| ss_125C_1v71, nominal | 139 (27 + 112) | 137 (33 + 103) | 6 to 8 |
+| ff_n40C_1v89, nominal | 216 (65 + 150) | 205 (35 + 170) | 5 to 8 before, 6 to 8 after |
+| ff_n40C_1v89, 4 samples | 99 to 147, mean 119 | 105 to 123, mean 117 | 5 to 8 before, 6 to 8 after |
+| ss_125C_1v71, 4 samples | 70 to 76, mean 72 | 61 to 74, mean 66 | 5 to 8 |
+
+The parts in brackets are the search and the whole-circuit deck. Under this load the samples' wall times did not show the cut. Their searches took 36 to 74 s before and 39 to 53 s after, and their whole-circuit decks 56 to 73 s and 64 to 77 s, for fewer time points after.
+
+#### Attempts not kept
+
+Two search codes placed near each corner's targets (for example band 0 fine 82 and band 3 fine 120 at ff, 18.5 and 14.5 ns), with a 400 MHz window from 10 to 36.5 ns and an 800 MHz window from 10 to 24.5 ns, cut a sample's data rows by about a third (4,087 instead of 6,324, of which the search 1,406 instead of 3,164). The picked codes landed closer to the targets (395 to 398 MHz and 798 to 800 MHz against 399 and 808 MHz), but at ff the 400 MHz gate start came from a code at 414 MHz and sat about 5 mV above the one interpolated from the 380 and 693 MHz codes. The 400 MHz duty then started 1.1 to 1.5% high and fell by 0.7 to 0.9% through the window, where the old start gave a trace flat within 0.3%. The lowest duty rose by 0.75 to 0.87% in every sample, so the tight ff row would have read easier than with the old start.
+
+| ff_n40C_1v89 | duty_min_pct before, two codes | duty_max_pct before, two codes |
+|---|---|---|
+| sample 10001 | 46.911, 47.685 | 50.128, 49.913 |
+| sample 10002 | 47.678, 48.548 | 50.772, 50.610 |
+| sample 10003 | 47.579, 48.330 | 50.788, 50.795 |
+| sample 10004 | 46.727, 47.595 | 50.295, 50.328 |
+
+At tt the nominal run gave 49.190, 51.234 and 0.6098 against 49.073, 51.377 and 0.6046 (run folders after1_tt and after1_ff).
+
+A shorter 400 MHz window (10 to 36.5 ns, the 26.5 ns that ten cycles need at 5% below 400 MHz) was judged on the waveforms of the before runs, because a shorter run gives the same waveform up to its end. It raised duty_min by 0.169% in ff sample 10001 and by 0.077% in sample 10002, because it leaves out the cycles around the falling reference edge at 35.2 ns, and was not kept. The tt and ff nominal figures did not change with it.
+
 
 ### Start pulse and earlier windows
 
