@@ -44,8 +44,12 @@ SEARCH_REACH = 0.02
 SEARCH_START = 5.0
 SEARCH_STOP = 18.5
 LOST_RELEASE = 2.0
-SETTLE = 10.0
+SETTLE = 15.0
 DUTY_STOP = 42.0
+# The 800 MHz duty is flat within a few cycles of the start, so its window opens at 10 ns
+# and a sample's 800 MHz run can stop at 26 ns. A sample with a poor 400 MHz gate start
+# still drifts by 2% at 10 ns, so that window keeps 15 ns.
+HIGH_START = 10.0
 HIGH_STOP = 25.5
 TO_REF = 30.5
 BAND_CHANGE = 56.0
@@ -453,7 +457,7 @@ def run():
     windows = [(t, tile, SETTLE * NS, DUTY_STOP * NS, CYCLES_LOW, TARGETS_MHZ[1])]
     waves = load_wrdata(high_data, ["tile_clk", "i_buffer", "i_switch"])
     t, tile = waves["tile_clk"]
-    windows.append((t, tile, SETTLE * NS, HIGH_STOP * NS, CYCLES_HIGH, TARGETS_MHZ[0]))
+    windows.append((t, tile, HIGH_START * NS, HIGH_STOP * NS, CYCLES_HIGH, TARGETS_MHZ[0]))
 
     problems = []
     duties = []

@@ -258,8 +258,9 @@ def test_duty_windows_hold_their_cycles():
     low, high = (1e3 / target for target in reversed(buffer.TARGETS_MHZ))
     slow = 1 + buffer.FREQUENCY_TOLERANCE
     assert (buffer.DUTY_STOP - buffer.SETTLE) / (low * slow) >= buffer.CYCLES_LOW + 1
-    assert (buffer.HIGH_STOP - buffer.SETTLE) / (high * slow) >= buffer.CYCLES_HIGH + 1
+    assert (buffer.HIGH_STOP - buffer.HIGH_START) / (high * slow) >= buffer.CYCLES_HIGH + 1
     assert buffer.SETTLE > buffer.LOST_RELEASE
+    assert buffer.HIGH_START > buffer.LOST_RELEASE
     assert buffer.HIGH_STOP < buffer.TO_REF
 
 

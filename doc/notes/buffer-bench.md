@@ -21,7 +21,7 @@ A 100 uA current pulse of 0.2 ns into one ring node starts the ring from its bal
 The testbench runs two ngspice processes in `$SIGNOFF_DIR`, one after the other: the search, then the whole circuit, which runs the 400 MHz duty run and, after a reset, the hop (nominal run) or the 800 MHz duty run alone up to 26 ns (mismatch sample).
 
 1. Search. The oscillator and buffers alone, for 18.5 ns at each search code, measured from 5 ns. The full plan has four codes (band 0 fine 32, band 2 fine 128, band 6 fine 128, band 12 fine 128). The frequency at each code gives the codes for 800 and 400 MHz by piecewise-linear interpolation in band x 189 + fine. A code too slow to give two cycles is left out. The same run gives the start voltage of each buffer gate for both targets (see the note on buffer settling).
-2. Duty at 400 MHz. The whole circuit for 42.5 ns at the 400 MHz code with sel = 1, and the duty window from 10 to 42 ns.
+2. Duty at 400 MHz. The whole circuit for 42.5 ns at the 400 MHz code with sel = 1, and the duty window from 15 to 42 ns.
 3. Hop. The whole circuit for 210 ns on the sequence below.
 
 At the three sign-off corners the search runs three of the four codes, the ones that bracket the two targets there:
@@ -49,6 +49,8 @@ Every whole-circuit run starts with ref_lost high for its first 2 ns. The operat
 | 180 | ref_lost = 1, the DCO takes over about 5 ns later |
 | 210 | end |
 
+The 800 MHz window opens at 10 ns, 5 ns before the 400 MHz one, because in the runs we checked (tt and ff nominal, five ff samples) the 800 MHz duty settled within a few cycles of the start, while a sample with a poor 400 MHz gate start still drifts by about 2% at 10 ns (see the section on the buffer bench in the note on run time).
+
 Each select change is placed just before a falling edge of the reference, so no handover waits an extra reference period. After the band change the buffers take over 150 ns to settle on the new ring level (see the note on buffer settling), so the 400 MHz duty cycle has its own run. The switch back at 93 ns lands on a buffer that is still settling, which makes the pulse check harder than a real hop, where the tile returns to the DCO only after relock.
 
 ## Figures
@@ -57,7 +59,7 @@ Each select change is placed just before a falling edge of the reference, so no 
 |---|---|
 | duty_min_pct | lowest single-cycle duty cycle of tile_clk at VDD/2 over both duty windows |
 | duty_max_pct | highest single-cycle duty cycle over both duty windows |
-| min_pulse_ns | shortest complete high or low pulse of tile_clk in the hop run, from 10 ns to the end |
+| min_pulse_ns | shortest complete high or low pulse of tile_clk in the hop run, from 15 ns to the end |
 
 The testbench exits non-zero when a simulation fails, when a window holds too few cycles, when the tile clock in a window is more than 5% off its target frequency, or when fewer than 8 tile-clock rising edges follow ref_lost. The figures are printed before the last two checks, so a run that misses its frequency still shows them.
 

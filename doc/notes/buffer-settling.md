@@ -16,6 +16,6 @@ The testbench now starts each buffer gate with an initial condition. The frequen
 
 After a band change the settling is slower still. With the final sizes the tile duty cycle at 400 MHz fell to 39% and recovered with a time constant of about 55 ns, because the averaged gain of a switching inverter is well below its small-signal gain. The testbench therefore measures the 400 MHz duty cycle in a run of its own that starts at the 400 MHz code, and the hop run checks only the pulse widths after the band change.
 
-The duty windows now open at 10 ns, because the DCO reaches tile_clk within a few ns (see the section on the buffer bench in the note on run time). In the nominal runs at d57b914 the 400 MHz duty fell from its first cycle at 5.6 ns by 0.4% at tt (49.48 to 49.07% at 25 ns) and by 0.3 to 0.4% at ff (47.53 to 47.13% at 15 ns), and was flat within 0.15% after. The cycles from 10 to 15 ns therefore read above the lowest, and the 400 MHz window still ends at 42 ns.
+The duty windows opened at 15 ns once the DCO reached tile_clk within a few ns. At ff and ss the duty was then within 0.2% of its later value from the first cycle. At tt the 400 MHz gate start was low, because no search code near 400 MHz gives the five rising edges that the estimate needs, and the duty still rose by about 0.5% from the window to 100 ns.
 
-When the windows first opened at 15 ns, the duty at ff and ss was within 0.2% of its later value from the first cycle. At tt the 400 MHz gate start was low, because no search code near 400 MHz gives the five rising edges that the estimate needs, and the duty still rose by about 0.5% from the window to 100 ns.
+The 800 MHz window now opens at 10 ns, and the 400 MHz window keeps 15 ns. In the nominal runs at d57b914 the 400 MHz duty fell from its first cycle at 5.6 ns by 0.4% at tt and 0.3 to 0.4% at ff before it flattened, and in ff sample 10006 it fell from 52.3% at 5.5 ns to 51.9% at 10.5 ns and 49.7% at 38 ns. From 8 ns the 800 MHz duty stayed within about 0.1% of the range of its later cycles in the same runs, and the largest of those moves came from cycles around the reference edge at 15.2 ns (see the section on the buffer bench in the note on run time).

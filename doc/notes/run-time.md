@@ -471,7 +471,7 @@ The band table, the TDC decks, the tuning runs and the DCO step for each N are e
 
 ## Buffer bench
 
-The buffer testbench starts two ngspice processes for each corner and sample: the search, and the whole circuit (DCO, both buffers, clock switch and tile load) with its two runs. Every whole-circuit run begins with a 2 ns ref_lost pulse, so the DCO drives tile_clk from 3 to 6 ns instead of from about 40 ns. The latest change, three search codes at a sign-off corner and duty windows from 10 ns, comes first below. The start pulse and the change to one process for the whole circuit follow it.
+The buffer testbench starts two ngspice processes for each corner and sample: the search, and the whole circuit (DCO, both buffers, clock switch and tile load) with its two runs. Every whole-circuit run begins with a 2 ns ref_lost pulse, so the DCO drives tile_clk from 3 to 6 ns instead of from about 40 ns. The latest change, three search codes at a sign-off corner and an 800 MHz window from 10 ns, comes first below. The start pulse and the change to one process for the whole circuit follow it.
 
 ### Three search codes and an earlier 800 MHz window
 
@@ -495,32 +495,57 @@ Reading the kit and expanding the subcircuits took 3.2 s in each process, and th
 #### What changed
 
 - At a sign-off corner the search runs the three codes that bracket both targets there (tt and ff leave out band 12 fine 128, ss leaves out band 0 fine 32). The codes are picked by interpolation between the two search points around each target, and the gate starts come from the codes with five rising edges around it, so the code left out changes neither at tt and ff. At ss a sample whose band 2 fine 128 runs above 400 MHz takes its 400 MHz code by extrapolation from band 2 and band 6 instead of by interpolation from band 0. A target more than 2% beyond the corner's codes sends the search to the full plan in a second deck, which costs one more process and four more codes.
-- The duty windows open at 10 ns instead of 15 ns. The 400 MHz window runs to 42 ns as before, so it holds every cycle that the old one held. The 800 MHz window keeps its 15.5 ns and now ends at 25.5 ns, so a sample's 800 MHz run ends at 26 ns instead of 31 ns. In the hop the 800 MHz window moves the same way and min_pulse is taken from 10 ns.
+- The 800 MHz duty window opens at 10 ns instead of 15 ns and keeps its 15.5 ns, so it ends at 25.5 ns and a sample's 800 MHz run ends at 26 ns instead of 31 ns. The hop's 800 MHz window moves the same way. The 400 MHz window (15 to 42 ns) and the pulse window (from 15 ns) are unchanged.
 - Cycle counts (9 and 10), the 5% frequency tolerance, the pulse check and the resume count are unchanged, and so are the time step, the hop and the decks' circuits.
 
 A sample now takes 5,691 time points and 24,512 iterations against 6,779 and 30,133 (16% and 19% fewer). A nominal run loses one search code (about 860 time points of about 14,000). Scaled from CI's 68 core-minutes by these counts (36 samples at about 17% less, 3 nominal runs at about 7% less), the bench would take about 58 core-minutes, still about 13 over the plan's 45.
 
 #### Figures
 
-Before is the bench of d57b914 and after the bench of this change, both through `signoff sim signoff/skytileclock.toml buffer --corner CORNER --seed 1` with `--samples 0 -j 1`, or `--samples 4 -j 2` at ff and ss, on the circuit of d57b914, schematic. Run folders are under /work/runs/buffer (before_tt, before_ss, before_ff, before_ss4, after2_tt, after2_ss, after2_ff, after2_ss4).
+Before is the bench of d57b914 and after the bench of this change, both through `signoff sim signoff/skytileclock.toml buffer --corner CORNER --seed 1` with `--samples 0 -j 1`, or `--samples 4 -j 2` at ff, on the circuit of d57b914, schematic. Run folders are under /work/runs/buffer (before_tt, before_ss, before_ff, after3_tt, after3_ss, after3_ff).
 
 | Run | duty_min_pct before, after | duty_max_pct before, after | min_pulse_ns before, after |
 |---|---|---|---|
-| tt_27C_1v80 | 49.073, 49.073 | 51.377, 51.377 | 0.6046, 0.6043 |
-| ss_125C_1v71 | 50.610, 50.610 | 52.838, 52.895 | 0.5850, 0.5842 |
+| tt_27C_1v80 | 49.073, 49.073 | 51.377, 51.377 | 0.6046, 0.6046 |
+| ss_125C_1v71 | 50.610, 50.610 | 52.838, 52.895 | 0.5850, 0.5850 |
 | ff_n40C_1v89 | 47.126, 47.126 | 50.418, 50.418 | 0.6125, 0.6125 |
 | ff_n40C_1v89 sample 10001 | 46.911, 46.911 | 50.128, 50.166 | |
 | ff_n40C_1v89 sample 10002 | 47.678, 47.678 | 50.772, 50.772 | |
 | ff_n40C_1v89 sample 10003 | 47.579, 47.579 | 50.788, 50.788 | |
 | ff_n40C_1v89 sample 10004 | 46.727, 46.727 | 50.295, 50.298 | |
-| ss_125C_1v71 sample 10001 | 50.306, 50.306 | 52.572, 52.572 | |
-| ss_125C_1v71 sample 10002 | 50.954, 50.948 | 52.886, 52.890 | |
-| ss_125C_1v71 sample 10003 | 51.082, 51.082 | 53.570, 53.616 | |
-| ss_125C_1v71 sample 10004 | 50.615, 50.615 | 52.699, 52.737 | |
 
-The search frequencies and gate starts are equal in every pair, and so are the picked codes except in ss sample 10002. There band 2 fine 128 ran at 402 MHz, so the three codes reached 400 MHz by extrapolation and picked band 2 fine 122 where the full plan picked fine 123, which moved duty_min by 0.006%. Every other change comes from the earlier windows and moved a figure toward its limit. The 800 MHz window from 10 ns read duty_max up to 0.057% higher, and the pulse window from 10 ns found pulses up to 0.8 ps shorter.
+The search frequencies, picked codes and gate starts are equal in every pair, so every change comes from the 800 MHz window.
+
+The 12 CI seeds at ff (before_ff12, after2_ff12, `--samples 12 -j 2`) and four seeds at ss (before_ss4, after2_ss4) ran with a first version of this change, which also opened the 400 MHz window and the pulse window at 10 ns. Its decks equal the final version's, so the table below applies the final windows to the waveforms of those runs.
+
+| Sample | duty_min_pct before, after | duty_max_pct before, after |
+|---|---|---|
+| ff 10001 | 46.911, 46.911 | 50.128, 50.166 |
+| ff 10002 | 47.678, 47.678 | 50.772, 50.772 |
+| ff 10003 | 47.579, 47.579 | 50.788, 50.788 |
+| ff 10004 | 46.727, 46.727 | 50.295, 50.298 |
+| ff 10005 | 47.054, 47.054 | 50.402, 50.348 |
+| ff 10006 | 49.684, 49.684 | 51.190, 51.190 |
+| ff 10007 | 47.340, 47.340 | 50.933, 50.933 |
+| ff 10008 | 47.507, 47.507 | 50.625, 50.637 |
+| ff 10009 | 46.791, 46.791 | 50.417, 50.417 |
+| ff 10010 | 46.767, 46.767 | 49.955, 49.939 |
+| ff 10011 | 47.820, 47.820 | 50.672, 50.672 |
+| ff 10012 | 47.272, 47.272 | 50.602, 50.709 |
+| ss 10001 | 50.306, 50.306 | 52.572, 52.572 |
+| ss 10002 | 50.954, 50.948 | 52.886, 52.890 |
+| ss 10003 | 51.082, 51.082 | 53.570, 53.616 |
+| ss 10004 | 50.615, 50.615 | 52.699, 52.737 |
+
+Over the 12 ff samples duty_min_pct is 46.727 to 49.684 (sigma 0.804) in both, and duty_max_pct 49.955 to 51.190 (sigma 0.346) before and 49.939 to 51.190 (sigma 0.350) after. In ss sample 10002 band 2 fine 128 ran at 402 MHz, so the three codes reached 400 MHz by extrapolation and picked band 2 fine 122 where the full plan picked fine 123, which moved duty_min by 0.006%. Every other change is the 800 MHz window's, from 0.054% lower to 0.107% higher. Its largest moves came from single cycles at the window's ends, the cycle that holds the reference's falling edge at 15.2 ns in ff 10012 and one that ends after 25.5 ns in ff 10005. No sample needed the full plan.
+
+The first version read duty_max of ff sample 10006 as 51.899% against 51.190%. The 400 MHz duty of that sample fell from 52.3% at 5.5 ns to 51.9% at 10.5 ns and 49.7% at 38 ns, so the window from 10 ns took in a cycle of an unsettled buffer. Opening that window early gave no time back, since the 400 MHz run still has to reach 42 ns, so the final version keeps it at 15 ns, and the pulse window too. The first version's nominal runs gave 49.073, 51.377 and 0.6043 at tt and 50.610, 52.895 and 0.5842 at ss (after2_tt, after2_ss).
+
+Sample 10006 also shows a weakness of the bench as it stands. Its 400 MHz duty still falls by about 0.2% a cycle at the end of the window, so its duty_min of 49.684% (2 to 3% above the other samples) reads an unsettled buffer, and its settled value is likely lower. Its 400 MHz code is band 0 fine 90, the highest of the 12, with band 0 fine 32 at 362 MHz. We did not look into its gate start further.
 
 #### Run time
+
+The after column comes from the first version's runs (after2_*), whose decks equal the final version's.
 
 | Run | Before (s) | After (s) | ngspice processes on the machine |
 |---|---|---|---|
@@ -529,8 +554,11 @@ The search frequencies and gate starts are equal in every pair, and so are the p
 | ff_n40C_1v89, nominal | 216 (65 + 150) | 205 (35 + 170) | 5 to 8 before, 6 to 8 after |
 | ff_n40C_1v89, 4 samples | 99 to 147, mean 119 | 105 to 123, mean 117 | 5 to 8 before, 6 to 8 after |
 | ss_125C_1v71, 4 samples | 70 to 76, mean 72 | 61 to 74, mean 66 | 5 to 8 |
+| ff_n40C_1v89, 12 samples | 71 to 111, mean 96 | 78 to 110, mean 94 | 2 to 7 (mostly 4 to 6) before, 5 to 10 (mostly 7 or 8) after |
 
-The parts in brackets are the search and the whole-circuit deck. Under this load the samples' wall times did not show the cut. Their searches took 36 to 74 s before and 39 to 53 s after, and their whole-circuit decks 56 to 73 s and 64 to 77 s, for fewer time points after.
+The final version's runs (after3_*) took 130 s (23 + 107) at tt, 115 s (22 + 93) at ss, 145 s (30 + 115) for the ff nominal run and 65 to 81 s (mean 74) for the four ff samples, with 3 to 6 ngspice processes on the machine, so they are not comparable with the before runs either.
+
+The parts in brackets are the search and the whole-circuit deck. Under this load the samples' wall times showed little of the cut, and the 12 ff samples after ran beside more processes than those before. The four ff samples' searches took 36 to 74 s before and 39 to 53 s after, and their whole-circuit decks 56 to 73 s and 64 to 77 s, for fewer time points after.
 
 #### Attempts not kept
 
@@ -543,7 +571,7 @@ Two search codes placed near each corner's targets (for example band 0 fine 82 a
 | sample 10003 | 47.579, 48.330 | 50.788, 50.795 |
 | sample 10004 | 46.727, 47.595 | 50.295, 50.328 |
 
-At tt the nominal run gave 49.190, 51.234 and 0.6098 against 49.073, 51.377 and 0.6046 (run folders after1_tt and after1_ff).
+At tt the nominal run gave 49.190, 51.234 and 0.6098 against 49.073, 51.377 and 0.6046 (run folders after1_tt and after1_ff). The run also shows how much the 400 MHz figure leans on the gate start. At ff a start 5 mV off moved the lowest duty in the window by about 0.16% for each mV, so a search change that moves the start by a fraction of a mV is enough to move the figures by hundredths.
 
 A shorter 400 MHz window (10 to 36.5 ns, the 26.5 ns that ten cycles need at 5% below 400 MHz) was judged on the waveforms of the before runs, because a shorter run gives the same waveform up to its end. It raised duty_min by 0.169% in ff sample 10001 and by 0.077% in sample 10002, because it leaves out the cycles around the falling reference edge at 35.2 ns, and was not kept. The tt and ff nominal figures did not change with it.
 
