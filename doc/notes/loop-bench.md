@@ -89,6 +89,10 @@ The latest runs, `signoff sim` by hand at 40cd2dd (tt, ss, run folders `/work/ru
 | model_error_pct (limit 20) | 16.9 | 9.15 | 41.5 |
 | model_replay_error_pct, model_replay_fine_ok | 23, 1 | 9.15, 1 | 21.7, 1 |
 
+## The main command on a fresh clone
+
+`make setup loop` was run as a new user would run it, on a fresh clone of 1e13b21 with an empty HOME (`/work/runs/me/newuser`, one or two other ngspice processes on the 8-core machine). It printed the bench's steps as each ended, drew `doc/img/lock_transient.png` from its own log and ended with status 0 after 24.6 minutes (38.2 minutes of user time, with two ngspice runs at a time). It printed locked 1, power_mw 10.7, model_error_pct 16.9, settle_locked 1, settle_cycles_to_lock 10, tuning_error_lsb -0.160, open_error_lsb -0.271, twin_error_lsb -0.258, twin_excess_steps 0.027, and count_ok, divider_ok and sign_ok 1, and the rows power, lock_typical, lock_corners and model_agreement were met at tt. The path where a row misses was not run in this check.
+
 ## Division ratio
 
 CI runs the bench at N = 16. `LOOP_N` in the environment sets another ratio, and the band search, the divider fit, the stand-in, the logic's n register, the divider check and the model then work at N × 50 MHz. `make loop-n8` runs it at N = 8 and tt through `signoff sim` and copies the log to build/loop_n8/command.log, because `signoff sim` writes where the N = 16 run does.
