@@ -31,6 +31,9 @@ SETTLED_TIME = 120e-9             # outputs held mid-swing at the operating poin
 DCO_STEP_AT = 60e-9               # ring and replica loop settled, no buffers
 DCO_STEP_SPAN = 160e-9
 DCO_STEP_LEAD = 10e-9
+CALIBRATION_TAIL = 1e-9           # after the last calibration code is read
+CYCLE_STEPS = 50                  # time steps a cycle, for frequency
+STEP_MARGIN = 1.1                 # the ring may run this much above its line estimate
 
 # STEP RESPONSE OF THE CURRENT PATH
 STEP_EDGE = 20e-9
@@ -330,11 +333,7 @@ def band_table(header, netlist, folder, vdd):
     """Every band at fine 0 and 255 in Hz, the osc bench's runs and loads, and
     the level halfway through the ring's swing, between vdd and the replica's
     reference."""
-    runs = []
-    for band in range(BANDS):
-        for fine in (0, FINE_CODES - 1):
-            runs.append((f"band{band:02d}_fine{fine:03d}", band, fine, vdd,
-                         osc.PREVIOUS if runs else None))
+    runs = osc.band_runs(vdd)
     folder = Path(folder)
     with corner_files(header, netlist):
         deck = with_klu(osc.deck("bands", vdd, runs, ROOT))
@@ -358,13 +357,23 @@ def dco_frequency(header, netlist, folder, vdd, band, fine, run_time=DCO_TIME):
     return frequency
 
 
-def settled_frequency(header, netlist, folder, vdd, band, fine, middle, run_time=SETTLED_TIME):
+def settled_frequency(header, netlist, folder, vdd, band, fine, middle, run_time=SETTLED_TIME,
+                      max_step=decks.MAX_STEP):
     """Frequency of the DCO with both output buffers over the last window of a
     run from its own operating point with the outputs held at middle, the
     level halfway through their swing."""
     netlists = decks.Netlists(folder, header, [netlist])
-    frequency, _, _ = decks.tuning_run(netlists, folder, vdd, band, fine, run_time, middle=middle)
+    frequency, _, _ = decks.tuning_run(netlists, folder, vdd, band, fine, run_time, middle=middle,
+                                       max_step=max_step)
     return frequency
+
+
+def cycle_step(frequency):
+    """Maximum time step of a DCO deck whose ring runs near frequency: 50
+    steps a cycle of a ring STEP_MARGIN faster, and never below decks.MAX_STEP."""
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise MeasureError("a time step needs a positive frequency")
+    return max(decks.MAX_STEP, 1 / (CYCLE_STEPS * STEP_MARGIN * frequency))
 
 
 def path_body(header, netlist, band, fine):
@@ -514,7 +523,7 @@ def tdc_figures(header, netlist, folder, vdd):
     """TDC step, phase of the count-16 step and the two calibration codes."""
     folder = Path(folder)
     netlists = decks.Netlists(folder, header, [netlist])
-    tap, phase16, _ = decks.tdc_step(netlists, folder, vdd)
+    tap, phase16, _ = decks.tdc_step(netlists, folder, vdd, trimmed=True)
     setup = dict(header=Path(header).resolve(), cells=tdc.kit_cells(), leaves=[Path(netlist).resolve()],
                  level=tdc.LEVEL, dir=folder.resolve(), vdd=vdd, t_max=100e-12, reuse=False,
                  late_changes=0, undecided=0)
@@ -528,12 +537,13 @@ def tdc_figures(header, netlist, folder, vdd):
 
 def tdc_calibration(setup, periods=2, ck_duty=0.5, name="calibration"):
     """The TDC bench's calibration run with KLU: ckp and ckn codes of every
-    period but the first of each group, by cal0."""
+    period but the first of each group, by cal0. The run stops 1 ns after
+    the last code is read."""
     cal0 = [0] * periods + [1] * periods
-    text = with_klu(tdc.deck(setup, [0.0] * len(cal0), [1] * len(cal0), cal0, True, False, f"{name}.dat",
-                             50 * tdc.PS, ck_duty))
-    data_file = tdc.simulate(setup, name, text)
     edges = np.array([tdc.FIRST_EDGE + n * tdc.PERIOD for n in range(len(cal0))])
+    text = with_klu(tdc.deck(setup, [0.0] * len(cal0), [1] * len(cal0), cal0, True, False, f"{name}.dat",
+                             50 * tdc.PS, ck_duty, stop=edges[-1] + tdc.PERIOD / 2 + CALIBRATION_TAIL))
+    data_file = tdc.simulate(setup, name, text)
     words, _ = tdc.sample_words(setup, data_file, edges + tdc.PERIOD / 2)
     codes = {0: [], 1: []}
     for n, word in enumerate(words):
@@ -944,7 +954,7 @@ def swing_noise(header, netlist, folder, vdd, ntail, inputs, spots=SWING_SPOTS):
 
 
 SWING_SHIFT_CURRENT = 80e-9       # into vref, about 10 mV through the reference's 120 kOhm
-SWING_RUN = 100e-9
+SWING_RUN = 80e-9                 # the replica loop settles within a few ns
 SWING_WINDOW = 40e-9
 SWING_STEPS = 50                  # a cycle, for frequency
 
@@ -1031,18 +1041,20 @@ def fit_phase_step(t, cycles, span):
     return {"delay_s": delay, "lag_s": lag, "step_hz": step, "fit_rms": error}
 
 
-def dco_frequency_step(header, netlist, folder, vdd, band, before, after):
+def dco_frequency_step(header, netlist, folder, vdd, band, before, after, settle=DCO_STEP_AT,
+                       max_step=decks.MAX_STEP):
     """Delay, fast lag and size of the DCO's frequency step for a fine-code
-    step, from a stepped run against an unstepped one from the same operating point."""
+    step at settle, from a stepped run against an unstepped one from the same
+    operating point."""
     folder = Path(folder)
     netlists = decks.Netlists(folder, header, [netlist])
-    run_time = DCO_STEP_AT + DCO_STEP_SPAN
+    run_time = settle + DCO_STEP_SPAN
     crossings = {}
     for name, target in (("unstepped", before), ("stepped", after)):
         stem = f"dco_{name}_{before}_{after}"
         deck = folder / f"{stem}.cir"
-        deck.write_text(dco_deck(netlists, vdd, band, before, target, DCO_STEP_AT, run_time, f"{stem}.txt",
-                                 buffers=False, start=DCO_STEP_AT - DCO_STEP_LEAD))
+        deck.write_text(dco_deck(netlists, vdd, band, before, target, settle, run_time, f"{stem}.txt",
+                                 buffers=False, start=settle - DCO_STEP_LEAD, max_step=max_step))
         decks.run_ngspice(deck, folder / f"{stem}.log")
         data = measure.load_wrdata(folder / f"{stem}.txt", ["outp", "outn"])
         t, outp = data["outp"]
@@ -1056,6 +1068,6 @@ def dco_frequency_step(header, netlist, folder, vdd, band, before, after):
     if np.any(np.abs(stepped - reference) > period / 2):
         raise MeasureError("stepped and unstepped crossings do not pair")
     cycles = (reference - stepped) / period
-    fit = fit_phase_step(stepped - DCO_STEP_AT, cycles, DCO_STEP_SPAN)
+    fit = fit_phase_step(stepped - settle, cycles, DCO_STEP_SPAN)
     fit["frequency_hz"] = 1 / period
     return fit

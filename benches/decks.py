@@ -306,7 +306,8 @@ def swing_middle(outp, outn):
     return float(np.mean(levels))
 
 
-def tuning_run(netlists, folder, vdd, band, fine, run_time, snapshot=False, middle=None):
+def tuning_run(netlists, folder, vdd, band, fine, run_time, snapshot=False, middle=None,
+               max_step=MAX_STEP):
     """DCO with both output buffers from its own operating point: its frequency
     over the last window, every node at the end when snapshot is set, and the
     level halfway through the outputs' swing.
@@ -343,7 +344,7 @@ def tuning_run(netlists, folder, vdd, band, fine, run_time, snapshot=False, midd
     deck = folder / f"{stem}.cir"
     deck.write_text(deck_text(f"* DCO tuning, band {band} fine {fine}", body, run_time,
                               ["v(outp)", "v(outn)"], f"{stem}.txt",
-                              start=run_time - windows * WINDOW, snapshot=raw))
+                              start=run_time - windows * WINDOW, max_step=max_step, snapshot=raw))
     run_ngspice(deck, folder / f"{stem}.log")
     data = measure.load_wrdata(folder / f"{stem}.txt", ["outp", "outn"])
     t, outp = data["outp"]
@@ -363,9 +364,11 @@ def tuning_run(netlists, folder, vdd, band, fine, run_time, snapshot=False, midd
 
 # TDC AND DIVIDER
 
-def tdc_step(netlists, folder, vdd):
+def tdc_step(netlists, folder, vdd, trimmed=False):
     """TDC step from the slope of the count against stop minus start, the
-    phase at which the count steps to 16, and the start clkbuf_4's delay."""
+    phase at which the count steps to 16, and the start clkbuf_4's delay.
+    A trimmed run ends at the last reference falling edge, 1 ns after the
+    last count is read."""
     offsets = np.arange(-6, 7) * 30e-12
     start = 5e-9
     edge = 100e-12
@@ -381,7 +384,7 @@ def tdc_step(netlists, folder, vdd):
     def pwl(points):
         return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
-    run_time = start + len(offsets) * T_REF
+    run_time = start + (len(offsets) - (0.5 if trimmed else 0)) * T_REF
     body = "\n".join([
         netlists.text(["tdc"]),
         f"vdda vdda 0 {vdd}",

@@ -23,6 +23,7 @@ ROW_FIGURES = ("bw_n8_mhz", "bw_n16_mhz", "peaking_n8_db", "peaking_n16_db", "ji
 LOCK_NEIGHBOURS = 3               # codes either side of the estimated lock code
 LOW_N = 8                         # the other N whose band the model needs
 REF_HZ = 50e6
+STEP_SETTLE = 40e-9               # code step in the DCO step decks
 
 
 def note(text):
@@ -57,11 +58,12 @@ def lock_band(table, target=blocks.TARGET):
     return blocks.band_search(estimate, target), estimate
 
 
-def tuning(header, netlist, folder, vdd, band, middle, target=blocks.TARGET):
+def tuning(header, netlist, folder, vdd, band, middle, target=blocks.TARGET, max_step=None):
     """Fine step, frequency per current, lock code and carry steps of the lock band."""
     low_code, high_code = blocks.SLOPE_CODES
-    f_low = blocks.settled_frequency(header, netlist, folder, vdd, band, low_code, middle)
-    f_high = blocks.settled_frequency(header, netlist, folder, vdd, band, high_code, middle)
+    max_step = max_step or blocks.decks.MAX_STEP
+    f_low = blocks.settled_frequency(header, netlist, folder, vdd, band, low_code, middle, max_step=max_step)
+    f_high = blocks.settled_frequency(header, netlist, folder, vdd, band, high_code, middle, max_step=max_step)
     slope = (f_high - f_low) / (high_code - low_code)
     if slope <= 0:
         raise MeasureError(f"band {band} does not rise from fine {low_code} to {high_code}")
@@ -107,10 +109,11 @@ def responses(header, netlist, folder, vdd, band, tuned):
     return result
 
 
-def dco_check(header, netlist, folder, vdd, band, tuned):
+def dco_check(header, netlist, folder, vdd, band, tuned, max_step=None):
     """The DCO's own step at the lock code, and the step that the tail current predicts."""
     fine = tuned["fine"]
-    dco = blocks.dco_frequency_step(header, netlist, folder, vdd, band, fine, fine + 1)
+    dco = blocks.dco_frequency_step(header, netlist, folder, vdd, band, fine, fine + 1, settle=STEP_SETTLE,
+                                    max_step=max_step or blocks.decks.MAX_STEP)
     currents = tuned["currents"]
     predicted = dco["frequency_hz"] * ((currents[fine + 1] / currents[fine]) ** tuned["exponent"] - 1)
     error = 100 * (predicted / dco["step_hz"] - 1)
@@ -166,6 +169,11 @@ def noise(header, netlist, folder, vdd, band, fine, exponent, steps):
 
 # BENCH
 
+def line_frequency(table, band, fine):
+    """Frequency of a band at a fine code on the line through its fine 0 and 255."""
+    return float(blocks.fine32_estimate(table, fine)[band])
+
+
 def band_at(header, netlist, folder, vdd, table, middle, n, steps, band=None):
     """Band, lock code, fine step, carries and code step response of the band
     that calibration finds for n * 50 MHz, or of the band given."""
@@ -173,12 +181,15 @@ def band_at(header, netlist, folder, vdd, table, middle, n, steps, band=None):
     if band is None:
         band, at_search = lock_band(table, target)
         note(f"N = {n}: band {band}, {at_search[band] / 1e6:.2f} MHz at fine {blocks.SEARCH_FINE} on the line")
+    # The 400 MHz band's DCO decks take 50 steps a cycle of their own ring, not of 800 MHz.
+    max_step = blocks.cycle_step(line_frequency(table, band, blocks.SLOPE_CODES[1]))
+    note(f"N = {n}: DCO decks at a {max_step * 1e12:.1f} ps maximum step")
     with steps(f"fine tuning and carries n{n}"):
-        tuned = tuning(header, netlist, folder, vdd, band, middle, target)
+        tuned = tuning(header, netlist, folder, vdd, band, middle, target, max_step)
     with steps(f"code step responses n{n}"):
         shapes = responses(header, netlist, folder, vdd, band, tuned)
     with steps(f"dco step n{n}"):
-        dco = dco_check(header, netlist, folder, vdd, band, tuned)
+        dco = dco_check(header, netlist, folder, vdd, band, tuned, max_step)
     fine = tuned["fine"]
     return {
         "band": band,

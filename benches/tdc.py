@@ -174,8 +174,8 @@ def level_points(levels, t_end):
     return points
 
 
-def deck(setup, offsets, cal1, cal0, ck, save_native, wrfile, t_step, ck_duty=0.5, t_max=None):
-    """One transient of len(offsets) reference periods; offsets in seconds."""
+def deck(setup, offsets, cal1, cal0, ck, save_native, wrfile, t_step, ck_duty=0.5, t_max=None, stop=None):
+    """One transient of len(offsets) reference periods, or up to stop; offsets in seconds."""
     periods = len(offsets)
     t_max = t_step if t_max is None else t_max
     t_end = FIRST_EDGE + periods * PERIOD
@@ -236,7 +236,7 @@ def deck(setup, offsets, cal1, cal0, ck, save_native, wrfile, t_step, ck_duty=0.
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
-        f"tran {t_step:.4e} {t_end:.6e} 0 {t_max:.4e}",
+        f"tran {t_step:.4e} {stop or t_end:.6e} 0 {t_max:.4e}",
     ]
     if save_native:
         lines.append(f"wrdata {wrfile} v(start) v(stop) v(xdut.clk) i(vtdc) {vectors}")

@@ -60,6 +60,31 @@ def test_mid_swing_tuning_holds_the_outputs_and_checks_its_windows(monkeypatch, 
     assert "tran 5p 1.2e-07 6e-08" in written[0]
 
 
+def test_tuning_run_takes_a_coarser_step_when_asked(monkeypatch, tmp_path, netlists):
+    written = fake_ring(monkeypatch, 400.3e6)
+    frequency, _, _ = decks.tuning_run(netlists, tmp_path, VDD, 1, 64, 120e-9, middle=1.5, max_step=45e-12)
+    assert frequency == pytest.approx(400.3e6, rel=1e-5)
+    assert "tran 5p 1.2e-07 6e-08 4.5e-11" in written[0]
+    decks.tuning_run(netlists, tmp_path, VDD, 1, 64, 120e-9, middle=1.5)
+    assert "tran 5p 1.2e-07 6e-08 2.5e-11" in written[1]
+
+
+def test_trimmed_tdc_step_ends_at_the_last_reference_fall(monkeypatch, tmp_path, netlists):
+    written = []
+
+    def run(deck, log):
+        written.append(deck.read_text())
+        raise decks.DeckError("stop after the deck is written")
+
+    monkeypatch.setattr(decks, "run_ngspice", run)
+    for trimmed in (False, True):
+        with pytest.raises(decks.DeckError):
+            decks.tdc_step(netlists, tmp_path, VDD, trimmed=trimmed)
+    # 13 pairs a reference period apart from 5 ns, the last count read 9 ns after its start
+    assert "tran 5p 2.65e-07 0 1e-10" in written[0]
+    assert "tran 5p 2.55e-07 0 1e-10" in written[1]
+
+
 def test_mid_swing_tuning_refuses_a_ring_still_moving(monkeypatch, tmp_path, netlists):
     # 0.4 MHz (5e-4) of drift over the last window, past the 1e-4 allowed
     fake_ring(monkeypatch, 800e6, drift=0.8e6)

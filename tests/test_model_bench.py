@@ -66,6 +66,49 @@ def test_the_bench_and_the_model_logic_pick_the_same_band():
     assert model_bench.lock_band(table, 800e6)[0] == 9 and model_bench.lock_band(table, 400e6)[0] == 1
 
 
+def test_band_table_guesses_each_period_as_the_osc_bench_does(monkeypatch, tmp_path):
+    written = []
+
+    def run_deck(folder, name, text):
+        written.append(text)
+        raise blocks.BlockError("stop after the deck is written")
+
+    monkeypatch.setattr(blocks, "run_deck", run_deck)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt sky130_fd_sc_hd__buf_2 a b c d e f\n.ends\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.band_table(tmp_path / "h.spice", cells, tmp_path, 1.8)
+    # only band 0 at fine 255 allows a whole band span (1.6 x 1.1 x 50 steps a guessed cycle)
+    assert sum(line.startswith("tran ") for line in written[0].splitlines()) == 32
+    assert written[0].count("let step_next = guess / 88") == 1
+    assert written[0].count("let step_next = guess / 55") == 30
+    assert " klu" in written[0]
+
+
+def test_line_frequency_at_a_fine_code():
+    import model_bench
+    table = np.array(band_table())
+    assert model_bench.line_frequency(table, 1, 192) == pytest.approx(350e6 + 70e6 * 192 / 255)
+    assert model_bench.line_frequency(table, 0, 0) == pytest.approx(300e6)
+    with pytest.raises(MeasureError):
+        model_bench.line_frequency(np.array([[400e6, 350e6]] * 16), 1, 192)
+
+
+def test_cycle_step_gives_fifty_steps_a_cycle_with_margin():
+    # 50 steps a cycle of a ring 10% above 400 MHz
+    assert blocks.cycle_step(400e6) == pytest.approx(1 / (50 * 440e6))
+    assert blocks.cycle_step(400e6) == pytest.approx(45.45e-12, rel=1e-3)
+    # an 800 MHz ring keeps the decks' own 25 ps step
+    assert blocks.cycle_step(800e6) == blocks.decks.MAX_STEP == 25e-12
+    assert blocks.cycle_step(200e6) > blocks.cycle_step(400e6) * 1.9
+
+
+def test_cycle_step_rejects_a_missing_frequency():
+    for frequency in (0.0, -400e6, float("nan"), float("inf")):
+        with pytest.raises(MeasureError):
+            blocks.cycle_step(frequency)
+
+
 def test_frequency_per_current_of_a_power_law():
     exponent = blocks.frequency_per_current(100e6 * 2 ** 0.8, 100e6 * 3 ** 0.8, 2e-4, 3e-4)
     assert exponent == pytest.approx(0.8)
@@ -299,6 +342,27 @@ def test_control_groups():
     assert blocks.control_group("m.xtail0.msky130_fd_pr__nfet_01v8") is None
 
 
+# TDC
+
+def test_calibration_run_stops_a_nanosecond_after_its_last_code(monkeypatch, tmp_path):
+    import tdc
+    written = []
+
+    def simulate(setup, name, text):
+        written.append(text)
+        raise MeasureError("stop after the deck is written")
+
+    monkeypatch.setattr(tdc, "simulate", simulate)
+    setup = dict(header=tmp_path / "h.spice", cells=tmp_path / "c.spice", leaves=[], level=tmp_path / "tdc.sp",
+                 dir=tmp_path, vdd=1.8)
+    with pytest.raises(MeasureError):
+        blocks.tdc_calibration(setup)
+    # four periods from 2 ns, the last code read at its reference falling edge, 72 ns
+    tran = [line for line in written[0].splitlines() if line.startswith("tran")]
+    assert tran == ["tran 5.0000e-11 7.300000e-08 0 5.0000e-11"]
+    assert "klu" in written[0]
+
+
 # BENCH
 
 def test_bench_fails_without_its_corner(tmp_path):
@@ -343,6 +407,43 @@ def test_phase_step_fit_rejects_no_step_or_garbled_input():
         blocks.fit_phase_step(t, np.where(t > 50e-9, np.inf, cycles), 160e-9)
     with pytest.raises(MeasureError):
         blocks.fit_phase_step(t, cycles + 0.02 * np.sin(t / 3e-9), 160e-9)
+
+
+def fake_dco_runs(monkeypatch, frequency, step, delay):
+    """ngspice stand-in for the DCO step decks: a ring at frequency whose
+    stepped copy gains step (Hz) delay after the code edge, and the deck texts."""
+    written = []
+
+    def run(deck, log):
+        text = deck.read_text()
+        written.append(text)
+        run_time, start, max_step = (float(word) for word in text.split("tran 5p ")[1].split()[:3])
+        edge = float(text.split("pwl(0 ")[1].split()[1]) + blocks.SOURCE_EDGE / 2
+        t = np.arange(start, run_time, 2e-12)
+        gained = step * np.clip(t - edge - delay, 0, None) if deck.stem.startswith("dco_stepped") else 0.0
+        wave = np.sin(2 * np.pi * (frequency * t + gained))
+        rows = ["time v(outp) v(outn)"] + [f"{a:.12e} {0.9 + 0.3 * b:.6f} {0.9 - 0.3 * b:.6f}"
+                                            for a, b in zip(t, wave)]
+        (deck.parent / f"{deck.stem}.txt").write_text("\n".join(rows) + "\n")
+
+    monkeypatch.setattr(blocks.decks, "run_ngspice", run)
+    return written
+
+
+@pytest.mark.parametrize("settle, max_step", [(60e-9, 25e-12), (40e-9, 45e-12)])
+def test_dco_step_runs_from_its_settle_time(monkeypatch, tmp_path, settle, max_step):
+    written = fake_dco_runs(monkeypatch, 400e6, 0.5e6, 3e-9)
+    header, cells = tmp_path / "h.spice", tmp_path / "c.spice"
+    header.write_text("\n")
+    cells.write_text(".subckt sky130_fd_sc_hd__buf_2 a b c d e f\n.ends\n")
+    fit = blocks.dco_frequency_step(header, cells, tmp_path, 1.8, 1, 67, 68, settle=settle, max_step=max_step)
+    assert fit["step_hz"] == pytest.approx(0.5e6, rel=0.02)
+    assert fit["delay_s"] + fit["lag_s"] == pytest.approx(3e-9, abs=0.3e-9)
+    assert fit["frequency_hz"] == pytest.approx(400e6, rel=1e-6)
+    run_time = settle + blocks.DCO_STEP_SPAN
+    assert len(written) == 2
+    for text in written:
+        assert f"tran 5p {run_time:.6g} {settle - blocks.DCO_STEP_LEAD:.6g} {max_step:.6g}" in text
 
 
 def test_combined_response_takes_the_fast_part_from_the_dco():

@@ -188,6 +188,16 @@ def test_deck_includes_the_level_after_its_leaves(tmp_path):
     assert includes[-3:] == [str(leaves[0]), str(leaves[1]), str(tmp_path / "tdc.sp")]
 
 
+def test_deck_stops_early_without_moving_its_sources(tmp_path):
+    setup = dict(header=tmp_path / "h.spice", cells=tmp_path / "c.spice", leaves=[], level=tmp_path / "tdc.sp")
+    whole = tdc.deck(setup, [0.0] * 4, [1] * 4, [0, 0, 1, 1], True, False, "x.dat", 50e-12)
+    early = tdc.deck(setup, [0.0] * 4, [1] * 4, [0, 0, 1, 1], True, False, "x.dat", 50e-12, stop=73e-9)
+    assert "tran 5.0000e-11 8.200000e-08 0 5.0000e-11" in whole
+    assert "tran 5.0000e-11 7.300000e-08 0 5.0000e-11" in early
+    assert [line for line in whole.splitlines() if not line.startswith("tran")] == \
+        [line for line in early.splitlines() if not line.startswith("tran")]
+
+
 # NETLIST
 
 def subcircuits(path):
