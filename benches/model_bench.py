@@ -23,7 +23,7 @@ ROW_FIGURES = ("bw_n8_mhz", "bw_n16_mhz", "peaking_n8_db", "peaking_n16_db", "ji
 LOCK_NEIGHBOURS = 3               # codes either side of the estimated lock code
 LOW_N = 8                         # the other N whose band the model needs
 REF_HZ = 50e6
-STEP_SETTLE = 40e-9               # code step in the DCO step decks
+STEP_SETTLE = 50e-9               # code step in the DCO step decks
 
 
 def note(text):
