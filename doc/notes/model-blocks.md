@@ -6,16 +6,18 @@ The `model` bench (benches/model_bench.py, with the measurements in benches/bloc
 
 | Step | What runs | Result |
 |---|---|---|
-| Band table | The osc bench's deck: every band at fine 0 and 255, 13 cycles from the operating point, both buffers loaded | `bands_hz` |
+| Band table | The osc bench's deck with its own period guesses: every band at fine 0 and 255, 2 cycles to settle and 5 to measure from the operating point, both buffers loaded | `bands_hz` |
 | Band search | Largest band at or below N × 50 MHz at fine 32, on the line through each band's ends, which is the logic's search on the plant; an N is measured again where the model's logic picks another band once the carries are in | `lock.band`, `n_bands` |
-| Tuning | DCO with both buffers (the loop bench's tuning deck), 300 ns from its own operating point, at codes 64 and 192 of the lock band | `fine_step_hz`, `frequency_per_current` |
+| Tuning | DCO with both buffers (the loop bench's tuning deck), 120 ns from its own operating point with the outputs held mid-swing, at codes 64 and 192 of each N's band | `fine_step_hz`, `frequency_per_current` |
 | Fine codes | Operating points of the control path (bias, DACs, V-to-I, the ring's 24 tail devices, the osc codes through buf_2) at the codes near the lock code and either side of each carry | `lock.fine`, `carries`, `codes_hz` |
 | Current-path step | The same path in transient, fine code stepped by 1 LSB at 20 ns, 12 us long, reltol 1e-6 | slow tail of `response`, `carries[].current_path_response` |
-| DCO step | DCO without buffers from its operating point, fine code stepped by 1 LSB at 60 ns, against the same deck unstepped, 160 ns after the step | `response.delay_s`, `response.lag_s`, `dco_step` |
-| TDC | The loop bench's TDC step deck and the TDC bench's calibration deck | `tdc` |
+| DCO step | DCO without buffers from its operating point, fine code stepped by 1 LSB at 50 ns, against the same deck unstepped, 160 ns after the step | `response.delay_s`, `response.lag_s`, `dco_step` |
+| TDC | The loop bench's TDC step deck and the TDC bench's calibration deck, each stopped 1 ns after its last count is read | `tdc` |
 | Divider | The loop bench's divider deck, N = 16 at 800 MHz | `divider_delay_s` |
 | Bias power-up | The control path with every supply and code ramped from 0 in 1 us, 150 us long | `bias_settle_s` |
 | Noise (tt only) | `.noise` of the control path at the lock code, ISF kicks and `.noise` of one delay cell | `noise` |
+
+The tuning and DCO step decks of an N take 50 steps a cycle of a ring 10% faster than the band table's line at fine 192 of that N's band, with the 25 ps of the loop decks as the shortest maximum step. That is 25 ps at N = 16 and about 40 ps at N = 8, whose ring runs at half the frequency.
 
 The frequency at a fine code is the tail-current law f = f64 (I/I64)^k, with k = d ln f / d ln I from the two settled DCO runs. A code step is 5e-4 of the tail current, below the default reltol, so the step decks tighten reltol to 1e-6. Without that the 127/128 step wandered by ±7% of an LSB.
 

@@ -21,3 +21,5 @@ Both runs shared the machine with one other run of ours and the other worktrees'
 The bias settles faster, because the filter no longer slows it, and no other row of the model moves.
 
 A second patched copy, of afb267e, whose bench runs the ISF on the held ring (doc/notes/run-time.md), gave 21.77 ps with the same control and swing shares and 4.78 ps from the ring, in 907 s of bench wall time. The unpatched bench on that ISF gave 13.36 ps (fc53879).
+
+With the shorter model bench of 43990ea (the note Run time of the benches, section Band table guesses, the 400 MHz decks and the TDC tails) the patched copy gave 21.862 ps at tt in 677 s (`--out /work/runs/model/fault50_tt`), and the unpatched bench 14.866 ps (`after50_tt`). The control path's share was 20.22 ps against 11.31 ps.

@@ -469,6 +469,81 @@ The fc53879 run saw a heavier load than the ad0c30d run at tt, so that every ste
 
 The band table, the TDC decks, the tuning runs and the DCO step for each N are each at the length and step that their measurement needs (above), and the model reads every one of them. The N = 8 band adds 210 to 290 s a corner under this load. The aim of about 10 core-minutes a corner is not met: about 13 minutes at ss, 15 at ff and 18 at tt in these runs.
 
+### Band table guesses, the 400 MHz decks and the TDC tails
+
+The model bench took 18.2 minutes at tt in the last clean-clone CI run, 51 core-minutes over its three corners, against a plan share of 30. We timed it at d57b914 and cut it in f387222 and 43990ea. No deck was given a maximum step longer than a fiftieth of its ring's cycle, and every measurement still comes from its own corner.
+
+- **Band table.** The runs now take the osc bench's own period guesses (`osc.band_runs`). Before, every run guessed from the run before it and allowed a ring a whole band span (1.6 times) faster, so most runs took about 88 steps a guessed cycle. The saved points of the 32 runs fell from 14,420 to 9,470 at tt.
+- **N = 8 decks.** The tuning and DCO step decks of the 400 MHz band ran at the 25 ps step of 800 MHz, which is 100 steps a cycle. They now take 50 steps a cycle of a ring 10% faster than the band table's line at fine 192 (39.4 ps at tt). The N = 16 decks keep 25 ps.
+- **DCO step.** The code steps at 50 ns instead of 60 ns. In the tt runs stepped at 40 ns (below) the unstepped ring reads within 6 ppm of its mean from 30 ns on at N = 16 and within 17 ppm at N = 8 (10 ns windows), against steps of 490 and 1,360 ppm, and both runs of a pair share that drift.
+- **TDC.** The step deck ends at the last reference falling edge (255 ns instead of 265 ns) and the calibration deck 1 ns after its last code is read (73 ns instead of 82 ns).
+- **Swing sensitivity (tt).** The two runs last 80 ns instead of 100 ns, with the same 40 ns window. The replica loop's bandwidth is 131 MHz, and the two frequencies moved by 3 and 7 ppm against the 10% between them.
+
+The loop bench's decks keep their old lengths and steps, because the new arguments default to the old behaviour.
+
+#### Wall time
+
+Runs of `signoff sim signoff/skytileclock.toml model --corner C -j 1 --out /work/runs/model/NAME`, schematic, two of ours at a time on two cores: before_tt beside before_ss, before_ff beside the first after_tt (below), after50_tt beside a circuit fault run, after50_ss beside after50_ff. The other worktrees' runs shared the 8 cores, with a load average of 3 to 7.5 and up to 7 ngspice processes on the machine. The load moves a step's wall time by up to 40% (the N = 16 tuning decks, unchanged to the last iteration, took 134.6 s before and 86.7 s after at tt), so the Newton iterations are given as well.
+
+| Step (s) | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| Band table | 214.0 | 118.0 | 186.7 | 111.9 | 279.7 | 136.4 |
+| Tuning and carries, N = 16 | 134.6 | 86.7 | 126.7 | 69.9 | 112.9 | 114.4 |
+| Current-path steps, N = 16 | 21.1 | 14.4 | 18.2 | 15.2 | 15.1 | 14.9 |
+| DCO step, N = 16 | 145.2 | 108.8 | 144.4 | 109.3 | 131.3 | 94.3 |
+| Tuning and carries, N = 8 | 104.0 | 66.1 | 71.8 | 49.0 | 88.5 | 68.2 |
+| Current-path steps, N = 8 | 17.1 | 15.8 | 19.3 | 14.1 | 14.3 | 13.8 |
+| DCO step, N = 8 | 163.1 | 72.2 | 147.9 | 77.9 | 149.0 | 74.2 |
+| TDC step and calibration | 185.9 | 136.1 | 170.5 | 112.4 | 213.5 | 155.3 |
+| Divider and bias power-up | 22.4 | 12.1 | 14.6 | 12.3 | 16.3 | 12.5 |
+| Control and cell noise | 3.1 | 2.4 |  |  |  |  |
+| ISF | 46.0 | 30.4 |  |  |  |  |
+| Swing noise and sensitivity | 85.1 | 53.0 |  |  |  |  |
+| Whole bench, model included | 1202 | 757 | 946 | 613 | 1067 | 727 |
+
+| Points / Newton iterations | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| Tuning, both N | 20,533 / 72,764 | 17,395 / 63,720 | 19,602 / 67,842 | 15,938 / 57,316 | 21,307 / 79,987 | 18,278 / 71,134 |
+| DCO step, both N | 35,264 / 107,814 | 27,527 / 84,579 | 35,264 / 107,605 | 26,532 / 81,283 | 35,264 / 108,151 | 28,186 / 87,195 |
+| TDC step | 5,098 / 20,958 | 4,931 / 20,282 | 4,949 / 20,502 | 4,787 / 19,846 | 5,505 / 25,881 | 5,323 / 25,102 |
+| Swing sensitivity | 8,134 / 25,764 | 6,512 / 20,746 |  |  |  |  |
+
+The band table and the calibration deck print no `rusage`. Their saved points fell by 34% and 11%.
+
+The measured cut is 7.4, 5.5 and 5.7 minutes at tt, ss and ff. Scaling each step's time before by its own fall in iterations or points gives 3.3, 2.9 and 3.1 minutes at equal load (at tt: band table 73 s, N = 8 DCO step 63 s, N = 8 tuning 27 s, swing sensitivity 15 s, TDC 13 s, N = 16 DCO step 7 s), so part of the measured cut is the lighter load of the later runs. The 5 minutes a corner aimed at are not reached at equal load, and the bench still takes 10 to 13 minutes a corner on this machine, over the aim of 10. We did not run CI.
+
+#### Figures before and after
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| jitter_ps (at most 15, model estimate) | 14.918 | 14.866 |  |  |  |  |
+| bw_n8_mhz (1.5 to 2.5) | 1.952 | 2.006 | 1.894 | 1.849 | 2.084 | 2.058 |
+| bw_n16_mhz (1.5 to 2.5) | 1.943 | 1.971 | 1.891 | 1.950 | 2.018 | 2.021 |
+| peaking_n8_db (at most 2) | 0.670 | 0.660 | 0.727 | 0.719 | 0.627 | 0.626 |
+| peaking_n16_db (at most 2) | 0.704 | 0.710 | 0.742 | 0.738 | 0.690 | 0.690 |
+| hop_settle_us (at most 4) | 2.44 | 2.44 | 2.60 | 2.48 | 2.50 | 2.46 |
+| refloss_detect_periods (at most 4) | 3.0004 | 3.0011 | 3.0002 | 3.0006 | 3.0008 | 3.0013 |
+| holdover_error_pct (at most 1) | 0.0354 | 0.0464 | 0.0003 | 0.0159 | 0.0399 | 0.0619 |
+| N = 16 delay, lag (ns) | 4.42, 2.77 | 4.54, 2.53 | 7.55, 1.74 | 5.54, 3.97 | 4.95, 1.08 | 2.96, 3.19 |
+| N = 8 lock code | 67 | 67 | 136 | 137 | 60 | 61 |
+| N = 8 delay, lag (ns) | 2.32, 3.03 | 2.39, 2.87 | 6.47, 2.81 | 5.40, 1.87 | 3.19, 4.80 | 3.64, 3.64 |
+| N = 8 fine step (kHz) | 517.7 | 516.6 | 373.6 | 372.7 | 701.6 | 700.0 |
+
+Every row is met before and after. The TDC and divider figures, the N = 16 band, lock code, codes, fine step, carries and tuning law, the bias settling and every noise table but the swing's d ln f / d ln V (-0.43942 before, -0.43941 after) are bit for bit the same.
+
+- The N = 8 frequencies read 0.09 to 0.11% lower at 50 steps a cycle (398.641 to 398.285 MHz at fine 64 and 464.907 to 464.404 MHz at fine 192, tt), which is the error that the N = 16 runs already carry at their 25 ps step. The N = 8 lock code moves up by one at ss and ff, and the bracketing pair at tt, so bw_n8 and the holdover error move with the code.
+- The band ends read 0.07 to 0.09% lower (median of the 32, at most 0.25%), the trapezoidal error of about 55 instead of 88 steps a cycle. The band search picks the same bands at every corner.
+- The DCO step's fit of delay and lag is not repeatable. The same ss deck at 50 ns (the same text but for its include paths), run once by hand (`blocks.dco_frequency_step` on the bench's corner files, /work/runs/model/diag) and once in the bench, took 25,889 and 25,904 Newton iterations in its unstepped run and gave 7.61 and 1.69 ns against 5.54 and 3.97 ns, with sums of 9.29 and 9.51 ns. At tt the two runs of one deck gave 4.73 and 2.47 ns against 4.54 and 2.53 ns. bw_n16 follows the split (+3.1% at ss). We did not find why ngspice iterates differently on the same deck text.
+- jitter_ps moves from 14.918 to 14.866 ps. Perturbing the old tt parameters alone, band ends 0.05% higher give 14.908 ps and the N = 16 delay and lag of the 40 ns run 14.923 ps, so the row sits within 0.15 ps of its limit either way.
+
+#### A first step at 40 ns
+
+f387222 stepped the code at 40 ns. Every row was met at the three corners (runs after_tt, after_ss and after_ff, 879, 731 and 774 s of wall time), with jitter_ps 14.883 ps. The N = 16 delay and lag became 5.67 and 1.59 ns at tt, 5.63 and 4.00 ns at ss and 2.81 and 3.46 ns at ff, and bw_n16 moved by +1.7%, +3.3% and +0.3%. At tt this lies outside the 0.2 ns by which two runs at 50 ns differ, so we moved the step to 50 ns, which costs about 10 s a corner. At ss the 40 ns split equals one of the two that the 50 ns deck gives.
+
+#### Circuit fault
+
+The planted fault (`tests/faults/bias_nbias_filter_left_out.patch` with `patch -p1` on a `git archive` copy) still fails its row. At tt the patched bench gave jitter_ps 21.862 ps with 43990ea (run fault50_tt, 677 s) and 21.898 ps with f387222 (run fault_tt, 802 s), against at most 15 ps. The control path's share rose from 11.31 to 20.22 ps and bias_settle_us fell from 47.5 to 23.8 us, as in the note Circuit fault on a model row.
+
 ## Buffer bench
 
 The buffer testbench starts two ngspice processes for each corner and sample: the search, and the whole circuit (DCO, both buffers, clock switch and tile load) with its two runs. Every whole-circuit run now begins with a 2 ns ref_lost pulse, so the DCO drives tile_clk from 3 to 6 ns instead of from about 40 ns, and the duty windows open at 15 ns instead of 55 ns. The runs keep their windows' lengths, checks, time step and cycle counts. The earlier change to one process for the whole circuit is described after this one.
