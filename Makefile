@@ -158,6 +158,7 @@ crossings:
 # PLOTS
 plots:
 	$(PYTHON) doc/plots.py --osc build/signoff/skytileclock/spec/osc/* --loop build/signoff/skytileclock/spec/loop/tt_27C_1v80/command.log
+	$(PYTHON) model/plot_noise.py build/signoff/skytileclock/spec/model/tt_27C_1v80/model_params.json
 
 clean:
 	rm -rf build
