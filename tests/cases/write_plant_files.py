@@ -21,8 +21,8 @@ def plant_file(params, corner, source, run):
     check_params(params)
     if "8" not in params.get("n_bands", {}):
         raise ValueError(f"{source} has no N = 8 band; it predates the bench's N = 8 measurement")
-    about = (f"Written by {GENERATOR} from {source}, the model bench's parameters of "
-             f"`signoff sim signoff/skytileclock.toml model --corner {CORNERS[corner]}` ({run}). "
+    about = (f"Written by {GENERATOR} from {source}, the parameters that the model bench wrote"
+             f" at --corner {CORNERS[corner]} ({run}). "
              "Schematic block measurements. Rerun the bench and the generator rather than editing this file.")
     return {"about": about, **{key: value for key, value in params.items() if key != "about"}}
 
