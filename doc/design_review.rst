@@ -571,11 +571,10 @@ Review of the quiet DCO
      - The three rows leave the pending list and are met again through Q2,
        Q4 and Q5. The ``load_overdrive`` reason gives pgate at the ss top
        band as it is measured.
-     - ``duty_low`` and ``noise_method_error`` met in the clean-clone CI
-       run at f8a1515, and ``lock_corners`` at tt and ss there. That run
-       was stopped before the ff corner's lock (``doc/notes/run-time.md``),
-       so lock at ff is shown only by the hand runs at 8448b62 and 6892798. pgate is 0.222 V at 1155 uA
-       at ss on the new V-to-I (``make replica_loop`` at 025b2c3).
+     - ``duty_low``, ``noise_method_error`` and ``lock_corners`` met at
+       their corners in the clean-clone CI run at b0d2a6f (the run at fd17685 met them too).
+       pgate is 0.222 V at 1155 uA at ss on the new V-to-I
+       (``make replica_loop`` at 025b2c3).
    * - Q2
      - An integer preset holds the phase up to 0.5/Kp taps off (1.43 taps
        at ff), which with the 12-step start sits on the lock window's edge,
@@ -589,7 +588,8 @@ Review of the quiet DCO
        either way from the 12-step start lock at three corners (40 to 44
        cycles, ``doc/notes/logic-fractional-preset.md``). The loop bench
        locked at ff, tt and ss by hand (``doc/notes/loop-ff-lock.md``)
-       and ``lock_corners`` at tt and ss in the CI run at f8a1515.
+       and ``lock_corners`` at three corners in the clean-clone CI run at
+       b0d2a6f.
    * - Q3
      - The extracted ring cannot reach 800 MHz at ss without a trim, and
        the V-to-I's pass device is in triode at the ss top code.
@@ -617,12 +617,16 @@ Review of the quiet DCO
      - CI took 62.5 minutes and about 333 core-minutes, beyond what a
        2-core machine finishes within two hours.
      - serious
-     - The noise method runs on the ring with its bias held (4.3 minutes
-       against a 20-minute time-out). The loop bench runs one ngspice run
-       at a time with shorter band runs, the buffer bench starts its
-       windows 40 ns earlier, and the osc bench guesses each run's period.
+     - The noise method runs on the ring with its bias held. The loop
+       bench runs two ngspice runs at a time with shorter band runs and a
+       150 ns code-192 run, the buffer bench searches three codes and opens
+       its 800 MHz window earlier, the model bench's decks take 50 steps a
+       cycle of their own band, and the osc bench guesses each run's
+       period.
      - The README's table of core-minutes by bench from the clean-clone
-       run. The budget is still missed there (``doc/notes/run-time.md``).
+       run at b0d2a6f: 46.2 minutes and 209 minutes of user and system
+       time on 8 cores (59.9 and 298 at fd17685 on the same host later). The benches' sum and the loop bench's 25 minutes a
+       corner are still missed (pending ``loop_bench_time``).
    * - Q6
      - The bandwidth rows took the band's mean step, while at ss the lock
        code sat on a carry 22% above it, and at ff they mixed two bands.

@@ -99,16 +99,20 @@ Every figure in this table is from the schematic, on the block's own testbench n
 | tdc | power with ckp and ckn at 800 MHz | 0.37 mW | 0.34 mW | 0.40 mW | tdc bench |
 | clock_switch | power with the tile load at 800 MHz | 0.70 mW | 0.63 mW | 0.81 mW | buffer bench |
 
+![DCO bands at the three corners, schematic](img/tuning.png)
+
+The tuning curves are drawn by `doc/plots.py` from the osc bench's runs at the three corners in the clean-clone CI run at b0d2a6f.
+
 ## Model parameters
 
-The model bench measures these at each corner in the clean-clone CI run at f8a1515 (schematic), then runs the model on them. The fine step is the one between the two measured codes around 800 MHz on the band that the logic's search picks for N = 16.
+The model bench measures these at each corner in the clean-clone CI run at b0d2a6f (schematic), then runs the model on them. The fine step is the one between the two measured codes around 800 MHz on the band that the logic's search picks for N = 16.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | band and fine code nearest 800 MHz | 5, 200 | 9, 130 | 3, 114 |
 | fine step at that code | 386.1 kHz | 250.7 kHz | 575.4 kHz |
 | worst carry error near the lock code | -0.09 LSB | +0.14 LSB | -0.09 LSB |
-| delay and lag from fine code to frequency | 4.4 ns, 2.8 ns | 7.6 ns, 1.7 ns | 4.9 ns, 1.1 ns |
+| delay and lag from fine code to frequency | 4.5 ns, 2.5 ns | 5.5 ns, 4.0 ns | 3.0 ns, 3.2 ns |
 | TDC step | 35.36 ps | 48.42 ps | 27.20 ps |
 | divider delay at N = 16 | 253.2 ps | 328.7 ps | 197.2 ps |
 | tail current within 1% after power-up | 47.5 us | 58.3 us | 37.0 us |
@@ -122,22 +126,22 @@ From the model bench in the same CI run, on the parameters above. The limits are
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
-| bandwidth at N = 8 and 16 | 1.5 to 2.5 MHz | 1.95, 1.94 MHz | 1.89, 1.89 MHz | 2.08, 2.02 MHz | met |
-| peaking at N = 8 and 16 | at most 2 dB | 0.67, 0.70 dB | 0.73, 0.74 dB | 0.63, 0.69 dB | met |
-| rms jitter 10 kHz to 25 MHz at 800 MHz (estimate) | at most 15 ps (stretch 12) | 14.92 ps | | | met, stretch missed |
-| settling after a 400 to 800 MHz hop | at most 4 us | 2.44 us | 2.6 us | 2.5 us | met |
+| bandwidth at N = 8 and 16 | 1.5 to 2.5 MHz | 2.01, 1.97 MHz | 1.85, 1.95 MHz | 2.06, 2.02 MHz | met |
+| peaking at N = 8 and 16 | at most 2 dB | 0.66, 0.71 dB | 0.72, 0.74 dB | 0.63, 0.69 dB | met |
+| rms jitter 10 kHz to 25 MHz at 800 MHz (estimate) | at most 15 ps (stretch 12) | 14.87 ps | | | met, stretch missed |
+| settling after a 400 to 800 MHz hop | at most 4 us | 2.44 us | 2.48 us | 2.46 us | met |
 | reference loss detected | at most 4 periods | 3.00 | 3.00 | 3.00 | met |
-| holdover error over 100 us | at most 1% | 0.035% | 0.00026% | 0.04% | met |
+| holdover error over 100 us | at most 1% | 0.046% | 0.016% | 0.062% | met |
 
-The jitter estimate by source, from the linear sum on the tt parameters of the same run (14.54 ps in all against 14.92 ps from the bit-exact loop), against the lines of the jitter budget:
+The jitter estimate by source, from the linear sum on the tt parameters of the same run (14.45 ps in all against 14.87 ps from the bit-exact loop), against the lines of the jitter budget:
 
 | Source (model estimate) | Jitter (ps rms) | Budget line (ps rms) |
 |---|---|---|
-| bias, DACs, V-to-I and ntail mirror | 11.31 | 5 |
-| ring | 4.98 | 7.5 |
-| swing loop | 6.53 | 3 |
-| TDC quantisation | 3.32 | 3.5 |
-| fine code after sigma-delta | 2.23 | 2 |
+| bias, DACs, V-to-I and ntail mirror | 11.22 | 5 |
+| ring | 4.96 | 7.5 |
+| swing loop | 6.48 | 3 |
+| TDC quantisation | 3.34 | 3.5 |
+| fine code after sigma-delta | 2.24 | 2 |
 | reference | 0.33 | 1 |
 
 The control path and the swing loop miss their lines. The smaller stage plates and wider V-to-I resistors that give the ring its headroom for extraction raised the control path's share from 8.9 to about 11 ps (`doc/notes/ring-extraction-headroom.md`).
@@ -148,7 +152,7 @@ The plot is drawn by `model/plot_noise.py` from the model bench's tt parameters 
 
 ## Closed loop
 
-The loop bench locks the whole loop at N = 16 in the specification's two-run form, at the three corners. The figures below come from the same clean-clone CI run (schematic, and model for the agreement). That run was stopped while the ff corner's frozen twin looked for its operating point, so the ff column ends with the transistor run.
+The loop bench locks the whole loop at N = 16 in the specification's two-run form, at the three corners. The figures below come from the same clean-clone CI run (schematic, and model for the agreement).
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
@@ -156,21 +160,26 @@ The loop bench locks the whole loop at N = 16 in the specification's two-run for
 | fine step near 800 MHz | 0.3912 MHz | 0.2521 MHz | 0.5736 MHz |
 | TDC step in the loop's own start path | 35.36 ps | 48.42 ps | 27.20 ps |
 | tdc_norm and dco_norm registers, from the measured steps | 133, 98 | 182, 152 | 102, 67 |
-| delay and lag of the preset's code response | 4.4 ns, 2.8 ns | 7.6 ns, 1.7 ns | not run |
-| settling run from 12 TDC steps: cycles into 16 ± 2, lock detector after | 10, 42 | 9, 41 | not run |
-| ten transistor cycles: count, divider and sign | all met | all met | codes as expected, no verdict printed |
-| analog power in the transistor run | 10.7 mW | 13.14 mW | not finished |
-| model agreement on per-cycle corrections (model and schematic) | 16.9% | 9.15% | 49.7% at 8448b62 by hand, not finished in CI |
+| delay and lag of the preset's code response | 4.4 ns, 2.8 ns | 7.6 ns, 1.7 ns | 2.2 ns, 2.6 ns |
+| settling run from 12 TDC steps: cycles into 16 ± 2, lock detector after | 10, 42 | 9, 41 | 10, 42 |
+| ten transistor cycles: count, divider and sign | all met | all met | all met |
+| analog power in the transistor run | 10.7 mW | 13.14 mW | 9.99 mW |
+| model agreement on per-cycle corrections (model and schematic) | 16.9% | 9.15% | 41.5%, missed |
+
+![Lock transient at tt, schematic](img/lock_transient.png)
+
+The plot is drawn by `doc/plots.py` from the loop bench's log at tt in the same run: the settling run from 12 TDC steps and the ten transistor cycles from their held start.
 
 The logic's power is not reported yet, because the flow is not built.
 
 ## Known limits of this version
 
-- The estimated jitter is 14.92 ps at tt, within the specification's 15 ps but over its 12 ps stretch and the budget's 10.4 ps. The control path (about 11 ps) and the swing loop (about 6.5 ps) miss their lines.
+- The estimated jitter is 14.87 ps at tt, within the specification's 15 ps but over its 12 ps stretch and the budget's 10.4 ps. The control path (about 11 ps) and the swing loop (about 6.5 ps) miss their lines.
 - The model's corrections after a phase step differ from the transistor run's by more than 20% at ff (model agreement, `doc/notes/model-agreement.md`).
 - The loads cannot keep the planned overdrive of 1.2 times the swing at 400 MHz, because pfet_01v8 at 0.3 um has a threshold of 0.94 to 1.08 V and pgate must stay at 0.2 V or more at the ss top band (0.222 V there). The swing row, which stands for it, is met.
 - The V-to-I's pass device is at the edge of saturation at the 800 MHz code of the ss extraction check and in triode at the very top code (`doc/notes/ring-extraction-headroom.md`).
 - The TDC tap is 35.8 ps at tt against a planned 33 to 35 ps, and its calibration codes differ from half a period by -0.44 taps at tt and -1.81 at ff.
+- In the model, hops to 400 MHz at tt do not stay within 0.1% within 4 us (6.3 to 8.0 us), because one N = 8 LSB there is 1.3 to 1.4 per mille of 400 MHz and single periods of the dither read 0.11% low. The specification's 400 to 800 MHz row is met (`doc/notes/model-hop-400.md`).
 - The supply sensitivity misses the specification's stretch limit of 0.3%/% at tt and ff.
 - At a 25 ps time step the simulated ring runs about 0.12% slow against a 10 ps step, so a frequency to one fine LSB depends on the deck's time points.
 

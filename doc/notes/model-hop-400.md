@@ -11,6 +11,8 @@ The plant files in `tests/cases` were written again from the model bench's param
 
 The specification's `hop_settling` row is the 400 to 800 MHz hop, and it is met at three corners (2.44, 2.48 and 2.46 us in that CI run). The 800 to 400 MHz hops settle within 3.3 us at ss and ff on their own plant files (eight cases a corner were run by hand).
 
+The logic bench runs the same kind of case on the plant files. In the clean-clone CI run at fd17685, the first on the new files, nine of its 142 cases failed: the 800 to 400 MHz hops at tt with the stored code off by -87, -21, -3, +21 and +87 LSB (222 to 251 cycles against 200) and at ff off by -87, -21, +3 and +87 LSB (225 to 254 cycles). Every 400 to 800 MHz hop passed at the three corners. The nine cases stay in as listed misses in `tests/cases/logic_listed_misses.txt`, and the logic bench then passed with them (`signoff sim signoff/skytileclock.toml logic --corner tt_27C_1v80`).
+
 ## Cause
 
 - The N = 8 fine step at tt is now 516.6 kHz on the band's mean and 527.8 kHz at the lock code, against 418.7 kHz on the plant of 40d137a. One LSB is 1.3 to 1.4 per mille of 400 MHz.

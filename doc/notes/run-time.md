@@ -6,20 +6,23 @@ Every bench prints its wall time, and every figure here was taken with at most o
 
 The plan's budget is about 200 core-minutes for the whole CI run (loop bench 75, model 30, buffer 45, osc, noise method and logic 20, faults 30), so a 2-core machine still finishes within CI's 120 minutes.
 
-The clean-clone `.ci/run` at f8a1515 (8 cores, empty HOME, CI=true) was stopped after 55 minutes, while the loop bench's ff corner sat in the frozen twin's operating point. Core time by bench, from the run folders' file times:
+The clean-clone `.ci/run` at b0d2a6f (8 cores, empty HOME, CI=true, nothing else running) took 46.2 minutes of wall time and 209 minutes of user and system time (bash `time`), and ended SIGNOFF OPEN. The spec check took 33 minutes and the faults 11.5. Core time by bench, from the run folders' file times, and for the loop bench the sum of its ngspice runs' elapsed times, since it runs two at a time:
 
 | Bench | Runs | Longest run (minutes) | Core-minutes |
 |---|---|---|---|
-| loop | 3 | 45.9 (tt), ff unfinished at 55 | 124 when stopped |
-| buffer | 39 | 3.1 | 68.0 |
-| model | 3 | 18.2 | 50.9 |
-| osc | 3 | 4.1 | 10.9 |
-| noise_method | 1 | 4.7 | 4.7 |
-| logic | 1 | 3.2 | 3.2 |
+| loop | 3 | 33.0 (ff) | 130.0 |
+| buffer | 39 | 2.8 | 51.5 |
+| model | 3 | 12.9 | 36.0 |
+| osc | 3 | 3.5 | 9.6 |
+| noise_method | 1 | 4.2 | 4.2 |
+| logic | 1 | 3.1 | 3.1 |
+| faults | 2 | 11.5 | 14.4 |
 
-The spec check had used about 262 core-minutes when it was stopped, and the faults (a model bench at tt and the logic bench, about 20 core-minutes by hand) had not started. The loop bench's steps at tt were tuning 462 s, TDC step 72 s, transistor run 719 s, frozen twin 307 s, code response 105 s and settling run 566 s in the run at 848ae0b, whose osc, buffer, model, noise method and logic figures equal those at f8a1515. The run at 848ae0b was stopped after 42 minutes for the same kind of hang in the transistor run's own operating point at ff.
+The benches' sum (249) is over the user and system time because a run's wall time includes its waits for a core. The loop bench's steps at tt, ss and ff were tuning 408, 383 and 626 s, TDC step 72, 73 and 85 s, transistor run 861, 788 and 943 s, twin 296, 257 and 349 s, code response 130, 121 and 152 s and settling run 693, 618 and 657 s.
 
-The budget is missed by about a third. What is left to cut is the loop bench's transistor run, twin and settling run (25 to 30 minutes a corner), the buffer bench's search runs (half of each sample's time points) and the model bench at tt (18 minutes under CI's load against 14 by hand).
+The run at fd17685, on the same host about two hours later and with the same decks (only the logic bench's plant files differ), took 59.9 minutes and 298 minutes of user and system time, every bench 30 to 45% slower (loop 184, buffer 78, model 60 core-minutes), so a run's time on this host can move by that much.
+
+The budget of about 200 core-minutes is met in user and system time at b0d2a6f and missed in the benches' own sum. The loop bench, at about 43 core-minutes a corner against 25, is the share left over, and its transistor run, settling run and twin are each at the length their figures need.
 
 ## Loop bench
 
