@@ -58,10 +58,10 @@ def lock_band(table, target=blocks.TARGET):
     return blocks.band_search(estimate, target), estimate
 
 
-def tuning(header, netlist, folder, vdd, band, middle, target=blocks.TARGET, max_step=None):
+def tuning(header, netlist, folder, vdd, band, middle, target=blocks.TARGET,
+           max_step=blocks.decks.MAX_STEP):
     """Fine step, frequency per current, lock code and carry steps of the lock band."""
     low_code, high_code = blocks.SLOPE_CODES
-    max_step = max_step or blocks.decks.MAX_STEP
     f_low = blocks.settled_frequency(header, netlist, folder, vdd, band, low_code, middle, max_step=max_step)
     f_high = blocks.settled_frequency(header, netlist, folder, vdd, band, high_code, middle, max_step=max_step)
     slope = (f_high - f_low) / (high_code - low_code)
@@ -109,11 +109,11 @@ def responses(header, netlist, folder, vdd, band, tuned):
     return result
 
 
-def dco_check(header, netlist, folder, vdd, band, tuned, max_step=None):
+def dco_check(header, netlist, folder, vdd, band, tuned, max_step=blocks.decks.MAX_STEP):
     """The DCO's own step at the lock code, and the step that the tail current predicts."""
     fine = tuned["fine"]
     dco = blocks.dco_frequency_step(header, netlist, folder, vdd, band, fine, fine + 1, settle=STEP_SETTLE,
-                                    max_step=max_step or blocks.decks.MAX_STEP)
+                                    max_step=max_step)
     currents = tuned["currents"]
     predicted = dco["frequency_hz"] * ((currents[fine + 1] / currents[fine]) ** tuned["exponent"] - 1)
     error = 100 * (predicted / dco["step_hz"] - 1)
