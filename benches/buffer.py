@@ -23,17 +23,16 @@ TARGETS_MHZ = (800.0, 400.0)
 FREQUENCY_TOLERANCE = 0.05
 GATE_GAIN_LIMITS = (3.0, 20.0)
 
-# The full search plan brackets both targets at every corner. At a sign-off corner the code
-# that brackets neither target there is left out, which leaves the picked codes and gate
-# starts as the full plan gives them while the targets lie between the corner's codes. A
-# target beyond them by more than the reach sends the search back to the full plan.
+# The search opens on the plan's two middle codes and takes the next plan code outward while
+# a target lies more than the reach beyond the measured frequencies. A pick and a gate start
+# use only the points around their target, so a code further out would change neither.
 SEARCH_CODES = ((0, 32), (2, 128), (6, 128), (12, 128))
-CORNER_CODES = {
-    "tt_27C_1v80": SEARCH_CODES[:3],
-    "ss_125C_1v71": SEARCH_CODES[1:],
-    "ff_n40C_1v89": SEARCH_CODES[:3],
-}
+FIRST_CODES = SEARCH_CODES[1:3]
 SEARCH_REACH = 0.02
+# Past the plan's end a code is placed on the geometric ratio of the two nearest points. It
+# aims 10% beyond the target, because the ratio of a band step falls toward the top codes.
+PLACED_MARGIN = 0.10
+TOP_CODE = 15 * FINE_PER_BAND + 255
 
 # TIMING, ns
 # Each tile run holds ref_lost high for its first 2 ns. The operating point leaves the
@@ -164,10 +163,110 @@ def pick_codes(points, target_hz):
     segment = int(np.clip(np.searchsorted(hertz, target_hz) - 1, 0, len(codes) - 2))
     slope = (hertz[segment + 1] - hertz[segment]) / (codes[segment + 1] - codes[segment])
     code = codes[segment] + (target_hz - hertz[segment]) / slope
-    code = float(np.clip(code, 0, 15 * FINE_PER_BAND + 255))
+    return split_code(code)
+
+
+def gate_for(starts, target_hz):
+    """Gate starts [p, n] for target_hz from (frequency, [p, n]) pairs in any order.
+
+    They are interpolated in frequency and held at the end values beyond the pairs. A slow
+    search code can hold too few cycles for a gate start, so it has no pair.
+    """
+    if not starts:
+        raise MeasureError("no search code gave enough cycles for the buffer gate start")
+    ordered = sorted(starts, key=lambda start: start[0])
+    try:
+        hertz = np.array([frequency for frequency, _ in ordered], dtype=float)
+        gates = np.array([start for _, start in ordered], dtype=float)
+    except ValueError as error:
+        raise MeasureError("a buffer gate start is not usable") from error
+    if gates.shape != (len(ordered), 2) or not (np.all(np.isfinite(hertz)) and np.all(np.isfinite(gates))):
+        raise MeasureError("a buffer gate start is not usable")
+    if np.any(np.diff(hertz) <= 0):
+        raise MeasureError("two gate starts share a frequency")
+    return [float(np.interp(target_hz, hertz, gates[:, side])) for side in (0, 1)]
+
+
+def split_code(code):
+    """Band and fine code for a position in band * FINE_PER_BAND + fine, fine at or above 32."""
+    code = float(np.clip(code, 0, TOP_CODE))
     band = int(np.clip(math.floor((code - 32) / FINE_PER_BAND), 0, 15))
     fine = int(np.clip(round(code - band * FINE_PER_BAND), 0, 255))
     return band, fine
+
+
+def code_position(band, fine):
+    return band * FINE_PER_BAND + fine
+
+
+def placed_code(points, target_hz):
+    """Code at which the frequency reaches target_hz on the geometric ratio of two points."""
+    (band1, fine1, hertz1), (band2, fine2, hertz2) = points
+    code1, code2 = code_position(band1, fine1), code_position(band2, fine2)
+    values = np.array([hertz1, hertz2, target_hz], dtype=float)
+    if not (np.all(np.isfinite(values)) and np.all(values > 0)) or code1 == code2:
+        raise MeasureError("the points for a placed code are not usable")
+    if (hertz2 - hertz1) * (code2 - code1) <= 0:
+        raise MeasureError("frequency does not rise with the code")
+    per_code = math.log(hertz2 / hertz1) / (code2 - code1)
+    return split_code(code1 + math.log(target_hz / hertz1) / per_code)
+
+
+def next_search_code(points, tried):
+    """Next search code after the codes in tried, or None once both targets are in reach.
+
+    points holds (band, fine, frequency) of the tried codes that gave one. A tried code
+    without a point ran too slow for a frequency, so nothing below it is tried.
+    """
+    tried = [tuple(code) for code in tried]
+    if len(set(tried)) != len(tried):
+        raise MeasureError("a search code ran twice")
+    for first in FIRST_CODES:
+        if first not in tried:
+            return first
+
+    measured = {}
+    for point in points:
+        if len(point) != 3:
+            raise MeasureError(f"search point {point} is not band, fine and frequency")
+        band, fine, hertz = point
+        if (band, fine) not in tried or (band, fine) in measured:
+            raise MeasureError(f"search point {band} {fine} is not one of the tried codes")
+        if not (math.isfinite(hertz) and hertz > 0):
+            raise MeasureError(f"search code {band} {fine} has no usable frequency")
+        measured[(band, fine)] = hertz
+    ordered = sorted(measured, key=lambda code: code_position(*code))
+    hertz = [measured[code] for code in ordered]
+    if any(later <= earlier for earlier, later in zip(hertz, hertz[1:])):
+        raise MeasureError("frequency does not rise with the code")
+
+    low, high = min(TARGETS_MHZ) * 1e6, max(TARGETS_MHZ) * 1e6
+    positions = [code_position(*code) for code in tried]
+    sides = []
+    if not measured:
+        sides.append(1)
+    else:
+        if code_position(*ordered[0]) == min(positions) and hertz[0] * (1 - SEARCH_REACH) > low:
+            sides.append(-1)
+        if hertz[-1] * (1 + SEARCH_REACH) < high:
+            sides.append(1)
+
+    # Beyond means past every tried code on that side, and past the plan for a placed code
+    for side in sides:
+        edge = min(positions) if side < 0 else max(positions)
+        beyond = sorted((code for code in SEARCH_CODES if side * (code_position(*code) - edge) > 0),
+                        key=lambda code: side * code_position(*code))
+        if beyond:
+            return beyond[0]
+        plan_end = max(side * code_position(*code) for code in SEARCH_CODES)
+        if any(side * position > plan_end for position in positions) or len(ordered) < 2:
+            continue
+        pair = ordered[:2] if side < 0 else ordered[-2:]
+        target = low * (1 - PLACED_MARGIN) if side < 0 else high * (1 + PLACED_MARGIN)
+        code = placed_code([(*code, measured[code]) for code in pair], target)
+        if side * (code_position(*code) - edge) > 0:
+            return code
+    return None
 
 
 # DECKS
@@ -189,6 +288,7 @@ SEARCH_VECTORS = ["v(ck_main)", "v(outp)", "v(outn)", "v(xbufp.gate)", "v(xbufn.
                   "v(xbufn.first)"]
 TILE_VECTORS = ["v(tile_clk)", "i(vbuffer)", "i(vswitch)"]
 GATE_PARAMETERS = ("gate_start_p", "gate_start_n")
+STEP_DONE = "search step done"
 
 # One run of the whole circuit: its data file, its stop time in ns, the start of each buffer
 # gate, and the PWL points of every source by name
@@ -279,20 +379,24 @@ def switch_part(sources):
     ]
 
 
-def search_deck(env, vdd, data, plan):
+def search_deck(env, vdd, code):
     # The oscillator and buffers come first in both decks, so they draw the same mismatch
-    band, fine = plan[0]
     codes = []
-    for name, bit in zip(CODE_NAMES, bits(band, 4) + bits(fine, 8)):
+    for name, bit in zip(CODE_NAMES, bits(code[0], 4) + bits(code[1], 8)):
         codes.append(f"v{name} {name}_s 0 dc {bit * vdd}")
         codes.append(f"xd{name} {name}_s vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2")
-    control = []
-    for number, (band, fine) in enumerate(plan):
-        if number:
-            for name, bit in zip(CODE_NAMES, bits(band, 4) + bits(fine, 8)):
-                control.append(f"alter v{name} dc = {bit * vdd}")
-        control += [f"tran 25p {SEARCH_STOP}n", f"wrdata {data}_{number}.txt {' '.join(SEARCH_VECTORS)}"]
-    return deck(env, vdd, codes, control, saved=SEARCH_VECTORS)
+    return deck(env, vdd, codes, [], saved=SEARCH_VECTORS)
+
+
+def search_step(data, number, code, vdd):
+    """Commands that run one search code, the first code being the deck's own."""
+    commands = []
+    if number:
+        commands += [f"alter v{name} dc = {bit * vdd}"
+                     for name, bit in zip(CODE_NAMES, bits(code[0], 4) + bits(code[1], 8))]
+    commands += [f"tran 25p {SEARCH_STOP}n", f"wrdata {data}_{number}.txt {' '.join(SEARCH_VECTORS)}",
+                 f"echo {STEP_DONE}"]
+    return commands
 
 
 def tile_inputs(vdd, code_steps, select, lost, ref_stop):
@@ -366,43 +470,78 @@ def simulate(folder, name, text):
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT,
                                 cwd=folder)
-    body = log.read_text()
-    if result.returncode != 0 or "rror" in body or "simulation interrupted" in body.lower():
+    if result.returncode != 0 or failed(log.read_text()):
         raise MeasureError(f"ngspice failed on {deck.name}, see {log}")
 
 
-def search(env, folder, name, plan, vdd):
-    """Search points (band, fine, frequency) and gate starts (frequency, [p, n]) of a plan."""
+def failed(text):
+    return "rror" in text or "simulation interrupted" in text.lower()
+
+
+def step(process, log, commands):
+    """Send commands to an ngspice in pipe mode and wait for the step's closing echo."""
+    process.stdin.write("\n".join(commands) + "\n")
+    process.stdin.flush()
+    lines = []
+    while True:
+        line = process.stdout.readline()
+        if not line:
+            raise MeasureError("ngspice ended in the middle of a search step")
+        log.write(line)
+        # The command echo also holds the marker, so only a bare line closes the step
+        if line.strip() == STEP_DONE:
+            break
+        lines.append(line)
+    if failed("".join(lines)):
+        raise MeasureError("ngspice failed on a search step, see its log")
+
+
+def search(env, folder, name, vdd):
+    """Search points (band, fine, frequency) and gate starts (frequency, [p, n]).
+
+    ngspice runs in pipe mode, so that one process and one expansion of the kit serve
+    every code while each code follows from the frequencies before it.
+    """
     data = folder / name
-    simulate(folder, name, search_deck(env, vdd, data, plan))
     level = vdd / 2
     points = []
     starts = []
-    for number, (band, fine) in enumerate(plan):
-        waves = load_wrdata(f"{data}_{number}.txt",
-                            ["ck_main", "outp", "outn", "gate_p", "gate_n", "first_p", "first_n"])
-        t, v = waves["ck_main"]
-        wt, wv = window(t, v, SEARCH_START * NS, (SEARCH_STOP - 0.5) * NS)
+    tried = []
+    code = next_search_code(points, tried)
+    deck_file = folder / f"{name}.sp"
+    deck_file.write_text(search_deck(env, vdd, code))
+    with open(folder / f"{name}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-p", str(deck_file)], stdin=subprocess.PIPE,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, cwd=folder)
         try:
-            points.append((band, fine, frequency(wt, wv, level)))
-        except MeasureError:
-            # The lowest code can be too slow at the slow corner and is then left out
-            print(f"search code {band} {fine} gave too few cycles", file=sys.stderr)
-            continue
-        edges = crossings(wt, wv, level, "rise")
-        if len(edges) >= 5:
-            starts.append((points[-1][2], [gate_start(t, waves["out" + side][1], waves["gate_" + side][1],
-                                                      waves["first_" + side][1], edges) for side in "pn"]))
+            while code is not None:
+                number = len(tried)
+                step(process, log, search_step(data, number, code, vdd))
+                tried.append(code)
+                waves = load_wrdata(f"{data}_{number}.txt",
+                                    ["ck_main", "outp", "outn", "gate_p", "gate_n", "first_p", "first_n"])
+                t, v = waves["ck_main"]
+                wt, wv = window(t, v, SEARCH_START * NS, (SEARCH_STOP - 0.5) * NS)
+                try:
+                    hertz = frequency(wt, wv, level)
+                except MeasureError:
+                    print(f"search code {code[0]} {code[1]} gave too few cycles", file=sys.stderr)
+                else:
+                    points.append((*code, hertz))
+                    edges = crossings(wt, wv, level, "rise")
+                    if len(edges) >= 5:
+                        starts.append((hertz, [gate_start(t, waves["out" + side][1], waves["gate_" + side][1],
+                                                          waves["first_" + side][1], edges) for side in "pn"]))
+                code = next_search_code(points, tried)
+        finally:
+            process.stdin.close()
+            log.write(process.stdout.read())
+            process.wait()
+    if process.returncode != 0:
+        raise MeasureError(f"ngspice failed on {deck_file.name}")
+
+    points.sort(key=lambda point: code_position(point[0], point[1]))
     return points, starts
-
-
-def search_covers(points, codes):
-    """True when every code gave a frequency and both targets lie within reach of them."""
-    if len(points) != codes:
-        return False
-    hertz = [frequency for _, _, frequency in points]
-    return all(min(hertz) * (1 - SEARCH_REACH) <= target * 1e6 <= max(hertz) * (1 + SEARCH_REACH)
-               for target in TARGETS_MHZ)
 
 
 # BENCH
@@ -414,18 +553,9 @@ def run():
     vdd = float(env["SIGNOFF_VDD"])
     level = vdd / 2
 
-    plan = CORNER_CODES.get(os.environ.get("SIGNOFF_CORNER", ""), SEARCH_CODES)
-    points, starts = search(env, folder, "buffer_search", plan, vdd)
-    if plan != SEARCH_CODES and not search_covers(points, len(plan)):
-        print("the corner's search codes miss a target, so the full plan runs", file=sys.stderr)
-        points, starts = search(env, folder, "buffer_search_full", SEARCH_CODES, vdd)
+    points, starts = search(env, folder, "buffer_search", vdd)
 
-    # A slow search code can hold too few cycles for the gate estimate, and is left out of it
-    if not starts:
-        raise MeasureError("no search code gave enough cycles for the buffer gate start")
-    gates = {target: [float(np.interp(target * 1e6, [hertz for hertz, _ in starts],
-                                      [start[side] for _, start in starts])) for side in (0, 1)]
-             for target in TARGETS_MHZ}
+    gates = {target: gate_for(starts, target * 1e6) for target in TARGETS_MHZ}
     high = pick_codes(points, TARGETS_MHZ[0] * 1e6)
     low = pick_codes(points, TARGETS_MHZ[1] * 1e6)
     found = ", ".join(f"{band} {fine} at {hertz / 1e6:.0f} MHz" for band, fine, hertz in points)

@@ -1,3 +1,5 @@
+import io
+
 import numpy as np
 import pytest
 
@@ -143,6 +145,26 @@ def test_gate_start_lands_on_the_settled_bias(shift, offset):
     assert buffer.gate_start(t, ring, gate, first, edges) == pytest.approx(settled - shift, abs=3e-4)
     with pytest.raises(MeasureError):
         buffer.gate_start(t, ring, gate, first, edges[:3])
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (1, 2, 0), (2, 0, 1)])
+def test_gate_for_interpolates_in_frequency_whatever_the_order(order):
+    starts = [(500e6, [0.80, 0.90]), (700e6, [0.84, 0.86]), (1100e6, [0.92, 0.78])]
+    starts = [starts[number] for number in order]
+    assert buffer.gate_for(starts, 600e6) == pytest.approx([0.82, 0.88])
+    assert buffer.gate_for(starts, 900e6) == pytest.approx([0.88, 0.82])
+    assert buffer.gate_for(starts, 400e6) == pytest.approx([0.80, 0.90])
+
+
+def test_gate_for_rejects_missing_or_garbled_starts():
+    with pytest.raises(MeasureError):
+        buffer.gate_for([], 400e6)
+    with pytest.raises(MeasureError):
+        buffer.gate_for([(500e6, [0.8, float("nan")]), (700e6, [0.84, 0.86])], 600e6)
+    with pytest.raises(MeasureError):
+        buffer.gate_for([(500e6, [0.8]), (700e6, [0.84, 0.86])], 600e6)
+    with pytest.raises(MeasureError):
+        buffer.gate_for([(500e6, [0.8, 0.9]), (500e6, [0.84, 0.86])], 600e6)
 
 
 # CODE SEARCH
@@ -306,54 +328,169 @@ def test_tile_deck_rejects_an_incomplete_run():
         buffer.tile_deck(ENV, VDD, [runs[0]._replace(stop=0)])
 
 
-def test_search_deck_saves_what_the_search_reads():
-    lines = buffer.search_deck(ENV, VDD, "search", buffer.SEARCH_CODES).splitlines()
-    saved = ".save v(ck_main) v(outp) v(outn) v(xbufp.gate) v(xbufn.gate) v(xbufp.first) v(xbufn.first)"
-    assert saved in lines
-    writes = [line for line in lines if line.startswith("wrdata")]
-    assert writes == [f"wrdata search_{number}.txt {saved[6:]}" for number in range(len(buffer.SEARCH_CODES))]
-    assert sum(line.startswith("tran 25p") for line in lines) == len(buffer.SEARCH_CODES)
-
-
-def test_search_deck_runs_the_given_plan():
-    plan = ((2, 128), (6, 128), (12, 128))
-    lines = buffer.search_deck(ENV, VDD, "search", plan).splitlines()
-    assert sum(line.startswith("tran 25p 18.5n") for line in lines) == 3
-    assert [line for line in lines if line.startswith("wrdata")][-1].startswith("wrdata search_2.txt")
-    # band 2 fine 128 first, then band 6 and band 12 by alter
+def test_search_deck_starts_on_its_code_and_saves_what_the_search_reads():
+    lines = buffer.search_deck(ENV, VDD, (2, 128)).splitlines()
+    assert ".save v(ck_main) v(outp) v(outn) v(xbufp.gate) v(xbufn.gate) v(xbufp.first) v(xbufn.first)" in lines
     assert "vb1 b1_s 0 dc 1.8" in lines and "vb2 b2_s 0 dc 0.0" in lines
     assert "vf7 f7_s 0 dc 1.8" in lines and "vf6 f6_s 0 dc 0.0" in lines
-    control = lines[lines.index(".control"):]
-    assert control.count("alter vb3 dc = 1.8") == 1 and control.count("alter vb2 dc = 1.8") == 2
+    control = lines[lines.index(".control") + 1:lines.index(".endc")]
+    assert control == ["set num_threads=1"]
+
+
+def test_search_steps_alter_every_code_bit_after_the_first():
+    first = buffer.search_step("search", 0, (2, 128), VDD)
+    assert first[0] == "tran 25p 18.5n"
+    assert first[1] == "wrdata search_0.txt " + " ".join(buffer.SEARCH_VECTORS)
+    assert first[-1] == "echo " + buffer.STEP_DONE
+    later = buffer.search_step("search", 2, (12, 128), VDD)
+    alters = [line for line in later if line.startswith("alter")]
+    assert len(alters) == 12
+    assert "alter vb3 dc = 1.8" in alters and "alter vb0 dc = 0.0" in alters
+    assert "alter vf7 dc = 1.8" in alters and "alter vf6 dc = 0.0" in alters
+    assert later[len(alters):] == ["tran 25p 18.5n", "wrdata search_2.txt " + " ".join(buffer.SEARCH_VECTORS),
+                                   "echo " + buffer.STEP_DONE]
+
+
+class PipedSpice:
+    """Stands in for ngspice in pipe mode, answering each step with the given output."""
+
+    def __init__(self, output):
+        self.stdin = io.StringIO()
+        self.stdout = io.StringIO(output)
+
+
+def test_step_waits_for_the_bare_marker(tmp_path):
+    output = ("ngspice 3 -> echo search step done\nNo. of Data Rows : 771\nsearch step done\n"
+              "later step\n")
+    process = PipedSpice(output)
+    log = io.StringIO()
+    buffer.step(process, log, ["tran 25p 18.5n", "echo search step done"])
+    assert process.stdin.getvalue() == "tran 25p 18.5n\necho search step done\n"
+    assert log.getvalue().endswith("search step done\n") and "later step" not in log.getvalue()
+
+
+@pytest.mark.parametrize("output", ["Error: timestep too small\nsearch step done\n",
+                                    "simulation interrupted\nsearch step done\n",
+                                    "ngspice 3 -> echo search step done\n"])
+def test_step_fails_on_an_error_or_an_early_end(output):
+    with pytest.raises(MeasureError):
+        buffer.step(PipedSpice(output), io.StringIO(), ["echo search step done"])
 
 
 # SEARCH PLAN
 
-def test_corner_plans_are_runs_of_the_full_plan():
-    full = list(buffer.SEARCH_CODES)
-    for plan in buffer.CORNER_CODES.values():
-        assert len(plan) >= 2
-        start = full.index(plan[0])
-        assert full[start:start + len(plan)] == list(plan)
+def geometric_dco(scale):
+    """Frequency that rises by 1.6 over every four bands, scaled for a corner."""
+    def dco(band, fine):
+        return scale * 300e6 * np.exp(buffer.code_position(band, fine) / 1610)
+    return dco
 
 
-def test_search_covers_targets_between_its_points():
-    points = [(0, 32, 380e6), (2, 128, 700e6), (6, 128, 1100e6)]
-    assert buffer.search_covers(points, 3)
+def searched(dco, slowest=0.0):
+    points, tried = [], []
+    code = buffer.next_search_code(points, tried)
+    while code is not None:
+        tried.append(code)
+        if dco(*code) > slowest:
+            points.append((*code, dco(*code)))
+        code = buffer.next_search_code(points, tried)
+        assert len(tried) <= 6
+    return tried, points
 
 
-@pytest.mark.parametrize("lowest, highest", [(380e6, 790e6), (406e6, 1100e6)])
-def test_search_covers_a_target_just_beyond_its_points(lowest, highest):
-    points = [(2, 128, lowest), (6, 128, 600e6), (12, 128, highest)]
-    assert buffer.search_covers(points, 3)
+def table(frequencies):
+    return lambda band, fine: frequencies[(band, fine)]
 
 
-@pytest.mark.parametrize("lowest, highest", [(380e6, 780e6), (410e6, 1100e6)])
-def test_search_misses_a_target_beyond_its_reach(lowest, highest):
-    points = [(2, 128, lowest), (6, 128, 600e6), (12, 128, highest)]
-    assert not buffer.search_covers(points, 3)
+@pytest.mark.parametrize("frequencies, codes", [
+    ({(0, 32): 281e6, (2, 128): 528e6, (6, 128): 845e6, (12, 128): 1300e6}, [(2, 128), (6, 128), (0, 32)]),
+    ({(0, 32): 215e6, (2, 128): 398e6, (6, 128): 647e6, (12, 128): 939e6}, [(2, 128), (6, 128), (12, 128)]),
+    ({(0, 32): 382e6, (2, 128): 698e6, (6, 128): 1106e6, (12, 128): 1600e6}, [(2, 128), (6, 128), (0, 32)]),
+    ({(0, 32): 215e6, (2, 128): 409e6, (6, 128): 657e6, (12, 128): 948e6},
+     [(2, 128), (6, 128), (0, 32), (12, 128)]),
+])
+def test_search_takes_the_plan_codes_that_bracket_both_targets(frequencies, codes):
+    tried, points = searched(table(frequencies))
+    assert tried == codes
+    hertz = [point[2] for point in points]
+    assert min(hertz) * (1 - buffer.SEARCH_REACH) <= 400e6 and max(hertz) * (1 + buffer.SEARCH_REACH) >= 800e6
 
 
-def test_search_misses_when_a_code_dropped_out():
-    points = [(2, 128, 398e6), (6, 128, 647e6), (12, 128, 939e6)]
-    assert not buffer.search_covers(points[1:], 3)
+@pytest.mark.parametrize("lowest, highest, codes", [
+    (406e6, 790e6, 2),
+    (409e6, 790e6, 3),
+    (406e6, 780e6, 3),
+])
+def test_search_stops_within_the_reach(lowest, highest, codes):
+    frequencies = {(0, 32): 200e6, (2, 128): lowest, (6, 128): highest, (12, 128): 1200e6}
+    tried, _ = searched(table(frequencies))
+    assert len(tried) == codes
+
+
+def test_search_goes_no_lower_than_a_code_too_slow_to_measure():
+    frequencies = {(0, 32): 150e6, (2, 128): 420e6, (6, 128): 900e6, (12, 128): 1300e6}
+    tried, points = searched(table(frequencies), slowest=200e6)
+    assert tried == [(2, 128), (6, 128), (0, 32)]
+    assert buffer.next_search_code(points, tried) is None
+
+
+def test_search_places_one_code_past_a_slow_plan():
+    dco = geometric_dco(0.55)
+    tried, points = searched(dco)
+    assert tried[:3] == [(2, 128), (6, 128), (12, 128)]
+    assert len(tried) == 4
+    assert dco(*tried[3]) > 800e6 * (1 + buffer.PLACED_MARGIN / 2)
+    assert buffer.code_position(*tried[3]) > buffer.code_position(12, 128)
+
+
+def test_search_places_one_code_below_a_fast_plan():
+    tried, _ = searched(geometric_dco(1.4))
+    assert tried == [(2, 128), (6, 128), (0, 32), (0, 0)]
+
+
+def test_search_places_no_second_code_past_the_plan():
+    dco = geometric_dco(0.2)
+    tried, points = searched(dco)
+    assert tried == [(2, 128), (6, 128), (12, 128), (15, 255)]
+    assert max(point[2] for point in points) < 800e6
+    assert buffer.next_search_code(points, tried) is None
+
+
+@pytest.mark.parametrize("target", [400e6, 800e6, 1.1e9])
+def test_placed_code_lands_on_a_geometric_dco(target):
+    dco = geometric_dco(1.0)
+    pair = [(6, 128, dco(6, 128)), (12, 128, dco(12, 128))]
+    band, fine = buffer.placed_code(pair, target)
+    assert abs(dco(band, fine) / target - 1) < 1e-3
+    assert buffer.placed_code(pair[::-1], target) == (band, fine)
+
+
+def test_placed_code_rejects_unusable_points():
+    with pytest.raises(MeasureError):
+        buffer.placed_code([(2, 128, 600e6), (6, 128, 500e6)], 800e6)
+    with pytest.raises(MeasureError):
+        buffer.placed_code([(2, 128, 600e6), (2, 128, 600e6)], 800e6)
+    with pytest.raises(MeasureError):
+        buffer.placed_code([(2, 128, float("nan")), (6, 128, 700e6)], 800e6)
+    with pytest.raises(MeasureError):
+        buffer.placed_code([(2, 128, 600e6), (6, 128, 700e6)], -1.0)
+    with pytest.raises(ValueError):
+        buffer.placed_code([(2, 128, 600e6)], 800e6)
+
+
+def test_search_rejects_garbled_points():
+    tried = [(2, 128), (6, 128)]
+    with pytest.raises(MeasureError):
+        buffer.next_search_code([(2, 128, float("nan")), (6, 128, 700e6)], tried)
+    with pytest.raises(MeasureError):
+        buffer.next_search_code([(2, 128, 500e6), (6, 128, -1.0)], tried)
+    with pytest.raises(MeasureError):
+        buffer.next_search_code([(2, 128, 700e6), (6, 128, 500e6)], tried)
+    with pytest.raises(MeasureError):
+        buffer.next_search_code([(2, 128, 500e6), (12, 128, 900e6)], tried)
+    with pytest.raises(MeasureError):
+        buffer.next_search_code([(2, 128, 500e6), (2, 128, 500e6)], tried)
+    with pytest.raises(MeasureError):
+        buffer.next_search_code([(2, 128, 500e6)], tried + [(2, 128)])
+    with pytest.raises(MeasureError):
+        buffer.next_search_code([(2, 128), (6, 128, 700e6)], tried)

@@ -20,19 +20,21 @@ A 100 uA current pulse of 0.2 ns into one ring node starts the ring from its bal
 
 The testbench runs two ngspice processes in `$SIGNOFF_DIR`, one after the other: the search, then the whole circuit, which runs the 400 MHz duty run and, after a reset, the hop (nominal run) or the 800 MHz duty run alone up to 26 ns (mismatch sample).
 
-1. Search. The oscillator and buffers alone, for 18.5 ns at each search code, measured from 5 ns. The full plan has four codes (band 0 fine 32, band 2 fine 128, band 6 fine 128, band 12 fine 128). The frequency at each code gives the codes for 800 and 400 MHz by piecewise-linear interpolation in band x 189 + fine. A code too slow to give two cycles is left out. The same run gives the start voltage of each buffer gate for both targets (see the note on buffer settling).
+1. Search. The oscillator and buffers alone, for 18.5 ns at each search code, measured from 5 ns. The plan has four codes (band 0 fine 32, band 2 fine 128, band 6 fine 128, band 12 fine 128), and the search runs only those it needs (below). The frequency at each code gives the codes for 800 and 400 MHz by piecewise-linear interpolation in band x 189 + fine. A code too slow to give two cycles is left out. The same run gives the start voltage of each buffer gate for both targets (see the note on buffer settling).
 2. Duty at 400 MHz. The whole circuit for 42.5 ns at the 400 MHz code with sel = 1, and the duty window from 15 to 42 ns.
 3. Hop. The whole circuit for 210 ns on the sequence below.
 
-At the three sign-off corners the search runs three of the four codes, the ones that bracket the two targets there:
+The search opens on band 2 fine 128 and band 6 fine 128. It then runs the next plan code outward on each side where a target lies more than 2% beyond the frequencies measured so far, and stops once both targets are within that reach. ngspice runs the search in pipe mode, so the testbench reads each code's data before it sends the next one, and every code runs in the same process. A code too slow to give a frequency ends the search downward. When a target still lies beyond the plan's last code on its side, one more code is placed past it on the geometric ratio of the two nearest points, aimed 10% beyond the target because the gain of a band step falls toward the top codes. The search stops after that code, and a miss is caught by the frequency check after the run.
 
-| Corner | Search codes (band, fine) |
+The interpolation uses only the two codes around a target, and the gate start only the codes with five rising edges around it. While both targets lie between the codes that ran, a plan code left out therefore changes neither. A target up to 2% outside them is reached by extrapolation, which from the nominal ss frequencies can land up to about 4 fine steps from the full plan's pick. The nominal runs took these codes, in this order:
+
+| Corner | Codes run (band fine at MHz) |
 |---|---|
-| tt_27C_1v80 | 0 32, 2 128, 6 128 |
-| ss_125C_1v71 | 2 128, 6 128, 12 128 |
-| ff_n40C_1v89 | 0 32, 2 128, 6 128 |
+| tt_27C_1v80 | 2 128 at 528, 6 128 at 845, 0 32 at 281 |
+| ss_125C_1v71 | 2 128 at 398, 6 128 at 647, 12 128 at 939 |
+| ff_n40C_1v89 | 2 128 at 698, 6 128 at 1106, 0 32 at 382 |
 
-The interpolation uses only the two codes around a target, and the gate start only the codes with five rising edges around it, so while both targets lie between the corner's codes the code left out changes neither. At tt and ff band 12 runs above 1.2 GHz. At ss band 0 fine 32 runs near 200 MHz, too slow for a gate start, and a sample whose band 2 fine 128 runs just above 400 MHz takes its 400 MHz code by extrapolation from band 2 and band 6. From the nominal ss frequencies that pick can lie up to about 4 fine steps from the full plan's. When a target lies more than 2% beyond the corner's codes, or a code gives too few cycles, the testbench runs the full plan in a second search deck, and at any other corner it runs the full plan at once.
+These are the three codes that a table keyed by corner gave before, and the search data of every code was byte for byte the same as when they ran in ascending order (see the section on the buffer bench in the note on run time). At tt and ff band 12 runs above 1.2 GHz. At ss band 0 fine 32 runs near 200 MHz, too slow for a gate start. A sample whose band 2 fine 128 runs more than 2% above 400 MHz (one ss sample of twelve in CI) adds band 0 fine 32 and band 12 fine 128 to the same process.
 
 Every whole-circuit run starts with ref_lost high for its first 2 ns. The operating point leaves the reference side of the switch enabled, and the pulse clears it, so the DCO reaches tile_clk within a few of its own cycles (3 to 6 ns). Without it the DCO took over only after the reference's falling edges at 15.2 and 35.2 ns, which cost 40 ns of every run. Once ref_lost is low again the reference side stays off, because its request is held low while sel is high.
 
@@ -63,7 +65,7 @@ Each select change is placed just before a falling edge of the reference, so no 
 
 The testbench exits non-zero when a simulation fails, when a window holds too few cycles, when the tile clock in a window is more than 5% off its target frequency, or when fewer than 8 tile-clock rising edges follow ref_lost. The figures are printed before the last two checks, so a run that misses its frequency still shows them.
 
-The arithmetic is in `window`, `duty_in_window`, `duty_extremes`, `shortest_pulse`, `rising_edges_after`, `cycle_mean`, `gate_start` and `pick_codes`, with tests in `tests/test_buffer.py`.
+The arithmetic is in `window`, `duty_in_window`, `duty_extremes`, `shortest_pulse`, `rising_edges_after`, `cycle_mean`, `gate_start`, `gate_for`, `pick_codes`, `split_code`, `placed_code` and `next_search_code`, with tests in `tests/test_buffer.py`.
 
 ## Results
 

@@ -615,7 +615,51 @@ The planted fault (`tests/faults/bias_nbias_filter_left_out.patch` with `patch -
 
 ## Buffer bench
 
-The buffer testbench starts two ngspice processes for each corner and sample: the search, and the whole circuit (DCO, both buffers, clock switch and tile load) with its two runs. Every whole-circuit run begins with a 2 ns ref_lost pulse, so the DCO drives tile_clk from 3 to 6 ns instead of from about 40 ns. The latest change, three search codes at a sign-off corner and an 800 MHz window from 10 ns, comes first below. The start pulse and the change to one process for the whole circuit follow it.
+The buffer testbench starts two ngspice processes for each corner and sample: the search, and the whole circuit (DCO, both buffers, clock switch and tile load) with its two runs. Every whole-circuit run begins with a 2 ns ref_lost pulse, so the DCO drives tile_clk from 3 to 6 ns instead of from about 40 ns. The latest change, search codes chosen from the measured frequencies, comes first below. The three search codes at a sign-off corner with an 800 MHz window from 10 ns, the start pulse and the change to one process for the whole circuit follow it.
+
+### Search codes from the measured frequencies
+
+The search used to take three of its four plan codes from a table keyed by the corner's name and to run the whole plan again in a second process when they missed a target. It now opens on band 2 fine 128 and band 6 fine 128 and adds the next plan code outward only while a target lies more than 2% beyond the frequencies measured so far. ngspice runs it in pipe mode, so every code still runs in one process. The rule is given in the note on the buffer and switch testbench.
+
+At the three sign-off corners the rule runs the same three codes as the table, in another order, so a nominal run or a sample there costs three search runs and two processes as before. A corner, a drawn ring or a changed circuit outside the table used to pay the full plan of four codes, and now pays only the codes it needs. A sample such as CI's ss sample 3 at b0d2a6f (band 2 fine 128 at 409 MHz) ran three codes, then all four in a second process, seven runs in all, and now runs four codes in one process. A code past the plan's end is placed only when the whole plan leaves a target more than 2% beyond its frequencies, where the old bench could only extrapolate. That case costs one run more than the full plan did, and it cannot arise at a corner the plan brackets.
+
+#### Figures
+
+Before is the bench of bf6de9d, run from an exported copy of that commit, and after is the bench of this change. Both ran through `signoff sim signoff/skytileclock.toml buffer --corner CORNER -j 1 --samples 0` (at ff also `--samples 3 --seed 1`, which runs the nominal case again) on the circuit of bf6de9d, schematic. Run folders are under /work/runs/buffer/s20 (before_CORNER, after_CORNER, before_samples_ff_n40C_1v89, after_samples_ff_n40C_1v89). CI is the nominal run of each corner in the clean-clone CI run at b0d2a6f.
+
+| Run | duty_min_pct CI, before, after | duty_max_pct CI, before, after | min_pulse_ns CI, before, after |
+|---|---|---|---|
+| tt_27C_1v80 | 49.073, 49.073, 49.073 | 51.377, 51.377, 51.377 | 0.6046, 0.6046, 0.6046 |
+| ss_125C_1v71 | 50.610, 50.610, 50.610 | 52.895, 52.895, 52.895 | 0.5850, 0.5850, 0.5850 |
+| ff_n40C_1v89 | 47.126, 47.126, 47.126 | 50.418, 50.418, 50.418 | 0.6125, 0.6125, 0.6125 |
+
+The CI run drew other seeds, so the samples are compared with the before run alone.
+
+| ff_n40C_1v89 | duty_min_pct before, after | duty_max_pct before, after |
+|---|---|---|
+| sample 10001 | 46.911, 46.911 | 50.166, 50.166 |
+| sample 10002 | 47.678, 47.678 | 50.772, 50.772 |
+| sample 10003 | 47.579, 47.579 | 50.788, 50.788 |
+
+The picked codes, tile-clock frequencies and power figures printed on stderr are equal too. Every search data file of the new bench is byte for byte the file of the same code in the before run, and so are the whole-circuit data files, so running the codes out of order changes nothing.
+
+#### Run time
+
+Wall seconds of each run (search + whole-circuit deck, from the file times), and the number of ngspice processes on the 8-core machine, sampled every 15 s. Other sessions started their benches between the before and after runs.
+
+| Run | CI at b0d2a6f (s) | Before (s) | After (s) | ngspice processes before, after |
+|---|---|---|---|---|
+| tt_27C_1v80 | 137 | 108 (17 + 91) | 110 (19 + 91) | 1, 1 to 2 |
+| ss_125C_1v71 | 131 | 109 (23 + 85) | 145 (25 + 120) | 1, 1 to 6 |
+| ff_n40C_1v89 | 168 | 127 (24 + 103) | 192 (23 + 168) | 1, 3 to 6 |
+| ff_n40C_1v89, nominal beside the samples | | 179 (29 + 149) | 204 (28 + 175) | 3 to 4, 3 to 7 |
+| ff_n40C_1v89 sample 10001 | | 96 (36 + 60) | 97 (41 + 56) | 5 to 7, 2 to 3 |
+| ff_n40C_1v89 sample 10002 | | 115 (44 + 70) | 75 (24 + 51) | 5 to 7, 2 to 5 |
+| ff_n40C_1v89 sample 10003 | | 105 (39 + 65) | 102 (45 + 57) | 3 to 4, 3 |
+
+The after run at tt ran a working copy whose gate-start interpolation was later moved into its own function, which also sorts the starts by frequency. Every other after run ran the committed bench, which ran tt once more (final_tt_27C_1v80) and gave the same figures and data files in 166 s (29 + 138) beside 2 to 4 ngspice processes.
+
+The whole-circuit deck and its data are the same before and after, so the longer whole-circuit times at ss and ff come from the load alone. The search, the part that changed, took 17 to 24 s before and 19 to 25 s after for the nominal runs. The pipe mode adds no process and no expansion of the kit.
 
 ### Three search codes and an earlier 800 MHz window
 
