@@ -3,6 +3,7 @@ import argparse
 import json
 import math
 import os
+import resource
 import signal
 import subprocess
 import sys
@@ -35,7 +36,7 @@ RTL = ["pll_cosim.sv", "tdc_decode.sv", "loop_filter.sv", "sigma_delta.sv", "loc
 RATIO = int(os.environ.get("LOOP_N", "16"))
 TARGET = RATIO * F_REF
 # A corner runs one ngspice process at a time unless LOOP_JOBS or --jobs
-# allows more. CI gives it two.
+# allows more. CI gives it three.
 JOBS = int(os.environ.get("LOOP_JOBS", "1"))
 SETTLING_STEPS = 12               # starting phase error of the settling run, divider late
 # The settling run ends once the lock criterion can hold, and this cap lies
@@ -57,6 +58,9 @@ MODEL_REACH = 6                   # fine codes either side of the preset that th
 TWIN_CYCLES = 5
 TWIN_LIMIT = 0.1                  # TDC steps a cycle between the twin and the tuning
 REFERENCE_RAMP = 100e-12          # edges of the reference bridge
+LOGIC_DELAY = 10e-12              # of every d_cosim output
+REFERENCE_START = "reference_start.txt"   # first reference rise, written by the stimulus
+EDGE_TOLERANCE = 0.05e-12         # half the finest step that a twin's deck writes an edge in
 FRACTION_BITS = 4                 # of the logic's preset word
 HOLD_TIME = 1e-9                  # preset held on the code bits while d_cosim starts
 
@@ -510,7 +514,8 @@ def logic_lines(vdd, image, band, fine, drive, preset=True):
         " rise_delay=10p fall_delay=10p",
         f"alogic [{' '.join(digital_in)}] [{' '.join(digital_out)} ref_out_d done_d] logic",
         # ngspice lowers the case of model strings, so the image is named from the run folder.
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{image.name}"] delay=10p',
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{image.name}"]'
+        f' delay={LOGIC_DELAY * 1e12:g}p',
         f"alogic_out [{' '.join(held.get(net, net + '_d') for net in logic_out)} done_d]"
         f" [{' '.join(net + '_a' for net in logic_out)} done_a] from_logic",
         f".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
@@ -806,6 +811,47 @@ def locked_run(folder, header, leaves, vdd, corner, cycles=LOCKED_CYCLES):
 
 # FROZEN TWIN
 
+def stimulus_edges(text, count, ramp=REFERENCE_RAMP):
+    """The first count reference edges of a loop deck, where its bridge's
+    ramps cross mid-supply, from the stimulus's first rise in whole ps."""
+    if not text.endswith("\n") or not text.strip().isdigit():
+        raise MeasureError(f"the stimulus wrote {text!r} for its first reference rise")
+    first = int(text) + round((LOGIC_DELAY + ramp / 2) * 1e12)
+    period = round(T_REF * 1e12)
+    return [(first + k * period) * 1e-12 for k in range(count)]
+
+
+def stimulus_reference(path, ended, count=TWIN_CYCLES + 1, poll=1.0):
+    """The transistor run's reference edges, read as soon as its stimulus
+    starts the reference, or None once that run has failed. ended holds the
+    outcome of the run, "failed" or "done", once it is over."""
+    waited = time.monotonic()
+    while True:
+        outcome = ended.get("outcome")
+        text = path.read_text() if path.exists() else ""
+        if outcome == "failed" or decks.RUNS.stopped:
+            return None
+        if text.endswith("\n"):
+            note(f"frozen twin: reference of the transistor run known after"
+                 f" {time.monotonic() - waited:.1f} s")
+            return stimulus_edges(text, count)
+        if outcome == "done":
+            raise BenchError(f"the transistor run ended without writing {path.name}")
+        ended["event"].wait(poll)
+
+
+def same_reference(measured, used, tolerance=EDGE_TOLERANCE):
+    """Raise unless the twin's reference edges are the transistor run's first edges."""
+    measured = np.asarray(measured, dtype=float)
+    used = np.asarray(used, dtype=float)
+    if len(measured) < len(used):
+        raise BenchError(f"{len(measured)} reference edges in the transistor run, the twin"
+                         f" took {len(used)}")
+    apart = np.abs(measured[:len(used)] - used)
+    if not np.all(np.isfinite(apart)) or np.any(apart > tolerance):
+        raise BenchError(f"the twin's reference edges lie up to {np.nanmax(apart) * 1e12:.3f} ps"
+                         " from the transistor run's")
+
 def reference_source(vdd, edges, ramp=REFERENCE_RAMP):
     """The reference as a source whose ramps cross mid-supply at edges, into
     the clkbuf_4 of the loop decks."""
@@ -1065,16 +1111,31 @@ def code_response(netlists, folder, vdd, corner):
 
 
 def closed_loop(netlists, folder, vdd, corner, runs, cycles, locked_cycles):
-    """The transistor run and its frozen twin, which takes that run's reference
-    edges, beside the code response and the settling run."""
+    """The transistor run, its frozen twin and the code response followed by
+    the settling run, as three lanes. The twin starts once the transistor
+    run's stimulus has written its first reference rise."""
     header, leaves = netlists.header, netlists.leaves
+    start_file = folder / "transistor" / REFERENCE_START
+    start_file.unlink(missing_ok=True)
+    ended = {"event": threading.Event()}
 
     def transistor():
-        if "transistor" not in runs:
+        try:
+            started = locked_run(folder / "transistor", header, leaves, vdd, corner,
+                                 locked_cycles)
+            ended["outcome"] = "done"
+            return started
+        except BaseException:
+            ended["outcome"] = "failed"
+            raise
+        finally:
+            ended["event"].set()
+
+    def twin():
+        edges = stimulus_reference(start_file, ended)
+        if edges is None:
             return None, None
-        started = locked_run(folder / "transistor", header, leaves, vdd, corner, locked_cycles)
-        return started, frozen_twin(folder / "twin", header, leaves, vdd, corner,
-                                    started["reference_edges"])
+        return frozen_twin(folder / "twin", header, leaves, vdd, corner, edges), edges
 
     def settling():
         local = code_response(netlists, folder, vdd, corner)
@@ -1082,9 +1143,15 @@ def closed_loop(netlists, folder, vdd, corner, runs, cycles, locked_cycles):
             return local, None
         return local, settling_run(folder / "settling", header, leaves, vdd, corner, cycles)
 
+    # With one run at a time the lanes go in this order, and the twin then
+    # finds the stimulus's file at once.
     with Timed("closed-loop runs"):
-        (started, twin), (local, settled) = concurrently(transistor, settling)
-    return local, settled, started, twin
+        if "transistor" not in runs:
+            local, settled = concurrently(settling)[0]
+            return local, settled, None, None
+        started, (twinned, edges), (local, settled) = concurrently(transistor, twin, settling)
+    same_reference(started["reference_edges"], edges)
+    return local, settled, started, twinned
 
 
 def run_bench(folder, header=None, leaves=None, runs=("settling", "transistor"),
@@ -1096,6 +1163,17 @@ def run_bench(folder, header=None, leaves=None, runs=("settling", "transistor"),
     netlists = Netlists(folder, header, leaves)
     decks.allow_runs(jobs)
     note(f"loop bench at N {RATIO}, {TARGET / 1e6:g} MHz, at most {jobs} ngspice runs at once")
+    start = time.monotonic()
+    try:
+        return bench_figures(folder, netlists, vdd, runs, cycles, locked_cycles)
+    finally:
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = used.ru_utime + used.ru_stime
+        note(f"loop bench: {time.monotonic() - start:.1f} s wall, {cpu:.1f} s CPU in its child"
+             " processes (user plus system)")
+
+
+def bench_figures(folder, netlists, vdd, runs, cycles, locked_cycles):
     try:
         with Timed("loop bench"):
             corner = corner_steps(netlists, folder, vdd)

@@ -13,6 +13,7 @@ module ref_align #(
 
   int   rises   = 0;
   logic started = 1'b0;
+  int   start_file;
 
   initial ref_out = 1'b0;
 
@@ -23,6 +24,13 @@ module ref_align #(
     rises = rises + 1;
     if (!started && rises > SKIP) begin
       started = 1'b1;
+
+      // The first rise is written out as soon as it is known, so that a deck
+      // copying this reference can start long before this run ends.
+      start_file = $fopen("reference_start.txt", "w");
+      $fdisplay(start_file, "%0d", $time + PERIOD - LEAD);
+      $fclose(start_file);
+
       #(PERIOD - LEAD);
       forever begin
         ref_out = 1'b1;

@@ -453,10 +453,14 @@ def stubbed_runs(monkeypatch, tmp_path):
         calls["settling"] = arguments
         return {"locked": 1, "first_window": 12, "mean_frequency": 800e6}
 
+    edges = [61e-9 + k * 20e-9 for k in range(6)]
+
     def locked(*arguments):
         calls["locked"] = arguments
+        arguments[0].mkdir(parents=True, exist_ok=True)
+        (arguments[0] / loop.REFERENCE_START).write_text("60940\n")
         return {"count_ok": 1, "divider_ok": 1, "sign_ok": calls.get("sign_ok", 1),
-                "power_mw": 5.7, "open_error_lsb": 1.4, "reference_edges": [61e-9, 81e-9],
+                "power_mw": 5.7, "open_error_lsb": 1.4, "reference_edges": edges + [181e-9],
                 "cycles": {"errors_steps": [5.0, 4.9], "codes": [21, 20], "fine": [137, 138],
                            "phases": [150e-12, 146e-12]}}
 
@@ -490,7 +494,7 @@ def test_two_runs_print_their_figures(stubbed_runs, tmp_path, capsys):
     assert calls["settling"][4]["band"] == 7
     assert calls["locked"][4]["fine"] == 137
     # the twin takes the transistor run's reference, and the model the twin's frequency
-    assert calls["twin"][5] == [61e-9, 81e-9]
+    assert calls["twin"][5] == pytest.approx([61e-9 + k * 20e-9 for k in range(6)], abs=1e-18)
     assert calls["model"][2] == pytest.approx(800e6 + 0.25 * 0.32e6)
     assert (tmp_path / "run" / "model_inputs.json").exists()
 
@@ -938,6 +942,68 @@ def test_twin_reference_crosses_mid_supply_at_the_given_edges():
              for k in range(len(t) - 1) if v[k] < 0.9 <= v[k + 1]]
     assert rises == pytest.approx([61e-9, 81e-9], abs=1e-15)
     assert "clkbuf_4" in lines[1] and lines[1].split()[1] == "ref_source"
+
+
+def test_stimulus_edges_follow_the_first_rise():
+    # rise at 54271 ps, then the logic's 10 ps and half the 100 ps ramp
+    edges = loop.stimulus_edges("54271\n", 3)
+    assert edges == pytest.approx([54.331e-9, 74.331e-9, 94.331e-9], abs=1e-18)
+    assert loop.reference_source(1.8, edges)[0].startswith(
+        "vref ref_source 0 pwl(0 0 5.4281e-08 0 5.4381e-08 1.8 6.4281e-08 1.8")
+
+
+@pytest.mark.parametrize("text", ["", "54271", "-54271\n", "5.4e4\n", "ref\n"])
+def test_stimulus_edges_refuse_a_garbled_file(text):
+    with pytest.raises(MeasureError):
+        loop.stimulus_edges(text, 3)
+
+
+def test_twin_reads_the_reference_once_written(tmp_path):
+    path = tmp_path / loop.REFERENCE_START
+    decks.allow_runs(2)
+    ended = {"event": loop.threading.Event()}
+    path.write_text("60940\n")
+    assert loop.stimulus_reference(path, ended, count=2) == pytest.approx([61e-9, 81e-9],
+                                                                          abs=1e-18)
+
+
+def test_twin_waits_for_the_reference(tmp_path):
+    path = tmp_path / loop.REFERENCE_START
+    decks.allow_runs(2)
+    ended = {"event": loop.threading.Event()}
+    writer = loop.threading.Timer(0.3, lambda: path.write_text("60940\n"))
+    writer.start()
+    start = time.monotonic()
+    edges = loop.stimulus_reference(path, ended, count=2, poll=0.05)
+    assert time.monotonic() - start >= 0.25
+    assert edges[0] == pytest.approx(61e-9, abs=1e-18)
+
+
+def test_twin_gives_up_with_the_transistor_run(tmp_path):
+    path = tmp_path / loop.REFERENCE_START
+    decks.allow_runs(2)
+    ended = {"event": loop.threading.Event(), "outcome": "failed"}
+    assert loop.stimulus_reference(path, ended) is None
+    ended["outcome"] = "done"
+    with pytest.raises(loop.BenchError):
+        loop.stimulus_reference(path, ended)
+    path.write_text("609")
+    with pytest.raises(loop.BenchError):
+        loop.stimulus_reference(path, ended)
+
+
+def test_twin_must_take_the_transistor_runs_reference():
+    measured = [61e-9 + k * 20e-9 for k in range(11)]
+    loop.same_reference(measured, measured[:6])
+    loop.same_reference(measured, [edge + 0.01e-12 for edge in measured[:6]])
+    with pytest.raises(loop.BenchError):
+        loop.same_reference(measured, [edge + 1e-12 for edge in measured[:6]])
+    with pytest.raises(loop.BenchError):
+        loop.same_reference(measured, measured[:5] + [measured[5] - 0.2e-12])
+    with pytest.raises(loop.BenchError):
+        loop.same_reference(measured[:5], measured[:6])
+    with pytest.raises(loop.BenchError):
+        loop.same_reference(measured[:5] + [float("nan")], measured[:6])
 
 
 def test_model_error_follows_the_twins_anchor():
