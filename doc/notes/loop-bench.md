@@ -1,6 +1,6 @@
 # Loop bench
 
-benches/loop.py is the command bench of the `loop` rows. signoff runs it once a corner from the project root, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. The deck helpers that it shares with the model bench's block measurements (benches/blocks.py) live in benches/decks.py: running ngspice and judging its output, deck text, corner headers, the start state, the DCO tuning run, the TDC step and the divider fit. It includes analog/ring.sp, analog/dco.sp and analog/pll_analog.sp as the levels above the leaves, and it runs one ngspice process at a time. `LOOP_JOBS` allows more, and with 2 the tuning goes beside the TDC step and divider fit, then the transistor run and its twin beside the code response and the settling run (doc/notes/run-time.md). signoff counts a command bench as one core. The figures go to stdout, and each step's wall time, the whole bench's wall time and the per-cycle lists go to stderr. It exits with 1 when a simulation or a measurement fails.
+benches/loop.py is the command bench of the `loop` rows. signoff runs it once a corner from the project root, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. The deck helpers that it shares with the model bench's block measurements (benches/blocks.py) live in benches/decks.py: running ngspice and judging its output, deck text, corner headers, the start state, the DCO tuning run, the TDC step and the divider fit. It includes analog/ring.sp, analog/dco.sp and analog/pll_analog.sp as the levels above the leaves, and it runs one ngspice process at a time. `LOOP_JOBS` or `--jobs` allows more, and with 2 the tuning goes beside the TDC step and divider fit. The closed-loop step then has three lanes: the transistor run, its frozen twin, and the code response followed by the settling run. CI gives the bench 3, so the three lanes run at once, and with 2 or 1 they share the runs allowed (the timing note, section Loop bench). signoff counts a command bench as one core. The figures go to stdout, and each step's wall time, the whole bench's wall time and the per-cycle lists go to stderr. It exits with 1 when a simulation or a measurement fails.
 
 The closed loop is shown in the specification's two-run form. One transistor run long enough for the lock criterion (about 70 reference cycles, 1.4 us) would take over 30 minutes a corner (doc/notes/run-time.md).
 
@@ -33,6 +33,8 @@ Every analog block is transistors, the RTL runs in d_cosim from the preset band 
 
 The twin is the transistor run's deck and start with the logic taken out. The band, fine and divider codes are tied to the preset by buf_2 cells from the rails, and the reference is a source whose 100 ps ramps cross mid-supply at the instants where the transistor run's reference bridge crossed it, into the same clkbuf_4. Its nodes are held at the same start (the run on the loop's loads for the loop, its own operating point for the rest), it runs at the default trtol of 7 with KLU, and it ends 2 ns after the fifth reference cycle. Both runs print every divider period from their start.
 
+The reference edges cannot be worked out before the transistor run. Its stimulus (benches/ref_align.sv) starts the reference one reference period less the lead after the second divider rise, as d_cosim hands that rise to the logic, in whole picoseconds. The logic sees the rise only at the first time step above mid-supply (at tt in the clean-clone CI run at b0d2a6f, the rise crossed at 34,567.4 ps, the step above it fell at 34,573.5 ps and the logic took 34,583 ps with the bridge's 10 ps). The twin's own second rise in that run came 0.8 ps later than the transistor run's, so edges taken from the twin's own divider would not give the same deck. The stimulus therefore writes its first reference rise to `reference_start.txt` in the run folder as soon as it knows it, about 35 ns into the transistor run. The twin waits for that file, and its edges are that rise plus the logic's 10 ps output delay and half the 100 ps ramp, then one every 20 ns. When both runs are over, the bench fails unless the transistor run's measured reference edges lie within 0.05 ps of the twin's. In the runs at b0d2a6f they agreed with the edges computed this way within 5e-6 ps at all three corners, and the twin's source line came out character for character as in that run's decks.
+
 The twin's phase drift over its five cycles gives the transistor DCO's open-loop frequency at the preset in the loop's own deck, `twin_error_lsb` in LSB from the target, and the model is anchored there. `twin_excess_steps` is the twin's drift less the drift that the run on the loop's loads predicts, in TDC steps a cycle. Beyond 0.1 steps a cycle a node of the start is away from its settled value, and the bench says so in its log.
 
 ## Figures
@@ -53,7 +55,7 @@ The twin's phase drift over its five cycles gives the transistor DCO's open-loop
 
 Counts and fine codes are read from the logic outputs 1 ns before the next reference edge. The standard cells (reference buffer, code buffers, tile load) are on a separate supply and are not in `power_mw`. The lock flag is not preset in the transistor run, because no figure reads it there. `model_error_pct` compares the transistor run with the model anchored at the twin (doc/notes/model-agreement.md).
 
-The lock criterion, the frequency from the divider edges, the count, divider and sign checks, the TDC fit, the stand-in's values, the band search, the twin's drift and reference have tests in tests/test_loop.py on synthetic edges with known answers, both signs, one code off by 2, a 1.3-tap stop-path offset, divider periods of 15 and 17, and garbled input. The tuning run's reading and its mid-swing check have tests in tests/test_loop_decks.py on a synthetic ring. The reading of the settled node voltages has its tests in tests/test_measure.py.
+The lock criterion, the frequency from the divider edges, the count, divider and sign checks, the TDC fit, the stand-in's values, the band search, the twin's drift and reference, the edges taken from the stimulus's file and the check against the transistor run's edges have tests in tests/test_loop.py on synthetic edges with known answers, both signs, one code off by 2, a 1.3-tap stop-path offset, divider periods of 15 and 17, and garbled input. The tuning run's reading and its mid-swing check have tests in tests/test_loop_decks.py on a synthetic ring. The reading of the settled node voltages has its tests in tests/test_measure.py.
 
 ## Figures at the three corners
 

@@ -387,6 +387,30 @@ In the runs at 40cd2dd the held operating points took 36 and 35 s on the loop's 
 
 Starting the loop's-loads operating point at ff with source stepping (`noopiter gminsteps=0`) failed there and fell back to ngspice's transient operating point (58 s), so the gmin attempts stay in front of it.
 
+### Three lanes
+
+The twin no longer waits for the whole transistor run. The reference stimulus writes its first reference rise to a file as soon as the second divider rise fixes it, and the twin builds the same edges from that file (the loop bench note, section Frozen twin). The closed-loop step is therefore three lanes (transistor run, twin, code response then settling run), and CI gives the bench `--jobs 3`. With `--jobs 2` the lanes share two runs, and with 1 they run one after another in that order.
+
+The bench at ec3d996 was run as `signoff sim signoff/skytileclock.toml loop --corner tt_27C_1v80 -j 1 --out /work/runs/loop/s20/tt` (schematic), beside other benches, with 2 to 7 ngspice processes on the 8-core machine (mean 4.3, sampled every 30 s, 3 of them ours at most). The earlier figures are the tt corner of the clean-clone CI run at b0d2a6f, with two runs at once and the rest of CI beside it, so the two hosts' loads differ.
+
+| Step (s) | b0d2a6f, CI, `--jobs 2` | ec3d996, by hand, `--jobs 3` |
+|---|---|---|
+| divider fit | 14.1 | 7.8 |
+| TDC step | 72.2 | 84.9 |
+| tuning, and the corner steps | 408.2 | 452.6 |
+| code response | 130.2 | 148.0 |
+| settling run, 66 periods | 692.6 | 796.9 |
+| transistor run | 861.1 | 936.3 |
+| frozen twin | 296.2 | 384.9 (started 173 s into the transistor lane) |
+| closed-loop runs | 1,181.9 | 961.4 |
+| whole bench | 1,590.1 | 1,414.1 |
+
+The bench's child processes used 2,883 s of user and system time in the new run, so about two cores on average. Every deck was slower on this host than in CI (transistor run by 9%, settling run by 15%, twin by 30%), and still the closed-loop step took 220 s less. Run one after the other on this host, the transistor run and twin would have taken 1,321 s. The closed-loop step now ends with the transistor lane, 25 s after the transistor run's transient, which is the time of its operating point and logic build.
+
+The figures were the same as at b0d2a6f: locked 1, power_mw 10.7, model_error_pct 16.9, settle_locked 1, settle_cycles_to_lock 10, tuning_error_lsb -0.160, open_error_lsb -0.271, twin_error_lsb -0.258, twin_excess_steps 0.027, model_replay_error_pct 23, model_replay_fine_ok 1, and count_ok, divider_ok and sign_ok 1. The twin's, transistor run's and settling run's decks and their waveform files were byte for byte those of b0d2a6f once the folder paths are set aside, and the log differs only in wall times, the order of its lines, the runs allowed at once and two new lines (when the twin started and the CPU time).
+
+At ff the CI run at b0d2a6f took 943 s for the transistor run, 349 s for the twin and 809 s for the code response and settling run, so the closed-loop step should come down from 1,354 s to the transistor lane's 970 s or so, and the corner from 1,980 s to about 1,600 s (estimate from that run's deck times, not run). ss and ff were not run with this change. In CI the three loop corners can now put nine ngspice processes on the 8 cores beside the other benches, and how that load stretches each run was not measured.
+
 ### Earlier wall times from other loop notes
 
 - The first behavioural settling run at tt (the note on the behavioural loop): tuning 72 s, TDC deck 9 s, pilot 41 s and the loop 1,400 s, on a loaded machine.
