@@ -852,6 +852,7 @@ def same_reference(measured, used, tolerance=EDGE_TOLERANCE):
         raise BenchError(f"the twin's reference edges lie up to {np.nanmax(apart) * 1e12:.3f} ps"
                          " from the transistor run's")
 
+
 def reference_source(vdd, edges, ramp=REFERENCE_RAMP):
     """The reference as a source whose ramps cross mid-supply at edges, into
     the clkbuf_4 of the loop decks."""
