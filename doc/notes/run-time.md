@@ -880,3 +880,7 @@ Both benches on the circuits of ea0f7c0 at ss_125C_1v71, `signoff sim signoff/sk
 The cut is 14%, far less than the halved time points promise. A band run still costs about 4.6 s on the loaded machine, so a cost that does not follow the time points remains in each run (its operating point, the start of each transient from the off-balance stage, or the machine's load). We ran out of time to find it with `rusage` on a quiet core. The figures agree within 0.2 MHz on the range and within 0.04 percentage points on the swing error and overlap.
 
 An earlier pass with 3 cycles to settle and 6 to measure took 168.6 s against 217.6 s for the old bench at ss (run alone at 00:31, about four ngspice processes on the machine), but the two were not run under the same load. On the final sizes the bench took 145 to 226 s a corner, depending on the load. CI's three corners should take about 15 core-minutes instead of 18, an estimate from these runs and not from a CI run.
+
+## Model hop sets at N = 8
+
+The loop attempts on the 800 to 400 MHz hops (note "Hops to 400 MHz on the plant files") ran the model's full hop set (192 hops of 1000 cycles, whose runs also give the 16 first hops) and the linear rows once per corner and loop, one Python process at a time and no ngspice. One such run took 38 to 47 s of wall time, about 0.2 s per hop, on an 8-core machine whose load average was 2.3 to 3.1 from other sessions. Twenty-one runs took about 15 minutes in all. A jitter estimate of 131,072 reference cycles took 2.6 to 4.6 s. The first batch stopped after its first run because the result held numpy integers that the JSON writer refused, and it was restarted unchanged.
