@@ -523,11 +523,12 @@ def tdc_figures(header, netlist, folder, vdd):
     """TDC step, phase of the count-16 step and the two calibration codes."""
     folder = Path(folder)
     netlists = decks.Netlists(folder, header, [netlist])
-    tap, phase16, _ = decks.tdc_step(netlists, folder, vdd, trimmed=True)
     setup = dict(header=Path(header).resolve(), cells=tdc.kit_cells(), leaves=[Path(netlist).resolve()],
                  level=tdc.LEVEL, dir=folder.resolve(), vdd=vdd, t_max=100e-12, reuse=False,
                  late_changes=0, undecided=0)
-    codes = tdc_calibration(setup)
+    (tap, phase16, _), codes = decks.concurrently(
+        lambda: decks.tdc_step(netlists, folder, vdd, trimmed=True),
+        lambda: tdc_calibration(setup))
     if len(set(codes[0])) != 1 or len(set(codes[1])) != 1:
         raise MeasureError(f"calibration codes vary between periods: {codes}")
     code_p, code_n = codes[0][0], codes[1][0]
@@ -543,7 +544,7 @@ def tdc_calibration(setup, periods=2, ck_duty=0.5, name="calibration"):
     edges = np.array([tdc.FIRST_EDGE + n * tdc.PERIOD for n in range(len(cal0))])
     text = with_klu(tdc.deck(setup, [0.0] * len(cal0), [1] * len(cal0), cal0, True, False, f"{name}.dat",
                              50 * tdc.PS, ck_duty, stop=edges[-1] + tdc.PERIOD / 2 + CALIBRATION_TAIL))
-    data_file = tdc.simulate(setup, name, text)
+    data_file = tdc.simulate(setup, name, text, run=lambda deck: decks.RUNS.run(deck))
     words, _ = tdc.sample_words(setup, data_file, edges + tdc.PERIOD / 2)
     codes = {0: [], 1: []}
     for n, word in enumerate(words):
@@ -967,8 +968,8 @@ def swing_sensitivity(header, netlist, folder, vdd, band, fine, period, current=
     netlist is changed."""
     folder = Path(folder)
     netlists = decks.Netlists(folder, header, [netlist], None)
-    readings = []
-    for sign, name in ((1, "swing_up"), (-1, "swing_down")):
+
+    def reading(sign, name):
         deck = dco_deck(netlists, vdd, band, fine, fine, SWING_RUN, SWING_RUN, f"{name}.txt", buffers=False,
                         start=SWING_RUN - SWING_WINDOW, max_step=period / SWING_STEPS,
                         saved=("outp", "outn", "xdco.vref"))
@@ -987,8 +988,10 @@ def swing_sensitivity(header, netlist, folder, vdd, band, fine, period, current=
         rises = measure.crossings(t, outp - data["outn"][1], 0.0, "rise")
         if len(rises) < 10:
             raise MeasureError(f"{name} gave {len(rises)} crossings")
-        readings.append(((len(rises) - 1) / (rises[-1] - rises[0]), vdd - float(np.mean(data["vref"][1]))))
-    (f_up, v_up), (f_down, v_down) = readings
+        return (len(rises) - 1) / (rises[-1] - rises[0]), vdd - float(np.mean(data["vref"][1]))
+
+    (f_up, v_up), (f_down, v_down) = decks.concurrently(lambda: reading(1, "swing_up"),
+                                                        lambda: reading(-1, "swing_down"))
     return {"sensitivity": log_slope(f_down, f_up, v_down, v_up, vdd),
             "swings_v": [v_down, v_up], "frequencies_hz": [f_down, f_up]}
 
@@ -1049,8 +1052,8 @@ def dco_frequency_step(header, netlist, folder, vdd, band, before, after, settle
     folder = Path(folder)
     netlists = decks.Netlists(folder, header, [netlist])
     run_time = settle + DCO_STEP_SPAN
-    crossings = {}
-    for name, target in (("unstepped", before), ("stepped", after)):
+
+    def rises(name, target):
         stem = f"dco_{name}_{before}_{after}"
         deck = folder / f"{stem}.cir"
         deck.write_text(dco_deck(netlists, vdd, band, before, target, settle, run_time, f"{stem}.txt",
@@ -1058,8 +1061,9 @@ def dco_frequency_step(header, netlist, folder, vdd, band, before, after, settle
         decks.run_ngspice(deck, folder / f"{stem}.log")
         data = measure.load_wrdata(folder / f"{stem}.txt", ["outp", "outn"])
         t, outp = data["outp"]
-        crossings[name] = measure.crossings(t, outp - data["outn"][1], 0.0, "rise")
-    reference, stepped = crossings["unstepped"], crossings["stepped"]
+        return measure.crossings(t, outp - data["outn"][1], 0.0, "rise")
+
+    reference, stepped = decks.concurrently(lambda: rises("unstepped", before), lambda: rises("stepped", after))
     count = min(len(reference), len(stepped))
     if count < 40:
         raise MeasureError("the DCO step runs gave too few crossings")

@@ -3,6 +3,7 @@ import re
 import subprocess
 import sys
 import threading
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -104,6 +105,25 @@ def allow_runs(limit):
 
 def stop_runs():
     RUNS.stop()
+
+
+def concurrently(*tasks):
+    """The tasks' results in order, each task run in its own thread. The
+    first failure kills every ngspice run of the bench and is raised, so a
+    lane still running cannot hide it or outlive it. With one ngspice run
+    allowed at a time the tasks run one after another, so that each step's
+    wall time holds no wait for another lane's run."""
+    if RUNS.limit == 1:
+        return [task() for task in tasks]
+    with ThreadPoolExecutor(len(tasks)) as pool:
+        futures = [pool.submit(task) for task in tasks]
+        try:
+            for future in as_completed(futures):
+                future.result()
+        except BaseException:
+            stop_runs()
+            raise
+    return [future.result() for future in futures]
 
 
 def run_ngspice(deck, log):

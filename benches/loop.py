@@ -8,7 +8,6 @@ import subprocess
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +17,7 @@ import blocks  # noqa: E402
 import decks  # noqa: E402
 import measure  # noqa: E402
 from decks import (CODES, F_REF, MAX_STEP, SOLVER, T_REF, TDC_BITS, TDC_CENTRE,  # noqa: E402
-                   Netlists, bits, buffer_cell, deck_text, default_header, full_state,
+                   Netlists, bits, buffer_cell, concurrently, deck_text, default_header, full_state,
                    header_vdd, initial_conditions, note, operating_point, run_ngspice,
                    static_drivers, tdc_step, tuning_run)
 from decks import divider_delay as divider_fit  # noqa: E402
@@ -100,25 +99,6 @@ class Timed:
         self.seconds = time.monotonic() - self.start
         note(f"step {self.name}: {self.seconds:.1f} s wall")
         return False
-
-
-def concurrently(*tasks):
-    """The tasks' results in order, each task run in its own thread. The
-    first failure kills every ngspice run of the bench and is raised, so a
-    lane still running cannot hide it or outlive it. With one ngspice run
-    allowed at a time the tasks run one after another, so that each step's
-    wall time holds no wait for another lane's run."""
-    if decks.RUNS.limit == 1:
-        return [task() for task in tasks]
-    with ThreadPoolExecutor(len(tasks)) as pool:
-        futures = [pool.submit(task) for task in tasks]
-        try:
-            for future in as_completed(futures):
-                future.result()
-        except BaseException:
-            decks.stop_runs()
-            raise
-    return [future.result() for future in futures]
 
 
 # LOCK CRITERION

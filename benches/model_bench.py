@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
+import argparse
 import json
 import math
 import os
+import resource
+import signal
 import sys
 import time
 from pathlib import Path
@@ -15,6 +18,7 @@ import model.ring_noise as ring_noise  # noqa: E402
 from model import logic  # noqa: E402
 from model.plant import Plant  # noqa: E402
 import blocks  # noqa: E402
+import decks  # noqa: E402
 import loop  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -25,9 +29,27 @@ LOW_N = 8                         # the other N whose band the model needs
 REF_HZ = 50e6
 STEP_SETTLE = 50e-9               # code step in the DCO step decks
 
+FAILURES = []
+
 
 def note(text):
     blocks.note(text)
+
+
+def together(*tasks):
+    """decks.concurrently, with every failure kept in order in FAILURES. A
+    lane that the first failure stops can fail in its own thread before the
+    lane that failed first has returned, so the bench reports FAILURES[0]."""
+    def kept(task):
+        def run():
+            try:
+                return task()
+            except Exception as error:
+                FAILURES.append(error)
+                raise
+        return run
+
+    return decks.concurrently(*(kept(task) for task in tasks))
 
 
 class Steps:
@@ -62,8 +84,9 @@ def tuning(header, netlist, folder, vdd, band, middle, target=blocks.TARGET,
            max_step=blocks.decks.MAX_STEP):
     """Fine step, frequency per current, lock code and carry steps of the lock band."""
     low_code, high_code = blocks.SLOPE_CODES
-    f_low = blocks.settled_frequency(header, netlist, folder, vdd, band, low_code, middle, max_step=max_step)
-    f_high = blocks.settled_frequency(header, netlist, folder, vdd, band, high_code, middle, max_step=max_step)
+    f_low, f_high = together(
+        lambda: blocks.settled_frequency(header, netlist, folder, vdd, band, low_code, middle, max_step=max_step),
+        lambda: blocks.settled_frequency(header, netlist, folder, vdd, band, high_code, middle, max_step=max_step))
     slope = (f_high - f_low) / (high_code - low_code)
     if slope <= 0:
         raise MeasureError(f"band {band} does not rise from fine {low_code} to {high_code}")
@@ -126,29 +149,43 @@ def dco_check(header, netlist, folder, vdd, band, tuned, max_step=blocks.decks.M
 # NOISE AT TYPICAL
 
 def noise(header, netlist, folder, vdd, band, fine, exponent, steps):
-    with steps("control noise"):
-        control = blocks.control_noise(header, netlist, folder, band, fine)
+    def control_path():
+        with steps("control noise"):
+            return blocks.control_noise(header, netlist, folder, band, fine)
+
     # The kicks run on the ring alone, with pgate and ntail held at the DCO's
     # operating point, because the whole DCO took seven times as long.
-    with steps("ring impulse sensitivity"):
-        held = blocks.dco_bias(header, netlist, folder, vdd, [(band, fine)])[0]
-        isf = blocks.ring_isf(header, netlist, folder, vdd, band, fine, held=held)
-    note(f"ISF from {blocks.KICKS} kicks, period {isf['period'] * 1e12:.1f} ps, double-charge"
-         f" kicks off by {isf['linearity_error'] * 100:.1f} percent of the peak")
-    with steps("cell noise"):
-        low, high = blocks.cell_noise(header, netlist, folder, vdd, isf["cell_bias"])
+    def kicks():
+        with steps("ring impulse sensitivity"):
+            held = blocks.dco_bias(header, netlist, folder, vdd, [(band, fine)])[0]
+            isf = blocks.ring_isf(header, netlist, folder, vdd, band, fine, held=held)
+        note(f"ISF from {blocks.KICKS} kicks, period {isf['period'] * 1e12:.1f} ps, double-charge"
+             f" kicks off by {isf['linearity_error'] * 100:.1f} percent of the peak")
+        return isf
+
+    control, isf = together(control_path, kicks)
+    bias = isf["cell_bias"]
+
+    def cell():
+        with steps("cell noise"):
+            return blocks.cell_noise(header, netlist, folder, vdd, bias)
+
+    def swing_loop():
+        with steps("swing noise"):
+            return blocks.swing_noise(header, netlist, folder, vdd, float(np.mean(bias["ntail"])),
+                                      float(np.mean((bias["inp"] + bias["inn"]) / 2)))
+
+    def swing_shift():
+        with steps("swing sensitivity"):
+            return blocks.swing_sensitivity(header, netlist, folder, vdd, band, fine, isf["period"])
+
+    (low, high), swing, shifted = together(cell, swing_loop, swing_shift)
     white, flicker = ring_noise.split_density(low, high, *blocks.CELL_SPOTS)
     ring = ring_noise.ring_phase_noise(isf["phases"], isf["sensitivity"], isf["cell_phases"],
                                        white, flicker)
     summary = ring_noise.isf_summary(isf["phases"], isf["sensitivity"])
     note(f"ring phase noise estimate: {ring['white_dbc_hz_at_1mhz']:.1f} dBc/Hz at 1 MHz, flicker"
          f" corner {ring['flicker_corner_hz'] / 1e3:.1f} kHz")
-    bias = isf["cell_bias"]
-    with steps("swing noise"):
-        swing = blocks.swing_noise(header, netlist, folder, vdd, float(np.mean(bias["ntail"])),
-                                   float(np.mean((bias["inp"] + bias["inn"]) / 2)))
-    with steps("swing sensitivity"):
-        shifted = blocks.swing_sensitivity(header, netlist, folder, vdd, band, fine, isf["period"])
     swing["frequency_per_swing"] = shifted["sensitivity"]
     at_1mhz = sum(dict(map(tuple, table))[1e6] for table in swing["groups"].values())
     note(f"swing {swing['swing_v'] * 1e3:.1f} mV, fractional noise {math.sqrt(at_1mhz):.3g} per root Hz at"
@@ -176,7 +213,12 @@ def line_frequency(table, band, fine):
 
 def band_at(header, netlist, folder, vdd, table, middle, n, steps, band=None):
     """Band, lock code, fine step, carries and code step response of the band
-    that calibration finds for n * 50 MHz, or of the band given."""
+    that calibration finds for n * 50 MHz, or of the band given. Its decks go
+    to the subfolder nN of folder."""
+    # The current-path and DCO step files are named by fine code alone, so
+    # two bands measured at once must not share a folder.
+    folder = Path(folder) / f"n{n}"
+    folder.mkdir(parents=True, exist_ok=True)
     target = n * REF_HZ
     if band is None:
         band, at_search = lock_band(table, target)
@@ -186,10 +228,16 @@ def band_at(header, netlist, folder, vdd, table, middle, n, steps, band=None):
     note(f"N = {n}: DCO decks at a {max_step * 1e12:.1f} ps maximum step")
     with steps(f"fine tuning and carries n{n}"):
         tuned = tuning(header, netlist, folder, vdd, band, middle, target, max_step)
-    with steps(f"code step responses n{n}"):
-        shapes = responses(header, netlist, folder, vdd, band, tuned)
-    with steps(f"dco step n{n}"):
-        dco = dco_check(header, netlist, folder, vdd, band, tuned, max_step)
+
+    def current_path():
+        with steps(f"code step responses n{n}"):
+            return responses(header, netlist, folder, vdd, band, tuned)
+
+    def dco_path():
+        with steps(f"dco step n{n}"):
+            return dco_check(header, netlist, folder, vdd, band, tuned, max_step)
+
+    shapes, dco = together(current_path, dco_path)
     fine = tuned["fine"]
     return {
         "band": band,
@@ -230,14 +278,23 @@ def corner_params(table, top, low, tdc=None, divider=None):
 
 def measure_corner(header, netlist, folder, vdd, corner, temp, typical):
     steps = Steps()
-    with steps("band table"):
-        table, middle = blocks.band_table(header, netlist, folder, vdd)
-    top, tuned = band_at(header, netlist, folder, vdd, table, middle, 16, steps)
-    low, _ = band_at(header, netlist, folder, vdd, table, middle, LOW_N, steps)
-    with steps("tdc"):
-        tdc = blocks.tdc_figures(header, netlist, folder, vdd)
-    with steps("divider"):
-        divider = blocks.divider_delay(header, netlist, folder, vdd)
+
+    def oscillator():
+        with steps("band table"):
+            table, middle = blocks.band_table(header, netlist, folder, vdd)
+        (top, tuned), (low, _) = together(
+            lambda: band_at(header, netlist, folder, vdd, table, middle, 16, steps),
+            lambda: band_at(header, netlist, folder, vdd, table, middle, LOW_N, steps))
+        return table, middle, top, tuned, low
+
+    def timing():
+        with steps("tdc"):
+            tdc = blocks.tdc_figures(header, netlist, folder, vdd)
+        with steps("divider"):
+            divider = blocks.divider_delay(header, netlist, folder, vdd)
+        return tdc, divider
+
+    (table, middle, top, tuned, low), (tdc, divider) = together(oscillator, timing)
     # The model's logic searches on the plant, whose carries can move a band
     # at its edge, so an N whose band differs is measured again on that band.
     for n in (16, LOW_N):
@@ -250,12 +307,17 @@ def measure_corner(header, netlist, folder, vdd, corner, temp, typical):
             else:
                 low, _ = band_at(header, netlist, folder, vdd, table, middle, n, steps, picked)
     band, fine = top["band"], top["fine"]
-    with steps("bias power-up"):
-        settle = blocks.power_up(header, netlist, folder, vdd, band, fine, tuned["currents"][fine])
+
+    def power():
+        with steps("bias power-up"):
+            return blocks.power_up(header, netlist, folder, vdd, band, fine, tuned["currents"][fine])
+
+    def phase_noise():
+        return noise(header, netlist, folder, vdd, band, fine, tuned["exponent"], steps) if typical else None
+
+    settle, sources = together(power, phase_noise)
     params = dict(corner_params(table, top, low, tdc, divider), corner=corner, vdd=vdd, temp=temp,
-                  bias_settle_s=settle)
-    if typical:
-        params["noise"] = noise(header, netlist, folder, vdd, band, fine, tuned["exponent"], steps)
+                  bias_settle_s=settle, noise=sources)
     return params, steps.times
 
 
@@ -294,8 +356,7 @@ def diagnostics(params):
     }
 
 
-def main():
-    began = time.monotonic()
+def bench(jobs):
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER",
              "SIGNOFF_TEMP", "PDK_ROOT")
     missing = [name for name in names if not os.environ.get(name)]
@@ -317,14 +378,16 @@ def main():
         note("model bench: SIGNOFF_VDD is not a supply voltage")
         return 2
 
+    decks.allow_runs(jobs)
+    note(f"model bench at {corner}, at most {jobs} ngspice runs at once")
+    began = time.monotonic()
     try:
-        params, times = measure_corner(header, netlist, folder, vdd, corner, temp,
-                                       corner.startswith("tt"))
+        params, _ = measure_corner(header, netlist, folder, vdd, corner, temp, corner.startswith("tt"))
     except (blocks.BlockError, loop.BenchError, MeasureError, OSError, ValueError) as error:
-        note(f"model bench failed: {error}")
+        note(f"model bench failed: {FAILURES[0] if FAILURES else error}")
         return 1
     (folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
-    note(f"block measurements took {sum(times.values()):.0f} s, parameters in model_params.json")
+    note(f"block measurements took {time.monotonic() - began:.0f} s, parameters in model_params.json")
     for name, value in diagnostics(params).items():
         print(f"{name} = {value:.6g}")
 
@@ -353,8 +416,26 @@ def main():
             note(f"model bench: the model gave no {name}")
             return 1
         print(f"{name} = {float(value):.6g}")
-    note(f"model bench wall time {time.monotonic() - began:.0f} s")
     return 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Block measurements at the signoff corner, then the model's rows.")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
+    arguments = parser.parse_args()
+    if arguments.jobs < 1:
+        note(f"model bench: --jobs {arguments.jobs} allows no ngspice run")
+        return 2
+
+    # A bench that is ended kills its ngspice runs on the way out.
+    signal.signal(signal.SIGTERM, lambda number, frame: sys.exit(128 + number))
+    began = time.monotonic()
+    try:
+        return bench(arguments.jobs)
+    finally:
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        note(f"model bench wall time {time.monotonic() - began:.0f} s, its ngspice runs"
+             f" {used.ru_utime + used.ru_stime:.0f} s of user and system time")
 
 
 if __name__ == "__main__":

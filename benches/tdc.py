@@ -246,18 +246,25 @@ def deck(setup, offsets, cal1, cal0, ck, save_native, wrfile, t_step, ck_duty=0.
     return "\n".join(lines) + "\n"
 
 
-def simulate(setup, name, text):
+def simulate(setup, name, text, run=None):
+    """ngspice on the deck text in the setup's folder. run, when given, takes
+    the deck's path and gives ngspice's output and exit code, so that a caller
+    can count the run among its own."""
     path = setup["dir"] / f"{name}.sp"
     data_file = setup["dir"] / f"{name}.dat"
     if setup["reuse"] and path.exists() and data_file.exists() and path.read_text() == text:
         return data_file
     path.write_text(text)
     log = setup["dir"] / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(path)], stdout=handle, stderr=subprocess.STDOUT,
-                                cwd=setup["dir"])
+    if run is None:
+        with open(log, "w") as handle:
+            returncode = subprocess.run(["ngspice", "-b", str(path)], stdout=handle, stderr=subprocess.STDOUT,
+                                        cwd=setup["dir"]).returncode
+    else:
+        output, returncode = run(path)
+        log.write_text(output)
     body = log.read_text().lower()
-    if result.returncode != 0 or "simulation interrupted" in body or "error" in body:
+    if returncode != 0 or "simulation interrupted" in body or "error" in body:
         raise MeasureError(f"ngspice failed on {name}, see {log}")
     if not data_file.exists():
         raise MeasureError(f"ngspice wrote no data for {name}")

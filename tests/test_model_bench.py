@@ -361,7 +361,7 @@ def test_calibration_run_stops_a_nanosecond_after_its_last_code(monkeypatch, tmp
     import tdc
     written = []
 
-    def simulate(setup, name, text):
+    def simulate(setup, name, text, run=None):
         written.append(text)
         raise MeasureError("stop after the deck is written")
 
@@ -464,3 +464,141 @@ def test_combined_response_takes_the_fast_part_from_the_dco():
     path = {"delay_s": 0.0, "lag_s": 1.3e-9, "slow_fraction": -0.2, "slow_lag_s": 3e-6}
     assert blocks.combined_response(dco, path) == {"delay_s": 10e-9, "lag_s": 4e-9, "slow_fraction": -0.2,
                                                    "slow_lag_s": 3e-6}
+
+
+# LANES
+
+def stub_frequency(band, code):
+    """A band at 300 MHz times 1.15 per band at fine 64, f rising as I^0.8."""
+    return 300e6 * 1.15 ** band * (stub_current(code) / stub_current(64)) ** 0.8
+
+
+def stub_current(code):
+    return 1e-4 * (1 + code / 256)
+
+
+@pytest.fixture
+def stub_blocks(monkeypatch):
+    """Every block measurement of the bench on the stub ring, each one holding
+    a run slot for 20 ms; the most slots held at once is counted."""
+    import threading
+    import time
+
+    import decks
+    import model_bench
+
+    count = {"now": 0, "most": 0, "failing": None}
+    lock = threading.Lock()
+
+    def busy(value, name=""):
+        with decks.RUNS.slots:
+            if decks.RUNS.stopped:
+                raise decks.DeckError(f"{name} not run")
+            with lock:
+                count["now"] += 1
+                count["most"] = max(count["most"], count["now"])
+            time.sleep(0.02)
+            with lock:
+                count["now"] -= 1
+        if name and name == count["failing"]:
+            raise MeasureError(f"{name} gave no edges")
+        return value
+
+    def dco_step(header, netlist, folder, vdd, band, before, after, settle, max_step):
+        return busy({"step_hz": stub_frequency(band, after) - stub_frequency(band, before),
+                     "frequency_hz": stub_frequency(band, before), "delay_s": 4e-9, "lag_s": 2.5e-9,
+                     "fit_rms": 0.01}, f"dco step band {band}")
+
+    table = np.array([[stub_frequency(band, 0), stub_frequency(band, 255)] for band in range(16)])
+    path = {"delay_s": 0.0, "lag_s": 0.5e-9, "slow_fraction": 0.0, "slow_lag_s": 0.0}
+    stubs = {
+        "band_table": lambda *args: busy((table, 1.4)),
+        "settled_frequency": lambda h, n, f, v, band, code, middle, max_step: busy(stub_frequency(band, code)),
+        "tail_currents": lambda h, n, f, band, codes: busy(np.array([stub_current(code) for code in codes])),
+        "current_steps": lambda h, n, f, v, band, steps: busy({step[0]: dict(path) for step in steps}),
+        "dco_frequency_step": dco_step,
+        "tdc_figures": lambda *args: busy({"tap_s": 35e-12, "phase16_s": -20e-12, "cal_codes": [18, 18]}),
+        "divider_delay": lambda *args: busy(250e-12),
+        "power_up": lambda *args: busy(45e-6),
+    }
+    for name, stub in stubs.items():
+        monkeypatch.setattr(blocks, name, stub)
+    model_bench.FAILURES.clear()
+    yield count
+    decks.allow_runs(1)
+    model_bench.FAILURES.clear()
+
+
+def measure_with(jobs, folder):
+    import decks
+    import model_bench
+
+    decks.allow_runs(jobs)
+    params, _ = model_bench.measure_corner(Path("h.spice"), Path("c.spice"), folder, 1.71, "ss_125C_1v71",
+                                           125.0, False)
+    return params
+
+
+def test_lanes_give_the_parameters_of_one_run_at_a_time(stub_blocks, tmp_path):
+    alone = measure_with(1, tmp_path / "one")
+    assert stub_blocks["most"] == 1
+    together = measure_with(3, tmp_path / "three")
+    assert stub_blocks["most"] == 3
+    assert json_text(together) == json_text(alone)
+    assert alone["lock"]["band"] == 7 and alone["n_bands"]["8"]["band"] == 2
+    assert alone["fine_step_hz"] == pytest.approx((stub_frequency(7, 192) - stub_frequency(7, 64)) / 128)
+    assert (tmp_path / "three" / "n16").is_dir() and (tmp_path / "three" / "n8").is_dir()
+
+
+def test_a_failed_lane_fails_the_corner_with_its_own_error(stub_blocks, tmp_path):
+    import model_bench
+
+    stub_blocks["failing"] = "dco step band 2"
+    with pytest.raises(MeasureError, match="band 2 gave no edges"):
+        measure_with(3, tmp_path)
+    assert "band 2 gave no edges" in str(model_bench.FAILURES[0])
+
+
+def json_text(params):
+    import json
+    return json.dumps(params, sort_keys=True)
+
+
+# CALIBRATION RUN
+
+def test_calibration_run_counts_among_the_bench_runs(monkeypatch, tmp_path):
+    import decks
+    decks.allow_runs(2)
+    seen = []
+
+    def run(deck):
+        seen.append(deck)
+        return "doAnalyses: Error: no convergence\n", 0
+
+    monkeypatch.setattr(decks.RUNS, "run", run)
+    setup = dict(header=tmp_path / "h.spice", cells=tmp_path / "c.spice", leaves=[], level=tmp_path / "tdc.sp",
+                 dir=tmp_path, vdd=1.8, reuse=False)
+    try:
+        with pytest.raises(MeasureError):
+            blocks.tdc_calibration(setup)
+    finally:
+        decks.allow_runs(1)
+    assert seen == [tmp_path / "calibration.sp"]
+    assert "no convergence" in (tmp_path / "calibration.log").read_text()
+
+
+def test_tdc_simulate_through_a_given_run(tmp_path):
+    import tdc
+    setup = {"dir": tmp_path, "reuse": False}
+
+    def run(deck, output="run ends\n", code=0, data=True):
+        if data:
+            (deck.parent / "probe.dat").write_text("time v(q0)\n")
+        return output, code
+
+    assert tdc.simulate(setup, "probe", "* probe\n", run=run) == tmp_path / "probe.dat"
+    assert (tmp_path / "probe.log").read_text() == "run ends\n"
+    for failed in ({"code": 1}, {"output": "Error: unknown subckt\n"}, {"data": False}):
+        (tmp_path / "probe.dat").unlink(missing_ok=True)
+        with pytest.raises(MeasureError):
+            tdc.simulate(setup, "probe", "* probe\n", run=lambda deck: run(deck, **failed))
