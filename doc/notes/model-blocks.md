@@ -19,6 +19,8 @@ The `model` bench (benches/model_bench.py, with the measurements in benches/bloc
 
 The tuning and DCO step decks of an N take 50 steps a cycle of a ring 10% faster than the band table's line at fine 192 of that N's band, with the 25 ps of the loop decks as the shortest maximum step. That is 25 ps at N = 16 and about 40 ps at N = 8, whose ring runs at half the frequency.
 
+The bench runs its independent decks at once, up to `--jobs N` ngspice runs (three in CI), as the note Run time of the benches describes in its Model bench section. The two bands' decks are written to the subfolders `n16` and `n8` of the run folder.
+
 The frequency at a fine code is the tail-current law f = f64 (I/I64)^k, with k = d ln f / d ln I from the two settled DCO runs. A code step is 5e-4 of the tail current, below the default reltol, so the step decks tighten reltol to 1e-6. Without that the 127/128 step wandered by ±7% of an LSB.
 
 The response model is a delay, then a first-order lag carrying 1 - s of the step and a slow lag carrying s. The DCO step gives the delay and the lag. It is fitted to the cycles that the stepped ring gains on the unstepped one, so a switching glitch counts by the phase it costs. The current-path run gives s and its time constant. The buffers are left off the DCO step deck and loaded by 10 fF each, because their self-bias still drifts the ring by about 40 kHz per 50 ns at 300 ns.

@@ -394,7 +394,7 @@ Starting the loop's-loads operating point at ff with source stepping (`noopiter 
 
 ## Model bench
 
-The model bench measures every block on transistors at its corner, one ngspice process at a time, and then runs the model (see the note Model bench: block measurements). CI runs it at three corners and again at three corners for the circuit fault, so its cost counts six times. The CI run at 8e695bd took 592, 469 and 566 s at tt, ss and ff. The aim is about 5 minutes a corner under load (6 at tt, which adds the noise runs).
+The model bench measures every block on transistors at its corner, since 5f3870a with up to three ngspice processes at once in CI (see Three runs at once below), and then runs the model (see the note Model bench: block measurements). CI runs it at three corners and again at three corners for the circuit fault, so its cost counts six times. The CI run at 8e695bd took 592, 469 and 566 s at tt, ss and ff. The aim is about 5 minutes a corner under load (6 at tt, which adds the noise runs).
 
 ### Where the time goes
 
@@ -612,6 +612,46 @@ f387222 stepped the code at 40 ns. Every row was met at the three corners (runs 
 #### Circuit fault
 
 The planted fault (`tests/faults/bias_nbias_filter_left_out.patch` with `patch -p1` on a `git archive` copy) still fails its row. At tt the patched bench gave jitter_ps 21.862 ps with 43990ea (run fault50_tt, 677 s) and 21.898 ps with f387222 (run fault_tt, 802 s), against at most 15 ps. The control path's share rose from 11.31 to 20.22 ps and bias_settle_us fell from 47.5 to 23.8 us, as in the note Circuit fault on a model row.
+
+### Three runs at once
+
+The circuit fault's rerun of this bench at tt is the last item of CI, so since 5f3870a the bench takes `--jobs N` and CI gives it 3. It runs its independent decks at once under the loop bench's run limit (`decks.allow_runs`, with `concurrently` now in the decks module). The decks and their order with `--jobs 1` are those of before. The lanes are these:
+
+- The band table runs beside the TDC step deck and the calibration deck, and the divider follows the TDC decks.
+- Once the band table is in, the N = 16 and N = 8 bands run at once. In each, the tuning runs at codes 64 and 192 go together, then the current-path steps go beside the DCO step, whose stepped and unstepped runs also go together.
+- After the band check, the bias power-up goes beside the noise runs (tt). Control noise goes beside the ISF runs, and then the cell noise, the swing noise and the two swing sensitivity runs go together.
+
+Each N's decks are written to the subfolders `n16` and `n8` of the run folder, because the current-path step files and the DCO step decks are named by fine code alone and would collide. The calibration deck used to start ngspice outside the bench's limit and now counts against it. The loop bench's code response takes the same DCO step, so its stepped and unstepped runs also go together where its own limit leaves a run free. A failed lane kills the other lanes' runs and fails the bench, which reports the first failure. At its end the bench notes its wall time and the user and system time of its ngspice runs (`RUSAGE_CHILDREN`). We did not run the loop bench with this change.
+
+#### Wall time
+
+Runs of `signoff sim signoff/skytileclock.toml model --corner C -j 1 --out /work/runs/model/s20/NAME`, schematic. "CI" is the clean-clone CI run at fd17685 (eight benches at a time on 8 cores). "Before" is the unchanged bench (bf6de9d, from a `git archive` copy) at tt, one ngspice run at a time, with 0 to 3 other ngspice processes on the machine (load average 0.5 to 4.6). "After" is 5f3870a with `--jobs 3`. Beside it ran 1 to 3 other ngspice processes at tt and 3 to 4 at ss (load average 3.2 to 6.5 and 3.3 to 7.8). A step's time in the after columns overlaps other steps.
+
+| Step (s) | tt CI | tt before | tt after | ss CI | ss after |
+|---|---|---|---|---|---|
+| Band table | 172.5 | 154.2 | 106.3 | 204.1 | 186.6 |
+| TDC step and calibration | 246.3 | 208.1 | 68.2 | 208.7 | 97.3 |
+| Divider | 18.0 | 8.9 | 7.5 | 17.4 | 7.8 |
+| Tuning and carries, N = 16 | 149.9 | 106.6 | 48.4 | 124.7 | 78.1 |
+| Current-path steps, N = 16 | 26.5 | 22.8 | 18.3 | 24.7 | 17.0 |
+| DCO step, N = 16 | 179.4 | 188.8 | 96.8 | 177.5 | 86.0 |
+| Tuning and carries, N = 8 | 89.0 | 110.0 | 69.1 | 92.7 | 104.5 |
+| Current-path steps, N = 8 | 24.2 | 28.4 | 15.7 | 27.0 | 13.5 |
+| DCO step, N = 8 | 111.6 | 105.4 | 90.7 | 114.2 | 100.6 |
+| Bias power-up | 7.0 | 6.3 | 4.8 | 8.5 | 6.1 |
+| Control noise | 2.7 | 3.2 | 2.1 | | |
+| ISF | 53.0 | 34.5 | 29.2 | | |
+| Cell noise | 1.0 | 0.3 | 0.3 | | |
+| Swing noise | 7.4 | 4.7 | 3.9 | | |
+| Swing sensitivity | 77.9 | 66.7 | 30.1 | | |
+| Block measurements | 1166 | 1049 | 325 | 999 | 398 |
+| Whole bench, model included | 1233 | 1103 | 378 | 1059 | 447 |
+
+In the after run at tt the critical path was the band table (106 s), then the N = 8 lane (160 s, its decks waiting for slots beside the N = 16 lane), then the noise lane (about 60 s), then the model (53 s). The two idle slots while the band table runs alone (about 30 s after the TDC decks and the divider end) cannot be filled, because every other deck needs the table. The ngspice runs took 772 s of user and system time at tt and 880 s at ss, so about two runs were busy on average. The same decks' own elapsed times moved by up to 1.7 times between the before and after runs at tt (the TDC step 114 s against 68 s), so the cut is partly the machine's load.
+
+#### Figures
+
+Every printed figure (25 at tt, 24 at ss) and every note line but the timings are the same as in the CI run at fd17685, and `model_params.json` is byte for byte the same at both corners. The deck texts (25 at tt, 17 at ss) differ only in their include paths. The before run at tt printed the same figures. We did not run ff, the circuit fault or CI.
 
 ## Buffer bench
 
