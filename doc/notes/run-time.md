@@ -625,33 +625,37 @@ Each N's decks are written to the subfolders `n16` and `n8` of the run folder, b
 
 #### Wall time
 
-Runs of `signoff sim signoff/skytileclock.toml model --corner C -j 1 --out /work/runs/model/s20/NAME`, schematic. "CI" is the clean-clone CI run at fd17685 (eight benches at a time on 8 cores). "Before" is the unchanged bench (bf6de9d, from a `git archive` copy) at tt, one ngspice run at a time, with 0 to 3 other ngspice processes on the machine (load average 0.5 to 4.6). "After" is 5f3870a with `--jobs 3`. Beside it ran 1 to 3 other ngspice processes at tt and 3 to 4 at ss (load average 3.2 to 6.5 and 3.3 to 7.8). A step's time in the after columns overlaps other steps.
+Runs of `signoff sim signoff/skytileclock.toml model --corner C -j 1 --out /work/runs/model/s20/NAME`, schematic. "CI" is the clean-clone CI run at fd17685 (eight benches at a time on 8 cores). "Before" is the unchanged bench (bf6de9d, from a `git archive` copy) at tt, one ngspice run at a time, with 0 to 3 other ngspice processes on the machine (load average 0.5 to 4.6). "After" is 5f3870a with `--jobs 3`. Beside it ran 1 to 3 other ngspice processes at tt, 3 to 4 at ss and none at ff (load average 3.2 to 6.5, 3.3 to 7.8 and 0.7 to 2.9). A step's time in the after columns overlaps other steps.
 
-| Step (s) | tt CI | tt before | tt after | ss CI | ss after |
-|---|---|---|---|---|---|
-| Band table | 172.5 | 154.2 | 106.3 | 204.1 | 186.6 |
-| TDC step and calibration | 246.3 | 208.1 | 68.2 | 208.7 | 97.3 |
-| Divider | 18.0 | 8.9 | 7.5 | 17.4 | 7.8 |
-| Tuning and carries, N = 16 | 149.9 | 106.6 | 48.4 | 124.7 | 78.1 |
-| Current-path steps, N = 16 | 26.5 | 22.8 | 18.3 | 24.7 | 17.0 |
-| DCO step, N = 16 | 179.4 | 188.8 | 96.8 | 177.5 | 86.0 |
-| Tuning and carries, N = 8 | 89.0 | 110.0 | 69.1 | 92.7 | 104.5 |
-| Current-path steps, N = 8 | 24.2 | 28.4 | 15.7 | 27.0 | 13.5 |
-| DCO step, N = 8 | 111.6 | 105.4 | 90.7 | 114.2 | 100.6 |
-| Bias power-up | 7.0 | 6.3 | 4.8 | 8.5 | 6.1 |
-| Control noise | 2.7 | 3.2 | 2.1 | | |
-| ISF | 53.0 | 34.5 | 29.2 | | |
-| Cell noise | 1.0 | 0.3 | 0.3 | | |
-| Swing noise | 7.4 | 4.7 | 3.9 | | |
-| Swing sensitivity | 77.9 | 66.7 | 30.1 | | |
-| Block measurements | 1166 | 1049 | 325 | 999 | 398 |
-| Whole bench, model included | 1233 | 1103 | 378 | 1059 | 447 |
+| Step (s) | tt CI | tt before | tt after | ss CI | ss after | ff CI | ff after |
+|---|---|---|---|---|---|---|---|
+| Band table | 172.5 | 154.2 | 106.3 | 204.1 | 186.6 | 214.8 | 164.8 |
+| TDC step and calibration | 246.3 | 208.1 | 68.2 | 208.7 | 97.3 | 303.4 | 131.5 |
+| Divider | 18.0 | 8.9 | 7.5 | 17.4 | 7.8 | 13.7 | 11.6 |
+| Tuning and carries, N = 16 | 149.9 | 106.6 | 48.4 | 124.7 | 78.1 | 167.6 | 99.8 |
+| Current-path steps, N = 16 | 26.5 | 22.8 | 18.3 | 24.7 | 17.0 | 24.8 | 14.2 |
+| DCO step, N = 16 | 179.4 | 188.8 | 96.8 | 177.5 | 86.0 | 184.6 | 90.1 |
+| Tuning and carries, N = 8 | 89.0 | 110.0 | 69.1 | 92.7 | 104.5 | 128.7 | 50.3 |
+| Current-path steps, N = 8 | 24.2 | 28.4 | 15.7 | 27.0 | 13.5 | 24.0 | 23.6 |
+| DCO step, N = 8 | 111.6 | 105.4 | 90.7 | 114.2 | 100.6 | 164.1 | 84.0 |
+| Bias power-up | 7.0 | 6.3 | 4.8 | 8.5 | 6.1 | 8.0 | 4.9 |
+| Control noise | 2.7 | 3.2 | 2.1 | | | | |
+| ISF | 53.0 | 34.5 | 29.2 | | | | |
+| Cell noise | 1.0 | 0.3 | 0.3 | | | | |
+| Swing noise | 7.4 | 4.7 | 3.9 | | | | |
+| Swing sensitivity | 77.9 | 66.7 | 30.1 | | | | |
+| Block measurements | 1166 | 1049 | 325 | 999 | 398 | 1234 | 360 |
+| Whole bench, model included | 1233 | 1103 | 378 | 1059 | 447 | 1305 | 409 |
 
-In the after run at tt the critical path was the band table (106 s), then the N = 8 lane (160 s, its decks waiting for slots beside the N = 16 lane), then the noise lane (about 60 s), then the model (53 s). The two idle slots while the band table runs alone (about 30 s after the TDC decks and the divider end) cannot be filled, because every other deck needs the table. The ngspice runs took 772 s of user and system time at tt and 880 s at ss, so about two runs were busy on average. The same decks' own elapsed times moved by up to 1.7 times between the before and after runs at tt (the TDC step 114 s against 68 s), so the cut is partly the machine's load.
+In the after run at tt the critical path was the band table (106 s), then the N = 8 lane (160 s, its decks waiting for slots beside the N = 16 lane), then the noise lane (about 60 s), then the model (53 s). The two idle slots while the band table runs alone (about 30 s after the TDC decks and the divider end) cannot be filled, because every other deck needs the table. The ngspice runs took 772, 880 and 936 s of user and system time at tt, ss and ff, so about two runs were busy on average. The same decks' own elapsed times moved by up to 1.7 times between the before and after runs at tt (the TDC step 114 s against 68 s), so the cut is partly the machine's load.
 
 #### Figures
 
-Every printed figure (25 at tt, 24 at ss) and every note line but the timings are the same as in the CI run at fd17685, and `model_params.json` is byte for byte the same at both corners. The deck texts (25 at tt, 17 at ss) differ only in their include paths. The before run at tt printed the same figures. We did not run ff, the circuit fault or CI.
+Every printed figure (25 at tt, 24 at ss and ff) is the same as in the CI run at fd17685, and `model_params.json` is byte for byte the same at the three corners. Every note line but the timings is the same as well. The deck texts (25 at tt, 17 at ss and ff) differ only in their include paths. The before run at tt printed the same figures.
+
+#### Circuit fault
+
+With the circuit fault's patch applied with `patch -p1` to a `git archive` copy of 5f3870a, the bench at tt took 501 s with `--jobs 3` (run fault_tt, no other ngspice process on the machine, load average 0.7 to 2.9), against 839 s by the bench's clock in the CI run at fd17685. It printed jitter_ps 21.8615 ps as that run did, so the jitter row still fails. Its ngspice runs took 1,053 s of user and system time against 772 s in the unpatched after run at tt, and its band table took 167 s against 106 s. We did not find out whether the host or the patched circuit made that difference. We did not run CI.
 
 ## Buffer bench
 
