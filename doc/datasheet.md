@@ -179,7 +179,7 @@ The logic's power is not reported yet, because the flow is not built.
 - The loads cannot keep the planned overdrive of 1.2 times the swing at 400 MHz, because pfet_01v8 at 0.3 um has a threshold of 0.94 to 1.08 V and pgate must stay at 0.2 V or more at the ss top band (0.222 V there). The swing row, which stands for it, is met.
 - The V-to-I's pass device is at the edge of saturation at the 800 MHz code of the ss extraction check and in triode at the very top code (`doc/notes/ring-extraction-headroom.md`).
 - The TDC tap is 35.8 ps at tt against a planned 33 to 35 ps, and its calibration codes differ from half a period by -0.44 taps at tt and -1.81 at ff.
-- In the model, hops to 400 MHz at tt do not stay within 0.1% within 4 us (6.3 to 8.0 us), because one N = 8 LSB there is 1.3 to 1.4 per mille of 400 MHz and single periods of the dither read 0.11% low. The specification's 400 to 800 MHz row is met (`doc/notes/model-hop-400.md`).
+- In the model, hops from 800 to 400 MHz do not stay within 0.1% within 4 us at tt (every case, up to the 20 us record) and at ff (6 of 96 cases, up to 5.94 us), on the plant files written from the clean-clone CI run at b0d2a6f. One N = 8 LSB is 1.29 per mille of 400 MHz at tt and 1.74 at ff, so single reference cycles of the lock dither and one-count kicks of the proportional path read outside 0.1%. Three loop changes were tried and none kept every row; a smaller LSB needs a ninth fine bit or more bands. The specification's 400 to 800 MHz row is met (`doc/notes/model-hop-400.md`).
 - The supply sensitivity misses the specification's stretch limit of 0.3%/% at tt and ff.
 - At a 25 ps time step the simulated ring runs about 0.12% slow against a 10 ps step, so a frequency to one fine LSB depends on the deck's time points.
 
