@@ -618,14 +618,17 @@ Review of the quiet DCO
        2-core machine finishes within two hours.
      - serious
      - The noise method runs on the ring with its bias held. The loop
-       bench runs two ngspice runs at a time with shorter band runs and a
-       150 ns code-192 run, the buffer bench searches three codes and opens
-       its 800 MHz window earlier, the model bench's decks take 50 steps a
-       cycle of their own band, and the osc bench guesses each run's
-       period.
+       bench runs its transistor run, frozen twin and settling run side by
+       side, with shorter band runs and a 150 ns code-192 run, the model
+       bench runs its decks three at a time at 50 steps a cycle of their own
+       band, the buffer bench places its search codes from its own
+       frequencies and opens its 800 MHz window earlier, the osc bench
+       guesses each run's period, and every bench but the loop runs under
+       nice 10.
      - The README's table of core-minutes by bench from the clean-clone
-       run at b0d2a6f: 46.2 minutes and 209 minutes of user and system
-       time on 8 cores (59.9 and 298 at fd17685 on the same host later). The benches' sum and the loop bench's 25 minutes a
+       run at f441ac5: 46.0 minutes and 297 minutes of user and system
+       time on 8 cores (46.2 and 209 at b0d2a6f). The 45 minutes, the
+       budget of about 200 core-minutes and the loop bench's 25 minutes a
        corner are still missed (pending ``loop_bench_time``).
    * - Q6
      - The bandwidth rows took the band's mean step, while at ss the lock

@@ -24,6 +24,25 @@ The run at fd17685, on the same host about two hours later and with the same dec
 
 The budget of about 200 core-minutes is met in user and system time at b0d2a6f and missed in the benches' own sum. The loop bench, at about 43 core-minutes a corner against 25, is the share left over, and its transistor run, settling run and twin are each at the length their figures need.
 
+### Three lanes, parallel model decks and nice
+
+The loop bench's frozen twin now runs beside its transistor run (three ngspice runs a corner), and the model bench runs its independent decks three at a time. Both log the user and system time of their ngspice runs. Two clean-clone `.ci/run`s were made with these changes (8 cores, empty HOME, CI=true, nothing else running); every printed figure was the same as at b0d2a6f in both.
+
+- At d94f93f every bench ran at normal priority. The three model corners at three runs each, the loop's three lanes a corner and the other benches put 13 to 16 ngspice runs on the 8 cores, and the loop's corner steps took 1,027, 983 and 1,564 s at tt, ss and ff, against 408, 383 and 626 s at b0d2a6f. The model bench took 879 to 956 s a corner, with 1,103 to 1,262 s of ngspice user and system time. The run was stopped after 30 minutes, when the ff loop corner had not yet started its closed-loop runs, because it could not end within 45 minutes.
+- At f441ac5 every bench but the loop runs under nice 10. The run ended SIGNOFF OPEN in 46.0 minutes, with 297 minutes of user and system time. The spec check took 37.8 minutes and the faults 6.5 (11.5 at b0d2a6f), where the model bench at tt took 386 s of wall time and 792 s of ngspice time with the machine almost to itself. During the spec check the machine held 8 to 20 ngspice runs, mostly 14 to 20, from its second to its 27th minute (sampled every 30 s).
+
+| Loop bench step at f441ac5 (s) | tt | ss | ff |
+|---|---|---|---|
+| tuning (corner steps) | 470.2 | 443.9 | 703.5 |
+| code response | 118.2 | 84.5 | 86.9 |
+| settling run | 784.9 | 731.3 | 829.6 |
+| transistor run | 1,034.3 | 856.5 | 1,203.2 |
+| frozen twin | 427.4 | 371.7 | 455.8 |
+| whole bench | 1,528.1 | 1,325.1 | 1,971.8 |
+| ngspice user and system time | 2,833.4 | 2,518.9 | 3,383.0 |
+
+The ff corner took as long as at b0d2a6f (1,980 s). Its closed-loop step fell from 1,354 to 1,268 s, but its tuning and transistor run were each about a quarter slower under the heavier load. Every ngspice run costs more CPU time when the machine holds more runs than cores: the model bench's decks took 1,073 s at tt during the spec check against 792 s in the fault run, and the whole run's user and system time rose from 209 to 297 minutes. The cores are therefore best held at one ngspice run each. The next change is a cap on the machine's ngspice runs at one a core, in which a bench's runs beyond its first wait for a free core and the loop's lanes go first. It was not made or run.
+
 ## Loop bench
 
 Every figure here is wall time of one single-threaded ngspice run at tt_27C_1v80 (schematic), on the 8-core machine with at most seven ngspice processes running at once, helpers' runs included, so no run shared a core. Runs beside others share the memory bandwidth, so a figure can vary by about a third with the load. The decks are those of benches/loop.py. ngspice's `rusage all` gives the split.
