@@ -39,6 +39,10 @@ class DeckError(Exception):
     pass
 
 
+class RunStopped(DeckError):
+    """A run that another run's failure stopped or kept from starting."""
+
+
 def note(text):
     # One write a line, so that lines from concurrent runs never interleave.
     sys.stderr.write(text.replace("=", " ") + "\n")
@@ -72,7 +76,7 @@ class Runs:
         with self.slots:
             with self.lock:
                 if self.stopped:
-                    raise DeckError(f"{deck.name} not run, because another run failed")
+                    raise RunStopped(f"{deck.name} not run, because another run failed")
                 process = subprocess.Popen(["ngspice", "-b", str(deck.name)], cwd=deck.parent,
                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                            text=True)
@@ -83,7 +87,7 @@ class Runs:
                 with self.lock:
                     self.live.discard(process)
             if self.stopped:
-                raise DeckError(f"ngspice on {deck.name} ended, because another run failed")
+                raise RunStopped(f"ngspice on {deck.name} ended, because another run failed")
             return output, process.returncode
 
     def stop(self):
@@ -115,14 +119,23 @@ def concurrently(*tasks):
     wall time holds no wait for another lane's run."""
     if RUNS.limit == 1:
         return [task() for task in tasks]
+    failures = []
     with ThreadPoolExecutor(len(tasks)) as pool:
         futures = [pool.submit(task) for task in tasks]
         try:
             for future in as_completed(futures):
-                future.result()
+                error = future.exception()
+                if error is not None:
+                    if not failures:
+                        stop_runs()
+                    failures.append(error)
         except BaseException:
             stop_runs()
             raise
+    # A lane nested in another calls stop_runs before its failure reaches
+    # this level, so a stopped run can end first and is not the cause.
+    if failures:
+        raise next((error for error in failures if not isinstance(error, RunStopped)), failures[0])
     return [future.result() for future in futures]
 
 

@@ -29,27 +29,9 @@ LOW_N = 8                         # the other N whose band the model needs
 REF_HZ = 50e6
 STEP_SETTLE = 50e-9               # code step in the DCO step decks
 
-FAILURES = []
-
 
 def note(text):
     blocks.note(text)
-
-
-def together(*tasks):
-    """decks.concurrently, with every failure kept in order in FAILURES. A
-    lane that the first failure stops can fail in its own thread before the
-    lane that failed first has returned, so the bench reports FAILURES[0]."""
-    def kept(task):
-        def run():
-            try:
-                return task()
-            except Exception as error:
-                FAILURES.append(error)
-                raise
-        return run
-
-    return decks.concurrently(*(kept(task) for task in tasks))
 
 
 class Steps:
@@ -84,7 +66,7 @@ def tuning(header, netlist, folder, vdd, band, middle, target=blocks.TARGET,
            max_step=blocks.decks.MAX_STEP):
     """Fine step, frequency per current, lock code and carry steps of the lock band."""
     low_code, high_code = blocks.SLOPE_CODES
-    f_low, f_high = together(
+    f_low, f_high = decks.concurrently(
         lambda: blocks.settled_frequency(header, netlist, folder, vdd, band, low_code, middle, max_step=max_step),
         lambda: blocks.settled_frequency(header, netlist, folder, vdd, band, high_code, middle, max_step=max_step))
     slope = (f_high - f_low) / (high_code - low_code)
@@ -163,7 +145,7 @@ def noise(header, netlist, folder, vdd, band, fine, exponent, steps):
              f" kicks off by {isf['linearity_error'] * 100:.1f} percent of the peak")
         return isf
 
-    control, isf = together(control_path, kicks)
+    control, isf = decks.concurrently(control_path, kicks)
     bias = isf["cell_bias"]
 
     def cell():
@@ -179,7 +161,7 @@ def noise(header, netlist, folder, vdd, band, fine, exponent, steps):
         with steps("swing sensitivity"):
             return blocks.swing_sensitivity(header, netlist, folder, vdd, band, fine, isf["period"])
 
-    (low, high), swing, shifted = together(cell, swing_loop, swing_shift)
+    (low, high), swing, shifted = decks.concurrently(cell, swing_loop, swing_shift)
     white, flicker = ring_noise.split_density(low, high, *blocks.CELL_SPOTS)
     ring = ring_noise.ring_phase_noise(isf["phases"], isf["sensitivity"], isf["cell_phases"],
                                        white, flicker)
@@ -237,7 +219,7 @@ def band_at(header, netlist, folder, vdd, table, middle, n, steps, band=None):
         with steps(f"dco step n{n}"):
             return dco_check(header, netlist, folder, vdd, band, tuned, max_step)
 
-    shapes, dco = together(current_path, dco_path)
+    shapes, dco = decks.concurrently(current_path, dco_path)
     fine = tuned["fine"]
     return {
         "band": band,
@@ -282,7 +264,7 @@ def measure_corner(header, netlist, folder, vdd, corner, temp, typical):
     def oscillator():
         with steps("band table"):
             table, middle = blocks.band_table(header, netlist, folder, vdd)
-        (top, tuned), (low, _) = together(
+        (top, tuned), (low, _) = decks.concurrently(
             lambda: band_at(header, netlist, folder, vdd, table, middle, 16, steps),
             lambda: band_at(header, netlist, folder, vdd, table, middle, LOW_N, steps))
         return table, middle, top, tuned, low
@@ -294,7 +276,7 @@ def measure_corner(header, netlist, folder, vdd, corner, temp, typical):
             divider = blocks.divider_delay(header, netlist, folder, vdd)
         return tdc, divider
 
-    (table, middle, top, tuned, low), (tdc, divider) = together(oscillator, timing)
+    (table, middle, top, tuned, low), (tdc, divider) = decks.concurrently(oscillator, timing)
     # The model's logic searches on the plant, whose carries can move a band
     # at its edge, so an N whose band differs is measured again on that band.
     for n in (16, LOW_N):
@@ -315,7 +297,7 @@ def measure_corner(header, netlist, folder, vdd, corner, temp, typical):
     def phase_noise():
         return noise(header, netlist, folder, vdd, band, fine, tuned["exponent"], steps) if typical else None
 
-    settle, sources = together(power, phase_noise)
+    settle, sources = decks.concurrently(power, phase_noise)
     params = dict(corner_params(table, top, low, tdc, divider), corner=corner, vdd=vdd, temp=temp,
                   bias_settle_s=settle, noise=sources)
     return params, steps.times
@@ -384,7 +366,7 @@ def bench(jobs):
     try:
         params, _ = measure_corner(header, netlist, folder, vdd, corner, temp, corner.startswith("tt"))
     except (blocks.BlockError, loop.BenchError, MeasureError, OSError, ValueError) as error:
-        note(f"model bench failed: {FAILURES[0] if FAILURES else error}")
+        note(f"model bench failed: {error}")
         return 1
     (folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
     note(f"block measurements took {time.monotonic() - began:.0f} s, parameters in model_params.json")

@@ -1223,6 +1223,24 @@ def test_concurrent_tasks_give_their_results_in_order():
     assert loop.concurrently(lambda: (time.sleep(0.2), 1)[1], lambda: 2) == [1, 2]
 
 
+@pytest.mark.parametrize("stopped_first", [True, False])
+def test_a_stopped_run_does_not_hide_the_failure_that_stopped_it(stopped_first):
+    def stopped():
+        raise decks.RunStopped("slow.cir not run, because another run failed")
+
+    def cause():
+        time.sleep(0.1)
+        raise MeasureError("no divider edges")
+
+    lanes = (stopped, cause) if stopped_first else (cause, stopped)
+    decks.allow_runs(2)
+    try:
+        with pytest.raises(MeasureError, match="no divider edges"):
+            decks.concurrently(*lanes)
+    finally:
+        decks.allow_runs(1)
+
+
 def test_no_more_runs_at_once_than_allowed(slow_ngspice):
     outputs = loop.concurrently(*[deck_run(slow_ngspice, f"quick{k}") for k in range(5)])
     assert all("run ends" in output for output in outputs)

@@ -523,10 +523,8 @@ def stub_blocks(monkeypatch):
     }
     for name, stub in stubs.items():
         monkeypatch.setattr(blocks, name, stub)
-    model_bench.FAILURES.clear()
     yield count
     decks.allow_runs(1)
-    model_bench.FAILURES.clear()
 
 
 def measure_with(jobs, folder):
@@ -551,12 +549,12 @@ def test_lanes_give_the_parameters_of_one_run_at_a_time(stub_blocks, tmp_path):
 
 
 def test_a_failed_lane_fails_the_corner_with_its_own_error(stub_blocks, tmp_path):
-    import model_bench
+    import decks
 
     stub_blocks["failing"] = "dco step band 2"
-    with pytest.raises(MeasureError, match="band 2 gave no edges"):
+    with pytest.raises(MeasureError, match="band 2 gave no edges") as raised:
         measure_with(3, tmp_path)
-    assert "band 2 gave no edges" in str(model_bench.FAILURES[0])
+    assert not isinstance(raised.value, decks.RunStopped)
 
 
 def json_text(params):
