@@ -84,7 +84,7 @@ The whole `.ci/run` at f441ac5 took 46.0 minutes of wall time and 297 minutes of
 | faults (model bench at tt, logic bench) | 2 | 6.5 | 16.1 | user and system time, wall time | 30 |
 | whole `.ci/run` | | 46.0 | 297 | user and system time | about 200 |
 
-The run is 1.0 minute over the plan's 45 minutes on 8 cores and about 100 core-minutes over the budget. The faults took 6.5 minutes against 11.5 at b0d2a6f, but the spec check took 37.8 minutes against 33, because the loop's three lanes, the model's three runs and the other benches put up to 20 ngspice runs on the 8 cores. Under that load each run costs more CPU time: the model bench's ngspice runs took 1,073 s at tt against 792 s for the same decks in the fault run, which had the machine almost to itself. A cap on the machine's ngspice runs at one a core, with the loop's lanes first, is the next change; it was not made or run (`doc/notes/run-time.md`, pending row `loop_bench_time`).
+A second clean-clone `.ci/run` at 78bc7dd, which changed only how a failed lane is reported, ended SIGNOFF OPEN with exit status 0 in 43.2 minutes and 273 minutes of user and system time (spec check 34.6 minutes, loop corners 22.7, 21.5 and 29.1 minutes); its figures were not compared one by one with the table above. The run is 1.0 minute over the plan's 45 minutes on 8 cores and about 100 core-minutes over the budget. The faults took 6.5 minutes against 11.5 at b0d2a6f, but the spec check took 37.8 minutes against 33, because the loop's three lanes, the model's three runs and the other benches put up to 20 ngspice runs on the 8 cores. Under that load each run costs more CPU time: the model bench's ngspice runs took 1,073 s at tt against 792 s for the same decks in the fault run, which had the machine almost to itself. A cap on the machine's ngspice runs at one a core, with the loop's lanes first, is the next change; it was not made or run (`doc/notes/run-time.md`, pending row `loop_bench_time`).
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
