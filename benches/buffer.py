@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cores  # noqa: E402
 from measure import (MeasureError, average_power, crossings, duty_cycles, frequency, load_wrdata,
                      pulse_widths)
 
@@ -467,7 +468,7 @@ def simulate(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
-    with open(log, "w") as handle:
+    with open(log, "w") as handle, cores.core():
         result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT,
                                 cwd=folder)
     if result.returncode != 0 or failed(log.read_text()):
@@ -510,7 +511,8 @@ def search(env, folder, name, vdd):
     code = next_search_code(points, tried)
     deck_file = folder / f"{name}.sp"
     deck_file.write_text(search_deck(env, vdd, code))
-    with open(folder / f"{name}.log", "w") as log:
+    # The pipe session holds its core from the first code to the last
+    with open(folder / f"{name}.log", "w") as log, cores.core():
         process = subprocess.Popen(["ngspice", "-p", str(deck_file)], stdin=subprocess.PIPE,
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, cwd=folder)
         try:

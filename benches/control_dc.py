@@ -9,6 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cores  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ("tail_unit", "bias_ref", "band_dac", "fine_dac", "vtoi")
 TARGET_TAIL_UA = 500.0    # 800 MHz at tt, osc bench code (band 5, fine 178) at 0922008
@@ -171,7 +174,9 @@ def noise_contributions(path):
 def run(deck_text, work, name):
     path = Path(work) / f"{name}.sp"
     path.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=work)
+    with cores.core():
+        result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
+                                cwd=work)
     (Path(work) / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         fail(f"ngspice failed on {name}, see {name}.log")

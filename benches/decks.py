@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cores  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -74,21 +75,30 @@ class Runs:
     def run(self, deck):
         """ngspice's output on deck and its exit code."""
         with self.slots:
-            with self.lock:
-                if self.stopped:
-                    raise RunStopped(f"{deck.name} not run, because another run failed")
-                process = subprocess.Popen(["ngspice", "-b", str(deck.name)], cwd=deck.parent,
-                                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                           text=True)
-                self.live.add(process)
             try:
-                output, _ = process.communicate()
-            finally:
-                with self.lock:
-                    self.live.discard(process)
+                with cores.core(stopped=lambda: self.stopped):
+                    return self.started(deck)
+            except cores.CoreError as error:
+                if self.stopped:
+                    raise RunStopped(f"{deck.name} not run, because another run failed") from error
+                raise DeckError(f"{deck.name} not run: {error}") from error
+
+    def started(self, deck):
+        with self.lock:
             if self.stopped:
-                raise RunStopped(f"ngspice on {deck.name} ended, because another run failed")
-            return output, process.returncode
+                raise RunStopped(f"{deck.name} not run, because another run failed")
+            process = subprocess.Popen(["ngspice", "-b", str(deck.name)], cwd=deck.parent,
+                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                       text=True)
+            self.live.add(process)
+        try:
+            output, _ = process.communicate()
+        finally:
+            with self.lock:
+                self.live.discard(process)
+        if self.stopped:
+            raise RunStopped(f"ngspice on {deck.name} ended, because another run failed")
+        return output, process.returncode
 
     def stop(self):
         with self.lock:

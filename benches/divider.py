@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cores  # noqa: E402
 from measure import MeasureError, crossings, load_wrdata, average_power  # noqa: E402
 
 LEVEL = Path(__file__).resolve().parent.parent / "analog/divider.sp"
@@ -239,7 +240,9 @@ def simulate(workdir, name, text, names=WAVES):
     if data_path.exists():
         data_path.unlink()
     with open(workdir / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
+        with cores.core():
+            result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log,
+                                    stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed on {name}")
     return load_wrdata(data_path, names)

@@ -15,6 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
+import cores  # noqa: E402
 import decks  # noqa: E402
 import measure  # noqa: E402
 from decks import (CODES, F_REF, MAX_STEP, SOLVER, T_REF, TDC_BITS, TDC_CENTRE,  # noqa: E402
@@ -1217,6 +1218,8 @@ def main():
     parser.add_argument("--jobs", type=int, default=JOBS,
                         help="ngspice runs at once")
     arguments = parser.parse_args()
+
+    cores.FIRST = True
 
     # A bench that is ended kills its ngspice runs on the way out.
     signal.signal(signal.SIGTERM, lambda number, frame: sys.exit(128 + number))

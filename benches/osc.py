@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cores  # noqa: E402
 from measure import MeasureError, differential_peak, frequency, load_wrdata  # noqa: E402
 
 BANDS = 16
@@ -295,7 +296,9 @@ def simulate(workdir, name, vdd, runs, root, scale=1.0):
     for label, *_ in runs:
         (workdir / f"{label}.txt").unlink(missing_ok=True)
     with open(workdir / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
+        with cores.core():
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=log,
+                                    stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed on {name}")
     return {label: measure_run(workdir / f"{label}.txt") for label, *_ in runs}

@@ -14,6 +14,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import control_dc  # noqa: E402
+import cores  # noqa: E402
 import crossing_header  # noqa: E402
 
 # CORNERS
@@ -219,8 +220,9 @@ def run(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with cores.core():
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / f"{name}.log").write_text(result.stdout)
     failed = [line for line in result.stdout.splitlines()
               if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+import cores
 import measure
 from measure import MeasureError
 
@@ -257,7 +258,7 @@ def simulate(setup, name, text, run=None):
     path.write_text(text)
     log = setup["dir"] / f"{name}.log"
     if run is None:
-        with open(log, "w") as handle:
+        with open(log, "w") as handle, cores.core():
             returncode = subprocess.run(["ngspice", "-b", str(path)], stdout=handle, stderr=subprocess.STDOUT,
                                         cwd=setup["dir"]).returncode
     else:
