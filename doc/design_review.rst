@@ -624,12 +624,14 @@ Review of the quiet DCO
        band, the buffer bench places its search codes from its own
        frequencies and opens its 800 MHz window earlier, the osc bench
        guesses each run's period, and every bench but the loop runs under
-       nice 10.
+       nice 10. Every ngspice run holds one of the machine's cores while
+       it runs, and the loop's runs take a freed core first.
      - The README's table of core-minutes by bench from the clean-clone
-       run at f441ac5: 46.0 minutes and 297 minutes of user and system
-       time on 8 cores (46.2 and 209 at b0d2a6f). The 45 minutes, the
-       budget of about 200 core-minutes and the loop bench's 25 minutes a
-       corner are still missed (pending ``loop_bench_time``).
+       run at 6f9537f: 40.2 minutes and 251.4 minutes of user and system
+       time on 8 cores (46.0 and 297 at f441ac5). The 45 minutes are met.
+       The budget of about 200 core-minutes and the loop bench's 25
+       minutes a corner at ff (29.3) are still missed (pending
+       ``loop_bench_time``).
    * - Q6
      - The bandwidth rows took the band's mean step, while at ss the lock
        code sat on a carry 22% above it, and at ff they mixed two bands.

@@ -31,7 +31,7 @@ SkyTileClock is an all-digital PLL for the tiles of a many-core chip on SKY130. 
 
 ## Results
 
-Every figure below comes from one clean-clone `.ci/run` at commit f441ac5 (`signoff run signoff/skytileclock.toml`, 8 cores, empty HOME), which ended SIGNOFF OPEN with no error from make: every item that failed is on the pending list. Every printed figure is the same as in the clean-clone run at b0d2a6f, because the decks did not change between the two; what changed is how the benches share the cores (Run time, below). The logic bench runs on plant files written from the model bench of the run at b0d2a6f, and nine of its hops to 400 MHz at tt and ff are listed misses (`tests/cases/logic_listed_misses.txt`, `doc/notes/model-hop-400.md`). Schematic figures are ngspice runs on the kit devices with junction areas and estimated wire loads, since nothing is drawn yet. Model figures are from the phase-domain model on the block measurements that the model bench makes on the schematic at the same corner. Jitter is an estimate from simulated sensitivities and device noise. The limits are the specification's. Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
+Every figure below comes from one clean-clone `.ci/run` at commit 6f9537f (`signoff run signoff/skytileclock.toml`, 8 cores, empty HOME), which ended SIGNOFF OPEN with exit status 0: every item that failed is on the pending list. Every printed figure is the same as in the clean-clone runs at b0d2a6f and f441ac5, because the decks did not change since b0d2a6f; what changed is how the benches share the cores (Run time, below). The logic bench runs on plant files written from the model bench of the run at b0d2a6f, and nine of its hops to 400 MHz at tt and ff are listed misses (`tests/cases/logic_listed_misses.txt`, `doc/notes/model-hop-400.md`). Schematic figures are ngspice runs on the kit devices with junction areas and estimated wire loads, since nothing is drawn yet. Model figures are from the phase-domain model on the block measurements that the model bench makes on the schematic at the same corner. Jitter is an estimate from simulated sensitivities and device noise. The limits are the specification's. Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench, kind | Status |
 |---|---|---|---|---|---|---|
@@ -66,25 +66,25 @@ The loop bench is the specification's two-run form, because one transistor run l
 | transistor run: codes against the waveform phase, divider periods, sign of correction | all met | all met | all met |
 | transistor run: open-loop error before the first reference edge (LSB) | -0.271 | 0.536 | -0.392 |
 | frozen twin: open-loop error at the preset (LSB) | -0.258 | 0.202 | -0.346 |
-| wall time of the bench, three ngspice runs at a time (minutes) | 25.5 | 22.1 | 32.9 |
-| ngspice user and system time of the bench (minutes) | 47.2 | 42.0 | 56.4 |
+| wall time of the bench, three ngspice runs at a time (minutes) | 22.6 | 19.5 | 29.3 |
+| ngspice user and system time of the bench (minutes) | 42.3 | 37.9 | 48.3 |
 
 ## Run time
 
-The whole `.ci/run` at f441ac5 took 46.0 minutes of wall time and 297 minutes of user and system time (bash `time` around it). The spec check took 37.8 minutes and the faults 6.5. The loop bench runs its transistor run, frozen twin and settling run side by side (three ngspice runs a corner), the model bench runs its independent decks three at a time, and every bench but the loop runs under nice 10. The loop and model benches log the user and system time of their ngspice runs; for the other benches the table gives the sum of their runs' wall times, which includes their waits for a core:
+The whole `.ci/run` at 6f9537f took 40.2 minutes of wall time and 251.4 minutes of user and system time (bash `time` around it). The spec check took 31.9 minutes and the faults 6.3. Every ngspice run holds one of the machine's cores while it runs (`benches/cores.py`), so the machine never holds more runs than cores, and the loop bench's runs take a freed core first. The loop bench runs its transistor run, frozen twin and settling run side by side (three ngspice runs a corner), the model bench runs its independent decks three at a time, and every bench but the loop runs under nice 10. The loop and model benches log the user and system time of their ngspice runs; for the other benches the table gives the sum of their runs' wall times, which includes their waits for a core:
 
 | Bench | Runs | Longest run (minutes) | Core-minutes | Measure | Plan's budget |
 |---|---|---|---|---|---|
-| loop | 3 | 32.9 (ff) | 145.6 | user and system time | 75 |
-| buffer | 39 | 9.1 | 67.7 | sum of wall times | 45 |
-| model | 3 | 27.6 | 51.7 | user and system time | 30 |
-| osc | 3 | 16.0 | 42.5 | sum of wall times | 20 with the next two |
-| noise_method | 1 | 4.6 | 4.6 | wall time | |
-| logic | 1 | 3.0 | 3.0 | wall time | |
-| faults (model bench at tt, logic bench) | 2 | 6.5 | 16.1 | user and system time, wall time | 30 |
-| whole `.ci/run` | | 46.0 | 297 | user and system time | about 200 |
+| loop | 3 | 29.3 (ff) | 128.4 | user and system time | 75 |
+| buffer | 39 | 9.8 | 81.7 | sum of wall times | 45 |
+| model | 3 | 24.0 | 35.7 | user and system time | 30 |
+| osc | 3 | 6.9 | 15.0 | sum of wall times | 20 with the next two |
+| noise_method | 1 | 4.7 | 4.7 | wall time | |
+| logic | 1 | 3.2 | 3.2 | wall time | |
+| faults (model bench at tt, logic bench) | 2 | 6.3 | 15.2 | user and system time, wall time | 30 |
+| whole `.ci/run` | | 40.2 | 251.4 | user and system time | about 200 |
 
-A second clean-clone `.ci/run` at 78bc7dd, which changed only how a failed lane is reported, ended SIGNOFF OPEN with exit status 0 in 43.2 minutes and 273 minutes of user and system time (spec check 34.6 minutes, loop corners 22.7, 21.5 and 29.1 minutes); its figures were not compared one by one with the table above. The run is 1.0 minute over the plan's 45 minutes on 8 cores and about 100 core-minutes over the budget. The faults took 6.5 minutes against 11.5 at b0d2a6f, but the spec check took 37.8 minutes against 33, because the loop's three lanes, the model's three runs and the other benches put up to 20 ngspice runs on the 8 cores. Under that load each run costs more CPU time: the model bench's ngspice runs took 1,073 s at tt against 792 s for the same decks in the fault run, which had the machine almost to itself. A cap on the machine's ngspice runs at one a core, with the loop's lanes first, is the next change; it was not made or run (`doc/notes/run-time.md`, pending row `loop_bench_time`).
+The run is within the plan's 45 minutes on 8 cores, and about 50 core-minutes over its budget of about 200; the loop bench's ff corner takes 29.3 minutes against 25. Earlier clean-clone runs took 46.0 minutes and 297 core-minutes at f441ac5 and 43.2 minutes and 273 core-minutes at 78bc7dd, with up to 20 ngspice runs on the 8 cores. The budget and the loop bench's time stay on the pending list (`loop_bench_time`, `doc/notes/run-time.md`).
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
@@ -92,7 +92,7 @@ A second clean-clone `.ci/run` at 78bc7dd, which changed only how a failed lane 
 
 ![Phase noise by source at tt, model estimate](doc/img/phase_noise.png)
 
-The three plots were drawn by `make plots` from the run folders of the clean-clone CI run at b0d2a6f, whose decks and figures the run above repeats: the tuning curves from the osc bench (`doc/plots.py`), the lock transient from the loop bench's settling run and transistor run at tt (`doc/plots.py`), and the phase noise from the model bench's tt parameters (`model/plot_noise.py`).
+The three plots were drawn by `make plots` from the run folders of the clean-clone CI run at b0d2a6f, and drawn again from those of the run at 6f9537f, which gave the same files byte for byte: the tuning curves from the osc bench (`doc/plots.py`), the lock transient from the loop bench's settling run and transistor run at tt (`doc/plots.py`), and the phase noise from the model bench's tt parameters (`model/plot_noise.py`).
 
 ## Use
 
@@ -103,7 +103,7 @@ make setup loop      # Python packages, then the loop bench at tt_27C_1v80 and i
 make test            # builds the RTL, runs pytest and signoff run on signoff/skytileclock.toml
 ```
 
-`make loop` runs the loop bench at one corner through `signoff sim` into `build/loop/CORNER` (tt by default, `CORNER=` for another), prints the bench's log as each step ends, and draws `doc/img/lock_transient.png` from it whatever the rows say. When a row misses it still ends with a non-zero status and names the rows. The bench runs three ngspice processes at a time, as the sign-off gives it, and took 25.5 minutes at tt in the CI run above (24.6 minutes for `make setup loop` on a fresh clone at 74d78bf, with two at a time). `.ci/run` installs what the tests need and calls `make test`. Other targets run one bench at one corner, for example `make osc CORNER=ss_125C_1v71` and `make buffer`, and `make plots` redraws the tuning and lock plots from the run folders of the last `signoff run`.
+`make loop` runs the loop bench at one corner through `signoff sim` into `build/loop/CORNER` (tt by default, `CORNER=` for another), prints the bench's log as each step ends, and draws `doc/img/lock_transient.png` from it whatever the rows say. When a row misses it still ends with a non-zero status and names the rows. The bench runs three ngspice processes at a time, as the sign-off gives it, and took 22.6 minutes at tt in the CI run above (24.6 minutes for `make setup loop` on a fresh clone at 74d78bf, with two at a time). `.ci/run` installs what the tests need and calls `make test`. Other targets run one bench at one corner, for example `make osc CORNER=ss_125C_1v71` and `make buffer`, and `make plots` redraws the tuning and lock plots from the run folders of the last `signoff run`.
 
 ## Layout of the repository
 

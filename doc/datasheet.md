@@ -105,7 +105,7 @@ The tuning curves are drawn by `doc/plots.py` from the osc bench's runs at the t
 
 ## Model parameters
 
-The model bench measures these at each corner in the clean-clone CI run at b0d2a6f (schematic), then runs the model on them. The clean-clone CI run at f441ac5 printed the same figures. The fine step is the one between the two measured codes around 800 MHz on the band that the logic's search picks for N = 16.
+The model bench measures these at each corner in the clean-clone CI run at b0d2a6f (schematic), then runs the model on them. The clean-clone CI runs at f441ac5 and 6f9537f printed the same figures. The fine step is the one between the two measured codes around 800 MHz on the band that the logic's search picks for N = 16.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|

@@ -41,7 +41,47 @@ The loop bench's frozen twin now runs beside its transistor run (three ngspice r
 | whole bench | 1,528.1 | 1,325.1 | 1,971.8 |
 | ngspice user and system time | 2,833.4 | 2,518.9 | 3,383.0 |
 
-The ff corner took as long as at b0d2a6f (1,980 s). Its closed-loop step fell from 1,354 to 1,268 s, but its tuning and transistor run were each about a quarter slower under the heavier load. Every ngspice run costs more CPU time when the machine holds more runs than cores: the model bench's decks took 1,073 s at tt during the spec check against 792 s in the fault run, and the whole run's user and system time rose from 209 to 297 minutes. The cores are therefore best held at one ngspice run each. The next change is a cap on the machine's ngspice runs at one a core, in which a bench's runs beyond its first wait for a free core and the loop's lanes go first. It was not made or run.
+The ff corner took as long as at b0d2a6f (1,980 s). Its closed-loop step fell from 1,354 to 1,268 s, but its tuning and transistor run were each about a quarter slower under the heavier load. Every ngspice run costs more CPU time when the machine holds more runs than cores: the model bench's decks took 1,073 s at tt during the spec check against 792 s in the fault run, and the whole run's user and system time rose from 209 to 297 minutes. The cores are therefore best held at one ngspice run each. The next change was a cap on the machine's ngspice runs at one a core (next section).
+
+### One ngspice run a core
+
+Every ngspice run of every bench now holds one of the machine's cores while it runs, through a lock file for each core (`benches/cores.py`), and the loop bench's runs take a freed core before any other bench's. Before the change we timed one loop tuning deck (`tune_b5_f32_50ns` at tt, 50 ns) run as 1, 4, 8 and 16 copies at once on the quiet machine:
+
+| Copies at once | Wall time each (s) | User and system time each (s) |
+|---|---|---|
+| 1 | 17.9 | 18.0 |
+| 4 | 25.2 | 25.3 |
+| 8 | 26.5 | 26.6 |
+| 16 | 60.2 | 30.8 |
+
+Most of the rise comes from the first few busy cores (the host's clock and shared memory), which a cap cannot remove. Above 8, a run costs another sixth of CPU time, which the cap does remove. The model bench at tt on the capped benches gave the same 25 figures as CI at 78bc7dd, with 692 s of ngspice time at three to four runs on the machine.
+
+The clean-clone `.ci/run` at 6f9537f (8 cores, empty HOME, CI=true, nothing else simulating; two helpers were drawing and reading without ngspice) ended SIGNOFF OPEN with exit status 0 in 40.2 minutes and 251.4 minutes of user and system time (273 at 78bc7dd, 297 at f441ac5). The spec check took 31.9 minutes and the faults 6.3. Sampled every 30 s, the machine held 8 ngspice runs in 54 of 102 samples and never more. Every printed figure is the same as at b0d2a6f.
+
+| Bench | Runs | Longest run (minutes) | Core-minutes | Measure | Budget |
+|---|---|---|---|---|---|
+| loop | 3 | 29.3 (ff) | 128.4 | ngspice user and system time | 75 |
+| model | 3 | 24.0 | 35.7 | ngspice user and system time | 30 |
+| buffer | 39 | 9.8 | 81.7 | sum of wall times, waits for a core included | 45 |
+| osc | 3 | 6.9 | 15.0 | sum of wall times | 20 with the next two |
+| noise_method | 1 | 4.7 | 4.7 | wall time | |
+| logic | 1 | 3.2 | 3.2 | wall time | |
+| faults (model bench at tt, logic bench) | 2 | 6.3 | 15.2 | model 12.3 user and system, logic 2.9 wall | 30 |
+| whole `.ci/run` | | 40.2 | 251.4 | user and system time | about 200 |
+
+| Loop bench step at 6f9537f (s) | tt | ss | ff |
+|---|---|---|---|
+| tuning (corner steps) | 465.1 | 453.4 | 715.8 |
+| code response | 110.6 | 89.8 | 91.4 |
+| settling run | 632.4 | 558.4 | 600.2 |
+| transistor run | 817.0 | 684.2 | 908.6 |
+| frozen twin | 364.6 | 321.8 | 411.8 |
+| whole bench | 1,355.9 | 1,168.8 | 1,757.9 |
+| ngspice user and system time | 2,536.9 | 2,272.9 | 2,896.0 |
+
+The cap took 3 minutes off the wall time and 22 core-minutes off the whole run. The loop bench itself gained little (128.4 core-minutes against 132 at 78bc7dd), since nice 10 had already kept its runs on their cores. The model bench fell from 47 to 36 core-minutes and the osc bench from about 38 to 15 minutes of wall time. The 200 core-minutes are still missed by about a quarter, and the loop bench by 53. The ff corner's 29.3 minutes are over the 25 a corner, and its tuning step is the longest part (the band search needs four band runs there against three at tt, two 300 ns runs bracket the preset, and the operating point of the run on the loop's loads took 108 s against 23 at tt). Its closed-loop step took 134 s more than its transistor run, because nine loop lanes shared eight cores at its start.
+
+A run's user and system time on this host moves with the load and the day (209 minutes at b0d2a6f and 298 at fd17685 on the same decks). A machine with 2 cores runs at most two ngspice runs at once, where one deck took 18 to 25 s against 26.6 s with 8 at once, so the same work there should take fewer core-minutes than here; this is an estimate from the table above, and no run on 2 cores was made.
 
 ## Loop bench
 
