@@ -1015,3 +1015,7 @@ An earlier pass with 3 cycles to settle and 6 to measure took 168.6 s against 21
 ## Model hop sets at N = 8
 
 The loop attempts on the 800 to 400 MHz hops (note "Hops to 400 MHz on the plant files") ran the model's full hop set (192 hops of 1000 cycles, whose runs also give the 16 first hops) and the linear rows once per corner and loop, one Python process at a time and no ngspice. One such run took 38 to 47 s of wall time, about 0.2 s per hop, on an 8-core machine whose load average was 2.3 to 3.1 from other sessions. Twenty-one runs took about 15 minutes in all. A jitter estimate of 131,072 reference cycles took 2.6 to 4.6 s. The first batch stopped after its first run because the result held numpy integers that the JSON writer refused, and it was restarted unchanged.
+
+## Ring row layout
+
+The drawn ring row (note "Ring row layout") costs seconds to build and check. On the 8-core machine, `make layout` (drawing, Magic's full DRC and two extractions in two Magic sessions) took 2.2 s, the kit's KLayout deck 4.5 s on one thread, netgen 0.1 s, and `signoff run --only drc,lvs,pex` on a scratch configuration 6.6 s. The osc bench with the extracted row in place of the schematic ring took 245 to 277 s a corner with the three corners at once and four ngspice processes on the machine, and the schematic ring 235 to 258 s with five, so its 392 extracted capacitors cost no measurable time. The first extracted runs stopped after 10 to 17 s, because extraction in the drawing session had left out the resistors and the ring did not oscillate.
