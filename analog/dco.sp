@@ -7,13 +7,10 @@ xfine f7 f6 f5 f4 f3 f2 f1 f0 nbias iin vdd vss fine_dac
 xvtoi iin ntail vdd vss vtoi
 
 * OSCILLATOR
-xring outp outn pgate ntail vdd vss ring
-xrep vrep pgate ntail vdd vss replica_cell
-xamp vrep vref pgate nbias vdd vss replica_amp
+xcore outp outn ntail vref nbias vdd vss ring_core
 
 * WIRE ESTIMATES
 cwnbias nbias vss 5f                      $ runs to both DACs and the amplifier
 cwvref vref vss 2f
-cwvrep vrep vss 2f
 cwiin iin vss 3f
 .ends

@@ -568,8 +568,8 @@ def dco_deck(netlists, vdd, band, before, after, edge, run_time, data_file, buff
         pgate, ntail = held
         # Instance and node names keep the DCO's hierarchy, so every probe holds.
         lines = [netlists.text(["ring"]), f"vdda vdda 0 {vdd}",
-                 "xdco.xring outp outn xdco.pgate xdco.ntail vdda 0 ring",
-                 f"vpgate xdco.pgate 0 {pgate:.6f}", f"vntail xdco.ntail 0 {ntail:.6f}"]
+                 "xdco.xcore.xring outp outn xdco.xcore.pgate xdco.ntail vdda 0 ring",
+                 f"vpgate xdco.xcore.pgate 0 {pgate:.6f}", f"vntail xdco.ntail 0 {ntail:.6f}"]
     else:
         codes_before = dict(zip(decks.CODES[:12], decks.bits(band, 4) + decks.bits(before, 8)))
         codes_after = dict(zip(decks.CODES[:12], decks.bits(band, 4) + decks.bits(after, 8)))
@@ -624,8 +624,8 @@ def dco_step(header, netlist, folder, vdd, band, before, after, settle=300e-9, s
 
 # RING NOISE AT TYPICAL
 
-CELL_NODES = {"inp": "xdco.xring.s3p", "inn": "xdco.xring.s3n", "outp": "outp", "outn": "outn",
-              "pgate": "xdco.pgate", "ntail": "xdco.ntail"}
+CELL_NODES = {"inp": "xdco.xcore.xring.s3p", "inn": "xdco.xcore.xring.s3n", "outp": "outp", "outn": "outn",
+              "pgate": "xdco.xcore.pgate", "ntail": "xdco.ntail"}
 
 
 def ring_isf(header, netlist, folder, vdd, band, fine, charge=KICK_CHARGE, held=None):
@@ -693,7 +693,7 @@ def dco_bias(header, netlist, folder, vdd, pairs):
     for band, fine in pairs:
         levels = decks.bits(band, 4) + decks.bits(fine, 8)
         lines += [f"alter v{name} dc = {level * vdd}" for name, level in zip(decks.CODES[:12], levels)]
-        lines += ["op", "let pgate_now = v(xdco.pgate)", "let ntail_now = v(xdco.ntail)",
+        lines += ["op", "let pgate_now = v(xdco.xcore.pgate)", "let ntail_now = v(xdco.ntail)",
                   f"echo bias {band} {fine} $&pgate_now $&ntail_now"]
     lines += ["quit", ".endc", ".end"]
     table = rows(run_deck(folder, "dco_bias", "\n".join(lines) + "\n"), "bias", 4)
@@ -725,8 +725,8 @@ def held_frequency(header, netlist, folder, vdd, held, cycles=HELD_CYCLES):
 
 # NOISE INJECTED IN A TRANSIENT
 
-RING_NODES = ("xdco.xring.s1p", "xdco.xring.s1n", "xdco.xring.s2p", "xdco.xring.s2n",
-              "xdco.xring.s3p", "xdco.xring.s3n", "outp", "outn")
+RING_NODES = ("xdco.xcore.xring.s1p", "xdco.xcore.xring.s1n", "xdco.xcore.xring.s2p", "xdco.xcore.xring.s2n",
+              "xdco.xcore.xring.s3p", "xdco.xcore.xring.s3n", "outp", "outn")
 INJECTION_LEAD_CYCLES = 10        # ring started and settled before the crossings count
 INJECTION_TRTOL = 7               # as in the ISF runs, which hold no XSPICE device
 

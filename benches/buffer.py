@@ -322,6 +322,7 @@ def deck(env, vdd, codes, control, switch=None, saved=()):
         f".include {cells}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'analog/ring.sp'}",
+        f".include {ROOT / 'analog/ring_core.sp'}",
         f".include {ROOT / 'analog/dco.sp'}",
         ".options method=trap klu",
         "vsupply vdd 0 {vdd}",
@@ -336,7 +337,7 @@ def deck(env, vdd, codes, control, switch=None, saved=()):
         "xbufp outp ck_main vdd_buffer vss out_buffer",
         "xbufn outn ck_tile vdd_buffer vss out_buffer",
         # A short current pulse into one ring node starts the ring from its balanced operating point.
-        "ikick xdco.xring.s1p vss pulse(0 100u 0.1n 50p 50p 0.2n 1)",
+        "ikick xdco.xcore.xring.s1p vss pulse(0 100u 0.1n 50p 50p 0.2n 1)",
         "",
         "* DIVIDER AND TDC INPUTS",
         "xdivin ck_main vss vss vdd vdd div_in sky130_fd_sc_hd__inv_1",

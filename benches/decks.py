@@ -242,7 +242,7 @@ class Netlists:
             lines.append(f".include {self.standins}")
         lines += [f".include {leaf}" for leaf in self.leaves]
         if "dco" in levels:
-            levels = ["ring"] + levels
+            levels = ["ring", "ring_core"] + levels
         lines += [f".include {ROOT / 'analog' / (level + '.sp')}" for level in levels]
         return "\n".join(lines)
 
@@ -319,7 +319,7 @@ def initial_conditions(state, prefix=""):
 
 def ring_start(prefix, vdd):
     """Node voltages that start the ring off its balanced DC point."""
-    return {f"{prefix}xring.s1p": vdd, f"{prefix}xring.s1n": vdd - 0.4}
+    return {f"{prefix}xcore.xring.s1p": vdd, f"{prefix}xcore.xring.s1n": vdd - 0.4}
 
 
 def dco_state(nodes):

@@ -223,6 +223,7 @@ def deck(name, vdd, runs, root, scale=1.0):
         lines.append(f".include {library}")
     lines += [
         f".include {root / 'analog/ring.sp'}",
+        f".include {root / 'analog/ring_core.sp'}",
         f".include {root / 'analog/dco.sp'}",
         "",
         f"vdd vdd 0 dc {first[3]:.6f}",
@@ -245,7 +246,7 @@ def deck(name, vdd, runs, root, scale=1.0):
         "cwn ckn 0 10f",
         "",
         "* The ring has a balanced DC point, so one stage is started off balance.",
-        f".ic v(xdco.xring.s1p)={first[3]:.4f} v(xdco.xring.s1n)={first[3] - 0.4:.4f}",
+        f".ic v(xdco.xcore.xring.s1p)={first[3]:.4f} v(xdco.xcore.xring.s1n)={first[3] - 0.4:.4f}",
         ".options method=trap",
         ".control",
         "set num_threads=1",

@@ -538,10 +538,10 @@ def test_full_state_refuses_a_settled_state_with_nothing_in_common():
 
 
 def test_dco_state_keeps_the_oscillator_buffers_and_clocks():
-    nodes = {"xdco.xring.s1p": 1.0, "xbufp.mid": 0.9, "ck_main": 1.8, "ck_tile": 0.0,
+    nodes = {"xdco.xcore.xring.s1p": 1.0, "xbufp.mid": 0.9, "ck_main": 1.8, "ck_tile": 0.0,
              "outp": 1.2, "outn": 0.4, "f7": 1.8, "drive_f7.x": 0.0}
     assert sorted(decks.dco_state(nodes)) == ["ck_main", "ck_tile", "outn", "outp",
-                                             "xbufp.mid", "xdco.xring.s1p"]
+                                             "xbufp.mid", "xdco.xcore.xring.s1p"]
 
 
 

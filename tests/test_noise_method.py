@@ -156,8 +156,8 @@ def test_a_held_deck_runs_the_ring_alone_under_the_dco_names(tmp_path):
     netlists = blocks.decks.Netlists(tmp_path, header, [])
     text = blocks.dco_deck(netlists, 1.8, 7, 41, 41, 1e-8, 1e-8, "held.txt", buffers=False,
                            held=(0.4716, 0.8634), saved=list(blocks.CELL_NODES.values()))
-    assert "xdco.xring outp outn xdco.pgate xdco.ntail vdda 0 ring" in text
-    assert "vpgate xdco.pgate 0 0.471600" in text and "vntail xdco.ntail 0 0.863400" in text
+    assert "xdco.xcore.xring outp outn xdco.xcore.pgate xdco.ntail vdda 0 ring" in text
+    assert "vpgate xdco.xcore.pgate 0 0.471600" in text and "vntail xdco.ntail 0 0.863400" in text
     assert "xdco b3" not in text and "dco.sp" not in text and "drive_f0" not in text
     full = blocks.dco_deck(netlists, 1.8, 7, 41, 41, 1e-8, 1e-8, "full.txt", buffers=False)
     assert "xdco b3 b2 b1 b0" in full and "vpgate" not in full
