@@ -1,10 +1,11 @@
 SHELL   := /bin/bash
 CONFIG  := signoff/skytileclock.toml
+RING_CONFIG := signoff/ring_cells.toml
 CORNER  ?= tt_27C_1v80
 PYTHON  ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all setup rtl pytest test signoff osc buffer loop loop-n8 logic divider tdc control replica_loop noise-tables crossings plots clean
+.PHONY: all setup rtl pytest test signoff osc buffer ring loop loop-n8 logic divider tdc control replica_loop noise-tables crossings plots clean
 
 all: rtl
 
@@ -22,13 +23,21 @@ pytest:
 
 test: rtl pytest signoff
 
+# Both configurations run whatever the first one gives, and either one's failure
+# fails the target.
 signoff:
 	@echo "Pending list (signoff/pending):"; cat signoff/pending
-	signoff run $(CONFIG)
+	@status=0; \
+	echo "signoff run $(CONFIG)"; signoff run $(CONFIG) || status=$$?; \
+	echo "signoff run $(RING_CONFIG)"; signoff run $(RING_CONFIG) || status=$$?; \
+	exit $$status
 
 # SIGNED-OFF BENCHES AT ONE CORNER
 osc buffer logic:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+ring:
+	signoff sim $(RING_CONFIG) ring --corner $(CORNER)
 
 # LOOP AT ONE CORNER, WITH ITS LOCK TRANSIENT
 # The bench's log is followed while it runs, so each step shows as it ends.

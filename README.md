@@ -100,16 +100,16 @@ The project needs `signoff`, the project's sign-off command, on the PATH, togeth
 
 ```
 make setup loop      # Python packages, then the loop bench at tt_27C_1v80 and its lock-transient plot
-make test            # builds the RTL, runs pytest and signoff run on signoff/skytileclock.toml
+make test            # builds the RTL, runs pytest, then signoff run on signoff/skytileclock.toml and signoff/ring_cells.toml
 ```
 
-`make loop` runs the loop bench at one corner through `signoff sim` into `build/loop/CORNER` (tt by default, `CORNER=` for another), prints the bench's log as each step ends, and draws `doc/img/lock_transient.png` from it whatever the rows say. When a row misses it still ends with a non-zero status and names the rows. The bench runs three ngspice processes at a time, as the sign-off gives it, and took 25.5 minutes at tt in the CI run above (24.6 minutes for `make setup loop` on a fresh clone at 74d78bf, with two at a time). `.ci/run` installs what the tests need and calls `make test`. Other targets run one bench at one corner, for example `make osc CORNER=ss_125C_1v71` and `make buffer`, and `make plots` redraws the tuning and lock plots from the run folders of the last `signoff run`.
+`make loop` runs the loop bench at one corner through `signoff sim` into `build/loop/CORNER` (tt by default, `CORNER=` for another), prints the bench's log as each step ends, and draws `doc/img/lock_transient.png` from it whatever the rows say. When a row misses it still ends with a non-zero status and names the rows. The bench runs three ngspice processes at a time, as the sign-off gives it, and took 25.5 minutes at tt in the CI run above (24.6 minutes for `make setup loop` on a fresh clone at 74d78bf, with two at a time). `.ci/run` installs what the tests need and calls `make test`. `make test` runs both configurations whatever the first one gives, and fails when either fails. Other targets run one bench at one corner, for example `make osc CORNER=ss_125C_1v71`, `make buffer` and `make ring`, and `make plots` redraws the tuning and lock plots from the run folders of the last `signoff run`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `analog/` | one hand-written SPICE subcircuit a block or repeated group, and the levels `ring`, `dco`, `tdc`, `divider` and `pll_analog` |
+| `analog/` | one hand-written SPICE subcircuit a block or repeated group, and the levels `ring`, `ring_core`, `dco`, `tdc`, `divider` and `pll_analog` |
 | `rtl/` | the loop and calibrating logic in SystemVerilog |
 | `model/` | the phase-domain model, its plant, the logic's bit-exact mirror and the phase-noise plot |
 | `benches/` | bench scripts and decks, and the measurement module |

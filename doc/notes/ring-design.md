@@ -13,6 +13,7 @@ All figures in this note are from schematic simulation with junction areas and e
 | `analog/replica_amp.sp` | `replica_amp inp inn out nbias vdd vss` |
 | `analog/ring.sp` | `ring outp outn pgate ntail vdd vss` |
 | `analog/tail_unit.sp` | `tail_unit drain gate vss` |
+| `analog/ring_core.sp` | `ring_core outp outn ntail vref nbias vdd vss` (ring, replica cell and amplifier, the cell to be drawn) |
 | `analog/dco.sp` | `dco b3 b2 b1 b0 f7 ... f0 outp outn vdd vss` |
 
 Each stage is non-inverting from inp to outp. Stage four feeds stage one crossed, which gives the loop its one inversion. outp and outn are the outputs of stage four and carry the two output buffers. In the DCO, the replica amplifier takes vrep on inp and vref on inn.
