@@ -56,6 +56,8 @@ Every figure below comes from one clean-clone `.ci/run` at commit f441ac5 (`sign
 
 In the same run the circuit fault that leaves out the nbias filter's plates failed the jitter row, and the logic fault failed the logic bench. Three model tests of our own, hops to 400 MHz and a reference loss during a hop on the tt plant, are listed misses, as are nine logic bench cases of the same kind (`doc/notes/model-hop-400.md`).
 
+The ring core alone has its own configuration, `signoff/ring_cells.toml`, which CI now runs after the one above. Its row, the swing error at 400 and 800 MHz with 8 mismatch samples at tt, read 4.359% against at most 10 on the schematic at a9075cd, outside the CI run. It stays pending until the core is drawn (note Ring core testbench).
+
 The loop bench is the specification's two-run form, because one transistor run long enough for the lock criterion would take over an hour a corner. At each corner it tunes the DCO on the loop's own loads to a sixteenth of an LSB, measures the TDC step, the divider delay and the preset's code response, runs the settling run (the TDC, reference buffer and code buffers on transistors, the RTL in d_cosim, the oscillator with its buffers and the divider as one stand-in fitted at the corner) until the lock criterion holds, and runs ten reference cycles with every analog block on transistors from a held start, beside a frozen twin of that run with the codes tied. Its figures in the same run:
 
 | Loop bench | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |

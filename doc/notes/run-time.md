@@ -1015,3 +1015,14 @@ An earlier pass with 3 cycles to settle and 6 to measure took 168.6 s against 21
 ## Model hop sets at N = 8
 
 The loop attempts on the 800 to 400 MHz hops (note "Hops to 400 MHz on the plant files") ran the model's full hop set (192 hops of 1000 cycles, whose runs also give the 16 first hops) and the linear rows once per corner and loop, one Python process at a time and no ngspice. One such run took 38 to 47 s of wall time, about 0.2 s per hop, on an 8-core machine whose load average was 2.3 to 3.1 from other sessions. Twenty-one runs took about 15 minutes in all. A jitter estimate of 131,072 reference cycles took 2.6 to 4.6 s. The first batch stopped after its first run because the result held numpy integers that the JSON writer refused, and it was restarted unchanged.
+
+## Ring bench
+
+The ring bench (note "Ring core testbench") runs four or five transients of the ring core alone in one ngspice session in pipe mode. At a9075cd one sample took 8.0 to 11.4 s of wall time, nearly all of it ngspice user and system time, and the 24 samples at the three corners took 229 s of ngspice time (3.8 core-minutes). `signoff run signoff/ring_cells.toml -j 2` samples the typical corner only and took 39.3 s of wall time and 78 s of user and system time, with our two ngspice runs the only ones on the 8-core machine. In CI it adds about 1.2 core-minutes and under a minute of wall time after the models configuration.
+
+Earlier versions, at tt, nominal, one ngspice run beside four others on the machine:
+
+- The first run failed after its first transient, because the check for ngspice errors looked for "rror", which every node of the tail mirror (`xmirror0` and on) holds in the printed operating point. The check now matches whole words.
+- With a 1% frequency tolerance and a first run that also measured the swing (42.5 ns at 31 ps), the bench made five transients in 17.6 s. A 2% tolerance and a first run of frequency alone (27.5 ns at 50 ps) brought it to four transients in 11.5 s.
+
+Switching the DCO to the `ring_core` level (69a1297) left every figure of the osc and model benches at tt as before, and the osc bench's waveform files and the model bench's parameter file byte for byte equal. With our runs and zero to three other ngspice runs on the machine, the osc bench took 207 s before and 182 s after, and the model bench, restricted to two cores with `taskset -c 0,1`, 562 and 572 s of wall time and 997 and 1,010 s of user and system time.
