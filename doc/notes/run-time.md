@@ -1025,4 +1025,4 @@ Earlier versions, at tt, nominal, one ngspice run beside four others on the mach
 - The first run failed after its first transient, because the check for ngspice errors looked for "rror", which every node of the tail mirror (`xmirror0` and on) holds in the printed operating point. The check now matches whole words.
 - With a 1% frequency tolerance and a first run that also measured the swing (42.5 ns at 31 ps), the bench made five transients in 17.6 s. A 2% tolerance and a first run of frequency alone (27.5 ns at 50 ps) brought it to four transients in 11.5 s.
 
-Switching the DCO to the `ring_core` level (69a1297) left every figure of the osc and model benches at tt as before, and the osc bench's waveform files and the model bench's parameter file byte for byte equal. With our runs and zero to three other ngspice runs on the machine, the osc bench took 207 s before and 182 s after, and the model bench, restricted to two cores with `taskset -c 0,1`, 562 and 572 s of wall time and 997 and 1,010 s of user and system time.
+Switching the DCO to the `ring_core` level (69a1297) left every figure of the osc and model benches at tt as before, and the osc bench's waveform files and the model bench's parameter file byte for byte equal. With our runs and zero to three other ngspice runs on the machine, the osc bench took 207 s before and 182 s after, and the model bench, restricted to two cores with `taskset -c 0,1`, 562 and 572 s of wall time and 997 and 1,010 s of user and system time. The buffer bench's nominal run at tt (`--samples 0`) also gave the same three figures before and after (duty 49.073 and 51.377%, shortest pulse 0.6046 ns) in 132 and 126 s, the two side by side; its mismatch samples and the loop bench were not run.
