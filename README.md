@@ -56,6 +56,8 @@ Every figure below comes from one clean-clone `.ci/run` at commit 6f9537f (`sign
 
 In the same run the circuit fault that leaves out the nbias filter's plates failed the jitter row, and the logic fault failed the logic bench. Three model tests of our own, hops to 400 MHz and a reference loss during a hop on the tt plant, are listed misses, as are nine logic bench cases of the same kind (`doc/notes/model-hop-400.md`).
 
+The ring core alone has its own configuration, `signoff/ring_cells.toml`, which CI now runs after the one above. Its row, the swing error at 400 and 800 MHz with 8 mismatch samples at tt, read 4.359% against at most 10 on the schematic at a9075cd, outside the CI run. It stays pending until the core is drawn (note Ring core testbench).
+
 The loop bench is the specification's two-run form, because one transistor run long enough for the lock criterion would take over an hour a corner. At each corner it tunes the DCO on the loop's own loads to a sixteenth of an LSB, measures the TDC step, the divider delay and the preset's code response, runs the settling run (the TDC, reference buffer and code buffers on transistors, the RTL in d_cosim, the oscillator with its buffers and the divider as one stand-in fitted at the corner) until the lock criterion holds, and runs ten reference cycles with every analog block on transistors from a held start, beside a frozen twin of that run with the codes tied. Its figures in the same run:
 
 | Loop bench | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
@@ -100,16 +102,16 @@ The project needs `signoff`, the project's sign-off command, on the PATH, togeth
 
 ```
 make setup loop      # Python packages, then the loop bench at tt_27C_1v80 and its lock-transient plot
-make test            # builds the RTL, runs pytest and signoff run on signoff/skytileclock.toml
+make test            # builds the RTL, runs pytest, then signoff run on signoff/skytileclock.toml and signoff/ring_cells.toml
 ```
 
-`make loop` runs the loop bench at one corner through `signoff sim` into `build/loop/CORNER` (tt by default, `CORNER=` for another), prints the bench's log as each step ends, and draws `doc/img/lock_transient.png` from it whatever the rows say. When a row misses it still ends with a non-zero status and names the rows. The bench runs three ngspice processes at a time, as the sign-off gives it, and took 22.6 minutes at tt in the CI run above (24.6 minutes for `make setup loop` on a fresh clone at 74d78bf, with two at a time). `.ci/run` installs what the tests need and calls `make test`. Other targets run one bench at one corner, for example `make osc CORNER=ss_125C_1v71` and `make buffer`, and `make plots` redraws the tuning and lock plots from the run folders of the last `signoff run`.
+`make loop` runs the loop bench at one corner through `signoff sim` into `build/loop/CORNER` (tt by default, `CORNER=` for another), prints the bench's log as each step ends, and draws `doc/img/lock_transient.png` from it whatever the rows say. When a row misses it still ends with a non-zero status and names the rows. The bench runs three ngspice processes at a time, as the sign-off gives it, and took 22.6 minutes at tt in the CI run above (24.6 minutes for `make setup loop` on a fresh clone at 74d78bf, with two at a time). `.ci/run` installs what the tests need and calls `make test`. `make test` runs both configurations whatever the first one gives, and fails when either fails. Other targets run one bench at one corner, for example `make osc CORNER=ss_125C_1v71`, `make buffer` and `make ring`, and `make plots` redraws the tuning and lock plots from the run folders of the last `signoff run`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `analog/` | one hand-written SPICE subcircuit a block or repeated group, and the levels `ring`, `dco`, `tdc`, `divider` and `pll_analog` |
+| `analog/` | one hand-written SPICE subcircuit a block or repeated group, and the levels `ring`, `ring_core`, `dco`, `tdc`, `divider` and `pll_analog` |
 | `rtl/` | the loop and calibrating logic in SystemVerilog |
 | `model/` | the phase-domain model, its plant, the logic's bit-exact mirror and the phase-noise plot |
 | `benches/` | bench scripts and decks, and the measurement module |

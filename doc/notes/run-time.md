@@ -1059,3 +1059,14 @@ The loop attempts on the 800 to 400 MHz hops (note "Hops to 400 MHz on the plant
 ## Ring row layout
 
 The drawn ring row (note "Ring row layout") costs seconds to build and check. On the 8-core machine, `make layout` (drawing, Magic's full DRC and two extractions in two Magic sessions) took 2.2 s, the kit's KLayout deck 4.5 s on one thread, netgen 0.1 s, and `signoff run --only drc,lvs,pex` on a scratch configuration 6.6 s. The osc bench with the extracted row in place of the schematic ring took 245 to 277 s a corner with the three corners at once and four ngspice processes on the machine, and the schematic ring 235 to 258 s with five, so its 392 extracted capacitors cost no measurable time. The first extracted runs stopped after 10 to 17 s, because extraction in the drawing session had left out the resistors and the ring did not oscillate.
+
+## Ring bench
+
+The ring bench (note "Ring core testbench") runs four or five transients of the ring core alone in one ngspice session in pipe mode. At a9075cd one sample took 8.0 to 11.4 s of wall time, nearly all of it ngspice user and system time, and the 24 samples at the three corners took 229 s of ngspice time (3.8 core-minutes). `signoff run signoff/ring_cells.toml -j 2` samples the typical corner only and took 39.3 s of wall time and 78 s of user and system time, with our two ngspice runs the only ones on the 8-core machine. In CI it adds about 1.2 core-minutes and under a minute of wall time after the models configuration.
+
+Earlier versions, at tt, nominal, one ngspice run beside four others on the machine:
+
+- The first run failed after its first transient, because the check for ngspice errors looked for "rror", which every node of the tail mirror (`xmirror0` and on) holds in the printed operating point. The check now matches whole words.
+- With a 1% frequency tolerance and a first run that also measured the swing (42.5 ns at 31 ps), the bench made five transients in 17.6 s. A 2% tolerance and a first run of frequency alone (27.5 ns at 50 ps) brought it to four transients in 11.5 s.
+
+Switching the DCO to the `ring_core` level (69a1297) left every figure of the osc and model benches at tt as before, and the osc bench's waveform files and the model bench's parameter file byte for byte equal. With our runs and zero to three other ngspice runs on the machine, the osc bench took 207 s before and 182 s after, and the model bench, restricted to two cores with `taskset -c 0,1`, 562 and 572 s of wall time and 997 and 1,010 s of user and system time. The buffer bench's nominal run at tt (`--samples 0`) also gave the same three figures before and after (duty 49.073 and 51.377%, shortest pulse 0.6046 ns) in 132 and 126 s, the two side by side; its mismatch samples and the loop bench were not run.
