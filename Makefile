@@ -156,10 +156,11 @@ crossings:
 	exit $$failed
 
 # LAYOUT
-# Draws the ring row in build/layout, then checks it in Magic's full rules and
-# extracts it twice (for LVS, and with every capacitance for simulation). The
-# check runs in a second Magic that reads the saved cells, because extraction
-# in the session that drew them leaves out the generated resistors.
+# Draws the ring row and the replica cell in build/layout, then checks each in
+# Magic's full rules and extracts it twice (for LVS, and with every capacitance
+# for simulation). The check runs in a second Magic that reads the saved cells,
+# because extraction in the session that drew them leaves out the generated
+# resistors.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout
 
@@ -167,14 +168,16 @@ layout:
 	rm -rf $(LAYOUT); mkdir -p $(LAYOUT)
 	cd $(LAYOUT) && printf '%s\n' 'source $(abspath layout/ring_core.tcl)' 'quit -noprompt' \
 	  | $(MAGIC) > draw.log 2>&1
-	cd $(LAYOUT) && printf '%s\n' 'load ring_row' \
-	  'drc style drc(full)' 'drc check' 'drc catchup' 'drc count total' \
-	  'extract all' \
-	  'ext2spice lvs' 'ext2spice hierarchy off' 'ext2spice subcircuit top on' 'ext2spice -o ring_row_lvs.spice' \
-	  'ext2spice cthresh 0' 'ext2spice extresist off' 'ext2spice -o ring_row_pex.spice' \
-	  'quit -noprompt' | $(MAGIC) > check.log 2>&1
-	@grep -E 'Total DRC errors found|No errors found' $(LAYOUT)/check.log
-	@ls $(LAYOUT)/ring_row.gds $(LAYOUT)/ring_row_lvs.spice $(LAYOUT)/ring_row_pex.spice
+	@for cell in ring_row replica_cell; do \
+	  cd $(abspath $(LAYOUT)) && printf '%s\n' "load $$cell" \
+	    'drc style drc(full)' 'drc check' 'drc catchup' 'drc count total' \
+	    'extract all' \
+	    'ext2spice lvs' 'ext2spice hierarchy off' 'ext2spice subcircuit top on' "ext2spice -o $${cell}_lvs.spice" \
+	    'ext2spice cthresh 0' 'ext2spice extresist off' "ext2spice -o $${cell}_pex.spice" \
+	    'quit -noprompt' | $(MAGIC) > $$cell.log 2>&1 || exit 1; \
+	  grep -E 'Total DRC errors found|No errors found' $$cell.log; \
+	  ls $$cell.gds $${cell}_lvs.spice $${cell}_pex.spice || exit 1; \
+	done
 
 # PLOTS
 plots:

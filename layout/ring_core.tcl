@@ -39,6 +39,17 @@ proc device {cell name parameters} {
     save $cell
 }
 
+# Labels go on a square of their own, because Magic keeps a label only on
+# paint of the cell that holds it.
+proc pin {name layer x y {port 0}} {
+    square $x $y 0.1
+    paint $layer
+    label $name c $layer
+    if {$port} {
+        port make
+    }
+}
+
 proc place {cell x y {orient 0}} {
     box values ${x}um ${y}um ${x}um ${y}um
     getcell $cell $orient child 0 0
@@ -56,10 +67,16 @@ device tail_pair sky130_fd_pr__nfet_01v8 {w 20 l 1 nf 2 guard 1}
 device tail_res sky130_fd_pr__res_high_po_1p41 {w 1.41 l 6.7 nx 10 guard 1}
 device load_res sky130_fd_pr__res_high_po_0p69 {w 0.69 l 14 nx 4 guard 1}
 device stage_cap sky130_fd_pr__cap_mim_m3_1 {w 4.1 l 4.1}
+device replica_load sky130_fd_pr__pfet_01v8 {w 3.9 l 0.3 nf 12 guard 1}
+device replica_res sky130_fd_pr__res_high_po_0p69 {w 0.69 l 14.4 nx 4 guard 1}
+device replica_tail_res sky130_fd_pr__res_high_po_1p41 {w 1.41 l 6.7 nx 8 guard 1}
 
-# DELAY CELL
+# DELAY CELL AND REPLICA SLICE
 # Cell pitch, device column centre, and the two output lines (metal 3) at the
 # right edge. The next cell's gate buses reach back over these lines.
+# A replica slice is a delay cell with eight tail units, its own loads and
+# load resistors, no stage capacitors, and its pair gates tied to vdd (top)
+# and vss (bottom). outn becomes vrep and outp the replica's high node.
 set W 22.0
 set cx 10.5
 set xn 20.2
@@ -70,163 +87,185 @@ set ypair 39.6
 set yload 46.75
 set yrl 53.675
 
-fresh delay_cell
+foreach {cell pairs tail_res_cell load_cell load_res_cell gate stretch rail} {
+    delay_cell 5 tail_res load load_res 2.32 0.0 9.0
+    replica_slice 4 replica_tail_res replica_load replica_res 2.27 0.2 6.0
+} {
+    fresh $cell
 
-place tail_res $cx $yres
-# Tail pairs at 3.72 share their guard ring sides
-for {set i 0} {$i < 5} {incr i} {
-    place tail_pair [expr {$cx + 3.72 * ($i - 2)}] $ytail
-}
-place pair $cx $ypair
-place load $cx $yload
-place load_res $cx $yrl 90
-
-# Supply rails
-set vss_bottom [expr {$yres - 5.995}]
-set vss_top [expr {$yrl + 2.665}]
-rect m1 0 [expr {$vss_bottom - 0.175}] $W [expr {$vss_bottom + 0.175}]
-rect m1 0 [expr {$vss_top - 0.2}] $W [expr {$vss_top + 0.2}]
-rect m1 0.05 [expr {$vss_bottom - 0.175}] 0.45 [expr {$vss_top + 0.2}]
-for {set x [expr {$cx - 9.0}]} {$x <= $cx + 9.0} {set x [expr {$x + 1.5}]} {
-    mcon $x $vss_bottom
-    mcon $x $vss_top
-}
-
-# Tail resistors, tail devices and their taps
-# Each tail source drops straight onto its own resistor, so the ten unit
-# sources stay apart.
-set sources {}
-for {set i 0} {$i < 5} {incr i} {
-    set c [expr {$cx + 3.72 * ($i - 2)}]
-    lappend sources [expr {$c - 1.29}] [expr {$c + 1.29}]
-    mcon $c [expr {$yres + 5.995}]
-    mcon $c [expr {$ytail - 10.785}]
-    rect m1 [expr {$c - 0.115}] [expr {$yres + 5.995}] [expr {$c + 0.115}] [expr {$ytail - 10.785}]
-    via1 $c [expr {$ytail + 7.0}]
-    via1 [expr {$c - 0.645}] [expr {$ytail + 10.275}]
-    via1 [expr {$c + 0.645}] [expr {$ytail + 10.275}]
-}
-for {set j 0} {$j < 10} {incr j} {
-    set x [lindex $sources $j]
-    set r [expr {$cx - 8.505 + 1.89 * $j}]
-    rect m1 [expr {$r - 0.655}] $vss_bottom [expr {$r + 0.655}] [expr {$yres - 5.0}]
-    via1 $x [expr {$yres + 4.94}]
-    via1 $x [expr {$ytail - 9.75}]
-    rect m2 [expr {$x - 0.15}] [expr {$yres + 4.94}] [expr {$x + 0.15}] [expr {$ytail - 9.75}]
-}
-rect m2 [expr {$cx - 7.74}] [expr {$ytail + 6.8}] [expr {$cx + 7.74}] [expr {$ytail + 7.2}]
-rect m2 0 [expr {$ytail + 10.09}] $W [expr {$ytail + 10.46}]
-via2 $cx [expr {$ytail + 7.0}]
-rect m3 [expr {$cx - 0.2}] [expr {$ytail + 7.0}] [expr {$cx + 0.2}] [expr {$ypair - 1.3}]
-foreach x [list [expr {$cx - 5.1}] [expr {$cx + 5.1}]] {
-    mcon $x [expr {$ytail + 10.785}]
-    mcon $x [expr {$ypair - 2.785}]
-    rect m1 [expr {$x - 0.115}] [expr {$ytail + 10.785}] [expr {$x + 0.115}] [expr {$ypair - 2.785}]
-}
-
-# Input pair, common centroid ABBA
-# Strips alternate outn, tail, outp, tail, so gate k belongs to inp where its
-# drain strip is outn. inp takes the top gate contacts and inn the bottom ones.
-for {set k 0} {$k <= 16} {incr k} {
-    set x [expr {$cx - 4.72 + 0.59 * $k}]
-    if {$k % 2} {
-        via1 $x [expr {$ypair - 1.3}]
-    } elseif {$k % 4 == 0} {
-        via1 $x $ypair
-    } else {
-        via1 $x [expr {$ypair + 1.3}]
+    place $tail_res_cell $cx $yres
+    # Tail pairs at 3.72 share their guard ring sides
+    set middle [expr {($pairs - 1) / 2.0}]
+    for {set i 0} {$i < $pairs} {incr i} {
+        place tail_pair [expr {$cx + 3.72 * ($i - $middle)}] $ytail
     }
-}
-# A gate contact left without a via is grown to metal 1's minimum area.
-for {set k 1} {$k <= 16} {incr k} {
-    set x [expr {$cx - 4.425 + 0.59 * ($k - 1)}]
-    if {$k % 4 < 2} {
-        via1 $x [expr {$ypair + 2.275}]
-        rect m1 [expr {$x - 0.145}] [expr {$ypair - 2.48}] [expr {$x + 0.145}] [expr {$ypair - 2.16}]
-    } else {
-        via1 $x [expr {$ypair - 2.275}]
-        rect m1 [expr {$x - 0.145}] [expr {$ypair + 2.16}] [expr {$x + 0.145}] [expr {$ypair + 2.48}]
-    }
-}
-rect m2 [expr {$xn - $W - 0.2}] [expr {$ypair - 2.455}] [expr {$cx + 4.035 + 0.2}] [expr {$ypair - 2.095}]
-rect m2 [expr {$cx - 4.33}] [expr {$ypair - 1.48}] [expr {$cx + 4.33}] [expr {$ypair - 1.12}]
-rect m2 [expr {$cx - 4.92}] [expr {$ypair - 0.18}] [expr {$xn + 0.2}] [expr {$ypair + 0.18}]
-rect m2 [expr {$cx - 3.74}] [expr {$ypair + 1.12}] [expr {$xp + 0.2}] [expr {$ypair + 1.48}]
-rect m2 [expr {$xp - $W - 0.2}] [expr {$ypair + 2.095}] [expr {$cx + 4.425 + 0.2}] [expr {$ypair + 2.455}]
-via2 $cx [expr {$ypair - 1.3}]
-via2 $xn $ypair
-via2 $xp [expr {$ypair + 1.3}]
-via2 [expr {$xn - $W}] [expr {$ypair - 2.275}]
-via2 [expr {$xp - $W}] [expr {$ypair + 2.275}]
+    place pair $cx $ypair
+    place $load_cell $cx $yload
+    place $load_res_cell $cx $yrl 90
 
-# Loads, interdigitated
-# Even strips are vdd, odd strips alternate outn and outp. pgate takes the
-# bottom gate contacts.
-for {set k 0} {$k <= 12} {incr k} {
-    set x [expr {$cx - 3.54 + 0.59 * $k}]
-    if {$k % 2 == 0} {
+    # Supply rails
+    set vss_bottom [expr {$yres - 5.995}]
+    set vss_top [expr {$yrl + 2.665}]
+    rect m1 0 [expr {$vss_bottom - 0.175}] $W [expr {$vss_bottom + 0.175}]
+    rect m1 0 [expr {$vss_top - 0.2}] $W [expr {$vss_top + 0.2}]
+    rect m1 0.05 [expr {$vss_bottom - 0.175}] 0.45 [expr {$vss_top + 0.2}]
+    for {set x [expr {$cx - $rail}]} {$x <= $cx + $rail} {set x [expr {$x + 1.5}]} {
+        mcon $x $vss_bottom
+        mcon $x $vss_top
+    }
+
+    # Tail resistors, tail devices and their taps
+    # Each tail source drops straight onto its own resistor, so the ten unit
+    # sources stay apart.
+    set sources {}
+    for {set i 0} {$i < $pairs} {incr i} {
+        set c [expr {$cx + 3.72 * ($i - $middle)}]
+        lappend sources [expr {$c - 1.29}] [expr {$c + 1.29}]
+        mcon $c [expr {$yres + 5.995}]
+        mcon $c [expr {$ytail - 10.785}]
+        rect m1 [expr {$c - 0.115}] [expr {$yres + 5.995}] [expr {$c + 0.115}] [expr {$ytail - 10.785}]
+        via1 $c [expr {$ytail + 7.0}]
+        via1 [expr {$c - 0.645}] [expr {$ytail + 10.275}]
+        via1 [expr {$c + 0.645}] [expr {$ytail + 10.275}]
+    }
+    for {set j 0} {$j < 2 * $pairs} {incr j} {
+        set x [lindex $sources $j]
+        set r [expr {$cx + 1.89 * ($j - 2 * $middle - 0.5)}]
+        rect m1 [expr {$r - 0.655}] $vss_bottom [expr {$r + 0.655}] [expr {$yres - 5.0}]
+        via1 $x [expr {$yres + 4.94}]
+        via1 $x [expr {$ytail - 9.75}]
+        rect m2 [expr {$x - 0.15}] [expr {$yres + 4.94}] [expr {$x + 0.15}] [expr {$ytail - 9.75}]
+    }
+    # The replica's slices share one tail node, so there the drain bar runs the
+    # whole slice and joins its neighbours.
+    if {$cell eq "delay_cell"} {
+        set reach [expr {3.72 * $middle + 0.3}]
+        rect m2 [expr {$cx - $reach}] [expr {$ytail + 6.8}] [expr {$cx + $reach}] [expr {$ytail + 7.2}]
+    } else {
+        rect m2 0 [expr {$ytail + 6.8}] $W [expr {$ytail + 7.2}]
+    }
+    rect m2 0 [expr {$ytail + 10.09}] $W [expr {$ytail + 10.46}]
+    via2 $cx [expr {$ytail + 7.0}]
+    rect m3 [expr {$cx - 0.2}] [expr {$ytail + 7.0}] [expr {$cx + 0.2}] [expr {$ypair - 1.3}]
+    foreach x [list [expr {$cx - 5.1}] [expr {$cx + 5.1}]] {
+        mcon $x [expr {$ytail + 10.785}]
+        mcon $x [expr {$ypair - 2.785}]
+        rect m1 [expr {$x - 0.115}] [expr {$ytail + 10.785}] [expr {$x + 0.115}] [expr {$ypair - 2.785}]
+    }
+
+    # Input pair, common centroid ABBA
+    # Strips alternate outn, tail, outp, tail, so gate k belongs to inp where its
+    # drain strip is outn. inp takes the top gate contacts and inn the bottom ones.
+    for {set k 0} {$k <= 16} {incr k} {
+        set x [expr {$cx - 4.72 + 0.59 * $k}]
+        if {$k % 2} {
+            via1 $x [expr {$ypair - 1.3}]
+        } elseif {$k % 4 == 0} {
+            via1 $x $ypair
+        } else {
+            via1 $x [expr {$ypair + 1.3}]
+        }
+    }
+    # A gate contact left without a via is grown to metal 1's minimum area.
+    for {set k 1} {$k <= 16} {incr k} {
+        set x [expr {$cx - 4.425 + 0.59 * ($k - 1)}]
+        if {$k % 4 < 2} {
+            via1 $x [expr {$ypair + 2.275}]
+            rect m1 [expr {$x - 0.145}] [expr {$ypair - 2.48}] [expr {$x + 0.145}] [expr {$ypair - 2.16}]
+        } else {
+            via1 $x [expr {$ypair - 2.275}]
+            rect m1 [expr {$x - 0.145}] [expr {$ypair + 2.16}] [expr {$x + 0.145}] [expr {$ypair + 2.48}]
+        }
+    }
+    rect m2 [expr {$xn - $W - 0.2}] [expr {$ypair - 2.455}] [expr {$cx + 4.035 + 0.2}] [expr {$ypair - 2.095}]
+    rect m2 [expr {$cx - 4.33}] [expr {$ypair - 1.48}] [expr {$cx + 4.33}] [expr {$ypair - 1.12}]
+    rect m2 [expr {$cx - 4.92}] [expr {$ypair - 0.18}] [expr {$xn + 0.2}] [expr {$ypair + 0.18}]
+    rect m2 [expr {$cx - 3.74}] [expr {$ypair + 1.12}] [expr {$xp + 0.2}] [expr {$ypair + 1.48}]
+    rect m2 [expr {$xp - $W - 0.2}] [expr {$ypair + 2.095}] [expr {$cx + 4.425 + 0.2}] [expr {$ypair + 2.455}]
+    via2 $cx [expr {$ypair - 1.3}]
+    via2 $xn $ypair
+    via2 $xp [expr {$ypair + 1.3}]
+    if {$cell eq "delay_cell"} {
+        via2 [expr {$xn - $W}] [expr {$ypair - 2.275}]
+        via2 [expr {$xp - $W}] [expr {$ypair + 2.275}]
+    } else {
+        via1 0.25 [expr {$ypair - 2.275}]
+        via2 1.0 [expr {$ypair + 2.275}]
+        via2 1.0 [expr {$yload + 1.3}]
+        rect m3 0.8 [expr {$ypair + 2.275}] 1.2 [expr {$yload + 1.3}]
+    }
+
+    # Loads, interdigitated
+    # Even strips are vdd, odd strips alternate outn and outp. pgate takes the
+    # bottom gate contacts.
+    for {set k 0} {$k <= 12} {incr k} {
+        set x [expr {$cx - 3.54 + 0.59 * $k}]
+        if {$k % 2 == 0} {
+            via1 $x [expr {$yload + 1.3}]
+        } elseif {$k % 4 == 1} {
+            via1 $x $yload
+        } else {
+            via1 $x [expr {$yload - 1.3}]
+        }
+    }
+    for {set k 1} {$k <= 12} {incr k} {
+        set x [expr {$cx - 3.245 + 0.59 * ($k - 1)}]
+        via1 $x [expr {$yload - $gate}]
+        rect m1 [expr {$x - 0.145}] [expr {$yload + $gate - 0.115}] [expr {$x + 0.145}] [expr {$yload + $gate + 0.205}]
+    }
+    rect m2 0 [expr {$yload - $gate - 0.18}] $W [expr {$yload - $gate + 0.18}]
+    rect m2 [expr {$cx - 1.95}] [expr {$yload - 1.48}] [expr {$xp + 0.2}] [expr {$yload - 1.12}]
+    rect m2 [expr {$cx - 3.15}] [expr {$yload - 0.18}] [expr {$xn + 0.2}] [expr {$yload + 0.18}]
+    rect m2 0 [expr {$yload + 1.12}] $W [expr {$yload + 1.48}]
+    via2 $xp [expr {$yload - 1.3}]
+    via2 $xn $yload
+    foreach x [list [expr {$cx - 4.11}] [expr {$cx + 4.11}]] {
+        mcon $x [expr {$yload + 1.3}]
         via1 $x [expr {$yload + 1.3}]
-    } elseif {$k % 4 == 1} {
-        via1 $x $yload
-    } else {
-        via1 $x [expr {$yload - 1.3}]
     }
-}
-for {set k 1} {$k <= 12} {incr k} {
-    set x [expr {$cx - 3.245 + 0.59 * ($k - 1)}]
-    via1 $x [expr {$yload - 2.32}]
-    rect m1 [expr {$x - 0.145}] [expr {$yload + 2.205}] [expr {$x + 0.145}] [expr {$yload + 2.525}]
-}
-rect m2 0 [expr {$yload - 2.5}] $W [expr {$yload - 2.14}]
-rect m2 [expr {$cx - 1.95}] [expr {$yload - 1.48}] [expr {$xp + 0.2}] [expr {$yload - 1.12}]
-rect m2 [expr {$cx - 3.15}] [expr {$yload - 0.18}] [expr {$xn + 0.2}] [expr {$yload + 0.18}]
-rect m2 0 [expr {$yload + 1.12}] $W [expr {$yload + 1.48}]
-via2 $xp [expr {$yload - 1.3}]
-via2 $xn $yload
-foreach x [list [expr {$cx - 4.11}] [expr {$cx + 4.11}]] {
-    mcon $x [expr {$yload + 1.3}]
-    via1 $x [expr {$yload + 1.3}]
-}
 
-# Load resistors, ABBA
-# Turned on their side, so the vdd ends face left and the output ends face the
-# output lines.
-set left [expr {$cx - 8.0}]
-rect m1 [expr {$left - 0.25}] [expr {$yrl - 2.05}] [expr {$left + 0.25}] [expr {$yrl + 2.05}]
-via1 $left [expr {$yrl - 1.755}]
-rect m2 [expr {$left - 0.15}] [expr {$yload + 1.3}] [expr {$left + 0.15}] [expr {$yrl - 1.755}]
-foreach offset {-1.755 -0.585 0.585 1.755} line [list $xn $xp $xp $xn] {
-    set y [expr {$yrl + $offset}]
-    via1 [expr {$cx + 8.3}] $y
-    rect m2 [expr {$cx + 8.2}] [expr {$y - 0.18}] [expr {$line + 0.2}] [expr {$y + 0.18}]
-    via2 $line $y
-}
+    # Load resistors, ABBA
+    # Turned on their side, so the vdd ends face left and the output ends face the
+    # output lines.
+    set left [expr {$cx - 8.0 - $stretch}]
+    rect m1 [expr {$left - 0.25}] [expr {$yrl - 2.05}] [expr {$left + 0.25}] [expr {$yrl + 2.05}]
+    via1 $left [expr {$yrl - 1.755}]
+    rect m2 [expr {$left - 0.15}] [expr {$yload + 1.3}] [expr {$left + 0.15}] [expr {$yrl - 1.755}]
+    foreach offset {-1.755 -0.585 0.585 1.755} line [list $xn $xp $xp $xn] {
+        set y [expr {$yrl + $offset}]
+        via1 [expr {$cx + 8.3 + $stretch}] $y
+        rect m2 [expr {$cx + 8.2 + $stretch}] [expr {$y - 0.18}] [expr {$line + 0.2}] [expr {$y + 0.18}]
+        via2 $line $y
+    }
 
-# Stage capacitors
-# Metal 3 must stay 1.34 um from a MIM plate, so both plates reach the output
-# lines in metal 4: the top plates straight across, the bottom plates round
-# the outside of the pair.
-set xcap 15.8
-set ycap {18.6 24.4}
-foreach y $ycap {
-    place stage_cap $xcap $y h
-    rect m4 [expr {$xcap + 2.585}] [expr {$y - 0.4}] [expr {$xp + 0.25}] [expr {$y + 0.4}]
-    via3 $xp $y
-}
-set ylow [expr {[lindex $ycap 0] - 2.8}]
-set yhigh [expr {[lindex $ycap 1] + 2.8}]
-rect m4 [expr {$xcap - 2.96}] [expr {$ylow - 0.2}] [expr {$xcap - 2.48}] [expr {[lindex $ycap 0] - 2.19}]
-rect m4 [expr {$xcap - 2.96}] [expr {[lindex $ycap 1] + 2.19}] [expr {$xcap - 2.48}] [expr {$yhigh + 0.2}]
-foreach y [list $ylow $yhigh] {
-    rect m4 [expr {$xcap - 2.96}] [expr {$y - 0.2}] [expr {$xn + 0.25}] [expr {$y + 0.2}]
-    via3 $xn $y
-}
+    # Stage capacitors
+    # Metal 3 must stay 1.34 um from a MIM plate, so both plates reach the output
+    # lines in metal 4: the top plates straight across, the bottom plates round
+    # the outside of the pair.
+    set xcap 15.8
+    set ycap {18.6 24.4}
+    set ylow [expr {[lindex $ycap 0] - 2.8}]
+    set yhigh [expr {[lindex $ycap 1] + 2.8}]
+    if {$cell eq "delay_cell"} {
+        foreach y $ycap {
+            place stage_cap $xcap $y h
+            rect m4 [expr {$xcap + 2.585}] [expr {$y - 0.4}] [expr {$xp + 0.25}] [expr {$y + 0.4}]
+            via3 $xp $y
+        }
+        rect m4 [expr {$xcap - 2.96}] [expr {$ylow - 0.2}] [expr {$xcap - 2.48}] [expr {[lindex $ycap 0] - 2.19}]
+        rect m4 [expr {$xcap - 2.96}] [expr {[lindex $ycap 1] + 2.19}] [expr {$xcap - 2.48}] [expr {$yhigh + 0.2}]
+        foreach y [list $ylow $yhigh] {
+            rect m4 [expr {$xcap - 2.96}] [expr {$y - 0.2}] [expr {$xn + 0.25}] [expr {$y + 0.2}]
+            via3 $xn $y
+        }
+    }
 
-# Output lines
-rect m3 [expr {$xn - 0.2}] [expr {$ylow - 0.2}] [expr {$xn + 0.2}] [expr {$yrl + 1.955}]
-rect m3 [expr {$xp - 0.2}] [expr {[lindex $ycap 0] - 0.4}] [expr {$xp + 0.2}] [expr {$yrl + 0.785}]
+    # Output lines
+    rect m3 [expr {$xn - 0.2}] [expr {$ylow - 0.2}] [expr {$xn + 0.2}] [expr {$yrl + 1.955}]
+    rect m3 [expr {$xp - 0.2}] [expr {[lindex $ycap 0] - 0.4}] [expr {$xp + 0.2}] [expr {$yrl + 0.785}]
 
-save delay_cell
+    save $cell
+}
 
 # RING ROW
 # Stage four returns to stage one crossed: its outn reaches the landing of
@@ -249,14 +288,6 @@ rect m4 [expr {$xp - $W - 0.2}] [expr {$yreturn_n - 0.2}] [expr {$end + $xn + 0.
 rect m4 [expr {$xn - $W - 0.2}] [expr {$yreturn_p - 0.2}] [expr {$end + $xp + 0.2}] [expr {$yreturn_p + 0.2}]
 
 # Ports and stage nodes
-proc pin {name layer x y {port 0}} {
-    square $x $y 0.1
-    paint $layer
-    label $name c $layer
-    if {$port} {
-        port make
-    }
-}
 set ymid [expr {($ypair + $yload) / 2}]
 pin outp metal3 [expr {$end + $xp}] $ymid 1
 pin outn metal3 [expr {$end + $xn}] $ymid 1
@@ -271,3 +302,27 @@ foreach stage {1 2 3} {
 }
 save ring_row
 gds write ring_row.gds
+
+# REPLICA CELL
+# Three slices side by side. Their vrep lines and their high lines are tied on
+# two metal 4 wires at the heights of the ring's return wire.
+fresh replica_cell
+for {set i 0} {$i < 3} {incr i} {
+    place replica_slice [expr {$W * $i}] 0
+}
+set last [expr {2 * $W}]
+rect m4 [expr {$xn - 0.2}] [expr {$yreturn_n - 0.2}] [expr {$last + $xn + 0.2}] [expr {$yreturn_n + 0.2}]
+rect m4 [expr {$xp - 0.2}] [expr {$yreturn_p - 0.2}] [expr {$last + $xp + 0.2}] [expr {$yreturn_p + 0.2}]
+for {set i 0} {$i < 3} {incr i} {
+    via3 [expr {$W * $i + $xn}] $yreturn_n
+    via3 [expr {$W * $i + $xp}] $yreturn_p
+}
+pin vrep metal3 [expr {$last + $xn}] $ymid 1
+pin pgate metal2 1.0 [expr {$yload - 2.27}] 1
+pin ntail metal2 1.0 [expr {$ytail + 10.275}] 1
+pin vdd metal2 2.0 [expr {$yload + 1.3}] 1
+pin vss metal1 1.0 $vss_bottom 1
+pin high metal3 [expr {$last + $xp}] $ymid
+save replica_cell
+gds write replica_cell.gds
+
