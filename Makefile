@@ -156,11 +156,11 @@ crossings:
 	exit $$failed
 
 # LAYOUT
-# Draws the ring row and the replica cell in build/layout, then checks each in
-# Magic's full rules and extracts it twice (for LVS, and with every capacitance
-# for simulation). The check runs in a second Magic that reads the saved cells,
-# because extraction in the session that drew them leaves out the generated
-# resistors.
+# Draws the ring row, the replica cell and the replica amplifier in
+# build/layout, then checks each in Magic's full rules and extracts it twice
+# (for LVS, and with every capacitance for simulation). The check runs in a
+# second Magic that reads the saved cells, because extraction in the session
+# that drew them leaves out the generated resistors.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout
 
@@ -168,7 +168,7 @@ layout:
 	rm -rf $(LAYOUT); mkdir -p $(LAYOUT)
 	cd $(LAYOUT) && printf '%s\n' 'source $(abspath layout/ring_core.tcl)' 'quit -noprompt' \
 	  | $(MAGIC) > draw.log 2>&1
-	@for cell in ring_row replica_cell; do \
+	@for cell in ring_row replica_cell replica_amp; do \
 	  cd $(abspath $(LAYOUT)) && printf '%s\n' "load $$cell" \
 	    'drc style drc(full)' 'drc check' 'drc catchup' 'drc count total' \
 	    'extract all' \

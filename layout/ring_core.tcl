@@ -326,3 +326,226 @@ pin high metal3 [expr {$last + $xp}] $ymid
 save replica_cell
 gds write replica_cell.gds
 
+
+# REPLICA AMPLIFIER
+# Local x runs from the replica's right edge (-3.5). The n devices stack in
+# one column above the vss rail, the p devices share one row under the vdd
+# line with their guard rings overlapped, and the five MIM plates lie in one
+# row under the whole core. Every net between devices rises on its own metal 3
+# lane at the x below.
+device amp_tail sky130_fd_pr__nfet_01v8 {w 2 l 1 nf 13 guard 1}
+device amp_pair sky130_fd_pr__nfet_01v8 {w 6 l 0.5 nf 32 guard 1}
+device amp_mirror sky130_fd_pr__nfet_01v8 {w 10 l 1 nf 12 guard 1}
+device amp_diode sky130_fd_pr__pfet_01v8_lvt {w 5 l 0.5 nf 6 guard 1}
+device amp_cascode sky130_fd_pr__pfet_01v8_lvt {w 8 l 0.5 nf 3 guard 1}
+device amp_bias sky130_fd_pr__pfet_01v8_lvt {w 2.5 l 0.5 nf 1 guard 1}
+device amp_cap sky130_fd_pr__cap_mim_m3_1 {w 35 l 35 nx 5 ny 1}
+
+proc tap {x y} { mcon $x $y; via1 $x $y }
+proc bus {y x1 x2} { rect m2 [expr {$x1 - 0.2}] [expr {$y - 0.18}] [expr {$x2 + 0.2}] [expr {$y + 0.18}] }
+proc lane {x y1 y2} { rect m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2 }
+
+# Strip k and gate g of a device of nf fingers at pitch p about x
+proc strip {x nf p k} { expr {$x - $nf * $p / 2.0 + $p * $k} }
+proc gate {x nf p g} { expr {$x - $nf * $p / 2.0 + $p * ($g - 0.5)} }
+
+fresh replica_amp
+set ax 11.6
+set yt 3.5
+set yp 11.5
+set ym 24.0
+set yq 44.0
+set lane_vss -3.0
+set lane_d1 6.0
+set lane_tail 11.6
+set lane_out 12.5
+set lane_d3 15.5
+set lane_vcas 19.985
+set lane_d2 21.0
+set lane_vrep 24.0
+
+place amp_tail $ax $yt
+place amp_pair $ax $yp
+place amp_mirror $ax $ym
+set xb1 1.23
+set xb2 3.16
+set xa 7.065
+set xca 11.76
+set xcb 15.27
+set xb 19.965
+place amp_bias $xb1 $yq
+place amp_bias $xb2 $yq
+place amp_diode $xa $yq
+place amp_cascode $xca $yq
+place amp_cascode $xcb $yq
+place amp_diode $xb $yq
+
+# Supplies
+rect m1 -3.5 0.39 26.0 0.74
+via1 $lane_vss 0.565
+via2 $lane_vss 0.565
+lane $lane_vss 0.565 21.0
+rect m2 -3.5 47.87 -0.85 48.23
+rect m2 -1.15 45.32 -0.85 48.23
+bus 45.5 -1.0 25.1
+foreach {x half} [list $xb1 1.23 $xb2 1.23 $xa 3.205 $xca 2.02 $xcb 2.02 $xb 3.205] {
+    tap [expr {$x - $half + 0.265}] 45.5
+    tap [expr {$x + $half - 0.265}] 45.5
+}
+
+# Tail and vcas sink
+# Strips 0 to 12 alternate vss and tail, strip 13 is the vcas sink's drain.
+for {set k 0} {$k <= 12} {incr k} {
+    via1 [strip $ax 13 1.29 $k] [expr {$yt + ($k % 2 ? 0.5 : -0.5)}]
+}
+via1 [strip $ax 13 1.29 13] [expr {$yt + 0.5}]
+for {set g 1} {$g <= 13} {incr g} {
+    via1 [gate $ax 13 1.29 $g] [expr {$yt - 1.275}]
+}
+bus [expr {$yt - 1.275}] [gate $ax 13 1.29 1] [gate $ax 13 1.29 13]
+bus [expr {$yt - 0.5}] $lane_vss [strip $ax 13 1.29 12]
+bus [expr {$yt + 0.5}] [strip $ax 13 1.29 1] [strip $ax 13 1.29 11]
+tap [expr {$ax - 9.22 + 0.265}] [expr {$yt - 0.5}]
+via2 $lane_vss [expr {$yt - 0.5}]
+via2 $lane_tail [expr {$yt + 0.5}]
+via2 $lane_vcas [expr {$yt + 0.5}]
+lane $lane_tail [expr {$yt + 0.5}] [expr {$yp - 1.5}]
+lane $lane_vcas [expr {$yt + 0.5}] [expr {$yq - 4.32}]
+
+# Input pair, common centroid ABBA
+# Strips alternate d1, tail, d2, tail. inp takes the top gate contacts and inn
+# the bottom ones.
+for {set k 0} {$k <= 32} {incr k} {
+    set x [strip $ax 32 0.79 $k]
+    if {$k % 2} {
+        via1 $x [expr {$yp - 1.5}]
+    } elseif {$k % 4 == 0} {
+        via1 $x [expr {$yp + 1.5}]
+    } else {
+        via1 $x $yp
+    }
+}
+for {set g 1} {$g <= 32} {incr g} {
+    via1 [gate $ax 32 0.79 $g] [expr {$yp + ($g % 4 < 2 ? 3.275 : -3.275)}]
+}
+bus [expr {$yp + 3.275}] [gate $ax 32 0.79 1] [expr {$lane_vrep + 0.1}]
+bus [expr {$yp - 3.275}] [gate $ax 32 0.79 2] [gate $ax 32 0.79 31]
+bus [expr {$yp + 1.5}] [strip $ax 32 0.79 0] [strip $ax 32 0.79 32]
+bus $yp [strip $ax 32 0.79 2] [strip $ax 32 0.79 30]
+bus [expr {$yp - 1.5}] [strip $ax 32 0.79 1] [strip $ax 32 0.79 31]
+set guard [expr {$ax - 13.475 + 0.265}]
+tap $guard 9.0
+rect m2 $lane_vss 8.82 $guard 9.18
+via2 $lane_vss 9.0
+via2 $lane_tail [expr {$yp - 1.5}]
+via2 $lane_d1 [expr {$yp + 1.5}]
+via2 $lane_d2 $yp
+via2 $lane_vrep [expr {$yp + 3.275}]
+lane $lane_d1 [expr {$yp + 1.5}] $yq
+lane $lane_d2 $yp $yq
+lane $lane_vrep [expr {$yp + 3.275}] 43.0
+
+# NMOS mirror
+# Even strips are drains, d3 on 0, 4, 8, 12 and out on 2, 6, 10. Every gate is d3.
+for {set k 0} {$k <= 12} {incr k} {
+    set x [strip $ax 12 1.29 $k]
+    if {$k % 2} {
+        via1 $x [expr {$ym - 3.0}]
+    } elseif {$k % 4 == 0} {
+        via1 $x [expr {$ym + 3.0}]
+    } else {
+        via1 $x $ym
+    }
+}
+for {set g 1} {$g <= 12} {incr g} {
+    via1 [gate $ax 12 1.29 $g] [expr {$ym - 5.275}]
+}
+bus [expr {$ym - 5.275}] [gate $ax 12 1.29 1] [gate $ax 12 1.29 12]
+bus [expr {$ym - 3.0}] $lane_vss [strip $ax 12 1.29 11]
+bus $ym [strip $ax 12 1.29 2] [strip $ax 12 1.29 10]
+bus [expr {$ym + 3.0}] [strip $ax 12 1.29 0] [strip $ax 12 1.29 12]
+tap [expr {$ax - 8.575 + 0.265}] [expr {$ym - 3.0}]
+via2 $lane_vss [expr {$ym - 3.0}]
+via2 $lane_out $ym
+via2 $lane_d3 [expr {$ym - 5.275}]
+via2 $lane_d3 [expr {$ym + 3.0}]
+lane $lane_out $ym 53.2
+lane $lane_d3 [expr {$ym - 5.275}] $yq
+
+# P devices
+# Diodes: odd strips are vdd, drains d1 (d2) and x3 (x4) alternate on the
+# even ones. Cascodes: x3 (x4) on strips 0 and 2.
+foreach {x near far} [list $xa {0 4} {2 6} $xb {2 6} {0 4}] {
+    for {set k 0} {$k <= 6} {incr k} {
+        set y [expr {$k % 2 ? $yq + 1.5 : ($k in $near ? $yq : $yq - 1.5)}]
+        via1 [strip $x 6 0.79 $k] $y
+    }
+    for {set g 1} {$g <= 6} {incr g} {
+        via1 [gate $x 6 0.79 $g] [expr {$yq - 2.82}]
+    }
+    bus [expr {$yq - 2.82}] [gate $x 6 0.79 1] [gate $x 6 0.79 6]
+    bus $yq [strip $x 6 0.79 [lindex $near 0]] [strip $x 6 0.79 [lindex $near 1]]
+}
+foreach x [list $xca $xcb] {
+    for {set k 0} {$k <= 3} {incr k} {
+        via1 [strip $x 3 0.79 $k] [expr {$k % 2 ? $yq : $yq - 1.5}]
+    }
+    for {set g 1} {$g <= 3} {incr g} {
+        via1 [gate $x 3 0.79 $g] [expr {$yq - 4.32}]
+    }
+    bus $yq [strip $x 3 0.79 1] [strip $x 3 0.79 3]
+}
+bus [expr {$yq - 1.5}] [strip $xa 6 0.79 2] [strip $xca 3 0.79 2]
+bus [expr {$yq - 1.5}] [strip $xcb 3 0.79 0] [strip $xb 6 0.79 4]
+bus [expr {$yq - 4.32}] $xb2 $lane_vcas
+via2 $lane_vcas [expr {$yq - 4.32}]
+via2 $lane_d1 [expr {$yq - 2.82}]
+via2 $lane_d1 $yq
+via2 $lane_d2 [expr {$yq - 2.82}]
+via2 $lane_d2 $yq
+via2 $lane_out $yq
+via2 $lane_d3 $yq
+
+# Cascode bias
+# vb1 joins the first diode's drain and gate to the second's source, and the
+# second's gate and drain reach the vcas bus on one wide metal 2 block.
+via1 [strip $xb1 1 0.79 0] 44.9
+rect m2 0.685 44.77 0.985 45.5
+via1 [strip $xb1 1 0.79 1] $yq
+via1 [strip $xb2 1 0.79 0] $yq
+via1 $xb1 [expr {$yq - 1.57}]
+rect m2 1.08 [expr {$yq - 1.57}] 1.38 $yq
+bus $yq 1.28 [strip $xb2 1 0.79 0]
+via1 $xb2 [expr {$yq - 1.57}]
+via1 [strip $xb2 1 0.79 1] 43.2
+rect m2 3.01 [expr {$yq - 4.5}] 3.705 43.33
+
+# Compensation plates
+# Bottom plates (out) meet below the row, top plates (vdd) above it, and each
+# reaches the column on its own metal 4 vertical.
+set xcaps -67.55
+set ycaps -19.2
+place amp_cap $xcaps $ycaps
+for {set i 0} {$i < 5} {incr i} {
+    set c [expr {$xcaps + 38.06 * ($i - 2)}]
+    rect m4 [expr {$c - 1.0}] [expr {$ycaps + 17.2}] [expr {$c + 1.0}] [expr {$ycaps + 19.4}]
+    rect m4 [expr {$c + 17.93}] [expr {$ycaps - 19.4}] [expr {$c + 18.41}] [expr {$ycaps - 17.5}]
+}
+rect m4 [expr {$xcaps - 77.12}] [expr {$ycaps + 19.0}] 25.3 [expr {$ycaps + 19.4}]
+rect m4 [expr {$xcaps - 58.19}] [expr {$ycaps - 19.4}] 27.7 [expr {$ycaps - 19.0}]
+rect m4 24.9 [expr {$ycaps + 19.0}] 25.3 45.66
+via2 25.1 45.5
+via3 25.1 45.5
+rect m3 24.9 45.15 25.3 45.85
+rect m4 27.3 [expr {$ycaps - 19.4}] 27.7 53.2
+rect m4 12.3 52.8 27.7 53.2
+via3 $lane_out 53.0
+
+pin inp metal2 [gate $ax 32 0.79 1] [expr {$yp + 3.275}] 1
+pin inn metal2 [gate $ax 32 0.79 2] [expr {$yp - 3.275}] 1
+pin out metal3 $lane_out 50.0 1
+pin nbias metal2 [gate $ax 13 1.29 1] [expr {$yt - 1.275}] 1
+pin vdd metal2 -3.0 48.05 1
+pin vss metal1 -3.0 0.565 1
+save replica_amp
+gds write replica_amp.gds
