@@ -168,7 +168,7 @@ layout:
 	rm -rf $(LAYOUT); mkdir -p $(LAYOUT)
 	cd $(LAYOUT) && printf '%s\n' 'source $(abspath layout/ring_core.tcl)' 'quit -noprompt' \
 	  | $(MAGIC) > draw.log 2>&1
-	@for cell in ring_row replica_cell replica_amp; do \
+	@for cell in ring_row replica_cell replica_amp ring_core; do \
 	  cd $(abspath $(LAYOUT)) && printf '%s\n' "load $$cell" \
 	    'drc style drc(full)' 'drc check' 'drc catchup' 'drc count total' \
 	    'extract all' \

@@ -443,7 +443,7 @@ via2 $lane_d2 $yp
 via2 $lane_vrep [expr {$yp + 3.275}]
 lane $lane_d1 [expr {$yp + 1.5}] $yq
 lane $lane_d2 $yp $yq
-lane $lane_vrep [expr {$yp + 3.275}] 43.0
+lane $lane_vrep [expr {$yp + 3.275}] 43.2
 
 # NMOS mirror
 # Even strips are drains, d3 on 0, 4, 8, 12 and out on 2, 6, 10. Every gate is d3.
@@ -549,3 +549,41 @@ pin vdd metal2 -3.0 48.05 1
 pin vss metal1 -3.0 0.565 1
 save replica_amp
 gds write replica_amp.gds
+
+# RING CORE
+# The replica abuts the row as a fifth cell would, so pgate, ntail, vdd and vss
+# run straight on. vrep crosses to the amplifier on metal 4, and the
+# amplifier's output climbs over its own p devices to the pgate bus.
+set xreplica [expr {4 * $W}]
+set xamp [expr {$xreplica + 3 * $W + 3.5}]
+fresh ring_core
+place ring_row 0 0
+place replica_cell $xreplica 0
+place replica_amp $xamp 0
+
+set xvrep [expr {$xreplica + 2 * $W + $xn}]
+rect m4 [expr {$xvrep - 0.2}] [expr {$yreturn_n - 0.2}] [expr {$xamp + $lane_vrep + 0.2}] [expr {$yreturn_n + 0.2}]
+via3 [expr {$xamp + $lane_vrep}] $yreturn_n
+
+set ypgate [expr {$yload - 2.27}]
+rect m2 [expr {$xamp - 3.5}] [expr {$ypgate - 0.18}] [expr {$xamp - 1.86}] [expr {$ypgate + 0.18}]
+via2 [expr {$xamp - 2.0}] $ypgate
+rect m3 [expr {$xamp - 2.2}] [expr {$ypgate - 0.14}] [expr {$xamp - 1.8}] 52.2
+rect m3 [expr {$xamp - 2.2}] 51.8 [expr {$xamp + $lane_out + 0.2}] 52.2
+
+pin outp metal3 [expr {3 * $W + $xp}] $ymid 1
+pin outn metal3 [expr {3 * $W + $xn}] $ymid 1
+pin ntail metal2 1.0 [expr {$ytail + 10.275}] 1
+pin vref metal2 [expr {$xamp + [gate $ax 32 0.79 2]}] [expr {$yp - 3.275}] 1
+pin nbias metal2 [expr {$xamp + [gate $ax 13 1.29 1]}] [expr {$yt - 1.275}] 1
+pin vdd metal2 1.0 [expr {$yload + 1.3}] 1
+pin vss metal1 1.0 $vss_bottom 1
+pin vrep metal4 [expr {$xvrep + 2.0}] $yreturn_n
+pin pgate metal3 [expr {$xamp - 2.0}] 50.0
+foreach stage {1 2 3} {
+    set x0 [expr {$W * ($stage - 1)}]
+    pin s${stage}p metal3 [expr {$x0 + $xp}] $ymid
+    pin s${stage}n metal3 [expr {$x0 + $xn}] $ymid
+}
+save ring_core
+gds write ring_core.gds
