@@ -156,11 +156,13 @@ crossings:
 	exit $$failed
 
 # LAYOUT
-# Draws the ring row, the replica cell and the replica amplifier in
-# build/layout, then checks each in Magic's full rules and extracts it twice
-# (for LVS, and with every capacitance for simulation). The check runs in a
-# second Magic that reads the saved cells, because extraction in the session
-# that drew them leaves out the generated resistors.
+# Draws the ring row, the replica cell, the replica amplifier and the core
+# that joins them in build/layout, then checks each in Magic's full rules,
+# extracts it twice (for LVS, and with every capacitance for simulation) and
+# writes its GDS. This runs in a second Magic that reads the saved cells,
+# because in the session that drew them extraction leaves out the generated
+# resistors and the GDS of the core loses its resistor implant (86/20). The
+# GDS is written last, since extraction after it loses the resistors too.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout
 
@@ -174,7 +176,7 @@ layout:
 	    'extract all' \
 	    'ext2spice lvs' 'ext2spice hierarchy off' 'ext2spice subcircuit top on' "ext2spice -o $${cell}_lvs.spice" \
 	    'ext2spice cthresh 0' 'ext2spice extresist off' "ext2spice -o $${cell}_pex.spice" \
-	    'quit -noprompt' | $(MAGIC) > $$cell.log 2>&1 || exit 1; \
+	    "gds write $$cell.gds" 'quit -noprompt' | $(MAGIC) > $$cell.log 2>&1 || exit 1; \
 	  grep -E 'Total DRC errors found|No errors found' $$cell.log; \
 	  ls $$cell.gds $${cell}_lvs.spice $${cell}_pex.spice || exit 1; \
 	done

@@ -301,7 +301,6 @@ foreach stage {1 2 3} {
     pin s${stage}n metal3 [expr {$x0 + $xn}] $ymid
 }
 save ring_row
-gds write ring_row.gds
 
 # REPLICA CELL
 # Three slices side by side. Their vrep lines and their high lines are tied on
@@ -324,7 +323,6 @@ pin vdd metal2 2.0 [expr {$yload + 1.3}] 1
 pin vss metal1 1.0 $vss_bottom 1
 pin high metal3 [expr {$last + $xp}] $ymid
 save replica_cell
-gds write replica_cell.gds
 
 
 # REPLICA AMPLIFIER
@@ -548,7 +546,6 @@ pin nbias metal2 [gate $ax 13 1.29 1] [expr {$yt - 1.275}] 1
 pin vdd metal2 -3.0 48.05 1
 pin vss metal1 -3.0 0.565 1
 save replica_amp
-gds write replica_amp.gds
 
 # RING CORE
 # The replica abuts the row as a fifth cell would, so pgate, ntail, vdd and vss
@@ -586,4 +583,3 @@ foreach stage {1 2 3} {
     pin s${stage}n metal3 [expr {$x0 + $xn}] $ymid
 }
 save ring_core
-gds write ring_core.gds
