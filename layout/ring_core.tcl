@@ -115,8 +115,8 @@ foreach {cell pairs tail_res_cell load_cell load_res_cell gate stretch rail} {
     }
 
     # Tail resistors, tail devices and their taps
-    # Each tail source drops straight onto its own resistor, so the ten unit
-    # sources stay apart.
+    # Each tail source drops straight onto its own resistor, so every unit
+    # source stays apart.
     set sources {}
     for {set i 0} {$i < $pairs} {incr i} {
         set c [expr {$cx + 3.72 * ($i - $middle)}]
@@ -337,6 +337,8 @@ device amp_mirror sky130_fd_pr__nfet_01v8 {w 10 l 1 nf 12 guard 1}
 device amp_diode sky130_fd_pr__pfet_01v8_lvt {w 5 l 0.5 nf 6 guard 1}
 device amp_cascode sky130_fd_pr__pfet_01v8_lvt {w 8 l 0.5 nf 3 guard 1}
 device amp_bias sky130_fd_pr__pfet_01v8_lvt {w 2.5 l 0.5 nf 1 guard 1}
+# The generator lists 30 um as its largest plate but draws the schematic's
+# 35 um as asked, and both DRC decks pass it.
 device amp_cap sky130_fd_pr__cap_mim_m3_1 {w 35 l 35 nx 5 ny 1}
 
 proc tap {x y} { mcon $x $y; via1 $x $y }

@@ -1,6 +1,6 @@
-# Ring row layout
+# Ring core layout
 
-The first part of the ring core is drawn: the four delay cells of `analog/ring.sp` in one row with the return wire from stage four to stage one. `layout/ring_core.tcl` draws it in Magic from the kit's device generators, and `make layout` writes `build/layout/ring_row.mag` and `.gds`, checks Magic's full rules and extracts the row twice (for LVS, and with every capacitance for simulation). The replica cell and the replica amplifier are not drawn yet. With the extracted row in place of the schematic ring, the oscillator runs at 0.87 to 0.90 of its schematic frequency and still covers 400 to 800 MHz at every CI corner, so the stage capacitors keep their size.
+The whole ring core is drawn: the four delay cells of `analog/ring.sp` in one row with the return wire from stage four to stage one, the replica cell beside the row, and the replica amplifier with its compensation capacitor. `layout/ring_core.tcl` draws them in Magic from the kit's device generators, and `make layout` saves `ring_row`, `replica_cell`, `replica_amp` and the top cell `ring_core` in `build/layout`, checks each in Magic's full rules, extracts it twice (for LVS, and with every capacitance for simulation) and writes its GDS. The row was drawn and simulated first, and the sections below on the row describe it alone. With the extracted row in place of the schematic ring, the oscillator runs at 0.87 to 0.90 of its schematic frequency and still covers 400 to 800 MHz at every CI corner, so the stage capacitors keep their size.
 
 ## Floorplan
 
@@ -80,6 +80,95 @@ The osc rows on the extracted row:
 
 The swing error is the figure to watch. It rose from 2.5 to 8.9% at ss, with the swing at 400 MHz 0.435 V against its set value of 0.475 V. The replica cell is still schematic, with its full junction areas, while the ring now has halved drain junctions and its own wiring, so the replica no longer matches the ring it copies. Drawing the replica in the same way should bring the two back together, and the swing row must be rerun on the whole extracted core.
 
+## Replica cell, amplifier and core
+
+### Floorplan
+
+The replica cell is three replica slices side by side at the delay cell's 22 um pitch. A slice is the delay cell's floorplan drawn by the same loop of the script, with these differences:
+
+- eight tail units (four tail pairs over an eight-resistor array) instead of ten, so the three slices hold the 24 units of `analog/replica_cell.sp`,
+- loads of w = 3.9 um and load resistors of l = 14.4 um, each from a generator cell of its own, while the pair and the tail pairs are the row's own cells,
+- no stage capacitors,
+- the pair's top gate bus tied to vdd and its bottom bus to vss, so outn becomes vrep and outp the replica's high node,
+- the tail drain bar running the whole slice, so that the three slices share one tail node.
+
+The three vrep lines and the three high lines are joined on two metal 4 wires at the heights of the row's return wire. The replica cell is 68.0 um by 56.2 um.
+
+The amplifier stands right of the replica. Its n devices stack in one column above the vss rail, and its p devices share one row near the top with their guard rings overlapped.
+
+| Device | Generator cell | Fingers and strips |
+|---|---|---|
+| xt1 to xt12, xbn | nfet w 2 l 1, 13 fingers | vss and tail alternate, the last strip is vcas, so xbn is the thirteenth finger |
+| xm1, xm2 | nfet w 6 l 0.5, 32 fingers | d1, tail, d2, tail, so the gates fall ABBA as in the ring's pair. inp (vrep) takes the top gate contacts and inn (vref) the bottom ones |
+| xn3, xn4 | nfet w 10 l 1, 12 fingers | vss on odd strips, d3 on strips 0, 4, 8, 12 and out on 2, 6, 10. Every gate is d3 |
+| xp1 and xp3, xp2 and xp4 | pfet_lvt w 5 l 0.5, 6 fingers each | vdd on odd strips, the diode's drain and the copy's drain alternate on the even ones |
+| xc3, xc4 | pfet_lvt w 8 l 0.5, 3 fingers each | x3 (x4) on strips 0 and 2 |
+| xb1, xb2 | pfet_lvt w 2.5 l 0.5, one finger each | |
+| xcc0 to xcc4 | MIM w 35 l 35, array of five | top plates vdd, bottom plates out |
+
+Every net between two devices rises on its own vertical metal 3 lane, and each device's strips meet on metal 2 buses. The five MIM plates lie in one row under the whole core. Their top plates meet on a metal 4 wire above the row of plates and their bottom plates on one below it, and each wire reaches the amplifier on its own metal 4 vertical, so the two never cross.
+
+`ring_core` places the row at the origin, the replica cell at x = 88 um and the amplifier at x = 157.5 um. The replica abuts the row as a fifth cell would, so the pgate and ntail buses, the vdd line and the vss rails run straight on from the row through the replica. vrep crosses to the amplifier's input lane on a metal 4 wire, and the amplifier's output climbs over its own p devices on metal 3 to the end of the pgate bus. The core is 189.8 um wide and 95.2 um high. signoff reports 18059 um2 for it, of which the five plates take about 6500.
+
+| Port | Layer in the top cell |
+|---|---|
+| outp, outn | metal 3, stage four's output lines |
+| ntail | metal 2 |
+| vref | metal 2, the amplifier's inn bus |
+| nbias | metal 2, the amplifier's tail gate bus |
+| vdd | metal 2 |
+| vss | metal 1 |
+
+vrep (metal 4), pgate (metal 3) and the stage nodes s1p to s3n are labelled as well, so the extracted netlist keeps their names.
+
+### Checks as run
+
+All on commit ab59bb3, and repeated after the comment-only edits that follow it, with `make layout`, the KLayout deck and netgen run by hand as for the row, and the references in `/work/runs/core_layout/lvs` (the schematic subcircuits and `ring_core` of `analog/ring_core.sp` as it stands on the core schematic's branch, with the wire-estimate capacitors removed and the inline comments stripped).
+
+| Cell | Magic full rules | KLayout deck | netgen LVS |
+|---|---|---|---|
+| ring_row | 0 errors | 0 items | match, 108 devices and 56 nets |
+| replica_cell | 0 errors | 0 items | match, 54 devices and 31 nets |
+| replica_amp | 0 errors | 0 items | match, 15 devices and 14 nets |
+| ring_core | 0 errors | 0 items | match, 177 devices and 93 nets |
+
+Device and net counts are after netgen merges parallel devices. `signoff run /work/runs/core_layout/core.toml --only drc,lvs,pex`, with `ring_core` as the one cell of a scratch analog configuration, passed drc, lvs and pex and reports 18059 um2 and 1809 fF of wiring. The ports and nets of `analog/ring_core.sp` suit the drawing as they are. Antennas and density were not checked.
+
+### Node capacitance
+
+From `ring_core_pex.spice`, capacitance only. The schematic's estimate is the wire capacitor of `analog/ring_core.sp` or of the leaf cell.
+
+| Node | Extracted total (fF) | Largest parts (fF) | Schematic estimate (fF) |
+|---|---|---|---|
+| vrep | 93.3 | vss 21.9, high 18.7, vdd 17.8, replica tail 15.4, amplifier tail and d2 9.2 | 2 |
+| pgate | 736.5 | vdd 580.4, vss 125.1 | 5 in the row |
+| high | 66.4 | vrep 18.6, replica tail 14.5, vdd 13.9, vss 13.4 | 6 |
+
+Most of pgate's figure is one capacitor of 0.58 pF to vdd that Magic extracts beside the five MIM devices. It is about 0.097 fF/um2 of the top plates' area, so it looks like metal 4 over metal 3 counted through the MIM's own top plate, as the row's 1.8 fF a stage capacitor does. We have not checked whether it is real. If kept, it adds 5% to the 12 pF of compensation. The 125 fF to vss is mostly the bottom plates' metal 3 over the substrate. The row alone puts 32.0 fF on pgate and the replica cell 24.0 fF.
+
+### Oscillator on the extracted core
+
+The osc bench at three corners on two scratch copies of the worktree. The first (`/work/runs/core_layout/make_scratch.sh`, at 2d9b425) holds the extracted row in `analog/ring.sp` and the extracted replica cell in `analog/replica_cell.sp`, with the amplifier still schematic. The second (`/work/runs/core_layout/make_core_scratch.sh`, at ab59bb3) has the DCO instantiate the extracted `ring_core` in place of the ring, the replica and the amplifier, with `cwvrep` dropped. Runs in `/work/runs/core_layout/ext/CORNER` and `/work/runs/core_layout/core/CORNER`. The schematic and extracted-row columns are the runs of the section above, on the same circuits.
+
+| Row | Corner | Schematic | Row extracted | Row and replica extracted | Core extracted |
+|---|---|---|---|---|---|
+| cover_low_mhz | tt_27C_1v80 | 261.1 | 235.6 | 235.6 | 235.5 |
+| | ss_125C_1v71 | 192.5 | 177.6 | 177.6 | 177.5 |
+| | ff_n40C_1v89 | 356.6 | 314.6 | 314.6 | 314.4 |
+| cover_high_mhz | tt_27C_1v80 | 1452 | 1285 | 1286 | 1285 |
+| | ss_125C_1v71 | 1091 | 979.6 | 979.6 | 979.3 |
+| | ff_n40C_1v89 | 1906 | 1667 | 1667 | 1666 |
+| overlap_min_pct | tt_27C_1v80 | 24.59 | 24.75 | 24.75 | 24.75 |
+| | ss_125C_1v71 | 24.11 | 24.35 | 24.35 | 24.35 |
+| | ff_n40C_1v89 | 25.28 | 25.43 | 25.43 | 25.44 |
+| swing_error_pct | tt_27C_1v80 | 2.253 | 6.94 | 6.941 | 7.009 |
+| | ss_125C_1v71 | 2.473 | 8.887 | 8.889 | 8.931 |
+| | ff_n40C_1v89 | 2.59 | 5.715 | 5.69 | 5.721 |
+
+The limits are those of the row's table above, and every figure is within them. Frequencies are set by the row alone, and the drawn replica and amplifier move them by less than 0.1%.
+
+The drawn replica does not bring the swing back. At ss the swing at 400 MHz is 0.434 V with the whole core extracted, against 0.435 V with the row alone and 0.469 V on the schematic (set value 0.475 V), and at 800 MHz it is 0.465 V in both extracted runs. The replica was expected to follow the ring's halved drain junctions, but the error barely moves, so its cause lies in the extracted row itself, at the low end of the range. It is not yet understood, and the swing row still has to be looked at with the extracted core before the stage capacitors or the replica's load width are trimmed.
+
 ## Failed attempts
 
 - Labels placed in the top cell over the subcells' metal fell to space, because Magic keeps a label only on paint of its own cell. Each label now has a small square of its layer under it.
@@ -89,6 +178,11 @@ The swing error is the figure to watch. It rose from 2.5 to 8.9% at ss, with the
 - Capacitors stacked 5.0 um apart put one plate 0.7 um from the other's MIM. They are 5.8 um apart.
 - Extraction in the Magic session that drew the cells left out all 56 resistors, so the tail sources floated and the first osc runs found the ring stopped with both outputs at VDD. `make layout` now checks and extracts in a second Magic that reads the saved cells. LVS had matched, because it was run on an extraction from a fresh session.
 - netgen's `equate classes` held for only one of the two resistor names, so the names are mapped in the netlists instead.
+- The first replica cell failed LVS with three tail nodes, one a slice, where the schematic has one. Each slice's tail drain bar now runs the whole slice and joins its neighbours.
+- The kit's KLayout deck found two li.3 errors (0.135 um against 0.17) between vss rail contacts and the narrower tail resistor array's guard ring. The replica slice's rail contacts stop 6.0 um from the centre instead of 9.0.
+- The amplifier's vdd via stack left a metal 3 island of 0.14 um2 (m3.6 in the KLayout deck, which Magic did not flag). It is grown to 0.28 um2.
+- signoff's LVS of the first `ring_core` found 74 res_generic_po and no res_high_po, because the GDS written in the drawing session had no 86/20 implant layer, although `ring_row.gds` written there did. The GDS is now written in the checking session, after extraction, since a first try that wrote it before extraction lost every resistor from both extracted netlists again.
+- The first osc runs on the extracted core stopped with the ring at rest, because the DCO named the instance `xcore` and the bench's `.ic` reaches `xdco.xring.s1p`. The scratch copy keeps the instance name `xring`.
 
 ## Run time
 
@@ -97,10 +191,16 @@ Wall times on the 8-core machine:
 | Step | Wall time | Load |
 |---|---|---|
 | `make layout` (draw, Magic DRC, two extractions) | 2.2 s | one Magic |
+| `make layout`, four cells with the core | 12.1 s | one Magic, 3 ngspice processes on the machine |
+| KLayout DRC deck, ring_core | 9.3 s | alone |
+| netgen LVS, ring_core | 0.13 s | alone |
+| `signoff run /work/runs/core_layout/core.toml --only drc,lvs,pex` | 13.2 s | alone |
+| osc bench, row and replica extracted, three corners at once | 220 s (ss), 229 s (tt), 238 s (ff) | 3 ngspice processes |
+| osc bench, core extracted, three corners at once | 225 s (ss), 225 s (tt), 240 s (ff) | 3 ngspice processes |
 | KLayout DRC deck, one thread | 4.5 s | alone |
 | netgen LVS | 0.1 s | alone |
 | `signoff run ... --only drc,lvs,pex` | 6.6 s | alone |
 | osc bench, extracted row, three corners at once | 245 s (ss), 251 s (tt), 277 s (ff) | 4 ngspice processes |
 | osc bench, schematic, three corners at once | 235 s (ss), 257 s (tt), 258 s (ff) | 5 ngspice processes |
 
-The extracted row adds 392 capacitors to the ring and costs the osc bench no measurable time.
+The extracted row adds 392 capacitors to the ring and costs the osc bench no measurable time. The whole extracted core has 638 capacitors and costs none either.

@@ -1059,3 +1059,8 @@ The loop attempts on the 800 to 400 MHz hops (note "Hops to 400 MHz on the plant
 ## Ring row layout
 
 The drawn ring row (note "Ring row layout") costs seconds to build and check. On the 8-core machine, `make layout` (drawing, Magic's full DRC and two extractions in two Magic sessions) took 2.2 s, the kit's KLayout deck 4.5 s on one thread, netgen 0.1 s, and `signoff run --only drc,lvs,pex` on a scratch configuration 6.6 s. The osc bench with the extracted row in place of the schematic ring took 245 to 277 s a corner with the three corners at once and four ngspice processes on the machine, and the schematic ring 235 to 258 s with five, so its 392 extracted capacitors cost no measurable time. The first extracted runs stopped after 10 to 17 s, because extraction in the drawing session had left out the resistors and the ring did not oscillate.
+
+## Ring core layout
+
+With the replica cell, the amplifier and the top cell added, `make layout` (four cells drawn, checked, extracted twice and written) took 12.1 s in one Magic while three ngspice processes ran on the 8-core machine. On the whole core the kit's KLayout deck took 9.3 s, netgen 0.13 s and `signoff run --only drc,lvs,pex` 13.2 s, each alone. The osc bench with the extracted core (638 capacitors) in place of the schematic ring, replica and amplifier took 225 to 240 s a corner with the three corners at once and three ngspice processes, the same as with the extracted row alone. A first set of those runs stopped after 104 to 130 s because the `.ic` did not reach the ring (note "Ring core layout").
+
