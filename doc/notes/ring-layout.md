@@ -167,7 +167,14 @@ The osc bench at three corners on two scratch copies of the worktree. The first 
 
 The limits are those of the row's table above, and every figure is within them. Frequencies are set by the row alone, and the drawn replica and amplifier move them by less than 0.1%.
 
-The drawn replica does not bring the swing back. At ss the swing at 400 MHz is 0.434 V with the whole core extracted, against 0.435 V with the row alone and 0.469 V on the schematic (set value 0.475 V), and at 800 MHz it is 0.465 V in both extracted runs. The replica was expected to follow the ring's halved drain junctions, but the error barely moves, so its cause lies in the extracted row itself, at the low end of the range. It is not yet understood, and the swing row still has to be looked at with the extracted core before the stage capacitors or the replica's load width are trimmed.
+The drawn replica does not bring the swing back. At ss the swing at 400 MHz is 0.434 V with the whole core extracted, against 0.435 V with the row alone and 0.469 V on the schematic (set value 0.475 V), and at 800 MHz it is 0.465 V in both extracted runs. The replica was expected to follow the ring's halved drain junctions, but the error barely moves, so its cause lies in the extracted row itself, at the low end of the range. To see how much of it the stage-node capacitance alone explains, we ran the schematic with `node_cap_scale` at 1.12, which adds about 37 fF to every stage node (close to the extracted figures) and gives the extracted top of range at ss (980.1 MHz against 979.6). The scratch copy is made by `/work/runs/core_layout/make_cap_scratch.sh` at 9d8069b, and the runs are in `/work/runs/core_layout/cap/CORNER`, at tt and ss only.
+
+| Corner | swing_error_pct, schematic | at node_cap_scale 1.12 | core extracted | Swing at 400 MHz, scale 1.12 (V) |
+|---|---|---|---|---|
+| tt_27C_1v80 | 2.253 | 4.576 | 7.009 | 0.372 against 0.383 |
+| ss_125C_1v71 | 2.473 | 6.114 | 8.931 | 0.447 against 0.475 |
+
+So about half of the rise (49% at tt, 56% at ss) comes with the added node capacitance alone, and again the swing falls at 400 MHz rather than at 800 MHz. The rest must come from what the scale leaves out, such as the 12 fF between each stage's outp and outn and the 134 fF on ntail. Neither has been tried on its own. The swing row still has to be looked at with the extracted core before the stage capacitors or the replica's load width are trimmed.
 
 ## Failed attempts
 
@@ -197,6 +204,7 @@ Wall times on the 8-core machine:
 | `signoff run /work/runs/core_layout/core.toml --only drc,lvs,pex` | 13.2 s | alone |
 | osc bench, row and replica extracted, three corners at once | 220 s (ss), 229 s (tt), 238 s (ff) | 3 ngspice processes |
 | osc bench, core extracted, three corners at once | 225 s (ss), 225 s (tt), 240 s (ff) | 3 ngspice processes |
+| osc bench, schematic at node_cap_scale 1.12, tt and ss at once | 220 s (ss), 223 s (tt) | 2 ngspice processes |
 | KLayout DRC deck, one thread | 4.5 s | alone |
 | netgen LVS | 0.1 s | alone |
 | `signoff run ... --only drc,lvs,pex` | 6.6 s | alone |
