@@ -21,7 +21,7 @@ rtl:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: rtl pytest signoff
+test: rtl layout pytest signoff
 
 # Both configurations run whatever the first one gives, and either one's failure
 # fails the target.
@@ -191,9 +191,13 @@ layout:
 	done
 
 # PLOTS
+# The layout plot needs KLayout's Python module, which the EDA Python holds
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
 plots:
 	$(PYTHON) doc/plots.py --osc build/signoff/skytileclock/spec/osc/* --loop build/signoff/skytileclock/spec/loop/tt_27C_1v80/command.log
 	$(PYTHON) model/plot_noise.py build/signoff/skytileclock/spec/model/tt_27C_1v80/model_params.json
+	$(LAYOUT_PYTHON) layout/plot_layout.py $(LAYOUT)/ring_core.gds doc/img/ring_core.png --cell ring_core
 
 clean:
 	rm -rf build
