@@ -293,7 +293,12 @@ its decks with the machine's cores busy.
      - serious
      - A row of four delay cells with its return wire is drawn and extracted
        first, and its frequency ratio sets the top band.
-     - Not built yet: the layout is later work.
+     - The row drawn by ``layout/ring_core.tcl``, extracted with capacitance
+       only and run in the osc bench by hand in place of the schematic ring:
+       0.886, 0.898 and 0.875 of the schematic's top of range at tt, ss and
+       ff, which still covers 400 to 800 MHz, so the top band was not
+       resized (note "Ring core layout"). The osc rows in CI still run on
+       the schematic, since the core has no layout key yet.
 
 Review of the changed plan
 --------------------------
@@ -346,7 +351,12 @@ Review of the changed plan
      - serious
      - The drawn cell is ``ring_core``, with the row, its return wire, the
        replica and the amplifier, in place of the three leaves.
-     - Not built yet: the layout is later work.
+     - ``analog/ring_core.sp`` is the level that ``dco.sp`` instantiates,
+       and ``layout/ring_core.tcl`` draws it as one cell with the return
+       wire and the vrep and pgate wires inside (vrep 93 fF and pgate
+       0.74 pF extracted, against 2 and 5 fF estimated). The benches still
+       simulate its schematic until it gets its layout key (pending
+       ``layout_ring_cells``).
    * - M5
      - A window of ±1 about 16 + φ/τ leaves no room for the TDC's own
        offset, 1.3 taps at ff for a 30 ps longer stop path.

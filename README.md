@@ -31,7 +31,7 @@ SkyTileClock is an all-digital PLL for the tiles of a many-core chip on SKY130. 
 
 ## Results
 
-Every figure below comes from one clean-clone `.ci/run` at commit 6f9537f (`signoff run signoff/skytileclock.toml`, 8 cores, empty HOME), which ended SIGNOFF OPEN with exit status 0: every item that failed is on the pending list. Every printed figure is the same as in the clean-clone runs at b0d2a6f and f441ac5, because the decks did not change since b0d2a6f; what changed is how the benches share the cores (Run time, below). The logic bench runs on plant files written from the model bench of the run at b0d2a6f, and nine of its hops to 400 MHz at tt and ff are listed misses (`tests/cases/logic_listed_misses.txt`, `doc/notes/model-hop-400.md`). Schematic figures are ngspice runs on the kit devices with junction areas and estimated wire loads, since nothing is drawn yet. Model figures are from the phase-domain model on the block measurements that the model bench makes on the schematic at the same corner. Jitter is an estimate from simulated sensitivities and device noise. The limits are the specification's. Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
+Every figure below comes from one clean-clone `.ci/run` at commit 6f9537f (`signoff run signoff/skytileclock.toml`, 8 cores, empty HOME), which ended SIGNOFF OPEN with exit status 0: every item that failed is on the pending list. Every printed figure is the same as in the clean-clone runs at b0d2a6f and f441ac5, because the decks did not change since b0d2a6f; what changed is how the benches share the cores (Run time, below). The logic bench runs on plant files written from the model bench of the run at b0d2a6f, and nine of its hops to 400 MHz at tt and ff are listed misses (`tests/cases/logic_listed_misses.txt`, `doc/notes/model-hop-400.md`). Schematic figures are ngspice runs on the kit devices with junction areas and estimated wire loads. The ring core is drawn (Layout, below), but no bench simulates its extraction yet. Model figures are from the phase-domain model on the block measurements that the model bench makes on the schematic at the same corner. Jitter is an estimate from simulated sensitivities and device noise. The limits are the specification's. Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench, kind | Status |
 |---|---|---|---|---|---|---|
@@ -96,16 +96,22 @@ The run is within the plan's 45 minutes on 8 cores, and about 50 core-minutes ov
 
 The three plots were drawn by `make plots` from the run folders of the clean-clone CI run at b0d2a6f, and drawn again from those of the run at 6f9537f, which gave the same files byte for byte: the tuning curves from the osc bench (`doc/plots.py`), the lock transient from the loop bench's settling run and transistor run at tt (`doc/plots.py`), and the phase noise from the model bench's tt parameters (`model/plot_noise.py`).
 
+## Layout
+
+The ring core (`ring_core`: the four delay cells in one row with the return wire, the replica cell and the replica amplifier) is drawn in Magic by `layout/ring_core.tcl` on the kit's device generators, one finger a device, with the input pairs, loads and resistors interdigitated and every port labelled in the top cell. It is 189.8 by 95.2 um (18,059 um²), and `make test` builds it. Magic's full rules, the kit's KLayout deck, netgen's LVS and signoff's drc, lvs and pex passed on it outside CI (`doc/notes/ring-layout.md`). With the core extracted (capacitance only) in place of its schematic, the osc bench still covers 400 to 800 MHz at the three corners (top of range 0.875 to 0.898 of the schematic's), and its swing error rises to 7.0, 8.9 and 5.7% at tt, ss and ff against the limit of 10%. These are hand runs of the extracted layout on a scratch copy of ab59bb3, not CI's. The core does not yet have its layout key in the sign-off, so CI's benches and loop still simulate its schematic (pending `layout_ring_cells`).
+
+![Drawn ring core](doc/img/ring_core.png)
+
 ## Use
 
 The project needs `signoff`, the project's sign-off command, on the PATH, together with ngspice 45, Icarus Verilog 13, Verilator 5, Yosys and the SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means every failing item is on the pending list.
 
 ```
 make setup loop      # Python packages, then the loop bench at tt_27C_1v80 and its lock-transient plot
-make test            # builds the RTL, runs pytest, then signoff run on signoff/skytileclock.toml and signoff/ring_cells.toml
+make test            # builds the RTL and the ring core's layout, runs pytest, then signoff run on signoff/skytileclock.toml and signoff/ring_cells.toml
 ```
 
-`make loop` runs the loop bench at one corner through `signoff sim` into `build/loop/CORNER` (tt by default, `CORNER=` for another), prints the bench's log as each step ends, and draws `doc/img/lock_transient.png` from it whatever the rows say. When a row misses it still ends with a non-zero status and names the rows. The bench runs three ngspice processes at a time, as the sign-off gives it, and took 22.6 minutes at tt in the CI run above (24.6 minutes for `make setup loop` on a fresh clone at 74d78bf, with two at a time). `.ci/run` installs what the tests need and calls `make test`. `make test` runs both configurations whatever the first one gives, and fails when either fails. Other targets run one bench at one corner, for example `make osc CORNER=ss_125C_1v71`, `make buffer` and `make ring`, and `make plots` redraws the tuning and lock plots from the run folders of the last `signoff run`.
+`make loop` runs the loop bench at one corner through `signoff sim` into `build/loop/CORNER` (tt by default, `CORNER=` for another), prints the bench's log as each step ends, and draws `doc/img/lock_transient.png` from it whatever the rows say. When a row misses it still ends with a non-zero status and names the rows. The bench runs three ngspice processes at a time, as the sign-off gives it, and took 22.6 minutes at tt in the CI run above (24.6 minutes for `make setup loop` on a fresh clone at 74d78bf, with two at a time). `.ci/run` installs what the tests need and calls `make test`. `make test` runs both configurations whatever the first one gives, and fails when either fails. Other targets run one bench at one corner, for example `make osc CORNER=ss_125C_1v71`, `make buffer` and `make ring`, `make layout` draws the ring core in Magic into `build/layout` (GDS and extracted netlists, never committed), and `make plots` redraws the tuning, lock and layout plots from the run folders of the last `signoff run` and that build.
 
 ## Layout of the repository
 
@@ -116,5 +122,6 @@ make test            # builds the RTL, runs pytest, then signoff run on signoff/
 | `model/` | the phase-domain model, its plant, the logic's bit-exact mirror and the phase-noise plot |
 | `benches/` | bench scripts and decks, and the measurement module |
 | `tests/` | pytest tests, the logic suites (`tests/rtl`: Verilator loop bench, cocotb bench, vector replays, Icarus reset test), cases and faults |
+| `layout/` | the Magic script that draws the ring core, and its plot script |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes and plots |

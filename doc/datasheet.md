@@ -172,6 +172,22 @@ The plot is drawn by `doc/plots.py` from the loop bench's log at tt in the same 
 
 The logic's power is not reported yet, because the flow is not built.
 
+## Layout
+
+| Cell | Size | Area | Contents |
+|---|---|---|---|
+| ring_core | 189.8 by 95.2 um | 18,059 um² | four delay cells in a row with the return wire, replica cell, replica amplifier with its five filter plates |
+
+The core is drawn by `layout/ring_core.tcl`, and the area is the bounding box of the GDS that `make layout` built in the clean-clone CI run at bdfdfae. The logic is not placed and routed yet, so its area is not given. With the core extracted (capacitance only) in place of its schematic, hand runs of the osc bench on a scratch copy of ab59bb3 gave these figures (extracted layout, note "Ring core layout" in `doc/notes/ring-layout.md`), beside the schematic's from the clean-clone CI run at 6f9537f:
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| top of range, schematic and extracted (MHz) | 1452, 1285 | 1091, 979.3 | 1906, 1666 |
+| lowest frequency, schematic and extracted (MHz) | 261.1, 235.5 | 192.5, 177.5 | 356.6, 314.4 |
+| swing error, schematic and extracted (%) | 2.253, 7.009 | 2.473, 8.931 | 2.59, 5.721 |
+
+![Drawn ring core](img/ring_core.png)
+
 ## Known limits of this version
 
 - The estimated jitter is 14.87 ps at tt, within the specification's 15 ps but over its 12 ps stretch and the budget's 10.4 ps. The control path (about 11 ps) and the swing loop (about 6.5 ps) miss their lines.
@@ -180,6 +196,7 @@ The logic's power is not reported yet, because the flow is not built.
 - The V-to-I's pass device is at the edge of saturation at the 800 MHz code of the ss extraction check and in triode at the very top code (`doc/notes/ring-extraction-headroom.md`).
 - The TDC tap is 35.8 ps at tt against a planned 33 to 35 ps, and its calibration codes differ from half a period by -0.44 taps at tt and -1.81 at ff.
 - In the model, hops from 800 to 400 MHz do not stay within 0.1% within 4 us at tt (every case, up to the 20 us record) and at ff (6 of 96 cases, up to 5.94 us), on the plant files written from the clean-clone CI run at b0d2a6f. One N = 8 LSB is 1.29 per mille of 400 MHz at tt and 1.74 at ff, so single reference cycles of the lock dither and one-count kicks of the proportional path read outside 0.1%. Three loop changes were tried and none kept every row; a smaller LSB needs a ninth fine bit or more bands. The specification's 400 to 800 MHz row is met (`doc/notes/model-hop-400.md`).
+- The drawn ring core is not yet simulated by the sign-off's benches and loop, and on its extraction the swing error rises to 8.9% at ss against 10.
 - The supply sensitivity misses the specification's stretch limit of 0.3%/% at tt and ff.
 - At a 25 ps time step the simulated ring runs about 0.12% slow against a 10 ps step, so a frequency to one fine LSB depends on the deck's time points.
 
