@@ -55,7 +55,4 @@ xt10 tail ntail vss tail_unit
 * STAGE CAPACITANCE
 xcda outp outn sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1  $ about 72 fF in two plates, half of each node; the trim once the core is extracted
 xcdb outp outn sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
-
-* WIRE ESTIMATES
-cwtail tail vss 4f
 .ends

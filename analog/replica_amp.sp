@@ -99,14 +99,4 @@ xcc2 vdd out sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xcc3 vdd out sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xcc4 vdd out sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * The capacitor returns to VDD so that pgate follows supply steps and the load overdrive holds.
-
-* WIRE ESTIMATES
-cwtail tail vss 1f
-cwd1 d1 vss 1f
-cwd2 d2 vss 1f
-cwd3 d3 vss 1f
-cwx3 x3 vss 1f
-cwx4 x4 vss 1f
-cwvb1 vb1 vss 1f
-cwvcas vcas vss 1f
 .ends

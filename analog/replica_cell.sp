@@ -131,8 +131,4 @@ xt21 tail ntail vss tail_unit
 xt22 tail ntail vss tail_unit
 xt23 tail ntail vss tail_unit
 xt24 tail ntail vss tail_unit
-
-* WIRE ESTIMATES
-cwtail tail vss 12f
-cwhigh high vss 6f
 .ends

@@ -4,7 +4,4 @@
 xring outp outn pgate ntail vdd vss ring
 xrep vrep pgate ntail vdd vss replica_cell
 xamp vrep vref pgate nbias vdd vss replica_amp
-
-* WIRE ESTIMATES
-cwvrep vrep vss 2f
 .ends

@@ -7,7 +7,4 @@
 * where the drop must leave the device Vdsat + 50 mV under the ring's lowest tail node.
 xm drain gate source vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xr source vss vss sky130_fd_pr__res_high_po w=1.41 l=6.7  $ about 1.6 kOhm, 0.1 V at 60 uA at tt
-
-* WIRE ESTIMATES
-cwsource source vss 2f
 .ends

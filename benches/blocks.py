@@ -11,6 +11,7 @@ from scipy.optimize import curve_fit
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import control_dc  # noqa: E402
 import decks  # noqa: E402
+import levels  # noqa: E402
 import measure  # noqa: E402
 import osc  # noqa: E402
 import tdc  # noqa: E402
@@ -566,10 +567,13 @@ def dco_deck(netlists, vdd, band, before, after, edge, run_time, data_file, buff
     alone runs on those two levels and the codes are unused."""
     if held:
         pgate, ntail = held
-        # Instance and node names keep the DCO's hierarchy, so every probe holds.
-        lines = [netlists.text(["ring"]), f"vdda vdda 0 {vdd}",
-                 "xdco.xcore.xring outp outn xdco.xcore.pgate xdco.ntail vdda 0 ring",
-                 f"vpgate xdco.xcore.pgate 0 {pgate:.6f}", f"vntail xdco.ntail 0 {ntail:.6f}"]
+        # The ring core alone, with its amplifier's tail off and a source on its
+        # inner pgate node. Instance and node names keep the DCO's hierarchy, so
+        # every probe holds.
+        lines = [netlists.text(["ring_core"]), f"vdda vdda 0 {vdd}",
+                 "xdco.xcore outp outn xdco.ntail held_vref held_nbias vdda 0 ring_core",
+                 f"vpgate xdco.xcore.pgate 0 {pgate:.6f}", f"vntail xdco.ntail 0 {ntail:.6f}",
+                 f"vvref held_vref 0 {vdd / 2:.6f}", "vnbias held_nbias 0 0"]
     else:
         codes_before = dict(zip(decks.CODES[:12], decks.bits(band, 4) + decks.bits(before, 8)))
         codes_after = dict(zip(decks.CODES[:12], decks.bits(band, 4) + decks.bits(after, 8)))
@@ -594,7 +598,7 @@ def dco_deck(netlists, vdd, band, before, after, edge, run_time, data_file, buff
             points += [f"{when:.6g} 0", f"{when + KICK_WIDTH / 2:.6g} {peak:.6g}",
                        f"{when + KICK_WIDTH:.6g} 0"]
         lines.append(f"ikick 0 outp pwl({' '.join(points)})")
-    lines += decks.initial_conditions(decks.ring_start("xdco.", vdd))
+    lines += decks.initial_conditions(decks.ring_start("xdco.", vdd, netlists.have))
     return decks.deck_text(f"* DCO, band {band}, fine {before} to {after}", "\n".join(lines), run_time,
                           [f"v({node})" for node in saved], data_file, start=start, max_step=max_step)
 
@@ -624,8 +628,14 @@ def dco_step(header, netlist, folder, vdd, band, before, after, settle=300e-9, s
 
 # RING NOISE AT TYPICAL
 
-CELL_NODES = {"inp": "xdco.xcore.xring.s3p", "inn": "xdco.xcore.xring.s3n", "outp": "outp", "outn": "outn",
-              "pgate": "xdco.xcore.pgate", "ntail": "xdco.ntail"}
+CELL_KEYS = ("inp", "inn", "outp", "outn", "pgate", "ntail")
+
+
+def cell_nodes(have):
+    """The last stage's terminals in the DCO, named as the netlist whose
+    subcircuits are have names them."""
+    return {"inp": levels.ring_node("s3p", have), "inn": levels.ring_node("s3n", have), "outp": "outp",
+            "outn": "outn", "pgate": "xdco.xcore.pgate", "ntail": "xdco.ntail"}
 
 
 def ring_isf(header, netlist, folder, vdd, band, fine, charge=KICK_CHARGE, held=None):
@@ -635,7 +645,8 @@ def ring_isf(header, netlist, folder, vdd, band, fine, charge=KICK_CHARGE, held=
     the last stage over one cycle, for the cell noise. held as in dco_deck."""
     folder = Path(folder)
     netlists = decks.Netlists(folder, header, [netlist])
-    names = list(CELL_NODES)
+    names = list(CELL_KEYS)
+    probes = cell_nodes(netlists.have)
 
     def run(name, kicks, period_guess):
         step = period_guess / ISF_STEPS
@@ -643,7 +654,7 @@ def ring_isf(header, netlist, folder, vdd, band, fine, charge=KICK_CHARGE, held=
         deck = folder / f"{name}.cir"
         deck.write_text(dco_deck(netlists, vdd, band, fine, fine, run_time, run_time, f"{name}.txt",
                                  buffers=False, start=start, max_step=step, kicks=kicks, charge=charge,
-                                 saved=list(CELL_NODES.values()), held=held))
+                                 saved=[probes[key] for key in names], held=held))
         decks.run_ngspice(deck, folder / f"{name}.log")
         data = measure.load_wrdata(folder / f"{name}.txt", names)
         t = data["outp"][0]
@@ -725,8 +736,9 @@ def held_frequency(header, netlist, folder, vdd, held, cycles=HELD_CYCLES):
 
 # NOISE INJECTED IN A TRANSIENT
 
-RING_NODES = ("xdco.xcore.xring.s1p", "xdco.xcore.xring.s1n", "xdco.xcore.xring.s2p", "xdco.xcore.xring.s2n",
-              "xdco.xcore.xring.s3p", "xdco.xcore.xring.s3n", "outp", "outn")
+def ring_nodes(have):
+    """The ring's eight stage nodes, named as the netlist whose subcircuits are have names them."""
+    return tuple(levels.ring_node(node, have) for node in ("s1p", "s1n", "s2p", "s2n", "s3p", "s3n")) + ("outp", "outn")
 INJECTION_LEAD_CYCLES = 10        # ring started and settled before the crossings count
 INJECTION_TRTOL = 7               # as in the ISF runs, which hold no XSPICE device
 
@@ -757,7 +769,7 @@ def injected_ring(header, netlist, folder, vdd, band, fine, density, cycles, per
     run_time = lead + (cycles + cycles // 50 + 3) * period
     times = np.arange(0.0, run_time + 4 * step, step)
     lines = []
-    for k, node in enumerate(RING_NODES):
+    for k, node in enumerate(ring_nodes(netlists.have)):
         name = f"injected_{k}.txt"
         values = noise_current(density, step, len(times), np.random.default_rng([seed, k]))
         np.savetxt(folder / name, np.column_stack([times, values]), fmt="%.9e")
@@ -788,8 +800,9 @@ def injected_ring(header, netlist, folder, vdd, band, fine, density, cycles, per
 
 def held_cell_lines(title, header, netlist, vdd, bias):
     """One delay cell with every terminal held at the first bias point, its outp current sensed."""
-    lines = [title, f".include {header}", f".include {netlist}", f"vsupply vdd 0 {vdd}"]
-    for key in CELL_NODES:
+    lines = [title, f".include {header}", f".include {netlist}", *levels.schematic_leaves(netlist, ["delay_cell"]),
+             f"vsupply vdd 0 {vdd}"]
+    for key in CELL_KEYS:
         held = f"{key}_held" if key == "outp" else key
         source = " ac 1" if key == "inp" else ""
         lines.append(f"v{key} {held} 0 dc {bias[key][0]:.6f}{source}")
@@ -807,7 +820,7 @@ def cell_noise(header, netlist, folder, vdd, bias):
     low, high = CELL_SPOTS
     decades = round(math.log10(high / low))
     for j in range(count):
-        lines += [f"alter v{key} dc = {bias[key][j]:.6f}" for key in CELL_NODES]
+        lines += [f"alter v{key} dc = {bias[key][j]:.6f}" for key in CELL_KEYS]
         lines += [f"noise v(sense) vinp dec 1 {low:g} {high:g}", "setplot noise1",
                   "let low_density = onoise_spectrum[0]",
                   f"let high_density = onoise_spectrum[{decades}]",
@@ -913,6 +926,7 @@ def swing_noise(header, netlist, folder, vdd, ntail, inputs, spots=SWING_SPOTS):
     """
     folder = Path(folder)
     lines = ["* swing loop noise", f".include {header}", f".include {netlist}",
+             *levels.schematic_leaves(netlist, ["replica_amp", "replica_cell", "delay_cell"]),
              f"vsupply vdd 0 {vdd}", f"vntail ntail 0 {ntail:.6f}", f"vinput cellin 0 {inputs:.6f}",
              "xbias nbias vref vdd 0 bias_ref",
              "vstep vref_in vref dc 0 ac 1",

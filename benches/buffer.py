@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cores  # noqa: E402
+import levels  # noqa: E402
 from measure import (MeasureError, average_power, crossings, duty_cycles, frequency, load_wrdata,
                      pulse_widths)
 
@@ -316,14 +317,13 @@ def code_points(steps, vdd):
 
 def deck(env, vdd, codes, control, switch=None, saved=()):
     cells = Path(env["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    have = levels.defined([env["SIGNOFF_NETLIST"]])
     lines = [
         "buffer bench",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {cells}",
         f".include {env['SIGNOFF_NETLIST']}",
-        f".include {ROOT / 'analog/ring.sp'}",
-        f".include {ROOT / 'analog/ring_core.sp'}",
-        f".include {ROOT / 'analog/dco.sp'}",
+        *(f".include {path}" for path in levels.files(["dco"], have)),
         ".options method=trap klu",
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
@@ -337,7 +337,7 @@ def deck(env, vdd, codes, control, switch=None, saved=()):
         "xbufp outp ck_main vdd_buffer vss out_buffer",
         "xbufn outn ck_tile vdd_buffer vss out_buffer",
         # A short current pulse into one ring node starts the ring from its balanced operating point.
-        "ikick xdco.xcore.xring.s1p vss pulse(0 100u 0.1n 50p 50p 0.2n 1)",
+        f"ikick {levels.ring_node('s1p', have)} vss pulse(0 100u 0.1n 50p 50p 0.2n 1)",
         "",
         "* DIVIDER AND TDC INPUTS",
         "xdivin ck_main vss vss vdd vdd div_in sky130_fd_sc_hd__inv_1",

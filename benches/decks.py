@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cores  # noqa: E402
+import levels as analog_levels  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -230,6 +231,7 @@ class Netlists:
             self.standins.write_text(standins)
         pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
         self.cells = pdk / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+        self.have = analog_levels.defined(self.leaves + ([self.standins] if self.standins else []))
 
     def text(self, levels):
         lines = [f".include {self.header}"]
@@ -241,10 +243,11 @@ class Netlists:
         if self.standins:
             lines.append(f".include {self.standins}")
         lines += [f".include {leaf}" for leaf in self.leaves]
-        if "dco" in levels:
-            levels = ["ring", "ring_core"] + levels
-        lines += [f".include {ROOT / 'analog' / (level + '.sp')}" for level in levels]
+        lines += [f".include {path}" for path in analog_levels.files(levels, self.have)]
         return "\n".join(lines)
+
+    def ring_node(self, node, core="xdco.xcore."):
+        return analog_levels.ring_node(node, self.have, core)
 
 
 # DECK TEXT
@@ -317,9 +320,11 @@ def initial_conditions(state, prefix=""):
 
 # DCO TUNING
 
-def ring_start(prefix, vdd):
-    """Node voltages that start the ring off its balanced DC point."""
-    return {f"{prefix}xcore.xring.s1p": vdd, f"{prefix}xcore.xring.s1n": vdd - 0.4}
+def ring_start(prefix, vdd, have):
+    """Node voltages that start the ring off its balanced DC point, named as
+    the netlist whose subcircuits are have names them."""
+    return {analog_levels.ring_node("s1p", have, f"{prefix}xcore."): vdd,
+            analog_levels.ring_node("s1n", have, f"{prefix}xcore."): vdd - 0.4}
 
 
 def dco_state(nodes):
@@ -370,7 +375,7 @@ def tuning_run(netlists, folder, vdd, band, fine, run_time, snapshot=False, midd
     to recover."""
     folder = Path(folder)
     codes = dict(zip(CODES[:12], bits(band, 4) + bits(fine, 8)))
-    state = ring_start("xdco.", vdd)
+    state = ring_start("xdco.", vdd, netlists.have)
     if middle is not None:
         state.update(outp=middle, outn=middle)
     body = "\n".join([

@@ -126,7 +126,7 @@ def cell_noise_by_group(header, netlist, folder, vdd, bias, spots=blocks.CELL_SP
     lines = blocks.held_cell_lines("* delay cell noise by device along the cycle", header, netlist, vdd, bias)
     files = {}
     for j in range(count):
-        lines += [f"alter v{key} dc = {bias[key][j]:.6f}" for key in blocks.CELL_NODES]
+        lines += [f"alter v{key} dc = {bias[key][j]:.6f}" for key in blocks.CELL_KEYS]
         for spot in spots:
             files[j, spot] = folder / f"cell_noise_{j:02d}_{spot:.0e}.txt".replace("+", "")
             files[j, spot].unlink(missing_ok=True)

@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cores  # noqa: E402
+import levels  # noqa: E402
 from measure import MeasureError, differential_peak, frequency, load_wrdata  # noqa: E402
 
 BANDS = 16
@@ -33,9 +34,6 @@ FIRST_STOP = 35e-9
 FIRST_START = 5e-9
 PREVIOUS = "previous"     # guess from the run before, which may be a band span slower
 
-# Extraction stand-in: signoff sim --at node_cap_scale=1.25 adds a quarter to
-# every ring node's capacitance (see analog/ring.sp). CI leaves it at 1.
-NODE_CAP_SCALE = "SIGNOFF_NODE_CAP_SCALE"
 
 
 # FIGURES
@@ -170,17 +168,6 @@ def bits(band, fine):
 PINS = ["b3", "b2", "b1", "b0", "f7", "f6", "f5", "f4", "f3", "f2", "f1", "f0"]
 
 
-def node_cap_scale():
-    text = os.environ.get(NODE_CAP_SCALE, "1")
-    try:
-        scale = float(text)
-    except ValueError:
-        raise MeasureError(f"{NODE_CAP_SCALE} is not a number: {text!r}") from None
-    if not math.isfinite(scale) or scale <= 0:
-        raise MeasureError(f"{NODE_CAP_SCALE} must be positive, not {text!r}")
-    return scale
-
-
 def band_runs(vdd):
     """Band runs in rising band order, each with the period it guesses.
 
@@ -206,13 +193,15 @@ def label(band, fine):
     return f"band{band:02d}_fine{fine:03d}"
 
 
-def deck(name, vdd, runs, root, scale=1.0):
+def deck(name, vdd, runs, root):
     """One deck with a transient for each (label, band, fine, supply, guess) in runs.
 
     guess is a frequency in MHz, (ngspice expression for the period from
     earlier runs, how much faster the ring may be), PREVIOUS, or None for the
     first run."""
     library = kit_library()
+    have = levels.defined([os.environ["SIGNOFF_NETLIST"]])
+    s1p, s1n = (levels.ring_node(node, have) for node in ("s1p", "s1n"))
     first = runs[0]
     lines = [
         f"* osc {name}",
@@ -222,9 +211,7 @@ def deck(name, vdd, runs, root, scale=1.0):
     if library is not None:
         lines.append(f".include {library}")
     lines += [
-        f".include {root / 'analog/ring.sp'}",
-        f".include {root / 'analog/ring_core.sp'}",
-        f".include {root / 'analog/dco.sp'}",
+        *(f".include {path}" for path in levels.files(["dco"], have)),
         "",
         f"vdd vdd 0 dc {first[3]:.6f}",
     ]
@@ -246,13 +233,11 @@ def deck(name, vdd, runs, root, scale=1.0):
         "cwn ckn 0 10f",
         "",
         "* The ring has a balanced DC point, so one stage is started off balance.",
-        f".ic v(xdco.xcore.xring.s1p)={first[3]:.4f} v(xdco.xcore.xring.s1n)={first[3] - 0.4:.4f}",
+        f".ic v({s1p})={first[3]:.4f} v({s1n})={first[3] - 0.4:.4f}",
         ".options method=trap",
         ".control",
         "set num_threads=1",
     ]
-    if scale != 1.0:
-        lines += [f"alterparam ring node_cap_scale={scale:g}", "reset"]
     previous = None
     for run_label, band, fine, supply, guess in runs:
         if guess == PREVIOUS:
@@ -291,9 +276,9 @@ def deck(name, vdd, runs, root, scale=1.0):
     return "\n".join(lines) + "\n"
 
 
-def simulate(workdir, name, vdd, runs, root, scale=1.0):
+def simulate(workdir, name, vdd, runs, root):
     path = workdir / f"{name}.sp"
-    path.write_text(deck(name, vdd, runs, root, scale))
+    path.write_text(deck(name, vdd, runs, root))
     for label, *_ in runs:
         (workdir / f"{label}.txt").unlink(missing_ok=True)
     with open(workdir / f"{name}.log", "w") as log:
@@ -324,10 +309,7 @@ def measure_run(path):
 def run(workdir, vdd, root):
     table = np.zeros((BANDS, 2))
     swings, set_values = [], []
-    scale = node_cap_scale()
-    if scale != 1.0:
-        print(f"ring node capacitance scaled by {scale:g}", file=sys.stderr)
-    results = simulate(workdir, "bands", vdd, band_runs(vdd), root, scale)
+    results = simulate(workdir, "bands", vdd, band_runs(vdd), root)
 
     for band in range(BANDS):
         for column, fine in enumerate(FINE_CODES):
@@ -343,7 +325,7 @@ def run(workdir, vdd, root):
         band, fine = choose_code(table, target)
         for tag, supply in (("low", vdd * (1 - SUPPLY_STEP)), ("nom", vdd), ("high", vdd * (1 + SUPPLY_STEP))):
             runs.append((f"f{target:.0f}_{tag}", band, fine, supply, target))
-    results = simulate(workdir, "targets", vdd, runs, root, scale)
+    results = simulate(workdir, "targets", vdd, runs, root)
 
     sensitivities = []
     for target in WINDOW_MHZ:

@@ -155,9 +155,11 @@ def test_a_held_deck_runs_the_ring_alone_under_the_dco_names(tmp_path):
     header.write_text("* header\n")
     netlists = blocks.decks.Netlists(tmp_path, header, [])
     text = blocks.dco_deck(netlists, 1.8, 7, 41, 41, 1e-8, 1e-8, "held.txt", buffers=False,
-                           held=(0.4716, 0.8634), saved=list(blocks.CELL_NODES.values()))
-    assert "xdco.xcore.xring outp outn xdco.xcore.pgate xdco.ntail vdda 0 ring" in text
+                           held=(0.4716, 0.8634), saved=list(blocks.cell_nodes(netlists.have).values()))
+    assert "xdco.xcore outp outn xdco.ntail held_vref held_nbias vdda 0 ring_core" in text
     assert "vpgate xdco.xcore.pgate 0 0.471600" in text and "vntail xdco.ntail 0 0.863400" in text
+    assert "vnbias held_nbias 0 0" in text
+    assert "v(xdco.xcore.xring.s3p)" in text and "v(xdco.xcore.xring.s1p)=1.8" in text
     assert "xdco b3" not in text and "dco.sp" not in text and "drive_f0" not in text
     full = blocks.dco_deck(netlists, 1.8, 7, 41, 41, 1e-8, 1e-8, "full.txt", buffers=False)
     assert "xdco b3 b2 b1 b0" in full and "vpgate" not in full

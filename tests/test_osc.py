@@ -203,32 +203,21 @@ def test_previous_guess_allows_a_whole_band_span(tmp_path, monkeypatch):
     assert f"let step_next = guess / {osc.BAND_ZERO_SPAN * osc.GUESS_MARGIN * 50:.4g}\n" in text
 
 
-def test_node_cap_scale_defaults_to_one(monkeypatch):
-    monkeypatch.delenv(osc.NODE_CAP_SCALE, raising=False)
-    assert osc.node_cap_scale() == 1.0
-    monkeypatch.setenv(osc.NODE_CAP_SCALE, "1.25")
-    assert osc.node_cap_scale() == 1.25
-
-
-@pytest.mark.parametrize("text", ["", "abc", "0", "-1.25", "nan"])
-def test_garbled_node_cap_scale_fails(monkeypatch, text):
-    monkeypatch.setenv(osc.NODE_CAP_SCALE, text)
-    with pytest.raises(MeasureError):
-        osc.node_cap_scale()
-
-
-def test_deck_scales_the_ring_only_when_asked(tmp_path, monkeypatch):
+def test_deck_probes_the_ring_by_its_netlist_names(tmp_path, monkeypatch):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\n.ends\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     runs = osc.band_runs(1.8)[:2]
-    plain = osc.deck("bands", 1.8, runs, tmp_path)
-    scaled = osc.deck("bands", 1.8, runs, tmp_path, 1.25)
-    assert "alterparam" not in plain
-    assert "alterparam ring node_cap_scale=1.25\nreset\n" in scaled
-    assert scaled.index("alterparam") < scaled.index("tran ")
-    assert plain.count("\ntran ") == 2 and "set period_band00_fine000" in plain
+    schematic = osc.deck("bands", 1.8, runs, tmp_path)
+    assert ".ic v(xdco.xcore.xring.s1p)=1.8000 v(xdco.xcore.xring.s1n)=1.4000" in schematic
+    assert "analog/ring.sp" in schematic and "analog/ring_core.sp" in schematic
+    assert schematic.count("\ntran ") == 2 and "set period_band00_fine000" in schematic
+    netlist.write_text(netlist.read_text() + ".subckt ring_core outp outn ntail vref nbias vdd vss\n.ends\n")
+    extracted = osc.deck("bands", 1.8, runs, tmp_path)
+    assert ".ic v(xdco.xcore.xring_s1p)=1.8000 v(xdco.xcore.xring_s1n)=1.4000" in extracted
+    assert "analog/ring.sp" not in extracted and "analog/ring_core.sp" not in extracted
+    assert "analog/dco.sp" in extracted
 
 
 # WAVEFORMS
