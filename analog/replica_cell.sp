@@ -52,56 +52,56 @@ xm2w high vss tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=
 xm2x high vss tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * LOADS
-xm3a vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38  $ twice minimum length for flicker, 3.9 um against the ring's 4 um, which centres the ring's swing on the set value
-xm3b vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm3c vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm3d vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm3e vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm3f vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm3g vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm3h vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm3i vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm3j vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm3k vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm3l vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm3m vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm3n vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm3o vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm3p vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm3q vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm3r vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm4a high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm4b high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm4c high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm4d high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm4e high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm4f high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm4g high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm4h high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm4i high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm4j high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm4k high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm4l high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm4m high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm4n high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm4o high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm4p high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm4q high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
-xm4r high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.3 ad=1.131 as=1.131 pd=8.38 ps=8.38
+xm3a vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice minimum length for flicker, the ring's own 4 um; with the resistors below, this width puts the extracted ring's swing within 7% of the set value at every corner with mismatch
+xm3b vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3c vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3d vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3e vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3f vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3g vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3h vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3i vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3j vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3k vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3l vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3m vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3n vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3o vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3p vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3q vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3r vrep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4a high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4b high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4c high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4d high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4e high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4f high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4g high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4h high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4i high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4j high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4k high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4l high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4m high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4n high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4o high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4p high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4q high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4r high pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The resistors carry part of the load current. They keep the load nearly linear at the low end of the
 * range, where the triode devices have only 0.2 to 0.3 V of overdrive and the swing would sag.
-xr3a vrep vdd vss sky130_fd_pr__res_high_po w=0.69 l=14.4  $ 7.2 kOhm for every three loads
-xr3b vrep vdd vss sky130_fd_pr__res_high_po w=0.69 l=14.4
-xr3c vrep vdd vss sky130_fd_pr__res_high_po w=0.69 l=14.4
-xr3d vrep vdd vss sky130_fd_pr__res_high_po w=0.69 l=14.4
-xr3e vrep vdd vss sky130_fd_pr__res_high_po w=0.69 l=14.4
-xr3f vrep vdd vss sky130_fd_pr__res_high_po w=0.69 l=14.4
-xr4a high vdd vss sky130_fd_pr__res_high_po w=0.69 l=14.4
-xr4b high vdd vss sky130_fd_pr__res_high_po w=0.69 l=14.4
-xr4c high vdd vss sky130_fd_pr__res_high_po w=0.69 l=14.4
-xr4d high vdd vss sky130_fd_pr__res_high_po w=0.69 l=14.4
-xr4e high vdd vss sky130_fd_pr__res_high_po w=0.69 l=14.4
-xr4f high vdd vss sky130_fd_pr__res_high_po w=0.69 l=14.4
+xr3a vrep vdd vss sky130_fd_pr__res_high_po w=0.69 l=13.7  $ 6.9 kOhm for every three loads, 2% under the ring's 7 kOhm, trimmed on the extracted core where the ring's added node capacitance lowers its swing by about 5%
+xr3b vrep vdd vss sky130_fd_pr__res_high_po w=0.69 l=13.7
+xr3c vrep vdd vss sky130_fd_pr__res_high_po w=0.69 l=13.7
+xr3d vrep vdd vss sky130_fd_pr__res_high_po w=0.69 l=13.7
+xr3e vrep vdd vss sky130_fd_pr__res_high_po w=0.69 l=13.7
+xr3f vrep vdd vss sky130_fd_pr__res_high_po w=0.69 l=13.7
+xr4a high vdd vss sky130_fd_pr__res_high_po w=0.69 l=13.7
+xr4b high vdd vss sky130_fd_pr__res_high_po w=0.69 l=13.7
+xr4c high vdd vss sky130_fd_pr__res_high_po w=0.69 l=13.7
+xr4d high vdd vss sky130_fd_pr__res_high_po w=0.69 l=13.7
+xr4e high vdd vss sky130_fd_pr__res_high_po w=0.69 l=13.7
+xr4f high vdd vss sky130_fd_pr__res_high_po w=0.69 l=13.7
 
 * TAIL
 * The replica is six first-build replicas in parallel at the same current per load width, so the

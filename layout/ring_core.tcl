@@ -67,8 +67,8 @@ device tail_pair sky130_fd_pr__nfet_01v8 {w 20 l 1 nf 2 guard 1}
 device tail_res sky130_fd_pr__res_high_po_1p41 {w 1.41 l 6.7 nx 10 guard 1}
 device load_res sky130_fd_pr__res_high_po_0p69 {w 0.69 l 14 nx 4 guard 1}
 device stage_cap sky130_fd_pr__cap_mim_m3_1 {w 4.1 l 4.1}
-device replica_load sky130_fd_pr__pfet_01v8 {w 3.9 l 0.3 nf 12 guard 1}
-device replica_res sky130_fd_pr__res_high_po_0p69 {w 0.69 l 14.4 nx 4 guard 1}
+device replica_load sky130_fd_pr__pfet_01v8 {w 4 l 0.3 nf 12 guard 1}
+device replica_res sky130_fd_pr__res_high_po_0p69 {w 0.69 l 13.7 nx 4 guard 1}
 device replica_tail_res sky130_fd_pr__res_high_po_1p41 {w 1.41 l 6.7 nx 8 guard 1}
 
 # DELAY CELL AND REPLICA SLICE
