@@ -225,7 +225,12 @@ def test_garbled_wrdata_fails(tmp_path):
 
 # DECKS
 
-ENV = {"SIGNOFF_HEADER": "/corner/header.spice", "SIGNOFF_NETLIST": "/corner/cells.spice", "PDK_ROOT": "/pdk"}
+@pytest.fixture
+def env(tmp_path):
+    """A corner's paths, with a netlist that holds the extracted ring core."""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ring_core outp outn ntail vref nbias vdd vss\n.ends\n")
+    return {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(netlist), "PDK_ROOT": "/pdk"}
 
 
 def test_code_points_follow_the_code_steps():
@@ -293,9 +298,9 @@ def tile_runs():
             buffer.Run("hop.txt", 250.0, [0.89777, 0.89785], hop)]
 
 
-def test_tile_deck_runs_every_run_on_one_netlist():
+def test_tile_deck_runs_every_run_on_one_netlist(env):
     runs = tile_runs()
-    lines = buffer.tile_deck(ENV, VDD, runs).splitlines()
+    lines = buffer.tile_deck(env, VDD, runs).splitlines()
     assert "vb2 b2_s 0 pwl(0 0.0)" in lines
     assert ".param gate_start_p=0.91138 gate_start_n=0.91115" in lines
     assert ".ic v(xbufp.gate)={gate_start_p} v(xbufn.gate)={gate_start_n}" in lines
@@ -314,22 +319,22 @@ def test_tile_deck_runs_every_run_on_one_netlist():
     assert "alter @vsel[pwl] = [ 0 1.8 70.5n 1.8 70.6n 0.0 ]" in alters
 
 
-def test_tile_deck_rejects_an_incomplete_run():
+def test_tile_deck_rejects_an_incomplete_run(env):
     runs = tile_runs()
     with pytest.raises(MeasureError):
-        buffer.tile_deck(ENV, VDD, [])
+        buffer.tile_deck(env, VDD, [])
     sources = dict(runs[1].sources)
     del sources["vlost"]
     with pytest.raises(MeasureError):
-        buffer.tile_deck(ENV, VDD, [runs[0], runs[1]._replace(sources=sources)])
+        buffer.tile_deck(env, VDD, [runs[0], runs[1]._replace(sources=sources)])
     with pytest.raises(MeasureError):
-        buffer.tile_deck(ENV, VDD, [runs[0], runs[1]._replace(gates=[0.9, float("nan")])])
+        buffer.tile_deck(env, VDD, [runs[0], runs[1]._replace(gates=[0.9, float("nan")])])
     with pytest.raises(MeasureError):
-        buffer.tile_deck(ENV, VDD, [runs[0]._replace(stop=0)])
+        buffer.tile_deck(env, VDD, [runs[0]._replace(stop=0)])
 
 
-def test_search_deck_starts_on_its_code_and_saves_what_the_search_reads():
-    lines = buffer.search_deck(ENV, VDD, (2, 128)).splitlines()
+def test_search_deck_starts_on_its_code_and_saves_what_the_search_reads(env):
+    lines = buffer.search_deck(env, VDD, (2, 128)).splitlines()
     assert ".save v(ck_main) v(outp) v(outn) v(xbufp.gate) v(xbufn.gate) v(xbufp.first) v(xbufn.first)" in lines
     assert "vb1 b1_s 0 dc 1.8" in lines and "vb2 b2_s 0 dc 0.0" in lines
     assert "vf7 f7_s 0 dc 1.8" in lines and "vf6 f6_s 0 dc 0.0" in lines

@@ -87,7 +87,7 @@ The swing error is the figure to watch. It rose from 2.5 to 8.9% at ss, with the
 The replica cell is three replica slices side by side at the delay cell's 22 um pitch. A slice is the delay cell's floorplan drawn by the same loop of the script, with these differences:
 
 - eight tail units (four tail pairs over an eight-resistor array) instead of ten, so the three slices hold the 24 units of `analog/replica_cell.sp`,
-- loads of w = 3.9 um and load resistors of l = 14.4 um, each from a generator cell of its own, while the pair and the tail pairs are the row's own cells,
+- loads of w = 4 um and load resistors of l = 13.7 um (3.9 and 14.4 um until the swing trim below), each from a generator cell of its own, while the pair and the tail pairs are the row's own cells,
 - no stage capacitors,
 - the pair's top gate bus tied to vdd and its bottom bus to vss, so outn becomes vrep and outp the replica's high node,
 - the tail drain bar running the whole slice, so that the three slices share one tail node.
@@ -175,6 +175,34 @@ The drawn replica does not bring the swing back. At ss the swing at 400 MHz is 0
 | ss_125C_1v71 | 2.473 | 6.114 | 8.931 | 0.447 against 0.475 |
 
 So about half of the rise (49% at tt, 56% at ss) comes with the added node capacitance alone, and again the swing falls at 400 MHz rather than at 800 MHz. The rest must come from what the scale leaves out, such as the 12 fF between each stage's outp and outn and the 134 fF on ntail. Neither has been tried on its own. The swing row still has to be looked at with the extracted core before the stage capacitors or the replica's load width are trimmed.
+
+## Swing trim on the extracted core
+
+With `ring_core` under its layout key, the ring bench of `signoff/ring_cells.toml` runs on the extracted core. At first (replica loads of 3.9 um and resistors of 14.4 um, commit 3f5d832) it missed its row at every corner, with the ring's swing below the set value at both currents in every sample:
+
+| Corner | swing_error_pct, 8 samples | Sample 1 at 400 MHz (V) | Sample 1 at 800 MHz (V) | Set value (V) |
+|---|---|---|---|---|
+| tt_27C_1v80 | 2.353 to 10.83 (run of the earlier session) | 0.3684 | 0.3702 | 0.3894 |
+| ss_125C_1v71 | 5.654 to 13.23, 3 of 8 over 10 | 0.4407 | 0.4680 | 0.4817 |
+| ff_n40C_1v89 | 2.195 to 11.99, 2 of 8 over 10 | 0.3211 | 0.3126 | 0.3328 |
+
+The limit is at most 10%. The schematic's swing on the same seeds was 1 to 4% above the set value. The replica sets pgate so that its own load drops VDD - Vref at its full current, and the ring copies that drop only as far as its loads match the replica's; on the layout the ring's stage nodes carry 34 to 44 fF against the schematic's 3 to 5 (table above), so the ring's swing falls by about 5% against the same pgate. A stronger replica load raises pgate, which weakens the ring's loads and raises its swing. The replica's resistors act mostly at the 400 MHz current, where they carry more of the load current, and its triode loads mostly at 800 MHz.
+
+Each attempt edits `layout/ring_core.tcl` and `analog/replica_cell.sp` together in a copy of the worktree, rebuilds with `make layout` (Magic's full rules 0 errors in every cell each time) and runs `signoff sim -j 2 --out DIR signoff/ring_cells.toml ring --corner C` (8 mismatch samples, the sign-off's seeds). Runs in `/work/runs/me/s25/ringss`, `ringff`, `trim1/{ss,ff}` and `trim2/{tt,ss,ff}`.
+
+| Attempt | Replica loads, resistors | tt | ss | ff | Outcome |
+|---|---|---|---|---|---|
+| before | 3.9 um, 14.4 um | 2.353 to 10.83 | 5.654 to 13.23 | 2.195 to 11.99 | missed at every corner |
+| 1 | 4.1 um, 13.7 um | not run | 7.131 to 11.09 | 0.3596 to 6.328 | missed at ss: the 800 MHz swing now 7 to 11% above the set value (0.5161 V against 0.4817 in sample 1), the 400 MHz swing within 1% |
+| 2 | 4.0 um, 13.7 um | 0.6617 to 5.105 | 3.059 to 6.923 | 1.051 to 6.107 | met at every corner, adopted |
+
+Attempt 1 moved the ss swing by +8% at 400 MHz and +12.5% at 800 MHz, more than the 5% strength it added, because the replica loop's gain on pgate is high. Attempt 2 keeps the shorter resistor and takes back half the load width. Its worst sample at ss (sample 5) reads 0.4449 V at 400 MHz against 0.4780 V, -6.9%, and its 800 MHz swings lie 0.2 to 3.6% above the set value. The mismatch spread fell as well, from a sigma of 2.45 to 1.15 points at ss. The schematic's swing rises with the trim too, since the schematic ring keeps its small node capacitances; the schematic is no longer what any row judges, and it was not rerun.
+
+`signoff run signoff/ring_cells.toml` on a copy of the worktree with attempt 2 and the layout fault (made by `make layout` first, since signoff builds nothing) ended in SIGNOFF PASS: lvs, pex and drc passed, ring_swing read 0.6617 to 5.105% at tt, and `fault_layout` was caught. signoff runs a row with samples at the typical corner only, so ss and ff are held by the signoff sim runs of the table above, not by CI.
+
+## Layout fault
+
+`tests/faults/layout_pair_gate_contact_slipped.patch` changes the input pair's gate contact pattern in `layout/ring_core.tcl` from `k % 4 < 2` to `k % 4 < 1`, so the second gate of each group of four takes the bottom contact and joins the other input. Magic's rules still pass (0 errors in every cell), and signoff's lvs on the patched copy reported 15 lvt nfets in the layout against 10 in the schematic (parallel ones as one) and port outp on one more lvt gate in the layout. `[[fault]] fault_layout` in `signoff/ring_cells.toml` rebuilds with `make layout` and expects lvs to fail, which it did in the run above.
 
 ## Failed attempts
 
