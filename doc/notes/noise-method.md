@@ -79,6 +79,22 @@ The test covers the white part of the method: the ISF's rms over the cycle, the 
 
 On the whole DCO the bench took 10 minutes on quieter cores. Its injected run was 1000 cycles at 200 steps a cycle at about 2.3 ms a time point. With 100 steps a cycle the known answer held (table above), but the ring ran at 821.4 MHz instead of 829.4 MHz and the run ended 7 cycles short, so the bench kept 200 steps a cycle and 2% spare cycles.
 
+### On the extracted ring core
+
+Once `ring_core` carries its layout key, the held deck instantiates the whole extracted core (the row, the replica cell and the amplifier, capacitance only), with a source on its inner pgate node and the amplifier's tail off, so the known answer tests the method on the circuit whose ISF the model bench uses for the jitter row. Run: `signoff sim -j 1 signoff/skytileclock.toml noise_method --corner tt_27C_1v80` on a copy of d7cab02 with the bench's minutes raised to 20, in `/work/runs/me/s25/nm2`, beside two loop benches, a model bench and an osc bench (7 to 8 ngspice runs on the 8 cores).
+
+| Figure | Value |
+|---|---|
+| code | band 7, fine 139 (800.13 MHz for the held core, from the tail current) |
+| held bias | pgate 0.4848 V, ntail 0.8600 V |
+| ISF double-charge kicks | 2.0% of the peak off the single-charge ISF |
+| injected density | 4.091e-21 A²/Hz into each of eight nodes |
+| measured and predicted jitter over 4 cycles | 3.9647 and 4.0007 ps |
+| error_db | 0.0785 dB (limit 2) |
+| wall time | 735 s: search and ISF 125 s, injected run 609 s (603 s of ngspice analysis for 1.289 us, 0.47 s per simulated ns) |
+
+The injected run took 2.9 times its 205 s on the schematic ring alone. The replica cell and amplifier add about 70% to the devices, and the 638 extracted capacitors the rest. The bench's minutes went from 10 to 20. The same command on the core before the replica trim (3f5d832, minutes 10) was stopped by signoff at 10 minutes, during its injected run.
+
 ## Swing loop noise
 
 The replica amplifier holds the replica's low output (vrep) on vref, and its output (pgate) sets the triode loads of every ring cell. Noise of vref and its filter, of the amplifier, and of the replica cell's own devices therefore moves the loads of all four cells together, and the frequency with them. None of this was in the model before.
