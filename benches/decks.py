@@ -288,11 +288,22 @@ def deck_text(title, body, run_time, save, data_file, start=0.0, max_step=MAX_ST
 
 # START STATE
 
+# Where Newton, gmin stepping and source stepping all fail, ngspice finds the
+# operating point by a transient, 10 us long by default. In a loop deck the ring
+# runs through it, which took over 25 minutes at ff_n40C_1v89 on the extracted
+# core. The callers replace the oscillator's nodes by a settled state, so the
+# transient need only settle the divider, TDC and switch, within a few cycles.
+OPTRAN_STEP = 100e-12
+OPTRAN_TIME = 20e-9
+
+
 def operating_point(folder, name, body):
-    """{node: voltage} at the operating point of a deck with no state held."""
+    """{node: voltage} at the operating point of a deck with no state held,
+    or where ngspice finds none, at the end of a short transient from it."""
     deck = folder / f"{name}.cir"
     deck.write_text(f"* operating point, {name}\n{body}\n" + "\n".join(
-        [f".options method=trap {SOLVER}", ".control", "set num_threads=1", "op", "rusage all",
+        [f".options method=trap {SOLVER}", ".control", "set num_threads=1",
+         f"optran 1 1 1 {OPTRAN_STEP:.4g} {OPTRAN_TIME:.4g} 0", "op", "rusage all",
          "set filetype=binary", f"write {name}.raw", ".endc", ".end"]) + "\n")
     run_ngspice(deck, folder / f"{name}.log")
     return measure.last_point(folder / f"{name}.raw")

@@ -123,3 +123,22 @@ def test_bits_are_msb_first_and_must_fit():
     assert decks.bits(8, 5) == [0, 1, 0, 0, 0]
     with pytest.raises(decks.DeckError):
         decks.bits(32, 5)
+
+
+def test_operating_point_bounds_the_transient_fallback(monkeypatch, tmp_path):
+    """The op deck sets a short transient fallback before its op, and reads the
+    last point of the raw file that the run writes."""
+    seen = {}
+
+    def run(deck, log):
+        seen["text"] = deck.read_text()
+        return ""
+
+    monkeypatch.setattr(decks, "run_ngspice", run)
+    monkeypatch.setattr(decks.measure, "last_point", lambda path: {"path": str(path)})
+    point = decks.operating_point(tmp_path, "loaded_op", "r1 a 0 1k")
+    control = seen["text"].splitlines()
+    optran = control.index("optran 1 1 1 1e-10 2e-08 0")
+    assert control[optran + 1] == "op"
+    assert control.index(".control") < optran
+    assert point == {"path": str(tmp_path / "loaded_op.raw")}

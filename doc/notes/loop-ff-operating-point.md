@@ -59,3 +59,18 @@ We ran copies of that deck by hand beside the CI run:
 A `.ic` line does not hold a node in a standalone `op`, so holding the loaded state that way changed nothing. The fix is the last try: the transistor run's operating point is now found with the logic at rest (`logic_at_rest` in benches/loop.py), which drives the bridges' outputs with sources at the preset codes, align low and the reference low. Only the reference path, the drivers and the kit devices' inner nodes are taken from it, because every loop node is then held at the loaded run's end.
 
 The frozen twin's own operating point (the twin's deck with the reference low and nothing held) hung the same way at ff in the clean-clone CI run at f8a1515: it had run over 8 minutes in the transient fallback when the run was stopped. The twin now takes no operating point of its own and holds every node of the loaded run's end by `.ic`, leaving the reference buffer and the drivers to the transient's own operating point. Run by hand on that run's ff deck and loaded state at c5eda26, the twin took 415 s for its five cycles and read the open loop at 799.80 MHz (-0.35 LSB), against -0.39 LSB before the first reference edge of that run's transistor run.
+
+## The loaded deck's own operating point on the extracted core
+
+With the extracted ring core and the trimmed replica, the loop bench at ff_n40C_1v89 (`signoff sim -j 1 ... loop --corner ff_n40C_1v89` on a copy of 722e912, in `/work/runs/me/s25/loopff`) stopped in the operating point of the loaded deck with no node held, `loaded_b4_f180_op`: the ngspice process had run 25 minutes at one core when it was stopped, while the same step took 20 to 26 s at tt and ss, where true gmin stepping converges. Copies of that deck, run by hand in `/work/runs/me/s25/opdbg`:
+
+| Try | Result |
+|---|---|
+| the deck file alone, in a folder without signoff's `.spiceinit` | converges, 156 s |
+| the same with signoff's `.spiceinit` (`set ngbehavior=hsa` and the rest) | dynamic gmin, true gmin and source stepping fail, and the transient operating point (10 us by ngspice's default) was still running after 10 minutes |
+| `.options itl1=1000`; `gminsteps=50 srcsteps=50`; `rshunt=1e12`; `itl1=300 gminsteps=20` (with the `.spiceinit`) | the same three failures, then the transient operating point; stopped |
+| `.nodeset` on all 857 nodes from the converged run without the `.spiceinit` | the same three failures, then the transient operating point |
+| `.nodeset` on the 365 DCO nodes from that run | the same three failures; the transient operating point finished, 129 s in all |
+| `optran 1 1 1 50p 5n 0` before `op` | the same three failures; the transient operating point of 5 ns finished, 52 s in all |
+
+Why the stepping fails under `ngbehavior=hsa` alone was not found. The loaded run keeps only the divider, TDC and switch nodes of this operating point and replaces the oscillator's, its buffers' and the control path's by the settled DCO state, so a transient fallback of a few cycles serves it as well as a converged point. `decks.operating_point` therefore sets `optran 1 1 1 100p 20n 0` before its `op`. Where Newton or gmin stepping converges, as at tt and ss, the fallback is not reached and nothing changes.
