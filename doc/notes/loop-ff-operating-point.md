@@ -72,5 +72,6 @@ With the extracted ring core and the trimmed replica, the loop bench at ff_n40C_
 | `.nodeset` on all 857 nodes from the converged run without the `.spiceinit` | the same three failures, then the transient operating point |
 | `.nodeset` on the 365 DCO nodes from that run | the same three failures; the transient operating point finished, 129 s in all |
 | `optran 1 1 1 50p 5n 0` before `op` | the same three failures; the transient operating point of 5 ns finished, 52 s in all |
+| `optran 1 1 1 100p 20n 0` before `op` | the same three failures; the transient operating point of 20 ns finished, 58 s in all |
 
 Why the stepping fails under `ngbehavior=hsa` alone was not found. The loaded run keeps only the divider, TDC and switch nodes of this operating point and replaces the oscillator's, its buffers' and the control path's by the settled DCO state, so a transient fallback of a few cycles serves it as well as a converged point. `decks.operating_point` therefore sets `optran 1 1 1 100p 20n 0` before its `op`. Where Newton or gmin stepping converges, as at tt and ss, the fallback is not reached and nothing changes.
