@@ -297,8 +297,11 @@ its decks with the machine's cores busy.
        only and run in the osc bench by hand in place of the schematic ring:
        0.886, 0.898 and 0.875 of the schematic's top of range at tt, ss and
        ff, which still covers 400 to 800 MHz, so the top band was not
-       resized (note "Ring core layout"). The osc rows in CI still run on
-       the schematic, since the core has no layout key yet.
+       resized (note "Ring core layout"). ``ring_core`` now carries its
+       layout key, so the osc rows in CI run on the extracted core
+       (capacitance only). By hand with the trimmed replica (signoff sim,
+       osc bench, circuits of 722e912) the top of range read 1261, 957.7
+       and 1639 MHz at tt, ss and ff.
 
 Review of the changed plan
 --------------------------
@@ -354,9 +357,13 @@ Review of the changed plan
      - ``analog/ring_core.sp`` is the level that ``dco.sp`` instantiates,
        and ``layout/ring_core.tcl`` draws it as one cell with the return
        wire and the vrep and pgate wires inside (vrep 93 fF and pgate
-       0.74 pF extracted, against 2 and 5 fF estimated). The benches still
-       simulate its schematic until it gets its layout key (pending
-       ``layout_ring_cells``).
+       0.74 pF extracted, against 2 and 5 fF estimated). ``ring_core`` is
+       listed with its layout key in both configurations and the leaves
+       carry no wire estimates, so the osc, buffer, model and loop benches
+       simulate the extracted core. ``signoff/ring_cells.toml`` holds its
+       drc, lvs and ``ring_swing`` (5.1% at tt in a signoff run on a copy;
+       6.9% at ss and 6.1% at ff by signoff sim, note "Ring core layout"),
+       and ``fault_layout`` fails its lvs.
    * - M5
      - A window of ±1 about 16 + φ/τ leaves no room for the TDC's own
        offset, 1.3 taps at ff for a 30 ps longer stop path.
