@@ -200,6 +200,27 @@ Attempt 1 moved the ss swing by +8% at 400 MHz and +12.5% at 800 MHz, more than 
 
 `signoff run signoff/ring_cells.toml` on a copy of the worktree with attempt 2 and the layout fault (made by `make layout` first, since signoff builds nothing) ended in SIGNOFF PASS: lvs, pex and drc passed, ring_swing read 0.6617 to 5.105% at tt, and `fault_layout` was caught. signoff runs a row with samples at the typical corner only, so ss and ff are held by the signoff sim runs of the table above, not by CI.
 
+## Benches on the extracted core
+
+With `ring_core` under its layout key, the benches of `signoff/skytileclock.toml` simulate the extracted core (capacitance only) with every other block on its schematic. Hand runs, one bench at one corner each, by `signoff sim -j J --out DIR signoff/skytileclock.toml BENCH --corner C` on copies of the worktree with the circuits of 722e912 (the trimmed replica), in `/work/runs/me/s25/BENCHCORNER`, with up to 8 ngspice runs on the 8 cores:
+
+| Bench | Row | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|---|
+| osc | range low, high (MHz) | 233.5, 1261 | 178.2, 957.7 | 309.9, 1639 |
+| osc | least band overlap (%) | 24.77 | 24.45 | 25.48 |
+| osc | swing error (%) | 2.208 | 3.682 | 1.51 |
+| osc | supply sensitivity (%/%), stretch | 0.2848 | 0.204 | 0.3662 |
+| buffer | duty low, high, 12 samples (%); shortest pulse (ns) | not run | not run | 46.467, 51.156; 0.6121 |
+| model | jitter (ps, model estimate) | 13.91 | | |
+| model | bandwidth N = 8, 16 (MHz) | 2.015, 1.962 | 1.890, 1.940 | 2.096, 2.008 |
+| model | peaking N = 8, 16 (dB) | 0.671, 0.698 | 0.734, 0.741 | 0.647, 0.665 |
+| model | hop settling (us) | 2.42 | 2.44 | 2.52 |
+| loop | lock, power (mW) | 1, 12.28 | 1, 15.27 | stopped, see below |
+| loop | model agreement (%) | 12.5 | 5.83 | |
+| noise_method | error (dB) | 0.079 | | |
+
+Every row is within its limit but the supply sensitivity's stretch at ff. The osc runs at tt and ss before the trim (3f5d832) read a swing error of 8.135% at tt. At ff the loop bench first stopped in its loaded deck's operating point (note "Loop deck operating point at ff_n40C_1v89"); with the fix, a second run passed the loaded tuning (799.7713 MHz at band 4, fine 180, 0.0144 MHz below the DCO deck) and the transistor run's operating point, and was stopped during its transistor run to free the cores for CI. The loop rows at ff come from CI.
+
 ## Layout fault
 
 `tests/faults/layout_pair_gate_contact_slipped.patch` changes the input pair's gate contact pattern in `layout/ring_core.tcl` from `k % 4 < 2` to `k % 4 < 1`, so the second gate of each group of four takes the bottom contact and joins the other input. Magic's rules still pass (0 errors in every cell), and signoff's lvs on the patched copy reported 15 lvt nfets in the layout against 10 in the schematic (parallel ones as one) and port outp on one more lvt gate in the layout. `[[fault]] fault_layout` in `signoff/ring_cells.toml` rebuilds with `make layout` and expects lvs to fail, which it did in the run above.

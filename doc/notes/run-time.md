@@ -1075,3 +1075,18 @@ Switching the DCO to the `ring_core` level (69a1297) left every figure of the os
 
 With the replica cell, the amplifier and the top cell added, `make layout` (four cells drawn, checked, extracted twice and written) took 12.1 s in one Magic while three ngspice processes ran on the 8-core machine. On the whole core the kit's KLayout deck took 9.3 s, netgen 0.13 s and `signoff run --only drc,lvs,pex` 13.2 s, each alone. The osc bench with the extracted core (638 capacitors) in place of the schematic ring, replica and amplifier took 225 to 240 s a corner with the three corners at once and three ngspice processes, the same as with the extracted row alone. A first set of those runs stopped after 104 to 130 s because the `.ic` did not reach the ring (note "Ring core layout").
 
+
+## Benches on the extracted core
+
+Hand runs of one bench at one corner each on copies of the worktree with the circuits of 722e912 (note "Ring core layout", section "Benches on the extracted core"), with 5 to 8 ngspice runs on the 8 cores and the core locks of `benches/cores.py` shared between them. Seconds per simulated ns are the ngspice wall time over the simulated time where a run's log gives both.
+
+| Bench, corner | Wall time | User and system time | s per simulated ns |
+|---|---|---|---|
+| ring, one sample (five transients, 101.9 ns in all) | 12.0 to 16.7 s | 12.1 to 16.7 s | 0.12 to 0.16 |
+| noise_method, tt | 735 s | 727 s | 0.47 in the injected run (603 s for 1.289 us), against 205 s on the schematic ring |
+| osc, tt, ss, ff | 450, 344, 295 s | 269, 267, 295 s | |
+| model, tt, ss, ff | 553, 768, 768 s | 1,118, 836, 972 s of ngspice time | |
+| buffer, ff, 12 samples and nominal, three at a time | 895 s | 1,390 s | |
+| loop, tt, ss | 1,606, 1,744 s | 3,147, 3,095 s of ngspice time | |
+
+The loop bench at tt took 526 s to tune, 702 s for the settling run and 1,050 s for the transistor run, against 465, 646 and 1,010 s in the clean-clone CI run at 6f9537f on the schematic. The held-core decks are the ones the extraction slows: the model bench's ISF pair took 76 s at tt against 32 s on the schematic ring, and the noise method's injected run 2.9 times as long, because the held deck now holds the replica cell and the amplifier as well as the ring. The first loop run at ff spent 25 minutes in one operating point before it was stopped (note "Loop deck operating point at ff_n40C_1v89"); the operating point's transient fallback is now bounded to 20 ns, 58 s for that deck.
