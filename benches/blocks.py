@@ -559,13 +559,28 @@ def divider_delay(header, netlist, folder, vdd):
     return decks.divider_delay(netlists, Path(folder), vdd)
 
 
+def names_of(netlists, schematic_ring=False):
+    """The subcircuits by whose names a deck's ring nodes go: the netlist's, or
+    with the schematic ring level in the deck, the hierarchy of that level."""
+    return netlists.have | {"ring"} if schematic_ring else netlists.have
+
+
 def dco_deck(netlists, vdd, band, before, after, edge, run_time, data_file, buffers=True, start=0.0,
-             max_step=decks.MAX_STEP, kicks=(), charge=0.0, saved=("outp", "outn"), held=None):
+             max_step=decks.MAX_STEP, kicks=(), charge=0.0, saved=("outp", "outn"), held=None,
+             schematic_ring=False):
     """DCO whose fine code steps from before to after at edge, with both output
     buffers or with their estimated input capacitance, and charge kicks into
     outp at (time, scale) pairs. With held, a (pgate, ntail) pair, the ring
-    alone runs on those two levels and the codes are unused."""
-    if held:
+    core runs on those two levels and the codes are unused; with
+    schematic_ring as well, the ring level of analog/ alone runs on them."""
+    if held and schematic_ring:
+        pgate, ntail = held
+        # The ring's schematic level, without the replica and amplifier.
+        # Instance and node names keep the DCO's hierarchy, so every probe holds.
+        lines = [netlists.text(["ring"]), f"vdda vdda 0 {vdd}",
+                 "xdco.xcore.xring outp outn xdco.xcore.pgate xdco.ntail vdda 0 ring",
+                 f"vpgate xdco.xcore.pgate 0 {pgate:.6f}", f"vntail xdco.ntail 0 {ntail:.6f}"]
+    elif held:
         pgate, ntail = held
         # The ring core alone, with its amplifier's tail off and a source on its
         # inner pgate node. Instance and node names keep the DCO's hierarchy, so
@@ -598,7 +613,7 @@ def dco_deck(netlists, vdd, band, before, after, edge, run_time, data_file, buff
             points += [f"{when:.6g} 0", f"{when + KICK_WIDTH / 2:.6g} {peak:.6g}",
                        f"{when + KICK_WIDTH:.6g} 0"]
         lines.append(f"ikick 0 outp pwl({' '.join(points)})")
-    lines += decks.initial_conditions(decks.ring_start("xdco.", vdd, netlists.have))
+    lines += decks.initial_conditions(decks.ring_start("xdco.", vdd, names_of(netlists, schematic_ring)))
     return decks.deck_text(f"* DCO, band {band}, fine {before} to {after}", "\n".join(lines), run_time,
                           [f"v({node})" for node in saved], data_file, start=start, max_step=max_step)
 
@@ -638,15 +653,16 @@ def cell_nodes(have):
             "outn": "outn", "pgate": "xdco.xcore.pgate", "ntail": "xdco.ntail"}
 
 
-def ring_isf(header, netlist, folder, vdd, band, fine, charge=KICK_CHARGE, held=None):
+def ring_isf(header, netlist, folder, vdd, band, fine, charge=KICK_CHARGE, held=None, schematic_ring=False):
     """Phase sensitivity of the ring to charge into outp, in radians per
     coulomb, at phases 0 to 1 after the rising differential crossing, from
     kicks in one transient against an unkicked one. Also the node voltages of
-    the last stage over one cycle, for the cell noise. held as in dco_deck."""
+    the last stage over one cycle, for the cell noise. held and
+    schematic_ring as in dco_deck."""
     folder = Path(folder)
     netlists = decks.Netlists(folder, header, [netlist])
     names = list(CELL_KEYS)
-    probes = cell_nodes(netlists.have)
+    probes = cell_nodes(names_of(netlists, schematic_ring))
 
     def run(name, kicks, period_guess):
         step = period_guess / ISF_STEPS
@@ -654,7 +670,8 @@ def ring_isf(header, netlist, folder, vdd, band, fine, charge=KICK_CHARGE, held=
         deck = folder / f"{name}.cir"
         deck.write_text(dco_deck(netlists, vdd, band, fine, fine, run_time, run_time, f"{name}.txt",
                                  buffers=False, start=start, max_step=step, kicks=kicks, charge=charge,
-                                 saved=[probes[key] for key in names], held=held))
+                                 saved=[probes[key] for key in names], held=held,
+                                 schematic_ring=schematic_ring))
         decks.run_ngspice(deck, folder / f"{name}.log")
         data = measure.load_wrdata(folder / f"{name}.txt", names)
         t = data["outp"][0]
@@ -715,8 +732,9 @@ def dco_bias(header, netlist, folder, vdd, pairs):
     return [tuple(row) for row in table[:, 2:]]
 
 
-def held_frequency(header, netlist, folder, vdd, held, cycles=HELD_CYCLES):
-    """Frequency of the ring alone on a held (pgate, ntail), over its second half."""
+def held_frequency(header, netlist, folder, vdd, held, cycles=HELD_CYCLES, schematic_ring=False):
+    """Frequency of the ring alone on a held (pgate, ntail), over its second
+    half; schematic_ring as in dco_deck."""
     folder = Path(folder)
     netlists = decks.Netlists(folder, header, [netlist])
     period = 1 / TARGET
@@ -724,7 +742,7 @@ def held_frequency(header, netlist, folder, vdd, held, cycles=HELD_CYCLES):
     deck = folder / f"{name}.cir"
     deck.write_text(dco_deck(netlists, vdd, 0, 0, 0, cycles * period, cycles * period, f"{name}.txt",
                              buffers=False, start=cycles * period / 2, max_step=period / HELD_STEPS,
-                             held=held))
+                             held=held, schematic_ring=schematic_ring))
     decks.run_ngspice(deck, folder / f"{name}.log")
     data = measure.load_wrdata(folder / f"{name}.txt", ["outp", "outn"])
     t = data["outp"][0]
@@ -751,7 +769,8 @@ def noise_current(density, spacing, count, rng):
     return math.sqrt(density / (2 * spacing)) * rng.standard_normal(count)
 
 
-def injected_ring(header, netlist, folder, vdd, band, fine, density, cycles, period, seed, held=None):
+def injected_ring(header, netlist, folder, vdd, band, fine, density, cycles, period, seed, held=None,
+                  schematic_ring=False):
     """Rising crossings of outp - outn with an independent white current of the
     given density into every ring output, in the ISF runs' deck and time step.
 
@@ -769,7 +788,7 @@ def injected_ring(header, netlist, folder, vdd, band, fine, density, cycles, per
     run_time = lead + (cycles + cycles // 50 + 3) * period
     times = np.arange(0.0, run_time + 4 * step, step)
     lines = []
-    for k, node in enumerate(ring_nodes(netlists.have)):
+    for k, node in enumerate(ring_nodes(names_of(netlists, schematic_ring))):
         name = f"injected_{k}.txt"
         values = noise_current(density, step, len(times), np.random.default_rng([seed, k]))
         np.savetxt(folder / name, np.column_stack([times, values]), fmt="%.9e")
@@ -777,7 +796,7 @@ def injected_ring(header, netlist, folder, vdd, band, fine, density, cycles, per
                   f".model noise{k} filesource (file=\"{name}\" amploffset=[0] amplscale=[1]"
                   " timeoffset=0 timescale=1 timerelative=false amplstep=false)"]
     deck = dco_deck(netlists, vdd, band, fine, fine, run_time, run_time, "injected.txt", buffers=False,
-                    start=lead - 2 * period, max_step=step, held=held)
+                    start=lead - 2 * period, max_step=step, held=held, schematic_ring=schematic_ring)
     anchor = "\n.options method=trap"
     if deck.count(anchor) != 1 or deck.count("set num_threads=1\n") != 1:
         raise MeasureError("the DCO deck has no single options line to place the noise sources before")

@@ -17,6 +17,11 @@ import control_dc  # noqa: E402
 import loop  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
+# The known answer tests the method, not the layout, so its held runs take the
+# ring's schematic level alone on the DCO's bias. On the whole extracted core,
+# replica and amplifier included, the injected run took 2.9 times as long and
+# the bench 12 minutes, the last bench of the CI run to end.
+SCHEMATIC_RING = True
 CYCLES = 1000
 LAG_CYCLES = 4                    # past the kick's amplitude disturbance, which lasts about a cycle
 SEED = 1
@@ -120,7 +125,7 @@ def fine_guess(f_low, f_high):
 def held_frequencies(header, netlist, folder, vdd, pairs):
     """Frequency of the ring alone at each (band, fine), on the DCO's bias there."""
     biases = blocks.dco_bias(header, netlist, folder, vdd, pairs)
-    return [blocks.held_frequency(header, netlist, folder, vdd, held) for held in biases]
+    return [blocks.held_frequency(header, netlist, folder, vdd, held, schematic_ring=SCHEMATIC_RING) for held in biases]
 
 
 def target_code(header, netlist, folder, vdd):
@@ -165,7 +170,7 @@ def run(header, netlist, folder, vdd):
     band, fine = target_code(header, netlist, folder, vdd)
     held = blocks.dco_bias(header, netlist, folder, vdd, [(band, fine)])[0]
     note(f"ring held at pgate {held[0]:.4f} V and ntail {held[1]:.4f} V; {time.monotonic() - began:.0f} s wall")
-    isf = blocks.ring_isf(header, netlist, folder, vdd, band, fine, held=held)
+    isf = blocks.ring_isf(header, netlist, folder, vdd, band, fine, held=held, schematic_ring=SCHEMATIC_RING)
     floor, _, _ = diffusion(isf["crossings"][1:], lag=1)
     note(f"ISF from {blocks.KICKS} kicks, period {isf['period'] * 1e12:.1f} ps, double-charge kicks off"
          f" by {isf['linearity_error'] * 100:.1f} percent of the peak")
@@ -173,7 +178,7 @@ def run(header, netlist, folder, vdd):
     searched = time.monotonic()
 
     crossings = blocks.injected_ring(header, netlist, folder, vdd, band, fine, density, CYCLES,
-                                     isf["period"], SEED, held=held)
+                                     isf["period"], SEED, held=held, schematic_ring=SCHEMATIC_RING)
     measured, spread, period = diffusion(crossings)
     predicted, ring = predicted_diffusion(isf["phases"], isf["sensitivity"], density, 1 / period)
     error = error_db(measured, predicted)

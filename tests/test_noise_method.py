@@ -163,3 +163,28 @@ def test_a_held_deck_runs_the_ring_alone_under_the_dco_names(tmp_path):
     assert "xdco b3" not in text and "dco.sp" not in text and "drive_f0" not in text
     full = blocks.dco_deck(netlists, 1.8, 7, 41, 41, 1e-8, 1e-8, "full.txt", buffers=False)
     assert "xdco b3 b2 b1 b0" in full and "vpgate" not in full
+
+
+def test_a_held_schematic_ring_on_an_extracted_core_keeps_the_hierarchy(tmp_path):
+    """With the core extracted flat in the netlist, the noise method's held
+    deck takes the ring level of analog/ and probes it by its hierarchical
+    names, while the core's own held deck probes the flat names."""
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ring_core outp outn ntail vref nbias vdd vss\n.ends\n"
+                       ".subckt tail_unit d g vss\n.ends\n")
+    netlists = blocks.decks.Netlists(tmp_path, header, [netlist])
+    names = blocks.names_of(netlists, schematic_ring=True)
+    text = blocks.dco_deck(netlists, 1.8, 7, 41, 41, 1e-8, 1e-8, "held.txt", buffers=False,
+                           held=(0.4716, 0.8634), schematic_ring=True,
+                           saved=list(blocks.cell_nodes(names).values()))
+    assert "xdco.xcore.xring outp outn xdco.xcore.pgate xdco.ntail vdda 0 ring" in text
+    assert "analog/ring.sp" in text and "analog/delay_cell.sp" in text
+    assert "tail_unit.sp" not in text and "ring_core.sp" not in text and "held_nbias" not in text
+    assert "v(xdco.xcore.xring.s3p)" in text and "v(xdco.xcore.xring.s1p)=1.8" in text
+    core = blocks.dco_deck(netlists, 1.8, 7, 41, 41, 1e-8, 1e-8, "core.txt", buffers=False,
+                           held=(0.4716, 0.8634), saved=list(blocks.cell_nodes(netlists.have).values()))
+    assert "held_nbias" in core and "v(xdco.xcore.xring_s3p)" in core and "v(xdco.xcore.xring_s1p)=1.8" in core
+    assert blocks.ring_nodes(names)[0] == "xdco.xcore.xring.s1p"
+    assert blocks.ring_nodes(netlists.have)[0] == "xdco.xcore.xring_s1p"

@@ -95,6 +95,8 @@ Once `ring_core` carries its layout key, the held deck instantiates the whole ex
 
 The injected run took 2.9 times its 205 s on the schematic ring alone. The replica cell and amplifier add about 70% to the devices, and the 638 extracted capacitors the rest. The bench's minutes went from 10 to 20. The same command on the core before the replica trim (3f5d832, minutes 10) was stopped by signoff at 10 minutes, during its injected run.
 
+In the clean-clone CI run at fc8bfc6 the bench started 36 minutes into the spec check, behind the buffer bench's 39 runs, and its 12 minutes on the held core made it the last bench to end, about 4 minutes after the loop bench at ff, with one ngspice run on the 8 cores. The held runs of the bench therefore take the ring's schematic level alone again (`SCHEMATIC_RING` in `benches/noise_method.py`), on the bias of the DCO with the extracted core, and the minutes are back at 10. The known answer is a test of the method on a ring, which the schematic ring serves as well. The model bench's ISF still runs on the held extracted core, so the jitter row keeps the layout's ISF. Run: the same command on a copy of the worktree after the change, in `/work/runs/me/s25/nm3`, beside the faults of that CI run: band 6, fine 26 (800.01 MHz), held at pgate 0.5335 V and ntail 0.8248 V, ISF double-charge kicks 1.7% off, error_db 0.260 dB (limit 2), 316 s in the bench (search and ISF 55 s, injected run 261 s).
+
 ## Swing loop noise
 
 The replica amplifier holds the replica's low output (vrep) on vref, and its output (pgate) sets the triode loads of every ring cell. Noise of vref and its filter, of the amplifier, and of the replica cell's own devices therefore moves the loads of all four cells together, and the frequency with them. None of this was in the model before.
