@@ -23,13 +23,18 @@ pytest:
 
 test: rtl layout pytest signoff
 
-# Both configurations run whatever the first one gives, and either one's failure
-# fails the target.
+# Both configurations run whatever the other gives, and either one's failure
+# fails the target. The ring core's short run goes beside the long one, and its
+# output is printed after it, so the last line is still a verdict.
 signoff:
 	@echo "Pending list (signoff/pending):"; cat signoff/pending
-	@status=0; \
+	@mkdir -p build; rm -f build/ring_cells.out build/ring_cells.status; status=0; \
+	echo "signoff run $(RING_CONFIG), beside the next run, its output after it"; \
+	( signoff run $(RING_CONFIG) > build/ring_cells.out 2>&1; echo $$? > build/ring_cells.status ) & \
 	echo "signoff run $(CONFIG)"; signoff run $(CONFIG) || status=$$?; \
-	echo "signoff run $(RING_CONFIG)"; signoff run $(RING_CONFIG) || status=$$?; \
+	wait; echo "signoff run $(RING_CONFIG)"; cat build/ring_cells.out; \
+	ring=$$(cat build/ring_cells.status 2>/dev/null || echo missing); \
+	[ "$$ring" = 0 ] || { echo "signoff run $(RING_CONFIG) ended with status $$ring"; status=1; }; \
 	exit $$status
 
 # SIGNED-OFF BENCHES AT ONE CORNER
