@@ -57,7 +57,7 @@ loop:
 	tail -n +1 -F --pid=$$sim $(LOOP_LOG) 2> /dev/null; \
 	wait $$sim; status=$$?; \
 	cat $$summary; \
-	if [ -s $(LOOP_LOG) ]; then $(PYTHON) doc/plots.py --loop $(LOOP_LOG) || status=1; \
+	if [ -s $(LOOP_LOG) ]; then $(PYTHON) doc/plots.py --loop $(LOOP_LOG) --kind 'extracted ring core' || status=1; \
 	else echo "no loop log at $(LOOP_LOG), so no lock transient"; status=1; fi; \
 	if [ $$status -ne 0 ]; then echo "make loop failed (status $$status); rows not met:"; \
 	  grep '^row ' $$summary | grep -v ', met:' || echo "  none printed, see $$summary"; fi; \
@@ -200,7 +200,7 @@ layout:
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 plots:
-	$(PYTHON) doc/plots.py --osc build/signoff/skytileclock/spec/osc/* --loop build/signoff/skytileclock/spec/loop/tt_27C_1v80/command.log
+	$(PYTHON) doc/plots.py --osc build/signoff/skytileclock/spec/osc/* --loop build/signoff/skytileclock/spec/loop/tt_27C_1v80/command.log --kind 'extracted ring core'
 	$(PYTHON) model/plot_noise.py build/signoff/skytileclock/spec/model/tt_27C_1v80/model_params.json
 	$(LAYOUT_PYTHON) layout/plot_layout.py $(LAYOUT)/ring_core.gds doc/img/ring_core.png --cell ring_core
 

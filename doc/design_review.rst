@@ -299,9 +299,9 @@ its decks with the machine's cores busy.
        ff, which still covers 400 to 800 MHz, so the top band was not
        resized (note "Ring core layout"). ``ring_core`` now carries its
        layout key, so the osc rows in CI run on the extracted core
-       (capacitance only). By hand with the trimmed replica (signoff sim,
-       osc bench, circuits of 722e912) the top of range read 1261, 957.7
-       and 1639 MHz at tt, ss and ff.
+       (capacitance only). In the clean-clone CI run at 302ab0f the top of
+       range read 1261, 957.7 and 1639 MHz at tt, ss and ff (0.86 to 0.88
+       of the schematic's), and every osc row was met.
 
 Review of the changed plan
 --------------------------
@@ -361,9 +361,9 @@ Review of the changed plan
        listed with its layout key in both configurations and the leaves
        carry no wire estimates, so the osc, buffer, model and loop benches
        simulate the extracted core. ``signoff/ring_cells.toml`` holds its
-       drc, lvs and ``ring_swing`` (5.1% at tt in a signoff run on a copy;
-       6.9% at ss and 6.1% at ff by signoff sim, note "Ring core layout"),
-       and ``fault_layout`` fails its lvs.
+       drc, lvs and ``ring_swing`` (5.105% at tt in the clean-clone CI run
+       at 302ab0f; 6.923% at ss and 6.107% at ff by signoff sim, note
+       "Ring core layout"), and ``fault_layout`` failed its lvs in that run.
    * - M5
      - A window of ±1 about 16 + φ/τ leaves no room for the TDC's own
        offset, 1.3 taps at ff for a 30 ps longer stop path.

@@ -48,7 +48,7 @@ def cycle_lists(log_text, prefix=""):
 
 
 # TUNING CURVES
-def plot_tuning(folders, output):
+def plot_tuning(folders, output, kind):
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     for folder in folders:
         corner = Path(folder).name
@@ -60,14 +60,14 @@ def plot_tuning(folders, output):
     axis.axhspan(400, 800, color="0.9", zorder=0)
     axis.set_xlabel("fine code")
     axis.set_ylabel("frequency (MHz)")
-    axis.set_title("DCO bands at fine 0 and 255 (osc bench, schematic)")
+    axis.set_title(f"DCO bands at fine 0 and 255 (osc bench, {kind})")
     axis.legend(loc="upper left", fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
 
 
 # LOCK TRANSIENT
-def plot_lock(log_path, output):
+def plot_lock(log_path, output, kind):
     text = Path(log_path).read_text()
     figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
     for prefix, label, style in (("", "settling run", "C0"),
@@ -87,7 +87,7 @@ def plot_lock(log_path, output):
     axes[1].set_xlabel("reference cycle")
     axes[0].legend(fontsize=8)
     corner = Path(log_path).parent.name
-    axes[0].set_title(f"Lock transient at N = 16, {corner}, schematic (loop bench)", fontsize=9)
+    axes[0].set_title(f"Lock transient at N = 16, {corner}, {kind} (loop bench)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 
@@ -97,14 +97,16 @@ def main():
     parser.add_argument("--osc", nargs="*", default=[], help="osc bench run folders, one a corner")
     parser.add_argument("--loop", default=None, help="loop bench command.log")
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent / "img"))
+    parser.add_argument("--kind", required=True,
+                        help="what the runs simulated, for the titles, such as 'extracted ring core'")
     arguments = parser.parse_args()
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
         if arguments.osc:
-            plot_tuning(arguments.osc, out / "tuning.png")
+            plot_tuning(arguments.osc, out / "tuning.png", arguments.kind)
         if arguments.loop:
-            plot_lock(arguments.loop, out / "lock_transient.png")
+            plot_lock(arguments.loop, out / "lock_transient.png", arguments.kind)
     except (PlotError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -28,65 +28,68 @@ SkyTileClock is an all-digital PLL for the tiles of a many-core chip on SKY130. 
                            └───────────────────────────────► clock_switch ─► tile_clk (clkbuf_16 + 200 fF)
 ```
 
+The ring, the replica cell and the replica amplifier are drawn as one cell, `ring_core` (Layout, below).
+
 
 ## Results
 
-Every figure below comes from one clean-clone `.ci/run` at commit 6f9537f (`signoff run signoff/skytileclock.toml`, 8 cores, empty HOME), which ended SIGNOFF OPEN with exit status 0: every item that failed is on the pending list. Every printed figure is the same as in the clean-clone runs at b0d2a6f and f441ac5, because the decks did not change since b0d2a6f; what changed is how the benches share the cores (Run time, below). The logic bench runs on plant files written from the model bench of the run at b0d2a6f, and nine of its hops to 400 MHz at tt and ff are listed misses (`tests/cases/logic_listed_misses.txt`, `doc/notes/model-hop-400.md`). Schematic figures are ngspice runs on the kit devices with junction areas and estimated wire loads. The ring core is drawn (Layout, below), but no bench simulates its extraction yet. Model figures are from the phase-domain model on the block measurements that the model bench makes on the schematic at the same corner. Jitter is an estimate from simulated sensitivities and device noise. The limits are the specification's. Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
+Every figure below comes from one clean-clone `.ci/run` at commit 302ab0f (`signoff run` on `signoff/skytileclock.toml` and `signoff/ring_cells.toml`, 8 cores, empty HOME), which ended with exit status 0: the models configuration ended SIGNOFF OPEN, every item that failed being on the pending list, and the ring core's configuration ended SIGNOFF PASS. The ring core (the four delay cells, the replica cell and the replica amplifier) is drawn, and every bench simulates its extraction (capacitance only) with the other blocks on their schematics; signoff's table calls such a mixed netlist schematic. These figures are marked "extracted core" below. The earlier schematic figures, from the clean-clone run at 6f9537f, are beside them in the datasheet. The noise method's known answer holds the ring's schematic level alone (note "Ring noise method and swing loop noise", section "On the extracted ring core"). Model figures are from the phase-domain model on the block measurements that the model bench makes at the same corner on the extracted core. Jitter is an estimate from simulated sensitivities and device noise. The logic bench runs on plant files written from the model bench of the run at b0d2a6f (schematic), and nine of its hops to 400 MHz at tt and ff are listed misses (`tests/cases/logic_listed_misses.txt`, `doc/notes/model-hop-400.md`). The limits are the specification's. Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench, kind | Status |
 |---|---|---|---|---|---|---|
-| range low, high (MHz) | at most 400, at least 800 | 261.1, 1452 | 192.5, 1091 | 356.6, 1906 | osc, schematic | met |
-| least band overlap (%) | at least 10 | 24.59 | 24.11 | 25.28 | osc, schematic | met |
-| swing error, 400 to 800 MHz (%) | at most 10 | 2.253 | 2.473 | 2.59 | osc, schematic | met |
-| supply sensitivity (%/%), stretch | at most 0.3 | 0.3329 | 0.2843 | 0.4083 | osc, schematic | stretch missed at tt and ff |
-| lowest and highest duty, nominal and 12 mismatch samples (%) | 45 to 55 | 48.40, 51.93 | 49.96, 53.42 | 46.34, 51.83 | buffer, schematic | met |
-| shortest tile-clock pulse (ns) | at least 0.55 | 0.605 | 0.585 | 0.613 | buffer, schematic | met |
-| rms jitter 10 kHz to 25 MHz at 800 MHz (ps) | at most 15 (stretch 12) | 14.87 | | | model bench, model estimate | met, stretch missed |
-| bandwidth at N = 8, 16 (MHz) | 1.5 to 2.5 | 2.01, 1.97 | 1.85, 1.95 | 2.06, 2.02 | model bench, model | met |
-| peaking at N = 8, 16 (dB) | at most 2 | 0.66, 0.71 | 0.72, 0.74 | 0.63, 0.69 | model bench, model | met |
-| settling after a 400 to 800 MHz hop (us) | at most 4 | 2.44 | 2.48 | 2.46 | model bench, model | met |
+| range low, high (MHz) | at most 400, at least 800 | 233.5, 1261 | 178.2, 957.7 | 309.9, 1639 | osc, extracted core | met |
+| least band overlap (%) | at least 10 | 24.77 | 24.45 | 25.48 | osc, extracted core | met |
+| swing error, 400 to 800 MHz (%) | at most 10 | 2.208 | 3.682 | 1.51 | osc, extracted core | met |
+| supply sensitivity (%/%), stretch | at most 0.3 | 0.2848 | 0.204 | 0.3662 | osc, extracted core | stretch missed at ff |
+| lowest and highest duty, nominal and 12 mismatch samples (%) | 45 to 55 | 48.82, 52.29 | 48.64, 53.72 | 46.47, 51.16 | buffer, extracted core | met |
+| shortest tile-clock pulse (ns) | at least 0.55 | 0.6012 | 0.5862 | 0.6121 | buffer, extracted core | met |
+| rms jitter 10 kHz to 25 MHz at 800 MHz (ps) | at most 15 (stretch 12) | 13.91 | | | model bench, model estimate on the extracted core | met, stretch missed |
+| bandwidth at N = 8, 16 (MHz) | 1.5 to 2.5 | 2.01, 1.96 | 1.89, 1.94 | 2.10, 2.01 | model bench, model | met |
+| peaking at N = 8, 16 (dB) | at most 2 | 0.67, 0.70 | 0.73, 0.74 | 0.65, 0.67 | model bench, model | met |
+| settling after a 400 to 800 MHz hop (us) | at most 4 | 2.42 | 2.44 | 2.52 | model bench, model | met |
 | reference loss detected (periods) | at most 4 | 3.00 | 3.00 | 3.00 | model bench, model | met |
-| holdover error over 100 us (%) | at most 1 | 0.046 | 0.016 | 0.062 | model bench, model | met |
-| noise method against a known injected noise (dB) | at most 2 | 0.27 | | | noise_method, schematic and model estimate | met |
-| lock on transistors | at least 1 | 1 | 1 | 1 | loop, schematic | met |
-| analog power, locked at 800 MHz (mW) | at most 22 | 10.7 | 13.14 | 9.99 | loop, schematic | met |
-| model agreement on per-cycle corrections (%) | at most 20 | 16.9 | 9.15 | 41.5 | loop, schematic and model | missed at ff, pending |
+| holdover error over 100 us (%) | at most 1 | 0.032 | 0.020 | 0.036 | model bench, model | met |
+| noise method against a known injected noise (dB) | at most 2 | 0.26 | | | noise_method, schematic ring and model estimate | met |
+| lock on transistors | at least 1 | 1 | 1 | 1 | loop, extracted core | met |
+| analog power, locked at 800 MHz (mW) | at most 22 | 12.28 | 15.27 | 11.2 | loop, extracted core | met |
+| model agreement on per-cycle corrections (%) | at most 20 | 12.5 | 5.83 | 35.9 | loop, extracted core and model | missed at ff, pending |
 | logic bench failures, cases | at most 0, at least 8 | 0, 142 | | | logic (Verilator, cocotb with Icarus, Icarus reset test) | met |
+| drawn ring's swing error at 400 and 800 MHz, 8 mismatch samples (%) | at most 10 | 5.105 | | | ring (`signoff/ring_cells.toml`), extracted core | met |
 | routing violations, setup and hold slack | | | | | flow | not built yet |
 
-In the same run the circuit fault that leaves out the nbias filter's plates failed the jitter row, and the logic fault failed the logic bench. Three model tests of our own, hops to 400 MHz and a reference loss during a hop on the tt plant, are listed misses, as are nine logic bench cases of the same kind (`doc/notes/model-hop-400.md`).
+In the same run the circuit fault that leaves out the nbias filter's plates failed the jitter row, the logic fault failed the logic bench, and the layout fault (one gate contact in four of every input pair on the wrong bus) failed the ring core's LVS. Three model tests of our own, hops to 400 MHz and a reference loss during a hop on the tt plant, are listed misses, as are nine logic bench cases of the same kind (`doc/notes/model-hop-400.md`).
 
-The ring core alone has its own configuration, `signoff/ring_cells.toml`, which CI now runs after the one above. Its row, the swing error at 400 and 800 MHz with 8 mismatch samples at tt, read 4.359% against at most 10 on the schematic at a9075cd, outside the CI run. It stays pending until the core is drawn (note Ring core testbench).
+signoff judges the ring core's swing row with mismatch at the typical corner only. By `signoff sim` at ss and ff with the same 8 samples the row read 3.059 to 6.923% and 1.051 to 6.107% (note "Ring core layout", section "Swing trim on the extracted core").
 
-The loop bench is the specification's two-run form, because one transistor run long enough for the lock criterion would take over an hour a corner. At each corner it tunes the DCO on the loop's own loads to a sixteenth of an LSB, measures the TDC step, the divider delay and the preset's code response, runs the settling run (the TDC, reference buffer and code buffers on transistors, the RTL in d_cosim, the oscillator with its buffers and the divider as one stand-in fitted at the corner) until the lock criterion holds, and runs ten reference cycles with every analog block on transistors from a held start, beside a frozen twin of that run with the codes tied. Its figures in the same run:
+The loop bench is the specification's two-run form, because one transistor run long enough for the lock criterion would take over an hour a corner. At each corner it tunes the DCO on the loop's own loads to a sixteenth of an LSB, measures the TDC step, the divider delay and the preset's code response, runs the settling run (the TDC, reference buffer and code buffers on transistors, the RTL in d_cosim, the oscillator with its buffers and the divider as one stand-in fitted at the corner) until the lock criterion holds, and runs ten reference cycles with every analog block on transistors from a held start, beside a frozen twin of that run with the codes tied. Its figures in the same run, on the extracted core:
 
 | Loop bench | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| band and fractional preset (fine code) | 5, 200.1875 | 9, 129.8750 | 3, 113.25 |
-| settling run: cycles to enter 16 ± 2, lock detector asserted after | 10, 42 | 9, 41 | 10, 42 |
-| settling run: mean frequency over the last 20 cycles (MHz) | 800.0089 | 800.0181 | 800.0075 |
+| band and fractional preset (fine code) | 7, 169.0000 | 12, 34.0625 | 4, 180.75 |
+| settling run: cycles to enter 16 ± 2, lock detector asserted after | 9, 41 | 9, 41 | 9, 41 |
 | transistor run: codes against the waveform phase, divider periods, sign of correction | all met | all met | all met |
-| transistor run: open-loop error before the first reference edge (LSB) | -0.271 | 0.536 | -0.392 |
-| frozen twin: open-loop error at the preset (LSB) | -0.258 | 0.202 | -0.346 |
-| wall time of the bench, three ngspice runs at a time (minutes) | 22.6 | 19.5 | 29.3 |
-| ngspice user and system time of the bench (minutes) | 42.3 | 37.9 | 48.3 |
+| transistor run: open-loop error before the first reference edge (LSB) | 0.144 | -0.881 | 0.841 |
+| frozen twin: open-loop error at the preset (LSB) | 0.104 | -0.374 | 0.620 |
+| wall time of the bench, three ngspice runs at a time (minutes) | 27.5 | 30.7 | 44.2 |
+| ngspice user and system time of the bench (minutes) | 54.4 | 53.7 | 69.6 |
 
 ## Run time
 
-The whole `.ci/run` at 6f9537f took 40.2 minutes of wall time and 251.4 minutes of user and system time (bash `time` around it). The spec check took 31.9 minutes and the faults 6.3. Every ngspice run holds one of the machine's cores while it runs (`benches/cores.py`), so the machine never holds more runs than cores, and the loop bench's runs take a freed core first. The loop bench runs its transistor run, frozen twin and settling run side by side (three ngspice runs a corner), the model bench runs its independent decks three at a time, and every bench but the loop runs under nice 10. The loop and model benches log the user and system time of their ngspice runs; for the other benches the table gives the sum of their runs' wall times, which includes their waits for a core:
+The whole `.ci/run` at 302ab0f took 55.0 minutes of wall time and 341.2 minutes of user and system time (bash `time` around it), on 8 cores with nothing else running. The models configuration's spec check took 44.3 minutes and its faults 8.4; the ring core's configuration ran beside it. Every ngspice run holds one of the machine's cores while it runs (`benches/cores.py`), so the machine never holds more runs than cores, and the loop bench's runs take a freed core first. The loop bench runs its transistor run, frozen twin and settling run side by side (three ngspice runs a corner), the model bench runs its independent decks six at a time, and every bench but the loop runs under nice 10. The loop and model benches log the user and system time of their ngspice runs; for the other benches the table gives the sum of their runs' wall times, which includes their waits for a core:
 
 | Bench | Runs | Longest run (minutes) | Core-minutes | Measure | Plan's budget |
 |---|---|---|---|---|---|
-| loop | 3 | 29.3 (ff) | 128.4 | user and system time | 75 |
-| buffer | 39 | 9.8 | 81.7 | sum of wall times | 45 |
-| model | 3 | 24.0 | 35.7 | user and system time | 30 |
-| osc | 3 | 6.9 | 15.0 | sum of wall times | 20 with the next two |
-| noise_method | 1 | 4.7 | 4.7 | wall time | |
-| logic | 1 | 3.2 | 3.2 | wall time | |
-| faults (model bench at tt, logic bench) | 2 | 6.3 | 15.2 | user and system time, wall time | 30 |
-| whole `.ci/run` | | 40.2 | 251.4 | user and system time | about 200 |
+| loop | 3 | 44.2 (ff) | 177.8 | user and system time | 75 |
+| buffer | 39 | 12.0 | 120.6 | sum of wall times | 45 |
+| model | 3 | 31.9 (tt) | 48.3 | user and system time | 30 |
+| osc | 3 | 5.4 | 14.4 | sum of wall times | 20 with the next two |
+| noise_method | 1 | 5.6 | 5.6 | wall time | |
+| logic | 1 | 3.3 | 3.3 | wall time | |
+| faults (model bench at tt, logic bench) | 2 | 8.4 | 16.6 for the model bench | user and system time | 30 |
+| ring core's configuration (ring bench, 8 samples, and its layout fault) | 9 | 11.0 beside the rest | | wall time | |
+| whole `.ci/run` | | 55.0 | 341.2 | user and system time | about 200 |
 
-The run is within the plan's 45 minutes on 8 cores, and about 50 core-minutes over its budget of about 200; the loop bench's ff corner takes 29.3 minutes against 25. Earlier clean-clone runs took 46.0 minutes and 297 core-minutes at f441ac5 and 43.2 minutes and 273 core-minutes at 78bc7dd, with up to 20 ngspice runs on the 8 cores. The budget and the loop bench's time stay on the pending list (`loop_bench_time`, `doc/notes/run-time.md`).
+The run is within 60 minutes on 8 cores, and over the plan's 45 minutes and its budget of about 200 core-minutes. The extracted core costs the loop bench most: 177.8 core-minutes against 128.4 on the schematic at 6f9537f, with the ff corner at 44.2 minutes (tuning 23.2 minutes, two loaded runs with their operating points). The clean-clone run before it, at fc8bfc6, took 62.0 minutes, because the noise method's held runs then took the whole extracted core and ended last (note "Ring noise method and swing loop noise"). The budget and the loop bench's time stay on the pending list (`loop_bench_time`, `doc/notes/run-time.md`).
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
@@ -94,11 +97,11 @@ The run is within the plan's 45 minutes on 8 cores, and about 50 core-minutes ov
 
 ![Phase noise by source at tt, model estimate](doc/img/phase_noise.png)
 
-The three plots were drawn by `make plots` from the run folders of the clean-clone CI run at b0d2a6f, and drawn again from those of the run at 6f9537f, which gave the same files byte for byte: the tuning curves from the osc bench (`doc/plots.py`), the lock transient from the loop bench's settling run and transistor run at tt (`doc/plots.py`), and the phase noise from the model bench's tt parameters (`model/plot_noise.py`).
+The three plots were drawn by `make plots` from the run folders of the clean-clone CI run at 302ab0f (extracted ring core): the tuning curves from the osc bench (`doc/plots.py`), the lock transient from the loop bench's settling run and transistor run at tt (`doc/plots.py`), and the phase noise from the model bench's tt parameters (`model/plot_noise.py`). The layout plot is drawn by the same target from the GDS that `make layout` built in that run (`layout/plot_layout.py`).
 
 ## Layout
 
-The ring core (`ring_core`: the four delay cells in one row with the return wire, the replica cell and the replica amplifier) is drawn in Magic by `layout/ring_core.tcl` on the kit's device generators, one finger a device, with the input pairs, loads and resistors interdigitated and every port labelled in the top cell. It is 189.8 by 95.2 um (18,059 um²), and `make test` builds it. Magic's full rules, the kit's KLayout deck, netgen's LVS and signoff's drc, lvs and pex passed on it outside CI (`doc/notes/ring-layout.md`). With the core extracted (capacitance only) in place of its schematic, the osc bench still covers 400 to 800 MHz at the three corners (top of range 0.875 to 0.898 of the schematic's), and its swing error rises to 7.0, 8.9 and 5.7% at tt, ss and ff against the limit of 10%. These are hand runs of the extracted layout on a scratch copy of ab59bb3, not CI's. The core does not yet have its layout key in the sign-off, so CI's benches and loop still simulate its schematic (pending `layout_ring_cells`).
+The ring core (`ring_core`: the four delay cells in one row with the return wire, the replica cell and the replica amplifier) is drawn in Magic by `layout/ring_core.tcl` on the kit's device generators, one finger a device, with the input pairs, loads and resistors interdigitated and every port labelled in the top cell. It is 189.8 by 95.2 um (18,059 um²), and `make test` builds it. In the clean-clone run above it passed signoff's drc, lvs and pex, and every bench of the models configuration simulated its extraction (capacitance only) in place of its schematic. The extraction moved the range down by 12 to 14% against the schematic, and 400 to 800 MHz stays covered at every corner; the replica's loads and resistors were trimmed on the extracted core to bring the swing back to its set value (`doc/notes/ring-layout.md`). The datasheet sets every moved figure beside its schematic value.
 
 ![Drawn ring core](doc/img/ring_core.png)
 
@@ -111,7 +114,7 @@ make setup loop      # Python packages, then the loop bench at tt_27C_1v80 and i
 make test            # builds the RTL and the ring core's layout, runs pytest, then signoff run on signoff/skytileclock.toml and signoff/ring_cells.toml
 ```
 
-`make loop` runs the loop bench at one corner through `signoff sim` into `build/loop/CORNER` (tt by default, `CORNER=` for another), prints the bench's log as each step ends, and draws `doc/img/lock_transient.png` from it whatever the rows say. When a row misses it still ends with a non-zero status and names the rows. The bench runs three ngspice processes at a time, as the sign-off gives it, and took 22.6 minutes at tt in the CI run above (24.6 minutes for `make setup loop` on a fresh clone at 74d78bf, with two at a time). `.ci/run` installs what the tests need and calls `make test`. `make test` runs both configurations whatever the first one gives, and fails when either fails. Other targets run one bench at one corner, for example `make osc CORNER=ss_125C_1v71`, `make buffer` and `make ring`, `make layout` draws the ring core in Magic into `build/layout` (GDS and extracted netlists, never committed), and `make plots` redraws the tuning, lock and layout plots from the run folders of the last `signoff run` and that build.
+`make loop` runs the loop bench at one corner through `signoff sim` into `build/loop/CORNER` (tt by default, `CORNER=` for another), prints the bench's log as each step ends, and draws `doc/img/lock_transient.png` from it whatever the rows say. When a row misses it still ends with a non-zero status and names the rows. The bench runs three ngspice processes at a time, as the sign-off gives it, and took 27.5 minutes at tt in the CI run above (24.6 minutes for `make setup loop` on a fresh clone at 74d78bf, on the schematic with two at a time; not rerun on the extracted core). `.ci/run` installs what the tests need and calls `make test`. `make test` runs both configurations whatever the first one gives, and fails when either fails. Other targets run one bench at one corner, for example `make osc CORNER=ss_125C_1v71`, `make buffer` and `make ring`, `make layout` draws the ring core in Magic into `build/layout` (GDS and extracted netlists, never committed), and `make plots` redraws the tuning, lock and layout plots from the run folders of the last `signoff run` and that build.
 
 ## Layout of the repository
 

@@ -2,7 +2,7 @@
 
 SkyTileClock is an integer-N all-digital PLL that clocks one tile from 400 to 800 MHz (N = 8 to 16) off a 50 MHz reference. It runs from 1.8 V ±5% over -40 to 125 °C on SKY130. After reset it calibrates itself, stores one band and one locked fine code for each N, and hops between frequencies on a register write.
 
-Every figure here is marked as one of two kinds. Schematic figures come from ngspice runs of the kit devices with junction areas and estimated wire loads. Model figures come from the phase-domain model in `model/`, whose parameters the model bench measures on the schematic at the same corner. No block is drawn yet, so no figure comes from an extracted layout, and no area is reported. Jitter and phase noise are estimates from simulated sensitivities and device noise, not from a noise simulation of the running loop.
+Every figure here is marked as one of three kinds. Schematic figures come from ngspice runs of the kit devices with junction areas and estimated wire loads. Extracted-core figures come from the same benches with the drawn ring core (the four delay cells, the replica cell and the replica amplifier) extracted from its layout with capacitance only, and every other block on its schematic. Model figures come from the phase-domain model in `model/`, whose parameters the model bench measures at the same corner, on the extracted core where the table says so. Every figure names its run: the clean-clone CI run at 302ab0f for the extracted core, and the earlier clean-clone runs at 6f9537f and b0d2a6f, which printed the same figures, for the schematic. Jitter and phase noise are estimates from simulated sensitivities and device noise, not from a noise simulation of the running loop.
 
 ## Operation
 
@@ -101,74 +101,76 @@ Every figure in this table is from the schematic, on the block's own testbench n
 
 ![DCO bands at the three corners, schematic](img/tuning.png)
 
-The tuning curves are drawn by `doc/plots.py` from the osc bench's runs at the three corners in the clean-clone CI run at b0d2a6f.
+The tuning curves are drawn by `doc/plots.py` from the osc bench's runs at the three corners in the clean-clone CI run at 302ab0f (extracted core).
 
 ## Model parameters
 
-The model bench measures these at each corner in the clean-clone CI run at b0d2a6f (schematic), then runs the model on them. The clean-clone CI runs at f441ac5 and 6f9537f printed the same figures. The fine step is the one between the two measured codes around 800 MHz on the band that the logic's search picks for N = 16.
+The model bench measures these at each corner, then runs the model on them. Each cell gives the schematic's figure (clean-clone CI run at b0d2a6f; those at f441ac5 and 6f9537f printed the same) and then the extracted core's (clean-clone CI run at 302ab0f). The fine step is the one between the two measured codes around 800 MHz on the band that the logic's search picks for N = 16. On the extracted core 800 MHz lies two to three bands higher, because the drawn ring's nodes carry about ten times the schematic's wire estimates.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| band and fine code nearest 800 MHz | 5, 200 | 9, 130 | 3, 114 |
-| fine step at that code | 386.1 kHz | 250.7 kHz | 575.4 kHz |
-| worst carry error near the lock code | -0.09 LSB | +0.14 LSB | -0.09 LSB |
-| delay and lag from fine code to frequency | 4.5 ns, 2.5 ns | 5.5 ns, 4.0 ns | 3.0 ns, 3.2 ns |
-| TDC step | 35.36 ps | 48.42 ps | 27.20 ps |
-| divider delay at N = 16 | 253.2 ps | 328.7 ps | 197.2 ps |
-| tail current within 1% after power-up | 47.5 us | 58.3 us | 37.0 us |
-| ring phase noise at 1 MHz, flicker corner (estimate) | -97.7 dBc/Hz, 34.1 kHz | | |
+| band and fine code nearest 800 MHz | 5, 200; 7, 169 | 9, 130; 11, 225 | 3, 114; 4, 181 |
+| fine step at that code (kHz) | 386.1; 316.7 | 250.7; 216.1 | 575.4; 468.5 |
+| worst carry error near the lock code (LSB) | -0.09; -0.08 | +0.14; +0.14 | -0.09; -0.10 |
+| delay and lag from fine code to frequency (ns) | 4.5, 2.5; 3.0, 3.2 | 5.5, 4.0; 6.5, 3.2 | 3.0, 3.2; 3.4, 1.3 |
+| TDC step (ps) | 35.36; 35.36 | 48.42; 48.42 | 27.20; 27.20 |
+| divider delay at N = 16 (ps) | 253.2; 253.2 | 328.7; 328.7 | 197.2; 197.2 |
+| tail current within 1% after power-up (us) | 47.5; 46.9 | 58.3; 58.6 | 37.0; 37.4 |
+| ring phase noise at 1 MHz, flicker corner (estimate) | -97.7 dBc/Hz, 34.1 kHz; -97.4 dBc/Hz, 25.4 kHz | | |
 
 The fine DAC's bit 0 and 1 stacks are widened against their body effect, so the carries into bit 2 and above are within about 0.2 LSB (`doc/notes/model-lock-step.md`).
 
 ## Loop figures (model)
 
-From the model bench in the same CI run, on the parameters above. The limits are the specification's.
+From the model bench on the parameters above, schematic (b0d2a6f) and then extracted core (302ab0f) in each cell. The limits are the specification's, and the status is the extracted core's.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
-| bandwidth at N = 8 and 16 | 1.5 to 2.5 MHz | 2.01, 1.97 MHz | 1.85, 1.95 MHz | 2.06, 2.02 MHz | met |
-| peaking at N = 8 and 16 | at most 2 dB | 0.66, 0.71 dB | 0.72, 0.74 dB | 0.63, 0.69 dB | met |
-| rms jitter 10 kHz to 25 MHz at 800 MHz (estimate) | at most 15 ps (stretch 12) | 14.87 ps | | | met, stretch missed |
-| settling after a 400 to 800 MHz hop | at most 4 us | 2.44 us | 2.48 us | 2.46 us | met |
-| reference loss detected | at most 4 periods | 3.00 | 3.00 | 3.00 | met |
-| holdover error over 100 us | at most 1% | 0.046% | 0.016% | 0.062% | met |
+| bandwidth at N = 8 and 16 (MHz) | 1.5 to 2.5 | 2.01, 1.97; 2.01, 1.96 | 1.85, 1.95; 1.89, 1.94 | 2.06, 2.02; 2.10, 2.01 | met |
+| peaking at N = 8 and 16 (dB) | at most 2 | 0.66, 0.71; 0.67, 0.70 | 0.72, 0.74; 0.73, 0.74 | 0.63, 0.69; 0.65, 0.67 | met |
+| rms jitter 10 kHz to 25 MHz at 800 MHz, estimate (ps) | at most 15 (stretch 12) | 14.87; 13.91 | | | met, stretch missed |
+| settling after a 400 to 800 MHz hop (us) | at most 4 | 2.44; 2.42 | 2.48; 2.44 | 2.46; 2.52 | met |
+| reference loss detected (periods) | at most 4 | 3.00; 3.00 | 3.00; 3.00 | 3.00; 3.00 | met |
+| holdover error over 100 us (%) | at most 1 | 0.046; 0.032 | 0.016; 0.020 | 0.062; 0.036 | met |
 
-The jitter estimate by source, from the linear sum on the tt parameters of the same run (14.45 ps in all against 14.87 ps from the bit-exact loop), against the lines of the jitter budget:
+The jitter estimate by source, from the linear sum on the tt parameters (schematic 14.45 ps in all against 14.87 ps from the bit-exact loop; extracted core 13.18 ps against 13.91 ps), against the lines of the jitter budget:
 
-| Source (model estimate) | Jitter (ps rms) | Budget line (ps rms) |
-|---|---|---|
-| bias, DACs, V-to-I and ntail mirror | 11.22 | 5 |
-| ring | 4.96 | 7.5 |
-| swing loop | 6.48 | 3 |
-| TDC quantisation | 3.34 | 3.5 |
-| fine code after sigma-delta | 2.24 | 2 |
-| reference | 0.33 | 1 |
+| Source (model estimate) | Schematic, b0d2a6f (ps rms) | Extracted core, 302ab0f (ps rms) | Budget line (ps rms) |
+|---|---|---|---|
+| bias, DACs, V-to-I and ntail mirror | 11.22 | 9.69 | 5 |
+| ring | 4.96 | 5.08 | 7.5 |
+| swing loop | 6.48 | 6.27 | 3 |
+| TDC quantisation | 3.34 | 3.35 | 3.5 |
+| fine code after sigma-delta | 2.24 | 1.86 | 2 |
+| reference | 0.33 | 0.33 | 1 |
 
-The control path and the swing loop miss their lines. The smaller stage plates and wider V-to-I resistors that give the ring its headroom for extraction raised the control path's share from 8.9 to about 11 ps (`doc/notes/ring-extraction-headroom.md`).
+The control path and the swing loop miss their lines. On the extracted core the control path's share fell from 11.22 to 9.69 ps with 800 MHz two bands higher; which of its devices moved was not looked into. The smaller stage plates and wider V-to-I resistors that give the ring its headroom for extraction raised the control path's share from 8.9 to about 11 ps (`doc/notes/ring-extraction-headroom.md`).
 
 ![Phase noise by source at tt, model estimate](img/phase_noise.png)
 
-The plot is drawn by `model/plot_noise.py` from the model bench's tt parameters of the same run.
+The plot is drawn by `model/plot_noise.py` from the model bench's tt parameters of the clean-clone CI run at 302ab0f (extracted core, model estimate).
 
 ## Closed loop
 
-The loop bench locks the whole loop at N = 16 in the specification's two-run form, at the three corners. The figures below come from the same clean-clone CI run (schematic, and model for the agreement).
+The loop bench locks the whole loop at N = 16 in the specification's two-run form, at the three corners. Each cell gives the schematic's figure (clean-clone CI run at 6f9537f) and then the extracted core's (clean-clone CI run at 302ab0f); the agreement row sets the model beside each.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| band and fractional preset, tuned on the loop's loads | 5, 200.1875 | 9, 129.8750 | 3, 113.25 |
-| fine step near 800 MHz | 0.3912 MHz | 0.2521 MHz | 0.5736 MHz |
-| TDC step in the loop's own start path | 35.36 ps | 48.42 ps | 27.20 ps |
-| tdc_norm and dco_norm registers, from the measured steps | 133, 98 | 182, 152 | 102, 67 |
-| delay and lag of the preset's code response | 4.4 ns, 2.8 ns | 7.6 ns, 1.7 ns | 2.2 ns, 2.6 ns |
-| settling run from 12 TDC steps: cycles into 16 ± 2, lock detector after | 10, 42 | 9, 41 | 10, 42 |
-| ten transistor cycles: count, divider and sign | all met | all met | all met |
-| analog power in the transistor run | 10.7 mW | 13.14 mW | 9.99 mW |
-| model agreement on per-cycle corrections (model and schematic) | 16.9% | 9.15% | 41.5%, missed |
+| band and fractional preset, tuned on the loop's loads | 5, 200.1875; 7, 169.0000 | 9, 129.8750; 12, 34.0625 | 3, 113.25; 4, 180.75 |
+| fine step near 800 MHz (MHz) | 0.3912; 0.3166 | 0.2521; 0.2109 | 0.5736; 0.4684 |
+| TDC step in the loop's own start path (ps) | 35.36; 35.36 | 48.42; 48.42 | 27.20; 27.20 |
+| tdc_norm and dco_norm registers, from the measured steps | 133, 98; 133, 121 | 182, 152; 182, 182 | 102, 67; 102, 82 |
+| delay and lag of the preset's code response (ns) | 4.4, 2.8; 2.9, 3.4 | 7.6, 1.7; 7.8, 3.4 | 2.2, 2.6; 1.9, 2.8 |
+| settling run from 12 TDC steps: cycles into 16 ± 2, lock detector after | 10, 42; 9, 41 | 9, 41; 9, 41 | 10, 42; 9, 41 |
+| ten transistor cycles: count, divider and sign | all met; all met | all met; all met | all met; all met |
+| analog power in the transistor run (mW) | 10.7; 12.28 | 13.14; 15.27 | 9.99; 11.2 |
+| model agreement on per-cycle corrections, model against the run (%) | 16.9; 12.5 | 9.15; 5.83 | 41.5; 35.9, missed |
 
-![Lock transient at tt, schematic](img/lock_transient.png)
+The analog power rose by about 15% on the extracted core, because the ring needs more tail current for 800 MHz against its larger node capacitance; it stays within the specification's 22 mW and the plan's 14 mW at tt.
 
-The plot is drawn by `doc/plots.py` from the loop bench's log at tt in the same run: the settling run from 12 TDC steps and the ten transistor cycles from their held start.
+![Lock transient at tt, extracted core](img/lock_transient.png)
+
+The plot is drawn by `doc/plots.py` from the loop bench's log at tt in the clean-clone CI run at 302ab0f: the settling run from 12 TDC steps and the ten transistor cycles from their held start.
 
 The logic's power is not reported yet, because the flow is not built.
 
@@ -178,25 +180,31 @@ The logic's power is not reported yet, because the flow is not built.
 |---|---|---|---|
 | ring_core | 189.8 by 95.2 um | 18,059 um² | four delay cells in a row with the return wire, replica cell, replica amplifier with its five filter plates |
 
-The core is drawn by `layout/ring_core.tcl`, and the area is the bounding box of the GDS that `make layout` built in the clean-clone CI run at bdfdfae. The logic is not placed and routed yet, so its area is not given. With the core extracted (capacitance only) in place of its schematic, hand runs of the osc bench on a scratch copy of ab59bb3 gave these figures (extracted layout, note "Ring core layout" in `doc/notes/ring-layout.md`), beside the schematic's from the clean-clone CI run at 6f9537f:
+The core is drawn by `layout/ring_core.tcl`, and the area is the bounding box of the GDS that `make layout` built in the clean-clone CI run at 302ab0f, where it passed signoff's drc, lvs and pex (`signoff/ring_cells.toml`). The logic is not placed and routed yet, so its area is not given. The replica's loads (4 um) and resistors (13.7 um) were trimmed on the extracted core, where the ring's added node capacitance had lowered its swing by about 5% against the set value. The osc rows, schematic (clean-clone CI run at 6f9537f, with the replica's first sizes) beside extracted core (clean-clone CI run at 302ab0f):
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| top of range, schematic and extracted (MHz) | 1452, 1285 | 1091, 979.3 | 1906, 1666 |
-| lowest frequency, schematic and extracted (MHz) | 261.1, 235.5 | 192.5, 177.5 | 356.6, 314.4 |
-| swing error, schematic and extracted (%) | 2.253, 7.009 | 2.473, 8.931 | 2.59, 5.721 |
+| top of range, schematic and extracted core (MHz) | 1452, 1261 | 1091, 957.7 | 1906, 1639 |
+| lowest frequency, schematic and extracted core (MHz) | 261.1, 233.5 | 192.5, 178.2 | 356.6, 309.9 |
+| least band overlap, schematic and extracted core (%) | 24.59, 24.77 | 24.11, 24.45 | 25.28, 25.48 |
+| swing error, schematic and extracted core (%) | 2.253, 2.208 | 2.473, 3.682 | 2.59, 1.51 |
+| supply sensitivity, schematic and extracted core (%/%) | 0.3329, 0.2848 | 0.2843, 0.204 | 0.4083, 0.3662 |
+| lowest and highest duty with 12 mismatch samples, schematic and extracted core (%) | 48.40, 51.93; 48.82, 52.29 | 49.96, 53.42; 48.64, 53.72 | 46.34, 51.83; 46.47, 51.16 |
+| shortest tile-clock pulse, schematic and extracted core (ns) | 0.605, 0.6012 | 0.585, 0.5862 | 0.613, 0.6121 |
+| drawn ring's swing error, 8 mismatch samples (%) | 5.105 (CI) | 6.923 (signoff sim) | 6.107 (signoff sim) |
+
+The last row is the ring core's own row, at the tail currents that give 400 and 800 MHz, with a limit of 10%; signoff judges it with mismatch at tt only, and the ss and ff figures are hand runs of `signoff sim` on the same samples (note "Ring core layout").
 
 ![Drawn ring core](img/ring_core.png)
 
 ## Known limits of this version
 
-- The estimated jitter is 14.87 ps at tt, within the specification's 15 ps but over its 12 ps stretch and the budget's 10.4 ps. The control path (about 11 ps) and the swing loop (about 6.5 ps) miss their lines.
-- The model's corrections after a phase step differ from the transistor run's by more than 20% at ff (model agreement, `doc/notes/model-agreement.md`).
+- The estimated jitter is 13.91 ps at tt on the extracted core, within the specification's 15 ps but over its 12 ps stretch and the budget's 10.4 ps. The control path (about 9.7 ps) and the swing loop (about 6.3 ps) miss their lines.
+- The model's corrections after a phase step differ from the transistor run's by 35.9% at ff on the extracted core, against 20 (model agreement, `doc/notes/model-agreement.md`).
 - The loads cannot keep the planned overdrive of 1.2 times the swing at 400 MHz, because pfet_01v8 at 0.3 um has a threshold of 0.94 to 1.08 V and pgate must stay at 0.2 V or more at the ss top band (0.222 V there). The swing row, which stands for it, is met.
 - The V-to-I's pass device is at the edge of saturation at the 800 MHz code of the ss extraction check and in triode at the very top code (`doc/notes/ring-extraction-headroom.md`).
 - The TDC tap is 35.8 ps at tt against a planned 33 to 35 ps, and its calibration codes differ from half a period by -0.44 taps at tt and -1.81 at ff.
 - In the model, hops from 800 to 400 MHz do not stay within 0.1% within 4 us at tt (every case, up to the 20 us record) and at ff (6 of 96 cases, up to 5.94 us), on the plant files written from the clean-clone CI run at b0d2a6f. One N = 8 LSB is 1.29 per mille of 400 MHz at tt and 1.74 at ff, so single reference cycles of the lock dither and one-count kicks of the proportional path read outside 0.1%. Three loop changes were tried and none kept every row; a smaller LSB needs a ninth fine bit or more bands. The specification's 400 to 800 MHz row is met (`doc/notes/model-hop-400.md`).
-- The drawn ring core is not yet simulated by the sign-off's benches and loop, and on its extraction the swing error rises to 8.9% at ss against 10.
-- The supply sensitivity misses the specification's stretch limit of 0.3%/% at tt and ff.
+- The supply sensitivity misses the specification's stretch limit of 0.3%/% at ff (0.3662 on the extracted core).
 - At a 25 ps time step the simulated ring runs about 0.12% slow against a 10 ps step, so a frequency to one fine LSB depends on the deck's time points.
 

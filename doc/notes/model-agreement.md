@@ -148,3 +148,7 @@ model_agreement is met at ss (10.2%) and missed at tt (21.2%) and ff (36.8%) aft
 | The frozen twin as the anchor | 26.6% at tt (offline), 11.8% at ss (bench at 92c89ac), 22.4% at tt and N = 8 (bd27554) |
 | The model's TDC zero where the transistor run's counts put it | 26.6% at tt, 10.3% at ss (offline) |
 | The preset held on the code bits through the first nanosecond | 21.2% at tt, 10.2% at ss (f43cb3a), 36.8% at ff (676ebbd) |
+
+## On the extracted ring core
+
+In the clean-clone CI run at 302ab0f, with the drawn ring core extracted (capacitance only) and the other blocks on their schematics, model_agreement read 12.5% at tt and 5.83% at ss, both met, and 35.9% at ff against 20 (41.5% on the schematic at 6f9537f). With the transistor run's TDC counts replayed into the model, ff reads 22% (12.5 and 5.83% at tt and ss, where the counts agree). At ff the frozen twin, with the codes tied, ran at 800.2903 MHz against 800.1299 MHz for the loaded tuning run at the same code, +0.62 LSB open-loop error, and drifted -0.147 steps a cycle from the loaded run's frequency against the bench's 0.1, and the bench noted that a node of the transistor run's start is away from its settled value. So at ff the transistor run still does not start where the loaded tuning run left the loop, and the model, which starts from the loaded frequency, sees a different first few cycles. Which node moves was not found in this session; the row stays pending with these figures, after the attempts above.

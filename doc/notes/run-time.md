@@ -1090,3 +1090,33 @@ Hand runs of one bench at one corner each on copies of the worktree with the cir
 | loop, tt, ss | 1,606, 1,744 s | 3,147, 3,095 s of ngspice time | |
 
 The loop bench at tt took 526 s to tune, 702 s for the settling run and 1,050 s for the transistor run, against 465, 646 and 1,010 s in the clean-clone CI run at 6f9537f on the schematic. The held-core decks are the ones the extraction slows: the model bench's ISF pair took 76 s at tt against 32 s on the schematic ring, and the noise method's injected run 2.9 times as long, because the held deck now holds the replica cell and the amplifier as well as the ring. The first loop run at ff spent 25 minutes in one operating point before it was stopped (note "Loop deck operating point at ff_n40C_1v89"); the operating point's transient fallback is now bounded to 20 ns, 58 s for that deck.
+
+## Clean-clone CI on the extracted core
+
+Two clean-clone `.ci/run`s (8 cores, empty HOME, nothing else simulating; ngspice runs sampled every 30 s), both exit status 0, the models configuration SIGNOFF OPEN with every failed item pending and the ring core's configuration SIGNOFF PASS. Every figure but the noise method's was the same in both.
+
+- At fc8bfc6: 62.0 minutes and 355 minutes of user and system time. The spec check took 50.6 minutes and the faults 8.4, then the ring core's configuration about a minute. The noise method, whose held runs then took the whole extracted core, started 36 minutes into the spec check behind the buffer bench's 39 runs and ended about 7 minutes after the loop bench's ff corner, with one ngspice run on the machine from the 43rd minute.
+- At 302ab0f, with the noise method's held runs on the ring's schematic level, the model bench at six runs at once and the ring core's configuration beside the main one: 55.0 minutes and 341.2 minutes of user and system time. The spec check took 44.3 minutes, ended by the loop bench's ff corner, and the faults 8.4 (the model bench at tt 493 s of wall time and 993 s of ngspice time, against 496 s at three runs at once).
+
+| Bench at 302ab0f | Runs | Longest run (minutes) | Core-minutes | Measure |
+|---|---|---|---|---|
+| loop | 3 | 44.2 (ff) | 177.8 | ngspice user and system time |
+| model | 3 | 31.9 (tt) | 48.3 | ngspice user and system time |
+| buffer | 39 | 12.0 | 120.6 | sum of wall times, waits for a core included |
+| osc | 3 | 5.4 | 14.4 | sum of wall times |
+| noise_method | 1 | 5.6 | 5.6 | wall time |
+| logic | 1 | 3.3 | 3.3 | wall time |
+| faults | 2 | 8.4 | 16.6 for the model bench | ngspice user and system time |
+| whole `.ci/run` | | 55.0 | 341.2 | user and system time |
+
+| Loop bench step at 302ab0f (s) | tt | ss | ff |
+|---|---|---|---|
+| tuning (corner steps) | 570.1 | 891.8 | 1,391.0 |
+| code response | 114.8 | 131.3 | 146.6 |
+| settling run | 838.2 | 696.6 | 751.7 |
+| transistor run | 1,045.0 | 921.5 | 1,146.6 |
+| frozen twin | 466.5 | 391.0 | 495.7 |
+| whole bench | 1,649.1 | 1,843.5 | 2,652.1 |
+| ngspice user and system time | 3,266.7 | 3,224.0 | 4,175.3 |
+
+Against 6f9537f on the schematic (465.1, 453.4 and 715.8 s of tuning), the ff tuning doubled: 800 MHz now lies between two codes whose loaded runs both ran, each with its operating point through the 20 ns transient fallback (note "Loop deck operating point at ff_n40C_1v89"). The loop's 177.8 core-minutes against 128.4 are most of the rise in the whole run's time. The budget of about 200 core-minutes and 45 minutes stays missed (pending `loop_bench_time`).
