@@ -89,7 +89,7 @@ The whole `.ci/run` at 302ab0f took 55.0 minutes of wall time and 341.2 minutes 
 | ring core's configuration (ring bench, 8 samples, and its layout fault) | 9 | 11.0 beside the rest | | wall time | |
 | whole `.ci/run` | | 55.0 | 341.2 | user and system time | about 200 |
 
-The run is within 60 minutes on 8 cores, and over the plan's 45 minutes and its budget of about 200 core-minutes. The extracted core costs the loop bench most: 177.8 core-minutes against 128.4 on the schematic at 6f9537f, with the ff corner at 44.2 minutes (tuning 23.2 minutes, two loaded runs with their operating points). The clean-clone run before it, at fc8bfc6, took 62.0 minutes, because the noise method's held runs then took the whole extracted core and ended last (note "Ring noise method and swing loop noise"). The budget and the loop bench's time stay on the pending list (`loop_bench_time`, `doc/notes/run-time.md`).
+The run is within 60 minutes on 8 cores, and over the plan's 45 minutes and its budget of about 200 core-minutes. The extracted core costs the loop bench most: 177.8 core-minutes against 128.4 on the schematic at 6f9537f, with the ff corner at 44.2 minutes (tuning 23.2 minutes, two loaded runs with their operating points). The clean-clone run before it, at fc8bfc6, took 62.0 minutes, because the noise method's held runs then took the whole extracted core and ended last (note "Ring noise method and swing loop noise"). A last clean-clone run at 6d83582, which changed only the docs, the plots and the plot titles since 302ab0f, printed every figure the same, ended with exit status 0 and took 48.8 minutes and 304.7 core-minutes (spec check 39.6 minutes, faults 7.0), so the time of a run moves by several minutes on the same decks. The budget and the loop bench's time stay on the pending list (`loop_bench_time`, `doc/notes/run-time.md`).
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 

@@ -1120,3 +1120,5 @@ Two clean-clone `.ci/run`s (8 cores, empty HOME, nothing else simulating; ngspic
 | ngspice user and system time | 3,266.7 | 3,224.0 | 4,175.3 |
 
 Against 6f9537f on the schematic (465.1, 453.4 and 715.8 s of tuning), the ff tuning doubled: 800 MHz now lies between two codes whose loaded runs both ran, each with its operating point through the 20 ns transient fallback (note "Loop deck operating point at ff_n40C_1v89"). The loop's 177.8 core-minutes against 128.4 are most of the rise in the whole run's time. The budget of about 200 core-minutes and 45 minutes stays missed (pending `loop_bench_time`).
+
+A third clean-clone run at 6d83582, with only the docs, the plots and the plot titles changed since 302ab0f, printed every figure the same and ended with exit status 0 in 48.8 minutes and 304.7 minutes of user and system time (spec check 39.6 minutes, faults 7.0).
