@@ -73,20 +73,7 @@ band, fine and n come from the div-side bank for the few div periods of a hop's 
 
 ## skytileclock_logic registers
 
-| Address | Name | Access | Fields | Reset |
-|---|---|---|---|---|
-| 0 | CONTROL | rw | [0] enable, [1] reuse (enable locks from the stored table without calibrating, once a calibration has completed), [12:8] target N | enable 0, N 16 |
-| 1 | KP | rw | [7:0] kp_mant, [11:8] kp_shift | 176, 12 |
-| 2 | KI | rw | [7:0] ki_mant, [11:8] ki_shift | 22, 15 |
-| 3 | STATUS | r, bit 4 write 1 to clear | [0] calibration done, [1] calibration failed, [2] lock, [3] ref_lost, [4] write error, [5] hop busy, [6] lock timeout | 0 |
-| 4 | NORMS | r | [7:0] tdc_norm, [15:8] dco_norm of the selected N (TABLE_SELECT, or the target N while running) | 128, 128 |
-| 5 | TABLE_SELECT | rw | [4:0] N of the table entry that TABLE reads and writes | 16 |
-| 6 | TABLE | rw | [7:0] fine, whole code, [11:8] band; a write with bits [15:12] set (a band above 15) is refused | 0, 0 |
-| 7 | HALF_TAPS | r | [9:0] taps in half a DCO period from the TDC calibration, 4 fraction bits | 0 |
-| 8 | COUNT_SPAN | r | [12:0] count at fine 192 less count at fine 64 | 0 |
-| 9 | FRACTION | rw | read: [3:0] fraction of the selected entry's fine code in sixteenths; write: [3:0] fraction taken by the next TABLE write, then cleared | 0 |
-
-A refused write changes nothing and sets the write error bit. Writes are refused for N outside 8 to 16 (CONTROL, TABLE_SELECT), for set bits outside the fields, and for addresses 4, 7, 8 and 10 to 15. A TABLE write is taken only while no search runs. While a hop runs, the gains are raised by one step of kp_shift and two of ki_shift (Kp doubled, Ki four times), which doubles the bandwidth at the same damping.
+The register map, with the writes that are refused, is in the datasheet's Registers section.
 
 ## Sequence
 
