@@ -45,6 +45,16 @@ SOURCE_EDGE = 100e-12
 SLOW_SHARE_FLOOR = 0.02           # a slow share below this is reported as none
 SLOW_SPLIT = 300e-9               # the fast lag is over by then
 
+# BAND STEP OF THE CURRENT PATH
+BAND_STEP_TIME = 80e-6            # vref's filter is the slowest, about 40 us to recover
+BAND_STEP_SETTLED = 10e-6         # last stretch, taken as the settled value
+BAND_STEP_FLAT = 1e-4             # largest drift over that stretch, as a share of the frequency
+BAND_TAIL_LAGS = (0.1e-6, 0.3e-6, 1e-6, 3e-6, 10e-6, 30e-6)
+BAND_TAIL_FLOOR = 1e-5            # a fit this close in share of the frequency is exact enough
+BAND_TAIL_FIT = 0.05              # else its rms residual within this share of the peak
+BAND_TAIL_POINTS = 400
+BAND_STEP_TIMES = (0.3e-6, 1e-6, 3e-6, 8e-6, 16e-6, 30e-6)   # logged deviations
+
 # BIAS POWER-UP
 RAMP_TIME = 1e-6
 POWER_UP_TIME = 100e-6            # twice the slowest corner's settling
@@ -472,6 +482,105 @@ def combined_response(dco, path):
     """Delay and fast lag from the DCO's own step, slow tail from the current path's."""
     return {"delay_s": dco["delay_s"], "lag_s": dco["lag_s"], "slow_fraction": path["slow_fraction"],
             "slow_lag_s": path["slow_lag_s"]}
+
+
+# BAND STEP
+
+def band_step_deck(header, netlist, before, after, vdd, run_time=BAND_STEP_TIME):
+    """Current path with band and fine code stepping together from before to
+    after, each a (band, fine) pair, at STEP_EDGE."""
+    (band, fine), (new_band, new_fine) = before, after
+    lines = path_body(header, netlist, band, fine)
+    for letter, old_code, new_code, width in (("b", band, new_band, 4), ("f", fine, new_fine, 8)):
+        for k in range(width):
+            old, new = ((old_code >> k) & 1) * vdd, ((new_code >> k) & 1) * vdd
+            if old == new:
+                continue
+            pattern = re.compile(rf"^v{letter}{k} p{letter}{k} 0 .*$")
+            step = (f"v{letter}{k} p{letter}{k} 0 pwl(0 {old:g} {STEP_EDGE - SOURCE_EDGE / 2:.6g} {old:g}"
+                    f" {STEP_EDGE + SOURCE_EDGE / 2:.6g} {new:g})")
+            lines = [step if pattern.match(line) else line for line in lines]
+    # Trapezoidal steps ring in the tail current by 0.02% from point to point, which reads as drift.
+    lines += ["", ".options method=gear", ".control", "set num_threads=1", "set wr_singlescale",
+              f"tran 1n {run_time:.6g} 0 {STEP_MAX:.6g}", "let itail = -i(vtail)",
+              "wrdata band_step.txt itail v(vref) v(nbias)", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def band_step_deviation(t, current, vref, vdd, exponent, swing_exponent, settled=BAND_STEP_SETTLED):
+    """Fractional frequency deviation from the settled value after a code step,
+    from the tail current and the swing reference:
+    d = exponent * ln(I / I_end) + swing_exponent * ln((vdd - vref) / (vdd - vref_end)),
+    with the end values the means over the last settled seconds."""
+    t, current, vref = (np.asarray(value, dtype=float) for value in (t, current, vref))
+    if t.ndim != 1 or not t.shape == current.shape == vref.shape or len(t) < 20:
+        raise MeasureError("a band step needs twenty points or more of time, current and vref")
+    if not all(np.all(np.isfinite(value)) for value in (t, current, vref)) or np.any(np.diff(t) < 0):
+        raise MeasureError("band step times or values are not finite and rising")
+    if not (math.isfinite(exponent) and exponent > 0 and math.isfinite(swing_exponent)):
+        raise MeasureError("the frequency's sensitivities to current and swing must be finite")
+    if np.any(current <= 0) or np.any(vref >= vdd):
+        raise MeasureError("the tail current must be positive and vref below the supply")
+    late = t >= t[-1] - settled
+    if late.sum() < 5 or t[-1] - settled <= t[0]:
+        raise MeasureError("the band step run is shorter than its settled stretch")
+    swing = vdd - vref
+    deviation = (exponent * np.log(current / np.mean(current[late]))
+                 + swing_exponent * np.log(swing / np.mean(swing[late])))
+    drift = float(np.ptp(deviation[late]))
+    if drift > BAND_STEP_FLAT:
+        raise MeasureError(f"the band step has not settled: {drift:.2e} of drift over its last"
+                           f" {settled * 1e6:.0f} us")
+    return deviation
+
+
+def band_tail(t, deviation, edge, lags=BAND_TAIL_LAGS, split=SLOW_SPLIT, points=BAND_TAIL_POINTS):
+    """Amplitudes a_k of d(t) = sum a_k exp(-(t - edge) / lag_k) on fixed lags,
+    by least squares on a logarithmic grid from split after the edge."""
+    t = np.asarray(t, dtype=float)
+    deviation = np.asarray(deviation, dtype=float)
+    if t.ndim != 1 or t.shape != deviation.shape or len(t) < 20:
+        raise MeasureError("a band tail needs twenty points or more")
+    if t[-1] - edge <= 2 * max(lags):
+        raise MeasureError("the band step run is too short for its longest lag")
+    u = np.geomspace(split, t[-1] - edge, points)
+    d = np.interp(edge + u, t, deviation)
+    basis = np.exp(-u[:, None] / np.asarray(lags)[None, :])
+    amplitudes, *_ = np.linalg.lstsq(basis, d, rcond=None)
+    residual = float(np.sqrt(np.mean((basis @ amplitudes - d) ** 2)))
+    peak = float(np.max(np.abs(d)))
+    if residual > max(BAND_TAIL_FLOOR, BAND_TAIL_FIT * peak):
+        raise MeasureError(f"the band tail does not fit its lags: {residual:.2e} rms against a peak of {peak:.2e}")
+    return {"lags_s": [float(lag) for lag in lags], "amplitudes": [float(a) for a in amplitudes],
+            "fit_rms": residual}
+
+
+def band_step(header, netlist, folder, vdd, before, after, exponent, swing_exponent):
+    """The current path's band step from before to after ((band, fine) pairs)
+    as a fractional frequency deviation of the settled DCO: its samples at
+    BAND_STEP_TIMES, its fit on the lags and the largest moves of nbias and vref."""
+    folder = Path(folder)
+    (folder / "band_step.txt").unlink(missing_ok=True)
+    run_deck(folder, "band_step", band_step_deck(header, netlist, before, after, vdd))
+    data = measure.load_wrdata(folder / "band_step.txt", ["itail", "vref", "nbias"])
+    t, current = data["itail"]
+    vref, nbias = data["vref"][1], data["nbias"][1]
+    deviation = band_step_deviation(t, current, vref, vdd, exponent, swing_exponent)
+    tail = band_tail(t, deviation, STEP_EDGE)
+    start = t < STEP_EDGE
+    if not start.any():
+        raise MeasureError("the band step run holds no point before the step")
+    late = t >= t[-1] - BAND_STEP_SETTLED
+    return dict(tail, **{
+        "from": {"band": int(before[0]), "fine": int(before[1])},
+        "to": {"band": int(after[0]), "fine": int(after[1])},
+        "deviation_at": {f"{when * 1e6:g}us": float(np.interp(STEP_EDGE + when, t, deviation))
+                         for when in BAND_STEP_TIMES},
+        "current_ratio": float(np.mean(current[late]) / np.mean(current[start])),
+        "nbias_move_v": float(np.max(np.abs(nbias - nbias[start][-1]))),
+        "vref_move_v": float(np.max(np.abs(vref - vref[start][-1]))),
+        "exponent": float(exponent), "swing_exponent": float(swing_exponent),
+    })
 
 
 def code_step_response(header, netlist, folder, vdd, band, fine, frequency=None,

@@ -24,6 +24,7 @@ from measure import MeasureError  # noqa: E402
 
 ROW_FIGURES = ("bw_n8_mhz", "bw_n16_mhz", "peaking_n8_db", "peaking_n16_db", "jitter_ps",
                "hop_settle_us", "refloss_detect_periods", "holdover_error_pct")
+PARTS = ("hop_settle_down_us", "holdover_locked_pct", "holdover_hop_settled_pct", "holdover_hop_end_pct")   # printed beside the rows
 LOCK_NEIGHBOURS = 3               # codes either side of the estimated lock code
 LOW_N = 8                         # the other N whose band the model needs
 REF_HZ = 50e6
@@ -157,23 +158,16 @@ def noise(header, netlist, folder, vdd, band, fine, exponent, steps):
             return blocks.swing_noise(header, netlist, folder, vdd, float(np.mean(bias["ntail"])),
                                       float(np.mean((bias["inp"] + bias["inn"]) / 2)))
 
-    def swing_shift():
-        with steps("swing sensitivity"):
-            return blocks.swing_sensitivity(header, netlist, folder, vdd, band, fine, isf["period"])
-
-    (low, high), swing, shifted = decks.concurrently(cell, swing_loop, swing_shift)
+    (low, high), swing = decks.concurrently(cell, swing_loop)
     white, flicker = ring_noise.split_density(low, high, *blocks.CELL_SPOTS)
     ring = ring_noise.ring_phase_noise(isf["phases"], isf["sensitivity"], isf["cell_phases"],
                                        white, flicker)
     summary = ring_noise.isf_summary(isf["phases"], isf["sensitivity"])
     note(f"ring phase noise estimate: {ring['white_dbc_hz_at_1mhz']:.1f} dBc/Hz at 1 MHz, flicker"
          f" corner {ring['flicker_corner_hz'] / 1e3:.1f} kHz")
-    swing["frequency_per_swing"] = shifted["sensitivity"]
     at_1mhz = sum(dict(map(tuple, table))[1e6] for table in swing["groups"].values())
     note(f"swing {swing['swing_v'] * 1e3:.1f} mV, fractional noise {math.sqrt(at_1mhz):.3g} per root Hz at"
-         f" 1 MHz, replica loop bandwidth {swing['bandwidth_hz'] / 1e6:.2f} MHz for a step of vref,"
-         f" d ln f / d ln V {shifted['sensitivity']:.3f} between swings of"
-         f" {shifted['swings_v'][0] * 1e3:.1f} and {shifted['swings_v'][1] * 1e3:.1f} mV")
+         f" 1 MHz, replica loop bandwidth {swing['bandwidth_hz'] / 1e6:.2f} MHz for a step of vref")
     return {
         "about": "estimate from simulated sensitivities and device noise",
         "ring": ring,
@@ -184,6 +178,19 @@ def noise(header, netlist, folder, vdd, band, fine, exponent, steps):
                 "dc_over_rms": summary["dc_over_rms"], "linearity_error": isf["linearity_error"],
                 "period_s": isf["period"]},
     }
+
+
+# BAND STEP
+
+def band_step(header, netlist, folder, vdd, low, top, exponent, swing_exponent):
+    """The hop's code step from N = 8's band and lock code to N = 16's on the current path."""
+    stepped = blocks.band_step(header, netlist, folder, vdd, (low["band"], low["fine"]),
+                               (top["band"], top["fine"]), exponent, swing_exponent)
+    deviations = ", ".join(f"{value * 100:+.3f}% at {when}" for when, value in stepped["deviation_at"].items())
+    note(f"band step {low['band']}/{low['fine']} to {top['band']}/{top['fine']}: frequency off its settled value"
+         f" by {deviations}; nbias moved {stepped['nbias_move_v'] * 1e3:.2f} mV and vref"
+         f" {stepped['vref_move_v'] * 1e3:.2f} mV; tail fit {stepped['fit_rms'] * 100:.4f}% rms")
+    return stepped
 
 
 # BENCH
@@ -294,12 +301,25 @@ def measure_corner(header, netlist, folder, vdd, corner, temp, typical):
         with steps("bias power-up"):
             return blocks.power_up(header, netlist, folder, vdd, band, fine, tuned["currents"][fine])
 
+    def swing_and_band_step():
+        with steps("swing sensitivity"):
+            shifted = blocks.swing_sensitivity(header, netlist, folder, vdd, band, fine,
+                                               1 / tuned["frequencies"][fine])
+        note(f"d ln f / d ln V {shifted['sensitivity']:.3f} between swings of {shifted['swings_v'][0] * 1e3:.1f}"
+             f" and {shifted['swings_v'][1] * 1e3:.1f} mV")
+        with steps("band step"):
+            stepped = band_step(header, netlist, folder, vdd, low, top, tuned["exponent"],
+                                shifted["sensitivity"])
+        return shifted, stepped
+
     def phase_noise():
         return noise(header, netlist, folder, vdd, band, fine, tuned["exponent"], steps) if typical else None
 
-    settle, sources = decks.concurrently(power, phase_noise)
+    settle, (shifted, stepped), sources = decks.concurrently(power, swing_and_band_step, phase_noise)
+    if sources:
+        sources["swing"]["frequency_per_swing"] = shifted["sensitivity"]
     params = dict(corner_params(table, top, low, tdc, divider), corner=corner, vdd=vdd, temp=temp,
-                  bias_settle_s=settle, noise=sources)
+                  bias_settle_s=settle, noise=sources, band_step=stepped)
     return params, steps.times
 
 
@@ -335,6 +355,10 @@ def diagnostics(params):
         "delay_n8_ns": params["n_bands"]["8"]["response"]["delay_s"] * 1e9,
         "lock_band_n8": params["n_bands"]["8"]["band"],
         "lock_fine_n8": params["n_bands"]["8"]["fine"],
+        "frequency_per_swing": params["band_step"]["swing_exponent"],
+        "band_step_1us_pct": params["band_step"]["deviation_at"]["1us"] * 100,
+        "band_step_8us_pct": params["band_step"]["deviation_at"]["8us"] * 100,
+        "band_step_nbias_mv": params["band_step"]["nbias_move_v"] * 1e3,
     }
 
 
@@ -398,6 +422,8 @@ def bench(jobs):
             note(f"model bench: the model gave no {name}")
             return 1
         print(f"{name} = {float(value):.6g}")
+    for name in PARTS:
+        print(f"{name} = {float(figures[name]):.6g}")
     return 0
 
 

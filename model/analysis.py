@@ -22,6 +22,9 @@ HOP_LOCK_CYCLES = 200               # locked at the starting N before the hop
 HOP_START_LIMIT = 20000
 SETTLE_TOLERANCE = 1e-3
 HOLDOVER_S = 100e-6
+HOP_END_PHASES = 4                  # restart phases of the hops that lose the reference as they end
+HOP_END_LOCK_CYCLES = 2500          # locked at N = 8 before the hop, so the first hop's band tail is spent
+HOP_END_AVERAGE = 10                # reference periods before the loss that give the held frequency's target
 
 
 # LINEAR LOOP
@@ -321,13 +324,15 @@ class HopStartError(ValueError):
     """The loop did not lock at the starting N, so the measured hop never began."""
 
 
-def hop_run(params, fine_error, phase_fraction, cycles=HOP_CYCLES, start_n=8, n=16):
+def hop_run(params, fine_error, phase_fraction, cycles=HOP_CYCLES, start_n=8, n=16,
+            lock_cycles=HOP_LOCK_CYCLES):
     """The logic's top from a completed calibration, hopping from start_n to n.
 
-    The top comes out of reset at N = 16 and its first hop goes to start_n.
-    The table holds the codes of the band-search rule, the entry of n off
-    by fine_error. Returns the plant, the top, the cycle of the hop request
-    and that of the first hop's request.
+    The top comes out of reset at N = 16 and its first hop goes to start_n,
+    where it stays locked for lock_cycles before the hop. The table holds
+    the codes of the band-search rule, the entry of n off by fine_error.
+    Returns the plant, the top, the cycle of the hop request and that of
+    the first hop's request.
     """
     plant = PhasedPlant(params, phase_fraction)
     tdc_norm, dco_norms = norms(plant.plant)
@@ -345,7 +350,7 @@ def hop_run(params, fine_error, phase_fraction, cycles=HOP_CYCLES, start_n=8, n=
     # run at start_n until the first hop has locked and handed the tile back
     locked = 0
     k = 0
-    while locked < HOP_LOCK_CYCLES:
+    while locked < lock_cycles:
         address, data = schedule.get(k, (logic.Registers.STATUS, 0))
         plant.cycle(top, write=int(k in schedule), address=address, data=data)
         k += 1
@@ -496,21 +501,11 @@ def refloss_case(params, lost_cycle, n=16, settle=1500, holdover_s=HOLDOVER_S):
     return detected, float(np.max(np.abs(held / mean - 1)))
 
 
-def refloss_and_holdover(params, cases=8):
-    """Worst detection (reference periods) and holdover error (fraction) over loss instants."""
-    results = [refloss_case(params, lost) for lost in range(1, cases + 1)]
-    return max(r[0] for r in results), max(r[1] for r in results), results
-
-
-def refloss_in_hop(params, fine_error, after_s=1e-6, phase_fraction=0.0625, holdover_s=HOLDOVER_S):
-    """Reference lost after_s into a 400 to 800 MHz hop of the logic's top.
-
-    The logic's ref side stops with the reference. Its div side (watchdog,
-    code bank) runs on every div edge, and the DACs take its codes. Returns
-    the detection time in reference periods from the first missing edge and
-    the held frequency's largest error against 800 MHz.
-    """
-    plant, top, _, _ = hop_run(params, fine_error, phase_fraction, cycles=round(after_s / REF_PERIOD_S))
+def hold_top(plant, top, holdover_s=HOLDOVER_S):
+    """The reference stops at the plant's next rising edge, and the top's div
+    side (watchdog, code bank) runs on every div edge, with the DACs taking
+    its codes. Returns the detection time in reference periods from the
+    first missing edge and the frequency of every divider period held."""
     missing = plant.now
     dco = plant.dco
     edge = max(plant.next_div, missing)
@@ -527,8 +522,79 @@ def refloss_in_hop(params, fine_error, after_s=1e-6, phase_fraction=0.0625, hold
         held.append(out["n"] / step)
         edge += step
     if detected is None:
-        raise ValueError("reference loss during the hop was never detected")
-    return detected, float(np.max(np.abs(np.array(held) / (16 * REF_HZ) - 1)))
+        raise ValueError("reference loss was never detected")
+    return detected, np.array(held)
+
+
+def held_after(plant, top, hop, holdover_s=HOLDOVER_S):
+    """Detection time in reference periods and the held frequency's largest
+    error against the mean of the last HOP_END_AVERAGE periods, for the
+    reference stopped low after the plant's last period."""
+    if len(plant.frequencies) - hop < HOP_END_AVERAGE:
+        raise ValueError("the reference was lost before the hop's frequency could be averaged")
+    before = float(np.mean(plant.frequencies[-HOP_END_AVERAGE:]))
+    detected, held = hold_top(plant, top, holdover_s)
+    return detected, float(np.max(np.abs(held / before - 1)))
+
+
+def refloss_at_hop_end(params, phase_fraction, lock_cycles=HOP_END_LOCK_CYCLES, holdover_s=HOLDOVER_S,
+                       start_n=8, n=16):
+    """Reference lost in the period in which a 400 to 800 MHz hop of the logic's top ends.
+
+    The hop ends on the first reference edge after the hop sequencer has
+    started on which it is idle again and lock is asserted. Returns the
+    detection time and the held error of held_after.
+    """
+    plant, top, hop, _ = hop_run(params, 0, phase_fraction, cycles=1, start_n=start_n, n=n,
+                                 lock_cycles=lock_cycles)
+    started = False
+    for _ in range(HOP_CYCLES):
+        started = started or bool(top.hopper.busy)
+        if started and not top.hopper.busy and top.detector.lock:
+            break
+        plant.cycle(top, write=0, address=logic.Registers.STATUS, data=0)
+    else:
+        raise ValueError(f"the hop to N = {n} did not end within {HOP_CYCLES} reference periods")
+    return held_after(plant, top, hop, holdover_s)
+
+
+def refloss_at_hop_settle(params, phase_fraction, lock_cycles=HOP_END_LOCK_CYCLES, holdover_s=HOLDOVER_S,
+                          start_n=8, n=16):
+    """Reference lost in the period in which a 400 to 800 MHz hop settles, the
+    first from which every period of the hop's record stays within 0.1% of
+    n * 50 MHz, as the hop settling row counts it. Returns the detection
+    time and the held error of held_after."""
+    plant, _, hop, _ = hop_run(params, 0, phase_fraction, start_n=start_n, n=n, lock_cycles=lock_cycles)
+    settle = settle_time(plant.frequencies[hop:], n * REF_HZ)
+    if not math.isfinite(settle):
+        raise ValueError(f"the hop to N = {n} did not settle within {HOP_CYCLES} reference periods")
+    period = round(settle / REF_PERIOD_S)
+    plant, top, hop, _ = hop_run(params, 0, phase_fraction, cycles=period + 1, start_n=start_n, n=n,
+                                 lock_cycles=lock_cycles)
+    return held_after(plant, top, hop, holdover_s)
+
+
+def refloss_and_holdover(params, cases=8, phases=HOP_END_PHASES):
+    """Worst detection (reference periods) and holdover error (fraction) over
+    loss instants in lock at N = 16, and in the periods in which 400 to 800 MHz
+    hops settle and end."""
+    fractions = [(i + 0.5) / phases for i in range(phases)]
+    results = {"locked": [refloss_case(params, lost) for lost in range(1, cases + 1)],
+               "hop_settled": [refloss_at_hop_settle(params, fraction) for fraction in fractions],
+               "hop_end": [refloss_at_hop_end(params, fraction) for fraction in fractions]}
+    every = [result for group in results.values() for result in group]
+    return max(r[0] for r in every), max(r[1] for r in every), results
+
+
+def refloss_in_hop(params, fine_error, after_s=1e-6, phase_fraction=0.0625, holdover_s=HOLDOVER_S):
+    """Reference lost after_s into a 400 to 800 MHz hop of the logic's top.
+
+    Returns the detection time in reference periods from the first missing
+    edge and the held frequency's largest error against 800 MHz.
+    """
+    plant, top, _, _ = hop_run(params, fine_error, phase_fraction, cycles=round(after_s / REF_PERIOD_S))
+    detected, held = hold_top(plant, top, holdover_s)
+    return detected, float(np.max(np.abs(held / (16 * REF_HZ) - 1)))
 
 
 # JITTER SWEEP

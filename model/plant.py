@@ -30,6 +30,8 @@ def check_params(params):
     if not tdc["tap_s"] > 0:
         raise ValueError("TDC tap must be positive")
     check_response(params["response"])
+    if params.get("band_step") is not None:
+        check_band_step(params["band_step"])
     for n, entry in params.get("n_bands", {}).items():
         if not 8 <= int(n) <= 16:
             raise ValueError(f"band entry for N = {n} is outside 8 to 16")
@@ -50,6 +52,42 @@ def check_response(response):
             raise ValueError(f"response {key} is missing or not finite")
     if response["delay_s"] < 0 or response["lag_s"] < 0 or response["slow_lag_s"] < 0:
         raise ValueError("response times must not be negative")
+
+
+def check_band_step(step):
+    for key in ("from", "to", "lags_s", "amplitudes"):
+        if key not in step:
+            raise KeyError(f"band step lacks {key}")
+    for end in ("from", "to"):
+        if not 0 <= int(step[end]["band"]) < BANDS or not 0 <= int(step[end]["fine"]) < FINE_CODES:
+            raise ValueError(f"band step's {end} code is out of range")
+    if int(step["from"]["band"]) == int(step["to"]["band"]):
+        raise ValueError("the band step does not change the band")
+    lags, amplitudes = step["lags_s"], step["amplitudes"]
+    if len(lags) != len(amplitudes) or not lags:
+        raise ValueError("the band step needs one amplitude for each lag")
+    if not all(math.isfinite(lag) and lag > 0 for lag in lags):
+        raise ValueError("band step lags must be positive")
+    if not all(math.isfinite(amplitude) for amplitude in amplitudes):
+        raise ValueError("band step amplitudes must be finite")
+
+
+def band_tail(plant, step):
+    """(share, lag) of each part of a band step's slow tail, shares of the step.
+
+    The measured step leaves the frequency off its settled value f1 by
+    sum a_k exp(-t/lag_k). Scaled by the band part of that step,
+    f(b1, c0) - f(b0, c0), each share is s_k = -a_k f1 / (f(b1, c0) - f(b0, c0)),
+    so a negative share is an overshoot."""
+    if step is None:
+        return ()
+    (b0, c0), (b1, c1) = ((int(step[end]["band"]), int(step[end]["fine"])) for end in ("from", "to"))
+    band_hz = plant.frequency(b1, c0) - plant.frequency(b0, c0)
+    if band_hz == 0:
+        raise ValueError("the band step's bands have the same frequency")
+    settled = plant.frequency(b1, c1)
+    return tuple((-amplitude * settled / band_hz, float(lag))
+                 for amplitude, lag in zip(step["amplitudes"], step["lags_s"]))
 
 
 def code_frequencies(table):
@@ -118,6 +156,10 @@ class Plant:
             self.band_carries[band] = carry_excess(entry.get("carries", []), float(entry["fine_step_hz"]))
             self.band_responses.setdefault(band, dict(entry["response"]))
 
+        # A band change takes the measured band step's slow tail, in
+        # proportion to its size. Parameters without a band step give it none.
+        self.band_tail = band_tail(self, params.get("band_step"))
+
     def tuning(self, n):
         """Band, lock code, fine step and code response measured for N, else the lock band's."""
         return self.tunings.get(n, self.tunings[16])
@@ -170,11 +212,13 @@ class Plant:
 
 
 class Dco:
-    """DCO frequency following code changes through the measured delay and two lags.
+    """DCO frequency following code changes through the measured delay and lags.
 
-    A code change moves the static frequency after delay_s. The share
-    1 - slow_fraction arrives with lag_s and the rest with slow_lag_s, so a
-    negative slow_fraction is an overshoot that decays over the slow lag.
+    A code change moves the static frequency after delay_s. Of a fine step
+    the share 1 - slow_fraction arrives with lag_s and the rest with
+    slow_lag_s, so a negative slow_fraction is an overshoot that decays over
+    the slow lag. Of a band step each share s_k of the plant's band tail
+    arrives with its own lag, and the rest with lag_s.
     """
 
     def __init__(self, plant, band, fine):
@@ -188,11 +232,12 @@ class Dco:
         self.target_hz = self.plant.frequency(band, fine)
         self.fast_hz = 0.0                      # deviations from target
         self.slow_hz = 0.0
-        self.pending = []                       # (time, step in Hz, slow share)
+        self.tail_hz = (0.0,) * len(self.plant.band_tail)   # a tuple, so that copies of the state never share it
+        self.pending = []                       # (time, step in Hz, slow share, band step)
 
     @property
     def frequency(self):
-        return self.target_hz + self.fast_hz + self.slow_hz + self.offset_hz
+        return self.target_hz + self.fast_hz + self.slow_hz + sum(self.tail_hz) + self.offset_hz
 
     def set_code(self, band, fine):
         plant = self.plant
@@ -202,17 +247,18 @@ class Dco:
         response = plant.response_of(band)
         when = self.time + response["delay_s"]
 
-        # The slow tail belongs to the fine DAC's filtered gate, so a band
-        # change takes the fast lag alone.
         if band_step:
-            self.pending.append((when, band_step, 0.0))
+            self.pending.append((when, band_step, 0.0, True))
         if fine_step:
-            self.pending.append((when, fine_step, response["slow_fraction"]))
+            self.pending.append((when, fine_step, response["slow_fraction"], False))
 
-    def _apply(self, step, share):
+    def _apply(self, step, share, band):
+        tail = self.plant.band_tail if band else ()
         self.target_hz += step
-        self.fast_hz -= (1.0 - share) * step
+        self.fast_hz -= (1.0 - share - sum(part for part, _ in tail)) * step
         self.slow_hz -= share * step
+        if tail:
+            self.tail_hz = tuple(value - part * step for value, (part, _) in zip(self.tail_hz, tail))
 
     def _relax(self, seconds):
         cycles = (self.target_hz + self.offset_hz) * seconds
@@ -225,6 +271,10 @@ class Dco:
                 setattr(self, name, deviation * decay)
             else:
                 setattr(self, name, 0.0)
+        decays = [math.exp(-seconds / lag) for _, lag in self.plant.band_tail]
+        for value, (_, lag), decay in zip(self.tail_hz, self.plant.band_tail, decays):
+            cycles += value * lag * (1.0 - decay)
+        self.tail_hz = tuple(value * decay for value, decay in zip(self.tail_hz, decays))
         self.time += seconds
         return cycles
 
@@ -235,9 +285,9 @@ class Dco:
         end = self.time + seconds
         cycles = 0.0
         while self.pending and self.pending[0][0] <= end:
-            when, step, share = self.pending.pop(0)
+            when, step, share, band = self.pending.pop(0)
             cycles += self._relax(max(when - self.time, 0.0))
-            self._apply(step, share)
+            self._apply(step, share, band)
         cycles += self._relax(end - self.time)
         self.time = end
         return cycles

@@ -14,6 +14,9 @@ def _corners(params):
 
 
 def figures_of_corner(params):
+    # Hops and holdover change the band, so they need its measured tail.
+    if params.get("band_step") is None:
+        raise ValueError("the corner's parameters hold no band step response")
     rows = {}
     for n in (8, 16):
         linear = analysis.LinearLoop(params, n)
@@ -40,9 +43,12 @@ def figures_of_corner(params):
     rows["hop_settle_down_us"] = float(min(analysis.worst_of(cases, "down"), record_s) * 1e6)
     rows["hop_settle_first_us"] = float(min(analysis.worst_of(cases, "first"), record_s) * 1e6)
 
-    detect, holdover, _ = analysis.refloss_and_holdover(params)
+    # The row takes losses in lock and at the end of 400 to 800 MHz hops.
+    detect, holdover, cases = analysis.refloss_and_holdover(params)
     rows["refloss_detect_periods"] = float(detect)
     rows["holdover_error_pct"] = float(holdover * 100)
+    for name, results in cases.items():
+        rows[f"holdover_{name}_pct"] = float(max(result[1] for result in results) * 100)
     return rows
 
 

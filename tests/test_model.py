@@ -150,12 +150,64 @@ def test_negative_slow_fraction_overshoots_then_decays():
     assert dco.frequency - base == pytest.approx(10 * 0.3e6, rel=1e-6)
 
 
-def test_band_change_takes_no_slow_tail():
+def with_band_step(params, amplitudes=(0.02, -0.005), lags=(3e-6, 10e-6), start=(6, 100), end=(7, 100)):
+    params = copy.deepcopy(params)
+    params["band_step"] = {"from": {"band": start[0], "fine": start[1]}, "to": {"band": end[0], "fine": end[1]},
+                           "lags_s": list(lags), "amplitudes": list(amplitudes)}
+    return params
+
+
+def test_band_change_without_a_measured_step_takes_the_fine_code_lag_alone():
     plant = Plant(synthetic(slow_fraction=-0.5, slow_lag_s=1e-6))
     dco = Dco(plant, 6, 100)
     dco.set_code(7, 100)
     dco.advance(1e-12)
     assert dco.frequency == pytest.approx(plant.frequency(7, 100))
+
+
+def test_band_tail_shares_scale_the_measured_step_by_its_band_part():
+    # fine 100 to 200 on bands 6 to 7: the band part is 60 MHz and the settled frequency 490 MHz
+    plant = Plant(with_band_step(synthetic(), end=(7, 200)))
+    settled = 400e6 + 60e6 + 200 * 0.3e6
+    assert plant.band_tail[0] == pytest.approx((-0.02 * settled / 60e6, 3e-6))
+    assert plant.band_tail[1] == pytest.approx((0.005 * settled / 60e6, 10e-6))
+
+
+def test_band_step_overshoots_by_its_tail_and_decays_in_either_direction():
+    plant = Plant(with_band_step(synthetic()))
+    for start, end in ((6, 7), (7, 6)):
+        dco = Dco(plant, start, 100)
+        dco.set_code(end, 100)
+        settled = plant.frequency(end, 100)
+        dco.advance(1e-12)
+        assert dco.frequency - settled == pytest.approx(0.015 * 490e6 * (end - start), rel=1e-5)
+        dco.advance(3e-6)
+        expected = (0.02 * math.exp(-1) - 0.005 * math.exp(-0.3)) * 490e6 * (end - start)
+        assert dco.frequency - settled == pytest.approx(expected, rel=1e-6)
+        dco.advance(200e-6)
+        assert dco.frequency == pytest.approx(settled, rel=1e-9)
+
+
+def test_band_tail_counts_its_cycles():
+    plant = Plant(with_band_step(synthetic(), amplitudes=(0.01,), lags=(2e-6,)))
+    dco = Dco(plant, 6, 100)
+    dco.set_code(7, 100)
+    counted = dco.advance(20e-6)
+    expected = 490e6 * 20e-6 + 0.01 * 490e6 * 2e-6 * (1 - math.exp(-10))
+    assert counted == pytest.approx(expected, rel=1e-9)
+
+
+def test_garbled_band_steps_fail():
+    for change in ({"amplitudes": [0.01]}, {"lags_s": [0.0, 1e-6]}, {"amplitudes": [float("nan"), 0.0]},
+                   {"to": {"band": 6, "fine": 100}}, {"from": {"band": 16, "fine": 0}}):
+        params = with_band_step(synthetic())
+        params["band_step"].update(change)
+        with pytest.raises((KeyError, ValueError)):
+            Plant(params)
+    params = with_band_step(synthetic())
+    del params["band_step"]["lags_s"]
+    with pytest.raises(KeyError):
+        Plant(params)
 
 
 # LOOP
@@ -404,8 +456,11 @@ def test_typical_rows_carry_every_key(typical):
     figures = rows.figures(typical)
     assert set(figures) == {"bw_n8_mhz", "bw_n16_mhz", "peaking_n8_db", "peaking_n16_db", "jitter_ps",
                             "hop_settle_us", "hop_settle_down_us", "hop_settle_first_us",
-                            "refloss_detect_periods", "holdover_error_pct"}
+                            "refloss_detect_periods", "holdover_error_pct", "holdover_locked_pct",
+                            "holdover_hop_settled_pct", "holdover_hop_end_pct"}
     assert figures["jitter_ps"] > 0
+    assert figures["holdover_error_pct"] == max(figures["holdover_locked_pct"], figures["holdover_hop_settled_pct"],
+                                                figures["holdover_hop_end_pct"])
 
 
 def test_typical_corner_without_noise_fails(typical):
@@ -413,6 +468,35 @@ def test_typical_corner_without_noise_fails(typical):
     params["noise"] = None
     with pytest.raises(ValueError):
         rows.figures(params)
+
+
+def test_a_corner_without_its_band_step_fails(typical):
+    params = copy.deepcopy(typical)
+    del params["band_step"]
+    with pytest.raises(ValueError, match="band step"):
+        rows.figures(params)
+
+
+@pytest.mark.parametrize("moment", [analysis.refloss_at_hop_end, analysis.refloss_at_hop_settle])
+def test_reference_lost_as_a_hop_settles_or_ends_holds_the_band_tail(measured, moment):
+    # Detection takes three or four periods by where the div edges fall in the period.
+    quiet = with_band_step(measured, amplitudes=(0.0,), lags=(8e-6,), start=(1, 67), end=(5, 200))
+    detect, error = moment(quiet, 0.125)
+    assert 2 <= detect <= 4.01
+    assert error < 0.005
+    # a tail of 2% of the settled frequency, 1.8 to 2% when the hop settles or ends, is held by the frozen code
+    kicked = with_band_step(measured, amplitudes=(0.02,), lags=(30e-6,), start=(1, 67), end=(5, 200))
+    detect, error = moment(kicked, 0.125)
+    assert 2 <= detect <= 4.01
+    assert 0.015 < error < 0.025
+
+
+def test_a_hop_that_settles_before_it_ends_loses_more_at_its_settling(measured):
+    # a tail of 1.5% over 3 us: the loop tracks it out of its lock window, so the hop ends late
+    tail = with_band_step(measured, amplitudes=(0.015,), lags=(3e-6,), start=(1, 67), end=(5, 200))
+    _, settled = analysis.refloss_at_hop_settle(tail, 0.125)
+    _, ended = analysis.refloss_at_hop_end(tail, 0.125)
+    assert settled > 2 * ended
 
 
 def test_hop_from_the_exact_code_reaches_800_mhz(measured):

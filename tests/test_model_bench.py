@@ -205,6 +205,87 @@ def test_fit_rejects_short_unsettled_or_garbled_responses():
         blocks.fit_response(t[short], y[short], 20e-9)
 
 
+# BAND STEP
+
+def band_step_trace(current_tail=0.03, current_lag=8e-6, vref_dip=5e-3, vref_lag=4e-6, end=80e-6, edge=20e-9):
+    """Tail current stepping from 200 to 500 uA with a decaying overshoot, and
+    vref dipping and recovering, on a grid like a transient's."""
+    t = np.unique(np.concatenate([np.linspace(0, edge, 20), edge + np.geomspace(1e-10, end - edge, 3000)]))
+    u = np.clip(t - edge, 0, None)
+    current = np.where(t < edge, 200e-6, 500e-6 * (1 + current_tail * np.exp(-u / current_lag)))
+    vref = 1.4 - vref_dip * (np.exp(-u / (2 * vref_lag)) - np.exp(-u / vref_lag)) * 4
+    return t, current, vref
+
+
+def test_band_step_deviation_adds_the_current_and_swing_terms():
+    t, current, vref = band_step_trace()
+    deviation = blocks.band_step_deviation(t, current, vref, 1.8, 0.8, -0.5)
+    at = np.searchsorted(t, 20e-9 + 8e-6)
+    swing = 1.8 - vref[at]
+    expected = 0.8 * math.log(current[at] / 500e-6) - 0.5 * math.log(swing / 0.4)
+    assert deviation[at] == pytest.approx(expected, rel=1e-3)
+    assert deviation[at] > 0
+    # twice the exponent gives twice the current term, and the swing's sign counts
+    doubled = blocks.band_step_deviation(t, current, vref, 1.8, 1.6, -0.5)
+    assert doubled[at] - deviation[at] == pytest.approx(0.8 * math.log(current[at] / 500e-6), rel=1e-3)
+    # a dip of vref widens the swing, which slows the ring where the swing's exponent is negative
+    flipped = blocks.band_step_deviation(t, current, vref, 1.8, 0.8, 0.5)
+    assert flipped[at] > deviation[at]
+
+
+def test_band_step_deviation_rejects_unsettled_or_garbled_traces():
+    t, current, vref = band_step_trace()
+    with pytest.raises(MeasureError, match="not settled"):
+        blocks.band_step_deviation(*band_step_trace(current_lag=40e-6)[:2], vref, 1.8, 0.8, -0.5)
+    with pytest.raises(MeasureError):
+        blocks.band_step_deviation(t, np.where(t > 1e-6, np.nan, current), vref, 1.8, 0.8, -0.5)
+    with pytest.raises(MeasureError):
+        blocks.band_step_deviation(t[:10], current[:10], vref[:10], 1.8, 0.8, -0.5)
+    with pytest.raises(MeasureError):
+        blocks.band_step_deviation(t, current, vref + 1.0, 1.8, 0.8, -0.5)
+    with pytest.raises(MeasureError):
+        blocks.band_step_deviation(t, current, vref, 1.8, 0.0, -0.5)
+    short = t < 5e-6
+    with pytest.raises(MeasureError):
+        blocks.band_step_deviation(t[short], current[short], vref[short], 1.8, 0.8, -0.5)
+
+
+def test_band_tail_recovers_amplitudes_on_its_lags():
+    t = np.unique(np.concatenate([np.linspace(0, 20e-9, 20), 20e-9 + np.geomspace(1e-10, 80e-6, 3000)]))
+    u = np.clip(t - 20e-9, 0, None)
+    deviation = np.where(t < 20e-9, 0.0, 0.02 * np.exp(-u / 3e-6) - 0.005 * np.exp(-u / 10e-6))
+    fit = blocks.band_tail(t, deviation, 20e-9)
+    amplitudes = dict(zip(fit["lags_s"], fit["amplitudes"]))
+    assert amplitudes[3e-6] == pytest.approx(0.02, rel=1e-3)
+    assert amplitudes[10e-6] == pytest.approx(-0.005, rel=1e-3)
+    assert abs(amplitudes[0.3e-6]) < 1e-5 and fit["fit_rms"] < 1e-6
+
+
+def test_band_tail_rejects_a_short_run_or_a_shape_off_its_lags():
+    t = 20e-9 + np.geomspace(1e-10, 80e-6, 3000)
+    ramp = 0.01 * np.clip(1 - (t - 20e-9) / 40e-6, 0, None) * np.sin((t - 20e-9) / 2e-6)
+    with pytest.raises(MeasureError, match="does not fit"):
+        blocks.band_tail(t, ramp, 20e-9)
+    short = t < 40e-6
+    with pytest.raises(MeasureError, match="too short"):
+        blocks.band_tail(t[short], 0.01 * np.exp(-t[short] / 3e-6), 20e-9)
+
+
+def test_band_step_deck_steps_band_and_fine_bits_together():
+    deck = blocks.band_step_deck("/kit/header.spice", "/cells.spice", (1, 198), (7, 167), 1.8).splitlines()
+    sources = {line.split()[0]: line for line in deck if line.startswith(("vb", "vf"))}
+    # band 1 to 7 raises b1 and b2, fine 198 to 167 (11000110 to 10100111) moves f0, f5 and f6
+    assert sources["vb1"] == "vb1 pb1 0 pwl(0 0 1.995e-08 0 2.005e-08 1.8)"
+    assert sources["vb2"] == "vb2 pb2 0 pwl(0 0 1.995e-08 0 2.005e-08 1.8)"
+    assert sources["vb0"] == "vb0 pb0 0 {1*vdd}" and sources["vb3"] == "vb3 pb3 0 {0*vdd}"
+    assert sources["vf0"] == "vf0 pf0 0 pwl(0 0 1.995e-08 0 2.005e-08 1.8)"
+    assert sources["vf6"] == "vf6 pf6 0 pwl(0 1.8 1.995e-08 1.8 2.005e-08 0)"
+    assert sources["vf5"] == "vf5 pf5 0 pwl(0 0 1.995e-08 0 2.005e-08 1.8)"
+    assert sources["vf7"] == "vf7 pf7 0 {1*vdd}"
+    assert "wrdata band_step.txt itail v(vref) v(nbias)" in deck
+    assert any(line.startswith("tran 1n 8e-05 ") for line in deck)
+
+
 def test_settle_time_of_an_exponential():
     t = np.linspace(0, 100e-6, 20001)
     current = 300e-6 * (1 - np.exp(-t / 5e-6))
@@ -520,6 +601,13 @@ def stub_blocks(monkeypatch):
         "tdc_figures": lambda *args: busy({"tap_s": 35e-12, "phase16_s": -20e-12, "cal_codes": [18, 18]}),
         "divider_delay": lambda *args: busy(250e-12),
         "power_up": lambda *args: busy(45e-6),
+        "swing_sensitivity": lambda h, n, f, v, band, fine, period: busy(
+            {"sensitivity": -0.45, "swings_v": [0.39, 0.41], "frequencies_hz": [801e6, 799e6]}),
+        "band_step": lambda h, n, f, v, before, after, exponent, swing: busy(
+            {"lags_s": [1e-6, 10e-6], "amplitudes": [0.0, 0.0], "fit_rms": 0.0,
+             "from": {"band": before[0], "fine": before[1]}, "to": {"band": after[0], "fine": after[1]},
+             "deviation_at": {"1us": 0.0, "8us": 0.0}, "nbias_move_v": 0.0, "vref_move_v": 0.0,
+             "exponent": exponent, "swing_exponent": swing}, "band step"),
     }
     for name, stub in stubs.items():
         monkeypatch.setattr(blocks, name, stub)
