@@ -122,7 +122,7 @@ noise-tables: $(DEV_HEADER)
 CROSS_DIR ?= build/crossings
 CROSS_AT := ss_n40C_1v71:ss_125C_1v71:-40:1.71 ff_125C_1v71:ff_n40C_1v89:125:1.71
 CROSS_CASES := ss_n40C_1v71 ff_125C_1v71 ss_125C_1v71_rclow ff_n40C_1v89_rchigh
-OSC_CELLS := bias_ref band_dac fine_dac vtoi tail_unit delay_cell replica_cell replica_amp out_buffer
+OSC_CELLS := bias_ref band_dac band_cell fine_dac vtoi tail_unit delay_cell replica_cell replica_amp out_buffer
 BUFFER_CELLS := $(OSC_CELLS) clock_switch
 
 crossings:

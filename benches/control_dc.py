@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cores  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ("tail_unit", "bias_ref", "band_dac", "fine_dac", "vtoi")
+LEAVES = ("tail_unit", "bias_ref", "band_dac", "band_cell", "fine_dac", "vtoi")
 TARGET_TAIL_UA = 500.0    # 800 MHz at tt, osc bench code (band 5, fine 178) at 0922008
 FINE_BAND = 5             # band holding the target code
 CELL_UNITS = 10           # tail units in one ring cell
