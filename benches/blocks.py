@@ -407,17 +407,26 @@ def tail_currents(header, netlist, folder, band, codes):
     return table[:, 1]
 
 
+def stepped_path(header, netlist, before, after, vdd):
+    """Current path lines with band and fine code stepping together from
+    before to after, each a (band, fine) pair, at STEP_EDGE."""
+    (band, fine), (new_band, new_fine) = before, after
+    lines = path_body(header, netlist, band, fine)
+    for letter, old_code, new_code, width in (("b", band, new_band, 4), ("f", fine, new_fine, 8)):
+        for k in range(width):
+            old, new = ((old_code >> k) & 1) * vdd, ((new_code >> k) & 1) * vdd
+            if old == new:
+                continue
+            pattern = re.compile(rf"^v{letter}{k} p{letter}{k} 0 .*$")
+            step = (f"v{letter}{k} p{letter}{k} 0 pwl(0 {old:g} {STEP_EDGE - SOURCE_EDGE / 2:.6g} {old:g}"
+                    f" {STEP_EDGE + SOURCE_EDGE / 2:.6g} {new:g})")
+            lines = [step if pattern.match(line) else line for line in lines]
+    return lines
+
+
 def code_step_deck(header, netlist, band, before, after, vdd, run_time=STEP_TIME):
     """Current path with the fine code stepping from before to after at STEP_EDGE."""
-    lines = path_body(header, netlist, band, before)
-    for k in range(8):
-        old, new = (before >> k) & 1, (after >> k) & 1
-        if old == new:
-            continue
-        pattern = re.compile(rf"^vf{k} pf{k} 0 .*$")
-        step = (f"vf{k} pf{k} 0 pwl(0 {old * vdd} {STEP_EDGE - SOURCE_EDGE / 2:.6g} {old * vdd}"
-                f" {STEP_EDGE + SOURCE_EDGE / 2:.6g} {new * vdd})")
-        lines = [step if pattern.match(line) else line for line in lines]
+    lines = stepped_path(header, netlist, (band, before), (band, after), vdd)
     # A 1-LSB step is 5e-4 of the tail current, below the default reltol, so the tolerance is tightened.
     lines += ["", f".options method=trap reltol={STEP_RELTOL:g}", ".control", "set num_threads=1",
               "set wr_singlescale", f"tran 0.1n {run_time:.6g} 0 {STEP_MAX:.6g}", "let itail = -i(vtail)",
@@ -488,18 +497,8 @@ def combined_response(dco, path):
 
 def band_step_deck(header, netlist, before, after, vdd, run_time=BAND_STEP_TIME):
     """Current path with band and fine code stepping together from before to
-    after, each a (band, fine) pair, at STEP_EDGE."""
-    (band, fine), (new_band, new_fine) = before, after
-    lines = path_body(header, netlist, band, fine)
-    for letter, old_code, new_code, width in (("b", band, new_band, 4), ("f", fine, new_fine, 8)):
-        for k in range(width):
-            old, new = ((old_code >> k) & 1) * vdd, ((new_code >> k) & 1) * vdd
-            if old == new:
-                continue
-            pattern = re.compile(rf"^v{letter}{k} p{letter}{k} 0 .*$")
-            step = (f"v{letter}{k} p{letter}{k} 0 pwl(0 {old:g} {STEP_EDGE - SOURCE_EDGE / 2:.6g} {old:g}"
-                    f" {STEP_EDGE + SOURCE_EDGE / 2:.6g} {new:g})")
-            lines = [step if pattern.match(line) else line for line in lines]
+    after, each a (band, fine) pair, at STEP_EDGE, run long enough to settle."""
+    lines = stepped_path(header, netlist, before, after, vdd)
     # Trapezoidal steps ring in the tail current by 0.02% from point to point, which reads as drift.
     lines += ["", ".options method=gear", ".control", "set num_threads=1", "set wr_singlescale",
               f"tran 1n {run_time:.6g} 0 {STEP_MAX:.6g}", "let itail = -i(vtail)",

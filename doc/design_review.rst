@@ -660,3 +660,22 @@ Review of the quiet DCO
        0.06 LSB.
      - ``bandwidth_n8``, ``bandwidth_n16`` and ``peaking_*`` at three
        corners in CI (``doc/notes/model-lock-step.md``).
+
+Later findings
+--------------
+
+.. list-table:: Cases found after the landings
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - B1
+     - Band cells stopped their sources, so band changes kicked nbias. A
+       reference lost as a hop settled held 1.01 to 1.35%.
+     - serious
+     - Band cells steer their current to vdd.
+     - ``holdover`` at three corners, with losses as hops settle and end.

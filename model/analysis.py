@@ -575,15 +575,21 @@ def refloss_at_hop_settle(params, phase_fraction, lock_cycles=HOP_END_LOCK_CYCLE
 
 
 def refloss_and_holdover(params, cases=8, phases=HOP_END_PHASES):
-    """Worst detection (reference periods) and holdover error (fraction) over
-    loss instants in lock at N = 16, and in the periods in which 400 to 800 MHz
-    hops settle and end."""
+    """Worst detection (reference periods) over losses in lock at N = 16, and
+    worst holdover error (fraction) over those and the losses in the periods
+    in which 400 to 800 MHz hops settle and end.
+
+    The hop cases run on logic.DividedPlant, which takes every div edge of a
+    reference period before the period's falling edge, as the logic's vector
+    replay does. Where div leads ref, the watchdog then sees the last fall
+    one div edge late and detection reads a period long, so their detection
+    times are not taken."""
     fractions = [(i + 0.5) / phases for i in range(phases)]
     results = {"locked": [refloss_case(params, lost) for lost in range(1, cases + 1)],
                "hop_settled": [refloss_at_hop_settle(params, fraction) for fraction in fractions],
                "hop_end": [refloss_at_hop_end(params, fraction) for fraction in fractions]}
     every = [result for group in results.values() for result in group]
-    return max(r[0] for r in every), max(r[1] for r in every), results
+    return max(r[0] for r in results["locked"]), max(r[1] for r in every), results
 
 
 def refloss_in_hop(params, fine_error, after_s=1e-6, phase_fraction=0.0625, holdover_s=HOLDOVER_S):

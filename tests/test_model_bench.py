@@ -286,6 +286,15 @@ def test_band_step_deck_steps_band_and_fine_bits_together():
     assert any(line.startswith("tran 1n 8e-05 ") for line in deck)
 
 
+def test_code_step_deck_steps_the_fine_bits_alone():
+    deck = blocks.code_step_deck("/kit/header.spice", "/cells.spice", 7, 127, 128, 1.8).splitlines()
+    sources = {line.split()[0]: line for line in deck if line.startswith(("vb", "vf"))}
+    assert all("pwl" not in sources[f"vb{k}"] for k in range(4))
+    assert sources["vf7"] == "vf7 pf7 0 pwl(0 0 1.995e-08 0 2.005e-08 1.8)"
+    assert all(sources[f"vf{k}"] == f"vf{k} pf{k} 0 pwl(0 1.8 1.995e-08 1.8 2.005e-08 0)" for k in range(7))
+    assert "wrdata step_127_128.txt itail" in deck
+
+
 def test_settle_time_of_an_exponential():
     t = np.linspace(0, 100e-6, 20001)
     current = 300e-6 * (1 - np.exp(-t / 5e-6))

@@ -6,7 +6,7 @@ Every figure here is marked as one of three kinds. Schematic figures come from n
 
 ## Operation
 
-The ring is four differential cells with nfet_01v8_lvt input pairs and pfet_01v8 triode loads. A replica cell of 24 tail units (2.4 ring tails, six replicas of the first build in parallel so that its own noise averages down) carries all of its current on one side, and the replica amplifier drives the load gates (pgate) until the replica's low output equals vref. The oscillating ring's swing then sits at VDD - Vref, and each stage delay follows the tail current. bias_ref makes both the DAC unit current (nbias) and vref from a constant-gm core on res_high_po. The band DAC (15 thermometer cells and a base current) and the fine DAC (8 bits, 1.35 band steps full scale) sink current from the V-to-I, whose amplifier forces the control voltage across a res_high_po degeneration resistor and mirrors the result onto the ring tails (ntail).
+The ring is four differential cells with nfet_01v8_lvt input pairs and pfet_01v8 triode loads. A replica cell of 24 tail units (2.4 ring tails, six replicas of the first build in parallel so that its own noise averages down) carries all of its current on one side, and the replica amplifier drives the load gates (pgate) until the replica's low output equals vref. The oscillating ring's swing then sits at VDD - Vref, and each stage delay follows the tail current. bias_ref makes both the DAC unit current (nbias) and vref from a constant-gm core on res_high_po. The band DAC (15 thermometer cells, each steering its current to vdd while its line is low, and a base current) and the fine DAC (8 bits, 1.35 band steps full scale) sink current from the V-to-I, whose amplifier forces the control voltage across a res_high_po degeneration resistor and mirrors the result onto the ring tails (ntail).
 
 Two AC-coupled self-biased output buffers restore CMOS levels on outp and outn of one stage. The first clocks the TSPC divider and the TDC's ckp, the second feeds the glitch-free clock switch and the TDC's ckn. The TDC is a 32-tap pseudo-differential inverter chain started by the reference and sampled by TSPC flops on the divider edge after a 16-tap centring delay, so the count reads 16 at zero phase error. The logic captures the count on the falling edge of the reference and updates the fine code on the next rising edge.
 
@@ -87,7 +87,7 @@ Every figure in this table is from the schematic, on the block's own testbench n
 | replica_amp | phase margin, full pgate load | 72.0° | 74.6° | 69.4° | `.ac` at the operating point, 60 to 450 uA |
 | control path | zero-code intercept | 1.6% | 1.7% | 1.8% | control_dc bench |
 | control path | ntail pole | 39 MHz | 28 MHz | 52 MHz | control_dc bench, `.ac` |
-| control path | power of DACs and V-to-I at the 800 MHz code | 1.41 mW | | | control_dc bench |
+| control path | power of the DACs and V-to-I supply at the 800 MHz code | 2.52 mW | 2.33 mW | 2.81 mW | control path testbench, steered band cells |
 | bias_ref | VDD - vref (swing set value) | 0.398 V | 0.482 V | 0.339 V | control_dc bench |
 | out_buffer | input capacitance at 800 MHz | 18.5 fF | 21.5 fF | 15.7 fF | `.ac` of one buffer, first sizes, not rerun after the low-threshold inverters |
 | out_buffer | high-pass corner | 6.3 MHz | 5.6 MHz | 6.9 MHz | `.ac` of one buffer, first sizes, not rerun after the low-threshold inverters |

@@ -6,7 +6,7 @@ The control path turns the band code b[3:0] and the fine code f[7:0] into the ta
 
 **Bias.** A constant-gm core (K = 4, 20 uA a branch at tt) sets the unit. Its diode device xm1 (nfet_01v8 w=2 l=1) is the nbias reference, and nbias is xm1's gate through a 500 kΩ, 10 pF filter (corner near 30 kHz). A weak pull-up and two small NMOS devices start the core from the zero-current state and turn off once it runs. A copy of the unit current through Rsw (res_high_po, about 20 kΩ) sets vref = VDD - Iref·Rsw, and vref leaves through a 100 kΩ, 3.6 pF filter returned to vdd. The core and the swing reference draw 0.11 mW at tt.
 
-**Band DAC.** A fixed base source and 15 unit cells sink current from iout. Every source is two parallel stacks of two nfet_01v8 l=1 devices, which keeps the reference's W/L and corner behaviour at four times its gate area. A cell is switched by an nfet_01v8 w=1 l=0.15 in its drain. When on, that switch is saturated and acts as a cascode. The binary-to-thermometer decoder is 15 sky130_fd_sc_hd cells (or2, and2, a21o, buf_1) on the block's own supply, and each of its outputs reaches its switch gate through about 5 ns of RC against the decoder's hazards (see the control-decoder-glitch note).
+**Band DAC.** A fixed base source and 15 unit cells (`band_cell`) sink current from iout. Every source is two parallel stacks of two nfet_01v8 l=2 devices, the bias core's own device, which keeps the reference's W/L and corner behaviour. A cell's output switch (nfet_01v8 w=1 l=0.15) is saturated when on and acts as a cascode. While the cell's line is low a dump switch of the same size takes its current to vdd, so the source never stops and its channel charge stays off nbias (note "Band DAC: steering instead of switching"). The binary-to-thermometer decoder is 15 sky130_fd_sc_hd cells (or2, and2, a21o, buf_1) on the block's own supply, and each of its outputs reaches its cell through about 5 ns of RC against the decoder's hazards (see the control-decoder-glitch note). Both switches are driven from that filtered gate, the dump switch at about 1.0 V and the output switch at about 0.7 V, so both are on together while a cell changes.
 
 **Fine DAC.** A copy of a band cell feeds a 4 to 1 pfet_01v8_lvt mirror into a local diode of 12 unit devices (nfet_01v8 w=1 l=4), filtered by 500 kΩ and 3.6 pF. The eight binary cells are built from the same unit: bits 2 to 7 are 1 to 32 units in parallel, and bits 1 and 0 are stacks of 2 and 4 units in series. Full scale is about 1.35 band steps at every corner, because the reference is a band cell.
 
@@ -37,11 +37,13 @@ Both DACs sink current from iin. Vctrl (the iin node) sits 0.13 V below VDD at b
 | bias_ref xpa, xpb | pfet_01v8_lvt w=32 l=8 | headroom at ss cold, area against flicker |
 | bias_ref xrf, xcf | res_high_po 125 kOhm, 16 cap_mim_m3_1 (40 pF) | 5 us, the first build's time constant |
 | bias_ref xrsw | res_high_po w=0.69 l=39.5 | 0.40 V swing at tt |
-| band_dac base | 2 × 2 nfet_01v8 w=14.2 l=2 | band 0 tail near 160 uA a ring cell |
-| band_dac cell | 2 × 2 nfet_01v8 w=6.06 l=2 | band step near 61 uA a ring cell |
+| band_dac base | 2 × 2 nfet_01v8 w=10 l=2 | 2.5 units, so band 0 at the search code stays under 400 MHz at ff |
+| band_cell source | 2 × 2 nfet_01v8 w=6.06 l=2 | 1.4 units, the band step |
 | fine_dac unit | nfet_01v8 w=1 l=4 | LSB 0.32 uA a ring cell (a quarter unit) |
 | fine_dac bit 0 and 1 switches | nfet_01v8 w=0.42 l=0.5 | less DIBL on the small cells' common node |
-| band_dac gate filters | res_high_po w=0.35 l=55, cap_mim_m3_1 7 x 7 um | about 5 ns against decoder hazards |
+| band_cell gate filter | res_high_po w=0.35 l=55, cap_mim_m3_1 7 x 7 um | about 5 ns against decoder hazards |
+| band_cell switches | nfet_01v8 w=1 l=0.15, output and dump | the source's drain sits at the same level in either state |
+| band_cell drivers | inverter with pfet w=1.68, nfet w=0.42 l=1; buffer whose first stage has pfet w=0.42 l=0.5, nfet w=0.84 | thresholds near 1.0 and 0.7 V, so the switches overlap |
 | fine_dac xrl, xcl | res_high_po 500 kOhm, 7.2 pF | local filter, against xrl's own noise |
 | vtoi xrload | res_high_po w=5.73 l=13 | 0.50 V at the top code at tt |
 | vtoi xrdeg0, xrdeg1 | two copies of xrload | the diode carries twice the DAC current |

@@ -8,7 +8,7 @@ Let T = 20 ns and f0 = N·f_ref. The divider edge's lateness at reference edge k
 
 - TDC: count = floor(16 + (φ - φ16)/τ), held to 0 to 32, where τ is the tap and φ16 the phase at which the count steps to 16.
 - Logic: the count captured on the falling edge of edge k sets the fine code loaded on edge k+1. The gain words are formed from the registers, N, tdc_norm and dco_norm exactly as in the RTL.
-- DCO: a fine-code step Δ moves the static frequency by f(b, c+Δ) - f(b, c) after the delay d. A share 1 - s arrives with the lag τ1 and the share s with the slow lag τ2. A negative s is an overshoot that decays over τ2. Band steps take τ1 alone, because the slow tail belongs to the fine DAC's filtered gate.
+- DCO: a fine-code step Δ moves the static frequency by f(b, c+Δ) - f(b, c) after the delay d. A share 1 - s arrives with the lag τ1 and the share s with the slow lag τ2. A negative s is an overshoot that decays over τ2. A band step Δ_b = f(b', c) - f(b, c) takes the measured band-step tail: a share s_k arrives with the lag τ_k of each of six fixed lags (0.1 to 30 us) and the rest with τ1. The shares come from the model bench's code step from N = 8's lock code to N = 16's on the current path, whose fractional frequency deviation d(t) = Σ a_k exp(-t/τ_k) is scaled by that step's band part, s_k = -a_k f(b16, c16) / (f(b16, c8) - f(b8, c8)). Parameters without a band step (the loop bench's agreement plant) give band steps τ1 alone, and the rows stop without one.
 - Divider: the DCO phase is integrated exactly over each period, and φ[k] = (cycles left to the next divider edge)/f + t_div.
 
 The linearised loop, with e in TDC steps and u in fine LSB, is
@@ -50,6 +50,7 @@ Every figure the model uses comes from the parameter file of the corner, which t
 | 127/128 carry | 0.4364 MHz | the largest fine-DAC step of the fine DAC linearity note (0.198 against 0.146 uA) |
 | lag τ1 | 4.08 ns | ntail pole of 39 MHz, datasheet block table |
 | slow tail s, τ2 | -0.7, 3 us | DCO settling note, +70% overshoot of a small step decaying over about 3 us |
+| band-step tail | 2.05, 1.59, 0.93 and 0.16% at 0.3, 1, 3 and 8 us on six lags | a development run of the model bench at tt on the extracted core, before the band DAC steered its cells |
 | delay d | 0 | not measured |
 | TDC tap, φ16 | 35.32 ps, -19 ps | datasheet closed-loop table, TDC centring note |
 | calibration codes | 4 and 21 | 17 taps apart as in the datasheet, with the ckp code taken a few taps above zero |
@@ -97,7 +98,9 @@ Hop settling runs the logic's own top (`CalibratingLogic` of the logic mirror) f
 | restart at 0.31 | 1.60 | 1.58 | 1.66 | 1.48 | 1.58 | 1.60 |
 | restart at 0.44 to 0.94 | not settled | not settled | not settled | not settled | not settled | not settled |
 
-Reference loss is detected 3.0 reference periods after the first missing edge at every one of eight loss instants, by the logic mirror's watchdog (`Watchdog`), fed with every div edge and every falling edge of ref. The held code then stays within 0.051% of the locked mean for 100 us. With the reference lost 1 us into a 400 to 800 MHz hop of the logic's top (stored code off by ±3 and ±21 LSB), detection takes 4.0 periods (3.98 to 4.005, the third div edge landing a few ps after the fourth missing edge), and the held frequency stays within 0.43% of 800 MHz for 100 us.
+Reference loss is detected 3.0 reference periods after the first missing edge at every one of eight loss instants, by the logic mirror's watchdog (`Watchdog`), fed with every div edge and every falling edge of ref. The held code then stays within 0.051% of the locked mean for 100 us. With the reference lost 1 us into a 400 to 800 MHz hop of the logic's top (stored code off by ±3 and ±21 LSB), detection reads 4.0 periods (3.98 to 4.005), and the held frequency stays within 0.43% of 800 MHz for 100 us.
+
+The holdover row also loses the reference during hops. After 2,500 locked cycles at N = 8, so that the first hop's band tail has died away, the top hops to 16 with its exact stored code at four restart phases, and the reference stops low after the period in which the hop settles (the first period from which the record stays within 0.1% of 800 MHz, as the hop settling row counts it) and, in a second run, after the period in which the hop ends (hop busy clear, lock set). The held frequency is judged against the mean of the last ten periods before the loss. A band tail that the loop has taken into its fine code at the loss is held by the frozen code and decays in holdover, so it reads in full. The detection row takes the losses in lock alone. The hop runs go through the logic's divided plant, which takes every div edge of a reference period before the period's falling edge, as the logic's vector replay does. Where div leads ref by a few ps, the watchdog then counts the last fall one div edge late, and detection reads four periods instead of three. The same holds for the loss 1 us into a hop above. The RTL in Icarus around the same plant, whose harness places each edge at its own time, detected a loss as the hop ended 3.0 periods after the first missing edge at tt.
 
 The jitter was also run at TDC taps of 30, 33 and 35 ps (calibration codes following the tap) with 800 MHz at a fraction of 0.1, 0.3 and 0.5 of a fine step above a code (`jitter_sweep`, 65,536 cycles each, hand-typed tt):
 
