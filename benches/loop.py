@@ -353,8 +353,13 @@ def tune(netlists, folder, vdd, spread=None):
         fine = opened
         if fine not in currents:
             raise BenchError(f"band {found} needs fine code {fine}, outside the swept currents")
-        frequency, settled, _ = tuning_run(netlists, folder, vdd, found, fine, SETTLE_TIME,
-                                           snapshot=True)
+        if fine in tried:
+            # The code's DCO deck ran among the preset runs above, and the same
+            # deck gives the same run, so its frequency and state are kept.
+            frequency, settled = tried[fine]
+        else:
+            frequency, settled, _ = tuning_run(netlists, folder, vdd, found, fine, SETTLE_TIME,
+                                               snapshot=True)
         note(f"preset band {found} fine {fine}: {frequency / 1e6:.4f} MHz settled")
     matching = [code for code in loaded if open_code(preset_word(loaded[code]["preset"])) == code]
     fine = min(matching or loaded, key=lambda code: abs(loaded[code]["preset"] - code))

@@ -664,6 +664,25 @@ def test_the_first_preset_run_follows_the_tail_currents(monkeypatch):
     assert corner["fine"] == 97 and corner["word"] == 97 * 16
 
 
+
+def test_a_code_run_among_the_presets_is_not_run_again_for_the_loads(monkeypatch):
+    # The DCO deck has a carry of -0.7 LSB at 100 that the tail currents miss,
+    # so the preset runs go to 100 (-0.7 LSB) and then 101 (+0.3). On the
+    # loads 101 reads +0.9 and puts the target in the cell of 100, whose DCO
+    # deck has run already.
+    runs = stub_tuning(monkeypatch, {101: 0.6, 100: 0.6}, centre=100, carry=100, carry_extra=-0.7)
+
+    def local_currents(netlists, folder, band, fine):
+        codes = [64, 192, *range(fine - loop.MODEL_REACH, fine + loop.MODEL_REACH + 1)]
+        return {code: (800e6 + (band - 12) * 40e6 + (code - 100) * 0.2e6) * 1e-12 for code in codes}
+
+    monkeypatch.setattr(loop, "local_currents", local_currents)
+    corner = loop.tune(None, None, 1.71)
+    assert runs == ["dco 100", "dco 101", 101, 100]
+    assert corner["fine"] == 100 and loop.open_code(corner["word"]) == 100
+    assert corner["state"] == {"xpll.fine": 100.0}
+
+
 # FRACTIONAL PRESET
 
 def straight_currents(fine=140, step_ua=0.2, carry=None, carry_extra=0.0):
