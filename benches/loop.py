@@ -315,12 +315,27 @@ def tune(netlists, folder, vdd, spread=None):
     swept = sorted(currents)
     estimates = blocks.frequencies_from_currents([currents[code] for code in swept], f64,
                                                  currents[64], exponent)
-    fine = swept[int(np.argmin(np.abs(estimates - TARGET)))]
+    nearest = int(np.argmin(np.abs(estimates - TARGET)))
+    fine = swept[nearest]
+    if not 0 <= fine <= 255:
+        raise BenchError(f"band {found} needs fine code {fine} for the target")
+
+    def settled_run(code):
+        return tuning_run(netlists, folder, vdd, found, code, SETTLE_TIME, snapshot=True)[:2]
+
+    # The code on the target's other side by the currents runs beside the
+    # first. The preset runs or the runs on the loads reach it whenever the
+    # first reads more than half an LSB off (ss and ff in the clean-clone
+    # runs), and it then costs no time on the corner's longest path.
+    other = fine - 1 if estimates[nearest] > TARGET else fine + 1
+    first = [fine, other] if 0 <= other <= 255 else [fine]
+    ready = dict(zip(first, concurrently(*(lambda code=code: settled_run(code) for code in first))))
     tried = {}
     while fine not in tried and len(tried) < 3:
         if not 0 <= fine <= 255:
             raise BenchError(f"band {found} needs fine code {fine} for the target")
-        tried[fine] = tuning_run(netlists, folder, vdd, found, fine, SETTLE_TIME, snapshot=True)[:2]
+        tried[fine] = ready[fine] if fine in ready else settled_run(fine)
+        ready[fine] = tried[fine]
         error = (tried[fine][0] - TARGET) / step
         note(f"preset band {found} fine {fine}: {tried[fine][0] / 1e6:.4f} MHz settled,"
              f" {error:+.2f} LSB from the target")
@@ -353,13 +368,12 @@ def tune(netlists, folder, vdd, spread=None):
         fine = opened
         if fine not in currents:
             raise BenchError(f"band {found} needs fine code {fine}, outside the swept currents")
-        if fine in tried:
+        if fine in ready:
             # The code's DCO deck ran among the preset runs above, and the same
             # deck gives the same run, so its frequency and state are kept.
-            frequency, settled = tried[fine]
+            frequency, settled = ready[fine]
         else:
-            frequency, settled, _ = tuning_run(netlists, folder, vdd, found, fine, SETTLE_TIME,
-                                               snapshot=True)
+            frequency, settled = settled_run(fine)
         note(f"preset band {found} fine {fine}: {frequency / 1e6:.4f} MHz settled")
     matching = [code for code in loaded if open_code(preset_word(loaded[code]["preset"])) == code]
     fine = min(matching or loaded, key=lambda code: abs(loaded[code]["preset"] - code))
