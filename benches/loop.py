@@ -347,13 +347,25 @@ def tune(netlists, folder, vdd, spread=None):
     # the preset is run on them. Its fraction comes from the tail currents
     # about that code, which carry the carries' DNL, and the logic drives the
     # code nearest the word while the loop is open. Where that code is not
-    # the one run on the loads, the run is repeated once at that code, so the
-    # transistor run starts settled at the code it is given.
+    # the one run on the loads, the run on the loads at that code is taken
+    # (the one beside, or one more), so the transistor run starts settled at
+    # the code it is given.
     if any(code not in currents for code in range(fine - 2, fine + 3) if 0 <= code <= 255):
         currents = local_currents(netlists, folder, found, fine)
+    # The code beside it on the target's other side by the DCO deck runs on
+    # the loads beside it, where that code's DCO deck has run: the loads put
+    # the target in that code's cell at ss and ff in the clean-clone runs.
+    beside = fine - 1 if frequency > TARGET else fine + 1
+    first = [fine] + ([beside] if beside in ready and beside in currents else [])
+    on_loads = dict(zip(first, concurrently(
+        *(lambda code=code: loaded_run(netlists, folder, vdd, found, code, ready[code][1])
+          for code in first))))
     loaded = {}
     for attempt in range(2):
-        measured, state = loaded_run(netlists, folder, vdd, found, fine, settled)
+        if fine in on_loads:
+            measured, state = on_loads[fine]
+        else:
+            measured, state = loaded_run(netlists, folder, vdd, found, fine, settled)
         offset = measured - frequency
         preset, local_step = fractional_preset(currents, exponent, fine, measured)
         error = (measured - TARGET) / step

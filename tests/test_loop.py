@@ -586,7 +586,7 @@ def stub_tuning(monkeypatch, loaded_offsets, centre=64, carry=None, carry_extra=
     def loaded_run(netlists, folder, vdd, band, fine, state):
         assert state == {"xdco.a": float(fine)}
         runs.append(fine)
-        return dco(band, fine) + loaded_offsets[fine] * step, {"xpll.fine": float(fine)}
+        return dco(band, fine) + loaded_offsets.get(fine, 0.0) * step, {"xpll.fine": float(fine)}
 
     def local_currents(netlists, folder, band, fine):
         codes = [64, 192, *range(fine - loop.MODEL_REACH, fine + loop.MODEL_REACH + 1)]
@@ -601,7 +601,7 @@ def stub_tuning(monkeypatch, loaded_offsets, centre=64, carry=None, carry_extra=
 def test_tuning_within_the_cell_needs_one_loaded_run(monkeypatch):
     runs = stub_tuning(monkeypatch, {64: -0.3})
     corner = loop.tune(None, None, 1.71)
-    assert runs == ["dco 64", "dco 65", 64]
+    assert runs == ["dco 64", "dco 65", 64, 65]
     assert (corner["band"], corner["fine"]) == (12, 64)
     assert corner["preset"] == pytest.approx(64.3125)
     assert corner["word"] == 1029
@@ -617,7 +617,7 @@ def test_code_192_takes_the_drift_of_code_64(monkeypatch):
     assert runs.timed == [(64, 300), (192, 150)]
     assert corner["step"] == pytest.approx(0.2e6, rel=1e-9)
     assert corner["f192"] - corner["f64"] == pytest.approx(128 * 0.2e6, rel=1e-9)
-    assert runs == ["dco 64", "dco 65", 64] and corner["word"] == 1029
+    assert runs == ["dco 64", "dco 65", 64, 65] and corner["word"] == 1029
 
 
 def test_a_drift_apart_between_the_codes_moves_the_step(monkeypatch):
@@ -630,7 +630,7 @@ def test_a_drift_apart_between_the_codes_moves_the_step(monkeypatch):
 def test_tuning_keeps_a_target_within_half_an_lsb_below(monkeypatch):
     runs = stub_tuning(monkeypatch, {64: 0.4})
     corner = loop.tune(None, None, 1.71)
-    assert runs == ["dco 64", "dco 65", 64]
+    assert runs == ["dco 64", "dco 65", 64, 65]
     assert corner["fine"] == 64 and corner["word"] == 1018
 
 
@@ -638,7 +638,7 @@ def test_tuning_moves_to_the_code_nearest_the_target(monkeypatch):
     # 64 reads +0.7 LSB on the loads, so the target lies at 63.3
     runs = stub_tuning(monkeypatch, {64: 0.7, 63: 0.7})
     corner = loop.tune(None, None, 1.71)
-    assert runs == ["dco 64", "dco 65", 64, "dco 63", 63]
+    assert runs == ["dco 64", "dco 65", 64, 65, "dco 63", 63]
     assert corner["fine"] == 63 and corner["word"] == 1013
     assert corner["tuning_error_lsb"] == pytest.approx(-0.3)
     assert corner["state"] == {"xpll.fine": 63.0}
@@ -649,7 +649,7 @@ def test_tuning_across_a_carry_keeps_the_word_in_the_held_cell(monkeypatch):
     # 64 puts the target at 63.3 and 63 puts it at 64.3
     runs = stub_tuning(monkeypatch, {64: 0.7, 63: -1.3})
     corner = loop.tune(None, None, 1.71)
-    assert runs == ["dco 64", "dco 65", 64, "dco 63", 63]
+    assert runs == ["dco 64", "dco 65", 64, 65, "dco 63", 63]
     assert (corner["fine"], corner["word"]) == (64, 1016)
     assert loop.open_code(corner["word"]) == corner["fine"]
     assert corner["state"] == {"xpll.fine": float(corner["fine"])}
@@ -660,16 +660,17 @@ def test_the_first_preset_run_follows_the_tail_currents(monkeypatch):
     # through 64 and 192 gives 99
     runs = stub_tuning(monkeypatch, {97: 0.0}, centre=100, carry=80, carry_extra=3.0)
     corner = loop.tune(None, None, 1.71)
-    assert runs == ["dco 97", "dco 98", 97]
+    assert runs == ["dco 97", "dco 98", 97, 98]
     assert corner["fine"] == 97 and corner["word"] == 97 * 16
 
 
 
 def test_the_code_on_the_targets_other_side_runs_beside_the_first(monkeypatch):
     # 64 reads +0.2 LSB in the DCO deck and by the currents, so 63 runs beside it
+    # in the DCO deck and on the loads
     runs = stub_tuning(monkeypatch, {64: 0.2}, centre=63.8)
     corner = loop.tune(None, None, 1.71)
-    assert runs == ["dco 64", "dco 63", 64]
+    assert runs == ["dco 64", "dco 63", 64, 63]
     assert corner["fine"] == 64 and corner["tuning_error_lsb"] == pytest.approx(0.4)
 
 def test_a_code_run_among_the_presets_is_not_run_again_for_the_loads(monkeypatch):
