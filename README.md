@@ -33,7 +33,7 @@ The ring, the replica cell and the replica amplifier are drawn as one cell, `rin
 
 ## Results
 
-Every figure below comes from one clean-clone `.ci/run` at commit 302ab0f (`signoff run` on `signoff/skytileclock.toml` and `signoff/ring_cells.toml`, 8 cores, empty HOME), which ended with exit status 0: the models configuration ended SIGNOFF OPEN, every item that failed being on the pending list, and the ring core's configuration ended SIGNOFF PASS. The ring core (the four delay cells, the replica cell and the replica amplifier) is drawn, and every bench simulates its extraction (capacitance only) with the other blocks on their schematics; signoff's table calls such a mixed netlist schematic. These figures are marked "extracted core" below. The earlier schematic figures, from the clean-clone run at 6f9537f, are beside them in the datasheet. The noise method's known answer holds the ring's schematic level alone (note "Ring noise method and swing loop noise", section "On the extracted ring core"). Model figures are from the phase-domain model on the block measurements that the model bench makes at the same corner on the extracted core. Jitter is an estimate from simulated sensitivities and device noise. The logic bench runs on plant files written from the model bench of the run at b0d2a6f (schematic), and nine of its hops to 400 MHz at tt and ff are listed misses (`tests/cases/logic_listed_misses.txt`, `doc/notes/model-hop-400.md`). The limits are the specification's. Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
+Every figure below comes from one clean-clone `.ci/run` at commit 7bfa720 (`signoff run` on `signoff/skytileclock.toml` and `signoff/ring_cells.toml`, 8 cores, empty HOME), which ended with exit status 0 after 121.7 minutes, over CI's 120 (Run time, below): the models configuration ended SIGNOFF OPEN, every item that failed being on the pending list, and the ring core's configuration ended SIGNOFF PASS. The run at 62e253c, whose changes since are in the loop bench's order of runs alone, printed the same loop and model figures, but its osc bench at ff and one buffer sample at tt ran out of their 30 minutes while they waited for cores. The ring core (the four delay cells, the replica cell and the replica amplifier) is drawn, and every bench simulates its extraction (capacitance only) with the other blocks on their schematics; signoff's table calls such a mixed netlist schematic. These figures are marked "extracted core" below. The earlier schematic figures, from the clean-clone run at 6f9537f, are beside them in the datasheet. The noise method's known answer holds the ring's schematic level alone (note "Ring noise method and swing loop noise", section "On the extracted ring core"). Model figures are from the phase-domain model on the block measurements that the model bench makes at the same corner on the extracted core. Jitter is an estimate from simulated sensitivities and device noise. The logic bench runs on plant files written from the model bench of the run at b0d2a6f (schematic), and nine of its hops to 400 MHz at tt and ff are listed misses (`tests/cases/logic_listed_misses.txt`, `doc/notes/model-hop-400.md`). The limits are the specification's. Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench, kind | Status |
 |---|---|---|---|---|---|---|
@@ -41,18 +41,18 @@ Every figure below comes from one clean-clone `.ci/run` at commit 302ab0f (`sign
 | least band overlap (%) | at least 10 | 24.77 | 24.45 | 25.48 | osc, extracted core | met |
 | swing error, 400 to 800 MHz (%) | at most 10 | 2.208 | 3.682 | 1.51 | osc, extracted core | met |
 | supply sensitivity (%/%), stretch | at most 0.3 | 0.2848 | 0.204 | 0.3662 | osc, extracted core | stretch missed at ff |
-| lowest and highest duty, nominal and 12 mismatch samples (%) | 45 to 55 | 48.82, 52.29 | 48.64, 53.72 | 46.47, 51.16 | buffer, extracted core | met |
-| shortest tile-clock pulse (ns) | at least 0.55 | 0.6012 | 0.5862 | 0.6121 | buffer, extracted core | met |
-| rms jitter 10 kHz to 25 MHz at 800 MHz (ps) | at most 15 (stretch 12) | 13.91 | | | model bench, model estimate on the extracted core | met, stretch missed |
-| bandwidth at N = 8, 16 (MHz) | 1.5 to 2.5 | 2.01, 1.96 | 1.89, 1.94 | 2.10, 2.01 | model bench, model | met |
+| lowest and highest duty, nominal and 12 mismatch samples (%) | 45 to 55 | 48.69, 52.27 | 48.39, 54.04 | 45.11, 51.27 | buffer, extracted core | met |
+| shortest tile-clock pulse (ns) | at least 0.55 | 0.6015 | 0.5862 | 0.6133 | buffer, extracted core | met |
+| rms jitter 10 kHz to 25 MHz at 800 MHz (ps) | at most 15 (stretch 12) | 13.96 | | | model bench, model estimate on the extracted core | met, stretch missed |
+| bandwidth at N = 8, 16 (MHz) | 1.5 to 2.5 | 2.01, 1.96 | 1.90, 1.95 | 2.10, 2.01 | model bench, model | met |
 | peaking at N = 8, 16 (dB) | at most 2 | 0.67, 0.70 | 0.73, 0.74 | 0.65, 0.67 | model bench, model | met |
-| settling after a 400 to 800 MHz hop (us) | at most 4 | 2.42 | 2.44 | 2.52 | model bench, model | met |
+| settling after a 400 to 800 MHz hop (us) | at most 4 | 2.40 | 2.44 | 2.44 | model bench, model | met |
 | reference loss detected (periods) | at most 4 | 3.00 | 3.00 | 3.00 | model bench, model | met |
-| holdover error over 100 us (%) | at most 1 | 0.032 | 0.020 | 0.036 | model bench, model | met |
+| holdover error over 100 us, reference lost in lock, as a hop settles and as it ends (%) | at most 1 | 0.155 | 0.231 | 0.325 | model bench, model | met |
 | noise method against a known injected noise (dB) | at most 2 | 0.26 | | | noise_method, schematic ring and model estimate | met |
 | lock on transistors | at least 1 | 1 | 1 | 1 | loop, extracted core | met |
-| analog power, locked at 800 MHz (mW) | at most 22 | 12.28 | 15.27 | 11.2 | loop, extracted core | met |
-| model agreement on per-cycle corrections (%) | at most 20 | 12.5 | 5.83 | 35.9 | loop, extracted core and model | missed at ff, pending |
+| analog power, locked at 800 MHz (mW) | at most 22 | 12.73 | 15.44 | 11.86 | loop, extracted core | met |
+| model agreement on per-cycle corrections (%) | at most 20 | 15.4 | 10.1 | 26.1 | loop, extracted core and model | missed at ff, pending |
 | logic bench failures, cases | at most 0, at least 8 | 0, 142 | | | logic (Verilator, cocotb with Icarus, Icarus reset test) | met |
 | drawn ring's swing error at 400 and 800 MHz, 8 mismatch samples (%) | at most 10 | 5.105 | | | ring (`signoff/ring_cells.toml`), extracted core | met |
 | routing violations, setup and hold slack | | | | | flow | not built yet |
@@ -65,31 +65,26 @@ The loop bench is the specification's two-run form, because one transistor run l
 
 | Loop bench | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| band and fractional preset (fine code) | 7, 169.0000 | 12, 34.0625 | 4, 180.75 |
+| band and fractional preset (fine code) | 7, 169.0000 | 12, 34.0625 | 4, 180.5625 |
 | settling run: cycles to enter 16 ± 2, lock detector asserted after | 9, 41 | 9, 41 | 9, 41 |
 | transistor run: codes against the waveform phase, divider periods, sign of correction | all met | all met | all met |
-| transistor run: open-loop error before the first reference edge (LSB) | 0.144 | -0.881 | 0.841 |
-| frozen twin: open-loop error at the preset (LSB) | 0.104 | -0.374 | 0.620 |
-| wall time of the bench, three ngspice runs at a time (minutes) | 27.5 | 30.7 | 44.2 |
-| ngspice user and system time of the bench (minutes) | 54.4 | 53.7 | 69.6 |
+| transistor run: open-loop error before the first reference edge (LSB) | 0.146 | -0.264 | 0.875 |
+| frozen twin: open-loop error at the preset (LSB) | 0.106 | -0.510 | 0.646 |
+| wall time of the bench, three ngspice runs at a time (minutes) | 58.4 | 69.4 | 95.6 |
+| ngspice user and system time of the bench (minutes) | 103.6 | 108.5 | 142.8 |
 
 ## Run time
 
-The whole `.ci/run` at 302ab0f took 55.0 minutes of wall time and 341.2 minutes of user and system time (bash `time` around it), on 8 cores with nothing else running. The models configuration's spec check took 44.3 minutes and its faults 8.4; the ring core's configuration ran beside it. Every ngspice run holds one of the machine's cores while it runs (`benches/cores.py`), so the machine never holds more runs than cores, and the loop bench's runs take a freed core first. The loop bench runs its transistor run, frozen twin and settling run side by side (three ngspice runs a corner), the model bench runs its independent decks six at a time, and every bench but the loop runs under nice 10. The loop and model benches log the user and system time of their ngspice runs; for the other benches the table gives the sum of their runs' wall times, which includes their waits for a core:
+The whole `.ci/run` at 7bfa720 took 121.7 minutes of wall time and 748.9 minutes of user and system time (bash `time` around it), on 8 cores with nothing else running, which is over CI's 120 minutes. The models configuration's spec check took 95.7 minutes and its faults 20.3; the ring core's configuration ran beside it. Every ngspice run holds one of the machine's cores while it runs (`benches/cores.py`), so the machine never holds more runs than cores, and the loop bench's runs take a freed core first. The loop bench runs its transistor run, frozen twin and settling run side by side (three ngspice runs a corner), the model bench runs its independent decks six at a time, and every bench but the loop runs under nice 10.
 
 | Bench | Runs | Longest run (minutes) | Core-minutes | Measure | Plan's budget |
 |---|---|---|---|---|---|
-| loop | 3 | 44.2 (ff) | 177.8 | user and system time | 75 |
-| buffer | 39 | 12.0 | 120.6 | sum of wall times | 45 |
-| model | 3 | 31.9 (tt) | 48.3 | user and system time | 30 |
-| osc | 3 | 5.4 | 14.4 | sum of wall times | 20 with the next two |
-| noise_method | 1 | 5.6 | 5.6 | wall time | |
-| logic | 1 | 3.3 | 3.3 | wall time | |
-| faults (model bench at tt, logic bench) | 2 | 8.4 | 16.6 for the model bench | user and system time | 30 |
-| ring core's configuration (ring bench, 8 samples, and its layout fault) | 9 | 11.0 beside the rest | | wall time | |
-| whole `.ci/run` | | 55.0 | 341.2 | user and system time | about 200 |
+| loop | 3 | 95.6 (ff) | 354.9 | user and system time | 75 |
+| model | 3 | 65.3 (tt) | 117.1 | user and system time | 30 |
+| faults (model bench at tt, logic bench) | 2 | 20.1 | 42.3 for the model bench | user and system time | 30 |
+| whole `.ci/run` | | 121.7 | 748.9 | user and system time | about 200 |
 
-The run is within 60 minutes on 8 cores, and over the plan's 45 minutes and its budget of about 200 core-minutes. The extracted core costs the loop bench most: 177.8 core-minutes against 128.4 on the schematic at 6f9537f, with the ff corner at 44.2 minutes (tuning 23.2 minutes, two loaded runs with their operating points). The clean-clone run before it, at fc8bfc6, took 62.0 minutes, because the noise method's held runs then took the whole extracted core and ended last (note "Ring noise method and swing loop noise"). A last clean-clone run at 6d83582, which changed only the docs, the plots and the plot titles since 302ab0f, printed every figure the same, ended with exit status 0 and took 48.8 minutes and 304.7 core-minutes (spec check 39.6 minutes, faults 7.0), so the time of a run moves by several minutes on the same decks. The budget and the loop bench's time stay on the pending list (`loop_bench_time`, `doc/notes/run-time.md`).
+The buffer, osc, noise method and logic benches were not timed one by one in this run. Against the run at 302ab0f (55.0 minutes, 341.2 core-minutes) three things moved: the steered band cells make every deck with the band DAC about a fifth dearer, the host ran slower per CPU second (the model bench at tt on the tree before the band cells took 1,735 s of ngspice time alone against 993 s at 302ab0f), and the model bench measures the band step and the swing sensitivity at every corner. The loop bench's tuning now runs a preset code's neighbour beside it on the DCO deck and on the loop's loads and makes no run twice. In the clean-clone run at 62e253c that cut the loop bench to 60.9, 57.5 and 73.2 minutes at tt, ss and ff (111.6, 111.5 and 132.7 core-minutes), but the loop's added runs held the cores while the osc bench at ff and one buffer sample at tt waited, and both ran out of their 30 minutes, so that run failed; its spec check took 88.6 minutes. The budget, the loop bench's time and the whole run's time stay on the pending list (`loop_bench_time`, `doc/notes/run-time.md`).
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
@@ -114,7 +109,7 @@ make setup loop      # Python packages, then the loop bench at tt_27C_1v80 and i
 make test            # builds the RTL and the ring core's layout, runs pytest, then signoff run on signoff/skytileclock.toml and signoff/ring_cells.toml
 ```
 
-`make loop` runs the loop bench at one corner through `signoff sim` into `build/loop/CORNER` (tt by default, `CORNER=` for another), prints the bench's log as each step ends, and draws `doc/img/lock_transient.png` from it whatever the rows say. When a row misses it still ends with a non-zero status and names the rows. The bench runs three ngspice processes at a time, as the sign-off gives it, and took 27.5 minutes at tt in the CI run above (24.6 minutes for `make setup loop` on a fresh clone at 74d78bf, on the schematic with two at a time; not rerun on the extracted core). `.ci/run` installs what the tests need and calls `make test`. `make test` runs both configurations whatever the first one gives, and fails when either fails. Other targets run one bench at one corner, for example `make osc CORNER=ss_125C_1v71`, `make buffer` and `make ring`, `make layout` draws the ring core in Magic into `build/layout` (GDS and extracted netlists, never committed), and `make plots` redraws the tuning, lock and layout plots from the run folders of the last `signoff run` and that build.
+`make loop` runs the loop bench at one corner through `signoff sim` into `build/loop/CORNER` (tt by default, `CORNER=` for another), prints the bench's log as each step ends, and draws `doc/img/lock_transient.png` from it whatever the rows say. When a row misses it still ends with a non-zero status and names the rows. The bench runs three ngspice processes at a time, as the sign-off gives it, and took 58.4 minutes at tt in the CI run above, beside the other benches (24.6 minutes for `make setup loop` on a fresh clone at 74d78bf, on the schematic with two at a time; not rerun on the extracted core). `.ci/run` installs what the tests need and calls `make test`. `make test` runs both configurations whatever the first one gives, and fails when either fails. Other targets run one bench at one corner, for example `make osc CORNER=ss_125C_1v71`, `make buffer` and `make ring`, `make layout` draws the ring core in Magic into `build/layout` (GDS and extracted netlists, never committed), and `make plots` redraws the tuning, lock and layout plots from the run folders of the last `signoff run` and that build.
 
 ## Layout of the repository
 

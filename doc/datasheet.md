@@ -105,46 +105,47 @@ The tuning curves are drawn by `doc/plots.py` from the osc bench's runs at the t
 
 ## Model parameters
 
-The model bench measures these at each corner, then runs the model on them. Each cell gives the schematic's figure (clean-clone CI run at b0d2a6f; those at f441ac5 and 6f9537f printed the same) and then the extracted core's (clean-clone CI run at 302ab0f). The fine step is the one between the two measured codes around 800 MHz on the band that the logic's search picks for N = 16. On the extracted core 800 MHz lies two to three bands higher, because the drawn ring's nodes carry about ten times the schematic's wire estimates.
+The model bench measures these at each corner, then runs the model on them. Each cell gives the schematic's figure (clean-clone CI run at b0d2a6f; those at f441ac5 and 6f9537f printed the same) and then the extracted core's with the steered band cells (clean-clone CI run at 7bfa720). The fine step is the one between the two measured codes around 800 MHz on the band that the logic's search picks for N = 16. On the extracted core 800 MHz lies two to three bands higher, because the drawn ring's nodes carry about ten times the schematic's wire estimates.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | band and fine code nearest 800 MHz | 5, 200; 7, 169 | 9, 130; 11, 225 | 3, 114; 4, 181 |
-| fine step at that code (kHz) | 386.1; 316.7 | 250.7; 216.1 | 575.4; 468.5 |
-| worst carry error near the lock code (LSB) | -0.09; -0.08 | +0.14; +0.14 | -0.09; -0.10 |
-| delay and lag from fine code to frequency (ns) | 4.5, 2.5; 3.0, 3.2 | 5.5, 4.0; 6.5, 3.2 | 3.0, 3.2; 3.4, 1.3 |
+| fine step at that code (kHz) | 386.1; 316.7 | 250.7; 216.1 | 575.4; 468.4 |
+| worst carry error near the lock code (LSB) | -0.09; -0.08 | +0.14; +0.15 | -0.09; -0.10 |
+| delay and lag from fine code to frequency (ns) | 4.5, 2.5; 3.0, 3.2 | 5.5, 4.0; 6.5, 3.2 | 3.0, 3.2; 3.5, 1.1 |
 | TDC step (ps) | 35.36; 35.36 | 48.42; 48.42 | 27.20; 27.20 |
 | divider delay at N = 16 (ps) | 253.2; 253.2 | 328.7; 328.7 | 197.2; 197.2 |
-| tail current within 1% after power-up (us) | 47.5; 46.9 | 58.3; 58.6 | 37.0; 37.4 |
+| tail current within 1% after power-up (us) | 47.5; 46.3 | 58.3; 58.2 | 37.0; 36.8 |
+| DCO off its settled frequency 1 us after the N = 8 to N = 16 band and fine step (%) | not measured; -0.003 | not measured; -0.006 | not measured; -0.003 |
 | ring phase noise at 1 MHz, flicker corner (estimate) | -97.7 dBc/Hz, 34.1 kHz; -97.4 dBc/Hz, 25.4 kHz | | |
 
 The fine DAC's bit 0 and 1 stacks are widened against their body effect, so the carries into bit 2 and above are within about 0.2 LSB (`doc/notes/model-lock-step.md`).
 
 ## Loop figures (model)
 
-From the model bench on the parameters above, schematic (b0d2a6f) and then extracted core (302ab0f) in each cell. The limits are the specification's, and the status is the extracted core's.
+From the model bench on the parameters above, schematic (b0d2a6f) and then extracted core with the steered band cells (7bfa720) in each cell. The limits are the specification's, and the status is the extracted core's. The schematic's holdover figures are for a reference lost in lock alone; on the extracted core the row takes the worst of a loss in lock, in the reference period in which a 400 to 800 MHz hop settles within 0.1%, and in the one in which the hop ends (note "Phase-domain model").
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
-| bandwidth at N = 8 and 16 (MHz) | 1.5 to 2.5 | 2.01, 1.97; 2.01, 1.96 | 1.85, 1.95; 1.89, 1.94 | 2.06, 2.02; 2.10, 2.01 | met |
+| bandwidth at N = 8 and 16 (MHz) | 1.5 to 2.5 | 2.01, 1.97; 2.01, 1.96 | 1.85, 1.95; 1.90, 1.95 | 2.06, 2.02; 2.10, 2.01 | met |
 | peaking at N = 8 and 16 (dB) | at most 2 | 0.66, 0.71; 0.67, 0.70 | 0.72, 0.74; 0.73, 0.74 | 0.63, 0.69; 0.65, 0.67 | met |
-| rms jitter 10 kHz to 25 MHz at 800 MHz, estimate (ps) | at most 15 (stretch 12) | 14.87; 13.91 | | | met, stretch missed |
-| settling after a 400 to 800 MHz hop (us) | at most 4 | 2.44; 2.42 | 2.48; 2.44 | 2.46; 2.52 | met |
+| rms jitter 10 kHz to 25 MHz at 800 MHz, estimate (ps) | at most 15 (stretch 12) | 14.87; 13.96 | | | met, stretch missed |
+| settling after a 400 to 800 MHz hop (us) | at most 4 | 2.44; 2.40 | 2.48; 2.44 | 2.46; 2.44 | met |
 | reference loss detected (periods) | at most 4 | 3.00; 3.00 | 3.00; 3.00 | 3.00; 3.00 | met |
-| holdover error over 100 us (%) | at most 1 | 0.046; 0.032 | 0.016; 0.020 | 0.062; 0.036 | met |
+| holdover error over 100 us (%) | at most 1 | 0.046; 0.155 | 0.016; 0.231 | 0.062; 0.325 | met |
 
-The jitter estimate by source, from the linear sum on the tt parameters (schematic 14.45 ps in all against 14.87 ps from the bit-exact loop; extracted core 13.18 ps against 13.91 ps), against the lines of the jitter budget:
+The jitter estimate by source, from the linear sum on the tt parameters (schematic 14.45 ps in all against 14.87 ps from the bit-exact loop; extracted core 13.20 ps against 13.96 ps), against the lines of the jitter budget:
 
-| Source (model estimate) | Schematic, b0d2a6f (ps rms) | Extracted core, 302ab0f (ps rms) | Budget line (ps rms) |
+| Source (model estimate) | Schematic, b0d2a6f (ps rms) | Extracted core, 7bfa720 (ps rms) | Budget line (ps rms) |
 |---|---|---|---|
-| bias, DACs, V-to-I and ntail mirror | 11.22 | 9.69 | 5 |
+| bias, DACs, V-to-I and ntail mirror | 11.22 | 9.71 | 5 |
 | ring | 4.96 | 5.08 | 7.5 |
 | swing loop | 6.48 | 6.27 | 3 |
 | TDC quantisation | 3.34 | 3.35 | 3.5 |
 | fine code after sigma-delta | 2.24 | 1.86 | 2 |
 | reference | 0.33 | 0.33 | 1 |
 
-The control path and the swing loop miss their lines. On the extracted core the control path's share fell from 11.22 to 9.69 ps with 800 MHz two bands higher; which of its devices moved was not looked into. The smaller stage plates and wider V-to-I resistors that give the ring its headroom for extraction raised the control path's share from 8.9 to about 11 ps (`doc/notes/ring-extraction-headroom.md`).
+The control path and the swing loop miss their lines. On the extracted core the control path's share fell from 11.22 to 9.71 ps with 800 MHz two bands higher; which of its devices moved was not looked into. The smaller stage plates and wider V-to-I resistors that give the ring its headroom for extraction raised the control path's share from 8.9 to about 11 ps (`doc/notes/ring-extraction-headroom.md`).
 
 ![Phase noise by source at tt, model estimate](img/phase_noise.png)
 
@@ -152,21 +153,21 @@ The plot is drawn by `model/plot_noise.py` from the model bench's tt parameters 
 
 ## Closed loop
 
-The loop bench locks the whole loop at N = 16 in the specification's two-run form, at the three corners. Each cell gives the schematic's figure (clean-clone CI run at 6f9537f) and then the extracted core's (clean-clone CI run at 302ab0f); the agreement row sets the model beside each.
+The loop bench locks the whole loop at N = 16 in the specification's two-run form, at the three corners. Each cell gives the schematic's figure (clean-clone CI run at 6f9537f) and then the extracted core's with the steered band cells (clean-clone CI run at 7bfa720); the agreement row sets the model beside each.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| band and fractional preset, tuned on the loop's loads | 5, 200.1875; 7, 169.0000 | 9, 129.8750; 12, 34.0625 | 3, 113.25; 4, 180.75 |
-| fine step near 800 MHz (MHz) | 0.3912; 0.3166 | 0.2521; 0.2109 | 0.5736; 0.4684 |
+| band and fractional preset, tuned on the loop's loads | 5, 200.1875; 7, 169.0000 | 9, 129.8750; 12, 34.0625 | 3, 113.25; 4, 180.5625 |
+| fine step near 800 MHz (MHz) | 0.3912; 0.3165 | 0.2521; 0.2109 | 0.5736; 0.4684 |
 | TDC step in the loop's own start path (ps) | 35.36; 35.36 | 48.42; 48.42 | 27.20; 27.20 |
 | tdc_norm and dco_norm registers, from the measured steps | 133, 98; 133, 121 | 182, 152; 182, 182 | 102, 67; 102, 82 |
-| delay and lag of the preset's code response (ns) | 4.4, 2.8; 2.9, 3.4 | 7.6, 1.7; 7.8, 3.4 | 2.2, 2.6; 1.9, 2.8 |
+| delay and lag of the preset's code response (ns) | 4.4, 2.8; 2.9, 3.4 | 7.6, 1.7; 7.7, 3.5 | 2.2, 2.6; 1.8, 2.8 |
 | settling run from 12 TDC steps: cycles into 16 ± 2, lock detector after | 10, 42; 9, 41 | 9, 41; 9, 41 | 10, 42; 9, 41 |
 | ten transistor cycles: count, divider and sign | all met; all met | all met; all met | all met; all met |
-| analog power in the transistor run (mW) | 10.7; 12.28 | 13.14; 15.27 | 9.99; 11.2 |
-| model agreement on per-cycle corrections, model against the run (%) | 16.9; 12.5 | 9.15; 5.83 | 41.5; 35.9, missed |
+| analog power in the transistor run (mW) | 10.7; 12.73 | 13.14; 15.44 | 9.99; 11.86 |
+| model agreement on per-cycle corrections, model against the run (%) | 16.9; 15.4 | 9.15; 10.1 | 41.5; 26.1, missed |
 
-The analog power rose by about 15% on the extracted core, because the ring needs more tail current for 800 MHz against its larger node capacitance; it stays within the specification's 22 mW and the plan's 14 mW at tt.
+The analog power rose by about 15% on the extracted core, because the ring needs more tail current for 800 MHz against its larger node capacitance, and the steered band cells add the current they dump to vdd (12.28, 15.27 and 11.2 mW on the extracted core before them, clean-clone CI run at 302ab0f); it stays within the specification's 22 mW and the plan's 14 mW at tt.
 
 ![Lock transient at tt, extracted core](img/lock_transient.png)
 
@@ -189,18 +190,18 @@ The core is drawn by `layout/ring_core.tcl`, and the area is the bounding box of
 | least band overlap, schematic and extracted core (%) | 24.59, 24.77 | 24.11, 24.45 | 25.28, 25.48 |
 | swing error, schematic and extracted core (%) | 2.253, 2.208 | 2.473, 3.682 | 2.59, 1.51 |
 | supply sensitivity, schematic and extracted core (%/%) | 0.3329, 0.2848 | 0.2843, 0.204 | 0.4083, 0.3662 |
-| lowest and highest duty with 12 mismatch samples, schematic and extracted core (%) | 48.40, 51.93; 48.82, 52.29 | 49.96, 53.42; 48.64, 53.72 | 46.34, 51.83; 46.47, 51.16 |
-| shortest tile-clock pulse, schematic and extracted core (ns) | 0.605, 0.6012 | 0.585, 0.5862 | 0.613, 0.6121 |
+| lowest and highest duty with 12 mismatch samples, schematic and extracted core (%) | 48.40, 51.93; 48.69, 52.27 | 49.96, 53.42; 48.39, 54.04 | 46.34, 51.83; 45.11, 51.27 |
+| shortest tile-clock pulse, schematic and extracted core (ns) | 0.605, 0.6015 | 0.585, 0.5862 | 0.613, 0.6133 |
 | drawn ring's swing error, 8 mismatch samples (%) | 5.105 (CI) | 6.923 (signoff sim) | 6.107 (signoff sim) |
 
-The last row is the ring core's own row, at the tail currents that give 400 and 800 MHz, with a limit of 10%; signoff judges it with mismatch at tt only, and the ss and ff figures are hand runs of `signoff sim` on the same samples (note "Ring core layout").
+The last row is the ring core's own row, at the tail currents that give 400 and 800 MHz, with a limit of 10%; signoff judges it with mismatch at tt only, and the ss and ff figures are hand runs of `signoff sim` on the same samples (note "Ring core layout"). The duty and pulse rows' extracted figures are from the clean-clone CI run at 7bfa720, where the other osc rows printed the same as at 302ab0f. The kit draws mismatch in instance order, so the band cells' added devices changed every numbered sample; at 302ab0f the duty read 48.82 to 52.29% at tt, 48.64 to 53.72% at ss and 46.47 to 51.16% at ff, and the shortest pulse 0.6012, 0.5862 and 0.6121 ns.
 
 ![Drawn ring core](img/ring_core.png)
 
 ## Known limits of this version
 
-- The estimated jitter is 13.91 ps at tt on the extracted core, within the specification's 15 ps but over its 12 ps stretch and the budget's 10.4 ps. The control path (about 9.7 ps) and the swing loop (about 6.3 ps) miss their lines.
-- The model's corrections after a phase step differ from the transistor run's by 35.9% at ff on the extracted core, against 20 (model agreement, `doc/notes/model-agreement.md`).
+- The estimated jitter is 13.96 ps at tt on the extracted core, within the specification's 15 ps but over its 12 ps stretch and the budget's 10.4 ps. The control path (about 9.7 ps) and the swing loop (about 6.3 ps) miss their lines.
+- The model's corrections after a phase step differ from the transistor run's by 26.1% at ff on the extracted core, against 20 (model agreement, `doc/notes/model-agreement.md`).
 - The loads cannot keep the planned overdrive of 1.2 times the swing at 400 MHz, because pfet_01v8 at 0.3 um has a threshold of 0.94 to 1.08 V and pgate must stay at 0.2 V or more at the ss top band (0.222 V there). The swing row, which stands for it, is met.
 - The V-to-I's pass device is at the edge of saturation at the 800 MHz code of the ss extraction check and in triode at the very top code (`doc/notes/ring-extraction-headroom.md`).
 - The TDC tap is 35.8 ps at tt against a planned 33 to 35 ps, and its calibration codes differ from half a period by -0.44 taps at tt and -1.81 at ff.

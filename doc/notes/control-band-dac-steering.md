@@ -53,6 +53,12 @@ Model bench through `signoff sim` at each CI corner after the change (`/work/run
 
 The RTL around the new tt plant ended the hop after 169 periods, detected the loss at its end 3.0 periods after the first missing edge, and held within 0.006%.
 
+The clean-clone CI runs at 7bfa720 and 62e253c printed these model figures again, detection 3.0006, 3.0012 and 3.0003 periods (losses in lock), and the loop bench locked at every corner with 12.73, 15.44 and 11.86 mW of analog power (12.28, 15.27 and 11.2 mW at 302ab0f, before the change). The buffer bench's duty read 45.11 to 54.04% over the corners and samples at 7bfa720; the kit draws mismatch in instance order, so the cells' added devices changed every numbered sample.
+
+## Cost in simulation time
+
+Each cell now has 12 MOSFETs besides its gate filter, against 5 before (the four sources and one switch), so every deck with the band DAC costs more: the model bench's DCO deck at tt grew from 4,332 to 4,902 equations and took 19% longer (note "Run time of the benches"). A cell whose dump switch takes a shared bias on its gate instead of its own drivers would need 6 MOSFETs; it was begun and stopped without a result, and is not built.
+
 ## Not run
 
 - Before CI, the osc bench ran on the new cells at the three corners and the buffer bench at ff (12 samples, lowest duty 45.11%, highest 51.27%, shortest pulse 0.613 ns). The loop bench ran in CI only.

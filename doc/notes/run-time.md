@@ -83,6 +83,24 @@ The cap took 3 minutes off the wall time and 22 core-minutes off the whole run. 
 
 A run's user and system time on this host moves with the load and the day (209 minutes at b0d2a6f and 298 at fd17685 on the same decks). A machine with 2 cores runs at most two ngspice runs at once, where one deck took 18 to 25 s against 26.6 s with 8 at once, so the same work there should take fewer core-minutes than here; this is an estimate from the table above, and no run on 2 cores was made.
 
+### Steered band cells, a slower host and the preset runs side by side
+
+Three things moved the run time after 302ab0f.
+
+- The steered band cells (note "Band DAC: steering instead of switching") have 12 MOSFETs each besides their gate filters, against 5 before, in each of the 15 cells. The DCO deck of the model bench's code step at tt (band 7, fine 169 to 170, 8,416 time points in both) grew from 4,332 to 4,902 equations, its matrix load time from 73.1 to 85.9 s and its wall time from 114.9 to 136.3 s (+19%), run alone one after the other on the same day. The same deck took 143.1 s on the next day.
+- The host ran slower per CPU second than at 302ab0f. The model bench at tt on the tree of 8c73c91 (before the band cells) took 819 s of wall time and 1,735 s of ngspice user and system time with the machine to itself, against 493 and 993 s in the fault run of the clean-clone run at 302ab0f, which also ran nearly alone. Why the host slowed was not found (its clock read 1,995 MHz and nothing else ran).
+- The model bench now measures the N = 8 to N = 16 band step on the current path for 80 us and the swing sensitivity at every corner (about 1 and 1.5 minutes alone at tt, 2 to 6 minutes each beside the loop's runs).
+
+The clean-clone `.ci/run` at 090d26c (8 cores, empty HOME) took 100.6 minutes and failed: the model bench stopped at its limit of 45 minutes at all three corners, so every model row went unmeasured, and the loop bench took 55.8, 59.5 and 83.3 minutes at tt, ss and ff (27.5, 30.7 and 44.2 at 302ab0f). The limits were then raised to 90 minutes for the model bench and 110 for the loop bench.
+
+The clean-clone run at 7bfa720, with those limits, ended with exit status 0 (SIGNOFF OPEN) but took 121.7 minutes of wall time and 748.9 minutes of user and system time, over CI's 120. The spec check took 95.7 minutes and the faults 20.3 (the fault's model bench at tt alone: 1,206 s of wall time, 2,540 s of ngspice time). The model bench took 65.3, 41.9 and 64.9 minutes at tt, ss and ff with 40.7, 35.3 and 41.2 minutes of ngspice time, and its runs beside the loop's slowed them: the loop bench took 58.4, 69.4 and 95.6 minutes (103.6, 108.5 and 142.8 minutes of ngspice time). At ff the tuning step took 45.9 minutes and the transistor run 45.9. Of the tuning, the first preset code (fine 181) read +0.54 LSB, so fine 180 ran after it, and on the loads fine 180 put the target in 181's cell, so 181's 300 ns DCO deck ran a second time (the same deck and the same 800.2546 MHz) and then its run on the loads: three 300 ns runs and two runs on the loads in a row, 34 minutes from the end of the tail currents to the end of the tuning.
+
+The tuning now runs the neighbour that the tail currents put on the target's other side beside the first preset code, takes a code's DCO run from the runs made instead of running it again, and runs the neighbour on the target's other side by the DCO deck on the loads beside the chosen code (3d9bb1a, 4ecb9ce, 62e253c). The chosen code, word and state are those of the order before; the stub tests of the tuning give the same figures with the extra runs. At tt, where the first code is kept, the two extra runs cost CPU time beside the corner's longest path.
+
+The clean-clone run at 62e253c printed the same loop and model figures as at 7bfa720 at every corner. The tuning step took 1,408, 1,469 and 1,861 s at tt, ss and ff (1,251, 2,138 and 2,755 s at 7bfa720), and the loop bench 60.9, 57.5 and 73.2 minutes with 111.6, 111.5 and 132.7 minutes of ngspice time. The model bench took 69.8, 68.2 and 70.6 minutes with 39.8, 34.3 and 40.1 minutes of ngspice time. But the loop's added runs held the cores early in the run: the osc bench at ff ended its band table 15 minutes after its start and wrote nothing more before its 30 minutes ran out, and the buffer bench's tt sample 1 wrote its first deck and no output in its 30 minutes, with every core held by other runs for most of that time (the cores' waits were not logged). The spec check therefore ended ERROR after 88.6 minutes, with the osc rows at ff and one duty sample unmeasured, and the run failed. Both benches now have 60 minutes; no run was made with that limit.
+
+Even so, the run is at the edge of CI's 120 minutes: about 9 minutes of set-up, tests and layout, a spec check of about 89 minutes and faults of about 20 would make 118. The fault run's model bench at tt is a chain: its band table is one ngspice run of the 32 band ends (425 s alone in the fault run at 7bfa720), and the ring's impulse sensitivity (278 s) starts only after both N's code steps. Splitting the band table and starting the noise runs once N = 16's code is known, a cheaper band cell (note "Band DAC: steering instead of switching"), and a shorter buffer mismatch run are the cuts left to try.
+
 ## Loop bench
 
 Every figure here is wall time of one single-threaded ngspice run at tt_27C_1v80 (schematic), on the 8-core machine with at most seven ngspice processes running at once, helpers' runs included, so no run shared a core. Runs beside others share the memory bandwidth, so a figure can vary by about a third with the load. The decks are those of benches/loop.py. ngspice's `rusage all` gives the split.
