@@ -33,7 +33,7 @@ The ring, the replica cell and the replica amplifier are drawn as one cell, `rin
 
 ## Results
 
-Every figure below comes from one clean-clone `.ci/run` at commit 7bfa720 (`signoff run` on `signoff/skytileclock.toml` and `signoff/ring_cells.toml`, 8 cores, empty HOME), which ended with exit status 0 after 121.7 minutes, over CI's 120 (Run time, below): the models configuration ended SIGNOFF OPEN, every item that failed being on the pending list, and the ring core's configuration ended SIGNOFF PASS. The run at 62e253c, whose changes since are in the loop bench's order of runs alone, printed the same loop and model figures, but its osc bench at ff and one buffer sample at tt ran out of their 30 minutes while they waited for cores. The ring core (the four delay cells, the replica cell and the replica amplifier) is drawn, and every bench simulates its extraction (capacitance only) with the other blocks on their schematics; signoff's table calls such a mixed netlist schematic. These figures are marked "extracted core" below. The earlier schematic figures, from the clean-clone run at 6f9537f, are beside them in the datasheet. The noise method's known answer holds the ring's schematic level alone (note "Ring noise method and swing loop noise", section "On the extracted ring core"). Model figures are from the phase-domain model on the block measurements that the model bench makes at the same corner on the extracted core. Jitter is an estimate from simulated sensitivities and device noise. The logic bench runs on plant files written from the model bench of the run at b0d2a6f (schematic), and nine of its hops to 400 MHz at tt and ff are listed misses (`tests/cases/logic_listed_misses.txt`, `doc/notes/model-hop-400.md`). The limits are the specification's. Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
+Every figure below comes from one clean-clone `.ci/run` at commit 7bfa720 (`signoff run` on `signoff/skytileclock.toml` and `signoff/ring_cells.toml`, 8 cores, empty HOME), which ended with exit status 0 after 121.7 minutes, over CI's 120 (Run time, below): the models configuration ended SIGNOFF OPEN, every item that failed being on the pending list, and the ring core's configuration ended SIGNOFF PASS. The run at 62e253c, whose changes since are in the loop bench's order of runs alone, printed the same loop and model figures, but its osc bench at ff, one buffer sample at tt and one ring sample ran out of their 30 minutes while they waited for cores. The ring core (the four delay cells, the replica cell and the replica amplifier) is drawn, and every bench simulates its extraction (capacitance only) with the other blocks on their schematics; signoff's table calls such a mixed netlist schematic. These figures are marked "extracted core" below. The earlier schematic figures, from the clean-clone run at 6f9537f, are beside them in the datasheet. The noise method's known answer holds the ring's schematic level alone (note "Ring noise method and swing loop noise", section "On the extracted ring core"). Model figures are from the phase-domain model on the block measurements that the model bench makes at the same corner on the extracted core. Jitter is an estimate from simulated sensitivities and device noise. The logic bench runs on plant files written from the model bench of the run at b0d2a6f (schematic), and nine of its hops to 400 MHz at tt and ff are listed misses (`tests/cases/logic_listed_misses.txt`, `doc/notes/model-hop-400.md`). The limits are the specification's. Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench, kind | Status |
 |---|---|---|---|---|---|---|
@@ -84,7 +84,7 @@ The whole `.ci/run` at 7bfa720 took 121.7 minutes of wall time and 748.9 minutes
 | faults (model bench at tt, logic bench) | 2 | 20.1 | 42.3 for the model bench | user and system time | 30 |
 | whole `.ci/run` | | 121.7 | 748.9 | user and system time | about 200 |
 
-The buffer, osc, noise method and logic benches were not timed one by one in this run. Against the run at 302ab0f (55.0 minutes, 341.2 core-minutes) three things moved: the steered band cells make every deck with the band DAC about a fifth dearer, the host ran slower per CPU second (the model bench at tt on the tree before the band cells took 1,735 s of ngspice time alone against 993 s at 302ab0f), and the model bench measures the band step and the swing sensitivity at every corner. The loop bench's tuning now runs a preset code's neighbour beside it on the DCO deck and on the loop's loads and makes no run twice. In the clean-clone run at 62e253c that cut the loop bench to 60.9, 57.5 and 73.2 minutes at tt, ss and ff (111.6, 111.5 and 132.7 core-minutes), but the loop's added runs held the cores while the osc bench at ff and one buffer sample at tt waited, and both ran out of their 30 minutes, so that run failed; its spec check took 88.6 minutes. The budget, the loop bench's time and the whole run's time stay on the pending list (`loop_bench_time`, `doc/notes/run-time.md`).
+The buffer, osc, noise method and logic benches were not timed one by one in this run. Against the run at 302ab0f (55.0 minutes, 341.2 core-minutes) three things moved: the steered band cells make every deck with the band DAC about a fifth dearer, the host ran slower per CPU second (the model bench at tt on the tree before the band cells took 1,735 s of ngspice time alone against 993 s at 302ab0f), and the model bench measures the band step and the swing sensitivity at every corner. The loop bench's tuning now runs a preset code's neighbour beside it on the DCO deck and on the loop's loads and makes no run twice. In the clean-clone run at 62e253c that cut the loop bench to 60.9, 57.5 and 73.2 minutes at tt, ss and ff (111.6, 111.5 and 132.7 core-minutes), but the loop's added runs held the cores while the osc bench at ff, one buffer sample at tt and one sample of the ring core's configuration waited, and all three ran out of their 30 minutes, so that run failed after 110.2 minutes (spec check 88.6, faults 15.5). Those benches now have 60 minutes, and no run has been made with them. The budget, the loop bench's time and the whole run's time stay on the pending list (`loop_bench_time`, `doc/notes/run-time.md`).
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 

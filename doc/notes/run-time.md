@@ -97,9 +97,9 @@ The clean-clone run at 7bfa720, with those limits, ended with exit status 0 (SIG
 
 The tuning now runs the neighbour that the tail currents put on the target's other side beside the first preset code, takes a code's DCO run from the runs made instead of running it again, and runs the neighbour on the target's other side by the DCO deck on the loads beside the chosen code (3d9bb1a, 4ecb9ce, 62e253c). The chosen code, word and state are those of the order before; the stub tests of the tuning give the same figures with the extra runs. At tt, where the first code is kept, the two extra runs cost CPU time beside the corner's longest path.
 
-The clean-clone run at 62e253c printed the same loop and model figures as at 7bfa720 at every corner. The tuning step took 1,408, 1,469 and 1,861 s at tt, ss and ff (1,251, 2,138 and 2,755 s at 7bfa720), and the loop bench 60.9, 57.5 and 73.2 minutes with 111.6, 111.5 and 132.7 minutes of ngspice time. The model bench took 69.8, 68.2 and 70.6 minutes with 39.8, 34.3 and 40.1 minutes of ngspice time. But the loop's added runs held the cores early in the run: the osc bench at ff ended its band table 15 minutes after its start and wrote nothing more before its 30 minutes ran out, and the buffer bench's tt sample 1 wrote its first deck and no output in its 30 minutes, with every core held by other runs for most of that time (the cores' waits were not logged). The spec check therefore ended ERROR after 88.6 minutes, with the osc rows at ff and one duty sample unmeasured, and the run failed. Both benches now have 60 minutes; no run was made with that limit.
+The clean-clone run at 62e253c printed the same loop and model figures as at 7bfa720 at every corner. The tuning step took 1,408, 1,469 and 1,861 s at tt, ss and ff (1,251, 2,138 and 2,755 s at 7bfa720), and the loop bench 60.9, 57.5 and 73.2 minutes with 111.6, 111.5 and 132.7 minutes of ngspice time. The model bench took 69.8, 68.2 and 70.6 minutes with 39.8, 34.3 and 40.1 minutes of ngspice time. But the loop's added runs held the cores early in the run: the osc bench at ff ended its band table 15 minutes after its start and wrote nothing more before its 30 minutes ran out, and the buffer bench's tt sample 1 wrote its first deck and no output in its 30 minutes, with every core held by other runs for most of that time (the cores' waits were not logged). One sample of the ring core's configuration, which runs beside the main one, likewise wrote its deck and no output in its 30 minutes. The spec check therefore ended ERROR after 88.6 minutes, with the osc rows at ff, one duty sample and one ring sample unmeasured, and the run failed after 110.2 minutes of wall time and 710.1 minutes of user and system time (faults 15.5 minutes). The three benches now have 60 minutes; no run was made with that limit.
 
-Even so, the run is at the edge of CI's 120 minutes: about 9 minutes of set-up, tests and layout, a spec check of about 89 minutes and faults of about 20 would make 118. The fault run's model bench at tt is a chain: its band table is one ngspice run of the 32 band ends (425 s alone in the fault run at 7bfa720), and the ring's impulse sensitivity (278 s) starts only after both N's code steps. Splitting the band table and starting the noise runs once N = 16's code is known, a cheaper band cell (note "Band DAC: steering instead of switching"), and a shorter buffer mismatch run are the cuts left to try.
+Even so, the run is at the edge of CI's 120 minutes: about 9 minutes of set-up, tests and layout, a spec check of about 89 minutes and faults of 15.5 to 20.3 would make 114 to 118. The fault run's model bench at tt is a chain: its band table is one ngspice run of the 32 band ends (425 s alone in the fault run at 7bfa720), and the ring's impulse sensitivity (278 s) starts only after both N's code steps. Splitting the band table and starting the noise runs once N = 16's code is known, a cheaper band cell (note "Band DAC: steering instead of switching"), and a shorter buffer mismatch run are the cuts left to try.
 
 ## Loop bench
 
