@@ -664,7 +664,6 @@ def test_the_first_preset_run_follows_the_tail_currents(monkeypatch):
     assert corner["fine"] == 97 and corner["word"] == 97 * 16
 
 
-
 def test_the_code_on_the_targets_other_side_runs_beside_the_first(monkeypatch):
     # 64 reads +0.2 LSB in the DCO deck and by the currents, so 63 runs beside it
     # in the DCO deck and on the loads
@@ -672,6 +671,7 @@ def test_the_code_on_the_targets_other_side_runs_beside_the_first(monkeypatch):
     corner = loop.tune(None, None, 1.71)
     assert runs == ["dco 64", "dco 63", 64, 63]
     assert corner["fine"] == 64 and corner["tuning_error_lsb"] == pytest.approx(0.4)
+
 
 def test_a_code_run_among_the_presets_is_not_run_again_for_the_loads(monkeypatch):
     # The DCO deck has a carry of -0.7 LSB at 100 that the tail currents miss,
