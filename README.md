@@ -84,7 +84,7 @@ The whole `.ci/run` at 7bfa720 took 121.7 minutes of wall time and 748.9 minutes
 | faults (model bench at tt, logic bench) | 2 | 20.1 | 42.3 for the model bench | user and system time | 30 |
 | whole `.ci/run` | | 121.7 | 748.9 | user and system time | about 200 |
 
-The buffer, osc, noise method and logic benches were not timed one by one in this run. Against the run at 302ab0f (55.0 minutes, 341.2 core-minutes) three things moved: the steered band cells make every deck with the band DAC about a fifth dearer, the host ran slower per CPU second (the model bench at tt on the tree before the band cells took 1,735 s of ngspice time alone against 993 s at 302ab0f), and the model bench measures the band step and the swing sensitivity at every corner. The loop bench's tuning now runs a preset code's neighbour beside it on the DCO deck and on the loop's loads and makes no run twice. In the clean-clone run at 62e253c that cut the loop bench to 60.9, 57.5 and 73.2 minutes at tt, ss and ff (111.6, 111.5 and 132.7 core-minutes), but the loop's added runs held the cores while the osc bench at ff, one buffer sample at tt and one sample of the ring core's configuration waited, and all three ran out of their 30 minutes, so that run failed after 110.2 minutes (spec check 88.6, faults 15.5). Those benches now have 60 minutes, and no run has been made with them. The budget, the loop bench's time and the whole run's time stay on the pending list (`loop_bench_time`, `doc/notes/run-time.md`).
+The buffer, osc, noise method and logic benches were not timed one by one in this run. In the run at 62e253c their wall times, summed from the run folders' file times (waits for a core included; the three runs that ran out of time are counted to their last file only), were buffer 155.7 minutes over 39 runs (longest 13.5), osc 51.8 over 3 (longest 25.2), noise method 8.6, logic 5.8, and the ring core's 8 samples 37.3 (longest 24.0). Against the run at 302ab0f (55.0 minutes, 341.2 core-minutes) three things moved: the steered band cells make every deck with the band DAC about a fifth dearer, the host ran slower per CPU second (the model bench at tt on the tree before the band cells took 1,735 s of ngspice time alone against 993 s at 302ab0f), and the model bench measures the band step and the swing sensitivity at every corner. The loop bench's tuning now runs a preset code's neighbour beside it on the DCO deck and on the loop's loads and makes no run twice. In the clean-clone run at 62e253c that cut the loop bench to 60.9, 57.5 and 73.2 minutes at tt, ss and ff (111.6, 111.5 and 132.7 core-minutes), but the loop's added runs held the cores while the osc bench at ff, one buffer sample at tt and one sample of the ring core's configuration waited, and all three ran out of their 30 minutes, so that run failed after 110.2 minutes (spec check 88.6, faults 15.5). Those benches now have 60 minutes, and no run has been made with them. The budget, the loop bench's time and the whole run's time stay on the pending list (`loop_bench_time`, `doc/notes/run-time.md`).
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
