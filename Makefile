@@ -25,16 +25,22 @@ test: rtl layout pytest signoff
 
 # Both configurations run whatever the other gives, and either one's failure
 # fails the target. The ring core's short run goes beside the long one, and its
-# output is printed after it, so the last line is still a verdict.
+# output is printed after it. The long run's check lines, its failed and
+# unmeasured items and its verdict are printed again at the end, so that the
+# tail of the output shows them and the last line is still a verdict.
+CHECK_LINES = '^(PASS|FAIL|ERROR) |^ +(fail|error) |^SIGNOFF '
+
 signoff:
 	@echo "Pending list (signoff/pending):"; cat signoff/pending
-	@mkdir -p build; rm -f build/ring_cells.out build/ring_cells.status; status=0; \
+	@mkdir -p build; rm -f build/ring_cells.out build/ring_cells.status build/main.out; status=0; \
 	echo "signoff run $(RING_CONFIG), beside the next run, its output after it"; \
 	( signoff run $(RING_CONFIG) > build/ring_cells.out 2>&1; echo $$? > build/ring_cells.status ) & \
-	echo "signoff run $(CONFIG)"; signoff run $(CONFIG) || status=$$?; \
+	echo "signoff run $(CONFIG)"; signoff run $(CONFIG) 2>&1 | tee build/main.out; \
+	main=$${PIPESTATUS[0]}; [ "$$main" = 0 ] || status=$$main; \
 	wait; echo "signoff run $(RING_CONFIG)"; cat build/ring_cells.out; \
 	ring=$$(cat build/ring_cells.status 2>/dev/null || echo missing); \
 	[ "$$ring" = 0 ] || { echo "signoff run $(RING_CONFIG) ended with status $$ring"; status=1; }; \
+	echo "signoff run $(CONFIG), its checks again:"; grep -E $(CHECK_LINES) build/main.out; \
 	exit $$status
 
 # SIGNED-OFF BENCHES AT ONE CORNER

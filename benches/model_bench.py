@@ -6,6 +6,7 @@ import os
 import resource
 import signal
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -18,6 +19,7 @@ import model.ring_noise as ring_noise  # noqa: E402
 from model import logic  # noqa: E402
 from model.plant import Plant  # noqa: E402
 import blocks  # noqa: E402
+import cores  # noqa: E402
 import decks  # noqa: E402
 import loop  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -200,10 +202,11 @@ def line_frequency(table, band, fine):
     return float(blocks.fine32_estimate(table, fine)[band])
 
 
-def band_at(header, netlist, folder, vdd, table, middle, n, steps, band=None):
+def band_at(header, netlist, folder, vdd, table, middle, n, steps, band=None, handoff=None):
     """Band, lock code, fine step, carries and code step response of the band
     that calibration finds for n * 50 MHz, or of the band given. Its decks go
-    to the subfolder nN of folder."""
+    to the subfolder nN of folder. Once the lock code is tuned, handoff (if
+    given) gets the band, the code and the tuning."""
     # The current-path and DCO step files are named by fine code alone, so
     # two bands measured at once must not share a folder.
     folder = Path(folder) / f"n{n}"
@@ -217,6 +220,8 @@ def band_at(header, netlist, folder, vdd, table, middle, n, steps, band=None):
     note(f"N = {n}: DCO decks at a {max_step * 1e12:.1f} ps maximum step")
     with steps(f"fine tuning and carries n{n}"):
         tuned = tuning(header, netlist, folder, vdd, band, middle, target, max_step)
+    if handoff is not None:
+        handoff.give((band, tuned["fine"], tuned))
 
     def current_path():
         with steps(f"code step responses n{n}"):
@@ -265,37 +270,36 @@ def corner_params(table, top, low, tdc=None, divider=None):
     }
 
 
-def measure_corner(header, netlist, folder, vdd, corner, temp, typical):
-    steps = Steps()
+class Handoff:
+    """A value that one lane gives another once it is known, or word that it
+    never will be."""
 
-    def oscillator():
-        with steps("band table"):
-            table, middle = blocks.band_table(header, netlist, folder, vdd)
-        (top, tuned), (low, _) = decks.concurrently(
-            lambda: band_at(header, netlist, folder, vdd, table, middle, 16, steps),
-            lambda: band_at(header, netlist, folder, vdd, table, middle, LOW_N, steps))
-        return table, middle, top, tuned, low
+    def __init__(self):
+        self._known = threading.Event()
+        self._value = None
+        self._failed = False
 
-    def timing():
-        with steps("tdc"):
-            tdc = blocks.tdc_figures(header, netlist, folder, vdd)
-        with steps("divider"):
-            divider = blocks.divider_delay(header, netlist, folder, vdd)
-        return tdc, divider
+    def give(self, value):
+        self._value = value
+        self._known.set()
 
-    (table, middle, top, tuned, low), (tdc, divider) = decks.concurrently(oscillator, timing)
-    # The model's logic searches on the plant, whose carries can move a band
-    # at its edge, so an N whose band differs is measured again on that band.
-    for n in (16, LOW_N):
-        entry = top if n == 16 else low
-        picked, _ = logic.nearest_code(Plant(corner_params(table, top, low)), n)
-        if picked != entry["band"]:
-            note(f"N = {n}: the logic's search picks band {picked}, not {entry['band']}, so it is measured")
-            if n == 16:
-                top, tuned = band_at(header, netlist, folder, vdd, table, middle, n, steps, picked)
-            else:
-                low, _ = band_at(header, netlist, folder, vdd, table, middle, n, steps, picked)
-    band, fine = top["band"], top["fine"]
+    def fail(self):
+        if not self._known.is_set():
+            self._failed = True
+            self._known.set()
+
+    def wait(self):
+        self._known.wait()
+        if self._failed:
+            raise decks.RunStopped("the lane that measures this value failed")
+        return self._value
+
+
+def at_lock_code(header, netlist, folder, vdd, steps, typical, top, low_code):
+    """Bias power-up, swing sensitivity, the N = 8 to N = 16 band step and (at
+    typical) the noise sources, at N = 16's band and lock code top = (band,
+    fine, tuning). low_code() gives N = 8's band and lock code."""
+    band, fine, tuned = top
 
     def power():
         with steps("bias power-up"):
@@ -307,15 +311,67 @@ def measure_corner(header, netlist, folder, vdd, corner, temp, typical):
                                                1 / tuned["frequencies"][fine])
         note(f"d ln f / d ln V {shifted['sensitivity']:.3f} between swings of {shifted['swings_v'][0] * 1e3:.1f}"
              f" and {shifted['swings_v'][1] * 1e3:.1f} mV")
+        low_band, low_fine = low_code()
         with steps("band step"):
-            stepped = band_step(header, netlist, folder, vdd, low, top, tuned["exponent"],
-                                shifted["sensitivity"])
+            stepped = band_step(header, netlist, folder, vdd, {"band": low_band, "fine": low_fine},
+                                {"band": band, "fine": fine}, tuned["exponent"], shifted["sensitivity"])
         return shifted, stepped
 
     def phase_noise():
         return noise(header, netlist, folder, vdd, band, fine, tuned["exponent"], steps) if typical else None
 
     settle, (shifted, stepped), sources = decks.concurrently(power, swing_and_band_step, phase_noise)
+    return settle, shifted, stepped, sources
+
+
+def measure_corner(header, netlist, folder, vdd, corner, temp, typical):
+    steps = Steps()
+    tuned_at = {16: Handoff(), LOW_N: Handoff()}
+
+    def oscillator():
+        try:
+            with steps("band table"):
+                table, middle = blocks.band_table(header, netlist, folder, vdd)
+            (top, tuned), (low, _) = decks.concurrently(
+                lambda: band_at(header, netlist, folder, vdd, table, middle, 16, steps, handoff=tuned_at[16]),
+                lambda: band_at(header, netlist, folder, vdd, table, middle, LOW_N, steps,
+                                handoff=tuned_at[LOW_N]))
+        finally:
+            for handoff in tuned_at.values():
+                handoff.fail()
+        return table, middle, top, tuned, low
+
+    def timing():
+        with steps("tdc"):
+            tdc = blocks.tdc_figures(header, netlist, folder, vdd)
+        with steps("divider"):
+            divider = blocks.divider_delay(header, netlist, folder, vdd)
+        return tdc, divider
+
+    def low_code():
+        return tuned_at[LOW_N].wait()[:2]
+
+    # The measurements at N = 16's lock code start once its tuning is known,
+    # beside that band's step responses and N = 8's band.
+    def at_lock():
+        return at_lock_code(header, netlist, folder, vdd, steps, typical, tuned_at[16].wait(), low_code)
+
+    (table, middle, top, tuned, low), (tdc, divider), late = decks.concurrently(oscillator, timing, at_lock)
+    # The model's logic searches on the plant, whose carries can move a band
+    # at its edge, so an N whose band differs is measured again on that band,
+    # and so are the measurements at its code.
+    for n in (16, LOW_N):
+        entry = top if n == 16 else low
+        picked, _ = logic.nearest_code(Plant(corner_params(table, top, low)), n)
+        if picked != entry["band"]:
+            note(f"N = {n}: the logic's search picks band {picked}, not {entry['band']}, so it is measured")
+            if n == 16:
+                top, tuned = band_at(header, netlist, folder, vdd, table, middle, n, steps, picked)
+            else:
+                low, _ = band_at(header, netlist, folder, vdd, table, middle, n, steps, picked)
+            late = at_lock_code(header, netlist, folder, vdd, steps, typical,
+                                (top["band"], top["fine"], tuned), lambda: (low["band"], low["fine"]))
+    settle, shifted, stepped, sources = late
     if sources:
         sources["swing"]["frequency_per_swing"] = shifted["sensitivity"]
     params = dict(corner_params(table, top, low, tdc, divider), corner=corner, vdd=vdd, temp=temp,
@@ -404,7 +460,8 @@ def bench(jobs):
         note(json.dumps(params).replace("=", " "))
         return 1
     try:
-        figures = rows.figures(params)
+        # Each case of the model holds a core, as an ngspice run does.
+        figures = rows.figures(params, workers=jobs, hold=cores.core)
     except Exception as error:  # the model is another block's code, so any failure fails the bench
         note(f"model bench: the model failed on these parameters: {type(error).__name__} {error}")
         return 1

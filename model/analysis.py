@@ -1,5 +1,7 @@
 import copy
 import math
+import multiprocessing
+from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 from scipy import signal
@@ -25,6 +27,28 @@ HOLDOVER_S = 100e-6
 HOP_END_PHASES = 4                  # restart phases of the hops that lose the reference as they end
 HOP_END_LOCK_CYCLES = 2500          # locked at N = 8 before the hop, so the first hop's band tail is spent
 HOP_END_AVERAGE = 10                # reference periods before the loss that give the held frequency's target
+
+
+# CASES
+def held_case(hold, function, *case):
+    with hold():
+        return function(*case)
+
+
+def each_case(function, cases, workers=1, hold=None):
+    """[function(*case) for case in cases], in worker processes when workers > 1,
+    each case inside the context that hold() gives when hold is given (a core
+    of the machine, in the model bench).
+
+    Every case starts from the parameters alone and draws no random numbers,
+    so the results are the same whatever the number of workers."""
+    cases = list(cases)
+    if hold is not None:
+        function, cases = held_case, [(hold, function, *case) for case in cases]
+    if workers <= 1 or len(cases) < 2:
+        return [function(*case) for case in cases]
+    with ProcessPoolExecutor(min(workers, len(cases)), mp_context=multiprocessing.get_context("fork")) as pool:
+        return list(pool.map(function, *zip(*cases)))
 
 
 # LINEAR LOOP
@@ -387,7 +411,15 @@ def settle_time(frequencies, target_hz, tolerance=SETTLE_TOLERANCE):
     return 0.0 if len(outside) == 0 else (outside[-1] + 1) * REF_PERIOD_S
 
 
-def hop_settling(params, errors=HOP_ERRORS_LSB, phases=HOP_PHASES):
+def hop_outcome(params, fine_error, phase_fraction, start_n, n):
+    """hop_case, or None for a hop to the starting N that never locks."""
+    try:
+        return hop_case(params, fine_error, phase_fraction, start_n=start_n, n=n)
+    except HopStartError:
+        return None
+
+
+def hop_settling(params, errors=HOP_ERRORS_LSB, phases=HOP_PHASES, workers=1, hold=None):
     """Worst settling time (s) of the 400 to 800 MHz hops, with every case.
 
     Over the stored-code errors and the restart phases, each run hops from
@@ -395,23 +427,24 @@ def hop_settling(params, errors=HOP_ERRORS_LSB, phases=HOP_PHASES):
     to 16, or out of reset to 16 and then to 8. Cases are keyed ("up",
     error, phase), ("down", error, phase) and ("first", phase).
     """
+    runs = [(error, i, name, start_n, n) for error in errors for i in range(phases)
+            for name, (start_n, n) in zip(("up", "down"), HOP_DIRECTIONS)]
+    outcomes = each_case(hop_outcome, [(params, error, (i + 0.5) / phases, start_n, n)
+                                       for error, i, _, start_n, n in runs], workers, hold)
     cases = {}
-    for error in errors:
-        for i in range(phases):
-            for name, (start_n, n) in zip(("up", "down"), HOP_DIRECTIONS):
-                # A hop to the starting N that never locks is a hop that never
-                # settles, so the case reads as unsettled rather than stopping the row.
-                try:
-                    record, first = hop_case(params, error, (i + 0.5) / phases, start_n=start_n, n=n)
-                except HopStartError:
-                    cases[(name, error, i)] = math.inf
-                    if start_n == 8:
-                        cases[("first", i)] = math.inf
-                    continue
-                cases[(name, error, i)] = settle_time(record, n * REF_HZ)
-                if start_n == 8:
-                    first_time = settle_time(first, start_n * REF_HZ)
-                    cases[("first", i)] = max(first_time, cases.get(("first", i), 0.0))
+    for (error, i, name, start_n, n), outcome in zip(runs, outcomes):
+        # A hop to the starting N that never locks is a hop that never
+        # settles, so the case reads as unsettled rather than stopping the row.
+        if outcome is None:
+            cases[(name, error, i)] = math.inf
+            if start_n == 8:
+                cases[("first", i)] = math.inf
+            continue
+        record, first = outcome
+        cases[(name, error, i)] = settle_time(record, n * REF_HZ)
+        if start_n == 8:
+            first_time = settle_time(first, start_n * REF_HZ)
+            cases[("first", i)] = max(first_time, cases.get(("first", i), 0.0))
     up = [value for key, value in cases.items() if key[0] == "up"]
     return max(up), cases
 
@@ -574,7 +607,11 @@ def refloss_at_hop_settle(params, phase_fraction, lock_cycles=HOP_END_LOCK_CYCLE
     return held_after(plant, top, hop, holdover_s)
 
 
-def refloss_and_holdover(params, cases=8, phases=HOP_END_PHASES):
+def run_case(function, params, value):
+    return function(params, value)
+
+
+def refloss_and_holdover(params, cases=8, phases=HOP_END_PHASES, workers=1, hold=None):
     """Worst detection (reference periods) over losses in lock at N = 16, and
     worst holdover error (fraction) over those and the losses in the periods
     in which 400 to 800 MHz hops settle and end.
@@ -585,9 +622,13 @@ def refloss_and_holdover(params, cases=8, phases=HOP_END_PHASES):
     one div edge late and detection reads a period long, so their detection
     times are not taken."""
     fractions = [(i + 0.5) / phases for i in range(phases)]
-    results = {"locked": [refloss_case(params, lost) for lost in range(1, cases + 1)],
-               "hop_settled": [refloss_at_hop_settle(params, fraction) for fraction in fractions],
-               "hop_end": [refloss_at_hop_end(params, fraction) for fraction in fractions]}
+    runs = ([("locked", refloss_case, lost) for lost in range(1, cases + 1)]
+            + [("hop_settled", refloss_at_hop_settle, fraction) for fraction in fractions]
+            + [("hop_end", refloss_at_hop_end, fraction) for fraction in fractions])
+    outcomes = each_case(run_case, [(function, params, value) for _, function, value in runs], workers, hold)
+    results = {"locked": [], "hop_settled": [], "hop_end": []}
+    for (name, _, _), outcome in zip(runs, outcomes):
+        results[name].append(outcome)
     every = [result for group in results.values() for result in group]
     return max(r[0] for r in results["locked"]), max(r[1] for r in every), results
 

@@ -13,7 +13,7 @@ def _corners(params):
     return dict(params)
 
 
-def figures_of_corner(params):
+def figures_of_corner(params, workers=1, hold=None):
     # Hops and holdover change the band, so they need its measured tail.
     if params.get("band_step") is None:
         raise ValueError("the corner's parameters hold no band step response")
@@ -37,14 +37,14 @@ def figures_of_corner(params):
     # fails with a number instead of stopping the bench.
     # The row is the 400 to 800 MHz hop. The 800 to 400 MHz hops and the
     # first hop out of reset go beside it, read by no row.
-    settle, cases = analysis.hop_settling(params)
+    settle, cases = analysis.hop_settling(params, workers=workers, hold=hold)
     record_s = analysis.HOP_CYCLES * analysis.REF_PERIOD_S
     rows["hop_settle_us"] = float(min(settle, record_s) * 1e6)
     rows["hop_settle_down_us"] = float(min(analysis.worst_of(cases, "down"), record_s) * 1e6)
     rows["hop_settle_first_us"] = float(min(analysis.worst_of(cases, "first"), record_s) * 1e6)
 
     # The row takes losses in lock and at the end of 400 to 800 MHz hops.
-    detect, holdover, cases = analysis.refloss_and_holdover(params)
+    detect, holdover, cases = analysis.refloss_and_holdover(params, workers=workers, hold=hold)
     rows["refloss_detect_periods"] = float(detect)
     rows["holdover_error_pct"] = float(holdover * 100)
     for name, results in cases.items():
@@ -70,7 +70,9 @@ def worst(results):
     return combined
 
 
-def figures(params):
-    """Row figures of one corner's parameters, or each row's worst over several corners."""
+def figures(params, workers=1, hold=None):
+    """Row figures of one corner's parameters, or each row's worst over several
+    corners. The hop and reference-loss cases run in workers processes, each
+    inside hold() where hold is given."""
     corners = _corners(params)
-    return worst({name: figures_of_corner(values) for name, values in corners.items()})
+    return worst({name: figures_of_corner(values, workers, hold) for name, values in corners.items()})

@@ -1,5 +1,7 @@
+import contextlib
 import copy
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -453,7 +455,7 @@ def test_rows_pick_the_worst_corner():
 
 
 def test_typical_rows_carry_every_key(typical):
-    figures = rows.figures(typical)
+    figures = rows.figures(typical, workers=os.cpu_count() or 1)
     assert set(figures) == {"bw_n8_mhz", "bw_n16_mhz", "peaking_n8_db", "peaking_n16_db", "jitter_ps",
                             "hop_settle_us", "hop_settle_down_us", "hop_settle_first_us",
                             "refloss_detect_periods", "holdover_error_pct", "holdover_locked_pct",
@@ -552,6 +554,39 @@ def test_reference_jitter_defaults_to_the_budget_line(typical):
     params["noise"]["reference_jitter_s"] = 2e-12
     _, doubled = analysis.jitter_linear(params)
     assert doubled["reference"] == pytest.approx(2 * given["reference"])
+
+
+def scaled(value, factor):
+    if value < 0:
+        raise ValueError("a negative case")
+    return value * factor
+
+
+HELD = []
+
+
+@contextlib.contextmanager
+def counted():
+    HELD.append(os.getpid())
+    yield
+
+
+def test_cases_in_workers_come_back_in_order():
+    cases = [(value, 10) for value in (3, 1, 2, 5)]
+    assert analysis.each_case(scaled, cases, workers=2) == [30, 10, 20, 50]
+    assert analysis.each_case(scaled, cases, workers=1) == [30, 10, 20, 50]
+    HELD.clear()
+    assert analysis.each_case(scaled, cases, workers=1, hold=counted) == [30, 10, 20, 50]
+    assert HELD == [os.getpid()] * 4
+    assert analysis.each_case(scaled, cases, workers=2, hold=counted) == [30, 10, 20, 50]
+    with pytest.raises(ValueError, match="negative"):
+        analysis.each_case(scaled, [(1, 2), (-1, 2)], workers=2)
+
+
+def test_hops_in_workers_give_the_same_cases(typical):
+    alone = analysis.hop_settling(typical, errors=(3,), phases=2, workers=1)
+    shared = analysis.hop_settling(typical, errors=(3,), phases=2, workers=2)
+    assert alone == shared
 
 
 def test_a_hop_that_never_starts_reads_as_unsettled(monkeypatch, typical):

@@ -583,7 +583,7 @@ def stub_blocks(monkeypatch):
     def busy(value, name=""):
         with decks.RUNS.slots:
             if decks.RUNS.stopped:
-                raise decks.DeckError(f"{name} not run")
+                raise decks.RunStopped(f"{name} not run, because another run failed")
             with lock:
                 count["now"] += 1
                 count["most"] = max(count["most"], count["now"])
@@ -643,6 +643,21 @@ def test_lanes_give_the_parameters_of_one_run_at_a_time(stub_blocks, tmp_path):
     assert alone["lock"]["band"] == 7 and alone["n_bands"]["8"]["band"] == 2
     assert alone["fine_step_hz"] == pytest.approx((stub_frequency(7, 192) - stub_frequency(7, 64)) / 128)
     assert (tmp_path / "three" / "n16").is_dir() and (tmp_path / "three" / "n8").is_dir()
+
+
+def test_a_band_that_the_logic_picks_again_is_measured_at_its_own_code(stub_blocks, tmp_path, monkeypatch):
+    import model_bench
+
+    searched = model_bench.logic.nearest_code
+
+    def picks(plant, n):
+        band, fine = searched(plant, n)
+        return (6 if n == 16 else band), fine
+
+    monkeypatch.setattr(model_bench.logic, "nearest_code", picks)
+    params = measure_with(3, tmp_path)
+    assert params["lock"]["band"] == 6
+    assert params["band_step"]["to"]["band"] == 6 and params["band_step"]["from"]["band"] == 2
 
 
 def test_a_failed_lane_fails_the_corner_with_its_own_error(stub_blocks, tmp_path):

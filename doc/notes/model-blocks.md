@@ -19,7 +19,7 @@ The `model` bench (benches/model_bench.py, with the measurements in benches/bloc
 
 The tuning and DCO step decks of an N take 50 steps a cycle of a ring 10% faster than the band table's line at fine 192 of that N's band, with the 25 ps of the loop decks as the shortest maximum step. That is 25 ps at N = 16 and about 40 ps at N = 8, whose ring runs at half the frequency.
 
-The bench runs its independent decks at once, up to `--jobs N` ngspice runs (three in CI), as the note Run time of the benches describes in its Model bench section. The two bands' decks are written to the subfolders `n16` and `n8` of the run folder.
+The bench runs its independent decks at once, up to `--jobs N` ngspice runs (eight in CI), as the note Run time of the benches describes in its Model bench section. The two bands' decks are written to the subfolders `n16` and `n8` of the run folder. The measurements at N = 16's lock code (bias power-up, swing sensitivity, band step and, at tt, the noise) start as soon as that band's tuning has given the code, beside its step responses and N = 8's band; the band step also waits for N = 8's code. Where the model's logic then picks another band, that band is measured and so are the measurements at its code, again. The model's hop and reference-loss cases run in `--jobs N` worker processes, each case holding one of the machine's cores as an ngspice run does; every case starts from the parameters alone and draws no random numbers, so the figures do not depend on the number of workers.
 
 The frequency at a fine code is the tail-current law f = f64 (I/I64)^k, with k = d ln f / d ln I from the two settled DCO runs. A code step is 5e-4 of the tail current, below the default reltol, so the step decks tighten reltol to 1e-6. Without that the 127/128 step wandered by ±7% of an LSB.
 
