@@ -28,7 +28,7 @@ test: rtl layout pytest signoff
 # output is printed after it. The long run's check lines, its failed and
 # unmeasured items and its verdict are printed again at the end, so that the
 # tail of the output shows them and the last line is still a verdict.
-CHECK_LINES = '^(PASS|FAIL|ERROR) |^ +(fail|error) |^SIGNOFF '
+CHECK_LINES = '^[A-Z]+ +[a-z_]+ |^ +(fail|error) |^SIGNOFF '
 
 signoff:
 	@echo "Pending list (signoff/pending):"; cat signoff/pending

@@ -189,7 +189,7 @@ The core is drawn by `layout/ring_core.tcl`, and the area is the bounding box of
 | lowest frequency, schematic and extracted core (MHz) | 261.1, 233.5 | 192.5, 178.2 | 356.6, 309.9 |
 | least band overlap, schematic and extracted core (%) | 24.59, 24.77 | 24.11, 24.45 | 25.28, 25.48 |
 | swing error, schematic and extracted core (%) | 2.253, 2.208 | 2.473, 3.682 | 2.59, 1.51 |
-| supply sensitivity, schematic and extracted core (%/%) | 0.3329, 0.2848 | 0.2843, 0.204 | 0.4083, 0.3662 |
+| supply sensitivity, schematic and extracted core (%/%) | 0.3329, 0.2848 | 0.2843, 0.204 | 0.4083, 0.3663 |
 | lowest and highest duty with 12 mismatch samples, schematic and extracted core (%) | 48.40, 51.93; 48.69, 52.27 | 49.96, 53.42; 48.39, 54.04 | 46.34, 51.83; 45.11, 51.27 |
 | shortest tile-clock pulse, schematic and extracted core (ns) | 0.605, 0.6015 | 0.585, 0.5862 | 0.613, 0.6133 |
 | drawn ring's swing error, 8 mismatch samples (%) | 5.105 (CI) | 6.923 (signoff sim) | 6.107 (signoff sim) |
@@ -206,6 +206,6 @@ The last row is the ring core's own row, at the tail currents that give 400 and 
 - The V-to-I's pass device is at the edge of saturation at the 800 MHz code of the ss extraction check and in triode at the very top code (`doc/notes/ring-extraction-headroom.md`).
 - The TDC tap is 35.8 ps at tt against a planned 33 to 35 ps, and its calibration codes differ from half a period by -0.44 taps at tt and -1.81 at ff.
 - In the model, hops from 800 to 400 MHz do not stay within 0.1% within 4 us at tt (every case, up to the 20 us record) and at ff (6 of 96 cases, up to 5.94 us), on the plant files written from the clean-clone CI run at b0d2a6f. One N = 8 LSB is 1.29 per mille of 400 MHz at tt and 1.74 at ff, so single reference cycles of the lock dither and one-count kicks of the proportional path read outside 0.1%. Three loop changes were tried and none kept every row; a smaller LSB needs a ninth fine bit or more bands. The specification's 400 to 800 MHz row is met (`doc/notes/model-hop-400.md`).
-- The supply sensitivity misses the specification's stretch limit of 0.3%/% at ff (0.3662 on the extracted core).
+- The supply sensitivity misses the specification's stretch limit of 0.3%/% at ff (0.3663 on the extracted core).
 - At a 25 ps time step the simulated ring runs about 0.12% slow against a 10 ps step, so a frequency to one fine LSB depends on the deck's time points.
 

@@ -101,6 +101,33 @@ The clean-clone run at 62e253c printed the same loop and model figures as at 7bf
 
 Even so, the run is at the edge of CI's 120 minutes: about 9 minutes of set-up, tests and layout, a spec check of about 89 minutes and faults of 15.5 to 20.3 would make 114 to 118. The fault run's model bench at tt is a chain: its band table is one ngspice run of the 32 band ends (425 s alone in the fault run at 7bfa720), and the ring's impulse sensitivity (278 s) starts only after both N's code steps. Splitting the band table and starting the noise runs once N = 16's code is known, a cheaper band cell (note "Band DAC: steering instead of switching"), and a shorter buffer mismatch run are the cuts left to try.
 
+### Time limits, the lock-code runs and the model's cases in workers
+
+The official CI of e08e6ec (the osc, buffer and ring benches at 60 minutes) failed after 6,713 s with the spec check failed; the part of its output on record holds only the ring core's configuration, so which item failed is not known. Three things were changed at 2e3e3c6.
+
+- Limits. The noise_method bench had a limit of 10 minutes and took 8.6 minutes in the run at 62e253c, where it is the last bench of the spec check to start; it now has 30. The osc, buffer and ring benches have 100 minutes, because their runs wait for cores while the loop and model corners hold them (one buffer sample waited about 30 minutes at 62e253c), and the model bench has 100 (68 to 71 minutes a corner at 62e253c). `make signoff` prints the main configuration's check lines, its failed and unmeasured items and its verdict again after the ring core's output, so that the tail of a CI log names what failed.
+- Model bench. The bias power-up, swing sensitivity, band step and (at tt) noise runs at N = 16's lock code start once that band's tuning has given the code, beside its step responses and N = 8's band, where they used to wait for both bands' step responses. The bench allows 8 ngspice runs at once (6 before). `signoff sim` of the model bench at tt alone at 2e3e3c6 printed every line of the tt model bench of the run at 62e253c unchanged but its count of runs at once, in 726 s: block measurements 699 s (784 s in the fault run at 62e253c, on a host then a little faster: the band table took 346 s against 343), of which the band table 346 s, N = 16's tuning 151 s and the impulse sensitivity 192 s are the longest path.
+- Model cases in workers. The model's 192 hop cases and 16 reference-loss cases run in worker processes (`--jobs` of them in the model bench, each case holding a core as an ngspice run does). Every case starts from the parameters alone and draws no random numbers. On the tt parameters of the run at 62e253c, `rows.figures` gave the same figures with 8 workers in 31 s and with 1 in 143 s; the model step of the bench at tt took 27 s. The test that runs the hand-typed tt parameters through every row took 315 s alone and now 48 s, and the whole pytest 84 s (306 s in the run at 62e253c).
+
+Device bypass (`.options bypass=1`) halved the time of one DCO tuning deck (band 4, fine 32, 50 ns at ff: 34.5 s against 69.1 s) but moved its frequency by 0.51% (732.93 against 729.24 MHz), so it was not adopted.
+
+The clean-clone `.ci/run` at 2e3e3c6 (8 cores, empty HOME, CI=true, nothing else running) ended SIGNOFF OPEN with exit status 0 in 101.0 minutes of wall time and 688.6 minutes of user and system time (bash `time`). Every printed figure of the loop, model, osc, buffer, logic and noise method benches is the same as at 7bfa720 and 62e253c. The set-up, RTL, layout and pytest took about 3.5 minutes (pytest 91 s), the spec check 85.4 minutes and the faults 13.5 (810 s; the fault's model bench at tt 797 s of wall time and 2,359 s of ngspice time, its band table 416 s against 346 s alone earlier that day).
+
+| Bench | Runs | Wall time (minutes) | Core-minutes | Measure |
+|---|---|---|---|---|
+| loop | 3 | 55.8, 54.0, 66.8 at tt, ss, ff | 326.3 | ngspice user and system time (102.9, 100.7, 122.7) |
+| model | 3 | 62.8, 64.1, 62.5 | 113.3 | ngspice user and system time (38.1, 36.4, 38.8) |
+| buffer | 39 | longest 27.4 | 181.1 | sum of wall times, waits for a core included |
+| osc | 3 | longest 38.3 | 75.1 | sum of wall times, waits included |
+| noise method | 1 | 9.4 | 9.4 | wall time |
+| logic | 1 | 6.0 | 6.0 | wall time |
+| faults (model bench at tt, logic bench) | 2 | 13.5 | 39.3 for the model bench | ngspice user and system time |
+| whole `.ci/run` | | 101.0 | 688.6 | user and system time |
+
+The loop bench's tuning took 1,276, 1,409 and 1,430 s at tt, ss and ff (1,408, 1,469 and 1,861 s at 62e253c, with the same runs); why the ff corner's was shorter was not looked into. The loop corners ended 55.8, 54.0 and 66.8 minutes after their start and the model corners 62.5 to 64.1; the 39 buffer runs, the logic bench and the noise method bench, which signoff starts after them in the order of the rows, ran from about 60 minutes on, and the noise method bench, started last at 75.9 minutes, ended the spec check at 85.3 (it would have run within 0.6 minutes of its old limit of 10). The run is 19 minutes inside CI's 120 and 3.4 times the plan's 200 core-minutes, which stays on the pending list (`loop_bench_time`).
+
+Cuts left to try: splitting the model bench's band table (416 s of the fault run's 797 s; each part's first band then needs a period guess of its own, so the band ends' decks and figures change slightly), a cheaper band cell, a shorter buffer mismatch run (the lowest duty, 45.11% at ff, lies 0.11 points inside its limit, so a change there is weighed against that), and a shorter noise method bench (signoff starts it last, and its injected run is one transient of 459 s).
+
 ## Loop bench
 
 Every figure here is wall time of one single-threaded ngspice run at tt_27C_1v80 (schematic), on the 8-core machine with at most seven ngspice processes running at once, helpers' runs included, so no run shared a core. Runs beside others share the memory bandwidth, so a figure can vary by about a third with the load. The decks are those of benches/loop.py. ngspice's `rusage all` gives the split.
